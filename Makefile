@@ -1,0 +1,47 @@
+# orpringclocksynth: netlists, benches, tests and sign-off
+
+PYTHON  := build/venv/bin/python
+SIGNOFF := signoff
+CONFIG  := signoff/pll.toml
+CORNER  ?= tt
+BENCH   ?= osc
+
+LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 pwd
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all venv netlists test tt sim signoff clean
+
+all: venv netlists
+
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	/usr/bin/python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem's exit code says nothing about the netlist, so the file itself is checked
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/devices/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	-xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist -N $*.spice $< >/dev/null 2>&1
+	@grep -qE '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
+	@if grep -n 'IS MISSING' $@; then echo "$<: missing symbol"; rm -f $@; exit 1; fi
+
+test: venv netlists
+	$(PYTHON) -m pytest -q tests
+
+# The main job: the locked loop on transistors at the typical corner
+tt: venv netlists
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+sim: venv netlists
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: venv netlists
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build/netlist build/signoff

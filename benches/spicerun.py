@@ -1,0 +1,122 @@
+"""ngspice runs for the project's command benches.
+
+A bench script is started by signoff with SIGNOFF_HEADER (models, corner, parameters),
+SIGNOFF_NETLIST (the leaf schematics) and SIGNOFF_DIR (its own run folder) set. Every deck it
+writes includes both, so the figures it prints are this circuit's at this corner.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice can end a run early and still exit 0, so the log is read line by line
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|not a valid .* line|undefined parameter|unable to open|too (few|many) parameters|"
+    r"unknown subckt|could not find|singular matrix|gmin stepping failed|source stepping failed",
+    re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!|^\s*Error: measure\s+(\S+)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+DONE = "bench_run_complete"
+
+
+class SimulationFailed(RuntimeError):
+    """A run that can't give its figures: the bench must exit non-zero."""
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise SimulationFailed(f"SIGNOFF_{name} is not set: run the bench through signoff")
+    return value
+
+
+def corner():
+    """The corner's name, process, supply, temperature and parameters as signoff gives them."""
+    params = {key[8:].lower(): value for key, value in os.environ.items()
+              if key.startswith("SIGNOFF_") and key[8:] in ("RSCALE", "CSCALE", "CWIRE")}
+    return {"name": setting("CORNER"), "process": setting("PROCESS"), "vdd": float(setting("VDD")),
+            "temp": float(setting("TEMP")), **{key: float(value) for key, value in params.items()}}
+
+
+def folder():
+    path = Path(setting("DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def deck(title, body, netlist=None, includes=()):
+    """A whole deck: header, leaf netlist, the project's SPICE above the leaves, then the body."""
+    lines = [f"* {title}",
+             f'.include "{setting("HEADER")}"',
+             f'.include "{netlist or setting("NETLIST")}"']
+    lines += [f'.include "{ROOT / path}"' for path in includes]
+    return "\n".join(lines + [body.strip(), ".end", ""])
+
+
+def run(text, name, where=None, minutes=30):
+    """Run a deck in the bench's folder and return its log. Any error raises SimulationFailed.
+
+    The body's control block must end with `echo bench_run_complete`, so a run that ngspice
+    cut short is never read as a finished one.
+    """
+    where = Path(where or folder())
+    path = where / f"{name}.sp"
+    path.write_text(text)
+    log = where / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=where, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{name}: ngspice had not finished after {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0:
+        raise SimulationFailed(f"{name}: ngspice exit code {done.returncode}; see {log}")
+    if fatal := FATAL.search(output):
+        raise SimulationFailed(f"{name}: {fatal.group(0).strip()}; see {log}")
+    if failed := FAILED_MEASURE.search(output):
+        raise SimulationFailed(f"{name}: measure {failed.group(1) or failed.group(2)} failed; see {log}")
+    if DONE not in output:
+        raise SimulationFailed(f"{name}: the run stopped before its end; see {log}")
+    return output
+
+
+def values(log):
+    """Every 'name = number' line of a log, by lower-case name, last value kept."""
+    found = {}
+    for name, number in VALUE.findall(log):
+        found[name.lower()] = float(number)
+    return found
+
+
+def need(found, *names):
+    """The named values, each a finite number, or SimulationFailed."""
+    result = []
+    for name in names:
+        value = found.get(name.lower())
+        if value is None or not math.isfinite(value):
+            raise SimulationFailed(f"the run printed no value for {name}")
+        result.append(value)
+    return result
+
+
+def report(name, value, digits=6):
+    """Print one figure the way signoff reads it."""
+    if not math.isfinite(value):
+        raise SimulationFailed(f"figure {name} is not a number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(function):
+    """Run a bench's main; a failed simulation ends the bench with exit code 1."""
+    try:
+        function()
+    except SimulationFailed as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
