@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A waveform or log that can't give the figure asked of it."""

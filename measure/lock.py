@@ -1,0 +1,59 @@
+"""Phase error and division ratio of the locked loop, from rising-edge times in seconds."""
+
+import numpy as np
+
+from .error import MeasurementError
+
+
+def judged(ref, other, cycles):
+    """The last cycles + 1 REF edges (cycles whole reference cycles) that other's edges bracket."""
+    ref = increasing(ref, "REF")
+    other = increasing(other, "the compared clock")
+    inside = ref[(ref >= other[0]) & (ref <= other[-1])]
+    if len(inside) < cycles + 1:
+        raise MeasurementError(f"{len(inside)} REF edges inside the compared clock's record, "
+                               f"{cycles + 1} needed for {cycles} cycles")
+    return inside[-(cycles + 1):]
+
+
+def phase_errors(ref, fb):
+    """t_FB - t_REF at every REF edge inside FB's record, pairing each with the nearest FB edge.
+
+    Positive when FB lags REF. Returns the REF edge times and the errors.
+    """
+    ref = increasing(ref, "REF")
+    fb = increasing(fb, "FB")
+    ref = ref[(ref >= fb[0]) & (ref <= fb[-1])]
+    if len(ref) == 0:
+        raise MeasurementError("no REF edge inside FB's record")
+    after = np.clip(np.searchsorted(fb, ref), 1, len(fb) - 1)
+    before = after - 1
+    nearest = np.where(fb[after] - ref < ref - fb[before], after, before)
+    return ref, fb[nearest] - ref
+
+
+def lock_error(ref, fb, cycles=16):
+    """The phase error of largest magnitude over the last cycles reference cycles, sign kept."""
+    window = judged(ref, fb, cycles)
+    _, errors = phase_errors(window, fb)
+    return errors[np.argmax(np.abs(errors))]
+
+
+def ratio(ref, ring, cycles=16):
+    """Ring (or CKOUT) cycles per reference cycle over the last cycles reference cycles.
+
+    The ring's cycle count is interpolated linearly between its edges at the window's first
+    and last REF edge.
+    """
+    window = judged(ref, ring, cycles)
+    count = np.interp(window[[0, -1]], increasing(ring, "the ring"), np.arange(len(ring)))
+    return (count[1] - count[0]) / cycles
+
+
+def increasing(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2:
+        raise MeasurementError(f"{name}: fewer than two edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name}: edge times do not increase")
+    return edges
