@@ -36,7 +36,7 @@ def lock_error(ref, fb, cycles=16):
     """The phase error of largest magnitude over the last cycles reference cycles, sign kept."""
     window = judged(ref, fb, cycles)
     _, errors = phase_errors(window, fb)
-    return errors[np.argmax(np.abs(errors))]
+    return float(errors[np.argmax(np.abs(errors))])
 
 
 def ratio(ref, ring, cycles=16):
@@ -47,7 +47,7 @@ def ratio(ref, ring, cycles=16):
     """
     window = judged(ref, ring, cycles)
     count = np.interp(window[[0, -1]], increasing(ring, "the ring"), np.arange(len(ring)))
-    return (count[1] - count[0]) / cycles
+    return float(count[1] - count[0]) / cycles
 
 
 def increasing(edges, name):

@@ -36,4 +36,4 @@ def reference_spur(edges, f_ref, cycles=16, harmonics=4):
                for h in range(1, harmonics + 1)}
     dbc = {h: 20 * np.log10(abs(c) / 2) for h, c in phasors.items()}
     worst = max(range(2, harmonics + 1), key=lambda h: dbc[h])
-    return Spur(dbc[1], complex(phasors[1]), worst, dbc[worst])
+    return Spur(float(dbc[1]), complex(phasors[1]), worst, float(dbc[worst]))

@@ -57,4 +57,4 @@ def deterministic_jitter(edges, f_ref, cycles=16):
     is random jitter.
     """
     tie = time_interval_error(edges, f_ref, cycles)
-    return np.max(tie.error) - np.min(tie.error)
+    return float(np.max(tie.error) - np.min(tie.error))
