@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 # ngspice can end a run early and still exit 0, so the log is read line by line
 FATAL = re.compile(
@@ -114,9 +115,11 @@ def report(name, value, digits=6):
 
 
 def main(function):
-    """Run a bench's main; a failed simulation ends the bench with exit code 1."""
+    """Run a bench's main; a failed simulation or measurement ends the bench with exit code 1."""
+    from measure import MeasurementError
+
     try:
         function()
-    except SimulationFailed as error:
+    except (SimulationFailed, MeasurementError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
