@@ -19,6 +19,7 @@ def body(vdd):
         measures += [
             f"meas tran rise{index} trig v(out) val={low:.5g} rise={index} targ v(out) val={high:.5g} rise={index}",
             f"meas tran fall{index} trig v(out) val={high:.5g} fall={index} targ v(out) val={low:.5g} fall={index}",
+            f"print rise{index} fall{index}",
         ]
     return f"""
 * clock through 50 ohm with 20 ps edges
