@@ -1,0 +1,442 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cp} 0 -140 0 0 0.4 0.4 {}
+C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
+N 40 -60 80 -60 {lab=VDD}
+C {iopin.sym} 160 -60 0 0 {name=p2 lab=VSS}
+N 160 -60 200 -60 {lab=VSS}
+C {ipin.sym} 280 -60 0 0 {name=p3 lab=UP}
+N 280 -60 320 -60 {lab=UP}
+C {ipin.sym} 400 -60 0 0 {name=p4 lab=UPB}
+N 400 -60 440 -60 {lab=UPB}
+C {ipin.sym} 520 -60 0 0 {name=p5 lab=DN}
+N 520 -60 560 -60 {lab=DN}
+C {ipin.sym} 640 -60 0 0 {name=p6 lab=DNB}
+N 640 -60 680 -60 {lab=DNB}
+C {iopin.sym} 760 -60 0 0 {name=p7 lab=IU}
+N 760 -60 800 -60 {lab=IU}
+C {iopin.sym} 880 -60 0 0 {name=p8 lab=DUMP}
+N 880 -60 920 -60 {lab=DUMP}
+C {iopin.sym} 1000 -60 0 0 {name=p9 lab=OUT}
+N 1000 -60 1040 -60 {lab=OUT}
+C {ipin.sym} 1120 -60 0 0 {name=p10 lab=T0}
+N 1120 -60 1160 -60 {lab=T0}
+C {ipin.sym} 1240 -60 0 0 {name=p11 lab=T1}
+N 1240 -60 1280 -60 {lab=T1}
+C {ipin.sym} 1360 -60 0 0 {name=p12 lab=T2}
+N 1360 -60 1400 -60 {lab=T2}
+C {ipin.sym} 1480 -60 0 0 {name=p13 lab=T3}
+N 1480 -60 1520 -60 {lab=T3}
+C {ipin.sym} 1600 -60 0 0 {name=p14 lab=T4}
+N 1600 -60 1640 -60 {lab=T4}
+C {ipin.sym} 1720 -60 0 0 {name=p15 lab=T5}
+N 1720 -60 1760 -60 {lab=T5}
+C {devices/nmos_lvt.sym} 100 100 0 0 {name=NIU l=40n nfin=1}
+N 120 70 160 70 {lab=IU}
+C {lab_pin.sym} 160 70 0 0 {name=l1 sig_type=std_logic lab=IU}
+N 80 100 40 100 {lab=IU}
+C {lab_pin.sym} 40 100 0 1 {name=l2 sig_type=std_logic lab=IU}
+N 120 130 160 130 {lab=VSS}
+C {lab_pin.sym} 160 130 0 0 {name=l3 sig_type=std_logic lab=VSS}
+N 120 100 160 100 {lab=VSS}
+C {lab_pin.sym} 160 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {unit diode, Iu from iref} 130 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 360 100 0 0 {name=NB0 l=40n nfin=1}
+N 380 70 420 70 {lab=BS0}
+C {lab_pin.sym} 420 70 0 0 {name=l5 sig_type=std_logic lab=BS0}
+N 340 100 300 100 {lab=IU}
+C {lab_pin.sym} 300 100 0 1 {name=l6 sig_type=std_logic lab=IU}
+N 380 130 420 130 {lab=VSS}
+C {lab_pin.sym} 420 130 0 0 {name=l7 sig_type=std_logic lab=VSS}
+N 380 100 420 100 {lab=VSS}
+C {lab_pin.sym} 420 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {nfin 1: weight of T0} 390 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 620 100 0 0 {name=NS0 l=20n nfin=1}
+N 640 70 680 70 {lab=PD}
+C {lab_pin.sym} 680 70 0 0 {name=l9 sig_type=std_logic lab=PD}
+N 600 100 560 100 {lab=T0}
+C {lab_pin.sym} 560 100 0 1 {name=l10 sig_type=std_logic lab=T0}
+N 640 130 680 130 {lab=BS0}
+C {lab_pin.sym} 680 130 0 0 {name=l11 sig_type=std_logic lab=BS0}
+N 640 100 680 100 {lab=VSS}
+C {lab_pin.sym} 680 100 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {code switch, low drop} 650 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 880 100 0 0 {name=NB1 l=40n nfin=2}
+N 900 70 940 70 {lab=BS1}
+C {lab_pin.sym} 940 70 0 0 {name=l13 sig_type=std_logic lab=BS1}
+N 860 100 820 100 {lab=IU}
+C {lab_pin.sym} 820 100 0 1 {name=l14 sig_type=std_logic lab=IU}
+N 900 130 940 130 {lab=VSS}
+C {lab_pin.sym} 940 130 0 0 {name=l15 sig_type=std_logic lab=VSS}
+N 900 100 940 100 {lab=VSS}
+C {lab_pin.sym} 940 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {nfin 2: weight of T1} 910 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1140 100 0 0 {name=NS1 l=20n nfin=1}
+N 1160 70 1200 70 {lab=PD}
+C {lab_pin.sym} 1200 70 0 0 {name=l17 sig_type=std_logic lab=PD}
+N 1120 100 1080 100 {lab=T1}
+C {lab_pin.sym} 1080 100 0 1 {name=l18 sig_type=std_logic lab=T1}
+N 1160 130 1200 130 {lab=BS1}
+C {lab_pin.sym} 1200 130 0 0 {name=l19 sig_type=std_logic lab=BS1}
+N 1160 100 1200 100 {lab=VSS}
+C {lab_pin.sym} 1200 100 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {code switch, low drop} 1170 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1400 100 0 0 {name=NB2 l=40n nfin=4}
+N 1420 70 1460 70 {lab=BS2}
+C {lab_pin.sym} 1460 70 0 0 {name=l21 sig_type=std_logic lab=BS2}
+N 1380 100 1340 100 {lab=IU}
+C {lab_pin.sym} 1340 100 0 1 {name=l22 sig_type=std_logic lab=IU}
+N 1420 130 1460 130 {lab=VSS}
+C {lab_pin.sym} 1460 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
+N 1420 100 1460 100 {lab=VSS}
+C {lab_pin.sym} 1460 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {nfin 4: weight of T2} 1430 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1660 100 0 0 {name=NS2 l=20n nfin=1}
+N 1680 70 1720 70 {lab=PD}
+C {lab_pin.sym} 1720 70 0 0 {name=l25 sig_type=std_logic lab=PD}
+N 1640 100 1600 100 {lab=T2}
+C {lab_pin.sym} 1600 100 0 1 {name=l26 sig_type=std_logic lab=T2}
+N 1680 130 1720 130 {lab=BS2}
+C {lab_pin.sym} 1720 130 0 0 {name=l27 sig_type=std_logic lab=BS2}
+N 1680 100 1720 100 {lab=VSS}
+C {lab_pin.sym} 1720 100 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {code switch, low drop} 1690 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1920 100 0 0 {name=NB3 l=40n nfin=8}
+N 1940 70 1980 70 {lab=BS3}
+C {lab_pin.sym} 1980 70 0 0 {name=l29 sig_type=std_logic lab=BS3}
+N 1900 100 1860 100 {lab=IU}
+C {lab_pin.sym} 1860 100 0 1 {name=l30 sig_type=std_logic lab=IU}
+N 1940 130 1980 130 {lab=VSS}
+C {lab_pin.sym} 1980 130 0 0 {name=l31 sig_type=std_logic lab=VSS}
+N 1940 100 1980 100 {lab=VSS}
+C {lab_pin.sym} 1980 100 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {nfin 8: weight of T3} 1950 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 100 300 0 0 {name=NS3 l=20n nfin=2}
+N 120 270 160 270 {lab=PD}
+C {lab_pin.sym} 160 270 0 0 {name=l33 sig_type=std_logic lab=PD}
+N 80 300 40 300 {lab=T3}
+C {lab_pin.sym} 40 300 0 1 {name=l34 sig_type=std_logic lab=T3}
+N 120 330 160 330 {lab=BS3}
+C {lab_pin.sym} 160 330 0 0 {name=l35 sig_type=std_logic lab=BS3}
+N 120 300 160 300 {lab=VSS}
+C {lab_pin.sym} 160 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {code switch, low drop} 130 340 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 360 300 0 0 {name=NB4 l=40n nfin=16}
+N 380 270 420 270 {lab=BS4}
+C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=BS4}
+N 340 300 300 300 {lab=IU}
+C {lab_pin.sym} 300 300 0 1 {name=l38 sig_type=std_logic lab=IU}
+N 380 330 420 330 {lab=VSS}
+C {lab_pin.sym} 420 330 0 0 {name=l39 sig_type=std_logic lab=VSS}
+N 380 300 420 300 {lab=VSS}
+C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {nfin 16: weight of T4} 390 340 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 620 300 0 0 {name=NS4 l=20n nfin=4}
+N 640 270 680 270 {lab=PD}
+C {lab_pin.sym} 680 270 0 0 {name=l41 sig_type=std_logic lab=PD}
+N 600 300 560 300 {lab=T4}
+C {lab_pin.sym} 560 300 0 1 {name=l42 sig_type=std_logic lab=T4}
+N 640 330 680 330 {lab=BS4}
+C {lab_pin.sym} 680 330 0 0 {name=l43 sig_type=std_logic lab=BS4}
+N 640 300 680 300 {lab=VSS}
+C {lab_pin.sym} 680 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {code switch, low drop} 650 340 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 880 300 0 0 {name=NB5 l=40n nfin=32}
+N 900 270 940 270 {lab=BS5}
+C {lab_pin.sym} 940 270 0 0 {name=l45 sig_type=std_logic lab=BS5}
+N 860 300 820 300 {lab=IU}
+C {lab_pin.sym} 820 300 0 1 {name=l46 sig_type=std_logic lab=IU}
+N 900 330 940 330 {lab=VSS}
+C {lab_pin.sym} 940 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
+N 900 300 940 300 {lab=VSS}
+C {lab_pin.sym} 940 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {nfin 32: weight of T5} 910 340 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1140 300 0 0 {name=NS5 l=20n nfin=8}
+N 1160 270 1200 270 {lab=PD}
+C {lab_pin.sym} 1200 270 0 0 {name=l49 sig_type=std_logic lab=PD}
+N 1120 300 1080 300 {lab=T5}
+C {lab_pin.sym} 1080 300 0 1 {name=l50 sig_type=std_logic lab=T5}
+N 1160 330 1200 330 {lab=BS5}
+C {lab_pin.sym} 1200 330 0 0 {name=l51 sig_type=std_logic lab=BS5}
+N 1160 300 1200 300 {lab=VSS}
+C {lab_pin.sym} 1200 300 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {code switch, low drop} 1170 340 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1400 300 0 0 {name=NPD1 l=20n nfin=32}
+N 1420 270 1460 270 {lab=PD}
+C {lab_pin.sym} 1460 270 0 0 {name=l53 sig_type=std_logic lab=PD}
+N 1380 300 1340 300 {lab=PD}
+C {lab_pin.sym} 1340 300 0 1 {name=l54 sig_type=std_logic lab=PD}
+N 1420 330 1460 330 {lab=PDm}
+C {lab_pin.sym} 1460 330 0 0 {name=l55 sig_type=std_logic lab=PDm}
+N 1420 300 1460 300 {lab=VDD}
+C {lab_pin.sym} 1460 300 0 0 {name=l56 sig_type=std_logic lab=VDD}
+T {code current diode, stacked for output resistance} 1430 340 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1660 300 0 0 {name=NPD2 l=20n nfin=32}
+N 1680 270 1720 270 {lab=PDm}
+C {lab_pin.sym} 1720 270 0 0 {name=l57 sig_type=std_logic lab=PDm}
+N 1640 300 1600 300 {lab=PD}
+C {lab_pin.sym} 1600 300 0 1 {name=l58 sig_type=std_logic lab=PD}
+N 1680 330 1720 330 {lab=VDD}
+C {lab_pin.sym} 1720 330 0 0 {name=l59 sig_type=std_logic lab=VDD}
+N 1680 300 1720 300 {lab=VDD}
+C {lab_pin.sym} 1720 300 0 0 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/pmos_lvt.sym} 1920 300 0 0 {name=NPU1 l=20n nfin=32}
+N 1940 270 1980 270 {lab=SU}
+C {lab_pin.sym} 1980 270 0 0 {name=l61 sig_type=std_logic lab=SU}
+N 1900 300 1860 300 {lab=PD}
+C {lab_pin.sym} 1860 300 0 1 {name=l62 sig_type=std_logic lab=PD}
+N 1940 330 1980 330 {lab=PUm}
+C {lab_pin.sym} 1980 330 0 0 {name=l63 sig_type=std_logic lab=PUm}
+N 1940 300 1980 300 {lab=VDD}
+C {lab_pin.sym} 1980 300 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {up source 1:1, stacked like the diode} 1950 340 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 100 500 0 0 {name=NPU2 l=20n nfin=32}
+N 120 470 160 470 {lab=PUm}
+C {lab_pin.sym} 160 470 0 0 {name=l65 sig_type=std_logic lab=PUm}
+N 80 500 40 500 {lab=PD}
+C {lab_pin.sym} 40 500 0 1 {name=l66 sig_type=std_logic lab=PD}
+N 120 530 160 530 {lab=VDD}
+C {lab_pin.sym} 160 530 0 0 {name=l67 sig_type=std_logic lab=VDD}
+N 120 500 160 500 {lab=VDD}
+C {lab_pin.sym} 160 500 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {devices/pmos_lvt.sym} 360 500 0 0 {name=NPN1 l=20n nfin=32}
+N 380 470 420 470 {lab=ND}
+C {lab_pin.sym} 420 470 0 0 {name=l69 sig_type=std_logic lab=ND}
+N 340 500 300 500 {lab=PD}
+C {lab_pin.sym} 300 500 0 1 {name=l70 sig_type=std_logic lab=PD}
+N 380 530 420 530 {lab=PNm}
+C {lab_pin.sym} 420 530 0 0 {name=l71 sig_type=std_logic lab=PNm}
+N 380 500 420 500 {lab=VDD}
+C {lab_pin.sym} 420 500 0 0 {name=l72 sig_type=std_logic lab=VDD}
+T {copy for the down diode} 390 540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 620 500 0 0 {name=NPN2 l=20n nfin=32}
+N 640 470 680 470 {lab=PNm}
+C {lab_pin.sym} 680 470 0 0 {name=l73 sig_type=std_logic lab=PNm}
+N 600 500 560 500 {lab=PD}
+C {lab_pin.sym} 560 500 0 1 {name=l74 sig_type=std_logic lab=PD}
+N 640 530 680 530 {lab=VDD}
+C {lab_pin.sym} 680 530 0 0 {name=l75 sig_type=std_logic lab=VDD}
+N 640 500 680 500 {lab=VDD}
+C {lab_pin.sym} 680 500 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {devices/nmos_lvt.sym} 880 500 0 0 {name=NND1 l=20n nfin=32}
+N 900 470 940 470 {lab=ND}
+C {lab_pin.sym} 940 470 0 0 {name=l77 sig_type=std_logic lab=ND}
+N 860 500 820 500 {lab=ND}
+C {lab_pin.sym} 820 500 0 1 {name=l78 sig_type=std_logic lab=ND}
+N 900 530 940 530 {lab=NDm}
+C {lab_pin.sym} 940 530 0 0 {name=l79 sig_type=std_logic lab=NDm}
+N 900 500 940 500 {lab=VSS}
+C {lab_pin.sym} 940 500 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {down diode, stacked} 910 540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1140 500 0 0 {name=NND2 l=20n nfin=32}
+N 1160 470 1200 470 {lab=NDm}
+C {lab_pin.sym} 1200 470 0 0 {name=l81 sig_type=std_logic lab=NDm}
+N 1120 500 1080 500 {lab=ND}
+C {lab_pin.sym} 1080 500 0 1 {name=l82 sig_type=std_logic lab=ND}
+N 1160 530 1200 530 {lab=VSS}
+C {lab_pin.sym} 1200 530 0 0 {name=l83 sig_type=std_logic lab=VSS}
+N 1160 500 1200 500 {lab=VSS}
+C {lab_pin.sym} 1200 500 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/nmos_lvt.sym} 1400 500 0 0 {name=NNS1 l=20n nfin=32}
+N 1420 470 1460 470 {lab=SD}
+C {lab_pin.sym} 1460 470 0 0 {name=l85 sig_type=std_logic lab=SD}
+N 1380 500 1340 500 {lab=ND}
+C {lab_pin.sym} 1340 500 0 1 {name=l86 sig_type=std_logic lab=ND}
+N 1420 530 1460 530 {lab=NSm}
+C {lab_pin.sym} 1460 530 0 0 {name=l87 sig_type=std_logic lab=NSm}
+N 1420 500 1460 500 {lab=VSS}
+C {lab_pin.sym} 1460 500 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {down source 1:1} 1430 540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1660 500 0 0 {name=NNS2 l=20n nfin=32}
+N 1680 470 1720 470 {lab=NSm}
+C {lab_pin.sym} 1720 470 0 0 {name=l89 sig_type=std_logic lab=NSm}
+N 1640 500 1600 500 {lab=ND}
+C {lab_pin.sym} 1600 500 0 1 {name=l90 sig_type=std_logic lab=ND}
+N 1680 530 1720 530 {lab=VSS}
+C {lab_pin.sym} 1720 530 0 0 {name=l91 sig_type=std_logic lab=VSS}
+N 1680 500 1720 500 {lab=VSS}
+C {lab_pin.sym} 1720 500 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {devices/pmos_lvt.sym} 1920 500 0 0 {name=NSUO l=20n nfin=4}
+N 1940 470 1980 470 {lab=OUT}
+C {lab_pin.sym} 1980 470 0 0 {name=l93 sig_type=std_logic lab=OUT}
+N 1900 500 1860 500 {lab=UPB}
+C {lab_pin.sym} 1860 500 0 1 {name=l94 sig_type=std_logic lab=UPB}
+N 1940 530 1980 530 {lab=SU}
+C {lab_pin.sym} 1980 530 0 0 {name=l95 sig_type=std_logic lab=SU}
+N 1940 500 1980 500 {lab=VDD}
+C {lab_pin.sym} 1980 500 0 0 {name=l96 sig_type=std_logic lab=VDD}
+T {steer up current to OUT} 1950 540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 100 700 0 0 {name=NSUD l=20n nfin=4}
+N 120 670 160 670 {lab=DUMP}
+C {lab_pin.sym} 160 670 0 0 {name=l97 sig_type=std_logic lab=DUMP}
+N 80 700 40 700 {lab=UP}
+C {lab_pin.sym} 40 700 0 1 {name=l98 sig_type=std_logic lab=UP}
+N 120 730 160 730 {lab=SU}
+C {lab_pin.sym} 160 730 0 0 {name=l99 sig_type=std_logic lab=SU}
+N 120 700 160 700 {lab=VDD}
+C {lab_pin.sym} 160 700 0 0 {name=l100 sig_type=std_logic lab=VDD}
+T {idle up current to DUMP} 130 740 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 360 700 0 0 {name=NSDO l=20n nfin=4}
+N 380 670 420 670 {lab=OUT}
+C {lab_pin.sym} 420 670 0 0 {name=l101 sig_type=std_logic lab=OUT}
+N 340 700 300 700 {lab=DN}
+C {lab_pin.sym} 300 700 0 1 {name=l102 sig_type=std_logic lab=DN}
+N 380 730 420 730 {lab=SD}
+C {lab_pin.sym} 420 730 0 0 {name=l103 sig_type=std_logic lab=SD}
+N 380 700 420 700 {lab=VSS}
+C {lab_pin.sym} 420 700 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {steer down current from OUT} 390 740 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 620 700 0 0 {name=NSDD l=20n nfin=4}
+N 640 670 680 670 {lab=DUMP}
+C {lab_pin.sym} 680 670 0 0 {name=l105 sig_type=std_logic lab=DUMP}
+N 600 700 560 700 {lab=DNB}
+C {lab_pin.sym} 560 700 0 1 {name=l106 sig_type=std_logic lab=DNB}
+N 640 730 680 730 {lab=SD}
+C {lab_pin.sym} 680 730 0 0 {name=l107 sig_type=std_logic lab=SD}
+N 640 700 680 700 {lab=VSS}
+C {lab_pin.sym} 680 700 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {idle down current from DUMP} 650 740 0 0 0.15 0.15 {}
+C {capa.sym} 880 700 0 0 {name=Cw_IU m=1 value=\{cw\}}
+N 880 670 880 650 {lab=IU}
+C {lab_pin.sym} 880 650 0 0 {name=l109 sig_type=std_logic lab=IU}
+N 880 730 880 750 {lab=VSS}
+C {lab_pin.sym} 880 750 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 700 0 0 {name=Cw_BS0 m=1 value=\{cw\}}
+N 1140 670 1140 650 {lab=BS0}
+C {lab_pin.sym} 1140 650 0 0 {name=l111 sig_type=std_logic lab=BS0}
+N 1140 730 1140 750 {lab=VSS}
+C {lab_pin.sym} 1140 750 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 700 0 0 {name=Cw_PD m=1 value=\{cw\}}
+N 1400 670 1400 650 {lab=PD}
+C {lab_pin.sym} 1400 650 0 0 {name=l113 sig_type=std_logic lab=PD}
+N 1400 730 1400 750 {lab=VSS}
+C {lab_pin.sym} 1400 750 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 700 0 0 {name=Cw_T0 m=1 value=\{cw\}}
+N 1660 670 1660 650 {lab=T0}
+C {lab_pin.sym} 1660 650 0 0 {name=l115 sig_type=std_logic lab=T0}
+N 1660 730 1660 750 {lab=VSS}
+C {lab_pin.sym} 1660 750 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 700 0 0 {name=Cw_BS1 m=1 value=\{cw\}}
+N 1920 670 1920 650 {lab=BS1}
+C {lab_pin.sym} 1920 650 0 0 {name=l117 sig_type=std_logic lab=BS1}
+N 1920 730 1920 750 {lab=VSS}
+C {lab_pin.sym} 1920 750 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 900 0 0 {name=Cw_T1 m=1 value=\{cw\}}
+N 100 870 100 850 {lab=T1}
+C {lab_pin.sym} 100 850 0 0 {name=l119 sig_type=std_logic lab=T1}
+N 100 930 100 950 {lab=VSS}
+C {lab_pin.sym} 100 950 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 900 0 0 {name=Cw_BS2 m=1 value=\{cw\}}
+N 360 870 360 850 {lab=BS2}
+C {lab_pin.sym} 360 850 0 0 {name=l121 sig_type=std_logic lab=BS2}
+N 360 930 360 950 {lab=VSS}
+C {lab_pin.sym} 360 950 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 900 0 0 {name=Cw_T2 m=1 value=\{cw\}}
+N 620 870 620 850 {lab=T2}
+C {lab_pin.sym} 620 850 0 0 {name=l123 sig_type=std_logic lab=T2}
+N 620 930 620 950 {lab=VSS}
+C {lab_pin.sym} 620 950 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 900 0 0 {name=Cw_BS3 m=1 value=\{cw\}}
+N 880 870 880 850 {lab=BS3}
+C {lab_pin.sym} 880 850 0 0 {name=l125 sig_type=std_logic lab=BS3}
+N 880 930 880 950 {lab=VSS}
+C {lab_pin.sym} 880 950 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 900 0 0 {name=Cw_T3 m=1 value=\{cw\}}
+N 1140 870 1140 850 {lab=T3}
+C {lab_pin.sym} 1140 850 0 0 {name=l127 sig_type=std_logic lab=T3}
+N 1140 930 1140 950 {lab=VSS}
+C {lab_pin.sym} 1140 950 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 900 0 0 {name=Cw_BS4 m=1 value=\{cw\}}
+N 1400 870 1400 850 {lab=BS4}
+C {lab_pin.sym} 1400 850 0 0 {name=l129 sig_type=std_logic lab=BS4}
+N 1400 930 1400 950 {lab=VSS}
+C {lab_pin.sym} 1400 950 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 900 0 0 {name=Cw_T4 m=1 value=\{cw\}}
+N 1660 870 1660 850 {lab=T4}
+C {lab_pin.sym} 1660 850 0 0 {name=l131 sig_type=std_logic lab=T4}
+N 1660 930 1660 950 {lab=VSS}
+C {lab_pin.sym} 1660 950 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 900 0 0 {name=Cw_BS5 m=1 value=\{cw\}}
+N 1920 870 1920 850 {lab=BS5}
+C {lab_pin.sym} 1920 850 0 0 {name=l133 sig_type=std_logic lab=BS5}
+N 1920 930 1920 950 {lab=VSS}
+C {lab_pin.sym} 1920 950 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1100 0 0 {name=Cw_T5 m=1 value=\{cw\}}
+N 100 1070 100 1050 {lab=T5}
+C {lab_pin.sym} 100 1050 0 0 {name=l135 sig_type=std_logic lab=T5}
+N 100 1130 100 1150 {lab=VSS}
+C {lab_pin.sym} 100 1150 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1100 0 0 {name=Cw_PDm m=1 value=\{cw\}}
+N 360 1070 360 1050 {lab=PDm}
+C {lab_pin.sym} 360 1050 0 0 {name=l137 sig_type=std_logic lab=PDm}
+N 360 1130 360 1150 {lab=VSS}
+C {lab_pin.sym} 360 1150 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1100 0 0 {name=Cw_SU m=1 value=\{cw\}}
+N 620 1070 620 1050 {lab=SU}
+C {lab_pin.sym} 620 1050 0 0 {name=l139 sig_type=std_logic lab=SU}
+N 620 1130 620 1150 {lab=VSS}
+C {lab_pin.sym} 620 1150 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1100 0 0 {name=Cw_PUm m=1 value=\{cw\}}
+N 880 1070 880 1050 {lab=PUm}
+C {lab_pin.sym} 880 1050 0 0 {name=l141 sig_type=std_logic lab=PUm}
+N 880 1130 880 1150 {lab=VSS}
+C {lab_pin.sym} 880 1150 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1100 0 0 {name=Cw_ND m=1 value=\{cw\}}
+N 1140 1070 1140 1050 {lab=ND}
+C {lab_pin.sym} 1140 1050 0 0 {name=l143 sig_type=std_logic lab=ND}
+N 1140 1130 1140 1150 {lab=VSS}
+C {lab_pin.sym} 1140 1150 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1100 0 0 {name=Cw_PNm m=1 value=\{cw\}}
+N 1400 1070 1400 1050 {lab=PNm}
+C {lab_pin.sym} 1400 1050 0 0 {name=l145 sig_type=std_logic lab=PNm}
+N 1400 1130 1400 1150 {lab=VSS}
+C {lab_pin.sym} 1400 1150 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1100 0 0 {name=Cw_NDm m=1 value=\{cw\}}
+N 1660 1070 1660 1050 {lab=NDm}
+C {lab_pin.sym} 1660 1050 0 0 {name=l147 sig_type=std_logic lab=NDm}
+N 1660 1130 1660 1150 {lab=VSS}
+C {lab_pin.sym} 1660 1150 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1100 0 0 {name=Cw_SD m=1 value=\{cw\}}
+N 1920 1070 1920 1050 {lab=SD}
+C {lab_pin.sym} 1920 1050 0 0 {name=l149 sig_type=std_logic lab=SD}
+N 1920 1130 1920 1150 {lab=VSS}
+C {lab_pin.sym} 1920 1150 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1300 0 0 {name=Cw_NSm m=1 value=\{cw\}}
+N 100 1270 100 1250 {lab=NSm}
+C {lab_pin.sym} 100 1250 0 0 {name=l151 sig_type=std_logic lab=NSm}
+N 100 1330 100 1350 {lab=VSS}
+C {lab_pin.sym} 100 1350 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1300 0 0 {name=Cw_OUT m=1 value=\{cw\}}
+N 360 1270 360 1250 {lab=OUT}
+C {lab_pin.sym} 360 1250 0 0 {name=l153 sig_type=std_logic lab=OUT}
+N 360 1330 360 1350 {lab=VSS}
+C {lab_pin.sym} 360 1350 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1300 0 0 {name=Cw_UPB m=1 value=\{cw\}}
+N 620 1270 620 1250 {lab=UPB}
+C {lab_pin.sym} 620 1250 0 0 {name=l155 sig_type=std_logic lab=UPB}
+N 620 1330 620 1350 {lab=VSS}
+C {lab_pin.sym} 620 1350 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1300 0 0 {name=Cw_DUMP m=1 value=\{cw\}}
+N 880 1270 880 1250 {lab=DUMP}
+C {lab_pin.sym} 880 1250 0 0 {name=l157 sig_type=std_logic lab=DUMP}
+N 880 1330 880 1350 {lab=VSS}
+C {lab_pin.sym} 880 1350 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1300 0 0 {name=Cw_UP m=1 value=\{cw\}}
+N 1140 1270 1140 1250 {lab=UP}
+C {lab_pin.sym} 1140 1250 0 0 {name=l159 sig_type=std_logic lab=UP}
+N 1140 1330 1140 1350 {lab=VSS}
+C {lab_pin.sym} 1140 1350 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1300 0 0 {name=Cw_DN m=1 value=\{cw\}}
+N 1400 1270 1400 1250 {lab=DN}
+C {lab_pin.sym} 1400 1250 0 0 {name=l161 sig_type=std_logic lab=DN}
+N 1400 1330 1400 1350 {lab=VSS}
+C {lab_pin.sym} 1400 1350 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1300 0 0 {name=Cw_DNB m=1 value=\{cw\}}
+N 1660 1270 1660 1250 {lab=DNB}
+C {lab_pin.sym} 1660 1250 0 0 {name=l163 sig_type=std_logic lab=DNB}
+N 1660 1330 1660 1350 {lab=VSS}
+C {lab_pin.sym} 1660 1350 0 0 {name=l164 sig_type=std_logic lab=VSS}
