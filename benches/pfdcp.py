@@ -17,7 +17,7 @@ START = 1e-9
 CODE = 32
 SIGMA_ONE_FIN = 0.012
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
-TRIM_BITS = 5
+TRIM_BITS = 6
 COARSE = [15.0, 16.5, 18.0, 19.5, 21.0, 22.5]
 FINE_STEPS = 5
 WARM = 1
@@ -73,7 +73,7 @@ def transient(netlist, name, offsets, trim):
     stop = START + len(offsets) * PERIOD
     body = circuit(CODE, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd/2}} v(C1N)={{vdd/2}} v(VCTRL)={{vdd/2}}
-.option method=trap rshunt=1e9 gminsteps=0
+.option method=trap rshunt=1e9 gminsteps=0 abstol=1e-11 chgtol=1e-16
 .control
 tran 0.5p {stop:.6e} 0 4p
 wrdata {name}.dat i(Vpump) v(INWIN)
@@ -193,17 +193,26 @@ echo bench_run_complete
 
 
 def trim_code(netlist, vdd):
-    """The code that puts the seed-free window nearest the middle of its limits, from the two end codes."""
+    """The code that puts the seed-free window nearest the middle of its limits: both end codes, then one secant step."""
     top = 2 ** TRIM_BITS - 1
-    widths = []
-    for code in (0, top):
-        _, edges = measure(netlist, f"trim{code}", code, vdd)
-        widths.append((edges[1] + edges[-1]) / 2)
     target = (WINDOW_LOW + WINDOW_HIGH) / 2
-    if widths[1] == widths[0]:
-        raise spicerun.SimulationFailed("the window does not move with the trim code")
-    code = round((target - widths[0]) / (widths[1] - widths[0]) * top)
-    return min(max(code, 0), top)
+
+    def width(code):
+        _, edges = measure(netlist, f"trim{code}", code, vdd)
+        return (edges[1] + edges[-1]) / 2
+
+    points = [(0, width(0)), (top, width(top))]
+    for _ in range(1):
+        (code_a, width_a), (code_b, width_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+        if width_a == width_b:
+            raise spicerun.SimulationFailed("the window does not move with the trim code")
+        guess = min(max(round(code_a + (target - width_a) * (code_b - code_a) / (width_b - width_a)), 0), top)
+        if guess in dict(points):
+            break
+        points.append((guess, width(guess)))
+    (code_a, width_a), (code_b, width_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    guess = code_a + (target - width_a) * (code_b - code_a) / (width_b - width_a) if width_a != width_b else code_a
+    return min(max(round(guess), 0), top)
 
 
 def main():
