@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {cp} 0 -140 0 0 0.4 0.4 {}
+T {IU: diode NIU; iref sources the unit current Iu into it.} 400 -150 0 0 0.2 0.2 {}
+T {Icp = code x Iu, code = T5..T0 from 15 to 60. Idle current goes to DUMP, held at OUT by cpamp.} 400 -125 0 0 0.2 0.2 {}
+T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -100 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
 C {iopin.sym} 160 -60 0 0 {name=p2 lab=VSS}

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {cpamp} 0 -140 0 0 0.4 0.4 {}
+T {Two five-transistor amplifiers in parallel, NMOS and PMOS pairs, cover 0.25..0.75 VDD.} 400 -150 0 0 0.2 0.2 {}
+T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -125 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
 C {iopin.sym} 160 -60 0 0 {name=p2 lab=VSS}

@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {iref} 0 -140 0 0 0.4 0.4 {}
+T {IU sources Iu = VDD/(4 Rb) into the pump diode at IU (cp), so Icp R1 holds over R.} 400 -150 0 0 0.2 0.2 {}
+T {The amplifier holds X at the divider's 3/4 VDD; NM passes the current down to IU.} 400 -125 0 0 0.2 0.2 {}
+T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -100 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
 C {iopin.sym} 160 -60 0 0 {name=p2 lab=VSS}

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {lf} 0 -140 0 0 0.4 0.4 {}
+T {R1-C1 zero with C1N brought out for precharge, C2 at IN, R3-C3 pole to VCTRL.} 400 -150 0 0 0.2 0.2 {}
+T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -125 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=IN}
 N 40 -60 80 -60 {lab=IN}
 C {iopin.sym} 160 -60 0 0 {name=p2 lab=C1N}

@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {pfd} 0 -140 0 0 0.4 0.4 {}
+T {Both flops set on a rising input and clear on RST; RSTN low holds RST high.} 400 -150 0 0 0.2 0.2 {}
+T {Reset delay NAND, NAND, two inverters: 40 ps of overlap at tt, above the pump switch turn-on.} 400 -125 0 0 0.2 0.2 {}
+T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -100 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
 C {iopin.sym} 160 -60 0 0 {name=p2 lab=VSS}

@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {pwd} 0 -140 0 0 0.4 0.4 {}
+T {INWIN is high when each pulse starts within the window of the other; the flops sample once a cycle.} 400 -150 0 0 0.2 0.2 {}
+T {W5..W0 trim the window: each high bit adds its load to the clock path. No calibration sets it yet.} 400 -125 0 0 0.2 0.2 {}
+T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -100 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
 C {iopin.sym} 160 -60 0 0 {name=p2 lab=VSS}
