@@ -8,6 +8,33 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
 
 ## PFD, pump and phase window (pfd, cp, cpamp, lf, pwd, iref)
 
+- **PFD has no operating point.** Symptom: ngspice found no DC solution with RSTN high (NaN on every
+  PFD node). Cause: with both inputs low the output node Y of each flop floats, and the reset loop
+  through UP, DN and RST has no stable state. Fix: the bench holds RSTN low from time zero and
+  releases it 0.5 ns before the first edge, as calibration does. Run: pfdcp, tt, first transient.
+- **Trim varactors stop the operating point.** Symptom: the pwd's MOS varactors (gate on the delay
+  node, drain and source on the trim bit) gave singular-matrix warnings and no DC solution. Cause:
+  ten drain-source-shorted devices on two nodes; each alone converged. Fix: an NMOS switch in series
+  with an ideal capacitor per bit. Run: pfdcp, tt, operating point.
+- **Pump amplifier starved at mid-rail.** Symptom: DUMP sat 50 mV under IN at VMID and drifted over
+  the first cycles, so the pump charge per cycle did not follow the offset. Cause: with nfin 4
+  input pairs both tails were in triode at 0.35 V. Fix: nfin 8 pairs in weak inversion and 10 uA
+  tails; the unloaded offset is now within 6 mV over 0.25..0.75 VDD. Run: pfdcp, tt, DC sweep.
+- **Reference current 9% low.** Symptom: X settled 16 mV above its 3/4 VDD reference. Cause: as a
+  PMOS follower the output device put the amplifier output at 0.29 V, with the input pair in
+  triode. Fix: an NMOS device with its drain at X, so the amplifier output sits near 0.52 V; the
+  error is now 5 mV (Iu 3% low). Run: pfdcp, tt, operating point.
+- **Window too wide and not trimmable.** Symptom: the window was 19.4 ps at tt and 20.6 to 21.1 ps
+  at ss with no trim load, against 17 to 20 ps. Cause: the flop and the delay line's fixed stages
+  add to the trimmed delay. Fix: a two-inverter delay in the data path cancels part of the fixed
+  delay, and a 6-bit switched load (W5..W0) spans 13.6 ps (ss, code 0) to 23.9 ps (ff, code 63).
+  Runs: pfdcp, tt, ss and ff, seed-free.
+- **Pump UP/DN mismatch over VCTRL not met.** Symptom: 25% (tt) and 41% (ss) worst mismatch over
+  0.25..0.75 VDD at code 32, 5% at VMID. Cause: at 0.7 V the stacked sources and switch leave
+  under 0.18 V across the UP source at 0.75 VDD (and the DN source at 0.25 VDD), so each leaves
+  saturation at its end. Not fixed: a replica branch with an amplifier setting the DN gate, so
+  that DN follows UP at the output voltage, is the planned change. Run: pfdcp, tt and ss, DC sweep.
+
 ## Bias, forcing and output buffer (bias, vforce, outbuf)
 
 ## Loop (pll_top)
