@@ -82,8 +82,21 @@ echo bench_run_complete
 """
 
 
+def precharge_body(vdd):
+    """Each precharged node on its own, pushed by +-10 uA: the slope is its path to VMID."""
+    lines = [f"vdd vdd 0 {vdd}", f"vcal cal 0 {vdd}", f"vpre pre 0 {vdd}", "vs1 s1 0 0", f"vs0 s0 0 {vdd}",
+             "xforce vdd 0 vctrl vtune in c1n cal pre s1 s0 vforce", "cvtune vtune 0 30f",
+             "ipush_in 0 in 0", "ipush_c1n 0 c1n 0", "ipush_vctrl 0 vctrl 0", ".control"]
+    for node in ("in", "c1n", "vctrl"):
+        lines += [f"dc ipush_{node} -10u 10u 20u",
+                  f"let path_{node} = (v({node})[1] - v({node})[0]) / 20u", f"print path_{node}"]
+    return "\n".join(lines + ["echo bench_run_complete", ".endc"])
+
+
 def bench():
     vdd = corner()["vdd"]
+    paths = values(run(deck("vforce: precharge paths", precharge_body(vdd)), "precharge"))
+    report("precharge_ohm", max(need(paths, "path_in", "path_c1n", "path_vctrl")))
     found = values(run(deck("vforce: forced levels and loop closing", body(vdd)), "vforce"))
     errors, settles = [], []
     for name, share, _, _ in LEVELS:

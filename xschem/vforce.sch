@@ -114,7 +114,7 @@ C {lab_pin.sym} 240 250 0 1 {name=l130 sig_type=std_logic lab=VDD}
 N 240 200 260 200 {lab=VDD}
 C {lab_pin.sym} 260 200 0 1 {name=l131 sig_type=std_logic lab=VDD}
 T {nfin 2: light input load} 180 260 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 440 200 0 0 {name=N9 l=20n nfin=8}
+C {devices/nmos_lvt.sym} 440 200 0 0 {name=N9 l=20n nfin=16}
 N 460 170 460 150 {lab=PREON}
 C {lab_pin.sym} 460 150 0 1 {name=l132 sig_type=std_logic lab=PREON}
 N 420 200 400 200 {lab=PREX}
@@ -123,8 +123,8 @@ N 460 230 460 250 {lab=VSS}
 C {lab_pin.sym} 460 250 0 1 {name=l134 sig_type=std_logic lab=VSS}
 N 460 200 480 200 {lab=VSS}
 C {lab_pin.sym} 480 200 0 1 {name=l135 sig_type=std_logic lab=VSS}
-T {nfin 8: drives the precharge switches} 400 260 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 660 200 0 0 {name=N10 l=20n nfin=8}
+T {nfin 16: drives the precharge switches} 400 260 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 660 200 0 0 {name=N10 l=20n nfin=16}
 N 680 170 680 150 {lab=PREON}
 C {lab_pin.sym} 680 150 0 1 {name=l136 sig_type=std_logic lab=PREON}
 N 640 200 620 200 {lab=PREX}
@@ -133,8 +133,8 @@ N 680 230 680 250 {lab=VDD}
 C {lab_pin.sym} 680 250 0 1 {name=l138 sig_type=std_logic lab=VDD}
 N 680 200 700 200 {lab=VDD}
 C {lab_pin.sym} 700 200 0 1 {name=l139 sig_type=std_logic lab=VDD}
-T {nfin 8: drives the precharge switches} 620 260 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 880 200 0 0 {name=N11 l=20n nfin=8}
+T {nfin 16: drives the precharge switches} 620 260 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 880 200 0 0 {name=N11 l=20n nfin=16}
 N 900 170 900 150 {lab=PREOFF}
 C {lab_pin.sym} 900 150 0 1 {name=l140 sig_type=std_logic lab=PREOFF}
 N 860 200 840 200 {lab=PREON}
@@ -143,8 +143,8 @@ N 900 230 900 250 {lab=VSS}
 C {lab_pin.sym} 900 250 0 1 {name=l142 sig_type=std_logic lab=VSS}
 N 900 200 920 200 {lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l143 sig_type=std_logic lab=VSS}
-T {nfin 8: drives the precharge switches} 840 260 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1100 200 0 0 {name=N12 l=20n nfin=8}
+T {nfin 16: drives the precharge switches} 840 260 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1100 200 0 0 {name=N12 l=20n nfin=16}
 N 1120 170 1120 150 {lab=PREOFF}
 C {lab_pin.sym} 1120 150 0 1 {name=l144 sig_type=std_logic lab=PREOFF}
 N 1080 200 1060 200 {lab=PREON}
@@ -153,7 +153,7 @@ N 1120 230 1120 250 {lab=VDD}
 C {lab_pin.sym} 1120 250 0 1 {name=l146 sig_type=std_logic lab=VDD}
 N 1120 200 1140 200 {lab=VDD}
 C {lab_pin.sym} 1140 200 0 1 {name=l147 sig_type=std_logic lab=VDD}
-T {nfin 8: drives the precharge switches} 1060 260 0 0 0.2 0.2 {}
+T {nfin 16: drives the precharge switches} 1060 260 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 0 400 0 0 {name=N13 l=20n nfin=1}
 N 20 370 20 350 {lab=S1B}
 C {lab_pin.sym} 20 350 0 1 {name=l148 sig_type=std_logic lab=S1B}
@@ -550,7 +550,7 @@ C {lab_pin.sym} 1120 1650 0 1 {name=l302 sig_type=std_logic lab=VTUNE}
 N 1120 1600 1140 1600 {lab=VDD}
 C {lab_pin.sym} 1140 1600 0 1 {name=l303 sig_type=std_logic lab=VDD}
 T {nfin 8: 1k, pole far above the loop} 1060 1660 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 0 1800 0 0 {name=N49 l=20n nfin=88}
+C {devices/pmos_lvt.sym} 0 1800 0 0 {name=N49 l=20n nfin=176}
 N 20 1770 20 1750 {lab=PTOP}
 C {lab_pin.sym} 20 1750 0 1 {name=l304 sig_type=std_logic lab=PTOP}
 N -20 1800 -40 1800 {lab=PREOFF}
@@ -559,8 +559,8 @@ N 20 1830 20 1850 {lab=VDD}
 C {lab_pin.sym} 20 1850 0 1 {name=l306 sig_type=std_logic lab=VDD}
 N 20 1800 40 1800 {lab=VDD}
 C {lab_pin.sym} 40 1800 0 1 {name=l307 sig_type=std_logic lab=VDD}
-T {nfin 88: matches the foot} -40 1860 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 220 1800 0 0 {name=N50 l=20n nfin=64}
+T {nfin 176: 40 ohm, matches the foot, VMID within 1.5 mV} -40 1860 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 220 1800 0 0 {name=N50 l=20n nfin=128}
 N 240 1770 240 1750 {lab=PBOT}
 C {lab_pin.sym} 240 1750 0 1 {name=l308 sig_type=std_logic lab=PBOT}
 N 200 1800 180 1800 {lab=PREON}
@@ -569,7 +569,7 @@ N 240 1830 240 1850 {lab=VSS}
 C {lab_pin.sym} 240 1850 0 1 {name=l310 sig_type=std_logic lab=VSS}
 N 240 1800 260 1800 {lab=VSS}
 C {lab_pin.sym} 260 1800 0 1 {name=l311 sig_type=std_logic lab=VSS}
-T {nfin 64} 180 1860 0 0 0.2 0.2 {}
+T {nfin 128: 40 ohm} 180 1860 0 0 0.2 0.2 {}
 C {res.sym} 440 1800 0 0 {name=R5 value=\{500*rscale\}}
 N 440 1770 440 1750 {lab=PTOP}
 C {lab_pin.sym} 440 1750 0 1 {name=l312 sig_type=std_logic lab=PTOP}
