@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 50 0 1 {name=l102 sig_type=std_logic lab=VSS}
 N 20 0 40 0 {lab=VSS}
 C {lab_pin.sym} 40 0 0 1 {name=l103 sig_type=std_logic lab=VSS}
 T {nfin 2, 2x Lmin: the NB diode every mirror copies} -40 60 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 220 0 0 0 {name=N2 l=40n nfin=6}
+C {devices/nmos_lvt.sym} 220 0 0 0 {name=N2 l=40n nfin=12}
 N 240 -30 240 -50 {lab=PB}
 C {lab_pin.sym} 240 -50 0 1 {name=l104 sig_type=std_logic lab=PB}
 N 200 0 180 0 {lab=NB}
@@ -38,13 +38,13 @@ N 240 30 240 50 {lab=SRC}
 C {lab_pin.sym} 240 50 0 1 {name=l106 sig_type=std_logic lab=SRC}
 N 240 0 260 0 {lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {nfin 6: 3x N1, RB takes nUT ln 3} 180 60 0 0 0.2 0.2 {}
-C {res.sym} 440 0 0 0 {name=RB value=\{6.1k*rscale\}}
+T {nfin 12: 6x N1, RB takes 94 mV, 9 offsets of N1} 180 60 0 0 0.2 0.2 {}
+C {res.sym} 440 0 0 0 {name=RB value=\{9k*rscale\}}
 N 440 -30 440 -50 {lab=SRC}
 C {lab_pin.sym} 440 -50 0 1 {name=l108 sig_type=std_logic lab=SRC}
 N 440 30 440 50 {lab=VSS}
 C {lab_pin.sym} 440 50 0 1 {name=l109 sig_type=std_logic lab=VSS}
-T {6.1k: 10 uA a branch at tt} 400 60 0 0 0.2 0.2 {}
+T {9k: 10 uA a branch at tt} 400 60 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 660 0 0 0 {name=N3 l=40n nfin=2}
 N 680 -30 680 -50 {lab=PB}
 C {lab_pin.sym} 680 -50 0 1 {name=l110 sig_type=std_logic lab=PB}

@@ -15,6 +15,13 @@ N2 was left 80 mV of drain-source voltage under the PB diode at 0.665 V, so the 
 differed by 14%. The 1:8 ratio put too much of the supply across RB. Fix: a 1:3 pair and
 RB = 6.1k, which leaves N2 about 140 mV at ss. Shown by an operating-point sweep of RB at ss.
 
+**bias: nearly off under mismatch.** With the 1:3 pair, one of ten mismatch seeds at tt
+(N1 +17 mV, N2 -13 mV) left 1.3 uA in a branch instead of 10 uA. RB took only 64 mV, and the
+two-fin NB diode inside the loop has an 8.5 mV offset of its own. Fix: a 1:6 pair (N2 twelve
+fins) and RB = 9k, so RB takes 94 mV at tt and 112 mV at ss while N2 keeps 120 mV of
+drain-source voltage. The worst of the same ten seeds is now 4.9 uA. Shown by an
+operating-point run of the bias alone over seeds 0 to 9 at tt.
+
 **vforce: leakage into the loop filter in lock.** With CAL and PRE low the precharge midpoint
 and the ladder taps floated to within 60 mV of VDD, because the wide head switches leak more
 than the foot switches. The off transmission gates then saw almost no gate-source bias and
