@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr
+from measure import MeasurementError, crossings, read_wrdata
 
 # The band-load devices sit with drain, source and bulk on one net, so the first op matrix is
 # singular until gmin stepping passes; a failed op still ends the run through its own messages.
@@ -20,24 +21,30 @@ COUNT_PCT = 1.6
 RESERVE_PCT = 3.0
 SETTLE_PCT = 0.5
 TARGET_GHZ = 4.0
-CYCLES = 8
+FIRST_GHZ = 6
+START = 1.2e-9
+STEPS = (3e-12, 1.5e-12, 0.75e-12)
+CYCLES = 6
 
 CIRCUIT = """
 .include "{ring}"
 .param vtune={vmid} vb0=0 vb1=0 vb2=0 vb3=0
-.option method=trap rshunt=1e12
+.option method=trap xmu=0.4 rshunt=1e9 gminsteps=0
 VDD vdd 0 {vdd}
+VOSC vosc 0 {vdd}
 VSS vss 0 0
 VT tune_src 0 {vmid}
 RT tune_src vtune 1k
 VEN en_src 0 {enable}
 REN en_src en 50
+VBEN bias_en_src 0 {vdd}
+RBEN bias_en_src bias_en 50
 VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
-XBIAS vdd vss en nb pb bias
-XVI vdd vss vtune nb en iring vi
+XBIAS vdd vss bias_en nb pb bias
+XVI vosc vss vtune nb en iring vi
 XRING iring vss ring b0 b1 b2 b3 ring
 XLVL vdd vss ring ck lvlbuf
 XDIV vdd vss ck vss vss divck divmod div23
@@ -54,37 +61,47 @@ def tune_points(vdd):
     return np.linspace(LOW, HIGH, POINTS) * vdd
 
 
-def guess_ghz(band):
-    """Rough frequency, only to size each run's time step and length."""
-    return 8.0 / (1 + 0.125 * band)
-
-
-def sweep(vdd):
-    """f(band, VTUNE) in GHz from op-started runs; each frequency is checked against a second window."""
-    lines = [".ic v(xring.n1)=0 v(xring.n2)={0}".format(0.5 * vdd), ".control", "set noaskquit"]
-    for band in range(BANDS):
-        ghz = guess_ghz(band)
-        # BSIM-CMG can stall a trap step at low VTUNE: the step is held at 2 ps or less
-        step = min(1 / (ghz * 1e9) / 50, 2e-12)
-        start = 1.5e-9
-        stop = start + (2 * CYCLES + 2) / (0.6 * ghz * 1e9)
-        for bit, level in enumerate(band_bits(band, vdd)):
-            lines.append(f"alter vb{bit} dc = {level:.6g}")
-        for point, tune in enumerate(tune_points(vdd)):
-            tag = f"{band}_{point}"
-            lines += [
-                f"alter vt dc = {tune:.6g}",
-                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                f"meas tran ta when v(ck)={vdd / 2:.6g} rise=1 td={start:.4g}",
-                f"meas tran tb when v(ck)={vdd / 2:.6g} rise={CYCLES + 1} td={start:.4g}",
-                f"meas tran tc when v(ck)={vdd / 2:.6g} rise={2 * CYCLES + 1} td={start:.4g}",
-                f"let f_{tag} = {CYCLES}/(tb-ta)/1e9",
-                f"let g_{tag} = {CYCLES}/(tc-tb)/1e9",
-                f"print f_{tag} g_{tag}",
-                "destroy all",
-            ]
+def sweep(vdd, band, first_ghz, step):
+    """One band from VHI down to VLO, each run as long as the last measured frequency needs."""
+    lines = [f".ic v(xring.n1)=0 v(xring.n2)={0.5 * vdd:.4g} v(ring)={0.4 * vdd:.4g}", ".control", "set noaskquit",
+             f"set fnext = {first_ghz:.4g}"]
+    for bit, level in enumerate(band_bits(band, vdd)):
+        lines.append(f"alter vb{bit} dc = {level:.6g}")
+    for point in reversed(range(POINTS)):
+        tag = f"{band}_{point}"
+        lines += [
+            f"alter vt dc = {tune_points(vdd)[point]:.6g}",
+            f"let tstop = {START:.4g} + {2 * CYCLES + 2}/(0.7*$fnext*1e9)",
+            "let tstep = 1/(50*$fnext*1e9)",
+            f"if tstep > {step:.4g}",
+            f"let tstep = {step:.4g}",
+            "end",
+            "tran $&tstep $&tstop 0 $&tstep",
+            f"meas tran ta when v(ck)={vdd / 2:.6g} rise=1 td={START:.4g}",
+            f"meas tran tb when v(ck)={vdd / 2:.6g} rise={CYCLES + 1} td={START:.4g}",
+            f"meas tran tc when v(ck)={vdd / 2:.6g} rise={2 * CYCLES + 1} td={START:.4g}",
+            f"meas tran ia avg i(vosc) from={START:.4g} to=$&tstop",
+            f"let f_{tag} = {CYCLES}/(tb-ta)/1e9",
+            f"let g_{tag} = {CYCLES}/(tc-tb)/1e9",
+            f"let p_{tag} = -ia*{vdd:.6g}*1e3",
+            f"print f_{tag} g_{tag} p_{tag}",
+            f"set fnext = $&f_{tag}",
+            "destroy all",
+        ]
     lines += ["echo bench_run_complete", ".endc"]
     return "\n".join(lines)
+
+
+def patient(make, name, steps=STEPS):
+    """Run a deck at the first step that BSIM-CMG accepts; only a stalled time step is retried."""
+    for step in steps:
+        try:
+            return sr.run(make(step), name, minutes=20)
+        except sr.SimulationFailed:
+            log = sr.folder() / f"{name}.log"
+            if step == steps[-1] or not log.exists() or "Timestep too small" not in log.read_text():
+                raise
+            print(f"{name}: time step stalled at {step * 1e12:g} ps, run again finer", file=sys.stderr)
 
 
 def frequencies(found, vdd):
@@ -100,25 +117,12 @@ def frequencies(found, vdd):
     return table
 
 
-def crossings(time, wave, level):
-    """Rising crossing times of a sampled waveform, linearly interpolated."""
-    time = np.asarray(time, float)
-    wave = np.asarray(wave, float)
-    if time.size < 3 or time.shape != wave.shape or np.any(np.diff(time) <= 0):
-        raise sr.SimulationFailed("the waveform is empty, unequal or out of order")
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def settle_time(edges, start, final_ghz, window=CYCLES, tolerance_pct=SETTLE_PCT, hold=30e-9):
     """Time from start until the windowed frequency stays within tolerance of final; it must hold for `hold`."""
     edges = np.asarray(edges, float)
     edges = edges[edges > start]
     if edges.size < 2 * window + 2:
-        raise sr.SimulationFailed("too few ring edges after EN to judge settling")
+        raise MeasurementError("too few ring edges after EN to judge settling")
     ghz = window / (edges[window:] - edges[:-window]) / 1e9
     at = edges[window:]
     outside = np.nonzero(np.abs(ghz / final_ghz - 1) * 100 > tolerance_pct)[0]
@@ -126,13 +130,13 @@ def settle_time(edges, start, final_ghz, window=CYCLES, tolerance_pct=SETTLE_PCT
         return at[0] - start
     last = outside[-1]
     if last + 1 >= at.size or at[-1] - at[last] < hold:
-        raise sr.SimulationFailed(f"the ring is not within {tolerance_pct}% of {final_ghz:.4f} GHz by the end of the run")
+        raise MeasurementError(f"the ring is not within {tolerance_pct}% of {final_ghz:.4f} GHz by the end of the run")
     return at[last + 1] - start
 
 
 def settle_deck(vdd, band, stop, step):
-    lines = [".ic v(xring.n1)=0 v(xring.n2)={0}".format(0.5 * vdd), ".control", "set noaskquit",
-             "set wr_singlescale"]
+    lines = [f".ic v(xring.n1)=0 v(xring.n2)={0.5 * vdd:.4g} v(ring)={0.4 * vdd:.4g}", ".control", "set noaskquit",
+             "set wr_singlescale", "set wr_vecnames"]
     for bit, level in enumerate(band_bits(band, vdd)):
         lines.append(f"alter vb{bit} dc = {level:.6g}")
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -200,8 +204,15 @@ def bench():
     ring = sr.ROOT / "spice" / "ring.spice"
     circuit = CIRCUIT.format(ring=ring, vdd=vdd, vmid=vdd / 2, enable=vdd)
 
-    log = sr.run(sr.deck("osc: tuning curves", circuit + sweep(vdd)), "sweep", minutes=30)
-    table = frequencies(sr.values(log), vdd)
+    # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a band is run again finer
+    found = {}
+    first = FIRST_GHZ
+    for band in range(BANDS):
+        log = patient(lambda step: sr.deck(f"osc: tuning curve of band {band}", circuit + sweep(vdd, band, first, step)),
+                      f"band{band:02d}")
+        found.update(sr.values(log))
+        first = found.get(f"f_{band}_{POINTS - 1}", first)
+    table = frequencies(found, vdd)
     np.savetxt(where / "tuning.csv", table, delimiter=",", fmt="%.5f",
                header="GHz; rows band 0..15, columns VTUNE " + " ".join(f"{v:.4f}" for v in tune_points(vdd)))
     plot(table, vdd, where, corner["name"])
@@ -210,16 +221,18 @@ def bench():
     overlap, reach = margins(table)
     nearest = int(np.argmin(np.abs(mid - TARGET_GHZ)))
     kvco, ratio, _ = gains(table, vdd, nearest)
+    fastest = int(np.argmin(np.abs(mid - 6.0)))
+    power, = sr.need(found, f"p_{fastest}_{POINTS // 2}")
 
     # EN steps after 2 ns with the band nearest 4 GHz at VMID
     enable = f"pwl(0 0 2n 0 2.02n {vdd})"
     ghz = mid[nearest]
-    step = min(1 / (ghz * 1e9) / 50, 2e-12)
-    stop = 400e-9
+    stop = 300e-9
     settle = CIRCUIT.format(ring=ring, vdd=vdd, vmid=vdd / 2, enable=enable)
-    sr.run(sr.deck("osc: start-up after EN", settle + settle_deck(vdd, nearest, stop, step)), "settle", minutes=30)
-    data = np.loadtxt(where / "settle.txt")
-    edges = crossings(data[:, 0], data[:, 1], vdd / 2)
+    patient(lambda step: sr.deck("osc: start-up after EN", settle + settle_deck(vdd, nearest, stop, min(step, 1e-9 / ghz / 50))),
+            "settle")
+    data = read_wrdata(where / "settle.txt", ["ck"])
+    edges = crossings(data["time"], data["ck"], vdd / 2, least=2 * CYCLES + 2)
     settle_ns = settle_time(edges, 2e-9, ghz) * 1e9
 
     sr.report("fmin_ghz", table[-1, 0])
@@ -232,6 +245,7 @@ def bench():
     sr.report("kvco_ghz_per_v", kvco)
     sr.report("gain_ratio", ratio)
     sr.report("settle_ns", settle_ns)
+    sr.report("ring_vi_mw_6ghz", power)
 
 
 if __name__ == "__main__":

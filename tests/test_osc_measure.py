@@ -6,22 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import osc
-import spicerun as sr
-
-
-def test_crossings_of_a_known_sine():
-    time = np.linspace(0, 2e-9, 4001)
-    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * time)
-    edges = osc.crossings(time, wave, 0.35)
-    assert np.allclose(np.diff(edges), 0.25e-9, rtol=1e-4)
-    assert edges[0] == pytest.approx(0.25e-9, rel=1e-3)
-
-
-def test_crossings_reject_garbled_input():
-    with pytest.raises(sr.SimulationFailed):
-        osc.crossings([0, 2e-12, 1e-12], [0, 1, 0], 0.5)
-    with pytest.raises(sr.SimulationFailed):
-        osc.crossings([], [], 0.5)
+from measure import MeasurementError
 
 
 def edges_with_step(settled_at, final_ghz, slow_pct, stop):
@@ -42,7 +27,7 @@ def test_settle_time_finds_the_step():
 
 def test_settle_time_fails_when_never_settled():
     edges = edges_with_step(1.0, 4.0, 5.0, 200e-9)
-    with pytest.raises(sr.SimulationFailed):
+    with pytest.raises(MeasurementError):
         osc.settle_time(edges, 0.0, 4.0)
 
 
