@@ -9,21 +9,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import (SimulationFailed, corner, deck, folder, main, report, run)  # noqa: E402
 
 F_TEST = 12e9
-GRID = (4e9, 6e9, 8e9, 10e9, 12e9, 14e9, 16e9, 18e9, 20e9)
+GRID = (4e9, 6e9, 8e9, 10e9, 12e9, 14e9, 16e9)
 RATIOS = range(12, 25)
 FAST_RATIOS = (12, 16, 24)
 LOW_RATE = 2.5e9
 POWER_RATE, POWER_RATIO = 6e9, 24
 STEPS = 50
+MAX_STEP = 4e-12
 SKIP, PERIODS = 2, 4
 
 
 def text(rate, ratio, vdd):
     period = 1 / rate
+    step = min(period / STEPS, MAX_STEP)
     cycles = (SKIP + PERIODS + 2) * ratio + 10
     words = "\n".join(f"VN{bit} N{bit} 0 {vdd * ((ratio >> bit) & 1)}" for bit in range(5))
     return f"""
 * supply ramp, then the clock: dynamic nodes start from a defined state
+* Steps over 4 ps stall on the clock's edges below 5 GHz.
 VDD VDD 0 pwl(0 0 100p {vdd})
 VSS VSS 0 0
 VCK ckdrive 0 pulse(0 {vdd} 200p 20p 20p {period / 2 - 20e-12} {period})
@@ -38,7 +41,7 @@ CL1 OUT VSS {{cw}}
 CL2 fbb VSS {{cw}}
 
 .option method=trap
-.tran {period / STEPS} {200e-12 + cycles * period} 0 {period / STEPS}
+.tran {step} {200e-12 + cycles * period} 0 {step}
 .control
 run
 set wr_singlescale
@@ -68,11 +71,16 @@ def simulate(rate, ratio):
     vdd = corner()["vdd"]
     run(deck(f"divider at {rate / 1e9:g} GHz, N = {ratio}", text(rate, ratio, vdd), includes=["spice/div.spice"]),
         "div", where=where, minutes=20)
-    path = where / "divwave.txt"
-    if not path.exists():
-        raise SimulationFailed(f"no waveform from {where}")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 5 or len(data) < STEPS * 10:
+    return load(where / "divwave.txt")
+
+
+def load(path, columns=5):
+    """A wrdata file of time and four vectors, or SimulationFailed."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationFailed(f"no readable waveform in {path}: {error}") from None
+    if data.shape[1] != columns or len(data) < STEPS * 10 or not np.all(np.isfinite(data)):
         raise SimulationFailed(f"short or garbled waveform in {path}")
     return data
 

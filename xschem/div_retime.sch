@@ -32,7 +32,7 @@ C {lab_pin.sym} 80 180 0 0 {name=l3 sig_type=std_logic lab=VDD}
 N 80 130 100 130 {lab=VDD}
 C {lab_pin.sym} 100 130 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {nfin 2} 20 190 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 320 130 0 0 {name=NP2 l=20n nfin=2}
+C {devices/pmos_lvt.sym} 320 130 0 0 {name=NP2 l=20n nfin=1}
 N 340 100 340 80 {lab=s1}
 C {lab_pin.sym} 340 80 0 0 {name=l5 sig_type=std_logic lab=s1}
 N 300 130 280 130 {lab=CK}
@@ -41,7 +41,7 @@ N 340 160 340 180 {lab=p1}
 C {lab_pin.sym} 340 180 0 0 {name=l7 sig_type=std_logic lab=p1}
 N 340 130 360 130 {lab=VDD}
 C {lab_pin.sym} 360 130 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {clock next to s1} 280 190 0 0 0.2 0.2 {}
+T {nfin 1: light load on the ring} 280 190 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 580 130 0 0 {name=NN1 l=20n nfin=1}
 N 600 100 600 80 {lab=s1}
 C {lab_pin.sym} 600 80 0 0 {name=l9 sig_type=std_logic lab=s1}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 600 180 0 0 {name=l11 sig_type=std_logic lab=VSS}
 N 600 130 620 130 {lab=VSS}
 C {lab_pin.sym} 620 130 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {minimum: single device} 540 190 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 840 130 0 0 {name=NP3 l=20n nfin=2}
+C {devices/pmos_lvt.sym} 840 130 0 0 {name=NP3 l=20n nfin=1}
 N 860 100 860 80 {lab=s2}
 C {lab_pin.sym} 860 80 0 0 {name=l13 sig_type=std_logic lab=s2}
 N 820 130 800 130 {lab=CK}
@@ -61,7 +61,7 @@ N 860 160 860 180 {lab=VDD}
 C {lab_pin.sym} 860 180 0 0 {name=l15 sig_type=std_logic lab=VDD}
 N 860 130 880 130 {lab=VDD}
 C {lab_pin.sym} 880 130 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {precharge} 800 190 0 0 0.2 0.2 {}
+T {nfin 1: precharge, ring load} 800 190 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1100 130 0 0 {name=NN2 l=20n nfin=2}
 N 1120 100 1120 80 {lab=s2}
 C {lab_pin.sym} 1120 80 0 0 {name=l17 sig_type=std_logic lab=s2}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1120 180 0 0 {name=l19 sig_type=std_logic lab=n1}
 N 1120 130 1140 130 {lab=VSS}
 C {lab_pin.sym} 1140 130 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {evaluate, nfin 2} 1060 190 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1360 130 0 0 {name=NN3 l=20n nfin=2}
+C {devices/nmos_lvt.sym} 1360 130 0 0 {name=NN3 l=20n nfin=1}
 N 1380 100 1380 80 {lab=n1}
 C {lab_pin.sym} 1380 80 0 0 {name=l21 sig_type=std_logic lab=n1}
 N 1340 130 1320 130 {lab=CK}
@@ -81,7 +81,7 @@ N 1380 160 1380 180 {lab=VSS}
 C {lab_pin.sym} 1380 180 0 0 {name=l23 sig_type=std_logic lab=VSS}
 N 1380 130 1400 130 {lab=VSS}
 C {lab_pin.sym} 1400 130 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {clock foot} 1320 190 0 0 0.2 0.2 {}
+T {nfin 1: clock foot, ring load} 1320 190 0 0 0.2 0.2 {}
 T {output stage and static buffer} -60 300 0 0 0.3 0.3 {}
 C {devices/pmos_lvt.sym} 60 390 0 0 {name=NP4 l=20n nfin=2}
 N 80 360 80 340 {lab=qb}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 80 440 0 0 {name=l27 sig_type=std_logic lab=VDD}
 N 80 390 100 390 {lab=VDD}
 C {lab_pin.sym} 100 390 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {drives one inverter} 20 450 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 320 390 0 0 {name=NN4 l=20n nfin=2}
+C {devices/nmos_lvt.sym} 320 390 0 0 {name=NN4 l=20n nfin=1}
 N 340 360 340 340 {lab=qb}
 C {lab_pin.sym} 340 340 0 0 {name=l29 sig_type=std_logic lab=qb}
 N 300 390 280 390 {lab=CK}
@@ -102,7 +102,7 @@ N 340 420 340 440 {lab=n2}
 C {lab_pin.sym} 340 440 0 0 {name=l31 sig_type=std_logic lab=n2}
 N 340 390 360 390 {lab=VSS}
 C {lab_pin.sym} 360 390 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {nfin 2} 280 450 0 0 0.2 0.2 {}
+T {nfin 1: ring load} 280 450 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 580 390 0 0 {name=NN5 l=20n nfin=2}
 N 600 360 600 340 {lab=n2}
 C {lab_pin.sym} 600 340 0 0 {name=l33 sig_type=std_logic lab=n2}
