@@ -15,7 +15,8 @@ FAST_RATIOS = (12, 16, 24)
 LOW_RATE = 2.5e9
 POWER_RATE, POWER_RATIO = 6e9, 24
 STEPS = 50
-MAX_STEP = 4e-12
+# ngspice stalled ("timestep too small") on the clock node with 4 ps steps at 2.5 GHz, ff
+MAX_STEP = 2e-12
 SKIP, PERIODS = 2, 4
 
 
@@ -25,8 +26,7 @@ def text(rate, ratio, vdd):
     cycles = (SKIP + PERIODS + 2) * ratio + 10
     words = "\n".join(f"VN{bit} N{bit} 0 {vdd * ((ratio >> bit) & 1)}" for bit in range(5))
     return f"""
-* supply ramp, then the clock: dynamic nodes start from a defined state
-* Steps over 4 ps stall on the clock's edges below 5 GHz.
+* supply ramp from 0 V: the dynamic nodes have no operating point at full supply
 VDD VDD 0 pwl(0 0 100p {vdd})
 VSS VSS 0 0
 VCK ckdrive 0 pulse(0 {vdd} 200p 20p 20p {period / 2 - 20e-12} {period})
