@@ -18,9 +18,10 @@ CODE = 32
 SIGMA_ONE_FIN = 0.012
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
-COARSE = [15.0, 16.5, 18.0, 19.5, 21.0, 22.5]
-FINE_STEPS = 5
+COARSE = [15.0, 16.75, 18.5, 20.25, 22.0]
+FINE_STEPS = 4
 WARM = 1
+CALIBRATION = [13.0 + step for step in range(12)]
 PROBE = 3.0
 
 
@@ -193,26 +194,38 @@ echo bench_run_complete
 
 
 def trim_code(netlist, vdd):
-    """The code that puts the seed-free window nearest the middle of its limits: both end codes, then one secant step."""
+    """The code that puts the seed-free window nearest the middle of its limits, found on a 1 ps grid."""
     top = 2 ** TRIM_BITS - 1
     target = (WINDOW_LOW + WINDOW_HIGH) / 2
 
     def width(code):
-        _, edges = measure(netlist, f"trim{code}", code, vdd)
-        return (edges[1] + edges[-1]) / 2
+        offsets = [0.0] * WARM + CALIBRATION
+        _, flags = transient(netlist, f"trim{code}", offsets, code)
+        inside, outside = bracket(CALIBRATION, flags[WARM:], 1, vdd)
+        if inside is None or outside is None:
+            return CALIBRATION[0] - 0.5 if inside is None else CALIBRATION[-1] + 0.5
+        return (inside + outside) / 2
 
     points = [(0, width(0)), (top, width(top))]
-    for _ in range(1):
-        (code_a, width_a), (code_b, width_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-        if width_a == width_b:
-            raise spicerun.SimulationFailed("the window does not move with the trim code")
+    for _ in range(2):
+        (code_a, width_a), (code_b, width_b) = around(points, target)
         guess = min(max(round(code_a + (target - width_a) * (code_b - code_a) / (width_b - width_a)), 0), top)
         if guess in dict(points):
-            break
+            return guess
         points.append((guess, width(guess)))
-    (code_a, width_a), (code_b, width_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-    guess = code_a + (target - width_a) * (code_b - code_a) / (width_b - width_a) if width_a != width_b else code_a
-    return min(max(round(guess), 0), top)
+    return min(points, key=lambda point: abs(point[1] - target))[0]
+
+
+def around(points, target):
+    """The two neighbouring trim points whose windows straddle the target, else the two nearest it."""
+    points = sorted(points)
+    for low, high in zip(points, points[1:]):
+        if (low[1] - target) * (high[1] - target) <= 0 and low[1] != high[1]:
+            return low, high
+    low, high = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    if low[1] == high[1]:
+        raise spicerun.SimulationFailed("the window does not move with the trim code")
+    return low, high
 
 
 def main():

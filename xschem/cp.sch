@@ -263,7 +263,7 @@ N 1680 530 1720 530 {lab=VSS}
 C {lab_pin.sym} 1720 530 0 0 {name=l91 sig_type=std_logic lab=VSS}
 N 1680 500 1720 500 {lab=VSS}
 C {lab_pin.sym} 1720 500 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/pmos_lvt.sym} 1920 500 0 0 {name=NSUO l=20n nfin=4}
+C {devices/pmos_lvt.sym} 1920 500 0 0 {name=NSUO l=20n nfin=16}
 N 1940 470 1980 470 {lab=OUT}
 C {lab_pin.sym} 1980 470 0 0 {name=l93 sig_type=std_logic lab=OUT}
 N 1900 500 1860 500 {lab=UPB}
@@ -272,8 +272,8 @@ N 1940 530 1980 530 {lab=SU}
 C {lab_pin.sym} 1980 530 0 0 {name=l95 sig_type=std_logic lab=SU}
 N 1940 500 1980 500 {lab=VDD}
 C {lab_pin.sym} 1980 500 0 0 {name=l96 sig_type=std_logic lab=VDD}
-T {steer up current to OUT} 1950 540 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 100 700 0 0 {name=NSUD l=20n nfin=4}
+T {nfin 16: 20 mV drop at 60 uA, keeps the source saturated} 1950 540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 100 700 0 0 {name=NSUD l=20n nfin=16}
 N 120 670 160 670 {lab=DUMP}
 C {lab_pin.sym} 160 670 0 0 {name=l97 sig_type=std_logic lab=DUMP}
 N 80 700 40 700 {lab=UP}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 160 730 0 0 {name=l99 sig_type=std_logic lab=SU}
 N 120 700 160 700 {lab=VDD}
 C {lab_pin.sym} 160 700 0 0 {name=l100 sig_type=std_logic lab=VDD}
 T {idle up current to DUMP} 130 740 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 360 700 0 0 {name=NSDO l=20n nfin=4}
+C {devices/nmos_lvt.sym} 360 700 0 0 {name=NSDO l=20n nfin=16}
 N 380 670 420 670 {lab=OUT}
 C {lab_pin.sym} 420 670 0 0 {name=l101 sig_type=std_logic lab=OUT}
 N 340 700 300 700 {lab=DN}
@@ -292,8 +292,8 @@ N 380 730 420 730 {lab=SD}
 C {lab_pin.sym} 420 730 0 0 {name=l103 sig_type=std_logic lab=SD}
 N 380 700 420 700 {lab=VSS}
 C {lab_pin.sym} 420 700 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {steer down current from OUT} 390 740 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 620 700 0 0 {name=NSDD l=20n nfin=4}
+T {nfin 16: 20 mV drop at 60 uA} 390 740 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 620 700 0 0 {name=NSDD l=20n nfin=16}
 N 640 670 680 670 {lab=DUMP}
 C {lab_pin.sym} 680 670 0 0 {name=l105 sig_type=std_logic lab=DUMP}
 N 600 700 560 700 {lab=DNB}

@@ -94,12 +94,12 @@ C {lab_pin.sym} 160 330 0 0 {name=l29 sig_type=std_logic lab=IU}
 N 120 300 160 300 {lab=VSS}
 C {lab_pin.sym} 160 300 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {nfin 8: low VGS keeps the amp output in range} 130 340 0 0 0.15 0.15 {}
-C {capa.sym} 360 300 0 0 {name=CC m=1 value=\{20f*cscale\}}
+C {capa.sym} 360 300 0 0 {name=CG m=1 value=\{1p*cscale\}}
 N 360 270 360 250 {lab=G}
 C {lab_pin.sym} 360 250 0 0 {name=l31 sig_type=std_logic lab=G}
-N 360 330 360 350 {lab=X}
-C {lab_pin.sym} 360 350 0 0 {name=l32 sig_type=std_logic lab=X}
-T {Miller compensation} 390 340 0 0 0.15 0.15 {}
+N 360 330 360 350 {lab=VSS}
+C {lab_pin.sym} 360 350 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {dominant pole: loop crosses near 20 MHz, far under the pole at IU} 390 340 0 0 0.15 0.15 {}
 C {capa.sym} 620 300 0 0 {name=Cw_REFV m=1 value=\{cw\}}
 N 620 270 620 250 {lab=REFV}
 C {lab_pin.sym} 620 250 0 0 {name=l33 sig_type=std_logic lab=REFV}

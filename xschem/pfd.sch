@@ -86,7 +86,7 @@ C {lab_pin.sym} 1460 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
 N 1420 100 1460 100 {lab=VSS}
 C {lab_pin.sym} 1460 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {armed only while X is high} 1430 140 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 1660 100 0 0 {name=NPOU l=20n nfin=2}
+C {devices/pmos_lvt.sym} 1660 100 0 0 {name=NPOU l=20n nfin=4}
 N 1680 70 1720 70 {lab=UP}
 C {lab_pin.sym} 1720 70 0 0 {name=l25 sig_type=std_logic lab=UP}
 N 1640 100 1600 100 {lab=YU}
@@ -95,8 +95,8 @@ N 1680 130 1720 130 {lab=VDD}
 C {lab_pin.sym} 1720 130 0 0 {name=l27 sig_type=std_logic lab=VDD}
 N 1680 100 1720 100 {lab=VDD}
 C {lab_pin.sym} 1720 100 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {output buffer} 1690 140 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1920 100 0 0 {name=NNOU l=20n nfin=2}
+T {nfin 4: drives the nfin 16 pump switches} 1690 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1920 100 0 0 {name=NNOU l=20n nfin=4}
 N 1940 70 1980 70 {lab=UP}
 C {lab_pin.sym} 1980 70 0 0 {name=l29 sig_type=std_logic lab=UP}
 N 1900 100 1860 100 {lab=YU}
@@ -105,8 +105,8 @@ N 1940 130 1980 130 {lab=VSS}
 C {lab_pin.sym} 1980 130 0 0 {name=l31 sig_type=std_logic lab=VSS}
 N 1940 100 1980 100 {lab=VSS}
 C {lab_pin.sym} 1980 100 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {output buffer} 1950 140 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 100 300 0 0 {name=NPBU l=20n nfin=2}
+T {nfin 4: drives the nfin 16 pump switches} 1950 140 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 100 300 0 0 {name=NPBU l=20n nfin=4}
 N 120 270 160 270 {lab=UPB}
 C {lab_pin.sym} 160 270 0 0 {name=l33 sig_type=std_logic lab=UPB}
 N 80 300 40 300 {lab=UP}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 160 330 0 0 {name=l35 sig_type=std_logic lab=VDD}
 N 120 300 160 300 {lab=VDD}
 C {lab_pin.sym} 160 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {complement, one stage later} 130 340 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 360 300 0 0 {name=NNBU l=20n nfin=2}
+C {devices/nmos_lvt.sym} 360 300 0 0 {name=NNBU l=20n nfin=4}
 N 380 270 420 270 {lab=UPB}
 C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=UPB}
 N 340 300 300 300 {lab=UP}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1980 330 0 0 {name=l63 sig_type=std_logic lab=VSS}
 N 1940 300 1980 300 {lab=VSS}
 C {lab_pin.sym} 1980 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {armed only while X is high} 1950 340 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 100 500 0 0 {name=NPOD l=20n nfin=2}
+C {devices/pmos_lvt.sym} 100 500 0 0 {name=NPOD l=20n nfin=4}
 N 120 470 160 470 {lab=DN}
 C {lab_pin.sym} 160 470 0 0 {name=l65 sig_type=std_logic lab=DN}
 N 80 500 40 500 {lab=YD}
@@ -195,8 +195,8 @@ N 120 530 160 530 {lab=VDD}
 C {lab_pin.sym} 160 530 0 0 {name=l67 sig_type=std_logic lab=VDD}
 N 120 500 160 500 {lab=VDD}
 C {lab_pin.sym} 160 500 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {output buffer} 130 540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 360 500 0 0 {name=NNOD l=20n nfin=2}
+T {nfin 4: drives the nfin 16 pump switches} 130 540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 360 500 0 0 {name=NNOD l=20n nfin=4}
 N 380 470 420 470 {lab=DN}
 C {lab_pin.sym} 420 470 0 0 {name=l69 sig_type=std_logic lab=DN}
 N 340 500 300 500 {lab=YD}
@@ -205,8 +205,8 @@ N 380 530 420 530 {lab=VSS}
 C {lab_pin.sym} 420 530 0 0 {name=l71 sig_type=std_logic lab=VSS}
 N 380 500 420 500 {lab=VSS}
 C {lab_pin.sym} 420 500 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {output buffer} 390 540 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 620 500 0 0 {name=NPBD l=20n nfin=2}
+T {nfin 4: drives the nfin 16 pump switches} 390 540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 620 500 0 0 {name=NPBD l=20n nfin=4}
 N 640 470 680 470 {lab=DNB}
 C {lab_pin.sym} 680 470 0 0 {name=l73 sig_type=std_logic lab=DNB}
 N 600 500 560 500 {lab=DN}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 680 530 0 0 {name=l75 sig_type=std_logic lab=VDD}
 N 640 500 680 500 {lab=VDD}
 C {lab_pin.sym} 680 500 0 0 {name=l76 sig_type=std_logic lab=VDD}
 T {complement, one stage later} 650 540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 880 500 0 0 {name=NNBD l=20n nfin=2}
+C {devices/nmos_lvt.sym} 880 500 0 0 {name=NNBD l=20n nfin=4}
 N 900 470 940 470 {lab=DNB}
 C {lab_pin.sym} 940 470 0 0 {name=l77 sig_type=std_logic lab=DNB}
 N 860 500 820 500 {lab=DN}
