@@ -24,6 +24,16 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   PMOS follower the output device put the amplifier output at 0.29 V, with the input pair in
   triode. Fix: an NMOS device with its drain at X, so the amplifier output sits near 0.52 V; the
   error is now 5 mV (Iu 3% low). Run: pfdcp, tt, operating point.
+- **Reference current oscillates.** Symptom: IU, the pump gate lines and DUMP swung by 150 mV
+  with a 3.6 ns period, so the pump charge per cycle changed from cycle to cycle and the first
+  seed read a 21 ps static phase error. Cause: the Miller-compensated loop crossed near 500 MHz,
+  above the pole of the pump's diode node IU (64 fins of mirror gates on 1.5 uA). Fix: 1 pF from
+  the amplifier output to VSS, so the loop crosses near 20 MHz. Run: pfdcp, tt, seed 1 and
+  seed-free transients.
+- **Pump switches eat the headroom.** Symptom: 160 mV across the idle PMOS switch and 110 mV
+  across the NMOS one at VMID, and 25% UP/DN mismatch over VCTRL. Cause: nfin 4 switches with
+  under 0.5 V of gate drive at mid-rail. Fix: nfin 16 switches and nfin 4 PFD output stages;
+  the seed-free mismatch fell to 13% over 0.25..0.75 VDD and 3% at VMID. Run: pfdcp, tt, DC sweep.
 - **Window too wide and not trimmable.** Symptom: the window was 19.4 ps at tt and 20.6 to 21.1 ps
   at ss with no trim load, against 17 to 20 ps. Cause: the flop and the delay line's fixed stages
   add to the trimmed delay. Fix: a two-inverter delay in the data path cancels part of the fixed
