@@ -157,7 +157,11 @@ def measure(netlist, tag, trim, vdd):
 
 
 def mismatch(netlist, tag, vdd):
-    """UP and DN currents at code 32 over VCTRL 0.25..0.75 VDD; worst mismatch (%) and the current at VMID (uA)."""
+    """UP and DN currents at code 32 over VCTRL 0.25..0.75 VDD; worst mismatch (%) and the current at VMID (uA).
+
+    UP alone gives the up current; UP and DN together give the difference at the output, with the
+    idle branches at rest as in the reset overlap. Held on alone, DN would starve DUMP.
+    """
     body = circuit(CODE, 0).replace("VRSTN RSTNs 0 PWL", "*").replace("RRSTN ", "*").replace("Xpfd ", "*").replace("Xlf ", "*")
     body = body.replace("Vpump OUTC IN 0", "Vpump OUTC 0 {vdd/2}\nVin IN OUTC 0")
     control = """
@@ -171,14 +175,12 @@ VDNB DNB 0 VDD
 alter VUP dc = VDD
 alter VUPB dc = 0
 dc Vpump LOW HIGH STEP
-let iup = abs(i(Vpump))
-alter VUP dc = 0
-alter VUPB dc = VDD
+let iup = i(Vpump)
 alter VDN dc = VDD
 alter VDNB dc = 0
 dc Vpump LOW HIGH STEP
-let idn = abs(i(Vpump))
-wrdata TAG.dat dc1.iup idn
+let inet = i(Vpump)
+wrdata TAG.dat dc1.iup inet
 echo bench_run_complete
 .endc
 """
@@ -187,7 +189,8 @@ echo bench_run_complete
     where = spicerun.folder()
     spicerun.run(spicerun.deck(tag, body, netlist=netlist), tag, where)
     data = np.loadtxt(where / f"{tag}.dat")
-    up, down = data[:, 1], data[:, 3]
+    up, net = data[:, 1], data[:, 3]
+    down = up - net
     worst = np.max(np.abs(up - down) / ((up + down) / 2)) * 100
     middle = len(up) // 2
     return worst, (up[middle] + down[middle]) / 2 * 1e6

@@ -7,7 +7,8 @@ E {}
 T {cp} 0 -140 0 0 0.4 0.4 {}
 T {IU: diode NIU; iref sources the unit current Iu into it.} 400 -150 0 0 0.2 0.2 {}
 T {Icp = code x Iu, code = T5..T0 from 15 to 60. Idle current goes to DUMP, held at OUT by cpamp.} 400 -125 0 0 0.2 0.2 {}
-T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -100 0 0 0.2 0.2 {}
+T {A 1:4 replica of the closed UP and DN paths sits at DUMP's voltage; its amplifier sets the DN gate NG so DN equals UP.} 400 -100 0 0 0.2 0.2 {}
+T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -75 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
 C {iopin.sym} 160 -60 0 0 {name=p2 lab=VSS}
@@ -206,240 +207,426 @@ N 120 530 160 530 {lab=VDD}
 C {lab_pin.sym} 160 530 0 0 {name=l67 sig_type=std_logic lab=VDD}
 N 120 500 160 500 {lab=VDD}
 C {lab_pin.sym} 160 500 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {devices/pmos_lvt.sym} 360 500 0 0 {name=NPN1 l=20n nfin=32}
-N 380 470 420 470 {lab=ND}
-C {lab_pin.sym} 420 470 0 0 {name=l69 sig_type=std_logic lab=ND}
+C {devices/pmos_lvt.sym} 360 500 0 0 {name=NPR1 l=20n nfin=8}
+N 380 470 420 470 {lab=RU}
+C {lab_pin.sym} 420 470 0 0 {name=l69 sig_type=std_logic lab=RU}
 N 340 500 300 500 {lab=PD}
 C {lab_pin.sym} 300 500 0 1 {name=l70 sig_type=std_logic lab=PD}
-N 380 530 420 530 {lab=PNm}
-C {lab_pin.sym} 420 530 0 0 {name=l71 sig_type=std_logic lab=PNm}
+N 380 530 420 530 {lab=PRm}
+C {lab_pin.sym} 420 530 0 0 {name=l71 sig_type=std_logic lab=PRm}
 N 380 500 420 500 {lab=VDD}
 C {lab_pin.sym} 420 500 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {copy for the down diode} 390 540 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 620 500 0 0 {name=NPN2 l=20n nfin=32}
-N 640 470 680 470 {lab=PNm}
-C {lab_pin.sym} 680 470 0 0 {name=l73 sig_type=std_logic lab=PNm}
+T {replica of the up source, 1:4} 390 540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 620 500 0 0 {name=NPR2 l=20n nfin=8}
+N 640 470 680 470 {lab=PRm}
+C {lab_pin.sym} 680 470 0 0 {name=l73 sig_type=std_logic lab=PRm}
 N 600 500 560 500 {lab=PD}
 C {lab_pin.sym} 560 500 0 1 {name=l74 sig_type=std_logic lab=PD}
 N 640 530 680 530 {lab=VDD}
 C {lab_pin.sym} 680 530 0 0 {name=l75 sig_type=std_logic lab=VDD}
 N 640 500 680 500 {lab=VDD}
 C {lab_pin.sym} 680 500 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {devices/nmos_lvt.sym} 880 500 0 0 {name=NND1 l=20n nfin=32}
-N 900 470 940 470 {lab=ND}
-C {lab_pin.sym} 940 470 0 0 {name=l77 sig_type=std_logic lab=ND}
-N 860 500 820 500 {lab=ND}
-C {lab_pin.sym} 820 500 0 1 {name=l78 sig_type=std_logic lab=ND}
-N 900 530 940 530 {lab=NDm}
-C {lab_pin.sym} 940 530 0 0 {name=l79 sig_type=std_logic lab=NDm}
-N 900 500 940 500 {lab=VSS}
-C {lab_pin.sym} 940 500 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {down diode, stacked} 910 540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1140 500 0 0 {name=NND2 l=20n nfin=32}
-N 1160 470 1200 470 {lab=NDm}
-C {lab_pin.sym} 1200 470 0 0 {name=l81 sig_type=std_logic lab=NDm}
-N 1120 500 1080 500 {lab=ND}
-C {lab_pin.sym} 1080 500 0 1 {name=l82 sig_type=std_logic lab=ND}
-N 1160 530 1200 530 {lab=VSS}
-C {lab_pin.sym} 1200 530 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/pmos_lvt.sym} 880 500 0 0 {name=NRSU l=20n nfin=4}
+N 900 470 940 470 {lab=R}
+C {lab_pin.sym} 940 470 0 0 {name=l77 sig_type=std_logic lab=R}
+N 860 500 820 500 {lab=VSS}
+C {lab_pin.sym} 820 500 0 1 {name=l78 sig_type=std_logic lab=VSS}
+N 900 530 940 530 {lab=RU}
+C {lab_pin.sym} 940 530 0 0 {name=l79 sig_type=std_logic lab=RU}
+N 900 500 940 500 {lab=VDD}
+C {lab_pin.sym} 940 500 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {replica of the closed up switch} 910 540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1140 500 0 0 {name=NRSD l=20n nfin=4}
+N 1160 470 1200 470 {lab=R}
+C {lab_pin.sym} 1200 470 0 0 {name=l81 sig_type=std_logic lab=R}
+N 1120 500 1080 500 {lab=VDD}
+C {lab_pin.sym} 1080 500 0 1 {name=l82 sig_type=std_logic lab=VDD}
+N 1160 530 1200 530 {lab=RD}
+C {lab_pin.sym} 1200 530 0 0 {name=l83 sig_type=std_logic lab=RD}
 N 1160 500 1200 500 {lab=VSS}
 C {lab_pin.sym} 1200 500 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/nmos_lvt.sym} 1400 500 0 0 {name=NNS1 l=20n nfin=32}
-N 1420 470 1460 470 {lab=SD}
-C {lab_pin.sym} 1460 470 0 0 {name=l85 sig_type=std_logic lab=SD}
-N 1380 500 1340 500 {lab=ND}
-C {lab_pin.sym} 1340 500 0 1 {name=l86 sig_type=std_logic lab=ND}
-N 1420 530 1460 530 {lab=NSm}
-C {lab_pin.sym} 1460 530 0 0 {name=l87 sig_type=std_logic lab=NSm}
+T {replica of the closed down switch} 1170 540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1400 500 0 0 {name=NNR1 l=20n nfin=8}
+N 1420 470 1460 470 {lab=RD}
+C {lab_pin.sym} 1460 470 0 0 {name=l85 sig_type=std_logic lab=RD}
+N 1380 500 1340 500 {lab=NG}
+C {lab_pin.sym} 1340 500 0 1 {name=l86 sig_type=std_logic lab=NG}
+N 1420 530 1460 530 {lab=NRm}
+C {lab_pin.sym} 1460 530 0 0 {name=l87 sig_type=std_logic lab=NRm}
 N 1420 500 1460 500 {lab=VSS}
 C {lab_pin.sym} 1460 500 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {down source 1:1} 1430 540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1660 500 0 0 {name=NNS2 l=20n nfin=32}
-N 1680 470 1720 470 {lab=NSm}
-C {lab_pin.sym} 1720 470 0 0 {name=l89 sig_type=std_logic lab=NSm}
-N 1640 500 1600 500 {lab=ND}
-C {lab_pin.sym} 1600 500 0 1 {name=l90 sig_type=std_logic lab=ND}
+T {replica of the down source, 1:4} 1430 540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1660 500 0 0 {name=NNR2 l=20n nfin=8}
+N 1680 470 1720 470 {lab=NRm}
+C {lab_pin.sym} 1720 470 0 0 {name=l89 sig_type=std_logic lab=NRm}
+N 1640 500 1600 500 {lab=NG}
+C {lab_pin.sym} 1600 500 0 1 {name=l90 sig_type=std_logic lab=NG}
 N 1680 530 1720 530 {lab=VSS}
 C {lab_pin.sym} 1720 530 0 0 {name=l91 sig_type=std_logic lab=VSS}
 N 1680 500 1720 500 {lab=VSS}
 C {lab_pin.sym} 1720 500 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/pmos_lvt.sym} 1920 500 0 0 {name=NSUO l=20n nfin=16}
-N 1940 470 1980 470 {lab=OUT}
-C {lab_pin.sym} 1980 470 0 0 {name=l93 sig_type=std_logic lab=OUT}
-N 1900 500 1860 500 {lab=UPB}
-C {lab_pin.sym} 1860 500 0 1 {name=l94 sig_type=std_logic lab=UPB}
-N 1940 530 1980 530 {lab=SU}
-C {lab_pin.sym} 1980 530 0 0 {name=l95 sig_type=std_logic lab=SU}
-N 1940 500 1980 500 {lab=VDD}
-C {lab_pin.sym} 1980 500 0 0 {name=l96 sig_type=std_logic lab=VDD}
-T {nfin 16: 20 mV drop at 60 uA, keeps the source saturated} 1950 540 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 100 700 0 0 {name=NSUD l=20n nfin=16}
-N 120 670 160 670 {lab=DUMP}
-C {lab_pin.sym} 160 670 0 0 {name=l97 sig_type=std_logic lab=DUMP}
-N 80 700 40 700 {lab=UP}
-C {lab_pin.sym} 40 700 0 1 {name=l98 sig_type=std_logic lab=UP}
-N 120 730 160 730 {lab=SU}
-C {lab_pin.sym} 160 730 0 0 {name=l99 sig_type=std_logic lab=SU}
-N 120 700 160 700 {lab=VDD}
-C {lab_pin.sym} 160 700 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {idle up current to DUMP} 130 740 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 360 700 0 0 {name=NSDO l=20n nfin=16}
-N 380 670 420 670 {lab=OUT}
-C {lab_pin.sym} 420 670 0 0 {name=l101 sig_type=std_logic lab=OUT}
-N 340 700 300 700 {lab=DN}
-C {lab_pin.sym} 300 700 0 1 {name=l102 sig_type=std_logic lab=DN}
-N 380 730 420 730 {lab=SD}
-C {lab_pin.sym} 420 730 0 0 {name=l103 sig_type=std_logic lab=SD}
-N 380 700 420 700 {lab=VSS}
-C {lab_pin.sym} 420 700 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {nfin 16: 20 mV drop at 60 uA} 390 740 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 620 700 0 0 {name=NSDD l=20n nfin=16}
-N 640 670 680 670 {lab=DUMP}
-C {lab_pin.sym} 680 670 0 0 {name=l105 sig_type=std_logic lab=DUMP}
-N 600 700 560 700 {lab=DNB}
-C {lab_pin.sym} 560 700 0 1 {name=l106 sig_type=std_logic lab=DNB}
-N 640 730 680 730 {lab=SD}
-C {lab_pin.sym} 680 730 0 0 {name=l107 sig_type=std_logic lab=SD}
+C {devices/nmos_lvt.sym} 1920 500 0 0 {name=NNS1 l=20n nfin=32}
+N 1940 470 1980 470 {lab=SD}
+C {lab_pin.sym} 1980 470 0 0 {name=l93 sig_type=std_logic lab=SD}
+N 1900 500 1860 500 {lab=NG}
+C {lab_pin.sym} 1860 500 0 1 {name=l94 sig_type=std_logic lab=NG}
+N 1940 530 1980 530 {lab=NSm}
+C {lab_pin.sym} 1980 530 0 0 {name=l95 sig_type=std_logic lab=NSm}
+N 1940 500 1980 500 {lab=VSS}
+C {lab_pin.sym} 1980 500 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {down source: gate set so the replica matches UP at DUMP} 1950 540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 100 700 0 0 {name=NNS2 l=20n nfin=32}
+N 120 670 160 670 {lab=NSm}
+C {lab_pin.sym} 160 670 0 0 {name=l97 sig_type=std_logic lab=NSm}
+N 80 700 40 700 {lab=NG}
+C {lab_pin.sym} 40 700 0 1 {name=l98 sig_type=std_logic lab=NG}
+N 120 730 160 730 {lab=VSS}
+C {lab_pin.sym} 160 730 0 0 {name=l99 sig_type=std_logic lab=VSS}
+N 120 700 160 700 {lab=VSS}
+C {lab_pin.sym} 160 700 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {devices/pmos_lvt.sym} 360 700 0 0 {name=NPB l=20n nfin=2}
+N 380 670 420 670 {lab=ND}
+C {lab_pin.sym} 420 670 0 0 {name=l101 sig_type=std_logic lab=ND}
+N 340 700 300 700 {lab=PD}
+C {lab_pin.sym} 300 700 0 1 {name=l102 sig_type=std_logic lab=PD}
+N 380 730 420 730 {lab=VDD}
+C {lab_pin.sym} 420 730 0 0 {name=l103 sig_type=std_logic lab=VDD}
+N 380 700 420 700 {lab=VDD}
+C {lab_pin.sym} 420 700 0 0 {name=l104 sig_type=std_logic lab=VDD}
+T {amplifier bias from the code current} 390 740 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 620 700 0 0 {name=NNB l=20n nfin=2}
+N 640 670 680 670 {lab=ND}
+C {lab_pin.sym} 680 670 0 0 {name=l105 sig_type=std_logic lab=ND}
+N 600 700 560 700 {lab=ND}
+C {lab_pin.sym} 560 700 0 1 {name=l106 sig_type=std_logic lab=ND}
+N 640 730 680 730 {lab=VSS}
+C {lab_pin.sym} 680 730 0 0 {name=l107 sig_type=std_logic lab=VSS}
 N 640 700 680 700 {lab=VSS}
 C {lab_pin.sym} 680 700 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {idle down current from DUMP} 650 740 0 0 0.15 0.15 {}
-C {capa.sym} 880 700 0 0 {name=Cw_IU m=1 value=\{cw\}}
-N 880 670 880 650 {lab=IU}
-C {lab_pin.sym} 880 650 0 0 {name=l109 sig_type=std_logic lab=IU}
-N 880 730 880 750 {lab=VSS}
-C {lab_pin.sym} 880 750 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 700 0 0 {name=Cw_BS0 m=1 value=\{cw\}}
-N 1140 670 1140 650 {lab=BS0}
-C {lab_pin.sym} 1140 650 0 0 {name=l111 sig_type=std_logic lab=BS0}
-N 1140 730 1140 750 {lab=VSS}
-C {lab_pin.sym} 1140 750 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 700 0 0 {name=Cw_PD m=1 value=\{cw\}}
-N 1400 670 1400 650 {lab=PD}
-C {lab_pin.sym} 1400 650 0 0 {name=l113 sig_type=std_logic lab=PD}
-N 1400 730 1400 750 {lab=VSS}
-C {lab_pin.sym} 1400 750 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 700 0 0 {name=Cw_T0 m=1 value=\{cw\}}
-N 1660 670 1660 650 {lab=T0}
-C {lab_pin.sym} 1660 650 0 0 {name=l115 sig_type=std_logic lab=T0}
-N 1660 730 1660 750 {lab=VSS}
-C {lab_pin.sym} 1660 750 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 700 0 0 {name=Cw_BS1 m=1 value=\{cw\}}
-N 1920 670 1920 650 {lab=BS1}
-C {lab_pin.sym} 1920 650 0 0 {name=l117 sig_type=std_logic lab=BS1}
-N 1920 730 1920 750 {lab=VSS}
-C {lab_pin.sym} 1920 750 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 900 0 0 {name=Cw_T1 m=1 value=\{cw\}}
-N 100 870 100 850 {lab=T1}
-C {lab_pin.sym} 100 850 0 0 {name=l119 sig_type=std_logic lab=T1}
-N 100 930 100 950 {lab=VSS}
-C {lab_pin.sym} 100 950 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 900 0 0 {name=Cw_BS2 m=1 value=\{cw\}}
-N 360 870 360 850 {lab=BS2}
-C {lab_pin.sym} 360 850 0 0 {name=l121 sig_type=std_logic lab=BS2}
-N 360 930 360 950 {lab=VSS}
-C {lab_pin.sym} 360 950 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 900 0 0 {name=Cw_T2 m=1 value=\{cw\}}
-N 620 870 620 850 {lab=T2}
-C {lab_pin.sym} 620 850 0 0 {name=l123 sig_type=std_logic lab=T2}
-N 620 930 620 950 {lab=VSS}
-C {lab_pin.sym} 620 950 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 900 0 0 {name=Cw_BS3 m=1 value=\{cw\}}
-N 880 870 880 850 {lab=BS3}
-C {lab_pin.sym} 880 850 0 0 {name=l125 sig_type=std_logic lab=BS3}
-N 880 930 880 950 {lab=VSS}
-C {lab_pin.sym} 880 950 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 900 0 0 {name=Cw_T3 m=1 value=\{cw\}}
-N 1140 870 1140 850 {lab=T3}
-C {lab_pin.sym} 1140 850 0 0 {name=l127 sig_type=std_logic lab=T3}
-N 1140 930 1140 950 {lab=VSS}
-C {lab_pin.sym} 1140 950 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 900 0 0 {name=Cw_BS4 m=1 value=\{cw\}}
-N 1400 870 1400 850 {lab=BS4}
-C {lab_pin.sym} 1400 850 0 0 {name=l129 sig_type=std_logic lab=BS4}
+T {amplifier bias diode} 650 740 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 880 700 0 0 {name=NTN l=20n nfin=2}
+N 900 670 940 670 {lab=TN}
+C {lab_pin.sym} 940 670 0 0 {name=l109 sig_type=std_logic lab=TN}
+N 860 700 820 700 {lab=ND}
+C {lab_pin.sym} 820 700 0 1 {name=l110 sig_type=std_logic lab=ND}
+N 900 730 940 730 {lab=VSS}
+C {lab_pin.sym} 940 730 0 0 {name=l111 sig_type=std_logic lab=VSS}
+N 900 700 940 700 {lab=VSS}
+C {lab_pin.sym} 940 700 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {NMOS pair tail} 910 740 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1140 700 0 0 {name=NAN1 l=40n nfin=8}
+N 1160 670 1200 670 {lab=MA}
+C {lab_pin.sym} 1200 670 0 0 {name=l113 sig_type=std_logic lab=MA}
+N 1120 700 1080 700 {lab=R}
+C {lab_pin.sym} 1080 700 0 1 {name=l114 sig_type=std_logic lab=R}
+N 1160 730 1200 730 {lab=TN}
+C {lab_pin.sym} 1200 730 0 0 {name=l115 sig_type=std_logic lab=TN}
+N 1160 700 1200 700 {lab=VSS}
+C {lab_pin.sym} 1200 700 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {replica node, non-inverting} 1170 740 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1400 700 0 0 {name=NAN2 l=40n nfin=8}
+N 1420 670 1460 670 {lab=NG}
+C {lab_pin.sym} 1460 670 0 0 {name=l117 sig_type=std_logic lab=NG}
+N 1380 700 1340 700 {lab=DUMP}
+C {lab_pin.sym} 1340 700 0 1 {name=l118 sig_type=std_logic lab=DUMP}
+N 1420 730 1460 730 {lab=TN}
+C {lab_pin.sym} 1460 730 0 0 {name=l119 sig_type=std_logic lab=TN}
+N 1420 700 1460 700 {lab=VSS}
+C {lab_pin.sym} 1460 700 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {DUMP, inverting} 1430 740 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1660 700 0 0 {name=NAL1 l=40n nfin=2}
+N 1680 670 1720 670 {lab=MA}
+C {lab_pin.sym} 1720 670 0 0 {name=l121 sig_type=std_logic lab=MA}
+N 1640 700 1600 700 {lab=MA}
+C {lab_pin.sym} 1600 700 0 1 {name=l122 sig_type=std_logic lab=MA}
+N 1680 730 1720 730 {lab=VDD}
+C {lab_pin.sym} 1720 730 0 0 {name=l123 sig_type=std_logic lab=VDD}
+N 1680 700 1720 700 {lab=VDD}
+C {lab_pin.sym} 1720 700 0 0 {name=l124 sig_type=std_logic lab=VDD}
+T {mirror load} 1690 740 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1920 700 0 0 {name=NAL2 l=40n nfin=2}
+N 1940 670 1980 670 {lab=NG}
+C {lab_pin.sym} 1980 670 0 0 {name=l125 sig_type=std_logic lab=NG}
+N 1900 700 1860 700 {lab=MA}
+C {lab_pin.sym} 1860 700 0 1 {name=l126 sig_type=std_logic lab=MA}
+N 1940 730 1980 730 {lab=VDD}
+C {lab_pin.sym} 1980 730 0 0 {name=l127 sig_type=std_logic lab=VDD}
+N 1940 700 1980 700 {lab=VDD}
+C {lab_pin.sym} 1980 700 0 0 {name=l128 sig_type=std_logic lab=VDD}
+T {mirror load} 1950 740 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 100 900 0 0 {name=NTP l=20n nfin=2}
+N 120 870 160 870 {lab=TP}
+C {lab_pin.sym} 160 870 0 0 {name=l129 sig_type=std_logic lab=TP}
+N 80 900 40 900 {lab=PD}
+C {lab_pin.sym} 40 900 0 1 {name=l130 sig_type=std_logic lab=PD}
+N 120 930 160 930 {lab=VDD}
+C {lab_pin.sym} 160 930 0 0 {name=l131 sig_type=std_logic lab=VDD}
+N 120 900 160 900 {lab=VDD}
+C {lab_pin.sym} 160 900 0 0 {name=l132 sig_type=std_logic lab=VDD}
+T {PMOS pair tail} 130 940 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 360 900 0 0 {name=NAP1 l=40n nfin=8}
+N 380 870 420 870 {lab=MB}
+C {lab_pin.sym} 420 870 0 0 {name=l133 sig_type=std_logic lab=MB}
+N 340 900 300 900 {lab=R}
+C {lab_pin.sym} 300 900 0 1 {name=l134 sig_type=std_logic lab=R}
+N 380 930 420 930 {lab=TP}
+C {lab_pin.sym} 420 930 0 0 {name=l135 sig_type=std_logic lab=TP}
+N 380 900 420 900 {lab=VDD}
+C {lab_pin.sym} 420 900 0 0 {name=l136 sig_type=std_logic lab=VDD}
+T {PMOS pair covers the low end} 390 940 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 620 900 0 0 {name=NAP2 l=40n nfin=8}
+N 640 870 680 870 {lab=NG}
+C {lab_pin.sym} 680 870 0 0 {name=l137 sig_type=std_logic lab=NG}
+N 600 900 560 900 {lab=DUMP}
+C {lab_pin.sym} 560 900 0 1 {name=l138 sig_type=std_logic lab=DUMP}
+N 640 930 680 930 {lab=TP}
+C {lab_pin.sym} 680 930 0 0 {name=l139 sig_type=std_logic lab=TP}
+N 640 900 680 900 {lab=VDD}
+C {lab_pin.sym} 680 900 0 0 {name=l140 sig_type=std_logic lab=VDD}
+T {DUMP, inverting} 650 940 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 880 900 0 0 {name=NAK1 l=40n nfin=2}
+N 900 870 940 870 {lab=MB}
+C {lab_pin.sym} 940 870 0 0 {name=l141 sig_type=std_logic lab=MB}
+N 860 900 820 900 {lab=MB}
+C {lab_pin.sym} 820 900 0 1 {name=l142 sig_type=std_logic lab=MB}
+N 900 930 940 930 {lab=VSS}
+C {lab_pin.sym} 940 930 0 0 {name=l143 sig_type=std_logic lab=VSS}
+N 900 900 940 900 {lab=VSS}
+C {lab_pin.sym} 940 900 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {mirror load} 910 940 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1140 900 0 0 {name=NAK2 l=40n nfin=2}
+N 1160 870 1200 870 {lab=NG}
+C {lab_pin.sym} 1200 870 0 0 {name=l145 sig_type=std_logic lab=NG}
+N 1120 900 1080 900 {lab=MB}
+C {lab_pin.sym} 1080 900 0 1 {name=l146 sig_type=std_logic lab=MB}
+N 1160 930 1200 930 {lab=VSS}
+C {lab_pin.sym} 1200 930 0 0 {name=l147 sig_type=std_logic lab=VSS}
+N 1160 900 1200 900 {lab=VSS}
+C {lab_pin.sym} 1200 900 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {mirror load} 1170 940 0 0 0.15 0.15 {}
+C {capa.sym} 1400 900 0 0 {name=CNG m=1 value=\{500f*cscale\}}
+N 1400 870 1400 850 {lab=NG}
+C {lab_pin.sym} 1400 850 0 0 {name=l149 sig_type=std_logic lab=NG}
 N 1400 930 1400 950 {lab=VSS}
-C {lab_pin.sym} 1400 950 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 900 0 0 {name=Cw_T4 m=1 value=\{cw\}}
-N 1660 870 1660 850 {lab=T4}
-C {lab_pin.sym} 1660 850 0 0 {name=l131 sig_type=std_logic lab=T4}
-N 1660 930 1660 950 {lab=VSS}
-C {lab_pin.sym} 1660 950 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 900 0 0 {name=Cw_BS5 m=1 value=\{cw\}}
-N 1920 870 1920 850 {lab=BS5}
-C {lab_pin.sym} 1920 850 0 0 {name=l133 sig_type=std_logic lab=BS5}
-N 1920 930 1920 950 {lab=VSS}
-C {lab_pin.sym} 1920 950 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 1100 0 0 {name=Cw_T5 m=1 value=\{cw\}}
-N 100 1070 100 1050 {lab=T5}
-C {lab_pin.sym} 100 1050 0 0 {name=l135 sig_type=std_logic lab=T5}
-N 100 1130 100 1150 {lab=VSS}
-C {lab_pin.sym} 100 1150 0 0 {name=l136 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1100 0 0 {name=Cw_PDm m=1 value=\{cw\}}
-N 360 1070 360 1050 {lab=PDm}
-C {lab_pin.sym} 360 1050 0 0 {name=l137 sig_type=std_logic lab=PDm}
-N 360 1130 360 1150 {lab=VSS}
-C {lab_pin.sym} 360 1150 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 1100 0 0 {name=Cw_SU m=1 value=\{cw\}}
-N 620 1070 620 1050 {lab=SU}
-C {lab_pin.sym} 620 1050 0 0 {name=l139 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 1400 950 0 0 {name=l150 sig_type=std_logic lab=VSS}
+T {dominant pole of the replica loop} 1430 940 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1660 900 0 0 {name=NSUO l=20n nfin=16}
+N 1680 870 1720 870 {lab=OUT}
+C {lab_pin.sym} 1720 870 0 0 {name=l151 sig_type=std_logic lab=OUT}
+N 1640 900 1600 900 {lab=UPB}
+C {lab_pin.sym} 1600 900 0 1 {name=l152 sig_type=std_logic lab=UPB}
+N 1680 930 1720 930 {lab=SU}
+C {lab_pin.sym} 1720 930 0 0 {name=l153 sig_type=std_logic lab=SU}
+N 1680 900 1720 900 {lab=VDD}
+C {lab_pin.sym} 1720 900 0 0 {name=l154 sig_type=std_logic lab=VDD}
+T {nfin 16: 20 mV drop at 60 uA, keeps the source saturated} 1690 940 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1920 900 0 0 {name=NSUD l=20n nfin=16}
+N 1940 870 1980 870 {lab=DUMP}
+C {lab_pin.sym} 1980 870 0 0 {name=l155 sig_type=std_logic lab=DUMP}
+N 1900 900 1860 900 {lab=UP}
+C {lab_pin.sym} 1860 900 0 1 {name=l156 sig_type=std_logic lab=UP}
+N 1940 930 1980 930 {lab=SU}
+C {lab_pin.sym} 1980 930 0 0 {name=l157 sig_type=std_logic lab=SU}
+N 1940 900 1980 900 {lab=VDD}
+C {lab_pin.sym} 1980 900 0 0 {name=l158 sig_type=std_logic lab=VDD}
+T {idle up current to DUMP} 1950 940 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 100 1100 0 0 {name=NSDO l=20n nfin=16}
+N 120 1070 160 1070 {lab=OUT}
+C {lab_pin.sym} 160 1070 0 0 {name=l159 sig_type=std_logic lab=OUT}
+N 80 1100 40 1100 {lab=DN}
+C {lab_pin.sym} 40 1100 0 1 {name=l160 sig_type=std_logic lab=DN}
+N 120 1130 160 1130 {lab=SD}
+C {lab_pin.sym} 160 1130 0 0 {name=l161 sig_type=std_logic lab=SD}
+N 120 1100 160 1100 {lab=VSS}
+C {lab_pin.sym} 160 1100 0 0 {name=l162 sig_type=std_logic lab=VSS}
+T {nfin 16: 20 mV drop at 60 uA} 130 1140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 360 1100 0 0 {name=NSDD l=20n nfin=16}
+N 380 1070 420 1070 {lab=DUMP}
+C {lab_pin.sym} 420 1070 0 0 {name=l163 sig_type=std_logic lab=DUMP}
+N 340 1100 300 1100 {lab=DNB}
+C {lab_pin.sym} 300 1100 0 1 {name=l164 sig_type=std_logic lab=DNB}
+N 380 1130 420 1130 {lab=SD}
+C {lab_pin.sym} 420 1130 0 0 {name=l165 sig_type=std_logic lab=SD}
+N 380 1100 420 1100 {lab=VSS}
+C {lab_pin.sym} 420 1100 0 0 {name=l166 sig_type=std_logic lab=VSS}
+T {idle down current from DUMP} 390 1140 0 0 0.15 0.15 {}
+C {capa.sym} 620 1100 0 0 {name=Cw_IU m=1 value=\{cw\}}
+N 620 1070 620 1050 {lab=IU}
+C {lab_pin.sym} 620 1050 0 0 {name=l167 sig_type=std_logic lab=IU}
 N 620 1130 620 1150 {lab=VSS}
-C {lab_pin.sym} 620 1150 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 1100 0 0 {name=Cw_PUm m=1 value=\{cw\}}
-N 880 1070 880 1050 {lab=PUm}
-C {lab_pin.sym} 880 1050 0 0 {name=l141 sig_type=std_logic lab=PUm}
+C {lab_pin.sym} 620 1150 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1100 0 0 {name=Cw_BS0 m=1 value=\{cw\}}
+N 880 1070 880 1050 {lab=BS0}
+C {lab_pin.sym} 880 1050 0 0 {name=l169 sig_type=std_logic lab=BS0}
 N 880 1130 880 1150 {lab=VSS}
-C {lab_pin.sym} 880 1150 0 0 {name=l142 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1100 0 0 {name=Cw_ND m=1 value=\{cw\}}
-N 1140 1070 1140 1050 {lab=ND}
-C {lab_pin.sym} 1140 1050 0 0 {name=l143 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 880 1150 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1100 0 0 {name=Cw_PD m=1 value=\{cw\}}
+N 1140 1070 1140 1050 {lab=PD}
+C {lab_pin.sym} 1140 1050 0 0 {name=l171 sig_type=std_logic lab=PD}
 N 1140 1130 1140 1150 {lab=VSS}
-C {lab_pin.sym} 1140 1150 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1100 0 0 {name=Cw_PNm m=1 value=\{cw\}}
-N 1400 1070 1400 1050 {lab=PNm}
-C {lab_pin.sym} 1400 1050 0 0 {name=l145 sig_type=std_logic lab=PNm}
+C {lab_pin.sym} 1140 1150 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1100 0 0 {name=Cw_T0 m=1 value=\{cw\}}
+N 1400 1070 1400 1050 {lab=T0}
+C {lab_pin.sym} 1400 1050 0 0 {name=l173 sig_type=std_logic lab=T0}
 N 1400 1130 1400 1150 {lab=VSS}
-C {lab_pin.sym} 1400 1150 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1100 0 0 {name=Cw_NDm m=1 value=\{cw\}}
-N 1660 1070 1660 1050 {lab=NDm}
-C {lab_pin.sym} 1660 1050 0 0 {name=l147 sig_type=std_logic lab=NDm}
+C {lab_pin.sym} 1400 1150 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1100 0 0 {name=Cw_BS1 m=1 value=\{cw\}}
+N 1660 1070 1660 1050 {lab=BS1}
+C {lab_pin.sym} 1660 1050 0 0 {name=l175 sig_type=std_logic lab=BS1}
 N 1660 1130 1660 1150 {lab=VSS}
-C {lab_pin.sym} 1660 1150 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 1100 0 0 {name=Cw_SD m=1 value=\{cw\}}
-N 1920 1070 1920 1050 {lab=SD}
-C {lab_pin.sym} 1920 1050 0 0 {name=l149 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1660 1150 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1100 0 0 {name=Cw_T1 m=1 value=\{cw\}}
+N 1920 1070 1920 1050 {lab=T1}
+C {lab_pin.sym} 1920 1050 0 0 {name=l177 sig_type=std_logic lab=T1}
 N 1920 1130 1920 1150 {lab=VSS}
-C {lab_pin.sym} 1920 1150 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 1300 0 0 {name=Cw_NSm m=1 value=\{cw\}}
-N 100 1270 100 1250 {lab=NSm}
-C {lab_pin.sym} 100 1250 0 0 {name=l151 sig_type=std_logic lab=NSm}
+C {lab_pin.sym} 1920 1150 0 0 {name=l178 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1300 0 0 {name=Cw_BS2 m=1 value=\{cw\}}
+N 100 1270 100 1250 {lab=BS2}
+C {lab_pin.sym} 100 1250 0 0 {name=l179 sig_type=std_logic lab=BS2}
 N 100 1330 100 1350 {lab=VSS}
-C {lab_pin.sym} 100 1350 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1300 0 0 {name=Cw_OUT m=1 value=\{cw\}}
-N 360 1270 360 1250 {lab=OUT}
-C {lab_pin.sym} 360 1250 0 0 {name=l153 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 100 1350 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1300 0 0 {name=Cw_T2 m=1 value=\{cw\}}
+N 360 1270 360 1250 {lab=T2}
+C {lab_pin.sym} 360 1250 0 0 {name=l181 sig_type=std_logic lab=T2}
 N 360 1330 360 1350 {lab=VSS}
-C {lab_pin.sym} 360 1350 0 0 {name=l154 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 1300 0 0 {name=Cw_UPB m=1 value=\{cw\}}
-N 620 1270 620 1250 {lab=UPB}
-C {lab_pin.sym} 620 1250 0 0 {name=l155 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 360 1350 0 0 {name=l182 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1300 0 0 {name=Cw_BS3 m=1 value=\{cw\}}
+N 620 1270 620 1250 {lab=BS3}
+C {lab_pin.sym} 620 1250 0 0 {name=l183 sig_type=std_logic lab=BS3}
 N 620 1330 620 1350 {lab=VSS}
-C {lab_pin.sym} 620 1350 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 1300 0 0 {name=Cw_DUMP m=1 value=\{cw\}}
-N 880 1270 880 1250 {lab=DUMP}
-C {lab_pin.sym} 880 1250 0 0 {name=l157 sig_type=std_logic lab=DUMP}
+C {lab_pin.sym} 620 1350 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1300 0 0 {name=Cw_T3 m=1 value=\{cw\}}
+N 880 1270 880 1250 {lab=T3}
+C {lab_pin.sym} 880 1250 0 0 {name=l185 sig_type=std_logic lab=T3}
 N 880 1330 880 1350 {lab=VSS}
-C {lab_pin.sym} 880 1350 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1300 0 0 {name=Cw_UP m=1 value=\{cw\}}
-N 1140 1270 1140 1250 {lab=UP}
-C {lab_pin.sym} 1140 1250 0 0 {name=l159 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 880 1350 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1300 0 0 {name=Cw_BS4 m=1 value=\{cw\}}
+N 1140 1270 1140 1250 {lab=BS4}
+C {lab_pin.sym} 1140 1250 0 0 {name=l187 sig_type=std_logic lab=BS4}
 N 1140 1330 1140 1350 {lab=VSS}
-C {lab_pin.sym} 1140 1350 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1300 0 0 {name=Cw_DN m=1 value=\{cw\}}
-N 1400 1270 1400 1250 {lab=DN}
-C {lab_pin.sym} 1400 1250 0 0 {name=l161 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1140 1350 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1300 0 0 {name=Cw_T4 m=1 value=\{cw\}}
+N 1400 1270 1400 1250 {lab=T4}
+C {lab_pin.sym} 1400 1250 0 0 {name=l189 sig_type=std_logic lab=T4}
 N 1400 1330 1400 1350 {lab=VSS}
-C {lab_pin.sym} 1400 1350 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1300 0 0 {name=Cw_DNB m=1 value=\{cw\}}
-N 1660 1270 1660 1250 {lab=DNB}
-C {lab_pin.sym} 1660 1250 0 0 {name=l163 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 1400 1350 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1300 0 0 {name=Cw_BS5 m=1 value=\{cw\}}
+N 1660 1270 1660 1250 {lab=BS5}
+C {lab_pin.sym} 1660 1250 0 0 {name=l191 sig_type=std_logic lab=BS5}
 N 1660 1330 1660 1350 {lab=VSS}
-C {lab_pin.sym} 1660 1350 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 1350 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1300 0 0 {name=Cw_T5 m=1 value=\{cw\}}
+N 1920 1270 1920 1250 {lab=T5}
+C {lab_pin.sym} 1920 1250 0 0 {name=l193 sig_type=std_logic lab=T5}
+N 1920 1330 1920 1350 {lab=VSS}
+C {lab_pin.sym} 1920 1350 0 0 {name=l194 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1500 0 0 {name=Cw_PDm m=1 value=\{cw\}}
+N 100 1470 100 1450 {lab=PDm}
+C {lab_pin.sym} 100 1450 0 0 {name=l195 sig_type=std_logic lab=PDm}
+N 100 1530 100 1550 {lab=VSS}
+C {lab_pin.sym} 100 1550 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1500 0 0 {name=Cw_SU m=1 value=\{cw\}}
+N 360 1470 360 1450 {lab=SU}
+C {lab_pin.sym} 360 1450 0 0 {name=l197 sig_type=std_logic lab=SU}
+N 360 1530 360 1550 {lab=VSS}
+C {lab_pin.sym} 360 1550 0 0 {name=l198 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1500 0 0 {name=Cw_PUm m=1 value=\{cw\}}
+N 620 1470 620 1450 {lab=PUm}
+C {lab_pin.sym} 620 1450 0 0 {name=l199 sig_type=std_logic lab=PUm}
+N 620 1530 620 1550 {lab=VSS}
+C {lab_pin.sym} 620 1550 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1500 0 0 {name=Cw_RU m=1 value=\{cw\}}
+N 880 1470 880 1450 {lab=RU}
+C {lab_pin.sym} 880 1450 0 0 {name=l201 sig_type=std_logic lab=RU}
+N 880 1530 880 1550 {lab=VSS}
+C {lab_pin.sym} 880 1550 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1500 0 0 {name=Cw_PRm m=1 value=\{cw\}}
+N 1140 1470 1140 1450 {lab=PRm}
+C {lab_pin.sym} 1140 1450 0 0 {name=l203 sig_type=std_logic lab=PRm}
+N 1140 1530 1140 1550 {lab=VSS}
+C {lab_pin.sym} 1140 1550 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1500 0 0 {name=Cw_R m=1 value=\{cw\}}
+N 1400 1470 1400 1450 {lab=R}
+C {lab_pin.sym} 1400 1450 0 0 {name=l205 sig_type=std_logic lab=R}
+N 1400 1530 1400 1550 {lab=VSS}
+C {lab_pin.sym} 1400 1550 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1500 0 0 {name=Cw_RD m=1 value=\{cw\}}
+N 1660 1470 1660 1450 {lab=RD}
+C {lab_pin.sym} 1660 1450 0 0 {name=l207 sig_type=std_logic lab=RD}
+N 1660 1530 1660 1550 {lab=VSS}
+C {lab_pin.sym} 1660 1550 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1500 0 0 {name=Cw_NG m=1 value=\{cw\}}
+N 1920 1470 1920 1450 {lab=NG}
+C {lab_pin.sym} 1920 1450 0 0 {name=l209 sig_type=std_logic lab=NG}
+N 1920 1530 1920 1550 {lab=VSS}
+C {lab_pin.sym} 1920 1550 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1700 0 0 {name=Cw_NRm m=1 value=\{cw\}}
+N 100 1670 100 1650 {lab=NRm}
+C {lab_pin.sym} 100 1650 0 0 {name=l211 sig_type=std_logic lab=NRm}
+N 100 1730 100 1750 {lab=VSS}
+C {lab_pin.sym} 100 1750 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1700 0 0 {name=Cw_SD m=1 value=\{cw\}}
+N 360 1670 360 1650 {lab=SD}
+C {lab_pin.sym} 360 1650 0 0 {name=l213 sig_type=std_logic lab=SD}
+N 360 1730 360 1750 {lab=VSS}
+C {lab_pin.sym} 360 1750 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1700 0 0 {name=Cw_NSm m=1 value=\{cw\}}
+N 620 1670 620 1650 {lab=NSm}
+C {lab_pin.sym} 620 1650 0 0 {name=l215 sig_type=std_logic lab=NSm}
+N 620 1730 620 1750 {lab=VSS}
+C {lab_pin.sym} 620 1750 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1700 0 0 {name=Cw_ND m=1 value=\{cw\}}
+N 880 1670 880 1650 {lab=ND}
+C {lab_pin.sym} 880 1650 0 0 {name=l217 sig_type=std_logic lab=ND}
+N 880 1730 880 1750 {lab=VSS}
+C {lab_pin.sym} 880 1750 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1700 0 0 {name=Cw_TN m=1 value=\{cw\}}
+N 1140 1670 1140 1650 {lab=TN}
+C {lab_pin.sym} 1140 1650 0 0 {name=l219 sig_type=std_logic lab=TN}
+N 1140 1730 1140 1750 {lab=VSS}
+C {lab_pin.sym} 1140 1750 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1700 0 0 {name=Cw_MA m=1 value=\{cw\}}
+N 1400 1670 1400 1650 {lab=MA}
+C {lab_pin.sym} 1400 1650 0 0 {name=l221 sig_type=std_logic lab=MA}
+N 1400 1730 1400 1750 {lab=VSS}
+C {lab_pin.sym} 1400 1750 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1700 0 0 {name=Cw_DUMP m=1 value=\{cw\}}
+N 1660 1670 1660 1650 {lab=DUMP}
+C {lab_pin.sym} 1660 1650 0 0 {name=l223 sig_type=std_logic lab=DUMP}
+N 1660 1730 1660 1750 {lab=VSS}
+C {lab_pin.sym} 1660 1750 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1700 0 0 {name=Cw_TP m=1 value=\{cw\}}
+N 1920 1670 1920 1650 {lab=TP}
+C {lab_pin.sym} 1920 1650 0 0 {name=l225 sig_type=std_logic lab=TP}
+N 1920 1730 1920 1750 {lab=VSS}
+C {lab_pin.sym} 1920 1750 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1900 0 0 {name=Cw_MB m=1 value=\{cw\}}
+N 100 1870 100 1850 {lab=MB}
+C {lab_pin.sym} 100 1850 0 0 {name=l227 sig_type=std_logic lab=MB}
+N 100 1930 100 1950 {lab=VSS}
+C {lab_pin.sym} 100 1950 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1900 0 0 {name=Cw_OUT m=1 value=\{cw\}}
+N 360 1870 360 1850 {lab=OUT}
+C {lab_pin.sym} 360 1850 0 0 {name=l229 sig_type=std_logic lab=OUT}
+N 360 1930 360 1950 {lab=VSS}
+C {lab_pin.sym} 360 1950 0 0 {name=l230 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1900 0 0 {name=Cw_UPB m=1 value=\{cw\}}
+N 620 1870 620 1850 {lab=UPB}
+C {lab_pin.sym} 620 1850 0 0 {name=l231 sig_type=std_logic lab=UPB}
+N 620 1930 620 1950 {lab=VSS}
+C {lab_pin.sym} 620 1950 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1900 0 0 {name=Cw_UP m=1 value=\{cw\}}
+N 880 1870 880 1850 {lab=UP}
+C {lab_pin.sym} 880 1850 0 0 {name=l233 sig_type=std_logic lab=UP}
+N 880 1930 880 1950 {lab=VSS}
+C {lab_pin.sym} 880 1950 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1900 0 0 {name=Cw_DN m=1 value=\{cw\}}
+N 1140 1870 1140 1850 {lab=DN}
+C {lab_pin.sym} 1140 1850 0 0 {name=l235 sig_type=std_logic lab=DN}
+N 1140 1930 1140 1950 {lab=VSS}
+C {lab_pin.sym} 1140 1950 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1900 0 0 {name=Cw_DNB m=1 value=\{cw\}}
+N 1400 1870 1400 1850 {lab=DNB}
+C {lab_pin.sym} 1400 1850 0 0 {name=l237 sig_type=std_logic lab=DNB}
+N 1400 1930 1400 1950 {lab=VSS}
+C {lab_pin.sym} 1400 1950 0 0 {name=l238 sig_type=std_logic lab=VSS}
