@@ -39,11 +39,18 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   add to the trimmed delay. Fix: a two-inverter delay in the data path cancels part of the fixed
   delay, and a 6-bit switched load (W5..W0) spans 13.6 ps (ss, code 0) to 23.9 ps (ff, code 63).
   Runs: pfdcp, tt, ss and ff, seed-free.
-- **Pump UP/DN mismatch over VCTRL not met.** Symptom: 25% (tt) and 41% (ss) worst mismatch over
+- **Pump UP/DN mismatch over VCTRL.** Symptom: 25% (tt) and 41% (ss) worst mismatch over
   0.25..0.75 VDD at code 32, 5% at VMID. Cause: at 0.7 V the stacked sources and switch leave
   under 0.18 V across the UP source at 0.75 VDD (and the DN source at 0.25 VDD), so each leaves
-  saturation at its end. Not fixed: a replica branch with an amplifier setting the DN gate, so
-  that DN follows UP at the output voltage, is the planned change. Run: pfdcp, tt and ss, DC sweep.
+  saturation at its end, and the DN mirror's diode sits at its own VGS, not at the output's
+  voltage. Fix: wider switches (above) and a 1:4 replica of the closed UP and DN paths whose node
+  an amplifier holds at DUMP by setting the DN gate; the seed-free mismatch is now 1.7% worst
+  and 0.02% at VMID. Run: pfdcp, tt, DC sweep.
+- **Static DC test starved DUMP.** Symptom: with the replica loop, DN read 12% low. Cause: the DC
+  test held UP closed alone, so the UP current left DUMP for good and the amplifier's 10 uA could
+  not hold it; the replica then followed a DUMP at the rail. Fix: the bench measures UP alone
+  and then UP and DN together, whose output current is the mismatch with DUMP at rest.
+  Run: pfdcp, tt, DC sweep.
 
 ## Bias, forcing and output buffer (bias, vforce, outbuf)
 
