@@ -430,203 +430,253 @@ C {lab_pin.sym} 1980 930 0 0 {name=l157 sig_type=std_logic lab=SU}
 N 1940 900 1980 900 {lab=VDD}
 C {lab_pin.sym} 1980 900 0 0 {name=l158 sig_type=std_logic lab=VDD}
 T {idle up current to DUMP} 1950 940 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 100 1100 0 0 {name=NSDO l=20n nfin=16}
-N 120 1070 160 1070 {lab=OUT}
-C {lab_pin.sym} 160 1070 0 0 {name=l159 sig_type=std_logic lab=OUT}
+C {devices/pmos_lvt.sym} 100 1100 0 0 {name=NPDA l=20n nfin=2}
+N 120 1070 160 1070 {lab=DNA}
+C {lab_pin.sym} 160 1070 0 0 {name=l159 sig_type=std_logic lab=DNA}
 N 80 1100 40 1100 {lab=DN}
 C {lab_pin.sym} 40 1100 0 1 {name=l160 sig_type=std_logic lab=DN}
-N 120 1130 160 1130 {lab=SD}
-C {lab_pin.sym} 160 1130 0 0 {name=l161 sig_type=std_logic lab=SD}
-N 120 1100 160 1100 {lab=VSS}
-C {lab_pin.sym} 160 1100 0 0 {name=l162 sig_type=std_logic lab=VSS}
-T {nfin 16: 20 mV drop at 60 uA} 130 1140 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 360 1100 0 0 {name=NSDD l=20n nfin=16}
-N 380 1070 420 1070 {lab=DUMP}
-C {lab_pin.sym} 420 1070 0 0 {name=l163 sig_type=std_logic lab=DUMP}
-N 340 1100 300 1100 {lab=DNB}
-C {lab_pin.sym} 300 1100 0 1 {name=l164 sig_type=std_logic lab=DNB}
-N 380 1130 420 1130 {lab=SD}
-C {lab_pin.sym} 420 1130 0 0 {name=l165 sig_type=std_logic lab=SD}
+N 120 1130 160 1130 {lab=VDD}
+C {lab_pin.sym} 160 1130 0 0 {name=l161 sig_type=std_logic lab=VDD}
+N 120 1100 160 1100 {lab=VDD}
+C {lab_pin.sym} 160 1100 0 0 {name=l162 sig_type=std_logic lab=VDD}
+T {DN out switch lags DNB, as UPB lags UP} 130 1140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 360 1100 0 0 {name=NNDA l=20n nfin=2}
+N 380 1070 420 1070 {lab=DNA}
+C {lab_pin.sym} 420 1070 0 0 {name=l163 sig_type=std_logic lab=DNA}
+N 340 1100 300 1100 {lab=DN}
+C {lab_pin.sym} 300 1100 0 1 {name=l164 sig_type=std_logic lab=DN}
+N 380 1130 420 1130 {lab=VSS}
+C {lab_pin.sym} 420 1130 0 0 {name=l165 sig_type=std_logic lab=VSS}
 N 380 1100 420 1100 {lab=VSS}
 C {lab_pin.sym} 420 1100 0 0 {name=l166 sig_type=std_logic lab=VSS}
-T {idle down current from DUMP} 390 1140 0 0 0.15 0.15 {}
-C {capa.sym} 620 1100 0 0 {name=Cw_IU m=1 value=\{cw\}}
-N 620 1070 620 1050 {lab=IU}
-C {lab_pin.sym} 620 1050 0 0 {name=l167 sig_type=std_logic lab=IU}
-N 620 1130 620 1150 {lab=VSS}
-C {lab_pin.sym} 620 1150 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 1100 0 0 {name=Cw_BS0 m=1 value=\{cw\}}
-N 880 1070 880 1050 {lab=BS0}
-C {lab_pin.sym} 880 1050 0 0 {name=l169 sig_type=std_logic lab=BS0}
-N 880 1130 880 1150 {lab=VSS}
-C {lab_pin.sym} 880 1150 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1100 0 0 {name=Cw_PD m=1 value=\{cw\}}
-N 1140 1070 1140 1050 {lab=PD}
-C {lab_pin.sym} 1140 1050 0 0 {name=l171 sig_type=std_logic lab=PD}
-N 1140 1130 1140 1150 {lab=VSS}
-C {lab_pin.sym} 1140 1150 0 0 {name=l172 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1100 0 0 {name=Cw_T0 m=1 value=\{cw\}}
-N 1400 1070 1400 1050 {lab=T0}
-C {lab_pin.sym} 1400 1050 0 0 {name=l173 sig_type=std_logic lab=T0}
-N 1400 1130 1400 1150 {lab=VSS}
-C {lab_pin.sym} 1400 1150 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1100 0 0 {name=Cw_BS1 m=1 value=\{cw\}}
-N 1660 1070 1660 1050 {lab=BS1}
-C {lab_pin.sym} 1660 1050 0 0 {name=l175 sig_type=std_logic lab=BS1}
+T {DN out switch lags DNB, as UPB lags UP} 390 1140 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 620 1100 0 0 {name=NPDB l=20n nfin=4}
+N 640 1070 680 1070 {lab=DNO}
+C {lab_pin.sym} 680 1070 0 0 {name=l167 sig_type=std_logic lab=DNO}
+N 600 1100 560 1100 {lab=DNA}
+C {lab_pin.sym} 560 1100 0 1 {name=l168 sig_type=std_logic lab=DNA}
+N 640 1130 680 1130 {lab=VDD}
+C {lab_pin.sym} 680 1130 0 0 {name=l169 sig_type=std_logic lab=VDD}
+N 640 1100 680 1100 {lab=VDD}
+C {lab_pin.sym} 680 1100 0 0 {name=l170 sig_type=std_logic lab=VDD}
+T {drives the nfin 16 switch} 650 1140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 880 1100 0 0 {name=NNDB l=20n nfin=4}
+N 900 1070 940 1070 {lab=DNO}
+C {lab_pin.sym} 940 1070 0 0 {name=l171 sig_type=std_logic lab=DNO}
+N 860 1100 820 1100 {lab=DNA}
+C {lab_pin.sym} 820 1100 0 1 {name=l172 sig_type=std_logic lab=DNA}
+N 900 1130 940 1130 {lab=VSS}
+C {lab_pin.sym} 940 1130 0 0 {name=l173 sig_type=std_logic lab=VSS}
+N 900 1100 940 1100 {lab=VSS}
+C {lab_pin.sym} 940 1100 0 0 {name=l174 sig_type=std_logic lab=VSS}
+T {drives the nfin 16 switch} 910 1140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1140 1100 0 0 {name=NSDO l=20n nfin=16}
+N 1160 1070 1200 1070 {lab=OUT}
+C {lab_pin.sym} 1200 1070 0 0 {name=l175 sig_type=std_logic lab=OUT}
+N 1120 1100 1080 1100 {lab=DNO}
+C {lab_pin.sym} 1080 1100 0 1 {name=l176 sig_type=std_logic lab=DNO}
+N 1160 1130 1200 1130 {lab=SD}
+C {lab_pin.sym} 1200 1130 0 0 {name=l177 sig_type=std_logic lab=SD}
+N 1160 1100 1200 1100 {lab=VSS}
+C {lab_pin.sym} 1200 1100 0 0 {name=l178 sig_type=std_logic lab=VSS}
+T {nfin 16: 20 mV drop at 60 uA} 1170 1140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1400 1100 0 0 {name=NSDD l=20n nfin=16}
+N 1420 1070 1460 1070 {lab=DUMP}
+C {lab_pin.sym} 1460 1070 0 0 {name=l179 sig_type=std_logic lab=DUMP}
+N 1380 1100 1340 1100 {lab=DNB}
+C {lab_pin.sym} 1340 1100 0 1 {name=l180 sig_type=std_logic lab=DNB}
+N 1420 1130 1460 1130 {lab=SD}
+C {lab_pin.sym} 1460 1130 0 0 {name=l181 sig_type=std_logic lab=SD}
+N 1420 1100 1460 1100 {lab=VSS}
+C {lab_pin.sym} 1460 1100 0 0 {name=l182 sig_type=std_logic lab=VSS}
+T {idle down current from DUMP} 1430 1140 0 0 0.15 0.15 {}
+C {capa.sym} 1660 1100 0 0 {name=Cw_IU m=1 value=\{cw\}}
+N 1660 1070 1660 1050 {lab=IU}
+C {lab_pin.sym} 1660 1050 0 0 {name=l183 sig_type=std_logic lab=IU}
 N 1660 1130 1660 1150 {lab=VSS}
-C {lab_pin.sym} 1660 1150 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 1100 0 0 {name=Cw_T1 m=1 value=\{cw\}}
-N 1920 1070 1920 1050 {lab=T1}
-C {lab_pin.sym} 1920 1050 0 0 {name=l177 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1660 1150 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1100 0 0 {name=Cw_BS0 m=1 value=\{cw\}}
+N 1920 1070 1920 1050 {lab=BS0}
+C {lab_pin.sym} 1920 1050 0 0 {name=l185 sig_type=std_logic lab=BS0}
 N 1920 1130 1920 1150 {lab=VSS}
-C {lab_pin.sym} 1920 1150 0 0 {name=l178 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 1300 0 0 {name=Cw_BS2 m=1 value=\{cw\}}
-N 100 1270 100 1250 {lab=BS2}
-C {lab_pin.sym} 100 1250 0 0 {name=l179 sig_type=std_logic lab=BS2}
+C {lab_pin.sym} 1920 1150 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1300 0 0 {name=Cw_PD m=1 value=\{cw\}}
+N 100 1270 100 1250 {lab=PD}
+C {lab_pin.sym} 100 1250 0 0 {name=l187 sig_type=std_logic lab=PD}
 N 100 1330 100 1350 {lab=VSS}
-C {lab_pin.sym} 100 1350 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1300 0 0 {name=Cw_T2 m=1 value=\{cw\}}
-N 360 1270 360 1250 {lab=T2}
-C {lab_pin.sym} 360 1250 0 0 {name=l181 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 100 1350 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1300 0 0 {name=Cw_T0 m=1 value=\{cw\}}
+N 360 1270 360 1250 {lab=T0}
+C {lab_pin.sym} 360 1250 0 0 {name=l189 sig_type=std_logic lab=T0}
 N 360 1330 360 1350 {lab=VSS}
-C {lab_pin.sym} 360 1350 0 0 {name=l182 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 1300 0 0 {name=Cw_BS3 m=1 value=\{cw\}}
-N 620 1270 620 1250 {lab=BS3}
-C {lab_pin.sym} 620 1250 0 0 {name=l183 sig_type=std_logic lab=BS3}
+C {lab_pin.sym} 360 1350 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1300 0 0 {name=Cw_BS1 m=1 value=\{cw\}}
+N 620 1270 620 1250 {lab=BS1}
+C {lab_pin.sym} 620 1250 0 0 {name=l191 sig_type=std_logic lab=BS1}
 N 620 1330 620 1350 {lab=VSS}
-C {lab_pin.sym} 620 1350 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 1300 0 0 {name=Cw_T3 m=1 value=\{cw\}}
-N 880 1270 880 1250 {lab=T3}
-C {lab_pin.sym} 880 1250 0 0 {name=l185 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 620 1350 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1300 0 0 {name=Cw_T1 m=1 value=\{cw\}}
+N 880 1270 880 1250 {lab=T1}
+C {lab_pin.sym} 880 1250 0 0 {name=l193 sig_type=std_logic lab=T1}
 N 880 1330 880 1350 {lab=VSS}
-C {lab_pin.sym} 880 1350 0 0 {name=l186 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1300 0 0 {name=Cw_BS4 m=1 value=\{cw\}}
-N 1140 1270 1140 1250 {lab=BS4}
-C {lab_pin.sym} 1140 1250 0 0 {name=l187 sig_type=std_logic lab=BS4}
+C {lab_pin.sym} 880 1350 0 0 {name=l194 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1300 0 0 {name=Cw_BS2 m=1 value=\{cw\}}
+N 1140 1270 1140 1250 {lab=BS2}
+C {lab_pin.sym} 1140 1250 0 0 {name=l195 sig_type=std_logic lab=BS2}
 N 1140 1330 1140 1350 {lab=VSS}
-C {lab_pin.sym} 1140 1350 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1300 0 0 {name=Cw_T4 m=1 value=\{cw\}}
-N 1400 1270 1400 1250 {lab=T4}
-C {lab_pin.sym} 1400 1250 0 0 {name=l189 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 1140 1350 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1300 0 0 {name=Cw_T2 m=1 value=\{cw\}}
+N 1400 1270 1400 1250 {lab=T2}
+C {lab_pin.sym} 1400 1250 0 0 {name=l197 sig_type=std_logic lab=T2}
 N 1400 1330 1400 1350 {lab=VSS}
-C {lab_pin.sym} 1400 1350 0 0 {name=l190 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1300 0 0 {name=Cw_BS5 m=1 value=\{cw\}}
-N 1660 1270 1660 1250 {lab=BS5}
-C {lab_pin.sym} 1660 1250 0 0 {name=l191 sig_type=std_logic lab=BS5}
+C {lab_pin.sym} 1400 1350 0 0 {name=l198 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1300 0 0 {name=Cw_BS3 m=1 value=\{cw\}}
+N 1660 1270 1660 1250 {lab=BS3}
+C {lab_pin.sym} 1660 1250 0 0 {name=l199 sig_type=std_logic lab=BS3}
 N 1660 1330 1660 1350 {lab=VSS}
-C {lab_pin.sym} 1660 1350 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 1300 0 0 {name=Cw_T5 m=1 value=\{cw\}}
-N 1920 1270 1920 1250 {lab=T5}
-C {lab_pin.sym} 1920 1250 0 0 {name=l193 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 1660 1350 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1300 0 0 {name=Cw_T3 m=1 value=\{cw\}}
+N 1920 1270 1920 1250 {lab=T3}
+C {lab_pin.sym} 1920 1250 0 0 {name=l201 sig_type=std_logic lab=T3}
 N 1920 1330 1920 1350 {lab=VSS}
-C {lab_pin.sym} 1920 1350 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 1500 0 0 {name=Cw_PDm m=1 value=\{cw\}}
-N 100 1470 100 1450 {lab=PDm}
-C {lab_pin.sym} 100 1450 0 0 {name=l195 sig_type=std_logic lab=PDm}
+C {lab_pin.sym} 1920 1350 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1500 0 0 {name=Cw_BS4 m=1 value=\{cw\}}
+N 100 1470 100 1450 {lab=BS4}
+C {lab_pin.sym} 100 1450 0 0 {name=l203 sig_type=std_logic lab=BS4}
 N 100 1530 100 1550 {lab=VSS}
-C {lab_pin.sym} 100 1550 0 0 {name=l196 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1500 0 0 {name=Cw_SU m=1 value=\{cw\}}
-N 360 1470 360 1450 {lab=SU}
-C {lab_pin.sym} 360 1450 0 0 {name=l197 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 100 1550 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1500 0 0 {name=Cw_T4 m=1 value=\{cw\}}
+N 360 1470 360 1450 {lab=T4}
+C {lab_pin.sym} 360 1450 0 0 {name=l205 sig_type=std_logic lab=T4}
 N 360 1530 360 1550 {lab=VSS}
-C {lab_pin.sym} 360 1550 0 0 {name=l198 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 1500 0 0 {name=Cw_PUm m=1 value=\{cw\}}
-N 620 1470 620 1450 {lab=PUm}
-C {lab_pin.sym} 620 1450 0 0 {name=l199 sig_type=std_logic lab=PUm}
+C {lab_pin.sym} 360 1550 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1500 0 0 {name=Cw_BS5 m=1 value=\{cw\}}
+N 620 1470 620 1450 {lab=BS5}
+C {lab_pin.sym} 620 1450 0 0 {name=l207 sig_type=std_logic lab=BS5}
 N 620 1530 620 1550 {lab=VSS}
-C {lab_pin.sym} 620 1550 0 0 {name=l200 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 1500 0 0 {name=Cw_RU m=1 value=\{cw\}}
-N 880 1470 880 1450 {lab=RU}
-C {lab_pin.sym} 880 1450 0 0 {name=l201 sig_type=std_logic lab=RU}
+C {lab_pin.sym} 620 1550 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1500 0 0 {name=Cw_T5 m=1 value=\{cw\}}
+N 880 1470 880 1450 {lab=T5}
+C {lab_pin.sym} 880 1450 0 0 {name=l209 sig_type=std_logic lab=T5}
 N 880 1530 880 1550 {lab=VSS}
-C {lab_pin.sym} 880 1550 0 0 {name=l202 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1500 0 0 {name=Cw_PRm m=1 value=\{cw\}}
-N 1140 1470 1140 1450 {lab=PRm}
-C {lab_pin.sym} 1140 1450 0 0 {name=l203 sig_type=std_logic lab=PRm}
+C {lab_pin.sym} 880 1550 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1500 0 0 {name=Cw_PDm m=1 value=\{cw\}}
+N 1140 1470 1140 1450 {lab=PDm}
+C {lab_pin.sym} 1140 1450 0 0 {name=l211 sig_type=std_logic lab=PDm}
 N 1140 1530 1140 1550 {lab=VSS}
-C {lab_pin.sym} 1140 1550 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1500 0 0 {name=Cw_R m=1 value=\{cw\}}
-N 1400 1470 1400 1450 {lab=R}
-C {lab_pin.sym} 1400 1450 0 0 {name=l205 sig_type=std_logic lab=R}
+C {lab_pin.sym} 1140 1550 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1500 0 0 {name=Cw_SU m=1 value=\{cw\}}
+N 1400 1470 1400 1450 {lab=SU}
+C {lab_pin.sym} 1400 1450 0 0 {name=l213 sig_type=std_logic lab=SU}
 N 1400 1530 1400 1550 {lab=VSS}
-C {lab_pin.sym} 1400 1550 0 0 {name=l206 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1500 0 0 {name=Cw_RD m=1 value=\{cw\}}
-N 1660 1470 1660 1450 {lab=RD}
-C {lab_pin.sym} 1660 1450 0 0 {name=l207 sig_type=std_logic lab=RD}
+C {lab_pin.sym} 1400 1550 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1500 0 0 {name=Cw_PUm m=1 value=\{cw\}}
+N 1660 1470 1660 1450 {lab=PUm}
+C {lab_pin.sym} 1660 1450 0 0 {name=l215 sig_type=std_logic lab=PUm}
 N 1660 1530 1660 1550 {lab=VSS}
-C {lab_pin.sym} 1660 1550 0 0 {name=l208 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 1500 0 0 {name=Cw_NG m=1 value=\{cw\}}
-N 1920 1470 1920 1450 {lab=NG}
-C {lab_pin.sym} 1920 1450 0 0 {name=l209 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 1660 1550 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1500 0 0 {name=Cw_RU m=1 value=\{cw\}}
+N 1920 1470 1920 1450 {lab=RU}
+C {lab_pin.sym} 1920 1450 0 0 {name=l217 sig_type=std_logic lab=RU}
 N 1920 1530 1920 1550 {lab=VSS}
-C {lab_pin.sym} 1920 1550 0 0 {name=l210 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 1700 0 0 {name=Cw_NRm m=1 value=\{cw\}}
-N 100 1670 100 1650 {lab=NRm}
-C {lab_pin.sym} 100 1650 0 0 {name=l211 sig_type=std_logic lab=NRm}
+C {lab_pin.sym} 1920 1550 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1700 0 0 {name=Cw_PRm m=1 value=\{cw\}}
+N 100 1670 100 1650 {lab=PRm}
+C {lab_pin.sym} 100 1650 0 0 {name=l219 sig_type=std_logic lab=PRm}
 N 100 1730 100 1750 {lab=VSS}
-C {lab_pin.sym} 100 1750 0 0 {name=l212 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1700 0 0 {name=Cw_SD m=1 value=\{cw\}}
-N 360 1670 360 1650 {lab=SD}
-C {lab_pin.sym} 360 1650 0 0 {name=l213 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 100 1750 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1700 0 0 {name=Cw_R m=1 value=\{cw\}}
+N 360 1670 360 1650 {lab=R}
+C {lab_pin.sym} 360 1650 0 0 {name=l221 sig_type=std_logic lab=R}
 N 360 1730 360 1750 {lab=VSS}
-C {lab_pin.sym} 360 1750 0 0 {name=l214 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 1700 0 0 {name=Cw_NSm m=1 value=\{cw\}}
-N 620 1670 620 1650 {lab=NSm}
-C {lab_pin.sym} 620 1650 0 0 {name=l215 sig_type=std_logic lab=NSm}
+C {lab_pin.sym} 360 1750 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1700 0 0 {name=Cw_RD m=1 value=\{cw\}}
+N 620 1670 620 1650 {lab=RD}
+C {lab_pin.sym} 620 1650 0 0 {name=l223 sig_type=std_logic lab=RD}
 N 620 1730 620 1750 {lab=VSS}
-C {lab_pin.sym} 620 1750 0 0 {name=l216 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 1700 0 0 {name=Cw_ND m=1 value=\{cw\}}
-N 880 1670 880 1650 {lab=ND}
-C {lab_pin.sym} 880 1650 0 0 {name=l217 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 620 1750 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1700 0 0 {name=Cw_NG m=1 value=\{cw\}}
+N 880 1670 880 1650 {lab=NG}
+C {lab_pin.sym} 880 1650 0 0 {name=l225 sig_type=std_logic lab=NG}
 N 880 1730 880 1750 {lab=VSS}
-C {lab_pin.sym} 880 1750 0 0 {name=l218 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1700 0 0 {name=Cw_TN m=1 value=\{cw\}}
-N 1140 1670 1140 1650 {lab=TN}
-C {lab_pin.sym} 1140 1650 0 0 {name=l219 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 880 1750 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1700 0 0 {name=Cw_NRm m=1 value=\{cw\}}
+N 1140 1670 1140 1650 {lab=NRm}
+C {lab_pin.sym} 1140 1650 0 0 {name=l227 sig_type=std_logic lab=NRm}
 N 1140 1730 1140 1750 {lab=VSS}
-C {lab_pin.sym} 1140 1750 0 0 {name=l220 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1700 0 0 {name=Cw_MA m=1 value=\{cw\}}
-N 1400 1670 1400 1650 {lab=MA}
-C {lab_pin.sym} 1400 1650 0 0 {name=l221 sig_type=std_logic lab=MA}
+C {lab_pin.sym} 1140 1750 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1700 0 0 {name=Cw_SD m=1 value=\{cw\}}
+N 1400 1670 1400 1650 {lab=SD}
+C {lab_pin.sym} 1400 1650 0 0 {name=l229 sig_type=std_logic lab=SD}
 N 1400 1730 1400 1750 {lab=VSS}
-C {lab_pin.sym} 1400 1750 0 0 {name=l222 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1700 0 0 {name=Cw_DUMP m=1 value=\{cw\}}
-N 1660 1670 1660 1650 {lab=DUMP}
-C {lab_pin.sym} 1660 1650 0 0 {name=l223 sig_type=std_logic lab=DUMP}
+C {lab_pin.sym} 1400 1750 0 0 {name=l230 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1700 0 0 {name=Cw_NSm m=1 value=\{cw\}}
+N 1660 1670 1660 1650 {lab=NSm}
+C {lab_pin.sym} 1660 1650 0 0 {name=l231 sig_type=std_logic lab=NSm}
 N 1660 1730 1660 1750 {lab=VSS}
-C {lab_pin.sym} 1660 1750 0 0 {name=l224 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 1700 0 0 {name=Cw_TP m=1 value=\{cw\}}
-N 1920 1670 1920 1650 {lab=TP}
-C {lab_pin.sym} 1920 1650 0 0 {name=l225 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1660 1750 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1700 0 0 {name=Cw_ND m=1 value=\{cw\}}
+N 1920 1670 1920 1650 {lab=ND}
+C {lab_pin.sym} 1920 1650 0 0 {name=l233 sig_type=std_logic lab=ND}
 N 1920 1730 1920 1750 {lab=VSS}
-C {lab_pin.sym} 1920 1750 0 0 {name=l226 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 1900 0 0 {name=Cw_MB m=1 value=\{cw\}}
-N 100 1870 100 1850 {lab=MB}
-C {lab_pin.sym} 100 1850 0 0 {name=l227 sig_type=std_logic lab=MB}
+C {lab_pin.sym} 1920 1750 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 1900 0 0 {name=Cw_TN m=1 value=\{cw\}}
+N 100 1870 100 1850 {lab=TN}
+C {lab_pin.sym} 100 1850 0 0 {name=l235 sig_type=std_logic lab=TN}
 N 100 1930 100 1950 {lab=VSS}
-C {lab_pin.sym} 100 1950 0 0 {name=l228 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1900 0 0 {name=Cw_OUT m=1 value=\{cw\}}
-N 360 1870 360 1850 {lab=OUT}
-C {lab_pin.sym} 360 1850 0 0 {name=l229 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 100 1950 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1900 0 0 {name=Cw_MA m=1 value=\{cw\}}
+N 360 1870 360 1850 {lab=MA}
+C {lab_pin.sym} 360 1850 0 0 {name=l237 sig_type=std_logic lab=MA}
 N 360 1930 360 1950 {lab=VSS}
-C {lab_pin.sym} 360 1950 0 0 {name=l230 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 1900 0 0 {name=Cw_UPB m=1 value=\{cw\}}
-N 620 1870 620 1850 {lab=UPB}
-C {lab_pin.sym} 620 1850 0 0 {name=l231 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 360 1950 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 1900 0 0 {name=Cw_DUMP m=1 value=\{cw\}}
+N 620 1870 620 1850 {lab=DUMP}
+C {lab_pin.sym} 620 1850 0 0 {name=l239 sig_type=std_logic lab=DUMP}
 N 620 1930 620 1950 {lab=VSS}
-C {lab_pin.sym} 620 1950 0 0 {name=l232 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 1900 0 0 {name=Cw_UP m=1 value=\{cw\}}
-N 880 1870 880 1850 {lab=UP}
-C {lab_pin.sym} 880 1850 0 0 {name=l233 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 620 1950 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 1900 0 0 {name=Cw_TP m=1 value=\{cw\}}
+N 880 1870 880 1850 {lab=TP}
+C {lab_pin.sym} 880 1850 0 0 {name=l241 sig_type=std_logic lab=TP}
 N 880 1930 880 1950 {lab=VSS}
-C {lab_pin.sym} 880 1950 0 0 {name=l234 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1900 0 0 {name=Cw_DN m=1 value=\{cw\}}
-N 1140 1870 1140 1850 {lab=DN}
-C {lab_pin.sym} 1140 1850 0 0 {name=l235 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 880 1950 0 0 {name=l242 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 1900 0 0 {name=Cw_MB m=1 value=\{cw\}}
+N 1140 1870 1140 1850 {lab=MB}
+C {lab_pin.sym} 1140 1850 0 0 {name=l243 sig_type=std_logic lab=MB}
 N 1140 1930 1140 1950 {lab=VSS}
-C {lab_pin.sym} 1140 1950 0 0 {name=l236 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1900 0 0 {name=Cw_DNB m=1 value=\{cw\}}
-N 1400 1870 1400 1850 {lab=DNB}
-C {lab_pin.sym} 1400 1850 0 0 {name=l237 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 1140 1950 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 1900 0 0 {name=Cw_OUT m=1 value=\{cw\}}
+N 1400 1870 1400 1850 {lab=OUT}
+C {lab_pin.sym} 1400 1850 0 0 {name=l245 sig_type=std_logic lab=OUT}
 N 1400 1930 1400 1950 {lab=VSS}
-C {lab_pin.sym} 1400 1950 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 1950 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {capa.sym} 1660 1900 0 0 {name=Cw_UPB m=1 value=\{cw\}}
+N 1660 1870 1660 1850 {lab=UPB}
+C {lab_pin.sym} 1660 1850 0 0 {name=l247 sig_type=std_logic lab=UPB}
+N 1660 1930 1660 1950 {lab=VSS}
+C {lab_pin.sym} 1660 1950 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {capa.sym} 1920 1900 0 0 {name=Cw_UP m=1 value=\{cw\}}
+N 1920 1870 1920 1850 {lab=UP}
+C {lab_pin.sym} 1920 1850 0 0 {name=l249 sig_type=std_logic lab=UP}
+N 1920 1930 1920 1950 {lab=VSS}
+C {lab_pin.sym} 1920 1950 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {capa.sym} 100 2100 0 0 {name=Cw_DNA m=1 value=\{cw\}}
+N 100 2070 100 2050 {lab=DNA}
+C {lab_pin.sym} 100 2050 0 0 {name=l251 sig_type=std_logic lab=DNA}
+N 100 2130 100 2150 {lab=VSS}
+C {lab_pin.sym} 100 2150 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 2100 0 0 {name=Cw_DN m=1 value=\{cw\}}
+N 360 2070 360 2050 {lab=DN}
+C {lab_pin.sym} 360 2050 0 0 {name=l253 sig_type=std_logic lab=DN}
+N 360 2130 360 2150 {lab=VSS}
+C {lab_pin.sym} 360 2150 0 0 {name=l254 sig_type=std_logic lab=VSS}
+C {capa.sym} 620 2100 0 0 {name=Cw_DNO m=1 value=\{cw\}}
+N 620 2070 620 2050 {lab=DNO}
+C {lab_pin.sym} 620 2050 0 0 {name=l255 sig_type=std_logic lab=DNO}
+N 620 2130 620 2150 {lab=VSS}
+C {lab_pin.sym} 620 2150 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 2100 0 0 {name=Cw_DNB m=1 value=\{cw\}}
+N 880 2070 880 2050 {lab=DNB}
+C {lab_pin.sym} 880 2050 0 0 {name=l257 sig_type=std_logic lab=DNB}
+N 880 2130 880 2150 {lab=VSS}
+C {lab_pin.sym} 880 2150 0 0 {name=l258 sig_type=std_logic lab=VSS}
