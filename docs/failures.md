@@ -46,6 +46,12 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   voltage. Fix: wider switches (above) and a 1:4 replica of the closed UP and DN paths whose node
   an amplifier holds at DUMP by setting the DN gate; the seed-free mismatch is now 1.7% worst
   and 0.02% at VMID. Run: pfdcp, tt, DC sweep.
+- **Switch timing sets a 4 ps static phase error.** Symptom: with matched currents the pump still
+  delivered +0.19 fC a cycle at zero offset (seed-free, tt). Cause: UPB lags UP, so the UP pair
+  breaks before it makes at the rising edge, while DNB lags DN, so the DN pair makes before it
+  breaks; the UP source's stored charge lands on OUT and part of the DN current comes from DUMP.
+  Fix: two inverters in the pump delay the DN out switch behind DNB, so both pairs switch the same
+  way; the charge at zero offset fell to +0.044 fC (about 1 ps). Run: pfdcp, tt, seed-free.
 - **Static DC test starved DUMP.** Symptom: with the replica loop, DN read 12% low. Cause: the DC
   test held UP closed alone, so the UP current left DUMP for good and the amplifier's 10 uA could
   not hold it; the replica then followed a DUMP at the rail. Fix: the bench measures UP alone
