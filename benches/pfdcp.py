@@ -72,6 +72,10 @@ Xpwd VDD VSS UP DN RSTN INWIN {trims} pwd
 def transient(netlist, name, offsets, trim):
     """One run with one REF-to-FB offset (ps) per cycle; per cycle the pump's charge (C) and INWIN."""
     stop = START + len(offsets) * PERIOD
+
+    # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path, and
+    # gmin stepping is skipped because it fails there before source stepping converges. The
+    # default abstol and chgtol stop trap with "timestep too small" at some input edges.
     body = circuit(CODE, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd/2}} v(C1N)={{vdd/2}} v(VCTRL)={{vdd/2}}
 .option method=trap rshunt=1e9 gminsteps=0 abstol=1e-11 chgtol=1e-16
@@ -92,7 +96,6 @@ echo bench_run_complete
         charges.append(np.trapezoid(current[mask], time[mask]))
         flags.append(np.interp(edge + 1.5e-9, time, inwin))
     return charges, flags
-
 
 
 def bracket(offsets, flags, side, vdd):
