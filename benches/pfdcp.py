@@ -21,7 +21,7 @@ TRIM_BITS = 6
 COARSE = [15.0, 16.75, 18.5, 20.25, 22.0]
 FINE_STEPS = 4
 WARM = 1
-CALIBRATION = [13.0 + step for step in range(12)]
+CALIBRATION = [14.0 + step / 2 for step in range(19)]
 PROBE = 3.0
 
 
@@ -200,38 +200,30 @@ echo bench_run_complete
 
 
 def trim_code(netlist, vdd):
-    """The code that puts the seed-free window nearest the middle of its limits, found on a 1 ps grid."""
-    top = 2 ** TRIM_BITS - 1
+    """The largest code whose seed-free window stays under the middle of its limits, bit by bit from the top.
+
+    A code whose delayed edge misses the other pulse altogether never sets INWIN; it counts as
+    too wide.
+    """
     target = (WINDOW_LOW + WINDOW_HIGH) / 2
 
     def width(code):
         offsets = [0.0] * WARM + CALIBRATION
         _, flags = transient(netlist, f"trim{code}", offsets, code)
+        if flags[WARM - 1] <= vdd / 2:
+            return math.inf
         inside, outside = bracket(CALIBRATION, flags[WARM:], 1, vdd)
-        if inside is None or outside is None:
-            return CALIBRATION[0] - 0.5 if inside is None else CALIBRATION[-1] + 0.5
+        if inside is None:
+            return CALIBRATION[0] - 0.5
+        if outside is None:
+            return CALIBRATION[-1] + 0.5
         return (inside + outside) / 2
 
-    points = [(0, width(0)), (top, width(top))]
-    for _ in range(2):
-        (code_a, width_a), (code_b, width_b) = around(points, target)
-        guess = min(max(round(code_a + (target - width_a) * (code_b - code_a) / (width_b - width_a)), 0), top)
-        if guess in dict(points):
-            return guess
-        points.append((guess, width(guess)))
-    return min(points, key=lambda point: abs(point[1] - target))[0]
-
-
-def around(points, target):
-    """The two neighbouring trim points whose windows straddle the target, else the two nearest it."""
-    points = sorted(points)
-    for low, high in zip(points, points[1:]):
-        if (low[1] - target) * (high[1] - target) <= 0 and low[1] != high[1]:
-            return low, high
-    low, high = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-    if low[1] == high[1]:
-        raise spicerun.SimulationFailed("the window does not move with the trim code")
-    return low, high
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        if width(code | 1 << bit) <= target:
+            code |= 1 << bit
+    return code
 
 
 def main():
