@@ -75,10 +75,10 @@ def transient(netlist, name, offsets, trim):
 
     # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path, and
     # gmin stepping is skipped because it fails there before source stepping converges. The
-    # default abstol and chgtol stop trap with "timestep too small" at some input edges.
+    # default abstol, chgtol and reltol stop trap with "timestep too small" at some input edges.
     body = circuit(CODE, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd/2}} v(C1N)={{vdd/2}} v(VCTRL)={{vdd/2}}
-.option method=trap rshunt=1e9 gminsteps=0 abstol=1e-11 chgtol=1e-16
+.option method=trap rshunt=1e9 gminsteps=0 abstol=1e-11 chgtol=1e-16 reltol=5e-4
 .control
 tran 0.5p {stop:.6e} 0 4p
 wrdata {name}.dat i(Vpump) v(INWIN)

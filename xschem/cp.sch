@@ -7,7 +7,7 @@ E {}
 T {cp} 0 -140 0 0 0.4 0.4 {}
 T {IU: diode NIU; iref sources the unit current Iu into it.} 400 -150 0 0 0.2 0.2 {}
 T {Icp = code x Iu, code = T5..T0 from 15 to 60. Idle current goes to DUMP, held at OUT by cpamp.} 400 -125 0 0 0.2 0.2 {}
-T {A 1:4 replica of the closed UP and DN paths sits at DUMP's voltage; its amplifier sets the DN gate NG so DN equals UP.} 400 -100 0 0 0.2 0.2 {}
+T {A 1:2 replica of the closed UP and DN paths sits at DUMP's voltage; its amplifier sets the DN gate NG so DN equals UP.} 400 -100 0 0 0.2 0.2 {}
 T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -75 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
@@ -207,7 +207,7 @@ N 120 530 160 530 {lab=VDD}
 C {lab_pin.sym} 160 530 0 0 {name=l67 sig_type=std_logic lab=VDD}
 N 120 500 160 500 {lab=VDD}
 C {lab_pin.sym} 160 500 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {devices/pmos_lvt.sym} 360 500 0 0 {name=NPR1 l=20n nfin=8}
+C {devices/pmos_lvt.sym} 360 500 0 0 {name=NPR1 l=20n nfin=16}
 N 380 470 420 470 {lab=RU}
 C {lab_pin.sym} 420 470 0 0 {name=l69 sig_type=std_logic lab=RU}
 N 340 500 300 500 {lab=PD}
@@ -216,8 +216,8 @@ N 380 530 420 530 {lab=PRm}
 C {lab_pin.sym} 420 530 0 0 {name=l71 sig_type=std_logic lab=PRm}
 N 380 500 420 500 {lab=VDD}
 C {lab_pin.sym} 420 500 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {replica of the up source, 1:4} 390 540 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 620 500 0 0 {name=NPR2 l=20n nfin=8}
+T {replica of the up source, 1:2} 390 540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 620 500 0 0 {name=NPR2 l=20n nfin=16}
 N 640 470 680 470 {lab=PRm}
 C {lab_pin.sym} 680 470 0 0 {name=l73 sig_type=std_logic lab=PRm}
 N 600 500 560 500 {lab=PD}
@@ -226,7 +226,7 @@ N 640 530 680 530 {lab=VDD}
 C {lab_pin.sym} 680 530 0 0 {name=l75 sig_type=std_logic lab=VDD}
 N 640 500 680 500 {lab=VDD}
 C {lab_pin.sym} 680 500 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {devices/pmos_lvt.sym} 880 500 0 0 {name=NRSU l=20n nfin=4}
+C {devices/pmos_lvt.sym} 880 500 0 0 {name=NRSU l=20n nfin=8}
 N 900 470 940 470 {lab=R}
 C {lab_pin.sym} 940 470 0 0 {name=l77 sig_type=std_logic lab=R}
 N 860 500 820 500 {lab=VSS}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 940 530 0 0 {name=l79 sig_type=std_logic lab=RU}
 N 900 500 940 500 {lab=VDD}
 C {lab_pin.sym} 940 500 0 0 {name=l80 sig_type=std_logic lab=VDD}
 T {replica of the closed up switch} 910 540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1140 500 0 0 {name=NRSD l=20n nfin=4}
+C {devices/nmos_lvt.sym} 1140 500 0 0 {name=NRSD l=20n nfin=8}
 N 1160 470 1200 470 {lab=R}
 C {lab_pin.sym} 1200 470 0 0 {name=l81 sig_type=std_logic lab=R}
 N 1120 500 1080 500 {lab=VDD}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 1200 530 0 0 {name=l83 sig_type=std_logic lab=RD}
 N 1160 500 1200 500 {lab=VSS}
 C {lab_pin.sym} 1200 500 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {replica of the closed down switch} 1170 540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1400 500 0 0 {name=NNR1 l=20n nfin=8}
+C {devices/nmos_lvt.sym} 1400 500 0 0 {name=NNR1 l=20n nfin=16}
 N 1420 470 1460 470 {lab=RD}
 C {lab_pin.sym} 1460 470 0 0 {name=l85 sig_type=std_logic lab=RD}
 N 1380 500 1340 500 {lab=NG}
@@ -255,8 +255,8 @@ N 1420 530 1460 530 {lab=NRm}
 C {lab_pin.sym} 1460 530 0 0 {name=l87 sig_type=std_logic lab=NRm}
 N 1420 500 1460 500 {lab=VSS}
 C {lab_pin.sym} 1460 500 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {replica of the down source, 1:4} 1430 540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1660 500 0 0 {name=NNR2 l=20n nfin=8}
+T {replica of the down source, 1:2} 1430 540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1660 500 0 0 {name=NNR2 l=20n nfin=16}
 N 1680 470 1720 470 {lab=NRm}
 C {lab_pin.sym} 1720 470 0 0 {name=l89 sig_type=std_logic lab=NRm}
 N 1640 500 1600 500 {lab=NG}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 940 730 0 0 {name=l111 sig_type=std_logic lab=VSS}
 N 900 700 940 700 {lab=VSS}
 C {lab_pin.sym} 940 700 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {NMOS pair tail} 910 740 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1140 700 0 0 {name=NAN1 l=40n nfin=8}
+C {devices/nmos_lvt.sym} 1140 700 0 0 {name=NAN1 l=40n nfin=16}
 N 1160 670 1200 670 {lab=MA}
 C {lab_pin.sym} 1200 670 0 0 {name=l113 sig_type=std_logic lab=MA}
 N 1120 700 1080 700 {lab=R}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 1200 730 0 0 {name=l115 sig_type=std_logic lab=TN}
 N 1160 700 1200 700 {lab=VSS}
 C {lab_pin.sym} 1200 700 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {replica node, non-inverting} 1170 740 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1400 700 0 0 {name=NAN2 l=40n nfin=8}
+C {devices/nmos_lvt.sym} 1400 700 0 0 {name=NAN2 l=40n nfin=16}
 N 1420 670 1460 670 {lab=NG}
 C {lab_pin.sym} 1460 670 0 0 {name=l117 sig_type=std_logic lab=NG}
 N 1380 700 1340 700 {lab=DUMP}
@@ -364,7 +364,7 @@ C {lab_pin.sym} 160 930 0 0 {name=l131 sig_type=std_logic lab=VDD}
 N 120 900 160 900 {lab=VDD}
 C {lab_pin.sym} 160 900 0 0 {name=l132 sig_type=std_logic lab=VDD}
 T {PMOS pair tail} 130 940 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 360 900 0 0 {name=NAP1 l=40n nfin=8}
+C {devices/pmos_lvt.sym} 360 900 0 0 {name=NAP1 l=40n nfin=16}
 N 380 870 420 870 {lab=MB}
 C {lab_pin.sym} 420 870 0 0 {name=l133 sig_type=std_logic lab=MB}
 N 340 900 300 900 {lab=R}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 420 930 0 0 {name=l135 sig_type=std_logic lab=TP}
 N 380 900 420 900 {lab=VDD}
 C {lab_pin.sym} 420 900 0 0 {name=l136 sig_type=std_logic lab=VDD}
 T {PMOS pair covers the low end} 390 940 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 620 900 0 0 {name=NAP2 l=40n nfin=8}
+C {devices/pmos_lvt.sym} 620 900 0 0 {name=NAP2 l=40n nfin=16}
 N 640 870 680 870 {lab=NG}
 C {lab_pin.sym} 680 870 0 0 {name=l137 sig_type=std_logic lab=NG}
 N 600 900 560 900 {lab=DUMP}
