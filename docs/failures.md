@@ -36,16 +36,26 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   the seed-free mismatch fell to 13% over 0.25..0.75 VDD and 3% at VMID. Run: pfdcp, tt, DC sweep.
 - **Window too wide and not trimmable.** Symptom: the window was 19.4 ps at tt and 20.6 to 21.1 ps
   at ss with no trim load, against 17 to 20 ps. Cause: the flop and the delay line's fixed stages
-  add to the trimmed delay. Fix: a two-inverter delay in the data path cancels part of the fixed
-  delay, and a 6-bit switched load (W5..W0) spans 13.6 ps (ss, code 0) to 23.9 ps (ff, code 63).
-  Runs: pfdcp, tt, ss and ff, seed-free.
+  add to the trimmed delay. Fix: a delay in the data path cancels the fixed part of the clock
+  path, and a 6-bit switched load (W5..W0) sets the rest. Runs: pfdcp, tt, ss and ff, seed-free.
+- **Window steps unevenly with the code.** Symptom: from code 28 to 30 the tt window moved 3 ps
+  (17.75 to 20.75 ps), and at ss from code 20 to 22 by 3.5 ps; the secant search then chose a code
+  1.5 ps off, and at ss code 63 the window never opened. Cause: the loaded node drove the flop's
+  clock through one inverter, so the clock edge slowed with the load and the single-phase flop's
+  sampling point moved with the slope; at the largest load the delayed edge came after the
+  other pulse had ended. Fix: three inverters restore the clock edge, the data path has four to
+  match, and the bench finds the code bit by bit. Runs: pfdcp, tt and ss, trim search.
+- **Window spreads with mismatch.** Symptom: at tt with the seed-free window at 17.75 ps, the ten
+  seeds gave 14.8 to 20.8 ps. Cause: nfin 1 and 2 devices in the delay line, data path and flop
+  inputs. Fix: twice the fins in the delay line and data path (loads doubled), nfin 4 flop inputs.
+  Run: pfdcp, tt, seeds 1 to 8.
 - **Pump UP/DN mismatch over VCTRL.** Symptom: 25% (tt) and 41% (ss) worst mismatch over
   0.25..0.75 VDD at code 32, 5% at VMID. Cause: at 0.7 V the stacked sources and switch leave
   under 0.18 V across the UP source at 0.75 VDD (and the DN source at 0.25 VDD), so each leaves
   saturation at its end, and the DN mirror's diode sits at its own VGS, not at the output's
   voltage. Fix: wider switches (above) and a 1:4 replica of the closed UP and DN paths whose node
-  an amplifier holds at DUMP by setting the DN gate; the seed-free mismatch is now 1.7% worst
-  and 0.02% at VMID. Run: pfdcp, tt, DC sweep.
+  an amplifier holds at DUMP by setting the DN gate; the seed-free mismatch is now 2.0% worst
+  at tt (1.0% ff, 6.6% ss, where the UP source leaves saturation near 0.75 VDD). Run: pfdcp, DC sweep.
 - **Switch timing sets a 4 ps static phase error.** Symptom: with matched currents the pump still
   delivered +0.19 fC a cycle at zero offset (seed-free, tt). Cause: UPB lags UP, so the UP pair
   breaks before it makes at the rising edge, while DNB lags DN, so the DN pair makes before it
