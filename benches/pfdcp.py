@@ -23,6 +23,7 @@ FINE_STEPS = 4
 WARM = 1
 CALIBRATION = [14.0 + step / 2 for step in range(19)]
 PROBE = 3.0
+RSHUNT = 1e8
 
 
 def mismatched(text, seed):
@@ -74,21 +75,23 @@ def transient(netlist, name, offsets, trim):
     stop = START + len(offsets) * PERIOD
 
     # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path, and
-    # gmin stepping is skipped because it fails there before source stepping converges. The
+    # gmin stepping is skipped because it fails there before source stepping converges. The shunt
+    # at the pump output draws its current through Vpump, so it is added back to the charge. The
     # default abstol, chgtol and reltol stop trap with "timestep too small" at some input edges.
     body = circuit(CODE, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd/2}} v(C1N)={{vdd/2}} v(VCTRL)={{vdd/2}}
-.option method=trap rshunt=1e9 gminsteps=0 abstol=1e-11 chgtol=1e-16 reltol=5e-4
+.option method=trap rshunt={RSHUNT:g} gminsteps=0 abstol=1e-11 chgtol=1e-16 reltol=5e-4
 .control
 tran 0.5p {stop:.6e} 0 4p
-wrdata {name}.dat i(Vpump) v(INWIN)
+wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC)
 echo bench_run_complete
 .endc
 """
     where = spicerun.folder()
     spicerun.run(spicerun.deck(name, body, netlist=netlist), name, where)
     data = np.loadtxt(where / f"{name}.dat")
-    time, current, inwin = data[:, 0], data[:, 1], data[:, 3]
+    time, inwin = data[:, 0], data[:, 3]
+    current = data[:, 1] + data[:, 5] / RSHUNT
     charges, flags = [], []
     for cycle in range(len(offsets)):
         edge = START + cycle * PERIOD
