@@ -67,6 +67,10 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   not hold it; the replica then followed a DUMP at the rail. Fix: the bench measures UP alone
   and then UP and DN together, whose output current is the mismatch with DUMP at rest.
   Run: pfdcp, tt, DC sweep.
+- **No operating point with mismatch.** Symptom: at ff, seed 1, source stepping failed and the
+  run stopped before its first step. Cause: the 1 Gohm shunts that give the dynamic nodes a DC
+  path were too weak once the thresholds moved. Fix: 100 Mohm shunts; the one at the pump output
+  draws 3.5 nA through the charge ammeter, so the bench adds it back. Run: pfdcp, ff, seed 1.
 
 ## Bias, forcing and output buffer (bias, vforce, outbuf)
 
