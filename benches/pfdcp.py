@@ -18,10 +18,12 @@ CODE = 32
 SIGMA_ONE_FIN = 0.012
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
-COARSE = [15.0, 16.5, 18.0, 19.5, 21.0, 22.5]
-FINE_STEPS = 5
+COARSE = [15.0, 16.75, 18.5, 20.25, 22.0]
+FINE_STEPS = 4
 WARM = 1
+CALIBRATION = [14.0 + step / 2 for step in range(19)]
 PROBE = 3.0
+RSHUNT = 1e8
 
 
 def mismatched(text, seed):
@@ -71,19 +73,25 @@ Xpwd VDD VSS UP DN RSTN INWIN {trims} pwd
 def transient(netlist, name, offsets, trim):
     """One run with one REF-to-FB offset (ps) per cycle; per cycle the pump's charge (C) and INWIN."""
     stop = START + len(offsets) * PERIOD
+
+    # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path, and
+    # gmin stepping is skipped because it fails there before source stepping converges. The shunt
+    # at the pump output draws its current through Vpump, so it is added back to the charge. The
+    # default abstol, chgtol and reltol stop trap with "timestep too small" at some input edges.
     body = circuit(CODE, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd/2}} v(C1N)={{vdd/2}} v(VCTRL)={{vdd/2}}
-.option method=trap rshunt=1e9 gminsteps=0 abstol=1e-11 chgtol=1e-16
+.option method=trap rshunt={RSHUNT:g} gminsteps=0 abstol=1e-11 chgtol=1e-16 reltol=5e-4
 .control
 tran 0.5p {stop:.6e} 0 4p
-wrdata {name}.dat i(Vpump) v(INWIN)
+wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC)
 echo bench_run_complete
 .endc
 """
     where = spicerun.folder()
     spicerun.run(spicerun.deck(name, body, netlist=netlist), name, where)
     data = np.loadtxt(where / f"{name}.dat")
-    time, current, inwin = data[:, 0], data[:, 1], data[:, 3]
+    time, inwin = data[:, 0], data[:, 3]
+    current = data[:, 1] + data[:, 5] / RSHUNT
     charges, flags = [], []
     for cycle in range(len(offsets)):
         edge = START + cycle * PERIOD
@@ -91,7 +99,6 @@ echo bench_run_complete
         charges.append(np.trapezoid(current[mask], time[mask]))
         flags.append(np.interp(edge + 1.5e-9, time, inwin))
     return charges, flags
-
 
 
 def bracket(offsets, flags, side, vdd):
@@ -156,7 +163,11 @@ def measure(netlist, tag, trim, vdd):
 
 
 def mismatch(netlist, tag, vdd):
-    """UP and DN currents at code 32 over VCTRL 0.25..0.75 VDD; worst mismatch (%) and the current at VMID (uA)."""
+    """UP and DN currents at code 32 over VCTRL 0.25..0.75 VDD; worst mismatch (%) and the current at VMID (uA).
+
+    UP alone gives the up current; UP and DN together give the difference at the output, with the
+    idle branches at rest as in the reset overlap. Held on alone, DN would starve DUMP.
+    """
     body = circuit(CODE, 0).replace("VRSTN RSTNs 0 PWL", "*").replace("RRSTN ", "*").replace("Xpfd ", "*").replace("Xlf ", "*")
     body = body.replace("Vpump OUTC IN 0", "Vpump OUTC 0 {vdd/2}\nVin IN OUTC 0")
     control = """
@@ -170,14 +181,12 @@ VDNB DNB 0 VDD
 alter VUP dc = VDD
 alter VUPB dc = 0
 dc Vpump LOW HIGH STEP
-let iup = abs(i(Vpump))
-alter VUP dc = 0
-alter VUPB dc = VDD
+let iup = i(Vpump)
 alter VDN dc = VDD
 alter VDNB dc = 0
 dc Vpump LOW HIGH STEP
-let idn = abs(i(Vpump))
-wrdata TAG.dat dc1.iup idn
+let inet = i(Vpump)
+wrdata TAG.dat dc1.iup inet
 echo bench_run_complete
 .endc
 """
@@ -186,33 +195,38 @@ echo bench_run_complete
     where = spicerun.folder()
     spicerun.run(spicerun.deck(tag, body, netlist=netlist), tag, where)
     data = np.loadtxt(where / f"{tag}.dat")
-    up, down = data[:, 1], data[:, 3]
+    up, net = data[:, 1], data[:, 3]
+    down = up - net
     worst = np.max(np.abs(up - down) / ((up + down) / 2)) * 100
     middle = len(up) // 2
     return worst, (up[middle] + down[middle]) / 2 * 1e6
 
 
 def trim_code(netlist, vdd):
-    """The code that puts the seed-free window nearest the middle of its limits: both end codes, then one secant step."""
-    top = 2 ** TRIM_BITS - 1
+    """The largest code whose seed-free window stays under the middle of its limits, bit by bit from the top.
+
+    A code whose delayed edge misses the other pulse altogether never sets INWIN; it counts as
+    too wide.
+    """
     target = (WINDOW_LOW + WINDOW_HIGH) / 2
 
     def width(code):
-        _, edges = measure(netlist, f"trim{code}", code, vdd)
-        return (edges[1] + edges[-1]) / 2
+        offsets = [0.0] * WARM + CALIBRATION
+        _, flags = transient(netlist, f"trim{code}", offsets, code)
+        if flags[WARM - 1] <= vdd / 2:
+            return math.inf
+        inside, outside = bracket(CALIBRATION, flags[WARM:], 1, vdd)
+        if inside is None:
+            return CALIBRATION[0] - 0.5
+        if outside is None:
+            return CALIBRATION[-1] + 0.5
+        return (inside + outside) / 2
 
-    points = [(0, width(0)), (top, width(top))]
-    for _ in range(1):
-        (code_a, width_a), (code_b, width_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-        if width_a == width_b:
-            raise spicerun.SimulationFailed("the window does not move with the trim code")
-        guess = min(max(round(code_a + (target - width_a) * (code_b - code_a) / (width_b - width_a)), 0), top)
-        if guess in dict(points):
-            break
-        points.append((guess, width(guess)))
-    (code_a, width_a), (code_b, width_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-    guess = code_a + (target - width_a) * (code_b - code_a) / (width_b - width_a) if width_a != width_b else code_a
-    return min(max(round(guess), 0), top)
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        if width(code | 1 << bit) <= target:
+            code |= 1 << bit
+    return code
 
 
 def main():
