@@ -26,7 +26,8 @@ def text(rate, ratio, vdd):
     cycles = (SKIP + PERIODS + 2) * ratio + 10
     words = "\n".join(f"VN{bit} N{bit} 0 {vdd * ((ratio >> bit) & 1)}" for bit in range(5))
     return f"""
-* supply ramp from 0 V: the dynamic nodes have no operating point at full supply
+* supply ramp from 0 V and uic: the dynamic nodes have no operating point at full supply,
+* and gmin stepping failed at ss, 0.665 V, -40 C
 VDD VDD 0 pwl(0 0 100p {vdd})
 VSS VSS 0 0
 VCK ckdrive 0 pulse(0 {vdd} 200p 20p 20p {period / 2 - 20e-12} {period})
@@ -41,7 +42,7 @@ CL1 OUT VSS {{cw}}
 CL2 fbb VSS {{cw}}
 
 .option method=trap
-.tran {step} {200e-12 + cycles * period} 0 {step}
+.tran {step} {200e-12 + cycles * period} 0 {step} uic
 .control
 run
 set wr_singlescale

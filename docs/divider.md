@@ -65,3 +65,29 @@ four output periods after start-up.
 | `low_rate_errors` | N of 12, 16 and 24 that divide wrongly at `low_rate_ghz` (2.5 GHz), where the dynamic nodes hold longest |
 | `div_mw` | supply power at 6 GHz input, N = 24 |
 | `ckin_ff` | charge drawn from the clock per input cycle, over VDD |
+
+## Results (schematic)
+
+Each row is one run of `signoff sim signoff/pll.toml div --corner CORNER`, on the schematics
+of `div23`, `div_extend` and `div_retime` with the wire loads of the corner.
+
+| corner | ratio_errors at 12 GHz | fmax_ghz | low_rate_errors at 2.5 GHz | div_mw at 6 GHz, N = 24 | ckin_ff |
+|---|---|---|---|---|---|
+| tt, 0.7 V, 25 °C | 0 | 16 (top of the grid) | 0 | 0.018 | 1.00 |
+| ss, 0.665 V, 125 °C | SS_ERR | SS_FMAX | SS_LOW | SS_MW | SS_CK |
+| ff, 0.735 V, −40 °C | 0 | 16 (top of the grid) | 0 | 0.020 | 1.17 |
+
+A 16 GHz reading is the top of the grid, not a measured limit. Earlier runs of the same
+cells with a grid up to 20 GHz divided right at 20 GHz at tt and failed at 18 GHz at ss
+(N = 12 counted 2 and 10 alternately).
+
+The power is taken from VDD over four output periods. The clock input adds CKIN's charge,
+about 1 fF × VDD² × 6 GHz = 3 µW, to the driving stage.
+
+Two crossings were run once, outside the corners: ff at 0.665 V and 125 °C, where the
+ring is fastest, and ss at 0.665 V and −40 °C.
+
+| crossing | ratio_errors at 12 GHz | fmax_ghz | low_rate_errors | div_mw | ckin_ff |
+|---|---|---|---|---|---|
+| ff, 0.665 V, 125 °C | 0 | 16 (top of the grid) | 0 | 0.018 | 1.16 |
+| ss, 0.665 V, −40 °C | SSX_ERR | SSX_FMAX | SSX_LOW | SSX_MW | SSX_CK |
