@@ -74,7 +74,7 @@ of `div23`, `div_extend` and `div_retime` with the wire loads of the corner.
 | corner | ratio_errors at 12 GHz | fmax_ghz | low_rate_errors at 2.5 GHz | div_mw at 6 GHz, N = 24 | ckin_ff |
 |---|---|---|---|---|---|
 | tt, 0.7 V, 25 °C | 0 | 16 (top of the grid) | 0 | 0.018 | 1.00 |
-| ss, 0.665 V, 125 °C | SS_ERR | SS_FMAX | SS_LOW | SS_MW | SS_CK |
+| ss, 0.665 V, 125 °C | 0 | 16 (top of the grid) | 0 | 0.018 | 0.90 |
 | ff, 0.735 V, −40 °C | 0 | 16 (top of the grid) | 0 | 0.020 | 1.17 |
 
 A 16 GHz reading is the top of the grid, not a measured limit. Earlier runs of the same
@@ -90,4 +90,4 @@ ring is fastest, and ss at 0.665 V and −40 °C.
 | crossing | ratio_errors at 12 GHz | fmax_ghz | low_rate_errors | div_mw | ckin_ff |
 |---|---|---|---|---|---|
 | ff, 0.665 V, 125 °C | 0 | 16 (top of the grid) | 0 | 0.018 | 1.16 |
-| ss, 0.665 V, −40 °C | SSX_ERR | SSX_FMAX | SSX_LOW | SSX_MW | SSX_CK |
+| ss, 0.665 V, −40 °C | 0 | 16 (top of the grid) | 0 | 0.015 | 0.88 |
