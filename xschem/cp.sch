@@ -188,6 +188,7 @@ N 1680 330 1720 330 {lab=VDD}
 C {lab_pin.sym} 1720 330 0 0 {name=l59 sig_type=std_logic lab=VDD}
 N 1680 300 1720 300 {lab=VDD}
 C {lab_pin.sym} 1720 300 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {lower half of the stack} 1690 340 0 0 0.15 0.15 {}
 C {devices/pmos_lvt.sym} 1920 300 0 0 {name=NPU1 l=20n nfin=32}
 N 1940 270 1980 270 {lab=SU}
 C {lab_pin.sym} 1980 270 0 0 {name=l61 sig_type=std_logic lab=SU}
@@ -207,6 +208,7 @@ N 120 530 160 530 {lab=VDD}
 C {lab_pin.sym} 160 530 0 0 {name=l67 sig_type=std_logic lab=VDD}
 N 120 500 160 500 {lab=VDD}
 C {lab_pin.sym} 160 500 0 0 {name=l68 sig_type=std_logic lab=VDD}
+T {lower half of the stack} 130 540 0 0 0.15 0.15 {}
 C {devices/pmos_lvt.sym} 360 500 0 0 {name=NPR1 l=20n nfin=16}
 N 380 470 420 470 {lab=RU}
 C {lab_pin.sym} 420 470 0 0 {name=l69 sig_type=std_logic lab=RU}
@@ -226,6 +228,7 @@ N 640 530 680 530 {lab=VDD}
 C {lab_pin.sym} 680 530 0 0 {name=l75 sig_type=std_logic lab=VDD}
 N 640 500 680 500 {lab=VDD}
 C {lab_pin.sym} 680 500 0 0 {name=l76 sig_type=std_logic lab=VDD}
+T {lower half of the stack} 650 540 0 0 0.15 0.15 {}
 C {devices/pmos_lvt.sym} 880 500 0 0 {name=NRSU l=20n nfin=8}
 N 900 470 940 470 {lab=R}
 C {lab_pin.sym} 940 470 0 0 {name=l77 sig_type=std_logic lab=R}
@@ -265,6 +268,7 @@ N 1680 530 1720 530 {lab=VSS}
 C {lab_pin.sym} 1720 530 0 0 {name=l91 sig_type=std_logic lab=VSS}
 N 1680 500 1720 500 {lab=VSS}
 C {lab_pin.sym} 1720 500 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {lower half of the stack} 1690 540 0 0 0.15 0.15 {}
 C {devices/nmos_lvt.sym} 1920 500 0 0 {name=NNS1 l=20n nfin=32}
 N 1940 470 1980 470 {lab=SD}
 C {lab_pin.sym} 1980 470 0 0 {name=l93 sig_type=std_logic lab=SD}
@@ -284,6 +288,7 @@ N 120 730 160 730 {lab=VSS}
 C {lab_pin.sym} 160 730 0 0 {name=l99 sig_type=std_logic lab=VSS}
 N 120 700 160 700 {lab=VSS}
 C {lab_pin.sym} 160 700 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {lower half of the stack} 130 740 0 0 0.15 0.15 {}
 C {devices/pmos_lvt.sym} 360 700 0 0 {name=NPB l=20n nfin=2}
 N 380 670 420 670 {lab=ND}
 C {lab_pin.sym} 420 670 0 0 {name=l101 sig_type=std_logic lab=ND}
