@@ -4,7 +4,55 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
 
 ## Oscillator (vi, ring_stage, lvlbuf)
 
+- Ring far too fast. Symptom: a three-stage ring of 8-fin inverters ran at 29 to 35 GHz on
+  0.1 mA (exploration deck, tt, 25 C). Cause: about 1.4 fF per node, so ideal band capacitors
+  would have set the frequency and spread it by the corner's cscale (±20%). Fix: 192-fin
+  inverters loaded only by pmos gate capacitance switched by B0..B3, so no band spreads with
+  cscale.
+- Band 0 too slow. Symptom: with a fixed 400-fin pmos load per node, band 0 topped out at 5.9 GHz
+  with the mirror output in triode (exploration deck, tt). Cause: the fixed load halved the
+  range left for band 0. Fix: the fixed load was removed, band 0 is the inverters alone.
+- Transient stalls near VTUNE. Symptom: "timestep too small, trouble with node vtune" at one
+  point in a hundred (band 8 at VTUNE = 0.25 VDD with 5 ps steps, bands 3 to 5 with 4 ps; osc
+  bench, tt). Cause: trap steps of the BSIM-CMG devices on VTUNE; the failing point moved with
+  the source resistance (50 Ohm to 1 mOhm), a 1 pF load and the step, so it is numerical. Fix:
+  xmu = 0.4 damps trap, each band is its own deck, and a band whose step stalls is run again at
+  1.5 ps, then 0.75 ps.
+- Singular first op. Symptom: "singular matrix" warnings at each operating point, then "gmin
+  stepping failed" and a recovered source stepping (osc bench, tt and ss). Cause: the band-load
+  pmos devices have drain, source and bulk on one net, so their internal nodes float at the
+  first iteration. Fix: gmin stepping is skipped (gminsteps = 0, rshunt = 1 GOhm) and the osc
+  bench does not treat the warning as fatal; a failed operating point still ends the run.
+- Op fails at the fast corner. Symptom: "source stepping failed" at VTUNE = 0.25 VDD (osc
+  bench, ff). Cause: the initial condition held two of the three ring nodes, so the third had
+  no consistent solution. Fix: all three ring nodes are set.
+- Tuning range too narrow at the slow corner. Symptom: band 0 spanned only -6.6% to +6.4% at ss
+  with 20 kOhm degeneration, against +-10% needed (osc exploration, ss). Cause: the tuning
+  current scales with 1/R while the fixed part from NB does not, and NTN and NTP ran out of
+  headroom at the ends, NTP draining into the mirror's gate node. Fix: 13 kOhm, a 96-fin mirror
+  input for more headroom on PG, and NTP's current steered through NDN and NSUB out of IRING.
+  The cost is Kvco about 1.7 times the target at tt and 2.3 times at ff.
+- Start-up after EN stuck slow. Symptom: the ring ran at 0.91 GHz for 100 ns after EN and had not
+  settled by 300 ns (osc bench, ss). Cause: EN low grounded the filter capacitor, and the pmos
+  bypass switch barely conducts at NB (0.37 V), so the capacitor charged through RF. Fix: EN now
+  turns the mirror and the tuning branches off and leaves the capacitor on NB, so the fixed part
+  is settled when EN rises; the bypass is a transmission gate.
+- Bypass loads the bias start-up. Symptom: with bias and vi enabled by one EN, NB stayed at
+  0.22 V for 60 ns and the ring was 12% slow at 150 ns (settle deck, ss). Cause: the bypass puts
+  CF (1 pF) on NB while the beta multiplier is starting. Not fixed in vi: the sequencer must
+  enable the bias before the ring, as the architecture orders it; the osc bench measures that
+  order.
+
 ## Divider (div23, div)
+
+- **Third cell's output gained an extra edge at N = 24.** Symptom: at 12 GHz input, tt, the
+  output alternated 24 and 20 input cycles, and the third cell's CKOUT showed an edge 5.2 input
+  cycles after the previous one. Cause: in the prescaler flop's first stage the MODOUT-gated
+  nmos sat next to the stage node fs1. With P = 0, fs1 floats low while the clock is high,
+  and MODOUT's rising edge, which comes in the same cycle as CKOUT's fall, coupled fs1 up to
+  0.25 V, so the evaluating stage half-discharged and CKOUT rose. Fix: the P-gated nmos is
+  placed next to fs1 and the MODOUT-gated one next to VSS, so the edge lands on the inner
+  node. Run: first-cut divider deck, 12 GHz, N = 24, tt (before the bench existed).
 
 ## PFD, pump and phase window (pfd, cp, cpamp, lf, pwd, iref)
 
@@ -74,4 +122,39 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
 
 ## Bias, forcing and output buffer (bias, vforce, outbuf)
 
+**bias: second branch near triode at ss.** With a 1:8 pair the resistor took 126 mV and
+N2 was left 80 mV of drain-source voltage under the PB diode at 0.665 V, so the two branches
+differed by 14%. The 1:8 ratio put too much of the supply across RB. Fix: a 1:3 pair and
+RB = 6.1k, which leaves N2 about 140 mV at ss. Shown by an operating-point sweep of RB at ss.
+
+**bias: nearly off under mismatch.** With the 1:3 pair, one of ten mismatch seeds at tt
+(N1 +17 mV, N2 -13 mV) left 1.3 uA in a branch instead of 10 uA. RB took only 64 mV, and the
+two-fin NB diode inside the loop has an 8.5 mV offset of its own. Fix: a 1:6 pair (N2 twelve
+fins) and RB = 9k, so RB takes 94 mV at tt and 112 mV at ss while N2 keeps 120 mV of
+drain-source voltage. The worst of the same ten seeds is now 4.9 uA. Shown by an
+operating-point run of the bias alone over seeds 0 to 9 at tt.
+
+**vforce: leakage into the loop filter in lock.** With CAL and PRE low the precharge midpoint
+and the ladder taps floated to within 60 mV of VDD, because the wide head switches leak more
+than the foot switches. The off transmission gates then saw almost no gate-source bias and
+leaked about 190 nA out of IN, C1N and VCTRL at ss, worth some 16 ps of static phase error
+against a 48 uA pump. Fix: 200k keepers hold the ladder ends and the precharge midpoint near
+their levels, so every off gate sits at least 160 mV below its source. The leak is now under
+13 nA at ss over the whole control range. Shown by a DC leakage deck at ss with the filter
+nodes held at 0.25, 0.5 and 0.75 VDD.
+
+**vforce: VTUNE settled in 1.06 ns at ss.** With 4k ladder segments and 30 fF of vi input,
+VTUNE reached 1 mV of VMID 1.06 ns after the select edge. Fix: 2.5k segments, with the end
+switches widened in proportion so the taps stay within 1 mV. Shown by the forcing deck at ss.
+
+**outbuf: 18.5 ps rise at ss.** A 3/9/27/80-fin taper was too weak for 50 fF at 0.665 V and
+125 C. Fix: 3/11/38/128 fins (pmos 4/3 of each), 13.3 ps at ss. Shown by the outbuf deck at ss.
+
 ## Loop (pll_top)
+
+## Measurements (measure)
+
+- A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
+  on the edge count allowed 5% off an integer, and half a count at N = 16 is only 3%. It now
+  allows 1%, which still takes a ratio of 15.98. Shown by `make test`
+  (test_spur_rejects_a_clock_not_a_multiple_of_the_reference).
