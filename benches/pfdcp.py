@@ -21,7 +21,7 @@ TRIM_BITS = 6
 COARSE = [15.0, 16.75, 18.5, 20.25, 22.0]
 FINE_STEPS = 4
 WARM = 1
-CALIBRATION = [14.0 + step / 2 for step in range(19)]
+CALIBRATION = [14.0 + step for step in range(10)]
 PROBE = 3.0
 RSHUNT = 1e8
 
@@ -203,7 +203,7 @@ echo bench_run_complete
 
 
 def trim_code(netlist, vdd):
-    """The largest code whose seed-free window stays under the middle of its limits, bit by bit from the top.
+    """The largest code whose seed-free window, both sides averaged, stays under the middle of its limits, bit by bit.
 
     A code whose delayed edge misses the other pulse altogether never sets INWIN; it counts as
     too wide.
@@ -211,16 +211,20 @@ def trim_code(netlist, vdd):
     target = (WINDOW_LOW + WINDOW_HIGH) / 2
 
     def width(code):
-        offsets = [0.0] * WARM + CALIBRATION
-        _, flags = transient(netlist, f"trim{code}", offsets, code)
+        grid = [side * offset for offset in CALIBRATION for side in (1, -1)]
+        _, flags = transient(netlist, f"trim{code}", [0.0] * WARM + grid, code)
         if flags[WARM - 1] <= vdd / 2:
             return math.inf
-        inside, outside = bracket(CALIBRATION, flags[WARM:], 1, vdd)
-        if inside is None:
-            return CALIBRATION[0] - 0.5
-        if outside is None:
-            return CALIBRATION[-1] + 0.5
-        return (inside + outside) / 2
+        edges = []
+        for side in (1, -1):
+            inside, outside = bracket(grid, flags[WARM:], side, vdd)
+            if inside is None:
+                edges.append(CALIBRATION[0] - 0.5)
+            elif outside is None:
+                edges.append(CALIBRATION[-1] + 0.5)
+            else:
+                edges.append((inside + outside) / 2)
+        return sum(edges) / 2
 
     code = 0
     for bit in reversed(range(TRIM_BITS)):

@@ -435,7 +435,7 @@ C {lab_pin.sym} 1980 930 0 0 {name=l157 sig_type=std_logic lab=SU}
 N 1940 900 1980 900 {lab=VDD}
 C {lab_pin.sym} 1980 900 0 0 {name=l158 sig_type=std_logic lab=VDD}
 T {idle up current to DUMP} 1950 940 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 100 1100 0 0 {name=NPDA l=20n nfin=2}
+C {devices/pmos_lvt.sym} 100 1100 0 0 {name=NPDA l=20n nfin=4}
 N 120 1070 160 1070 {lab=DNA}
 C {lab_pin.sym} 160 1070 0 0 {name=l159 sig_type=std_logic lab=DNA}
 N 80 1100 40 1100 {lab=DN}
@@ -444,8 +444,8 @@ N 120 1130 160 1130 {lab=VDD}
 C {lab_pin.sym} 160 1130 0 0 {name=l161 sig_type=std_logic lab=VDD}
 N 120 1100 160 1100 {lab=VDD}
 C {lab_pin.sym} 160 1100 0 0 {name=l162 sig_type=std_logic lab=VDD}
-T {DN out switch lags DNB, as UPB lags UP} 130 1140 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 360 1100 0 0 {name=NNDA l=20n nfin=2}
+T {DN out switch lags DNB, as UPB lags UP; nfin 4 loads DN as NSUD loads UP} 130 1140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 360 1100 0 0 {name=NNDA l=20n nfin=4}
 N 380 1070 420 1070 {lab=DNA}
 C {lab_pin.sym} 420 1070 0 0 {name=l163 sig_type=std_logic lab=DNA}
 N 340 1100 300 1100 {lab=DN}
@@ -454,8 +454,8 @@ N 380 1130 420 1130 {lab=VSS}
 C {lab_pin.sym} 420 1130 0 0 {name=l165 sig_type=std_logic lab=VSS}
 N 380 1100 420 1100 {lab=VSS}
 C {lab_pin.sym} 420 1100 0 0 {name=l166 sig_type=std_logic lab=VSS}
-T {DN out switch lags DNB, as UPB lags UP} 390 1140 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 620 1100 0 0 {name=NPDB l=20n nfin=4}
+T {DN out switch lags DNB, as UPB lags UP; nfin 4 loads DN as NSUD loads UP} 390 1140 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 620 1100 0 0 {name=NPDB l=20n nfin=8}
 N 640 1070 680 1070 {lab=DNO}
 C {lab_pin.sym} 680 1070 0 0 {name=l167 sig_type=std_logic lab=DNO}
 N 600 1100 560 1100 {lab=DNA}
@@ -465,7 +465,7 @@ C {lab_pin.sym} 680 1130 0 0 {name=l169 sig_type=std_logic lab=VDD}
 N 640 1100 680 1100 {lab=VDD}
 C {lab_pin.sym} 680 1100 0 0 {name=l170 sig_type=std_logic lab=VDD}
 T {drives the nfin 16 switch} 650 1140 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 880 1100 0 0 {name=NNDB l=20n nfin=4}
+C {devices/nmos_lvt.sym} 880 1100 0 0 {name=NNDB l=20n nfin=8}
 N 900 1070 940 1070 {lab=DNO}
 C {lab_pin.sym} 940 1070 0 0 {name=l171 sig_type=std_logic lab=DNO}
 N 860 1100 820 1100 {lab=DNA}
