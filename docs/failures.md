@@ -93,6 +93,13 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   sampling point moved with the slope; at the largest load the delayed edge came after the
   other pulse had ended. Fix: three inverters restore the clock edge, the data path has four to
   match, and the bench finds the code bit by bit. Runs: pfdcp, tt and ss, trim search.
+- **Window narrower on one side.** Symptom: over the tt and ss seeds the FB-leading edge sat about
+  2 ps inside the REF-leading one (13.4 and 17.6 ps at tt, seed 1), and the trim search, reading
+  one side only, could not see it. Cause: UP drives the nfin 16 idle switch while DN drove only a
+  nfin 2 inverter, so DN rose earlier. Fix: the DN delay inverter at nfin 4 loads DN like the
+  switch loads UP (nfin 8 overshot to 15.5 against 19.0 ps); the seed-free window at tt, code 30,
+  is 16.9 ps on both sides, and the trim search now averages both. Run: pfdcp, tt, seeds and
+  seed-free.
 - **Window spreads with mismatch.** Symptom: at tt with the seed-free window at 17.75 ps, the ten
   seeds gave 14.8 to 20.8 ps. Cause: nfin 1 and 2 devices in the delay line, data path and flop
   inputs. Fix: twice the fins in the delay line and data path (loads doubled), nfin 4 flop inputs.
