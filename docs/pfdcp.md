@@ -11,7 +11,8 @@ switch never jumps between two voltages. The DN gate is not a mirror: a half-siz
 the closed UP and DN paths sits at DUMP's voltage, and a small amplifier sets the DN gate so
 that the replica's DN current equals its UP current. DN then follows UP over the control
 range. The DN out switch is delayed behind DNB by two inverters so that both pairs break
-before they make, like the UP pair.
+before they make, like the UP pair. The first of them loads DN as the idle switch loads UP, so
+the window opens evenly on both sides.
 
 iref holds a node X at 3/4 VDD from a resistor divider, across Rb from VDD, and passes that
 current (Iu = VDD/(4 Rb), 1.5 uA at tt) down into the pump's diode at IU. Icp·R1 then does not
@@ -35,7 +36,8 @@ INWIN is high when both samples are high and RSTN is high. Each flop updates onc
 W5..W0 is a trim word added to the pwd: each high bit adds its switched load (0.35 fF × 2^k,
 scaled with the capacitors) to both delay lines and widens the window. No logic sets it yet.
 The pfdcp bench stands in for that calibration: it finds, bit by bit from the top, the largest
-code whose seed-free window stays under 18.5 ps, and then runs every seed at that code.
+code whose seed-free window, both sides averaged, stays under 18.5 ps, and then runs every
+seed at that code.
 
 ## The pfdcp bench
 
