@@ -27,7 +27,7 @@ C {lab_pin.sym} 740 70 0 0 {name=l9 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=NBF}
 C {lab_pin.sym} 740 130 0 0 {name=l11 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 740 100 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {nfin 15: 7x the 10 uA NB diode, the fixed part} 750 140 0 0 0.2 0.2 {}
+T {nfin 15: 7.5x the 10 uA NB diode, the fixed part} 750 140 0 0 0.2 0.2 {}
 C {res.sym} 980 100 0 0 {name=RF value=\{160k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 980 70 0 0 {name=l13 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 980 130 0 0 {name=l14 sig_type=std_logic lab=NBF}
