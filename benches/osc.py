@@ -22,7 +22,7 @@ RESERVE_PCT = 3.0
 SETTLE_PCT = 0.5
 TARGET_GHZ = 4.0
 FIRST_GHZ = 6
-START = 1.2e-9
+START = 3.5e-9
 STEPS = (3e-12, 1.5e-12, 0.75e-12)
 CYCLES = 6
 
@@ -63,8 +63,7 @@ def tune_points(vdd):
 
 def sweep(vdd, band, first_ghz, step):
     """One band from VHI down to VLO, each run as long as the last measured frequency needs."""
-    lines = [f".ic v(xring.n1)=0 v(xring.n2)={0.5 * vdd:.4g} v(ring)={0.4 * vdd:.4g}", ".control", "set noaskquit",
-             f"set fnext = {first_ghz:.4g}"]
+    lines = [".control", "set noaskquit", f"set fnext = {first_ghz:.4g}"]
     for bit, level in enumerate(band_bits(band, vdd)):
         lines.append(f"alter vb{bit} dc = {level:.6g}")
     for point in reversed(range(POINTS)):
@@ -135,8 +134,7 @@ def settle_time(edges, start, final_ghz, window=CYCLES, tolerance_pct=SETTLE_PCT
 
 
 def settle_deck(vdd, band, stop, step):
-    lines = [f".ic v(xring.n1)=0 v(xring.n2)={0.5 * vdd:.4g} v(ring)={0.4 * vdd:.4g}", ".control", "set noaskquit",
-             "set wr_singlescale", "set wr_vecnames"]
+    lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
     for bit, level in enumerate(band_bits(band, vdd)):
         lines.append(f"alter vb{bit} dc = {level:.6g}")
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -202,7 +200,9 @@ def bench():
     vdd = corner["vdd"]
     where = sr.folder()
     ring = sr.ROOT / "spice" / "ring.spice"
-    circuit = CIRCUIT.format(ring=ring, vdd=vdd, vmid=vdd / 2, enable=vdd)
+    # each run starts from rest and EN starts the ring, since an operating point with the ring
+    # nodes held apart does not always converge
+    circuit = CIRCUIT.format(ring=ring, vdd=vdd, vmid=vdd / 2, enable=f"pwl(0 0 0.1n 0 0.12n {vdd})")
 
     # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a band is run again finer
     found = {}
