@@ -23,9 +23,11 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   pmos devices have drain, source and bulk on one net, so their internal nodes float at the
   first iteration. Fix: gmin stepping is skipped (gminsteps = 0, rshunt = 1 GOhm) and the osc
   bench does not treat the warning as fatal; a failed operating point still ends the run.
-- Op fails at the fast corner. Symptom: "source stepping failed" at VTUNE = 0.25 VDD (osc
-  bench, ff). Cause: the initial condition held two of the three ring nodes, so the third had
-  no consistent solution. Fix: all three ring nodes are set.
+- Op fails at the fast corner. Symptom: "source stepping failed" at VTUNE = 0.25 VDD, and with
+  all three ring nodes set, at 0.42 and 0.31 VDD in band 0 (osc bench, ff; the ss crossing at
+  -40 C likewise). Cause: an operating point with the ring held away from its balance point
+  does not always converge. Fix: every run starts from rest with EN low, and EN starts the
+  ring, as it does in the chip.
 - Tuning range too narrow at the slow corner. Symptom: band 0 spanned only -6.6% to +6.4% at ss
   with 20 kOhm degeneration, against +-10% needed (osc exploration, ss). Cause: the tuning
   current scales with 1/R while the fixed part from NB does not, and NTN and NTP ran out of

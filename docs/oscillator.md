@@ -68,8 +68,8 @@ cell's clock input with rail edges.
 
 `benches/osc.py` runs bias, vi, ring and lvlbuf into one `div23` cell, 16 bands by 7 VTUNE
 points from 0.25 to 0.75 VDD. VTUNE is fed through 1 kOhm and EN through 50 Ohm. Each point
-starts from the operating point with the ring nodes set apart, waits 1.2 ns and times two
-windows of six cycles of the buffer's output. The two windows must agree within 0.2%, so a
+starts from rest with EN low, EN rises at 0.1 ns, and from 3.5 ns the bench times two windows
+of six cycles of the buffer's output. The two windows must agree within 0.2%, so a
 ring that is still settling fails the bench instead of giving a wrong figure. Each band is
 one deck, and each run lasts as long as the frequency just measured needs.
 
