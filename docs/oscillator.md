@@ -56,7 +56,7 @@ is starting, which slows the bias start-up, so the bias must be enabled before t
 | VTUNE | in | control voltage, 0.25 to 0.75 VDD |
 | NB | in | gate of the bias's 10 uA nmos diode (l 40n, nfin 2) |
 | EN | in | high runs the ring |
-| IRING | out | ring current, about 1.3 mA at VMID in band 0 (tt) |
+| IRING | out | ring current, about 1.3 mA near 6 GHz (tt) |
 
 ## Level buffer
 
