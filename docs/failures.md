@@ -28,6 +28,10 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   -40 C likewise). Cause: an operating point with the ring held away from its balance point
   does not always converge. Fix: every run starts from rest with EN low, and EN starts the
   ring, as it does in the chip.
+- Op still fails at the fast corner. Symptom: with EN low at the operating point, band 8 at
+  VTUNE = 0.42 VDD fails with "source stepping failed" (osc bench, ff, after bands 0 to 7
+  passed). Cause: not found yet; the failing points move with the circuit's start state. Not
+  fixed: the osc bench does not complete at ff.
 - Tuning range too narrow at the slow corner. Symptom: band 0 spanned only -6.6% to +6.4% at ss
   with 20 kOhm degeneration, against +-10% needed (osc exploration, ss). Cause: the tuning
   current scales with 1/R while the fixed part from NB does not, and NTN and NTP ran out of
