@@ -1,0 +1,45 @@
+* pll_top: the whole clock generator, from its leaves (ring and div are the levels in ring.spice and div.spice)
+.subckt pll_top VDD VSS EN REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN
++ INWIN FBCLK
+
+* bias and pump unit current
+Xbias VDD VSS EN NB PB bias
+Xiref VDD VSS NB IU iref
+
+* phase detector, pump and its idle-branch amplifier
+Xpfd VDD VSS REF FBCLK RSTN UP UPB DN DNB pfd
+Xcp VDD VSS UP UPB DN DNB IU DUMP CPOUT T0 T1 T2 T3 T4 T5 cp
+Xcpamp VDD VSS CPOUT DUMP NB cpamp
+Xpwd VDD VSS UP DN RSTN INWIN pwd
+
+* filter, calibration forcing and precharge
+Xlf CPOUT C1N VCTRL VSS lf
+Xvforce VDD VSS VCTRL VTUNE CPOUT C1N CAL PRE S1 S0 vforce
+
+* oscillator
+Xvi VDD VSS VTUNE NB EN IRING vi
+Xring IRING VSS RING B0 B1 B2 B3 ring
+Xout VDD VSS RING CKOUT outbuf
+
+* feedback divider on the restored ring clock
+Xlvl VDD VSS RING RINGF lvlbuf
+Xdiv VDD VSS RINGF N0 N1 N2 N3 N4 FBCLK div
+
+* wire load of each net between blocks
+Cnb NB VSS {cw}
+Cpb PB VSS {cw}
+Ciu IU VSS {cw}
+Cup UP VSS {cw}
+Cupb UPB VSS {cw}
+Cdn DN VSS {cw}
+Cdnb DNB VSS {cw}
+Cdump DUMP VSS {cw}
+Ccpout CPOUT VSS {cw}
+Cc1n C1N VSS {cw}
+Cvctrl VCTRL VSS {cw}
+Cvtune VTUNE VSS {cw}
+Ciring IRING VSS {cw}
+Cring RING VSS {cw}
+Cringf RINGF VSS {cw}
+Cfbclk FBCLK VSS {cw}
+.ends pll_top
