@@ -1,7 +1,7 @@
-* div, behavioural: synchronous count 0 .. N-1 on CKIN rising edges, OUT high for the CKIN
-* cycle after the wrap; N is the word N4..N0 (12 to 24)
+* div, behavioural: synchronous count 0 .. N-1 on CKIN rising edges, OUT high for one CKIN
+* high phase after the wrap; N is the word N4..N0 (12 to 24)
 .subckt div_beh VDD VSS CKIN N0 N1 N2 N3 N4 OUT
-Ain [CKIN N0 N1 N2 N3 N4] [dck n0 n1 n2 n3 n4] div_beh_in
+Ain [CKIN N0 N1 N2 N3 N4] [dck dn0 dn1 dn2 dn3 dn4] div_beh_in
 
 * count register
 Ac0 next0 dck NULL NULL c0 NULL div_beh_ff
@@ -21,11 +21,11 @@ Acy3 [c3 cy2] cy3 div_beh_and
 Ainc4 [c4 cy3] inc4 div_beh_xor
 
 * wrap when count + 1 = N
-Aeq0 [inc0 n0] eq0 div_beh_xnor
-Aeq1 [inc1 n1] eq1 div_beh_xnor
-Aeq2 [inc2 n2] eq2 div_beh_xnor
-Aeq3 [inc3 n3] eq3 div_beh_xnor
-Aeq4 [inc4 n4] eq4 div_beh_xnor
+Aeq0 [inc0 dn0] eq0 div_beh_xnor
+Aeq1 [inc1 dn1] eq1 div_beh_xnor
+Aeq2 [inc2 dn2] eq2 div_beh_xnor
+Aeq3 [inc3 dn3] eq3 div_beh_xnor
+Aeq4 [inc4 dn4] eq4 div_beh_xnor
 Awrap [eq0 eq1 eq2 eq3 eq4] wrap div_beh_and
 Anwrap wrap nwrap div_beh_inv
 Anext0 [inc0 nwrap] next0 div_beh_and
@@ -33,10 +33,14 @@ Anext1 [inc1 nwrap] next1 div_beh_and
 Anext2 [inc2 nwrap] next2 div_beh_and
 Anext3 [inc3 nwrap] next3 div_beh_and
 Anext4 [inc4 nwrap] next4 div_beh_and
-Aout wrap dck NULL NULL dout NULL div_beh_ff
+Aout wrap dck NULL NULL dwrap NULL div_beh_ff
 
-Adac [dout] [aout] div_beh_out
-Bout OUT VSS V = V(VDD,VSS)*V(aout)
+* OUT is CKIN gated by an enable that moves while CKIN is low: the bridges sample only at
+* time points, so an edge taken from them would carry a time step of jitter
+Ackb dck dckb div_beh_inv
+Aen dwrap dckb NULL NULL den NULL div_beh_ff
+Adac [den] [aen] div_beh_out
+Bout OUT VSS V = V(aen)*min(V(VDD,VSS), max(0, V(CKIN,VSS)))
 .ends div_beh
 
 .model div_beh_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)

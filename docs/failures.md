@@ -11,3 +11,22 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
 ## Bias, forcing and output buffer (bias, vforce, outbuf)
 
 ## Loop (pll_top)
+
+**Calibration operating point fails at VLO (behavioural loop, tt).** ngspice reported gmin and
+source stepping failed in the first forced run at VLO. With CAL high and the pump idle, the
+filter nodes had no DC path at all. The pump view now carries 1 GOhm of off-state leakage on
+its output, as the transistor pump does through its off switches. Run: forced band-8 run of
+the behavioural loop, tt.
+
+**Divider output stuck at half supply (behavioural loop, tt).** The loop slipped cycles
+(phase error swinging over ±1.5 ns, VTUNE running to 0.65 V). Two faults in the behavioural
+views: the bridges had thresholds 20 mV apart, so every clock edge passed through an unknown
+state that the flops then stored; and the divider's bridge outputs for the N word had the same
+names as its ports, so the word was read as unknown. Single thresholds at VDD/2 and separate
+names fixed both. Run: behavioural loop with the 50 ps REF step, tt.
+
+**Five picoseconds of phase error from the divider view (behavioural loop, tt).** Bridges sample
+only at time points, so FB carried one time step (5 ps at 50 steps a ring cycle) of jitter and
+the lock error read 4.7 ps where the loop had settled to under 1 ps. The divider view now gates
+the analog CKIN with an enable that changes while CKIN is low, so FB's edge is the ring's edge.
+Run: behavioural loop, 210 reference cycles, tt.
