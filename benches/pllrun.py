@@ -206,7 +206,7 @@ class Loop:
     def filter_state(self, vtune):
         return {"xpll.cpout": vtune, "xpll.c1n": vtune, "xpll.vctrl": vtune, "xpll.vtune": vtune}
 
-    def aligned(self, setup, report=print, tries=3):
+    def aligned(self, setup, report=print, tries=4):
         """Open loop at the preset VTUNE (PFD in reset): refine VTUNE and find the FB edges."""
         for attempt in range(tries):
             initial = {**self.filter_state(setup.vtune), **self.kick()}
@@ -215,7 +215,7 @@ class Loop:
             error = frequency / setup.target - 1
             report(f"open loop at VTUNE {setup.vtune:.5f} V: {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
             fb = self.edges(run, "v(fbclk)")
-            if abs(error) < 2e-4:
+            if abs(error) < 5e-5:
                 return fb
             setup.vtune -= (frequency - setup.target) / setup.kvco
         raise SimulationFailed(f"the open-loop frequency stays {error * 1e6:+.0f} ppm off after {tries} tries")
