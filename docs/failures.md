@@ -30,3 +30,10 @@ only at time points, so FB carried one time step (5 ps at 50 steps a ring cycle)
 the lock error read 4.7 ps where the loop had settled to under 1 ps. The divider view now gates
 the analog CKIN with an enable that changes while CKIN is low, so FB's edge is the ring's edge.
 Run: behavioural loop, 210 reference cycles, tt.
+
+## Measurements (measure)
+
+- A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
+  on the edge count allowed 5% off an integer, and half a count at N = 16 is only 3%. It now
+  allows 1%, which still takes a ratio of 15.98. Shown by `make test`
+  (test_spur_rejects_a_clock_not_a_multiple_of_the_reference).
