@@ -68,13 +68,10 @@ def main():
     ref = loop.edges(run, "v(ref)")
     out = loop.edges(run, "v(ckout)")
     locked = loop.edges(run, "v(fbclk)")
-    try:
-        report("ratio", measure.ratio(ref, out, 16), 8)
-        report("spur_dbc", measure.reference_spur(out, F_REF, 16).dbc, 4)
-        report("dj_pp_ps", 1e12 * measure.deterministic_jitter(out, F_REF, 16), 4)
-        report("a_phase_error_ps", 1e12 * measure.lock_error(ref, locked, 16), 4)
-    except measure.MeasurementError as error:
-        raise SimulationFailed(f"run A: {error}") from None
+    report("ratio", measure.ratio(ref, out, 16), 8)
+    report("spur_dbc", measure.reference_spur(out, F_REF, 16).dbc, 4)
+    report("dj_pp_ps", 1e12 * measure.deterministic_jitter(out, F_REF, 16), 4)
+    report("a_phase_error_ps", 1e12 * measure.lock_error(ref, locked, 16), 4)
     timing("a", run)
 
     # run B on transistors where it fits, else the two-run form
@@ -93,10 +90,11 @@ def main():
         setup_b = Setup(n=N, band=setup.band, code=setup.code, vtune=setup.vtune, kvco=setup.kvco)
         settled = settle.aligned(setup_b, report=note)
     run = settle.closed(setup_b, "run_b", cycles, 50, settled, step_at=STEP_AT, step=STEP, report=note)
-    try:
-        error = measure.lock_error(settle.edges(run, "v(ref)"), settle.edges(run, "v(fbclk)"), 16)
-    except measure.MeasurementError as failure:
-        raise SimulationFailed(f"run B: {failure}") from None
+    ref, fb_b = settle.edges(run, "v(ref)"), settle.edges(run, "v(fbclk)")
+    error = measure.lock_error(ref, fb_b, 16)
+    views = "schematic" if settle is loop else "schematic, oscillator and divider behavioural"
+    title = f"50 ps REF step at {corner['name']} ({views})"
+    measure.lock_transient_png(ref, fb_b, settle.folder / f"lock_{corner['name']}.png", title=title)
     report("lock_error_ps", abs(error) * 1e12, 4)
     timing("b", run)
 

@@ -4,15 +4,12 @@ import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import sys
-
 import numpy as np
 
 import spicerun
 from spicerun import ROOT, SimulationFailed
 
-sys.path.insert(0, str(ROOT))
-import measure  # noqa: E402
+import measure
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -134,18 +131,12 @@ class Loop:
         start = clock.monotonic()
         log = spicerun.run(text, name, self.folder, minutes=120)
         minutes = (clock.monotonic() - start) / 60
-        try:
-            data = measure.read_wrdata(self.folder / f"{name}.txt", vectors + ["i(vvdd)"])
-        except measure.MeasurementError as error:
-            raise SimulationFailed(f"{name}: {error}") from None
+        data = measure.read_wrdata(self.folder / f"{name}.txt", vectors + ["i(vvdd)"])
         return Run(log, data, minutes, steps)
 
     def edges(self, run, vector, after=0.0):
-        try:
-            found = measure.crossings(run.data["time"], run.data[vector], self.vdd / 2, least=3,
-                                      hysteresis=0.1 * self.vdd)
-        except measure.MeasurementError as error:
-            raise SimulationFailed(f"{vector}: {error}") from None
+        found = measure.crossings(run.data["time"], run.data[vector], self.vdd / 2, least=3,
+                                  hysteresis=0.1 * self.vdd)
         return found[found >= after]
 
     def frequency(self, run, after):
