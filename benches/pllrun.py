@@ -1,5 +1,6 @@
 """Whole-IP decks for the loop and power benches: presets from open-loop runs, then the loop."""
 
+import re
 import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +11,10 @@ import spicerun
 from spicerun import ROOT, SimulationFailed
 
 import measure
+
+# The ring's band-load devices tie drain, source and bulk together, so the first op matrix is
+# singular until gmin stepping passes; a failed op still ends the run through its own messages.
+spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("singular matrix|", ""), spicerun.FATAL.flags)
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -98,7 +103,7 @@ class Loop:
         period = 1 / setup.target
         step = period / steps
         vdd = self.vdd
-        sources = [f"Vvdd VDD 0 {vdd}",
+        sources = [f"Vvdd VDD 0 PWL(0 0 100p {vdd})",
                    f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
                    "Rref refsrc REF 50",
                    f"Ven EN 0 {vdd}"]
@@ -115,7 +120,7 @@ class Loop:
                 *sources,
                 f"Xpll {ports} pll_top",
                 f"Cload CKOUT 0 {LOAD}",
-                ".option method=trap"]
+                ".option method=trap rshunt=1e12"]
         if initial:
             body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
         vectors = ["v(ref)", "v(fbclk)", "v(ckout)", "v(xpll.vtune)", *save]
@@ -139,8 +144,10 @@ class Loop:
                                   hysteresis=0.1 * self.vdd)
         return found[found >= after]
 
-    def frequency(self, run, after):
+    def frequency(self, run, after, before=None):
         edges = self.edges(run, "v(ckout)", after)
+        if before is not None:
+            edges = edges[edges <= before]
         if len(edges) < 4:
             raise SimulationFailed(f"{len(edges)} output edges after {after * 1e9:.1f} ns: the ring did not run")
         return (len(edges) - 1) / (edges[-1] - edges[0])
@@ -202,10 +209,13 @@ class Loop:
         for attempt in range(tries):
             initial = {**self.filter_state(setup.vtune), **self.kick()}
             run = self.run(f"{self.tag}_open_{attempt}", setup, 3.5 * T_REF, 50, initial=initial)
-            frequency = self.frequency(run, 1e-9)
+            fb = self.edges(run, "v(fbclk)")
+            if len(fb) < 3:
+                raise SimulationFailed(f"{len(fb)} FB edges in the open-loop run")
+            # the frequency that counts is the one the loop closes on, about FB's second edge
+            frequency = self.frequency(run, fb[1] - T_REF / 2, fb[1] + T_REF)
             error = frequency / setup.target - 1
             report(f"open loop at VTUNE {setup.vtune:.5f} V: {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
-            fb = self.edges(run, "v(fbclk)")
             if abs(error) < 5e-5:
                 return fb
             setup.vtune -= (frequency - setup.target) / setup.kvco

@@ -40,7 +40,7 @@ Aout wrap dck NULL NULL dwrap NULL div_beh_ff
 Ackb dck dckb div_beh_inv
 Aen dwrap dckb NULL NULL den NULL div_beh_ff
 Adac [den] [aen] div_beh_out
-Bout OUT VSS V = V(aen)*min(V(VDD,VSS), max(0, V(CKIN,VSS)))
+Bout OUT VSS V = V(aen)*V(CKIN,VSS)
 .ends div_beh
 
 .model div_beh_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)

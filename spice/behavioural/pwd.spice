@@ -1,8 +1,8 @@
 * pwd, behavioural: UP xor DN time integrated on x (1 V per tw), sampled as the PFD resets
 .subckt pwd_beh VDD VSS UP DN RSTN INWIN tw=18.5p
-Bu u VSS V = min(1, max(0, V(UP,VSS)/V(VDD,VSS)))
-Bd d VSS V = min(1, max(0, V(DN,VSS)/V(VDD,VSS)))
-Bcharge VSS x I = 1e-12/{tw}*abs(V(u,VSS) - V(d,VSS))
+Bu u VSS V = V(UP,VSS)/max(V(VDD,VSS), 0.1)
+Bd d VSS V = V(DN,VSS)/max(V(VDD,VSS), 0.1)
+Bcharge VSS x I = 1e-12/{tw}*(V(u,VSS) - V(d,VSS))^2
 Bclear x VSS I = 1e-12*V(x,VSS)/5e-12*(1 - V(u,VSS))*(1 - V(d,VSS))
 Cx x VSS 1p
 Rx x VSS 1e9
