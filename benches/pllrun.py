@@ -20,6 +20,12 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 LOAD = "50f"
 
+# the bias takes about 4 ns from the supply ramp to its operating point
+START = 6e-9
+
+# BSIM-CMG on trap aborts with "timestep too small" at steps much over 2 ps
+MAX_STEP = 2e-12
+
 # the filter as drawn in xschem/lf.sch, for the length of the settling run
 R1, C1 = 4.9e3, 33e-12
 
@@ -100,8 +106,7 @@ class Loop:
 
     def run(self, name, setup, stop, steps, ref=None, rstn=None, cal=None, initial=None, save=()):
         """A transient of the whole deck; ref and rstn are PWL point lists, cal a forced level."""
-        period = 1 / setup.target
-        step = period / steps
+        step = min(1 / setup.target / steps, MAX_STEP)
         vdd = self.vdd
         sources = [f"Vvdd VDD 0 PWL(0 0 100p {vdd})",
                    f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
@@ -156,14 +161,13 @@ class Loop:
 
     def forced(self, setup, level, cycles=16):
         """Ring frequency in the setup's band with VTUNE forced and the PFD held in reset."""
-        settle = 2e-9
-        run = self.run(f"{self.tag}_cal_b{setup.band}_{level}", setup, settle + cycles / setup.target * 1.5,
+        run = self.run(f"{self.tag}_cal_b{setup.band}_{level}", setup, START + cycles / setup.target * 1.5,
                        50, cal=level, initial=self.kick())
-        return self.frequency(run, settle), run
+        return self.frequency(run, START), run
 
     def kick(self):
-        # a transistor ring starts from its balanced operating point only when pushed
-        return {} if "ring" in self.behavioural else {"xpll.ring": 0.0}
+        # a transistor ring left balanced by the supply ramp starts only slowly: push it
+        return {} if "ring" in self.behavioural else {"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2}
 
     def presets(self, setup, report=print):
         """Band by binary search at VMID plus the neighbouring band, then VTUNE and code in it."""
@@ -208,8 +212,8 @@ class Loop:
         """Open loop at the preset VTUNE (PFD in reset): refine VTUNE and find the FB edges."""
         for attempt in range(tries):
             initial = {**self.filter_state(setup.vtune), **self.kick()}
-            run = self.run(f"{self.tag}_open_{attempt}", setup, 3.5 * T_REF, 50, initial=initial)
-            fb = self.edges(run, "v(fbclk)")
+            run = self.run(f"{self.tag}_open_{attempt}", setup, START + 3 * T_REF, 50, initial=initial)
+            fb = self.edges(run, "v(fbclk)", START)
             if len(fb) < 3:
                 raise SimulationFailed(f"{len(fb)} FB edges in the open-loop run")
             # the frequency that counts is the one the loop closes on, about FB's second edge
