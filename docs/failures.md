@@ -23,9 +23,66 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
 
 ## Divider (div23, div)
 
+- **Third cell's output gained an extra edge at N = 24.** Symptom: at 12 GHz input, tt, the
+  output alternated 24 and 20 input cycles, and the third cell's CKOUT showed an edge 5.2 input
+  cycles after the previous one. Cause: in the prescaler flop's first stage the MODOUT-gated
+  nmos sat next to the stage node fs1. With P = 0, fs1 floats low while the clock is high,
+  and MODOUT's rising edge, which comes in the same cycle as CKOUT's fall, coupled fs1 up to
+  0.25 V, so the evaluating stage half-discharged and CKOUT rose. Fix: the P-gated nmos is
+  placed next to fs1 and the MODOUT-gated one next to VSS, so the edge lands on the inner
+  node. Run: first-cut divider deck, 12 GHz, N = 24, tt (before the bench existed).
+
 ## PFD, pump and phase window (pfd, cp, cpamp, lf, pwd, iref)
 
+- **PFD has no operating point.** Symptom: ngspice found no DC solution with RSTN high (NaN on every
+  PFD node). Cause: with both inputs low the output node Y of each flop floats, and the reset loop
+  through UP, DN and RST has no stable state. Fix: the bench holds RSTN low from time zero and
+  releases it 0.5 ns before the first edge, as calibration does. Run: pfdcp, tt, first transient.
+- **Trim varactors stop the operating point.** Symptom: the pwd's MOS varactors (gate on the delay
+  node, drain and source on the trim bit) gave singular-matrix warnings and no DC solution. Cause:
+  ten drain-source-shorted devices on two nodes; each alone converged. Fix: an NMOS switch in series
+  with an ideal capacitor per bit. Run: pfdcp, tt, operating point.
+- **Pump amplifier starved at mid-rail.** Symptom: DUMP sat 50 mV under IN at VMID and drifted over
+  the first cycles, so the pump charge per cycle did not follow the offset. Cause: with nfin 4
+  input pairs both tails were in triode at 0.35 V. Fix: nfin 8 pairs in weak inversion and 10 uA
+  tails; the unloaded offset is now within 6 mV over 0.25..0.75 VDD. Run: pfdcp, tt, DC sweep.
+- **Reference current 9% low.** Symptom: X settled 16 mV above its 3/4 VDD reference. Cause: as a
+  PMOS follower the output device put the amplifier output at 0.29 V, with the input pair in
+  triode. Fix: an NMOS device with its drain at X, so the amplifier output sits near 0.52 V; the
+  error is now 5 mV (Iu 3% low). Run: pfdcp, tt, operating point.
+- **Window too wide and not trimmable.** Symptom: the window was 19.4 ps at tt and 20.6 to 21.1 ps
+  at ss with no trim load, against 17 to 20 ps. Cause: the flop and the delay line's fixed stages
+  add to the trimmed delay. Fix: a two-inverter delay in the data path cancels part of the fixed
+  delay, and a 6-bit switched load (W5..W0) spans 13.6 ps (ss, code 0) to 23.9 ps (ff, code 63).
+  Runs: pfdcp, tt, ss and ff, seed-free.
+- **Pump UP/DN mismatch over VCTRL not met.** Symptom: 25% (tt) and 41% (ss) worst mismatch over
+  0.25..0.75 VDD at code 32, 5% at VMID. Cause: at 0.7 V the stacked sources and switch leave
+  under 0.18 V across the UP source at 0.75 VDD (and the DN source at 0.25 VDD), so each leaves
+  saturation at its end. Not fixed: a replica branch with an amplifier setting the DN gate, so
+  that DN follows UP at the output voltage, is the planned change. Run: pfdcp, tt and ss, DC sweep.
+
 ## Bias, forcing and output buffer (bias, vforce, outbuf)
+
+**bias: second branch near triode at ss.** With a 1:8 pair the resistor took 126 mV and
+N2 was left 80 mV of drain-source voltage under the PB diode at 0.665 V, so the two branches
+differed by 14%. The 1:8 ratio put too much of the supply across RB. Fix: a 1:3 pair and
+RB = 6.1k, which leaves N2 about 140 mV at ss. Shown by an operating-point sweep of RB at ss.
+
+**vforce: leakage into the loop filter in lock.** With CAL and PRE low the precharge midpoint
+and the ladder taps floated to within 60 mV of VDD, because the wide head switches leak more
+than the foot switches. The off transmission gates then saw almost no gate-source bias and
+leaked about 190 nA out of IN, C1N and VCTRL at ss, worth some 16 ps of static phase error
+against a 48 uA pump. Fix: 200k keepers hold the ladder ends and the precharge midpoint near
+their levels, so every off gate sits at least 160 mV below its source. The leak is now under
+13 nA at ss over the whole control range. Shown by a DC leakage deck at ss with the filter
+nodes held at 0.25, 0.5 and 0.75 VDD.
+
+**vforce: VTUNE settled in 1.06 ns at ss.** With 4k ladder segments and 30 fF of vi input,
+VTUNE reached 1 mV of VMID 1.06 ns after the select edge. Fix: 2.5k segments, with the end
+switches widened in proportion so the taps stay within 1 mV. Shown by the forcing deck at ss.
+
+**outbuf: 18.5 ps rise at ss.** A 3/9/27/80-fin taper was too weak for 50 fF at 0.665 V and
+125 C. Fix: 3/11/38/128 fins (pmos 4/3 of each), 13.3 ps at ss. Shown by the outbuf deck at ss.
 
 ## Loop (pll_top)
 
