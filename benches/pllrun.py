@@ -33,6 +33,9 @@ R1, C1 = 4.9e3, 33e-12
 CODE_DESIGN = 32
 KVCO_DESIGN = 2.5e9
 
+# the phase window does not act on the loop: its trim sits mid-range
+WINDOW_TRIM = 32
+
 # vforce's select word for each forced level
 LEVELS = {"lo": (0, 0), "mid": (0, 1), "hi": (1, 0)}
 SHARE = {"lo": 0.25, "mid": 0.5, "hi": 0.75}
@@ -112,7 +115,8 @@ class Loop:
                    f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
                    "Rref refsrc REF 50",
                    f"Ven EN 0 {vdd}"]
-        pins = {"B": bits(setup.band, 4), "T": bits(setup.code, 6), "N": bits(setup.n, 5)}
+        pins = {"B": bits(setup.band, 4), "T": bits(setup.code, 6), "N": bits(setup.n, 5),
+                "W": bits(WINDOW_TRIM, 6)}
         for prefix, word in pins.items():
             sources += [f"V{prefix}{index} {prefix}{index} 0 {vdd * bit}" for index, bit in enumerate(word)]
         s1, s0 = LEVELS[cal or "mid"]
@@ -120,7 +124,7 @@ class Loop:
                     f"Vs1 S1 0 {vdd * s1}", f"Vs0 S0 0 {vdd * s0}",
                     f"Vrstn RSTN 0 {pwl(rstn) if rstn else 'DC 0'}"]
         ports = ("VDD 0 EN REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
-                 "INWIN FBCLK")
+                 "INWIN FBCLK W0 W1 W2 W3 W4 W5")
         body = ["* supplies, reference through 50 ohm, the logic's static codes",
                 *sources,
                 f"Xpll {ports} pll_top",

@@ -1,6 +1,6 @@
 * pll_top: the whole clock generator, from its leaves (ring and div are the levels in ring.spice and div.spice)
 .subckt pll_top VDD VSS EN REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN
-+ INWIN FBCLK
++ INWIN FBCLK W0 W1 W2 W3 W4 W5
 
 * bias and pump unit current
 Xbias VDD VSS EN NB PB bias
@@ -10,7 +10,7 @@ Xiref VDD VSS NB IU iref
 Xpfd VDD VSS REF FBCLK RSTN UP UPB DN DNB pfd
 Xcp VDD VSS UP UPB DN DNB IU DUMP CPOUT T0 T1 T2 T3 T4 T5 cp
 Xcpamp VDD VSS CPOUT DUMP NB cpamp
-Xpwd VDD VSS UP DN RSTN INWIN pwd
+Xpwd VDD VSS UP DN RSTN INWIN W0 W1 W2 W3 W4 W5 pwd
 
 * filter, calibration forcing and precharge
 Xlf CPOUT C1N VCTRL VSS lf

@@ -1,5 +1,6 @@
-* pwd, behavioural: UP xor DN time integrated on x (1 V per tw), sampled as the PFD resets
-.subckt pwd_beh VDD VSS UP DN RSTN INWIN tw=18.5p
+* pwd, behavioural: UP xor DN time integrated on x (1 V per tw), sampled as the PFD resets;
+* the trim word W5..W0 is not modelled
+.subckt pwd_beh VDD VSS UP DN RSTN INWIN W0 W1 W2 W3 W4 W5 tw=18.5p
 Bu u VSS V = V(UP,VSS)/max(V(VDD,VSS), 0.1)
 Bd d VSS V = V(DN,VSS)/max(V(VDD,VSS), 0.1)
 Bcharge VSS x I = 1e-12/{tw}*(V(u,VSS) - V(d,VSS))^2
