@@ -77,7 +77,7 @@ def main():
     # run B on transistors where it fits, else the two-run form
     tau = pllrun.R1 * corner["rscale"] * pllrun.C1 * corner["cscale"]
     cycles = STEP_AT + math.ceil(5 * tau / T_REF) + 1
-    estimate = run.ms_per_step * cycles * N * 50 / 6e4
+    estimate = run.ms_per_step * cycles * T_REF / min(T_REF / N / 50, pllrun.MAX_STEP) / 6e4
     report("b_estimate_minutes", estimate, 4)
     if estimate <= LIMIT_MINUTES:
         note("lock_error_ps: run B, every block on transistors")

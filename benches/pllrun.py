@@ -20,10 +20,12 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 LOAD = "50f"
 
-# the bias takes about 4 ns from the supply ramp to its operating point
+# runs start from a supply ramp, which leaves the divider's dynamic nodes defined; the
+# bias settles in about 5 ns and the ring is counted from START on
 START = 6e-9
+BIAS_SETTLE = 60e-9
 
-# BSIM-CMG on trap aborts with "timestep too small" at steps much over 2 ps
+# the transistor ring on trap aborts with "timestep too small" at steps much over 2 ps
 MAX_STEP = 2e-12
 
 # the filter as drawn in xschem/lf.sch, for the length of the settling run
@@ -90,6 +92,7 @@ class Loop:
         self.tag = tag
         self.top = self.folder / f"pll_top_{tag}.spice"
         self.top.write_text(self.netlist())
+        self.nb = None
 
     def netlist(self):
         """pll_top with each chosen instance pointing at its behavioural view."""
@@ -109,7 +112,9 @@ class Loop:
 
     def run(self, name, setup, stop, steps, ref=None, rstn=None, cal=None, initial=None, save=()):
         """A transient of the whole deck; ref and rstn are PWL point lists, cal a forced level."""
-        step = min(1 / setup.target / steps, MAX_STEP)
+        step = 1 / setup.target / steps
+        if "ring" not in self.behavioural:
+            step = min(step, MAX_STEP)
         vdd = self.vdd
         sources = [f"Vvdd VDD 0 PWL(0 0 100p {vdd})",
                    f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
@@ -163,15 +168,38 @@ class Loop:
 
     # ---- presets
 
-    def forced(self, setup, level, cycles=16):
+    def forced(self, setup, level, cycles=8):
         """Ring frequency in the setup's band with VTUNE forced and the PFD held in reset."""
         run = self.run(f"{self.tag}_cal_b{setup.band}_{level}", setup, START + cycles / setup.target * 1.5,
                        50, cal=level, initial=self.kick())
         return self.frequency(run, START), run
 
     def kick(self):
-        # a transistor ring left balanced by the supply ramp starts only slowly: push it
-        return {} if "ring" in self.behavioural else {"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2}
+        """Initial states that the supply ramp would take far too long to reach."""
+        found = {}
+        if "ring" not in self.behavioural:
+            # a ring left balanced by the ramp starts only slowly: push it
+            found.update({"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2})
+        if "vi" not in self.behavioural and "bias" not in self.behavioural:
+            # vi's 160 ns mirror filter starts at NB, taken from a run of the bias alone
+            found["xpll.xvi.nbf"] = self.bias_level()
+        return found
+
+    def bias_level(self):
+        if self.nb is None:
+            body = "\n".join([f"Vvdd VDD 0 PWL(0 0 100p {self.vdd})", f"Ven EN 0 {self.vdd}",
+                               "Xbias VDD 0 EN NB PB bias", "Cnb NB 0 {cw}", "Cpb PB 0 {cw}",
+                               ".option method=trap rshunt=1e12", ".control",
+                               f"tran 10p {BIAS_SETTLE:.4g}",
+                               "let nb_end = v(nb)[length(v(nb)) - 1]",
+                               f"meas tran nb_before find v(nb) at={BIAS_SETTLE - 5e-9:.4g}",
+                               "print nb_end", "echo bench_run_complete", ".endc"])
+            log = spicerun.run(spicerun.deck("bias levels", body), f"{self.tag}_bias", self.folder)
+            nb, before = spicerun.need(spicerun.values(log), "nb_end", "nb_before")
+            if abs(nb - before) > 1e-3:
+                raise SimulationFailed(f"NB still moves {abs(nb - before) * 1e3:.1f} mV in the last 5 ns of the bias run")
+            self.nb = nb
+        return self.nb
 
     def presets(self, setup, report=print):
         """Band by binary search at VMID plus the neighbouring band, then VTUNE and code in it."""
