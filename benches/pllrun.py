@@ -20,8 +20,8 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 LOAD = "50f"
 
-# runs start from a supply ramp, which leaves the divider's dynamic nodes defined; the
-# bias settles in about 5 ns and the ring is counted from START on
+# runs start from a supply ramp, which leaves the divider's dynamic nodes defined; the ring
+# is counted from START on
 START = 6e-9
 BIAS_SETTLE = 60e-9
 
@@ -92,7 +92,7 @@ class Loop:
         self.tag = tag
         self.top = self.folder / f"pll_top_{tag}.spice"
         self.top.write_text(self.netlist())
-        self.nb = None
+        self.nb = self.pb = None
 
     def netlist(self):
         """pll_top with each chosen instance pointing at its behavioural view."""
@@ -180,26 +180,33 @@ class Loop:
         if "ring" not in self.behavioural:
             # a ring left balanced by the ramp starts only slowly: push it
             found.update({"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2})
-        if "vi" not in self.behavioural and "bias" not in self.behavioural:
-            # vi's 160 ns mirror filter starts at NB, taken from a run of the bias alone
-            found["xpll.xvi.nbf"] = self.bias_level()
+        if "bias" not in self.behavioural:
+            # the bias would take over 20 ns to settle under its load: NB and PB start at the
+            # levels of a run of the bias alone. PB's capacitor goes to VDD and carries PB up
+            # with the ramp, so PB starts that much lower.
+            nb, pb = self.bias_levels()
+            found.update({"xpll.nb": nb, "xpll.pb": pb - self.vdd})
+            if "vi" not in self.behavioural:
+                # vi's 160 ns mirror filter starts at NB
+                found["xpll.xvi.nbf"] = nb
         return found
 
-    def bias_level(self):
+    def bias_levels(self):
         if self.nb is None:
             body = "\n".join([f"Vvdd VDD 0 PWL(0 0 100p {self.vdd})", f"Ven EN 0 {self.vdd}",
                                "Xbias VDD 0 EN NB PB bias", "Cnb NB 0 {cw}", "Cpb PB 0 {cw}",
                                ".option method=trap rshunt=1e12", ".control",
                                f"tran 10p {BIAS_SETTLE:.4g}",
                                "let nb_end = v(nb)[length(v(nb)) - 1]",
+                               "let pb_end = v(pb)[length(v(pb)) - 1]",
                                f"meas tran nb_before find v(nb) at={BIAS_SETTLE - 5e-9:.4g}",
-                               "print nb_end", "echo bench_run_complete", ".endc"])
+                               "print nb_end pb_end", "echo bench_run_complete", ".endc"])
             log = spicerun.run(spicerun.deck("bias levels", body), f"{self.tag}_bias", self.folder)
-            nb, before = spicerun.need(spicerun.values(log), "nb_end", "nb_before")
+            nb, pb, before = spicerun.need(spicerun.values(log), "nb_end", "pb_end", "nb_before")
             if abs(nb - before) > 1e-3:
                 raise SimulationFailed(f"NB still moves {abs(nb - before) * 1e3:.1f} mV in the last 5 ns of the bias run")
-            self.nb = nb
-        return self.nb
+            self.nb, self.pb = nb, pb
+        return self.nb, self.pb
 
     def presets(self, setup, report=print):
         """Band by binary search at VMID plus the neighbouring band, then VTUNE and code in it."""
