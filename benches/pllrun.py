@@ -247,7 +247,7 @@ class Loop:
     def filter_state(self, vtune):
         return {"xpll.cpout": vtune, "xpll.c1n": vtune, "xpll.vctrl": vtune, "xpll.vtune": vtune}
 
-    def aligned(self, setup, report=print, tries=4):
+    def aligned(self, setup, report=print, tries=5, tolerance=5e-5):
         """Open loop at the preset VTUNE (PFD in reset): refine VTUNE and find the FB edges."""
         for attempt in range(tries):
             initial = {**self.filter_state(setup.vtune), **self.kick()}
@@ -259,9 +259,14 @@ class Loop:
             frequency = self.frequency(run, fb[1] - T_REF / 2, fb[1] + T_REF)
             error = frequency / setup.target - 1
             report(f"open loop at VTUNE {setup.vtune:.5f} V: {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
-            if abs(error) < 5e-5:
+            if abs(error) < tolerance:
                 return fb
-            setup.vtune -= (frequency - setup.target) / setup.kvco
+            # secant steps once two open-loop points are known
+            slope = setup.kvco
+            if attempt and setup.vtune != last[0]:
+                slope = (frequency - last[1]) / (setup.vtune - last[0])
+            last = (setup.vtune, frequency)
+            setup.vtune -= (frequency - setup.target) / slope
         raise SimulationFailed(f"the open-loop frequency stays {error * 1e6:+.0f} ppm off after {tries} tries")
 
     def closed(self, setup, name, cycles, steps, fb, step_at=None, step=50e-12, report=print):

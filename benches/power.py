@@ -14,7 +14,7 @@ CYCLES = 6          # two to settle from closing, then four averaged
 def main():
     loop = Loop(tag="power")
     setup = loop.presets(Setup(n=N), report=print)
-    fb = loop.aligned(setup, report=print)
+    fb = loop.aligned(setup, report=print, tolerance=1e-3)
     run = loop.closed(setup, "power", CYCLES, 50, fb, report=print)
     ref = loop.edges(run, "v(ref)")
     report("total_mw", pllrun.power_mw(loop, run, ref, CYCLES - 2), 4)
