@@ -105,6 +105,27 @@ the lock error read 4.7 ps where the loop had settled to under 1 ps. The divider
 the analog CKIN with an enable that changes while CKIN is low, so FB's edge is the ring's edge.
 Run: behavioural loop, 210 reference cycles, tt.
 
+**No operating point for the whole deck (transistor loop, tt).** With every block on
+transistors the first calibration run stopped at "Transient op failed, timestep too small";
+gmin and source stepping failed too. The divider's TSPC latches and the ring have no single DC
+state at full supply. Every whole-deck run now starts from a 100 ps supply ramp, which leaves the
+divider's dynamic nodes defined, as the divider bench does. Run: forced band-8 run, tt.
+
+**Ring far below speed after the supply ramp (oscillator on transistors, tt).** The supply drew
+80 uA and CKOUT barely toggled in 12 ns. With EN high from the start, vi's start-up bypass never
+fires, so its 160 ns mirror filter charged from zero. The filter node now starts at NB. Run:
+forced band-8 run with bias, vi, ring and lvlbuf on transistors, tt.
+
+**Open-loop frequency 2 to 3% under the forced curve (transistor loop, tt).** At the same VTUNE
+the ring fell from 4.12 to 3.85 GHz over 18 ns, so the preset missed by 23000 ppm. Under the
+gate load of iref, cpamp and vi the bias took over 20 ns to settle, and a preset PB was carried
+up by its capacitor to VDD during the ramp. NB and PB now start at the levels of a run of the
+bias alone, PB lowered by VDD so the ramp brings it to its level. Run: open-loop runs, tt.
+
+**Behavioural buffers blind to a weak band (oscillator on transistors, tt).** The output buffer
+view switched at 0.25 V, above the 0.22 V swing of the transistor ring in band 8, so no output
+edge was seen. The buffer views now switch at 0.1 V. Run: forced band-8 run, tt.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
