@@ -63,21 +63,10 @@ def main():
     report("vtune_preset_v", setup.vtune)
     report("kvco_ghz_per_v", setup.kvco / 1e9)
 
-    # run A: in lock from the presets
-    run = loop.closed(setup, "run_a", CYCLES_A, 200, fb, report=note)
-    ref = loop.edges(run, "v(ref)")
-    out = loop.edges(run, "v(ckout)")
-    locked = loop.edges(run, "v(fbclk)")
-    report("ratio", measure.ratio(ref, out, 16), 8)
-    report("spur_dbc", measure.reference_spur(out, F_REF, 16).dbc, 4)
-    report("dj_pp_ps", 1e12 * measure.deterministic_jitter(out, F_REF, 16), 4)
-    report("a_phase_error_ps", 1e12 * measure.lock_error(ref, locked, 16), 4)
-    timing("a", run)
-
     # run B on transistors where it fits, else the two-run form
     tau = pllrun.R1 * corner["rscale"] * pllrun.C1 * corner["cscale"]
     cycles = STEP_AT + math.ceil(5 * tau / T_REF) + 1
-    estimate = run.ms_per_step * cycles * T_REF / min(T_REF / N / 50, pllrun.MAX_STEP) / 6e4
+    estimate = loop.last.ms_per_step * cycles * T_REF / min(T_REF / N / 50, pllrun.MAX_STEP) / 6e4
     report("b_estimate_minutes", estimate, 4)
     if estimate <= LIMIT_MINUTES:
         note("lock_error_ps: run B, every block on transistors")
@@ -98,15 +87,32 @@ def main():
     report("lock_error_ps", abs(error) * 1e12, 4)
     timing("b", run)
 
+    # the pump and detector's static phase error, so run A starts where the loop rests
+    _, errors = measure.phase_errors(ref, fb_b)
+    offset = float(np.mean(errors[-16:]))
+    report("static_error_ps", offset * 1e12, 4)
+
+    # run A: in lock from the presets
+    run = loop.closed(setup, "run_a", CYCLES_A, 200, fb, offset=offset, report=note)
+    ref = loop.edges(run, "v(ref)")
+    out = loop.edges(run, "v(ckout)")
+    locked = loop.edges(run, "v(fbclk)")
+    report("ratio", measure.ratio(ref, out, 16), 8)
+    report("spur_dbc", measure.reference_spur(out, F_REF, 16).dbc, 4)
+    report("dj_pp_ps", 1e12 * measure.deterministic_jitter(out, F_REF, 16), 4)
+    report("a_phase_error_ps", 1e12 * measure.lock_error(ref, locked, 16), 4)
+    timing("a", run)
+
     if settle is not loop:
-        check(loop, setup, fb)
+        check(loop, setup, fb, offset)
     report("total_minutes", (clock.monotonic() - started) / 60, 4)
 
 
-def check(loop, setup, fb):
+def check(loop, setup, fb, offset):
     """Ten reference cycles on transistors from lock, with the REF step at cycle 3."""
     at = 3
-    run = loop.closed(setup, "run_check", CYCLES_CHECK, 50, fb, step_at=at, step=STEP, report=note)
+    run = loop.closed(setup, "run_check", CYCLES_CHECK, 50, fb, step_at=at, step=STEP, offset=offset,
+                      report=note)
     ref = loop.edges(run, "v(ref)")
     counts = count_per_fb(loop, run, ref[0] + T_REF / 2)
     report("check_count_min", counts.min())

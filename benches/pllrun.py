@@ -259,6 +259,7 @@ class Loop:
             frequency = self.frequency(run, fb[1] - T_REF / 2, fb[1] + T_REF)
             error = frequency / setup.target - 1
             report(f"open loop at VTUNE {setup.vtune:.5f} V: {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
+            self.last = run
             if abs(error) < tolerance:
                 return fb
             # secant steps once two open-loop points are known
@@ -269,11 +270,12 @@ class Loop:
             setup.vtune -= (frequency - setup.target) / slope
         raise SimulationFailed(f"the open-loop frequency stays {error * 1e6:+.0f} ppm off after {tries} tries")
 
-    def closed(self, setup, name, cycles, steps, fb, step_at=None, step=50e-12, report=print):
-        """Loop closed from the presets at the second FB edge; REF delayed by step from cycle step_at."""
+    def closed(self, setup, name, cycles, steps, fb, step_at=None, step=50e-12, offset=0.0, report=print):
+        """Loop closed from the presets at the second FB edge, where t_FB - t_REF starts at offset;
+        REF delayed by step from cycle step_at."""
         if len(fb) < 2:
             raise SimulationFailed("fewer than two FB edges in the open-loop run")
-        first = fb[1]
+        first = fb[1] - offset
         edges = [first + k * T_REF + (step if step_at is not None and k >= step_at else 0.0)
                  for k in range(cycles + 1)]
         ref = reference(edges, self.vdd)
