@@ -25,7 +25,7 @@ LOAD = "50f"
 START = 6e-9
 BIAS_SETTLE = 60e-9
 
-# the transistor ring on trap aborts with "timestep too small" at steps much over 2 ps
+# the transistor ring and PFD on trap abort with "timestep too small" at steps much over 2 ps
 MAX_STEP = 2e-12
 
 # the filter as drawn in xschem/lf.sch, for the length of the settling run
@@ -112,9 +112,7 @@ class Loop:
 
     def run(self, name, setup, stop, steps, ref=None, rstn=None, cal=None, initial=None, save=()):
         """A transient of the whole deck; ref and rstn are PWL point lists, cal a forced level."""
-        step = 1 / setup.target / steps
-        if "ring" not in self.behavioural:
-            step = min(step, MAX_STEP)
+        step = min(1 / setup.target / steps, MAX_STEP)
         vdd = self.vdd
         sources = [f"Vvdd VDD 0 PWL(0 0 100p {vdd})",
                    f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
