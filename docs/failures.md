@@ -126,6 +126,19 @@ bias alone, PB lowered by VDD so the ramp brings it to its level. Run: open-loop
 view switched at 0.25 V, above the 0.22 V swing of the transistor ring in band 8, so no output
 edge was seen. The buffer views now switch at 0.1 V. Run: forced band-8 run, tt.
 
+**Settling run stopped at 64 ns (loop bench, tt).** With the oscillator and divider behavioural
+and a 5 ps step (50 a ring cycle), the run ended at "timestep too small" at the PFD's first
+resets; a transistor PFD behind behavioural pump views had done the same at 72 ns. BSIM-CMG on
+trap needs steps of 2 ps or less here, as the oscillator bench found for the ring. Every
+whole-deck run now holds its step at 2 ps or less, which puts the settling run at about
+420 000 steps. Run: loop bench, settling run, tt.
+
+**Run A read its own settling (loop bench, tt).** Started with REF on FB, the locked run drifted
+from -0.6 to -10.9 ps over 18 cycles as the loop moved to the pump and detector's static phase
+error, so the ratio read 16.0026 and the deterministic jitter 2.58 ps. The bench now does the
+settling run first and starts run A and the ten-cycle check at the static error it leaves.
+Run: loop bench, run A, tt.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
