@@ -13,8 +13,11 @@ from spicerun import ROOT, SimulationFailed
 import measure
 
 # The ring's band-load devices tie drain, source and bulk together, so the first op matrix is
-# singular until gmin stepping passes; a failed op still ends the run through its own messages.
-spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("singular matrix|", ""), spicerun.FATAL.flags)
+# singular, and at ff gmin and source stepping both give up before the transient op (a
+# pseudo-transient from the ramp's zero supply) succeeds. An op that fails for good still ends
+# the run through "Transient op failed" and its errors.
+spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("singular matrix|", "")
+                            .replace("|gmin stepping failed|source stepping failed", ""), spicerun.FATAL.flags)
 
 F_REF = 250e6
 T_REF = 1 / F_REF
