@@ -136,13 +136,15 @@ class Loop:
                 f"Xpll {ports} pll_top",
                 f"Cload CKOUT 0 {LOAD}",
                 ".option method=trap rshunt=1e12"]
+        # the run starts from zero supply with no operating point (uic): every node at 0 V but
+        # the preset ones, as at power-up
         if initial:
             body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
         vectors = ["v(ref)", "v(fbclk)", "v(ckout)", "v(xpll.vtune)", *save]
         body += [".control",
                  "set wr_singlescale", "set wr_vecnames",
                  "save " + " ".join(vectors + ["i(vvdd)"]),
-                 f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                 f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
                  f"wrdata {name}.txt " + " ".join(vectors + ["i(vvdd)"]),
                  "rusage all",
                  "echo bench_run_complete",
