@@ -139,6 +139,12 @@ error, so the ratio read 16.0026 and the deterministic jitter 2.58 ps. The bench
 settling run first and starts run A and the ten-cycle check at the static error it leaves.
 Run: loop bench, run A, tt.
 
+**Presets lost at ff (loop bench, ff).** The first forced run at ff showed no output edge. At
+zero supply gmin and source stepping failed, the transient op that followed ignored the preset
+nodes, and vi's filter started at 0.12 V instead of 0.36 V, so the ring ran weak. Whole-deck
+runs now skip the operating point (uic): every node starts at 0 V with the supply, except the
+preset ones. Run: loop bench, forced band-8 run, ff.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
