@@ -12,14 +12,36 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
 - Band 0 too slow. Symptom: with a fixed 400-fin pmos load per node, band 0 topped out at 5.9 GHz
   with the mirror output in triode (exploration deck, tt). Cause: the fixed load halved the
   range left for band 0. Fix: the fixed load was removed, band 0 is the inverters alone.
-- Transient aborted at low VTUNE. Symptom: "timestep too small, trouble with node vtune" from
-  band 8 upward at VTUNE = 0.25 VDD with 5 ps steps (osc bench, tt). Cause: trap steps of the
-  BSIM-CMG devices at that bias; a 1 pF load on VTUNE did not help. Fix: the time step is held at
-  2 ps or less and VTUNE is fed through 1 kOhm, which is the filter's order of output impedance.
-- Singular first op. Symptom: "singular matrix" warnings at each operating point, recovered by
-  gmin stepping (osc bench, tt). Cause: the band-load pmos devices have drain, source and bulk on
-  one net, so their internal nodes float at the first iteration. Fix: the osc bench does not
-  treat that warning as fatal; a failed operating point still ends the run.
+- Transient stalls near VTUNE. Symptom: "timestep too small, trouble with node vtune" at one
+  point in a hundred (band 8 at VTUNE = 0.25 VDD with 5 ps steps, bands 3 to 5 with 4 ps; osc
+  bench, tt). Cause: trap steps of the BSIM-CMG devices on VTUNE; the failing point moved with
+  the source resistance (50 Ohm to 1 mOhm), a 1 pF load and the step, so it is numerical. Fix:
+  xmu = 0.4 damps trap, each band is its own deck, and a band whose step stalls is run again at
+  1.5 ps, then 0.75 ps.
+- Singular first op. Symptom: "singular matrix" warnings at each operating point, then "gmin
+  stepping failed" and a recovered source stepping (osc bench, tt and ss). Cause: the band-load
+  pmos devices have drain, source and bulk on one net, so their internal nodes float at the
+  first iteration. Fix: gmin stepping is skipped (gminsteps = 0, rshunt = 1 GOhm) and the osc
+  bench does not treat the warning as fatal; a failed operating point still ends the run.
+- Op fails at the fast corner. Symptom: "source stepping failed" at VTUNE = 0.25 VDD (osc
+  bench, ff). Cause: the initial condition held two of the three ring nodes, so the third had
+  no consistent solution. Fix: all three ring nodes are set.
+- Tuning range too narrow at the slow corner. Symptom: band 0 spanned only -6.6% to +6.4% at ss
+  with 20 kOhm degeneration, against +-10% needed (osc exploration, ss). Cause: the tuning
+  current scales with 1/R while the fixed part from NB does not, and NTN and NTP ran out of
+  headroom at the ends, NTP draining into the mirror's gate node. Fix: 13 kOhm, a 96-fin mirror
+  input for more headroom on PG, and NTP's current steered through NDN and NSUB out of IRING.
+  The cost is Kvco about 1.7 times the target at tt and 2.3 times at ff.
+- Start-up after EN stuck slow. Symptom: the ring ran at 0.91 GHz for 100 ns after EN and had not
+  settled by 300 ns (osc bench, ss). Cause: EN low grounded the filter capacitor, and the pmos
+  bypass switch barely conducts at NB (0.37 V), so the capacitor charged through RF. Fix: EN now
+  turns the mirror and the tuning branches off and leaves the capacitor on NB, so the fixed part
+  is settled when EN rises; the bypass is a transmission gate.
+- Bypass loads the bias start-up. Symptom: with bias and vi enabled by one EN, NB stayed at
+  0.22 V for 60 ns and the ring was 12% slow at 150 ns (settle deck, ss). Cause: the bypass puts
+  CF (1 pF) on NB while the beta multiplier is starting. Not fixed in vi: the sequencer must
+  enable the bias before the ring, as the architecture orders it; the osc bench measures that
+  order.
 
 ## Divider (div23, div)
 
@@ -50,16 +72,53 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   PMOS follower the output device put the amplifier output at 0.29 V, with the input pair in
   triode. Fix: an NMOS device with its drain at X, so the amplifier output sits near 0.52 V; the
   error is now 5 mV (Iu 3% low). Run: pfdcp, tt, operating point.
+- **Reference current oscillates.** Symptom: IU, the pump gate lines and DUMP swung by 150 mV
+  with a 3.6 ns period, so the pump charge per cycle changed from cycle to cycle and the first
+  seed read a 21 ps static phase error. Cause: the Miller-compensated loop crossed near 500 MHz,
+  above the pole of the pump's diode node IU (64 fins of mirror gates on 1.5 uA). Fix: 1 pF from
+  the amplifier output to VSS, so the loop crosses near 20 MHz. Run: pfdcp, tt, seed 1 and
+  seed-free transients.
+- **Pump switches eat the headroom.** Symptom: 160 mV across the idle PMOS switch and 110 mV
+  across the NMOS one at VMID, and 25% UP/DN mismatch over VCTRL. Cause: nfin 4 switches with
+  under 0.5 V of gate drive at mid-rail. Fix: nfin 16 switches and nfin 4 PFD output stages;
+  the seed-free mismatch fell to 13% over 0.25..0.75 VDD and 3% at VMID. Run: pfdcp, tt, DC sweep.
 - **Window too wide and not trimmable.** Symptom: the window was 19.4 ps at tt and 20.6 to 21.1 ps
   at ss with no trim load, against 17 to 20 ps. Cause: the flop and the delay line's fixed stages
-  add to the trimmed delay. Fix: a two-inverter delay in the data path cancels part of the fixed
-  delay, and a 6-bit switched load (W5..W0) spans 13.6 ps (ss, code 0) to 23.9 ps (ff, code 63).
-  Runs: pfdcp, tt, ss and ff, seed-free.
-- **Pump UP/DN mismatch over VCTRL not met.** Symptom: 25% (tt) and 41% (ss) worst mismatch over
+  add to the trimmed delay. Fix: a delay in the data path cancels the fixed part of the clock
+  path, and a 6-bit switched load (W5..W0) sets the rest. Runs: pfdcp, tt, ss and ff, seed-free.
+- **Window steps unevenly with the code.** Symptom: from code 28 to 30 the tt window moved 3 ps
+  (17.75 to 20.75 ps), and at ss from code 20 to 22 by 3.5 ps; the secant search then chose a code
+  1.5 ps off, and at ss code 63 the window never opened. Cause: the loaded node drove the flop's
+  clock through one inverter, so the clock edge slowed with the load and the single-phase flop's
+  sampling point moved with the slope; at the largest load the delayed edge came after the
+  other pulse had ended. Fix: three inverters restore the clock edge, the data path has four to
+  match, and the bench finds the code bit by bit. Runs: pfdcp, tt and ss, trim search.
+- **Window spreads with mismatch.** Symptom: at tt with the seed-free window at 17.75 ps, the ten
+  seeds gave 14.8 to 20.8 ps. Cause: nfin 1 and 2 devices in the delay line, data path and flop
+  inputs. Fix: twice the fins in the delay line and data path (loads doubled), nfin 4 flop inputs.
+  Run: pfdcp, tt, seeds 1 to 8.
+- **Pump UP/DN mismatch over VCTRL.** Symptom: 25% (tt) and 41% (ss) worst mismatch over
   0.25..0.75 VDD at code 32, 5% at VMID. Cause: at 0.7 V the stacked sources and switch leave
   under 0.18 V across the UP source at 0.75 VDD (and the DN source at 0.25 VDD), so each leaves
-  saturation at its end. Not fixed: a replica branch with an amplifier setting the DN gate, so
-  that DN follows UP at the output voltage, is the planned change. Run: pfdcp, tt and ss, DC sweep.
+  saturation at its end, and the DN mirror's diode sits at its own VGS, not at the output's
+  voltage. Fix: wider switches (above) and a 1:4 replica of the closed UP and DN paths whose node
+  an amplifier holds at DUMP by setting the DN gate; the seed-free mismatch is now 2.0% worst
+  at tt (1.0% ff, 6.6% ss, where the UP source leaves saturation near 0.75 VDD). Run: pfdcp, DC sweep.
+- **Switch timing sets a 4 ps static phase error.** Symptom: with matched currents the pump still
+  delivered +0.19 fC a cycle at zero offset (seed-free, tt). Cause: UPB lags UP, so the UP pair
+  breaks before it makes at the rising edge, while DNB lags DN, so the DN pair makes before it
+  breaks; the UP source's stored charge lands on OUT and part of the DN current comes from DUMP.
+  Fix: two inverters in the pump delay the DN out switch behind DNB, so both pairs switch the same
+  way; the charge at zero offset fell to +0.044 fC (about 1 ps). Run: pfdcp, tt, seed-free.
+- **Static DC test starved DUMP.** Symptom: with the replica loop, DN read 12% low. Cause: the DC
+  test held UP closed alone, so the UP current left DUMP for good and the amplifier's 10 uA could
+  not hold it; the replica then followed a DUMP at the rail. Fix: the bench measures UP alone
+  and then UP and DN together, whose output current is the mismatch with DUMP at rest.
+  Run: pfdcp, tt, DC sweep.
+- **No operating point with mismatch.** Symptom: at ff, seed 1, source stepping failed and the
+  run stopped before its first step. Cause: the 1 Gohm shunts that give the dynamic nodes a DC
+  path were too weak once the thresholds moved. Fix: 100 Mohm shunts; the one at the pump output
+  draws 3.5 nA through the charge ammeter, so the bench adds it back. Run: pfdcp, ff, seed 1.
 
 ## Bias, forcing and output buffer (bias, vforce, outbuf)
 
@@ -67,6 +126,13 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
 N2 was left 80 mV of drain-source voltage under the PB diode at 0.665 V, so the two branches
 differed by 14%. The 1:8 ratio put too much of the supply across RB. Fix: a 1:3 pair and
 RB = 6.1k, which leaves N2 about 140 mV at ss. Shown by an operating-point sweep of RB at ss.
+
+**bias: nearly off under mismatch.** With the 1:3 pair, one of ten mismatch seeds at tt
+(N1 +17 mV, N2 -13 mV) left 1.3 uA in a branch instead of 10 uA. RB took only 64 mV, and the
+two-fin NB diode inside the loop has an 8.5 mV offset of its own. Fix: a 1:6 pair (N2 twelve
+fins) and RB = 9k, so RB takes 94 mV at tt and 112 mV at ss while N2 keeps 120 mV of
+drain-source voltage. The worst of the same ten seeds is now 4.9 uA. Shown by an
+operating-point run of the bias alone over seeds 0 to 9 at tt.
 
 **vforce: leakage into the loop filter in lock.** With CAL and PRE low the precharge midpoint
 and the ladder taps floated to within 60 mV of VDD, because the wide head switches leak more
