@@ -165,6 +165,65 @@ switches widened in proportion so the taps stay within 1 mV. Shown by the forcin
 
 ## Loop (pll_top)
 
+**Calibration operating point fails at VLO (behavioural loop, tt).** ngspice reported gmin and
+source stepping failed in the first forced run at VLO. With CAL high and the pump idle, the
+filter nodes had no DC path at all. The pump view now carries 1 GOhm of off-state leakage on
+its output, as the transistor pump does through its off switches. Run: forced band-8 run of
+the behavioural loop, tt.
+
+**Divider output stuck at half supply (behavioural loop, tt).** The loop slipped cycles
+(phase error swinging over ±1.5 ns, VTUNE running to 0.65 V). Two faults in the behavioural
+views: the bridges had thresholds 20 mV apart, so every clock edge passed through an unknown
+state that the flops then stored; and the divider's bridge outputs for the N word had the same
+names as its ports, so the word was read as unknown. Single thresholds at VDD/2 and separate
+names fixed both. Run: behavioural loop with the 50 ps REF step, tt.
+
+**Five picoseconds of phase error from the divider view (behavioural loop, tt).** Bridges sample
+only at time points, so FB carried one time step (5 ps at 50 steps a ring cycle) of jitter and
+the lock error read 4.7 ps where the loop had settled to under 1 ps. The divider view now gates
+the analog CKIN with an enable that changes while CKIN is low, so FB's edge is the ring's edge.
+Run: behavioural loop, 210 reference cycles, tt.
+
+**No operating point for the whole deck (transistor loop, tt).** With every block on
+transistors the first calibration run stopped at "Transient op failed, timestep too small";
+gmin and source stepping failed too. The divider's TSPC latches and the ring have no single DC
+state at full supply. Every whole-deck run now starts from a 100 ps supply ramp, which leaves the
+divider's dynamic nodes defined, as the divider bench does. Run: forced band-8 run, tt.
+
+**Ring far below speed after the supply ramp (oscillator on transistors, tt).** The supply drew
+80 uA and CKOUT barely toggled in 12 ns. With EN high from the start, vi's start-up bypass never
+fires, so its 160 ns mirror filter charged from zero. The filter node now starts at NB. Run:
+forced band-8 run with bias, vi, ring and lvlbuf on transistors, tt.
+
+**Open-loop frequency 2 to 3% under the forced curve (transistor loop, tt).** At the same VTUNE
+the ring fell from 4.12 to 3.85 GHz over 18 ns, so the preset missed by 23000 ppm. Under the
+gate load of iref, cpamp and vi the bias took over 20 ns to settle, and a preset PB was carried
+up by its capacitor to VDD during the ramp. NB and PB now start at the levels of a run of the
+bias alone, PB lowered by VDD so the ramp brings it to its level. Run: open-loop runs, tt.
+
+**Behavioural buffers blind to a weak band (oscillator on transistors, tt).** The output buffer
+view switched at 0.25 V, above the 0.22 V swing of the transistor ring in band 8, so no output
+edge was seen. The buffer views now switch at 0.1 V. Run: forced band-8 run, tt.
+
+**Settling run stopped at 64 ns (loop bench, tt).** With the oscillator and divider behavioural
+and a 5 ps step (50 a ring cycle), the run ended at "timestep too small" at the PFD's first
+resets; a transistor PFD behind behavioural pump views had done the same at 72 ns. BSIM-CMG on
+trap needs steps of 2 ps or less here, as the oscillator bench found for the ring. Every
+whole-deck run now holds its step at 2 ps or less, which puts the settling run at about
+420 000 steps. Run: loop bench, settling run, tt.
+
+**Run A read its own settling (loop bench, tt).** Started with REF on FB, the locked run drifted
+from -0.6 to -10.9 ps over 18 cycles as the loop moved to the pump and detector's static phase
+error, so the ratio read 16.0026 and the deterministic jitter 2.58 ps. The bench now does the
+settling run first and starts run A and the ten-cycle check at the static error it leaves.
+Run: loop bench, run A, tt.
+
+**Presets lost at ff (loop bench, ff).** The first forced run at ff showed no output edge. At
+zero supply gmin and source stepping failed, the transient op that followed ignored the preset
+nodes, and vi's filter started at 0.12 V instead of 0.36 V, so the ring ran weak. Whole-deck
+runs now skip the operating point (uic): every node starts at 0 V with the supply, except the
+preset ones. Run: loop bench, forced band-8 run, ff.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
