@@ -92,15 +92,27 @@ def sweep(vdd, band, first_ghz, step):
 
 
 def patient(make, name, steps=STEPS):
-    """Run a deck at the first step that BSIM-CMG accepts; only a stalled time step is retried."""
-    for step in steps:
-        try:
-            return sr.run(make(step), name, minutes=20)
-        except sr.SimulationFailed:
-            log = sr.folder() / f"{name}.log"
-            if step == steps[-1] or not log.exists() or "Timestep too small" not in log.read_text():
-                raise
-            print(f"{name}: time step stalled at {step * 1e12:g} ps, run again finer", file=sys.stderr)
+    """Run a deck at the first step that BSIM-CMG accepts; a stalled time step is retried finer.
+
+    Source stepping alone can fail on the band loads' shorted terminals after an earlier run in
+    the same session (ff, band 8), so a failed operating point is tried once more with gmin
+    stepping.
+    """
+    for gmin in (False, True):
+        for step in steps:
+            deck = make(step)
+            try:
+                return sr.run(deck.replace(" gminsteps=0", "") if gmin else deck, name, minutes=20)
+            except sr.SimulationFailed:
+                log = sr.folder() / f"{name}.log"
+                text = log.read_text() if log.exists() else ""
+                if not gmin and "operating point could not be simulated" in text:
+                    print(f"{name}: operating point failed, run again with gmin stepping", file=sys.stderr)
+                    break
+                if step == steps[-1] or "Timestep too small" not in text:
+                    raise
+                print(f"{name}: time step stalled at {step * 1e12:g} ps, run again finer", file=sys.stderr)
+    raise sr.SimulationFailed(f"{name}: no operating point with either stepping")
 
 
 def frequencies(found, vdd):
