@@ -81,17 +81,36 @@ Second review
      - An untrimmed delay cannot hold the phase window within 17 to 20 ps: an RC delay
        spreads by 2.25 from ss to ff.
      - high
-     - See the pfdcp results below.
-     - pfdcp bench: rows window_min and window_max.
+     - ``pwd`` got a 6-bit trim word W5..W0 that loads both delay lines; the calibration that
+       sets it is not built, so the bench sets it from the seed-free window. Still open: over
+       ten seeds the window spreads about 2 ps either way, which the 17 to 20 ps range can't
+       hold.
+     - pfdcp bench: rows window_min and window_max (both listed in signoff/pending).
    * - R2-2
      - The band search starts while the V-to-I's filtered current is still 18% low, so the
        search can settle two bands off.
      - high
-     - The filter resistor of ``vi`` is bypassed after EN rises.
-     - osc bench: ``settle_ns``, row vi_settle.
+     - The filter resistor of ``vi`` is bypassed by a gate for a delay after EN rises, and EN
+       low keeps the filter charged. The bias must be enabled before vi, since the bypass
+       loads NB while the bias starts.
+     - osc bench: ``settle_ns``, row vi_settle (at most 32 ns, the cycles before the first
+       count); the sequencer that orders the enables is not built.
    * - R2-3
      - The trim corrects the average gain, but bandwidth follows the gain at the lock voltage,
        which may vary 1.5:1 inside one band.
      - medium
      - Bandwidth and peaking are to be evaluated at every VTUNE where a band can lock.
-     - osc bench: ``gain_ratio``; the model's rows over that interval are not built yet.
+     - osc bench: ``gain_ratio``, row lock_gain_ratio (at least 0.8); the model's bandwidth
+       rows over that interval are not built yet.
+
+Changes since the plan
+----------------------
+
+Three changes to the architecture came with the first transistor loop. They have not been
+through a review round of their own yet.
+
+- ``pwd`` has the trim input W5..W0, and ``pll_top`` brings it out after FBCLK.
+- The divider's extension gate and output flop are leaves of their own (``div_extend``,
+  ``div_retime``), so ``div`` is four ``div23`` cells and these two.
+- ``cp`` sets its DN current with a replica of the closed paths held at DUMP by an amplifier
+  of its own, besides ``cpamp``.
