@@ -88,7 +88,7 @@ echo bench_run_complete
 .endc
 """
     where = spicerun.folder()
-    spicerun.run(spicerun.deck(name, body, netlist=netlist), name, where)
+    spicerun.run_or_gmin(spicerun.deck(name, body, netlist=netlist), name, where)
     data = np.loadtxt(where / f"{name}.dat")
     time, inwin = data[:, 0], data[:, 3]
     current = data[:, 1] + data[:, 5] / RSHUNT
@@ -193,7 +193,7 @@ echo bench_run_complete
     control = control.replace("TAG", tag).replace("VDD", f"{vdd:g}").replace("LOW", f"{0.25 * vdd:.6g}")
     body += control.replace("HIGH", f"{0.75 * vdd + 1e-6:.6g}").replace("STEP", f"{0.05 * vdd:.6g}")
     where = spicerun.folder()
-    spicerun.run(spicerun.deck(tag, body, netlist=netlist), tag, where)
+    spicerun.run_or_gmin(spicerun.deck(tag, body, netlist=netlist), tag, where)
     data = np.loadtxt(where / f"{tag}.dat")
     up, net = data[:, 1], data[:, 3]
     down = up - net

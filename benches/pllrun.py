@@ -140,18 +140,32 @@ class Loop:
         # the preset ones, as at power-up
         if initial:
             body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+
+        def transient(step):
+            return f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"
+
         vectors = ["v(ref)", "v(fbclk)", "v(ckout)", "v(xpll.vtune)", *save]
         body += [".control",
                  "set wr_singlescale", "set wr_vecnames",
                  "save " + " ".join(vectors + ["i(vvdd)"]),
-                 f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+                 transient(step),
                  f"wrdata {name}.txt " + " ".join(vectors + ["i(vvdd)"]),
                  "rusage all",
                  "echo bench_run_complete",
                  ".endc"]
         text = spicerun.deck(f"pll_top {name}", "\n".join(body), includes=self.includes())
         start = clock.monotonic()
-        log = spicerun.run(text, name, self.folder, minutes=120)
+        try:
+            log = spicerun.run(text, name, self.folder, minutes=120)
+        except SimulationFailed:
+            # The PFD's dynamic flops can stall the step when REF rises inside the reset pulse
+            # (ff, run B at the delayed edge); the run is then made once more at half the step.
+            if "Timestep too small" not in (self.folder / f"{name}.log").read_text():
+                raise
+            print(f"{name}: time step stalled, run again at {step / 2 * 1e12:.3g} ps", flush=True)
+            text = text.replace(transient(step), transient(step / 2))
+            log = spicerun.run(text, name, self.folder, minutes=120)
+            steps *= 2
         minutes = (clock.monotonic() - start) / 60
         data = measure.read_wrdata(self.folder / f"{name}.txt", vectors + ["i(vvdd)"])
         return Run(log, data, minutes, steps)

@@ -88,6 +88,19 @@ def run(text, name, where=None, minutes=30):
     return output
 
 
+def run_or_gmin(text, name, where=None, minutes=30):
+    """As run, but a deck that skips gmin stepping is run once more with it where its operating
+    point failed: source stepping alone fails on some mismatch seeds and corners."""
+    try:
+        return run(text, name, where, minutes)
+    except SimulationFailed:
+        log = Path(where or folder()) / f"{name}.log"
+        if " gminsteps=0" not in text or "operating point could not be simulated" not in log.read_text():
+            raise
+        print(f"{name}: operating point failed, run again with gmin stepping", file=sys.stderr)
+        return run(text.replace(" gminsteps=0", ""), name, where, minutes)
+
+
 def values(log):
     """Every 'name = number' line of a log, by lower-case name, last value kept."""
     found = {}
