@@ -24,7 +24,39 @@ N = 12 to 24; its first cell runs at the full ring rate (see docs/divider.md).
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (transistors, no extraction), worst over the run's seeds where it has them.
+Runs: the clean-clone CI run of this repository at tt and ss (and ff where marked CI), and
+single-bench runs `signoff sim signoff/pll.toml BENCH --corner ff` (marked hand) after the
+fixes that the CI run called for.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| output range, lowest (GHz) | ≤ 3.0 | 1.95 | 2.18 | OSC_FMIN | osc |
+| output range, highest (GHz) | ≥ 6.0 | 8.63 | 7.48 | OSC_FMAX | osc |
+| band overlap (% of span) | ≥ 10 | 58.3 | 48.4 | OSC_OVL | osc |
+| band reach margin (%) | ≥ 0 | 4.39 | 0.24 | OSC_REACH | osc |
+| band 0 at VMID (GHz) | ≥ 6.24 | 7.48 | 6.79 | OSC_B0 | osc |
+| band 15 at VMID (GHz) | ≤ 2.885 | 2.45 | 2.51 | OSC_B15 | osc |
+| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.977 | 0.877 | OSC_GAIN | osc |
+| V-to-I settling after EN (ns) | ≤ 32 | 2.49 | 2.53 | OSC_SETTLE | osc |
+| static phase error, 10 seeds (ps) | ≤ 15 | 7.33 | 5.89 | 10.9 (hand) | pfdcp |
+| phase window, narrowest (ps) | ≥ 17 | **14.1** | **16.6** | **15.9** (hand) | pfdcp |
+| phase window, widest (ps) | ≤ 20 | **21.5** | **22.5** | **20.8** (hand) | pfdcp |
+| forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
+| output buffer edge into 50 fF (ps) | ≤ 15 | 9.0 | 13.3 | 6.7 | outbuf |
+| divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
+| lock error, last 16 cycles after a 50 ps step (ps) | ≤ 20 | 8.6 | 15.2 | LOOP_LOCK | loop, run B |
+| ring cycles per reference cycle | 15.99..16.01 | 16.0022 | 16.0031 | LOOP_RATIO | loop, run A |
+| reference spur (dBc) | ≤ -35 (stretch -42) | -62.5 | -69.5 | LOOP_SPUR | loop, run A |
+| deterministic jitter, pk-pk (ps) | ≤ 4 (stretch 1.5) | **4.11** | 1.94 | LOOP_DJ | loop, run A |
+| power at 6.0 GHz (mW) | ≤ 20 | 1.25 | | | power |
+
+Bold figures miss their limit and stand in `signoff/pending`. The deterministic jitter of run A
+at tt includes the drift of its preset (the phase error started at -6.6 ps and reached -17 ps
+within the 18 cycles), which the design review warned of; the bench does not yet remove it. The pump codes
+that the loop bench chose were 18, 27 and 15 at tt, ss and ff, from a measured Kvco of 4.4, 2.9
+and 5.6 GHz/V: the oscillator's gain is up to twice the plan's 2.5 GHz/V. Bandwidth, peaking,
+integrated jitter and lock time are model rows, and the model is not built.
 
 Every figure above comes from the schematic (transistors, no extraction) in the run named
 beside it. None comes from the model yet, and no random jitter is quoted: the model and its
@@ -71,7 +103,23 @@ everything that failed is on the list of open items, `signoff/pending`.
 
 ## Run times
 
-RUN_TIMES
+The benches run on one core each, and signoff runs up to eight at once. Times from the CI run
+on an 8-core machine with every bench running side by side (a loaded core is slower than an
+idle one):
+
+| run | time step | ms a step | minutes a corner |
+|---|---|---|---|
+| loop presets (band search, forced points, open-loop match) | 2 ps | | 10.5 to 11.2 |
+| loop run B, 44 reference cycles, whole deck | 2 ps | 14.3 to 14.6 | 22.7 to 23.1 |
+| loop run A, 18 reference cycles, whole deck | 200 a ring cycle | 11.4 to 11.6 | 13.0 to 13.2 |
+| loop, whole bench | | | 46.5 (ss), 47.2 (tt), LOOP_FF_MIN (ff, hand) |
+| power, 6 reference cycles | | 16.7 | 5.3 (tt) |
+
+Run B on transistors for 5·R1·C1 (about 200 reference cycles) would take about an hour a
+corner, so it stops 40 cycles after the step; the slow tail is left to the model comparison,
+which is not built. At ff the run B step stalls at the delayed REF edge at 2 ps, and the bench
+runs it again at 1 ps. The CI run took 47 minutes in all; with the ff loop at 1 ps it is
+expected near 80.
 
 ## Repository
 

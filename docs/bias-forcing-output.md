@@ -76,15 +76,14 @@ VTUNE is stepped VMID → VLO → VHI → VMID, 80 ns a level, and read 64 ns (1
 after each select edge, where a count starts. PRE then falls, and CAL 2 ns later. The close
 step is VTUNE 38 ns after CAL falls less VTUNE just before PRE falls. A second run holds PRE
 high and pushes ±10 µA into each precharged node in turn to find its resistance to VMID. The
-V-to-I's ring output is loaded by 200 Ω, standing for the ring's DC load. When the figures
-below were taken the V-to-I was a 30 fF stand-in for its input and the filter was built from
-the architecture's values, because neither leaf existed yet.
+V-to-I's ring output is loaded by 200 Ω, standing for the ring's DC load. The figures below
+come from the CI run of the repository, with the project's own filter and V-to-I leaves.
 
 | figure (`signoff sim signoff/pll.toml vforce --corner C`) | tt | ss | ff |
 |---|---|---|---|
 | vtune_error_mv, worst of the three levels (mV) | 0.04 | 0.55 | 0.33 |
-| settle_ns, to within 1 mV after the select edge (ns) | 0.60 | 0.90 | 0.38 |
-| close_step_mv (mV) | 0.25 | −1.09 | 1.11 |
+| settle_ns, to within 1 mV after the select edge (ns) | 0.08 | 0.10 | 0.06 |
+| close_step_mv (mV) | 0.25 | −1.10 | 1.11 |
 | precharge_ohm, worst node to VMID (Ω) | 433 | 563 | 325 |
 
 The close step is set by the precharge divider's midpoint, which moves with the ratio of its
