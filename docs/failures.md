@@ -224,6 +224,27 @@ nodes, and vi's filter started at 0.12 V instead of 0.36 V, so the ring ran weak
 runs now skip the operating point (uic): every node starts at 0 V with the supply, except the
 preset ones. Run: loop bench, forced band-8 run, ff.
 
+**Run B stalled at ff at the delayed REF edge (loop bench, ff, CI run).** ngspice stopped with
+"timestep too small" on node REF at 28.5 ns, the first REF edge after the 50 ps step, at the
+2 ps ceiling. The REF edge lands inside the PFD's reset pulse there. The bench now runs a
+stalled whole-deck run once more at half the step; run B at ff then takes about twice as long.
+
+**osc and pfdcp lost their operating point at ff (CI run).** The osc bench failed at band 8
+after earlier runs in the same session, and pfdcp failed on seed 1, both with source stepping
+alone (gmin stepping is skipped in both decks). Run by hand with gmin stepping, both decks
+converged, so each bench now runs a deck with a failed operating point once more with gmin
+stepping.
+
+**osc timed out at ff under load (CI run).** With eight benches running side by side, the ff
+sweep, which reruns many bands at a finer step, passed the 40-minute time-out in its last run.
+The time-out is now 90 minutes; the sweep's length is set by its band and point count.
+
+**Deterministic jitter 4.11 ps at tt (loop bench, run A, CI run).** Run A starts at the static
+error that run B leaves (-6.6 ps), yet its phase error reaches -17 ps within the 18 cycles,
+about 10 ps in 72 ns, so the run is not at rest and that drift counts as jitter. Not fixed and
+its cause not found; the filter state that the presets give (every filter node at the VTUNE
+preset) is the first suspect.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
