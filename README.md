@@ -45,15 +45,16 @@ fixes that the CI run called for.
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
 | output buffer edge into 50 fF (ps) | ≤ 15 | 9.0 | 13.3 | 6.7 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-| lock error, last 16 cycles after a 50 ps step (ps) | ≤ 20 | 8.6 | 15.2 | LOOP_LOCK | loop, run B |
-| ring cycles per reference cycle | 15.99..16.01 | 16.0022 | 16.0031 | LOOP_RATIO | loop, run A |
-| reference spur (dBc) | ≤ -35 (stretch -42) | -62.5 | -69.5 | LOOP_SPUR | loop, run A |
-| deterministic jitter, pk-pk (ps) | ≤ 4 (stretch 1.5) | **4.11** | 1.94 | LOOP_DJ | loop, run A |
-| power at 6.0 GHz (mW) | ≤ 20 | 1.25 | | | power |
+| lock error, last 16 cycles after a 50 ps step (ps) | ≤ 20 | 8.6 | 15.2 | 13.1 (hand) | loop, run B |
+| ring cycles per reference cycle | 15.99..16.01 | 16.0022 | 16.0031 | 16.0012 (hand) | loop, run A |
+| reference spur (dBc) | ≤ -35 (stretch -42) | -62.5 | -69.5 | -64.1 (hand) | loop, run A |
+| deterministic jitter, pk-pk (ps) | ≤ 4 (stretch 1.5) | **4.11** | 1.94 | **12.6** (hand) | loop, run A |
+| power at 6.0 GHz (mW) | ≤ 20 | 1.25 | 1.07 (hand) | 1.45 (hand) | power |
 
 Bold figures miss their limit and stand in `signoff/pending`. The deterministic jitter of run A
-at tt includes the drift of its preset (the phase error started at -6.6 ps and reached -17 ps
-within the 18 cycles), which the design review warned of; the bench does not yet remove it. The pump codes
+includes the drift of the run itself (at tt the phase error started at -6.6 ps and reached
+-17 ps within the 18 cycles, at ff -12.8 ps and -29 ps), which the design review warned of;
+the bench does not yet remove it, and its cause is not found. The pump codes
 that the loop bench chose were 18, 27 and 15 at tt, ss and ff, from a measured Kvco of 4.4, 2.9
 and 5.6 GHz/V: the oscillator's gain is up to twice the plan's 2.5 GHz/V. Bandwidth, peaking,
 integrated jitter and lock time are model rows, and the model is not built.
@@ -112,7 +113,7 @@ idle one):
 | loop presets (band search, forced points, open-loop match) | 2 ps | | 10.5 to 11.2 |
 | loop run B, 44 reference cycles, whole deck | 2 ps | 14.3 to 14.6 | 22.7 to 23.1 |
 | loop run A, 18 reference cycles, whole deck | 200 a ring cycle | 11.4 to 11.6 | 13.0 to 13.2 |
-| loop, whole bench | | | 46.5 (ss), 47.2 (tt), LOOP_FF_MIN (ff, hand) |
+| loop, whole bench | | | 46.5 (ss), 47.2 (tt), 65.0 (ff, hand) |
 | power, 6 reference cycles | | 16.7 | 5.3 (tt) |
 
 Run B on transistors for 5·R1·C1 (about 200 reference cycles) would take about an hour a
