@@ -31,14 +31,14 @@ fixes that the CI run called for.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| output range, lowest (GHz) | ≤ 3.0 | 1.95 | 2.18 | OSC_FMIN | osc |
-| output range, highest (GHz) | ≥ 6.0 | 8.63 | 7.48 | OSC_FMAX | osc |
-| band overlap (% of span) | ≥ 10 | 58.3 | 48.4 | OSC_OVL | osc |
-| band reach margin (%) | ≥ 0 | 4.39 | 0.24 | OSC_REACH | osc |
-| band 0 at VMID (GHz) | ≥ 6.24 | 7.48 | 6.79 | OSC_B0 | osc |
-| band 15 at VMID (GHz) | ≤ 2.885 | 2.45 | 2.51 | OSC_B15 | osc |
-| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.977 | 0.877 | OSC_GAIN | osc |
-| V-to-I settling after EN (ns) | ≤ 32 | 2.49 | 2.53 | OSC_SETTLE | osc |
+| output range, lowest (GHz) | ≤ 3.0 | 1.95 | 2.18 | 1.53 (hand) | osc |
+| output range, highest (GHz) | ≥ 6.0 | 8.63 | 7.48 | 9.50 (hand) | osc |
+| band overlap (% of span) | ≥ 10 | 58.3 | 48.4 | 58.4 (hand) | osc |
+| band reach margin (%) | ≥ 0 | 4.39 | 0.24 | 6.84 (hand) | osc |
+| band 0 at VMID (GHz) | ≥ 6.24 | 7.48 | 6.79 | 7.94 (hand) | osc |
+| band 15 at VMID (GHz) | ≤ 2.885 | 2.45 | 2.51 | 2.10 (hand) | osc |
+| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.977 | 0.877 | 0.969 (hand) | osc |
+| V-to-I settling after EN (ns) | ≤ 32 | 2.49 | 2.53 | 2.48 (hand) | osc |
 | static phase error, 10 seeds (ps) | ≤ 15 | 7.33 | 5.89 | 10.9 (hand) | pfdcp |
 | phase window, narrowest (ps) | ≥ 17 | **14.1** | **16.6** | **15.9** (hand) | pfdcp |
 | phase window, widest (ps) | ≤ 20 | **21.5** | **22.5** | **20.8** (hand) | pfdcp |
@@ -119,8 +119,9 @@ idle one):
 Run B on transistors for 5·R1·C1 (about 200 reference cycles) would take about an hour a
 corner, so it stops 40 cycles after the step; the slow tail is left to the model comparison,
 which is not built. At ff the run B step stalls at the delayed REF edge at 2 ps, and the bench
-runs it again at 1 ps. The CI run took 47 minutes in all; with the ff loop at 1 ps it is
-expected near 80.
+runs it again at 1 ps. The CI run took 47 minutes in all, with the osc bench at ff cut off by
+its time-out; alone, osc at ff took 40 minutes and the loop at ff 65, so CI is expected near
+80 minutes.
 
 ## Repository
 
