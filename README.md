@@ -25,9 +25,10 @@ N = 12 to 24; its first cell runs at the full ring rate (see docs/divider.md).
 ## Results
 
 Schematic figures (transistors, no extraction), worst over the run's seeds where it has them.
-Runs: the clean-clone CI run of this repository at tt and ss (and ff where marked CI), and
-single-bench runs `signoff sim signoff/pll.toml BENCH --corner ff` (marked hand) after the
-fixes that the CI run called for.
+Each figure comes from the clean-clone CI run of this repository, except those marked (hand),
+which come from single-bench runs `signoff sim signoff/pll.toml BENCH --corner C` made after
+the fixes that the CI run called for (a retry of a failed operating point or a stalled step,
+which changes nothing in a run that needs no retry).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
