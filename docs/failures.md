@@ -245,6 +245,12 @@ about 10 ps in 72 ns, so the run is not at rest and that drift counts as jitter.
 its cause not found; the filter state that the presets give (every filter node at the VTUNE
 preset) is the first suspect.
 
+**Output buffer fed from the reduced ring swing (design review of pll_top, not simulated).**
+pll_top drives outbuf from the ring node, whose high level is the IRING node, below VDD, so
+outbuf's first pmos never turns fully off; the outbuf bench drives it rail to rail, so its edge
+row does not see this. Not mended yet: outbuf is to take the lvlbuf output, and the loop and
+power benches must then be run again.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
