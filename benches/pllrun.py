@@ -120,7 +120,7 @@ class Loop:
         sources = [f"Vvdd VDD 0 PWL(0 0 100p {vdd})",
                    f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
                    "Rref refsrc REF 50",
-                   f"Ven EN 0 {vdd}"]
+                   f"Venb EN_BIAS 0 {vdd}", f"Venr EN_RING 0 {vdd}"]
         pins = {"B": bits(setup.band, 4), "T": bits(setup.code, 6), "N": bits(setup.n, 5),
                 "W": bits(WINDOW_TRIM, 6)}
         for prefix, word in pins.items():
@@ -129,7 +129,7 @@ class Loop:
         sources += [f"Vcal CAL 0 {vdd if cal else 0}", "Vpre PRE 0 0",
                     f"Vs1 S1 0 {vdd * s1}", f"Vs0 S0 0 {vdd * s0}",
                     f"Vrstn RSTN 0 {pwl(rstn) if rstn else 'DC 0'}"]
-        ports = ("VDD 0 EN REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
+        ports = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
                  "INWIN FBCLK W0 W1 W2 W3 W4 W5")
         body = ["* supplies, reference through 50 ohm, the logic's static codes",
                 *sources,

@@ -1,9 +1,11 @@
 * pll_top: the whole clock generator, from its leaves (ring and div are the levels in ring.spice and div.spice)
-.subckt pll_top VDD VSS EN REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN
+* The bias and the ring have enables of their own: the ring's is raised only once the bias and
+* iref have settled, so the first band count sees the final ring current.
+.subckt pll_top VDD VSS EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN
 + INWIN FBCLK W0 W1 W2 W3 W4 W5
 
 * bias and pump unit current
-Xbias VDD VSS EN NB PB bias
+Xbias VDD VSS EN_BIAS NB PB bias
 Xiref VDD VSS NB IU iref
 
 * phase detector, pump and its idle-branch amplifier
@@ -17,13 +19,13 @@ Xlf CPOUT C1N VCTRL VSS lf
 Xvforce VDD VSS VCTRL VTUNE CPOUT C1N CAL PRE S1 S0 vforce
 
 * oscillator
-Xvi VDD VSS VTUNE NB EN IRING vi
+Xvi VDD VSS VTUNE NB EN_RING IRING vi
 Xring IRING VSS RING B0 B1 B2 B3 ring
-Xout VDD VSS RING CKOUT outbuf
 
-* feedback divider on the restored ring clock
+* rail swing for the divider and the output buffer; RING's high level is IRING, below VDD
 Xlvl VDD VSS RING RINGF lvlbuf
 Xdiv VDD VSS RINGF N0 N1 N2 N3 N4 FBCLK div
+Xout VDD VSS RINGF CKOUT outbuf
 
 * wire load of each net between blocks
 Cnb NB VSS {cw}

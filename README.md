@@ -20,7 +20,7 @@ transistor schematic simulated in ngspice, and nothing analog is drawn yet.
 
 The feedback divider is a Vaucher modular chain of four 2/3 cells built from true single-phase
 clock latches with their logic embedded, using the extended range so that one chain covers
-N = 12 to 24; its first cell runs at the full ring rate (see docs/divider.md).
+N = 12 to 24; its first cell runs at the full ring rate (see doc/divider.md).
 
 ## Results
 
@@ -134,5 +134,4 @@ its time-out; alone, osc at ff took 40 minutes and the loop at ff 65, so CI is e
 | measure/ | lock error, ratio, spur and deterministic jitter from simulated edges |
 | tests/ | tests of the measurements and of the benches' helpers; inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| docs/ | block notes, design failures, plots |
-| doc/ | the design review table |
+| doc/ | block notes, the design review table, design failures, plots |
