@@ -1,0 +1,44 @@
+"""The pump trim's rule, as the logic applies it: code = round(K / dcount).
+
+dcount is the difference of the divider counts over COUNT_CYCLES reference cycles with VTUNE
+forced to VHI and to VLO, so it is proportional to the band's gain over N, and holding
+code x dcount at K holds Icp x Kvco / N where the loop filter was designed.
+"""
+
+import math
+
+F_REF = 250e6
+COUNT_CYCLES = 256
+CODE_MIN, CODE_MAX = 15, 60
+
+# design point of the loop filter: Icp 48 uA with Kvco 2.5 GHz/V over VLO..VHI at N = 16
+ICP_DESIGN = 48e-6
+KVCO_DESIGN = 2.5e9
+N_DESIGN = 16
+VDD_DESIGN = 0.7
+
+# unit current of iref at tt (Iu = k VDD / Rb)
+IU = 1.5e-6
+
+
+def count(frequency, n):
+    """Divider output edges in COUNT_CYCLES reference cycles: what the logic's counter holds."""
+    return math.floor(COUNT_CYCLES * frequency / (n * F_REF))
+
+
+def design_dcount():
+    """dcount of the design point, exact (no count rounding)."""
+    return COUNT_CYCLES * KVCO_DESIGN * 0.5 * VDD_DESIGN / (N_DESIGN * F_REF)
+
+
+K = ICP_DESIGN / IU * design_dcount()
+
+
+def pump_code(f_lo, f_hi, n):
+    """The code the trim picks from the ring frequencies at VLO and VHI; None where it clips
+    (the logic flags CAL_FAIL there)."""
+    dcount = count(f_hi, n) - count(f_lo, n)
+    if dcount <= 0:
+        return None
+    code = round(K / dcount)
+    return code if CODE_MIN <= code <= CODE_MAX else None
