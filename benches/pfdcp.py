@@ -1,7 +1,6 @@
 """PFD, pump, amplifier, filter, reference current and phase window with mismatch seeds."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -15,7 +14,6 @@ PERIOD = 4e-9
 EDGE = 20e-12
 START = 1e-9
 CODE = 32
-SIGMA_ONE_FIN = 0.012
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
 COARSE = [15.0, 16.75, 18.5, 20.25, 22.0]
@@ -24,20 +22,6 @@ WARM = 1
 CALIBRATION = [14.0 + step for step in range(10)]
 PROBE = 3.0
 RSHUNT = 1e8
-
-
-def mismatched(text, seed):
-    """The netlist with every transistor's threshold shifted by a seeded draw."""
-    if seed is None:
-        return text
-    rng = np.random.default_rng(seed)
-    lines = []
-    for line in text.split("\n"):
-        if re.match(r"^N\S*\s", line) and (fins := re.search(r"\bnfin=(\d+)", line)):
-            shift = rng.normal(0.0, SIGMA_ONE_FIN / math.sqrt(int(fins[1])))
-            line = f"{line} delvtrand={shift:.6g}"
-        lines.append(line)
-    return "\n".join(lines)
 
 
 def clock(name, node, offsets):
@@ -245,7 +229,7 @@ def main():
     errors, windows, mismatches = [], [], []
     for seed in SEEDS:
         path = where / f"cells_seed{seed}.spice"
-        path.write_text(mismatched(text, seed))
+        path.write_text(spicerun.mismatched(text, seed))
         spe, edges = measure(str(path), f"seed{seed}", code, vdd)
         worst, _ = mismatch(str(path), f"seed{seed}_dc", vdd)
         print(f"seed {seed}: spe {spe:.2f} ps, window {edges[-1]:.2f} / {edges[1]:.2f} ps, mismatch {worst:.2f} %",

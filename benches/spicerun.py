@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -25,9 +27,26 @@ FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!|^\s*Error: m
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 DONE = "bench_run_complete"
 
+# threshold mismatch of one fin, 1 sigma; it falls as one over the root of the fin count
+SIGMA_ONE_FIN = 0.012
+
 
 class SimulationFailed(RuntimeError):
     """A run that can't give its figures: the bench must exit non-zero."""
+
+
+def mismatched(text, seed):
+    """The netlist with every transistor's threshold shifted by a seeded draw."""
+    if seed is None:
+        return text
+    rng = np.random.default_rng(seed)
+    lines = []
+    for line in text.split("\n"):
+        if re.match(r"^N\S*\s", line) and (fins := re.search(r"\bnfin=(\d+)", line)):
+            shift = rng.normal(0.0, SIGMA_ONE_FIN / math.sqrt(int(fins[1])))
+            line = f"{line} delvtrand={shift:.6g}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def setting(name):
