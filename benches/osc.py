@@ -1,6 +1,7 @@
-"""Oscillator bench: bias, vi, ring and lvlbuf into the first divider cell, 16 bands x 7 VTUNE points."""
+"""Oscillator bench: bias, vi, ring and lvlbuf into the divider's first cell and the output buffer."""
 
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -9,10 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr
 from measure import MeasurementError, crossings, read_wrdata
-
-# The band-load devices sit with drain, source and bulk on one net, so the first op matrix is
-# singular until gmin stepping passes; a failed op still ends the run through its own messages.
-sr.FATAL = re.compile(sr.FATAL.pattern.replace("singular matrix|", ""), sr.FATAL.flags)
+from trim import pump_code
 
 BANDS = 16
 POINTS = 7
@@ -21,111 +19,196 @@ COUNT_PCT = 1.6
 RESERVE_PCT = 3.0
 SETTLE_PCT = 0.5
 TARGET_GHZ = 4.0
-FIRST_GHZ = 6
-START = 3.5e-9
-STEPS = (3e-12, 1.5e-12, 0.75e-12)
+F_REF_GHZ = 0.25
+DIVIDES = range(12, 25)
 CYCLES = 6
+AGREE = 0.002
+SEEDS = range(1, 11)
+
+# time for vi and the ring to follow a step of VTUNE or of the band word
+FIRST_NS = 4.0
+HOLD_NS = 3.0
+STEP_CAP = 3e-12
+
+# power-up sequence: the logic raises EN_BIAS once the supply is up, EN_RING 32 reference cycles later
+RAMP_NS = 50.0
+BIAS_ON_NS = 60.0
+RING_ON_NS = BIAS_ON_NS + 128.0
+AFTER_NS = 70.0
+
+# the states the seeds run: the bands and VTUNE points that bound the range and the reach
+SEED_STATES = ((0, 0), (0, 3), (0, 6), (1, 3), (1, 6), (15, 0), (15, 3))
 
 CIRCUIT = """
 .include "{ring}"
-.param vtune={vmid} vb0=0 vb1=0 vb2=0 vb3=0
-.option method=trap xmu=0.4 rshunt=1e9 gminsteps=0
-VDD vdd 0 {vdd}
-VOSC vosc 0 {vdd}
+.include "{logic}"
+.option method=trap xmu=0.4
+VDD vdd 0 {supply}
+VOSC vosc 0 {supply}
 VSS vss 0 0
-VT tune_src 0 {vmid}
+VT tune_src 0 {tune}
 RT tune_src vtune 1k
-VEN en_src 0 {enable}
-REN en_src en 50
-VBEN bias_en_src 0 {vdd}
-RBEN bias_en_src bias_en 50
-VB0 b0 0 0
-VB1 b1 0 0
-VB2 b2 0 0
-VB3 b3 0 0
-XBIAS vdd vss bias_en nb pb bias
-XVI vosc vss vtune nb en iring vi
+VEB eb_in 0 {bias_enable}
+VER er_in 0 {ring_enable}
+XEB vdd vss eb_in en_bias logic_out
+XER vdd vss er_in en_ring logic_out
+{bits}
+XBIAS vdd vss en_bias nb pb bias
+XVI vosc vss vtune nb en_ring iring vi
 XRING iring vss ring b0 b1 b2 b3 ring
 XLVL vdd vss ring ck lvlbuf
 XDIV vdd vss ck vss vss divck divmod div23
+XOUT vdd vss ck ckout outbuf
 CDIV divck 0 0.2f
 CMOD divmod 0 0.2f
+CLOAD ckout 0 50f
+CNB nb 0 {{cw}}
+CIR iring 0 {{cw}}
+CRG ring 0 {{cw}}
+CCK ck 0 {{cw}}
 """
-
-
-def band_bits(band, vdd):
-    return [vdd * ((band >> bit) & 1) for bit in range(4)]
 
 
 def tune_points(vdd):
     return np.linspace(LOW, HIGH, POINTS) * vdd
 
 
-def sweep(vdd, band, first_ghz, step):
-    """One band from VHI down to VLO, each run as long as the last measured frequency needs."""
-    lines = [".control", "set noaskquit", f"set fnext = {first_ghz:.4g}"]
-    for bit, level in enumerate(band_bits(band, vdd)):
-        lines.append(f"alter vb{bit} dc = {level:.6g}")
-    for point in reversed(range(POINTS)):
-        tag = f"{band}_{point}"
-        lines += [
-            f"alter vt dc = {tune_points(vdd)[point]:.6g}",
-            f"let tstop = {START:.4g} + {2 * CYCLES + 2}/(0.7*$fnext*1e9)",
-            "let tstep = 1/(50*$fnext*1e9)",
-            f"if tstep > {step:.4g}",
-            f"let tstep = {step:.4g}",
-            "end",
-            "tran $&tstep $&tstop 0 $&tstep",
-            f"meas tran ta when v(ck)={vdd / 2:.6g} rise=1 td={START:.4g}",
-            f"meas tran tb when v(ck)={vdd / 2:.6g} rise={CYCLES + 1} td={START:.4g}",
-            f"meas tran tc when v(ck)={vdd / 2:.6g} rise={2 * CYCLES + 1} td={START:.4g}",
-            f"meas tran ia avg i(vosc) from={START:.4g} to=$&tstop",
-            f"let f_{tag} = {CYCLES}/(tb-ta)/1e9",
-            f"let g_{tag} = {CYCLES}/(tc-tb)/1e9",
-            f"let p_{tag} = -ia*{vdd:.6g}*1e3",
-            f"print f_{tag} g_{tag} p_{tag}",
-            f"set fnext = $&f_{tag}",
-            "destroy all",
-        ]
-    lines += ["echo bench_run_complete", ".endc"]
+def pwl(times, levels, edge=20e-12):
+    """A stepped PWL: level k from times[k], each step taking one edge."""
+    pairs = [(0.0, levels[0])]
+    for when, level in zip(times[1:], levels[1:]):
+        pairs += [(when - edge, pairs[-1][1]), (when, level)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs) + ")"
+
+
+def bit_drivers(vdd, times, bands):
+    """Band bits through the logic's own output stage, from the supply it shares."""
+    lines = []
+    for bit in range(4):
+        levels = [vdd * ((band >> bit) & 1) for band in bands]
+        lines += [f"VBI{bit} bi{bit} 0 {pwl(times, levels)}", f"XB{bit} vdd vss bi{bit} b{bit} logic_out"]
     return "\n".join(lines)
 
 
-def patient(make, name, steps=STEPS):
-    """Run a deck at the first step that BSIM-CMG accepts; a stalled time step is retried finer.
+def presets(vdd, tune, name, netlist=None):
+    """Initial conditions of bias and vi from their own operating point with the ring off.
 
-    Source stepping alone can fail on the band loads' shorted terminals after an earlier run in
-    the same session (ff, band 8), so a failed operating point is tried once more with gmin
-    stepping.
+    Every run starts from there with the ring at rest (uic), because an operating point of the
+    whole deck passes through singular matrices on the band loads' internal nodes.
     """
-    for gmin in (False, True):
-        for step in steps:
-            deck = make(step)
-            try:
-                return sr.run(deck.replace(" gminsteps=0", "") if gmin else deck, name, minutes=20)
-            except sr.SimulationFailed:
-                log = sr.folder() / f"{name}.log"
-                text = log.read_text() if log.exists() else ""
-                if not gmin and "operating point could not be simulated" in text:
-                    print(f"{name}: operating point failed, run again with gmin stepping", file=sys.stderr)
-                    break
-                if step == steps[-1] or "Timestep too small" not in text:
-                    raise
-                print(f"{name}: time step stalled at {step * 1e12:g} ps, run again finer", file=sys.stderr)
-    raise sr.SimulationFailed(f"{name}: no operating point with either stepping")
+    body = "\n".join([
+        "VDD vdd 0 {0}", "VOSC vosc 0 {0}", "VSS vss 0 0", "VT vtune 0 {1}",
+        "XBIAS vdd vss vdd nb pb bias", "XVI vosc vss vtune nb vss iring vi", "RIR iring 0 1meg",
+        ".control", "op", "print all", "echo bench_run_complete", ".endc"]).format(vdd, tune)
+    log = sr.run(sr.deck("osc: bias and vi at rest", body, netlist=netlist), name, minutes=5)
+    found = {}
+    for node, value in re.findall(r"^\s*(x(?:bias|vi)\.\w+|nb|pb|iring)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        found[node] = float(value)
+    if "nb" not in found or "xvi.pg" not in found:
+        raise sr.SimulationFailed("the bias and vi operating point printed no node voltages")
+    found.pop("iring", None)
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(found.items()))
 
 
-def frequencies(found, vdd):
+def circuit(vdd, tune, bits, bias_enable=None, ring_enable=None, supply=None):
+    return CIRCUIT.format(ring=sr.ROOT / "spice" / "ring.spice", logic=sr.ROOT / "benches" / "logic_out.spice",
+                          supply=supply or vdd, tune=tune, bits=bits,
+                          bias_enable=bias_enable or vdd,
+                          ring_enable=ring_enable or f"pwl(0 0 0.1n 0 0.12n {vdd})")
+
+
+def schedule(guesses):
+    """Start of each state and the end of the run: a settling hold, then two windows of CYCLES."""
+    starts, now = [], 0.0
+    for index, ghz in enumerate(guesses):
+        starts.append(now)
+        now += ((FIRST_NS if index == 0 else HOLD_NS) * 1e-9 + (2 * CYCLES + 3) / (ghz * 1e9))
+    return starts, now
+
+
+def stepped(vdd, states, guesses, start):
+    """One run through (band, point) states; the frequency of each from two windows that must agree."""
+    tune = tune_points(vdd)
+    starts, stop = schedule(guesses)
+    holds = [(FIRST_NS if index == 0 else HOLD_NS) * 1e-9 for index in range(len(states))]
+    bits = bit_drivers(vdd, starts, [band for band, _ in states])
+    body = circuit(vdd, pwl(starts, [tune[point] for _, point in states]), bits) + start + "\n"
+    step = min(STEP_CAP, 1 / (50 * max(guesses) * 1e9 / 0.8))
+    lines = [".control", "set noaskquit", f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"]
+    for index, (start, hold) in enumerate(zip(starts, holds)):
+        at = start + hold
+        lines += [
+            f"meas tran ta{index} when v(ck)={vdd / 2:.6g} rise=1 td={at:.6g}",
+            f"meas tran tb{index} when v(ck)={vdd / 2:.6g} rise={CYCLES + 1} td={at:.6g}",
+            f"meas tran tc{index} when v(ck)={vdd / 2:.6g} rise={2 * CYCLES + 1} td={at:.6g}",
+            f"meas tran ia{index} avg i(vosc) from={at:.6g} to=tc{index}",
+            f"let f_{index} = {CYCLES}/(tb{index}-ta{index})/1e9",
+            f"let g_{index} = {CYCLES}/(tc{index}-tb{index})/1e9",
+            f"let p_{index} = -ia{index}*{vdd:.6g}*1e3",
+            f"print f_{index} g_{index} p_{index}",
+        ]
+    lines += ["echo bench_run_complete", ".endc"]
+    return body, "\n".join(lines)
+
+
+def measured(found, states, vdd, name):
+    """Frequency (GHz) and vi + ring power (mW) of each state; a state still moving fails."""
+    tune = tune_points(vdd)
+    result = []
+    for index, (band, point) in enumerate(states):
+        first, second, power = sr.need(found, f"f_{index}", f"g_{index}", f"p_{index}")
+        if not 0.3 < first < 30 or abs(second / first - 1) > AGREE:
+            raise sr.SimulationFailed(
+                f"{name}: band {band} at VTUNE {tune[point]:.3f} V has not settled: {first:.4f} then {second:.4f} GHz")
+        result.append(((first + second) / 2, power))
+    return result
+
+
+def run_states(vdd, states, guesses, name, netlist_text=None):
+    netlist = None
+    if netlist_text is not None:
+        netlist = sr.folder() / f"{name}.cells.spice"
+        netlist.write_text(netlist_text)
+    start = presets(vdd, tune_points(vdd)[states[0][1]], f"{name}_rest", netlist)
+    body, control = stepped(vdd, states, guesses, start)
+    log = sr.run(sr.deck(f"osc: {name}", body + control, netlist=netlist), name, minutes=20)
+    return measured(sr.values(log), states, vdd, name)
+
+
+def tuning_table(vdd):
     table = np.zeros((BANDS, POINTS))
+    power = np.zeros((BANDS, POINTS))
+    guess = np.full(POINTS, 5.0)
     for band in range(BANDS):
-        for point in range(POINTS):
-            first, second = sr.need(found, f"f_{band}_{point}", f"g_{band}_{point}")
-            if not 0.3 < first < 30 or abs(second / first - 1) > 0.002:
-                raise sr.SimulationFailed(
-                    f"band {band} at VTUNE {tune_points(vdd)[point]:.3f} V has not settled: "
-                    f"{first:.4f} then {second:.4f} GHz")
-            table[band, point] = (first + second) / 2
-    return table
+        states = [(band, point) for point in reversed(range(POINTS))]
+        found = run_states(vdd, states, [guess[point] for _, point in states], f"band{band:02d}")
+        for (_, point), (ghz, milliwatts) in zip(states, found):
+            table[band, point] = ghz
+            power[band, point] = milliwatts
+        guess = 0.85 * table[band]
+    return table, power
+
+
+def seed_extremes(vdd, table):
+    """The bounding states over the mismatch seeds: fmin, fmax, band 0 and 15 at VMID, reach of bands 0 and 1."""
+    text = Path(sr.setting("NETLIST")).read_text()
+    guesses = [0.8 * table[band, point] for band, point in SEED_STATES]
+    worst = {"fmin": -np.inf, "fmax": np.inf, "b0": np.inf, "b15": -np.inf, "reach": np.inf}
+    for seed in SEEDS:
+        found = run_states(vdd, SEED_STATES, guesses, f"seed{seed:02d}", sr.mismatched(text, seed))
+        ghz = {state: value for state, (value, _) in zip(SEED_STATES, found)}
+        mid = POINTS // 2
+        step = ghz[0, mid] - ghz[1, mid]
+        down = (ghz[0, mid] - ghz[0, 0]) / ghz[0, mid] * 100 - (step / 2 / ghz[0, mid] * 100 + COUNT_PCT + RESERVE_PCT)
+        up = (ghz[1, POINTS - 1] - ghz[1, mid]) / ghz[1, mid] * 100 - (step / 2 / ghz[1, mid] * 100 + COUNT_PCT + RESERVE_PCT)
+        print(f"seed {seed}: fmax {ghz[0, POINTS - 1]:.4f}, band 0 at VMID {ghz[0, mid]:.4f}, "
+              f"band 15 at VMID {ghz[15, mid]:.4f}, fmin {ghz[15, 0]:.4f} GHz, reach {min(down, up):.2f}%")
+        worst["fmin"] = max(worst["fmin"], ghz[15, 0])
+        worst["fmax"] = min(worst["fmax"], ghz[0, POINTS - 1])
+        worst["b0"] = min(worst["b0"], ghz[0, mid])
+        worst["b15"] = max(worst["b15"], ghz[15, mid])
+        worst["reach"] = min(worst["reach"], down, up)
+    return worst
 
 
 def settle_time(edges, start, final_ghz, window=CYCLES, tolerance_pct=SETTLE_PCT, hold=30e-9):
@@ -145,14 +228,35 @@ def settle_time(edges, start, final_ghz, window=CYCLES, tolerance_pct=SETTLE_PCT
     return at[last + 1] - start
 
 
-def settle_deck(vdd, band, stop, step):
-    lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
-    for bit, level in enumerate(band_bits(band, vdd)):
-        lines.append(f"alter vb{bit} dc = {level:.6g}")
-    lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              "wrdata settle.txt v(ck)",
-              "echo bench_run_complete", ".endc"]
-    return "\n".join(lines)
+def power_up(vdd, band):
+    """The IP's own sequence: supply ramp, EN_BIAS, EN_RING 128 ns later, band and VTUNE at VMID."""
+    ns = 1e-9
+    supply = f"pwl(0 0 {RAMP_NS * ns:.4g} {vdd})"
+    bias_enable = f"pwl(0 0 {BIAS_ON_NS * ns:.4g} 0 {BIAS_ON_NS * ns + 20e-12:.6g} {vdd})"
+    ring_enable = f"pwl(0 0 {RING_ON_NS * ns:.4g} 0 {RING_ON_NS * ns + 20e-12:.6g} {vdd})"
+    bits = "\n".join(f"VBI{bit} bi{bit} 0 {vdd * ((band >> bit) & 1)}\nXB{bit} vdd vss bi{bit} b{bit} logic_out"
+                     for bit in range(4))
+    tune = f"pwl(0 0 {RAMP_NS * ns:.4g} {vdd / 2})"
+    body = circuit(vdd, tune, bits, bias_enable, ring_enable, supply)
+    stop = (RING_ON_NS + AFTER_NS) * ns
+    control = "\n".join([
+        ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+        f"tran 2p {stop:.6g} 0 10p uic",
+        f"meas tran nb_on find v(nb) at={RING_ON_NS * ns:.6g}",
+        f"meas tran nb_end find v(nb) at={stop:.6g}",
+        "print nb_on nb_end",
+        "wrdata power_up.txt v(ck)",
+        "echo bench_run_complete", ".endc"])
+    log = sr.run(sr.deck("osc: power-up sequence", body + control), "power_up", minutes=20)
+    nb_on, nb_end = sr.need(sr.values(log), "nb_on", "nb_end")
+    data = read_wrdata(sr.folder() / "power_up.txt", ["ck"])
+    edges = crossings(data["time"], data["ck"], vdd / 2, least=4 * CYCLES)
+    tail = edges[edges > stop - 20 * ns]
+    if tail.size < 2 * CYCLES:
+        raise MeasurementError("too few ring edges at the end of the power-up run")
+    final = (tail.size - 1) / (tail[-1] - tail[0]) / 1e9
+    from_ring = settle_time(edges, RING_ON_NS * ns, final, hold=20 * ns)
+    return from_ring * 1e9, RING_ON_NS + from_ring * 1e9, (nb_on / nb_end - 1) * 100, final
 
 
 def margins(table):
@@ -187,6 +291,29 @@ def gains(table, vdd, band):
     return kvco, min(used) / max(used), (low, high)
 
 
+def searched_band(mid, target):
+    """The band the logic's search settles on: binary from the MSB at VMID, then the nearer of it and the next."""
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if mid[band | bit] >= target:
+            band |= bit
+    candidates = [b for b in (band, band + 1) if b < len(mid)]
+    return min(candidates, key=lambda b: abs(mid[b] - target))
+
+
+def trim_codes(table):
+    """For every N, the band the search picks and the pump code the trim takes from its VLO and VHI."""
+    mid = table[:, POINTS // 2]
+    codes = {}
+    for n in DIVIDES:
+        band = searched_band(mid, n * F_REF_GHZ)
+        code = pump_code(table[band, 0] * 1e9, table[band, -1] * 1e9, n)
+        if code is None:
+            raise MeasurementError(f"N = {n}: band {band} needs a pump code outside the trim's range")
+        codes[n] = (band, code)
+    return codes
+
+
 def plot(table, vdd, where, name):
     import matplotlib
     matplotlib.use("Agg")
@@ -207,57 +334,64 @@ def plot(table, vdd, where, name):
     plt.close(figure)
 
 
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
 def bench():
     corner = sr.corner()
     vdd = corner["vdd"]
     where = sr.folder()
-    ring = sr.ROOT / "spice" / "ring.spice"
-    # each run starts from rest and EN starts the ring, since an operating point with the ring
-    # nodes held apart does not always converge
-    circuit = CIRCUIT.format(ring=ring, vdd=vdd, vmid=vdd / 2, enable=f"pwl(0 0 0.1n 0 0.12n {vdd})")
 
-    # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a band is run again finer
-    found = {}
-    first = FIRST_GHZ
-    for band in range(BANDS):
-        log = patient(lambda step: sr.deck(f"osc: tuning curve of band {band}", circuit + sweep(vdd, band, first, step)),
-                      f"band{band:02d}")
-        found.update(sr.values(log))
-        first = found.get(f"f_{band}_{POINTS - 1}", first)
-    table = frequencies(found, vdd)
+    # tuning curves, one run a band, VTUNE stepped from VHI down
+    table, power = tuning_table(vdd)
     np.savetxt(where / "tuning.csv", table, delimiter=",", fmt="%.5f",
                header="GHz; rows band 0..15, columns VTUNE " + " ".join(f"{v:.4f}" for v in tune_points(vdd)))
     plot(table, vdd, where, corner["name"])
-
     mid = table[:, POINTS // 2]
     overlap, reach = margins(table)
     nearest = int(np.argmin(np.abs(mid - TARGET_GHZ)))
     kvco, ratio, _ = gains(table, vdd, nearest)
     fastest = int(np.argmin(np.abs(mid - 6.0)))
-    power, = sr.need(found, f"p_{fastest}_{POINTS // 2}")
 
-    # EN steps after 2 ns with the band nearest 4 GHz at VMID
-    enable = f"pwl(0 0 2n 0 2.02n {vdd})"
-    ghz = mid[nearest]
-    stop = 300e-9
-    settle = CIRCUIT.format(ring=ring, vdd=vdd, vmid=vdd / 2, enable=enable)
-    patient(lambda step: sr.deck("osc: start-up after EN", settle + settle_deck(vdd, nearest, stop, min(step, 1e-9 / ghz / 50))),
-            "settle")
-    data = read_wrdata(where / "settle.txt", ["ck"])
-    edges = crossings(data["time"], data["ck"], vdd / 2, least=2 * CYCLES + 2)
-    settle_ns = settle_time(edges, 2e-9, ghz) * 1e9
+    # pump codes the trim picks
+    codes = trim_codes(table)
+    for n, (band, code) in codes.items():
+        print(f"N = {n}: band {band}, VLO {table[band, 0]:.4f} GHz, VHI {table[band, -1]:.4f} GHz, code {code}")
 
-    sr.report("fmin_ghz", table[-1, 0])
-    sr.report("fmax_ghz", table[0, -1])
+    # mismatch seeds on the bounding states
+    worst = seed_extremes(vdd, table)
+
+    # power-up sequence in the band nearest 4 GHz
+    settle_ns, power_up_ns, nb_pct, final = power_up(vdd, nearest)
+    print(f"power-up: NB at EN_RING {nb_pct:+.3f}% of its final level, ring {final:.4f} GHz at the end")
+    if abs(nb_pct) > 0.5:
+        raise MeasurementError(f"NB is {nb_pct:+.2f}% off its final level when EN_RING rises: the bias has not settled")
+
+    sr.report("fmin_ghz", max(table[-1, 0], worst["fmin"]))
+    sr.report("fmax_ghz", min(table[0, -1], worst["fmax"]))
+    sr.report("fmin_nominal_ghz", table[-1, 0])
+    sr.report("fmax_nominal_ghz", table[0, -1])
     sr.report("overlap_pct", overlap)
-    for band in range(BANDS):
+    sr.report("f_mid_b0", min(mid[0], worst["b0"]))
+    for band in range(1, BANDS - 1):
         sr.report(f"f_mid_b{band}", mid[band])
-    sr.report("reach_margin_pct", reach)
+    sr.report("f_mid_b15", max(mid[15], worst["b15"]))
+    sr.report("f_mid_b0_nominal", mid[0])
+    sr.report("f_mid_b15_nominal", mid[15])
+    sr.report("reach_margin_pct", min(reach, worst["reach"]))
+    sr.report("reach_margin_nominal_pct", reach)
     sr.report("kvco_band", nearest)
     sr.report("kvco_ghz_per_v", kvco)
     sr.report("gain_ratio", ratio)
+    sr.report("code_min", min(code for _, code in codes.values()))
+    sr.report("code_max", max(code for _, code in codes.values()))
     sr.report("settle_ns", settle_ns)
-    sr.report("ring_vi_mw_6ghz", power)
+    sr.report("power_up_ns", power_up_ns)
+    sr.report("nb_at_ring_enable_pct", nb_pct)
+    sr.report("ring_vi_mw_6ghz", power[fastest, POINTS // 2])
+    sr.report("cpu_minutes", cpu_minutes())
 
 
 if __name__ == "__main__":

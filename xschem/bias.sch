@@ -19,7 +19,7 @@ C {lab_pin.sym} -260 120 0 1 {name=l3 sig_type=std_logic lab=NB}
 C {opin.sym} -300 160 0 0 {name=p4 lab=PB}
 N -300 160 -260 160 {lab=PB}
 C {lab_pin.sym} -260 160 0 1 {name=l4 sig_type=std_logic lab=PB}
-C {devices/nmos_lvt.sym} 0 0 0 0 {name=N1 l=40n nfin=2}
+C {devices/nmos_lvt.sym} 0 0 0 0 {name=N1 l=880n nfin=32}
 N 20 -30 20 -50 {lab=NB}
 C {lab_pin.sym} 20 -50 0 1 {name=l100 sig_type=std_logic lab=NB}
 N -20 0 -40 0 {lab=NB}
@@ -28,8 +28,8 @@ N 20 30 20 50 {lab=VSS}
 C {lab_pin.sym} 20 50 0 1 {name=l102 sig_type=std_logic lab=VSS}
 N 20 0 40 0 {lab=VSS}
 C {lab_pin.sym} 40 0 0 1 {name=l103 sig_type=std_logic lab=VSS}
-T {nfin 2, 2x Lmin: the NB diode every mirror copies} -40 60 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 220 0 0 0 {name=N2 l=40n nfin=12}
+T {nfin 32, l 880n: 16x the fins for matching, l set so NB stays at a 2-fin 40n diode's 10 uA level} -40 60 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 220 0 0 0 {name=N2 l=880n nfin=768}
 N 240 -30 240 -50 {lab=PB}
 C {lab_pin.sym} 240 -50 0 1 {name=l104 sig_type=std_logic lab=PB}
 N 200 0 180 0 {lab=NB}
@@ -38,33 +38,33 @@ N 240 30 240 50 {lab=SRC}
 C {lab_pin.sym} 240 50 0 1 {name=l106 sig_type=std_logic lab=SRC}
 N 240 0 260 0 {lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {nfin 12: 6x N1, RB takes 94 mV, 9 offsets of N1} 180 60 0 0 0.2 0.2 {}
-C {res.sym} 440 0 0 0 {name=RB value=\{9k*rscale\}}
+T {nfin 768: 24x N1, so RB takes about 150 mV and an offset of N1 moves the current less} 180 60 0 0 0.2 0.2 {}
+C {res.sym} 440 0 0 0 {name=RB value=\{14k*rscale\}}
 N 440 -30 440 -50 {lab=SRC}
 C {lab_pin.sym} 440 -50 0 1 {name=l108 sig_type=std_logic lab=SRC}
 N 440 30 440 50 {lab=VSS}
 C {lab_pin.sym} 440 50 0 1 {name=l109 sig_type=std_logic lab=VSS}
-T {9k: 10 uA a branch at tt} 400 60 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 660 0 0 0 {name=N3 l=40n nfin=2}
+T {14k: 10 uA a branch at tt} 400 60 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 660 0 0 0 {name=N3 l=40n nfin=128}
 N 680 -30 680 -50 {lab=PB}
 C {lab_pin.sym} 680 -50 0 1 {name=l110 sig_type=std_logic lab=PB}
 N 640 0 620 0 {lab=PB}
 C {lab_pin.sym} 620 0 0 0 {name=l111 sig_type=std_logic lab=PB}
-N 680 30 680 50 {lab=VDD}
-C {lab_pin.sym} 680 50 0 1 {name=l112 sig_type=std_logic lab=VDD}
+N 680 30 680 50 {lab=S3}
+C {lab_pin.sym} 680 50 0 1 {name=l112 sig_type=std_logic lab=S3}
 N 680 0 700 0 {lab=VDD}
 C {lab_pin.sym} 700 0 0 1 {name=l113 sig_type=std_logic lab=VDD}
-T {nfin 2, 2x Lmin: the PB diode} 620 60 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 880 0 0 0 {name=N4 l=40n nfin=2}
+T {nfin 128 on 10k: the degeneration takes 100 mV, so the N3-N4 offset barely moves the branch ratio} 620 60 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 880 0 0 0 {name=N4 l=40n nfin=128}
 N 900 -30 900 -50 {lab=NB}
 C {lab_pin.sym} 900 -50 0 1 {name=l114 sig_type=std_logic lab=NB}
 N 860 0 840 0 {lab=PB}
 C {lab_pin.sym} 840 0 0 0 {name=l115 sig_type=std_logic lab=PB}
-N 900 30 900 50 {lab=VDD}
-C {lab_pin.sym} 900 50 0 1 {name=l116 sig_type=std_logic lab=VDD}
+N 900 30 900 50 {lab=S4}
+C {lab_pin.sym} 900 50 0 1 {name=l116 sig_type=std_logic lab=S4}
 N 900 0 920 0 {lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l117 sig_type=std_logic lab=VDD}
-T {matches N3: feeds N1} 840 60 0 0 0.2 0.2 {}
+T {matches N3 with RS4: feeds N1} 840 60 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1100 0 0 0 {name=N5 l=20n nfin=1}
 N 1120 -30 1120 -50 {lab=ENB}
 C {lab_pin.sym} 1120 -50 0 1 {name=l118 sig_type=std_logic lab=ENB}
@@ -171,12 +171,14 @@ C {capa.sym} 880 400 0 0 {name=CW1 m=1 value=\{cw\}}
 N 880 370 880 350 {lab=NB}
 C {lab_pin.sym} 880 350 0 1 {name=l158 sig_type=std_logic lab=NB}
 N 880 430 880 450 {lab=VSS}
+C {lab_pin.sym} 880 450 0 1 {name=l170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 450 0 1 {name=l159 sig_type=std_logic lab=VSS}
 T {wire} 840 460 0 0 0.2 0.2 {}
 C {capa.sym} 1100 400 0 0 {name=CW2 m=1 value=\{cw\}}
 N 1100 370 1100 350 {lab=PB}
 C {lab_pin.sym} 1100 350 0 1 {name=l160 sig_type=std_logic lab=PB}
 N 1100 430 1100 450 {lab=VSS}
+C {lab_pin.sym} 1100 450 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 450 0 1 {name=l161 sig_type=std_logic lab=VSS}
 T {wire} 1060 460 0 0 0.2 0.2 {}
 C {capa.sym} 0 600 0 0 {name=CW3 m=1 value=\{cw\}}
@@ -203,5 +205,29 @@ C {lab_pin.sym} 660 550 0 1 {name=l168 sig_type=std_logic lab=PULL}
 N 660 630 660 650 {lab=VSS}
 C {lab_pin.sym} 660 650 0 1 {name=l169 sig_type=std_logic lab=VSS}
 T {wire} 620 660 0 0 0.2 0.2 {}
+C {res.sym} 1320 400 0 0 {name=RS3 value=\{10k*rscale\}}
+N 1320 370 1320 350 {lab=VDD}
+C {lab_pin.sym} 1320 350 0 1 {name=l172 sig_type=std_logic lab=VDD}
+N 1320 430 1320 450 {lab=S3}
+C {lab_pin.sym} 1320 450 0 1 {name=l173 sig_type=std_logic lab=S3}
+T {10k: N3 degeneration} 1280 460 0 0 0.2 0.2 {}
+C {res.sym} 1320 600 0 0 {name=RS4 value=\{10k*rscale\}}
+N 1320 570 1320 550 {lab=VDD}
+C {lab_pin.sym} 1320 550 0 1 {name=l174 sig_type=std_logic lab=VDD}
+N 1320 630 1320 650 {lab=S4}
+C {lab_pin.sym} 1320 650 0 1 {name=l175 sig_type=std_logic lab=S4}
+T {matches RS3} 1280 660 0 0 0.2 0.2 {}
+C {capa.sym} 880 600 0 0 {name=CW7 m=1 value=\{cw\}}
+N 880 570 880 550 {lab=S3}
+C {lab_pin.sym} 880 550 0 1 {name=l176 sig_type=std_logic lab=S3}
+N 880 630 880 650 {lab=VSS}
+C {lab_pin.sym} 880 650 0 1 {name=l177 sig_type=std_logic lab=VSS}
+T {wire} 840 660 0 0 0.2 0.2 {}
+C {capa.sym} 1100 600 0 0 {name=CW8 m=1 value=\{cw\}}
+N 1100 570 1100 550 {lab=S4}
+C {lab_pin.sym} 1100 550 0 1 {name=l178 sig_type=std_logic lab=S4}
+N 1100 630 1100 650 {lab=VSS}
+C {lab_pin.sym} 1100 650 0 1 {name=l179 sig_type=std_logic lab=VSS}
+T {wire} 1060 660 0 0 0.2 0.2 {}
 T {Beta multiplier: 10 uA a branch at tt. N1 and N3 are the NB and PB diodes.} -400 -200 0 0 0.3 0.3 {}
 T {Start-up: KICK pulls PB down while NB sits low.} -400 -160 0 0 0.3 0.3 {}

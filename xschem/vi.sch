@@ -10,28 +10,28 @@ C {ipin.sym} -200 40 0 0 {name=p2 lab=VTUNE}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=NB}
 C {ipin.sym} -200 80 0 0 {name=p4 lab=EN}
 C {opin.sym} -200 100 0 0 {name=p5 lab=IRING}
-C {devices/pmos_lvt.sym} 200 100 0 0 {name=NPD l=40n nfin=96}
+C {devices/pmos_lvt.sym} 200 100 0 0 {name=NPD l=40n nfin=192}
 C {lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 220 130 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {nfin 96: mirror input, 1/20 of NPO; low VSG keeps PG high enough for NTN at VHI} 230 140 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 460 100 0 0 {name=NPO l=40n nfin=1920}
+T {nfin 192: mirror input, 1/20 of NPO, wide for matching; low VSG keeps PG high enough for NTN at VHI} 230 140 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 460 100 0 0 {name=NPO l=40n nfin=3840}
 C {lab_pin.sym} 480 70 0 0 {name=l5 sig_type=std_logic lab=IRING}
 C {lab_pin.sym} 440 100 0 0 {name=l6 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 480 130 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 100 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {nfin 1920: about 1.2 mA into the ring with 0.1 to 0.2 V of VSD} 490 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 720 100 0 0 {name=NF l=40n nfin=15}
+T {nfin 3840: about 1.1 mA into the ring with 0.1 to 0.2 V of VSD} 490 140 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 720 100 0 0 {name=NF l=880n nfin=240}
 C {lab_pin.sym} 740 70 0 0 {name=l9 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=NBF}
 C {lab_pin.sym} 740 130 0 0 {name=l11 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 740 100 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {nfin 15: 7.5x the 10 uA NB diode, the fixed part} 750 140 0 0 0.2 0.2 {}
+T {nfin 240, l 880n: 7.5x the NB diode N1 at its own length, the fixed part} 750 140 0 0 0.2 0.2 {}
 C {res.sym} 980 100 0 0 {name=RF value=\{160k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 980 70 0 0 {name=l13 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 980 130 0 0 {name=l14 sig_type=std_logic lab=NBF}
-T {160k with CF 1p: 1 MHz corner on the bias noise} 1010 140 0 0 0.2 0.2 {}
+T {160k with CF 1p and NF's gate: 0.7 MHz corner on the bias noise} 1010 140 0 0 0.2 0.2 {}
 C {capa.sym} 1240 100 0 0 {name=CF m=1 value=\{1p*cscale\} footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1240 70 0 0 {name=l15 sig_type=std_logic lab=NBF}
 C {lab_pin.sym} 1240 130 0 0 {name=l16 sig_type=std_logic lab=VSS}
@@ -71,32 +71,32 @@ C {lab_pin.sym} 1220 300 0 0 {name=l38 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 1260 330 0 0 {name=l39 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1260 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {nfin 16: adds (VTUNE - VGS)/RTN above VGS} 1270 340 0 0 0.2 0.2 {}
-C {res.sym} 1500 300 0 0 {name=RTN value=\{13k*rscale\} footprint=1206 device=resistor m=1}
+C {res.sym} 1500 300 0 0 {name=RTN value=\{10k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l41 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1500 330 0 0 {name=l42 sig_type=std_logic lab=SE}
-T {13k: sets Kvco; keeps the slow corner's half-span near 11%} 1530 340 0 0 0.2 0.2 {}
+T {10k: sets Kvco; keeps the slow corner's half-span above half a band step + 4.6%} 1530 340 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 200 500 0 0 {name=NTP l=40n nfin=16}
 C {lab_pin.sym} 220 470 0 0 {name=l43 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 180 500 0 0 {name=l44 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 220 530 0 0 {name=l45 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 220 500 0 0 {name=l46 sig_type=std_logic lab=VDD}
 T {nfin 16: pmos replica of NTN; its current falls as NTN's rises, so VGS and VSG cancel about VMID over temperature} 230 540 0 0 0.2 0.2 {}
-C {res.sym} 460 500 0 0 {name=RTP value=\{13k*rscale\} footprint=1206 device=resistor m=1}
+C {res.sym} 460 500 0 0 {name=RTP value=\{10k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 460 470 0 0 {name=l47 sig_type=std_logic lab=VTP}
 C {lab_pin.sym} 460 530 0 0 {name=l48 sig_type=std_logic lab=SP}
 T {matches RTN} 490 540 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 720 500 0 0 {name=NDN l=40n nfin=4}
+C {devices/nmos_lvt.sym} 720 500 0 0 {name=NDN l=40n nfin=16}
 C {lab_pin.sym} 740 470 0 0 {name=l49 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 700 500 0 0 {name=l50 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 740 530 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 500 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {nfin 4: takes NTP's current low, clear of PG} 750 540 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 980 500 0 0 {name=NSUB l=40n nfin=80}
+T {nfin 16: takes NTP's current low, clear of PG; wide for matching} 750 540 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 980 500 0 0 {name=NSUB l=40n nfin=320}
 C {lab_pin.sym} 1000 470 0 0 {name=l53 sig_type=std_logic lab=IRING}
 C {lab_pin.sym} 960 500 0 0 {name=l54 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1000 530 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {nfin 80: 20x NDN, takes NTP's share out of the ring current} 1010 540 0 0 0.2 0.2 {}
+T {nfin 320: 20x NDN, takes NTP's share out of the ring current} 1010 540 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1240 500 0 0 {name=NI1 l=40n nfin=1}
 C {lab_pin.sym} 1260 470 0 0 {name=l57 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1220 500 0 0 {name=l58 sig_type=std_logic lab=EN}
