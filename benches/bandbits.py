@@ -26,25 +26,15 @@ def at_vmid(vdd, band):
 
 
 def nearest_band(vdd, target):
-    """The logic's search: binary from the MSB at VMID, then the nearer of that band and the next."""
+    """The band the logic's search picks for the target, counting only the bands it visits."""
     seen = {}
 
-    def mid(band):
+    def at_mid(band):
         if band not in seen:
             seen[band] = at_vmid(vdd, band)
         return seen[band]
 
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if mid(band | bit) >= target:
-            band |= bit
-    candidates = [b for b in (band, band + 1) if b < osc.BANDS]
-    for b in candidates:
-        mid(b)
-    table = np.full(osc.BANDS, np.nan)
-    for b, ghz in seen.items():
-        table[b] = ghz
-    return min(candidates, key=lambda b: abs(seen[b] - target)), seen
+    return osc.searched_band(at_mid, target), seen
 
 
 def sensitivity(ghz_low, ghz_high, move):
@@ -77,9 +67,9 @@ def deck(vdd, band, high_bits):
         lines += [f"VBI{bit} bi{bit} 0 {level:.6g}",
                   f"VBS{bit} bs{bit} 0 {osc.pwl(starts, supplies)}",
                   f"XB{bit} bs{bit} vss bi{bit} b{bit} logic_out"]
-    body = osc.circuit(vdd, vdd / 2, "\n".join(lines)) + osc.presets(vdd, vdd / 2, "bits_rest") + "\n"
+    body = osc.circuit(vdd, vdd / 2, "\n".join(lines))
 
-    control = [".control", "set noaskquit", f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g} uic"]
+    control = [".control", "set noaskquit", f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}"]
     for index, (name, _, _) in enumerate(states):
         at = starts[index] + (SETTLE_NS if index == 0 else HOLD_NS) * ns
         control += [
