@@ -31,7 +31,7 @@ AGREE = 0.002
 SEEDS = range(1, 11)
 
 # time for vi and the ring to follow a step of VTUNE or of the band word
-FIRST_NS = 4.0
+FIRST_NS = 5.0
 HOLD_NS = 3.0
 STEP_CAP = 3e-12
 

@@ -42,3 +42,41 @@ def test_margins_pick_the_worst_pair_in_either_order():
     flipped = table.copy()
     flipped[3] *= 0.96
     assert osc.margins(flipped)[0] < overlap
+
+
+def ideal_table(fastest=7.0, step=0.1, span=0.2):
+    tune = np.linspace(-0.5, 0.5, osc.POINTS)
+    return np.array([fastest / (1 + step * band) * (1 + span * tune) for band in range(osc.BANDS)])
+
+
+def test_search_settles_on_the_nearest_band():
+    mid = ideal_table()[:, osc.POINTS // 2]
+    for target in (4.0, 5.3, 3.1):
+        assert osc.searched_band(lambda b: mid[b], target) == int(np.argmin(np.abs(mid - target)))
+
+
+def test_search_takes_band_0_above_every_band():
+    mid = ideal_table()[:, osc.POINTS // 2]
+    assert osc.searched_band(lambda b: mid[b], 9.0) == 0
+    assert osc.searched_band(lambda b: mid[b], 1.0) == 15
+
+
+def test_codes_follow_the_fractional_gain():
+    narrow = osc.trim_codes(ideal_table(span=0.2))
+    wide = osc.trim_codes(ideal_table(span=0.4))
+    for n in osc.DIVIDES:
+        assert narrow[n][1] > 1.7 * wide[n][1]
+
+
+def test_a_clipped_code_fails():
+    with pytest.raises(MeasurementError):
+        osc.trim_codes(ideal_table(span=0.02))
+
+
+def test_stepped_pwl_holds_each_level():
+    text = osc.pwl([0.0, 1e-9, 2e-9], [0.1, 0.5, 0.3])
+    pairs = [float(word) for word in text[4:-1].split()]
+    times, levels = pairs[0::2], pairs[1::2]
+    assert np.interp(0.9e-9, times, levels) == pytest.approx(0.1)
+    assert np.interp(1.5e-9, times, levels) == pytest.approx(0.5)
+    assert np.interp(3e-9, times, levels) == pytest.approx(0.3)
