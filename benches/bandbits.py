@@ -11,11 +11,12 @@ import spicerun as sr
 from measure import MeasurementError
 
 MOVE = 0.02
-WINDOW = 20
+WINDOW = 8
 SETTLE_NS = 4.0
 HOLD_NS = 1.0
-STEP = 2e-12
-DRIFT_MHZ = 0.5
+EDGE = 0.3e-9
+STEP = 3e-12
+DRIFT_MHZ = 5.0
 
 
 def at_vmid(vdd, band):
@@ -46,6 +47,17 @@ def sensitivity(ghz_low, ghz_high, move):
     return (ghz_high - ghz_low) * 1e3 / move
 
 
+def detrended(times, ghz):
+    """Frequencies less the straight-line drift between the first and the last window, which must
+    both be taken at the nominal level."""
+    times = np.asarray(times, float)
+    ghz = np.asarray(ghz, float)
+    if times.size < 3 or not np.all(np.isfinite(ghz)) or not np.all(np.diff(times) > 0):
+        raise MeasurementError("the windows need increasing times and a frequency each")
+    rate = (ghz[-1] - ghz[0]) / (times[-1] - times[0])
+    return ghz - rate * (times - times[0])
+
+
 def deck(vdd, band, high_bits):
     """Nominal, then each high bit's driver supply at -MOVE and +MOVE, then nominal again."""
     ns = 1e-9
@@ -65,7 +77,7 @@ def deck(vdd, band, high_bits):
         level = vdd * ((band >> bit) & 1)
         supplies = [vdd + (shift if which == bit else 0.0) for _, which, shift in states]
         lines += [f"VBI{bit} bi{bit} 0 {level:.6g}",
-                  f"VBS{bit} bs{bit} 0 {osc.pwl(starts, supplies)}",
+                  f"VBS{bit} bs{bit} 0 {osc.pwl(starts, supplies, edge=EDGE)}",
                   f"XB{bit} bs{bit} vss bi{bit} b{bit} logic_out"]
     body = osc.circuit(vdd, vdd / 2, "\n".join(lines))
 
@@ -79,7 +91,9 @@ def deck(vdd, band, high_bits):
             f"print f_{name}",
         ]
     control += ["echo bench_run_complete", ".endc"]
-    return body + "\n".join(control), [name for name, _, _ in states]
+    middles = [start + (SETTLE_NS if index == 0 else HOLD_NS) * ns + WINDOW / 2 * period
+               for index, start in enumerate(starts)]
+    return body + "\n".join(control), [name for name, _, _ in states], middles
 
 
 def bench():
@@ -91,12 +105,15 @@ def bench():
         raise MeasurementError(f"band {band} has no high bit to move")
     print(f"band nearest {osc.TARGET_GHZ} GHz: {band} ({seen[band]:.4f} GHz at VMID), high bits {high_bits}")
 
-    text, names = deck(vdd, band, high_bits)
+    text, names, middles = deck(vdd, band, high_bits)
     found = sr.values(sr.run(sr.deck("bandbits: band bit level against frequency", text), "bits"))
-    ghz = dict(zip(names, sr.need(found, *[f"f_{name}" for name in names])))
-    drift = abs(ghz["nominal_end"] - ghz["nominal"]) * 1e3
+    raw = sr.need(found, *[f"f_{name}" for name in names])
+    drift = abs(raw[-1] - raw[0]) * 1e3
     if drift > DRIFT_MHZ:
         raise MeasurementError(f"the ring moved {drift:.2f} MHz between the first and last nominal windows")
+    # the ring still creeps by a few hundredths of a percent over the run, as large as the
+    # effect measured, so a straight line through the two nominal windows is taken out first
+    ghz = dict(zip(names, detrended(middles, raw)))
     worst = 0.0
     for bit in high_bits:
         value = sensitivity(ghz[f"b{bit}_low"], ghz[f"b{bit}_high"], 2 * MOVE)

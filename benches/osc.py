@@ -26,20 +26,21 @@ SETTLE_PCT = 0.5
 TARGET_GHZ = 4.0
 F_REF_GHZ = 0.25
 DIVIDES = range(12, 25)
-CYCLES = 6
+CYCLES = 4
 AGREE = 0.002
 SEEDS = range(1, 11)
 
 # time for vi and the ring to follow a step of VTUNE or of the band word
-FIRST_NS = 5.0
-HOLD_NS = 3.0
-STEP_CAP = 3e-12
+FIRST_NS = 4.0
+HOLD_NS = 1.0
+STEP_CAP = 6e-12
+POINTS_PER_CYCLE = 40
 
-# power-up sequence: the logic raises EN_BIAS once the supply is up, EN_RING 32 reference cycles later
+# power-up sequence, its step left to the error control (at most 20 ps): the logic raises EN_BIAS once the supply is up, EN_RING 32 reference cycles later
 RAMP_NS = 50.0
 BIAS_ON_NS = 60.0
 RING_ON_NS = BIAS_ON_NS + 128.0
-AFTER_NS = 70.0
+AFTER_NS = 50.0
 
 # the states the seeds run: the bands and VTUNE points that bound the range and the reach
 SEED_STATES = ((0, 0), (0, 3), (0, 6), (1, 3), (1, 6), (15, 0), (15, 3))
@@ -111,14 +112,14 @@ def schedule(guesses):
     return starts, now
 
 
-def stepped(vdd, states, guesses):
+def stepped(vdd, states, guesses, finer=1):
     """One run through (band, point) states; the frequency of each from two windows that must agree."""
     tune = tune_points(vdd)
     starts, stop = schedule(guesses)
     holds = [(FIRST_NS if index == 0 else HOLD_NS) * 1e-9 for index in range(len(states))]
     bits = bit_drivers(vdd, starts, [band for band, _ in states])
     body = circuit(vdd, pwl(starts, [tune[point] for _, point in states]), bits)
-    step = min(STEP_CAP, 1 / (50 * max(guesses) * 1e9 / 0.8))
+    step = min(STEP_CAP, 0.8 / (POINTS_PER_CYCLE * max(guesses) * 1e9)) / finer
     lines = [".control", "set noaskquit", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
     for index, (start, hold) in enumerate(zip(starts, holds)):
         at = start + hold
@@ -154,9 +155,18 @@ def run_states(vdd, states, guesses, name, netlist_text=None):
     if netlist_text is not None:
         netlist = sr.folder() / f"{name}.cells.spice"
         netlist.write_text(netlist_text)
-    body, control = stepped(vdd, states, guesses)
-    log = sr.run(sr.deck(f"osc: {name}", body + control, netlist=netlist), name, minutes=20)
-    return measured(sr.values(log), states, vdd, name)
+    # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again finer
+    for finer in (1, 2, 4):
+        body, control = stepped(vdd, states, guesses, finer)
+        try:
+            log = sr.run(sr.deck(f"osc: {name}", body + control, netlist=netlist), name, minutes=20)
+            return measured(sr.values(log), states, vdd, name)
+        except sr.SimulationFailed:
+            log = sr.folder() / f"{name}.log"
+            text = log.read_text() if log.exists() else ""
+            if finer == 4 or "Timestep too small" not in text:
+                raise
+            print(f"{name}: time step stalled, run again at 1/{2 * finer} of the step", file=sys.stderr)
 
 
 def tuning_table(vdd):
@@ -225,7 +235,7 @@ def power_up(vdd, band):
     stop = (RING_ON_NS + AFTER_NS) * ns
     control = "\n".join([
         ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-        f"tran 2p {stop:.6g} 0 10p uic",
+        f"tran 2p {stop:.6g} 0 20p uic",
         f"meas tran nb_on find v(nb) at={RING_ON_NS * ns:.6g}",
         f"meas tran nb_end find v(nb) at={stop:.6g}",
         "print nb_on nb_end",

@@ -36,48 +36,48 @@ C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1000 130 0 0 {name=l15 sig_type=std_logic lab=Y0}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {nfin 240, band load 1x: gate on OUT, channel on Y0} 1010 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 980 300 0 0 {name=NS0 l=20n nfin=16}
+C {devices/nmos_lvt.sym} 980 300 0 0 {name=NS0 l=20n nfin=32}
 C {lab_pin.sym} 1000 270 0 0 {name=l17 sig_type=std_logic lab=Y0}
 C {lab_pin.sym} 960 300 0 0 {name=l18 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1000 330 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 300 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {nfin 16: ties Y0 to VSS with B0 high; the bit drives only this gate, and the switch's resistance is small beside the load's edge} 1010 340 0 0 0.2 0.2 {}
+T {nfin 32: ties Y0 to VSS with B0 high; the bit drives only this gate, and the switch's resistance is small beside the load's edge} 1010 340 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1240 100 0 0 {name=NC1 l=40n nfin=480}
 C {lab_pin.sym} 1260 70 0 0 {name=l21 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 1220 100 0 0 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1260 130 0 0 {name=l23 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 1260 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {nfin 480, band load 2x: gate on OUT, channel on Y1} 1270 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1240 300 0 0 {name=NS1 l=20n nfin=32}
+C {devices/nmos_lvt.sym} 1240 300 0 0 {name=NS1 l=20n nfin=64}
 C {lab_pin.sym} 1260 270 0 0 {name=l25 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 1220 300 0 0 {name=l26 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 1260 330 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {nfin 32: ties Y1 to VSS with B1 high; the bit drives only this gate, and the switch's resistance is small beside the load's edge} 1270 340 0 0 0.2 0.2 {}
+T {nfin 64: ties Y1 to VSS with B1 high; the bit drives only this gate, and the switch's resistance is small beside the load's edge} 1270 340 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1500 100 0 0 {name=NC2 l=40n nfin=960}
 C {lab_pin.sym} 1520 70 0 0 {name=l29 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1480 100 0 0 {name=l30 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1520 130 0 0 {name=l31 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1520 100 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {nfin 960, band load 4x: gate on OUT, channel on Y2} 1530 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1500 300 0 0 {name=NS2 l=20n nfin=64}
+C {devices/nmos_lvt.sym} 1500 300 0 0 {name=NS2 l=20n nfin=128}
 C {lab_pin.sym} 1520 270 0 0 {name=l33 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1480 300 0 0 {name=l34 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 1520 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {nfin 64: ties Y2 to VSS with B2 high; the bit drives only this gate, and the switch's resistance is small beside the load's edge} 1530 340 0 0 0.2 0.2 {}
+T {nfin 128: ties Y2 to VSS with B2 high; the bit drives only this gate, and the switch's resistance is small beside the load's edge} 1530 340 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1760 100 0 0 {name=NC3 l=40n nfin=1920}
 C {lab_pin.sym} 1780 70 0 0 {name=l37 sig_type=std_logic lab=Y3}
 C {lab_pin.sym} 1740 100 0 0 {name=l38 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1780 130 0 0 {name=l39 sig_type=std_logic lab=Y3}
 C {lab_pin.sym} 1780 100 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {nfin 1920, band load 8x: gate on OUT, channel on Y3} 1790 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1760 300 0 0 {name=NS3 l=20n nfin=128}
+C {devices/nmos_lvt.sym} 1760 300 0 0 {name=NS3 l=20n nfin=256}
 C {lab_pin.sym} 1780 270 0 0 {name=l41 sig_type=std_logic lab=Y3}
 C {lab_pin.sym} 1740 300 0 0 {name=l42 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 1780 330 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {nfin 128: ties Y3 to VSS with B3 high; the bit drives only this gate, and the switch's resistance is small beside the load's edge} 1790 340 0 0 0.2 0.2 {}
+T {nfin 256: ties Y3 to VSS with B3 high; the bit drives only this gate, and the switch's resistance is small beside the load's edge} 1790 340 0 0 0.2 0.2 {}
 C {capa.sym} 200 500 0 0 {name=CW0 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 200 470 0 0 {name=l45 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 200 530 0 0 {name=l46 sig_type=std_logic lab=VSS}

@@ -8,44 +8,44 @@ ff 0.735 V −40 °C).
 
 ## bias
 
-A beta multiplier. N1 and N3 are the two diodes that the rest of the chip mirrors: NB is the
-gate of an nmos_lvt diode (l = 40n, nfin = 2) carrying 10 µA at tt, and PB the gate of a
-pmos_lvt diode of the same size. N2 has six times N1's fins and RB (9k) takes the difference
-of their gate-source voltages, about 94 mV at tt. The current then moves little over the
-corners, because RB's drop follows RB's own spread (1.19 and 0.82 times its typical value at
-ss and ff). The ratio is a compromise: a larger one leaves N2 too little drain-source voltage
-under the PB diode at 0.665 V, and a smaller one lets the offsets of the two-fin diodes
-stall the loop (see below).
+A beta multiplier. N1 and N3 are the two diodes of the loop, and NB, the gate of the nmos diode
+N1, is what iref, cpamp, pwd and vi copy. N1 has 32 fins at l = 880n, so it carries 10 µA at tt
+at the gate voltage of a two-fin 40 nm diode (0.369 V), which is the level those blocks were
+designed for. N2 has 24 times N1's fins at the same length, and RB (14k) takes the difference of
+their gate-source voltages, about 140 mV at tt. The current moves little over the corners,
+because RB's drop follows RB's own spread. N3 and N4 are 128-fin pmos diodes, each on a 10k
+source resistor that takes about 100 mV.
+
+The sizes are set by mismatch. In weak inversion a millivolt of offset moves a device's current
+by 2.5 to 4%, and the loop multiplies the offsets of N1 and N2 by the inverse of RB's drop and
+those of N3 and N4 by the branch ratio they set. With two-fin devices the ring current that vi
+copies from NB spread from -66% to +52% over ten seeds. The long many-fin N1 and N2, the larger
+ratio (24 instead of 6) and the degenerated pmos mirror bring it to -10.8% to +3.1% at tt and -14.3% to +8.4% at ff
+(operating points of bias and vi alone, seeds 1 to 10 of `spicerun.mismatched`, run while
+sizing). Four times the fins again on N1, N3 and N4 would be needed for ±5%, which would put
+several picofarads on NB.
 
 Start-up is a weak pull-up (N9, l = 200n) that raises KICK while NB is low. KICK turns on
-N13, which pulls PB down and starts both branches. Once NB is up, N11 holds KICK within 3 mV
-of ground and N13 is off. EN low pulls NB to VSS and PB to VDD and cuts the pull-up.
+N13, which pulls PB down and starts both branches. Once NB is up, N11 holds KICK near ground
+and N13 is off. EN low pulls NB to VSS and PB to VDD and cuts the pull-up. EN is the IP's
+EN_BIAS, raised 128 ns before EN_RING, and the oscillator bench checks that NB has settled by
+then (see the oscillator note).
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | |
 | EN | in | high runs the bias, low turns it off |
 | NB | out | nmos mirror gate, 10 µA into l = 40n, nfin = 2 at tt |
-| PB | out | pmos mirror gate, 10 µA out of l = 40n, nfin = 2 at tt |
+| PB | out | gate of the bias's own pmos mirror, used nowhere else |
 
-| figure | tt | ss | ff |
+| figure (operating point, bias and vi) | tt | ss | ff |
 |---|---|---|---|
-| NB (V) | 0.370 | 0.378 | 0.358 |
-| PB (V) | 0.286 | 0.234 | 0.333 |
-| supply current (µA) | 20.9 | 20.2 | 22.1 |
-| supply current, EN low (nA) | 1.1 | 26 | 0.2 |
-| NB at 0.25 V after EN rises (ns) | 12 | 14 | 11 |
+| NB (V) | 0.369 | 0.392 | 0.353 |
+| RB's drop (mV) | 138 | 185 | 108 |
+| ring current at VMID (mA) | 0.99 | 1.06 | 1.01 |
+| its spread over ten seeds | -10.8% to +3.1% | -8.3% to +4.9% | -14.3% to +8.4% |
 
-These come from an operating point and a start-up transient of the bias alone (a 1 µs VDD
-ramp with EN tied to VDD, then EN low and high again), run while designing and not kept as a
-bench. NB reaches 0.25 V 0.46 to 0.49 µs into the ramp. The PB branch carries about 4% more
-than the NB branch at tt because N3 and N4 see different drain voltages.
-
-The 12 mV/√fin threshold mismatch matters here. The two-fin diodes sit inside the loop, so
-the N1–N2 offset (9 mV one sigma) acts directly on RB's 94 mV and the N3–N4 offset moves the
-branch ratio. Over ten fixed seeds at tt (bias alone, operating point) the branch current
-ranged from 4.9 to 13.2 µA and NB from 70 mV below to 37 mV above its typical value. Blocks
-that take NB or PB should expect this spread on top of their own mirror offsets.
+NB at ss and ff moved by +14 mV and -5 mV against the two-fin design (0.378 and 0.358 V).
 
 ## vforce
 
@@ -93,7 +93,9 @@ head and foot switches over the corners.
 
 Four inverters tapered by about 3.4 (3, 11, 38 and 128 nmos fins, pmos 4/3 of each), so the
 input loads the level shifter with only three fins and the last stage drives the 50 fF
-clock-tree load.
+clock-tree load. In pll_top it takes RINGF, the lvlbuf output, beside the divider. Its testbench
+(benches/outbuf.py) drives it the same way: bias, vi and the ring in band 1 at VMID (near 6 GHz),
+lvlbuf, the divider's first cell and the buffer into 50 fF.
 
 | port | direction | function |
 |---|---|---|

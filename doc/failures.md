@@ -257,3 +257,44 @@ power benches must then be run again.
   on the edge count allowed 5% off an integer, and half a count at N = 16 is only 3%. It now
   allows 1%, which still takes a ratio of 15.98. Shown by `make test`
   (test_spur_rejects_a_clock_not_a_multiple_of_the_reference).
+
+## Oscillator, bias and band loads (repairs of the design review)
+
+- Band bits tuned the ring. Symptom: the pmos band loads had channel and bulk on their bit, so a
+  high bit's level moved the load's C-V curve, about 2.2 GHz/V in the 4 GHz band (design review,
+  DR-12). Fix: nmos gate loads whose channel side is switched to VSS by an nmos on the bit, so
+  the bit drives only a gate. Shown by the bandbits bench.
+- Ideal band capacitors spread apart. Symptom: with ideal capacitors for the fixed and band
+  loads, band 0 at VMID was 5.06 GHz at ss and 8.50 GHz at ff (hand deck of bias, vi and ring,
+  ideal nmos-switched capacitors). Cause: cscale moves the capacitors the same way as the
+  devices' speed. Fix: nmos gate loads, which give more capacitance where the devices are fast;
+  band 0 at VMID then stayed within 6.5 to 7.3 GHz over the three corners (same deck).
+- Unused band loads drifted. Symptom: in a run from rest, band 0 read 9.7 GHz at VHI and fell
+  by 0.4% between two windows 1 ns apart, against 7.8 GHz from an operating point (osc bench,
+  tt). Cause: with its switch off, a load's channel node floated and moved on gate leakage.
+  Fix: a 2-fin pmos on the bit holds the node at IRING, where the load is never inverted.
+- Fixed current spread with mismatch. Symptom: ring current at VMID from -66% to +52% over ten
+  seeds (DR-19). Attempts, each by operating points of bias and vi over seeds 1 to 10 at tt:
+  N1..N4 with 8 times the fins and length, -25.6% to +16.1%; 16 times, 7.9% one sigma by a
+  device-by-device sensitivity run, led by N1 (5.1%) and N3, N4 (3.5% each); then N2 at 24
+  times N1, RB 14k and 10k degeneration under N3 and N4, -10.8% to +3.1% (ss -8.3% to +4.9%,
+  ff -14.3% to +8.4%). Not met: ±5% needs about four times the fins again on N1, N3 and N4,
+  several picofarads on NB. The osc rows that bound the range run over the seeds.
+- The ring's start pulled NB. Symptom: after EN_RING the ring took over 25 ns to come within
+  0.5% of its final frequency, with NB 9 mV low and recovering through the bias (hand run of
+  band 8 from an operating point, tt). Cause: NF switched at its source, and the bypass of RF
+  put NF's turn-on charge onto NB. Switching NF at its drain instead kicked NBF up by 7 mV
+  through its gate-drain capacitance. Fix: NF's current is steered between PG (NENF) and VDD
+  (NDUMP), so NF never changes state, the bypass is gone and RF is 20k. The same run then
+  settled within 6 ns with NB unmoved.
+- Singular matrices at the operating point remain. Symptom: "singular matrix" warnings on the
+  internal nodes of the new gate loads during source stepping, which then completes (osc
+  bench, tt). Cause: at rest every terminal of a load sits on one node. Not removed: the osc
+  bench keeps skipping gmin stepping and does not treat that warning as fatal. Presetting
+  bias and vi from their own operating point and starting the ring with uic avoided it, but
+  the internal device nodes then started at 0 V and NB jumped by 70 mV.
+- Stalled step on a fast supply edge. Symptom: "timestep too small" on the band-bit run at a
+  20 ps move of a bit driver's supply (bandbits, tt). Fix: the supply moves in 0.3 ns.
+- Band-bit windows crept. Symptom: the two nominal windows of the band-bit run differed by
+  1.1 MHz, a third of the effect measured (bandbits, tt). Fix: a straight line through the
+  nominal windows is taken out before the sensitivity is read.

@@ -1,23 +1,43 @@
 # Oscillator
 
 The oscillator is a three-stage starved inverter ring (`ring`, three `ring_stage` cells) fed by
-the V-to-I converter `vi`, with `lvlbuf` restoring its swing to the rails for the divider. The
-ring is wired in `spice/ring.spice`. VTUNE sets the ring current, and the 4-bit band code B3..B0
-sets the load on every ring node. Band 0 is the fastest and band 15 the slowest.
+the V-to-I converter `vi`, with `lvlbuf` restoring its swing to the rails for the divider and the
+output buffer. The ring is wired in `spice/ring.spice`. VTUNE sets the ring current, and the
+4-bit band word B3..B0 sets the load on every ring node. Band 0 is the fastest and band 15 the
+slowest.
 
 ## Ring stage
 
-Each stage is an inverter of 192 fins a side at twice the minimum length, for flicker noise.
-Its pmos source is the common IRING node, so the ring runs at whatever voltage passes the
-current that `vi` delivers (0.45 to 0.6 V). The ring is only lightly starved, and its range is
-set by the bands.
+Each stage is an inverter of 192 fins a side at twice the minimum length, for flicker noise. Its
+pmos source is the common IRING node, so the ring runs at whatever voltage passes the current
+that `vi` delivers (0.45 to 0.6 V). The ring is only lightly starved, and its range is set by
+the bands.
 
-The band load on each output is a pmos gate (200, 400, 800 and 1600 fins) whose source, drain
-and bulk sit on the band bit. With the bit high the channel is inverted over most of the swing
-and the gate capacitance loads OUT. With the bit low the device is off and adds little. The
-loads are transistors rather than ideal capacitors, so the band steps do not spread with the
-corner's capacitor scaling. The unloaded ring has about 1.4 fF a node at 8 fins, far too
-little to set 3 to 6 GHz with ideal capacitors of stable value.
+The unloaded ring runs near 21 GHz at tt, so every node carries a fixed load besides the band
+loads. All loads are nmos gates whose channel side is returned to VSS:
+
+| device | fins (l = 40n) | connection | function |
+|---|---|---|---|
+| NCF | 1320 | gate on OUT, drain, source and bulk on VSS | fixed load, sets band 0 |
+| NC0..NC3 | 240, 480, 960, 1920 | gate on OUT, channel on Y0..Y3 | band loads, binary weights |
+| NS0..NS3 | 16, 32, 64, 128 (l = 20n) | Yk to VSS, gate on Bk | band switches |
+| NH0..NH3 | 2 (pmos, l = 20n) | Yk to IRING, gate on Bk | hold an unused load off |
+
+With Bk high, NSk holds Yk at VSS and NCk loads OUT over the part of the swing where it is
+inverted. With Bk low, NHk lifts Yk to IRING, the top of the ring's swing, where NCk is never
+inverted and adds little. Note that Yk would otherwise float and drift on gate leakage over
+tens of nanoseconds, which shows as a slowly moving frequency.
+
+The loads sit on VSS because the band bits come from the logic, whose output stage bounces at
+the reference rate. A bit only drives the gates of NSk and NHk, so its level hardly moves the
+load. The earlier ring had pmos gate loads with channel and bulk on the bit itself, and there
+the level of a high bit tuned the ring by about 2.2 GHz/V (design review, DR-12). The switches
+are sized so that their resistance is small beside a ring edge, since a change of that
+resistance with the bit level is what remains. The loads are transistors rather than ideal
+capacitors because an nmos gate load gives more capacitance where the devices are fast (ff,
+cold) and less where they are slow. Ideal capacitors, which the corners spread by ±20% the
+other way, left band 0 at VMID at 5.06 GHz at ss against 8.50 GHz at ff in a first trial,
+a spread that no 4-bit band plan can cover.
 
 | port | direction | function |
 |---|---|---|
@@ -28,65 +48,128 @@ little to set 3 to 6 GHz with ideal capacitors of stable value.
 
 ## V-to-I
 
-`vi` sums three currents into a pmos mirror (NPD, 96 fins) whose 20-times copy NPO feeds IRING:
+`vi` sums three currents into a pmos mirror (NPD, 192 fins) whose 20-times copy NPO feeds IRING:
 
-- the fixed part, NF, a 7.5-times copy of the 10 uA NB diode through RF and CF (160 kOhm and
-  1 pF, a 1 MHz corner on the bias noise);
+- the fixed part, NF, a 5-times copy of the bias's NB diode through RF and CF (20 kOhm and 1 pF
+  with NF's gate, a corner near 5 MHz on the bias noise);
 - NTN, which adds (VTUNE - VGS)/RTN as VTUNE rises above its VGS;
 - NTP, a pmos replica of NTN whose current (VDD - VTUNE - VSG)/RTP falls as VTUNE rises. Its
   current is taken through NDN and the 20-times copy NSUB out of IRING.
 
-Near VMID both branches conduct and the slope is about 2/RTN. Towards either end one branch
-carries the tuning alone, so the curve stays monotonic over the whole control window. Because
-the nmos VGS and the pmos VSG move together with temperature, their offsets cancel about VMID
-and the curve stays centred. Steering NTP's share through NDN keeps it clear of the mirror's
-gate node PG, so NTN keeps its headroom at VHI and NTP at VLO.
+Near VMID both branches conduct and the slope is about 2/RTN (RTN = RTP = 10 kOhm). Towards
+either end one branch carries the tuning alone, so the curve stays monotonic over the whole
+control window. Because the nmos VGS and the pmos VSG move together with temperature, their
+offsets cancel about VMID.
 
-EN low pulls PG to VDD, which stops the ring, and turns NF, NTN and NTP off through NEN and
-NPEN. The filter capacitor stays on NB, so when EN rises with the bias already running the
-fixed part is settled, and the ring reaches its final frequency within a few nanoseconds. For
-an EN that comes together with the bias, a transmission gate (NBYP, NBYN) shorts RF for about
-70 ns after EN rises. Its gate comes from EN through an RC delay (RD, CD) and a NAND, so it is
-a delay made of devices, with no extra port. Note that this bypass puts CF on NB while the bias
-is starting, which slows the bias start-up, so the bias must be enabled before the ring.
+EN steers NF's current. With EN high NENF passes it into PG, and with EN low NDUMP, the same
+device on VDD, takes it instead, so NF's drain and its gate charge stay where they are when the
+ring starts. An earlier version switched NF at its source and had a bypass that shorted RF for
+70 ns after EN. There the turn-on of NF pulled NB down by 9 mV, and the ring took over 30 ns to
+come within 0.5% of its final frequency. EN low also pulls PG to VDD through NPOFF, which stops
+the ring, and turns NTN and NTP off through NEN and NPEN.
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 0.7 V |
 | VTUNE | in | control voltage, 0.25 to 0.75 VDD |
-| NB | in | gate of the bias's 10 uA nmos diode (l 40n, nfin 2) |
-| EN | in | high runs the ring |
-| IRING | out | ring current, about 1.3 mA near 6 GHz (tt) |
+| NB | in | gate of the bias's NB diode |
+| EN | in | high runs the ring (EN_RING) |
+| IRING | out | ring current, about 1 mA at VMID (tt) |
+
+## Bias and mirror sizes against mismatch
+
+The ring's fixed current is a copy of the bias's NB diode N1. With the specification's mismatch
+(12 mV one sigma for one fin, falling as one over the root of the fins), the first design's
+two-fin N1 and fifteen-fin NF spread the ring current at VMID from -66% to +52% over ten seeds.
+Every device on that path sits in weak inversion, where a millivolt of offset moves its current
+by 2.5 to 4%, and the beta multiplier amplifies the offsets of N1 and of its pmos mirror. The
+bias and mirror are now sized as follows:
+
+| device | was | now | why |
+|---|---|---|---|
+| N1 (bias) | 2 fins, l 40n | 32 fins, l 880n | 16 times the fins, the length chosen to keep NB at its old level (0.369 V at tt) |
+| N2 (bias) | 12 fins, l 40n | 768 fins, l 880n | 24 times N1, so RB (14 kOhm) takes about 140 mV and N1's offset counts for less |
+| N3, N4 (bias) | 2 fins | 128 fins on 10 kOhm each | the degeneration takes 100 mV, so their offset barely moves the branch ratio |
+| NF (vi) | 15 fins, l 40n | 160 fins, l 880n | matches N1's length |
+| NPD, NPO (vi) | 96, 1920 fins | 192, 3840 fins | halves NPD's offset |
+| NDN, NSUB (vi) | 4, 80 fins | 16, 320 fins | halves NDN's offset |
+
+The other blocks see NB at the level they were designed for, and the bias still draws about
+20 µA. The spread below is from operating points of bias and vi alone (VTUNE at VMID, IRING
+into 0.5 V, seeds 1 to 10 of `spicerun.mismatched`), run while sizing and not kept as a bench:
+
+| corner | ring current at VMID | spread over ten seeds |
+|---|---|---|
+| tt | 0.99 mA | -10.8% to +3.1% |
+| ss | 1.06 mA | -8.3% to +4.9% |
+| ff | 1.01 mA | -14.3% to +8.4% |
+
+Seed 3 is the outlier at every corner. The aim of ±5% needs about four
+times the fins again on N1, N3 and N4, which puts several picofarads on NB and slows the bias
+start-up past the 128 ns the sequencer allows. The oscillator bench therefore runs the rows that
+bound the range over the same ten seeds.
+
+## Enable sequence
+
+The logic raises EN_BIAS once the supply is up and EN_RING 32 reference cycles (128 ns) later.
+The bias must have settled by then, so the bench checks NB at the moment EN_RING rises.
 
 ## Level buffer
 
 `lvlbuf` is two inverters. The first has an nmos twice the width of its pmos, so its threshold
-sits below the middle of the ring's reduced swing, and the second drives the first divider
-cell's clock input with rail edges.
+sits below the middle of the ring's reduced swing, and the second drives the first divider cell
+and the output buffer with rail edges.
 
 ## Bench
 
-`benches/osc.py` runs bias, vi, ring and lvlbuf into one `div23` cell, 16 bands by 7 VTUNE
-points from 0.25 to 0.75 VDD. VTUNE is fed through 1 kOhm and EN through 50 Ohm. Each point
-starts from rest with EN low, EN rises at 0.1 ns, and from 3.5 ns the bench times two windows
-of six cycles of the buffer's output. The two windows must agree within 0.2%, so a
-ring that is still settling fails the bench instead of giving a wrong figure. Each band is
-one deck, and each run lasts as long as the frequency just measured needs.
+`benches/osc.py` runs bias, vi, ring and lvlbuf into one `div23` cell and `outbuf` with its
+50 fF load, as in pll_top. The band word and both enables come through the logic's output stage
+(`benches/logic_out.spice`) from VDD, and VTUNE through 1 kOhm. Each band is one run from the
+operating point with the ring at rest: EN_RING rises at 0.1 ns, and VTUNE then steps from VHI
+down to VLO through the seven points from 0.25 to 0.75 VDD. At each point the bench waits 1 ns
+(4 ns at the first) and times two windows of four cycles of the buffer's output. The two
+windows must agree within 0.2%, so a ring that is still settling fails the bench instead of
+giving a wrong figure. The step is held to about 40 points a cycle.
+
+The same kind of run is made for each of the ten mismatch seeds, on the states that bound the
+range: band 0 at VLO, VMID and VHI, band 1 at VMID and VHI, and band 15 at VLO and VMID. These
+give fmax, fmin, band 0 and band 15 at VMID and the reach margin between bands 0 and 1, which is
+the tightest pair because the step between bands is largest at the fast end. Each of those rows
+prints the worst of the nominal run and the seeds. Note that a seed shifts a subcircuit's devices
+once, so the three ring stages share one draw.
+
+The power-up run starts from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns and
+EN_RING at 188 ns, with the band nearest 4 GHz at VMID. settle_ns is the time from EN_RING until
+the ring stays within 0.5% of its final frequency, and power_up_ns the same from the start of
+the supply ramp.
+
+From its own tuning curves the bench also picks, for every N from 12 to 24, the band the band
+search would settle on (binary from the MSB at VMID, then the nearer of that band and the next)
+and the pump code the trim would take there (`benches/trim.py`). A code the trim would clip
+fails the bench.
 
 | figure | meaning |
 |---|---|
-| fmin_ghz, fmax_ghz | band 15 at 0.25 VDD, band 0 at 0.75 VDD |
+| fmin_ghz, fmax_ghz | band 15 at VLO and band 0 at VHI, worst over nominal and seeds |
 | overlap_pct | least overlap of adjacent bands, in % of the wider band's span |
-| f_mid_b0 .. f_mid_b15 | each band at VMID |
-| reach_margin_pct | least over adjacent bands of the reach from VMID (down for the faster band, up for the slower) less half the step, 1.6% and 3% |
-| kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID +- 1/12 VDD |
-| gain_ratio | least over greatest slope between grid points where that band can lock (VMID +- half a step + one count) |
-| settle_ns | EN to within 0.5% of the VMID frequency, bias already running |
+| f_mid_b0 .. f_mid_b15 | each band at VMID; b0 and b15 worst over nominal and seeds |
+| reach_margin_pct | least over adjacent bands of the reach from VMID (down for the faster band, up for the slower) less half the step, 1.6% and 3%; seeds on bands 0 and 1 |
+| kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID ± 1/12 VDD |
+| gain_ratio | least over greatest slope between grid points where that band can lock |
+| code_min, code_max | least and greatest pump code over N = 12 to 24 |
+| settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence |
+| power_up_ns | start of the supply ramp to within 0.5% |
+| nb_at_ring_enable_pct | NB at EN_RING against its final level |
 | ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID |
+| cpu_minutes | CPU time of the bench's simulations |
 
-The reach is taken on the side that the target lies on: a target between two bands is served
-by whichever is nearer at VMID, so the faster band must reach down and the slower one up by
-half the step, plus one count and the 3% reserve.
+`benches/bandbits.py` finds the band nearest 4 GHz the way the band search does, and then moves
+the supply of each high bit's driver by -20 mV and +20 mV in one run, with the ring settled in
+that band at VMID. The sensitivity is the frequency change over the 40 mV move, in MHz/V, worst
+over the high bits. Two nominal windows, at the start and at the end of the run, must agree
+within 0.5 MHz. The fault `tests/faults/band_load_on_bit.patch` puts the 4x load back in the old
+form, on B2, and this row catches it.
 
-BSIM-CMG stalls a trap step on VTUNE's devices now and then. The bench damps trap with xmu =
-0.4, and a band whose step stalls is run again at half the step.
+## Results
+
+RESULTS
