@@ -155,9 +155,12 @@ def run_states(vdd, states, guesses, name, netlist_text=None):
     if netlist_text is not None:
         netlist = sr.folder() / f"{name}.cells.spice"
         netlist.write_text(netlist_text)
-    # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again finer
+    # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again
+    # finer, and one that stalls at its first time point once more with gear
     for finer in (1, 2, 4):
         body, control = stepped(vdd, states, guesses, finer)
+        if finer == 4:
+            body = body.replace("method=trap", "method=gear")
         try:
             log = sr.run(sr.deck(f"osc: {name}", body + control, netlist=netlist), name, minutes=20)
             return measured(sr.values(log), states, vdd, name)

@@ -71,17 +71,17 @@ C {lab_pin.sym} 1220 300 0 0 {name=l37 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 1260 330 0 0 {name=l38 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1260 300 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {nfin 16: adds (VTUNE - VGS)/RTN above VGS} 1270 340 0 0 0.2 0.2 {}
-C {res.sym} 1500 300 0 0 {name=RTN value=\{10k*rscale\} footprint=1206 device=resistor m=1}
+C {res.sym} 1500 300 0 0 {name=RTN value=\{9k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l40 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1500 330 0 0 {name=l41 sig_type=std_logic lab=SE}
-T {10k: sets Kvco; keeps the slow corner's half-span above half a band step + 4.6%} 1530 340 0 0 0.2 0.2 {}
+T {9k: sets Kvco; keeps the slow corner's half-span above half a band step + 4.6%} 1530 340 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 200 500 0 0 {name=NTP l=40n nfin=16}
 C {lab_pin.sym} 220 470 0 0 {name=l42 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 180 500 0 0 {name=l43 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 220 530 0 0 {name=l44 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 220 500 0 0 {name=l45 sig_type=std_logic lab=VDD}
 T {nfin 16: pmos replica of NTN; its current falls as NTN's rises, so VGS and VSG cancel about VMID over temperature} 230 540 0 0 0.2 0.2 {}
-C {res.sym} 460 500 0 0 {name=RTP value=\{10k*rscale\} footprint=1206 device=resistor m=1}
+C {res.sym} 460 500 0 0 {name=RTP value=\{9k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 460 470 0 0 {name=l46 sig_type=std_logic lab=VTP}
 C {lab_pin.sym} 460 530 0 0 {name=l47 sig_type=std_logic lab=SP}
 T {matches RTN} 490 540 0 0 0.2 0.2 {}
