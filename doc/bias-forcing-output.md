@@ -103,7 +103,11 @@ lvlbuf, the divider's first cell and the buffer into 50 fF.
 | IN | in | from the level shifter |
 | OUT | out | CKOUT into the clock tree |
 
-| figure (`signoff sim signoff/pll.toml outbuf --corner C`) | tt | ss | ff |
+| figure (`signoff sim signoff/pll.toml outbuf --corner C`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| rise_ps, 10–90% into 50 fF at 6 GHz | 8.9 | 13.3 | 6.3 |
-| fall_ps | 9.0 | 12.8 | 6.7 |
+| ring_ghz, band 1 at VMID | 6.34 | 6.36 | 6.37 |
+| edge_ps, slowest 10–90% edge into 50 fF | 9.17 | 13.46 | 6.86 |
+| rise_ps | 9.12 | 13.46 | 6.55 |
+| fall_ps | 9.17 | 12.93 | 6.86 |
+
+Each run took about 0.35 CPU minutes.
