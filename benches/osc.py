@@ -300,16 +300,23 @@ def searched_band(at_mid, target):
 
 
 def trim_codes(table):
-    """For every N, the band the search picks and the pump code the trim takes from its VLO and VHI."""
+    """For every N, the band the search picks and the pump code the trim takes from its VLO and
+    VHI; None where the trim would clip it."""
     mid = table[:, POINTS // 2]
     codes = {}
     for n in DIVIDES:
         band = searched_band(lambda b: mid[b], n * F_REF_GHZ)
-        code = pump_code(table[band, 0] * 1e9, table[band, -1] * 1e9, n)
-        if code is None:
-            raise MeasurementError(f"N = {n}: band {band} needs a pump code outside the trim's range")
-        codes[n] = (band, code)
+        codes[n] = (band, pump_code(table[band, 0] * 1e9, table[band, -1] * 1e9, n))
     return codes
+
+
+def code_figures(codes):
+    """Least and greatest code the trim takes, and how many N it would clip (CAL_FAIL)."""
+    taken = [code for _, code in codes.values() if code is not None]
+    clipped = len(codes) - len(taken)
+    if not taken:
+        raise MeasurementError("the trim clips the pump code for every N")
+    return min(taken), max(taken), clipped
 
 
 def plot(table, vdd, where, name):
@@ -356,7 +363,9 @@ def bench():
     # pump codes the trim picks
     codes = trim_codes(table)
     for n, (band, code) in codes.items():
-        print(f"N = {n}: band {band}, VLO {table[band, 0]:.4f} GHz, VHI {table[band, -1]:.4f} GHz, code {code}")
+        print(f"N = {n}: band {band}, VLO {table[band, 0]:.4f} GHz, VHI {table[band, -1]:.4f} GHz, "
+              f"code {'clipped' if code is None else code}")
+    least, greatest, clipped = code_figures(codes)
 
     # mismatch seeds on the bounding states
     worst = seed_extremes(vdd, table)
@@ -383,8 +392,9 @@ def bench():
     sr.report("kvco_band", nearest)
     sr.report("kvco_ghz_per_v", kvco)
     sr.report("gain_ratio", ratio)
-    sr.report("code_min", min(code for _, code in codes.values()))
-    sr.report("code_max", max(code for _, code in codes.values()))
+    sr.report("code_min", least)
+    sr.report("code_max", greatest)
+    sr.report("codes_clipped", clipped)
     sr.report("settle_ns", settle_ns)
     sr.report("power_up_ns", power_up_ns)
     sr.report("nb_at_ring_enable_pct", nb_pct)

@@ -68,9 +68,14 @@ def test_codes_follow_the_fractional_gain():
         assert narrow[n][1] > 1.7 * wide[n][1]
 
 
-def test_a_clipped_code_fails():
+def test_a_clipped_code_is_counted():
+    codes = osc.trim_codes(ideal_table(span=0.02))
+    assert all(code is None for _, code in codes.values())
     with pytest.raises(MeasurementError):
-        osc.trim_codes(ideal_table(span=0.02))
+        osc.code_figures(codes)
+    mixed = {12: (3, 20), 13: (3, None), 14: (2, 41)}
+    assert osc.code_figures(mixed) == (20, 41, 1)
+    assert osc.code_figures({12: (3, 41), 13: (2, 20)}) == (20, 41, 0)
 
 
 def test_stepped_pwl_holds_each_level():
