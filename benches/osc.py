@@ -33,7 +33,8 @@ SEEDS = range(1, 11)
 # time for vi and the ring to follow a step of VTUNE or of the band word
 FIRST_NS = 4.0
 HOLD_NS = 1.0
-STEP_CAP = 6e-12
+SEED_HOLD_NS = 2.0
+STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
 
 # power-up sequence, its step left to the error control (at most 20 ps): the logic raises EN_BIAS once the supply is up, EN_RING 32 reference cycles later
@@ -103,20 +104,20 @@ def circuit(vdd, tune, bits, bias_enable=None, ring_enable=None, supply=None):
                           ring_enable=ring_enable or f"pwl(0 0 0.1n 0 0.12n {vdd})")
 
 
-def schedule(guesses):
+def schedule(guesses, hold_ns):
     """Start of each state and the end of the run: a settling hold, then two windows of CYCLES."""
     starts, now = [], 0.0
     for index, ghz in enumerate(guesses):
         starts.append(now)
-        now += ((FIRST_NS if index == 0 else HOLD_NS) * 1e-9 + (2 * CYCLES + 3) / (ghz * 1e9))
+        now += ((FIRST_NS if index == 0 else hold_ns) * 1e-9 + (2 * CYCLES + 3) / (ghz * 1e9))
     return starts, now
 
 
-def stepped(vdd, states, guesses, finer=1):
+def stepped(vdd, states, guesses, finer=1, hold_ns=HOLD_NS):
     """One run through (band, point) states; the frequency of each from two windows that must agree."""
     tune = tune_points(vdd)
-    starts, stop = schedule(guesses)
-    holds = [(FIRST_NS if index == 0 else HOLD_NS) * 1e-9 for index in range(len(states))]
+    starts, stop = schedule(guesses, hold_ns)
+    holds = [(FIRST_NS if index == 0 else hold_ns) * 1e-9 for index in range(len(states))]
     bits = bit_drivers(vdd, starts, [band for band, _ in states])
     body = circuit(vdd, pwl(starts, [tune[point] for _, point in states]), bits)
     step = min(STEP_CAP, 0.8 / (POINTS_PER_CYCLE * max(guesses) * 1e9)) / finer
@@ -150,7 +151,7 @@ def measured(found, states, vdd, name):
     return result
 
 
-def run_states(vdd, states, guesses, name, netlist_text=None):
+def run_states(vdd, states, guesses, name, netlist_text=None, hold_ns=HOLD_NS):
     netlist = None
     if netlist_text is not None:
         netlist = sr.folder() / f"{name}.cells.spice"
@@ -158,7 +159,7 @@ def run_states(vdd, states, guesses, name, netlist_text=None):
     # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again
     # finer, and one that stalls at its first time point once more with gear
     for finer in (1, 2, 4):
-        body, control = stepped(vdd, states, guesses, finer)
+        body, control = stepped(vdd, states, guesses, finer, hold_ns)
         if finer == 4:
             body = body.replace("method=trap", "method=gear")
         try:
@@ -192,7 +193,8 @@ def seed_extremes(vdd, table):
     guesses = [0.8 * table[band, point] for band, point in SEED_STATES]
     worst = {"fmin": -np.inf, "fmax": np.inf, "b0": np.inf, "b15": -np.inf, "reach": np.inf}
     for seed in SEEDS:
-        found = run_states(vdd, SEED_STATES, guesses, f"seed{seed:02d}", sr.mismatched(text, seed))
+        found = run_states(vdd, SEED_STATES, guesses, f"seed{seed:02d}", sr.mismatched(text, seed),
+                           SEED_HOLD_NS)
         ghz = {state: value for state, (value, _) in zip(SEED_STATES, found)}
         mid = POINTS // 2
         step = ghz[0, mid] - ghz[1, mid]
