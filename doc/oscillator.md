@@ -56,7 +56,7 @@ a spread that no 4-bit band plan can cover.
 - NTP, a pmos replica of NTN whose current (VDD - VTUNE - VSG)/RTP falls as VTUNE rises. Its
   current is taken through NDN and the 20-times copy NSUB out of IRING.
 
-Near VMID both branches conduct and the slope is about 2/RTN (RTN = RTP = 10 kOhm). Towards
+Near VMID both branches conduct and the slope is about 2/RTN (RTN = RTP = 9 kOhm). Towards
 either end one branch carries the tuning alone, so the curve stays monotonic over the whole
 control window. Because the nmos VGS and the pmos VSG move together with temperature, their
 offsets cancel about VMID.
@@ -129,10 +129,11 @@ operating point with the ring at rest: EN_RING rises at 0.1 ns, and VTUNE then s
 down to VLO through the seven points from 0.25 to 0.75 VDD. At each point the bench waits 1 ns
 (4 ns at the first) and times two windows of four cycles of the buffer's output. The two
 windows must agree within 0.2%, so a ring that is still settling fails the bench instead of
-giving a wrong figure. The step is held to about 40 points a cycle.
+giving a wrong figure. The step is held to about 40 points a cycle and at most 4 ps, and a
+run whose step stalls near VTUNE's node is made again at half and a quarter of it.
 
-The same kind of run is made for each of the ten mismatch seeds, on the states that bound the
-range: band 0 at VLO, VMID and VHI, band 1 at VMID and VHI, and band 15 at VLO and VMID. These
+The same kind of run, with 2 ns at each state, is made for each of the ten mismatch seeds, on
+the states that bound the range: band 0 at VLO, VMID and VHI, band 1 at VMID and VHI, and band 15 at VLO and VMID. These
 give fmax, fmin, band 0 and band 15 at VMID and the reach margin between bands 0 and 1, which is
 the tightest pair because the step between bands is largest at the fast end. Each of those rows
 prints the worst of the nominal run and the seeds. Note that a seed shifts a subcircuit's devices
@@ -145,8 +146,8 @@ the supply ramp.
 
 From its own tuning curves the bench also picks, for every N from 12 to 24, the band the band
 search would settle on (binary from the MSB at VMID, then the nearer of that band and the next)
-and the pump code the trim would take there (`benches/trim.py`). A code the trim would clip
-fails the bench.
+and the pump code the trim would take there (`benches/trim.py`). A code the trim would clip is
+counted, and its own row holds that count at zero.
 
 | figure | meaning |
 |---|---|
@@ -157,6 +158,7 @@ fails the bench.
 | kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID ± 1/12 VDD |
 | gain_ratio | least over greatest slope between grid points where that band can lock |
 | code_min, code_max | least and greatest pump code over N = 12 to 24 |
+| codes_clipped | values of N for which the trim would clip the code |
 | settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence |
 | power_up_ns | start of the supply ramp to within 0.5% |
 | nb_at_ring_enable_pct | NB at EN_RING against its final level |
