@@ -112,7 +112,15 @@ bound the range over the same ten seeds.
 ## Enable sequence
 
 The logic raises EN_BIAS once the supply is up and EN_RING 32 reference cycles (128 ns) later.
-The bias must have settled by then, so the bench checks NB at the moment EN_RING rises.
+The bias must have settled by then, because the first band count starts 8 reference cycles
+after EN_RING. With the larger bias devices it has not quite: from a 50 ns supply ramp and
+EN_BIAS at 60 ns, NB is 1.9% under its operating point when EN_RING rises at tt, and still
+rising with a time constant near 40 ns. The gate of N2 (768 fins at 880 nm) is most of NB's
+load. Shortening N2 at the same width-to-length ratio would cut that load by an order of
+magnitude, at the cost of a length mismatch between N1 and N2; it has not been tried yet.
+
+Once the bias has settled, the ring comes within 0.5% of its final frequency 2.7 ns after
+EN_RING rises (tt), because NF's current is steered rather than switched (see above).
 
 ## Level buffer
 
@@ -139,10 +147,14 @@ the tightest pair because the step between bands is largest at the fast end. Eac
 prints the worst of the nominal run and the seeds. Note that a seed shifts a subcircuit's devices
 once, so the three ring stages share one draw.
 
-The power-up run starts from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns and
-EN_RING at 188 ns, with the band nearest 4 GHz at VMID. settle_ns is the time from EN_RING until
-the ring stays within 0.5% of its final frequency, and power_up_ns the same from the start of
-the supply ramp.
+The power-up sequence takes two runs, with the band nearest 4 GHz at VMID. The first starts
+from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns, and NB is read at 188 ns, where
+EN_RING would rise. The second starts from the operating point with the bias on and raises
+EN_RING, and settle_ns is the time until the ring stays within 0.5% of its final frequency.
+power_up_ns is 188 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a time
+step near VTUNE's node at the EN_RING edge, with trap and gear alike, so it is not used.
+Note that settle_ns is taken with the bias settled, so it holds only while the row on NB at
+EN_RING is met.
 
 From its own tuning curves the bench also picks, for every N from 12 to 24, the band the band
 search would settle on (binary from the MSB at VMID, then the nearer of that band and the next)
@@ -161,7 +173,7 @@ counted, and its own row holds that count at zero.
 | codes_clipped | values of N for which the trim would clip the code |
 | settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence |
 | power_up_ns | start of the supply ramp to within 0.5% |
-| nb_at_ring_enable_pct | NB at EN_RING against its final level |
+| nb_at_ring_enable_pct | NB at EN_RING against its operating point (the abs value has a row) |
 | ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID |
 | cpu_minutes | CPU time of the bench's simulations |
 
