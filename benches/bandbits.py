@@ -58,7 +58,7 @@ def detrended(times, ghz):
     return ghz - rate * (times - times[0])
 
 
-def deck(vdd, band, high_bits):
+def deck(vdd, band, high_bits, step=STEP):
     """Nominal, then each high bit's driver supply at -MOVE and +MOVE, then nominal again."""
     ns = 1e-9
     states = [("nominal", None, 0.0)]
@@ -81,7 +81,7 @@ def deck(vdd, band, high_bits):
                   f"XB{bit} bs{bit} vss bi{bit} b{bit} logic_out"]
     body = osc.circuit(vdd, vdd / 2, "\n".join(lines))
 
-    control = [".control", "set noaskquit", f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}"]
+    control = [".control", "set noaskquit", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
     for index, (name, _, _) in enumerate(states):
         at = starts[index] + (SETTLE_NS if index == 0 else HOLD_NS) * ns
         control += [
@@ -105,8 +105,19 @@ def bench():
         raise MeasurementError(f"band {band} has no high bit to move")
     print(f"band nearest {osc.TARGET_GHZ} GHz: {band} ({seen[band]:.4f} GHz at VMID), high bits {high_bits}")
 
-    text, names, middles = deck(vdd, band, high_bits)
-    found = sr.values(sr.run(sr.deck("bandbits: band bit level against frequency", text), "bits"))
+    # a run whose step stalls near VTUNE's node is made again at a finer step, then with gear
+    for attempt, step in enumerate((STEP, STEP / 2, STEP / 2)):
+        text, names, middles = deck(vdd, band, high_bits, step)
+        if attempt == 2:
+            text = text.replace("method=trap", "method=gear")
+        try:
+            found = sr.values(sr.run(sr.deck("bandbits: band bit level against frequency", text), "bits"))
+            break
+        except sr.SimulationFailed:
+            log = sr.folder() / "bits.log"
+            if attempt == 2 or not log.exists() or "Timestep too small" not in log.read_text():
+                raise
+            print("bits: time step stalled, run again", file=sys.stderr)
     raw = sr.need(found, *[f"f_{name}" for name in names])
     drift = abs(raw[-1] - raw[0]) * 1e3
     if drift > DRIFT_MHZ:
