@@ -186,4 +186,40 @@ form, on B2, and this row catches it.
 
 ## Results
 
-RESULTS
+All figures are from the schematic. The osc row figures come from
+`signoff sim signoff/pll.toml osc --corner tt --out build/signoff/osc_tt`, with the ring as
+committed here, bandbits and outbuf from `signoff sim signoff/pll.toml BENCH --corner C`. The
+ss and ff runs of the osc bench had not finished when this note was written, and the slow cold
+crossing has not been run on this ring.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| fmin_ghz, worst over seeds | at most 3.0 | 2.113 (seed 9) | | |
+| fmax_ghz, worst over seeds | at least 6.0 | 8.106 (seed 3) | | |
+| overlap_pct | at least 10 | 75.6 | | |
+| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.576 (seed 3) | | |
+| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.701 (seed 10) | | |
+| reach_margin_pct, worst over seeds | at least 0 | 7.55 (seed 9) | | |
+| kvco_ghz_per_v, band 7 | | 5.66 | | |
+| gain_ratio | at least 0.8 | 0.903 | | |
+| code_min, code_max | 17 to 58 | 15, 16 (missed) | | |
+| codes_clipped | 0 | 0 | | |
+| settle_ns | at most 32 | 2.67 | | |
+| power_up_ns | | 190.7 | | |
+| nb_at_ring_enable_pct | within ±0.5 | -1.94 (missed) | | |
+| ring_vi_mw_6ghz | | 0.877 | | |
+| bandbits sensitivity_mhz_per_v, band 7 | at most 150 | 37.0 | 65.3 | 23.7 |
+| osc bench CPU minutes | | 21.1 | | |
+| bandbits CPU minutes | | 2.06 | 1.45 | 3.51 |
+
+The pump codes are those of `benches/trim.py` as it stands (Iu of 1.5 µA). The ring's gain is
+about twice the plan's 2.5 GHz/V, so the trim lands near its floor until Iu is re-centred. The
+bandbits run at tt was made before VTUNE's wire load was added to the bench. At ff every
+search run of the bandbits bench stalled once and was made again at half the step, which is
+why it took 3.5 CPU minutes.
+
+With the fault of `tests/faults/band_load_on_bit.patch` applied to a copy and its netlists
+rebuilt, the bandbits bench at tt picks band 4 and reads 2054 MHz/V on B2, so the row fails as
+it should.
+
+`doc/plots/tuning_tt.png` is the tuning plot of the tt run above.
