@@ -32,7 +32,7 @@ SEEDS = range(1, 11)
 
 # time for vi and the ring to follow a step of VTUNE or of the band word
 FIRST_NS = 4.0
-HOLD_NS = 1.0
+HOLD_NS = 1.5
 SEED_HOLD_NS = 2.0
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40

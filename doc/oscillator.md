@@ -134,7 +134,7 @@ and the output buffer with rail edges.
 50 fF load, as in pll_top. The band word and both enables come through the logic's output stage
 (`benches/logic_out.spice`) from VDD, and VTUNE through 1 kOhm. Each band is one run from the
 operating point with the ring at rest: EN_RING rises at 0.1 ns, and VTUNE then steps from VHI
-down to VLO through the seven points from 0.25 to 0.75 VDD. At each point the bench waits 1 ns
+down to VLO through the seven points from 0.25 to 0.75 VDD. At each point the bench waits 1.5 ns
 (4 ns at the first) and times two windows of four cycles of the buffer's output. The two
 windows must agree within 0.2%, so a ring that is still settling fails the bench instead of
 giving a wrong figure. The step is held to about 40 points a cycle and at most 4 ps, and a
@@ -189,7 +189,9 @@ form, on B2, and this row catches it.
 All figures are from the schematic. The osc row figures come from
 `signoff sim signoff/pll.toml osc --corner tt --out build/signoff/osc_tt`, with the ring as
 committed here, bandbits and outbuf from `signoff sim signoff/pll.toml BENCH --corner C`. The
-ss and ff runs of the osc bench had not finished when this note was written, and the slow cold
+ss and ff runs of the osc bench had not finished when this note was written (an ss run with
+1 ns at each point stopped at band 5, whose two windows differed by 0.2%, so the wait is now
+1.5 ns; the tt figures above were taken with 1 ns), and the slow cold
 crossing has not been run on this ring.
 
 | figure | limit | tt | ss | ff |
