@@ -307,3 +307,10 @@ power benches must then be run again.
   at the EN_RING edge in a run from 0 V, with trap and with gear, with 20 and 200 ps edges, and
   with VTUNE's wire load added (osc bench, tt). Cause: not found. Fix: two runs, the bias from
   the supply ramp up to EN_RING, and EN_RING from the operating point.
+- A VTUNE point unsettled at ss. Symptom: "band 5 at VTUNE 0.443 V has not settled: 4.9589 then
+  4.9692 GHz" with 1 ns at each point (osc bench, ss). Cause: the mirror gate PG follows a VTUNE
+  step more slowly hot and at 0.665 V. Fix: 1.5 ns at each point.
+- The osc bench is over its CPU share. Symptom: 21.1 CPU minutes at tt against 12, with 16 bands
+  stepped through seven points, ten seeds on seven states and two power-up runs (osc bench,
+  tt). Cause: about 150 devices at roughly 40 steps a cycle, and a step stall near VTUNE now
+  and then that makes a run again at half the step. Not fixed.
