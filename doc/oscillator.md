@@ -204,7 +204,7 @@ crossing has not been run on this ring.
 | reach_margin_pct, worst over seeds | at least 0 | 7.55 (seed 9) | | |
 | kvco_ghz_per_v, band 7 | | 5.66 | | |
 | gain_ratio | at least 0.8 | 0.903 | | |
-| code_min, code_max | 17 to 58 | 15, 16 (missed) | | |
+| code_min, code_max | 17 to 58 | 15, 16 (missed) | 27, 28 (tuning curves only) | |
 | codes_clipped | 0 | 0 | | |
 | settle_ns | at most 32 | 2.67 | | |
 | power_up_ns | | 190.7 | | |
@@ -223,5 +223,10 @@ why it took 3.5 CPU minutes.
 With the fault of `tests/faults/band_load_on_bit.patch` applied to a copy and its netlists
 rebuilt, the bandbits bench at tt picks band 4 and reads 2054 MHz/V on B2, so the row fails as
 it should.
+
+The ss run with 1.5 ns at each point finished its 16 tuning runs and the code search before it
+was stopped, and the ff run (1 ns) finished bands 0 to 11. From those band runs, at VMID, band 0
+is 7.02 GHz at ss and 7.03 GHz at ff, and band 15 is 2.67 GHz at ss; the band 7 span from VLO to
+VHI is 26% of its VMID frequency at ss, 46% at tt and 63% at ff.
 
 `doc/plots/tuning_tt.png` is the tuning plot of the tt run above.
