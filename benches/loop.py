@@ -1,71 +1,131 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole IP locked at 4.0 GHz (N = 16), then a 50 ps step of REF."""
+"""Loop bench at 4.0 GHz (N = 16): presets, the settling run, then the locked run on transistors."""
 
+import math
 import time as clock
 
 import numpy as np
 
 import spicerun
-from spicerun import report
+from spicerun import SimulationFailed, report
 
-from pllrun import F_REF, Loop, Setup
+from pllrun import C1, F_REF, ICP_TOLERANCE, R1, RING_START, T_REF, Corner, Setup
 
 import measure
 
 N = 16
-CYCLES_A = 18       # two to settle from closing, then the 16 judged
+CLOSE_AFTER = 6e-9
+
+# settling run: REF 50 ps late at cycle 4, then 5 R1 C1 and the 16 judged cycles
 STEP_AT = 4
 STEP = 50e-12
-CYCLES_B = 44       # the step, 24 cycles to settle, then the 16 judged
+SETTLED_CYCLES = 16
+
+# locked run: one cycle from closing, ten judged, then REF 20 ps late and two cycles of correction
+JUDGED = 10
+GROUP = 4
+SMALL_STEP = 20e-12
+AFTER_STEP = 2
+STEPS = 200
 
 
 def note(text):
     print(text, flush=True)
 
 
-def timing(prefix, run):
-    report(f"{prefix}_ms_per_step", run.ms_per_step, 4)
-    report(f"{prefix}_minutes", run.minutes, 4)
-
-
 def main():
     started = clock.monotonic()
-    corner = spicerun.corner()
-    loop = Loop(tag="tr")
-    setup = loop.presets(Setup(n=N), report=note)
-    fb = loop.aligned(setup, report=note)
-    report("presets_minutes", (clock.monotonic() - started) / 60, 4)
+    corner = Corner("loop")
+    name = corner.corner["name"]
+    setup = Setup(n=N, vtune=corner.vdd / 2)
+
+    # presets: pump path at VMID for the oscillator decks, band and tuning curve from those,
+    # then the pump path again at the VTUNE where the band locks
+    setup.bias = corner.pump_path(setup, report=note)
+    corner.presets(setup, report=note)
+    setup.bias = corner.pump_path(setup, start=setup.bias, report=note)
     report("band", setup.band)
     report("code", setup.code)
-    report("vtune_preset_v", setup.vtune)
+    report("vtune_fit_v", setup.vtune)
     report("kvco_ghz_per_v", setup.kvco / 1e9)
+    report("div_count", setup.count)
+    report("div_delay_ps", setup.delay * 1e12)
+    report("presets_minutes", corner.minutes, 4)
 
-    # run B on transistors: REF 50 ps late at cycle 4, lock error over the last 16 cycles.
-    # 5 R1 C1 (about 200 cycles) would take an hour a corner, so the run stops after 44.
-    run = loop.closed(setup, "run_b", CYCLES_B, 50, fb, step_at=STEP_AT, step=STEP, report=note)
-    ref, fb_b = loop.edges(run, "v(ref)"), loop.edges(run, "v(fbclk)")
-    error = measure.lock_error(ref, fb_b, 16)
-    title = f"50 ps REF step at {corner['name']} (schematic)"
-    measure.lock_transient_png(ref, fb_b, loop.folder / f"lock_{corner['name']}.png", title=title)
+    # settling run, fitted oscillator
+    rc = R1 * C1 * corner.corner["rscale"] * corner.corner["cscale"]
+    cycles = STEP_AT + math.ceil(5 * rc / T_REF) + 1
+    run, ref, fb = corner.settling(setup, CLOSE_AFTER, cycles, STEP_AT, STEP, report=note)
+    after_step = ref[STEP_AT] if len(ref) > STEP_AT else math.inf
+    if ref[-1] - after_step < 5 * rc:
+        raise SimulationFailed(f"the settling run ends {(ref[-1] - after_step) * 1e9:.0f} ns after the step, "
+                               f"less than 5 R1 C1 ({5 * rc * 1e9:.0f} ns)")
+    error = measure.lock_error(ref, fb, SETTLED_CYCLES)
+    _, errors = measure.phase_errors(ref, fb)
+    setup.static_error = float(np.mean(errors[-SETTLED_CYCLES:]))
+    title = f"Settling run, 50 ps REF step, {name} (schematic, fitted oscillator)"
+    measure.lock_transient_png(ref, fb, corner.folder / f"settling_{name}.png", title=title)
+    note(f"settling run: lock error {error * 1e12:.3f} ps, static error {setup.static_error * 1e12:.3f} ps "
+         f"over the last {SETTLED_CYCLES} cycles, {(ref[-1] - after_step) * 1e9:.0f} ns after the step")
     report("lock_error_ps", abs(error) * 1e12, 4)
-    timing("b", run)
+    report("settling_static_error_ps", setup.static_error * 1e12, 4)
+    report("settling_minutes", run.minutes, 4)
 
-    # the pump and detector's static phase error, so run A starts where the loop rests
-    _, errors = measure.phase_errors(ref, fb_b)
-    offset = float(np.mean(errors[-16:]))
-    report("static_error_ps", offset * 1e12, 4)
+    # locked run, whole deck: closing in lock, after the open-loop refinement of VTUNE
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note)
+    share = corner.pump_at_closing(setup, min(closing, CLOSE_AFTER), report=note)
+    report("icp_closing_pct", share, 5)
+    report("icp_closing_error_pct", abs(share - 100), 4)
+    if abs(share - 100) > 100 * ICP_TOLERANCE:
+        raise SimulationFailed(f"Icp at closing is {share:.2f}% of its settled value")
 
-    # run A: in lock from the presets
-    run = loop.closed(setup, "run_a", CYCLES_A, 200, fb, offset=offset, report=note)
-    ref = loop.edges(run, "v(ref)")
-    out = loop.edges(run, "v(ckout)")
-    locked = loop.edges(run, "v(fbclk)")
-    report("ratio", measure.ratio(ref, out, 16), 8)
-    report("spur_dbc", measure.reference_spur(out, F_REF, 16).dbc, 4)
-    report("dj_pp_ps", 1e12 * measure.deterministic_jitter(out, F_REF, 16), 4)
-    report("a_phase_error_ps", 1e12 * measure.lock_error(ref, locked, 16), 4)
-    timing("a", run)
+    cycles = 1 + JUDGED + 1 + AFTER_STEP
+    step_at = 1 + JUDGED + 1
+    run = corner.closed("locked", setup, closing, cycles, STEPS, steps_at=[(step_at, SMALL_STEP)], report=note)
+    ref = corner.edges(run, "v(ref)")
+    fb = corner.edges(run, "v(fbclk)")
+    out = corner.edges(run, "v(ckout)")
+    if len(ref) != cycles + 1:
+        raise SimulationFailed(f"{len(ref)} REF edges in the locked run, {cycles + 1} placed")
+
+    release = ref[0] - T_REF / 2
+    before = out[(out >= RING_START) & (out <= release)]
+    closing_ppm = ((len(before) - 1) / (before[-1] - before[0]) / setup.target - 1) * 1e6
+    report("closing_ppm", closing_ppm, 4)
+
+    judged = ref[1:2 + JUDGED]
+    inside = out[out <= judged[-1] + 1e-12]
+    drift = measure.drift(judged, fb, JUDGED, GROUP)
+    first_error = measure.phase_errors(judged[:1], fb)[1][0]
+    note(f"locked run: first judged phase error {first_error * 1e12:.3f} ps against the settling run's static "
+         f"{setup.static_error * 1e12:.3f} ps; drift {drift * 1e12:+.3f} ps over {JUDGED} cycles")
+    report("drift_ps", abs(drift) * 1e12, 4)
+    report("ratio", measure.ratio(judged, out, JUDGED), 8)
+    report("spur_dbc", measure.reference_spur(inside, F_REF, JUDGED).dbc, 4)
+    report("dj_pp_ps", 1e12 * measure.deterministic_jitter(inside, F_REF, JUDGED), 4)
+    report("locked_phase_error_ps", 1e12 * measure.lock_error(judged, fb, JUDGED), 4)
+
+    # the count and the sign of the correction after REF's last step
+    closed = fb[fb >= ref[0] - T_REF / 4]
+    found = measure.counts(closed, out)
+    worst = int(found[np.argmax(np.abs(found - N))])
+    report("fb_count", worst)
+    correction = measure.correction(ref, fb, ref[step_at], AFTER_STEP)
+    report("step_correction_ps", correction * 1e12, 4)
+    time, vtune = run.data["time"], run.data["v(xpll.vtune)"]
+    ahead = (time >= ref[step_at - 1]) & (time < ref[step_at])
+    behind = (time >= ref[step_at]) & (time < ref[step_at + 1])
+    moved = float(np.mean(vtune[behind]) - np.mean(vtune[ahead]))
+    report("step_vtune_mv", moved * 1e3, 4)
+    report("locked_ms_per_step", run.ms_per_step, 4)
+    report("locked_minutes", run.minutes, 4)
+    report("simulated_minutes", corner.minutes, 4)
     report("total_minutes", (clock.monotonic() - started) / 60, 4)
+    if set(found) != {N}:
+        raise SimulationFailed(f"the divider gave {sorted(set(found.tolist()))} ring cycles per FB cycle, not {N}")
+    if correction <= 0 or (moved >= 0) == (setup.kvco > 0):
+        raise SimulationFailed(f"REF {SMALL_STEP * 1e12:.0f} ps late: the phase error moved {correction * 1e12:+.2f} ps "
+                               f"and VTUNE {moved * 1e3:+.2f} mV, the wrong way")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
-"""Whole-IP decks for the loop and power benches: presets from open-loop runs, then the loop."""
+"""Whole-IP decks for the loop and power benches, and the smaller decks that set their presets."""
 
 import re
 import time as clock
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
@@ -11,6 +10,7 @@ import spicerun
 from spicerun import ROOT, SimulationFailed
 
 import measure
+import trim
 
 # The ring's band-load devices tie drain, source and bulk together, so the first op matrix is
 # singular, and at ff gmin and source stepping both give up before the transient op (a
@@ -22,31 +22,59 @@ spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("singular matrix|", "
 F_REF = 250e6
 T_REF = 1 / F_REF
 LOAD = "50f"
-
-# runs start from a supply ramp, which leaves the divider's dynamic nodes defined; the ring
-# is counted from START on
-START = 6e-9
-BIAS_SETTLE = 60e-9
+RAMP = 100e-12
 
 # the transistor ring and PFD on trap abort with "timestep too small" at steps much over 2 ps
 MAX_STEP = 2e-12
 
-# the filter as drawn in xschem/lf.sch, for the length of the settling run
+# the filter as drawn in xschem/lf.sch
 R1, C1 = 4.9e3, 33e-12
-
-# pump code that holds Icp x Kvco / N at the design point (Icp 48 uA on a 1.5 uA unit)
-CODE_DESIGN = 32
-KVCO_DESIGN = 2.5e9
 
 # the phase window does not act on the loop: its trim sits mid-range
 WINDOW_TRIM = 32
 
-# vforce's select word for each forced level
+# vforce's select word (S1, S0) for each forced level
 LEVELS = {"lo": (0, 0), "mid": (0, 1), "hi": (1, 0)}
 SHARE = {"lo": 0.25, "mid": 0.5, "hi": 0.75}
 
-BLOCKS = ["bias", "iref", "pfd", "cp", "cpamp", "lf", "vforce", "vi", "ring", "lvlbuf", "outbuf", "div", "pwd"]
+# what the pump path leaves out, and the nets that only the ring and what it drives set
+OSCILLATOR = ("ring", "lvlbuf", "div", "outbuf")
+RING_NETS = ("iring", "ring", "ringf", "fbclk", "ckout")
+FILTER = ("cpout", "c1n", "vctrl", "vtune")
 LEVELS_ABOVE = {"ring": "spice/ring.spice", "div": "spice/div.spice"}
+
+# The pump path settles from the supply ramp with the ring enabled 32 reference cycles after the
+# bias, as the sequencer does it. A node has settled when it moves less than SETTLED over the last
+# SETTLE_WINDOW.
+PUMP_RUN = 1.6e-6
+PUMP_AGAIN = 200e-9
+RING_ENABLE = 128e-9
+SETTLE_WINDOW = 20e-9
+SETTLED = 0.3e-3
+
+# a preset node that the supply ramp carries along (a capacitor to VDD) starts that much lower
+KICKED = 2e-3
+PACED = 500
+
+# longest step of the settling run, where no ring cycle is resolved
+SETTLING_STEP = 50e-12
+
+# the blocks and nodes that must have settled before the loop closes; the logic's own nodes (pfd,
+# pwd), vforce's idle switches and vi's enable delay are preset from the same run but not judged
+BIASED = ("xbias", "xiref", "xcp", "xcpamp", "xpll.xvi.nbf", "xpll.xvi.pg")
+KICK_AT = 0.3e-9
+
+# Icp at closing against its settled value, and how flat the settled value must be
+ICP_TOLERANCE = 0.01
+ICP_FLAT = 1e-3
+ICP_AFTER = 60e-9
+
+# ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level
+RING_START = 2.5e-9
+DWELL = 3e-9
+
+PORTS = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
+         "INWIN FBCLK W0 W1 W2 W3 W4 W5").split()
 
 
 def bits(value, width):
@@ -58,14 +86,23 @@ class Setup:
     """What the logic would hand the analog at loop closing."""
     n: int
     band: int = 0
-    code: int = CODE_DESIGN
+    code: int = 32
     vtune: float = 0.0
-    kvco: float = KVCO_DESIGN
-    curve: dict = field(default_factory=dict)      # forced level -> ring frequency in the band
+    kvco: float = 0.0
+    curve: dict = field(default_factory=dict)       # forced level -> ring frequency in the band
+    fit: np.ndarray = None                          # f(VTUNE), quadratic through the forced points
+    delay: float = 0.0                              # divider: RINGF edge to FB edge (s)
+    count: int = 0                                  # RINGF cycles per FB cycle, forced run
+    bias: dict = field(default_factory=dict)        # pump path nodes, settled and ramp-corrected
+    filter: dict = field(default_factory=dict)      # filter nodes less VTUNE, from a settled loop
+    static_error: float = 0.0                       # t_FB - t_REF of a settled loop (s)
 
     @property
     def target(self):
         return self.n * F_REF
+
+    def frequency(self, vtune):
+        return float(np.polyval(self.fit, vtune))
 
 
 @dataclass
@@ -73,236 +110,14 @@ class Run:
     log: str
     data: dict
     minutes: float
-    steps_per_cycle: int
 
     @property
     def ms_per_step(self):
         return measure.ms_per_step(self.log)
 
 
-class Loop:
-    """One corner's whole deck, with some blocks swapped for their behavioural views."""
-
-    def __init__(self, behavioural=(), params=None, tag="loop"):
-        unknown = set(behavioural) - set(BLOCKS)
-        if unknown:
-            raise ValueError(f"no behavioural view for {', '.join(sorted(unknown))}")
-        self.corner = spicerun.corner()
-        self.vdd = self.corner["vdd"]
-        self.folder = spicerun.folder()
-        self.behavioural = set(behavioural)
-        self.params = params or {}
-        self.tag = tag
-        self.top = self.folder / f"pll_top_{tag}.spice"
-        self.top.write_text(self.netlist())
-        self.nb = self.pb = None
-
-    def netlist(self):
-        """pll_top with each chosen instance pointing at its behavioural view."""
-        lines = []
-        for line in (ROOT / "spice/pll_top.spice").read_text().splitlines():
-            words = line.split()
-            if words and words[0].upper().startswith("X") and words[-1] in self.behavioural:
-                block = words[-1]
-                line = " ".join(words[:-1] + [f"{block}_beh"] + self.params.get(block, "").split())
-            lines.append(line)
-        return "\n".join(lines) + "\n"
-
-    def includes(self):
-        paths = [f"spice/behavioural/{block}.spice" for block in sorted(self.behavioural)]
-        paths += [path for block, path in LEVELS_ABOVE.items() if block not in self.behavioural]
-        return paths + [str(self.top)]
-
-    def run(self, name, setup, stop, steps, ref=None, rstn=None, cal=None, initial=None, save=()):
-        """A transient of the whole deck; ref and rstn are PWL point lists, cal a forced level."""
-        step = min(1 / setup.target / steps, MAX_STEP)
-        vdd = self.vdd
-        sources = [f"Vvdd VDD 0 PWL(0 0 100p {vdd})",
-                   f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
-                   "Rref refsrc REF 50",
-                   f"Venb EN_BIAS 0 {vdd}", f"Venr EN_RING 0 {vdd}"]
-        pins = {"B": bits(setup.band, 4), "T": bits(setup.code, 6), "N": bits(setup.n, 5),
-                "W": bits(WINDOW_TRIM, 6)}
-        for prefix, word in pins.items():
-            sources += [f"V{prefix}{index} {prefix}{index} 0 {vdd * bit}" for index, bit in enumerate(word)]
-        s1, s0 = LEVELS[cal or "mid"]
-        sources += [f"Vcal CAL 0 {vdd if cal else 0}", "Vpre PRE 0 0",
-                    f"Vs1 S1 0 {vdd * s1}", f"Vs0 S0 0 {vdd * s0}",
-                    f"Vrstn RSTN 0 {pwl(rstn) if rstn else 'DC 0'}"]
-        ports = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
-                 "INWIN FBCLK W0 W1 W2 W3 W4 W5")
-        body = ["* supplies, reference through 50 ohm, the logic's static codes",
-                *sources,
-                f"Xpll {ports} pll_top",
-                f"Cload CKOUT 0 {LOAD}",
-                ".option method=trap rshunt=1e12"]
-        # the run starts from zero supply with no operating point (uic): every node at 0 V but
-        # the preset ones, as at power-up
-        if initial:
-            body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
-
-        def transient(step):
-            return f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"
-
-        vectors = ["v(ref)", "v(fbclk)", "v(ckout)", "v(xpll.vtune)", *save]
-        body += [".control",
-                 "set wr_singlescale", "set wr_vecnames",
-                 "save " + " ".join(vectors + ["i(vvdd)"]),
-                 transient(step),
-                 f"wrdata {name}.txt " + " ".join(vectors + ["i(vvdd)"]),
-                 "rusage all",
-                 "echo bench_run_complete",
-                 ".endc"]
-        text = spicerun.deck(f"pll_top {name}", "\n".join(body), includes=self.includes())
-        start = clock.monotonic()
-        try:
-            log = spicerun.run(text, name, self.folder, minutes=120)
-        except SimulationFailed:
-            # The PFD's dynamic flops can stall the step when REF rises inside the reset pulse
-            # (ff, run B at the delayed edge); the run is then made once more at half the step.
-            if "Timestep too small" not in (self.folder / f"{name}.log").read_text():
-                raise
-            print(f"{name}: time step stalled, run again at {step / 2 * 1e12:.3g} ps", flush=True)
-            text = text.replace(transient(step), transient(step / 2))
-            log = spicerun.run(text, name, self.folder, minutes=120)
-            steps *= 2
-        minutes = (clock.monotonic() - start) / 60
-        data = measure.read_wrdata(self.folder / f"{name}.txt", vectors + ["i(vvdd)"])
-        return Run(log, data, minutes, steps)
-
-    def edges(self, run, vector, after=0.0):
-        found = measure.crossings(run.data["time"], run.data[vector], self.vdd / 2, least=3,
-                                  hysteresis=0.1 * self.vdd)
-        return found[found >= after]
-
-    def frequency(self, run, after, before=None):
-        edges = self.edges(run, "v(ckout)", after)
-        if before is not None:
-            edges = edges[edges <= before]
-        if len(edges) < 4:
-            raise SimulationFailed(f"{len(edges)} output edges after {after * 1e9:.1f} ns: the ring did not run")
-        return (len(edges) - 1) / (edges[-1] - edges[0])
-
-    # ---- presets
-
-    def forced(self, setup, level, cycles=8):
-        """Ring frequency in the setup's band with VTUNE forced and the PFD held in reset."""
-        run = self.run(f"{self.tag}_cal_b{setup.band}_{level}", setup, START + cycles / setup.target * 1.5,
-                       50, cal=level, initial=self.kick())
-        return self.frequency(run, START), run
-
-    def kick(self):
-        """Initial states that the supply ramp would take far too long to reach."""
-        found = {}
-        if "ring" not in self.behavioural:
-            # a ring left balanced by the ramp starts only slowly: push it
-            found.update({"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2})
-        if "bias" not in self.behavioural:
-            # the bias would take over 20 ns to settle under its load: NB and PB start at the
-            # levels of a run of the bias alone. PB's capacitor goes to VDD and carries PB up
-            # with the ramp, so PB starts that much lower.
-            nb, pb = self.bias_levels()
-            found.update({"xpll.nb": nb, "xpll.pb": pb - self.vdd})
-            if "vi" not in self.behavioural:
-                # vi's 160 ns mirror filter starts at NB
-                found["xpll.xvi.nbf"] = nb
-        return found
-
-    def bias_levels(self):
-        if self.nb is None:
-            body = "\n".join([f"Vvdd VDD 0 PWL(0 0 100p {self.vdd})", f"Ven EN 0 {self.vdd}",
-                               "Xbias VDD 0 EN NB PB bias", "Cnb NB 0 {cw}", "Cpb PB 0 {cw}",
-                               ".option method=trap rshunt=1e12", ".control",
-                               f"tran 10p {BIAS_SETTLE:.4g}",
-                               "let nb_end = v(nb)[length(v(nb)) - 1]",
-                               "let pb_end = v(pb)[length(v(pb)) - 1]",
-                               f"meas tran nb_before find v(nb) at={BIAS_SETTLE - 5e-9:.4g}",
-                               "print nb_end pb_end", "echo bench_run_complete", ".endc"])
-            log = spicerun.run(spicerun.deck("bias levels", body), f"{self.tag}_bias", self.folder)
-            nb, pb, before = spicerun.need(spicerun.values(log), "nb_end", "pb_end", "nb_before")
-            if abs(nb - before) > 1e-3:
-                raise SimulationFailed(f"NB still moves {abs(nb - before) * 1e3:.1f} mV in the last 5 ns of the bias run")
-            self.nb, self.pb = nb, pb
-        return self.nb, self.pb
-
-    def presets(self, setup, report=print):
-        """Band by binary search at VMID plus the neighbouring band, then VTUNE and code in it."""
-        seen = {}
-
-        def at_mid(band):
-            if band not in seen:
-                setup.band = band
-                seen[band], _ = self.forced(setup, "mid")
-            return seen[band]
-
-        band = 0
-        for bit in (8, 4, 2, 1):
-            if at_mid(band | bit) >= setup.target:
-                band |= bit
-        candidates = [b for b in (band, band + 1) if b <= 15]
-        setup.band = min(candidates, key=lambda b: abs(at_mid(b) - setup.target))
-        setup.curve = {"mid": at_mid(setup.band)}
-        for level in ("lo", "hi"):
-            setup.curve[level], _ = self.forced(setup, level)
-        volts = np.array([SHARE[level] * self.vdd for level in ("lo", "mid", "hi")])
-        freqs = np.array([setup.curve[level] for level in ("lo", "mid", "hi")])
-        if not freqs[0] <= setup.target <= freqs[2]:
-            raise SimulationFailed(f"band {setup.band} spans {freqs[0] / 1e9:.3f} to {freqs[2] / 1e9:.3f} GHz, "
-                                   f"not {setup.target / 1e9:.3f} GHz")
-        fit = np.polyfit(volts, freqs, 2)
-        roots = [r.real for r in np.roots(fit - [0, 0, setup.target]) if abs(r.imag) < 1e-12]
-        inside = [r for r in roots if volts[0] <= r <= volts[2]]
-        if not inside:
-            raise SimulationFailed(f"no VTUNE in band {setup.band} for {setup.target / 1e9:.3f} GHz")
-        setup.vtune = inside[0]
-        setup.kvco = float(np.polyval(np.polyder(fit), setup.vtune))
-        setup.code = int(min(60, max(15, round(CODE_DESIGN * KVCO_DESIGN / setup.kvco))))
-        report(f"band {setup.band}: " + ", ".join(f"{k} {v / 1e9:.4f} GHz" for k, v in setup.curve.items())
-               + f"; VTUNE {setup.vtune:.4f} V, Kvco {setup.kvco / 1e9:.3f} GHz/V, code {setup.code}")
-        return setup
-
-    def filter_state(self, vtune):
-        return {"xpll.cpout": vtune, "xpll.c1n": vtune, "xpll.vctrl": vtune, "xpll.vtune": vtune}
-
-    def aligned(self, setup, report=print, tries=5, tolerance=5e-5):
-        """Open loop at the preset VTUNE (PFD in reset): refine VTUNE and find the FB edges."""
-        for attempt in range(tries):
-            initial = {**self.filter_state(setup.vtune), **self.kick()}
-            run = self.run(f"{self.tag}_open_{attempt}", setup, START + 3 * T_REF, 50, initial=initial)
-            fb = self.edges(run, "v(fbclk)", START)
-            if len(fb) < 3:
-                raise SimulationFailed(f"{len(fb)} FB edges in the open-loop run")
-            # the frequency that counts is the one the loop closes on, about FB's second edge
-            frequency = self.frequency(run, fb[1] - T_REF / 2, fb[1] + T_REF)
-            error = frequency / setup.target - 1
-            report(f"open loop at VTUNE {setup.vtune:.5f} V: {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
-            self.last = run
-            if abs(error) < tolerance:
-                return fb
-            # secant steps once two open-loop points are known
-            slope = setup.kvco
-            if attempt and setup.vtune != last[0]:
-                slope = (frequency - last[1]) / (setup.vtune - last[0])
-            last = (setup.vtune, frequency)
-            setup.vtune -= (frequency - setup.target) / slope
-        raise SimulationFailed(f"the open-loop frequency stays {error * 1e6:+.0f} ppm off after {tries} tries")
-
-    def closed(self, setup, name, cycles, steps, fb, step_at=None, step=50e-12, offset=0.0, report=print):
-        """Loop closed from the presets at the second FB edge, where t_FB - t_REF starts at offset;
-        REF delayed by step from cycle step_at."""
-        if len(fb) < 2:
-            raise SimulationFailed("fewer than two FB edges in the open-loop run")
-        first = fb[1] - offset
-        edges = [first + k * T_REF + (step if step_at is not None and k >= step_at else 0.0)
-                 for k in range(cycles + 1)]
-        ref = reference(edges, self.vdd)
-        release = first - T_REF / 2
-        rstn = [(0, 0), (release, 0), (release + 20e-12, self.vdd)]
-        initial = {**self.filter_state(setup.vtune), **self.kick()}
-        stop = edges[-1] + T_REF / 4
-        run = self.run(name, setup, stop, steps, ref=ref, rstn=rstn, initial=initial)
-        report(f"{name}: {cycles} reference cycles, {run.ms_per_step:.3f} ms a step, {run.minutes:.2f} minutes")
-        return run
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
 
 
 def reference(edges, vdd, width=T_REF / 2, rise=20e-12):
@@ -314,16 +129,414 @@ def reference(edges, vdd, width=T_REF / 2, rise=20e-12):
     return points
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+def logic_level(changes, vdd, rise=20e-12):
+    """A logic output that takes each (time, bit) in turn, the first at time 0."""
+    points = [(0.0, vdd * changes[0][1])]
+    for time, bit in changes[1:]:
+        points += [(time - rise / 2, points[-1][1]), (time + rise / 2, vdd * bit)]
+    return points
 
 
-def power_mw(loop, run, ref_edges, cycles):
+class Corner:
+    """The IP at one corner, as decks of some or all of its blocks."""
+
+    def __init__(self, tag):
+        self.corner = spicerun.corner()
+        self.vdd = self.corner["vdd"]
+        self.folder = spicerun.folder()
+        self.tag = tag
+        self.source = (ROOT / "spice/pll_top.spice").read_text().splitlines()
+        self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"}
+        self.minutes = 0.0
+
+    def blocks(self, kind):
+        return {"whole": self.every,
+                "pump": self.every - {"pfd", "pwd", *OSCILLATOR},
+                "osc": {"bias", "vforce", "vi", *OSCILLATOR},
+                "settling": self.every - {"vi", *OSCILLATOR}}[kind]
+
+    def top(self, kind, inside=()):
+        """pll_top with the deck's blocks only; lines in inside are added to the subcircuit."""
+        keep = self.blocks(kind)
+        lines = []
+        for line in self.source:
+            words = line.split()
+            if words and words[0][:1].upper() == "X" and words[-1] not in keep:
+                continue
+            if words and words[0].lower() == ".ends":
+                lines += list(inside)
+            lines.append(line)
+        path = self.folder / f"pll_top_{self.tag}_{kind}.spice"
+        path.write_text("\n".join(lines) + "\n")
+        includes = ["benches/logic_out.spice"]
+        includes += [path_above for block, path_above in LEVELS_ABOVE.items() if block in keep]
+        return includes + [str(path)]
+
+    def harness(self, setup, ref=None, rstn=None, levels=None, ring_enable=None):
+        """Supply ramp, REF through 50 ohm, and every code through the logic's output stage."""
+        vdd = self.vdd
+        pins = {f"B{i}": bit for i, bit in enumerate(bits(setup.band, 4))}
+        pins.update({f"T{i}": bit for i, bit in enumerate(bits(setup.code, 6))})
+        pins.update({f"N{i}": bit for i, bit in enumerate(bits(setup.n, 5))})
+        pins.update({f"W{i}": bit for i, bit in enumerate(bits(WINDOW_TRIM, 6))})
+        pins.update({"CAL": int(bool(levels)), "PRE": 0})
+        moving = {"RSTN": rstn or [(0.0, 0)],
+                  "S1": [(time, LEVELS[level][0]) for time, level in levels or [(0.0, "mid")]],
+                  "S0": [(time, LEVELS[level][1]) for time, level in levels or [(0.0, "mid")]]}
+        enable = logic_level([(0.0, 0), (ring_enable, 1)], vdd) if ring_enable else [(0.0, 0.0), (RAMP, vdd)]
+        body = [f"Vvdd VDD 0 PWL(0 0 {RAMP:.3g} {vdd})",
+                f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
+                "Rref refsrc REF 50",
+                "* the logic's output stage: one for each band bit, which the ring couples into, one",
+                "* for each bit that moves, and one at each level for the other static bits",
+                "Xdhi VDD 0 VDD HI logic_out",
+                "Xdlo VDD 0 0 LO logic_out",
+                f"Venb EN_BIAS 0 PWL(0 0 {RAMP:.3g} {vdd})",
+                f"Venr EN_RING 0 {pwl(enable)}"]
+        nets = {}
+        for pin, bit in pins.items():
+            if pin.startswith("B"):
+                body.append(f"Xd{pin.lower()} VDD 0 {'VDD' if bit else '0'} {pin} logic_out")
+            else:
+                nets[pin] = "HI" if bit else "LO"
+        for pin, changes in moving.items():
+            if len({bit for _, bit in changes}) == 1:
+                nets[pin] = "HI" if changes[0][1] else "LO"
+                continue
+            body += [f"Vl{pin.lower()} {pin.lower()}_logic 0 {pwl(logic_level(changes, vdd))}",
+                     f"Xd{pin.lower()} VDD 0 {pin.lower()}_logic {pin} logic_out"]
+        body += [f"Xpll {' '.join(nets.get(port, port) for port in PORTS)} pll_top",
+                 f"Cload CKOUT 0 {LOAD}",
+                 ".option method=trap rshunt=1e12"]
+        return body
+
+    def simulate(self, name, title, body, includes, behavioural=""):
+        text = spicerun.deck(title, behavioural + "\n" + "\n".join(body), includes=includes)
+        started = clock.monotonic()
+        log = spicerun.run(text, name, self.folder, minutes=90)
+        taken = (clock.monotonic() - started) / 60
+        self.minutes += taken
+        return log, taken
+
+    def run(self, name, kind, setup, stop, step, initial=None, ref=None, rstn=None, levels=None,
+            save=(), behavioural="", inside=()):
+        """A transient of one deck from the supply ramp with no operating point (uic)."""
+        body = self.harness(setup, ref=ref, rstn=rstn, levels=levels)
+        if initial:
+            body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+        vectors = ["v(ref)", "v(fbclk)", "v(xpll.vtune)", "i(vvdd)", *save]
+        if "outbuf" in self.blocks(kind):
+            vectors.append("v(ckout)")
+        body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                 "save " + " ".join(vectors),
+                 f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+                 f"wrdata {name}.txt " + " ".join(vectors),
+                 "rusage all", "echo bench_run_complete", ".endc"]
+        log, taken = self.simulate(name, f"pll_top {name}", body, self.top(kind, inside), behavioural)
+        data = measure.read_wrdata(self.folder / f"{name}.txt", vectors)
+        return Run(log, data, taken)
+
+    def edges(self, run, vector, after=0.0, least=3):
+        found = measure.crossings(run.data["time"], run.data[vector], self.vdd / 2, least=least,
+                                  hysteresis=0.1 * self.vdd)
+        return found[found >= after]
+
+    # ---- the pump path: every block but the ring and what it drives
+
+    def window(self, name, setup, stop, initial=None, inside=(), ring_enable=None, up=False):
+        """A pump-path run from the supply ramp that writes every node. The pump's switches are driven
+        as the PFD drives them in reset, or with UP on."""
+        body = self.harness(setup, ring_enable=ring_enable)
+        body.append(pace())
+        if initial:
+            body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+        body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save all",
+                 f"tran 20p {stop:.6g} 0 0.2n uic",
+                 f"wrdata {name}.txt all", "rusage all", "echo bench_run_complete", ".endc"]
+        switches = (("UP", up), ("UPB", not up), ("DN", False), ("DNB", True))
+        # vi's output into a load that stands in for the ring
+        inside = [*inside, "Rring IRING VSS 500", "Cringload IRING VSS 1p"]
+        inside += [f"Xd{net} VDD VSS {'VDD' if high else 'VSS'} {net} logic_out" for net, high in switches]
+        self.simulate(name, f"pump path {name}", body, self.top("pump", inside))
+        return read_all(self.folder / f"{name}.txt")
+
+    def pump_path(self, setup, start=None, report=print):
+        """Presets of the pump path (bias, iref, pfd, cp, cpamp, pwd, lf, vforce, vi): its nodes
+        once settled from the supply ramp, the filter held at setup.vtune by its own charge and the
+        PFD in reset; then each node that the ramp carries along is lowered by what it gains."""
+        filter_start = {f"xpll.{node}": setup.vtune for node in FILTER}
+        # vi's mirror filter (RF CF, 160 ns at tt) is the slowest node; from earlier presets only the
+        # pump's own nodes move, and a shorter run serves
+        if start:
+            time, found = self.window(f"{self.tag}_pump_settle_again", setup, PUMP_AGAIN, {**start, **filter_start},
+)
+        else:
+            length = PUMP_RUN * self.corner["rscale"] * self.corner["cscale"]
+            time, found = self.window(f"{self.tag}_pump_settle", setup, length, filter_start,
+                                      ring_enable=RING_ENABLE)
+        late = time >= time[-1] - SETTLE_WINDOW
+        own = {node: values for node, values in found.items()
+               if local(node) not in FILTER and local(node) not in RING_NETS}
+        moving = {node: float(np.ptp(values[late])) for node, values in own.items()
+                  if node.count(".") == 1 or node.split(".")[1] in BIASED or node in BIASED}
+        worst = max(moving, key=moving.get)
+        report(f"pump path: {len(own)} nodes, largest move over the last {SETTLE_WINDOW * 1e9:.0f} ns of "
+               f"{time[-1] * 1e9:.0f} ns {moving[worst] * 1e3:.3f} mV ({worst})")
+        if moving[worst] > SETTLED:
+            raise SimulationFailed(f"the pump path has not settled: {worst} moves {moving[worst] * 1e3:.2f} mV "
+                                   f"over the last {SETTLE_WINDOW * 1e9:.0f} ns")
+        settled = {node: float(values[-1]) for node, values in own.items()}
+
+        # what the ramp does to nodes started at their settled levels
+        time, found = self.window(f"{self.tag}_pump_kick", setup, KICK_AT + 0.2e-9, {**settled, **filter_start})
+        at = np.searchsorted(time, KICK_AT)
+        kicks = {node: float(found[node][at]) - value for node, value in settled.items() if node in found}
+        kicked = {node: kick for node, kick in kicks.items() if abs(kick) > KICKED}
+        report(f"pump path: {len(kicked)} nodes carried by the ramp, "
+               + ", ".join(f"{node} {kick * 1e3:+.0f} mV" for node, kick in sorted(kicked.items())))
+        return {node: value - kicked.get(node, 0.0) for node, value in settled.items()}
+
+    def pump_at_closing(self, setup, closing, report=print):
+        """Icp at the loop's closing time against its settled value, from the same presets and
+        start: the pump's output held at setup.vtune and UP on from the start."""
+        name = f"{self.tag}_pump_check"
+        hold = [f"Vhold CPOUT 0 {setup.vtune:.6g}"]
+        filter_start = {f"xpll.{node}": setup.vtune for node in FILTER}
+        stop = closing + ICP_AFTER
+        time, found = self.window(name, setup, stop, {**setup.bias, **filter_start}, inside=hold, up=True)
+        current = np.abs(found["v.xpll.vhold#branch"])
+        at_closing = float(np.interp(closing, time, current))
+        settled = float(current[-1])
+        flat = float(np.ptp(current[time >= stop - SETTLE_WINDOW])) / abs(settled)
+        report(f"pump check: Icp {at_closing * 1e6:.3f} uA at closing ({closing * 1e9:.1f} ns), "
+               f"{settled * 1e6:.3f} uA settled at {stop * 1e9:.0f} ns, moving {flat * 100:.3f}% over the last "
+               f"{SETTLE_WINDOW * 1e9:.0f} ns")
+        if flat > ICP_FLAT:
+            raise SimulationFailed(f"Icp still moves {flat * 100:.2f}% at the end of the pump check")
+        return 100 * (at_closing / settled)
+
+    # ---- the oscillator path: bias, vforce, vi, ring, lvlbuf, div and outbuf
+
+    def ring_start(self, setup):
+        """Initial states: the pump path's settled nodes where the deck has them, and a push for
+        the ring, which the ramp leaves balanced."""
+        return {"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2}
+
+    def forced(self, setup, levels, cycles=8):
+        """Ring frequency at each forced level in turn, the PFD held in reset; with three levels, also
+        the divider's count and its delay from RINGF to FB."""
+        times = [0.0] + [RING_START + k * DWELL for k in range(1, len(levels))]
+        stop = RING_START + len(levels) * DWELL if len(levels) > 1 else RING_START + 1.5 * cycles / setup.target
+        step = min(1 / setup.target / 50, MAX_STEP)
+        name = f"{self.tag}_forced_b{setup.band}_{'_'.join(levels)}"
+        initial = {node: value for node, value in setup.bias.items()
+                   if node.startswith(("xpll.xbias.", "xpll.xvi.")) or node in ("xpll.nb", "xpll.pb")}
+        initial.update(self.ring_start(setup))
+        run = self.run(name, "osc", setup, stop, step, initial=initial, levels=list(zip(times, levels)),
+                       save=["v(xpll.ringf)"])
+        out = self.edges(run, "v(ckout)")
+        found = {}
+        for index, level in enumerate(levels):
+            end = times[index + 1] if index + 1 < len(levels) else stop
+            inside = out[(out > end - 1.5 * cycles / setup.target) & (out <= end)]
+            inside = inside[-(cycles + 1):]
+            if len(inside) < cycles + 1:
+                raise SimulationFailed(f"{name}: {len(inside)} output edges at {level}, {cycles + 1} needed")
+            found[level] = cycles / (inside[-1] - inside[0])
+        if len(levels) > 1:
+            ringf = self.edges(run, "v(xpll.ringf)")
+            fb = self.edges(run, "v(fbclk)", RING_START, least=2)
+            counts = {int(np.sum((ringf > a) & (ringf <= b))) for a, b in zip(fb[:-1], fb[1:])}
+            if len(counts) != 1:
+                raise SimulationFailed(f"{name}: the divider counts {sorted(counts)} ring cycles between FB edges")
+            setup.count = counts.pop()
+            before = ringf[np.searchsorted(ringf, fb[-1]) - 1]
+            setup.delay = float(fb[-1] - before)
+        return found
+
+    def presets(self, setup, report=print):
+        """Band by binary search at VMID plus the neighbouring band, then the tuning curve in it, the
+        pump code by the trim's rule and VTUNE for the target frequency."""
+        seen = {}
+
+        def at_mid(band):
+            if band not in seen:
+                setup.band = band
+                seen[band] = self.forced(setup, ["mid"])["mid"]
+            return seen[band]
+
+        band = 0
+        for bit in (8, 4, 2, 1):
+            if at_mid(band | bit) >= setup.target:
+                band |= bit
+        candidates = [b for b in (band, band + 1) if b <= 15]
+        setup.band = min(candidates, key=lambda b: abs(at_mid(b) - setup.target))
+        setup.curve = self.forced(setup, ["lo", "mid", "hi"])
+        if setup.count != setup.n:
+            raise SimulationFailed(f"the divider counts {setup.count} ring cycles for N = {setup.n}")
+        code = trim.pump_code(setup.curve["lo"], setup.curve["hi"], setup.n)
+        if code is None:
+            raise SimulationFailed(f"the trim's code for band {setup.band} falls outside "
+                                   f"{trim.CODE_MIN}..{trim.CODE_MAX} (CAL_FAIL)")
+        setup.code = code
+        volts = np.array([SHARE[level] * self.vdd for level in ("lo", "mid", "hi")])
+        freqs = np.array([setup.curve[level] for level in ("lo", "mid", "hi")])
+        if not freqs[0] <= setup.target <= freqs[2]:
+            raise SimulationFailed(f"band {setup.band} spans {freqs[0] / 1e9:.3f} to {freqs[2] / 1e9:.3f} GHz, "
+                                   f"not {setup.target / 1e9:.3f} GHz")
+        setup.fit = np.polyfit(volts, freqs, 2)
+        roots = [r.real for r in np.roots(setup.fit - [0, 0, setup.target]) if abs(r.imag) < 1e-12]
+        inside = [r for r in roots if volts[0] <= r <= volts[2]]
+        if not inside:
+            raise SimulationFailed(f"no VTUNE in band {setup.band} for {setup.target / 1e9:.3f} GHz")
+        setup.vtune = inside[0]
+        setup.kvco = float(np.polyval(np.polyder(setup.fit), setup.vtune))
+        report(f"band {setup.band}: " + ", ".join(f"{k} {v / 1e9:.4f} GHz" for k, v in setup.curve.items())
+               + f"; VTUNE {setup.vtune:.4f} V, Kvco {setup.kvco / 1e9:.3f} GHz/V, code {setup.code}, "
+               f"divider {setup.count} cycles, delay {setup.delay * 1e12:.1f} ps")
+        return setup
+
+    # ---- the settling run: the oscillator fitted, every other block on transistors
+
+    def fitted(self, setup):
+        """The instance of the fitted oscillator, from this corner's forced runs."""
+        a2, a1, a0 = setup.fit
+        edge = 20e-12 * setup.target / 2.2
+        return (f"Xosc VDD VSS VTUNE FBCLK osc_fitted f0={setup.target:.9g} a2={a2:.9g} a1={a1:.9g} a0={a0:.9g} "
+                f"n={setup.count} delay={setup.delay:.6g} edge={edge:.4g}")
+
+    def settling(self, setup, after, cycles, step_at, step, report=print):
+        """REF edges on the fitted FB edges from the first after `after`, REF late by step from cycle
+        step_at on. Returns the run and its REF and FB edges."""
+        period = setup.count / setup.target
+        first = setup.delay + period / 2
+        closing = first + np.ceil((after - first) / period) * period
+        edges = [closing + k * T_REF + (step if k >= step_at else 0.0) for k in range(cycles + 1)]
+        rstn = [(0.0, 0), (closing - T_REF / 2, 1)]
+        initial = {**setup.bias, **{f"xpll.{node}": setup.vtune for node in FILTER}}
+        name = f"{self.tag}_settling"
+        body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn)
+        body += [pace(), ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+        vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
+        stop = edges[-1] + T_REF / 4
+        body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                 "save " + " ".join(vectors),
+                 f"tran 1p {stop:.6g} 0 {SETTLING_STEP:.4g} uic",
+                 f"wrdata {name}.txt " + " ".join(vectors),
+                 "rusage all", "echo bench_run_complete", ".endc"]
+        includes = self.top("settling", [self.fitted(setup)]) + ["spice/behavioural/osc.spice"]
+        log, taken = self.simulate(name, f"settling run {name}", body, includes)
+        run = Run(log, measure.read_wrdata(self.folder / f"{name}.txt", vectors), taken)
+        ref = self.edges(run, "v(ref)")
+        fb = self.edges(run, "v(fbclk)")
+        report(f"settling run: {cycles} reference cycles from {closing * 1e9:.3f} ns, REF {step * 1e12:.0f} ps late "
+               f"from cycle {step_at}, {run.ms_per_step:.3f} ms a step, {taken:.2f} minutes")
+
+        # the filter's state just before the last REF edge, as offsets from VTUNE
+        at = ref[-1] - 0.1e-9
+        level = {node: float(np.interp(at, run.data["time"], run.data[f"v(xpll.{node})"])) for node in FILTER}
+        setup.filter = {node: value - level["vtune"] for node, value in level.items()}
+        report("settled filter: VTUNE {:.5f} V, ".format(level["vtune"])
+               + ", ".join(f"{node} {offset * 1e3:+.3f} mV" for node, offset in setup.filter.items() if node != "vtune"))
+        return run, ref, fb
+
+    # ---- the whole deck
+
+    def whole_start(self, setup, vtune):
+        """Initial states of the whole deck: the pump path's presets, the filter at vtune with the
+        offsets of a settled loop, and the ring's push."""
+        state = dict(setup.bias)
+        state.update({f"xpll.{node}": vtune + setup.filter.get(node, 0.0) for node in FILTER})
+        state.update(self.ring_start(setup))
+        return state
+
+    def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6):
+        """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`: refine VTUNE
+        until the ring runs within tolerance of the target there. Returns the FB edge at which the
+        loop will close, moved by the last correction as the ring's phase moves."""
+        step = min(1 / setup.target / steps, MAX_STEP)
+        for attempt in range(tries):
+            name = f"{self.tag}_open_{attempt}"
+            run = self.run(name, "whole", setup, after + T_REF + 0.2e-9, step,
+                           initial=self.whole_start(setup, setup.vtune))
+            fb = self.edges(run, "v(fbclk)", after, least=1)
+            if not len(fb):
+                raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
+            closing = float(fb[0])
+            out = self.edges(run, "v(ckout)")
+            counted = out[(out >= RING_START) & (out <= closing)]
+            frequency = (len(counted) - 1) / (counted[-1] - counted[0])
+            error = frequency / setup.target - 1
+            report(f"open loop at VTUNE {setup.vtune:.6f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
+                   f"up to FB at {closing * 1e9:.3f} ns")
+            if abs(error) < tolerance:
+                return closing
+            # the ring's phase at closing moves with the frequency from where it starts counting
+            change = -(frequency - setup.target) / setup.kvco
+            setup.vtune += change
+            closing += error * (closing - RING_START)
+            if attempt == tries - 1 or abs(error) < 10 * tolerance:
+                return closing
+        return closing
+
+    def closed(self, name, setup, closing, cycles, steps, steps_at=(), report=print, save=()):
+        """The whole deck in lock from the presets: REF's first edge at closing less the static error,
+        RSTN released half a cycle before it; steps_at is a list of (cycle, delay) for REF."""
+        first = closing - setup.static_error
+        edges = []
+        for k in range(cycles + 1):
+            delay = sum(step for at, step in steps_at if k >= at)
+            edges.append(first + k * T_REF + delay)
+        release = first - T_REF / 2
+        rstn = [(0.0, 0), (release, 1)]
+        stop = edges[-1] + T_REF / 4
+        step = min(1 / setup.target / steps, MAX_STEP)
+        run = self.run(name, "whole", setup, stop, step, initial=self.whole_start(setup, setup.vtune),
+                       ref=reference(edges, self.vdd), rstn=rstn, save=save)
+        report(f"{name}: {cycles} reference cycles from {first * 1e9:.3f} ns, {run.ms_per_step:.3f} ms a step, "
+               f"{run.minutes:.2f} minutes")
+        return run
+
+
+def pace():
+    """Trap stalls at long steps through the supply ramp ("timestep too small"): a source's
+    breakpoints keep the steps to 2 ps there."""
+    points = " ".join(f"{k * 2}p 0" for k in range(PACED))
+    return f"Vpace pace 0 PWL({points})\nRpace pace 0 1k"
+
+
+def local(node):
+    return node.rsplit(".", 1)[-1]
+
+
+def read_all(path):
+    """Every column of a wrdata file written with 'all': the time and each xpll node or branch."""
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise SimulationFailed(f"{path}: no header of vector names")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationFailed(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 2:
+        raise SimulationFailed(f"{path}: rows do not match the header")
+    found = {}
+    for index, word in enumerate(header):
+        name = measure.waveform.vector_name(word)
+        if name.startswith("xpll.") and "#" not in name:
+            found[name] = table[:, index]
+        elif name.startswith("v.xpll.") and name.endswith("#branch"):
+            found[name] = table[:, index]
+    return table[:, 0], found
+
+
+def power_mw(vdd, run, ref_edges, cycles):
     """Average supply power over the last whole reference cycles."""
     if len(ref_edges) < cycles + 1:
         raise SimulationFailed(f"{len(ref_edges)} REF edges, {cycles + 1} needed")
     start, stop = ref_edges[-(cycles + 1)], ref_edges[-1]
     time, current = run.data["time"], run.data["i(vvdd)"]
     inside = (time >= start) & (time <= stop)
-    energy = -loop.vdd * np.trapezoid(current[inside], time[inside])
+    energy = -vdd * np.trapezoid(current[inside], time[inside])
     return 1e3 * energy / (time[inside][-1] - time[inside][0])

@@ -2,25 +2,35 @@
 """Power bench: the whole IP locked at 6.0 GHz (N = 24), average supply power."""
 
 import spicerun
-from spicerun import report
+from spicerun import SimulationFailed, report
 
 import pllrun
-from pllrun import Loop, Setup
+from pllrun import ICP_TOLERANCE, Corner, Setup
 
 N = 24
-CYCLES = 6          # two to settle from closing, then four averaged
+CLOSE_AFTER = 6e-9
+CYCLES = 4          # one to settle from closing, then three averaged
+STEPS = 50
 
 
 def main():
-    loop = Loop(tag="power")
-    setup = loop.presets(Setup(n=N), report=print)
-    fb = loop.aligned(setup, report=print, tolerance=1e-3)
-    run = loop.closed(setup, "power", CYCLES, 50, fb, report=print)
-    ref = loop.edges(run, "v(ref)")
-    report("total_mw", pllrun.power_mw(loop, run, ref, CYCLES - 2), 4)
+    corner = Corner("power")
+    setup = Setup(n=N, vtune=corner.vdd / 2)
+    setup.bias = corner.pump_path(setup)
+    corner.presets(setup)
+    setup.bias = corner.pump_path(setup, start=setup.bias)
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, tries=1)
+    share = corner.pump_at_closing(setup, closing)
+    if abs(share - 100) > 100 * ICP_TOLERANCE:
+        raise SimulationFailed(f"Icp at closing is {share:.2f}% of its settled value")
+    run = corner.closed("power", setup, closing, CYCLES, STEPS)
+    ref = corner.edges(run, "v(ref)")
+    report("total_mw", pllrun.power_mw(corner.vdd, run, ref, CYCLES - 1), 4)
     report("band", setup.band)
+    report("code", setup.code)
+    report("icp_closing_pct", share, 5)
     report("ms_per_step", run.ms_per_step, 4)
-    report("minutes", run.minutes, 4)
+    report("simulated_minutes", corner.minutes, 4)
 
 
 if __name__ == "__main__":

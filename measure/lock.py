@@ -57,3 +57,37 @@ def increasing(edges, name):
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError(f"{name}: edge times do not increase")
     return edges
+
+
+def drift(ref, fb, cycles=10, group=4):
+    """Mean phase error over the last group REF edges of the last cycles reference cycles, less the
+    mean over the first group; positive when FB falls further behind REF."""
+    window = judged(ref, fb, cycles)
+    if 2 * group > len(window):
+        raise MeasurementError(f"{len(window)} REF edges, {2 * group} needed for two groups of {group}")
+    _, errors = phase_errors(window, fb)
+    return float(np.mean(errors[-group:]) - np.mean(errors[:group]))
+
+
+def correction(ref, fb, at, after=2):
+    """The phase error after REF edges past the REF edge at time at, less the error at that edge.
+
+    After REF is made late by a step, FB leads by the step at that edge, so a loop that corrects
+    with the right sign gives a positive value.
+    """
+    times, errors = phase_errors(ref, fb)
+    index = int(np.argmin(np.abs(times - at)))
+    if abs(times[index] - at) > 5e-12:
+        raise MeasurementError(f"no REF edge at {at * 1e9:.4f} ns inside FB's record")
+    if index + after >= len(times):
+        raise MeasurementError(f"{len(times) - index - 1} REF edges after the one at {at * 1e9:.4f} ns, {after} needed")
+    return float(errors[index + after] - errors[index])
+
+
+def counts(fb, ring):
+    """Ring rising edges in each interval between two consecutive FB rising edges."""
+    fb = increasing(fb, "FB")
+    ring = increasing(ring, "the ring")
+    if ring[0] > fb[0] or ring[-1] < fb[-1]:
+        raise MeasurementError("the ring's record does not cover FB's")
+    return np.diff(np.searchsorted(ring, fb, side="right"))
