@@ -21,7 +21,8 @@ STEP_AT = 4
 STEP = 50e-12
 SETTLED_CYCLES = 16
 
-# locked run: one cycle from closing, ten judged, then REF 20 ps late and two cycles of correction
+# locked run: one cycle from closing, ten judged, then REF 20 ps late and two cycles after it; the
+# correction is read one cycle on, since the last REF edge has no FB edge after it
 JUDGED = 10
 GROUP = 4
 SMALL_STEP = 20e-12
@@ -96,7 +97,7 @@ def main():
     judged = ref[1:2 + JUDGED]
     inside = out[out <= judged[-1] + 1e-12]
     drift = measure.drift(judged, fb, JUDGED, GROUP)
-    first_error = measure.phase_errors(judged[:1], fb)[1][0]
+    first_error = measure.phase_errors(judged, fb)[1][0]
     note(f"locked run: first judged phase error {first_error * 1e12:.3f} ps against the settling run's static "
          f"{setup.static_error * 1e12:.3f} ps; drift {drift * 1e12:+.3f} ps over {JUDGED} cycles")
     report("drift_ps", abs(drift) * 1e12, 4)
@@ -110,7 +111,7 @@ def main():
     found = measure.counts(closed, out)
     worst = int(found[np.argmax(np.abs(found - N))])
     report("fb_count", worst)
-    correction = measure.correction(ref, fb, ref[step_at], AFTER_STEP)
+    correction = measure.correction(ref, fb, ref[step_at], AFTER_STEP - 1)
     report("step_correction_ps", correction * 1e12, 4)
     time, vtune = run.data["time"], run.data["v(xpll.vtune)"]
     ahead = (time >= ref[step_at - 1]) & (time < ref[step_at])

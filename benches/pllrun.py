@@ -56,8 +56,11 @@ SETTLED = 0.3e-3
 KICKED = 2e-3
 PACED = 500
 
-# longest step of the settling run, where no ring cycle is resolved
+# longest step of the settling run, where no ring cycle is resolved, and its breakpoints about
+# each REF edge
 SETTLING_STEP = 50e-12
+EDGE_WINDOW = (-60e-12, 140e-12)
+WINDOW_STEP = 6e-12
 
 # the blocks and nodes that must have settled before the loop closes; the logic's own nodes (pfd,
 # pwd), vforce's idle switches and vi's enable delay are preset from the same run but not judged
@@ -318,9 +321,12 @@ class Corner:
     # ---- the oscillator path: bias, vforce, vi, ring, lvlbuf, div and outbuf
 
     def ring_start(self, setup):
-        """Initial states: the pump path's settled nodes where the deck has them, and a push for
-        the ring, which the ramp leaves balanced."""
-        return {"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2}
+        """A push for the ring, which the ramp leaves balanced, and the band bits at their levels: the
+        logic's output stage takes some nanoseconds to charge the band loads, which in the chip
+        have been driven since the band search."""
+        start = {"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2}
+        start.update({f"b{index}": self.vdd * bit for index, bit in enumerate(bits(setup.band, 4))})
+        return start
 
     def forced(self, setup, levels, cycles=8):
         """Ring frequency at each forced level in turn, the PFD held in reset; with three levels, also
@@ -416,7 +422,16 @@ class Corner:
         initial = {**setup.bias, **{f"xpll.{node}": setup.vtune for node in FILTER}}
         name = f"{self.tag}_settling"
         body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn)
-        body += [pace(), ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+        # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
+        # the steps are long between edges here: breakpoints keep them short about every edge.
+        fb_fall = (setup.count / 2 - 1) / setup.target
+        windows = [(closing - T_REF / 2 - 20e-12, closing - T_REF / 2 + 80e-12)]
+        for edge in edges:
+            windows += [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]),
+                        (edge + fb_fall - 60e-12, edge + fb_fall + 60e-12),
+                        (edge + T_REF / 2 - 40e-12, edge + T_REF / 2 + 40e-12)]
+        body += [pace(windows, WINDOW_STEP), ".option rshunt=1e9",
+                 ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
         vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
         stop = edges[-1] + T_REF / 4
         body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -498,11 +513,14 @@ class Corner:
         return run
 
 
-def pace():
+def pace(windows=(), step=2e-12):
     """Trap stalls at long steps through the supply ramp ("timestep too small"): a source's
-    breakpoints keep the steps to 2 ps there."""
-    points = " ".join(f"{k * 2}p 0" for k in range(PACED))
-    return f"Vpace pace 0 PWL({points})\nRpace pace 0 1k"
+    breakpoints keep the steps to 2 ps there, and to step inside each window given."""
+    times = {round(k * 2e-12, 15) for k in range(1, PACED)}
+    for start, stop in windows:
+        times.update(round(t, 15) for t in np.arange(start, stop, step) if t > 0)
+    points = " ".join(f"{t:.6e} 0" for t in sorted(times))
+    return f"Vpace pace 0 PWL(0 0 {points})\nRpace pace 0 1k"
 
 
 def local(node):
