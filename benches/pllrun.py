@@ -46,11 +46,12 @@ LEVELS_ABOVE = {"ring": "spice/ring.spice", "div": "spice/div.spice"}
 # The pump path settles from the supply ramp with the ring enabled 32 reference cycles after the
 # bias, as the sequencer does it. A node has settled when it moves less than SETTLED over the last
 # SETTLE_WINDOW.
-PUMP_RUN = 1.6e-6
+PUMP_RUN = 600e-9
+BIAS_RUN = 100e-9
 PUMP_AGAIN = 200e-9
 RING_ENABLE = 128e-9
 SETTLE_WINDOW = 20e-9
-SETTLED = 0.3e-3
+SETTLED = 0.05e-3
 
 # a preset node that the supply ramp carries along (a capacitor to VDD) starts that much lower
 KICKED = 2e-3
@@ -268,14 +269,17 @@ class Corner:
         once settled from the supply ramp, the filter held at setup.vtune by its own charge and the
         PFD in reset; then each node that the ramp carries along is lowered by what it gains."""
         filter_start = {f"xpll.{node}": setup.vtune for node in FILTER}
-        # vi's mirror filter (RF CF, 160 ns at tt) is the slowest node; from earlier presets only the
-        # pump's own nodes move, and a shorter run serves
         if start:
-            time, found = self.window(f"{self.tag}_pump_settle_again", setup, PUMP_AGAIN, {**start, **filter_start},
-)
+            # from earlier presets only the pump's own nodes move, and a shorter run serves
+            time, found = self.window(f"{self.tag}_pump_settle_again", setup, PUMP_AGAIN, {**start, **filter_start})
         else:
+            # The bias starts from its own settled levels: its start-up edge under a long step stalls
+            # the run. vi's mirror filter (RF CF, 160 ns at tt) starts at NB, where it settles, since
+            # the bypass that fills it in the chip leaves a millivolt of its own charge behind.
             length = PUMP_RUN * self.corner["rscale"] * self.corner["cscale"]
-            time, found = self.window(f"{self.tag}_pump_settle", setup, length, filter_start,
+            bias = self.bias_start(setup)
+            initial = {**bias, **filter_start, "xpll.xvi.nbf": bias["xpll.nb"] + self.bias_kick["xpll.nb"]}
+            time, found = self.window(f"{self.tag}_pump_settle", setup, length, initial,
                                       ring_enable=RING_ENABLE)
         late = time >= time[-1] - SETTLE_WINDOW
         own = {node: values for node, values in found.items()
@@ -298,6 +302,30 @@ class Corner:
         report(f"pump path: {len(kicked)} nodes carried by the ramp, "
                + ", ".join(f"{node} {kick * 1e3:+.0f} mV" for node, kick in sorted(kicked.items())))
         return {node: value - kicked.get(node, 0.0) for node, value in settled.items()}
+
+    def bias_start(self, setup):
+        """The bias's nodes, settled in a run of the bias alone and lowered by what the ramp adds."""
+        found = {}
+        for name, stop in ((f"{self.tag}_bias_settle", BIAS_RUN), (f"{self.tag}_bias_kick", KICK_AT + 0.2e-9)):
+            body = [f"Vvdd VDD 0 PWL(0 0 {RAMP:.3g} {self.vdd})", f"Ven EN 0 PWL(0 0 {RAMP:.3g} {self.vdd})",
+                    "Xpll VDD 0 EN bias_only", pace(), ".option method=trap rshunt=1e12"]
+            if found:
+                body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in found.items()))
+            body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save all",
+                     f"tran 10p {stop:.6g} 0 10p uic", f"wrdata {name}.txt all", "echo bench_run_complete", ".endc"]
+            wrapper = [".subckt bias_only VDD VSS EN", "Xbias VDD VSS EN NB PB bias",
+                       "Cnb NB VSS {cw}", "Cpb PB VSS {cw}", ".ends bias_only"]
+            self.simulate(name, f"bias {name}", wrapper + body, [])
+            time, nodes = read_all(self.folder / f"{name}.txt")
+            if found:
+                at = np.searchsorted(time, KICK_AT)
+                self.bias_kick = {node: float(nodes[node][at]) - value for node, value in found.items()}
+                return {node: value - self.bias_kick[node] for node, value in found.items()}
+            late = time >= time[-1] - 10e-9
+            moving = max(float(np.ptp(values[late])) for values in nodes.values())
+            if moving > SETTLED:
+                raise SimulationFailed(f"the bias still moves {moving * 1e3:.2f} mV at {stop * 1e9:.0f} ns")
+            found = {node: float(values[-1]) for node, values in nodes.items()}
 
     def pump_at_closing(self, setup, closing, report=print):
         """Icp at the loop's closing time against its settled value, from the same presets and
