@@ -2,14 +2,16 @@
 
 `spice/pll_top.spice` is the whole IP as the loop diagram of the architecture draws it: the
 leaves wired to one another with nothing ideal in between, and a wire load on every net that
-joins two blocks. The output buffer is fed from the ring itself, the divider from the level
-restorer. FBCLK is the divider's output, brought out for the logic's count, and W0..W5 carry the
-phase window's trim code from the registers.
+joins two blocks. The bias and the ring have enables of their own (EN_BIAS, EN_RING), and the
+sequencer raises EN_RING 32 reference cycles after EN_BIAS. The level restorer feeds both the
+divider and the output buffer. FBCLK is the divider's output, brought out for the logic's count,
+and W0..W5 carry the phase window's trim code from the registers.
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 0.7 V ±5% |
-| EN | in | bias, V-to-I and ring enable |
+| EN_BIAS | in | bias enable, raised first |
+| EN_RING | in | V-to-I and ring enable, raised once the bias and iref have settled |
 | REF | in | 250 MHz reference |
 | CKOUT | out | clock to a 50 fF tree |
 | B0..B3 | in | ring band, 0 fastest |
@@ -21,40 +23,95 @@ phase window's trim code from the registers.
 | FBCLK | out | divider output |
 | W0..W5 | in | phase window trim |
 
-## Behavioural views
-
-`spice/behavioural/` holds a view of every block with the same ports (subcircuit names end in
-`_beh`). They use B-sources, XSPICE gates with explicit delays, and ideal R and C. The loop
-bench swaps a block for its view by renaming that instance in a copy of `pll_top`; the product
-netlist never includes them. Two details matter for anyone reusing them. The XSPICE bridges
-sample only at time points, so no edge that a measurement reads comes straight from a bridge:
-the divider view gates the analog CKIN with an enable that moves while CKIN is low. And the
-oscillator view (vi and ring) takes its gain from parameters, which the loop bench fits through
-the three forced points of the band in use at that corner.
-
 ## The loop bench
 
-Every run starts from a 100 ps supply ramp, which leaves the TSPC divider in a defined state
-(an operating point at full supply does not converge with the divider in it). Three nodes are
-preset because the ramp would take far longer than a run to settle them: NB and PB at the
-levels of a 60 ns run of the bias alone, and vi's 160 ns mirror filter at NB.
+A settled transient of the whole transistor deck would take about 95 minutes a corner, so the
+bench (`benches/loop.py`, decks in `benches/pllrun.py`) uses the specification's two-run form
+of section 10. A settling run with a fitted oscillator follows a 50 ps REF step for more than
+5·R1·C1 and gives the lock error. A locked run on the whole transistor deck starts where the
+settling run ended, is judged over ten reference cycles for ratio, spur, deterministic jitter
+and drift, and ends with a 20 ps REF step that shows the divider's count and the sign of the
+correction. Each figure that the bench prints names its run, or comes from the run named on
+the line above it in the bench's output.
 
-1. Presets. With CAL high the PFD is held in reset and VTUNE is forced. A binary search at VMID
-   plus the neighbouring band picks the band nearest 4.0 GHz, runs at VLO and VHI give the
-   tuning curve, and a quadratic through the three points gives VTUNE for 4.0 GHz and Kvco
-   there. The pump code holds Icp·Kvco/N at the design product (code 32 at 2.5 GHz/V). Open-loop
-   runs with the filter at that VTUNE then correct it until the ring is within 50 ppm of
-   4.0 GHz about the edge where the loop will close, and give the FB edge times.
-2. Run A. REF's edges are placed on FB's, RSTN is released half a cycle before, and the loop
-   runs 18 reference cycles at 200 steps a ring cycle. Ratio, reference spur and deterministic
-   jitter come from the last 16.
-3. Run B. REF is delayed 50 ps at cycle 8 and the loop runs 5·R1·C1 past it. Where the
-   whole-transistor run would pass 30 minutes (from run A's time per step), the specification's
-   two-run form replaces it: the settling run has vi, ring, lvlbuf, outbuf and the divider as
-   behavioural views fitted at that corner, and a ten-cycle run on transistors alone, started
-   in lock with the REF step at cycle 3, shows the count (ring edges between FB edges) and the
-   sign of the correction (VTUNE falls and the phase error moves back towards zero).
+Every run starts from a 100 ps supply ramp with no operating point (uic), since the TSPC
+divider and the ring have no DC solution at full supply. Every code the logic drives (band
+word, pump code, N, window trim, CAL, PRE, S1, S0, RSTN) comes through `benches/logic_out.spice`
+from the IP's VDD. Each band bit has its own driver because the ring couples into it, the bits
+that move (RSTN, and S1 and S0 while forcing) have one each, and the other static bits share one
+driver at each level. The enables come straight from sources.
 
-The lock error is the largest |t_FB − t_REF| over the last 16 reference cycles of the settling
-run. The power bench runs the same presets at N = 24 for 6.0 GHz and averages the supply power
-over the last four of six locked reference cycles.
+### Presets
+
+Each preset comes from the smallest deck that sets it.
+
+| preset | deck | how |
+|---|---|---|
+| bias nodes | bias alone | 100 ns from the ramp, checked still, then each node lowered by what the ramp adds to it |
+| pump path nodes | bias, iref, cp, cpamp, lf, vforce and vi (ring, lvlbuf, divider, outbuf, pfd and pwd left out) | from the bias presets and the ramp, EN_RING raised at 128 ns, the filter held at the preset VTUNE by its own charge, the pump switches driven as the PFD holds them in reset; run for 600 ns × rscale × cscale and checked to move less than 0.05 mV over the last 20 ns on every node of bias, iref, cp, cpamp and vi's mirror |
+| ramp correction | the same deck from those levels | each node is lowered by what the supply ramp adds in its first 0.3 ns, where that is over 2 mV (PB, for one, sits on a capacitor to VDD) |
+| band | bias, vforce, vi, ring, lvlbuf, divider, outbuf | VTUNE forced to VMID, binary search from the MSB, then the neighbouring band, nearest to N·f_ref wins |
+| tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each; the divider's count between FB edges and the delay from the RINGF edge to FB |
+| pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
+| VTUNE | none | the quadratic through the three forced points, at N·f_ref |
+| pump path again | pump path deck | 200 ns from the earlier presets with the filter at that VTUNE |
+| filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
+| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, ring counted from 2.5 ns to the first FB edge after 6 ns; VTUNE moved by the error over Kvco until the ring runs within 3 ppm, or the last correction applied to VTUNE and to the FB edge time |
+
+The band bits start at their driven levels. The logic's output stage needs some nanoseconds to
+charge the band loads after the ramp, which in the chip have been driven since the band search.
+
+Every bias node of the pump path must have settled when the loop closes. The bench checks it
+from the same presets and the same start: the pump path deck with the pump's output held at
+VTUNE and UP on from the start gives Icp at the closing time (6 ns) against its value 60 ns
+later, once flat to 0.1%. The bench prints the share and fails beyond 1%.
+
+### Settling run
+
+The ring, vi, lvlbuf and the divider are one behavioural block (`spice/behavioural/osc.spice`).
+It accumulates the ring's phase from f(VTUNE), the quadratic through this bench's own forced
+runs of the chosen band at this corner, and takes the divider's output straight from that
+phase with the measured count and delay, so the run never resolves a ring cycle. FB rises after
+N ring cycles and stays high for N/2 − 1 of them (the PFD only uses its rising edge). Bias,
+iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. REF's edges are placed on FB's from
+the first after 6 ns, REF steps 50 ps late at the fourth cycle, and the run lasts 5·R1·C1
+(R1 4.9 kΩ and C1 33 pF scaled by rscale and cscale) past the step, plus a cycle. The lock
+error is the largest phase error over the last 16 reference cycles.
+
+The PFD's dynamic flops stall trap ("timestep too small") when a REF or FB edge meets a long
+step, so the run keeps 6 ps breakpoints from 60 ps before to 140 ps after each REF edge and
+about each falling edge, with steps of up to 50 ps between them.
+
+### Locked run
+
+The whole transistor deck starts from the presets with the filter at the refined VTUNE plus the
+settling run's offsets. REF's first edge is placed on the predicted FB edge less the settling
+run's static error, and RSTN is released half a reference cycle before it. The run is 14
+reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged, then REF
+20 ps late and two more. The bench prints:
+
+- the ring frequency before closing, counted in the run's own open-loop part (`closing_ppm`);
+- ratio, reference spur, deterministic jitter and the largest phase error over the ten judged
+  cycles;
+- the drift, the mean phase error of the last four judged cycles against the first four;
+- the ring cycles between every pair of FB edges after closing, as the one furthest from N
+  (`fb_count`), and the phase error taken back and the move of VTUNE in the cycle after the
+  20 ps step (`step_correction_ps`, `step_vtune_mv`).
+
+The bench fails if the count is not N everywhere or the correction has the wrong sign.
+
+## Results
+
+Schematic, from the loop bench run at each corner against the blocks in this branch.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+RESULTS
+
+## Power
+
+The power bench (`benches/power.py`) takes the same presets at N = 24 (6.0 GHz), refines VTUNE
+in one open-loop run, checks Icp at closing, and averages the supply power over the last three
+of four locked reference cycles at 50 steps a ring cycle.
+
+POWER

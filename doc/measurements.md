@@ -31,6 +31,22 @@ The ratio is the number of ring (or CKOUT) cycles in the same 16 reference cycle
 16. The ring's cycle count at the first and last REF edge of the window is interpolated
 linearly between its own rising edges, so a ratio of 15.98 reads as 15.98 and not as 16.
 
+## Drift, count and correction
+
+The drift tells whether a locked run started settled. It is the mean phase error over the last
+four REF edges of the judged window less the mean over the first four, sign kept, so a run whose
+FB falls further behind REF reads positive. A run that starts off frequency or off its static
+phase error shows it here rather than in the deterministic jitter. For example, errors rising
+0.5 ps a cycle over ten cycles give a drift of 3.5 ps.
+
+The count is the number of ring (CKOUT) rising edges in each interval between two consecutive
+FB rising edges, the first edge excluded and the second included. A divider by 16 gives 16 in
+every interval, and a slipped cycle shows as 15 or 17 in one of them.
+
+The correction is the phase error one or more REF edges after a given REF edge, less the error
+at that edge. When REF steps late, FB leads by the step at that edge, and a loop that corrects
+in the right direction takes some of it back, so the correction is positive.
+
 ## Time-interval error, spur and deterministic jitter
 
 The time-interval error (TIE) of the output is taken over the last 16 × N rising edges, which
