@@ -60,7 +60,7 @@ PACED = 500
 # longest step of the settling run, where no ring cycle is resolved, and its breakpoints about
 # each REF edge
 SETTLING_STEP = 50e-12
-EDGE_WINDOW = (-60e-12, 140e-12)
+EDGE_WINDOW = (-100e-12, 220e-12)
 WINDOW_STEP = 6e-12
 
 # the blocks and nodes that must have settled before the loop closes; the logic's own nodes (pfd,
@@ -76,6 +76,8 @@ ICP_AFTER = 60e-9
 # ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level
 RING_START = 2.5e-9
 DWELL = 3e-9
+VTUNE_SETTLE = 1e-9
+COUNTED = 5
 
 PORTS = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
          "INWIN FBCLK W0 W1 W2 W3 W4 W5").split()
@@ -360,7 +362,7 @@ class Corner:
         """Ring frequency at each forced level in turn, the PFD held in reset; with three levels, also
         the divider's count and its delay from RINGF to FB."""
         times = [0.0] + [RING_START + k * DWELL for k in range(1, len(levels))]
-        stop = RING_START + len(levels) * DWELL if len(levels) > 1 else RING_START + 1.5 * cycles / setup.target
+        stop = RING_START + len(levels) * DWELL if len(levels) > 1 else RING_START + DWELL
         step = min(1 / setup.target / 50, MAX_STEP)
         name = f"{self.tag}_forced_b{setup.band}_{'_'.join(levels)}"
         initial = {node: value for node, value in setup.bias.items()
@@ -371,12 +373,12 @@ class Corner:
         out = self.edges(run, "v(ckout)")
         found = {}
         for index, level in enumerate(levels):
+            start = RING_START if index == 0 else times[index] + VTUNE_SETTLE
             end = times[index + 1] if index + 1 < len(levels) else stop
-            inside = out[(out > end - 1.5 * cycles / setup.target) & (out <= end)]
-            inside = inside[-(cycles + 1):]
-            if len(inside) < cycles + 1:
-                raise SimulationFailed(f"{name}: {len(inside)} output edges at {level}, {cycles + 1} needed")
-            found[level] = cycles / (inside[-1] - inside[0])
+            inside = out[(out > start) & (out <= end)][-(cycles + 1):]
+            if len(inside) < COUNTED:
+                raise SimulationFailed(f"{name}: {len(inside)} output edges at {level}, {COUNTED} needed")
+            found[level] = (len(inside) - 1) / (inside[-1] - inside[0])
         if len(levels) > 1:
             ringf = self.edges(run, "v(xpll.ringf)")
             fb = self.edges(run, "v(fbclk)", RING_START, least=2)

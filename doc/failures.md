@@ -251,6 +251,35 @@ outbuf's first pmos never turns fully off; the outbuf bench drives it rail to ra
 row does not see this. Not mended yet: outbuf is to take the lvlbuf output, and the loop and
 power benches must then be run again.
 
+**Loop bench presets stall at the bias start-up (pump path deck, tt).** The pump path, settled
+from the supply ramp at steps of up to 0.2 ns, stopped at 2.45 ns with "timestep too small"
+(trouble at NB), in the same run at every step limit over 0.1 ns. The beta multiplier's start-up
+edge fell inside a long step. Fix: the bias settles alone first (100 ns at 10 ps) and the pump
+path starts from its levels. Run: loop bench, tt, first pass.
+
+**Enables through the logic's output stage stall the pump path (pump path deck, tt).** With
+EN_RING driven by `logic_out` the run stopped at EN_RING's edge (128 ns), on trap and on gear;
+with the enable from a source it ran through. The enables are not among the codes the logic
+drives at closing, so they now come from sources. Run: pump path deck by hand, tt.
+
+**vi's mirror filter a millivolt short after 600 ns (pump path deck, tt).** NBF still moved
+0.13 mV in the last 20 ns. The start-up bypass leaves its own charge on CF, which then leaks
+away through RF (160 ns at tt). Fix: NBF starts at NB, its DC level, and the settled check on
+every bias node is 0.05 mV over 20 ns. Run: pump path deck, tt.
+
+**Band 8 five percent fast for 5 ns (oscillator path, forced VMID, tt).** With the band word
+through the logic's output stage, B3 took about 4 ns to reach its level under the band loads,
+and the ring ran from 3.72 down to 3.35 GHz. Fix: the band bits start at their driven levels,
+as they are after the band search in the chip. Run: forced band-8 run, 16 ns, tt.
+
+**Pump check and settling run stall at PFD edges (tt).** With UP turned on by the PFD, or with
+REF and FB edges under steps of up to 50 ps, runs stopped with "timestep too small" at RSTN's
+release, at REF's edge or at FB's falling edge, on trap and on gear, with the PFD bench's
+tolerances too. Fix: the pump check drives the pump's switches through the logic's output
+stage, and the settling run keeps 6 ps breakpoints about every REF and FB edge; FB of the
+fitted oscillator stays high for half its cycle, so its falling edge is apart from REF's rising
+one. Run: settling run, 30 cycles, tt, by hand.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
