@@ -61,7 +61,7 @@ PACED = 500
 # each REF edge
 SETTLING_STEP = 50e-12
 EDGE_WINDOW = (-100e-12, 220e-12)
-WINDOW_STEP = 6e-12
+WINDOW_STEPS = (6e-12, 3e-12)
 
 # the blocks and nodes that must have settled before the loop closes; the logic's own nodes (pfd,
 # pwd), vforce's idle switches and vi's enable delay are preset from the same run but not judged
@@ -451,26 +451,36 @@ class Corner:
         rstn = [(0.0, 0), (closing - T_REF / 2, 1)]
         initial = {**setup.bias, **{f"xpll.{node}": setup.vtune for node in FILTER}}
         name = f"{self.tag}_settling"
-        body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn)
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
-        # the steps are long between edges here: breakpoints keep them short about every edge.
+        # the steps are long between edges here: breakpoints keep them short about every edge. A
+        # run that stalls all the same is made again with the breakpoints twice as close.
         fb_fall = (setup.count / 2 - 1) / setup.target
         windows = [(closing - T_REF / 2 - 20e-12, closing - T_REF / 2 + 80e-12)]
         for edge in edges:
             windows += [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]),
                         (edge + fb_fall - 60e-12, edge + fb_fall + 60e-12),
                         (edge + T_REF / 2 - 40e-12, edge + T_REF / 2 + 40e-12)]
-        body += [pace(windows, WINDOW_STEP), ".option rshunt=1e9",
-                 ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
         vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
         stop = edges[-1] + T_REF / 4
-        body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                 "save " + " ".join(vectors),
-                 f"tran 1p {stop:.6g} 0 {SETTLING_STEP:.4g} uic",
-                 f"wrdata {name}.txt " + " ".join(vectors),
-                 "rusage all", "echo bench_run_complete", ".endc"]
         includes = self.top("settling", [self.fitted(setup)]) + ["spice/behavioural/osc.spice"]
-        log, taken = self.simulate(name, f"settling run {name}", body, includes)
+        for attempt, spacing in enumerate(WINDOW_STEPS):
+            body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn)
+            body += [pace(windows, spacing), ".option rshunt=1e9",
+                     ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+            body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                     "save " + " ".join(vectors),
+                     f"tran 1p {stop:.6g} 0 {SETTLING_STEP:.4g} uic",
+                     f"wrdata {name}.txt " + " ".join(vectors),
+                     "rusage all", "echo bench_run_complete", ".endc"]
+            try:
+                log, taken = self.simulate(name, f"settling run {name}", body, includes)
+                break
+            except SimulationFailed:
+                stalled = "timestep too small" in (self.folder / f"{name}.log").read_text().lower()
+                if not stalled or attempt == len(WINDOW_STEPS) - 1:
+                    raise
+                report(f"settling run stalled with {spacing * 1e12:.0f} ps breakpoints; run again with "
+                       f"{WINDOW_STEPS[attempt + 1] * 1e12:.0f} ps")
         run = Run(log, measure.read_wrdata(self.folder / f"{name}.txt", vectors), taken)
         ref = self.edges(run, "v(ref)")
         fb = self.edges(run, "v(fbclk)")
