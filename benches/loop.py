@@ -43,7 +43,7 @@ def main():
     # presets: pump path at VMID for the oscillator decks, band and tuning curve from those,
     # then the pump path again at the VTUNE where the band locks
     setup.bias = corner.pump_path(setup, report=note)
-    corner.presets(setup, report=note)
+    corner.presets(setup, steps=STEPS, report=note)
     setup.bias = corner.pump_path(setup, start=setup.bias, report=note)
     report("band", setup.band)
     report("code", setup.code)

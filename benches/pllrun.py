@@ -62,6 +62,7 @@ PACED = 500
 SETTLING_STEP = 50e-12
 EDGE_WINDOW = (-100e-12, 220e-12)
 WINDOW_STEPS = (6e-12, 3e-12)
+SETTLING_OPTIONS = "rshunt=1e9 abstol=1e-11 chgtol=1e-16 reltol=5e-4"
 
 # the blocks and nodes that must have settled before the loop closes; the logic's own nodes (pfd,
 # pwd), vforce's idle switches and vi's enable delay are preset from the same run but not judged
@@ -205,8 +206,10 @@ class Corner:
                 body.append(f"Xd{pin.lower()} VDD 0 {'VDD' if bit else '0'} {pin} logic_out")
             else:
                 nets[pin] = "HI" if bit else "LO"
+        # RSTN has its own driver even while it stays low, so an open-loop run is the same deck as
+        # the locked run that follows it up to the release
         for pin, changes in moving.items():
-            if len({bit for _, bit in changes}) == 1:
+            if len({bit for _, bit in changes}) == 1 and pin != "RSTN":
                 nets[pin] = "HI" if changes[0][1] else "LO"
                 continue
             body += [f"Vl{pin.lower()} {pin.lower()}_logic 0 {pwl(logic_level(changes, vdd))}",
@@ -358,12 +361,12 @@ class Corner:
         start.update({f"b{index}": self.vdd * bit for index, bit in enumerate(bits(setup.band, 4))})
         return start
 
-    def forced(self, setup, levels, cycles=8):
+    def forced(self, setup, levels, cycles=8, steps=50):
         """Ring frequency at each forced level in turn, the PFD held in reset; with three levels, also
         the divider's count and its delay from RINGF to FB."""
         times = [0.0] + [RING_START + k * DWELL for k in range(1, len(levels))]
         stop = RING_START + len(levels) * DWELL if len(levels) > 1 else RING_START + DWELL
-        step = min(1 / setup.target / 50, MAX_STEP)
+        step = min(1 / setup.target / steps, MAX_STEP)
         name = f"{self.tag}_forced_b{setup.band}_{'_'.join(levels)}"
         initial = {node: value for node, value in setup.bias.items()
                    if node.startswith(("xpll.xbias.", "xpll.xvi.")) or node in ("xpll.nb", "xpll.pb")}
@@ -390,7 +393,7 @@ class Corner:
             setup.delay = float(fb[-1] - before)
         return found
 
-    def presets(self, setup, report=print):
+    def presets(self, setup, steps=50, report=print):
         """Band by binary search at VMID plus the neighbouring band, then the tuning curve in it, the
         pump code by the trim's rule and VTUNE for the target frequency."""
         seen = {}
@@ -407,7 +410,8 @@ class Corner:
                 band |= bit
         candidates = [b for b in (band, band + 1) if b <= 15]
         setup.band = min(candidates, key=lambda b: abs(at_mid(b) - setup.target))
-        setup.curve = self.forced(setup, ["lo", "mid", "hi"])
+        # the tuning curve at the locked run's step: trap's frequency moves with the step
+        setup.curve = self.forced(setup, ["lo", "mid", "hi"], steps=steps)
         if setup.count != setup.n:
             raise SimulationFailed(f"the divider counts {setup.count} ring cycles for N = {setup.n}")
         code = trim.pump_code(setup.curve["lo"], setup.curve["hi"], setup.n)
@@ -452,8 +456,9 @@ class Corner:
         initial = {**setup.bias, **{f"xpll.{node}": setup.vtune for node in FILTER}}
         name = f"{self.tag}_settling"
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
-        # the steps are long between edges here: breakpoints keep them short about every edge. A
-        # run that stalls all the same is made again with the breakpoints twice as close.
+        # the steps are long between edges here: breakpoints keep them short about every edge, and
+        # the tolerances are the PFD bench's. A run that stalls all the same is made again with the
+        # breakpoints twice as close.
         fb_fall = (setup.count / 2 - 1) / setup.target
         windows = [(closing - T_REF / 2 - 20e-12, closing - T_REF / 2 + 80e-12)]
         for edge in edges:
@@ -465,7 +470,7 @@ class Corner:
         includes = self.top("settling", [self.fitted(setup)]) + ["spice/behavioural/osc.spice"]
         for attempt, spacing in enumerate(WINDOW_STEPS):
             body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn)
-            body += [pace(windows, spacing), ".option rshunt=1e9",
+            body += [pace(windows, spacing), f".option {SETTLING_OPTIONS}",
                      ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
             body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                      "save " + " ".join(vectors),
@@ -506,10 +511,12 @@ class Corner:
         return state
 
     def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6):
-        """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`: refine VTUNE
-        until the ring runs within tolerance of the target there. Returns the FB edge at which the
-        loop will close, moved by the last correction as the ring's phase moves."""
+        """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
+        moved by secant steps until the ring runs within tolerance of the target there. Returns that
+        FB edge from the last run, whose VTUNE is the one kept: the divider's phase after the ramp
+        does not follow VTUNE smoothly, so no edge is predicted for a VTUNE not run."""
         step = min(1 / setup.target / steps, MAX_STEP)
+        slope, last = setup.kvco, None
         for attempt in range(tries):
             name = f"{self.tag}_open_{attempt}"
             run = self.run(name, "whole", setup, after + T_REF + 0.2e-9, step,
@@ -524,14 +531,12 @@ class Corner:
             error = frequency / setup.target - 1
             report(f"open loop at VTUNE {setup.vtune:.6f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
                    f"up to FB at {closing * 1e9:.3f} ns")
-            if abs(error) < tolerance:
+            if abs(error) < tolerance or attempt == tries - 1:
                 return closing
-            # the ring's phase at closing moves with the frequency from where it starts counting
-            change = -(frequency - setup.target) / setup.kvco
-            setup.vtune += change
-            closing += error * (closing - RING_START)
-            if attempt == tries - 1 or abs(error) < 10 * tolerance:
-                return closing
+            if last and setup.vtune != last[0]:
+                slope = (frequency - last[1]) / (setup.vtune - last[0])
+            last = (setup.vtune, frequency)
+            setup.vtune -= (frequency - setup.target) / slope
         return closing
 
     def closed(self, name, setup, closing, cycles, steps, steps_at=(), report=print, save=()):
