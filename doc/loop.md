@@ -51,15 +51,20 @@ Each preset comes from the smallest deck that sets it.
 | pump path nodes | bias, iref, cp, cpamp, lf, vforce and vi (ring, lvlbuf, divider, outbuf, pfd and pwd left out) | from the bias presets and the ramp, EN_RING raised at 128 ns, the filter held at the preset VTUNE by its own charge, the pump switches driven as the PFD holds them in reset; run for 600 ns × rscale × cscale and checked to move less than 0.05 mV over the last 20 ns on every node of bias, iref, cp, cpamp and vi's mirror |
 | ramp correction | the same deck from those levels | each node is lowered by what the supply ramp adds in its first 0.3 ns, where that is over 2 mV (PB, for one, sits on a capacitor to VDD) |
 | band | bias, vforce, vi, ring, lvlbuf, divider, outbuf | VTUNE forced to VMID, binary search from the MSB, then the neighbouring band, nearest to N·f_ref wins |
-| tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each; the divider's count between FB edges and the delay from the RINGF edge to FB |
+| tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each, at the locked run's step (trap's frequency moves with the step); the divider's count between FB edges and the delay from the RINGF edge to FB |
 | pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
 | VTUNE | none | the quadratic through the three forced points, at N·f_ref |
 | pump path again | pump path deck | 200 ns from the earlier presets with the filter at that VTUNE |
 | filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
-| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, ring counted from 2.5 ns to the first FB edge after 6 ns; VTUNE moved by the error over Kvco until the ring runs within 3 ppm, or the last correction applied to VTUNE and to the FB edge time |
+| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, ring counted from 2.5 ns to the first FB edge after 6 ns; VTUNE moved by secant steps until the ring runs within 3 ppm, at most three runs; the last run's VTUNE and FB edge are kept |
 
 The band bits start at their driven levels. The logic's output stage needs some nanoseconds to
 charge the band loads after the ramp, which in the chip have been driven since the band search.
+
+No FB edge is predicted for a VTUNE that was not run. The divider's phase after the supply ramp
+does not follow VTUNE smoothly (at tt a 4 mV change of VTUNE moved the first FB edge after 6 ns
+by almost a nanosecond), so the locked run keeps the VTUNE of the last open-loop run, whose deck
+it repeats exactly up to RSTN's release. RSTN has its own driver in both for that reason.
 
 Every bias node of the pump path must have settled when the loop closes. The bench checks it
 from the same presets and the same start: the pump path deck with the pump's output held at
@@ -79,8 +84,10 @@ the first after 6 ns, REF steps 50 ps late at the fourth cycle, and the run last
 error is the largest phase error over the last 16 reference cycles.
 
 The PFD's dynamic flops stall trap ("timestep too small") when a REF or FB edge meets a long
-step, so the run keeps 6 ps breakpoints from 60 ps before to 140 ps after each REF edge and
-about each falling edge, with steps of up to 50 ps between them.
+step, so the run keeps 6 ps breakpoints from 100 ps before to 220 ps after each REF edge and
+about each falling edge, with steps of up to 50 ps between them, at the PFD bench's tolerances
+(reltol 5e-4, abstol 10 pA, chgtol 0.1 aC). A run that stalls all the same is made again with
+3 ps breakpoints.
 
 ### Locked run
 
