@@ -9,7 +9,8 @@ import numpy as np
 import spicerun
 from spicerun import SimulationFailed, report
 
-from pllrun import C1, F_REF, ICP_TOLERANCE, R1, RING_START, T_REF, Corner, Setup
+import pllrun
+from pllrun import C1, F_REF, ICP_TOLERANCE, R1, T_REF, Corner, Setup
 
 import measure
 
@@ -89,10 +90,7 @@ def main():
     if len(ref) != cycles + 1:
         raise SimulationFailed(f"{len(ref)} REF edges in the locked run, {cycles + 1} placed")
 
-    release = ref[0] - T_REF / 2
-    before = out[(out >= RING_START) & (out <= release)]
-    closing_ppm = ((len(before) - 1) / (before[-1] - before[0]) / setup.target - 1) * 1e6
-    report("closing_ppm", closing_ppm, 4)
+    report("closing_ppm", pllrun.closing_ppm(corner, run, setup), 4)
 
     judged = ref[1:2 + JUDGED]
     inside = out[out <= judged[-1] + 1e-12]

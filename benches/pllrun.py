@@ -594,6 +594,17 @@ def read_all(path):
     return table[:, 0], found
 
 
+def closing_ppm(corner, run, setup):
+    """The ring's frequency in a locked run's open-loop part, from 2.5 ns to RSTN's release, against
+    N f_ref (ppm)."""
+    ref = corner.edges(run, "v(ref)")
+    out = corner.edges(run, "v(ckout)")
+    before = out[(out >= RING_START) & (out <= ref[0] - T_REF / 2)]
+    if len(before) < 2:
+        raise SimulationFailed("no ring cycle counted before the loop closes")
+    return ((len(before) - 1) / (before[-1] - before[0]) / setup.target - 1) * 1e6
+
+
 def power_mw(vdd, run, ref_edges, cycles):
     """Average supply power over the last whole reference cycles."""
     if len(ref_edges) < cycles + 1:

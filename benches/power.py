@@ -26,6 +26,7 @@ def main():
     run = corner.closed("power", setup, closing, CYCLES, STEPS)
     ref = corner.edges(run, "v(ref)")
     report("total_mw", pllrun.power_mw(corner.vdd, run, ref, CYCLES - 1), 4)
+    report("closing_ppm", pllrun.closing_ppm(corner, run, setup), 4)
     report("band", setup.band)
     report("code", setup.code)
     report("icp_closing_pct", share, 5)
