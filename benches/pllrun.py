@@ -79,6 +79,7 @@ RING_START = 2.5e-9
 DWELL = 3e-9
 VTUNE_SETTLE = 1e-9
 COUNTED = 5
+BAND_NETS = ("v(b0)", "v(b1)", "v(b2)", "v(b3)")
 
 PORTS = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
          "INWIN FBCLK W0 W1 W2 W3 W4 W5").split()
@@ -103,6 +104,7 @@ class Setup:
     bias: dict = field(default_factory=dict)        # pump path nodes, settled and ramp-corrected
     filter: dict = field(default_factory=dict)      # filter nodes less VTUNE, from a settled loop
     static_error: float = 0.0                       # t_FB - t_REF of a settled loop (s)
+    band_levels: dict = field(default_factory=dict) # band bit nets, mean level with the ring running
 
     @property
     def target(self):
@@ -359,7 +361,16 @@ class Corner:
         have been driven since the band search."""
         start = {"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2}
         start.update({f"b{index}": self.vdd * bit for index, bit in enumerate(bits(setup.band, 4))})
+        start.update(setup.band_levels)
         return start
+
+    def band_levels(self, run, start, stop):
+        """Mean level of each band bit net over [start, stop]: the ring's coupling through the band
+        loads moves them by millivolts, and each is a tuning input of its own."""
+        time = run.data["time"]
+        inside = (time >= start) & (time <= stop)
+        return {f"b{index}": float(np.trapezoid(run.data[f"v(b{index})"][inside], time[inside])
+                                   / (time[inside][-1] - time[inside][0])) for index in range(4)}
 
     def forced(self, setup, levels, cycles=8, steps=50):
         """Ring frequency at each forced level in turn, the PFD held in reset; with three levels, also
@@ -372,7 +383,7 @@ class Corner:
                    if node.startswith(("xpll.xbias.", "xpll.xvi.")) or node in ("xpll.nb", "xpll.pb")}
         initial.update(self.ring_start(setup))
         run = self.run(name, "osc", setup, stop, step, initial=initial, levels=list(zip(times, levels)),
-                       save=["v(xpll.ringf)"])
+                       save=["v(xpll.ringf)", *BAND_NETS])
         out = self.edges(run, "v(ckout)")
         found = {}
         for index, level in enumerate(levels):
@@ -389,6 +400,8 @@ class Corner:
             if len(counts) != 1:
                 raise SimulationFailed(f"{name}: the divider counts {sorted(counts)} ring cycles between FB edges")
             setup.count = counts.pop()
+            middle = levels.index("mid")
+            setup.band_levels = self.band_levels(run, times[middle] + VTUNE_SETTLE, times[middle] + DWELL)
             before = ringf[np.searchsorted(ringf, fb[-1]) - 1]
             setup.delay = float(fb[-1] - before)
         return found
@@ -520,7 +533,7 @@ class Corner:
         for attempt in range(tries):
             name = f"{self.tag}_open_{attempt}"
             run = self.run(name, "whole", setup, after + T_REF + 0.2e-9, step,
-                           initial=self.whole_start(setup, setup.vtune))
+                           initial=self.whole_start(setup, setup.vtune), save=BAND_NETS)
             fb = self.edges(run, "v(fbclk)", after, least=1)
             if not len(fb):
                 raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
@@ -537,6 +550,7 @@ class Corner:
                 slope = (frequency - last[1]) / (setup.vtune - last[0])
             last = (setup.vtune, frequency)
             setup.vtune -= (frequency - setup.target) / slope
+            setup.band_levels = self.band_levels(run, closing - 1e-9, closing)
         return closing
 
     def closed(self, name, setup, closing, cycles, steps, steps_at=(), report=print, save=()):
