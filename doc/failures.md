@@ -280,6 +280,16 @@ stage, and the settling run keeps 6 ps breakpoints about every REF and FB edge; 
 fitted oscillator stays high for half its cycle, so its falling edge is apart from REF's rising
 one. Run: settling run, 30 cycles, tt, by hand.
 
+**Locked run 111 ppm off at closing, drifting 4 ps (loop bench, tt).** The last open-loop run read
++55 ppm up to its FB edge, yet the locked run counted +111 ppm before RSTN's release and its
+phase error fell 4.1 ps over the ten judged cycles, which also turned the 20 ps step's
+correction negative. The band bit nets started at the rails and settled over some nanoseconds
+under the ring's coupling, through the logic output stage's resistance, and each bit tunes the
+ring (DR-12). Fix: the band nets start at their mean level with the ring running, from the
+forced run and then from each open-loop run. The same run showed that the first FB edge after
+6 ns moved by almost a nanosecond for a 4 mV change of VTUNE, so no FB edge is predicted for a
+VTUNE that was not run. Run: loop bench, tt.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check

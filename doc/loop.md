@@ -58,8 +58,11 @@ Each preset comes from the smallest deck that sets it.
 | filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
 | VTUNE refined, FB edge | whole deck, open loop | PFD in reset, ring counted from 2.5 ns to the first FB edge after 6 ns; VTUNE moved by secant steps until the ring runs within 3 ppm, at most three runs; the last run's VTUNE and FB edge are kept |
 
-The band bits start at their driven levels. The logic's output stage needs some nanoseconds to
-charge the band loads after the ramp, which in the chip have been driven since the band search.
+The band bit nets start at their mean level with the ring running, taken from the VMID part of
+the forced run and then from the last nanosecond before closing of each open-loop run. The ring
+couples into them through the band loads, the logic's output stage holds them only through its
+own resistance, and a bit is a tuning input of its own (DR-12), so a bit started at the rail
+settles over some nanoseconds and pulls the ring by about a hundred ppm at tt.
 
 No FB edge is predicted for a VTUNE that was not run. The divider's phase after the supply ramp
 does not follow VTUNE smoothly (at tt a 4 mV change of VTUNE moved the first FB edge after 6 ns
