@@ -221,8 +221,8 @@ class Corner:
                  ".option method=trap rshunt=1e12"]
         return body
 
-    def simulate(self, name, title, body, includes, behavioural=""):
-        text = spicerun.deck(title, behavioural + "\n" + "\n".join(body), includes=includes)
+    def simulate(self, name, title, body, includes):
+        text = spicerun.deck(title, "\n".join(body), includes=includes)
         started = clock.monotonic()
         log = spicerun.run(text, name, self.folder, minutes=90)
         taken = (clock.monotonic() - started) / 60
@@ -230,7 +230,7 @@ class Corner:
         return log, taken
 
     def run(self, name, kind, setup, stop, step, initial=None, ref=None, rstn=None, levels=None,
-            save=(), behavioural="", inside=()):
+            save=(), inside=()):
         """A transient of one deck from the supply ramp with no operating point (uic)."""
         body = self.harness(setup, ref=ref, rstn=rstn, levels=levels)
         if initial:
@@ -243,7 +243,7 @@ class Corner:
                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
                  f"wrdata {name}.txt " + " ".join(vectors),
                  "rusage all", "echo bench_run_complete", ".endc"]
-        log, taken = self.simulate(name, f"pll_top {name}", body, self.top(kind, inside), behavioural)
+        log, taken = self.simulate(name, f"pll_top {name}", body, self.top(kind, inside))
         data = measure.read_wrdata(self.folder / f"{name}.txt", vectors)
         return Run(log, data, taken)
 
