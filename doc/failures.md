@@ -281,14 +281,15 @@ fitted oscillator stays high for half its cycle, so its falling edge is apart fr
 one. Run: settling run, 30 cycles, tt, by hand.
 
 **Locked run 111 ppm off at closing, drifting 4 ps (loop bench, tt).** The last open-loop run read
-+55 ppm up to its FB edge, yet the locked run counted +111 ppm before RSTN's release and its
-phase error fell 4.1 ps over the ten judged cycles, which also turned the 20 ps step's
-correction negative. The band bit nets started at the rails and settled over some nanoseconds
-under the ring's coupling, through the logic output stage's resistance, and each bit tunes the
-ring (DR-12). Fix: the band nets start at their mean level with the ring running, from the
-forced run and then from each open-loop run. The same run showed that the first FB edge after
-6 ns moved by almost a nanosecond for a 4 mV change of VTUNE, so no FB edge is predicted for a
-VTUNE that was not run. Run: loop bench, tt.
++55 ppm from 2.5 ns up to its FB edge, yet the locked run counted +111 ppm from 2.5 ns to RSTN's
+release, 2 ns earlier, and its phase error fell 4.1 ps over the ten judged cycles, which also
+turned the 20 ps step's correction negative. The ring is still slowing down when the loop
+closes. Starting the band bit nets at their mean level with the ring running (they are a tuning
+input, DR-12) did not change it: the next run read +1.5 ppm open loop and +119.5 ppm in the
+locked run, drift -4.6 ps at tt, and +5.8 against +238.5 ppm, drift -16.9 ps at ff. Not fixed:
+the slow node is not found yet. The same runs showed that the first FB edge after 6 ns moved by
+almost a nanosecond for a 4 mV change of VTUNE, so no FB edge is predicted for a VTUNE that was
+not run. Runs: loop bench, tt and ff.
 
 ## Measurements (measure)
 

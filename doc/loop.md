@@ -61,8 +61,7 @@ Each preset comes from the smallest deck that sets it.
 The band bit nets start at their mean level with the ring running, taken from the VMID part of
 the forced run and then from the last nanosecond before closing of each open-loop run. The ring
 couples into them through the band loads, the logic's output stage holds them only through its
-own resistance, and a bit is a tuning input of its own (DR-12), so a bit started at the rail
-settles over some nanoseconds and pulls the ring by about a hundred ppm at tt.
+own resistance, and a bit is a tuning input of its own (DR-12).
 
 No FB edge is predicted for a VTUNE that was not run. The divider's phase after the supply ramp
 does not follow VTUNE smoothly (at tt a 4 mV change of VTUNE moved the first FB edge after 6 ns
