@@ -115,12 +115,58 @@ Schematic, from the loop bench run at each corner against the blocks in this bra
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-RESULTS
+| band, pump code | 6, 19 | 6, 28 | 5, 15 | presets |
+| Kvco at the fitted VTUNE (GHz/V) | 4.21 | 2.95 | 5.13 | forced runs |
+| Icp at closing, % of settled | 99.79 | 99.85 | 99.78 | pump check |
+| lock error, last 16 cycles (ps) | 1.15 | 2.84 | 0.63 | settling |
+| static phase error (ps) | 1.14 | 2.83 | 0.62 | settling |
+| open-loop frequency up to closing (ppm) | +1.5 | +0.4 | +5.8 | last open-loop run |
+| frequency before RSTN's release (ppm) | +119.5 | SS_CLOSING | +238.5 | locked |
+| drift, last four against first four (ps) | -4.58 | SS_DRIFT | -16.92 | locked |
+| ratio, ten cycles | 16.00217 | SS_RATIO | 16.00891 | locked |
+| reference spur (dBc) | -61.1 | SS_SPUR | -57.1 | locked |
+| deterministic jitter (ps pk-pk) | 4.41 | SS_DJ | 4.88 | locked |
+| largest phase error, ten cycles (ps) | 4.44 | SS_PE | -20.58 | locked |
+| ring cycles between FB edges | 16 | SS_COUNT | 16 | locked |
+| phase error taken back after the 20 ps step (ps) | -0.48 | SS_CORR | -1.09 | locked |
+| VTUNE move after the step (mV) | -0.25 | SS_VT | -0.37 | locked |
+| CPU minutes, whole bench | 38.9 | SS_CPU | 35.2 | all |
+
+The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
+within 0.25% of its settled value when the loop closes. The locked runs do not start settled.
+The open-loop runs put the ring within 6 ppm of 4.0 GHz averaged from 2.5 ns up to the FB edge
+where the loop closes, but the same deck counted over the shorter span before RSTN's release
+runs 120 to 240 ppm fast, so the ring is still slowing down at closing and the phase error
+drifts through the judged cycles. The drift counts in the deterministic jitter, and it turns
+the phase error after the 20 ps step negative although VTUNE falls as it must, so the bench
+fails on the correction's sign at tt and ff. The slow node behind it is not found yet.
+
+The bench takes 35 to 48 CPU minutes a corner, about twice its share of 20. The settling run
+alone takes 10 to 23 minutes (420 to 620 steps a reference cycle at 7.8 to 8.5 ms a step),
+because the PFD needs short steps about every edge, and the locked run takes 15 minutes (17 ms
+a step).
+
+The lock transient of the settling run at tt is `doc/plots/lock_tt.png`, written by
+`benches/loop.py` (through `measure.lock_transient_png`) into the run folder and copied here.
+
+![Settling run at tt](plots/lock_tt.png)
 
 ## Power
 
-The power bench (`benches/power.py`) takes the same presets at N = 24 (6.0 GHz), refines VTUNE
-in one open-loop run, checks Icp at closing, and averages the supply power over the last three
-of four locked reference cycles at 50 steps a ring cycle.
+The power bench (`benches/power.py`) takes the same presets at N = 24 (6.0 GHz), makes one
+open-loop run of the whole deck at the fitted VTUNE for the FB edge, checks Icp at closing, and
+averages the supply power over the last three of four locked reference cycles at 50 steps a
+ring cycle. It prints the ring's frequency before closing as well.
 
-POWER
+| figure | tt | run |
+|---|---|---|
+| band, pump code | 1, 19 | presets |
+| Icp at closing, % of settled | 99.87 | pump check |
+| frequency before RSTN's release (ppm) | -6106 | locked |
+| supply power (mW) | 1.275 | locked, last three cycles |
+| CPU minutes | 9.1 | all |
+
+The figure is from the schematic, power bench at tt. The loop closes 0.6% slow, since one
+open-loop run does not refine VTUNE, so the power is taken while the loop pulls in; at 1.3 mW
+against the specification's 20 mW that does not matter, but the run is not a settled one. The
+bench takes 9 CPU minutes against its share of 6. It was not run at ss or ff.
