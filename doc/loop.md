@@ -121,27 +121,28 @@ Schematic, from the loop bench run at each corner against the blocks in this bra
 | lock error, last 16 cycles (ps) | 1.15 | 2.84 | 0.63 | settling |
 | static phase error (ps) | 1.14 | 2.83 | 0.62 | settling |
 | open-loop frequency up to closing (ppm) | +1.5 | +0.4 | +5.8 | last open-loop run |
-| frequency before RSTN's release (ppm) | +119.5 | SS_CLOSING | +238.5 | locked |
-| drift, last four against first four (ps) | -4.58 | SS_DRIFT | -16.92 | locked |
-| ratio, ten cycles | 16.00217 | SS_RATIO | 16.00891 | locked |
-| reference spur (dBc) | -61.1 | SS_SPUR | -57.1 | locked |
-| deterministic jitter (ps pk-pk) | 4.41 | SS_DJ | 4.88 | locked |
-| largest phase error, ten cycles (ps) | 4.44 | SS_PE | -20.58 | locked |
-| ring cycles between FB edges | 16 | SS_COUNT | 16 | locked |
-| phase error taken back after the 20 ps step (ps) | -0.48 | SS_CORR | -1.09 | locked |
-| VTUNE move after the step (mV) | -0.25 | SS_VT | -0.37 | locked |
-| CPU minutes, whole bench | 38.9 | SS_CPU | 35.2 | all |
+| frequency before RSTN's release (ppm) | +119.5 | +32.9 | +238.5 | locked |
+| drift, last four against first four (ps) | -4.58 | -1.12 | -16.92 | locked |
+| ratio, ten cycles | 16.00217 | 16.00041 | 16.00891 | locked |
+| reference spur (dBc) | -61.1 | -60.8 | -57.1 | locked |
+| deterministic jitter (ps pk-pk) | 4.41 | 2.73 | 4.88 | locked |
+| largest phase error, ten cycles (ps) | 4.44 | 5.49 | -20.58 | locked |
+| ring cycles between FB edges | 16 | 16 | 16 | locked |
+| phase error taken back after the 20 ps step (ps) | -0.48 | -0.04 | -1.09 | locked |
+| VTUNE move after the step (mV) | -0.25 | -0.20 | -0.37 | locked |
+| CPU minutes, whole bench | 38.9 | 45.7 | 35.2 | all |
 
 The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
 within 0.25% of its settled value when the loop closes. The locked runs do not start settled.
 The open-loop runs put the ring within 6 ppm of 4.0 GHz averaged from 2.5 ns up to the FB edge
 where the loop closes, but the same deck counted over the shorter span before RSTN's release
-runs 120 to 240 ppm fast, so the ring is still slowing down at closing and the phase error
-drifts through the judged cycles. The drift counts in the deterministic jitter, and it turns
-the phase error after the 20 ps step negative although VTUNE falls as it must, so the bench
-fails on the correction's sign at tt and ff. The slow node behind it is not found yet.
+runs 33 to 240 ppm fast, so the ring is still slowing down at closing and the phase error
+drifts through the judged cycles (1.1 to 16.9 ps, against 1 ps). The drift counts in the
+deterministic jitter, and it outweighs the correction after the 20 ps step, which reads
+negative although VTUNE falls as it must, so the bench fails on the correction's sign at every
+corner. The slow node behind it is not found yet.
 
-The bench takes 35 to 48 CPU minutes a corner, about twice its share of 20. The settling run
+The bench takes 35 to 46 CPU minutes a corner, about twice its share of 20. The settling run
 alone takes 10 to 23 minutes (420 to 620 steps a reference cycle at 7.8 to 8.5 ms a step),
 because the PFD needs short steps about every edge, and the locked run takes 15 minutes (17 ms
 a step).
