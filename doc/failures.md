@@ -251,6 +251,46 @@ outbuf's first pmos never turns fully off; the outbuf bench drives it rail to ra
 row does not see this. Not mended yet: outbuf is to take the lvlbuf output, and the loop and
 power benches must then be run again.
 
+**Loop bench presets stall at the bias start-up (pump path deck, tt).** The pump path, settled
+from the supply ramp at steps of up to 0.2 ns, stopped at 2.45 ns with "timestep too small"
+(trouble at NB), in the same run at every step limit over 0.1 ns. The beta multiplier's start-up
+edge fell inside a long step. Fix: the bias settles alone first (100 ns at 10 ps) and the pump
+path starts from its levels. Run: loop bench, tt, first pass.
+
+**Enables through the logic's output stage stall the pump path (pump path deck, tt).** With
+EN_RING driven by `logic_out` the run stopped at EN_RING's edge (128 ns), on trap and on gear;
+with the enable from a source it ran through. The enables are not among the codes the logic
+drives at closing, so they now come from sources. Run: pump path deck by hand, tt.
+
+**vi's mirror filter a millivolt short after 600 ns (pump path deck, tt).** NBF still moved
+0.13 mV in the last 20 ns. The start-up bypass leaves its own charge on CF, which then leaks
+away through RF (160 ns at tt). Fix: NBF starts at NB, its DC level, and the settled check on
+every bias node is 0.05 mV over 20 ns. Run: pump path deck, tt.
+
+**Band 8 five percent fast for 5 ns (oscillator path, forced VMID, tt).** With the band word
+through the logic's output stage, B3 took about 4 ns to reach its level under the band loads,
+and the ring ran from 3.72 down to 3.35 GHz. Fix: the band bits start at their driven levels,
+as they are after the band search in the chip. Run: forced band-8 run, 16 ns, tt.
+
+**Pump check and settling run stall at PFD edges (tt).** With UP turned on by the PFD, or with
+REF and FB edges under steps of up to 50 ps, runs stopped with "timestep too small" at RSTN's
+release, at REF's edge or at FB's falling edge, on trap and on gear, with the PFD bench's
+tolerances too. Fix: the pump check drives the pump's switches through the logic's output
+stage, and the settling run keeps 6 ps breakpoints about every REF and FB edge; FB of the
+fitted oscillator stays high for half its cycle, so its falling edge is apart from REF's rising
+one. Run: settling run, 30 cycles, tt, by hand.
+
+**Locked run 111 ppm off at closing, drifting 4 ps (loop bench, tt).** The last open-loop run read
++55 ppm from 2.5 ns up to its FB edge, yet the locked run counted +111 ppm from 2.5 ns to RSTN's
+release, 2 ns earlier, and its phase error fell 4.1 ps over the ten judged cycles, which also
+turned the 20 ps step's correction negative. The ring is still slowing down when the loop
+closes. Starting the band bit nets at their mean level with the ring running (they are a tuning
+input, DR-12) did not change it: the next run read +1.5 ppm open loop and +119.5 ppm in the
+locked run, drift -4.6 ps at tt, and +5.8 against +238.5 ppm, drift -16.9 ps at ff. Not fixed:
+the slow node is not found yet. The same runs showed that the first FB edge after 6 ns moved by
+almost a nanosecond for a 4 mV change of VTUNE, so no FB edge is predicted for a VTUNE that was
+not run. Runs: loop bench, tt and ff.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check
