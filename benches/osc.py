@@ -37,10 +37,10 @@ SEED_HOLD_NS = 2.0
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
 
-# power-up sequence, its step left to the error control (at most 20 ps): the logic raises EN_BIAS once the supply is up, EN_RING 32 reference cycles later
+# power-up sequence, its step left to the error control (at most 20 ps): the logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
 RAMP_NS = 50.0
 BIAS_ON_NS = 60.0
-RING_ON_NS = BIAS_ON_NS + 128.0
+RING_ON_NS = BIAS_ON_NS + 384.0
 AFTER_NS = 40.0
 
 # the states the seeds run: the bands and VTUNE points that bound the range and the reach

@@ -106,18 +106,22 @@ into 0.5 V, seeds 1 to 10 of `spicerun.mismatched`), run while sizing and not ke
 
 Seed 3 is the outlier at every corner. The aim of ±5% needs about four
 times the fins again on N1, N3 and N4, which puts several picofarads on NB and slows the bias
-start-up past the 128 ns the sequencer allows. The oscillator bench therefore runs the rows that
+start-up further. The oscillator bench therefore runs the rows that
 bound the range over the same ten seeds.
 
 ## Enable sequence
 
-The logic raises EN_BIAS once the supply is up and EN_RING 32 reference cycles (128 ns) later.
+The logic raises EN_BIAS once the supply is up and EN_RING 96 reference cycles (384 ns) later.
 The bias must have settled by then, because the first band count starts 8 reference cycles
-after EN_RING. With the larger bias devices it has not quite: from a 50 ns supply ramp and
-EN_BIAS at 60 ns, NB is 1.9% under its operating point when EN_RING rises at tt, and still
-rising with a time constant near 40 ns. The gate of N2 (768 fins at 880 nm) is most of NB's
-load. Shortening N2 at the same width-to-length ratio would cut that load by an order of
-magnitude, at the cost of a length mismatch between N1 and N2; it has not been tried yet.
+after EN_RING. The larger bias devices made it slow: the gate of N2 (768 fins at 880 nm) is
+most of NB's load, and NB settles with a time constant near 40 ns at tt. With EN_BIAS at 60 ns
+after a 50 ns supply ramp, NB is still 1.9% under its operating point 128 ns after EN_BIAS at
+tt and 6.1% at ss, so the 32 cycles first planned were not enough. After 256 ns it is within
+0.36% (tt) and 1.8% (ss), and after 384 ns within 0.01% (tt), 0.09% (ss) and 0.00% (ff). These
+figures are from a bias deck cut from the osc bench's power-up run and run to 600 ns at each
+corner (schematic). The 64 extra cycles add 0.26 us to the lock time. Shortening N2 at the same
+width-to-length ratio would cut NB's load by an order of magnitude, at the cost of a length
+mismatch between N1 and N2; it has not been tried.
 
 Once the bias has settled, the ring comes within 0.5% of its final frequency 2.7 ns after
 EN_RING rises (tt), because NF's current is steered rather than switched (see above).
