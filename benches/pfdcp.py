@@ -1,19 +1,22 @@
-"""PFD, pump, amplifier, filter, reference current and phase window with mismatch seeds."""
+"""PFD, pump, amplifier, filter, forcing network, reference current and phase window with mismatch seeds."""
 
 import math
+import resource
 import sys
+import time as clock_time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import trim as pump_trim  # noqa: E402
 
 SEEDS = range(1, 11)
 PERIOD = 4e-9
 EDGE = 20e-12
 START = 1e-9
-CODE = 32
+LEVELS = (0.25, 0.5, 0.75)
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
 COARSE = [15.0, 16.75, 18.5, 20.25, 22.0]
@@ -21,7 +24,13 @@ FINE_STEPS = 4
 WARM = 1
 CALIBRATION = [14.0 + step for step in range(10)]
 PROBE = 3.0
-RSHUNT = 1e8
+RSHUNT = 1e10
+MAX_STEP = 20e-12
+
+# start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
+EN_RISE = 2e-9
+SETTLE_STOP = 300e-9
+SETTLE_SHARE = 0.01
 
 
 def clock(name, node, offsets):
@@ -35,14 +44,33 @@ def clock(name, node, offsets):
     return f"V{name} {name}s 0 PWL({pwl})\nR{name} {name}s {node} 50"
 
 
+def static_bits(names, levels):
+    """Static logic inputs, each through the logic's own output stage."""
+    lines = []
+    for name, level in zip(names, levels):
+        lines += [f"V{name} {name}_in 0 {{vdd*{level:g}}}", f"X{name} VDD VSS {name}_in {name} logic_out"]
+    return "\n".join(lines)
+
+
+def code_bits(code):
+    return static_bits([f"T{bit}" for bit in range(6)], [code >> bit & 1 for bit in range(6)])
+
+
 def circuit(code, trim):
-    bits = " ".join(f"{'VDD' if code >> bit & 1 else 'VSS'}" for bit in range(6))
+    """PFD into the pump and the filter, the forcing network attached and idle, the window on UP and DN.
+
+    The filter's three nodes reach vforce through zero-volt sources, so its off-state leakage is
+    read beside the pump's charge. VTUNE carries the V-to-I's input load. The static inputs share
+    two logic output stages, one high and one low, to keep the device count down.
+    """
+    bits = " ".join("HI" if code >> bit & 1 else "LO" for bit in range(6))
     trims = " ".join(f"{'VDD' if trim >> bit & 1 else 'VSS'}" for bit in range(TRIM_BITS))
     return f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
 VRSTN RSTNs 0 PWL(0 0 {START / 2:.3e} 0 {START / 2 + EDGE:.3e} {{vdd}})
 RRSTN RSTNs RSTN 50
+{static_bits(["HI", "LO"], [1, 0])}
 Xbias VDD VSS VDD NB PB bias
 Xiref VDD VSS NB IU iref
 Xpfd VDD VSS REF FB RSTN UP UPB DN DNB pfd
@@ -50,32 +78,42 @@ Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC {bits} cp
 Vpump OUTC IN 0
 Xamp VDD VSS IN DUMP NB cpamp
 Xlf IN C1N VCTRL VSS lf
+Vleak1 IN INF 0
+Vleak2 C1N C1NF 0
+Vleak3 VCTRL VCTRLF 0
+Xforce VDD VSS VCTRLF VTUNE INF C1NF LO LO LO LO vforce
+CTUNE VTUNE VSS {{30f*cscale}}
 Xpwd VDD VSS UP DN RSTN INWIN {trims} pwd
 """
 
 
-def transient(netlist, name, offsets, trim):
-    """One run with one REF-to-FB offset (ps) per cycle; per cycle the pump's charge (C) and INWIN."""
+def transient(netlist, name, offsets, trim, code, level=0.5):
+    """One run with one REF-to-FB offset (ps) per cycle, the filter preset to level x VDD.
+
+    Per cycle: the net charge (C) that the pump leaves on the filter, less what vforce takes
+    from it, and INWIN.
+    """
     stop = START + len(offsets) * PERIOD
 
-    # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path, and
-    # gmin stepping is skipped because it fails there before source stepping converges. The shunt
-    # at the pump output draws its current through Vpump, so it is added back to the charge. The
-    # default abstol, chgtol and reltol stop trap with "timestep too small" at some input edges.
-    body = circuit(CODE, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
-.ic v(IN)={{vdd/2}} v(C1N)={{vdd/2}} v(VCTRL)={{vdd/2}}
-.option method=trap rshunt={RSHUNT:g} gminsteps=0 abstol=1e-11 chgtol=1e-16 reltol=5e-4
+    # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path. At
+    # 1e10 it takes under 0.1 nA from the filter, against tens of nA at 1e8. The shunt at the pump
+    # output draws its current through Vpump, so it is added back to the charge. Gear, because trap
+    # rings on the current through Vpump for the rest of the cycle after each pulse. The default
+    # abstol, chgtol and reltol stop with "timestep too small" at some input edges.
+    body = circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
+.ic v(IN)={{vdd*{level}}} v(C1N)={{vdd*{level}}} v(VCTRL)={{vdd*{level}}}
+.option method=gear rshunt={RSHUNT:g} abstol=1e-11 chgtol=1e-16 reltol=5e-4
 .control
-tran 0.5p {stop:.6e} 0 4p
-wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC)
+tran 0.5p {stop:.6e} 0 {MAX_STEP:g}
+wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC) i(Vleak1) i(Vleak2) i(Vleak3)
 echo bench_run_complete
 .endc
 """
     where = spicerun.folder()
-    spicerun.run_or_gmin(spicerun.deck(name, body, netlist=netlist), name, where)
+    spicerun.run_or_gmin(spicerun.deck(name, body, netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
     data = np.loadtxt(where / f"{name}.dat")
     time, inwin = data[:, 0], data[:, 3]
-    current = data[:, 1] + data[:, 5] / RSHUNT
+    current = data[:, 1] + data[:, 5] / RSHUNT - data[:, 7] - data[:, 9] - data[:, 11]
     charges, flags = [], []
     for cycle in range(len(offsets)):
         edge = START + cycle * PERIOD
@@ -116,12 +154,22 @@ def root(points):
     return x1 - y1 * (x2 - x1) / (y2 - y1)
 
 
-def measure(netlist, tag, trim, vdd):
-    """Static phase error and both window edges (ps) of one circuit, in two runs."""
+def static_error(netlist, tag, trim, code, level):
+    """Static phase error (ps) at one code and filter level, from two probe cycles either side of zero.
+
+    The first probe is the first cycle after the operating point, which sits within 0.1 ps of
+    the same cycle later in a run.
+    """
+    charges, _ = transient(netlist, tag, [-PROBE, PROBE], trim, code, level)
+    return root(list(zip([-PROBE, PROBE], charges)))
+
+
+def measure(netlist, tag, trim, code, vdd):
+    """Static phase error and both window edges (ps) of one circuit at VMID, in two runs."""
     span = COARSE[1] - COARSE[0]
     coarse = [side * offset for offset in COARSE for side in (1, -1)]
     offsets = [0.0] * WARM + [-PROBE, PROBE] + coarse
-    charges, flags = transient(netlist, f"{tag}_a", offsets, trim)
+    charges, flags = transient(netlist, f"{tag}_a", offsets, trim, code)
     points = list(zip(offsets[WARM:WARM + 2], charges[WARM:WARM + 2]))
     guess = root(points)
 
@@ -131,7 +179,7 @@ def measure(netlist, tag, trim, vdd):
         limits[side] = (inside, outside)
         fine += [side * offset for offset in steps]
     offsets = [0.0] * WARM + [guess] + fine
-    charges, flags = transient(netlist, f"{tag}_b", offsets, trim)
+    charges, flags = transient(netlist, f"{tag}_b", offsets, trim, code)
     spe = root(points + [(guess, charges[WARM])])
 
     edges = {}
@@ -146,47 +194,96 @@ def measure(netlist, tag, trim, vdd):
     return spe, edges
 
 
-def mismatch(netlist, tag, vdd):
-    """UP and DN currents at code 32 over VCTRL 0.25..0.75 VDD; worst mismatch (%) and the current at VMID (uA).
+def currents(netlist, tag, codes, vdd):
+    """UP and DN currents (A) with the pump output held at each level of LEVELS, for every code.
 
     UP alone gives the up current; UP and DN together give the difference at the output, with the
     idle branches at rest as in the reset overlap. Held on alone, DN would starve DUMP.
+    Returns {code: (up, down)}, each an array over LEVELS.
     """
-    body = circuit(CODE, 0).replace("VRSTN RSTNs 0 PWL", "*").replace("RRSTN ", "*").replace("Xpfd ", "*").replace("Xlf ", "*")
-    body = body.replace("Vpump OUTC IN 0", "Vpump OUTC 0 {vdd/2}\nVin IN OUTC 0")
-    control = """
-VRSTN RSTN 0 0
-VUP UP 0 0
-VUPB UPB 0 VDD
-VDN DN 0 0
-VDNB DNB 0 VDD
+    body = f"""
+VDD VDD 0 {{vdd}}
+VSS VSS 0 0
+{code_bits(0)}
+{static_bits(["UP", "UPB", "DN", "DNB"], [1, 0, 0, 1])}
+Xbias VDD VSS VDD NB PB bias
+Xiref VDD VSS NB IU iref
+Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
+Vpump OUTC 0 {{vdd/2}}
+Xamp VDD VSS OUTC DUMP NB cpamp
 .option rshunt=1e9 gminsteps=0
 .control
-alter VUP dc = VDD
-alter VUPB dc = 0
-dc Vpump LOW HIGH STEP
-let iup = i(Vpump)
-alter VDN dc = VDD
-alter VDNB dc = 0
-dc Vpump LOW HIGH STEP
-let inet = i(Vpump)
-wrdata TAG.dat dc1.iup inet
+"""
+    sweep = f"dc Vpump {LEVELS[0] * vdd:.6g} {LEVELS[-1] * vdd + 1e-6:.6g} {(LEVELS[1] - LEVELS[0]) * vdd:.6g}"
+    vectors = []
+    for index, code in enumerate(codes):
+        body += "".join(f"alter VT{bit} dc = {vdd if code >> bit & 1 else 0:g}\n" for bit in range(6))
+        body += f"alter VDN dc = 0\nalter VDNB dc = {vdd:g}\n{sweep}\nlet up{index} = i(Vpump)\n"
+        body += f"alter VDN dc = {vdd:g}\nalter VDNB dc = 0\n{sweep}\nlet net{index} = i(Vpump)\n"
+        vectors += [f"dc{2 * index + 1}.up{index}", f"dc{2 * index + 2}.net{index}"]
+    body += f"wrdata {tag}.dat {' '.join(vectors)}\necho bench_run_complete\n.endc\n"
+    where = spicerun.folder()
+    spicerun.run_or_gmin(spicerun.deck(tag, body, netlist=netlist, includes=["benches/logic_out.spice"]), tag, where)
+    data = np.loadtxt(where / f"{tag}.dat", ndmin=2)
+    if data.shape != (len(LEVELS), 4 * len(codes)):
+        raise spicerun.SimulationFailed(f"{tag}: expected {len(LEVELS)} rows of {4 * len(codes)} columns, got {data.shape}")
+    result = {}
+    for index, code in enumerate(codes):
+        up, net = data[:, 4 * index + 1], data[:, 4 * index + 3]
+        result[code] = (up, up - net)
+    return result
+
+
+def settle_time(time, current, reference):
+    """Time (s) after which current stays within SETTLE_SHARE of reference's size around its final value."""
+    final = current[-1]
+    outside = np.nonzero(np.abs(current - final) > SETTLE_SHARE * abs(reference))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(current) - 1 or time[-1] - time[outside[-1]] < 0.2 * (time[-1] - time[0]):
+        raise spicerun.SimulationFailed("the pump current had not settled by the end of the start-up run")
+    return time[outside[-1] + 1]
+
+
+def startup(code, vdd):
+    """Pump current from rest after EN_BIAS rises: time to within 1% of settled, with UP alone and with UP and DN.
+
+    bias, iref, cp and cpamp start from their EN-low operating point with the supply up. Returns
+    the later of the two times from EN's edge (ns) and the settled UP current (A).
+    """
+    results = []
+    for name, down in (("startup_up", 0), ("startup_net", 1)):
+        body = f"""
+VDD VDD 0 {{vdd}}
+VSS VSS 0 0
+VEN ENs 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + EDGE:.4g} {{vdd}})
+REN ENs EN 50
+{code_bits(code)}
+{static_bits(["UP", "UPB", "DN", "DNB"], [1, 0, down, 1 - down])}
+Xbias VDD VSS EN NB PB bias
+Xiref VDD VSS NB IU iref
+Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
+Vpump OUTC 0 {{vdd/2}}
+Xamp VDD VSS OUTC DUMP NB cpamp
+.option method=gear rshunt=1e10
+.control
+tran 10p {SETTLE_STOP:.4g} 0 100p
+wrdata {name}.dat i(Vpump)
 echo bench_run_complete
 .endc
 """
-    control = control.replace("TAG", tag).replace("VDD", f"{vdd:g}").replace("LOW", f"{0.25 * vdd:.6g}")
-    body += control.replace("HIGH", f"{0.75 * vdd + 1e-6:.6g}").replace("STEP", f"{0.05 * vdd:.6g}")
-    where = spicerun.folder()
-    spicerun.run_or_gmin(spicerun.deck(tag, body, netlist=netlist), tag, where)
-    data = np.loadtxt(where / f"{tag}.dat")
-    up, net = data[:, 1], data[:, 3]
-    down = up - net
-    worst = np.max(np.abs(up - down) / ((up + down) / 2)) * 100
-    middle = len(up) // 2
-    return worst, (up[middle] + down[middle]) / 2 * 1e6
+        where = spicerun.folder()
+        spicerun.run(spicerun.deck(name, body, includes=["benches/logic_out.spice"]), name, where)
+        data = np.loadtxt(where / f"{name}.dat", ndmin=2)
+        results.append((data[:, 0], data[:, 1]))
+    (time, up), (_, net) = results
+    if not up[-1] > 0:
+        raise spicerun.SimulationFailed(f"no up current after start-up ({up[-1]:.3g} A)")
+    times = [settle_time(time, up, up[-1]), settle_time(time, net, up[-1])]
+    return (max(times) - EN_RISE - EDGE / 2) * 1e9, up[-1]
 
 
-def trim_code(netlist, vdd):
+def trim_code(netlist, code, vdd):
     """The largest code whose seed-free window, both sides averaged, stays under the middle of its limits, bit by bit.
 
     A code whose delayed edge misses the other pulse altogether never sets INWIN; it counts as
@@ -194,9 +291,9 @@ def trim_code(netlist, vdd):
     """
     target = (WINDOW_LOW + WINDOW_HIGH) / 2
 
-    def width(code):
+    def width(word):
         grid = [side * offset for offset in CALIBRATION for side in (1, -1)]
-        _, flags = transient(netlist, f"trim{code}", [0.0] * WARM + grid, code)
+        _, flags = transient(netlist, f"trim{word}", [0.0] * WARM + grid, word, code)
         if flags[WARM - 1] <= vdd / 2:
             return math.inf
         edges = []
@@ -210,40 +307,71 @@ def trim_code(netlist, vdd):
                 edges.append((inside + outside) / 2)
         return sum(edges) / 2
 
-    code = 0
+    word = 0
     for bit in reversed(range(TRIM_BITS)):
-        if width(code | 1 << bit) <= target:
-            code |= 1 << bit
-    return code
+        if width(word | 1 << bit) <= target:
+            word |= 1 << bit
+    return word
+
+
+def cpu_seconds():
+    """User and system time of this script and of every ngspice run it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
+    began = cpu_seconds(), clock_time.time()
     corner = spicerun.corner()
     vdd = corner["vdd"]
     where = spicerun.folder()
     text = Path(spicerun.setting("NETLIST")).read_text()
+    loop_code = pump_trim.loop_code(corner["process"])
+    codes = sorted({pump_trim.CODE_MIN, loop_code, pump_trim.CODE_MAX})
+    middle = LEVELS.index(0.5)
 
-    code = trim_code(spicerun.setting("NETLIST"), vdd)
-    _, icp = mismatch(spicerun.setting("NETLIST"), "nominal_dc", vdd)
+    settle_ns, icp_settled = startup(loop_code, vdd)
+    spicerun.report("startup_ns", settle_ns)
 
-    errors, windows, mismatches = [], [], []
+    nominal = currents(spicerun.setting("NETLIST"), "nominal_dc", codes, vdd)
+    up, down = nominal[loop_code]
+    if abs(up[middle] - icp_settled) > SETTLE_SHARE * up[middle]:
+        raise spicerun.SimulationFailed(f"start-up settled at {icp_settled:.4g} A, the operating point gives {up[middle]:.4g} A")
+    word = trim_code(spicerun.setting("NETLIST"), loop_code, vdd)
+
+    errors, windows, mismatches, deviations = [], [], [], []
     for seed in SEEDS:
         path = where / f"cells_seed{seed}.spice"
         path.write_text(spicerun.mismatched(text, seed))
-        spe, edges = measure(str(path), f"seed{seed}", code, vdd)
-        worst, _ = mismatch(str(path), f"seed{seed}_dc", vdd)
-        print(f"seed {seed}: spe {spe:.2f} ps, window {edges[-1]:.2f} / {edges[1]:.2f} ps, mismatch {worst:.2f} %",
-              file=sys.stderr, flush=True)
-        errors.append(abs(spe))
+        drawn = currents(str(path), f"seed{seed}_dc", codes, vdd)
+        spe, edges = measure(str(path), f"seed{seed}", word, loop_code, vdd)
         windows += [edges[1], edges[-1]]
-        mismatches.append(worst)
+        found = {(loop_code, 0.5): spe}
+        for code in codes:
+            up, down = drawn[code]
+            mismatches.append(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
+            icp = (up[middle] + down[middle]) / 2
+            icp_nominal = sum(nominal[code][k][middle] for k in (0, 1)) / 2
+            deviations.append((icp / icp_nominal - 1) * 100)
+            for index, level in enumerate(LEVELS):
+                if (code, level) not in found:
+                    found[code, level] = static_error(str(path), f"seed{seed}_code{code}_v{index}", word, code, level)
+        worst = max(found, key=lambda key: abs(found[key]))
+        print(f"seed {seed}: worst spe {found[worst]:.2f} ps at code {worst[0]}, VCTRL {worst[1]:g} VDD; "
+              f"window {edges[-1]:.2f} / {edges[1]:.2f} ps; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %",
+              file=sys.stderr, flush=True)
+        errors += [abs(value) for value in found.values()]
 
     spicerun.report("spe_ps", max(errors))
     spicerun.report("tw_min_ps", min(windows))
     spicerun.report("tw_max_ps", max(windows))
     spicerun.report("mismatch_pct", max(mismatches))
-    spicerun.report("icp_ua", icp)
-    spicerun.report("trim_code", code)
+    spicerun.report("icp_dev_pct", max(abs(value) for value in deviations))
+    spicerun.report("icp_ua", sum(nominal[loop_code][k][middle] for k in (0, 1)) / 2 * 1e6)
+    spicerun.report("loop_code", loop_code)
+    spicerun.report("trim_code", word)
+    spicerun.report("run_cpu_s", cpu_seconds() - began[0])
+    spicerun.report("run_wall_s", clock_time.time() - began[1])
 
 
 if __name__ == "__main__":

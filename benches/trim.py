@@ -17,8 +17,12 @@ KVCO_DESIGN = 2.5e9
 N_DESIGN = 16
 VDD_DESIGN = 0.7
 
-# unit current of iref at tt (Iu = k VDD / Rb)
-IU = 1.5e-6
+# unit current of iref at tt (Iu = 0.3 VDD / (16 Rb)); it puts the codes near 30, 46 and 24 at tt,
+# ss and ff, inside CODE_MIN..CODE_MAX with room for the gain's spread over bands and crossings
+IU = 0.9e-6
+
+# ring gain over VLO..VHI of the band nearest 4.0 GHz at each process corner, from the oscillator bench
+KVCO_4GHZ = {"tt": 4.4e9, "ss": 2.9e9, "ff": 5.6e9}
 
 
 def count(frequency, n):
@@ -32,6 +36,11 @@ def design_dcount():
 
 
 K = ICP_DESIGN / IU * design_dcount()
+
+
+def loop_code(process):
+    """The code the trim picks for the band nearest 4.0 GHz (N = 16) at a process corner."""
+    return round(K / (design_dcount() * KVCO_4GHZ[process] / KVCO_DESIGN))
 
 
 def pump_code(f_lo, f_hi, n):

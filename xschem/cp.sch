@@ -414,7 +414,7 @@ C {lab_pin.sym} 1460 930 0 0 {name=l151 sig_type=std_logic lab=CR5}
 N 1420 900 1460 900 {lab=VDD}
 C {lab_pin.sym} 1460 900 0 0 {name=l152 sig_type=std_logic lab=VDD}
 T {replica source 1:2, weight 32} 1430 940 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 1660 900 0 0 {name=NRSU l=20n nfin=8}
+C {devices/pmos_lvt.sym} 1660 900 0 0 {name=NRSU l=20n nfin=4}
 N 1680 870 1720 870 {lab=R}
 C {lab_pin.sym} 1720 870 0 0 {name=l153 sig_type=std_logic lab=R}
 N 1640 900 1600 900 {lab=VSS}
@@ -424,7 +424,7 @@ C {lab_pin.sym} 1720 930 0 0 {name=l155 sig_type=std_logic lab=RU}
 N 1680 900 1720 900 {lab=VDD}
 C {lab_pin.sym} 1720 900 0 0 {name=l156 sig_type=std_logic lab=VDD}
 T {replica of the closed up switch} 1690 940 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1920 900 0 0 {name=NRSD l=20n nfin=8}
+C {devices/nmos_lvt.sym} 1920 900 0 0 {name=NRSD l=20n nfin=4}
 N 1940 870 1980 870 {lab=R}
 C {lab_pin.sym} 1980 870 0 0 {name=l157 sig_type=std_logic lab=R}
 N 1900 900 1860 900 {lab=VDD}
@@ -434,7 +434,7 @@ C {lab_pin.sym} 1980 930 0 0 {name=l159 sig_type=std_logic lab=RD}
 N 1940 900 1980 900 {lab=VSS}
 C {lab_pin.sym} 1980 900 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {replica of the closed down switch} 1950 940 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 100 1100 0 0 {name=NNR l=1u nfin=64}
+C {devices/nmos_lvt.sym} 100 1100 0 0 {name=NNR l=500n nfin=96}
 N 120 1070 160 1070 {lab=RD}
 C {lab_pin.sym} 160 1070 0 0 {name=l161 sig_type=std_logic lab=RD}
 N 80 1100 40 1100 {lab=NG}
@@ -444,13 +444,13 @@ C {lab_pin.sym} 160 1130 0 0 {name=l163 sig_type=std_logic lab=DR}
 N 120 1100 160 1100 {lab=VSS}
 C {lab_pin.sym} 160 1100 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {replica of the down source, 1:2} 130 1140 0 0 0.15 0.15 {}
-C {res.sym} 360 1100 0 0 {name=RDR m=1 value=\{1.2k*rscale\}}
+C {res.sym} 360 1100 0 0 {name=RDR m=1 value=\{600*rscale\}}
 N 360 1070 360 1050 {lab=DR}
 C {lab_pin.sym} 360 1050 0 0 {name=l165 sig_type=std_logic lab=DR}
 N 360 1130 360 1150 {lab=VSS}
 C {lab_pin.sym} 360 1150 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {degeneration, 2 x RDS} 390 1140 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 620 1100 0 0 {name=NNS l=1u nfin=128}
+C {devices/nmos_lvt.sym} 620 1100 0 0 {name=NNS l=500n nfin=192}
 N 640 1070 680 1070 {lab=SD}
 C {lab_pin.sym} 680 1070 0 0 {name=l167 sig_type=std_logic lab=SD}
 N 600 1100 560 1100 {lab=NG}
@@ -459,13 +459,13 @@ N 640 1130 680 1130 {lab=DS}
 C {lab_pin.sym} 680 1130 0 0 {name=l169 sig_type=std_logic lab=DS}
 N 640 1100 680 1100 {lab=VSS}
 C {lab_pin.sym} 680 1100 0 0 {name=l170 sig_type=std_logic lab=VSS}
-T {down source; l=1u against mismatch} 650 1140 0 0 0.15 0.15 {}
-C {res.sym} 880 1100 0 0 {name=RDS m=1 value=\{600*rscale\}}
+T {down source; 192 fins against mismatch, l=500n keeps NG light} 650 1140 0 0 0.15 0.15 {}
+C {res.sym} 880 1100 0 0 {name=RDS m=1 value=\{300*rscale\}}
 N 880 1070 880 1050 {lab=DS}
 C {lab_pin.sym} 880 1050 0 0 {name=l171 sig_type=std_logic lab=DS}
 N 880 1130 880 1150 {lab=VSS}
 C {lab_pin.sym} 880 1150 0 0 {name=l172 sig_type=std_logic lab=VSS}
-T {18 mV at 30 uA: halves the sources' mismatch} 910 1140 0 0 0.15 0.15 {}
+T {light degeneration, 13 mV at 42 uA} 910 1140 0 0 0.15 0.15 {}
 C {devices/pmos_lvt.sym} 1140 1100 0 0 {name=NTB1 l=1u nfin=32}
 N 1160 1070 1200 1070 {lab=ND}
 C {lab_pin.sym} 1200 1070 0 0 {name=l173 sig_type=std_logic lab=ND}
@@ -604,332 +604,342 @@ C {lab_pin.sym} 420 1530 0 0 {name=l227 sig_type=std_logic lab=VSS}
 N 380 1500 420 1500 {lab=VSS}
 C {lab_pin.sym} 420 1500 0 0 {name=l228 sig_type=std_logic lab=VSS}
 T {mirror load} 390 1540 0 0 0.15 0.15 {}
-C {capa.sym} 620 1500 0 0 {name=CNG m=1 value=\{100f*cscale\}}
-N 620 1470 620 1450 {lab=NG}
-C {lab_pin.sym} 620 1450 0 0 {name=l229 sig_type=std_logic lab=NG}
-N 620 1530 620 1550 {lab=VSS}
-C {lab_pin.sym} 620 1550 0 0 {name=l230 sig_type=std_logic lab=VSS}
-T {with NNR and NNS gates: dominant pole of the replica loop} 650 1540 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 880 1500 0 0 {name=NSUO l=20n nfin=16}
-N 900 1470 940 1470 {lab=OUT}
-C {lab_pin.sym} 940 1470 0 0 {name=l231 sig_type=std_logic lab=OUT}
-N 860 1500 820 1500 {lab=UPB}
-C {lab_pin.sym} 820 1500 0 1 {name=l232 sig_type=std_logic lab=UPB}
-N 900 1530 940 1530 {lab=SU}
-C {lab_pin.sym} 940 1530 0 0 {name=l233 sig_type=std_logic lab=SU}
-N 900 1500 940 1500 {lab=VDD}
-C {lab_pin.sym} 940 1500 0 0 {name=l234 sig_type=std_logic lab=VDD}
-T {nfin 16: 20 mV drop at 60 uA} 910 1540 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 1140 1500 0 0 {name=NSUD l=20n nfin=16}
-N 1160 1470 1200 1470 {lab=DUMP}
-C {lab_pin.sym} 1200 1470 0 0 {name=l235 sig_type=std_logic lab=DUMP}
-N 1120 1500 1080 1500 {lab=UP}
-C {lab_pin.sym} 1080 1500 0 1 {name=l236 sig_type=std_logic lab=UP}
+C {capa.sym} 620 1500 0 0 {name=CC m=1 value=\{300f*cscale\}}
+N 620 1470 620 1450 {lab=R}
+C {lab_pin.sym} 620 1450 0 0 {name=l229 sig_type=std_logic lab=R}
+N 620 1530 620 1550 {lab=RZ}
+C {lab_pin.sym} 620 1550 0 0 {name=l230 sig_type=std_logic lab=RZ}
+T {Miller: R is a high-impedance node, so NG is made the dominant pole} 650 1540 0 0 0.15 0.15 {}
+C {res.sym} 880 1500 0 0 {name=RZN m=1 value=\{4k*rscale\}}
+N 880 1470 880 1450 {lab=RZ}
+C {lab_pin.sym} 880 1450 0 0 {name=l231 sig_type=std_logic lab=RZ}
+N 880 1530 880 1550 {lab=NG}
+C {lab_pin.sym} 880 1550 0 0 {name=l232 sig_type=std_logic lab=NG}
+T {nulls the right-half-plane zero, about 1/gm of NNR} 910 1540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1140 1500 0 0 {name=NSUO l=20n nfin=8}
+N 1160 1470 1200 1470 {lab=OUT}
+C {lab_pin.sym} 1200 1470 0 0 {name=l233 sig_type=std_logic lab=OUT}
+N 1120 1500 1080 1500 {lab=UPB}
+C {lab_pin.sym} 1080 1500 0 1 {name=l234 sig_type=std_logic lab=UPB}
 N 1160 1530 1200 1530 {lab=SU}
-C {lab_pin.sym} 1200 1530 0 0 {name=l237 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 1200 1530 0 0 {name=l235 sig_type=std_logic lab=SU}
 N 1160 1500 1200 1500 {lab=VDD}
-C {lab_pin.sym} 1200 1500 0 0 {name=l238 sig_type=std_logic lab=VDD}
-T {idle up current to DUMP} 1170 1540 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 1400 1500 0 0 {name=NPDA l=20n nfin=4}
-N 1420 1470 1460 1470 {lab=DNA}
-C {lab_pin.sym} 1460 1470 0 0 {name=l239 sig_type=std_logic lab=DNA}
-N 1380 1500 1340 1500 {lab=DN}
-C {lab_pin.sym} 1340 1500 0 1 {name=l240 sig_type=std_logic lab=DN}
-N 1420 1530 1460 1530 {lab=VDD}
-C {lab_pin.sym} 1460 1530 0 0 {name=l241 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 1500 0 0 {name=l236 sig_type=std_logic lab=VDD}
+T {up to OUT} 1170 1540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1400 1500 0 0 {name=NSUD l=20n nfin=8}
+N 1420 1470 1460 1470 {lab=DUMP}
+C {lab_pin.sym} 1460 1470 0 0 {name=l237 sig_type=std_logic lab=DUMP}
+N 1380 1500 1340 1500 {lab=UPD}
+C {lab_pin.sym} 1340 1500 0 1 {name=l238 sig_type=std_logic lab=UPD}
+N 1420 1530 1460 1530 {lab=SU}
+C {lab_pin.sym} 1460 1530 0 0 {name=l239 sig_type=std_logic lab=SU}
 N 1420 1500 1460 1500 {lab=VDD}
-C {lab_pin.sym} 1460 1500 0 0 {name=l242 sig_type=std_logic lab=VDD}
-T {DN out switch lags DNB, as UPB lags UP; nfin 4 loads DN as NSUD loads UP} 1430 1540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1660 1500 0 0 {name=NNDA l=20n nfin=4}
-N 1680 1470 1720 1470 {lab=DNA}
-C {lab_pin.sym} 1720 1470 0 0 {name=l243 sig_type=std_logic lab=DNA}
-N 1640 1500 1600 1500 {lab=DN}
-C {lab_pin.sym} 1600 1500 0 1 {name=l244 sig_type=std_logic lab=DN}
-N 1680 1530 1720 1530 {lab=VSS}
-C {lab_pin.sym} 1720 1530 0 0 {name=l245 sig_type=std_logic lab=VSS}
-N 1680 1500 1720 1500 {lab=VSS}
-C {lab_pin.sym} 1720 1500 0 0 {name=l246 sig_type=std_logic lab=VSS}
-C {devices/pmos_lvt.sym} 1920 1500 0 0 {name=NPDB l=20n nfin=8}
-N 1940 1470 1980 1470 {lab=DNO}
-C {lab_pin.sym} 1980 1470 0 0 {name=l247 sig_type=std_logic lab=DNO}
-N 1900 1500 1860 1500 {lab=DNA}
-C {lab_pin.sym} 1860 1500 0 1 {name=l248 sig_type=std_logic lab=DNA}
-N 1940 1530 1980 1530 {lab=VDD}
-C {lab_pin.sym} 1980 1530 0 0 {name=l249 sig_type=std_logic lab=VDD}
-N 1940 1500 1980 1500 {lab=VDD}
-C {lab_pin.sym} 1980 1500 0 0 {name=l250 sig_type=std_logic lab=VDD}
-T {drives the nfin 16 switch} 1950 1540 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 100 1700 0 0 {name=NNDB l=20n nfin=8}
-N 120 1670 160 1670 {lab=DNO}
-C {lab_pin.sym} 160 1670 0 0 {name=l251 sig_type=std_logic lab=DNO}
-N 80 1700 40 1700 {lab=DNA}
-C {lab_pin.sym} 40 1700 0 1 {name=l252 sig_type=std_logic lab=DNA}
-N 120 1730 160 1730 {lab=VSS}
-C {lab_pin.sym} 160 1730 0 0 {name=l253 sig_type=std_logic lab=VSS}
-N 120 1700 160 1700 {lab=VSS}
-C {lab_pin.sym} 160 1700 0 0 {name=l254 sig_type=std_logic lab=VSS}
-C {devices/nmos_lvt.sym} 360 1700 0 0 {name=NSDO l=20n nfin=16}
-N 380 1670 420 1670 {lab=OUT}
-C {lab_pin.sym} 420 1670 0 0 {name=l255 sig_type=std_logic lab=OUT}
-N 340 1700 300 1700 {lab=DNO}
-C {lab_pin.sym} 300 1700 0 1 {name=l256 sig_type=std_logic lab=DNO}
-N 380 1730 420 1730 {lab=SD}
-C {lab_pin.sym} 420 1730 0 0 {name=l257 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1460 1500 0 0 {name=l240 sig_type=std_logic lab=VDD}
+T {up to DUMP, opened two inverters after UP: make before break} 1430 1540 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1660 1500 0 0 {name=NPUA l=20n nfin=4}
+N 1680 1470 1720 1470 {lab=UPA}
+C {lab_pin.sym} 1720 1470 0 0 {name=l241 sig_type=std_logic lab=UPA}
+N 1640 1500 1600 1500 {lab=UP}
+C {lab_pin.sym} 1600 1500 0 1 {name=l242 sig_type=std_logic lab=UP}
+N 1680 1530 1720 1530 {lab=VDD}
+C {lab_pin.sym} 1720 1530 0 0 {name=l243 sig_type=std_logic lab=VDD}
+N 1680 1500 1720 1500 {lab=VDD}
+C {lab_pin.sym} 1720 1500 0 0 {name=l244 sig_type=std_logic lab=VDD}
+T {UP delayed by two inverters; loads UP as NSDO loads DN} 1690 1540 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 1920 1500 0 0 {name=NNUA l=20n nfin=4}
+N 1940 1470 1980 1470 {lab=UPA}
+C {lab_pin.sym} 1980 1470 0 0 {name=l245 sig_type=std_logic lab=UPA}
+N 1900 1500 1860 1500 {lab=UP}
+C {lab_pin.sym} 1860 1500 0 1 {name=l246 sig_type=std_logic lab=UP}
+N 1940 1530 1980 1530 {lab=VSS}
+C {lab_pin.sym} 1980 1530 0 0 {name=l247 sig_type=std_logic lab=VSS}
+N 1940 1500 1980 1500 {lab=VSS}
+C {lab_pin.sym} 1980 1500 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {devices/pmos_lvt.sym} 100 1700 0 0 {name=NPUB l=20n nfin=4}
+N 120 1670 160 1670 {lab=UPD}
+C {lab_pin.sym} 160 1670 0 0 {name=l249 sig_type=std_logic lab=UPD}
+N 80 1700 40 1700 {lab=UPA}
+C {lab_pin.sym} 40 1700 0 1 {name=l250 sig_type=std_logic lab=UPA}
+N 120 1730 160 1730 {lab=VDD}
+C {lab_pin.sym} 160 1730 0 0 {name=l251 sig_type=std_logic lab=VDD}
+N 120 1700 160 1700 {lab=VDD}
+C {lab_pin.sym} 160 1700 0 0 {name=l252 sig_type=std_logic lab=VDD}
+C {devices/nmos_lvt.sym} 360 1700 0 0 {name=NNUB l=20n nfin=4}
+N 380 1670 420 1670 {lab=UPD}
+C {lab_pin.sym} 420 1670 0 0 {name=l253 sig_type=std_logic lab=UPD}
+N 340 1700 300 1700 {lab=UPA}
+C {lab_pin.sym} 300 1700 0 1 {name=l254 sig_type=std_logic lab=UPA}
+N 380 1730 420 1730 {lab=VSS}
+C {lab_pin.sym} 420 1730 0 0 {name=l255 sig_type=std_logic lab=VSS}
 N 380 1700 420 1700 {lab=VSS}
-C {lab_pin.sym} 420 1700 0 0 {name=l258 sig_type=std_logic lab=VSS}
-T {nfin 16: 20 mV drop at 60 uA} 390 1740 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 620 1700 0 0 {name=NSDD l=20n nfin=16}
-N 640 1670 680 1670 {lab=DUMP}
-C {lab_pin.sym} 680 1670 0 0 {name=l259 sig_type=std_logic lab=DUMP}
-N 600 1700 560 1700 {lab=DNB}
-C {lab_pin.sym} 560 1700 0 1 {name=l260 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 420 1700 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {devices/nmos_lvt.sym} 620 1700 0 0 {name=NSDO l=20n nfin=8}
+N 640 1670 680 1670 {lab=OUT}
+C {lab_pin.sym} 680 1670 0 0 {name=l257 sig_type=std_logic lab=OUT}
+N 600 1700 560 1700 {lab=DN}
+C {lab_pin.sym} 560 1700 0 1 {name=l258 sig_type=std_logic lab=DN}
 N 640 1730 680 1730 {lab=SD}
-C {lab_pin.sym} 680 1730 0 0 {name=l261 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 680 1730 0 0 {name=l259 sig_type=std_logic lab=SD}
 N 640 1700 680 1700 {lab=VSS}
-C {lab_pin.sym} 680 1700 0 0 {name=l262 sig_type=std_logic lab=VSS}
-T {idle down current from DUMP} 650 1740 0 0 0.15 0.15 {}
-C {capa.sym} 880 1700 0 0 {name=Cw_IU m=1 value=\{cw\}}
-N 880 1670 880 1650 {lab=IU}
-C {lab_pin.sym} 880 1650 0 0 {name=l263 sig_type=std_logic lab=IU}
-N 880 1730 880 1750 {lab=VSS}
-C {lab_pin.sym} 880 1750 0 0 {name=l264 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1700 0 0 {name=Cw_PDS m=1 value=\{cw\}}
-N 1140 1670 1140 1650 {lab=PDS}
-C {lab_pin.sym} 1140 1650 0 0 {name=l265 sig_type=std_logic lab=PDS}
+C {lab_pin.sym} 680 1700 0 0 {name=l260 sig_type=std_logic lab=VSS}
+T {down to OUT, closed on DN} 650 1740 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 880 1700 0 0 {name=NSDD l=20n nfin=8}
+N 900 1670 940 1670 {lab=DUMP}
+C {lab_pin.sym} 940 1670 0 0 {name=l261 sig_type=std_logic lab=DUMP}
+N 860 1700 820 1700 {lab=DNB}
+C {lab_pin.sym} 820 1700 0 1 {name=l262 sig_type=std_logic lab=DNB}
+N 900 1730 940 1730 {lab=SD}
+C {lab_pin.sym} 940 1730 0 0 {name=l263 sig_type=std_logic lab=SD}
+N 900 1700 940 1700 {lab=VSS}
+C {lab_pin.sym} 940 1700 0 0 {name=l264 sig_type=std_logic lab=VSS}
+T {down to DUMP, opened on DNB after NSDO has closed} 910 1740 0 0 0.15 0.15 {}
+C {capa.sym} 1140 1700 0 0 {name=Cw_IU m=1 value=\{cw\}}
+N 1140 1670 1140 1650 {lab=IU}
+C {lab_pin.sym} 1140 1650 0 0 {name=l265 sig_type=std_logic lab=IU}
 N 1140 1730 1140 1750 {lab=VSS}
 C {lab_pin.sym} 1140 1750 0 0 {name=l266 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1700 0 0 {name=Cw_T0 m=1 value=\{cw\}}
-N 1400 1670 1400 1650 {lab=T0}
-C {lab_pin.sym} 1400 1650 0 0 {name=l267 sig_type=std_logic lab=T0}
+C {capa.sym} 1400 1700 0 0 {name=Cw_PDS m=1 value=\{cw\}}
+N 1400 1670 1400 1650 {lab=PDS}
+C {lab_pin.sym} 1400 1650 0 0 {name=l267 sig_type=std_logic lab=PDS}
 N 1400 1730 1400 1750 {lab=VSS}
 C {lab_pin.sym} 1400 1750 0 0 {name=l268 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1700 0 0 {name=Cw_TB0 m=1 value=\{cw\}}
-N 1660 1670 1660 1650 {lab=TB0}
-C {lab_pin.sym} 1660 1650 0 0 {name=l269 sig_type=std_logic lab=TB0}
+C {capa.sym} 1660 1700 0 0 {name=Cw_T0 m=1 value=\{cw\}}
+N 1660 1670 1660 1650 {lab=T0}
+C {lab_pin.sym} 1660 1650 0 0 {name=l269 sig_type=std_logic lab=T0}
 N 1660 1730 1660 1750 {lab=VSS}
 C {lab_pin.sym} 1660 1750 0 0 {name=l270 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 1700 0 0 {name=Cw_CS0 m=1 value=\{cw\}}
-N 1920 1670 1920 1650 {lab=CS0}
-C {lab_pin.sym} 1920 1650 0 0 {name=l271 sig_type=std_logic lab=CS0}
+C {capa.sym} 1920 1700 0 0 {name=Cw_TB0 m=1 value=\{cw\}}
+N 1920 1670 1920 1650 {lab=TB0}
+C {lab_pin.sym} 1920 1650 0 0 {name=l271 sig_type=std_logic lab=TB0}
 N 1920 1730 1920 1750 {lab=VSS}
 C {lab_pin.sym} 1920 1750 0 0 {name=l272 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 1900 0 0 {name=Cw_CR0 m=1 value=\{cw\}}
-N 100 1870 100 1850 {lab=CR0}
-C {lab_pin.sym} 100 1850 0 0 {name=l273 sig_type=std_logic lab=CR0}
+C {capa.sym} 100 1900 0 0 {name=Cw_CS0 m=1 value=\{cw\}}
+N 100 1870 100 1850 {lab=CS0}
+C {lab_pin.sym} 100 1850 0 0 {name=l273 sig_type=std_logic lab=CS0}
 N 100 1930 100 1950 {lab=VSS}
 C {lab_pin.sym} 100 1950 0 0 {name=l274 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1900 0 0 {name=Cw_T1 m=1 value=\{cw\}}
-N 360 1870 360 1850 {lab=T1}
-C {lab_pin.sym} 360 1850 0 0 {name=l275 sig_type=std_logic lab=T1}
+C {capa.sym} 360 1900 0 0 {name=Cw_CR0 m=1 value=\{cw\}}
+N 360 1870 360 1850 {lab=CR0}
+C {lab_pin.sym} 360 1850 0 0 {name=l275 sig_type=std_logic lab=CR0}
 N 360 1930 360 1950 {lab=VSS}
 C {lab_pin.sym} 360 1950 0 0 {name=l276 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 1900 0 0 {name=Cw_TB1 m=1 value=\{cw\}}
-N 620 1870 620 1850 {lab=TB1}
-C {lab_pin.sym} 620 1850 0 0 {name=l277 sig_type=std_logic lab=TB1}
+C {capa.sym} 620 1900 0 0 {name=Cw_T1 m=1 value=\{cw\}}
+N 620 1870 620 1850 {lab=T1}
+C {lab_pin.sym} 620 1850 0 0 {name=l277 sig_type=std_logic lab=T1}
 N 620 1930 620 1950 {lab=VSS}
 C {lab_pin.sym} 620 1950 0 0 {name=l278 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 1900 0 0 {name=Cw_CS1 m=1 value=\{cw\}}
-N 880 1870 880 1850 {lab=CS1}
-C {lab_pin.sym} 880 1850 0 0 {name=l279 sig_type=std_logic lab=CS1}
+C {capa.sym} 880 1900 0 0 {name=Cw_TB1 m=1 value=\{cw\}}
+N 880 1870 880 1850 {lab=TB1}
+C {lab_pin.sym} 880 1850 0 0 {name=l279 sig_type=std_logic lab=TB1}
 N 880 1930 880 1950 {lab=VSS}
 C {lab_pin.sym} 880 1950 0 0 {name=l280 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 1900 0 0 {name=Cw_CR1 m=1 value=\{cw\}}
-N 1140 1870 1140 1850 {lab=CR1}
-C {lab_pin.sym} 1140 1850 0 0 {name=l281 sig_type=std_logic lab=CR1}
+C {capa.sym} 1140 1900 0 0 {name=Cw_CS1 m=1 value=\{cw\}}
+N 1140 1870 1140 1850 {lab=CS1}
+C {lab_pin.sym} 1140 1850 0 0 {name=l281 sig_type=std_logic lab=CS1}
 N 1140 1930 1140 1950 {lab=VSS}
 C {lab_pin.sym} 1140 1950 0 0 {name=l282 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 1900 0 0 {name=Cw_T2 m=1 value=\{cw\}}
-N 1400 1870 1400 1850 {lab=T2}
-C {lab_pin.sym} 1400 1850 0 0 {name=l283 sig_type=std_logic lab=T2}
+C {capa.sym} 1400 1900 0 0 {name=Cw_CR1 m=1 value=\{cw\}}
+N 1400 1870 1400 1850 {lab=CR1}
+C {lab_pin.sym} 1400 1850 0 0 {name=l283 sig_type=std_logic lab=CR1}
 N 1400 1930 1400 1950 {lab=VSS}
 C {lab_pin.sym} 1400 1950 0 0 {name=l284 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1900 0 0 {name=Cw_TB2 m=1 value=\{cw\}}
-N 1660 1870 1660 1850 {lab=TB2}
-C {lab_pin.sym} 1660 1850 0 0 {name=l285 sig_type=std_logic lab=TB2}
+C {capa.sym} 1660 1900 0 0 {name=Cw_T2 m=1 value=\{cw\}}
+N 1660 1870 1660 1850 {lab=T2}
+C {lab_pin.sym} 1660 1850 0 0 {name=l285 sig_type=std_logic lab=T2}
 N 1660 1930 1660 1950 {lab=VSS}
 C {lab_pin.sym} 1660 1950 0 0 {name=l286 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 1900 0 0 {name=Cw_CS2 m=1 value=\{cw\}}
-N 1920 1870 1920 1850 {lab=CS2}
-C {lab_pin.sym} 1920 1850 0 0 {name=l287 sig_type=std_logic lab=CS2}
+C {capa.sym} 1920 1900 0 0 {name=Cw_TB2 m=1 value=\{cw\}}
+N 1920 1870 1920 1850 {lab=TB2}
+C {lab_pin.sym} 1920 1850 0 0 {name=l287 sig_type=std_logic lab=TB2}
 N 1920 1930 1920 1950 {lab=VSS}
 C {lab_pin.sym} 1920 1950 0 0 {name=l288 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 2100 0 0 {name=Cw_CR2 m=1 value=\{cw\}}
-N 100 2070 100 2050 {lab=CR2}
-C {lab_pin.sym} 100 2050 0 0 {name=l289 sig_type=std_logic lab=CR2}
+C {capa.sym} 100 2100 0 0 {name=Cw_CS2 m=1 value=\{cw\}}
+N 100 2070 100 2050 {lab=CS2}
+C {lab_pin.sym} 100 2050 0 0 {name=l289 sig_type=std_logic lab=CS2}
 N 100 2130 100 2150 {lab=VSS}
 C {lab_pin.sym} 100 2150 0 0 {name=l290 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2100 0 0 {name=Cw_T3 m=1 value=\{cw\}}
-N 360 2070 360 2050 {lab=T3}
-C {lab_pin.sym} 360 2050 0 0 {name=l291 sig_type=std_logic lab=T3}
+C {capa.sym} 360 2100 0 0 {name=Cw_CR2 m=1 value=\{cw\}}
+N 360 2070 360 2050 {lab=CR2}
+C {lab_pin.sym} 360 2050 0 0 {name=l291 sig_type=std_logic lab=CR2}
 N 360 2130 360 2150 {lab=VSS}
 C {lab_pin.sym} 360 2150 0 0 {name=l292 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 2100 0 0 {name=Cw_TB3 m=1 value=\{cw\}}
-N 620 2070 620 2050 {lab=TB3}
-C {lab_pin.sym} 620 2050 0 0 {name=l293 sig_type=std_logic lab=TB3}
+C {capa.sym} 620 2100 0 0 {name=Cw_T3 m=1 value=\{cw\}}
+N 620 2070 620 2050 {lab=T3}
+C {lab_pin.sym} 620 2050 0 0 {name=l293 sig_type=std_logic lab=T3}
 N 620 2130 620 2150 {lab=VSS}
 C {lab_pin.sym} 620 2150 0 0 {name=l294 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 2100 0 0 {name=Cw_CS3 m=1 value=\{cw\}}
-N 880 2070 880 2050 {lab=CS3}
-C {lab_pin.sym} 880 2050 0 0 {name=l295 sig_type=std_logic lab=CS3}
+C {capa.sym} 880 2100 0 0 {name=Cw_TB3 m=1 value=\{cw\}}
+N 880 2070 880 2050 {lab=TB3}
+C {lab_pin.sym} 880 2050 0 0 {name=l295 sig_type=std_logic lab=TB3}
 N 880 2130 880 2150 {lab=VSS}
 C {lab_pin.sym} 880 2150 0 0 {name=l296 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 2100 0 0 {name=Cw_CR3 m=1 value=\{cw\}}
-N 1140 2070 1140 2050 {lab=CR3}
-C {lab_pin.sym} 1140 2050 0 0 {name=l297 sig_type=std_logic lab=CR3}
+C {capa.sym} 1140 2100 0 0 {name=Cw_CS3 m=1 value=\{cw\}}
+N 1140 2070 1140 2050 {lab=CS3}
+C {lab_pin.sym} 1140 2050 0 0 {name=l297 sig_type=std_logic lab=CS3}
 N 1140 2130 1140 2150 {lab=VSS}
 C {lab_pin.sym} 1140 2150 0 0 {name=l298 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 2100 0 0 {name=Cw_T4 m=1 value=\{cw\}}
-N 1400 2070 1400 2050 {lab=T4}
-C {lab_pin.sym} 1400 2050 0 0 {name=l299 sig_type=std_logic lab=T4}
+C {capa.sym} 1400 2100 0 0 {name=Cw_CR3 m=1 value=\{cw\}}
+N 1400 2070 1400 2050 {lab=CR3}
+C {lab_pin.sym} 1400 2050 0 0 {name=l299 sig_type=std_logic lab=CR3}
 N 1400 2130 1400 2150 {lab=VSS}
 C {lab_pin.sym} 1400 2150 0 0 {name=l300 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 2100 0 0 {name=Cw_TB4 m=1 value=\{cw\}}
-N 1660 2070 1660 2050 {lab=TB4}
-C {lab_pin.sym} 1660 2050 0 0 {name=l301 sig_type=std_logic lab=TB4}
+C {capa.sym} 1660 2100 0 0 {name=Cw_T4 m=1 value=\{cw\}}
+N 1660 2070 1660 2050 {lab=T4}
+C {lab_pin.sym} 1660 2050 0 0 {name=l301 sig_type=std_logic lab=T4}
 N 1660 2130 1660 2150 {lab=VSS}
 C {lab_pin.sym} 1660 2150 0 0 {name=l302 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 2100 0 0 {name=Cw_CS4 m=1 value=\{cw\}}
-N 1920 2070 1920 2050 {lab=CS4}
-C {lab_pin.sym} 1920 2050 0 0 {name=l303 sig_type=std_logic lab=CS4}
+C {capa.sym} 1920 2100 0 0 {name=Cw_TB4 m=1 value=\{cw\}}
+N 1920 2070 1920 2050 {lab=TB4}
+C {lab_pin.sym} 1920 2050 0 0 {name=l303 sig_type=std_logic lab=TB4}
 N 1920 2130 1920 2150 {lab=VSS}
 C {lab_pin.sym} 1920 2150 0 0 {name=l304 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 2300 0 0 {name=Cw_CR4 m=1 value=\{cw\}}
-N 100 2270 100 2250 {lab=CR4}
-C {lab_pin.sym} 100 2250 0 0 {name=l305 sig_type=std_logic lab=CR4}
+C {capa.sym} 100 2300 0 0 {name=Cw_CS4 m=1 value=\{cw\}}
+N 100 2270 100 2250 {lab=CS4}
+C {lab_pin.sym} 100 2250 0 0 {name=l305 sig_type=std_logic lab=CS4}
 N 100 2330 100 2350 {lab=VSS}
 C {lab_pin.sym} 100 2350 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2300 0 0 {name=Cw_T5 m=1 value=\{cw\}}
-N 360 2270 360 2250 {lab=T5}
-C {lab_pin.sym} 360 2250 0 0 {name=l307 sig_type=std_logic lab=T5}
+C {capa.sym} 360 2300 0 0 {name=Cw_CR4 m=1 value=\{cw\}}
+N 360 2270 360 2250 {lab=CR4}
+C {lab_pin.sym} 360 2250 0 0 {name=l307 sig_type=std_logic lab=CR4}
 N 360 2330 360 2350 {lab=VSS}
 C {lab_pin.sym} 360 2350 0 0 {name=l308 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 2300 0 0 {name=Cw_TB5 m=1 value=\{cw\}}
-N 620 2270 620 2250 {lab=TB5}
-C {lab_pin.sym} 620 2250 0 0 {name=l309 sig_type=std_logic lab=TB5}
+C {capa.sym} 620 2300 0 0 {name=Cw_T5 m=1 value=\{cw\}}
+N 620 2270 620 2250 {lab=T5}
+C {lab_pin.sym} 620 2250 0 0 {name=l309 sig_type=std_logic lab=T5}
 N 620 2330 620 2350 {lab=VSS}
 C {lab_pin.sym} 620 2350 0 0 {name=l310 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 2300 0 0 {name=Cw_CS5 m=1 value=\{cw\}}
-N 880 2270 880 2250 {lab=CS5}
-C {lab_pin.sym} 880 2250 0 0 {name=l311 sig_type=std_logic lab=CS5}
+C {capa.sym} 880 2300 0 0 {name=Cw_TB5 m=1 value=\{cw\}}
+N 880 2270 880 2250 {lab=TB5}
+C {lab_pin.sym} 880 2250 0 0 {name=l311 sig_type=std_logic lab=TB5}
 N 880 2330 880 2350 {lab=VSS}
 C {lab_pin.sym} 880 2350 0 0 {name=l312 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 2300 0 0 {name=Cw_CR5 m=1 value=\{cw\}}
-N 1140 2270 1140 2250 {lab=CR5}
-C {lab_pin.sym} 1140 2250 0 0 {name=l313 sig_type=std_logic lab=CR5}
+C {capa.sym} 1140 2300 0 0 {name=Cw_CS5 m=1 value=\{cw\}}
+N 1140 2270 1140 2250 {lab=CS5}
+C {lab_pin.sym} 1140 2250 0 0 {name=l313 sig_type=std_logic lab=CS5}
 N 1140 2330 1140 2350 {lab=VSS}
 C {lab_pin.sym} 1140 2350 0 0 {name=l314 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 2300 0 0 {name=Cw_SU m=1 value=\{cw\}}
-N 1400 2270 1400 2250 {lab=SU}
-C {lab_pin.sym} 1400 2250 0 0 {name=l315 sig_type=std_logic lab=SU}
+C {capa.sym} 1400 2300 0 0 {name=Cw_CR5 m=1 value=\{cw\}}
+N 1400 2270 1400 2250 {lab=CR5}
+C {lab_pin.sym} 1400 2250 0 0 {name=l315 sig_type=std_logic lab=CR5}
 N 1400 2330 1400 2350 {lab=VSS}
 C {lab_pin.sym} 1400 2350 0 0 {name=l316 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 2300 0 0 {name=Cw_RU m=1 value=\{cw\}}
-N 1660 2270 1660 2250 {lab=RU}
-C {lab_pin.sym} 1660 2250 0 0 {name=l317 sig_type=std_logic lab=RU}
+C {capa.sym} 1660 2300 0 0 {name=Cw_SU m=1 value=\{cw\}}
+N 1660 2270 1660 2250 {lab=SU}
+C {lab_pin.sym} 1660 2250 0 0 {name=l317 sig_type=std_logic lab=SU}
 N 1660 2330 1660 2350 {lab=VSS}
 C {lab_pin.sym} 1660 2350 0 0 {name=l318 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 2300 0 0 {name=Cw_R m=1 value=\{cw\}}
-N 1920 2270 1920 2250 {lab=R}
-C {lab_pin.sym} 1920 2250 0 0 {name=l319 sig_type=std_logic lab=R}
+C {capa.sym} 1920 2300 0 0 {name=Cw_RU m=1 value=\{cw\}}
+N 1920 2270 1920 2250 {lab=RU}
+C {lab_pin.sym} 1920 2250 0 0 {name=l319 sig_type=std_logic lab=RU}
 N 1920 2330 1920 2350 {lab=VSS}
 C {lab_pin.sym} 1920 2350 0 0 {name=l320 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 2500 0 0 {name=Cw_RD m=1 value=\{cw\}}
-N 100 2470 100 2450 {lab=RD}
-C {lab_pin.sym} 100 2450 0 0 {name=l321 sig_type=std_logic lab=RD}
+C {capa.sym} 100 2500 0 0 {name=Cw_R m=1 value=\{cw\}}
+N 100 2470 100 2450 {lab=R}
+C {lab_pin.sym} 100 2450 0 0 {name=l321 sig_type=std_logic lab=R}
 N 100 2530 100 2550 {lab=VSS}
 C {lab_pin.sym} 100 2550 0 0 {name=l322 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2500 0 0 {name=Cw_DR m=1 value=\{cw\}}
-N 360 2470 360 2450 {lab=DR}
-C {lab_pin.sym} 360 2450 0 0 {name=l323 sig_type=std_logic lab=DR}
+C {capa.sym} 360 2500 0 0 {name=Cw_RD m=1 value=\{cw\}}
+N 360 2470 360 2450 {lab=RD}
+C {lab_pin.sym} 360 2450 0 0 {name=l323 sig_type=std_logic lab=RD}
 N 360 2530 360 2550 {lab=VSS}
 C {lab_pin.sym} 360 2550 0 0 {name=l324 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 2500 0 0 {name=Cw_NG m=1 value=\{cw\}}
-N 620 2470 620 2450 {lab=NG}
-C {lab_pin.sym} 620 2450 0 0 {name=l325 sig_type=std_logic lab=NG}
+C {capa.sym} 620 2500 0 0 {name=Cw_DR m=1 value=\{cw\}}
+N 620 2470 620 2450 {lab=DR}
+C {lab_pin.sym} 620 2450 0 0 {name=l325 sig_type=std_logic lab=DR}
 N 620 2530 620 2550 {lab=VSS}
 C {lab_pin.sym} 620 2550 0 0 {name=l326 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 2500 0 0 {name=Cw_SD m=1 value=\{cw\}}
-N 880 2470 880 2450 {lab=SD}
-C {lab_pin.sym} 880 2450 0 0 {name=l327 sig_type=std_logic lab=SD}
+C {capa.sym} 880 2500 0 0 {name=Cw_NG m=1 value=\{cw\}}
+N 880 2470 880 2450 {lab=NG}
+C {lab_pin.sym} 880 2450 0 0 {name=l327 sig_type=std_logic lab=NG}
 N 880 2530 880 2550 {lab=VSS}
 C {lab_pin.sym} 880 2550 0 0 {name=l328 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 2500 0 0 {name=Cw_DS m=1 value=\{cw\}}
-N 1140 2470 1140 2450 {lab=DS}
-C {lab_pin.sym} 1140 2450 0 0 {name=l329 sig_type=std_logic lab=DS}
+C {capa.sym} 1140 2500 0 0 {name=Cw_SD m=1 value=\{cw\}}
+N 1140 2470 1140 2450 {lab=SD}
+C {lab_pin.sym} 1140 2450 0 0 {name=l329 sig_type=std_logic lab=SD}
 N 1140 2530 1140 2550 {lab=VSS}
 C {lab_pin.sym} 1140 2550 0 0 {name=l330 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 2500 0 0 {name=Cw_ND m=1 value=\{cw\}}
-N 1400 2470 1400 2450 {lab=ND}
-C {lab_pin.sym} 1400 2450 0 0 {name=l331 sig_type=std_logic lab=ND}
+C {capa.sym} 1400 2500 0 0 {name=Cw_DS m=1 value=\{cw\}}
+N 1400 2470 1400 2450 {lab=DS}
+C {lab_pin.sym} 1400 2450 0 0 {name=l331 sig_type=std_logic lab=DS}
 N 1400 2530 1400 2550 {lab=VSS}
 C {lab_pin.sym} 1400 2550 0 0 {name=l332 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 2500 0 0 {name=Cw_CT1 m=1 value=\{cw\}}
-N 1660 2470 1660 2450 {lab=CT1}
-C {lab_pin.sym} 1660 2450 0 0 {name=l333 sig_type=std_logic lab=CT1}
+C {capa.sym} 1660 2500 0 0 {name=Cw_RZ m=1 value=\{cw\}}
+N 1660 2470 1660 2450 {lab=RZ}
+C {lab_pin.sym} 1660 2450 0 0 {name=l333 sig_type=std_logic lab=RZ}
 N 1660 2530 1660 2550 {lab=VSS}
 C {lab_pin.sym} 1660 2550 0 0 {name=l334 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 2500 0 0 {name=Cw_CT2 m=1 value=\{cw\}}
-N 1920 2470 1920 2450 {lab=CT2}
-C {lab_pin.sym} 1920 2450 0 0 {name=l335 sig_type=std_logic lab=CT2}
+C {capa.sym} 1920 2500 0 0 {name=Cw_ND m=1 value=\{cw\}}
+N 1920 2470 1920 2450 {lab=ND}
+C {lab_pin.sym} 1920 2450 0 0 {name=l335 sig_type=std_logic lab=ND}
 N 1920 2530 1920 2550 {lab=VSS}
 C {lab_pin.sym} 1920 2550 0 0 {name=l336 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 2700 0 0 {name=Cw_TN m=1 value=\{cw\}}
-N 100 2670 100 2650 {lab=TN}
-C {lab_pin.sym} 100 2650 0 0 {name=l337 sig_type=std_logic lab=TN}
+C {capa.sym} 100 2700 0 0 {name=Cw_CT1 m=1 value=\{cw\}}
+N 100 2670 100 2650 {lab=CT1}
+C {lab_pin.sym} 100 2650 0 0 {name=l337 sig_type=std_logic lab=CT1}
 N 100 2730 100 2750 {lab=VSS}
 C {lab_pin.sym} 100 2750 0 0 {name=l338 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2700 0 0 {name=Cw_MA m=1 value=\{cw\}}
-N 360 2670 360 2650 {lab=MA}
-C {lab_pin.sym} 360 2650 0 0 {name=l339 sig_type=std_logic lab=MA}
+C {capa.sym} 360 2700 0 0 {name=Cw_CT2 m=1 value=\{cw\}}
+N 360 2670 360 2650 {lab=CT2}
+C {lab_pin.sym} 360 2650 0 0 {name=l339 sig_type=std_logic lab=CT2}
 N 360 2730 360 2750 {lab=VSS}
 C {lab_pin.sym} 360 2750 0 0 {name=l340 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 2700 0 0 {name=Cw_TP m=1 value=\{cw\}}
-N 620 2670 620 2650 {lab=TP}
-C {lab_pin.sym} 620 2650 0 0 {name=l341 sig_type=std_logic lab=TP}
+C {capa.sym} 620 2700 0 0 {name=Cw_TN m=1 value=\{cw\}}
+N 620 2670 620 2650 {lab=TN}
+C {lab_pin.sym} 620 2650 0 0 {name=l341 sig_type=std_logic lab=TN}
 N 620 2730 620 2750 {lab=VSS}
 C {lab_pin.sym} 620 2750 0 0 {name=l342 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 2700 0 0 {name=Cw_MB m=1 value=\{cw\}}
-N 880 2670 880 2650 {lab=MB}
-C {lab_pin.sym} 880 2650 0 0 {name=l343 sig_type=std_logic lab=MB}
+C {capa.sym} 880 2700 0 0 {name=Cw_MA m=1 value=\{cw\}}
+N 880 2670 880 2650 {lab=MA}
+C {lab_pin.sym} 880 2650 0 0 {name=l343 sig_type=std_logic lab=MA}
 N 880 2730 880 2750 {lab=VSS}
 C {lab_pin.sym} 880 2750 0 0 {name=l344 sig_type=std_logic lab=VSS}
-C {capa.sym} 1140 2700 0 0 {name=Cw_DUMP m=1 value=\{cw\}}
-N 1140 2670 1140 2650 {lab=DUMP}
-C {lab_pin.sym} 1140 2650 0 0 {name=l345 sig_type=std_logic lab=DUMP}
+C {capa.sym} 1140 2700 0 0 {name=Cw_TP m=1 value=\{cw\}}
+N 1140 2670 1140 2650 {lab=TP}
+C {lab_pin.sym} 1140 2650 0 0 {name=l345 sig_type=std_logic lab=TP}
 N 1140 2730 1140 2750 {lab=VSS}
 C {lab_pin.sym} 1140 2750 0 0 {name=l346 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 2700 0 0 {name=Cw_OUT m=1 value=\{cw\}}
-N 1400 2670 1400 2650 {lab=OUT}
-C {lab_pin.sym} 1400 2650 0 0 {name=l347 sig_type=std_logic lab=OUT}
+C {capa.sym} 1400 2700 0 0 {name=Cw_MB m=1 value=\{cw\}}
+N 1400 2670 1400 2650 {lab=MB}
+C {lab_pin.sym} 1400 2650 0 0 {name=l347 sig_type=std_logic lab=MB}
 N 1400 2730 1400 2750 {lab=VSS}
 C {lab_pin.sym} 1400 2750 0 0 {name=l348 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 2700 0 0 {name=Cw_UP m=1 value=\{cw\}}
-N 1660 2670 1660 2650 {lab=UP}
-C {lab_pin.sym} 1660 2650 0 0 {name=l349 sig_type=std_logic lab=UP}
+C {capa.sym} 1660 2700 0 0 {name=Cw_DUMP m=1 value=\{cw\}}
+N 1660 2670 1660 2650 {lab=DUMP}
+C {lab_pin.sym} 1660 2650 0 0 {name=l349 sig_type=std_logic lab=DUMP}
 N 1660 2730 1660 2750 {lab=VSS}
 C {lab_pin.sym} 1660 2750 0 0 {name=l350 sig_type=std_logic lab=VSS}
-C {capa.sym} 1920 2700 0 0 {name=Cw_UPB m=1 value=\{cw\}}
-N 1920 2670 1920 2650 {lab=UPB}
-C {lab_pin.sym} 1920 2650 0 0 {name=l351 sig_type=std_logic lab=UPB}
+C {capa.sym} 1920 2700 0 0 {name=Cw_OUT m=1 value=\{cw\}}
+N 1920 2670 1920 2650 {lab=OUT}
+C {lab_pin.sym} 1920 2650 0 0 {name=l351 sig_type=std_logic lab=OUT}
 N 1920 2730 1920 2750 {lab=VSS}
 C {lab_pin.sym} 1920 2750 0 0 {name=l352 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 2900 0 0 {name=Cw_DN m=1 value=\{cw\}}
-N 100 2870 100 2850 {lab=DN}
-C {lab_pin.sym} 100 2850 0 0 {name=l353 sig_type=std_logic lab=DN}
+C {capa.sym} 100 2900 0 0 {name=Cw_UP m=1 value=\{cw\}}
+N 100 2870 100 2850 {lab=UP}
+C {lab_pin.sym} 100 2850 0 0 {name=l353 sig_type=std_logic lab=UP}
 N 100 2930 100 2950 {lab=VSS}
 C {lab_pin.sym} 100 2950 0 0 {name=l354 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2900 0 0 {name=Cw_DNB m=1 value=\{cw\}}
-N 360 2870 360 2850 {lab=DNB}
-C {lab_pin.sym} 360 2850 0 0 {name=l355 sig_type=std_logic lab=DNB}
+C {capa.sym} 360 2900 0 0 {name=Cw_UPB m=1 value=\{cw\}}
+N 360 2870 360 2850 {lab=UPB}
+C {lab_pin.sym} 360 2850 0 0 {name=l355 sig_type=std_logic lab=UPB}
 N 360 2930 360 2950 {lab=VSS}
 C {lab_pin.sym} 360 2950 0 0 {name=l356 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 2900 0 0 {name=Cw_DNA m=1 value=\{cw\}}
-N 620 2870 620 2850 {lab=DNA}
-C {lab_pin.sym} 620 2850 0 0 {name=l357 sig_type=std_logic lab=DNA}
+C {capa.sym} 620 2900 0 0 {name=Cw_DN m=1 value=\{cw\}}
+N 620 2870 620 2850 {lab=DN}
+C {lab_pin.sym} 620 2850 0 0 {name=l357 sig_type=std_logic lab=DN}
 N 620 2930 620 2950 {lab=VSS}
 C {lab_pin.sym} 620 2950 0 0 {name=l358 sig_type=std_logic lab=VSS}
-C {capa.sym} 880 2900 0 0 {name=Cw_DNO m=1 value=\{cw\}}
-N 880 2870 880 2850 {lab=DNO}
-C {lab_pin.sym} 880 2850 0 0 {name=l359 sig_type=std_logic lab=DNO}
+C {capa.sym} 880 2900 0 0 {name=Cw_DNB m=1 value=\{cw\}}
+N 880 2870 880 2850 {lab=DNB}
+C {lab_pin.sym} 880 2850 0 0 {name=l359 sig_type=std_logic lab=DNB}
 N 880 2930 880 2950 {lab=VSS}
 C {lab_pin.sym} 880 2950 0 0 {name=l360 sig_type=std_logic lab=VSS}
+C {capa.sym} 1140 2900 0 0 {name=Cw_UPA m=1 value=\{cw\}}
+N 1140 2870 1140 2850 {lab=UPA}
+C {lab_pin.sym} 1140 2850 0 0 {name=l361 sig_type=std_logic lab=UPA}
+N 1140 2930 1140 2950 {lab=VSS}
+C {lab_pin.sym} 1140 2950 0 0 {name=l362 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 2900 0 0 {name=Cw_UPD m=1 value=\{cw\}}
+N 1400 2870 1400 2850 {lab=UPD}
+C {lab_pin.sym} 1400 2850 0 0 {name=l363 sig_type=std_logic lab=UPD}
+N 1400 2930 1400 2950 {lab=VSS}
+C {lab_pin.sym} 1400 2950 0 0 {name=l364 sig_type=std_logic lab=VSS}
