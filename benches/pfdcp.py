@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 import trim as pump_trim  # noqa: E402
+from measure import MeasurementError  # noqa: E402
 
 SEEDS = range(1, 11)
 PERIOD = 4e-9
@@ -111,16 +112,30 @@ echo bench_run_complete
 """
     where = spicerun.folder()
     spicerun.run_or_gmin(spicerun.deck(name, body, netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
-    data = np.loadtxt(where / f"{name}.dat")
+    data = np.loadtxt(where / f"{name}.dat", ndmin=2)
+    if data.shape[1] != 12:
+        raise MeasurementError(f"{name}.dat: {data.shape[1]} columns, expected 12")
     time, inwin = data[:, 0], data[:, 3]
     current = data[:, 1] + data[:, 5] / RSHUNT - data[:, 7] - data[:, 9] - data[:, 11]
-    charges, flags = [], []
-    for cycle in range(len(offsets)):
+    flags = [np.interp(START + cycle * PERIOD + 1.5e-9, time, inwin) for cycle in range(len(offsets))]
+    return cycle_charges(time, current, len(offsets)), flags
+
+
+def cycle_charges(time, current, cycles):
+    """Charge (C) of each reference cycle, from 0.5 ns before its REF edge to 0.5 ns before the next."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(current)):
+        raise MeasurementError("the current is not a finite waveform on an increasing time axis")
+    if time[0] > START - 0.5e-9 or time[-1] < START + cycles * PERIOD - 0.5e-9:
+        raise MeasurementError(f"the waveform from {time[0]:.3g} to {time[-1]:.3g} s does not cover {cycles} cycles")
+    charges = []
+    for cycle in range(cycles):
         edge = START + cycle * PERIOD
         mask = (time >= edge - 0.5e-9) & (time <= edge + PERIOD - 0.5e-9)
-        charges.append(np.trapezoid(current[mask], time[mask]))
-        flags.append(np.interp(edge + 1.5e-9, time, inwin))
-    return charges, flags
+        if np.count_nonzero(mask) < 2:
+            raise MeasurementError(f"cycle {cycle} holds fewer than two samples")
+        charges.append(float(np.trapezoid(current[mask], time[mask])))
+    return charges
 
 
 def bracket(offsets, flags, side, vdd):
@@ -148,10 +163,20 @@ def refine(inside, outside, span):
 
 def root(points):
     """Zero of the line through the two points nearest zero charge."""
+    if len(points) < 2:
+        raise MeasurementError("a root needs two points")
     (x1, y1), (x2, y2) = sorted(points, key=lambda point: abs(point[1]))[:2]
     if y1 == y2:
-        raise spicerun.SimulationFailed("the pump charge does not change with the offset")
+        raise MeasurementError("the pump charge does not change with the offset")
     return x1 - y1 * (x2 - x1) / (y2 - y1)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"no worst of {values!r}")
+    return max(values, key=abs)
 
 
 def static_error(netlist, tag, trim, code, level):
@@ -199,7 +224,8 @@ def currents(netlist, tag, codes, vdd):
 
     UP alone gives the up current; UP and DN together give the difference at the output, with the
     idle branches at rest as in the reset overlap. Held on alone, DN would starve DUMP.
-    Returns {code: (up, down)}, each an array over LEVELS.
+    Returns {code: (up, down)}, each an array over LEVELS, and under "gate" the voltage of iref's
+    follower gate G, whose distance from VDD is iref's headroom.
     """
     body = f"""
 VDD VDD 0 {{vdd}}
@@ -211,23 +237,23 @@ Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
 Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
-.option rshunt=1e9 gminsteps=0
+.option rshunt=1e10
 .control
 """
     sweep = f"dc Vpump {LEVELS[0] * vdd:.6g} {LEVELS[-1] * vdd + 1e-6:.6g} {(LEVELS[1] - LEVELS[0]) * vdd:.6g}"
     vectors = []
     for index, code in enumerate(codes):
         body += "".join(f"alter VT{bit} dc = {vdd if code >> bit & 1 else 0:g}\n" for bit in range(6))
-        body += f"alter VDN dc = 0\nalter VDNB dc = {vdd:g}\n{sweep}\nlet up{index} = i(Vpump)\n"
+        body += f"alter VDN dc = 0\nalter VDNB dc = {vdd:g}\n{sweep}\nlet up{index} = i(Vpump)\nlet gate = v(xiref.g)\n"
         body += f"alter VDN dc = {vdd:g}\nalter VDNB dc = 0\n{sweep}\nlet net{index} = i(Vpump)\n"
         vectors += [f"dc{2 * index + 1}.up{index}", f"dc{2 * index + 2}.net{index}"]
-    body += f"wrdata {tag}.dat {' '.join(vectors)}\necho bench_run_complete\n.endc\n"
+    body += f"wrdata {tag}.dat {' '.join(vectors)} dc1.gate\necho bench_run_complete\n.endc\n"
     where = spicerun.folder()
     spicerun.run_or_gmin(spicerun.deck(tag, body, netlist=netlist, includes=["benches/logic_out.spice"]), tag, where)
     data = np.loadtxt(where / f"{tag}.dat", ndmin=2)
-    if data.shape != (len(LEVELS), 4 * len(codes)):
-        raise spicerun.SimulationFailed(f"{tag}: expected {len(LEVELS)} rows of {4 * len(codes)} columns, got {data.shape}")
-    result = {}
+    if data.shape != (len(LEVELS), 4 * len(codes) + 2):
+        raise MeasurementError(f"{tag}: expected {len(LEVELS)} rows of {4 * len(codes) + 2} columns, got {data.shape}")
+    result = {"gate": data[:, -1]}
     for index, code in enumerate(codes):
         up, net = data[:, 4 * index + 1], data[:, 4 * index + 3]
         result[code] = (up, up - net)
@@ -235,14 +261,23 @@ Xamp VDD VSS OUTC DUMP NB cpamp
 
 
 def settle_time(time, current, reference):
-    """Time (s) after which current stays within SETTLE_SHARE of reference's size around its final value."""
+    """Time (s) after which current stays within SETTLE_SHARE of reference's size around its final value.
+
+    The last fifth of the run must lie inside the band, so a current still moving at the end
+    fails rather than giving a time.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(current)):
+        raise MeasurementError("the current is not a finite waveform on an increasing time axis")
+    if not reference:
+        raise MeasurementError("no reference current to settle against")
     final = current[-1]
     outside = np.nonzero(np.abs(current - final) > SETTLE_SHARE * abs(reference))[0]
     if len(outside) == 0:
-        return 0.0
-    if outside[-1] == len(current) - 1 or time[-1] - time[outside[-1]] < 0.2 * (time[-1] - time[0]):
-        raise spicerun.SimulationFailed("the pump current had not settled by the end of the start-up run")
-    return time[outside[-1] + 1]
+        return float(time[0])
+    if time[-1] - time[outside[-1]] < 0.2 * (time[-1] - time[0]):
+        raise MeasurementError("the pump current had not settled by the end of the start-up run")
+    return float(time[outside[-1] + 1])
 
 
 def startup(code, vdd):
@@ -256,8 +291,8 @@ def startup(code, vdd):
         body = f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
-VEN ENs 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + EDGE:.4g} {{vdd}})
-REN ENs EN 50
+VEN EN_in 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + EDGE:.4g} {{vdd}})
+XEN VDD VSS EN_in EN logic_out
 {code_bits(code)}
 {static_bits(["UP", "UPB", "DN", "DNB"], [1, 0, down, 1 - down])}
 Xbias VDD VSS EN NB PB bias
@@ -327,7 +362,7 @@ def main():
     where = spicerun.folder()
     text = Path(spicerun.setting("NETLIST")).read_text()
     loop_code = pump_trim.loop_code(corner["process"])
-    codes = sorted({pump_trim.CODE_MIN, loop_code, pump_trim.CODE_MAX})
+    codes = sorted({*pump_trim.code_range(corner["process"]), loop_code})
     middle = LEVELS.index(0.5)
 
     settle_ns, icp_settled = startup(loop_code, vdd)
@@ -337,6 +372,7 @@ def main():
     up, down = nominal[loop_code]
     if abs(up[middle] - icp_settled) > SETTLE_SHARE * up[middle]:
         raise spicerun.SimulationFailed(f"start-up settled at {icp_settled:.4g} A, the operating point gives {up[middle]:.4g} A")
+    spicerun.report("iref_headroom_mv", (vdd - nominal["gate"][middle]) * 1e3)
     word = trim_code(spicerun.setting("NETLIST"), loop_code, vdd)
 
     errors, windows, mismatches, deviations = [], [], [], []
@@ -356,17 +392,17 @@ def main():
             for index, level in enumerate(LEVELS):
                 if (code, level) not in found:
                     found[code, level] = static_error(str(path), f"seed{seed}_code{code}_v{index}", word, code, level)
-        worst = max(found, key=lambda key: abs(found[key]))
-        print(f"seed {seed}: worst spe {found[worst]:.2f} ps at code {worst[0]}, VCTRL {worst[1]:g} VDD; "
+        worst_at = max(found, key=lambda key: abs(found[key]))
+        print(f"seed {seed}: worst spe {found[worst_at]:.2f} ps at code {worst_at[0]}, VCTRL {worst_at[1]:g} VDD; "
               f"window {edges[-1]:.2f} / {edges[1]:.2f} ps; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %",
               file=sys.stderr, flush=True)
-        errors += [abs(value) for value in found.values()]
+        errors += list(found.values())
 
-    spicerun.report("spe_ps", max(errors))
+    spicerun.report("spe_ps", abs(worst(errors)))
     spicerun.report("tw_min_ps", min(windows))
     spicerun.report("tw_max_ps", max(windows))
-    spicerun.report("mismatch_pct", max(mismatches))
-    spicerun.report("icp_dev_pct", max(abs(value) for value in deviations))
+    spicerun.report("mismatch_pct", abs(worst(mismatches)))
+    spicerun.report("icp_dev_pct", abs(worst(deviations)))
     spicerun.report("icp_ua", sum(nominal[loop_code][k][middle] for k in (0, 1)) / 2 * 1e6)
     spicerun.report("loop_code", loop_code)
     spicerun.report("trim_code", word)

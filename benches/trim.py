@@ -38,6 +38,18 @@ def design_dcount():
 K = ICP_DESIGN / IU * design_dcount()
 
 
+# The range of codes the trim uses at a corner, about its 4 GHz code. Until the oscillator
+# bench's per-band codes are entered here, the band gains over N are taken to spread by
+# GAIN_SPREAD either way about the 4 GHz band's.
+GAIN_SPREAD = 1.25
+
+
+def code_range(process):
+    """The least and greatest code the trim is expected to pick at a process corner."""
+    code = loop_code(process)
+    return max(CODE_MIN + 2, round(code / GAIN_SPREAD)), min(CODE_MAX - 2, round(code * GAIN_SPREAD))
+
+
 def loop_code(process):
     """The code the trim picks for the band nearest 4.0 GHz (N = 16) at a process corner."""
     return round(K / (design_dcount() * KVCO_4GHZ[process] / KVCO_DESIGN))

@@ -1,0 +1,92 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pfdcp
+import trim
+from measure import MeasurementError
+
+
+def pulses(charges, width=100e-12, step=1e-12):
+    """A current of one square pulse a cycle, 0.2 ns after each REF edge, carrying the given charges."""
+    cycles = len(charges)
+    time = np.arange(0.0, pfdcp.START + cycles * pfdcp.PERIOD, step)
+    current = np.zeros_like(time)
+    for cycle, charge in enumerate(charges):
+        start = pfdcp.START + cycle * pfdcp.PERIOD + 0.2e-9
+        current[(time >= start) & (time < start + width)] = charge / width
+    return time, current
+
+
+def test_cycle_charges_returns_each_pulse_with_its_sign():
+    time, current = pulses([1e-15, -2e-15, 0.5e-15])
+    found = pfdcp.cycle_charges(time, current, 3)
+    assert found == pytest.approx([1e-15, -2e-15, 0.5e-15], rel=0.02)
+
+
+def test_cycle_charges_fails_on_a_short_or_garbled_waveform():
+    time, current = pulses([1e-15, 1e-15])
+    with pytest.raises(MeasurementError):
+        pfdcp.cycle_charges(time, current, 3)
+    with pytest.raises(MeasurementError):
+        pfdcp.cycle_charges(time[::-1], current, 2)
+    current[10] = np.nan
+    with pytest.raises(MeasurementError):
+        pfdcp.cycle_charges(time, current, 2)
+
+
+def test_root_of_a_known_line():
+    # charge 2 fC a ps about a static error of -4 ps
+    points = [(offset, 2e-15 * (offset + 4.0)) for offset in (-3.0, 3.0)]
+    assert pfdcp.root(points) == pytest.approx(-4.0)
+    assert pfdcp.root(points[::-1]) == pytest.approx(-4.0)
+    flipped = [(offset, -2e-15 * (offset - 4.0)) for offset in (-3.0, 3.0)]
+    assert pfdcp.root(flipped) == pytest.approx(4.0)
+
+
+def test_root_fails_on_a_flat_or_single_point():
+    with pytest.raises(MeasurementError):
+        pfdcp.root([(-3.0, 1e-15), (3.0, 1e-15)])
+    with pytest.raises(MeasurementError):
+        pfdcp.root([(-3.0, 1e-15)])
+
+
+def test_worst_keeps_the_sign_of_the_largest_in_either_order():
+    assert pfdcp.worst([3.0, -7.5, 5.0]) == -7.5
+    assert pfdcp.worst([5.0, -7.5, 3.0][::-1]) == -7.5
+    assert pfdcp.worst([-2.0, 9.0]) == 9.0
+    assert pfdcp.worst([9.0, -2.0]) == 9.0
+    with pytest.raises(MeasurementError):
+        pfdcp.worst([])
+    with pytest.raises(MeasurementError):
+        pfdcp.worst([1.0, float("nan")])
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.linspace(0, 300e-9, 30001)
+    tau = 10e-9
+    rising = 30e-6 * (1 - np.exp(-time / tau))
+    # within 1% of 30 uA after tau ln(100)
+    assert pfdcp.settle_time(time, rising, 30e-6) == pytest.approx(tau * np.log(100), abs=0.05e-9)
+    falling = 30e-6 * np.exp(-time / (2 * tau))
+    assert pfdcp.settle_time(time, falling, 30e-6) == pytest.approx(2 * tau * np.log(100), abs=0.05e-9)
+
+
+def test_settle_time_fails_on_a_current_still_moving():
+    time = np.linspace(0, 300e-9, 3001)
+    ramp = 30e-6 * time / time[-1]
+    with pytest.raises(MeasurementError):
+        pfdcp.settle_time(time, ramp, 30e-6)
+    with pytest.raises(MeasurementError):
+        pfdcp.settle_time(time, np.full_like(time, 30e-6), 0.0)
+
+
+def test_codes_under_test_lie_inside_the_trim_range():
+    for process in trim.KVCO_4GHZ:
+        low, high = trim.code_range(process)
+        assert trim.CODE_MIN + 2 <= low <= trim.loop_code(process) <= high <= trim.CODE_MAX - 2
+    # a faster ring needs a smaller code
+    assert trim.loop_code("ff") < trim.loop_code("tt") < trim.loop_code("ss")

@@ -132,6 +132,39 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   run stopped before its first step. Cause: the 1 Gohm shunts that give the dynamic nodes a DC
   path were too weak once the thresholds moved. Fix: 100 Mohm shunts; the one at the pump output
   draws 3.5 nA through the charge ammeter, so the bench adds it back. Run: pfdcp, ff, seed 1.
+- **Pump current spread over seeds.** Symptom: the UP current at code 32 spread from -28% to
+  +36% over ten seeds (design review). Cause: a 1-fin unit diode mirrored into up to 32 fins, a
+  2-fin amplifier in iref, all in weak inversion. Fix: iref sinks 16 Iu from a 128-fin, l = 1 um
+  PMOS diode that the code-switched up sources mirror directly, and the amplifier has 128-fin
+  inputs. Run: hand operating points at tt, ten seeds: -2.6% to +3.1% at code 32.
+- **iref amplifier out of range.** Symptom: X sat at 0.07 V against a 0.175 V reference. Cause:
+  a single PMOS-input stage cannot drive the follower's gate above its own tail node. Fix: a
+  second stage (NMOS common source at the load's density, so no built-in offset) with Miller
+  compensation. Run: hand operating point, tt.
+- **iref input pair in triode at ss.** Symptom: X 10 mV under REFV at ss (Iu 6% low). Cause: with
+  REFV at VDD/4 the mirror load's VGS at 125 C left the input pair 12 mV of drain-source voltage.
+  Fix: REFV at 0.3 VDD and a 64-fin load. Run: hand operating point, ss.
+- **Replica loop oscillates.** Symptom: with UP and DN held on, the pump output current swung by
+  4 uA with a 12 ns period and never settled. Cause: the long DN sources make the replica node R
+  high-impedance and NG heavy, two low poles in one loop. Fix: Miller compensation from R to NG
+  (300 fF with a 4k zero-nulling resistor) and 500 nm DN sources. Run: pfdcp start-up, tt.
+- **Static phase error from the simulator.** Symptom: 10.9 ps at tt without mismatch, charge
+  falling through the whole idle part of each cycle. Cause: trap rang on the current through the
+  charge ammeter for the rest of the cycle (plus or minus 8 uA), and the 100 Mohm shunts drew up
+  to 48 nA out of vforce's nodes, which read as leakage. Fix: Gear integration and 10 Gohm
+  shunts, with gmin stepping no longer skipped so the operating point still converges; the idle
+  current is now under 0.2 nA. Run: pfdcp, tt, seed-free transient.
+- **Static phase error at the ends of the control range.** Symptom: seed-free, code 15: -14 ps at
+  0.25 VDD and +23 ps at 0.75 VDD. Causes: each out switch closed after its idle switch opened, so
+  the source node charged in the gap and dumped that charge on the filter, worst where the switch
+  has little gate drive; and cpamp held DUMP 6 to 8 mV off the filter at the two ends, which
+  moves charge through the sources' large drain capacitance. Fix: make before break on both
+  sides (UP's idle switch opens two inverters late, DN's out switch closes on DN itself), 8-fin
+  switches, and 96-fin cpamp loads (DUMP within 2.3 mV at tt); 2.7, -0.6 and 2.9 ps. Wider
+  switches (32 fins) and transmission gates both read worse. Run: pfdcp transients, tt, code 15.
+- **Enable edge stops ff.** Symptom: "timestep too small" on EN at ff in the start-up run. Cause:
+  a 50 ohm source into the small EN node with Gear. Fix: EN through the logic's output stage.
+  Run: pfdcp start-up, ff.
 
 ## Bias, forcing and output buffer (bias, vforce, outbuf)
 

@@ -4,23 +4,131 @@ The REF and FB edges set two dynamic flops in the PFD. When both are set, a NAND
 RSTN and two inverters clear them about 40 ps later, so the pump always sees a short overlap
 and there is no dead zone. RSTN low holds the clear, which is how calibration parks the loop.
 
-The pump steers two sources. The UP source is a copy of the code current, and the code current
-is the unit current Iu from iref times the 6-bit code T5..T0 (15 to 60, 32 nominal). While UP
-and DN are low, both currents flow through DUMP, which cpamp holds at the filter node, so a
-switch never jumps between two voltages. The DN gate is not a mirror: a half-size replica of
-the closed UP and DN paths sits at DUMP's voltage, and a small amplifier sets the DN gate so
-that the replica's DN current equals its UP current. DN then follows UP over the control
-range. The DN out switch is delayed behind DNB by two inverters so that both pairs break
-before they make, like the UP pair. The first of them loads DN as the idle switch loads UP, so
-the window opens evenly on both sides.
+The pump steers two sources. The up source is a bank of PMOS mirrors whose code switches sit
+at their sources, so Icp = code × Iu with the code T5..T0 (15 to 60). The down source is not a
+mirror: a half-size replica of the closed up and down paths sits at DUMP's voltage, and an
+amplifier sets the down gate NG so that the replica's down current equals its up current.
+While UP and DN are low, both currents flow through DUMP, which cpamp holds at the filter node.
+The unit current comes from iref, which sinks 16 Iu from the pump's unit diode. All figures
+below come from schematic simulation.
 
-iref holds a node X at 3/4 VDD from a resistor divider, across Rb from VDD, and passes that
-current (Iu = VDD/(4 Rb), 1.5 uA at tt) down into the pump's diode at IU. Icp·R1 then does not
-spread with the resistors.
+## iref
 
-The phase window delays each of UP and DN through a trimmed delay line and samples the other
-pulse with it, through a four-inverter data path that cancels the fixed part of the delay.
-INWIN is high when both samples are high and RSTN is high. Each flop updates once a cycle.
+iref holds a node X at 0.3 VDD, taken from a resistor divider, across Rb to VSS. An NMOS
+follower (NM) carries that current, 0.3 VDD / Rb = 16 Iu, up from the pump's 128-fin PMOS
+diode at IU, so Iu = 0.3 VDD / (16 Rb), 0.9 uA at tt. Because Iu follows VDD/R, Icp·R1 does not
+spread with the resistors. The amplifier has two stages: a PMOS pair (128 fins each) with a
+64-fin NMOS mirror load, then an NMOS common-source stage at the load's current density, so it
+adds no offset of its own. A 200 fF Miller capacitor compensates it.
+
+The follower's gate G sits one gate-source drop above X. The first cut stacked two drops (the
+pump diode and the pass device), which left no room at ss, -40 °C, 0.665 V. Now G is at
+0.48 V there, and the bench prints VDD − G as `iref_headroom_mv`.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | |
+| NB | in | bias, sets the amplifier's tails (not Iu) |
+| IU | inout | sinks 16 Iu from cp's unit diode |
+
+### Start-up
+
+The sequencer raises EN_RING 128 ns after EN_BIAS, and the loop closes later still, so the pump
+current must be settled to 1% by then. The bench starts bias, iref, cp and cpamp from their
+EN-low operating point with the supply up, raises EN through the logic's output stage, and
+records the output current into a held VMID twice: with UP alone (the up current) and with UP
+and DN together (the difference, which shows the replica loop). The start-up time is the later
+of the two 1% settling times from EN's edge. It is printed as `startup_ns` and held by the row
+pump_startup (at most 128 ns). The bias comes up within about 15 ns, and the rest is iref's
+loop and the replica loop.
+
+## Mirrors and matching
+
+The trim counts the ring's gain, not Iu, so a spread of Icp goes straight into the bandwidth.
+Every device that sets Icp is large, and the current mirrors are long so that they run at a
+low gm/I:
+
+| device | size | what it sets |
+|---|---|---|
+| iref NA1, NA2 | 128 fins, l = 20 nm | X against REFV, so Iu (1 mV offset is 0.5% of Iu) |
+| iref NL1, NL2 | 64 fins, l = 200 nm | the same offset, through the load |
+| cp NPD | 128 fins, l = 1 um | unit diode, 16 Iu |
+| cp NPU0..5 | 8, 16, .. 256 fins, l = 1 um | up source, Icp = code × Iu |
+| cp NPR0..5 | 4, 8, .. 128 fins, l = 1 um | replica up source, Icp/2 |
+| cp NNS, NNR | 192 and 96 fins, l = 500 nm, 300 and 600 ohm | down source and its replica |
+| cpamp pairs, loads | 32 and 96 fins | DUMP against the filter |
+
+The up bank and its diode use the same fins per unit of current, and every code switch has a
+fixed ratio to its source, so the bank's drain voltage does not change with the code. The down
+sources are shorter than the up ones because the replica loop's gate NG must stay light: with
+1 um devices it carried about 1 pF and the loop oscillated. The 300 ohm degeneration, ideal in
+this kit like every resistor, takes some of the down sources' mismatch out.
+
+### How much Icp may spread
+
+The bandwidth rows allow 8 to 12 MHz. The loop is designed at 9.5 MHz, and ±1 MHz of that is
+spent on the trim: its 7% code step (±3.5%), one count in 45 (±2.2%) and what is left of R, which
+iref tracks. The low side binds: from 8.5 MHz, the bandwidth can fall only
+another 8/8.5 − 1 = −5.9% before it reaches 8 MHz. The closed-loop bandwidth goes roughly as
+Icp near the design point, so Icp may spread by 6%, and the row pump_current_spread holds the
+worst deviation over the ten seeds at the trim's codes (`icp_dev_pct`) to 6%. The high side
+would allow +14%.
+
+## Switches and DUMP
+
+At 0.7 V a single switch has little gate drive at one end of the control range (PMOS near
+0.25 VDD, NMOS near 0.75 VDD). If the idle switch opens before the out switch closes, the
+source node charges in the gap and dumps that charge on the filter. Both pairs therefore make
+before they break: the up out switch closes on UPB while the up idle switch opens two inverters
+after UP (UPD), and the down out switch closes on DN while its idle switch opens on DNB. The
+inverters that make UPD load UP as the down out switch loads DN. The switches are 8 fins, which
+read better than 16 or 32, and transmission gates read worse.
+
+The sources' drains carry a large capacitance, so any difference between DUMP and the filter
+moves charge at every switch edge. cpamp's loads are 96 fins so that their drain voltages stay
+close to DUMP's, and DUMP stays within 2.3 mV of the filter at tt from 0.25 to 0.75 VDD (seed-free,
+both switches closed, from the bench's DC deck run by hand).
+
+## Code range
+
+IU and K in `benches/trim.py` follow iref: IU = 0.9 uA, and K = Icp/IU × dcount at the design
+point (48 uA at 2.5 GHz/V, N = 16). With the gains of the band near 4 GHz (4.4, 2.9 and 5.6 GHz/V
+at tt, ss and ff) the trim picks 30, 46 and 24. The pump bench takes the two ends of the range
+the trim uses at a corner as that code divided and multiplied by 1.25 (24..38 at tt, 37..58 at
+ss, 19..30 at ff). That spread is an assumption until the oscillator bench's own per-band codes
+are entered in `trim.py`.
+
+## The pfdcp bench
+
+REF and FB come from 50 ohm sources with 20 ps edges at 250 MHz, and the static inputs come
+through the logic's output stage. The forcing network is attached and idle (CAL and PRE low),
+with 30 fF on VTUNE for the V-to-I's input, and zero-volt sources between it and the filter
+read its leakage. Each transient starts from its own operating point, so the pump's bias is
+settled, with the filter preset to the level under test. The charge per cycle is integrated
+from the current into the filter less what vforce takes from it. Gear integration is used,
+because trap rings on that current for the rest of the cycle.
+
+| step | what runs | figures |
+|---|---|---|
+| start-up | bias, iref, cp, cpamp from EN, UP alone and UP with DN | `startup_ns` |
+| DC | the same blocks, each code, output held at 0.25, 0.5, 0.75 VDD | `icp_ua`, `icp_dev_pct`, `mismatch_pct`, `iref_headroom_mv` |
+| window trim | seed-free, the trim word bit by bit | `trim_code` |
+| window | each seed at the 4 GHz code and VMID, a coarse and a fine run | `tw_min_ps`, `tw_max_ps`, and the static error there |
+| static error | each seed, each other code and level, cycles at FB −3 and +3 ps | `spe_ps` |
+
+The static phase error at a point is the zero of the line through the two probe cycles' net
+charge. The first cycle after the operating point sits within 0.1 ps of a later one, so no
+warm-up cycle is run. `spe_ps` is the worst magnitude over the ten seeds, the three codes and
+the three levels.
+
+The window measurement is unchanged. It searches the trim word W5..W0 bit by bit on the
+seed-free circuit (the largest word whose window, averaged over both sides, stays under
+18.5 ps), then brackets both edges for each seed. The window is independent of the code, so
+it runs at the 4 GHz code, and its probe cycles give the static error at VMID there.
+
+## Results
+
+RESULTS
 
 ## Ports
 
@@ -30,20 +138,10 @@ INWIN is high when both samples are high and RSTN is high. Each flop updates onc
 | cp | VDD VSS UP UPB DN DNB IU DUMP OUT T0 T1 T2 T3 T4 T5 |
 | cpamp | VDD VSS INP OUT NB |
 | lf | IN C1N VCTRL VSS |
-| iref | VDD VSS NB IU (IU sources Iu into the pump's diode) |
+| iref | VDD VSS NB IU |
 | pwd | VDD VSS UP DN RSTN INWIN W0 W1 W2 W3 W4 W5 |
 
-W5..W0 is a trim word added to the pwd: each high bit adds its switched load (0.35 fF × 2^k,
-scaled with the capacitors) to both delay lines and widens the window. No logic sets it yet.
-The pfdcp bench stands in for that calibration: it finds, bit by bit from the top, the largest
-code whose seed-free window, both sides averaged, stays under 18.5 ps, and then runs every
-seed at that code.
-
-## The pfdcp bench
-
-REF and FB come from 50 ohm sources with 20 ps edges at 250 MHz, and every cycle of a run has
-its own FB offset. The filter starts at VMID. The pump charge per cycle is integrated from the
-current into the filter, and INWIN is read in the middle of each cycle. For each of the ten
-seeds, one run carries two probe offsets for the static phase error and a coarse grid on both
-sides for the window; a second run checks the secant estimate and refines both window edges.
-A DC sweep gives the UP/DN mismatch, with UP alone and then UP and DN together at code 32.
+The phase window delays each of UP and DN through a trimmed delay line and samples the other
+pulse with it, through a four-inverter data path that cancels the fixed part of the delay.
+INWIN is high when both samples are high and RSTN is high. W5..W0 adds a switched load
+(0.35 fF × 2^k, scaled with the capacitors) to both delay lines. No logic sets it yet.
