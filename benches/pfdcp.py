@@ -1,6 +1,7 @@
 """PFD, pump, amplifier, filter, forcing network, reference current and phase window with mismatch seeds."""
 
 import math
+import re
 import resource
 import sys
 import time as clock_time
@@ -12,6 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 import trim as pump_trim  # noqa: E402
 from measure import MeasurementError  # noqa: E402
+
+# With mismatch, gmin stepping sometimes gives up where source stepping then converges; a run
+# whose operating point fails altogether still ends on "source stepping failed" or never finishes.
+spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("gmin stepping failed|", ""), spicerun.FATAL.flags)
 
 SEEDS = range(1, 11)
 PERIOD = 4e-9
@@ -26,7 +31,8 @@ WARM = 1
 CALIBRATION = [14.0 + step for step in range(10)]
 PROBE = 3.0
 RSHUNT = 1e10
-MAX_STEP = 20e-12
+# Gear's largest step; against a run at 5 ps it moves a static error by about 0.1 ps
+MAX_STEP = 40e-12
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
 EN_RISE = 2e-9
@@ -374,13 +380,17 @@ def main():
         raise spicerun.SimulationFailed(f"start-up settled at {icp_settled:.4g} A, the operating point gives {up[middle]:.4g} A")
     spicerun.report("iref_headroom_mv", (vdd - nominal["gate"][middle]) * 1e3)
     word = trim_code(spicerun.setting("NETLIST"), loop_code, vdd)
+    print(f"start-up, DC and window trim: {cpu_seconds() - began[0]:.0f} CPU-s", file=sys.stderr, flush=True)
 
     errors, windows, mismatches, deviations = [], [], [], []
+    window_cpu = 0.0
     for seed in SEEDS:
         path = where / f"cells_seed{seed}.spice"
         path.write_text(spicerun.mismatched(text, seed))
         drawn = currents(str(path), f"seed{seed}_dc", codes, vdd)
+        spent = cpu_seconds()
         spe, edges = measure(str(path), f"seed{seed}", word, loop_code, vdd)
+        window_cpu += cpu_seconds() - spent
         windows += [edges[1], edges[-1]]
         found = {(loop_code, 0.5): spe}
         for code in codes:
@@ -398,6 +408,7 @@ def main():
               file=sys.stderr, flush=True)
         errors += list(found.values())
 
+    print(f"window runs over the seeds: {window_cpu:.0f} CPU-s", file=sys.stderr, flush=True)
     spicerun.report("spe_ps", abs(worst(errors)))
     spicerun.report("tw_min_ps", min(windows))
     spicerun.report("tw_max_ps", max(windows))

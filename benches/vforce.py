@@ -17,8 +17,9 @@ PRE_FALL = 250e-9
 CAL_FALL = 252e-9
 CLOSE_READ = 290e-9
 STOP = 300e-9
-# The kit's models lose Newton convergence at some select edges above a 2 ps step
-MAX_STEP = 2e-12
+# 5 ps steps converge at the select edges at tt, ss and ff and give the 2 ps run's levels within
+# 0.01 mV; the settle time, read between steps, moves by 5 ps
+MAX_STEP = 5e-12
 SETTLE_BAND = 1e-3
 
 

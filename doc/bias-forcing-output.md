@@ -77,14 +77,19 @@ after each select edge, where a count starts. PRE then falls, and CAL 2 ns later
 step is VTUNE 38 ns after CAL falls less VTUNE just before PRE falls. A second run holds PRE
 high and pushes ±10 µA into each precharged node in turn to find its resistance to VMID. The
 V-to-I's ring output is loaded by 200 Ω, standing for the ring's DC load. The figures below
-come from the CI run of the repository, with the project's own filter and V-to-I leaves.
+come from single-bench runs of the schematic at each corner, with the project's own filter and
+V-to-I leaves.
 
 | figure (`signoff sim signoff/pll.toml vforce --corner C`) | tt | ss | ff |
 |---|---|---|---|
 | vtune_error_mv, worst of the three levels (mV) | 0.04 | 0.55 | 0.33 |
-| settle_ns, to within 1 mV after the select edge (ns) | 0.08 | 0.10 | 0.06 |
-| close_step_mv (mV) | 0.25 | −1.10 | 1.11 |
+| settle_ns, to within 1 mV after the select edge (ns) | 0.07 | 0.09 | 0.06 |
+| close_step_mv (mV) | 0.24 | −1.10 | 1.12 |
 | precharge_ohm, worst node to VMID (Ω) | 433 | 563 | 325 |
+| CPU time of the bench (min) | 1.6 | 1.4 | 1.3 |
+
+The transient runs with steps of at most 5 ps, which keeps the bench near a minute and a half
+of CPU a corner; against the earlier 2 ps runs the levels agree within 0.01 mV.
 
 The close step is set by the precharge divider's midpoint, which moves with the ratio of its
 head and foot switches over the corners.

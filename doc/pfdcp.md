@@ -106,7 +106,8 @@ with 30 fF on VTUNE for the V-to-I's input, and zero-volt sources between it and
 read its leakage. Each transient starts from its own operating point, so the pump's bias is
 settled, with the filter preset to the level under test. The charge per cycle is integrated
 from the current into the filter less what vforce takes from it. Gear integration is used,
-because trap rings on that current for the rest of the cycle.
+because trap rings on that current for the rest of the cycle. Its largest step is 40 ps, which
+moves a static error by about 0.1 ps against a run at 5 ps (seed-free, tt, by hand).
 
 | step | what runs | figures |
 |---|---|---|
