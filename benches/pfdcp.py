@@ -14,9 +14,11 @@ import spicerun  # noqa: E402
 import trim as pump_trim  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
-# With mismatch, gmin stepping sometimes gives up where source stepping then converges; a run
-# whose operating point fails altogether still ends on "source stepping failed" or never finishes.
-spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("gmin stepping failed|", ""), spicerun.FATAL.flags)
+# With mismatch, gmin stepping sometimes passes a singular matrix (vforce's off switches) or gives
+# up where source stepping then converges. A run whose operating point fails altogether still
+# ends on "source stepping failed" or never reaches its end, and fails on that.
+spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("singular matrix|", "").replace("gmin stepping failed|", ""),
+                            spicerun.FATAL.flags)
 
 SEEDS = range(1, 11)
 PERIOD = 4e-9
