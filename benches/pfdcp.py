@@ -33,6 +33,7 @@ WARM = 1
 CALIBRATION = [14.0 + step for step in range(10)]
 PROBE = 3.0
 RSHUNT = 1e10
+RSHUNT_FALLBACK = 1e8
 # Gear's largest step; against a run at 5 ps it moves a static error by about 0.1 ps
 MAX_STEP = 40e-12
 
@@ -105,26 +106,38 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     stop = START + len(offsets) * PERIOD
 
     # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path. At
-    # 1e10 it takes under 0.1 nA from the filter, against tens of nA at 1e8. The shunt at the pump
-    # output draws its current through Vpump, so it is added back to the charge. Gear, because trap
-    # rings on the current through Vpump for the rest of the cycle after each pulse. The default
-    # abstol, chgtol and reltol stop with "timestep too small" at some input edges.
-    body = circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
+    # 1e10 it takes under 0.1 nA from the filter. Where the operating point fails at 1e10 (a few
+    # seeds at the slow cold crossing), the run is made again at 1e8, and the shunts on the pump
+    # output and on vforce's four filter-side nodes, which the ammeters see, are taken back out.
+    # Gear, because trap rings on the current through Vpump for the rest of the cycle after each
+    # pulse. The default abstol, chgtol and reltol stop with "timestep too small" at some edges.
+    def body(shunt):
+        return circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd*{level}}} v(C1N)={{vdd*{level}}} v(VCTRL)={{vdd*{level}}}
-.option method=gear rshunt={RSHUNT:g} abstol=1e-11 chgtol=1e-16 reltol=5e-4
+.option method=gear rshunt={shunt:g} abstol=1e-11 chgtol=1e-16 reltol=5e-4
 .control
 tran 0.5p {stop:.6e} 0 {MAX_STEP:g}
-wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC) i(Vleak1) i(Vleak2) i(Vleak3)
+wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC) i(Vleak1) i(Vleak2) i(Vleak3) v(INF) v(C1NF) v(VCTRLF) v(VTUNE)
 echo bench_run_complete
 .endc
 """
+
     where = spicerun.folder()
-    spicerun.run_or_gmin(spicerun.deck(name, body, netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+    shunt = RSHUNT
+    try:
+        spicerun.run(spicerun.deck(name, body(shunt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+    except spicerun.SimulationFailed:
+        if "operating point could not be simulated" not in (where / f"{name}.log").read_text():
+            raise
+        shunt = RSHUNT_FALLBACK
+        print(f"{name}: no operating point, run again with rshunt {shunt:g}", file=sys.stderr, flush=True)
+        spicerun.run(spicerun.deck(name, body(shunt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
     data = np.loadtxt(where / f"{name}.dat", ndmin=2)
-    if data.shape[1] != 12:
-        raise MeasurementError(f"{name}.dat: {data.shape[1]} columns, expected 12")
+    if data.shape[1] != 20:
+        raise MeasurementError(f"{name}.dat: {data.shape[1]} columns, expected 20")
     time, inwin = data[:, 0], data[:, 3]
-    current = data[:, 1] + data[:, 5] / RSHUNT - data[:, 7] - data[:, 9] - data[:, 11]
+    shunted = (data[:, 5] + data[:, 13] + data[:, 15] + data[:, 17] + data[:, 19]) / shunt
+    current = data[:, 1] - data[:, 7] - data[:, 9] - data[:, 11] + shunted
     flags = [np.interp(START + cycle * PERIOD + 1.5e-9, time, inwin) for cycle in range(len(offsets))]
     return cycle_charges(time, current, len(offsets)), flags
 

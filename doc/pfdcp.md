@@ -23,7 +23,8 @@ adds no offset of its own. A 200 fF Miller capacitor compensates it.
 
 The follower's gate G sits one gate-source drop above X. The first cut stacked two drops (the
 pump diode and the pass device), which left no room at ss, -40 °C, 0.665 V. Now G is at
-0.48 V there, and the bench prints VDD − G as `iref_headroom_mv`.
+0.48 V there, and the bench prints VDD − G as `iref_headroom_mv`: 183 mV at that crossing,
+against 237, 245 and 244 mV at tt, ss and ff.
 
 | port | direction | function |
 |---|---|---|
@@ -41,6 +42,13 @@ and DN together (the difference, which shows the replica loop). The start-up tim
 of the two 1% settling times from EN's edge. It is printed as `startup_ns` and held by the row
 pump_startup (at most 128 ns). The bias comes up within about 15 ns, and the rest is iref's
 loop and the replica loop.
+
+| corner | tt | ss | ff | ss, −40 °C, 0.665 V |
+|---|---|---|---|---|
+| EN_BIAS to Icp within 1% (ns) | 48.4 | 47.8 | 23.0 | 50.5 |
+
+Each is `startup_ns` of `signoff sim signoff/pll.toml pfdcp --corner C` (the crossing with
+`--at temp=-40 --at vdd=0.665`), on the schematic.
 
 ## Mirrors and matching
 
