@@ -246,7 +246,8 @@ def currents(netlist, tag, codes, vdd):
     UP alone gives the up current; UP and DN together give the difference at the output, with the
     idle branches at rest as in the reset overlap. Held on alone, DN would starve DUMP.
     Returns {code: (up, down)}, each an array over LEVELS, and under "gate" the voltage of iref's
-    follower gate G, whose distance from VDD is iref's headroom.
+    follower gate G, whose distance from VDD is iref's headroom. The shunts are 1e8 ohm, which
+    finds every seed's operating point; at the held output they draw under 0.05% of Icp.
     """
     body = f"""
 VDD VDD 0 {{vdd}}
@@ -258,7 +259,7 @@ Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
 Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
-.option rshunt=1e10
+.option rshunt={RSHUNT_FALLBACK:g}
 .control
 """
     sweep = f"dc Vpump {LEVELS[0] * vdd:.6g} {LEVELS[-1] * vdd + 1e-6:.6g} {(LEVELS[1] - LEVELS[0]) * vdd:.6g}"
