@@ -34,6 +34,7 @@ CALIBRATION = [14.0 + step for step in range(10)]
 PROBE = 3.0
 RSHUNT = 1e10
 RSHUNT_FALLBACK = 1e8
+DC_SHUNTS = (1e9, 1e8, 1e7)
 # Gear's largest step; against a run at 5 ps it moves a static error by about 0.1 ps
 MAX_STEP = 40e-12
 
@@ -246,9 +247,20 @@ def currents(netlist, tag, codes, vdd):
     UP alone gives the up current; UP and DN together give the difference at the output, with the
     idle branches at rest as in the reset overlap. Held on alone, DN would starve DUMP.
     Returns {code: (up, down)}, each an array over LEVELS, and under "gate" the voltage of iref's
-    follower gate G, whose distance from VDD is iref's headroom. The shunts are 1e8 ohm, which
-    finds every seed's operating point; at the held output they draw under 0.05% of Icp.
+    follower gate G, whose distance from VDD is iref's headroom. With UP alone DUMP sinks
+    toward VSS, and some seeds find no operating point there at one shunt value but do at
+    another, so the deck is tried at each of DC_SHUNTS in turn. The current the shunt at the
+    held output draws is added back.
     """
+    for shunt in DC_SHUNTS:
+        try:
+            return dc_currents(netlist, tag, codes, vdd, shunt)
+        except spicerun.SimulationFailed as error:
+            print(f"{tag}: {error}; run again with other shunts", file=sys.stderr, flush=True)
+    raise spicerun.SimulationFailed(f"{tag}: no operating point at any of the shunts {DC_SHUNTS}")
+
+
+def dc_currents(netlist, tag, codes, vdd, shunt):
     body = f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
@@ -259,7 +271,7 @@ Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
 Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
-.option rshunt={RSHUNT_FALLBACK:g}
+.option rshunt={shunt:g}
 .control
 """
     sweep = f"dc Vpump {LEVELS[0] * vdd:.6g} {LEVELS[-1] * vdd + 1e-6:.6g} {(LEVELS[1] - LEVELS[0]) * vdd:.6g}"
@@ -271,13 +283,14 @@ Xamp VDD VSS OUTC DUMP NB cpamp
         vectors += [f"dc{2 * index + 1}.up{index}", f"dc{2 * index + 2}.net{index}"]
     body += f"wrdata {tag}.dat {' '.join(vectors)} dc1.gate\necho bench_run_complete\n.endc\n"
     where = spicerun.folder()
-    spicerun.run_or_gmin(spicerun.deck(tag, body, netlist=netlist, includes=["benches/logic_out.spice"]), tag, where)
+    spicerun.run(spicerun.deck(tag, body, netlist=netlist, includes=["benches/logic_out.spice"]), tag, where)
     data = np.loadtxt(where / f"{tag}.dat", ndmin=2)
     if data.shape != (len(LEVELS), 4 * len(codes) + 2):
         raise MeasurementError(f"{tag}: expected {len(LEVELS)} rows of {4 * len(codes) + 2} columns, got {data.shape}")
     result = {"gate": data[:, -1]}
     for index, code in enumerate(codes):
-        up, net = data[:, 4 * index + 1], data[:, 4 * index + 3]
+        held = data[:, 4 * index]
+        up, net = data[:, 4 * index + 1] + held / shunt, data[:, 4 * index + 3] + held / shunt
         result[code] = (up, up - net)
     return result
 
