@@ -137,7 +137,33 @@ it runs at the 4 GHz code, and its probe cycles give the static error at VMID th
 
 ## Results
 
-RESULTS
+Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic
+(the crossing with `--at temp=-40 --at vdd=0.665`), ten mismatch seeds of 12 mV/√fins. The tt
+and ss runs were made before the bench retried failed operating points (a later change that
+leaves a converging run's figures as they were, but for the DC deck's shunt, under 0.05% of Icp).
+
+| figure | limit | tt | ss | ff | ss, −40 °C, 0.665 V |
+|---|---|---|---|---|---|
+| `spe_ps`, worst static phase error (ps) | ≤ 15 | 7.53 | 12.18 | FF_SPE | SC_SPE |
+| where (seed, code, VCTRL) | | 3, 24, 0.75 VDD | 3, 37, 0.75 VDD | FF_WHERE | SC_WHERE |
+| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.85 | 3.25 | FF_DEV | SC_DEV |
+| `startup_ns` (ns) | ≤ 128 | 48.4 | 47.8 | 23.0 | 50.5 |
+| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 26.6 (code 30) | 31.9 (code 46) | FF_ICP | SC_ICP |
+| `iref_headroom_mv` (mV) | | 237 | 245 | 244 | 183 |
+| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 8.3 | 13.5 | FF_MM | SC_MM |
+| `tw_min_ps`, `tw_max_ps` (ps) | 17, 20 | 15.18, 21.48 | 13.78, 21.83 | FF_TW | SC_TW |
+| `trim_code`, window word | | 32 | 24 | FF_TRIM | SC_TRIM |
+| CPU time (min) | 10 | 29.5 | 27.0 | FF_CPU | SC_CPU |
+
+The static error is largest at the end of the code range the trim uses and at an end of the
+control range: at 0.75 VDD the DN switch has the least gate drive and the UP source is close to
+leaving saturation. The UP/DN DC mismatch misses the architecture's 3% target at 0.75 VDD for
+the same reason, and the worst static error includes what it costs. The window rows stay
+missed, as before this change; their calibration comes later.
+
+The bench costs about 30 CPU-minutes a corner, three times its share. About 17 minutes of it is
+the window measurement as it stood (the trim search, six runs of 21 cycles, then two runs a
+seed), and about 12 the static-error sweep (80 runs of two cycles and an operating point each).
 
 ## Ports
 
