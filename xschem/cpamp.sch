@@ -6,8 +6,8 @@ S {}
 E {}
 T {cpamp} 0 -140 0 0 0.4 0.4 {}
 T {Unity-gain buffer: DUMP (OUT) follows the filter (INP), so a switch sees one voltage on either side.} 400 -150 0 0 0.2 0.2 {}
-T {Four times the first cut's current: an idle imbalance of 1 uA into DUMP then moves it about 2 mV, and the} 400 -125 0 0 0.2 0.2 {}
-T {pump's source nodes carry enough capacitance that a few mV between DUMP and the filter is a few ps of static error.} 400 -100 0 0 0.2 0.2 {}
+T {The pump's source nodes carry enough capacitance that a few mV between DUMP and the filter is a few ps} 400 -125 0 0 0.2 0.2 {}
+T {of static error. Wide loads keep their drains near DUMP at both ends of the control range.} 400 -100 0 0 0.2 0.2 {}
 T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -75 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
@@ -28,7 +28,7 @@ N 120 130 160 130 {lab=VSS}
 C {lab_pin.sym} 160 130 0 0 {name=l3 sig_type=std_logic lab=VSS}
 N 120 100 160 100 {lab=VSS}
 C {lab_pin.sym} 160 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {nmos pair tail, 20 uA} 130 140 0 0 0.15 0.15 {}
+T {nmos pair tail, 40 uA} 130 140 0 0 0.15 0.15 {}
 C {devices/nmos_lvt.sym} 360 100 0 0 {name=NIA l=40n nfin=32}
 N 380 70 420 70 {lab=MA}
 C {lab_pin.sym} 420 70 0 0 {name=l5 sig_type=std_logic lab=MA}
@@ -98,7 +98,7 @@ N 1940 130 1980 130 {lab=VDD}
 C {lab_pin.sym} 1980 130 0 0 {name=l31 sig_type=std_logic lab=VDD}
 N 1940 100 1980 100 {lab=VDD}
 C {lab_pin.sym} 1980 100 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {pmos pair tail, covers the low end} 1950 140 0 0 0.15 0.15 {}
+T {pmos pair tail, 40 uA, covers the low end} 1950 140 0 0 0.15 0.15 {}
 C {devices/pmos_lvt.sym} 100 300 0 0 {name=NJA l=40n nfin=32}
 N 120 270 160 270 {lab=MB}
 C {lab_pin.sym} 160 270 0 0 {name=l33 sig_type=std_logic lab=MB}
