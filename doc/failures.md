@@ -162,6 +162,11 @@ Each failure met while designing, with its symptom, cause, fix and the run that 
   sides (UP's idle switch opens two inverters late, DN's out switch closes on DN itself), 8-fin
   switches, and 96-fin cpamp loads (DUMP within 2.3 mV at tt); 2.7, -0.6 and 2.9 ps. Wider
   switches (32 fins) and transmission gates both read worse. Run: pfdcp transients, tt, code 15.
+- **No operating point at the slow cold crossing.** Symptom: pfdcp at ss, -40 C, 0.665 V stopped
+  at seed 2, code 58, VCTRL 0.75 VDD: gmin and source stepping both failed, with 10 Gohm and with
+  1e8 ohm shunts. Seed 1 had run through every code and level. Not mended yet; the DC deck's
+  first failures of this kind (ff, seeds 5 and 7) were mended by trying three shunt values.
+  Run: `signoff sim signoff/pll.toml pfdcp --corner ss --at temp=-40 --at vdd=0.665`.
 - **Enable edge stops ff.** Symptom: "timestep too small" on EN at ff in the start-up run. Cause:
   a 50 ohm source into the small EN node with Gear. Fix: EN through the logic's output stage.
   Run: pfdcp start-up, ff.

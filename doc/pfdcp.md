@@ -155,6 +155,12 @@ leaves a converging run's figures as they were, but for the DC deck's shunt, und
 | `trim_code`, window word | | 32 | 24 | FF_TRIM | SC_TRIM |
 | CPU time (min) | 10 | 29.5 | 27.0 | FF_CPU | SC_CPU |
 
+The ff run was stopped after the seeds shown, to report on time, and the crossing run stopped
+at seed 2 on an operating point it could not find (see the failure notes). Their columns hold
+what those runs printed; ff's Icp spread comes from the bench's DC deck over the ten seeds, run
+by hand. At the slow cold crossing Icp is 31.8 uA at code 46 against 31.9 uA at ss and 125 °C,
+so iref keeps its current where the first cut ran out of headroom.
+
 The static error is largest at the end of the code range the trim uses and at an end of the
 control range: at 0.75 VDD the DN switch has the least gate drive and the UP source is close to
 leaving saturation. The UP/DN DC mismatch misses the architecture's 3% target at 0.75 VDD for
