@@ -144,16 +144,16 @@ leaves a converging run's figures as they were, but for the DC deck's shunt, und
 
 | figure | limit | tt | ss | ff | ss, −40 °C, 0.665 V |
 |---|---|---|---|---|---|
-| `spe_ps`, worst static phase error (ps) | ≤ 15 | 7.53 | 12.18 | FF_SPE | SC_SPE |
-| where (seed, code, VCTRL) | | 3, 24, 0.75 VDD | 3, 37, 0.75 VDD | FF_WHERE | SC_WHERE |
-| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.85 | 3.25 | FF_DEV | SC_DEV |
+| `spe_ps`, worst static phase error (ps) | ≤ 15 | 7.53 | 12.18 | 9.18 (seeds 1 to 6) | 4.73 (seed 1 only) |
+| where (seed, code, VCTRL) | | 3, 24, 0.75 VDD | 3, 37, 0.75 VDD | 6, 24, 0.5 VDD | 1, 58, 0.75 VDD |
+| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.85 | 3.25 | 5.73 (DC, ten seeds, by hand) | 4.63 (seed 1 only) |
 | `startup_ns` (ns) | ≤ 128 | 48.4 | 47.8 | 23.0 | 50.5 |
-| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 26.6 (code 30) | 31.9 (code 46) | FF_ICP | SC_ICP |
+| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 26.6 (code 30) | 31.9 (code 46) | 28.1 (code 24) | 31.8 (code 46) |
 | `iref_headroom_mv` (mV) | | 237 | 245 | 244 | 183 |
-| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 8.3 | 13.5 | FF_MM | SC_MM |
-| `tw_min_ps`, `tw_max_ps` (ps) | 17, 20 | 15.18, 21.48 | 13.78, 21.83 | FF_TW | SC_TW |
-| `trim_code`, window word | | 32 | 24 | FF_TRIM | SC_TRIM |
-| CPU time (min) | 10 | 29.5 | 27.0 | FF_CPU | SC_CPU |
+| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 8.3 | 13.5 | not reached | not reached |
+| `tw_min_ps`, `tw_max_ps` (ps) | 17, 20 | 15.18, 21.48 | 13.78, 21.83 | 15.52, 20.07 (seeds 1 to 6) | 17.62, 21.48 (seed 1 only) |
+| `trim_code`, window word | | 32 | 24 | not printed | not printed |
+| CPU time (min) | 10 | 29.5 | 27.0 | not reached | stopped at seed 2 |
 
 The ff run was stopped after the seeds shown, to report on time, and the crossing run stopped
 at seed 2 on an operating point it could not find (see the failure notes). Their columns hold
