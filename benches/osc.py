@@ -139,6 +139,10 @@ def stepped(vdd, states, guesses, finer=1, hold_ns=HOLD_NS):
     return body, "\n".join(lines)
 
 
+class NotSettled(sr.SimulationFailed):
+    """A state whose two frequency windows disagree: the ring was still moving."""
+
+
 def measured(found, states, vdd, name):
     """Frequency (GHz) and vi + ring power (mW) of each state; a state still moving fails."""
     tune = tune_points(vdd)
@@ -146,7 +150,7 @@ def measured(found, states, vdd, name):
     for index, (band, point) in enumerate(states):
         first, second, power = sr.need(found, f"f_{index}", f"g_{index}", f"p_{index}")
         if not 0.3 < first < 30 or abs(second / first - 1) > AGREE:
-            raise sr.SimulationFailed(
+            raise NotSettled(
                 f"{name}: band {band} at VTUNE {tune[point]:.3f} V has not settled: {first:.4f} then {second:.4f} GHz")
         result.append(((first + second) / 2, power))
     return result
@@ -157,6 +161,18 @@ def run_states(vdd, states, guesses, name, netlist_text=None, hold_ns=HOLD_NS):
     if netlist_text is not None:
         netlist = sr.folder() / f"{name}.cells.spice"
         netlist.write_text(netlist_text)
+    # the slow cold crossing needs longer than the corners to settle after a VTUNE step, so a
+    # run whose windows disagree is made again with the hold doubled, twice at most
+    for longer in (1, 2, 4):
+        try:
+            return stepped_run(vdd, states, guesses, name, netlist, hold_ns * longer)
+        except NotSettled as error:
+            if longer == 4:
+                raise
+            print(f"{error}; run again with {2 * longer * hold_ns:g} ns at each state", file=sys.stderr)
+
+
+def stepped_run(vdd, states, guesses, name, netlist, hold_ns):
     # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again
     # finer, and one that stalls at its first time point once more with gear
     for finer in (1, 2, 4):
@@ -166,6 +182,8 @@ def run_states(vdd, states, guesses, name, netlist_text=None, hold_ns=HOLD_NS):
         try:
             log = sr.run(sr.deck(f"osc: {name}", body + control, netlist=netlist), name, minutes=20)
             return measured(sr.values(log), states, vdd, name)
+        except NotSettled:
+            raise
         except sr.SimulationFailed:
             log = sr.folder() / f"{name}.log"
             text = log.read_text() if log.exists() else ""
