@@ -6,16 +6,19 @@ FinFETs at 0.7 V ±5% from -40 to 125 °C. It is a pre-layout design: every bloc
 transistor schematic simulated in ngspice, and nothing analog is drawn yet.
 
 ```
- REF 250 MHz ─►┌─────┐ UP/DN ┌──────┐     ┌─────┐ VCTRL ┌────────┐ VTUNE ┌────┐ IRING ┌─────────┐  ┌────────┐
- (50 Ω, 20 ps  │ pfd ├──────►│  cp  ├────►│ lf  ├──────►│ vforce ├──────►│ vi ├──────►│  ring   ├─►│ outbuf ├─► CKOUT
-  edges)    ┌─►│     │       │+cpamp│     │3rd  │       │cal/pre │       └────┘       │ 3 stages│  └────────┘  (50 fF)
-            │  └──┬──┘       └──▲───┘     └─────┘       └────────┘                    │band[3:0]│
+ REF 250 MHz ─►┌─────┐ UP/DN ┌──────┐     ┌─────┐ VCTRL ┌────────┐ VTUNE ┌────┐ IRING ┌─────────┐
+ (50 Ω, 20 ps  │ pfd ├──────►│  cp  ├────►│ lf  ├──────►│ vforce ├──────►│ vi ├──────►│  ring   │
+  edges)    ┌─►│     │       │+cpamp│     │3rd  │       │cal/pre │       └─▲──┘       │ 3 stages│
+            │  └──┬──┘       └──▲───┘     └─────┘       └────────┘         │EN_RING   │band[3:0]│
             │  ┌──▼──┐    iref ─┘ code[5:0]                                           └────┬────┘
-            │  │ pwd ├─► INWIN (window trim W[5:0])                                 lvlbuf │
-            │  └─────┘                                                   ┌─────────────────▼────┐
-            └──────────────────── FB ◄───────────────────────────────────┤ div: 4 × div23 TSPC  │
-                                                                         │ Vaucher, N = 12..24  │
- bias (beta multiplier with start-up) feeds iref, cpamp and vi.          └──────────────────────┘
+            │  │ pwd ├─► INWIN (window trim W[5:0])                               lvlbuf │ rail swing
+            │  └─────┘                                                 ┌───────────────┴──────┐
+            │                                                          ▼                      ▼
+            │                                           ┌──────────────────────┐     ┌────────┐
+            └──────────────────── FB ◄──────────────────┤ div: 4 × div23 TSPC  │     │ outbuf ├─► CKOUT
+                                                        │ Vaucher, N = 12..24  │     └────────┘  (50 fF)
+ bias (beta multiplier with start-up, EN_BIAS)          └──────────────────────┘
+ feeds iref, cpamp, pwd and vi.
 ```
 
 The feedback divider is a Vaucher modular chain of four 2/3 cells built from true single-phase
