@@ -103,11 +103,156 @@ Second review
      - osc bench: ``gain_ratio``, row lock_gain_ratio (at least 0.8); the model's bandwidth
        rows over that interval are not built yet.
 
+Review of the first loop
+------------------------
+
+The first transistor loop was read against the specification by a reviewer with no part in
+it, and its netlists and runs were read beside it. DR-9 was confirmed by simulation; the
+others were estimates from the netlists and the recorded figures, each shown by its test below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-9
+     - The loop closed on a pump at 2 to 90% of its current: iref's 1 pF CG charged from about 5 uA, and Icp arrived 85 ns (tt) to 130 ns (ss) after the supply.
+     - high
+     - iref rebuilt around a two-stage amplifier and a follower, so the pump current is within 1% 23 to 51 ns after EN_BIAS; the loop bench presets every node of the pump path from a solution of those blocks and checks the current at closing.
+     - pfdcp: startup_ns, row pump_startup (at most 128 ns). loop: icp_closing_error_pct, row icp_at_closing (at most 1%).
+   * - DR-10
+     - The locked run could start off frequency and report the loop's settling as deterministic jitter.
+     - high
+     - The locked run starts from the settling run's filter state and static error and an open-loop frequency refined to a few ppm; a run that drifts withholds ratio, spur and jitter.
+     - loop: drift_ps (row lock_drift, at most 1 ps), closing_ppm (rows lock_closing_frequency_low and _high, 5 ppm).
+   * - DR-11
+     - The settling run stopped at a fifth of 5·R1·C1 and CI needed about 300 CPU-minutes.
+     - high
+     - The two-run form: a settling run of at least 5·R1·C1 with a fitted phase-accumulating oscillator in place of vi, ring, lvlbuf and divider, and a short locked run on the whole transistor deck ending with a REF step.
+     - loop: lock_error_ps from the settling run, fb_count and step_correction_ps (rows lock_count, lock_correction) from the locked run. .ci/run prints the CPU time of the signoff run.
+   * - DR-12
+     - Each band bit was a second tuning input (about 2.2 GHz/V from a high bit in the 4 GHz band).
+     - high
+     - Band loads are nmos gate loads whose channels are switched to VSS; a bit drives only a switch gate. Benches drive the band word through a logic output stage.
+     - bandbits bench: sensitivity_mhz_per_v, row band_bit_sensitivity (at most 150 MHz/V); the fault band_load_on_bit must fail it.
+   * - DR-13
+     - The trim's code fell under the floor of 15 at ff.
+     - high
+     - Iu re-centred to 0.9 uA (Iu = 0.3 VDD/(16 Rb)) and K set to match in the trim rule.
+     - osc: code_min, code_max, codes_clipped (rows pump_code_min, pump_code_max, pump_code_clipped) for every N from the bench's own curves.
+   * - DR-14
+     - iref's G needed about 0.64 V under a 0.665 V rail at ss and -40 C.
+     - medium
+     - G now sits one gate-source drop above X.
+     - pfdcp at ss, -40 C, 0.665 V: Icp 31.8 uA against 31.9 uA at ss (crossing run; the crossing's seed 2 lost its operating point, see doc/failures.md).
+   * - DR-15
+     - One EN started the bias and the ring together; the first count read 6.9% slow at ss.
+     - high
+     - EN_BIAS and EN_RING on pll_top; the sequencer raises EN_RING 96 reference cycles after EN_BIAS (NB needs about 300 ns at ss with the larger bias devices).
+     - osc: nb_at_ring_enable_abs_pct (row bias_settled_at_ring_enable, at most 0.5%) and the power-up time from the supply ramp.
+   * - DR-16
+     - outbuf took the ring's reduced swing, while its bench drove it rail to rail.
+     - medium
+     - outbuf takes the lvlbuf output beside the divider.
+     - outbuf bench driven by the ring through lvlbuf (row outbuf_edges); loop and power rerun on the new pll_top.
+   * - DR-17
+     - The osc bench lost its operating point at ss, -40 C, 0.665 V, and band 0 missed 6.24 GHz there.
+     - high
+     - The shorted-terminal band loads are gone (DR-12); every run starts from rest.
+     - osc at ss, -40 C, 0.665 V (crossing run, recorded in doc/oscillator.md).
+   * - DR-18
+     - Mismatch spreads the phase window about 2 ps either way, past 17 to 20 ps.
+     - high
+     - Larger delay devices and a power-up calibration run by the logic.
+     - Not built yet: rows window_min and window_max stay in signoff/pending.
+   * - DR-19
+     - The ring's fixed current was a 20x copy of a 2-fin diode and spread -66% to +52% over ten seeds.
+     - high
+     - Bias devices at 32 to 768 fins and 880 nm, N3 and N4 degenerated, vi's NF at 160 fins; the spread is now -11% to +3% (tt), -8% to +5% (ss), -14% to +8% (ff), short of the few percent aimed at.
+     - osc: fmin, fmax, band 0 and 15 at VMID and the reach margin as the worst over ten seeds.
+   * - DR-20
+     - vi_settle was measured with the bias already running.
+     - medium
+     - The bench raises EN_RING after the sequencer's wait from EN_BIAS.
+     - osc: settle_ns (row vi_settle) from EN_RING in the power-up sequence; NB at EN_RING from the same sequence.
+   * - DR-21
+     - Static phase error was taken at code 32 and VDD/2 only; code 15 at ff gave -16.7 ps.
+     - high
+     - Pump switches make before break, long mirror devices, a compensated replica loop and wider cpamp loads.
+     - pfdcp: spe_ps, the worst over ten seeds, the trim's codes and VCTRL of 0.25, 0.5 and 0.75 VDD with vforce attached and idle (row static_phase_error).
+   * - DR-22
+     - The pump current spread -28% to +36% over ten seeds, which the trim cannot see.
+     - high
+     - iref's amplifier on a 128-fin pair, the pump's unit diode 128 fins at 1 um, sources mirrored from it directly.
+     - pfdcp: icp_dev_pct, row pump_current_spread (at most 6%, what the bandwidth rows leave after the trim's step).
+
+Review of the repaired design
+-----------------------------
+
+The changes above (separate enables, band loads on VSS, bias, vi and iref resized, outbuf on
+the restored swing, the loop bench's two runs) were read by a reviewer with no part in them,
+who worked cases with decks of its own (bias, iref, cpamp and vi from a 50 ns supply ramp;
+the ring with lvlbuf, outbuf and a divider cell at the corners and crossings; all seed-free).
+Not checked in that round: loop stability and peaking, pump mismatch and static error, the
+phase window, seeds at the crossings, spur, jitter, power and the doubled wire load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - With EN_RING 32 reference cycles after EN_BIAS, the ring current is 23% (tt), 49% (ss)
+       and 67% (ss, -40 C, 0.665 V) low when EN_RING rises and 10% to 43% low when the first
+       band count starts, one to two band steps. The slow load is vi's CF charged from NB
+       through RF, not the bias's N2.
+     - high
+     - The sequencer waits 96 reference cycles (384 ns): the ring current is then 0.03%,
+       0.4% and 0.7% low. Charging CF from a branch of its own is not done.
+     - osc: nb_at_ring_enable_abs_pct at 384 ns (row bias_settled_at_ring_enable); the
+       ring-current row of R3-2 is not built (signoff/pending).
+   * - R3-2
+     - The row on NB at EN_RING is about ten times less sensitive than the ring current: at ss
+       NB 0.48% low goes with the ring current 4.9% low, over the 3% reserve of the band reach.
+     - medium
+     - A row on the ring frequency over the first count window, at the corners and the cold
+       crossing.
+     - Not built: listed in signoff/pending (ring_start_row).
+   * - R3-3
+     - Band 0 at VMID is 5.65 GHz at ss, -40 C, 0.665 V (target 6.24) and band 15 at VMID is
+       3.10 GHz at ff, 125 C, 0.665 V and 3.19 GHz at ff, 125 C, 0.735 V (target 2.885). The
+       3.0 to 6.0 GHz range is still covered (VHI 7.01 GHz, VLO 2.66 GHz there).
+     - medium
+     - Re-centre the band ladder against the crossings, with ff, 125 C, 0.735 V among them.
+     - osc at the cold crossing (run recorded in doc/oscillator.md); make crossings, listed
+       in signoff/pending.
+   * - R3-4
+     - The benches' own CPU figures add up to about 290 CPU-minutes for a whole signoff run,
+       against 180.
+     - medium
+     - Cut the pfdcp window search and the loop bench's runs, or move seed sweeps to recorded
+       make targets.
+     - .ci/run prints the CPU time; the miss is listed in signoff/pending (ci_cpu_budget).
+   * - R3-5
+     - The pfdcp start-up figure leaves out vi's CF on NB: at the cold crossing 16·Iu is 44%
+       low 90 ns after EN_BIAS and settles near 190 ns, against the 50.5 ns the bench prints.
+     - low
+     - Put vi on NB in the pfdcp start-up run and start from the supply ramp.
+     - Not built: listed in signoff/pending (pump_startup_load).
+
 Changes since the plan
 ----------------------
 
-Three changes to the architecture came with the first transistor loop. They have not been
-through a review round of their own yet.
+Three changes to the architecture came with the first transistor loop. The review of the
+repaired design did not take them up, so they have still not been through a round of their own.
 
 - ``pwd`` has the trim input W5..W0, and ``pll_top`` brings it out after FBCLK.
 - The divider's extension gate and output flop are leaves of their own (``div_extend``,

@@ -113,15 +113,16 @@ bound the range over the same ten seeds.
 
 The logic raises EN_BIAS once the supply is up and EN_RING 96 reference cycles (384 ns) later.
 The bias must have settled by then, because the first band count starts 8 reference cycles
-after EN_RING. The larger bias devices made it slow: the gate of N2 (768 fins at 880 nm) is
-most of NB's load, and NB settles with a time constant near 40 ns at tt. With EN_BIAS at 60 ns
-after a 50 ns supply ramp, NB is still 1.9% under its operating point 128 ns after EN_BIAS at
-tt and 6.1% at ss, so the 32 cycles first planned were not enough. After 256 ns it is within
-0.36% (tt) and 1.8% (ss), and after 384 ns within 0.01% (tt), 0.09% (ss) and 0.00% (ff). These
-figures are from a bias deck cut from the osc bench's power-up run and run to 600 ns at each
-corner (schematic). The 64 extra cycles add 0.26 us to the lock time. Shortening N2 at the same
-width-to-length ratio would cut NB's load by an order of magnitude, at the cost of a length
-mismatch between N1 and N2; it has not been tried.
+after EN_RING. What sets the time is vi's filter capacitor CF (1 pF), which charges from NB
+through RF (20 kOhm) while the beta multiplier is still starting. With EN_BIAS at 60 ns after a
+50 ns supply ramp, NB is still 1.9% under its operating point 128 ns after EN_BIAS at tt and
+6.1% at ss, so the 32 cycles first planned were not enough. After 384 ns it is within 0.01% (tt),
+0.09% (ss) and 0.00% (ff). These figures are from a bias deck cut from the osc bench's power-up
+run and run to 600 ns at each corner (schematic). The ring current is about ten times more
+sensitive than NB: the design review's deck (bias, iref, cpamp and vi, IRING into a fixed
+0.45 V) put it 0.03% (tt), 0.4% (ss) and 0.7% (ss, -40 C, 0.665 V) low at 384 ns, and 23% to 67%
+low at 128 ns. The 64 extra cycles add 0.26 us to the lock time. Charging CF from a branch of
+its own would let the ring start sooner; it has not been tried.
 
 Once the bias has settled, the ring comes within 0.5% of its final frequency 2.7 ns after
 EN_RING rises (tt), because NF's current is steered rather than switched (see above).
