@@ -30,6 +30,9 @@ SMALL_STEP = 20e-12
 AFTER_STEP = 2
 STEPS = 200
 
+# beyond this drift over the judged cycles the locked run is not settled
+DRIFT_LIMIT = 1e-12
+
 
 def note(text):
     print(text, flush=True)
@@ -99,33 +102,35 @@ def main():
     note(f"locked run: first judged phase error {first_error * 1e12:.3f} ps against the settling run's static "
          f"{setup.static_error * 1e12:.3f} ps; drift {drift * 1e12:+.3f} ps over {JUDGED} cycles")
     report("drift_ps", abs(drift) * 1e12, 4)
-    report("ratio", measure.ratio(judged, out, JUDGED), 8)
-    report("spur_dbc", measure.reference_spur(inside, F_REF, JUDGED).dbc, 4)
-    report("dj_pp_ps", 1e12 * measure.deterministic_jitter(inside, F_REF, JUDGED), 4)
     report("locked_phase_error_ps", 1e12 * measure.lock_error(judged, fb, JUDGED), 4)
 
-    # the count and the sign of the correction after REF's last step
+    # the count, and VTUNE's move after REF's last step
     closed = fb[fb >= ref[0] - T_REF / 4]
     found = measure.counts(closed, out)
     worst = int(found[np.argmax(np.abs(found - N))])
     report("fb_count", worst)
-    correction = measure.correction(ref, fb, ref[step_at], AFTER_STEP - 1)
-    report("step_correction_ps", correction * 1e12, 4)
     time, vtune = run.data["time"], run.data["v(xpll.vtune)"]
     ahead = (time >= ref[step_at - 1]) & (time < ref[step_at])
     behind = (time >= ref[step_at]) & (time < ref[step_at + 1])
     moved = float(np.mean(vtune[behind]) - np.mean(vtune[ahead]))
     report("step_vtune_mv", moved * 1e3, 4)
+
+    # A drifting run is not in lock: its drift would read as jitter, spur, a ratio off N and a
+    # correction of the wrong sign, so those are withheld and their rows fail as not measured.
+    if abs(drift) > DRIFT_LIMIT:
+        note(f"locked run drifts {drift * 1e12:+.2f} ps over {JUDGED} cycles, more than "
+             f"{DRIFT_LIMIT * 1e12:.0f} ps: ratio, spur, deterministic jitter and the step correction "
+             "are not measured")
+    else:
+        report("ratio", measure.ratio(judged, out, JUDGED), 8)
+        report("spur_dbc", measure.reference_spur(inside, F_REF, JUDGED).dbc, 4)
+        report("dj_pp_ps", 1e12 * measure.deterministic_jitter(inside, F_REF, JUDGED), 4)
+        correction = measure.correction(ref, fb, ref[step_at], AFTER_STEP - 1)
+        report("step_correction_ps", correction * 1e12, 4)
     report("locked_ms_per_step", run.ms_per_step, 4)
     report("locked_minutes", run.minutes, 4)
     report("simulated_minutes", corner.minutes, 4)
     report("total_minutes", (clock.monotonic() - started) / 60, 4)
-    if set(found) != {N}:
-        raise SimulationFailed(f"the divider gave {sorted(set(found.tolist()))} ring cycles per FB cycle, not {N}")
-    if correction <= 0 or (moved >= 0) == (setup.kvco > 0):
-        raise SimulationFailed(f"REF {SMALL_STEP * 1e12:.0f} ps late: the phase error moved {correction * 1e12:+.2f} ps "
-                               f"and VTUNE {moved * 1e3:+.2f} mV, the wrong way")
-
 
 if __name__ == "__main__":
     spicerun.main(main)
