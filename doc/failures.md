@@ -287,9 +287,28 @@ turned the 20 ps step's correction negative. The ring is still slowing down when
 closes. Starting the band bit nets at their mean level with the ring running (they are a tuning
 input, DR-12) did not change it: the next run read +1.5 ppm open loop and +119.5 ppm in the
 locked run, drift -4.6 ps at tt, and +5.8 against +238.5 ppm, drift -16.9 ps at ff. Not fixed:
-the slow node is not found yet. The same runs showed that the first FB edge after 6 ns moved by
+the slow nodes are the bias and vi's mirror filter (next note). The same runs showed that the first FB edge after 6 ns moved by
 almost a nanosecond for a 4 mV change of VTUNE, so no FB edge is predicted for a VTUNE that was
 not run. Runs: loop bench, tt and ff.
+
+**The bias and NBF start away from their presets (pump path deck by hand, tt).** Started from
+its own settled levels on the supply ramp, the pump path still had NB 33 mV high and NBF 27 mV
+high at 6 ns, and NB 13 mV and NBF 25 mV high at 11 ns. Moving each start by what the node
+still missed at 2.5 ns or at 6 ns and running again, eight times, did not converge: PB swung
+between 6 and 170 mV off, and NB was still 0.1 to 1 mV off after the aim time, against the tens
+of microvolts that 100 ppm of ring frequency needs. With the supply at full from the start and
+every node preset, the devices' internal nodes too, NB was already 142 mV high at the first
+time point and NBF 26 mV high at 20 ns. Cause: under uic the first time point is solved and
+moves the bias well off the presets, and NB, PB and NBF return over tens of nanoseconds (NBF
+through RF and CF). An operating point of the whole deck with the ring disabled, which would
+avoid uic, failed: gmin and source stepping gave up at the ring's band loads and the transient
+op stopped with "timestep too small". Not fixed.
+
+**The trim clips with the 9 kΩ vi (loop bench, tt).** The band search settled on band 4, whose
+forced runs gave 2.53 GHz at VLO and 5.25 GHz at VHI, and the trim's code came out near 10,
+under 15, so the bench stopped with CAL_FAIL. Cause: with vi's tuning resistors at 9 kΩ the band's
+gain over VLO to VHI is about 7.8 GHz/V, three times the trim's design point of 2.5 GHz/V. Not fixed: the trim's
+constant and the code range belong with the oscillator and the pump.
 
 ## Measurements (measure)
 

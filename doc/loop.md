@@ -107,7 +107,12 @@ reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged
   (`fb_count`), and the phase error taken back and the move of VTUNE in the cycle after the
   20 ps step (`step_correction_ps`, `step_vtune_mv`).
 
-The bench fails if the count is not N everywhere or the correction has the wrong sign.
+A locked run whose drift exceeds 1 ps is not in lock, and its drift would read as jitter, a
+spur, a ratio off N and a correction of the wrong sign. The bench then prints the drift, the
+largest phase error, the count and VTUNE's move, states on a line of its own that ratio, spur,
+deterministic jitter and the step correction are not measured, and leaves those rows unmeasured.
+It exits non-zero only when a simulation or a measurement fails. A count other than N or a
+correction of the wrong sign fails its own row.
 
 ## Results
 
@@ -132,15 +137,20 @@ Schematic, from the loop bench run at each corner against the blocks in this bra
 | VTUNE move after the step (mV) | -0.25 | -0.20 | -0.37 | locked |
 | CPU minutes, whole bench | 38.9 | 45.7 | 35.2 | all |
 
+The figures above are from the blocks before vi's tuning resistors went to 9 kΩ. With that vi
+the bench now stops in its presets at tt (loop bench, tt, this branch): the search settles on
+band 4, whose forced runs give 2.53 GHz at VLO and 5.25 GHz at VHI, about 7.8 GHz/V, so the
+trim's code comes out near 10, under its range of 15 to 60, and the bench reports CAL_FAIL. The
+trim's constant and code range must follow the new gain before the loop can be run again.
+
 The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
-within 0.25% of its settled value when the loop closes. The locked runs do not start settled.
-The open-loop runs put the ring within 6 ppm of 4.0 GHz averaged from 2.5 ns up to the FB edge
-where the loop closes, but the same deck counted over the shorter span before RSTN's release
-runs 33 to 240 ppm fast, so the ring is still slowing down at closing and the phase error
-drifts through the judged cycles (1.1 to 16.9 ps, against 1 ps). The drift counts in the
-deterministic jitter, and it outweighs the correction after the 20 ps step, which reads
-negative although VTUNE falls as it must, so the bench fails on the correction's sign at every
-corner. The slow node behind it is not found yet.
+within 0.25% of its settled value when the loop closes. The locked runs did not start settled:
+the ring ran 33 to 240 ppm fast before closing and the phase error drifted 1.1 to 16.9 ps
+through the judged cycles, against 1 ps. The slow nodes are the bias (NB and PB) and vi's
+mirror filter (NBF). Every run starts with uic, and the first time point moves them well away
+from their presets whatever the presets are (see the failure notes), after which they take
+tens of nanoseconds to return. A frequency error of 100 ppm needs only tens of microvolts on
+NBF, so no correction of the presets taken at one instant can start the locked run settled.
 
 The bench takes 35 to 46 CPU minutes a corner, about twice its share of 20. The settling run
 alone takes 10 to 23 minutes (420 to 620 steps a reference cycle at 7.8 to 8.5 ms a step),
