@@ -338,15 +338,30 @@ of microvolts that 100 ppm of ring frequency needs. With the supply at full from
 every node preset, the devices' internal nodes too, NB was already 142 mV high at the first
 time point and NBF 26 mV high at 20 ns. Cause: under uic the first time point is solved and
 moves the bias well off the presets, and NB, PB and NBF return over tens of nanoseconds (NBF
-through RF and CF). An operating point of the whole deck with the ring disabled, which would
-avoid uic, failed: gmin and source stepping gave up at the ring's band loads and the transient
-op stopped with "timestep too small". Not fixed.
+through RF and CF). Not fixed in the bench yet.
+
+An operating point of the whole deck with EN_RING low converges with rshunt at 1 GΩ (it failed
+at 1 TΩ, at the ring's band loads), and a transient from it without uic, EN_RING raised at
+10 ps, kept NB within 21 µV and PB within 16 µV of that point over 40 ns (whole deck by hand,
+band 6, code 19, VTUNE 0.35 V, tt). NBF still dropped 65 µV when the ring started and came back
+to 25 µV over 37 ns, and the ring, counted over whole divider periods, sped up steadily by
+196 ppm over 30 ns while VTUNE leaked down 67 µV. That tail of NBF through RF and CF is the
+slow node left. In the chip it has settled long before the loop closes, since EN_RING leads the
+band search by many reference cycles.
 
 **The trim clips with the 9 kΩ vi (loop bench, tt).** The band search settled on band 4, whose
 forced runs gave 2.53 GHz at VLO and 5.25 GHz at VHI, and the trim's code came out near 10,
-under 15, so the bench stopped with CAL_FAIL. Cause: with vi's tuning resistors at 9 kΩ the band's
-gain over VLO to VHI is about 7.8 GHz/V, three times the trim's design point of 2.5 GHz/V. Not fixed: the trim's
-constant and the code range belong with the oscillator and the pump.
+under 15, so the bench stopped with CAL_FAIL. Cause: with vi's tuning resistors at 9 kΩ the
+band's gain over VLO to VHI is about 7.8 GHz/V, three times the trim's design point of 2.5
+GHz/V. Not run again since the pump's merge, whose smaller unit current (0.9 µA) raises every
+code by two thirds.
+
+**The pump path presets no longer settle after the pump's merge (loop bench, tt and ff).** At tt
+the second pump path run, 200 ns at the fitted VTUNE, ended with NBF moving 0.09 mV over its
+last 20 ns, and at ff the first run ended with the pump's CS2 moving 0.95 mV over the last 20 ns
+of 384 ns, against 0.05 mV. Cause: not looked into; the new iref and cp settle more slowly from
+the supply ramp, and NBF's tail is the one described above. Not fixed: an operating point start
+of the whole deck would make these presets unnecessary for the locked run.
 
 ## Measurements (measure)
 

@@ -137,20 +137,25 @@ Schematic, from the loop bench run at each corner against the blocks in this bra
 | VTUNE move after the step (mV) | -0.25 | -0.20 | -0.37 | locked |
 | CPU minutes, whole bench | 38.9 | 45.7 | 35.2 | all |
 
-The figures above are from the blocks before vi's tuning resistors went to 9 kΩ. With that vi
-the bench now stops in its presets at tt (loop bench, tt, this branch): the search settles on
-band 4, whose forced runs give 2.53 GHz at VLO and 5.25 GHz at VHI, about 7.8 GHz/V, so the
-trim's code comes out near 10, under its range of 15 to 60, and the bench reports CAL_FAIL. The
-trim's constant and code range must follow the new gain before the loop can be run again.
+The figures above are from the blocks before vi's tuning resistors went to 9 kΩ and before the
+pump's new reference current. With the 9 kΩ vi alone the bench stopped at the trim at tt: band 4
+gave 2.53 GHz at VLO and 5.25 GHz at VHI, about 7.8 GHz/V, and the code came out near 10, under
+15 (CAL_FAIL). With the new pump merged as well (Iu 0.9 µA) the bench now stops earlier, in the
+pump path presets: at tt NBF still moves 0.09 mV over the last 20 ns of the 200 ns run at the
+fitted VTUNE, and at ff the pump's node CS2 moves 0.95 mV over the last 20 ns of 384 ns (loop
+bench, tt and ff, this branch). No locked run has been made with the current blocks.
 
 The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
 within 0.25% of its settled value when the loop closes. The locked runs did not start settled:
 the ring ran 33 to 240 ppm fast before closing and the phase error drifted 1.1 to 16.9 ps
-through the judged cycles, against 1 ps. The slow nodes are the bias (NB and PB) and vi's
-mirror filter (NBF). Every run starts with uic, and the first time point moves them well away
-from their presets whatever the presets are (see the failure notes), after which they take
-tens of nanoseconds to return. A frequency error of 100 ppm needs only tens of microvolts on
-NBF, so no correction of the presets taken at one instant can start the locked run settled.
+through the judged cycles, against 1 ps. The slow nodes are the bias (NB and PB) and vi's mirror filter (NBF). Every run starts with uic,
+and the first time point moves them millivolts to tens of millivolts off their presets whatever
+the presets are, after which they take tens of nanoseconds to return, while 100 ppm of ring
+frequency needs only tens of microvolts on NBF. From an operating point of the whole deck with
+EN_RING low (rshunt 1 GΩ, no uic) the bias stays within about 20 µV, but NBF still drops 65 µV
+as the ring starts and comes back through RF and CF, and the ring speeds up by about 200 ppm
+over 30 ns (whole deck by hand, tt; see the failure notes). The locked run must start from that
+operating point, and NBF's tail must either be waited out or taken off the ring's start.
 
 The bench takes 35 to 46 CPU minutes a corner, about twice its share of 20. The settling run
 alone takes 10 to 23 minutes (420 to 620 steps a reference cycle at 7.8 to 8.5 ms a step),
