@@ -353,15 +353,15 @@ band search by many reference cycles.
 forced runs gave 2.53 GHz at VLO and 5.25 GHz at VHI, and the trim's code came out near 10,
 under 15, so the bench stopped with CAL_FAIL. Cause: with vi's tuning resistors at 9 kΩ the
 band's gain over VLO to VHI is about 7.8 GHz/V, three times the trim's design point of 2.5
-GHz/V. Not run again since the pump's merge, whose smaller unit current (0.9 µA) raises every
-code by two thirds.
+GHz/V. Fixed by the pump's merge, whose unit current of 0.9 µA raises the codes: the next run
+picked band 4 with code 17 (Kvco 7.9 GHz/V at VTUNE 0.341 V).
 
 **The pump path presets no longer settle after the pump's merge (loop bench, tt and ff).** At tt
 the second pump path run, 200 ns at the fitted VTUNE, ended with NBF moving 0.09 mV over its
 last 20 ns, and at ff the first run ended with the pump's CS2 moving 0.95 mV over the last 20 ns
-of 384 ns, against 0.05 mV. Cause: not looked into; the new iref and cp settle more slowly from
-the supply ramp, and NBF's tail is the one described above. Not fixed: an operating point start
-of the whole deck would make these presets unnecessary for the locked run.
+of 384 ns, against 0.05 mV. Cause: not looked into at ff. At tt it is NBF's tail through RF and
+CF after the move of VTUNE from VMID to the fitted level. Not fixed: a start of the locked run
+from the whole deck's operating point would make these presets unnecessary for it.
 
 ## Measurements (measure)
 

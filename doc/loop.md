@@ -140,10 +140,11 @@ Schematic, from the loop bench run at each corner against the blocks in this bra
 The figures above are from the blocks before vi's tuning resistors went to 9 kΩ and before the
 pump's new reference current. With the 9 kΩ vi alone the bench stopped at the trim at tt: band 4
 gave 2.53 GHz at VLO and 5.25 GHz at VHI, about 7.8 GHz/V, and the code came out near 10, under
-15 (CAL_FAIL). With the new pump merged as well (Iu 0.9 µA) the bench now stops earlier, in the
-pump path presets: at tt NBF still moves 0.09 mV over the last 20 ns of the 200 ns run at the
-fitted VTUNE, and at ff the pump's node CS2 moves 0.95 mV over the last 20 ns of 384 ns (loop
-bench, tt and ff, this branch). No locked run has been made with the current blocks.
+15 (CAL_FAIL). With the new pump merged as well (Iu 0.9 µA) the presets at tt give band 4, code
+17, VTUNE 0.341 V and 7.9 GHz/V, and the bench then stops in the second pump path run, where NBF
+still moves 0.09 mV over the last 20 ns of 200 ns. At ff it stops in the first pump path run on
+the pump's node CS2, 0.95 mV over the last 20 ns of 384 ns (loop bench, tt and ff, this branch).
+No locked run has been made with the current blocks.
 
 The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
 within 0.25% of its settled value when the loop closes. The locked runs did not start settled:
