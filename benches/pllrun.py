@@ -48,7 +48,7 @@ LEVELS_ABOVE = {"ring": "spice/ring.spice", "div": "spice/div.spice"}
 # SETTLE_WINDOW.
 PUMP_RUN = 600e-9
 BIAS_RUN = 100e-9
-PUMP_AGAIN = 200e-9
+PUMP_AGAIN = 400e-9
 RING_ENABLE = 128e-9
 SETTLE_WINDOW = 20e-9
 SETTLED = 0.05e-3
