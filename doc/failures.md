@@ -359,8 +359,9 @@ picked band 4 with code 17 (Kvco 7.9 GHz/V at VTUNE 0.341 V).
 **The pump path presets no longer settle after the pump's merge (loop bench, tt and ff).** At tt
 the second pump path run, 200 ns at the fitted VTUNE, ended with NBF moving 0.09 mV over its
 last 20 ns, and at ff the first run ended with the pump's CS2 moving 0.95 mV over the last 20 ns
-of 384 ns, against 0.05 mV. Cause: not looked into. Not fixed: a start of the locked run from
-the whole deck's operating point would make these presets unnecessary for it.
+of 384 ns, against 0.05 mV. Cause: not looked into. Fix at tt: the second run lasts 400 ns, and
+every judged node then moves less than 1 µV over its last 20 ns (loop bench, tt). Not fixed at
+ff, which was not run again.
 
 ## Measurements (measure)
 

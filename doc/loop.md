@@ -54,7 +54,7 @@ Each preset comes from the smallest deck that sets it.
 | tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each, at the locked run's step (trap's frequency moves with the step); the divider's count between FB edges and the delay from the RINGF edge to FB |
 | pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
 | VTUNE | none | the quadratic through the three forced points, at N·f_ref |
-| pump path again | pump path deck | 200 ns from the earlier presets with the filter at that VTUNE |
+| pump path again | pump path deck | 400 ns from the earlier presets with the filter at that VTUNE |
 | filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
 | VTUNE refined, FB edge | whole deck, open loop | PFD in reset, ring counted from 2.5 ns to the first FB edge after 6 ns; VTUNE moved by secant steps until the ring runs within 3 ppm, at most three runs; the last run's VTUNE and FB edge are kept |
 
@@ -141,9 +141,10 @@ The figures above are from the blocks before vi's tuning resistors went to 9 kΩ
 pump's new reference current. With the 9 kΩ vi alone the bench stopped at the trim at tt: band 4
 gave 2.53 GHz at VLO and 5.25 GHz at VHI, about 7.8 GHz/V, and the code came out near 10, under
 15 (CAL_FAIL). With the new pump merged as well (Iu 0.9 µA) the presets at tt give band 4, code
-17, VTUNE 0.341 V and 7.9 GHz/V, and the bench then stops in the second pump path run, where NBF
-still moves 0.09 mV over the last 20 ns of 200 ns. At ff it stops in the first pump path run on
-the pump's node CS2, 0.95 mV over the last 20 ns of 384 ns (loop bench, tt and ff, this branch).
+17, VTUNE 0.341 V and 7.9 GHz/V. The second pump path run then needed 400 ns instead of 200 to
+settle (NBF still moved 0.09 mV over the last 20 ns of 200 ns). At ff the bench stops in the
+first pump path run on the pump's node CS2, 0.95 mV over the last 20 ns of 384 ns (loop bench,
+tt and ff, this branch).
 No locked run has been made with the current blocks.
 
 The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
