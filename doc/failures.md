@@ -363,6 +363,11 @@ of 384 ns, against 0.05 mV. Cause: not looked into. Fix at tt: the second run la
 every judged node then moves less than 1 µV over its last 20 ns (loop bench, tt). Not fixed at
 ff, which was not run again.
 
+**Icp far from settled at closing after the pump's merge (loop bench, tt).** The pump check gave
+5.32 µA at the closing time (6 ns) against 15.19 µA at 66 ns, still moving 0.18% over the last
+20 ns, and the bench stopped there. The presets carry the new iref and cp through the supply
+ramp far from their settled state. Cause: not looked into. Not fixed.
+
 ## Measurements (measure)
 
 - A clock of 16.5 edges a reference cycle went through the spur extractor as N = 16. The check

@@ -147,7 +147,8 @@ first pump path run on the pump's node CS2, 0.95 mV over the last 20 ns of 384 n
 tt and ff, this branch). With that, the settling run at tt gives a lock error of 0.53 ps and a
 static error of 0.53 ps over the last 16 cycles, 816 ns after the step, in 14.7 minutes, and the
 first two open-loop runs read +4331 ppm at the fitted VTUNE and -522 ppm 2.2 mV lower (loop
-bench, tt, stopped there for time).
+bench, tt). The third read +0.1 ppm, and the pump check then stopped the bench: Icp was 5.32 µA
+at closing against 15.19 µA settled, and still moving 0.18% at 66 ns.
 No locked run has been made with the current blocks.
 
 The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
