@@ -325,9 +325,48 @@ turned the 20 ps step's correction negative. The ring is still slowing down when
 closes. Starting the band bit nets at their mean level with the ring running (they are a tuning
 input, DR-12) did not change it: the next run read +1.5 ppm open loop and +119.5 ppm in the
 locked run, drift -4.6 ps at tt, and +5.8 against +238.5 ppm, drift -16.9 ps at ff. Not fixed:
-the slow node is not found yet. The same runs showed that the first FB edge after 6 ns moved by
+the slow nodes are the bias and vi's mirror filter (next note). The same runs showed that the first FB edge after 6 ns moved by
 almost a nanosecond for a 4 mV change of VTUNE, so no FB edge is predicted for a VTUNE that was
 not run. Runs: loop bench, tt and ff.
+
+**The bias and NBF start away from their presets (pump path deck by hand, tt).** Started from
+its own settled levels on the supply ramp, the pump path still had NB 33 mV high and NBF 27 mV
+high at 6 ns, and NB 13 mV and NBF 25 mV high at 11 ns. Moving each start by what the node
+still missed at 2.5 ns or at 6 ns and running again, eight times, did not converge: PB swung
+between 6 and 170 mV off, and NB was still 0.1 to 1 mV off after the aim time, against the tens
+of microvolts that 100 ppm of ring frequency needs. With the supply at full from the start and
+every node preset, the devices' internal nodes too, NB was already 142 mV high at the first
+time point and NBF 26 mV high at 20 ns. Cause: under uic the first time point is solved and
+moves the bias well off the presets, and NB, PB and NBF return over tens of nanoseconds (NBF
+through RF and CF). Not fixed in the bench yet.
+
+An operating point of the whole deck with EN_RING low converges with rshunt at 1 GΩ (it failed
+at 1 TΩ, at the ring's band loads), and a transient from it without uic, EN_RING raised at
+10 ps, kept NB within 21 µV and PB within 16 µV of that point over 40 ns (whole deck by hand,
+band 6, code 19, VTUNE 0.35 V, tt). NBF still dropped 65 µV when the ring started and came back
+to 25 µV over 37 ns, and the ring, counted over whole divider periods, sped up steadily by
+196 ppm over 30 ns while VTUNE leaked down 67 µV. That tail of NBF through RF and CF is the
+slow node left. In the chip it has settled long before the loop closes, since EN_RING leads the
+band search by many reference cycles.
+
+**The trim clips with the 9 kΩ vi (loop bench, tt).** The band search settled on band 4, whose
+forced runs gave 2.53 GHz at VLO and 5.25 GHz at VHI, and the trim's code came out near 10,
+under 15, so the bench stopped with CAL_FAIL. Cause: with vi's tuning resistors at 9 kΩ the
+band's gain over VLO to VHI is about 7.8 GHz/V, three times the trim's design point of 2.5
+GHz/V. Fixed by the pump's merge, whose unit current of 0.9 µA raises the codes: the next run
+picked band 4 with code 17 (Kvco 7.9 GHz/V at VTUNE 0.341 V).
+
+**The pump path presets no longer settle after the pump's merge (loop bench, tt and ff).** At tt
+the second pump path run, 200 ns at the fitted VTUNE, ended with NBF moving 0.09 mV over its
+last 20 ns, and at ff the first run ended with the pump's CS2 moving 0.95 mV over the last 20 ns
+of 384 ns, against 0.05 mV. Cause: not looked into. Fix at tt: the second run lasts 400 ns, and
+every judged node then moves less than 1 µV over its last 20 ns (loop bench, tt). Not fixed at
+ff, which was not run again.
+
+**Icp far from settled at closing after the pump's merge (loop bench, tt).** The pump check gave
+5.32 µA at the closing time (6 ns) against 15.19 µA at 66 ns, still moving 0.18% over the last
+20 ns, and the bench stopped there. The presets carry the new iref and cp through the supply
+ramp far from their settled state. Cause: not looked into. Not fixed.
 
 ## Measurements (measure)
 

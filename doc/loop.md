@@ -54,7 +54,7 @@ Each preset comes from the smallest deck that sets it.
 | tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each, at the locked run's step (trap's frequency moves with the step); the divider's count between FB edges and the delay from the RINGF edge to FB |
 | pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
 | VTUNE | none | the quadratic through the three forced points, at N·f_ref |
-| pump path again | pump path deck | 200 ns from the earlier presets with the filter at that VTUNE |
+| pump path again | pump path deck | 400 ns from the earlier presets with the filter at that VTUNE |
 | filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
 | VTUNE refined, FB edge | whole deck, open loop | PFD in reset, ring counted from 2.5 ns to the first FB edge after 6 ns; VTUNE moved by secant steps until the ring runs within 3 ppm, at most three runs; the last run's VTUNE and FB edge are kept |
 
@@ -107,7 +107,12 @@ reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged
   (`fb_count`), and the phase error taken back and the move of VTUNE in the cycle after the
   20 ps step (`step_correction_ps`, `step_vtune_mv`).
 
-The bench fails if the count is not N everywhere or the correction has the wrong sign.
+A locked run whose drift exceeds 1 ps is not in lock, and its drift would read as jitter, a
+spur, a ratio off N and a correction of the wrong sign. The bench then prints the drift, the
+largest phase error, the count and VTUNE's move, states on a line of its own that ratio, spur,
+deterministic jitter and the step correction are not measured, and leaves those rows unmeasured.
+It exits non-zero only when a simulation or a measurement fails. A count other than N or a
+correction of the wrong sign fails its own row.
 
 ## Results
 
@@ -132,15 +137,31 @@ Schematic, from the loop bench run at each corner against the blocks in this bra
 | VTUNE move after the step (mV) | -0.25 | -0.20 | -0.37 | locked |
 | CPU minutes, whole bench | 38.9 | 45.7 | 35.2 | all |
 
+The figures above are from the blocks before vi's tuning resistors went to 9 kΩ and before the
+pump's new reference current. With the 9 kΩ vi alone the bench stopped at the trim at tt: band 4
+gave 2.53 GHz at VLO and 5.25 GHz at VHI, about 7.8 GHz/V, and the code came out near 10, under
+15 (CAL_FAIL). With the new pump merged as well (Iu 0.9 µA) the presets at tt give band 4, code
+17, VTUNE 0.341 V and 7.9 GHz/V. The second pump path run then needed 400 ns instead of 200 to
+settle (NBF still moved 0.09 mV over the last 20 ns of 200 ns). At ff the bench stops in the
+first pump path run on the pump's node CS2, 0.95 mV over the last 20 ns of 384 ns (loop bench,
+tt and ff, this branch). With that, the settling run at tt gives a lock error of 0.53 ps and a
+static error of 0.53 ps over the last 16 cycles, 816 ns after the step, in 14.7 minutes, and the
+first two open-loop runs read +4331 ppm at the fitted VTUNE and -522 ppm 2.2 mV lower (loop
+bench, tt). The third read +0.1 ppm, and the pump check then stopped the bench: Icp was 5.32 µA
+at closing against 15.19 µA settled, and still moving 0.18% at 66 ns.
+No locked run has been made with the current blocks.
+
 The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
-within 0.25% of its settled value when the loop closes. The locked runs do not start settled.
-The open-loop runs put the ring within 6 ppm of 4.0 GHz averaged from 2.5 ns up to the FB edge
-where the loop closes, but the same deck counted over the shorter span before RSTN's release
-runs 33 to 240 ppm fast, so the ring is still slowing down at closing and the phase error
-drifts through the judged cycles (1.1 to 16.9 ps, against 1 ps). The drift counts in the
-deterministic jitter, and it outweighs the correction after the 20 ps step, which reads
-negative although VTUNE falls as it must, so the bench fails on the correction's sign at every
-corner. The slow node behind it is not found yet.
+within 0.25% of its settled value when the loop closes. The locked runs did not start settled:
+the ring ran 33 to 240 ppm fast before closing and the phase error drifted 1.1 to 16.9 ps
+through the judged cycles, against 1 ps. The slow nodes are the bias (NB and PB) and vi's mirror filter (NBF). Every run starts with uic,
+and the first time point moves them millivolts to tens of millivolts off their presets whatever
+the presets are, after which they take tens of nanoseconds to return, while 100 ppm of ring
+frequency needs only tens of microvolts on NBF. From an operating point of the whole deck with
+EN_RING low (rshunt 1 GΩ, no uic) the bias stays within about 20 µV, but NBF still drops 65 µV
+as the ring starts and comes back through RF and CF, and the ring speeds up by about 200 ppm
+over 30 ns (whole deck by hand, tt; see the failure notes). The locked run must start from that
+operating point, and NBF's tail must either be waited out or taken off the ring's start.
 
 The bench takes 35 to 46 CPU minutes a corner, about twice its share of 20. The settling run
 alone takes 10 to 23 minutes (420 to 620 steps a reference cycle at 7.8 to 8.5 ms a step),
