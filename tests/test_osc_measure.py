@@ -62,8 +62,9 @@ def test_search_takes_band_0_above_every_band():
 
 
 def test_codes_follow_the_fractional_gain():
-    narrow = osc.trim_codes(ideal_table(span=0.2))
-    wide = osc.trim_codes(ideal_table(span=0.4))
+    # spans whose codes sit inside 15..60 with the unit current of 0.9 uA
+    narrow = osc.trim_codes(ideal_table(span=0.25))
+    wide = osc.trim_codes(ideal_table(span=0.5))
     for n in osc.DIVIDES:
         assert narrow[n][1] > 1.7 * wide[n][1]
 
