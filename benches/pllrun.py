@@ -43,9 +43,9 @@ RING_NETS = ("iring", "ring", "ringf", "fbclk", "ckout")
 FILTER = ("cpout", "c1n", "vctrl", "vtune")
 LEVELS_ABOVE = {"ring": "spice/ring.spice", "div": "spice/div.spice"}
 
-# The pump path settles from the supply ramp with the ring enabled 32 reference cycles after the
-# bias, as the sequencer does it. A node has settled when it moves less than SETTLED over the last
-# SETTLE_WINDOW.
+# The pump path settles from the supply ramp with the ring enabled 128 ns after the bias (the
+# sequencer waits 384 ns, but only the settled end of this run is used). A node has settled when
+# it moves less than SETTLED over the last SETTLE_WINDOW.
 PUMP_RUN = 600e-9
 BIAS_RUN = 100e-9
 PUMP_AGAIN = 400e-9

@@ -28,7 +28,7 @@ several picofarads on NB.
 Start-up is a weak pull-up (N9, l = 200n) that raises KICK while NB is low. KICK turns on
 N13, which pulls PB down and starts both branches. Once NB is up, N11 holds KICK near ground
 and N13 is off. EN low pulls NB to VSS and PB to VDD and cuts the pull-up. EN is the IP's
-EN_BIAS, raised 128 ns before EN_RING, and the oscillator bench checks that NB has settled by
+EN_BIAS, raised 96 reference cycles (384 ns) before EN_RING, and the oscillator bench checks that NB has settled by
 then (see the oscillator note).
 
 | port | direction | function |

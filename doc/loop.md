@@ -3,7 +3,7 @@
 `spice/pll_top.spice` is the whole IP as the loop diagram of the architecture draws it: the
 leaves wired to one another with nothing ideal in between, and a wire load on every net that
 joins two blocks. The bias and the ring have enables of their own (EN_BIAS, EN_RING), and the
-sequencer raises EN_RING 32 reference cycles after EN_BIAS. The level restorer feeds both the
+sequencer raises EN_RING 96 reference cycles (384 ns) after EN_BIAS. The level restorer feeds both the
 divider and the output buffer. FBCLK is the divider's output, brought out for the logic's count,
 and W0..W5 carry the phase window's trim code from the registers.
 

@@ -34,14 +34,16 @@ against 237, 245 and 244 mV at tt, ss and ff.
 
 ### Start-up
 
-The sequencer raises EN_RING 128 ns after EN_BIAS, and the loop closes later still, so the pump
-current must be settled to 1% by then. The bench starts bias, iref, cp and cpamp from their
+The sequencer raises EN_RING 96 reference cycles (384 ns) after EN_BIAS, and the loop closes
+later still. The pump current is held to a tighter mark, settled to 1% within 128 ns. The bench starts bias, iref, cp and cpamp from their
 EN-low operating point with the supply up, raises EN through the logic's output stage, and
 records the output current into a held VMID twice: with UP alone (the up current) and with UP
 and DN together (the difference, which shows the replica loop). The start-up time is the later
 of the two 1% settling times from EN's edge. It is printed as `startup_ns` and held by the row
 pump_startup (at most 128 ns). The bias comes up within about 15 ns, and the rest is iref's
-loop and the replica loop.
+loop and the replica loop. Note that this run leaves vi off NB: with vi's filter capacitor on
+NB the design review found the current settling near 190 ns at ss, -40 C, 0.665 V, still inside
+the sequencer's wait (listed in signoff/pending as pump_startup_load).
 
 | corner | tt | ss | ff | ss, −40 °C, 0.665 V |
 |---|---|---|---|---|
