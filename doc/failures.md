@@ -416,10 +416,13 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   1.1 MHz, a third of the effect measured (bandbits, tt). Fix: a straight line through the
   nominal windows is taken out before the sensitivity is read.
 - The bias starts too slowly for the sequencer. Symptom: from a 50 ns supply ramp and EN_BIAS at
-  60 ns, NB is 1.9% under its operating point at 188 ns, when EN_RING rises (osc bench,
-  power-up run, tt). Cause: the 768-fin, 880 nm N2 puts most of a picofarad on NB, and the
-  bias charges it with about 10 µA. Not fixed: a shorter N2 at the same width-to-length ratio
-  is the next step. The row bias_settled_at_ring_enable holds it.
+  60 ns, NB is 1.9% under its operating point at 188 ns, when EN_RING rose 32 reference cycles
+  after EN_BIAS (osc bench, power-up run, tt), and 6.1% at ss (bias deck cut from that run).
+  Cause: vi's filter capacitor CF (1 pF) charges from NB through RF while the bias starts; the
+  design review's decks showed that with CF cut to 1 fF NB is settled in time, so N2's gate,
+  first suspected, is not what sets it. Fix: the sequencer waits 96 reference cycles (384 ns),
+  where NB is within 0.09% at ss; the row bias_settled_at_ring_enable holds it. Charging CF
+  from a branch of its own is not done.
 - The power-up run stalled at EN_RING. Symptom: "timestep too small, trouble with node vtune"
   at the EN_RING edge in a run from 0 V, with trap and with gear, with 20 and 200 ps edges, and
   with VTUNE's wire load added (osc bench, tt). Cause: not found. Fix: two runs, the bias from
