@@ -79,14 +79,16 @@ def main():
     # locked run, whole deck: closing in lock, after the open-loop refinement of VTUNE
     closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note)
     share = corner.pump_at_closing(setup, min(closing, CLOSE_AFTER), report=note)
-    report("icp_closing_pct", share, 5)
-    report("icp_closing_error_pct", abs(share - 100), 4)
-    if abs(share - 100) > 100 * ICP_TOLERANCE:
+    if share is not None:
+        report("icp_closing_pct", share, 5)
+        report("icp_closing_error_pct", abs(share - 100), 4)
+    if share is None or abs(share - 100) > 100 * ICP_TOLERANCE:
         # a locked run on a pump still starting measures the start-up, not the loop, so it is
         # not run: its rows stay unmeasured, and the settling run's figures above still hold
         # because its judged cycles come over 5 R1 C1 after closing
-        note(f"Icp at closing is {share:.2f}% of its settled value: the locked run is not made, so drift, "
-             "ratio, spur, deterministic jitter, count and correction are not measured")
+        state = "still moving" if share is None else f"{share:.2f}% of its settled value"
+        note(f"Icp at closing is {state}: the locked run is not made, so drift, ratio, spur, "
+             "deterministic jitter, count and correction are not measured")
         report("total_minutes", (clock.monotonic() - started) / 60, 4)
         return
 

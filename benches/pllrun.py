@@ -271,10 +271,12 @@ class Corner:
         self.simulate(name, f"pump path {name}", body, self.top("pump", inside))
         return read_all(self.folder / f"{name}.txt")
 
-    def pump_path(self, setup, start=None, report=print):
+    def pump_path(self, setup, start=None, report=print, strict=True):
         """Presets of the pump path (bias, iref, pfd, cp, cpamp, pwd, lf, vforce, vi): its nodes
         once settled from the supply ramp, the filter held at setup.vtune by its own charge and the
-        PFD in reset; then each node that the ramp carries along is lowered by what it gains."""
+        PFD in reset; then each node that the ramp carries along is lowered by what it gains. A
+        node still moving fails the run only where strict: the power bench's figure does not
+        hang on the pump's settling."""
         filter_start = {f"xpll.{node}": setup.vtune for node in FILTER}
         if start:
             # from earlier presets only the pump's own nodes move, and a shorter run serves
@@ -296,7 +298,7 @@ class Corner:
         worst = max(moving, key=moving.get)
         report(f"pump path: {len(own)} nodes, largest move over the last {SETTLE_WINDOW * 1e9:.0f} ns of "
                f"{time[-1] * 1e9:.0f} ns {moving[worst] * 1e3:.3f} mV ({worst})")
-        if moving[worst] > SETTLED:
+        if moving[worst] > SETTLED and strict:
             raise SimulationFailed(f"the pump path has not settled: {worst} moves {moving[worst] * 1e3:.2f} mV "
                                    f"over the last {SETTLE_WINDOW * 1e9:.0f} ns")
         settled = {node: float(values[-1]) for node, values in own.items()}
@@ -335,8 +337,9 @@ class Corner:
             found = {node: float(values[-1]) for node, values in nodes.items()}
 
     def pump_at_closing(self, setup, closing, report=print):
-        """Icp at the loop's closing time against its settled value, from the same presets and
-        start: the pump's output held at setup.vtune and UP on from the start."""
+        """Icp at the loop's closing time as a percentage of its settled value, from the same
+        presets and start: the pump's output held at setup.vtune and UP on from the start. None
+        where the current has not settled by the end of the check, so no share can be given."""
         name = f"{self.tag}_pump_check"
         hold = [f"Vhold CPOUT 0 {setup.vtune:.6g}"]
         filter_start = {f"xpll.{node}": setup.vtune for node in FILTER}
@@ -350,7 +353,8 @@ class Corner:
                f"{settled * 1e6:.3f} uA settled at {stop * 1e9:.0f} ns, moving {flat * 100:.3f}% over the last "
                f"{SETTLE_WINDOW * 1e9:.0f} ns")
         if flat > ICP_FLAT:
-            raise SimulationFailed(f"Icp still moves {flat * 100:.2f}% at the end of the pump check")
+            report(f"pump check: Icp still moves {flat * 100:.2f}% at the end of the check")
+            return None
         return 100 * (at_closing / settled)
 
     # ---- the oscillator path: bias, vforce, vi, ring, lvlbuf, div and outbuf

@@ -28,45 +28,49 @@ N = 12 to 24; its first cell runs at the full ring rate (see doc/divider.md).
 ## Results
 
 Schematic figures (transistors, no extraction), worst over the run's seeds where it has them.
-Each figure comes from the clean-clone CI run of this repository, except those marked (hand),
-which come from single-bench runs `signoff sim signoff/pll.toml BENCH --corner C` made after
-the fixes that the CI run called for (a retry of a failed operating point or a stalled step,
-which changes nothing in a run that needs no retry).
+They come from the clean-clone CI run of commit 080a8fa (58 minutes on 8 cores), except those
+marked (hand), which come from single-bench runs `signoff sim signoff/pll.toml BENCH --corner C`
+made after it. No figure comes from the model, which is not built, and no random jitter is
+quoted.
 
-| row | limit | tt | ss | ff | bench |
+| row | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|
-| output range, lowest (GHz) | ≤ 3.0 | 1.95 | 2.18 | 1.53 (hand) | osc |
-| output range, highest (GHz) | ≥ 6.0 | 8.63 | 7.48 | 9.50 (hand) | osc |
-| band overlap (% of span) | ≥ 10 | 58.3 | 48.4 | 58.4 (hand) | osc |
-| band reach margin (%) | ≥ 0 | 4.39 | 0.24 | 6.84 (hand) | osc |
-| band 0 at VMID (GHz) | ≥ 6.24 | 7.48 | 6.79 | 7.94 (hand) | osc |
-| band 15 at VMID (GHz) | ≤ 2.885 | 2.45 | 2.51 | 2.10 (hand) | osc |
-| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.977 | 0.877 | 0.969 (hand) | osc |
-| V-to-I settling after EN (ns) | ≤ 32 | 2.49 | 2.53 | 2.48 (hand) | osc |
-| static phase error, 10 seeds (ps) | ≤ 15 | 7.33 | 5.89 | 10.9 (hand) | pfdcp |
-| phase window, narrowest (ps) | ≥ 17 | **14.1** | **16.6** | **15.9** (hand) | pfdcp |
-| phase window, widest (ps) | ≤ 20 | **21.5** | **22.5** | **20.8** (hand) | pfdcp |
+| output range, lowest (GHz) | ≤ 3.0 | 2.11 | 2.37 | **not measured** | osc, ten seeds |
+| output range, highest (GHz) | ≥ 6.0 | 8.11 | 7.63 | **not measured** | osc, ten seeds |
+| band overlap (% of span) | ≥ 10 | 75.7 | 61.0 | **not measured** | osc |
+| band reach margin (%) | ≥ 0 | 7.56 | 0.14 | **not measured** | osc, ten seeds |
+| band 0 at VMID (GHz) | ≥ 6.24 | 6.58 | 6.77 | **not measured** | osc, ten seeds |
+| band 15 at VMID (GHz) | ≤ 2.885 | 2.70 | 2.71 | **not measured** | osc, ten seeds |
+| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.904 | **0.725** | **not measured** | osc |
+| pump code the trim picks, N = 12..24 | 17..58 | 25..26 | 45..47 | **not measured** | osc |
+| NB when EN_RING rises, 384 ns after EN_BIAS (%) | ≤ 0.5 | 0.002 | 0.041 | **not measured** | osc, power-up |
+| V-to-I settling after EN_RING (ns) | ≤ 32 | 2.67 | 2.22 | **not measured** | osc, power-up |
+| band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 37.0 | 65.3 | 23.7 | bandbits |
+| static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 6.1 | 10.6 | **16.5** | pfdcp |
+| pump current spread over seeds (%) | ≤ 6 | 4.58 | 3.29 | 5.47 | pfdcp |
+| pump start-up from EN_BIAS (ns) | ≤ 128 | 47.7 | 41.9 | 24.6 | pfdcp |
+| phase window, narrowest (ps) | ≥ 17 | **15.2** | **13.8** | **15.5** | pfdcp |
+| phase window, widest (ps) | ≤ 20 | **21.5** | **21.8** | **20.1** | pfdcp |
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
-| output buffer edge into 50 fF (ps) | ≤ 15 | 9.0 | 13.3 | 6.7 | outbuf |
+| output buffer edge into 50 fF, driven by the ring through lvlbuf (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-| lock error, last 16 cycles after a 50 ps step (ps) | ≤ 20 | 8.6 | 15.2 | 13.1 (hand) | loop, run B |
-| ring cycles per reference cycle | 15.99..16.01 | 16.0022 | 16.0031 | 16.0012 (hand) | loop, run A |
-| reference spur (dBc) | ≤ -35 (stretch -42) | -62.5 | -69.5 | -64.1 (hand) | loop, run A |
-| deterministic jitter, pk-pk (ps) | ≤ 4 (stretch 1.5) | **4.11** | 1.94 | **12.6** (hand) | loop, run A |
-| power at 6.0 GHz (mW) | ≤ 20 | 1.25 | 1.07 (hand) | 1.45 (hand) | power |
+| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.53 | 2.61 | **not measured** | loop, settling run |
+| Icp at closing against settled (%) | ≤ 1 off | **still moving** | **31** | **not measured** | loop, pump check |
+| drift, ratio, spur, deterministic jitter, count, correction | | **not measured** | **not measured** | **not measured** | loop, locked run (not made) |
+| power at 6.0 GHz (mW) | ≤ 20 | 1.11 (hand) | 1.01 | **not measured** | power |
 
-Bold figures miss their limit and stand in `signoff/pending`. The deterministic jitter of run A
-includes the drift of the run itself (at tt the phase error started at -6.6 ps and reached
--17 ps within the 18 cycles, at ff -12.8 ps and -29 ps), which the design review warned of;
-the bench does not yet remove it, and its cause is not found. The pump codes
-that the loop bench chose were 18, 27 and 15 at tt, ss and ff, from a measured Kvco of 4.4, 2.9
-and 5.6 GHz/V: the oscillator's gain is up to twice the plan's 2.5 GHz/V. Bandwidth, peaking,
-integrated jitter and lock time are model rows, and the model is not built.
-
-Every figure above comes from the schematic (transistors, no extraction) in the run named
-beside it. None comes from the model yet, and no random jitter is quoted: the model and its
-noise budget are not built. The rows that are not met or not built stand in `signoff/pending`,
-which CI prints.
+Bold figures miss their limit or were not measured, and stand in `signoff/pending` with their
+reasons. The loop bench has two runs, as the specification's section 10 allows. The settling
+run replaces vi, ring, lvlbuf and divider with one phase-accumulating block fitted to the
+bench's own transistor runs at that corner and keeps everything else on transistors; it gives
+the lock error. The locked run on the whole transistor deck is made only once the pump's current
+at closing is within 1% of its settled value, and so far the pump path presets do not get it
+there (doc/loop.md), so the ratio, spur and deterministic jitter of the designed loop are not
+measured yet. The figures of the first loop (ratio 16.0022, spur -62.5 dBc, jitter 4.11 ps at
+tt) were taken on a pump at 2 to 90% of its current and are withdrawn. The power figures close
+the loop 1.7% (tt) and 5.8% (ss) off frequency and average while it pulls in, so they read
+within about that share of the locked power. Bandwidth, peaking, integrated jitter and lock
+time are model rows, and the model is not built.
 
 ## Set-up, main job and tests
 
@@ -77,8 +81,9 @@ On a fresh machine of this project's kind (ngspice 45 with OSDI, xschem, the ASA
     make all
 
 `make all` makes the Python environment in build/venv and netlists every leaf schematic into
-build/netlist. The main job runs the locked loop on transistors at the typical corner and
-prints its figures:
+build/netlist. The main job runs the loop bench at the typical corner (presets, the settling
+run and, once the pump has settled at closing, the locked run on transistors) and prints its
+figures:
 
     make tt
 
@@ -108,24 +113,20 @@ everything that failed is on the list of open items, `signoff/pending`.
 
 ## Run times
 
-The benches run on one core each, and signoff runs up to eight at once. Times from the CI run
-on an 8-core machine with every bench running side by side (a loaded core is slower than an
-idle one):
+The benches run on one core each, and signoff runs up to eight at once. The clean-clone CI run
+took 58 minutes on 8 cores, and its signoff run 358.9 CPU-minutes (user + system, ngspice
+included), which `.ci/run` prints. That is about twice the 180 CPU-minutes within which a
+2-core machine finishes CI inside 120 minutes, so the budget is listed in `signoff/pending`.
+CPU minutes a corner, from the benches' own figures in that run:
 
-| run | time step | ms a step | minutes a corner |
+| bench | tt | ss | ff |
 |---|---|---|---|
-| loop presets (band search, forced points, open-loop match) | 2 ps | | 10.5 to 11.2 |
-| loop run B, 44 reference cycles, whole deck | 2 ps | 14.3 to 14.6 | 22.7 to 23.1 |
-| loop run A, 18 reference cycles, whole deck | 200 a ring cycle | 11.4 to 11.6 | 13.0 to 13.2 |
-| loop, whole bench | | | 46.5 (ss), 47.2 (tt), 65.0 (ff, hand) |
-| power, 6 reference cycles | | 16.7 | 5.3 (tt) |
-
-Run B on transistors for 5·R1·C1 (about 200 reference cycles) would take about an hour a
-corner, so it stops 40 cycles after the step; the slow tail is left to the model comparison,
-which is not built. At ff the run B step stalls at the delayed REF edge at 2 ps, and the bench
-runs it again at 1 ps. The CI run took 47 minutes in all, with the osc bench at ff cut off by
-its time-out; alone, osc at ff took 40 minutes and the loop at ff 65, so CI is expected near
-80 minutes.
+| pfdcp (ten seeds, codes, control voltages, window search) | 31.4 | 30.0 | 38.2 |
+| osc (16 bands, ten seeds on the bounding states, power-up) | 25.5 | 27.3 | stopped at seed 3 |
+| loop (presets, settling run, pump check) | about 25 | 36.5 | stopped in presets |
+| power | 11.3 (hand) | 11.6 | stopped in presets |
+| bandbits | 1.9 | 1.9 | 4.3 |
+| outbuf | 0.4 | 0.4 | 0.4 |
 
 ## Repository
 
@@ -133,8 +134,8 @@ its time-out; alone, osc at ff took 40 minutes and the loop at ff 65, so CI is e
 |---|---|
 | xschem/ | leaf schematics, one block a file, and the two device symbols |
 | spice/ | the levels above the leaves (ring, div, pll_top), wire-load parameters, behavioural views |
-| benches/ | ngspice benches driven by signoff (osc, div, pfdcp, vforce, outbuf, loop, power) |
-| measure/ | lock error, ratio, spur and deterministic jitter from simulated edges |
-| tests/ | tests of the measurements and of the benches' helpers; inputs in tests/cases |
+| benches/ | ngspice benches driven by signoff (osc, bandbits, div, pfdcp, vforce, outbuf, loop, power) and the pump trim's rule |
+| measure/ | lock error, drift, count, correction, ratio, spur and deterministic jitter from simulated edges |
+| tests/ | tests of the measurements and of the benches' helpers; inputs in tests/cases; planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | doc/ | block notes, the design review table, design failures, plots |
