@@ -116,57 +116,39 @@ correction of the wrong sign fails its own row.
 
 ## Results
 
-Schematic, from the loop bench run at each corner against the blocks in this branch.
+Schematic, from the clean-clone CI run of commit 080a8fa (loop bench at tt, ss and ff).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, pump code | 6, 19 | 6, 28 | 5, 15 | presets |
-| Kvco at the fitted VTUNE (GHz/V) | 4.21 | 2.95 | 5.13 | forced runs |
-| Icp at closing, % of settled | 99.79 | 99.85 | 99.78 | pump check |
-| lock error, last 16 cycles (ps) | 1.15 | 2.84 | 0.63 | settling |
-| static phase error (ps) | 1.14 | 2.83 | 0.62 | settling |
-| open-loop frequency up to closing (ppm) | +1.5 | +0.4 | +5.8 | last open-loop run |
-| frequency before RSTN's release (ppm) | +119.5 | +32.9 | +238.5 | locked |
-| drift, last four against first four (ps) | -4.58 | -1.12 | -16.92 | locked |
-| ratio, ten cycles | 16.00217 | 16.00041 | 16.00891 | locked |
-| reference spur (dBc) | -61.1 | -60.8 | -57.1 | locked |
-| deterministic jitter (ps pk-pk) | 4.41 | 2.73 | 4.88 | locked |
-| largest phase error, ten cycles (ps) | 4.44 | 5.49 | -20.58 | locked |
-| ring cycles between FB edges | 16 | 16 | 16 | locked |
-| phase error taken back after the 20 ps step (ps) | -0.48 | -0.04 | -1.09 | locked |
-| VTUNE move after the step (mV) | -0.25 | -0.20 | -0.37 | locked |
-| CPU minutes, whole bench | 38.9 | 45.7 | 35.2 | all |
+| band, pump code | 4, 17 | 5, 35 | stopped in presets | presets |
+| Kvco at the fitted VTUNE (GHz/V) | 7.90 | 4.04 | | forced runs |
+| lock error, last 16 cycles (ps) | 0.53 | 2.61 | | settling |
+| static phase error (ps) | 0.53 | -2.61 | | settling |
+| Icp at closing, % of settled | still moving | 30.9 | | pump check |
+| locked run | not made | not made | | |
 
-The figures above are from the blocks before vi's tuning resistors went to 9 kΩ and before the
-pump's new reference current. With the 9 kΩ vi alone the bench stopped at the trim at tt: band 4
-gave 2.53 GHz at VLO and 5.25 GHz at VHI, about 7.8 GHz/V, and the code came out near 10, under
-15 (CAL_FAIL). With the new pump merged as well (Iu 0.9 µA) the presets at tt give band 4, code
-17, VTUNE 0.341 V and 7.9 GHz/V. The second pump path run then needed 400 ns instead of 200 to
-settle (NBF still moved 0.09 mV over the last 20 ns of 200 ns). At ff the bench stops in the
-first pump path run on the pump's node CS2, 0.95 mV over the last 20 ns of 384 ns (loop bench,
-tt and ff, this branch). With that, the settling run at tt gives a lock error of 0.53 ps and a
-static error of 0.53 ps over the last 16 cycles, 816 ns after the step, in 14.7 minutes, and the
-first two open-loop runs read +4331 ppm at the fitted VTUNE and -522 ppm 2.2 mV lower (loop
-bench, tt). The third read +0.1 ppm, and the pump check then stopped the bench: Icp was 5.32 µA
-at closing against 15.19 µA settled, and still moving 0.18% at 66 ns.
-No locked run has been made with the current blocks.
+At tt the pump check found Icp still moving 0.18% at the end of the check, and the bench
+stopped there; it now keeps its settling run's figures in that case and leaves the locked run
+out, as it does at ss. At ff the first pump path run stops on the pump's node CS2, the source
+of a code branch that is off, which floats and moves 0.95 mV over the last 20 ns. The failure
+notes hold all three. No locked run has been made on the current blocks, so ratio, spur,
+deterministic jitter, drift, count and correction are not measured.
 
-The lock error of the settling run meets the specification's 20 ps at every corner, and Icp is
-within 0.25% of its settled value when the loop closes. The locked runs did not start settled:
+Earlier, on the blocks before vi's tuning resistors went to 9 kΩ and before the pump's new
+reference current, the bench made the locked run at every corner, and it did not start settled:
 the ring ran 33 to 240 ppm fast before closing and the phase error drifted 1.1 to 16.9 ps
-through the judged cycles, against 1 ps. The slow nodes are the bias (NB and PB) and vi's mirror filter (NBF). Every run starts with uic,
-and the first time point moves them millivolts to tens of millivolts off their presets whatever
-the presets are, after which they take tens of nanoseconds to return, while 100 ppm of ring
-frequency needs only tens of microvolts on NBF. From an operating point of the whole deck with
-EN_RING low (rshunt 1 GΩ, no uic) the bias stays within about 20 µV, but NBF still drops 65 µV
-as the ring starts and comes back through RF and CF, and the ring speeds up by about 200 ppm
-over 30 ns (whole deck by hand, tt; see the failure notes). The locked run must start from that
-operating point, and NBF's tail must either be waited out or taken off the ring's start.
+through the judged cycles, against 1 ps. The slow nodes are the bias (NB and PB) and vi's
+mirror filter (NBF). Every run starts with uic, and the first time point moves them millivolts
+to tens of millivolts off their presets whatever the presets are, after which they take tens of
+nanoseconds to return, while 100 ppm of ring frequency needs only tens of microvolts on NBF.
+From an operating point of the whole deck with EN_RING low (rshunt 1 GΩ, no uic) the bias stays
+within about 20 µV, but NBF still drops 65 µV as the ring starts and comes back through RF and
+CF, and the ring speeds up by about 200 ppm over 30 ns (whole deck by hand, tt; see the failure
+notes). The locked run must start from that operating point, and NBF's tail must either be
+waited out or taken off the ring's start.
 
-The bench takes 35 to 46 CPU minutes a corner, about twice its share of 20. The settling run
-alone takes 10 to 23 minutes (420 to 620 steps a reference cycle at 7.8 to 8.5 ms a step),
-because the PFD needs short steps about every edge, and the locked run takes 15 minutes (17 ms
-a step).
+The settling run takes 17 (tt) to 24 (ss) minutes, because the PFD needs short steps about
+every edge, and the locked run took 15 minutes (17 ms a step) when it was made.
 
 The lock transient of the settling run at tt is `doc/plots/lock_tt.png`, written by
 `benches/loop.py` (through `measure.lock_transient_png`) into the run folder and copied here.
@@ -176,19 +158,22 @@ The lock transient of the settling run at tt is `doc/plots/lock_tt.png`, written
 ## Power
 
 The power bench (`benches/power.py`) takes the same presets at N = 24 (6.0 GHz), makes one
-open-loop run of the whole deck at the fitted VTUNE for the FB edge, checks Icp at closing, and
-averages the supply power over the last three of four locked reference cycles at 50 steps a
-ring cycle. It prints the ring's frequency before closing as well.
+open-loop run of the whole deck at the fitted VTUNE for the FB edge, and averages the supply
+power over the last three of four closed-loop reference cycles at 50 steps a ring cycle. It
+does not wait for the pump: tens of microamps of pump current are under 1% of the supply
+power, so neither the pump path's settling nor Icp at closing is checked there. It prints the
+ring's frequency before closing as well.
 
-| figure | tt | run |
-|---|---|---|
-| band, pump code | 1, 19 | presets |
-| Icp at closing, % of settled | 99.87 | pump check |
-| frequency before RSTN's release (ppm) | -6106 | locked |
-| supply power (mW) | 1.275 | locked, last three cycles |
-| CPU minutes | 9.1 | all |
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| band, pump code | 0, 18 | 0, 33 | stopped in presets | presets |
+| frequency before closing (ppm) | 16640 | 58390 | | closed loop |
+| supply power (mW) | 1.114 | 1.012 | | closed loop, last three cycles |
 
-The figure is from the schematic, power bench at tt. The loop closes 0.6% slow, since one
-open-loop run does not refine VTUNE, so the power is taken while the loop pulls in; at 1.3 mW
-against the specification's 20 mW that does not matter, but the run is not a settled one. The
-bench takes 9 CPU minutes against its share of 6. It was not run at ss or ff.
+The tt figures come from a single-bench run made after the CI run (`signoff sim
+signoff/pll.toml power --corner tt`), the ss figures from the CI run of commit 080a8fa, whose
+bench still checked the pump and passed at ss. The loop closes 1.7% (tt) and 5.8% (ss) off
+frequency, since one open-loop run does not refine VTUNE, so the power is taken while the loop
+pulls in and reads within about that share of the locked power; at about 1.1 mW against the
+specification's 20 mW that does not matter, but the run is not a settled one. At ff the forced
+run of band 0 at VLO gives no output edge, and the bench stops (failure notes).
