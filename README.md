@@ -54,7 +54,7 @@ quoted.
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
 | output buffer edge into 50 fF, driven by the ring through lvlbuf (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.53 | 2.61 | **not measured** | loop, settling run |
+| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.53 (hand) | 2.61 | **not measured** | loop, settling run |
 | Icp at closing against settled (%) | ≤ 1 off | **still moving** | **31** | **not measured** | loop, pump check |
 | drift, ratio, spur, deterministic jitter, count, correction | | **not measured** | **not measured** | **not measured** | loop, locked run (not made) |
 | power at 6.0 GHz (mW) | ≤ 20 | 1.11 (hand) | 1.01 | **not measured** | power |
