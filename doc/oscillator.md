@@ -20,7 +20,7 @@ loads. All loads are nmos gates whose channel side is returned to VSS:
 |---|---|---|---|
 | NCF | 1320 | gate on OUT, drain, source and bulk on VSS | fixed load, sets band 0 |
 | NC0..NC3 | 240, 480, 960, 1920 | gate on OUT, channel on Y0..Y3 | band loads, binary weights |
-| NS0..NS3 | 16, 32, 64, 128 (l = 20n) | Yk to VSS, gate on Bk | band switches |
+| NS0..NS3 | 32, 64, 128, 256 (l = 20n) | Yk to VSS, gate on Bk | band switches |
 | NH0..NH3 | 2 (pmos, l = 20n) | Yk to IRING, gate on Bk | hold an unused load off |
 
 With Bk high, NSk holds Yk at VSS and NCk loads OUT over the part of the swing where it is
