@@ -15,7 +15,7 @@ from pllrun import C1, F_REF, ICP_TOLERANCE, R1, T_REF, Corner, Setup
 import measure
 
 N = 16
-CLOSE_AFTER = 6e-9
+CLOSE_AFTER = 8e-9
 
 # settling run: REF 50 ps late at cycle 4, then 5 R1 C1 and the 16 judged cycles
 STEP_AT = 4
@@ -44,11 +44,8 @@ def main():
     name = corner.corner["name"]
     setup = Setup(n=N, vtune=corner.vdd / 2)
 
-    # presets: pump path at VMID for the oscillator decks, band and tuning curve from those,
-    # then the pump path again at the VTUNE where the band locks
-    setup.bias = corner.pump_path(setup, report=note)
+    # band, tuning curve and pump code as the logic would set them
     corner.presets(setup, steps=STEPS, report=note)
-    setup.bias = corner.pump_path(setup, start=setup.bias, report=note)
     report("band", setup.band)
     report("code", setup.code)
     report("vtune_fit_v", setup.vtune)
@@ -77,7 +74,7 @@ def main():
     report("settling_minutes", run.minutes, 4)
 
     # locked run, whole deck: closing in lock, after the open-loop refinement of VTUNE
-    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note)
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=4)
     share = corner.pump_at_closing(setup, min(closing, CLOSE_AFTER), report=note)
     if share is not None:
         report("icp_closing_pct", share, 5)

@@ -12,17 +12,15 @@ from spicerun import ROOT, SimulationFailed
 import measure
 import trim
 
-# The ring's band-load devices tie drain, source and bulk together, so the first op matrix is
-# singular, and at ff gmin and source stepping both give up before the transient op (a
-# pseudo-transient from the ramp's zero supply) succeeds. An op that fails for good still ends
-# the run through "Transient op failed" and its errors.
+# vforce's idle switches leave a node with no DC path, so the first operating-point matrix is
+# singular and gmin stepping takes over. An operating point that fails for good still ends the
+# run through "Transient op failed" and its errors.
 spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("singular matrix|", "")
                             .replace("|gmin stepping failed|source stepping failed", ""), spicerun.FATAL.flags)
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 LOAD = "50f"
-RAMP = 100e-12
 
 # the transistor ring and PFD on trap abort with "timestep too small" at steps much over 2 ps
 MAX_STEP = 2e-12
@@ -37,24 +35,22 @@ WINDOW_TRIM = 32
 LEVELS = {"lo": (0, 0), "mid": (0, 1), "hi": (1, 0)}
 SHARE = {"lo": 0.25, "mid": 0.5, "hi": 0.75}
 
-# what the pump path leaves out, and the nets that only the ring and what it drives set
+# what the pump path leaves out
 OSCILLATOR = ("ring", "lvlbuf", "div", "outbuf")
-RING_NETS = ("iring", "ring", "ringf", "fbclk", "ckout")
 FILTER = ("cpout", "c1n", "vctrl", "vtune")
+
+# The filter's charge sits on C2 (CPOUT) and C1 (C1N), and the operating point holds those two;
+# VCTRL and VTUNE follow through R3 and vforce. Holding VTUNE too leaves gmin and source stepping
+# without a solution at tt in band 7.
+HELD = ("cpout", "c1n")
 LEVELS_ABOVE = {"ring": "spice/ring.spice", "div": "spice/div.spice"}
 
-# The pump path settles from the supply ramp with the ring enabled 128 ns after the bias (the
-# sequencer waits 384 ns, but only the settled end of this run is used). A node has settled when
-# it moves less than SETTLED over the last SETTLE_WINDOW.
-PUMP_RUN = 600e-9
-BIAS_RUN = 100e-9
-PUMP_AGAIN = 400e-9
-RING_ENABLE = 128e-9
-SETTLE_WINDOW = 20e-9
-SETTLED = 0.05e-3
-
-# a preset node that the supply ramp carries along (a capacitor to VDD) starts that much lower
-KICKED = 2e-3
+# Every deck starts from its operating point with the supply up and both enables high, as the IP
+# stands when the loop closes, microseconds after the sequencer raised EN_RING. The ring's three
+# nodes are held at a logic state for the operating point, so that it starts at once from there.
+# Raising EN_RING in the run instead leaves a tail: vi's mirror filter (NBF) takes over 100 ns
+# to recover from the enable's step, and the ring drifts 500 ppm over 40 ns (hand runs, ff).
+RING_STATE = {"xpll.ring": 0.0, "xpll.xring.n1": 0.6, "xpll.xring.n2": 0.0}
 PACED = 500
 
 # longest step of the settling run, where no ring cycle is resolved, and its breakpoints about
@@ -62,20 +58,32 @@ PACED = 500
 SETTLING_STEP = 50e-12
 EDGE_WINDOW = (-100e-12, 220e-12)
 WINDOW_STEPS = (6e-12, 3e-12)
-SETTLING_OPTIONS = "rshunt=1e9 abstol=1e-11 chgtol=1e-16 reltol=5e-4"
+SETTLING_OPTIONS = "abstol=1e-11 chgtol=1e-16 reltol=5e-4"
 
-# the blocks and nodes that must have settled before the loop closes; the logic's own nodes (pfd,
-# pwd), vforce's idle switches and vi's enable delay are preset from the same run but not judged
-BIASED = ("xbias", "xiref", "xcp", "xcpamp", "xpll.xvi.nbf", "xpll.xvi.pg")
-KICK_AT = 0.3e-9
+# the switch sources of a pump code bit that is off float: a gigaohm to VSS gives each a level
+# for the operating point
+SHUNT = "rshunt=1e9"
 
-# Icp at closing against its settled value, and how flat the settled value must be
+# Gmin and source stepping and ngspice's transient fallback can all fail ("Transient op
+# failed"), and where the fallback does finish its state is not the operating point, since it
+# ignores the held levels. These ways to the operating point are tried in turn: as drawn, more
+# iterations, and a heavier shunt. The first that works is kept for the decks after it, so a
+# locked run repeats its open-loop run's deck exactly.
+OP_WAYS = ("", "itl1=1000 itl6=1000", "rshunt=1e8")
+OP_FAILED = ("transient op failed", "operating point could not be simulated")
+OP_FALLBACK = "transient op started"
+
+# Icp at closing against its settled value, and how flat the settled value must be over the
+# last SETTLE_WINDOW of the check
 ICP_TOLERANCE = 0.01
 ICP_FLAT = 1e-3
 ICP_AFTER = 60e-9
+SETTLE_WINDOW = 20e-9
 
-# ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level
+# ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level;
+# the whole deck's ring is counted from COUNT_FROM, past its first 100 ppm of start-up
 RING_START = 2.5e-9
+COUNT_FROM = 3e-9
 DWELL = 3e-9
 VTUNE_SETTLE = 1e-9
 COUNTED = 5
@@ -101,10 +109,8 @@ class Setup:
     fit: np.ndarray = None                          # f(VTUNE), quadratic through the forced points
     delay: float = 0.0                              # divider: RINGF edge to FB edge (s)
     count: int = 0                                  # RINGF cycles per FB cycle, forced run
-    bias: dict = field(default_factory=dict)        # pump path nodes, settled and ramp-corrected
     filter: dict = field(default_factory=dict)      # filter nodes less VTUNE, from a settled loop
     static_error: float = 0.0                       # t_FB - t_REF of a settled loop (s)
-    band_levels: dict = field(default_factory=dict) # band bit nets, mean level with the ring running
 
     @property
     def target(self):
@@ -157,6 +163,7 @@ class Corner:
         self.source = (ROOT / "spice/pll_top.spice").read_text().splitlines()
         self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"}
         self.minutes = 0.0
+        self.way = 0
 
     def blocks(self, kind):
         return {"whole": self.every,
@@ -181,8 +188,9 @@ class Corner:
         includes += [path_above for block, path_above in LEVELS_ABOVE.items() if block in keep]
         return includes + [str(path)]
 
-    def harness(self, setup, ref=None, rstn=None, levels=None, ring_enable=None):
-        """Supply ramp, REF through 50 ohm, and every code through the logic's output stage."""
+    def harness(self, setup, ref=None, rstn=None, levels=None):
+        """Supply and both enables up, REF through 50 ohm, and every code through the logic's output
+        stage."""
         vdd = self.vdd
         pins = {f"B{i}": bit for i, bit in enumerate(bits(setup.band, 4))}
         pins.update({f"T{i}": bit for i, bit in enumerate(bits(setup.code, 6))})
@@ -192,16 +200,15 @@ class Corner:
         moving = {"RSTN": rstn or [(0.0, 0)],
                   "S1": [(time, LEVELS[level][0]) for time, level in levels or [(0.0, "mid")]],
                   "S0": [(time, LEVELS[level][1]) for time, level in levels or [(0.0, "mid")]]}
-        enable = logic_level([(0.0, 0), (ring_enable, 1)], vdd) if ring_enable else [(0.0, 0.0), (RAMP, vdd)]
-        body = [f"Vvdd VDD 0 PWL(0 0 {RAMP:.3g} {vdd})",
+        body = [f"Vvdd VDD 0 DC {vdd}",
                 f"Vref refsrc 0 {pwl(ref) if ref else 'DC 0'}",
                 "Rref refsrc REF 50",
                 "* the logic's output stage: one for each band bit, which the ring couples into, one",
                 "* for each bit that moves, and one at each level for the other static bits",
                 "Xdhi VDD 0 VDD HI logic_out",
                 "Xdlo VDD 0 0 LO logic_out",
-                f"Venb EN_BIAS 0 PWL(0 0 {RAMP:.3g} {vdd})",
-                f"Venr EN_RING 0 {pwl(enable)}"]
+                f"Venb EN_BIAS 0 DC {vdd}",
+                f"Venr EN_RING 0 DC {vdd}"]
         nets = {}
         for pin, bit in pins.items():
             if pin.startswith("B"):
@@ -218,32 +225,52 @@ class Corner:
                      f"Xd{pin.lower()} VDD 0 {pin.lower()}_logic {pin} logic_out"]
         body += [f"Xpll {' '.join(nets.get(port, port) for port in PORTS)} pll_top",
                  f"Cload CKOUT 0 {LOAD}",
-                 ".option method=trap rshunt=1e12"]
+                 f".option method=trap {SHUNT}"]
         return body
 
-    def simulate(self, name, title, body, includes):
-        text = spicerun.deck(title, "\n".join(body), includes=includes)
+    def simulate(self, name, title, body, includes, hold=None, ring=False):
+        """One deck, the nodes in hold held for its operating point, by the first of OP_WAYS from
+        the one that last worked that finds it."""
         started = clock.monotonic()
-        log = spicerun.run(text, name, self.folder, minutes=90)
+        for way in range(self.way, len(OP_WAYS)):
+            options = OP_WAYS[way]
+            nodes = dict(hold or {})
+            if ring:
+                nodes.update({node: level * self.vdd / 0.7 for node, level in RING_STATE.items()})
+            lines = list(body)
+            at = lines.index(".control")
+            lines[at:at] = ([held(nodes)] if nodes else []) + ([f".option {options}"] if options else [])
+            try:
+                log = spicerun.run(spicerun.deck(title, "\n".join(lines), includes=includes), name, self.folder,
+                                   minutes=90)
+                if OP_FALLBACK in log.lower():
+                    raise SimulationFailed(f"{name}: the operating point came from ngspice's transient fallback")
+            except SimulationFailed:
+                text = (self.folder / f"{name}.log").read_text().lower()
+                if way == len(OP_WAYS) - 1 or not any(words in text for words in (*OP_FAILED, OP_FALLBACK)):
+                    raise
+                print(f"{name}: no operating point {describe(way)}; trying {describe(way + 1)}", flush=True)
+                continue
+            self.way = way
+            break
         taken = (clock.monotonic() - started) / 60
         self.minutes += taken
         return log, taken
 
     def run(self, name, kind, setup, stop, step, initial=None, ref=None, rstn=None, levels=None,
             save=(), inside=()):
-        """A transient of one deck from the supply ramp with no operating point (uic)."""
+        """A transient of one deck from its operating point, the nodes in initial held there for it."""
         body = self.harness(setup, ref=ref, rstn=rstn, levels=levels)
-        if initial:
-            body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
         vectors = ["v(ref)", "v(fbclk)", "v(xpll.vtune)", "i(vvdd)", *save]
         if "outbuf" in self.blocks(kind):
             vectors.append("v(ckout)")
         body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                  "save " + " ".join(vectors),
-                 f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+                 f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                  f"wrdata {name}.txt " + " ".join(vectors),
                  "rusage all", "echo bench_run_complete", ".endc"]
-        log, taken = self.simulate(name, f"pll_top {name}", body, self.top(kind, inside))
+        log, taken = self.simulate(name, f"pll_top {name}", body, self.top(kind, inside), hold=initial,
+                                   ring="ring" in self.blocks(kind))
         data = measure.read_wrdata(self.folder / f"{name}.txt", vectors)
         return Run(log, data, taken)
 
@@ -254,98 +281,25 @@ class Corner:
 
     # ---- the pump path: every block but the ring and what it drives
 
-    def window(self, name, setup, stop, initial=None, inside=(), ring_enable=None, up=False):
-        """A pump-path run from the supply ramp that writes every node. The pump's switches are driven
-        as the PFD drives them in reset, or with UP on."""
-        body = self.harness(setup, ring_enable=ring_enable)
-        body.append(pace())
-        if initial:
-            body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
-        body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save all",
-                 f"tran 20p {stop:.6g} 0 0.2n uic",
-                 f"wrdata {name}.txt all", "rusage all", "echo bench_run_complete", ".endc"]
-        switches = (("UP", up), ("UPB", not up), ("DN", False), ("DNB", True))
-        # vi's output into a load that stands in for the ring
-        inside = [*inside, "Rring IRING VSS 500", "Cringload IRING VSS 1p"]
-        inside += [f"Xd{net} VDD VSS {'VDD' if high else 'VSS'} {net} logic_out" for net, high in switches]
-        self.simulate(name, f"pump path {name}", body, self.top("pump", inside))
-        return read_all(self.folder / f"{name}.txt")
-
-    def pump_path(self, setup, start=None, report=print, strict=True):
-        """Presets of the pump path (bias, iref, pfd, cp, cpamp, pwd, lf, vforce, vi): its nodes
-        once settled from the supply ramp, the filter held at setup.vtune by its own charge and the
-        PFD in reset; then each node that the ramp carries along is lowered by what it gains. A
-        node still moving fails the run only where strict: the power bench's figure does not
-        hang on the pump's settling."""
-        filter_start = {f"xpll.{node}": setup.vtune for node in FILTER}
-        if start:
-            # from earlier presets only the pump's own nodes move, and a shorter run serves
-            time, found = self.window(f"{self.tag}_pump_settle_again", setup, PUMP_AGAIN, {**start, **filter_start})
-        else:
-            # The bias starts from its own settled levels: its start-up edge under a long step stalls
-            # the run. vi's mirror filter (RF CF, 160 ns at tt) starts at NB, where it settles, since
-            # the bypass that fills it in the chip leaves a millivolt of its own charge behind.
-            length = PUMP_RUN * self.corner["rscale"] * self.corner["cscale"]
-            bias = self.bias_start(setup)
-            initial = {**bias, **filter_start, "xpll.xvi.nbf": bias["xpll.nb"] + self.bias_kick["xpll.nb"]}
-            time, found = self.window(f"{self.tag}_pump_settle", setup, length, initial,
-                                      ring_enable=RING_ENABLE)
-        late = time >= time[-1] - SETTLE_WINDOW
-        own = {node: values for node, values in found.items()
-               if local(node) not in FILTER and local(node) not in RING_NETS}
-        moving = {node: float(np.ptp(values[late])) for node, values in own.items()
-                  if node.count(".") == 1 or node.split(".")[1] in BIASED or node in BIASED}
-        worst = max(moving, key=moving.get)
-        report(f"pump path: {len(own)} nodes, largest move over the last {SETTLE_WINDOW * 1e9:.0f} ns of "
-               f"{time[-1] * 1e9:.0f} ns {moving[worst] * 1e3:.3f} mV ({worst})")
-        if moving[worst] > SETTLED and strict:
-            raise SimulationFailed(f"the pump path has not settled: {worst} moves {moving[worst] * 1e3:.2f} mV "
-                                   f"over the last {SETTLE_WINDOW * 1e9:.0f} ns")
-        settled = {node: float(values[-1]) for node, values in own.items()}
-
-        # what the ramp does to nodes started at their settled levels
-        time, found = self.window(f"{self.tag}_pump_kick", setup, KICK_AT + 0.2e-9, {**settled, **filter_start})
-        at = np.searchsorted(time, KICK_AT)
-        kicks = {node: float(found[node][at]) - value for node, value in settled.items() if node in found}
-        kicked = {node: kick for node, kick in kicks.items() if abs(kick) > KICKED}
-        report(f"pump path: {len(kicked)} nodes carried by the ramp, "
-               + ", ".join(f"{node} {kick * 1e3:+.0f} mV" for node, kick in sorted(kicked.items())))
-        return {node: value - kicked.get(node, 0.0) for node, value in settled.items()}
-
-    def bias_start(self, setup):
-        """The bias's nodes, settled in a run of the bias alone and lowered by what the ramp adds."""
-        found = {}
-        for name, stop in ((f"{self.tag}_bias_settle", BIAS_RUN), (f"{self.tag}_bias_kick", KICK_AT + 0.2e-9)):
-            body = [f"Vvdd VDD 0 PWL(0 0 {RAMP:.3g} {self.vdd})", f"Ven EN 0 PWL(0 0 {RAMP:.3g} {self.vdd})",
-                    "Xpll VDD 0 EN bias_only", pace(), ".option method=trap rshunt=1e12"]
-            if found:
-                body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in found.items()))
-            body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save all",
-                     f"tran 10p {stop:.6g} 0 10p uic", f"wrdata {name}.txt all", "echo bench_run_complete", ".endc"]
-            wrapper = [".subckt bias_only VDD VSS EN", "Xbias VDD VSS EN NB PB bias",
-                       "Cnb NB VSS {cw}", "Cpb PB VSS {cw}", ".ends bias_only"]
-            self.simulate(name, f"bias {name}", wrapper + body, [])
-            time, nodes = read_all(self.folder / f"{name}.txt")
-            if found:
-                at = np.searchsorted(time, KICK_AT)
-                self.bias_kick = {node: float(nodes[node][at]) - value for node, value in found.items()}
-                return {node: value - self.bias_kick[node] for node, value in found.items()}
-            late = time >= time[-1] - 10e-9
-            moving = max(float(np.ptp(values[late])) for values in nodes.values())
-            if moving > SETTLED:
-                raise SimulationFailed(f"the bias still moves {moving * 1e3:.2f} mV at {stop * 1e9:.0f} ns")
-            found = {node: float(values[-1]) for node, values in nodes.items()}
-
     def pump_at_closing(self, setup, closing, report=print):
-        """Icp at the loop's closing time as a percentage of its settled value, from the same
-        presets and start: the pump's output held at setup.vtune and UP on from the start. None
-        where the current has not settled by the end of the check, so no share can be given."""
+        """Icp at the loop's closing time as a percentage of its settled value: the pump path from
+        the same operating point, with UP on and the pump's output held at setup.vtune,
+        vi driving a load in place of the ring. None where the current is still moving at the end
+        of the check, so no share can be given."""
         name = f"{self.tag}_pump_check"
-        hold = [f"Vhold CPOUT 0 {setup.vtune:.6g}"]
-        filter_start = {f"xpll.{node}": setup.vtune for node in FILTER}
         stop = closing + ICP_AFTER
-        time, found = self.window(name, setup, stop, {**setup.bias, **filter_start}, inside=hold, up=True)
-        current = np.abs(found["v.xpll.vhold#branch"])
+        body = self.harness(setup)
+        body.append(pace())
+        body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                 "save v.xpll.vhold#branch",
+                 f"tran 20p {stop:.6g} 0 0.2n",
+                 f"wrdata {name}.txt v.xpll.vhold#branch", "rusage all", "echo bench_run_complete", ".endc"]
+        inside = [f"Vhold CPOUT VSS {setup.vtune:.6g}", "Rring IRING VSS 500", "Cringload IRING VSS 1p"]
+        inside += [f"Xd{net} VDD VSS {'VDD' if high else 'VSS'} {net} logic_out"
+                   for net, high in (("UP", True), ("UPB", False), ("DN", False), ("DNB", True))]
+        self.simulate(name, f"pump path {name}", body, self.top("pump", inside))
+        data = measure.read_wrdata(self.folder / f"{name}.txt", ["v.xpll.vhold#branch"])
+        time, current = data["time"], np.abs(data["v.xpll.vhold#branch"])
         at_closing = float(np.interp(closing, time, current))
         settled = float(current[-1])
         flat = float(np.ptp(current[time >= stop - SETTLE_WINDOW])) / abs(settled)
@@ -359,23 +313,6 @@ class Corner:
 
     # ---- the oscillator path: bias, vforce, vi, ring, lvlbuf, div and outbuf
 
-    def ring_start(self, setup):
-        """A push for the ring, which the ramp leaves balanced, and the band bits at their levels: the
-        logic's output stage takes some nanoseconds to charge the band loads, which in the chip
-        have been driven since the band search."""
-        start = {"xpll.ring": 0.0, "xpll.xring.n2": self.vdd / 2}
-        start.update({f"b{index}": self.vdd * bit for index, bit in enumerate(bits(setup.band, 4))})
-        start.update(setup.band_levels)
-        return start
-
-    def band_levels(self, run, start, stop):
-        """Mean level of each band bit net over [start, stop]: the ring's coupling through the band
-        loads moves them by millivolts, and each is a tuning input of its own."""
-        time = run.data["time"]
-        inside = (time >= start) & (time <= stop)
-        return {f"b{index}": float(np.trapezoid(run.data[f"v(b{index})"][inside], time[inside])
-                                   / (time[inside][-1] - time[inside][0])) for index in range(4)}
-
     def forced(self, setup, levels, cycles=8, steps=50):
         """Ring frequency at each forced level in turn, the PFD held in reset; with three levels, also
         the divider's count and its delay from RINGF to FB."""
@@ -383,10 +320,7 @@ class Corner:
         stop = RING_START + len(levels) * DWELL if len(levels) > 1 else RING_START + DWELL
         step = min(1 / setup.target / steps, MAX_STEP)
         name = f"{self.tag}_forced_b{setup.band}_{'_'.join(levels)}"
-        initial = {node: value for node, value in setup.bias.items()
-                   if node.startswith(("xpll.xbias.", "xpll.xvi.")) or node in ("xpll.nb", "xpll.pb")}
-        initial.update(self.ring_start(setup))
-        run = self.run(name, "osc", setup, stop, step, initial=initial, levels=list(zip(times, levels)),
+        run = self.run(name, "osc", setup, stop, step, levels=list(zip(times, levels)),
                        save=["v(xpll.ringf)", *BAND_NETS])
         out = self.edges(run, "v(ckout)")
         found = {}
@@ -404,8 +338,6 @@ class Corner:
             if len(counts) != 1:
                 raise SimulationFailed(f"{name}: the divider counts {sorted(counts)} ring cycles between FB edges")
             setup.count = counts.pop()
-            middle = levels.index("mid")
-            setup.band_levels = self.band_levels(run, times[middle] + VTUNE_SETTLE, times[middle] + DWELL)
             before = ringf[np.searchsorted(ringf, fb[-1]) - 1]
             setup.delay = float(fb[-1] - before)
         return found
@@ -470,7 +402,8 @@ class Corner:
         closing = first + np.ceil((after - first) / period) * period
         edges = [closing + k * T_REF + (step if k >= step_at else 0.0) for k in range(cycles + 1)]
         rstn = [(0.0, 0), (closing - T_REF / 2, 1)]
-        initial = {**setup.bias, **{f"xpll.{node}": setup.vtune for node in FILTER}}
+        initial = self.whole_start(setup, setup.vtune)
+        initial["xpll.xosc.psi"] = 0.0
         name = f"{self.tag}_settling"
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
         # the steps are long between edges here: breakpoints keep them short about every edge, and
@@ -487,15 +420,14 @@ class Corner:
         includes = self.top("settling", [self.fitted(setup)]) + ["spice/behavioural/osc.spice"]
         for attempt, spacing in enumerate(WINDOW_STEPS):
             body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn)
-            body += [pace(windows, spacing), f".option {SETTLING_OPTIONS}",
-                     ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+            body += [pace(windows, spacing), f".option {SETTLING_OPTIONS}"]
             body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                      "save " + " ".join(vectors),
-                     f"tran 1p {stop:.6g} 0 {SETTLING_STEP:.4g} uic",
+                     f"tran 1p {stop:.6g} 0 {SETTLING_STEP:.4g}",
                      f"wrdata {name}.txt " + " ".join(vectors),
                      "rusage all", "echo bench_run_complete", ".endc"]
             try:
-                log, taken = self.simulate(name, f"settling run {name}", body, includes)
+                log, taken = self.simulate(name, f"settling run {name}", body, includes, hold=initial)
                 break
             except SimulationFailed:
                 stalled = "timestep too small" in (self.folder / f"{name}.log").read_text().lower()
@@ -520,12 +452,8 @@ class Corner:
     # ---- the whole deck
 
     def whole_start(self, setup, vtune):
-        """Initial states of the whole deck: the pump path's presets, the filter at vtune with the
-        offsets of a settled loop, and the ring's push."""
-        state = dict(setup.bias)
-        state.update({f"xpll.{node}": vtune + setup.filter.get(node, 0.0) for node in FILTER})
-        state.update(self.ring_start(setup))
-        return state
+        """The filter's capacitors at vtune with the offsets of a settled loop, for the operating point."""
+        return {f"xpll.{node}": vtune + setup.filter.get(node, 0.0) for node in HELD}
 
     def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6):
         """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
@@ -542,9 +470,7 @@ class Corner:
             if not len(fb):
                 raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
             closing = float(fb[0])
-            out = self.edges(run, "v(ckout)")
-            counted = out[(out >= RING_START) & (out <= closing)]
-            frequency = (len(counted) - 1) / (counted[-1] - counted[0])
+            frequency = measure.frequency(self.edges(run, "v(ckout)"), COUNT_FROM, closing)
             error = frequency / setup.target - 1
             report(f"open loop at VTUNE {setup.vtune:.6f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
                    f"up to FB at {closing * 1e9:.3f} ns")
@@ -554,7 +480,6 @@ class Corner:
                 slope = (frequency - last[1]) / (setup.vtune - last[0])
             last = (setup.vtune, frequency)
             setup.vtune -= (frequency - setup.target) / slope
-            setup.band_levels = self.band_levels(run, closing - 1e-9, closing)
         return closing
 
     def closed(self, name, setup, closing, cycles, steps, steps_at=(), report=print, save=()):
@@ -577,8 +502,8 @@ class Corner:
 
 
 def pace(windows=(), step=2e-12):
-    """Trap stalls at long steps through the supply ramp ("timestep too small"): a source's
-    breakpoints keep the steps to 2 ps there, and to step inside each window given."""
+    """Trap stalls at long steps through EN_RING's edge ("timestep too small"): a source's
+    breakpoints keep the steps to 2 ps for a nanosecond, and to step inside each window given."""
     times = {round(k * 2e-12, 15) for k in range(1, PACED)}
     for start, stop in windows:
         times.update(round(t, 15) for t in np.arange(start, stop, step) if t > 0)
@@ -586,41 +511,21 @@ def pace(windows=(), step=2e-12):
     return f"Vpace pace 0 PWL(0 0 {points})\nRpace pace 0 1k"
 
 
-def local(node):
-    return node.rsplit(".", 1)[-1]
+def describe(way):
+    return f"with {OP_WAYS[way]}" if OP_WAYS[way] else "as drawn"
 
 
-def read_all(path):
-    """Every column of a wrdata file written with 'all': the time and each xpll node or branch."""
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise SimulationFailed(f"{path}: no header of vector names")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise SimulationFailed(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 2:
-        raise SimulationFailed(f"{path}: rows do not match the header")
-    found = {}
-    for index, word in enumerate(header):
-        name = measure.waveform.vector_name(word)
-        if name.startswith("xpll.") and "#" not in name:
-            found[name] = table[:, index]
-        elif name.startswith("v.xpll.") and name.endswith("#branch"):
-            found[name] = table[:, index]
-    return table[:, 0], found
+def held(nodes):
+    """Nodes held at a level for the operating point and released for the transient (no uic)."""
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
 
 
 def closing_ppm(corner, run, setup):
-    """The ring's frequency in a locked run's open-loop part, from 2.5 ns to RSTN's release, against
-    N f_ref (ppm)."""
+    """The ring's frequency in a locked run's open-loop part, from COUNT_FROM to RSTN's release,
+    against N f_ref (ppm)."""
     ref = corner.edges(run, "v(ref)")
-    out = corner.edges(run, "v(ckout)")
-    before = out[(out >= RING_START) & (out <= ref[0] - T_REF / 2)]
-    if len(before) < 2:
-        raise SimulationFailed("no ring cycle counted before the loop closes")
-    return ((len(before) - 1) / (before[-1] - before[0]) / setup.target - 1) * 1e6
+    found = measure.frequency(corner.edges(run, "v(ckout)"), COUNT_FROM, ref[0] - T_REF / 2)
+    return (found / setup.target - 1) * 1e6
 
 
 def power_mw(vdd, run, ref_edges, cycles):

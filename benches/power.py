@@ -16,11 +16,7 @@ STEPS = 50
 def main():
     corner = Corner("power")
     setup = Setup(n=N, vtune=corner.vdd / 2)
-    # the pump's tens of microamps are under 1% of the supply power, so its presets need not have
-    # settled and its current at closing is not checked
-    setup.bias = corner.pump_path(setup, strict=False)
     corner.presets(setup)
-    setup.bias = corner.pump_path(setup, start=setup.bias, strict=False)
     closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, tries=1)
     run = corner.closed("power", setup, closing, CYCLES, STEPS)
     ref = corner.edges(run, "v(ref)")

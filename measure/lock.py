@@ -50,6 +50,18 @@ def ratio(ref, ring, cycles=16):
     return float(count[1] - count[0]) / cycles
 
 
+def frequency(edges, start, stop, least=8):
+    """Frequency of the edges inside [start, stop], the least-squares slope of edge index against
+    time, so that one edge's interpolation error moves it far less than in a first-to-last count."""
+    edges = increasing(edges, "the clock")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < least:
+        raise MeasurementError(f"{len(inside)} edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                               f"{least} needed")
+    slope = np.polyfit(inside - inside[0], np.arange(len(inside)), 1)[0]
+    return float(slope)
+
+
 def increasing(edges, name):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or len(edges) < 2:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasurementError, correction, counts, drift
+from measure import MeasurementError, correction, counts, drift, frequency
 
 T_REF = 4e-9
 PS = 1e-12
@@ -97,3 +97,31 @@ def test_counts_need_the_ring_over_fb():
     fb = 0.3e-9 + np.arange(1, 10) * T_REF
     with pytest.raises(MeasurementError, match="does not cover"):
         counts(fb, ring)
+
+
+# ---- ring frequency before closing
+
+
+def test_frequency_of_a_clean_clock():
+    ring = 0.1e-9 + np.arange(60) / 4.0004e9
+    assert frequency(ring, 3e-9, 9e-9) == pytest.approx(4.0004e9, rel=1e-9)
+
+
+def test_frequency_is_not_thrown_by_one_late_edge():
+    ring = 0.1e-9 + np.arange(60) / 4e9
+    late = ring.copy()
+    late[np.searchsorted(ring, 9e-9) - 1] += 0.2 * PS
+    inside = late[(late >= 3e-9) & (late <= 9e-9)]
+    count = (len(inside) - 1) / (inside[-1] - inside[0])
+    assert abs(frequency(late, 3e-9, 9e-9) / 4e9 - 1) < abs(count / 4e9 - 1) / 2
+
+
+def test_frequency_counts_only_inside_its_window():
+    ring = np.concatenate([0.1e-9 + np.arange(12) / 3.9e9, 0.1e-9 + 12 / 3.9e9 + np.arange(1, 40) / 4e9])
+    assert frequency(ring, 4e-9, 9e-9) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_frequency_needs_edges_in_its_window():
+    ring = 0.1e-9 + np.arange(20) / 4e9
+    with pytest.raises(MeasurementError, match="needed"):
+        frequency(ring, 10e-9, 12e-9)

@@ -461,3 +461,22 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
 - The power bench at ff gives no output edge. Symptom: "power_forced_b0_lo_mid_hi: 0 output
   edges at lo, 5 needed" (single-bench power run at ff after the change above). Cause: not looked
   into.
+
+## Loop and power benches from an operating point
+
+- The loop bench's presets ran the ring about 19% slow. Symptom: the loop bench's forced run of
+  band 4 at VMID gave 4.07 GHz and the loop locked band 4 with code 17, where the osc bench gives
+  band 4 at VMID 4.86 GHz and picks band 7 for 4 GHz (CI run of commit 080a8fa, loop and osc,
+  tt). Cause: the forced runs started under uic from vi's nodes as the pump path deck left them,
+  with a 500 Ω load in place of the ring, and the ring current never reached its level in the
+  few nanoseconds of each run. Fix: every deck of the loop and power benches starts from its
+  operating point with EN_RING low, and the ring is enabled 0.1 ns into the run, as in the osc
+  bench. The same forced run then gives band 7 at VMID 3.961 GHz against the osc bench's 3.984,
+  and the loop picks band 7 and code 26 (single-bench loop run, tt).
+- The operating point failed with the filter held at VTUNE. Symptom: "Transient op failed,
+  timestep too small" after dynamic gmin, true gmin and source stepping had all failed, with
+  singular matrices on vforce's internal nodes beside VTUNE (single-bench loop run, tt, first
+  open-loop run of band 7). Cause: `.ic` on VTUNE and VCTRL as well as on CPOUT and C1N; a plain
+  operating point of the same deck converges. Fix: only the two capacitor nodes CPOUT and C1N are
+  held, and VCTRL and VTUNE follow through R3 and vforce (hand runs of that deck: holding CPOUT
+  and C1N converges, any set holding VTUNE fails).

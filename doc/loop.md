@@ -34,44 +34,51 @@ and drift, and ends with a 20 ps REF step that shows the divider's count and the
 correction. Each figure that the bench prints names its run, or comes from the run named on
 the line above it in the bench's output.
 
-Every run starts from a 100 ps supply ramp with no operating point (uic), since the TSPC
-divider and the ring have no DC solution at full supply. Every code the logic drives (band
-word, pump code, N, window trim, CAL, PRE, S1, S0, RSTN) comes through `benches/logic_out.spice`
-from the IP's VDD. Each band bit has its own driver because the ring couples into it, the bits
-that move (RSTN, and S1 and S0 while forcing) have one each, and the other static bits share one
-driver at each level. The enables come straight from sources.
+Every run starts from its operating point with the supply up and both enables high, which is how
+the IP stands when the loop closes: the sequencer raised EN_BIAS and then EN_RING long before, so
+every bias node of the pump path and of vi is at its settled level from the first time point,
+with no preset to take from a smaller deck. For the operating point only (`.ic` without uic) the
+ring's three nodes are held at a logic state, so that the ring starts at once from there rather
+than from its balanced point, and the filter's two capacitor nodes (CPOUT on C2, C1N on C1) are
+held at their levels; VCTRL and VTUNE follow them through R3 and vforce. Holding VTUNE as well
+leaves gmin and source stepping without a solution at tt in band 7. A gigaohm shunt on every node
+gives the floating sources of the pump's off code branches a level. Where ngspice still finds no
+operating point, the deck is made again with more iterations and then with a 100 MΩ shunt; a
+run whose operating point came from ngspice's transient fallback counts as failed, since that
+fallback ignores the held levels. The first way that works is kept for the later decks, so that
+the locked run repeats its open-loop run's deck.
+
+Raising EN_RING inside the run, as an earlier version of the bench did, measures vi's start
+rather than the loop: the enable's step pulls vi's mirror filter (NBF) down by about 60 µV, it
+takes over 100 ns to recover, and the ring drifts by about 500 ppm over the first 40 ns. With the
+ring held at a logic state instead, it runs within about 30 ppm of its final frequency from 5 ns
+on (hand runs of the whole deck, ff, band 7).
+
+Every code the logic drives (band word, pump code, N, window trim, CAL, PRE, S1, S0, RSTN)
+comes through `benches/logic_out.spice` from the IP's VDD. Each band bit has its own driver
+because the ring couples into it, the bits that move (RSTN, and S1 and S0 while forcing) have
+one each, and the other static bits share one driver at each level. The enables come straight
+from sources.
 
 ### Presets
 
-Each preset comes from the smallest deck that sets it.
-
 | preset | deck | how |
 |---|---|---|
-| bias nodes | bias alone | 100 ns from the ramp, checked still, then each node lowered by what the ramp adds to it |
-| pump path nodes | bias, iref, cp, cpamp, lf, vforce and vi (ring, lvlbuf, divider, outbuf, pfd and pwd left out) | from the bias presets and the ramp, EN_RING raised at 128 ns, the filter held at the preset VTUNE by its own charge, the pump switches driven as the PFD holds them in reset; run for 600 ns × rscale × cscale and checked to move less than 0.05 mV over the last 20 ns on every node of bias, iref, cp, cpamp and vi's mirror |
-| ramp correction | the same deck from those levels | each node is lowered by what the supply ramp adds in its first 0.3 ns, where that is over 2 mV (PB, for one, sits on a capacitor to VDD) |
 | band | bias, vforce, vi, ring, lvlbuf, divider, outbuf | VTUNE forced to VMID, binary search from the MSB, then the neighbouring band, nearest to N·f_ref wins |
 | tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each, at the locked run's step (trap's frequency moves with the step); the divider's count between FB edges and the delay from the RINGF edge to FB |
 | pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
 | VTUNE | none | the quadratic through the three forced points, at N·f_ref |
-| pump path again | pump path deck | 400 ns from the earlier presets with the filter at that VTUNE |
 | filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
-| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, ring counted from 2.5 ns to the first FB edge after 6 ns; VTUNE moved by secant steps until the ring runs within 3 ppm, at most three runs; the last run's VTUNE and FB edge are kept |
+| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to the first FB edge after 8 ns (least-squares slope of its edges); VTUNE moved by secant steps until the ring runs within 3 ppm, at most four runs; the last run's VTUNE and FB edge are kept |
 
-The band bit nets start at their mean level with the ring running, taken from the VMID part of
-the forced run and then from the last nanosecond before closing of each open-loop run. The ring
-couples into them through the band loads, the logic's output stage holds them only through its
-own resistance, and a bit is a tuning input of its own (DR-12).
+The locked run keeps the VTUNE of the last open-loop run, whose deck it repeats exactly up to
+RSTN's release, so its first FB edge is the one that run found. RSTN has its own driver in both
+for that reason.
 
-No FB edge is predicted for a VTUNE that was not run. The divider's phase after the supply ramp
-does not follow VTUNE smoothly (at tt a 4 mV change of VTUNE moved the first FB edge after 6 ns
-by almost a nanosecond), so the locked run keeps the VTUNE of the last open-loop run, whose deck
-it repeats exactly up to RSTN's release. RSTN has its own driver in both for that reason.
-
-Every bias node of the pump path must have settled when the loop closes. The bench checks it
-from the same presets and the same start: the pump path deck with the pump's output held at
-VTUNE and UP on from the start gives Icp at the closing time (6 ns) against its value 60 ns
-later, once flat to 0.1%. The bench prints the share and fails beyond 1%.
+The pump's current at closing is checked from the same operating point: the pump path deck (bias, iref, cp, cpamp, lf, vforce and vi, with a 500 Ω and 1 pF load
+in place of the ring) with the pump's output held at VTUNE and UP on gives Icp at the closing
+time against its value 60 ns later, once flat to 0.1%. The bench prints the share and makes no
+locked run beyond 1%.
 
 ### Settling run
 
@@ -81,7 +88,7 @@ runs of the chosen band at this corner, and takes the divider's output straight 
 phase with the measured count and delay, so the run never resolves a ring cycle. FB rises after
 N ring cycles and stays high for N/2 − 1 of them (the PFD only uses its rising edge). Bias,
 iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. REF's edges are placed on FB's from
-the first after 6 ns, REF steps 50 ps late at the fourth cycle, and the run lasts 5·R1·C1
+the first after 8 ns, REF steps 50 ps late at the fourth cycle, and the run lasts 5·R1·C1
 (R1 4.9 kΩ and C1 33 pF scaled by rscale and cscale) past the step, plus a cycle. The lock
 error is the largest phase error over the last 16 reference cycles.
 
@@ -93,13 +100,14 @@ about each falling edge, with steps of up to 50 ps between them, at the PFD benc
 
 ### Locked run
 
-The whole transistor deck starts from the presets with the filter at the refined VTUNE plus the
-settling run's offsets. REF's first edge is placed on the predicted FB edge less the settling
+The whole transistor deck starts from its operating point with the filter at the refined VTUNE
+plus the settling run's offsets. REF's first edge is placed on the last open-loop run's FB edge less the settling
 run's static error, and RSTN is released half a reference cycle before it. The run is 14
 reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged, then REF
 20 ps late and two more. The bench prints:
 
-- the ring frequency before closing, counted in the run's own open-loop part (`closing_ppm`);
+- the ring frequency before closing, from 3 ns to RSTN's release in the run's own open-loop part
+  (`closing_ppm`);
 - ratio, reference spur, deterministic jitter and the largest phase error over the ten judged
   cycles;
 - the drift, the mean phase error of the last four judged cycles against the first four;
