@@ -480,3 +480,16 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   operating point of the same deck converges. Fix: only the two capacitor nodes CPOUT and C1N are
   held, and VCTRL and VTUNE follow through R3 and vforce (hand runs of that deck: holding CPOUT
   and C1N converges, any set holding VTUNE fails).
+- The locked run drifted at ff. Symptom: the phase error moved from +0.29 to -5.88 ps over the
+  judged cycles (drift 4.77 ps against 1) while VTUNE fell 145 µV and the ring still sped up by
+  375 ppm (single-bench loop run, ff, EN_RING raised 0.1 ns into every deck). Cause: the enable's
+  step pulls vi's mirror filter NBF down by about 60 µV and it recovers over more than 100 ns, so
+  the ring's current creeps up through the whole locked run (hand runs of the whole deck at ff:
+  500 ppm over 40 ns). A cascode on vi's NF halves the step but leaves the tail (hand run of the
+  pump path deck). In the chip EN_RING rises microseconds before the loop closes. Fix: every
+  deck starts from its operating point with EN_RING high and the ring's three nodes held at a
+  logic state for that operating point only; the ring then runs within about 30 ppm of its final
+  frequency from 5 ns on (hand run, ff).
+- With EN_RING high in the operating point and nothing held, the ring's balanced point defeats
+  gmin stepping, source stepping and ngspice's transient fallback at ff, with more iterations or
+  a 100 MΩ shunt as well (hand runs). Holding the three ring nodes at a logic state converges.
