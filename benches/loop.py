@@ -74,7 +74,7 @@ def main():
     report("settling_minutes", run.minutes, 4)
 
     # locked run, whole deck: closing in lock, after the open-loop refinement of VTUNE
-    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=4)
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note)
     share = corner.pump_at_closing(setup, min(closing, CLOSE_AFTER), report=note)
     if share is not None:
         report("icp_closing_pct", share, 5)

@@ -50,7 +50,8 @@ LEVELS_ABOVE = {"ring": "spice/ring.spice", "div": "spice/div.spice"}
 # nodes are held at a logic state for the operating point, so that it starts at once from there.
 # Raising EN_RING in the run instead leaves a tail: vi's mirror filter (NBF) takes over 100 ns
 # to recover from the enable's step, and the ring drifts 500 ppm over 40 ns (hand runs, ff).
-RING_STATE = {"xpll.ring": 0.0, "xpll.xring.n1": 0.6, "xpll.xring.n2": 0.0}
+RING_STATES = ({"xpll.ring": 0.0, "xpll.xring.n1": 0.6, "xpll.xring.n2": 0.0},
+               {"xpll.ring": 0.6, "xpll.xring.n1": 0.0, "xpll.xring.n2": 0.6})
 PACED = 500
 
 # longest step of the settling run, where no ring cycle is resolved, and its breakpoints about
@@ -66,10 +67,11 @@ SHUNT = "rshunt=1e9"
 
 # Gmin and source stepping and ngspice's transient fallback can all fail ("Transient op
 # failed"), and where the fallback does finish its state is not the operating point, since it
-# ignores the held levels. These ways to the operating point are tried in turn: as drawn, more
-# iterations, and a heavier shunt. The first that works is kept for the decks after it, so a
-# locked run repeats its open-loop run's deck exactly.
-OP_WAYS = ("", "itl1=1000 itl6=1000", "rshunt=1e8")
+# ignores the held levels. These ways to the operating point are tried in turn: the ring held at
+# one logic state or the other, as drawn or with more iterations. The first that works is kept
+# for the decks after it, so a locked run repeats its open-loop run's deck exactly. A heavier
+# shunt also gets through, but it drains the filter and the locked run drifts.
+OP_WAYS = ((0, ""), (0, "itl1=1000 itl6=1000"), (1, ""), (1, "itl1=1000 itl6=1000"))
 OP_FAILED = ("transient op failed", "operating point could not be simulated")
 OP_FALLBACK = "transient op started"
 
@@ -233,10 +235,10 @@ class Corner:
         the one that last worked that finds it."""
         started = clock.monotonic()
         for way in range(self.way, len(OP_WAYS)):
-            options = OP_WAYS[way]
+            state, options = OP_WAYS[way]
             nodes = dict(hold or {})
             if ring:
-                nodes.update({node: level * self.vdd / 0.7 for node, level in RING_STATE.items()})
+                nodes.update({node: level * self.vdd / 0.7 for node, level in RING_STATES[state].items()})
             lines = list(body)
             at = lines.index(".control")
             lines[at:at] = ([held(nodes)] if nodes else []) + ([f".option {options}"] if options else [])
@@ -476,7 +478,9 @@ class Corner:
                    f"up to FB at {closing * 1e9:.3f} ns")
             if abs(error) < tolerance or attempt == tries - 1:
                 return closing
-            if last and setup.vtune != last[0]:
+            # the slope comes from the first two runs alone: a few tens of ppm of start-up and
+            # count scatter would swamp the slope between two close VTUNEs
+            if attempt == 1:
                 slope = (frequency - last[1]) / (setup.vtune - last[0])
             last = (setup.vtune, frequency)
             setup.vtune -= (frequency - setup.target) / slope
@@ -512,7 +516,8 @@ def pace(windows=(), step=2e-12):
 
 
 def describe(way):
-    return f"with {OP_WAYS[way]}" if OP_WAYS[way] else "as drawn"
+    state, options = OP_WAYS[way]
+    return f"with the ring in state {state}" + (f" and {options}" if options else "")
 
 
 def held(nodes):

@@ -69,7 +69,7 @@ from sources.
 | pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
 | VTUNE | none | the quadratic through the three forced points, at N·f_ref |
 | filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
-| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to the first FB edge after 8 ns (least-squares slope of its edges); VTUNE moved by secant steps until the ring runs within 3 ppm, at most four runs; the last run's VTUNE and FB edge are kept |
+| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to the first FB edge after 8 ns (least-squares slope of its edges); VTUNE moved by secant steps (the slope from the first two runs) until the ring runs within 3 ppm, at most three runs; the last run's VTUNE and FB edge are kept |
 
 The locked run keeps the VTUNE of the last open-loop run, whose deck it repeats exactly up to
 RSTN's release, so its first FB edge is the one that run found. RSTN has its own driver in both
