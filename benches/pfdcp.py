@@ -23,24 +23,32 @@ spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("singular matrix|", "
 SEEDS = range(1, 11)
 PERIOD = 4e-9
 EDGE = 20e-12
-START = 1e-9
+START = 0.5e-9
 LEVELS = (0.25, 0.5, 0.75)
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
-COARSE = [15.0, 16.75, 18.5, 20.25, 22.0]
-FINE_STEPS = 4
-WARM = 1
-CALIBRATION = [14.0 + step for step in range(10)]
+
+# window search (ps): the trim reads both edges on a 1 ps grid about the middle of the limits;
+# each seed starts from the seed-free edges and is cut into thirds down to the resolution
+TRIM_GRID = [17.5, 18.5, 19.5]
+WINDOW_SPAN = 1.5
+WINDOW_RESOLUTION = 0.5
+WINDOW_RUNS = 5
+
 PROBE = 3.0
 RSHUNT = 1e10
-RSHUNT_FALLBACK = 1e8
 DC_SHUNTS = (1e9, 1e8, 1e7)
-# Gear's largest step; against a run at 5 ps it moves a static error by about 0.1 ps
-MAX_STEP = 40e-12
+
+# Dynamic gmin stepping fails on some seeds at one factor and converges at another; each is
+# tried in turn, so the circuit is never changed to find its operating point
+GMIN_FACTORS = (3, 10, 100)
+
+# Gear's largest step; against a run at 5 ps it moves a static error by under 0.02 ps
+MAX_STEP = 250e-12
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
 EN_RISE = 2e-9
-SETTLE_STOP = 300e-9
+SETTLE_STOP = 200e-9
 SETTLE_SHARE = 0.01
 
 
@@ -79,8 +87,8 @@ def circuit(code, trim):
     return f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
-VRSTN RSTNs 0 PWL(0 0 {START / 2:.3e} 0 {START / 2 + EDGE:.3e} {{vdd}})
-RRSTN RSTNs RSTN 50
+VRSTN RSTN_in 0 PWL(0 0 {START / 2:.3e} 0 {START / 2 + EDGE:.3e} {{vdd}})
+XRSTN VDD VSS RSTN_in RSTN logic_out
 {static_bits(["HI", "LO"], [1, 0])}
 Xbias VDD VSS VDD NB PB bias
 Xiref VDD VSS NB IU iref
@@ -107,15 +115,14 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     stop = START + len(offsets) * PERIOD
 
     # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path. At
-    # 1e10 it takes under 0.1 nA from the filter. Where the operating point fails at 1e10 (a few
-    # seeds at the slow cold crossing), the run is made again at 1e8, and the shunts on the pump
-    # output and on vforce's four filter-side nodes, which the ammeters see, are taken back out.
+    # 1e10 it takes under 0.1 nA from the filter, and the shunts on the pump output and on
+    # vforce's four filter-side nodes, which the ammeters see, are taken back out.
     # Gear, because trap rings on the current through Vpump for the rest of the cycle after each
     # pulse. The default abstol, chgtol and reltol stop with "timestep too small" at some edges.
-    def body(shunt):
+    def body(factor):
         return circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd*{level}}} v(C1N)={{vdd*{level}}} v(VCTRL)={{vdd*{level}}}
-.option method=gear rshunt={shunt:g} abstol=1e-11 chgtol=1e-16 reltol=5e-4
+.option method=gear rshunt={RSHUNT:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol=5e-4
 .control
 tran 0.5p {stop:.6e} 0 {MAX_STEP:g}
 wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC) i(Vleak1) i(Vleak2) i(Vleak3) v(INF) v(C1NF) v(VCTRLF) v(VTUNE)
@@ -124,20 +131,19 @@ echo bench_run_complete
 """
 
     where = spicerun.folder()
-    shunt = RSHUNT
-    try:
-        spicerun.run(spicerun.deck(name, body(shunt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
-    except spicerun.SimulationFailed:
-        if "operating point could not be simulated" not in (where / f"{name}.log").read_text():
-            raise
-        shunt = RSHUNT_FALLBACK
-        print(f"{name}: no operating point, run again with rshunt {shunt:g}", file=sys.stderr, flush=True)
-        spicerun.run(spicerun.deck(name, body(shunt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+    for factor in GMIN_FACTORS:
+        try:
+            spicerun.run(spicerun.deck(name, body(factor), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+            break
+        except spicerun.SimulationFailed:
+            if factor == GMIN_FACTORS[-1] or "operating point could not be simulated" not in (where / f"{name}.log").read_text():
+                raise
+            print(f"{name}: no operating point at gmin factor {factor:g}, run again", file=sys.stderr, flush=True)
     data = np.loadtxt(where / f"{name}.dat", ndmin=2)
     if data.shape[1] != 20:
         raise MeasurementError(f"{name}.dat: {data.shape[1]} columns, expected 20")
     time, inwin = data[:, 0], data[:, 3]
-    shunted = (data[:, 5] + data[:, 13] + data[:, 15] + data[:, 17] + data[:, 19]) / shunt
+    shunted = (data[:, 5] + data[:, 13] + data[:, 15] + data[:, 17] + data[:, 19]) / RSHUNT
     current = data[:, 1] - data[:, 7] - data[:, 9] - data[:, 11] + shunted
     flags = [np.interp(START + cycle * PERIOD + 1.5e-9, time, inwin) for cycle in range(len(offsets))]
     return cycle_charges(time, current, len(offsets)), flags
@@ -173,14 +179,23 @@ def bracket(offsets, flags, side, vdd):
     return inside, outside
 
 
-def refine(inside, outside, span):
-    """Offsets between a bracket's ends; a missing end is placed one coarse step beyond the other."""
+def next_offsets(inside, outside):
+    """Offsets (ps) for one side's next run, none once its bracket is WINDOW_RESOLUTION wide.
+
+    A missing end is sought WINDOW_SPAN at a time, and a wider bracket is cut into thirds.
+    """
+    if inside is None and outside is None:
+        raise MeasurementError("a window side with no offset tried")
     if inside is None:
-        inside = max(outside - span, 0.5)
+        if outside <= 0.5:
+            raise MeasurementError("INWIN stays low down to 0.5 ps: the window never opens")
+        return sorted({max(outside - WINDOW_SPAN * k, 0.5) for k in (1, 2)})
     if outside is None:
-        outside = inside + span
-    step = (outside - inside) / (FINE_STEPS + 1)
-    return inside, outside, [inside + step * (k + 1) for k in range(FINE_STEPS)]
+        return [inside + WINDOW_SPAN * k for k in (1, 2)]
+    if outside - inside <= WINDOW_RESOLUTION + 1e-9:
+        return []
+    step = (outside - inside) / 3
+    return [inside + step, inside + 2 * step]
 
 
 def root(points):
@@ -211,34 +226,29 @@ def static_error(netlist, tag, trim, code, level):
     return root(list(zip([-PROBE, PROBE], charges)))
 
 
-def measure(netlist, tag, trim, code, vdd):
-    """Static phase error and both window edges (ps) of one circuit at VMID, in two runs."""
-    span = COARSE[1] - COARSE[0]
-    coarse = [side * offset for offset in COARSE for side in (1, -1)]
-    offsets = [0.0] * WARM + [-PROBE, PROBE] + coarse
-    charges, flags = transient(netlist, f"{tag}_a", offsets, trim, code)
-    points = list(zip(offsets[WARM:WARM + 2], charges[WARM:WARM + 2]))
-    guess = root(points)
+def window(netlist, tag, trim, code, vdd, centre):
+    """Static phase error at VMID and both window edges (ps) of one circuit.
 
-    fine, limits = [], {}
-    for side in (1, -1):
-        inside, outside, steps = refine(*bracket(coarse, flags[WARM + 2:], side, vdd), span)
-        limits[side] = (inside, outside)
-        fine += [side * offset for offset in steps]
-    offsets = [0.0] * WARM + [guess] + fine
-    charges, flags = transient(netlist, f"{tag}_b", offsets, trim, code)
-    spe = root(points + [(guess, charges[WARM])])
+    The first run holds the two probe cycles and three offsets a side about centre {side: ps}.
+    Each later run narrows the sides whose bracket is still too wide.
+    """
+    tried = {1: [], -1: []}
+    plan = {side: [centre[side] + WINDOW_SPAN * k for k in (-1, 0, 1)] for side in (1, -1)}
+    spe = None
+    for run in range(WINDOW_RUNS):
+        offsets = [side * offset for side in (1, -1) for offset in plan[side]]
+        probes = [-PROBE, PROBE] if run == 0 else []
+        charges, flags = transient(netlist, f"{tag}_w{run}", probes + offsets, trim, code)
+        if probes:
+            spe = root(list(zip(probes, charges[:2])))
+        for offset, flag in zip(offsets, flags[len(probes):]):
+            tried[1 if offset > 0 else -1].append((abs(offset), flag))
 
-    edges = {}
-    for side in (1, -1):
-        inside, outside = limits[side]
-        found = bracket(fine, flags[WARM + 1:], side, vdd)
-        low = found[0] if found[0] is not None else inside
-        high = found[1] if found[1] is not None else outside
-        if low is None or high is None:
-            raise spicerun.SimulationFailed(f"{tag}: no window edge found on side {side}")
-        edges[side] = (low + high) / 2
-    return spe, edges
+        ends = {side: bracket(*zip(*tried[side]), 1, vdd) for side in (1, -1)}
+        plan = {side: next_offsets(*ends[side]) for side in (1, -1)}
+        if not plan[1] and not plan[-1]:
+            return spe, {side: sum(ends[side]) / 2 for side in (1, -1)}
+    raise MeasurementError(f"{tag}: window edges still open after {WINDOW_RUNS} runs")
 
 
 def currents(netlist, tag, codes, vdd):
@@ -353,35 +363,49 @@ echo bench_run_complete
     return (max(times) - EN_RISE - EDGE / 2) * 1e9, up[-1]
 
 
-def trim_code(netlist, code, vdd):
-    """The largest code whose seed-free window, both sides averaged, stays under the middle of its limits, bit by bit.
+def seed_free_edges(netlist, word, code, vdd):
+    """Seed-free window edges {side: ps} at one trim word, read on TRIM_GRID, or None where it never opens.
 
-    A code whose delayed edge misses the other pulse altogether never sets INWIN; it counts as
-    too wide.
+    An edge beyond the grid is taken half a step outside it.
+    """
+    grid = [side * offset for offset in TRIM_GRID for side in (1, -1)]
+    _, flags = transient(netlist, f"trim{word}", [0.0] + grid, word, code)
+    if flags[0] <= vdd / 2:
+        return None
+    edges = {}
+    for side in (1, -1):
+        inside, outside = bracket(grid, flags[1:], side, vdd)
+        if inside is None:
+            edges[side] = TRIM_GRID[0] - 0.5
+        elif outside is None:
+            edges[side] = TRIM_GRID[-1] + 0.5
+        else:
+            edges[side] = (inside + outside) / 2
+    return edges
+
+
+def trim_code(netlist, code, vdd):
+    """The largest word whose seed-free window, both sides averaged, stays under the middle of its limits.
+
+    Found bit by bit; returns the word and its seed-free edges. A word whose delayed edge misses
+    the other pulse altogether never sets INWIN, and counts as too wide.
     """
     target = (WINDOW_LOW + WINDOW_HIGH) / 2
+    found = {}
 
-    def width(word):
-        grid = [side * offset for offset in CALIBRATION for side in (1, -1)]
-        _, flags = transient(netlist, f"trim{word}", [0.0] * WARM + grid, word, code)
-        if flags[WARM - 1] <= vdd / 2:
-            return math.inf
-        edges = []
-        for side in (1, -1):
-            inside, outside = bracket(grid, flags[WARM:], side, vdd)
-            if inside is None:
-                edges.append(CALIBRATION[0] - 0.5)
-            elif outside is None:
-                edges.append(CALIBRATION[-1] + 0.5)
-            else:
-                edges.append((inside + outside) / 2)
-        return sum(edges) / 2
+    def edges(word):
+        if word not in found:
+            found[word] = seed_free_edges(netlist, word, code, vdd)
+        return found[word]
 
     word = 0
     for bit in reversed(range(TRIM_BITS)):
-        if width(word | 1 << bit) <= target:
+        trial = edges(word | 1 << bit)
+        if trial is not None and sum(trial.values()) / 2 <= target:
             word |= 1 << bit
-    return word
+    if edges(word) is None:
+        raise MeasurementError(f"the seed-free window never opens at trim word {word}")
+    return word, edges(word)
 
 
 def cpu_seconds():
@@ -397,7 +421,8 @@ def main():
     where = spicerun.folder()
     text = Path(spicerun.setting("NETLIST")).read_text()
     loop_code = pump_trim.loop_code(corner["process"])
-    codes = sorted({*pump_trim.code_range(corner["process"]), loop_code})
+    ends = pump_trim.code_range(corner["process"])
+    codes = sorted({*ends, loop_code})
     middle = LEVELS.index(0.5)
 
     settle_ns, icp_settled = startup(loop_code, vdd)
@@ -408,8 +433,12 @@ def main():
     if abs(up[middle] - icp_settled) > SETTLE_SHARE * up[middle]:
         raise spicerun.SimulationFailed(f"start-up settled at {icp_settled:.4g} A, the operating point gives {up[middle]:.4g} A")
     spicerun.report("iref_headroom_mv", (vdd - nominal["gate"][middle]) * 1e3)
-    word = trim_code(spicerun.setting("NETLIST"), loop_code, vdd)
-    print(f"start-up, DC and window trim: {cpu_seconds() - began[0]:.0f} CPU-s", file=sys.stderr, flush=True)
+
+    # The window does not depend on the code, so it runs at the lowest, where its probe
+    # cycles give that code's static error at VMID
+    word, centre = trim_code(spicerun.setting("NETLIST"), ends[0], vdd)
+    print(f"start-up, DC and window trim: {cpu_seconds() - began[0]:.0f} CPU-s; seed-free window "
+          f"{centre[-1]:.2f} / {centre[1]:.2f} ps at word {word}", file=sys.stderr, flush=True)
 
     errors, windows, mismatches, deviations = [], [], [], []
     window_cpu = 0.0
@@ -417,23 +446,27 @@ def main():
         path = where / f"cells_seed{seed}.spice"
         path.write_text(spicerun.mismatched(text, seed))
         drawn = currents(str(path), f"seed{seed}_dc", codes, vdd)
-        spent = cpu_seconds()
-        spe, edges = measure(str(path), f"seed{seed}", word, loop_code, vdd)
-        window_cpu += cpu_seconds() - spent
-        windows += [edges[1], edges[-1]]
-        found = {(loop_code, 0.5): spe}
         for code in codes:
             up, down = drawn[code]
             mismatches.append(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
             icp = (up[middle] + down[middle]) / 2
             icp_nominal = sum(nominal[code][k][middle] for k in (0, 1)) / 2
             deviations.append((icp / icp_nominal - 1) * 100)
+
+        spent = cpu_seconds()
+        spe, edges = window(str(path), f"seed{seed}", word, ends[0], vdd, centre)
+        window_cpu += cpu_seconds() - spent
+        windows += [edges[1], edges[-1]]
+
+        found = {(ends[0], 0.5): spe}
+        for code in ends:
             for index, level in enumerate(LEVELS):
                 if (code, level) not in found:
                     found[code, level] = static_error(str(path), f"seed{seed}_code{code}_v{index}", word, code, level)
         worst_at = max(found, key=lambda key: abs(found[key]))
         print(f"seed {seed}: worst spe {found[worst_at]:.2f} ps at code {worst_at[0]}, VCTRL {worst_at[1]:g} VDD; "
-              f"window {edges[-1]:.2f} / {edges[1]:.2f} ps; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %",
+              f"window {edges[-1]:.2f} / {edges[1]:.2f} ps; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %; "
+              + ", ".join(f"{code}/{level:g}: {value:.2f}" for (code, level), value in sorted(found.items())),
               file=sys.stderr, flush=True)
         errors += list(found.values())
 

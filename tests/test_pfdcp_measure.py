@@ -90,3 +90,75 @@ def test_codes_under_test_lie_inside_the_trim_range():
         assert trim.CODE_MIN + 2 <= low <= trim.loop_code(process) <= high <= trim.CODE_MAX - 2
     # a faster ring needs a smaller code
     assert trim.loop_code("ff") < trim.loop_code("tt") < trim.loop_code("ss")
+
+
+def test_next_offsets_narrows_a_bracket_into_thirds():
+    assert pfdcp.next_offsets(16.5, 18.0) == pytest.approx([17.0, 17.5])
+    assert pfdcp.next_offsets(17.0, 17.5) == []
+
+
+def test_next_offsets_steps_outward_toward_a_missing_end():
+    assert pfdcp.next_offsets(None, 16.0) == pytest.approx([13.0, 14.5])
+    assert pfdcp.next_offsets(19.0, None) == pytest.approx([20.5, 22.0])
+    assert pfdcp.next_offsets(None, 1.5) == pytest.approx([0.5])
+
+
+def test_next_offsets_fails_without_a_bracket_or_an_open_window():
+    with pytest.raises(MeasurementError):
+        pfdcp.next_offsets(None, None)
+    with pytest.raises(MeasurementError):
+        pfdcp.next_offsets(None, 0.5)
+
+
+def fake_pump(monkeypatch, late, early, error=-2.0, slope=20e-18):
+    """transient() of a circuit whose window reaches late ps with FB late and early ps with FB early,
+    and whose charge crosses zero at error ps. Returns the list of runs made."""
+    runs = []
+
+    def transient(netlist, name, offsets, trim, code, level=0.5):
+        runs.append(list(offsets))
+        flags = [0.7 if -early < offset < late else 0.0 for offset in offsets]
+        return [slope * (offset - error) for offset in offsets], flags
+
+    monkeypatch.setattr(pfdcp, "transient", transient)
+    return runs
+
+
+@pytest.mark.parametrize("late, early", [(18.3, 16.9), (16.9, 18.3), (21.2, 14.1)])
+def test_window_finds_both_edges_within_the_resolution(monkeypatch, late, early):
+    runs = fake_pump(monkeypatch, late, early)
+    spe, edges = pfdcp.window("cells", "seed", 32, 17, 0.7, {1: 18.0, -1: 18.0})
+    assert spe == pytest.approx(-2.0)
+    assert edges[1] == pytest.approx(late, abs=pfdcp.WINDOW_RESOLUTION / 2)
+    assert edges[-1] == pytest.approx(early, abs=pfdcp.WINDOW_RESOLUTION / 2)
+    assert runs[0][:2] == [-pfdcp.PROBE, pfdcp.PROBE]
+    assert len(runs) <= pfdcp.WINDOW_RUNS
+
+
+def test_window_fails_when_inwin_never_rises(monkeypatch):
+    fake_pump(monkeypatch, 0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        pfdcp.window("cells", "seed", 32, 17, 0.7, {1: 18.0, -1: 18.0})
+
+
+def test_trim_code_takes_the_largest_word_under_the_target(monkeypatch):
+    # window 15 ps at word 0, widening 0.1 ps a word: 18.5 ps is reached at word 35
+    def transient(netlist, name, offsets, word, code, level=0.5):
+        width = 15.0 + 0.1 * word
+        return [0.0] * len(offsets), [0.7 if abs(offset) < width else 0.0 for offset in offsets]
+
+    monkeypatch.setattr(pfdcp, "transient", transient)
+    word, edges = pfdcp.trim_code("cells", 17, 0.7)
+    assert word == 35
+    assert edges[1] == edges[-1] == pytest.approx(18.0)
+
+
+def test_trim_code_counts_a_window_that_never_opens_as_too_wide(monkeypatch):
+    # from word 8 on the delayed edge misses the other pulse and INWIN stays low
+    def transient(netlist, name, offsets, word, code, level=0.5):
+        return [0.0] * len(offsets), [0.7 if word < 8 and abs(offset) < 16.0 else 0.0 for offset in offsets]
+
+    monkeypatch.setattr(pfdcp, "transient", transient)
+    word, edges = pfdcp.trim_code("cells", 17, 0.7)
+    assert word == 7
+    assert edges[1] == pytest.approx(pfdcp.TRIM_GRID[0] - 0.5)
