@@ -28,9 +28,9 @@ LEVELS = (0.25, 0.5, 0.75)
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
 
-# window search (ps): the trim reads both edges on a 1 ps grid about the middle of the limits;
+# window search (ps): the trim reads both edges in 1 ps bins about the middle of the limits;
 # each seed starts from the seed-free edges and is cut into thirds down to the resolution
-TRIM_GRID = [17.5, 18.5, 19.5]
+TRIM_GRID = [18.0, 19.0]
 WINDOW_SPAN = 1.5
 WINDOW_RESOLUTION = 0.5
 WINDOW_RUNS = 5
@@ -43,7 +43,7 @@ DC_SHUNTS = (1e9, 1e8, 1e7)
 # tried in turn, so the circuit is never changed to find its operating point
 GMIN_FACTORS = (3, 10, 100)
 
-# Gear's largest step; against a run at 5 ps it moves a static error by under 0.02 ps
+# Gear's largest step
 MAX_STEP = 250e-12
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
@@ -114,6 +114,8 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     """
     stop = START + len(offsets) * PERIOD
 
+    # Against a run at reltol 5e-4 and a 5 ps largest step, reltol 1e-3 and MAX_STEP move a
+    # static error by under 0.2 ps (ff, seeds 1 and 2, code 17, 0.25 VDD).
     # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path. At
     # 1e10 it takes under 0.1 nA from the filter, and the shunts on the pump output and on
     # vforce's four filter-side nodes, which the ammeters see, are taken back out.
@@ -122,7 +124,7 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     def body(factor):
         return circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd*{level}}} v(C1N)={{vdd*{level}}} v(VCTRL)={{vdd*{level}}}
-.option method=gear rshunt={RSHUNT:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol=5e-4
+.option method=gear rshunt={RSHUNT:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol=1e-3
 .control
 tran 0.5p {stop:.6e} 0 {MAX_STEP:g}
 wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC) i(Vleak1) i(Vleak2) i(Vleak3) v(INF) v(C1NF) v(VCTRLF) v(VTUNE)
@@ -226,28 +228,30 @@ def static_error(netlist, tag, trim, code, level):
     return root(list(zip([-PROBE, PROBE], charges)))
 
 
-def window(netlist, tag, trim, code, vdd, centre):
-    """Static phase error at VMID and both window edges (ps) of one circuit.
+def window(netlist, tag, trim, codes, vdd, centre):
+    """Static phase error at VMID of each of codes, and both window edges (ps) of one circuit.
 
-    The first run holds the two probe cycles and three offsets a side about centre {side: ps}.
-    Each later run narrows the sides whose bracket is still too wide.
+    The first run holds the probe cycles of the first code and three offsets a side about
+    centre {side: ps}. Each later run narrows the sides whose bracket is still too wide, the
+    second at the second code with its probe cycles: the window does not depend on the code.
     """
     tried = {1: [], -1: []}
     plan = {side: [centre[side] + WINDOW_SPAN * k for k in (-1, 0, 1)] for side in (1, -1)}
-    spe = None
+    errors = {}
     for run in range(WINDOW_RUNS):
         offsets = [side * offset for side in (1, -1) for offset in plan[side]]
-        probes = [-PROBE, PROBE] if run == 0 else []
+        code = codes[run] if run < len(codes) else codes[0]
+        probes = [-PROBE, PROBE] if code not in errors else []
         charges, flags = transient(netlist, f"{tag}_w{run}", probes + offsets, trim, code)
         if probes:
-            spe = root(list(zip(probes, charges[:2])))
+            errors[code] = root(list(zip(probes, charges[:2])))
         for offset, flag in zip(offsets, flags[len(probes):]):
             tried[1 if offset > 0 else -1].append((abs(offset), flag))
 
         ends = {side: bracket(*zip(*tried[side]), 1, vdd) for side in (1, -1)}
         plan = {side: next_offsets(*ends[side]) for side in (1, -1)}
         if not plan[1] and not plan[-1]:
-            return spe, {side: sum(ends[side]) / 2 for side in (1, -1)}
+            return errors, {side: sum(ends[side]) / 2 for side in (1, -1)}
     raise MeasurementError(f"{tag}: window edges still open after {WINDOW_RUNS} runs")
 
 
@@ -454,11 +458,11 @@ def main():
             deviations.append((icp / icp_nominal - 1) * 100)
 
         spent = cpu_seconds()
-        spe, edges = window(str(path), f"seed{seed}", word, ends[0], vdd, centre)
+        at_middle, edges = window(str(path), f"seed{seed}", word, ends, vdd, centre)
         window_cpu += cpu_seconds() - spent
         windows += [edges[1], edges[-1]]
 
-        found = {(ends[0], 0.5): spe}
+        found = {(code, 0.5): value for code, value in at_middle.items()}
         for code in ends:
             for index, level in enumerate(LEVELS):
                 if (code, level) not in found:

@@ -118,7 +118,7 @@ def fake_pump(monkeypatch, late, early, error=-2.0, slope=20e-18):
     def transient(netlist, name, offsets, trim, code, level=0.5):
         runs.append(list(offsets))
         flags = [0.7 if -early < offset < late else 0.0 for offset in offsets]
-        return [slope * (offset - error) for offset in offsets], flags
+        return [slope * (offset - error - (code - 17) * 0.1) for offset in offsets], flags
 
     monkeypatch.setattr(pfdcp, "transient", transient)
     return runs
@@ -127,30 +127,32 @@ def fake_pump(monkeypatch, late, early, error=-2.0, slope=20e-18):
 @pytest.mark.parametrize("late, early", [(18.3, 16.9), (16.9, 18.3), (21.2, 14.1)])
 def test_window_finds_both_edges_within_the_resolution(monkeypatch, late, early):
     runs = fake_pump(monkeypatch, late, early)
-    spe, edges = pfdcp.window("cells", "seed", 32, 17, 0.7, {1: 18.0, -1: 18.0})
-    assert spe == pytest.approx(-2.0)
+    errors, edges = pfdcp.window("cells", "seed", 32, (17, 25), 0.7, {1: 18.0, -1: 18.0})
+    assert errors == pytest.approx({17: -2.0, 25: -1.2})
     assert edges[1] == pytest.approx(late, abs=pfdcp.WINDOW_RESOLUTION / 2)
     assert edges[-1] == pytest.approx(early, abs=pfdcp.WINDOW_RESOLUTION / 2)
-    assert runs[0][:2] == [-pfdcp.PROBE, pfdcp.PROBE]
+    assert runs[0][:2] == runs[1][:2] == [-pfdcp.PROBE, pfdcp.PROBE]
+    assert all(abs(offset) > pfdcp.PROBE for run in runs[2:] for offset in run)
     assert len(runs) <= pfdcp.WINDOW_RUNS
 
 
 def test_window_fails_when_inwin_never_rises(monkeypatch):
     fake_pump(monkeypatch, 0.0, 0.0)
     with pytest.raises(MeasurementError):
-        pfdcp.window("cells", "seed", 32, 17, 0.7, {1: 18.0, -1: 18.0})
+        pfdcp.window("cells", "seed", 32, (17, 25), 0.7, {1: 18.0, -1: 18.0})
 
 
 def test_trim_code_takes_the_largest_word_under_the_target(monkeypatch):
-    # window 15 ps at word 0, widening 0.1 ps a word: 18.5 ps is reached at word 35
+    # window 15.05 ps at word 0, widening 0.1 ps a word: read in 1 ps bins, the edges stay in
+    # the 18 to 19 ps bin up to word 39
     def transient(netlist, name, offsets, word, code, level=0.5):
-        width = 15.0 + 0.1 * word
+        width = 15.05 + 0.1 * word
         return [0.0] * len(offsets), [0.7 if abs(offset) < width else 0.0 for offset in offsets]
 
     monkeypatch.setattr(pfdcp, "transient", transient)
     word, edges = pfdcp.trim_code("cells", 17, 0.7)
-    assert word == 35
-    assert edges[1] == edges[-1] == pytest.approx(18.0)
+    assert word == 39
+    assert edges[1] == edges[-1] == pytest.approx(18.5)
 
 
 def test_trim_code_counts_a_window_that_never_opens_as_too_wide(monkeypatch):
