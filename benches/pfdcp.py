@@ -39,12 +39,12 @@ PROBE = 3.0
 RSHUNT = 1e10
 DC_SHUNTS = (1e9, 1e8, 1e7)
 
-# Dynamic gmin stepping fails on some seeds at one factor and converges at another; each is
-# tried in turn, so the circuit is never changed to find its operating point
-GMIN_FACTORS = (3, 10, 100)
-
-# Gear's largest step
-MAX_STEP = 250e-12
+# Numerical settings of a transient, tried in turn (gmin factor, reltol, largest step): dynamic
+# gmin stepping fails on some seeds at one factor and converges at another, and a run that
+# stops on "timestep too small" is made again with the tighter settings the bench used before.
+# The circuit is never changed to find an operating point.
+ATTEMPTS = ((3, 1e-3, 250e-12), (10, 1e-3, 250e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12))
+RETRIED = re.compile(r"operating point could not be simulated|timestep too small", re.I)
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
 EN_RISE = 2e-9
@@ -114,33 +114,34 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     """
     stop = START + len(offsets) * PERIOD
 
-    # Against a run at reltol 5e-4 and a 5 ps largest step, reltol 1e-3 and MAX_STEP move a
+    # Against a run at reltol 5e-4 and a 5 ps largest step, the first attempt's settings move a
     # static error by under 0.2 ps (ff, seeds 1 and 2, code 17, 0.25 VDD).
     # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path. At
     # 1e10 it takes under 0.1 nA from the filter, and the shunts on the pump output and on
     # vforce's four filter-side nodes, which the ammeters see, are taken back out.
     # Gear, because trap rings on the current through Vpump for the rest of the cycle after each
     # pulse. The default abstol, chgtol and reltol stop with "timestep too small" at some edges.
-    def body(factor):
+    def body(factor, reltol, step):
         return circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd*{level}}} v(C1N)={{vdd*{level}}} v(VCTRL)={{vdd*{level}}}
-.option method=gear rshunt={RSHUNT:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol=1e-3
+.option method=gear rshunt={RSHUNT:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol={reltol:g}
 .control
-tran 0.5p {stop:.6e} 0 {MAX_STEP:g}
+tran 0.5p {stop:.6e} 0 {step:g}
 wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC) i(Vleak1) i(Vleak2) i(Vleak3) v(INF) v(C1NF) v(VCTRLF) v(VTUNE)
 echo bench_run_complete
 .endc
 """
 
     where = spicerun.folder()
-    for factor in GMIN_FACTORS:
+    for attempt in ATTEMPTS:
         try:
-            spicerun.run(spicerun.deck(name, body(factor), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+            spicerun.run(spicerun.deck(name, body(*attempt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
             break
-        except spicerun.SimulationFailed:
-            if factor == GMIN_FACTORS[-1] or "operating point could not be simulated" not in (where / f"{name}.log").read_text():
+        except spicerun.SimulationFailed as error:
+            if attempt == ATTEMPTS[-1] or not RETRIED.search((where / f"{name}.log").read_text()):
                 raise
-            print(f"{name}: no operating point at gmin factor {factor:g}, run again", file=sys.stderr, flush=True)
+            print(f"{name}: {error}; run again with gmin factor, reltol and step {ATTEMPTS[ATTEMPTS.index(attempt) + 1]}",
+                  file=sys.stderr, flush=True)
     data = np.loadtxt(where / f"{name}.dat", ndmin=2)
     if data.shape[1] != 20:
         raise MeasurementError(f"{name}.dat: {data.shape[1]} columns, expected 20")
