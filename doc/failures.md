@@ -461,3 +461,23 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
 - The power bench at ff gives no output edge. Symptom: "power_forced_b0_lo_mid_hi: 0 output
   edges at lo, 5 needed" (single-bench power run at ff after the change above). Cause: not looked
   into.
+
+## Pump bench after the CI run
+
+- **Static phase error 16.5 ps at ff came from the bench's fallback shunt.** Symptom: pfdcp at ff
+  gave 16.5 ps (CI run), against 6.1 ps at tt. Cause: where the transient's operating point
+  failed at rshunt 1e10, the bench ran the deck again with 1e8 ohm on every node, which moves
+  the pump's charge per cycle by tens of attocoulombs. Seed 2, code 17, 0.75 VDD read 22.0 ps
+  that way and -0.33 ps with 1e10 (pfdcp runs by hand at ff, 250 ps largest step). The RSTN
+  edge through 50 ohm also stopped some runs on "timestep too small". Fix: RSTN through the
+  logic's output stage, and a failed operating point is run again at other gmin stepping
+  factors, never with a changed circuit. Run: `signoff sim signoff/pll.toml pfdcp --corner ff`.
+- **pfdcp took 30 to 38 CPU-minutes a corner.** Cause: the window trim ran six transients of 21
+  cycles, each seed's window 23 cycles, and the static error three codes at 40 ps largest
+  step. A cycle costs about 200 steps at 13 ms, most of them in the 60 ps after the REF edge
+  where the PFD resets and the switches move, and an operating point costs about 1200 Newton
+  iterations, since direct Newton diverges from zero and dynamic gmin stepping is needed. Fix:
+  a 250 ps largest step and reltol 1e-3 (under 0.2 ps on a static error against a 5 ps step),
+  trim bins of 1 ps about 18.5 ps (five cycles a word), a seed window that starts from the
+  seed-free edges and reuses its runs for the static error at VMID, and the static error at
+  the two ends of the code range the trim uses. Run: `signoff sim signoff/pll.toml pfdcp`, tt.
