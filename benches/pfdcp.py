@@ -29,15 +29,18 @@ WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
 
 # window search (ps): the trim reads both edges in 1 ps bins about the middle of the limits;
-# each seed starts from the seed-free edges and is cut into thirds down to the resolution
+# each seed starts from the seed-free edges and is halved down to the resolution
 TRIM_GRID = [18.0, 19.0]
 WINDOW_SPAN = 1.5
-WINDOW_RESOLUTION = 0.5
+WINDOW_RESOLUTION = 0.75
 WINDOW_RUNS = 5
 
 PROBE = 3.0
 RSHUNT = 1e10
 DC_SHUNTS = (1e9, 1e8, 1e7)
+
+# Direct Newton diverges from zero on these decks, so the DC deck goes straight to gmin stepping
+DC_GMIN_FACTORS = (3, 10)
 
 # Numerical settings of a transient, tried in turn (gmin factor, reltol, largest step): dynamic
 # gmin stepping fails on some seeds at one factor and converges at another, and a run that
@@ -185,20 +188,19 @@ def bracket(offsets, flags, side, vdd):
 def next_offsets(inside, outside):
     """Offsets (ps) for one side's next run, none once its bracket is WINDOW_RESOLUTION wide.
 
-    A missing end is sought WINDOW_SPAN at a time, and a wider bracket is cut into thirds.
+    A missing end is sought WINDOW_SPAN further out, and a wider bracket is halved.
     """
     if inside is None and outside is None:
         raise MeasurementError("a window side with no offset tried")
     if inside is None:
         if outside <= 0.5:
             raise MeasurementError("INWIN stays low down to 0.5 ps: the window never opens")
-        return sorted({max(outside - WINDOW_SPAN * k, 0.5) for k in (1, 2)})
+        return [max(outside - WINDOW_SPAN, 0.5)]
     if outside is None:
-        return [inside + WINDOW_SPAN * k for k in (1, 2)]
+        return [inside + WINDOW_SPAN]
     if outside - inside <= WINDOW_RESOLUTION + 1e-9:
         return []
-    step = (outside - inside) / 3
-    return [inside + step, inside + 2 * step]
+    return [(inside + outside) / 2]
 
 
 def root(points):
@@ -268,14 +270,15 @@ def currents(netlist, tag, codes, vdd):
     held output draws is added back.
     """
     for shunt in DC_SHUNTS:
-        try:
-            return dc_currents(netlist, tag, codes, vdd, shunt)
-        except spicerun.SimulationFailed as error:
-            print(f"{tag}: {error}; run again with other shunts", file=sys.stderr, flush=True)
+        for factor in DC_GMIN_FACTORS:
+            try:
+                return dc_currents(netlist, tag, codes, vdd, shunt, factor)
+            except spicerun.SimulationFailed as error:
+                print(f"{tag}: {error}; run again", file=sys.stderr, flush=True)
     raise spicerun.SimulationFailed(f"{tag}: no operating point at any of the shunts {DC_SHUNTS}")
 
 
-def dc_currents(netlist, tag, codes, vdd, shunt):
+def dc_currents(netlist, tag, codes, vdd, shunt, factor):
     body = f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
@@ -286,7 +289,7 @@ Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
 Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
-.option rshunt={shunt:g}
+.option rshunt={shunt:g} noopiter gminfactor={factor:g}
 .control
 """
     sweep = f"dc Vpump {LEVELS[0] * vdd:.6g} {LEVELS[-1] * vdd + 1e-6:.6g} {(LEVELS[1] - LEVELS[0]) * vdd:.6g}"

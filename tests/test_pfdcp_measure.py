@@ -92,14 +92,14 @@ def test_codes_under_test_lie_inside_the_trim_range():
     assert trim.loop_code("ff") < trim.loop_code("tt") < trim.loop_code("ss")
 
 
-def test_next_offsets_narrows_a_bracket_into_thirds():
-    assert pfdcp.next_offsets(16.5, 18.0) == pytest.approx([17.0, 17.5])
-    assert pfdcp.next_offsets(17.0, 17.5) == []
+def test_next_offsets_halves_a_bracket():
+    assert pfdcp.next_offsets(16.5, 18.0) == pytest.approx([17.25])
+    assert pfdcp.next_offsets(17.25, 18.0) == []
 
 
 def test_next_offsets_steps_outward_toward_a_missing_end():
-    assert pfdcp.next_offsets(None, 16.0) == pytest.approx([13.0, 14.5])
-    assert pfdcp.next_offsets(19.0, None) == pytest.approx([20.5, 22.0])
+    assert pfdcp.next_offsets(None, 16.0) == pytest.approx([14.5])
+    assert pfdcp.next_offsets(19.0, None) == pytest.approx([20.5])
     assert pfdcp.next_offsets(None, 1.5) == pytest.approx([0.5])
 
 
