@@ -45,9 +45,11 @@ DC_GMIN_FACTORS = (3, 10)
 # Numerical settings of a transient, tried in turn (gmin factor, reltol, largest step): dynamic
 # gmin stepping fails on some seeds at one factor and converges at another, and a run that
 # stops on "timestep too small" is made again with the tighter settings the bench used before.
+# Where every stepping fails, ngspice falls back on a transient of its own to find the
+# operating point; that run is not trusted and is made again too.
 # The circuit is never changed to find an operating point.
 ATTEMPTS = ((3, 1e-3, 250e-12), (10, 1e-3, 250e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12))
-RETRIED = re.compile(r"operating point could not be simulated|timestep too small", re.I)
+RETRIED = re.compile(r"operating point could not be simulated|source stepping failed|timestep too small", re.I)
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
 EN_RISE = 2e-9
