@@ -94,6 +94,14 @@ after UP (UPD), and the down out switch closes on DN while its idle switch opens
 inverters that make UPD load UP as the down out switch loads DN. The switches are 8 fins, which
 read better than 16 or 32, and transmission gates read worse.
 
+A code bit that is off leaves its source node (CS0..CS5, and CR0..CR5 in the replica) between
+two off devices. Left alone, that node drifts on leakage for microseconds, which stops any bench
+that waits for every pump node to settle. A one-fin NMOS, on while the bit is off, ties it to
+the bank's drain (SU, or RU), so the off source carries no current and settles within 10 ns.
+The leakage of the off code switch flows into SU as it did before, through the tie instead of
+the source. In a run by hand at ff with CS2 and CR2 started 100 mV away, the tied nodes moved
+under 0.01 mV over the last 20 ns of 60 ns, and the untied ones 2.1 and 4.1 mV.
+
 The sources' drains carry a large capacitance, so any difference between DUMP and the filter
 moves charge at every switch edge. cpamp's loads are 96 fins so that their drain voltages stay
 close to DUMP's, and DUMP stays within 2.3 mV of the filter at tt from 0.25 to 0.75 VDD (seed-free,
@@ -110,32 +118,46 @@ are entered in `trim.py`.
 
 ## The pfdcp bench
 
-REF and FB come from 50 ohm sources with 20 ps edges at 250 MHz, and the static inputs come
-through the logic's output stage. The forcing network is attached and idle (CAL and PRE low),
-with 30 fF on VTUNE for the V-to-I's input, and zero-volt sources between it and the filter
-read its leakage. Each transient starts from its own operating point, so the pump's bias is
-settled, with the filter preset to the level under test. The charge per cycle is integrated
-from the current into the filter less what vforce takes from it. Gear integration is used,
-because trap rings on that current for the rest of the cycle. Its largest step is 40 ps, which
-moves a static error by about 0.1 ps against a run at 5 ps (seed-free, tt, by hand).
+REF and FB come from 50 ohm sources with 20 ps edges at 250 MHz, and RSTN and the static inputs
+come through the logic's output stage. The forcing network is attached and idle (CAL and PRE
+low), with 30 fF on VTUNE for the V-to-I's input, and zero-volt sources between it and the
+filter read its leakage. Each transient starts from its own operating point, so the pump's bias
+is settled, with the filter preset to the level under test. The charge per cycle is integrated
+from the current into the filter less what vforce takes from it.
 
 | step | what runs | figures |
 |---|---|---|
-| start-up | bias, iref, cp, cpamp from EN, UP alone and UP with DN | `startup_ns` |
+| start-up | bias, iref, cp, cpamp from EN, UP alone and UP with DN, 200 ns | `startup_ns` |
 | DC | the same blocks, each code, output held at 0.25, 0.5, 0.75 VDD | `icp_ua`, `icp_dev_pct`, `mismatch_pct`, `iref_headroom_mv` |
-| window trim | seed-free, the trim word bit by bit | `trim_code` |
-| window | each seed at the 4 GHz code and VMID, a coarse and a fine run | `tw_min_ps`, `tw_max_ps`, and the static error there |
-| static error | each seed, each other code and level, cycles at FB −3 and +3 ps | `spe_ps` |
+| window trim | seed-free, the trim word bit by bit, five cycles a word | `trim_code` |
+| window | each seed at VMID, two to four runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
+| static error | each seed, both ends of the code range at 0.25 and 0.75 VDD, two cycles | `spe_ps` |
 
-The static phase error at a point is the zero of the line through the two probe cycles' net
-charge. The first cycle after the operating point sits within 0.1 ps of a later one, so no
-warm-up cycle is run. `spe_ps` is the worst magnitude over the ten seeds, the three codes and
-the three levels.
+The static phase error at a point is the zero of the line through the charge of two probe
+cycles, with FB 3 ps early and 3 ps late. The first cycle after the operating point sits within
+0.1 ps of a later one, so no warm-up cycle is run. `spe_ps` is the worst magnitude over the ten
+seeds, the two ends of the code range the trim uses and the three levels. The charge-type terms
+grow as the code falls and the timing terms do not depend on it, so the two ends bound the codes
+between them.
 
-The window measurement is unchanged. It searches the trim word W5..W0 bit by bit on the
-seed-free circuit (the largest word whose window, averaged over both sides, stays under
-18.5 ps), then brackets both edges for each seed. The window is independent of the code, so
-it runs at the 4 GHz code, and its probe cycles give the static error at VMID there.
+The window does not depend on the code, since the pump loads UP and DN the same way at every
+code. The trim search reads the seed-free window at each trial word with FB at 0, ±18 and
+±19 ps, which places each edge in a 1 ps bin about the 18.5 ps target. It keeps the largest word
+whose two edges average no more than 18.5 ps. Each seed then starts from the seed-free edges:
+its first run places FB at the edge and 1.5 ps either side, and each later run halves a bracket
+or steps 1.5 ps further out, until both edges lie in brackets of 0.75 ps. The first run is at
+the low end of the code range and the second at the high end, and each carries that code's
+probe cycles, which give the static error at VMID.
+
+Gear integration is used, because trap rings on the pump current for the rest of the cycle.
+With the largest step at 250 ps and reltol at 1e-3, a static error moves by under 0.2 ps
+against a run at a 5 ps step and reltol 5e-4 (ff, seeds 1 and 2, code 17, 0.25 VDD, by hand).
+Direct Newton diverges from zero on these decks, and each operating point takes about 1200
+iterations of gmin stepping. Where the stepping fails on a seed, the run is made again at
+another stepping factor, and a run that stops on "timestep too small" is made again at reltol
+5e-4 and a 40 ps step. The circuit is never changed to find an operating point: an earlier
+fallback that put 1e8 ohm on every node moved the static error by up to 22 ps (see the failure
+notes). A cycle costs about 200 steps, most of them in the 60 ps after the REF edge.
 
 ## Results
 
