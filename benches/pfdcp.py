@@ -53,7 +53,9 @@ RETRIED = re.compile(r"operating point could not be simulated|source stepping fa
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
 EN_RISE = 2e-9
-SETTLE_STOP = 200e-9
+# the current must hold its band over the last fifth of the run, so 170 ns shows settling
+# times up to about 134 ns, past the 128 ns that the row allows
+SETTLE_STOP = 170e-9
 SETTLE_SHARE = 0.01
 
 
@@ -357,7 +359,7 @@ Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
 .option method=gear rshunt=1e10
 .control
-tran 10p {SETTLE_STOP:.4g} 0 100p
+tran 10p {SETTLE_STOP:.4g} 0 200p
 wrdata {name}.dat i(Vpump)
 echo bench_run_complete
 .endc
