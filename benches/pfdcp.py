@@ -36,6 +36,13 @@ WINDOW_RESOLUTION = 0.75
 WINDOW_RUNS = 8
 
 PROBE = 3.0
+
+# INWIN is read LATCHED after each REF edge. A run ends CUT after its last REF edge, when the
+# pump pulses are over and the rest of a cycle carries only leakage and the clocks' falling
+# edges, the same from one cycle to the next within 1 aC (tt, 40 runs).
+LATCHED = 1.5e-9
+CUT = 1.6e-9
+
 RSHUNT = 1e10
 DC_SHUNTS = (1e9, 1e8, 1e7)
 
@@ -117,9 +124,9 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     """One run with one REF-to-FB offset (ps) per cycle, the filter preset to level x VDD.
 
     Per cycle: the net charge (C) that the pump leaves on the filter, less what vforce takes
-    from it, and INWIN.
+    from it (none for a run of one cycle), and INWIN.
     """
-    stop = START + len(offsets) * PERIOD
+    stop = START + (len(offsets) - 1) * PERIOD + CUT
 
     # Against a run at reltol 5e-4 and a 5 ps largest step, the first attempt's settings move a
     # static error by under 0.2 ps (ff, seeds 1 and 2, code 17, 0.25 VDD).
@@ -155,25 +162,33 @@ echo bench_run_complete
     time, inwin = data[:, 0], data[:, 3]
     shunted = (data[:, 5] + data[:, 13] + data[:, 15] + data[:, 17] + data[:, 19]) / RSHUNT
     current = data[:, 1] - data[:, 7] - data[:, 9] - data[:, 11] + shunted
-    flags = [np.interp(START + cycle * PERIOD + 1.5e-9, time, inwin) for cycle in range(len(offsets))]
-    return cycle_charges(time, current, len(offsets)), flags
+    flags = [np.interp(START + cycle * PERIOD + LATCHED, time, inwin) for cycle in range(len(offsets))]
+    return (cycle_charges(time, current, len(offsets)) if len(offsets) > 1 else []), flags
 
 
 def cycle_charges(time, current, cycles):
-    """Charge (C) of each reference cycle, from 0.5 ns before its REF edge to 0.5 ns before the next."""
+    """Charge (C) of each reference cycle, from 0.5 ns before its REF edge to 0.5 ns before the next.
+
+    The waveform may end CUT after the last REF edge: the rest of the last cycle is taken from
+    the same stretch of the cycle before.
+    """
     time, current = np.asarray(time, float), np.asarray(current, float)
     if time.shape != current.shape or len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(current)):
         raise MeasurementError("the current is not a finite waveform on an increasing time axis")
-    if time[0] > START - 0.5e-9 or time[-1] < START + cycles * PERIOD - 0.5e-9:
+    if cycles < 2:
+        raise MeasurementError("the last cycle's tail needs a cycle before it")
+    if time[0] > START - 0.5e-9 or time[-1] < START + (cycles - 1) * PERIOD + CUT:
         raise MeasurementError(f"the waveform from {time[0]:.3g} to {time[-1]:.3g} s does not cover {cycles} cycles")
-    charges = []
-    for cycle in range(cycles):
-        edge = START + cycle * PERIOD
-        mask = (time >= edge - 0.5e-9) & (time <= edge + PERIOD - 0.5e-9)
+
+    def charge(begin, end):
+        mask = (time >= begin) & (time <= end)
         if np.count_nonzero(mask) < 2:
-            raise MeasurementError(f"cycle {cycle} holds fewer than two samples")
-        charges.append(float(np.trapezoid(current[mask], time[mask])))
-    return charges
+            raise MeasurementError(f"fewer than two samples from {begin:.4g} to {end:.4g} s")
+        return float(np.trapezoid(current[mask], time[mask]))
+
+    edges = [START + cycle * PERIOD for cycle in range(cycles)]
+    charges = [charge(edge - 0.5e-9, edge + PERIOD - 0.5e-9) for edge in edges[:-1]]
+    return charges + [charge(edges[-1] - 0.5e-9, edges[-1] + CUT) + charge(edges[-2] + CUT, edges[-2] + PERIOD - 0.5e-9)]
 
 
 def bracket(offsets, flags, side, vdd):

@@ -164,3 +164,16 @@ def test_trim_code_counts_a_window_that_never_opens_as_too_wide(monkeypatch):
     word, edges = pfdcp.trim_code("cells", 17, 0.7)
     assert word == 7
     assert edges[1] == pytest.approx(pfdcp.TRIM_GRID[0] - 0.5)
+
+
+def test_cycle_charges_takes_the_last_cycles_tail_from_the_cycle_before():
+    # 1 nA of leakage and one 1 fC pulse a cycle; the waveform stops CUT after the last edge
+    time = np.arange(0.0, pfdcp.START + 2 * pfdcp.PERIOD + pfdcp.CUT + 2e-12, 1e-12)
+    current = np.full_like(time, 1e-9)
+    for cycle in range(3):
+        start = pfdcp.START + cycle * pfdcp.PERIOD + 0.2e-9
+        current[(time >= start) & (time < start + 100e-12)] += 1e-15 / 100e-12
+    found = pfdcp.cycle_charges(time, current, 3)
+    assert found == pytest.approx([1e-15 + 1e-9 * pfdcp.PERIOD] * 3, rel=0.01)
+    with pytest.raises(MeasurementError):
+        pfdcp.cycle_charges(time, current, 1)
