@@ -147,15 +147,7 @@ echo bench_run_complete
 """
 
     where = spicerun.folder()
-    for attempt in ATTEMPTS:
-        try:
-            spicerun.run(spicerun.deck(name, body(*attempt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
-            break
-        except spicerun.SimulationFailed as error:
-            if attempt == ATTEMPTS[-1] or not RETRIED.search((where / f"{name}.log").read_text()):
-                raise
-            print(f"{name}: {error}; run again with gmin factor, reltol and step {ATTEMPTS[ATTEMPTS.index(attempt) + 1]}",
-                  file=sys.stderr, flush=True)
+    attempts(name, body, netlist, where)
     data = np.loadtxt(where / f"{name}.dat", ndmin=2)
     if data.shape[1] != 20:
         raise MeasurementError(f"{name}.dat: {data.shape[1]} columns, expected 20")
@@ -164,6 +156,18 @@ echo bench_run_complete
     current = data[:, 1] - data[:, 7] - data[:, 9] - data[:, 11] + shunted
     flags = [np.interp(START + cycle * PERIOD + LATCHED, time, inwin) for cycle in range(len(offsets))]
     return (cycle_charges(time, current, len(offsets)) if len(offsets) > 1 else []), flags
+
+
+def attempts(name, body, netlist, where):
+    """Run the deck body(gmin factor, reltol, step) gives, at each of ATTEMPTS in turn until one runs through."""
+    for attempt in ATTEMPTS:
+        try:
+            return spicerun.run(spicerun.deck(name, body(*attempt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+        except spicerun.SimulationFailed as error:
+            if attempt == ATTEMPTS[-1] or not RETRIED.search((where / f"{name}.log").read_text()):
+                raise
+            print(f"{name}: {error}; run again with gmin factor, reltol and step {ATTEMPTS[ATTEMPTS.index(attempt) + 1]}",
+                  file=sys.stderr, flush=True)
 
 
 def cycle_charges(time, current, cycles):
@@ -177,7 +181,7 @@ def cycle_charges(time, current, cycles):
         raise MeasurementError("the current is not a finite waveform on an increasing time axis")
     if cycles < 2:
         raise MeasurementError("the last cycle's tail needs a cycle before it")
-    if time[0] > START - 0.5e-9 or time[-1] < START + (cycles - 1) * PERIOD + CUT:
+    if time[0] > START - 0.5e-9 or time[-1] < START + (cycles - 1) * PERIOD + CUT - 1e-12:
         raise MeasurementError(f"the waveform from {time[0]:.3g} to {time[-1]:.3g} s does not cover {cycles} cycles")
 
     def charge(begin, end):
@@ -360,7 +364,8 @@ def startup(code, vdd):
     """
     results = []
     for name, down in (("startup_up", 0), ("startup_net", 1)):
-        body = f"""
+        def body(factor, reltol, step):
+            return f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
 VEN EN_in 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + EDGE:.4g} {{vdd}})
@@ -372,15 +377,15 @@ Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
 Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
-.option method=gear rshunt=1e10
+.option method=gear rshunt=1e10 gminfactor={factor:g} reltol={reltol:g}
 .control
-tran 10p {SETTLE_STOP:.4g} 0 200p
+tran 10p {SETTLE_STOP:.4g} 0 {max(step, 200e-12):g}
 wrdata {name}.dat i(Vpump)
 echo bench_run_complete
 .endc
 """
         where = spicerun.folder()
-        spicerun.run(spicerun.deck(name, body, includes=["benches/logic_out.spice"]), name, where)
+        attempts(name, body, None, where)
         data = np.loadtxt(where / f"{name}.dat", ndmin=2)
         results.append((data[:, 0], data[:, 1]))
     (time, up), (_, net) = results

@@ -66,6 +66,7 @@ low gm/I:
 | cp NPU0..5 | 8, 16, .. 256 fins, l = 1 um | up source, Icp = code × Iu |
 | cp NPR0..5 | 4, 8, .. 128 fins, l = 1 um | replica up source, Icp/2 |
 | cp NNS, NNR | 192 and 96 fins, l = 500 nm, 300 and 600 ohm | down source and its replica |
+| cp NAN1, NAN2 | 4 fins, l = 20 nm | replica amplifier's NMOS pair (see below) |
 | cpamp pairs, loads | 32 and 96 fins | DUMP against the filter |
 
 The up bank and its diode use the same fins per unit of current, and every code switch has a
@@ -106,6 +107,20 @@ The sources' drains carry a large capacitance, so any difference between DUMP an
 moves charge at every switch edge. cpamp's loads are 96 fins so that their drain voltages stay
 close to DUMP's, and DUMP stays within 2.3 mV of the filter at tt from 0.25 to 0.75 VDD (seed-free,
 both switches closed, from the bench's DC deck run by hand).
+
+### Replica amplifier at the top of the range
+
+The replica amplifier has an NMOS and a PMOS input pair in parallel, both driving NG. Near
+0.75 VDD at ss (0.665 V, 125 °C) the PMOS pair is off, and the NMOS pair's tail TN rides one
+gate-source drop under DUMP. NG cannot fall below TN, and with 16-fin inputs that floor sat
+above the NG that the replica down source needed: NG stopped at 283.5 mV with TN at 279 mV,
+the replica node R sat 50 mV under DUMP, and the down current ran high. Seed-free at code 34
+that alone was a static error of +8.2 ps. At 4 fins the pair needs more gate-source voltage,
+so TN sits lower, and the same point reads +4.5 ps. The pair's offset grows with the smaller
+devices, which costs up to 2 ps at 0.75 VDD at tt (seed 7, code 21), and the worst over seeds at
+ss falls by about 3 ps (seeds 1, 3, 5 and 7, pfdcp transients by hand). The down sources were
+not lengthened instead, because a longer NNS leaves less headroom at 0.25 VDD: with 1 um devices
+the seed-free error at code 54, 0.25 VDD, went from -5.2 to -13.0 ps at ss.
 
 ## Code range
 
@@ -157,7 +172,10 @@ iterations of gmin stepping. Where the stepping fails on a seed, the run is made
 another stepping factor, and a run that stops on "timestep too small" is made again at reltol
 5e-4 and a 40 ps step. The circuit is never changed to find an operating point: an earlier
 fallback that put 1e8 ohm on every node moved the static error by up to 22 ps (see the failure
-notes). A cycle costs about 200 steps, most of them in the 60 ps after the REF edge.
+notes). A cycle costs about 200 steps, most of them in the 60 ps after the REF edge, so each
+run ends 1.6 ns after its last REF edge, once INWIN has latched and the pump pulses are over.
+The rest of that cycle carries only leakage and the clocks' falling edges, and its charge is
+taken from the same stretch of the cycle before (the two agree within 1 aC over 40 runs at tt).
 
 ## Results
 
