@@ -31,8 +31,8 @@ TRIM_BITS = 6
 # window search (ps): the trim reads both edges in 1 ps bins about the middle of the limits;
 # each seed starts from the seed-free edges and is halved down to the resolution
 TRIM_GRID = [18.0, 19.0]
-WINDOW_SPAN = 1.5
-WINDOW_RESOLUTION = 0.75
+WINDOW_SPAN = 2.0
+WINDOW_RESOLUTION = 1.0
 WINDOW_RUNS = 8
 
 PROBE = 3.0
@@ -55,7 +55,7 @@ DC_GMIN_FACTORS = (3, 10)
 # Where every stepping fails, ngspice falls back on a transient of its own to find the
 # operating point; that run is not trusted and is made again too.
 # The circuit is never changed to find an operating point.
-ATTEMPTS = ((3, 1e-3, 250e-12), (10, 1e-3, 250e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12))
+ATTEMPTS = ((3, 1e-3, 400e-12), (10, 1e-3, 400e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12))
 RETRIED = re.compile(r"operating point could not be simulated|source stepping failed|timestep too small", re.I)
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
@@ -379,7 +379,7 @@ Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
 .option method=gear rshunt=1e10 gminfactor={factor:g} reltol={reltol:g}
 .control
-tran 10p {SETTLE_STOP:.4g} 0 {max(step, 200e-12):g}
+tran 10p {SETTLE_STOP:.4g} 0 {min(step, 100e-12):g}
 wrdata {name}.dat i(Vpump)
 echo bench_run_complete
 .endc

@@ -93,13 +93,13 @@ def test_codes_under_test_lie_inside_the_trim_range():
 
 
 def test_next_offsets_halves_a_bracket():
-    assert pfdcp.next_offsets(16.5, 18.0) == pytest.approx([17.25])
-    assert pfdcp.next_offsets(17.25, 18.0) == []
+    assert pfdcp.next_offsets(16.0, 18.0) == pytest.approx([17.0])
+    assert pfdcp.next_offsets(17.0, 18.0) == []
 
 
 def test_next_offsets_steps_outward_toward_a_missing_end():
-    assert pfdcp.next_offsets(None, 16.0) == pytest.approx([14.5])
-    assert pfdcp.next_offsets(19.0, None) == pytest.approx([20.5])
+    assert pfdcp.next_offsets(None, 16.0) == pytest.approx([16.0 - pfdcp.WINDOW_SPAN])
+    assert pfdcp.next_offsets(19.0, None) == pytest.approx([19.0 + pfdcp.WINDOW_SPAN])
     assert pfdcp.next_offsets(None, 1.5) == pytest.approx([0.5])
 
 
