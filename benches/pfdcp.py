@@ -29,10 +29,11 @@ WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
 
 # window search (ps): the trim reads both edges in 1 ps bins about the middle of the limits;
-# each seed starts from the seed-free edges and is halved down to the resolution
+# each seed starts from the seed-free edges and steps out until both edges are bracketed within
+# the resolution, which the CPU budget sets
 TRIM_GRID = [18.0, 19.0]
 WINDOW_SPAN = 2.0
-WINDOW_RESOLUTION = 1.0
+WINDOW_RESOLUTION = 2.0
 WINDOW_RUNS = 8
 
 PROBE = 3.0

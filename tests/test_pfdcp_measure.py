@@ -93,8 +93,8 @@ def test_codes_under_test_lie_inside_the_trim_range():
 
 
 def test_next_offsets_halves_a_bracket():
-    assert pfdcp.next_offsets(16.0, 18.0) == pytest.approx([17.0])
-    assert pfdcp.next_offsets(17.0, 18.0) == []
+    assert pfdcp.next_offsets(15.0, 18.0) == pytest.approx([16.5])
+    assert pfdcp.next_offsets(16.0, 18.0) == []
 
 
 def test_next_offsets_steps_outward_toward_a_missing_end():
