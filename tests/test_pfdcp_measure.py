@@ -128,10 +128,13 @@ def fake_pump(monkeypatch, late, early, error=-2.0, slope=20e-18):
 def test_window_finds_both_edges_within_the_resolution(monkeypatch, late, early):
     runs = fake_pump(monkeypatch, late, early)
     errors, edges = pfdcp.window("cells", "seed", 32, (17, 25), 0.7, {1: 18.0, -1: 18.0})
-    assert errors == pytest.approx({17: -2.0, 25: -1.2})
+    # the second code's probe cycles ride on a second run only where one is needed
+    assert errors[17] == pytest.approx(-2.0)
+    assert errors.get(25, -1.2) == pytest.approx(-1.2)
+    assert (25 in errors) == (len(runs) > 1)
     assert edges[1] == pytest.approx(late, abs=pfdcp.WINDOW_RESOLUTION / 2)
     assert edges[-1] == pytest.approx(early, abs=pfdcp.WINDOW_RESOLUTION / 2)
-    assert runs[0][:2] == runs[1][:2] == [-pfdcp.PROBE, pfdcp.PROBE]
+    assert all(run[:2] == [-pfdcp.PROBE, pfdcp.PROBE] for run in runs[:2])
     assert all(abs(offset) > pfdcp.PROBE for run in runs[2:] for offset in run)
     assert len(runs) <= pfdcp.WINDOW_RUNS
 
