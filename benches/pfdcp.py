@@ -261,6 +261,7 @@ def window(netlist, tag, trim, codes, vdd, centre):
     The first run holds the probe cycles of the first code and three offsets a side about
     centre {side: ps}. Each later run narrows the sides whose bracket is still too wide, the
     second at the second code with its probe cycles: the window does not depend on the code.
+    Returns the static errors of the codes that were run, and the edges.
     """
     tried = {1: [], -1: []}
     plan = {side: [centre[side] + WINDOW_SPAN * k for k in (-1, 0, 1)] for side in (1, -1)}

@@ -145,8 +145,8 @@ from the current into the filter less what vforce takes from it.
 | start-up | bias, iref, cp, cpamp from EN, UP alone and UP with DN, 170 ns | `startup_ns` |
 | DC | the same blocks, each code, output held at 0.25, 0.5, 0.75 VDD | `icp_ua`, `icp_dev_pct`, `mismatch_pct`, `iref_headroom_mv` |
 | window trim | seed-free, the trim word bit by bit, five cycles a word | `trim_code` |
-| window | each seed at VMID, two to four runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
-| static error | each seed, both ends of the code range at 0.25 and 0.75 VDD, two cycles | `spe_ps` |
+| window | each seed at VMID, one to four runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
+| static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps` |
 
 The static phase error at a point is the zero of the line through the charge of two probe
 cycles, with FB 3 ps early and 3 ps late. The first cycle after the operating point sits within
@@ -159,11 +159,11 @@ The window does not depend on the code, since the pump loads UP and DN the same 
 code. The trim search reads the seed-free window at each trial word with FB at 0, ±18 and
 ±19 ps, which places each edge in a 1 ps bin about the 18.5 ps target. It keeps the largest word
 whose two edges average no more than 18.5 ps. Each seed then starts from the seed-free edges:
-its first run places FB at the edge and 2 ps either side, and each later run halves a bracket
-or steps 2 ps further out, until both edges lie in brackets of 1 ps, so each edge is known to
-±0.5 ps. The first run is at
-the low end of the code range and the second at the high end, and each carries that code's
-probe cycles, which give the static error at VMID.
+its first run places FB at the edge and 2 ps either side, and each later run steps 2 ps
+further out on a side whose edge lies beyond, until both edges lie in brackets of 2 ps. Each
+edge is therefore known to ±1 ps, which is what the bench's CPU share allows. The first run is
+at the low end of the code range and a second, where one is needed, at the high end, and each
+carries that code's probe cycles, which give the static error at VMID.
 
 Gear integration is used, because trap rings on the pump current for the rest of the cycle.
 With the largest step at 400 ps and reltol at 1e-3, a static error moves by under 0.2 ps
