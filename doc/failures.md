@@ -477,7 +477,14 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   step. A cycle costs about 200 steps at 13 ms, most of them in the 60 ps after the REF edge
   where the PFD resets and the switches move, and an operating point costs about 1200 Newton
   iterations, since direct Newton diverges from zero and dynamic gmin stepping is needed. Fix:
-  a 250 ps largest step and reltol 1e-3 (under 0.2 ps on a static error against a 5 ps step),
-  trim bins of 1 ps about 18.5 ps (five cycles a word), a seed window that starts from the
-  seed-free edges and reuses its runs for the static error at VMID, and the static error at
-  the two ends of the code range the trim uses. Run: `signoff sim signoff/pll.toml pfdcp`, tt.
+  a 400 ps largest step and reltol 1e-3 (under 0.2 ps on a static error against a 5 ps step),
+  runs that end 1.6 ns after their last REF edge, trim bins of 1 ps about 18.5 ps (five cycles
+  a word), a seed window that starts from the seed-free edges in 2 ps brackets and reuses its
+  runs for the static error at VMID, and the static error at the two ends of the code range the
+  trim uses. Run: `signoff sim signoff/pll.toml pfdcp` at tt, ss and ff.
+- **Replica amplifier at its floor at ss, 0.75 VDD.** Symptom: seed-free static error of +8.2 ps
+  at code 34, and 13.9 ps worst over the seeds (pfdcp, ss). Cause: with the PMOS pair off near
+  the top of the range, NG cannot fall below the NMOS pair's tail, which rides one gate-source
+  drop under DUMP; NG stopped 4 mV above that tail and R sat 50 mV under DUMP, so the down
+  current ran high. Fix: 4-fin NMOS inputs, whose larger gate-source drop lowers the tail
+  (seed-free +4.5 ps). Runs: pfdcp transients by hand at ss, then `signoff sim` at tt, ss, ff.
