@@ -130,7 +130,7 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     stop = START + (len(offsets) - 1) * PERIOD + CUT
 
     # Against a run at reltol 5e-4 and a 5 ps largest step, the first attempt's settings move a
-    # static error by under 0.2 ps (ff, seeds 1 and 2, code 17, 0.25 VDD).
+    # static error by +0.03 to +0.34 ps (ff, seeds 1 and 2, code 17, 0.25 and 0.75 VDD).
     # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path. At
     # 1e10 it takes under 0.1 nA from the filter, and the shunts on the pump output and on
     # vforce's four filter-side nodes, which the ammeters see, are taken back out.

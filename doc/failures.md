@@ -477,7 +477,7 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   step. A cycle costs about 200 steps at 13 ms, most of them in the 60 ps after the REF edge
   where the PFD resets and the switches move, and an operating point costs about 1200 Newton
   iterations, since direct Newton diverges from zero and dynamic gmin stepping is needed. Fix:
-  a 400 ps largest step and reltol 1e-3 (under 0.2 ps on a static error against a 5 ps step),
+  a 400 ps largest step and reltol 1e-3 (up to +0.34 ps on a static error against a 5 ps step),
   runs that end 1.6 ns after their last REF edge, trim bins of 1 ps about 18.5 ps (five cycles
   a word), a seed window that starts from the seed-free edges in 2 ps brackets and reuses its
   runs for the static error at VMID, and the static error at the two ends of the code range the

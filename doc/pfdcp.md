@@ -125,10 +125,10 @@ the seed-free error at code 54, 0.25 VDD, went from -5.2 to -13.0 ps at ss.
 ## Code range
 
 IU and K in `benches/trim.py` follow iref: IU = 0.9 uA, and K = Icp/IU × dcount at the design
-point (48 uA at 2.5 GHz/V, N = 16). With the gains of the band near 4 GHz (4.4, 2.9 and 5.6 GHz/V
-at tt, ss and ff) the trim picks 30, 46 and 24. The pump bench takes the two ends of the range
-the trim uses at a corner as that code divided and multiplied by 1.25 (24..38 at tt, 37..58 at
-ss, 19..30 at ff). That spread is an assumption until the oscillator bench's own per-band codes
+point (48 uA at 2.5 GHz/V, N = 16). With the gains of the band near 4 GHz (5.18, 3.09 and
+6.78 GHz/V at tt, ss and ff) the trim picks 26, 43 and 20. The pump bench takes the two ends of
+the range the trim uses at a corner as that code divided and multiplied by 1.25 (21..32 at tt,
+34..54 at ss, 17..25 at ff). That spread is an assumption until the oscillator bench's own per-band codes
 are entered in `trim.py`.
 
 ## The pfdcp bench
@@ -166,8 +166,9 @@ at the low end of the code range and a second, where one is needed, at the high 
 carries that code's probe cycles, which give the static error at VMID.
 
 Gear integration is used, because trap rings on the pump current for the rest of the cycle.
-With the largest step at 400 ps and reltol at 1e-3, a static error moves by under 0.2 ps
-against a run at a 5 ps step and reltol 5e-4 (ff, seeds 1 and 2, code 17, 0.25 VDD, by hand).
+With the largest step at 400 ps and reltol at 1e-3, a static error moves by +0.03 to +0.34 ps
+against a run at a 5 ps step and reltol 5e-4 (ff, seeds 1 and 2, code 17, 0.25 and 0.75 VDD,
+by hand), and a window edge by about 0.25 ps (tt, seed 1, against a 40 ps step).
 Direct Newton diverges from zero on these decks, and each operating point takes about 1200
 iterations of gmin stepping. Where the stepping fails on a seed, the run is made again at
 another stepping factor, and a run that stops on "timestep too small" is made again at reltol
