@@ -467,8 +467,8 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
 - **Static phase error 16.5 ps at ff came from the bench's fallback shunt.** Symptom: pfdcp at ff
   gave 16.5 ps (CI run), against 6.1 ps at tt. Cause: where the transient's operating point
   failed at rshunt 1e10, the bench ran the deck again with 1e8 ohm on every node, which moves
-  the pump's charge per cycle by tens of attocoulombs. Seed 2, code 17, 0.75 VDD read 22.0 ps
-  that way and -0.33 ps with 1e10 (pfdcp runs by hand at ff, 250 ps largest step). The RSTN
+  the pump's charge per cycle by up to about 400 aC. Seed 2, code 17, 0.75 VDD read 22.0 ps
+  that way and -0.33 ps with 1e10 (pfdcp runs at ff, before the ties in cp). The RSTN
   edge through 50 ohm also stopped some runs on "timestep too small". Fix: RSTN through the
   logic's output stage, and a failed operating point is run again at other gmin stepping
   factors, never with a changed circuit. Run: `signoff sim signoff/pll.toml pfdcp --corner ff`.
