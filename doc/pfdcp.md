@@ -181,39 +181,56 @@ taken from the same stretch of the cycle before (the two agree within 1 aC over 
 
 ## Results
 
-Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic
-(the crossing with `--at temp=-40 --at vdd=0.665`), ten mismatch seeds of 12 mV/√fins. The tt
-and ss runs were made before the bench retried failed operating points (a later change that
-leaves a converging run's figures as they were, but for the DC deck's shunt, under 0.05% of Icp).
+Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic, ten
+mismatch seeds of 12 mV/√fins, with the pump as it now stands (off-bit ties, 4-fin replica
+amplifier inputs). The CPU time is user and system time of `/usr/bin/time` around the command,
+ngspice included, on a shared machine with about seven other simulations running.
 
-| figure | limit | tt | ss | ff | ss, −40 °C, 0.665 V |
-|---|---|---|---|---|---|
-| `spe_ps`, worst static phase error (ps) | ≤ 15 | 7.53 | 12.18 | 9.18 (seeds 1 to 6) | 4.73 (seed 1 only) |
-| where (seed, code, VCTRL) | | 3, 24, 0.75 VDD | 3, 37, 0.75 VDD | 6, 24, 0.5 VDD | 1, 58, 0.75 VDD |
-| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.85 | 3.25 | 5.73 (DC, ten seeds, by hand) | 4.63 (seed 1 only) |
-| `startup_ns` (ns) | ≤ 128 | 48.4 | 47.8 | 23.0 | 50.5 |
-| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 26.6 (code 30) | 31.9 (code 46) | 28.1 (code 24) | 31.8 (code 46) |
-| `iref_headroom_mv` (mV) | | 237 | 245 | 244 | 183 |
-| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 8.3 | 13.5 | not reached | not reached |
-| `tw_min_ps`, `tw_max_ps` (ps) | 17, 20 | 15.18, 21.48 | 13.78, 21.83 | 15.52, 20.07 (seeds 1 to 6) | 17.62, 21.48 (seed 1 only) |
-| `trim_code`, window word | | 32 | 24 | not printed | not printed |
-| CPU time (min) | 10 | 29.5 | 27.0 | not reached | stopped at seed 2 |
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| `spe_ps`, worst static phase error (ps) | ≤ 15 | 10.58 | 10.56 | FF_SPE |
+| where (seed, code, VCTRL) | | 7, 32, 0.75 VDD (−10.58) | 1, 34, 0.75 VDD (+10.56) | FF_WHERE |
+| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.70 | 3.43 | FF_DEV |
+| `startup_ns` (ns) | ≤ 128 | 48.0 | 50.0 | FF_START |
+| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 23.1 (code 26) | 29.9 (code 43) | FF_ICP (code 20) |
+| `iref_headroom_mv` (mV) | | 237 | 245 | FF_HEAD |
+| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 6.8 | 10.5 | FF_MIS |
+| `tw_min_ps`, `tw_max_ps` (ps), ±1 ps | 17, 20 | 14.5, 20.5 | 14.5, 26.5 | FF_TW |
+| `trim_code`, window word | | 32 | 24 | FF_WORD |
+| CPU time (min) | 12 | 10.9 | 11.3 | FF_CPU |
 
-The ff run was stopped after the seeds shown, to report on time, and the crossing run stopped
-at seed 2 on an operating point it could not find (see the failure notes). Their columns hold
-what those runs printed; ff's Icp spread comes from the bench's DC deck over the ten seeds, run
-by hand. At the slow cold crossing Icp is 31.8 uA at code 46 against 31.9 uA at ss and 125 °C,
-so iref keeps its current where the first cut ran out of headroom.
+The static error is largest at an end of the control range. At 0.75 VDD the UP source is close
+to leaving saturation and the replica amplifier works from its NMOS pair alone, and at 0.25 VDD
+at the high end of the code range the DN source has the least headroom. The UP/DN DC mismatch
+misses the architecture's 3% target at 0.75 VDD for the same reasons, and the worst static
+error includes what it costs. The window rows stay missed; their calibration by the logic comes
+later, and the seed-free trim word the bench picks stands in for it. The slow cold crossing was
+not run again after these changes.
 
-The static error is largest at the end of the code range the trim uses and at an end of the
-control range: at 0.75 VDD the DN switch has the least gate drive and the UP source is close to
-leaving saturation. The UP/DN DC mismatch misses the architecture's 3% target at 0.75 VDD for
-the same reason, and the worst static error includes what it costs. The window rows stay
-missed, as before this change; their calibration comes later.
+The vforce bench, which shares the forcing network with this one, takes 1.9, 1.7 and 1.9
+CPU-minutes at tt, ss and ff (`signoff sim signoff/pll.toml vforce --corner C`), and its
+`vtune_error_mv` is 0.044, 0.549 and 0.330 mV (at most 1).
 
-The bench costs about 30 CPU-minutes a corner, three times its share. About 17 minutes of it is
-the window measurement as it stood (the trim search, six runs of 21 cycles, then two runs a
-seed), and about 12 the static-error sweep (80 runs of two cycles and an operating point each).
+### Static phase error at ff
+
+The CI run before this work read 16.5 ps at ff (6.1 at tt, 10.6 at ss). Three changes were made
+and each was run at the corners:
+
+| attempt | change | worst static error (ps) | runs |
+|---|---|---|---|
+| 1 | no circuit change: the bench's 1e8 ohm fallback shunt removed, RSTN through the logic's output stage, gmin factor retries | ff 6.86 | pfdcp at ff, bench as first cut (reltol 5e-4, 250 ps step) |
+| 2 | off-bit ties in cp | tt 8.27, ss 13.89, ff 7.76 | pfdcp at tt, ss, ff |
+| 3 | replica amplifier NMOS pair at 4 fins | tt 10.58, ss 10.56, ff FF_SPE | the columns above |
+
+The first is taken as the cause of the miss. Where a point's operating point failed at 1e10
+ohm, the bench ran it again with 1e8 ohm on every node. Run by hand at ff, seed 2, code 17,
+0.75 VDD took that fallback and read 22.0 ps, against -0.33 ps from the same point without it,
+and with the fallback gone no ff point reached 8 ps. The CI run's own logs were not read here,
+so which of its points fell back is not known. The UP/DN mismatch and the switch timing were
+left as they were. The ties change the static error by a
+few ps either way, since a seed's draws for every block after cp move with the added devices
+(seed-free, the ties change nothing: +8.21 against +8.19 ps at ss, code 34, 0.75 VDD). The third
+change takes the systematic part at ss, 0.75 VDD from +8.2 to +4.5 ps.
 
 ## Ports
 
