@@ -47,10 +47,11 @@ the sequencer's wait (listed in signoff/pending as pump_startup_load).
 
 | corner | tt | ss | ff | ss, −40 °C, 0.665 V |
 |---|---|---|---|---|
-| EN_BIAS to Icp within 1% (ns) | 48.4 | 47.8 | 23.0 | 50.5 |
+| EN_BIAS to Icp within 1% (ns) | 48.0 | 50.0 | 24.6 | 50.5 |
 
 Each is `startup_ns` of `signoff sim signoff/pll.toml pfdcp --corner C` (the crossing with
-`--at temp=-40 --at vdd=0.665`), on the schematic.
+`--at temp=-40 --at vdd=0.665`), on the schematic. The crossing's figure comes from the pump as
+it stood before the off-bit ties and the 4-fin replica amplifier inputs, and was not run again.
 
 ## Mirrors and matching
 
@@ -188,16 +189,16 @@ ngspice included, on a shared machine with about seven other simulations running
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `spe_ps`, worst static phase error (ps) | ≤ 15 | 10.58 | 10.56 | FF_SPE |
-| where (seed, code, VCTRL) | | 7, 32, 0.75 VDD (−10.58) | 1, 34, 0.75 VDD (+10.56) | FF_WHERE |
-| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.70 | 3.43 | FF_DEV |
-| `startup_ns` (ns) | ≤ 128 | 48.0 | 50.0 | FF_START |
-| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 23.1 (code 26) | 29.9 (code 43) | FF_ICP (code 20) |
-| `iref_headroom_mv` (mV) | | 237 | 245 | FF_HEAD |
-| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 6.8 | 10.5 | FF_MIS |
-| `tw_min_ps`, `tw_max_ps` (ps), ±1 ps | 17, 20 | 14.5, 20.5 | 14.5, 26.5 | FF_TW |
-| `trim_code`, window word | | 32 | 24 | FF_WORD |
-| CPU time (min) | 12 | 10.9 | 11.3 | FF_CPU |
+| `spe_ps`, worst static phase error (ps) | ≤ 15 | 10.58 | 10.56 | 8.23 |
+| where (seed, code, VCTRL) | | 7, 32, 0.75 VDD (−10.58) | 1, 34, 0.75 VDD (+10.56) | 7, 17, 0.75 VDD (−8.23) |
+| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.70 | 3.43 | 5.61 |
+| `startup_ns` (ns) | ≤ 128 | 48.0 | 50.0 | 24.6 |
+| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 23.1 (code 26) | 29.9 (code 43) | 23.4 (code 20) |
+| `iref_headroom_mv` (mV) | | 237 | 245 | 244 |
+| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 6.8 | 10.5 | 7.5 |
+| `tw_min_ps`, `tw_max_ps` (ps), ±1 ps | 17, 20 | 14.5, 20.5 | 14.5, 26.5 | 15.5, 21.5 |
+| `trim_code`, window word | | 32 | 24 | 44 |
+| CPU time (min) | 12 | 10.9 | 11.3 | 11.2 |
 
 The static error is largest at an end of the control range. At 0.75 VDD the UP source is close
 to leaving saturation and the replica amplifier works from its NMOS pair alone, and at 0.25 VDD
@@ -220,7 +221,7 @@ and each was run at the corners:
 |---|---|---|---|
 | 1 | no circuit change: the bench's 1e8 ohm fallback shunt removed, RSTN through the logic's output stage, gmin factor retries | ff 6.86 | pfdcp at ff, bench as first cut (reltol 5e-4, 250 ps step) |
 | 2 | off-bit ties in cp | tt 8.27, ss 13.89, ff 7.76 | pfdcp at tt, ss, ff |
-| 3 | replica amplifier NMOS pair at 4 fins | tt 10.58, ss 10.56, ff FF_SPE | the columns above |
+| 3 | replica amplifier NMOS pair at 4 fins | tt 10.58, ss 10.56, ff 8.23 | the columns above |
 
 The first is taken as the cause of the miss. Where a point's operating point failed at 1e10
 ohm, the bench ran it again with 1e8 ohm on every node. Run by hand at ff, seed 2, code 17,
