@@ -23,24 +23,47 @@ spicerun.FATAL = re.compile(spicerun.FATAL.pattern.replace("singular matrix|", "
 SEEDS = range(1, 11)
 PERIOD = 4e-9
 EDGE = 20e-12
-START = 1e-9
+START = 0.5e-9
 LEVELS = (0.25, 0.5, 0.75)
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
-COARSE = [15.0, 16.75, 18.5, 20.25, 22.0]
-FINE_STEPS = 4
-WARM = 1
-CALIBRATION = [14.0 + step for step in range(10)]
+
+# window search (ps): the trim reads both edges in 1 ps bins about the middle of the limits;
+# each seed starts from the seed-free edges and steps out until both edges are bracketed within
+# the resolution, which the CPU budget sets
+TRIM_GRID = [18.0, 19.0]
+WINDOW_SPAN = 2.0
+WINDOW_RESOLUTION = 2.0
+WINDOW_RUNS = 8
+
 PROBE = 3.0
+
+# INWIN is read LATCHED after each REF edge. A run ends CUT after its last REF edge, when the
+# pump pulses are over and the rest of a cycle carries only leakage and the clocks' falling
+# edges, the same from one cycle to the next within 1 aC (tt, 40 runs).
+LATCHED = 1.5e-9
+CUT = 1.6e-9
+
 RSHUNT = 1e10
-RSHUNT_FALLBACK = 1e8
 DC_SHUNTS = (1e9, 1e8, 1e7)
-# Gear's largest step; against a run at 5 ps it moves a static error by about 0.1 ps
-MAX_STEP = 40e-12
+
+# Direct Newton diverges from zero on these decks, so the DC deck goes straight to gmin stepping
+DC_GMIN_FACTORS = (3, 10)
+
+# Numerical settings of a transient, tried in turn (gmin factor, reltol, largest step): dynamic
+# gmin stepping fails on some seeds at one factor and converges at another, and a run that
+# stops on "timestep too small" is made again with the tighter settings the bench used before.
+# Where every stepping fails, ngspice falls back on a transient of its own to find the
+# operating point; that run is not trusted and is made again too.
+# The circuit is never changed to find an operating point.
+ATTEMPTS = ((3, 1e-3, 400e-12), (10, 1e-3, 400e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12))
+RETRIED = re.compile(r"operating point could not be simulated|source stepping failed|timestep too small", re.I)
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
 EN_RISE = 2e-9
-SETTLE_STOP = 300e-9
+# the current must hold its band over the last fifth of the run, so 170 ns shows settling
+# times up to about 134 ns, past the 128 ns that the row allows
+SETTLE_STOP = 170e-9
 SETTLE_SHARE = 0.01
 
 
@@ -79,8 +102,8 @@ def circuit(code, trim):
     return f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
-VRSTN RSTNs 0 PWL(0 0 {START / 2:.3e} 0 {START / 2 + EDGE:.3e} {{vdd}})
-RRSTN RSTNs RSTN 50
+VRSTN RSTN_in 0 PWL(0 0 {START / 2:.3e} 0 {START / 2 + EDGE:.3e} {{vdd}})
+XRSTN VDD VSS RSTN_in RSTN logic_out
 {static_bits(["HI", "LO"], [1, 0])}
 Xbias VDD VSS VDD NB PB bias
 Xiref VDD VSS NB IU iref
@@ -102,62 +125,75 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     """One run with one REF-to-FB offset (ps) per cycle, the filter preset to level x VDD.
 
     Per cycle: the net charge (C) that the pump leaves on the filter, less what vforce takes
-    from it, and INWIN.
+    from it (none for a run of one cycle), and INWIN.
     """
-    stop = START + len(offsets) * PERIOD
+    stop = START + (len(offsets) - 1) * PERIOD + CUT
 
+    # Against a run at reltol 5e-4 and a 5 ps largest step, the first attempt's settings move a
+    # static error by +0.03 to +0.34 ps (ff, seeds 1 and 2, code 17, 0.25 and 0.75 VDD).
     # The dynamic flops leave nodes floating with both inputs low: rshunt gives them a path. At
-    # 1e10 it takes under 0.1 nA from the filter. Where the operating point fails at 1e10 (a few
-    # seeds at the slow cold crossing), the run is made again at 1e8, and the shunts on the pump
-    # output and on vforce's four filter-side nodes, which the ammeters see, are taken back out.
+    # 1e10 it takes under 0.1 nA from the filter, and the shunts on the pump output and on
+    # vforce's four filter-side nodes, which the ammeters see, are taken back out.
     # Gear, because trap rings on the current through Vpump for the rest of the cycle after each
     # pulse. The default abstol, chgtol and reltol stop with "timestep too small" at some edges.
-    def body(shunt):
+    def body(factor, reltol, step):
         return circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd*{level}}} v(C1N)={{vdd*{level}}} v(VCTRL)={{vdd*{level}}}
-.option method=gear rshunt={shunt:g} abstol=1e-11 chgtol=1e-16 reltol=5e-4
+.option method=gear rshunt={RSHUNT:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol={reltol:g}
 .control
-tran 0.5p {stop:.6e} 0 {MAX_STEP:g}
+tran 0.5p {stop:.6e} 0 {step:g}
 wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC) i(Vleak1) i(Vleak2) i(Vleak3) v(INF) v(C1NF) v(VCTRLF) v(VTUNE)
 echo bench_run_complete
 .endc
 """
 
     where = spicerun.folder()
-    shunt = RSHUNT
-    try:
-        spicerun.run(spicerun.deck(name, body(shunt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
-    except spicerun.SimulationFailed:
-        if "operating point could not be simulated" not in (where / f"{name}.log").read_text():
-            raise
-        shunt = RSHUNT_FALLBACK
-        print(f"{name}: no operating point, run again with rshunt {shunt:g}", file=sys.stderr, flush=True)
-        spicerun.run(spicerun.deck(name, body(shunt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+    attempts(name, body, netlist, where)
     data = np.loadtxt(where / f"{name}.dat", ndmin=2)
     if data.shape[1] != 20:
         raise MeasurementError(f"{name}.dat: {data.shape[1]} columns, expected 20")
     time, inwin = data[:, 0], data[:, 3]
-    shunted = (data[:, 5] + data[:, 13] + data[:, 15] + data[:, 17] + data[:, 19]) / shunt
+    shunted = (data[:, 5] + data[:, 13] + data[:, 15] + data[:, 17] + data[:, 19]) / RSHUNT
     current = data[:, 1] - data[:, 7] - data[:, 9] - data[:, 11] + shunted
-    flags = [np.interp(START + cycle * PERIOD + 1.5e-9, time, inwin) for cycle in range(len(offsets))]
-    return cycle_charges(time, current, len(offsets)), flags
+    flags = [np.interp(START + cycle * PERIOD + LATCHED, time, inwin) for cycle in range(len(offsets))]
+    return (cycle_charges(time, current, len(offsets)) if len(offsets) > 1 else []), flags
+
+
+def attempts(name, body, netlist, where):
+    """Run the deck body(gmin factor, reltol, step) gives, at each of ATTEMPTS in turn until one runs through."""
+    for attempt in ATTEMPTS:
+        try:
+            return spicerun.run(spicerun.deck(name, body(*attempt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+        except spicerun.SimulationFailed as error:
+            if attempt == ATTEMPTS[-1] or not RETRIED.search((where / f"{name}.log").read_text()):
+                raise
+            print(f"{name}: {error}; run again with gmin factor, reltol and step {ATTEMPTS[ATTEMPTS.index(attempt) + 1]}",
+                  file=sys.stderr, flush=True)
 
 
 def cycle_charges(time, current, cycles):
-    """Charge (C) of each reference cycle, from 0.5 ns before its REF edge to 0.5 ns before the next."""
+    """Charge (C) of each reference cycle, from 0.5 ns before its REF edge to 0.5 ns before the next.
+
+    The waveform may end CUT after the last REF edge: the rest of the last cycle is taken from
+    the same stretch of the cycle before.
+    """
     time, current = np.asarray(time, float), np.asarray(current, float)
     if time.shape != current.shape or len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(current)):
         raise MeasurementError("the current is not a finite waveform on an increasing time axis")
-    if time[0] > START - 0.5e-9 or time[-1] < START + cycles * PERIOD - 0.5e-9:
+    if cycles < 2:
+        raise MeasurementError("the last cycle's tail needs a cycle before it")
+    if time[0] > START - 0.5e-9 or time[-1] < START + (cycles - 1) * PERIOD + CUT - 1e-12:
         raise MeasurementError(f"the waveform from {time[0]:.3g} to {time[-1]:.3g} s does not cover {cycles} cycles")
-    charges = []
-    for cycle in range(cycles):
-        edge = START + cycle * PERIOD
-        mask = (time >= edge - 0.5e-9) & (time <= edge + PERIOD - 0.5e-9)
+
+    def charge(begin, end):
+        mask = (time >= begin) & (time <= end)
         if np.count_nonzero(mask) < 2:
-            raise MeasurementError(f"cycle {cycle} holds fewer than two samples")
-        charges.append(float(np.trapezoid(current[mask], time[mask])))
-    return charges
+            raise MeasurementError(f"fewer than two samples from {begin:.4g} to {end:.4g} s")
+        return float(np.trapezoid(current[mask], time[mask]))
+
+    edges = [START + cycle * PERIOD for cycle in range(cycles)]
+    charges = [charge(edge - 0.5e-9, edge + PERIOD - 0.5e-9) for edge in edges[:-1]]
+    return charges + [charge(edges[-1] - 0.5e-9, edges[-1] + CUT) + charge(edges[-2] + CUT, edges[-2] + PERIOD - 0.5e-9)]
 
 
 def bracket(offsets, flags, side, vdd):
@@ -173,14 +209,22 @@ def bracket(offsets, flags, side, vdd):
     return inside, outside
 
 
-def refine(inside, outside, span):
-    """Offsets between a bracket's ends; a missing end is placed one coarse step beyond the other."""
+def next_offsets(inside, outside):
+    """Offsets (ps) for one side's next run, none once its bracket is WINDOW_RESOLUTION wide.
+
+    A missing end is sought WINDOW_SPAN further out, and a wider bracket is halved.
+    """
+    if inside is None and outside is None:
+        raise MeasurementError("a window side with no offset tried")
     if inside is None:
-        inside = max(outside - span, 0.5)
+        if outside <= 0.5:
+            raise MeasurementError("INWIN stays low down to 0.5 ps: the window never opens")
+        return [max(outside - WINDOW_SPAN, 0.5)]
     if outside is None:
-        outside = inside + span
-    step = (outside - inside) / (FINE_STEPS + 1)
-    return inside, outside, [inside + step * (k + 1) for k in range(FINE_STEPS)]
+        return [inside + WINDOW_SPAN]
+    if outside - inside <= WINDOW_RESOLUTION + 1e-9:
+        return []
+    return [(inside + outside) / 2]
 
 
 def root(points):
@@ -211,34 +255,32 @@ def static_error(netlist, tag, trim, code, level):
     return root(list(zip([-PROBE, PROBE], charges)))
 
 
-def measure(netlist, tag, trim, code, vdd):
-    """Static phase error and both window edges (ps) of one circuit at VMID, in two runs."""
-    span = COARSE[1] - COARSE[0]
-    coarse = [side * offset for offset in COARSE for side in (1, -1)]
-    offsets = [0.0] * WARM + [-PROBE, PROBE] + coarse
-    charges, flags = transient(netlist, f"{tag}_a", offsets, trim, code)
-    points = list(zip(offsets[WARM:WARM + 2], charges[WARM:WARM + 2]))
-    guess = root(points)
+def window(netlist, tag, trim, codes, vdd, centre):
+    """Static phase error at VMID of each of codes, and both window edges (ps) of one circuit.
 
-    fine, limits = [], {}
-    for side in (1, -1):
-        inside, outside, steps = refine(*bracket(coarse, flags[WARM + 2:], side, vdd), span)
-        limits[side] = (inside, outside)
-        fine += [side * offset for offset in steps]
-    offsets = [0.0] * WARM + [guess] + fine
-    charges, flags = transient(netlist, f"{tag}_b", offsets, trim, code)
-    spe = root(points + [(guess, charges[WARM])])
+    The first run holds the probe cycles of the first code and three offsets a side about
+    centre {side: ps}. Each later run narrows the sides whose bracket is still too wide, the
+    second at the second code with its probe cycles: the window does not depend on the code.
+    Returns the static errors of the codes that were run, and the edges.
+    """
+    tried = {1: [], -1: []}
+    plan = {side: [centre[side] + WINDOW_SPAN * k for k in (-1, 0, 1)] for side in (1, -1)}
+    errors = {}
+    for run in range(WINDOW_RUNS):
+        offsets = [side * offset for side in (1, -1) for offset in plan[side]]
+        code = codes[run] if run < len(codes) else codes[0]
+        probes = [-PROBE, PROBE] if code not in errors else []
+        charges, flags = transient(netlist, f"{tag}_w{run}", probes + offsets, trim, code)
+        if probes:
+            errors[code] = root(list(zip(probes, charges[:2])))
+        for offset, flag in zip(offsets, flags[len(probes):]):
+            tried[1 if offset > 0 else -1].append((abs(offset), flag))
 
-    edges = {}
-    for side in (1, -1):
-        inside, outside = limits[side]
-        found = bracket(fine, flags[WARM + 1:], side, vdd)
-        low = found[0] if found[0] is not None else inside
-        high = found[1] if found[1] is not None else outside
-        if low is None or high is None:
-            raise spicerun.SimulationFailed(f"{tag}: no window edge found on side {side}")
-        edges[side] = (low + high) / 2
-    return spe, edges
+        ends = {side: bracket(*zip(*tried[side]), 1, vdd) for side in (1, -1)}
+        plan = {side: next_offsets(*ends[side]) for side in (1, -1)}
+        if not plan[1] and not plan[-1]:
+            return errors, {side: sum(ends[side]) / 2 for side in (1, -1)}
+    raise MeasurementError(f"{tag}: window edges still open after {WINDOW_RUNS} runs")
 
 
 def currents(netlist, tag, codes, vdd):
@@ -253,14 +295,15 @@ def currents(netlist, tag, codes, vdd):
     held output draws is added back.
     """
     for shunt in DC_SHUNTS:
-        try:
-            return dc_currents(netlist, tag, codes, vdd, shunt)
-        except spicerun.SimulationFailed as error:
-            print(f"{tag}: {error}; run again with other shunts", file=sys.stderr, flush=True)
+        for factor in DC_GMIN_FACTORS:
+            try:
+                return dc_currents(netlist, tag, codes, vdd, shunt, factor)
+            except spicerun.SimulationFailed as error:
+                print(f"{tag}: {error}; run again", file=sys.stderr, flush=True)
     raise spicerun.SimulationFailed(f"{tag}: no operating point at any of the shunts {DC_SHUNTS}")
 
 
-def dc_currents(netlist, tag, codes, vdd, shunt):
+def dc_currents(netlist, tag, codes, vdd, shunt, factor):
     body = f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
@@ -271,7 +314,7 @@ Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
 Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
-.option rshunt={shunt:g}
+.option rshunt={shunt:g} noopiter gminfactor={factor:g}
 .control
 """
     sweep = f"dc Vpump {LEVELS[0] * vdd:.6g} {LEVELS[-1] * vdd + 1e-6:.6g} {(LEVELS[1] - LEVELS[0]) * vdd:.6g}"
@@ -323,7 +366,8 @@ def startup(code, vdd):
     """
     results = []
     for name, down in (("startup_up", 0), ("startup_net", 1)):
-        body = f"""
+        def body(factor, reltol, step):
+            return f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
 VEN EN_in 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + EDGE:.4g} {{vdd}})
@@ -335,15 +379,15 @@ Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
 Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
-.option method=gear rshunt=1e10
+.option method=gear rshunt=1e10 gminfactor={factor:g} reltol={reltol:g}
 .control
-tran 10p {SETTLE_STOP:.4g} 0 100p
+tran 10p {SETTLE_STOP:.4g} 0 {min(step, 100e-12):g}
 wrdata {name}.dat i(Vpump)
 echo bench_run_complete
 .endc
 """
         where = spicerun.folder()
-        spicerun.run(spicerun.deck(name, body, includes=["benches/logic_out.spice"]), name, where)
+        attempts(name, body, None, where)
         data = np.loadtxt(where / f"{name}.dat", ndmin=2)
         results.append((data[:, 0], data[:, 1]))
     (time, up), (_, net) = results
@@ -353,35 +397,49 @@ echo bench_run_complete
     return (max(times) - EN_RISE - EDGE / 2) * 1e9, up[-1]
 
 
-def trim_code(netlist, code, vdd):
-    """The largest code whose seed-free window, both sides averaged, stays under the middle of its limits, bit by bit.
+def seed_free_edges(netlist, word, code, vdd):
+    """Seed-free window edges {side: ps} at one trim word, read on TRIM_GRID, or None where it never opens.
 
-    A code whose delayed edge misses the other pulse altogether never sets INWIN; it counts as
-    too wide.
+    An edge beyond the grid is taken half a step outside it.
+    """
+    grid = [side * offset for offset in TRIM_GRID for side in (1, -1)]
+    _, flags = transient(netlist, f"trim{word}", [0.0] + grid, word, code)
+    if flags[0] <= vdd / 2:
+        return None
+    edges = {}
+    for side in (1, -1):
+        inside, outside = bracket(grid, flags[1:], side, vdd)
+        if inside is None:
+            edges[side] = TRIM_GRID[0] - 0.5
+        elif outside is None:
+            edges[side] = TRIM_GRID[-1] + 0.5
+        else:
+            edges[side] = (inside + outside) / 2
+    return edges
+
+
+def trim_code(netlist, code, vdd):
+    """The largest word whose seed-free window, both sides averaged, stays under the middle of its limits.
+
+    Found bit by bit; returns the word and its seed-free edges. A word whose delayed edge misses
+    the other pulse altogether never sets INWIN, and counts as too wide.
     """
     target = (WINDOW_LOW + WINDOW_HIGH) / 2
+    found = {}
 
-    def width(word):
-        grid = [side * offset for offset in CALIBRATION for side in (1, -1)]
-        _, flags = transient(netlist, f"trim{word}", [0.0] * WARM + grid, word, code)
-        if flags[WARM - 1] <= vdd / 2:
-            return math.inf
-        edges = []
-        for side in (1, -1):
-            inside, outside = bracket(grid, flags[WARM:], side, vdd)
-            if inside is None:
-                edges.append(CALIBRATION[0] - 0.5)
-            elif outside is None:
-                edges.append(CALIBRATION[-1] + 0.5)
-            else:
-                edges.append((inside + outside) / 2)
-        return sum(edges) / 2
+    def edges(word):
+        if word not in found:
+            found[word] = seed_free_edges(netlist, word, code, vdd)
+        return found[word]
 
     word = 0
     for bit in reversed(range(TRIM_BITS)):
-        if width(word | 1 << bit) <= target:
+        trial = edges(word | 1 << bit)
+        if trial is not None and sum(trial.values()) / 2 <= target:
             word |= 1 << bit
-    return word
+    if edges(word) is None:
+        raise MeasurementError(f"the seed-free window never opens at trim word {word}")
+    return word, edges(word)
 
 
 def cpu_seconds():
@@ -397,7 +455,8 @@ def main():
     where = spicerun.folder()
     text = Path(spicerun.setting("NETLIST")).read_text()
     loop_code = pump_trim.loop_code(corner["process"])
-    codes = sorted({*pump_trim.code_range(corner["process"]), loop_code})
+    ends = pump_trim.code_range(corner["process"])
+    codes = sorted({*ends, loop_code})
     middle = LEVELS.index(0.5)
 
     settle_ns, icp_settled = startup(loop_code, vdd)
@@ -408,8 +467,12 @@ def main():
     if abs(up[middle] - icp_settled) > SETTLE_SHARE * up[middle]:
         raise spicerun.SimulationFailed(f"start-up settled at {icp_settled:.4g} A, the operating point gives {up[middle]:.4g} A")
     spicerun.report("iref_headroom_mv", (vdd - nominal["gate"][middle]) * 1e3)
-    word = trim_code(spicerun.setting("NETLIST"), loop_code, vdd)
-    print(f"start-up, DC and window trim: {cpu_seconds() - began[0]:.0f} CPU-s", file=sys.stderr, flush=True)
+
+    # The window does not depend on the code, so it runs at the lowest, where its probe
+    # cycles give that code's static error at VMID
+    word, centre = trim_code(spicerun.setting("NETLIST"), ends[0], vdd)
+    print(f"start-up, DC and window trim: {cpu_seconds() - began[0]:.0f} CPU-s; seed-free window "
+          f"{centre[-1]:.2f} / {centre[1]:.2f} ps at word {word}", file=sys.stderr, flush=True)
 
     errors, windows, mismatches, deviations = [], [], [], []
     window_cpu = 0.0
@@ -417,23 +480,27 @@ def main():
         path = where / f"cells_seed{seed}.spice"
         path.write_text(spicerun.mismatched(text, seed))
         drawn = currents(str(path), f"seed{seed}_dc", codes, vdd)
-        spent = cpu_seconds()
-        spe, edges = measure(str(path), f"seed{seed}", word, loop_code, vdd)
-        window_cpu += cpu_seconds() - spent
-        windows += [edges[1], edges[-1]]
-        found = {(loop_code, 0.5): spe}
         for code in codes:
             up, down = drawn[code]
             mismatches.append(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
             icp = (up[middle] + down[middle]) / 2
             icp_nominal = sum(nominal[code][k][middle] for k in (0, 1)) / 2
             deviations.append((icp / icp_nominal - 1) * 100)
+
+        spent = cpu_seconds()
+        at_middle, edges = window(str(path), f"seed{seed}", word, ends, vdd, centre)
+        window_cpu += cpu_seconds() - spent
+        windows += [edges[1], edges[-1]]
+
+        found = {(code, 0.5): value for code, value in at_middle.items()}
+        for code in ends:
             for index, level in enumerate(LEVELS):
                 if (code, level) not in found:
                     found[code, level] = static_error(str(path), f"seed{seed}_code{code}_v{index}", word, code, level)
         worst_at = max(found, key=lambda key: abs(found[key]))
         print(f"seed {seed}: worst spe {found[worst_at]:.2f} ps at code {worst_at[0]}, VCTRL {worst_at[1]:g} VDD; "
-              f"window {edges[-1]:.2f} / {edges[1]:.2f} ps; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %",
+              f"window {edges[-1]:.2f} / {edges[1]:.2f} ps; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %; "
+              + ", ".join(f"{code}/{level:g}: {value:.2f}" for (code, level), value in sorted(found.items())),
               file=sys.stderr, flush=True)
         errors += list(found.values())
 

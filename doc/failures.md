@@ -493,3 +493,29 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
 - With EN_RING high in the operating point and nothing held, the ring's balanced point defeats
   gmin stepping, source stepping and ngspice's transient fallback at ff, with more iterations or
   a 100 MΩ shunt as well (hand runs). Holding the three ring nodes at a logic state converges.
+## Pump bench after the CI run
+
+- **Static phase error 16.5 ps at ff came from the bench's fallback shunt.** Symptom: pfdcp at ff
+  gave 16.5 ps (CI run), against 6.1 ps at tt. Cause: where the transient's operating point
+  failed at rshunt 1e10, the bench ran the deck again with 1e8 ohm on every node, which moves
+  the pump's charge per cycle by up to about 400 aC. Seed 2, code 17, 0.75 VDD read 22.0 ps
+  that way and -0.33 ps with 1e10 (pfdcp runs at ff, before the ties in cp). The RSTN
+  edge through 50 ohm also stopped some runs on "timestep too small". Fix: RSTN through the
+  logic's output stage, and a failed operating point is run again at other gmin stepping
+  factors, never with a changed circuit. Run: `signoff sim signoff/pll.toml pfdcp --corner ff`.
+- **pfdcp took 30 to 38 CPU-minutes a corner.** Cause: the window trim ran six transients of 21
+  cycles, each seed's window 23 cycles, and the static error three codes at 40 ps largest
+  step. A cycle costs about 200 steps at 13 ms, most of them in the 60 ps after the REF edge
+  where the PFD resets and the switches move, and an operating point costs about 1200 Newton
+  iterations, since direct Newton diverges from zero and dynamic gmin stepping is needed. Fix:
+  a 400 ps largest step and reltol 1e-3 (up to +0.34 ps on a static error against a 5 ps step),
+  runs that end 1.6 ns after their last REF edge, trim bins of 1 ps about 18.5 ps (five cycles
+  a word), a seed window that starts from the seed-free edges in 2 ps brackets and reuses its
+  runs for the static error at VMID, and the static error at the two ends of the code range the
+  trim uses. Run: `signoff sim signoff/pll.toml pfdcp` at tt, ss and ff.
+- **Replica amplifier at its floor at ss, 0.75 VDD.** Symptom: seed-free static error of +8.2 ps
+  at code 34, and 13.9 ps worst over the seeds (pfdcp, ss). Cause: with the PMOS pair off near
+  the top of the range, NG cannot fall below the NMOS pair's tail, which rides one gate-source
+  drop under DUMP; NG stopped 4 mV above that tail and R sat 50 mV under DUMP, so the down
+  current ran high. Fix: 4-fin NMOS inputs, whose larger gate-source drop lowers the tail
+  (seed-free +4.5 ps). Runs: pfdcp transients by hand at ss, then `signoff sim` at tt, ss, ff.
