@@ -460,15 +460,20 @@ class Corner:
     def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6):
         """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
         moved by secant steps until the ring runs within tolerance of the target there. Returns that
-        FB edge from the last run, whose VTUNE is the one kept: the divider's phase after the ramp
-        does not follow VTUNE smoothly, so no edge is predicted for a VTUNE not run."""
+        FB edge from the last run, whose VTUNE is the one kept and whose deck the locked run repeats
+        up to RSTN's release."""
         step = min(1 / setup.target / steps, MAX_STEP)
         slope, last = setup.kvco, None
+        closing = None
         for attempt in range(tries):
             name = f"{self.tag}_open_{attempt}"
-            run = self.run(name, "whole", setup, after + T_REF + 0.2e-9, step,
-                           initial=self.whole_start(setup, setup.vtune), save=BAND_NETS)
-            fb = self.edges(run, "v(fbclk)", after, least=1)
+            # a later run's FB edge moves by picoseconds, so it stops just past the last one found
+            for stop in ([closing + 0.3e-9] if closing else []) + [after + T_REF + 0.2e-9]:
+                run = self.run(name, "whole", setup, stop, step, initial=self.whole_start(setup, setup.vtune),
+                               save=BAND_NETS)
+                fb = self.edges(run, "v(fbclk)", after, least=1)
+                if len(fb):
+                    break
             if not len(fb):
                 raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
             closing = float(fb[0])
