@@ -1,5 +1,6 @@
 """Oscillator bench: bias, vi, ring and lvlbuf into the divider's first cell and the output buffer."""
 
+import math
 import re
 import resource
 import sys
@@ -26,25 +27,39 @@ SETTLE_PCT = 0.5
 TARGET_GHZ = 4.0
 F_REF_GHZ = 0.25
 DIVIDES = range(12, 25)
-CYCLES = 4
+CYCLES = 2
 AGREE = 0.002
 SEEDS = range(1, 11)
 
-# time for vi and the ring to follow a step of VTUNE or of the band word
-FIRST_NS = 4.0
+# time for vi and the ring to follow a step of VTUNE or of the band word; the first state also
+# covers the ring's start, which every run makes at VMID as the IP does for the band search
+FIRST_NS = 3.5
 HOLD_NS = 1.5
-SEED_HOLD_NS = 2.0
+
+# vi's mirror and the ring follow a step with a time constant near 0.3 ns, so a state held for
+# a larger jump waits until the jump has decayed to RESIDUAL of the frequency
+SETTLE_TAU_NS = 0.3
+RESIDUAL = 5e-4
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
+
+# every band at VMID, VHI and VLO; the whole curve only in the band nearest 4 GHz
+EDGE_POINTS = (POINTS // 2, POINTS - 1, 0)
+
+# a state's time is set from a guess at or under its frequency: the next band is about 8% slower,
+# and a seed within 10% of nominal; an edge too late shows as two windows that disagree
+GUESS = 0.9
+SPARE_CYCLES = 2
 
 # power-up sequence, its step left to the error control (at most 20 ps): the logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
 RAMP_NS = 50.0
 BIAS_ON_NS = 60.0
 RING_ON_NS = BIAS_ON_NS + 384.0
-AFTER_NS = 40.0
+AFTER_NS = 24.0
+FINAL_NS = 10.0
 
 # the states the seeds run: the bands and VTUNE points that bound the range and the reach
-SEED_STATES = ((0, 0), (0, 3), (0, 6), (1, 3), (1, 6), (15, 0), (15, 3))
+SEED_STATES = ((0, 3), (0, 6), (0, 0), (1, 3), (1, 6), (15, 3), (15, 0))
 
 CIRCUIT = """
 .include "{ring}"
@@ -105,25 +120,34 @@ def circuit(vdd, tune, bits, bias_enable=None, ring_enable=None, supply=None):
                           ring_enable=ring_enable or f"pwl(0 0 0.1n 0 0.12n {vdd})")
 
 
-def schedule(guesses, hold_ns):
+def holds(guesses, longer=1):
+    """Settling hold of each state (s): the first covers the ring's start, the others grow with
+    the jump in frequency from the state before."""
+    result = [FIRST_NS]
+    for before, after in zip(guesses[:-1], guesses[1:]):
+        jump = abs(after / before - 1)
+        result.append(max(HOLD_NS, SETTLE_TAU_NS * math.log(max(jump, RESIDUAL) / RESIDUAL)))
+    return [ns * longer * 1e-9 for ns in result]
+
+
+def schedule(guesses, longer=1):
     """Start of each state and the end of the run: a settling hold, then two windows of CYCLES."""
     starts, now = [], 0.0
-    for index, ghz in enumerate(guesses):
+    for hold, ghz in zip(holds(guesses, longer), guesses):
         starts.append(now)
-        now += ((FIRST_NS if index == 0 else hold_ns) * 1e-9 + (2 * CYCLES + 3) / (ghz * 1e9))
+        now += hold + (2 * CYCLES + SPARE_CYCLES) / (ghz * 1e9)
     return starts, now
 
 
-def stepped(vdd, states, guesses, finer=1, hold_ns=HOLD_NS):
+def stepped(vdd, states, guesses, finer=1, longer=1):
     """One run through (band, point) states; the frequency of each from two windows that must agree."""
     tune = tune_points(vdd)
-    starts, stop = schedule(guesses, hold_ns)
-    holds = [(FIRST_NS if index == 0 else hold_ns) * 1e-9 for index in range(len(states))]
+    starts, stop = schedule(guesses, longer)
     bits = bit_drivers(vdd, starts, [band for band, _ in states])
     body = circuit(vdd, pwl(starts, [tune[point] for _, point in states]), bits)
-    step = min(STEP_CAP, 0.8 / (POINTS_PER_CYCLE * max(guesses) * 1e9)) / finer
+    step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * max(guesses) * 1e9)) / finer
     lines = [".control", "set noaskquit", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
-    for index, (start, hold) in enumerate(zip(starts, holds)):
+    for index, (start, hold) in enumerate(zip(starts, holds(guesses, longer))):
         at = start + hold
         lines += [
             f"meas tran ta{index} when v(ck)={vdd / 2:.6g} rise=1 td={at:.6g}",
@@ -156,27 +180,28 @@ def measured(found, states, vdd, name):
     return result
 
 
-def run_states(vdd, states, guesses, name, netlist_text=None, hold_ns=HOLD_NS):
+def run_states(vdd, states, guesses, name, netlist_text=None):
     netlist = None
     if netlist_text is not None:
         netlist = sr.folder() / f"{name}.cells.spice"
         netlist.write_text(netlist_text)
     # the slow cold crossing needs longer than the corners to settle after a VTUNE step, so a
-    # run whose windows disagree is made again with the hold doubled, twice at most
+    # run whose windows disagree is made again with every hold doubled, the first one too
     for longer in (1, 2, 4):
         try:
-            return stepped_run(vdd, states, guesses, name, netlist, hold_ns * longer)
+            return stepped_run(vdd, states, guesses, name, netlist, longer)
         except NotSettled as error:
             if longer == 4:
                 raise
-            print(f"{error}; run again with {2 * longer * hold_ns:g} ns at each state", file=sys.stderr)
+            print(f"{error}; run again with {2 * longer * FIRST_NS:g} ns at the first state and "
+                  f"{2 * longer * HOLD_NS:g} ns at the others", file=sys.stderr)
 
 
-def stepped_run(vdd, states, guesses, name, netlist, hold_ns):
+def stepped_run(vdd, states, guesses, name, netlist, longer):
     # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again
     # finer, and one that stalls at its first time point once more with gear
     for finer in (1, 2, 4):
-        body, control = stepped(vdd, states, guesses, finer, hold_ns)
+        body, control = stepped(vdd, states, guesses, finer, longer)
         if finer == 4:
             body = body.replace("method=trap", "method=gear")
         try:
@@ -193,27 +218,44 @@ def stepped_run(vdd, states, guesses, name, netlist, hold_ns):
 
 
 def tuning_table(vdd):
-    table = np.zeros((BANDS, POINTS))
-    power = np.zeros((BANDS, POINTS))
-    guess = np.full(POINTS, 5.0)
-    for band in range(BANDS):
-        states = [(band, point) for point in reversed(range(POINTS))]
-        found = run_states(vdd, states, [guess[point] for _, point in states], f"band{band:02d}")
-        for (_, point), (ghz, milliwatts) in zip(states, found):
+    """Every band at VHI, VMID and VLO, then the rest of the curve of the band nearest 4 GHz;
+    points not run stay NaN."""
+    table = np.full((BANDS, POINTS), np.nan)
+    power = np.full((BANDS, POINTS), np.nan)
+
+    def run(band, points, guesses, name):
+        states = [(band, point) for point in points]
+        for (_, point), (ghz, milliwatts) in zip(states, run_states(vdd, states, guesses, name)):
             table[band, point] = ghz
             power[band, point] = milliwatts
-        guess = 0.85 * table[band]
+
+    guess = np.linspace(4.0, 6.0, POINTS)
+    for band in range(BANDS):
+        run(band, EDGE_POINTS, [guess[point] for point in EDGE_POINTS], f"band{band:02d}")
+        guess = 0.92 * GUESS * table[band]
+
+    nearest = nearest_band(table)
+    inner = [point for point in range(POINTS) if point not in EDGE_POINTS]
+    inner = [point for point in reversed(inner) if point < POINTS // 2] + [point for point in inner if point > POINTS // 2]
+    edges = sorted(EDGE_POINTS)
+    tune = tune_points(vdd)
+    curve = np.interp(tune[inner], tune[edges], table[nearest, edges])
+    run(nearest, inner, list(GUESS * curve), f"band{nearest:02d}_curve")
     return table, power
+
+
+def nearest_band(table):
+    """The band nearest 4 GHz at VMID, whose whole curve is run."""
+    return int(np.nanargmin(np.abs(table[:, POINTS // 2] - TARGET_GHZ)))
 
 
 def seed_extremes(vdd, table):
     """The bounding states over the mismatch seeds: fmin, fmax, band 0 and 15 at VMID, reach of bands 0 and 1."""
     text = Path(sr.setting("NETLIST")).read_text()
-    guesses = [0.8 * table[band, point] for band, point in SEED_STATES]
+    guesses = [GUESS * table[band, point] for band, point in SEED_STATES]
     worst = {"fmin": -np.inf, "fmax": np.inf, "b0": np.inf, "b15": -np.inf, "reach": np.inf}
     for seed in SEEDS:
-        found = run_states(vdd, SEED_STATES, guesses, f"seed{seed:02d}", sr.mismatched(text, seed),
-                           SEED_HOLD_NS)
+        found = run_states(vdd, SEED_STATES, guesses, f"seed{seed:02d}", sr.mismatched(text, seed))
         ghz = {state: value for state, (value, _) in zip(SEED_STATES, found)}
         mid = POINTS // 2
         step = ghz[0, mid] - ghz[1, mid]
@@ -262,7 +304,7 @@ def power_up(vdd, band):
     body = circuit(vdd, tune, bits, bias_enable, "0", supply)
     control = "\n".join([
         ".control", "set noaskquit",
-        f"tran 20p {RING_ON_NS * ns:.6g} 0 20p uic",
+        f"tran 100p {RING_ON_NS * ns:.6g} 0 100p uic",
         f"meas tran nb_on find v(nb) at={RING_ON_NS * ns:.6g}",
         "print nb_on",
         "echo bench_run_complete", ".endc"])
@@ -286,11 +328,11 @@ def power_up(vdd, band):
     nb_pct = (nb_on / nb_settled - 1) * 100
     data = read_wrdata(sr.folder() / "power_up.txt", ["ck"])
     edges = crossings(data["time"], data["ck"], vdd / 2, least=4 * CYCLES)
-    tail = edges[edges > (stop - 20) * ns]
+    tail = edges[edges > (stop - FINAL_NS) * ns]
     if tail.size < 2 * CYCLES:
         raise MeasurementError("too few ring edges at the end of the EN_RING run")
     final = (tail.size - 1) / (tail[-1] - tail[0]) / 1e9
-    from_ring = settle_time(edges, ring_on * ns, final, hold=20 * ns) * 1e9
+    from_ring = settle_time(edges, ring_on * ns, final, hold=(AFTER_NS - FINAL_NS) * ns) * 1e9
     return from_ring, RING_ON_NS + from_ring, nb_pct, final
 
 
@@ -365,7 +407,8 @@ def plot(table, vdd, where, name):
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=90)
     colours = plt.cm.viridis(np.linspace(0, 0.9, BANDS))
     for band in range(BANDS):
-        axes.plot(tune, table[band], marker=".", color=colours[band], lw=1)
+        run = np.isfinite(table[band])
+        axes.plot(tune[run], table[band, run], marker=".", color=colours[band], lw=1)
         axes.annotate(str(band), (tune[-1], table[band, -1]), fontsize=6, xytext=(3, 0), textcoords="offset points")
     axes.axhspan(3.0, 6.0, color="0.9", zorder=0)
     axes.set_xlabel("VTUNE (V)")
@@ -390,11 +433,12 @@ def bench():
     # tuning curves, one run a band, VTUNE stepped from VHI down
     table, power = tuning_table(vdd)
     np.savetxt(where / "tuning.csv", table, delimiter=",", fmt="%.5f",
-               header="GHz; rows band 0..15, columns VTUNE " + " ".join(f"{v:.4f}" for v in tune_points(vdd)))
+               header="GHz, nan where not run; rows band 0..15, columns VTUNE "
+               + " ".join(f"{v:.4f}" for v in tune_points(vdd)))
     plot(table, vdd, where, corner["name"])
     mid = table[:, POINTS // 2]
     overlap, reach = margins(table)
-    nearest = int(np.argmin(np.abs(mid - TARGET_GHZ)))
+    nearest = nearest_band(table)
     kvco, ratio, _ = gains(table, vdd, nearest)
     fastest = int(np.argmin(np.abs(mid - 6.0)))
 

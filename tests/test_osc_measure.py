@@ -86,3 +86,26 @@ def test_stepped_pwl_holds_each_level():
     assert np.interp(0.9e-9, times, levels) == pytest.approx(0.1)
     assert np.interp(1.5e-9, times, levels) == pytest.approx(0.5)
     assert np.interp(3e-9, times, levels) == pytest.approx(0.3)
+
+
+def test_a_retry_lengthens_every_hold_the_first_too():
+    guesses = [7.0, 6.0, 4.5, 2.5]
+    once, twice = osc.holds(guesses), osc.holds(guesses, 2)
+    assert once[0] == pytest.approx(osc.FIRST_NS * 1e-9)
+    assert twice == pytest.approx([2 * hold for hold in once])
+
+
+def test_a_larger_jump_waits_longer():
+    small, large = osc.holds([4.0, 4.1, 5.5])[1:]
+    assert small == pytest.approx(osc.HOLD_NS * 1e-9)
+    assert large > small
+    rising, falling = osc.holds([4.0, 6.0])[1], osc.holds([6.0, 4.0])[1]
+    assert rising > osc.HOLD_NS * 1e-9 and falling > osc.HOLD_NS * 1e-9
+
+
+def test_schedule_allows_two_windows_at_the_guessed_rate():
+    guesses = [5.0, 4.0]
+    starts, stop = osc.schedule(guesses)
+    first = osc.holds(guesses)[0] + (2 * osc.CYCLES + osc.SPARE_CYCLES) / 5e9
+    assert starts == pytest.approx([0.0, first])
+    assert stop - starts[1] > osc.holds(guesses)[1] + 2 * osc.CYCLES / 4e9

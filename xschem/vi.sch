@@ -22,12 +22,12 @@ C {lab_pin.sym} 440 100 0 0 {name=l5 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 480 130 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 100 0 0 {name=l7 sig_type=std_logic lab=VDD}
 T {nfin 3840: about 1.1 mA into the ring with 0.1 to 0.2 V of VSD} 490 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 720 100 0 0 {name=NF l=880n nfin=160}
+C {devices/nmos_lvt.sym} 720 100 0 0 {name=NF l=880n nfin=130}
 C {lab_pin.sym} 740 70 0 0 {name=l8 sig_type=std_logic lab=FD}
 C {lab_pin.sym} 700 100 0 0 {name=l9 sig_type=std_logic lab=NBF}
 C {lab_pin.sym} 740 130 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {nfin 160, l 880n: 5x the NB diode N1 at its own length, the fixed part} 750 140 0 0 0.2 0.2 {}
+T {nfin 130, l 880n: about 4x the NB diode N1 at its own length, the fixed part; puts band 7 near 3.9 GHz at VMID} 750 140 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 980 100 0 0 {name=NENF l=20n nfin=64}
 C {lab_pin.sym} 1000 70 0 0 {name=l12 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 960 100 0 0 {name=l13 sig_type=std_logic lab=EN}
@@ -71,32 +71,32 @@ C {lab_pin.sym} 1220 300 0 0 {name=l37 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 1260 330 0 0 {name=l38 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1260 300 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {nfin 16: adds (VTUNE - VGS)/RTN above VGS} 1270 340 0 0 0.2 0.2 {}
-C {res.sym} 1500 300 0 0 {name=RTN value=\{9k*rscale\} footprint=1206 device=resistor m=1}
+C {res.sym} 1500 300 0 0 {name=RTN value=\{7k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l40 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1500 330 0 0 {name=l41 sig_type=std_logic lab=SE}
-T {9k: sets Kvco; keeps the slow corner's half-span above half a band step + 4.6%} 1530 340 0 0 0.2 0.2 {}
+T {7k: sets the gain above VMID, where NPO's falling VSD and the ring compress it at ss} 1530 340 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 200 500 0 0 {name=NTP l=40n nfin=16}
 C {lab_pin.sym} 220 470 0 0 {name=l42 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 180 500 0 0 {name=l43 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 220 530 0 0 {name=l44 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 220 500 0 0 {name=l45 sig_type=std_logic lab=VDD}
-T {nfin 16: pmos replica of NTN; its current falls as NTN's rises, so VGS and VSG cancel about VMID over temperature} 230 540 0 0 0.2 0.2 {}
-C {res.sym} 460 500 0 0 {name=RTP value=\{9k*rscale\} footprint=1206 device=resistor m=1}
+T {nfin 16: pmos counterpart of NTN; its current falls as NTN's rises, which carries the tuning below VMID and offsets part of NTN's drift with temperature} 230 540 0 0 0.2 0.2 {}
+C {res.sym} 460 500 0 0 {name=RTP value=\{10.5k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 460 470 0 0 {name=l46 sig_type=std_logic lab=VTP}
 C {lab_pin.sym} 460 530 0 0 {name=l47 sig_type=std_logic lab=SP}
-T {matches RTN} 490 540 0 0 0.2 0.2 {}
+T {10.5k: above RTN, so the gain below VMID stays near the compressed gain above it} 490 540 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 720 500 0 0 {name=NDN l=40n nfin=16}
 C {lab_pin.sym} 740 470 0 0 {name=l48 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 700 500 0 0 {name=l49 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 740 530 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 500 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {nfin 16: takes NTP's current low, clear of PG; wide for matching} 750 540 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 980 500 0 0 {name=NSUB l=40n nfin=320}
+C {devices/nmos_lvt.sym} 980 500 0 0 {name=NSUB l=40n nfin=160}
 C {lab_pin.sym} 1000 470 0 0 {name=l52 sig_type=std_logic lab=IRING}
 C {lab_pin.sym} 960 500 0 0 {name=l53 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1000 530 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 500 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {nfin 320: 20x NDN, takes NTP's share out of the ring current} 1010 540 0 0 0.2 0.2 {}
+T {nfin 160: 10x NDN, takes NTP's share out of the ring current at half the weight of NTN's} 1010 540 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1240 500 0 0 {name=NI1 l=40n nfin=4}
 C {lab_pin.sym} 1260 470 0 0 {name=l56 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1220 500 0 0 {name=l57 sig_type=std_logic lab=EN}
