@@ -461,3 +461,26 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
 - The power bench at ff gives no output edge. Symptom: "power_forced_b0_lo_mid_hi: 0 output
   edges at lo, 5 needed" (single-bench power run at ff after the change above). Cause: not looked
   into.
+
+## Oscillator at every corner
+
+- The ff stop above, looked into. A probe run of the seed 3 deck at ff, band 0 held at VLO from
+  the ring's start for 40 ns, shows NB, NBF, PG and IRING settled within 3 ns of the start,
+  while the frequency falls from 4.2 to 3.31 GHz over the first 6 ns and then creeps up by 0.15%
+  over the next 35 ns. The slow node is the band node Yk of every unselected load. At -40 C,
+  with the ring current of that seed 14% low, IRING sits at 0.35 V and the 2-fin pmos NHk that
+  should lift Yk to IRING is nearly off, so Yk settles near 0.12 V and the loads invert at the
+  top of the swing. Band 0 then runs near 3.3 GHz where about 4.0 GHz is expected. The 4 ns
+  first hold was simply shorter than the start, and the retry never lengthened it. Fix in the
+  bench: the retry doubles every hold, the first one too, and every run starts at VMID as the
+  band search does in the IP. There, and after a band switch at VLO, the band nodes charge within
+  a few nanoseconds (ff, nominal: band 15 to band 0 at VMID and at VLO gave 6.8968 and
+  4.8353 GHz against 6.8975 and 4.8354 GHz from a start at VHI). Not fixed in the circuit: an
+  8-fin NHk holds Yk near IRING but puts the unused loads' whole gate capacitance on the ring
+  node, which slowed band 0 at ff from 8.75 to 7.90 GHz at VHI. The level of a band node at VLO
+  and cold therefore still depends on how the ring got there.
+- Step stalls at ff are not tied to the step. Symptom: "timestep too small, trouble with node
+  vtune" at 1.8997 ns, the ring's first cycles, at every step from 1.5 to 3.3 ps with trap, and
+  at 12.08 ns with gear (probe deck of band 7 at ff). Adding 20 or 200 fF on VTUNE, itl4 of 50
+  and 100, KLU, or a slower EN_RING edge did not move it. Cause: not found. The bench keeps its
+  rerun at half the step, which is what costs the ff run its extra time.
