@@ -34,11 +34,11 @@ SEEDS = range(1, 11)
 # time for vi and the ring to follow a step of VTUNE or of the band word; the first state also
 # covers the ring's start, which every run makes at VMID as the IP does for the band search
 FIRST_NS = 3.5
-HOLD_NS = 1.5
+HOLD_NS = 1.2
 
 # vi's mirror and the ring follow a step with a time constant near 0.3 ns, so a state held for
 # a larger jump waits until the jump has decayed to RESIDUAL of the frequency
-SETTLE_TAU_NS = 0.3
+SETTLE_TAU_NS = 0.27
 RESIDUAL = 5e-4
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
@@ -46,12 +46,14 @@ POINTS_PER_CYCLE = 40
 # every band at VMID, VHI and VLO; the whole curve only in the band nearest 4 GHz
 EDGE_POINTS = (POINTS // 2, POINTS - 1, 0)
 
-# a state's time is set from a guess at or under its frequency: the next band is about 8% slower,
+# a state's time is set from a guess at or under its frequency: the next band is at most 8% slower,
 # and a seed within 10% of nominal; an edge too late shows as two windows that disagree
 GUESS = 0.9
+STEP_GUESS = 0.92
 SPARE_CYCLES = 2
 
-# power-up sequence, its step left to the error control (at most 20 ps): the logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
+# power-up sequence, its step left to the error control (at most 100 ps while the ring is off): the
+# logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
 RAMP_NS = 50.0
 BIAS_ON_NS = 60.0
 RING_ON_NS = BIAS_ON_NS + 384.0
@@ -200,10 +202,13 @@ def run_states(vdd, states, guesses, name, netlist_text=None):
 def stepped_run(vdd, states, guesses, name, netlist, longer):
     # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again
     # finer, and one that stalls at its first time point once more with gear
-    for finer in (1, 2, 4):
+    finer, stepping = 1, False
+    while True:
         body, control = stepped(vdd, states, guesses, finer, longer)
         if finer == 4:
             body = body.replace("method=trap", "method=gear")
+        if stepping:
+            body = body.replace(" gminsteps=0", "")
         try:
             log = sr.run(sr.deck(f"osc: {name}", body + control, netlist=netlist), name, minutes=20)
             return measured(sr.values(log), states, vdd, name)
@@ -212,9 +217,16 @@ def stepped_run(vdd, states, guesses, name, netlist, longer):
         except sr.SimulationFailed:
             log = sr.folder() / f"{name}.log"
             text = log.read_text() if log.exists() else ""
+            # source stepping alone misses the operating point of some seeds, and the run then
+            # stalls at its first time point; gmin stepping ahead of it finds one
+            if "source stepping failed" in text and not stepping:
+                stepping = True
+                print(f"{name}: operating point failed, run again with gmin stepping", file=sys.stderr)
+                continue
             if finer == 4 or "Timestep too small" not in text:
                 raise
-            print(f"{name}: time step stalled, run again at 1/{2 * finer} of the step", file=sys.stderr)
+            finer *= 2
+            print(f"{name}: time step stalled, run again at 1/{finer} of the step", file=sys.stderr)
 
 
 def tuning_table(vdd):
@@ -223,16 +235,18 @@ def tuning_table(vdd):
     table = np.full((BANDS, POINTS), np.nan)
     power = np.full((BANDS, POINTS), np.nan)
 
-    def run(band, points, guesses, name):
-        states = [(band, point) for point in points]
-        for (_, point), (ghz, milliwatts) in zip(states, run_states(vdd, states, guesses, name)):
+    def run(states, guesses, name):
+        for (band, point), (ghz, milliwatts) in zip(states, run_states(vdd, states, guesses, name)):
             table[band, point] = ghz
             power[band, point] = milliwatts
 
+    # two bands a run: from an even band to the next only B0 rises, and its switch settles at once
     guess = np.linspace(4.0, 6.0, POINTS)
-    for band in range(BANDS):
-        run(band, EDGE_POINTS, [guess[point] for point in EDGE_POINTS], f"band{band:02d}")
-        guess = 0.92 * GUESS * table[band]
+    for band in range(0, BANDS, 2):
+        states = [(band + odd, point) for odd in (0, 1) for point in EDGE_POINTS]
+        guesses = [guess[point] * STEP_GUESS ** odd for odd in (0, 1) for point in EDGE_POINTS]
+        run(states, guesses, f"band{band:02d}_{band + 1:02d}")
+        guess = STEP_GUESS * GUESS * table[band + 1]
 
     nearest = nearest_band(table)
     inner = [point for point in range(POINTS) if point not in EDGE_POINTS]
@@ -240,7 +254,7 @@ def tuning_table(vdd):
     edges = sorted(EDGE_POINTS)
     tune = tune_points(vdd)
     curve = np.interp(tune[inner], tune[edges], table[nearest, edges])
-    run(nearest, inner, list(GUESS * curve), f"band{nearest:02d}_curve")
+    run([(nearest, point) for point in inner], list(GUESS * curve), f"band{nearest:02d}_curve")
     return table, power
 
 

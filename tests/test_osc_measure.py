@@ -109,3 +109,22 @@ def test_schedule_allows_two_windows_at_the_guessed_rate():
     first = osc.holds(guesses)[0] + (2 * osc.CYCLES + osc.SPARE_CYCLES) / 5e9
     assert starts == pytest.approx([0.0, first])
     assert stop - starts[1] > osc.holds(guesses)[1] + 2 * osc.CYCLES / 4e9
+
+
+def test_three_point_bands_give_the_range_figures():
+    table = ideal_table()
+    sparse = np.full_like(table, np.nan)
+    for point in osc.EDGE_POINTS:
+        sparse[:, point] = table[:, point]
+    assert osc.margins(sparse) == pytest.approx(osc.margins(table))
+    assert osc.trim_codes(sparse) == osc.trim_codes(table)
+
+
+def test_nearest_band_in_either_order():
+    table = ideal_table()
+    mid = table[:, osc.POINTS // 2]
+    below, above = int(np.nonzero(mid < osc.TARGET_GHZ)[0][0]), int(np.nonzero(mid >= osc.TARGET_GHZ)[0][-1])
+    expected = min((below, above), key=lambda band: abs(mid[band] - osc.TARGET_GHZ))
+    assert osc.nearest_band(table) == expected
+    table[:, 0] = np.nan
+    assert osc.nearest_band(table) == expected

@@ -50,16 +50,58 @@ a spread that no 4-bit band plan can cover.
 
 `vi` sums three currents into a pmos mirror (NPD, 192 fins) whose 20-times copy NPO feeds IRING:
 
-- the fixed part, NF, a 5-times copy of the bias's NB diode through RF and CF (20 kOhm and 1 pF
-  with NF's gate, a corner near 5 MHz on the bias noise);
-- NTN, which adds (VTUNE - VGS)/RTN as VTUNE rises above its VGS;
-- NTP, a pmos replica of NTN whose current (VDD - VTUNE - VSG)/RTP falls as VTUNE rises. Its
-  current is taken through NDN and the 20-times copy NSUB out of IRING.
+- the fixed part, NF (130 fins), about a 4-times copy of the bias's NB diode through RF and CF
+  (20 kOhm and 1 pF with NF's gate, a corner near 5 MHz on the bias noise);
+- NTN, which adds (VTUNE - VGS)/RTN as VTUNE rises above its VGS (RTN = 7 kOhm);
+- NTP, a pmos counterpart of NTN whose current (VDD - VTUNE - VSG)/RTP falls as VTUNE rises
+  (RTP = 10.5 kOhm). Its current is taken through NDN and the 10-times copy NSUB out of IRING.
 
-Near VMID both branches conduct and the slope is about 2/RTN (RTN = RTP = 9 kOhm). Towards
-either end one branch carries the tuning alone, so the curve stays monotonic over the whole
-control window. Because the nmos VGS and the pmos VSG move together with temperature, their
-offsets cancel about VMID.
+Near VMID both branches conduct and add their slopes. Towards either end one branch carries the
+tuning alone, so the curve stays monotonic over the whole control window. The pmos branch also
+offsets part of the nmos branch's drift with temperature, since VGS and VSG move together. The
+two branches are weighted unequally on purpose, as the next section explains.
+
+## Gain over the lock range
+
+The loop's bandwidth follows the ring gain where the band locks, so the row lock_gain_ratio
+holds the least over the greatest slope of the band nearest 4 GHz between grid points that
+touch the interval where it can lock (VMID plus or minus half the step to the next band and one
+count). With equal branches (RTN = RTP = 9 kOhm, NSUB 20 times NDN, NF 160 fins) it was 0.904
+at tt and 0.725 at ss. Every band, not only band 7, flattened above VMID, and more so at ss.
+
+We split band 7's slope at ss into its three factors with a probe run that held each VTUNE
+point for 5 ns and read the branch currents and IRING (schematic, no mismatch):
+
+| factor, from the low to the high end of the lock interval | low end | high end |
+|---|---|---|
+| tuning current NTN - NTP per grid step | 5.7 µA | 5.8 µA |
+| NPO's output change over 20 times its input change | 0.85 | 0.71 |
+| ring, GHz per mA of IRING | 2.10 | 1.77 |
+
+The tuning current is straight. The loss is in the mirror and the ring. At VHI IRING sits at
+0.56 V on a 0.665 V supply, which leaves NPO 0.105 V, and the ring's frequency goes as the
+current to the power 0.51 at ss. A DC sweep of the mirror alone showed that a longer NPO (80 or
+120 nm, fins scaled) does not help, and four times the fins only cuts the compression at the top
+from 9.5% to 7.4%. The top of the curve is therefore set by how much current the ring draws
+there, and the remedy is to give less gain below VMID rather than more above it.
+
+Sizes were chosen with a DC harness (bias and vi into the ring modelled as 0.333 V plus 177 Ohm
+at ss, with f = A I^b fitted from the probe runs at each corner), run while sizing and not kept
+as a bench. It read 0.743 for the first design where the bench read 0.725, so it runs about 0.02
+high. The attempts:
+
+| attempt | change | ss | tt | ff | what it showed |
+|---|---|---|---|---|---|
+| 0 | as first built | 0.725 | 0.904 | 0.865 | CI run of commit 080a8fa (ff from its band runs) |
+| 1 | NPO and NPD 2 and 4 times the fins, or 80 and 120 nm long | | | | mirror sweep only; compression at the top falls little |
+| 2 | RTN 6 kOhm, RTP 12 kOhm | 0.754 | 0.903 | | harness; the top slope does not move |
+| 3 | RTN 7 kOhm, RTP 9 kOhm, NSUB 10 times NDN, NF 130 fins | 0.833 | | | probe run of band 7 at ss, 4 ns a point |
+| 4 | as 3 with RTP 10.5 kOhm | RESULT_SS | RESULT_TT | RESULT_FF | osc bench at each corner |
+
+Halving NSUB's weight takes slope away below VMID, where the pmos branch carries it, and the
+lower NF brings back the current at VMID. The span above VMID, which sets the reach margin at
+ss, grows a little, and the span below it shrinks. Band 0 at VMID moves down about 2.6% at tt
+and ss, which the band0_vmid row still covers. The smaller span at ff lifts the pump codes there.
 
 EN steers NF's current. With EN high NENF passes it into PG, and with EN low NDUMP, the same
 device on VDD, takes it instead, so NF's drain and its gate charge stay where they are when the
@@ -90,9 +132,9 @@ bias and mirror are now sized as follows:
 | N1 (bias) | 2 fins, l 40n | 32 fins, l 880n | 16 times the fins, the length chosen to keep NB at its old level (0.369 V at tt) |
 | N2 (bias) | 12 fins, l 40n | 768 fins, l 880n | 24 times N1, so RB (14 kOhm) takes about 140 mV and N1's offset counts for less |
 | N3, N4 (bias) | 2 fins | 128 fins on 10 kOhm each | the degeneration takes 100 mV, so their offset barely moves the branch ratio |
-| NF (vi) | 15 fins, l 40n | 160 fins, l 880n | matches N1's length |
+| NF (vi) | 15 fins, l 40n | 130 fins, l 880n | matches N1's length (160 fins until the gain was reshaped) |
 | NPD, NPO (vi) | 96, 1920 fins | 192, 3840 fins | halves NPD's offset |
-| NDN, NSUB (vi) | 4, 80 fins | 16, 320 fins | halves NDN's offset |
+| NDN, NSUB (vi) | 4, 80 fins | 16, 160 fins | halves NDN's offset (NSUB 320 fins until the gain was reshaped) |
 
 The other blocks see NB at the level they were designed for, and the bias still draws about
 20 µA. The spread below is from operating points of bias and vi alone (VTUNE at VMID, IRING
@@ -138,26 +180,37 @@ and the output buffer with rail edges.
 `benches/osc.py` runs bias, vi, ring and lvlbuf into one `div23` cell and `outbuf` with its
 50 fF load, as in pll_top. The band word and both enables come through the logic's output stage
 (`benches/logic_out.spice`) from VDD, and VTUNE through 1 kOhm. Each band is one run from the
-operating point with the ring at rest: EN_RING rises at 0.1 ns, and VTUNE then steps from VHI
-down to VLO through the seven points from 0.25 to 0.75 VDD. At each point the bench waits 1.5 ns
-(4 ns at the first) and times two windows of four cycles of the buffer's output. The two
-windows must agree within 0.2%, so a ring that is still settling fails the bench instead of
-giving a wrong figure. The step is held to about 40 points a cycle and at most 4 ps, and a
-run whose step stalls near VTUNE's node is made again at half and a quarter of it.
+operating point with the ring at rest. EN_RING rises at 0.1 ns with VTUNE at VMID, where the
+IP's band search starts the ring, and VTUNE then steps to VHI and to VLO. Those three points are
+all that the range, overlap, reach and code rows use. The band nearest 4 GHz at VMID gets one
+more run through the four points between them, so its whole curve is there for the gain rows.
 
-The same kind of run, with 2 ns at each state, is made for each of the ten mismatch seeds, on
-the states that bound the range: band 0 at VLO, VMID and VHI, band 1 at VMID and VHI, and band 15 at VLO and VMID. These
+After each step the bench waits, then times two windows of two cycles of the buffer's output,
+which must agree within 0.2%. A ring that is still moving therefore fails instead of giving a
+wrong figure. The first state waits 3.5 ns for the start, and every later state waits long
+enough for the expected jump in frequency to decay to 0.05% with the 0.3 ns time constant of
+vi's mirror and the ring, at least 1.5 ns (about 1.9 ns for a step from VMID to VLO). A run
+whose windows disagree is made again with every wait doubled, the first one included, twice at
+most. The step is held to about 40 points a cycle and at most 4 ps, and a run whose step
+stalls is made again at half and a quarter of it. Each state's time comes from a guess at or
+under its frequency (90% of the band above, less 8%), so the bench spends about six cycles a
+state.
+
+The same kind of run is made for each of the ten mismatch seeds, on the states that bound the
+range: band 0 at VMID, VHI and VLO, band 1 at VMID and VHI, and band 15 at VMID and VLO. These
 give fmax, fmin, band 0 and band 15 at VMID and the reach margin between bands 0 and 1, which is
 the tightest pair because the step between bands is largest at the fast end. Each of those rows
 prints the worst of the nominal run and the seeds. Note that a seed shifts a subcircuit's devices
 once, so the three ring stages share one draw.
 
 The power-up sequence takes two runs, with the band nearest 4 GHz at VMID. The first starts
-from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns, and NB is read at 188 ns, where
-EN_RING would rise. The second starts from the operating point with the bias on and raises
-EN_RING, and settle_ns is the time until the ring stays within 0.5% of its final frequency.
-power_up_ns is 188 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a time
-step near VTUNE's node at the EN_RING edge, with trap and gear alike, so it is not used.
+from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns, and NB is read at 444 ns, where
+EN_RING rises 96 reference cycles later. With the ring held off, this run takes steps of up to
+100 ps, which read NB to the same 0.1 µV as 20 ps steps in a sixth of the time. The second run
+starts from the operating point with the bias on and raises EN_RING, and settle_ns is the time
+until the ring stays within 0.5% of its final frequency, taken from the last 10 ns of a 24 ns
+run. power_up_ns is 444 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a
+time step near VTUNE's node at the EN_RING edge, with trap and gear alike, so it is not used.
 Note that settle_ns is taken with the bias settled, so it holds only while the row on NB at
 EN_RING is met.
 
