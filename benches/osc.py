@@ -14,9 +14,11 @@ from measure import MeasurementError, crossings, read_wrdata
 from trim import pump_code
 
 # At rest every terminal of a band load sits on one node, so source stepping passes through
-# singular matrices on the loads' internal nodes and still converges; a failed operating point
-# still ends the run through its own messages.
-sr.FATAL = re.compile(sr.FATAL.pattern.replace("singular matrix|", ""), sr.FATAL.flags)
+# singular matrices on the loads' internal nodes and still converges, and where gmin stepping
+# runs first it gives up before source stepping takes over. An operating point that fails
+# still ends the run through "source stepping failed".
+sr.FATAL = re.compile(sr.FATAL.pattern.replace("singular matrix|", "").replace("gmin stepping failed|", ""),
+                      sr.FATAL.flags)
 
 BANDS = 16
 POINTS = 7
@@ -34,14 +36,15 @@ SEEDS = range(1, 11)
 # time for vi and the ring to follow a step of VTUNE or of the band word; the first state also
 # covers the ring's start, which every run makes at VMID as the IP does for the band search
 FIRST_NS = 3.5
-HOLD_NS = 1.2
+HOLD_NS = 1.5
 
 # vi's mirror and the ring follow a step with a time constant near 0.3 ns, so a state held for
 # a larger jump waits until the jump has decayed to RESIDUAL of the frequency
-SETTLE_TAU_NS = 0.27
+SETTLE_TAU_NS = 0.3
 RESIDUAL = 5e-4
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
+STEP_FRACTIONS = (1.0, 0.6, 0.3)
 
 # every band at VMID, VHI and VLO; the whole curve only in the band nearest 4 GHz
 EDGE_POINTS = (POINTS // 2, POINTS - 1, 0)
@@ -141,13 +144,13 @@ def schedule(guesses, longer=1):
     return starts, now
 
 
-def stepped(vdd, states, guesses, finer=1, longer=1):
+def stepped(vdd, states, guesses, fraction=1.0, longer=1):
     """One run through (band, point) states; the frequency of each from two windows that must agree."""
     tune = tune_points(vdd)
     starts, stop = schedule(guesses, longer)
     bits = bit_drivers(vdd, starts, [band for band, _ in states])
     body = circuit(vdd, pwl(starts, [tune[point] for _, point in states]), bits)
-    step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * max(guesses) * 1e9)) / finer
+    step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * max(guesses) * 1e9)) * fraction
     lines = [".control", "set noaskquit", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
     for index, (start, hold) in enumerate(zip(starts, holds(guesses, longer))):
         at = start + hold
@@ -200,12 +203,14 @@ def run_states(vdd, states, guesses, name, netlist_text=None):
 
 
 def stepped_run(vdd, states, guesses, name, netlist, longer):
-    # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again
-    # finer, and one that stalls at its first time point once more with gear
-    finer, stepping = 1, False
+    # trap steps of BSIM-CMG stall now and then in the ring's first cycles, and at ff nearly
+    # always; such a run is made again at 0.6 of the step, then at 0.3 with gear
+    stepping = False
+    fractions = list(STEP_FRACTIONS)
     while True:
-        body, control = stepped(vdd, states, guesses, finer, longer)
-        if finer == 4:
+        fraction = fractions[0]
+        body, control = stepped(vdd, states, guesses, fraction, longer)
+        if fraction == STEP_FRACTIONS[-1]:
             body = body.replace("method=trap", "method=gear")
         if stepping:
             body = body.replace(" gminsteps=0", "")
@@ -223,10 +228,10 @@ def stepped_run(vdd, states, guesses, name, netlist, longer):
                 stepping = True
                 print(f"{name}: operating point failed, run again with gmin stepping", file=sys.stderr)
                 continue
-            if finer == 4 or "Timestep too small" not in text:
+            if len(fractions) == 1 or "Timestep too small" not in text:
                 raise
-            finer *= 2
-            print(f"{name}: time step stalled, run again at 1/{finer} of the step", file=sys.stderr)
+            fractions.pop(0)
+            print(f"{name}: time step stalled, run again at {fractions[0]:g} of the step", file=sys.stderr)
 
 
 def tuning_table(vdd):
