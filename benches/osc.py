@@ -45,6 +45,7 @@ RESIDUAL = 5e-4
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
 STEP_FRACTIONS = (1.0, 0.6, 0.3)
+last_fraction = [1.0]
 
 # every band at VMID, VHI and VLO; the whole curve only in the band nearest 4 GHz
 EDGE_POINTS = (POINTS // 2, POINTS - 1, 0)
@@ -203,22 +204,28 @@ def run_states(vdd, states, guesses, name, netlist_text=None):
 
 
 def stepped_run(vdd, states, guesses, name, netlist, longer):
+    log = resilient(name, lambda fraction: sr.deck(
+        f"osc: {name}", "".join(stepped(vdd, states, guesses, fraction, longer)), netlist=netlist))
+    return measured(sr.values(log), states, vdd, name)
+
+
+def resilient(name, deck_at):
+    """The log of the deck that deck_at(fraction) writes for a fraction of its step."""
     # trap steps of BSIM-CMG stall now and then in the ring's first cycles, and at ff nearly
-    # always; such a run is made again at 0.6 of the step, then at 0.3 with gear
+    # always; such a run is made again at 0.6 of the step, then at 0.3 with gear, and the runs
+    # after it start at the step that last ran
     stepping = False
-    fractions = list(STEP_FRACTIONS)
+    fractions = list(STEP_FRACTIONS[STEP_FRACTIONS.index(last_fraction[0]):])
     while True:
-        fraction = fractions[0]
-        body, control = stepped(vdd, states, guesses, fraction, longer)
-        if fraction == STEP_FRACTIONS[-1]:
-            body = body.replace("method=trap", "method=gear")
+        text = deck_at(fractions[0])
+        if fractions[0] == STEP_FRACTIONS[-1]:
+            text = text.replace("method=trap", "method=gear")
         if stepping:
-            body = body.replace(" gminsteps=0", "")
+            text = text.replace(" gminsteps=0", "")
         try:
-            log = sr.run(sr.deck(f"osc: {name}", body + control, netlist=netlist), name, minutes=20)
-            return measured(sr.values(log), states, vdd, name)
-        except NotSettled:
-            raise
+            log = sr.run(text, name, minutes=20)
+            last_fraction[0] = fractions[0]
+            return log
         except sr.SimulationFailed:
             log = sr.folder() / f"{name}.log"
             text = log.read_text() if log.exists() else ""
@@ -334,15 +341,19 @@ def power_up(vdd, band):
     ring_on = 2.0
     stop = ring_on + AFTER_NS
     body = circuit(vdd, vdd / 2, bits, ring_enable=f"pwl(0 0 {ring_on * ns:.4g} 0 {ring_on * ns + 20e-12:.6g} {vdd})")
-    step = 0.8 / (POINTS_PER_CYCLE * 4e9)
-    control = "\n".join([
-        ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-        f"tran {step:.4g} {stop * ns:.6g} 0 {step:.4g}",
-        f"meas tran nb_settled find v(nb) at={ring_on * ns / 2:.4g}",
-        "print nb_settled",
-        "wrdata power_up.txt v(ck)",
-        "echo bench_run_complete", ".endc"])
-    log = sr.run(sr.deck("osc: EN_RING", body + control), "power_up_ring", minutes=20)
+
+    def deck_at(fraction):
+        step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * TARGET_GHZ * 1e9)) * fraction
+        control = "\n".join([
+            ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+            f"tran {step:.4g} {stop * ns:.6g} 0 {step:.4g}",
+            f"meas tran nb_settled find v(nb) at={ring_on * ns / 2:.4g}",
+            "print nb_settled",
+            "wrdata power_up.txt v(ck)",
+            "echo bench_run_complete", ".endc"])
+        return sr.deck("osc: EN_RING", body + control)
+
+    log = resilient("power_up_ring", deck_at)
     nb_settled, = sr.need(sr.values(log), "nb_settled")
     nb_pct = (nb_on / nb_settled - 1) * 100
     data = read_wrdata(sr.folder() / "power_up.txt", ["ck"])

@@ -179,11 +179,13 @@ and the output buffer with rail edges.
 
 `benches/osc.py` runs bias, vi, ring and lvlbuf into one `div23` cell and `outbuf` with its
 50 fF load, as in pll_top. The band word and both enables come through the logic's output stage
-(`benches/logic_out.spice`) from VDD, and VTUNE through 1 kOhm. Each band is one run from the
-operating point with the ring at rest. EN_RING rises at 0.1 ns with VTUNE at VMID, where the
-IP's band search starts the ring, and VTUNE then steps to VHI and to VLO. Those three points are
-all that the range, overlap, reach and code rows use. The band nearest 4 GHz at VMID gets one
-more run through the four points between them, so its whole curve is there for the gain rows.
+(`benches/logic_out.spice`) from VDD, and VTUNE through 1 kOhm. Each pair of bands (0 and 1,
+2 and 3, and so on) is one run from the operating point with the ring at rest. EN_RING rises at
+0.1 ns with VTUNE at VMID, where the IP's band search starts the ring, and VTUNE then steps to
+VHI and to VLO. B0 then rises for the odd band, which goes through the same three points. Those
+three points are all that the range, overlap, reach and code rows use. The band nearest 4 GHz
+at VMID gets one more run through the four points between them, so its whole curve is there
+for the gain rows.
 
 After each step the bench waits, then times two windows of two cycles of the buffer's output,
 which must agree within 0.2%. A ring that is still moving therefore fails instead of giving a
@@ -191,10 +193,12 @@ wrong figure. The first state waits 3.5 ns for the start, and every later state 
 enough for the expected jump in frequency to decay to 0.05% with the 0.3 ns time constant of
 vi's mirror and the ring, at least 1.5 ns (about 1.9 ns for a step from VMID to VLO). A run
 whose windows disagree is made again with every wait doubled, the first one included, twice at
-most. The step is held to about 40 points a cycle and at most 4 ps, and a run whose step
-stalls is made again at half and a quarter of it. Each state's time comes from a guess at or
-under its frequency (90% of the band above, less 8%), so the bench spends about six cycles a
-state.
+most. The step is held to about 40 points a cycle and at most 4 ps. A run whose step stalls,
+which happens in the ring's first cycles at ff nearly every time and elsewhere now and then, is
+made again at 0.6 of the step and then at 0.3 with gear. A run whose operating point fails
+under source stepping alone is made again with gmin stepping ahead of it. Each state's time
+comes from a guess at or under its frequency (90% of the band above, less 8%), so the bench
+spends about seven cycles a state.
 
 The same kind of run is made for each of the ten mismatch seeds, on the states that bound the
 range: band 0 at VMID, VHI and VLO, band 1 at VMID and VHI, and band 15 at VMID and VLO. These
