@@ -54,15 +54,15 @@ EDGE_POINTS = (POINTS // 2, POINTS - 1, 0)
 # and a seed within 10% of nominal; an edge too late shows as two windows that disagree
 GUESS = 0.9
 STEP_GUESS = 0.92
-SPARE_CYCLES = 2
+SPARE_CYCLES = 1
 
 # power-up sequence, its step left to the error control (at most 100 ps while the ring is off): the
 # logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
 RAMP_NS = 50.0
 BIAS_ON_NS = 60.0
 RING_ON_NS = BIAS_ON_NS + 384.0
-AFTER_NS = 24.0
-FINAL_NS = 10.0
+AFTER_NS = 18.0
+FINAL_NS = 8.0
 
 # the states the seeds run: the bands and VTUNE points that bound the range and the reach
 SEED_STATES = ((0, 3), (0, 6), (0, 0), (1, 3), (1, 6), (15, 3), (15, 0))
