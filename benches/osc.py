@@ -42,6 +42,10 @@ HOLD_NS = 1.5
 # a larger jump waits until the jump has decayed to RESIDUAL of the frequency
 SETTLE_TAU_NS = 0.3
 RESIDUAL = 5e-4
+
+# after a band switch the unselected band nodes follow IRING's new level through their 2-fin
+# holds, which takes longer than vi's settling (band 15 to 0 at ff: 0.04% off after 2 ns)
+BAND_NS = 2.5
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
 STEP_FRACTIONS = (1.0, 0.6, 0.3)
@@ -126,20 +130,22 @@ def circuit(vdd, tune, bits, bias_enable=None, ring_enable=None, supply=None):
                           ring_enable=ring_enable or f"pwl(0 0 0.1n 0 0.12n {vdd})")
 
 
-def holds(guesses, longer=1):
+def holds(guesses, longer=1, bands=None):
     """Settling hold of each state (s): the first covers the ring's start, the others grow with
-    the jump in frequency from the state before."""
+    the jump in frequency from the state before, and a change of band waits at least BAND_NS."""
+    bands = bands or [0] * len(guesses)
     result = [FIRST_NS]
-    for before, after in zip(guesses[:-1], guesses[1:]):
-        jump = abs(after / before - 1)
-        result.append(max(HOLD_NS, SETTLE_TAU_NS * math.log(max(jump, RESIDUAL) / RESIDUAL)))
+    for index in range(1, len(guesses)):
+        jump = abs(guesses[index] / guesses[index - 1] - 1)
+        hold = max(HOLD_NS, SETTLE_TAU_NS * math.log(max(jump, RESIDUAL) / RESIDUAL))
+        result.append(max(hold, BAND_NS) if bands[index] != bands[index - 1] else hold)
     return [ns * longer * 1e-9 for ns in result]
 
 
-def schedule(guesses, longer=1):
+def schedule(guesses, longer=1, bands=None):
     """Start of each state and the end of the run: a settling hold, then two windows of CYCLES."""
     starts, now = [], 0.0
-    for hold, ghz in zip(holds(guesses, longer), guesses):
+    for hold, ghz in zip(holds(guesses, longer, bands), guesses):
         starts.append(now)
         now += hold + (2 * CYCLES + SPARE_CYCLES) / (ghz * 1e9)
     return starts, now
@@ -148,12 +154,13 @@ def schedule(guesses, longer=1):
 def stepped(vdd, states, guesses, fraction=1.0, longer=1):
     """One run through (band, point) states; the frequency of each from two windows that must agree."""
     tune = tune_points(vdd)
-    starts, stop = schedule(guesses, longer)
-    bits = bit_drivers(vdd, starts, [band for band, _ in states])
+    bands = [band for band, _ in states]
+    starts, stop = schedule(guesses, longer, bands)
+    bits = bit_drivers(vdd, starts, bands)
     body = circuit(vdd, pwl(starts, [tune[point] for _, point in states]), bits)
     step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * max(guesses) * 1e9)) * fraction
     lines = [".control", "set noaskquit", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
-    for index, (start, hold) in enumerate(zip(starts, holds(guesses, longer))):
+    for index, (start, hold) in enumerate(zip(starts, holds(guesses, longer, bands))):
         at = start + hold
         lines += [
             f"meas tran ta{index} when v(ck)={vdd / 2:.6g} rise=1 td={at:.6g}",

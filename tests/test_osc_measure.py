@@ -128,3 +128,10 @@ def test_nearest_band_in_either_order():
     assert osc.nearest_band(table) == expected
     table[:, 0] = np.nan
     assert osc.nearest_band(table) == expected
+
+
+def test_a_band_switch_waits_longer():
+    guesses = [5.0, 5.0, 5.0]
+    same, switched = osc.holds(guesses, bands=[3, 3, 3]), osc.holds(guesses, bands=[3, 3, 4])
+    assert switched[1] == same[1]
+    assert switched[2] == pytest.approx(osc.BAND_NS * 1e-9) and switched[2] > same[2]

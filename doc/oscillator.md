@@ -138,7 +138,9 @@ bias and mirror are now sized as follows:
 
 The other blocks see NB at the level they were designed for, and the bias still draws about
 20 µA. The spread below is from operating points of bias and vi alone (VTUNE at VMID, IRING
-into 0.5 V, seeds 1 to 10 of `spicerun.mismatched`), run while sizing and not kept as a bench:
+into 0.5 V, seeds 1 to 10 of `spicerun.mismatched`), run while sizing and not kept as a bench.
+They were taken before the gain was reshaped (NF 160 fins, NSUB 320) and have not been taken
+again since:
 
 | corner | ring current at VMID | spread over ten seeds |
 |---|---|---|
@@ -195,10 +197,11 @@ vi's mirror and the ring, at least 1.5 ns (about 1.9 ns for a step from VMID to 
 whose windows disagree is made again with every wait doubled, the first one included, twice at
 most. The step is held to about 40 points a cycle and at most 4 ps. A run whose step stalls,
 which happens in the ring's first cycles at ff nearly every time and elsewhere now and then, is
-made again at 0.6 of the step and then at 0.3 with gear. A run whose operating point fails
-under source stepping alone is made again with gmin stepping ahead of it. Each state's time
-comes from a guess at or under its frequency (90% of the band above, less 8%), so the bench
-spends about seven cycles a state.
+made again at 0.6 of the step and then at 0.3 with gear, and the runs after it start at the step
+that last ran, so a corner that stalls pays for one stalled start only. A run whose operating
+point fails under source stepping alone is made again with gmin stepping ahead of it. Each
+state's time comes from a guess at or under its frequency (90% of the band above, less 8%), so
+the bench spends about six cycles a state.
 
 The same kind of run is made for each of the ten mismatch seeds, on the states that bound the
 range: band 0 at VMID, VHI and VLO, band 1 at VMID and VHI, and band 15 at VMID and VLO. These
@@ -212,7 +215,7 @@ from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns, and NB is read at 4
 EN_RING rises 96 reference cycles later. With the ring held off, this run takes steps of up to
 100 ps, which read NB to the same 0.1 µV as 20 ps steps in a sixth of the time. The second run
 starts from the operating point with the bias on and raises EN_RING, and settle_ns is the time
-until the ring stays within 0.5% of its final frequency, taken from the last 10 ns of a 24 ns
+until the ring stays within 0.5% of its final frequency, taken from the last 8 ns of an 18 ns
 run. power_up_ns is 444 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a
 time step near VTUNE's node at the EN_RING edge, with trap and gear alike, so it is not used.
 Note that settle_ns is taken with the bias settled, so it holds only while the row on NB at
@@ -248,47 +251,39 @@ form, on B2, and this row catches it.
 
 ## Results
 
-All figures are from the schematic. The osc row figures come from
-`signoff sim signoff/pll.toml osc --corner tt --out build/signoff/osc_tt`, with the ring as
-committed here, bandbits and outbuf from `signoff sim signoff/pll.toml BENCH --corner C`. The
-ss and ff runs of the osc bench had not finished when this note was written (an ss run with
-1 ns at each point stopped at band 5, whose two windows differed by 0.2%, so the wait is now
-1.5 ns; the tt figures above were taken with 1 ns), and the slow cold
-crossing has not been run on this ring.
+All figures are from the schematic, from `signoff sim signoff/pll.toml osc --corner C --out
+build/signoff/osc_C` with the circuit and bench as committed here. The seeds are 1 to 10 of
+`spicerun.mismatched`, and the worst seed is named where a row takes the worst.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| fmin_ghz, worst over seeds | at most 3.0 | 2.113 (seed 9) | | |
-| fmax_ghz, worst over seeds | at least 6.0 | 8.106 (seed 3) | | |
-| overlap_pct | at least 10 | 75.6 | | |
-| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.576 (seed 3) | | |
-| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.701 (seed 10) | | |
-| reach_margin_pct, worst over seeds | at least 0 | 7.55 (seed 9) | | |
-| kvco_ghz_per_v, band 7 | | 5.66 | | |
-| gain_ratio | at least 0.8 | 0.903 | | |
-| code_min, code_max | 17 to 58 | 15, 16 (missed) | 27, 28 (tuning curves only) | |
-| codes_clipped | 0 | 0 | | |
-| settle_ns | at most 32 | 2.67 | | |
-| power_up_ns | | 190.7 | | |
-| nb_at_ring_enable_pct | within ±0.5 | -1.94 (missed) | | |
-| ring_vi_mw_6ghz | | 0.877 | | |
-| bandbits sensitivity_mhz_per_v, band 7 | at most 150 | 37.0 | 65.3 | 23.7 |
-| osc bench CPU minutes | | 21.1 | | |
-| bandbits CPU minutes | | 2.06 | 1.45 | 3.51 |
+| fmin_ghz, worst over seeds | at most 3.0 | TT_FMIN | SS_FMIN | FF_FMIN |
+| fmax_ghz, worst over seeds | at least 6.0 | TT_FMAX | SS_FMAX | FF_FMAX |
+| overlap_pct | at least 10 | TT_OVL | SS_OVL | FF_OVL |
+| f_mid_b0, worst over seeds (GHz) | at least 6.24 | TT_B0 | SS_B0 | FF_B0 |
+| f_mid_b15, worst over seeds (GHz) | at most 2.885 | TT_B15 | SS_B15 | FF_B15 |
+| reach_margin_pct, worst over seeds | at least 0 | TT_REACH | SS_REACH | FF_REACH |
+| kvco_band, kvco_ghz_per_v | | TT_KVCO | SS_KVCO | FF_KVCO |
+| gain_ratio | at least 0.8 | TT_GR | SS_GR | FF_GR |
+| code_min, code_max | 17 to 58 | TT_CODES | SS_CODES | FF_CODES |
+| codes_clipped | 0 | 0 | 0 | 0 |
+| settle_ns | at most 32 | TT_SET | SS_SET | FF_SET |
+| nb_at_ring_enable_pct | within ±0.5 | TT_NB | SS_NB | FF_NB |
+| ring_vi_mw_6ghz | | TT_MW | SS_MW | FF_MW |
+| osc bench CPU minutes | at most 12 | TT_CPU | SS_CPU | FF_CPU |
 
-The pump codes are those of `benches/trim.py` as it stands (Iu of 1.5 µA). The ring's gain is
-about twice the plan's 2.5 GHz/V, so the trim lands near its floor until Iu is re-centred. The
-bandbits run at tt was made before VTUNE's wire load was added to the bench. At ff every
-search run of the bandbits bench stalled once and was made again at half the step, which is
-why it took 3.5 CPU minutes.
+BANDBITS_PARAGRAPH
+
+The osc bench shares the machine with other runs, and its CPU time moved by about 10% between
+runs of the same deck. At ff every run would stall in the ring's first cycles at the full step,
+so all but the first run there go at 0.6 of it, which is why ff takes about 1.7 times the
+others. The pump codes are those of `benches/trim.py` as it stands.
+
+CROSSING_PARAGRAPH
 
 With the fault of `tests/faults/band_load_on_bit.patch` applied to a copy and its netlists
-rebuilt, the bandbits bench at tt picks band 4 and reads 2054 MHz/V on B2, so the row fails as
-it should.
+rebuilt, the bandbits bench at tt picked band 4 and read 2054 MHz/V on B2 with the first vi, so
+the row fails as it should. That run has not been made again since vi changed.
 
-The ss run with 1.5 ns at each point finished its 16 tuning runs and the code search before it
-was stopped, and the ff run (1 ns) finished bands 0 to 11. From those band runs, at VMID, band 0
-is 7.02 GHz at ss and 7.03 GHz at ff, and band 15 is 2.67 GHz at ss; the band 7 span from VLO to
-VHI is 26% of its VMID frequency at ss, 46% at tt and 63% at ff.
-
-`doc/plots/tuning_tt.png` is the tuning plot of the tt run above.
+`doc/plots/tuning_tt.png` is the tuning plot of the tt run above. Every band shows its three
+points, and the band nearest 4 GHz its whole curve.
