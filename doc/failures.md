@@ -484,3 +484,19 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   at 12.08 ns with gear (probe deck of band 7 at ff). Adding 20 or 200 fF on VTUNE, itl4 of 50
   and 100, KLU, or a slower EN_RING edge did not move it. Cause: not found. The bench keeps its
   rerun at half the step, which is what costs the ff run its extra time.
+- Band 7 at VMID read 0.08% low in a pair run at ss. Symptom: 3.92916 GHz where the run that
+  started in that band read 3.93155 GHz and the power-up run, settled for 18 ns, 3.9322 GHz,
+  which moved gain_ratio from 0.859 to 0.871 (osc bench, ss, two runs of the same circuit). At
+  the cold crossing the same kind of state failed its windows, "seed09: band 1 at VTUNE 0.499 V
+  has not settled: 6.1991 then 6.2235 GHz", two states after the switch from band 0. Cause: after
+  a band switch IRING moves, and the unselected band nodes follow it only through their 2-fin
+  holds, which is slower than vi's own settling and passes the two-window check when the
+  residue is under 0.2%. Fix: a state entered by a band switch waits at least 2.5 ns (band 15 to
+  band 0 at ff was 0.04% off after 2 ns and 0.01% after 3 ns in a probe run).
+- The slow cold crossing lost band 0 at VMID. Symptom: band 0 at VMID 5.40 GHz nominal and
+  5.01 GHz on seed 3 at ss, -40 C, 0.665 V, against the 6.24 GHz target, while band 0 at VHI
+  still reaches 6.61 GHz on the worst seed (hand run of the osc bench at that crossing, commit
+  c892344). The first vi gave 5.63 GHz there on seed 1. Cause: the reshaped vi weights the pmos
+  branch half as much as the nmos branch, so it offsets less of the nmos branch's VGS rise from
+  hot to cold, and the lower fixed current adds to it. Not fixed: the crossing is a hand check,
+  and the range from 3 to 6 GHz is still covered there.
