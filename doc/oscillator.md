@@ -59,7 +59,23 @@ a spread that no 4-bit band plan can cover.
 Near VMID both branches conduct and add their slopes. Towards either end one branch carries the
 tuning alone, so the curve stays monotonic over the whole control window. The pmos branch also
 offsets part of the nmos branch's drift with temperature, since VGS and VSG move together. The
-two branches are weighted unequally on purpose, as the next section explains.
+two branches are weighted unequally on purpose, for the reason given under the gain over the
+lock range below.
+
+EN steers NF's current. With EN high NENF passes it into PG, and with EN low NDUMP, the same
+device on VDD, takes it instead, so NF's drain and its gate charge stay where they are when the
+ring starts. An earlier version switched NF at its source and had a bypass that shorted RF for
+70 ns after EN. There the turn-on of NF pulled NB down by 9 mV, and the ring took over 30 ns to
+come within 0.5% of its final frequency. EN low also pulls PG to VDD through NPOFF, which stops
+the ring, and turns NTN and NTP off through NEN and NPEN.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V |
+| VTUNE | in | control voltage, 0.25 to 0.75 VDD |
+| NB | in | gate of the bias's NB diode |
+| EN | in | high runs the ring (EN_RING) |
+| IRING | out | ring current, about 1 mA at VMID (tt) |
 
 ## Gain over the lock range
 
@@ -96,27 +112,15 @@ high. The attempts:
 | 1 | NPO and NPD 2 and 4 times the fins, or 80 and 120 nm long | | | | mirror sweep only; compression at the top falls little |
 | 2 | RTN 6 kOhm, RTP 12 kOhm | 0.754 | 0.903 | | harness; the top slope does not move |
 | 3 | RTN 7 kOhm, RTP 9 kOhm, NSUB 10 times NDN, NF 130 fins | 0.833 | | | probe run of band 7 at ss, 4 ns a point |
-| 4 | as 3 with RTP 10.5 kOhm | RESULT_SS | RESULT_TT | RESULT_FF | osc bench at each corner |
+| 4 | as 3 with RTP 10.5 kOhm | 0.854 | 0.965 | FF_GR | osc bench at each corner |
 
 Halving NSUB's weight takes slope away below VMID, where the pmos branch carries it, and the
 lower NF brings back the current at VMID. The span above VMID, which sets the reach margin at
 ss, grows a little, and the span below it shrinks. Band 0 at VMID moves down about 2.6% at tt
 and ss, which the band0_vmid row still covers. The smaller span at ff lifts the pump codes there.
-
-EN steers NF's current. With EN high NENF passes it into PG, and with EN low NDUMP, the same
-device on VDD, takes it instead, so NF's drain and its gate charge stay where they are when the
-ring starts. An earlier version switched NF at its source and had a bypass that shorted RF for
-70 ns after EN. There the turn-on of NF pulled NB down by 9 mV, and the ring took over 30 ns to
-come within 0.5% of its final frequency. EN low also pulls PG to VDD through NPOFF, which stops
-the ring, and turns NTN and NTP off through NEN and NPEN.
-
-| port | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 0.7 V |
-| VTUNE | in | control voltage, 0.25 to 0.75 VDD |
-| NB | in | gate of the bias's NB diode |
-| EN | in | high runs the ring (EN_RING) |
-| IRING | out | ring current, about 1 mA at VMID (tt) |
+At tt the band nearest 4 GHz is now band 6, whose curve the tt figure of attempt 4 comes from.
+The ratio is a difference of differences and moves with small errors in the points: at ss it
+read between 0.854 and 0.871 over four runs of the same circuit as the bench's waits changed.
 
 ## Bias and mirror sizes against mismatch
 
@@ -168,7 +172,7 @@ sensitive than NB: the design review's deck (bias, iref, cpamp and vi, IRING int
 low at 128 ns. The 64 extra cycles add 0.26 us to the lock time. Charging CF from a branch of
 its own would let the ring start sooner; it has not been tried.
 
-Once the bias has settled, the ring comes within 0.5% of its final frequency 2.7 ns after
+Once the bias has settled, the ring comes within 0.5% of its final frequency 2.4 ns after
 EN_RING rises (tt), because NF's current is steered rather than switched (see above).
 
 ## Level buffer
@@ -193,15 +197,16 @@ After each step the bench waits, then times two windows of two cycles of the buf
 which must agree within 0.2%. A ring that is still moving therefore fails instead of giving a
 wrong figure. The first state waits 3.5 ns for the start, and every later state waits long
 enough for the expected jump in frequency to decay to 0.05% with the 0.3 ns time constant of
-vi's mirror and the ring, at least 1.5 ns (about 1.9 ns for a step from VMID to VLO). A run
-whose windows disagree is made again with every wait doubled, the first one included, twice at
-most. The step is held to about 40 points a cycle and at most 4 ps. A run whose step stalls,
-which happens in the ring's first cycles at ff nearly every time and elsewhere now and then, is
-made again at 0.6 of the step and then at 0.3 with gear, and the runs after it start at the step
-that last ran, so a corner that stalls pays for one stalled start only. A run whose operating
-point fails under source stepping alone is made again with gmin stepping ahead of it. Each
-state's time comes from a guess at or under its frequency (90% of the band above, less 8%), so
-the bench spends about six cycles a state.
+vi's mirror and the ring, at least 1.5 ns (about 1.9 ns for a step from VMID to VLO). A state
+entered by a band switch waits at least 2.5 ns, because the unselected band nodes follow IRING's
+new level only through their 2-fin holds. A run whose windows disagree is made again with every
+wait doubled, the first one included, twice at most. The step is held to about 40 points a cycle
+and at most 4 ps. A run whose step stalls, which happens in the ring's first cycles at ff nearly
+every time and elsewhere now and then, is made again at 0.6 of the step and then at 0.3 with
+gear, and the runs after it start at the step that last ran, so a corner that stalls pays for
+one stalled start only. A run whose operating point fails under source stepping alone is made
+again with gmin stepping ahead of it. Each state's time comes from a guess at or under its
+frequency (90% of the band above, less 8%), so the bench spends about six cycles a state.
 
 The same kind of run is made for each of the ten mismatch seeds, on the states that bound the
 range: band 0 at VMID, VHI and VLO, band 1 at VMID and VHI, and band 15 at VMID and VLO. These
@@ -257,29 +262,42 @@ build/signoff/osc_C` with the circuit and bench as committed here. The seeds are
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| fmin_ghz, worst over seeds | at most 3.0 | TT_FMIN | SS_FMIN | FF_FMIN |
-| fmax_ghz, worst over seeds | at least 6.0 | TT_FMAX | SS_FMAX | FF_FMAX |
-| overlap_pct | at least 10 | TT_OVL | SS_OVL | FF_OVL |
-| f_mid_b0, worst over seeds (GHz) | at least 6.24 | TT_B0 | SS_B0 | FF_B0 |
-| f_mid_b15, worst over seeds (GHz) | at most 2.885 | TT_B15 | SS_B15 | FF_B15 |
-| reach_margin_pct, worst over seeds | at least 0 | TT_REACH | SS_REACH | FF_REACH |
-| kvco_band, kvco_ghz_per_v | | TT_KVCO | SS_KVCO | FF_KVCO |
-| gain_ratio | at least 0.8 | TT_GR | SS_GR | FF_GR |
-| code_min, code_max | 17 to 58 | TT_CODES | SS_CODES | FF_CODES |
+| fmin_ghz, worst over seeds | at most 3.0 | 2.136 (seed 10) | 2.341 (seed 10) | FF_FMIN |
+| fmax_ghz, worst over seeds | at least 6.0 | 7.969 (seed 3) | 7.484 (seed 3) | FF_FMAX |
+| overlap_pct | at least 10 | 72.0 | 57.3 | FF_OVL |
+| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.490 (seed 3) | 6.640 (seed 3) | FF_B0 |
+| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.611 (seed 10) | 2.636 (seed 10) | FF_B15 |
+| reach_margin_pct, worst over seeds | at least 0 | 8.85 (seed 9) | 0.88 (seed 8) | FF_REACH |
+| kvco_band, kvco_ghz_per_v | | band 6, 5.37 | band 7, 3.07 | FF_KVCO |
+| gain_ratio | at least 0.8 | 0.965 | 0.854 | FF_GR |
+| code_min, code_max | 17 to 58 | 28, 30 | 47, 51 | FF_CODES |
 | codes_clipped | 0 | 0 | 0 | 0 |
-| settle_ns | at most 32 | TT_SET | SS_SET | FF_SET |
-| nb_at_ring_enable_pct | within ±0.5 | TT_NB | SS_NB | FF_NB |
-| ring_vi_mw_6ghz | | TT_MW | SS_MW | FF_MW |
-| osc bench CPU minutes | at most 12 | TT_CPU | SS_CPU | FF_CPU |
+| settle_ns | at most 32 | 2.41 | 1.77 | FF_SET |
+| nb_at_ring_enable_pct | within ±0.5 | -0.002 | -0.036 | FF_NB |
+| ring_vi_mw_6ghz | | 0.769 | 0.754 | FF_MW |
+| osc bench CPU minutes | at most 12 | 11.9 | 10.6 | FF_CPU |
 
-BANDBITS_PARAGRAPH
+`benches/bandbits.py` at tt picks band 6 and reads 39.3 MHz/V (at most 150), with 1.3 CPU
+minutes (`signoff sim signoff/pll.toml bandbits --corner tt`). `benches/outbuf.py` at tt reads
+edges of 9.13 ps rising and 9.18 ps falling (at most 15) with the ring at 6.18 GHz, in 0.3 CPU
+minutes. It was not run at ss and ff
+after vi changed. Before, it read 37.0, 65.3 and 23.7 MHz/V in band 7 at tt, ss and ff.
 
 The osc bench shares the machine with other runs, and its CPU time moved by about 10% between
 runs of the same deck. At ff every run would stall in the ring's first cycles at the full step,
 so all but the first run there go at 0.6 of it, which is why ff takes about 1.7 times the
 others. The pump codes are those of `benches/trim.py` as it stands.
 
-CROSSING_PARAGRAPH
+The slow cold crossing (ss, -40 C, 0.665 V, `--corner ss --at temp=-40 --at vdd=0.665`) was run
+once by hand, with the bench as it stood before band switches got their longer wait. There band
+0 at VMID is 5.40 GHz nominal and 5.01 GHz on seed 3, under the 6.24 GHz target, while band 0 at
+VHI still reaches 6.61 GHz on the worst seed and band 15 at VLO 1.69 GHz. The other figures
+there are an overlap of 75.7%, a reach margin of 10.4%, band 15 at VMID 2.11 GHz, a gain ratio of
+0.981 in band 3, pump codes 23 to 26, settle_ns 3.42 and NB at EN_RING -0.041%. The first vi
+gave 5.63 GHz for band 0 at VMID on seed 1 there, and the reshaped one gives 5.34 GHz on the same
+seed, because its pmos branch offsets less of the nmos branch's drift with temperature. The
+3 to 6 GHz range is still covered at that crossing, but the band search cannot settle on band 0
+at VMID for 6 GHz.
 
 With the fault of `tests/faults/band_load_on_bit.patch` applied to a copy and its netlists
 rebuilt, the bandbits bench at tt picked band 4 and read 2054 MHz/V on B2 with the first vi, so
