@@ -55,9 +55,11 @@ last_fraction = [1.0]
 EDGE_POINTS = (POINTS // 2, POINTS - 1, 0)
 
 # a state's time is set from a guess at or under its frequency: the next band is at most 8% slower,
-# and a seed within 10% of nominal; an edge too late shows as two windows that disagree
+# and a seed within 20% of nominal (seed 3 runs band 15 at VLO 14% slow at ff); an edge too late
+# shows as two windows that disagree, or in the last state as a failed measurement
 GUESS = 0.9
 STEP_GUESS = 0.92
+SEED_GUESS = 0.8
 SPARE_CYCLES = 1
 
 # power-up sequence, its step left to the error control (at most 100 ps while the ring is off): the
@@ -285,7 +287,7 @@ def nearest_band(table):
 def seed_extremes(vdd, table):
     """The bounding states over the mismatch seeds: fmin, fmax, band 0 and 15 at VMID, reach of bands 0 and 1."""
     text = Path(sr.setting("NETLIST")).read_text()
-    guesses = [GUESS * table[band, point] for band, point in SEED_STATES]
+    guesses = [SEED_GUESS * table[band, point] for band, point in SEED_STATES]
     worst = {"fmin": -np.inf, "fmax": np.inf, "b0": np.inf, "b15": -np.inf, "reach": np.inf}
     for seed in SEEDS:
         found = run_states(vdd, SEED_STATES, guesses, f"seed{seed:02d}", sr.mismatched(text, seed))

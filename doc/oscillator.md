@@ -277,11 +277,11 @@ build/signoff/osc_C` with the circuit and bench as committed here. The seeds are
 | ring_vi_mw_6ghz | | 0.769 | 0.754 | FF_MW |
 | osc bench CPU minutes | at most 12 | 11.9 | 10.6 | FF_CPU |
 
-`benches/bandbits.py` at tt picks band 6 and reads 39.3 MHz/V (at most 150), with 1.3 CPU
-minutes (`signoff sim signoff/pll.toml bandbits --corner tt`). `benches/outbuf.py` at tt reads
-edges of 9.13 ps rising and 9.18 ps falling (at most 15) with the ring at 6.18 GHz, in 0.3 CPU
-minutes. It was not run at ss and ff
-after vi changed. Before, it read 37.0, 65.3 and 23.7 MHz/V in band 7 at tt, ss and ff.
+`benches/bandbits.py` picks band 6 at tt and reads 39.3 MHz/V, and band 7 at ss and reads 55.8
+MHz/V (at most 150), with 1.3 and 1.2 CPU minutes (`signoff sim signoff/pll.toml bandbits
+--corner C`). It was not run at ff after vi changed. With the first vi it read 37.0, 65.3 and
+23.7 MHz/V in band 7 at tt, ss and ff. `benches/outbuf.py` at tt reads edges of 9.13 ps rising
+and 9.18 ps falling (at most 15) with the ring at 6.18 GHz, in 0.3 CPU minutes.
 
 The osc bench shares the machine with other runs, and its CPU time moved by about 10% between
 runs of the same deck. At ff every run would stall in the ring's first cycles at the full step,
