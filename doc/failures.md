@@ -500,3 +500,8 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   branch half as much as the nmos branch, so it offsets less of the nmos branch's VGS rise from
   hot to cold, and the lower fixed current adds to it. Not fixed: the crossing is a hand check,
   and the range from 3 to 6 GHz is still covered there.
+- A seed's last state ran out of time at ff. Symptom: "seed03: meas tran tc6 ... failed!", band
+  15 at VLO on seed 3, with each state timed for five cycles at 90% of the nominal frequency (osc
+  bench, ff). Cause: seed 3 runs band 15 at VLO 14% under nominal there (1.618 against
+  1.872 GHz), and the first edge after the wait can come a whole cycle late. Fix: seed states are
+  timed from 80% of nominal.

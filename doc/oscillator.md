@@ -206,7 +206,8 @@ every time and elsewhere now and then, is made again at 0.6 of the step and then
 gear, and the runs after it start at the step that last ran, so a corner that stalls pays for
 one stalled start only. A run whose operating point fails under source stepping alone is made
 again with gmin stepping ahead of it. Each state's time comes from a guess at or under its
-frequency (90% of the band above, less 8%), so the bench spends about six cycles a state.
+frequency (90% of the band above less 8%, or 80% of nominal for a seed), so the bench spends six
+to seven cycles a state.
 
 The same kind of run is made for each of the ten mismatch seeds, on the states that bound the
 range: band 0 at VMID, VHI and VLO, band 1 at VMID and VHI, and band 15 at VMID and VLO. These
