@@ -46,6 +46,8 @@ RESIDUAL = 5e-4
 # after a band switch the unselected band nodes follow IRING's new level through their 2-fin
 # holds, which takes longer than vi's settling (band 15 to 0 at ff: 0.04% off after 2 ns)
 BAND_NS = 2.5
+
+# simulator step
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
 STEP_FRACTIONS = (1.0, 0.6, 0.3)
