@@ -112,7 +112,7 @@ high. The attempts:
 | 1 | NPO and NPD 2 and 4 times the fins, or 80 and 120 nm long | | | | mirror sweep only; compression at the top falls little |
 | 2 | RTN 6 kOhm, RTP 12 kOhm | 0.754 | 0.903 | | harness; the top slope does not move |
 | 3 | RTN 7 kOhm, RTP 9 kOhm, NSUB 10 times NDN, NF 130 fins | 0.833 | | | probe run of band 7 at ss, 4 ns a point |
-| 4 | as 3 with RTP 10.5 kOhm | 0.854 | 0.965 | FF_GR | osc bench at each corner |
+| 4 | as 3 with RTP 10.5 kOhm | 0.854 | 0.965 | 0.928 | osc bench at each corner |
 
 Halving NSUB's weight takes slope away below VMID, where the pmos branch carries it, and the
 lower NF brings back the current at VMID. The span above VMID, which sets the reach margin at
@@ -235,17 +235,17 @@ counted, and its own row holds that count at zero.
 | figure | meaning |
 |---|---|
 | fmin_ghz, fmax_ghz | band 15 at VLO and band 0 at VHI, worst over nominal and seeds |
-| overlap_pct | least overlap of adjacent bands, in % of the wider band's span |
+| overlap_pct | least overlap of adjacent bands, in % of the wider band's span | 72.0 | 57.3 | 77.5 |
 | f_mid_b0 .. f_mid_b15 | each band at VMID; b0 and b15 worst over nominal and seeds |
 | reach_margin_pct | least over adjacent bands of the reach from VMID (down for the faster band, up for the slower) less half the step, 1.6% and 3%; seeds on bands 0 and 1 |
-| kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID ± 1/12 VDD |
-| gain_ratio | least over greatest slope between grid points where that band can lock |
-| code_min, code_max | least and greatest pump code over N = 12 to 24 |
-| codes_clipped | values of N for which the trim would clip the code |
-| settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence |
+| kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID ± 1/12 VDD | band 6, 5.37 | band 7, 3.07 | band 7, 6.63 |
+| gain_ratio | least over greatest slope between grid points where that band can lock | 0.965 | 0.854 | 0.928 |
+| code_min, code_max | least and greatest pump code over N = 12 to 24 | 28, 30 | 47, 51 | 21, 23 |
+| codes_clipped | values of N for which the trim would clip the code | 0 | 0 | 0 |
+| settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence | 2.41 | 1.77 | 2.54 |
 | power_up_ns | start of the supply ramp to within 0.5% |
-| nb_at_ring_enable_pct | NB at EN_RING against its operating point (the abs value has a row) |
-| ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID |
+| nb_at_ring_enable_pct | NB at EN_RING against its operating point (the abs value has a row) | -0.002 | -0.036 | +0.000 |
+| ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID | 0.769 | 0.754 | 0.860 |
 | cpu_minutes | CPU time of the bench's simulations |
 
 `benches/bandbits.py` finds the band nearest 4 GHz the way the band search does, and then moves
@@ -263,26 +263,27 @@ build/signoff/osc_C` with the circuit and bench as committed here. The seeds are
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| fmin_ghz, worst over seeds | at most 3.0 | 2.136 (seed 10) | 2.341 (seed 10) | FF_FMIN |
-| fmax_ghz, worst over seeds | at least 6.0 | 7.969 (seed 3) | 7.484 (seed 3) | FF_FMAX |
-| overlap_pct | at least 10 | 72.0 | 57.3 | FF_OVL |
-| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.490 (seed 3) | 6.640 (seed 3) | FF_B0 |
-| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.611 (seed 10) | 2.636 (seed 10) | FF_B15 |
-| reach_margin_pct, worst over seeds | at least 0 | 8.85 (seed 9) | 0.88 (seed 8) | FF_REACH |
-| kvco_band, kvco_ghz_per_v | | band 6, 5.37 | band 7, 3.07 | FF_KVCO |
-| gain_ratio | at least 0.8 | 0.965 | 0.854 | FF_GR |
-| code_min, code_max | 17 to 58 | 28, 30 | 47, 51 | FF_CODES |
+| fmin_ghz, worst over seeds | at most 3.0 | 2.137 (seed 10) | 2.342 (seed 10) | 1.989 (seed 10) |
+| fmax_ghz, worst over seeds | at least 6.0 | 7.973 (seed 3) | 7.488 (seed 3) | 8.468 (seed 3) |
+| overlap_pct | at least 10 | 72.0 | 57.3 | 77.5 |
+| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.494 (seed 3) | 6.643 (seed 3) | 6.503 (seed 3) |
+| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.612 (seed 10) | 2.637 (seed 10) | 2.636 (seed 10) |
+| reach_margin_pct, worst over seeds | at least 0 | 8.85 (seed 9) | 0.89 (seed 8) | 14.03 (seed 8) |
+| kvco_band, kvco_ghz_per_v |  | band 6, 5.37 | band 7, 3.07 | band 7, 6.63 |
+| gain_ratio | at least 0.8 | 0.965 | 0.854 | 0.928 |
+| code_min, code_max | 17 to 58 | 28, 30 | 47, 51 | 21, 23 |
 | codes_clipped | 0 | 0 | 0 | 0 |
-| settle_ns | at most 32 | 2.41 | 1.77 | FF_SET |
-| nb_at_ring_enable_pct | within ±0.5 | -0.002 | -0.036 | FF_NB |
-| ring_vi_mw_6ghz | | 0.769 | 0.754 | FF_MW |
-| osc bench CPU minutes | at most 12 | 11.9 | 10.6 | FF_CPU |
+| settle_ns | at most 32 | 2.41 | 1.77 | 2.54 |
+| nb_at_ring_enable_pct | within ±0.5 | -0.002 | -0.036 | +0.000 |
+| ring_vi_mw_6ghz |  | 0.769 | 0.754 | 0.860 |
+| osc bench CPU minutes | at most 12 | 11.0 | 11.3 | 18.7 |
 
-`benches/bandbits.py` picks band 6 at tt and reads 39.3 MHz/V, and band 7 at ss and reads 55.8
-MHz/V (at most 150), with 1.3 and 1.2 CPU minutes (`signoff sim signoff/pll.toml bandbits
---corner C`). It was not run at ff after vi changed. With the first vi it read 37.0, 65.3 and
-23.7 MHz/V in band 7 at tt, ss and ff. `benches/outbuf.py` at tt reads edges of 9.13 ps rising
-and 9.18 ps falling (at most 15) with the ring at 6.18 GHz, in 0.3 CPU minutes.
+`benches/bandbits.py` picks band 6 at tt and band 7 at ss and ff, and reads 39.3, 55.8 and 22.0
+MHz/V there (at most 150), with 1.3, 1.2 and 2.7 CPU minutes (`signoff sim signoff/pll.toml
+bandbits --corner C`). Its ff run stalls like the osc bench and goes at a finer step. With the
+first vi it read 37.0, 65.3 and 23.7 MHz/V in band 7 at tt, ss and ff. `benches/outbuf.py` at tt
+reads edges of 9.13 ps rising and 9.18 ps falling (at most 15) with the ring at 6.18 GHz, in 0.3
+CPU minutes.
 
 The osc bench shares the machine with other runs, and its CPU time moved by about 10% between
 runs of the same deck. At ff every run would stall in the ring's first cycles at the full step,
