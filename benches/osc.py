@@ -1,5 +1,6 @@
 """Oscillator bench: bias, vi, ring and lvlbuf into the divider's first cell and the output buffer."""
 
+import math
 import re
 import resource
 import sys
@@ -13,9 +14,11 @@ from measure import MeasurementError, crossings, read_wrdata
 from trim import pump_code
 
 # At rest every terminal of a band load sits on one node, so source stepping passes through
-# singular matrices on the loads' internal nodes and still converges; a failed operating point
-# still ends the run through its own messages.
-sr.FATAL = re.compile(sr.FATAL.pattern.replace("singular matrix|", ""), sr.FATAL.flags)
+# singular matrices on the loads' internal nodes and still converges, and where gmin stepping
+# runs first it gives up before source stepping takes over. An operating point that fails
+# still ends the run through "source stepping failed".
+sr.FATAL = re.compile(sr.FATAL.pattern.replace("singular matrix|", "").replace("gmin stepping failed|", ""),
+                      sr.FATAL.flags)
 
 BANDS = 16
 POINTS = 7
@@ -26,25 +29,51 @@ SETTLE_PCT = 0.5
 TARGET_GHZ = 4.0
 F_REF_GHZ = 0.25
 DIVIDES = range(12, 25)
-CYCLES = 4
+CYCLES = 2
 AGREE = 0.002
 SEEDS = range(1, 11)
 
-# time for vi and the ring to follow a step of VTUNE or of the band word
-FIRST_NS = 4.0
+# time for vi and the ring to follow a step of VTUNE or of the band word; the first state also
+# covers the ring's start, which every run makes at VMID as the IP does for the band search
+FIRST_NS = 3.5
 HOLD_NS = 1.5
-SEED_HOLD_NS = 2.0
+
+# vi's mirror and the ring follow a step with a time constant near 0.3 ns, so a state held for
+# a larger jump waits until the jump has decayed to RESIDUAL of the frequency
+SETTLE_TAU_NS = 0.3
+RESIDUAL = 5e-4
+
+# after a band switch the unselected band nodes follow IRING's new level through their 2-fin
+# holds, which takes longer than vi's settling (band 15 to 0 at ff: 0.04% off after 2 ns)
+BAND_NS = 2.5
+
+# simulator step
 STEP_CAP = 4e-12
 POINTS_PER_CYCLE = 40
+STEP_FRACTIONS = (1.0, 0.6, 0.3)
+last_fraction = [1.0]
 
-# power-up sequence, its step left to the error control (at most 20 ps): the logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
+# every band at VMID, VHI and VLO; the whole curve only in the band nearest 4 GHz
+EDGE_POINTS = (POINTS // 2, POINTS - 1, 0)
+
+# a state's time is set from a guess at or under its frequency: the next band is at most 8% slower,
+# and a seed within 20% of nominal (seed 3 runs band 15 at VLO 14% slow at ff); an edge too late
+# shows as two windows that disagree, or in the last state as a failed measurement
+GUESS = 0.9
+STEP_GUESS = 0.92
+SEED_GUESS = 0.8
+SPARE_CYCLES = 1
+
+# power-up sequence, its step left to the error control (at most 100 ps while the ring is off): the
+# logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
 RAMP_NS = 50.0
 BIAS_ON_NS = 60.0
 RING_ON_NS = BIAS_ON_NS + 384.0
-AFTER_NS = 40.0
+AFTER_NS = 18.0
+FINAL_NS = 8.0
 
 # the states the seeds run: the bands and VTUNE points that bound the range and the reach
-SEED_STATES = ((0, 0), (0, 3), (0, 6), (1, 3), (1, 6), (15, 0), (15, 3))
+SEED_STATES = ((0, 3), (0, 6), (0, 0), (1, 3), (1, 6), (15, 3), (15, 0))
 
 CIRCUIT = """
 .include "{ring}"
@@ -105,25 +134,37 @@ def circuit(vdd, tune, bits, bias_enable=None, ring_enable=None, supply=None):
                           ring_enable=ring_enable or f"pwl(0 0 0.1n 0 0.12n {vdd})")
 
 
-def schedule(guesses, hold_ns):
+def holds(guesses, longer=1, bands=None):
+    """Settling hold of each state (s): the first covers the ring's start, the others grow with
+    the jump in frequency from the state before, and a change of band waits at least BAND_NS."""
+    bands = bands or [0] * len(guesses)
+    result = [FIRST_NS]
+    for index in range(1, len(guesses)):
+        jump = abs(guesses[index] / guesses[index - 1] - 1)
+        hold = max(HOLD_NS, SETTLE_TAU_NS * math.log(max(jump, RESIDUAL) / RESIDUAL))
+        result.append(max(hold, BAND_NS) if bands[index] != bands[index - 1] else hold)
+    return [ns * longer * 1e-9 for ns in result]
+
+
+def schedule(guesses, longer=1, bands=None):
     """Start of each state and the end of the run: a settling hold, then two windows of CYCLES."""
     starts, now = [], 0.0
-    for index, ghz in enumerate(guesses):
+    for hold, ghz in zip(holds(guesses, longer, bands), guesses):
         starts.append(now)
-        now += ((FIRST_NS if index == 0 else hold_ns) * 1e-9 + (2 * CYCLES + 3) / (ghz * 1e9))
+        now += hold + (2 * CYCLES + SPARE_CYCLES) / (ghz * 1e9)
     return starts, now
 
 
-def stepped(vdd, states, guesses, finer=1, hold_ns=HOLD_NS):
+def stepped(vdd, states, guesses, fraction=1.0, longer=1):
     """One run through (band, point) states; the frequency of each from two windows that must agree."""
     tune = tune_points(vdd)
-    starts, stop = schedule(guesses, hold_ns)
-    holds = [(FIRST_NS if index == 0 else hold_ns) * 1e-9 for index in range(len(states))]
-    bits = bit_drivers(vdd, starts, [band for band, _ in states])
+    bands = [band for band, _ in states]
+    starts, stop = schedule(guesses, longer, bands)
+    bits = bit_drivers(vdd, starts, bands)
     body = circuit(vdd, pwl(starts, [tune[point] for _, point in states]), bits)
-    step = min(STEP_CAP, 0.8 / (POINTS_PER_CYCLE * max(guesses) * 1e9)) / finer
+    step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * max(guesses) * 1e9)) * fraction
     lines = [".control", "set noaskquit", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
-    for index, (start, hold) in enumerate(zip(starts, holds)):
+    for index, (start, hold) in enumerate(zip(starts, holds(guesses, longer, bands))):
         at = start + hold
         lines += [
             f"meas tran ta{index} when v(ck)={vdd / 2:.6g} rise=1 td={at:.6g}",
@@ -156,64 +197,102 @@ def measured(found, states, vdd, name):
     return result
 
 
-def run_states(vdd, states, guesses, name, netlist_text=None, hold_ns=HOLD_NS):
+def run_states(vdd, states, guesses, name, netlist_text=None):
     netlist = None
     if netlist_text is not None:
         netlist = sr.folder() / f"{name}.cells.spice"
         netlist.write_text(netlist_text)
     # the slow cold crossing needs longer than the corners to settle after a VTUNE step, so a
-    # run whose windows disagree is made again with the hold doubled, twice at most
+    # run whose windows disagree is made again with every hold doubled, the first one too
     for longer in (1, 2, 4):
         try:
-            return stepped_run(vdd, states, guesses, name, netlist, hold_ns * longer)
+            return stepped_run(vdd, states, guesses, name, netlist, longer)
         except NotSettled as error:
             if longer == 4:
                 raise
-            print(f"{error}; run again with {2 * longer * hold_ns:g} ns at each state", file=sys.stderr)
+            print(f"{error}; run again with {2 * longer * FIRST_NS:g} ns at the first state and "
+                  f"{2 * longer * HOLD_NS:g} ns at the others", file=sys.stderr)
 
 
-def stepped_run(vdd, states, guesses, name, netlist, hold_ns):
-    # trap steps of BSIM-CMG stall now and then near VTUNE's node; such a run is made again
-    # finer, and one that stalls at its first time point once more with gear
-    for finer in (1, 2, 4):
-        body, control = stepped(vdd, states, guesses, finer, hold_ns)
-        if finer == 4:
-            body = body.replace("method=trap", "method=gear")
+def stepped_run(vdd, states, guesses, name, netlist, longer):
+    log = resilient(name, lambda fraction: sr.deck(
+        f"osc: {name}", "".join(stepped(vdd, states, guesses, fraction, longer)), netlist=netlist))
+    return measured(sr.values(log), states, vdd, name)
+
+
+def resilient(name, deck_at):
+    """The log of the deck that deck_at(fraction) writes for a fraction of its step."""
+    # trap steps of BSIM-CMG stall now and then in the ring's first cycles, and at ff nearly
+    # always; such a run is made again at 0.6 of the step, then at 0.3 with gear, and the runs
+    # after it start at the step that last ran
+    stepping = False
+    fractions = list(STEP_FRACTIONS[STEP_FRACTIONS.index(last_fraction[0]):])
+    while True:
+        text = deck_at(fractions[0])
+        if fractions[0] == STEP_FRACTIONS[-1]:
+            text = text.replace("method=trap", "method=gear")
+        if stepping:
+            text = text.replace(" gminsteps=0", "")
         try:
-            log = sr.run(sr.deck(f"osc: {name}", body + control, netlist=netlist), name, minutes=20)
-            return measured(sr.values(log), states, vdd, name)
-        except NotSettled:
-            raise
+            log = sr.run(text, name, minutes=20)
+            last_fraction[0] = fractions[0]
+            return log
         except sr.SimulationFailed:
             log = sr.folder() / f"{name}.log"
             text = log.read_text() if log.exists() else ""
-            if finer == 4 or "Timestep too small" not in text:
+            # source stepping alone misses the operating point of some seeds, and the run then
+            # stalls at its first time point; gmin stepping ahead of it finds one
+            if "source stepping failed" in text and not stepping:
+                stepping = True
+                print(f"{name}: operating point failed, run again with gmin stepping", file=sys.stderr)
+                continue
+            if len(fractions) == 1 or "Timestep too small" not in text:
                 raise
-            print(f"{name}: time step stalled, run again at 1/{2 * finer} of the step", file=sys.stderr)
+            fractions.pop(0)
+            print(f"{name}: time step stalled, run again at {fractions[0]:g} of the step", file=sys.stderr)
 
 
 def tuning_table(vdd):
-    table = np.zeros((BANDS, POINTS))
-    power = np.zeros((BANDS, POINTS))
-    guess = np.full(POINTS, 5.0)
-    for band in range(BANDS):
-        states = [(band, point) for point in reversed(range(POINTS))]
-        found = run_states(vdd, states, [guess[point] for _, point in states], f"band{band:02d}")
-        for (_, point), (ghz, milliwatts) in zip(states, found):
+    """Every band at VHI, VMID and VLO, then the rest of the curve of the band nearest 4 GHz;
+    points not run stay NaN."""
+    table = np.full((BANDS, POINTS), np.nan)
+    power = np.full((BANDS, POINTS), np.nan)
+
+    def run(states, guesses, name):
+        for (band, point), (ghz, milliwatts) in zip(states, run_states(vdd, states, guesses, name)):
             table[band, point] = ghz
             power[band, point] = milliwatts
-        guess = 0.85 * table[band]
+
+    # two bands a run: from an even band to the next only B0 rises, and its switch settles at once
+    guess = np.linspace(4.0, 6.0, POINTS)
+    for band in range(0, BANDS, 2):
+        states = [(band + odd, point) for odd in (0, 1) for point in EDGE_POINTS]
+        guesses = [guess[point] * STEP_GUESS ** odd for odd in (0, 1) for point in EDGE_POINTS]
+        run(states, guesses, f"band{band:02d}_{band + 1:02d}")
+        guess = STEP_GUESS * GUESS * table[band + 1]
+
+    nearest = nearest_band(table)
+    inner = [point for point in range(POINTS) if point not in EDGE_POINTS]
+    inner = [point for point in reversed(inner) if point < POINTS // 2] + [point for point in inner if point > POINTS // 2]
+    edges = sorted(EDGE_POINTS)
+    tune = tune_points(vdd)
+    curve = np.interp(tune[inner], tune[edges], table[nearest, edges])
+    run([(nearest, point) for point in inner], list(GUESS * curve), f"band{nearest:02d}_curve")
     return table, power
+
+
+def nearest_band(table):
+    """The band nearest 4 GHz at VMID, whose whole curve is run."""
+    return int(np.nanargmin(np.abs(table[:, POINTS // 2] - TARGET_GHZ)))
 
 
 def seed_extremes(vdd, table):
     """The bounding states over the mismatch seeds: fmin, fmax, band 0 and 15 at VMID, reach of bands 0 and 1."""
     text = Path(sr.setting("NETLIST")).read_text()
-    guesses = [0.8 * table[band, point] for band, point in SEED_STATES]
+    guesses = [SEED_GUESS * table[band, point] for band, point in SEED_STATES]
     worst = {"fmin": -np.inf, "fmax": np.inf, "b0": np.inf, "b15": -np.inf, "reach": np.inf}
     for seed in SEEDS:
-        found = run_states(vdd, SEED_STATES, guesses, f"seed{seed:02d}", sr.mismatched(text, seed),
-                           SEED_HOLD_NS)
+        found = run_states(vdd, SEED_STATES, guesses, f"seed{seed:02d}", sr.mismatched(text, seed))
         ghz = {state: value for state, (value, _) in zip(SEED_STATES, found)}
         mid = POINTS // 2
         step = ghz[0, mid] - ghz[1, mid]
@@ -262,7 +341,7 @@ def power_up(vdd, band):
     body = circuit(vdd, tune, bits, bias_enable, "0", supply)
     control = "\n".join([
         ".control", "set noaskquit",
-        f"tran 20p {RING_ON_NS * ns:.6g} 0 20p uic",
+        f"tran 100p {RING_ON_NS * ns:.6g} 0 100p uic",
         f"meas tran nb_on find v(nb) at={RING_ON_NS * ns:.6g}",
         "print nb_on",
         "echo bench_run_complete", ".endc"])
@@ -273,24 +352,28 @@ def power_up(vdd, band):
     ring_on = 2.0
     stop = ring_on + AFTER_NS
     body = circuit(vdd, vdd / 2, bits, ring_enable=f"pwl(0 0 {ring_on * ns:.4g} 0 {ring_on * ns + 20e-12:.6g} {vdd})")
-    step = 0.8 / (POINTS_PER_CYCLE * 4e9)
-    control = "\n".join([
-        ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-        f"tran {step:.4g} {stop * ns:.6g} 0 {step:.4g}",
-        f"meas tran nb_settled find v(nb) at={ring_on * ns / 2:.4g}",
-        "print nb_settled",
-        "wrdata power_up.txt v(ck)",
-        "echo bench_run_complete", ".endc"])
-    log = sr.run(sr.deck("osc: EN_RING", body + control), "power_up_ring", minutes=20)
+
+    def deck_at(fraction):
+        step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * TARGET_GHZ * 1e9)) * fraction
+        control = "\n".join([
+            ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+            f"tran {step:.4g} {stop * ns:.6g} 0 {step:.4g}",
+            f"meas tran nb_settled find v(nb) at={ring_on * ns / 2:.4g}",
+            "print nb_settled",
+            "wrdata power_up.txt v(ck)",
+            "echo bench_run_complete", ".endc"])
+        return sr.deck("osc: EN_RING", body + control)
+
+    log = resilient("power_up_ring", deck_at)
     nb_settled, = sr.need(sr.values(log), "nb_settled")
     nb_pct = (nb_on / nb_settled - 1) * 100
     data = read_wrdata(sr.folder() / "power_up.txt", ["ck"])
     edges = crossings(data["time"], data["ck"], vdd / 2, least=4 * CYCLES)
-    tail = edges[edges > (stop - 20) * ns]
+    tail = edges[edges > (stop - FINAL_NS) * ns]
     if tail.size < 2 * CYCLES:
         raise MeasurementError("too few ring edges at the end of the EN_RING run")
     final = (tail.size - 1) / (tail[-1] - tail[0]) / 1e9
-    from_ring = settle_time(edges, ring_on * ns, final, hold=20 * ns) * 1e9
+    from_ring = settle_time(edges, ring_on * ns, final, hold=(AFTER_NS - FINAL_NS) * ns) * 1e9
     return from_ring, RING_ON_NS + from_ring, nb_pct, final
 
 
@@ -365,7 +448,8 @@ def plot(table, vdd, where, name):
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=90)
     colours = plt.cm.viridis(np.linspace(0, 0.9, BANDS))
     for band in range(BANDS):
-        axes.plot(tune, table[band], marker=".", color=colours[band], lw=1)
+        run = np.isfinite(table[band])
+        axes.plot(tune[run], table[band, run], marker=".", color=colours[band], lw=1)
         axes.annotate(str(band), (tune[-1], table[band, -1]), fontsize=6, xytext=(3, 0), textcoords="offset points")
     axes.axhspan(3.0, 6.0, color="0.9", zorder=0)
     axes.set_xlabel("VTUNE (V)")
@@ -390,11 +474,12 @@ def bench():
     # tuning curves, one run a band, VTUNE stepped from VHI down
     table, power = tuning_table(vdd)
     np.savetxt(where / "tuning.csv", table, delimiter=",", fmt="%.5f",
-               header="GHz; rows band 0..15, columns VTUNE " + " ".join(f"{v:.4f}" for v in tune_points(vdd)))
+               header="GHz, nan where not run; rows band 0..15, columns VTUNE "
+               + " ".join(f"{v:.4f}" for v in tune_points(vdd)))
     plot(table, vdd, where, corner["name"])
     mid = table[:, POINTS // 2]
     overlap, reach = margins(table)
-    nearest = int(np.argmin(np.abs(mid - TARGET_GHZ)))
+    nearest = nearest_band(table)
     kvco, ratio, _ = gains(table, vdd, nearest)
     fastest = int(np.argmin(np.abs(mid - 6.0)))
 

@@ -519,3 +519,46 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   drop under DUMP; NG stopped 4 mV above that tail and R sat 50 mV under DUMP, so the down
   current ran high. Fix: 4-fin NMOS inputs, whose larger gate-source drop lowers the tail
   (seed-free +4.5 ps). Runs: pfdcp transients by hand at ss, then `signoff sim` at tt, ss, ff.
+## Oscillator at every corner
+
+- The ff stop above, looked into. A probe run of the seed 3 deck at ff, band 0 held at VLO from
+  the ring's start for 40 ns, shows NB, NBF, PG and IRING settled within 3 ns of the start,
+  while the frequency falls from 4.2 to 3.31 GHz over the first 6 ns and then creeps up by 0.15%
+  over the next 35 ns. The slow node is the band node Yk of every unselected load. At -40 C,
+  with the ring current of that seed 14% low, IRING sits at 0.35 V and the 2-fin pmos NHk that
+  should lift Yk to IRING is nearly off, so Yk settles near 0.12 V and the loads invert at the
+  top of the swing. Band 0 then runs near 3.3 GHz where about 4.0 GHz is expected. The 4 ns
+  first hold was simply shorter than the start, and the retry never lengthened it. Fix in the
+  bench: the retry doubles every hold, the first one too, and every run starts at VMID as the
+  band search does in the IP. There, and after a band switch at VLO, the band nodes charge within
+  a few nanoseconds (ff, nominal: band 15 to band 0 at VMID and at VLO gave 6.8968 and
+  4.8353 GHz against 6.8975 and 4.8354 GHz from a start at VHI). Not fixed in the circuit: an
+  8-fin NHk holds Yk near IRING but puts the unused loads' whole gate capacitance on the ring
+  node, which slowed band 0 at ff from 8.75 to 7.90 GHz at VHI. The level of a band node at VLO
+  and cold therefore still depends on how the ring got there.
+- Step stalls at ff are not tied to the step. Symptom: "timestep too small, trouble with node
+  vtune" at 1.8997 ns, the ring's first cycles, at every step from 1.5 to 3.3 ps with trap, and
+  at 12.08 ns with gear (probe deck of band 7 at ff). Adding 20 or 200 fF on VTUNE, itl4 of 50
+  and 100, KLU, or a slower EN_RING edge did not move it. Cause: not found. The bench keeps its
+  rerun at half the step, which is what costs the ff run its extra time.
+- Band 7 at VMID read 0.08% low in a pair run at ss. Symptom: 3.92916 GHz where the run that
+  started in that band read 3.93155 GHz and the power-up run, settled for 18 ns, 3.9322 GHz,
+  which moved gain_ratio from 0.859 to 0.871 (osc bench, ss, two runs of the same circuit). At
+  the cold crossing the same kind of state failed its windows, "seed09: band 1 at VTUNE 0.499 V
+  has not settled: 6.1991 then 6.2235 GHz", two states after the switch from band 0. Cause: after
+  a band switch IRING moves, and the unselected band nodes follow it only through their 2-fin
+  holds, which is slower than vi's own settling and passes the two-window check when the
+  residue is under 0.2%. Fix: a state entered by a band switch waits at least 2.5 ns (band 15 to
+  band 0 at ff was 0.04% off after 2 ns and 0.01% after 3 ns in a probe run).
+- The slow cold crossing lost band 0 at VMID. Symptom: band 0 at VMID 5.40 GHz nominal and
+  5.01 GHz on seed 3 at ss, -40 C, 0.665 V, against the 6.24 GHz target, while band 0 at VHI
+  still reaches 6.61 GHz on the worst seed (hand run of the osc bench at that crossing, commit
+  c892344). The first vi gave 5.63 GHz there on seed 1. Cause: the reshaped vi weights the pmos
+  branch half as much as the nmos branch, so it offsets less of the nmos branch's VGS rise from
+  hot to cold, and the lower fixed current adds to it. Not fixed: the crossing is a hand check,
+  and the range from 3 to 6 GHz is still covered there.
+- A seed's last state ran out of time at ff. Symptom: "seed03: meas tran tc6 ... failed!", band
+  15 at VLO on seed 3, with each state timed for five cycles at 90% of the nominal frequency (osc
+  bench, ff). Cause: seed 3 runs band 15 at VLO 14% under nominal there (1.618 against
+  1.872 GHz), and the first edge after the wait can come a whole cycle late. Fix: seed states are
+  timed from 80% of nominal.

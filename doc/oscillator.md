@@ -50,16 +50,17 @@ a spread that no 4-bit band plan can cover.
 
 `vi` sums three currents into a pmos mirror (NPD, 192 fins) whose 20-times copy NPO feeds IRING:
 
-- the fixed part, NF, a 5-times copy of the bias's NB diode through RF and CF (20 kOhm and 1 pF
-  with NF's gate, a corner near 5 MHz on the bias noise);
-- NTN, which adds (VTUNE - VGS)/RTN as VTUNE rises above its VGS;
-- NTP, a pmos replica of NTN whose current (VDD - VTUNE - VSG)/RTP falls as VTUNE rises. Its
-  current is taken through NDN and the 20-times copy NSUB out of IRING.
+- the fixed part, NF (130 fins), about a 4-times copy of the bias's NB diode through RF and CF
+  (20 kOhm and 1 pF with NF's gate, a corner near 5 MHz on the bias noise);
+- NTN, which adds (VTUNE - VGS)/RTN as VTUNE rises above its VGS (RTN = 7 kOhm);
+- NTP, a pmos counterpart of NTN whose current (VDD - VTUNE - VSG)/RTP falls as VTUNE rises
+  (RTP = 10.5 kOhm). Its current is taken through NDN and the 10-times copy NSUB out of IRING.
 
-Near VMID both branches conduct and the slope is about 2/RTN (RTN = RTP = 9 kOhm). Towards
-either end one branch carries the tuning alone, so the curve stays monotonic over the whole
-control window. Because the nmos VGS and the pmos VSG move together with temperature, their
-offsets cancel about VMID.
+Near VMID both branches conduct and add their slopes. Towards either end one branch carries the
+tuning alone, so the curve stays monotonic over the whole control window. The pmos branch also
+offsets part of the nmos branch's drift with temperature, since VGS and VSG move together. The
+two branches are weighted unequally on purpose, for the reason given under the gain over the
+lock range below.
 
 EN steers NF's current. With EN high NENF passes it into PG, and with EN low NDUMP, the same
 device on VDD, takes it instead, so NF's drain and its gate charge stay where they are when the
@@ -76,6 +77,51 @@ the ring, and turns NTN and NTP off through NEN and NPEN.
 | EN | in | high runs the ring (EN_RING) |
 | IRING | out | ring current, about 1 mA at VMID (tt) |
 
+## Gain over the lock range
+
+The loop's bandwidth follows the ring gain where the band locks, so the row lock_gain_ratio
+holds the least over the greatest slope of the band nearest 4 GHz between grid points that
+touch the interval where it can lock (VMID plus or minus half the step to the next band and one
+count). With equal branches (RTN = RTP = 9 kOhm, NSUB 20 times NDN, NF 160 fins) it was 0.904
+at tt and 0.725 at ss. Every band, not only band 7, flattened above VMID, and more so at ss.
+
+We split band 7's slope at ss into its three factors with a probe run that held each VTUNE
+point for 5 ns and read the branch currents and IRING (schematic, no mismatch):
+
+| factor, from the low to the high end of the lock interval | low end | high end |
+|---|---|---|
+| tuning current NTN - NTP per grid step | 5.7 µA | 5.8 µA |
+| NPO's output change over 20 times its input change | 0.85 | 0.71 |
+| ring, GHz per mA of IRING | 2.10 | 1.77 |
+
+The tuning current is straight. The loss is in the mirror and the ring. At VHI IRING sits at
+0.56 V on a 0.665 V supply, which leaves NPO 0.105 V, and the ring's frequency goes as the
+current to the power 0.51 at ss. A DC sweep of the mirror alone showed that a longer NPO (80 or
+120 nm, fins scaled) does not help, and four times the fins only cuts the compression at the top
+from 9.5% to 7.4%. The top of the curve is therefore set by how much current the ring draws
+there, and the remedy is to give less gain below VMID rather than more above it.
+
+Sizes were chosen with a DC harness (bias and vi into the ring modelled as 0.333 V plus 177 Ohm
+at ss, with f = A I^b fitted from the probe runs at each corner), run while sizing and not kept
+as a bench. It read 0.743 for the first design where the bench read 0.725, so it runs about 0.02
+high. The attempts:
+
+| attempt | change | ss | tt | ff | what it showed |
+|---|---|---|---|---|---|
+| 0 | as first built | 0.725 | 0.904 | 0.865 | CI run of commit 080a8fa (ff from its band runs) |
+| 1 | NPO and NPD 2 and 4 times the fins, or 80 and 120 nm long | | | | mirror sweep only; compression at the top falls little |
+| 2 | RTN 6 kOhm, RTP 12 kOhm | 0.754 | 0.903 | | harness; the top slope does not move |
+| 3 | RTN 7 kOhm, RTP 9 kOhm, NSUB 10 times NDN, NF 130 fins | 0.833 | | | probe run of band 7 at ss, 4 ns a point |
+| 4 | as 3 with RTP 10.5 kOhm | 0.854 | 0.965 | 0.928 | osc bench at each corner |
+
+Halving NSUB's weight takes slope away below VMID, where the pmos branch carries it, and the
+lower NF brings back the current at VMID. The span above VMID, which sets the reach margin at
+ss, grows a little, and the span below it shrinks. Band 0 at VMID moves down about 2.6% at tt
+and ss, which the band0_vmid row still covers. The smaller span at ff lifts the pump codes there.
+At tt the band nearest 4 GHz is now band 6, whose curve the tt figure of attempt 4 comes from.
+The ratio is a difference of differences and moves with small errors in the points: at ss it
+read between 0.854 and 0.871 over four runs of the same circuit as the bench's waits changed.
+
 ## Bias and mirror sizes against mismatch
 
 The ring's fixed current is a copy of the bias's NB diode N1. With the specification's mismatch
@@ -90,13 +136,15 @@ bias and mirror are now sized as follows:
 | N1 (bias) | 2 fins, l 40n | 32 fins, l 880n | 16 times the fins, the length chosen to keep NB at its old level (0.369 V at tt) |
 | N2 (bias) | 12 fins, l 40n | 768 fins, l 880n | 24 times N1, so RB (14 kOhm) takes about 140 mV and N1's offset counts for less |
 | N3, N4 (bias) | 2 fins | 128 fins on 10 kOhm each | the degeneration takes 100 mV, so their offset barely moves the branch ratio |
-| NF (vi) | 15 fins, l 40n | 160 fins, l 880n | matches N1's length |
+| NF (vi) | 15 fins, l 40n | 130 fins, l 880n | matches N1's length (160 fins until the gain was reshaped) |
 | NPD, NPO (vi) | 96, 1920 fins | 192, 3840 fins | halves NPD's offset |
-| NDN, NSUB (vi) | 4, 80 fins | 16, 320 fins | halves NDN's offset |
+| NDN, NSUB (vi) | 4, 80 fins | 16, 160 fins | halves NDN's offset (NSUB 320 fins until the gain was reshaped) |
 
 The other blocks see NB at the level they were designed for, and the bias still draws about
 20 µA. The spread below is from operating points of bias and vi alone (VTUNE at VMID, IRING
-into 0.5 V, seeds 1 to 10 of `spicerun.mismatched`), run while sizing and not kept as a bench:
+into 0.5 V, seeds 1 to 10 of `spicerun.mismatched`), run while sizing and not kept as a bench.
+They were taken before the gain was reshaped (NF 160 fins, NSUB 320) and have not been taken
+again since:
 
 | corner | ring current at VMID | spread over ten seeds |
 |---|---|---|
@@ -124,7 +172,7 @@ sensitive than NB: the design review's deck (bias, iref, cpamp and vi, IRING int
 low at 128 ns. The 64 extra cycles add 0.26 us to the lock time. Charging CF from a branch of
 its own would let the ring start sooner; it has not been tried.
 
-Once the bias has settled, the ring comes within 0.5% of its final frequency 2.7 ns after
+Once the bias has settled, the ring comes within 0.5% of its final frequency 2.4 ns after
 EN_RING rises (tt), because NF's current is steered rather than switched (see above).
 
 ## Level buffer
@@ -137,27 +185,45 @@ and the output buffer with rail edges.
 
 `benches/osc.py` runs bias, vi, ring and lvlbuf into one `div23` cell and `outbuf` with its
 50 fF load, as in pll_top. The band word and both enables come through the logic's output stage
-(`benches/logic_out.spice`) from VDD, and VTUNE through 1 kOhm. Each band is one run from the
-operating point with the ring at rest: EN_RING rises at 0.1 ns, and VTUNE then steps from VHI
-down to VLO through the seven points from 0.25 to 0.75 VDD. At each point the bench waits 1.5 ns
-(4 ns at the first) and times two windows of four cycles of the buffer's output. The two
-windows must agree within 0.2%, so a ring that is still settling fails the bench instead of
-giving a wrong figure. The step is held to about 40 points a cycle and at most 4 ps, and a
-run whose step stalls near VTUNE's node is made again at half and a quarter of it.
+(`benches/logic_out.spice`) from VDD, and VTUNE through 1 kOhm. Each pair of bands (0 and 1,
+2 and 3, and so on) is one run from the operating point with the ring at rest. EN_RING rises at
+0.1 ns with VTUNE at VMID, where the IP's band search starts the ring, and VTUNE then steps to
+VHI and to VLO. B0 then rises for the odd band, which goes through the same three points. Those
+three points are all that the range, overlap, reach and code rows use. The band nearest 4 GHz
+at VMID gets one more run through the four points between them, so its whole curve is there
+for the gain rows.
 
-The same kind of run, with 2 ns at each state, is made for each of the ten mismatch seeds, on
-the states that bound the range: band 0 at VLO, VMID and VHI, band 1 at VMID and VHI, and band 15 at VLO and VMID. These
+After each step the bench waits, then times two windows of two cycles of the buffer's output,
+which must agree within 0.2%. A ring that is still moving therefore fails instead of giving a
+wrong figure. The first state waits 3.5 ns for the start, and every later state waits long
+enough for the expected jump in frequency to decay to 0.05% with the 0.3 ns time constant of
+vi's mirror and the ring, at least 1.5 ns (about 1.9 ns for a step from VMID to VLO). A state
+entered by a band switch waits at least 2.5 ns, because the unselected band nodes follow IRING's
+new level only through their 2-fin holds. A run whose windows disagree is made again with every
+wait doubled, the first one included, twice at most. The step is held to about 40 points a cycle
+and at most 4 ps. A run whose step stalls, which happens in the ring's first cycles at ff nearly
+every time and elsewhere now and then, is made again at 0.6 of the step and then at 0.3 with
+gear, and the runs after it start at the step that last ran, so a corner that stalls pays for
+one stalled start only. A run whose operating point fails under source stepping alone is made
+again with gmin stepping ahead of it. Each state's time comes from a guess at or under its
+frequency (90% of the band above less 8%, or 80% of nominal for a seed), so the bench spends six
+to seven cycles a state.
+
+The same kind of run is made for each of the ten mismatch seeds, on the states that bound the
+range: band 0 at VMID, VHI and VLO, band 1 at VMID and VHI, and band 15 at VMID and VLO. These
 give fmax, fmin, band 0 and band 15 at VMID and the reach margin between bands 0 and 1, which is
 the tightest pair because the step between bands is largest at the fast end. Each of those rows
 prints the worst of the nominal run and the seeds. Note that a seed shifts a subcircuit's devices
 once, so the three ring stages share one draw.
 
 The power-up sequence takes two runs, with the band nearest 4 GHz at VMID. The first starts
-from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns, and NB is read at 188 ns, where
-EN_RING would rise. The second starts from the operating point with the bias on and raises
-EN_RING, and settle_ns is the time until the ring stays within 0.5% of its final frequency.
-power_up_ns is 188 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a time
-step near VTUNE's node at the EN_RING edge, with trap and gear alike, so it is not used.
+from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns, and NB is read at 444 ns, where
+EN_RING rises 96 reference cycles later. With the ring held off, this run takes steps of up to
+100 ps, which read NB to the same 0.1 µV as 20 ps steps in a sixth of the time. The second run
+starts from the operating point with the bias on and raises EN_RING, and settle_ns is the time
+until the ring stays within 0.5% of its final frequency, taken from the last 8 ns of an 18 ns
+run. power_up_ns is 444 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a
+time step near VTUNE's node at the EN_RING edge, with trap and gear alike, so it is not used.
 Note that settle_ns is taken with the bias settled, so it holds only while the row on NB at
 EN_RING is met.
 
@@ -169,17 +235,17 @@ counted, and its own row holds that count at zero.
 | figure | meaning |
 |---|---|
 | fmin_ghz, fmax_ghz | band 15 at VLO and band 0 at VHI, worst over nominal and seeds |
-| overlap_pct | least overlap of adjacent bands, in % of the wider band's span |
+| overlap_pct | least overlap of adjacent bands, in % of the wider band's span | 72.0 | 57.3 | 77.5 |
 | f_mid_b0 .. f_mid_b15 | each band at VMID; b0 and b15 worst over nominal and seeds |
 | reach_margin_pct | least over adjacent bands of the reach from VMID (down for the faster band, up for the slower) less half the step, 1.6% and 3%; seeds on bands 0 and 1 |
-| kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID ± 1/12 VDD |
-| gain_ratio | least over greatest slope between grid points where that band can lock |
-| code_min, code_max | least and greatest pump code over N = 12 to 24 |
-| codes_clipped | values of N for which the trim would clip the code |
-| settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence |
+| kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID ± 1/12 VDD | band 6, 5.37 | band 7, 3.07 | band 7, 6.63 |
+| gain_ratio | least over greatest slope between grid points where that band can lock | 0.965 | 0.854 | 0.928 |
+| code_min, code_max | least and greatest pump code over N = 12 to 24 | 28, 30 | 47, 51 | 21, 23 |
+| codes_clipped | values of N for which the trim would clip the code | 0 | 0 | 0 |
+| settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence | 2.41 | 1.77 | 2.54 |
 | power_up_ns | start of the supply ramp to within 0.5% |
-| nb_at_ring_enable_pct | NB at EN_RING against its operating point (the abs value has a row) |
-| ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID |
+| nb_at_ring_enable_pct | NB at EN_RING against its operating point (the abs value has a row) | -0.002 | -0.036 | +0.000 |
+| ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID | 0.769 | 0.754 | 0.860 |
 | cpu_minutes | CPU time of the bench's simulations |
 
 `benches/bandbits.py` finds the band nearest 4 GHz the way the band search does, and then moves
@@ -191,47 +257,53 @@ form, on B2, and this row catches it.
 
 ## Results
 
-All figures are from the schematic. The osc row figures come from
-`signoff sim signoff/pll.toml osc --corner tt --out build/signoff/osc_tt`, with the ring as
-committed here, bandbits and outbuf from `signoff sim signoff/pll.toml BENCH --corner C`. The
-ss and ff runs of the osc bench had not finished when this note was written (an ss run with
-1 ns at each point stopped at band 5, whose two windows differed by 0.2%, so the wait is now
-1.5 ns; the tt figures above were taken with 1 ns), and the slow cold
-crossing has not been run on this ring.
+All figures are from the schematic, from `signoff sim signoff/pll.toml osc --corner C --out
+build/signoff/osc_C` with the circuit and bench as committed here. The seeds are 1 to 10 of
+`spicerun.mismatched`, and the worst seed is named where a row takes the worst.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| fmin_ghz, worst over seeds | at most 3.0 | 2.113 (seed 9) | | |
-| fmax_ghz, worst over seeds | at least 6.0 | 8.106 (seed 3) | | |
-| overlap_pct | at least 10 | 75.6 | | |
-| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.576 (seed 3) | | |
-| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.701 (seed 10) | | |
-| reach_margin_pct, worst over seeds | at least 0 | 7.55 (seed 9) | | |
-| kvco_ghz_per_v, band 7 | | 5.66 | | |
-| gain_ratio | at least 0.8 | 0.903 | | |
-| code_min, code_max | 17 to 58 | 15, 16 (missed) | 27, 28 (tuning curves only) | |
-| codes_clipped | 0 | 0 | | |
-| settle_ns | at most 32 | 2.67 | | |
-| power_up_ns | | 190.7 | | |
-| nb_at_ring_enable_pct | within ±0.5 | -1.94 (missed) | | |
-| ring_vi_mw_6ghz | | 0.877 | | |
-| bandbits sensitivity_mhz_per_v, band 7 | at most 150 | 37.0 | 65.3 | 23.7 |
-| osc bench CPU minutes | | 21.1 | | |
-| bandbits CPU minutes | | 2.06 | 1.45 | 3.51 |
+| fmin_ghz, worst over seeds | at most 3.0 | 2.137 (seed 10) | 2.342 (seed 10) | 1.989 (seed 10) |
+| fmax_ghz, worst over seeds | at least 6.0 | 7.973 (seed 3) | 7.488 (seed 3) | 8.468 (seed 3) |
+| overlap_pct | at least 10 | 72.0 | 57.3 | 77.5 |
+| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.494 (seed 3) | 6.643 (seed 3) | 6.503 (seed 3) |
+| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.612 (seed 10) | 2.637 (seed 10) | 2.636 (seed 10) |
+| reach_margin_pct, worst over seeds | at least 0 | 8.85 (seed 9) | 0.89 (seed 8) | 14.03 (seed 8) |
+| kvco_band, kvco_ghz_per_v |  | band 6, 5.37 | band 7, 3.07 | band 7, 6.63 |
+| gain_ratio | at least 0.8 | 0.965 | 0.854 | 0.928 |
+| code_min, code_max | 17 to 58 | 28, 30 | 47, 51 | 21, 23 |
+| codes_clipped | 0 | 0 | 0 | 0 |
+| settle_ns | at most 32 | 2.41 | 1.77 | 2.54 |
+| nb_at_ring_enable_pct | within ±0.5 | -0.002 | -0.036 | +0.000 |
+| ring_vi_mw_6ghz |  | 0.769 | 0.754 | 0.860 |
+| osc bench CPU minutes | at most 12 | 11.0 | 11.3 | 18.7 |
 
-The pump codes are those of `benches/trim.py` as it stands (Iu of 1.5 µA). The ring's gain is
-about twice the plan's 2.5 GHz/V, so the trim lands near its floor until Iu is re-centred. The
-bandbits run at tt was made before VTUNE's wire load was added to the bench. At ff every
-search run of the bandbits bench stalled once and was made again at half the step, which is
-why it took 3.5 CPU minutes.
+`benches/bandbits.py` picks band 6 at tt and band 7 at ss and ff, and reads 39.3, 55.8 and 22.0
+MHz/V there (at most 150), with 1.3, 1.2 and 2.7 CPU minutes (`signoff sim signoff/pll.toml
+bandbits --corner C`). Its ff run stalls like the osc bench and goes at a finer step. With the
+first vi it read 37.0, 65.3 and 23.7 MHz/V in band 7 at tt, ss and ff. `benches/outbuf.py` at tt
+reads edges of 9.13 ps rising and 9.18 ps falling (at most 15) with the ring at 6.18 GHz, in 0.3
+CPU minutes.
+
+The osc bench shares the machine with other runs, and its CPU time moved by about 10% between
+runs of the same deck. At ff every run would stall in the ring's first cycles at the full step,
+so all but the first run there go at 0.6 of it, which is why ff takes about 1.7 times the
+others. The pump codes are those of `benches/trim.py` as it stands.
+
+The slow cold crossing (ss, -40 C, 0.665 V, `--corner ss --at temp=-40 --at vdd=0.665`) was run
+once by hand, with the bench as it stood before band switches got their longer wait. There band
+0 at VMID is 5.40 GHz nominal and 5.01 GHz on seed 3, under the 6.24 GHz target, while band 0 at
+VHI still reaches 6.61 GHz on the worst seed and band 15 at VLO 1.69 GHz. The other figures
+there are an overlap of 75.7%, a reach margin of 10.4%, band 15 at VMID 2.11 GHz, a gain ratio of
+0.981 in band 3, pump codes 23 to 26, settle_ns 3.42 and NB at EN_RING -0.041%. The first vi
+gave 5.63 GHz for band 0 at VMID on seed 1 there, and the reshaped one gives 5.34 GHz on the same
+seed, because its pmos branch offsets less of the nmos branch's drift with temperature. The
+3 to 6 GHz range is still covered at that crossing, but the band search cannot settle on band 0
+at VMID for 6 GHz.
 
 With the fault of `tests/faults/band_load_on_bit.patch` applied to a copy and its netlists
-rebuilt, the bandbits bench at tt picks band 4 and reads 2054 MHz/V on B2, so the row fails as
-it should.
+rebuilt, the bandbits bench at tt picked band 4 and read 2054 MHz/V on B2 with the first vi, so
+the row fails as it should. That run has not been made again since vi changed.
 
-The ss run with 1.5 ns at each point finished its 16 tuning runs and the code search before it
-was stopped, and the ff run (1 ns) finished bands 0 to 11. From those band runs, at VMID, band 0
-is 7.02 GHz at ss and 7.03 GHz at ff, and band 15 is 2.67 GHz at ss; the band 7 span from VLO to
-VHI is 26% of its VMID frequency at ss, 46% at tt and 63% at ff.
-
-`doc/plots/tuning_tt.png` is the tuning plot of the tt run above.
+`doc/plots/tuning_tt.png` is the tuning plot of the tt run above. Every band shows its three
+points, and the band nearest 4 GHz its whole curve.
