@@ -21,10 +21,10 @@ VDD_DESIGN = 0.7
 # ss and ff, inside CODE_MIN..CODE_MAX with room for the gain's spread over bands and crossings
 IU = 0.9e-6
 
-# ring gain over VLO..VHI of the band nearest 4.0 GHz (band 7) at each process corner, from the
-# osc bench's tuning runs of the ring with nmos band loads (schematic): 2.960 to 4.772 GHz at tt,
-# 3.442 to 4.469 at ss, 2.483 to 4.975 at ff
-KVCO_4GHZ = {"tt": 5.18e9, "ss": 3.09e9, "ff": 6.78e9}
+# ring gain over VLO..VHI of the band nearest 4.0 GHz at each process corner (band 6 at tt, band 7
+# at ss and ff), from the osc bench's tuning runs with vi as reshaped for the gain ratio at ss
+# (schematic)
+KVCO_4GHZ = {"tt": 5.37e9, "ss": 3.07e9, "ff": 6.63e9}
 
 
 def count(frequency, n):
