@@ -122,12 +122,12 @@ others were estimates from the netlists and the recorded figures, each shown by 
    * - DR-9
      - The loop closed on a pump at 2 to 90% of its current: iref's 1 pF CG charged from about 5 uA, and Icp arrived 85 ns (tt) to 130 ns (ss) after the supply.
      - high
-     - iref rebuilt around a two-stage amplifier and a follower, so the pump current is within 1% 23 to 51 ns after EN_BIAS; the loop bench presets every node of the pump path from a solution of those blocks and checks the current at closing.
+     - iref rebuilt around a two-stage amplifier and a follower, so the pump current is within 1% 23 to 51 ns after EN_BIAS. Every deck of the loop bench starts from the whole deck's operating point with both enables high, as the IP stands when the loop closes, and the bench checks the pump current at closing from the same operating point.
      - pfdcp: startup_ns, row pump_startup (at most 128 ns). loop: icp_closing_error_pct, row icp_at_closing (at most 1%).
    * - DR-10
      - The locked run could start off frequency and report the loop's settling as deterministic jitter.
      - high
-     - The locked run starts from the settling run's filter state and static error and an open-loop frequency refined to a few ppm; a run that drifts withholds ratio, spur and jitter.
+     - The locked run starts from the settling run's filter state and static error and an open-loop frequency refined toward a few ppm, with the ring held at a logic state for the operating point rather than enabled in the run (raising EN_RING in the run left vi's mirror filter recovering for over 100 ns and the run drifted 4.8 ps at ff); a run that drifts withholds ratio, spur and jitter.
      - loop: drift_ps (row lock_drift, at most 1 ps), closing_ppm (rows lock_closing_frequency_low and _high, 5 ppm).
    * - DR-11
      - The settling run stopped at a fifth of 5·R1·C1 and CI needed about 300 CPU-minutes.
