@@ -442,13 +442,16 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   of commit 080a8fa, osc, ff). Cause: band 0 at VLO is the first state of a seed run, and the
   retry lengthens the hold of every state but the first, whose 4 ns follow the ring's start
   (FIRST_NS). Not fixed in that run: every osc row is unmeasured at ff, and the retry must
-  lengthen the first state's hold as well.
+  lengthen the first state's hold as well. Fixed later: the retry doubles every hold, the
+  first's too, and the runs start at VMID (see the oscillator notes below).
 - The loop and power benches stopped at ff in their presets. Symptom: "the pump path has not
   settled: xpll.xcp.cs2 moves 0.95 mV over the last 20 ns" (CI run, loop and power, ff). Cause:
   CS2 is the source of a code branch whose switch is off (code 20 leaves T2 low), so it floats
   and drifts on leakage, slowest at -40 C; it carries no current. Not fixed: the preset check
   judges every node of the pump, where an off branch's source should be left out or the pump
-  judged by its current alone.
+  judged by its current alone. Fixed later twice over: the pump's off sources are now tied by
+  one-fin devices, and the benches take the pump path from the operating point, so no preset
+  check remains (see "Loop and power benches from an operating point").
 - The pump check stopped the loop and power benches at tt. Symptom: "Icp still moves 0.18% at
   the end of the pump check" (CI run, loop and power, tt), and at ss Icp at closing was 31% of
   its settled value. Cause: the pump path presets come from separate decks corrected for what
@@ -457,10 +460,13 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   keeps the settling run's figures, and the power bench, whose figure does not hang on tens of
   microamps of pump current, no longer checks it (single-bench power run at tt: 1.114 mW). The
   presets themselves are not mended: an operating point of the whole deck with EN_RING low is the
-  start that held NB within 21 uV over 40 ns in a hand run at tt.
+  start that held NB within 21 uV over 40 ns in a hand run at tt. Fixed later: every deck starts
+  from its operating point, and Icp at closing is within 0.01% of its settled value at tt, ss
+  and ff (single-bench loop runs).
 - The power bench at ff gives no output edge. Symptom: "power_forced_b0_lo_mid_hi: 0 output
   edges at lo, 5 needed" (single-bench power run at ff after the change above). Cause: not looked
-  into.
+  into beyond the uic start. Fixed later by the operating-point start: 1.468 mW at ff
+  (single-bench power run).
 
 ## Loop and power benches from an operating point
 
