@@ -27,50 +27,52 @@ N = 12 to 24; its first cell runs at the full ring rate (see doc/divider.md).
 
 ## Results
 
-Schematic figures (transistors, no extraction), worst over the run's seeds where it has them.
-They come from the clean-clone CI run of commit 080a8fa (58 minutes on 8 cores), except those
-marked (hand), which come from single-bench runs `signoff sim signoff/pll.toml BENCH --corner C`
-made after it. No figure comes from the model, which is not built, and no random jitter is
-quoted.
+Schematic figures (transistors, no extraction), worst over the run's seeds where it has them,
+from the clean-clone CI run of commit 1a767c2 (54 minutes on 8 cores). No figure comes from the
+model, which is not built, and no random jitter is quoted.
 
 | row | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|
-| output range, lowest (GHz) | ≤ 3.0 | 2.11 | 2.37 | **not measured** | osc, ten seeds |
-| output range, highest (GHz) | ≥ 6.0 | 8.11 | 7.63 | **not measured** | osc, ten seeds |
-| band overlap (% of span) | ≥ 10 | 75.7 | 61.0 | **not measured** | osc |
-| band reach margin (%) | ≥ 0 | 7.56 | 0.14 | **not measured** | osc, ten seeds |
-| band 0 at VMID (GHz) | ≥ 6.24 | 6.58 | 6.77 | **not measured** | osc, ten seeds |
-| band 15 at VMID (GHz) | ≤ 2.885 | 2.70 | 2.71 | **not measured** | osc, ten seeds |
-| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.904 | **0.725** | **not measured** | osc |
-| pump code the trim picks, N = 12..24 | 17..58 | 25..26 | 45..47 | **not measured** | osc |
-| NB when EN_RING rises, 384 ns after EN_BIAS (%) | ≤ 0.5 | 0.002 | 0.041 | **not measured** | osc, power-up |
-| V-to-I settling after EN_RING (ns) | ≤ 32 | 2.67 | 2.22 | **not measured** | osc, power-up |
-| band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 37.0 | 65.3 | 23.7 | bandbits |
-| static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 6.1 | 10.6 | **16.5** | pfdcp |
-| pump current spread over seeds (%) | ≤ 6 | 4.58 | 3.29 | 5.47 | pfdcp |
-| pump start-up from EN_BIAS (ns) | ≤ 128 | 47.7 | 41.9 | 24.6 | pfdcp |
-| phase window, narrowest (ps) | ≥ 17 | **15.2** | **13.8** | **15.5** | pfdcp |
-| phase window, widest (ps) | ≤ 20 | **21.5** | **21.8** | **20.1** | pfdcp |
+| output range, lowest (GHz) | ≤ 3.0 | 2.14 | 2.34 | 1.99 | osc, ten seeds |
+| output range, highest (GHz) | ≥ 6.0 | 7.97 | 7.49 | 8.47 | osc, ten seeds |
+| band overlap (% of span) | ≥ 10 | 72.0 | 57.3 | 77.5 | osc |
+| band reach margin (%) | ≥ 0 | 8.85 | 0.89 | 14.0 | osc, ten seeds |
+| band 0 at VMID (GHz) | ≥ 6.24 | 6.49 | 6.64 | 6.50 | osc, ten seeds |
+| band 15 at VMID (GHz) | ≤ 2.885 | 2.61 | 2.64 | 2.64 | osc, ten seeds |
+| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.965 | 0.854 | 0.928 | osc |
+| pump code the trim picks, N = 12..24 | 17..58 | 28..30 | 47..51 | 21..23 | osc |
+| NB when EN_RING rises, 384 ns after EN_BIAS (%) | ≤ 0.5 | 0.002 | 0.036 | 0.000 | osc, power-up |
+| V-to-I settling after EN_RING (ns) | ≤ 32 | 2.41 | 1.77 | 2.54 | osc, power-up |
+| band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 39.3 | 55.8 | 22.0 | bandbits |
+| static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 10.1 | 10.6 | 8.2 | pfdcp |
+| pump current spread over seeds (%) | ≤ 6 | 4.76 | 3.43 | 5.61 | pfdcp |
+| pump start-up from EN_BIAS (ns) | ≤ 128 | 48.0 | 50.0 | 24.6 | pfdcp |
+| phase window, narrowest (ps) | ≥ 17 | **14.5** | **14.5** | **15.5** | pfdcp |
+| phase window, widest (ps) | ≤ 20 | **20.5** | **26.5** | **21.5** | pfdcp |
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
 | output buffer edge into 50 fF, driven by the ring through lvlbuf (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.53 (hand) | 2.61 | **not measured** | loop, settling run |
-| Icp at closing against settled (%) | ≤ 1 off | **still moving** | **31** | **not measured** | loop, pump check |
-| drift, ratio, spur, deterministic jitter, count, correction | | **not measured** | **not measured** | **not measured** | loop, locked run (not made) |
-| power at 6.0 GHz (mW) | ≤ 20 | 1.11 (hand) | 1.01 | **not measured** | power |
+| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.57 | 3.21 | 0.22 | loop, settling run |
+| Icp at closing against settled (% off) | ≤ 1 | 0.000 | 0.000 | 0.000 | loop, pump check |
+| ring before closing against N·f_ref (ppm) | ±5 | -0.74 | -0.29 | **-29.4** | loop, locked run |
+| drift over the judged cycles (ps) | ≤ 1 | 0.98 | 0.70 | 0.27 | loop, locked run |
+| ratio, ring cycles per REF cycle | 16 ± 0.01 | 15.99946 | 15.99962 | 15.99986 | loop, locked run |
+| reference spur (dBc) | ≤ -35 | -64.6 | -61.8 | -64.2 | loop, locked run |
+| deterministic jitter, peak to peak (ps) | ≤ 4 | 0.93 | 1.00 | 0.88 | loop, locked run |
+| ring cycles between FB edges | 16 | 16 | 16 | 16 | loop, locked run |
+| phase error taken back after a 20 ps REF step (ps) | ≥ 0 | 0.96 | 0.56 | 1.85 | loop, locked run |
+| power at 6.0 GHz (mW) | ≤ 20 | 1.15 | 1.10 | 1.28 | power |
 
-Bold figures miss their limit or were not measured, and stand in `signoff/pending` with their
-reasons. The loop bench has two runs, as the specification's section 10 allows. The settling
-run replaces vi, ring, lvlbuf and divider with one phase-accumulating block fitted to the
-bench's own transistor runs at that corner and keeps everything else on transistors; it gives
-the lock error. The locked run on the whole transistor deck is made only once the pump's current
-at closing is within 1% of its settled value, and so far the pump path presets do not get it
-there (doc/loop.md), so the ratio, spur and deterministic jitter of the designed loop are not
-measured yet. The figures of the first loop (ratio 16.0022, spur -62.5 dBc, jitter 4.11 ps at
-tt) were taken on a pump at 2 to 90% of its current and are withdrawn. The power figures close
-the loop 1.7% (tt) and 5.8% (ss) off frequency and average while it pulls in, so they read
-within about that share of the locked power. Bandwidth, peaking, integrated jitter and lock
-time are model rows, and the model is not built.
+Bold figures miss their limit and stand in `signoff/pending` with their reasons. The loop bench
+has two runs, as the specification's section 10 allows. The settling run replaces vi, ring,
+lvlbuf and divider with one phase-accumulating block fitted to the bench's own transistor runs
+at that corner and keeps everything else on transistors; it gives the lock error. The locked run
+is the whole transistor deck, started from its operating point with the filter at the settling
+run's state, judged over ten reference cycles and ended with a 20 ps REF step (doc/loop.md). At
+ff the open-loop refinement left the ring 29 ppm slow at closing, outside the 5 ppm the project
+asks, and the run still settled within 0.27 ps. The phase window waits for the logic's
+calibration. Bandwidth, peaking, integrated jitter and lock time are model rows, and the model is
+not built.
 
 ## Set-up, main job and tests
 
@@ -82,7 +84,7 @@ On a fresh machine of this project's kind (ngspice 45 with OSDI, xschem, the ASA
 
 `make all` makes the Python environment in build/venv and netlists every leaf schematic into
 build/netlist. The main job runs the loop bench at the typical corner (presets, the settling
-run and, once the pump has settled at closing, the locked run on transistors) and prints its
+run, the open-loop refinement, the pump check and the locked run on transistors) and prints its
 figures:
 
     make tt
@@ -114,19 +116,24 @@ everything that failed is on the list of open items, `signoff/pending`.
 ## Run times
 
 The benches run on one core each, and signoff runs up to eight at once. The clean-clone CI run
-took 58 minutes on 8 cores, and its signoff run 358.9 CPU-minutes (user + system, ngspice
-included), which `.ci/run` prints. That is about twice the 180 CPU-minutes within which a
-2-core machine finishes CI inside 120 minutes, so the budget is listed in `signoff/pending`.
-CPU minutes a corner, from the benches' own figures in that run:
+took 54 minutes on 8 cores, and its signoff run 304.6 CPU-minutes (user + system, ngspice
+included), which `.ci/run` prints. That is over the 180 CPU-minutes within which a 2-core
+machine finishes CI inside 120 minutes, so the budget is listed in `signoff/pending`. Minutes a
+corner, from the benches' own figures in that run (single-threaded, so wall time of the bench
+is its CPU time):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| pfdcp (ten seeds, codes, control voltages, window search) | 31.4 | 30.0 | 38.2 |
-| osc (16 bands, ten seeds on the bounding states, power-up) | 25.5 | 27.3 | stopped at seed 3 |
-| loop (presets, settling run, pump check) | about 25 | 36.5 | stopped in presets |
-| power | 11.3 (hand) | 11.6 | stopped in presets |
-| bandbits | 1.9 | 1.9 | 4.3 |
+| loop (presets, settling run, open-loop runs, pump check, locked run) | 44.5 | 52.3 | 41.4 |
+| of which the settling run | 21.4 | 27.5 | 14.9 |
+| of which the locked run | 11.2 | 13.0 | 12.1 |
+| osc (16 bands, ten seeds on the bounding states, power-up) | 12.2 | 11.9 | 19.8 |
+| power | 11.5 | 10.0 | 8.1 |
+| bandbits | 0.8 | 0.9 | 1.8 |
 | outbuf | 0.4 | 0.4 | 0.4 |
+
+pfdcp prints only the CPU seconds of its parts; single-bench runs of it took 10.9 to 11.3
+CPU-minutes a corner.
 
 ## Repository
 

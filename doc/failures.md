@@ -568,3 +568,9 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   bench, ff). Cause: seed 3 runs band 15 at VLO 14% under nominal there (1.618 against
   1.872 GHz), and the first edge after the wait can come a whole cycle late. Fix: seed states are
   timed from 80% of nominal.
+- The ring ran 29 ppm slow at closing at ff. Symptom: closing_ppm -29.43 against ±5 (clean-clone
+  CI run of commit 1a767c2, loop, ff), after open-loop runs at +3886, -606 and -26.5 ppm. Cause:
+  the secant keeps the slope of its first two runs, and between two VTUNEs a few hundred
+  microvolts apart the ring moves by about half of it (single-bench loop runs at ff gave the same
+  pattern, -109 then -61 ppm). Not fixed; the locked run still settled (drift 0.27 ps). A longer
+  count window or a fourth run would cost about 3 CPU-minutes a run.

@@ -124,42 +124,35 @@ correction of the wrong sign fails its own row.
 
 ## Results
 
-Schematic, from the clean-clone CI run of commit 080a8fa (loop bench at tt, ss and ff).
+Schematic, from the clean-clone CI run of commit 1a767c2 (loop bench at tt, ss and ff).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, pump code | 4, 17 | 5, 35 | stopped in presets | presets |
-| Kvco at the fitted VTUNE (GHz/V) | 7.90 | 4.04 | | forced runs |
-| lock error, last 16 cycles (ps) | 0.53 | 2.61 | | settling |
-| static phase error (ps) | 0.53 | -2.61 | | settling |
-| Icp at closing, % of settled | still moving | 30.9 | | pump check |
-| locked run | not made | not made | | |
+| band, pump code | 6, 28 | 7, 51 | 7, 23 | presets |
+| Kvco at the fitted VTUNE (GHz/V) | 4.68 | 2.69 | 5.60 | forced runs |
+| lock error, last 16 cycles (ps) | 0.57 | 3.21 | 0.22 | settling |
+| static phase error (ps) | -0.57 | -3.20 | -0.18 | settling |
+| open-loop runs, last error (ppm) | 3, -0.4 | 3, +1.0 | 3, -26.5 | whole deck, open loop |
+| Icp at closing, % off settled | 0.000 | 0.000 | 0.000 | pump check |
+| ring before closing (ppm) | -0.74 | -0.29 | -29.4 | locked |
+| drift over ten judged cycles (ps) | 0.98 | 0.70 | 0.27 | locked |
+| ratio | 15.99946 | 15.99962 | 15.99986 | locked |
+| reference spur (dBc) | -64.6 | -61.8 | -64.2 | locked |
+| deterministic jitter, peak to peak (ps) | 0.93 | 1.00 | 0.88 | locked |
+| ring cycles between FB edges | 16 | 16 | 16 | locked |
+| phase error taken back after the 20 ps step (ps) | 0.96 | 0.56 | 1.85 | locked |
+| VTUNE's move after the step (mV) | -0.18 | -0.19 | -0.25 | locked |
 
-At tt the pump check found Icp still moving 0.18% at the end of the check, and the bench
-stopped there; it now keeps its settling run's figures in that case and leaves the locked run
-out, as it does at ss. At ff the first pump path run stops on the pump's node CS2, the source
-of a code branch that is off, which floats and moves 0.95 mV over the last 20 ns. The failure
-notes hold all three. No locked run has been made on the current blocks, so ratio, spur,
-deterministic jitter, drift, count and correction are not measured.
+Every row the loop bench feeds is met at every corner except the ring's frequency before closing
+at ff. There the secant's slope from its first two runs (+3886 and -606 ppm) overshot the small
+last step, since between two close VTUNEs the ring moves by about half the fitted gain, and
+three runs ended at -26.5 ppm. The loop pulled that in with a drift of 0.27 ps over the judged
+cycles. The locked run takes 11 to 13 minutes a corner (13 to 14 ms a step), the settling run 15
+to 28.
 
-Earlier, on the blocks before vi's tuning resistors went to 9 kΩ and before the pump's new
-reference current, the bench made the locked run at every corner, and it did not start settled:
-the ring ran 33 to 240 ppm fast before closing and the phase error drifted 1.1 to 16.9 ps
-through the judged cycles, against 1 ps. The slow nodes are the bias (NB and PB) and vi's
-mirror filter (NBF). Every run starts with uic, and the first time point moves them millivolts
-to tens of millivolts off their presets whatever the presets are, after which they take tens of
-nanoseconds to return, while 100 ppm of ring frequency needs only tens of microvolts on NBF.
-From an operating point of the whole deck with EN_RING low (rshunt 1 GΩ, no uic) the bias stays
-within about 20 µV, but NBF still drops 65 µV as the ring starts and comes back through RF and
-CF, and the ring speeds up by about 200 ppm over 30 ns (whole deck by hand, tt; see the failure
-notes). The locked run must start from that operating point, and NBF's tail must either be
-waited out or taken off the ring's start.
-
-The settling run takes 17 (tt) to 24 (ss) minutes, because the PFD needs short steps about
-every edge, and the locked run took 15 minutes (17 ms a step) when it was made.
-
-The lock transient of the settling run at tt is `doc/plots/lock_tt.png`, written by
-`benches/loop.py` (through `measure.lock_transient_png`) into the run folder and copied here.
+The lock transient of the settling run at tt (CI run of commit 1a767c2) is
+`doc/plots/lock_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
+into the run folder and copied here.
 
 ![Settling run at tt](plots/lock_tt.png)
 
@@ -168,20 +161,13 @@ The lock transient of the settling run at tt is `doc/plots/lock_tt.png`, written
 The power bench (`benches/power.py`) takes the same presets at N = 24 (6.0 GHz), makes one
 open-loop run of the whole deck at the fitted VTUNE for the FB edge, and averages the supply
 power over the last three of four closed-loop reference cycles at 50 steps a ring cycle. It
-does not wait for the pump: tens of microamps of pump current are under 1% of the supply
-power, so neither the pump path's settling nor Icp at closing is checked there. It prints the
-ring's frequency before closing as well.
+prints the ring's frequency before closing as well.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, pump code | 0, 18 | 0, 33 | stopped in presets | presets |
-| frequency before closing (ppm) | 16640 | 58390 | | closed loop |
-| supply power (mW) | 1.114 | 1.012 | | closed loop, last three cycles |
+| supply power (mW) | 1.149 | 1.101 | 1.283 | closed loop, last three cycles |
 
-The tt figures come from a single-bench run made after the CI run (`signoff sim
-signoff/pll.toml power --corner tt`), the ss figures from the CI run of commit 080a8fa, whose
-bench still checked the pump and passed at ss. The loop closes 1.7% (tt) and 5.8% (ss) off
-frequency, since one open-loop run does not refine VTUNE, so the power is taken while the loop
-pulls in and reads within about that share of the locked power; at about 1.1 mW against the
-specification's 20 mW that does not matter, but the run is not a settled one. At ff the forced
-run of band 0 at VLO gives no output edge, and the bench stops (failure notes).
+These come from the CI run above. One open-loop run does not refine VTUNE, so the loop closes
+4115, 3685 and 8361 ppm slow at tt, ss and ff in that run, and the power is
+taken while it pulls in; at about 1.2 mW against the specification's 20 mW that does not matter,
+but the run is not a settled one.
