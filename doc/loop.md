@@ -43,10 +43,12 @@ than from its balanced point, and the filter's two capacitor nodes (CPOUT on C2,
 held at their levels; VCTRL and VTUNE follow them through R3 and vforce. Holding VTUNE as well
 leaves gmin and source stepping without a solution at tt in band 7. A gigaohm shunt on every node
 gives the floating sources of the pump's off code branches a level. Where ngspice still finds no
-operating point, the deck is made again with more iterations and then with a 100 MΩ shunt; a
-run whose operating point came from ngspice's transient fallback counts as failed, since that
-fallback ignores the held levels. The first way that works is kept for the later decks, so that
-the locked run repeats its open-loop run's deck.
+operating point, the deck is made again with more iterations, then with the ring held at its
+other logic state, then with both. A run whose operating point came from ngspice's transient
+fallback counts as failed, since that fallback ignores the held levels. The first way that works
+is kept for the later decks, so that the locked run repeats its open-loop run's deck. A 100 MΩ
+shunt also finds the operating point, but it drains the filter, and a locked run made that way
+drifted 8.8 ps at ff (single-bench loop run).
 
 Raising EN_RING inside the run, as an earlier version of the bench did, measures vi's start
 rather than the loop: the enable's step pulls vi's mirror filter (NBF) down by about 60 µV, it
@@ -75,8 +77,8 @@ The locked run keeps the VTUNE of the last open-loop run, whose deck it repeats 
 RSTN's release, so its first FB edge is the one that run found. RSTN has its own driver in both
 for that reason.
 
-The pump's current at closing is checked from the same operating point: the pump path deck (bias, iref, cp, cpamp, lf, vforce and vi, with a 500 Ω and 1 pF load
-in place of the ring) with the pump's output held at VTUNE and UP on gives Icp at the closing
+The pump's current at closing is checked from the same operating point: the pump path deck
+(bias, iref, cp, cpamp, lf, vforce and vi, with a 500 Ω and 1 pF load in place of the ring) with the pump's output held at VTUNE and UP on gives Icp at the closing
 time against its value 60 ns later, once flat to 0.1%. The bench prints the share and makes no
 locked run beyond 1%.
 
@@ -101,8 +103,8 @@ about each falling edge, with steps of up to 50 ps between them, at the PFD benc
 ### Locked run
 
 The whole transistor deck starts from its operating point with the filter at the refined VTUNE
-plus the settling run's offsets. REF's first edge is placed on the last open-loop run's FB edge less the settling
-run's static error, and RSTN is released half a reference cycle before it. The run is 14
+plus the settling run's offsets. REF's first edge is placed on the last open-loop run's FB edge
+less the settling run's static error, and RSTN is released half a reference cycle before it. The run is 14
 reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged, then REF
 20 ps late and two more. The bench prints:
 
