@@ -1,0 +1,886 @@
+"""Blocks bench: every block at the corner, reduced to the model's block table, then the model."""
+
+import json
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun as sr  # noqa: E402
+import osc  # noqa: E402
+import pfdcp  # noqa: E402
+import trim  # noqa: E402
+from measure import MeasurementError, crossings, read_wrdata  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+BANDS = 16
+WINDOW_WORD = 32
+
+# VTUNE points of the table, as indices into the osc bench's seven-point grid over VLO..VHI
+TUNE_POINTS = (0, 3, 6)
+MIDDLE = 3
+TARGET_HZ = 4.0e9
+
+# noise grid, five points a decade
+NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 5
+
+# ---- Tuning walk
+
+# EN_RING rises with a middle band at VMID; that state is held long enough to time vi's settling
+SETTLE_BAND = 7
+SETTLE_STATE_NS = 12.0
+SETTLE_HOLD_NS = 6.0
+SETTLE_PCT = 0.5
+
+# A state's time comes from a guess at or under its frequency: band 0 at VMID near 6.6 GHz, each
+# band about 6% under the one before, the curve +-25% over VLO..VHI, and 20% to spare. A guess
+# too low only lengthens the state.
+GUESS_B0_GHZ = 6.6
+GUESS_BAND_RATIO = 0.94
+GUESS_SPAN = 0.25
+GUESS_SPARE = 0.8
+
+# 20 steps a cycle of the fastest state, since the frequencies feed gains and band steps, where
+# 0.1% is plenty; BSIM-CMG stalls on the ring's edges above osc's 4 ps cap
+POINTS_PER_CYCLE = 20
+STEP_CAP = osc.STEP_CAP
+
+# control inputs of the bench: a source behind 50 ohm with 20 ps edges
+SOURCE_OHMS = 50
+
+
+def walk_states():
+    """(band, point) of every state: the settling state, then each band in turn, VTUNE snaking
+    up and down so that a band switch keeps VTUNE where it was."""
+    states = [(SETTLE_BAND, MIDDLE)]
+    for band in range(BANDS):
+        points = TUNE_POINTS if band % 2 == 0 else tuple(reversed(TUNE_POINTS))
+        states += [(band, point) for point in points]
+    return states
+
+
+def guess_ghz(band, point):
+    share = (point - MIDDLE) / MIDDLE
+    return GUESS_SPARE * GUESS_B0_GHZ * GUESS_BAND_RATIO ** band * (1 + GUESS_SPAN * share)
+
+
+def driven(name, node, source):
+    return f"V{name} {node}_src 0 {source}\nR{name} {node}_src {node} {SOURCE_OHMS}"
+
+
+def oscillator(vdd, tune, bands, starts, ring_enable, ring=None):
+    """Bias, vi and ring into lvlbuf. IRING reaches the ring through an ammeter."""
+    bits = "\n".join(driven(f"B{bit}", f"b{bit}", osc.pwl(starts, [vdd * (band >> bit & 1) for band in bands]))
+                     for bit in range(4))
+    ring = ring or "XRING iring vss ring b0 b1 b2 b3 ring"
+    return f"""
+.include "{sr.ROOT / 'spice' / 'ring.spice'}"
+.option method=trap xmu=0.4 rshunt=1e9 gminsteps=0
+VDD vdd 0 {vdd}
+VSS vss 0 0
+{driven("T", "vtune", tune)}
+{driven("ER", "en_ring", ring_enable)}
+{bits}
+XBIAS vdd vss vdd nb pb bias
+XVI vdd vss vtune nb en_ring iring_vi vi
+VIR iring_vi iring 0
+{ring}
+XLVL vdd vss ring ck lvlbuf
+CNB nb 0 {{cw}}
+CVT vtune 0 {{cw}}
+CIR iring 0 {{cw}}
+CRG ring 0 {{cw}}
+CCK ck 0 {{cw}}
+"""
+
+
+def walk_deck(vdd, states, fraction, longer):
+    """One transient through every state; the frequency, IRING current and level of each."""
+    guesses = [guess_ghz(*state) for state in states]
+    bands = [band for band, _ in states]
+    holds = osc.holds(guesses, longer, bands)
+    holds[0] = max(holds[0], SETTLE_STATE_NS * 1e-9 * longer)
+    starts, now = [], 0.0
+    for hold, ghz in zip(holds, guesses):
+        starts.append(now)
+        now += hold + (2 * osc.CYCLES + osc.SPARE_CYCLES) / (ghz * 1e9)
+    tune = osc.tune_points(vdd)
+    body = oscillator(vdd, osc.pwl(starts, [tune[point] for _, point in states]), bands, starts,
+                      f"pwl(0 0 0.1n 0 0.12n {vdd})")
+    # the divider's first cell on the ring clock, as in the divider
+    body += "XDIV vdd vss ck vss vss divck divmod div23\nCDIV divck 0 0.2f\nCMOD divmod 0 0.2f\n"
+    step = min(STEP_CAP, osc.GUESS / (POINTS_PER_CYCLE * max(guesses) * 1e9)) * fraction
+    half = vdd / 2
+    lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+             f"tran {step:.4g} {now:.6g} 0 {step:.4g}"]
+    for index, (start, hold) in enumerate(zip(starts, holds)):
+        at = start + hold
+        lines += [
+            f"meas tran ta{index} when v(ck)={half:.6g} rise=1 td={at:.6g}",
+            f"meas tran tb{index} when v(ck)={half:.6g} rise={osc.CYCLES + 1} td={at:.6g}",
+            f"meas tran tc{index} when v(ck)={half:.6g} rise={2 * osc.CYCLES + 1} td={at:.6g}",
+            f"meas tran ir{index} avg i(vir) from={at:.6g} to=tc{index}",
+            f"meas tran vr{index} avg v(iring) from={at:.6g} to=tc{index}",
+            f"let f_{index} = {osc.CYCLES}/(tb{index}-ta{index})/1e9",
+            f"let g_{index} = {osc.CYCLES}/(tc{index}-tb{index})/1e9",
+            f"let p_{index} = 0",
+            f"print f_{index} g_{index} p_{index} ir{index} vr{index}",
+        ]
+    lines += ["wrdata walk.txt v(ck)", "echo bench_run_complete", ".endc"]
+    return sr.deck("blocks: tuning walk", body + "\n".join(lines)), starts
+
+
+def tuning_walk(vdd):
+    """band_hz (Hz) over the table's VTUNE points, vi's settling time (s), and each band's
+    IRING current (A) and level (V) at those points."""
+    states = walk_states()
+    for longer in (1, 2):
+        try:
+            log = osc.resilient("walk", lambda fraction: walk_deck(vdd, states, fraction, longer)[0])
+            found = sr.values(log)
+            measured = osc.measured(found, states, vdd, "walk")
+            break
+        except osc.NotSettled as error:
+            if longer == 2:
+                raise
+            print(f"{error}; run again with every hold doubled", file=sys.stderr)
+    _, starts = walk_deck(vdd, states, 1.0, longer)
+    band_hz = np.full((BANDS, len(TUNE_POINTS)), np.nan)
+    current = np.full_like(band_hz, np.nan)
+    level = np.full_like(band_hz, np.nan)
+    for index, ((band, point), (ghz, _)) in enumerate(zip(states, measured)):
+        if index == 0:
+            continue
+        column = TUNE_POINTS.index(point)
+        band_hz[band, column] = ghz * 1e9
+        current[band, column], level[band, column] = sr.need(found, f"ir{index}", f"vr{index}")
+
+    data = read_wrdata(sr.folder() / "walk.txt", ["ck"])
+    edges = crossings(data["time"], data["ck"], vdd / 2)
+    edges = edges[edges < starts[1]]
+    settle = osc.settle_time(edges, 0.11e-9, measured[0][0], tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
+    return band_hz, settle, current, level
+
+
+def nearest_band(band_hz, target=TARGET_HZ):
+    """The band whose VMID frequency is nearest the target."""
+    middle = TUNE_POINTS.index(MIDDLE)
+    return int(np.argmin(np.abs(np.asarray(band_hz)[:, middle] - target)))
+
+
+# ---- Filter
+
+FIT_FREQUENCIES = (1e5, 1e6, 1e7, 1e8)
+FIT_TOLERANCE = 0.01
+
+
+def shunt_fit(frequencies, admittance):
+    """Conductance (S) and capacitance (F) of a parallel G-C from its complex admittance at
+    several frequencies. An admittance that is not G + jwC within FIT_TOLERANCE fails, so a
+    filter wired differently from its drawing shows rather than fits."""
+    frequencies = np.asarray(frequencies, float)
+    admittance = np.asarray(admittance, complex)
+    if frequencies.shape != admittance.shape or frequencies.size < 2:
+        raise MeasurementError("an admittance fit needs one value for each of at least two frequencies")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(admittance)) and np.all(frequencies > 0)):
+        raise MeasurementError("an admittance fit needs finite values at positive frequencies")
+    omega = 2 * np.pi * frequencies
+    conductance = float(np.mean(admittance.real))
+    capacitance = float(np.sum(admittance.imag * omega) / np.sum(omega ** 2))
+    model = conductance + 1j * omega * capacitance
+    if np.max(np.abs(admittance - model) / np.abs(admittance)) > FIT_TOLERANCE:
+        raise MeasurementError(f"the admittance is not a parallel G-C: G {conductance:.4g} S, C {capacitance:.4g} F "
+                               f"leaves {np.max(np.abs(admittance - model) / np.abs(admittance)):.2%}")
+    return conductance, capacitance
+
+
+def filter_values():
+    """R1, C1, C2, R3, C3 of the lf leaf from three .ac drives: IN with C1N and VCTRL shorted,
+    C1N with IN shorted, VCTRL with IN shorted. Each capacitance includes its node's wire load."""
+    body = """
+VA ina 0 dc 0 ac 1
+XA ina c1a vca 0 lf
+VA1 c1a 0 0
+VA3 vca 0 0
+VB c1b 0 dc 0 ac 1
+XB inb c1b vcb 0 lf
+VB0 inb 0 0
+VC vcc 0 dc 0 ac 1
+XC inc c1c vcc 0 lf
+VC0 inc 0 0
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+"""
+    # one .ac point a run; the plots are read back in order
+    body += "".join(f"ac lin 1 {f:g} {f:g}\n" for f in FIT_FREQUENCIES)
+    vectors = ["i(va)", "i(va1)", "i(va3)", "i(vb)", "i(vc)"]
+    for index in range(len(FIT_FREQUENCIES)):
+        body += f"setplot ac{index + 1}\n"
+        for name, vector in zip(("ya", "y1", "y3", "yb", "yc"), vectors):
+            body += f"let re_{name}_{index} = real({vector})\nlet im_{name}_{index} = imag({vector})\n"
+            body += f"print re_{name}_{index} im_{name}_{index}\n"
+    body += "echo bench_run_complete\n.endc\n"
+    log = sr.run(sr.deck("blocks: filter admittances", body), "filter")
+    found = sr.values(log)
+
+    def admittance(name, sign):
+        return [sign * complex(*sr.need(found, f"re_{name}_{index}", f"im_{name}_{index}"))
+                for index in range(len(FIT_FREQUENCIES))]
+
+    # an ammeter's current flows into its + node, so a driving source reads minus the admittance
+    g1, _ = shunt_fit(FIT_FREQUENCIES, admittance("y1", 1))
+    g3, _ = shunt_fit(FIT_FREQUENCIES, admittance("y3", 1))
+    g_in, c2 = shunt_fit(FIT_FREQUENCIES, admittance("ya", -1))
+    gb, c1 = shunt_fit(FIT_FREQUENCIES, admittance("yb", -1))
+    gc, c3 = shunt_fit(FIT_FREQUENCIES, admittance("yc", -1))
+    for seen, expected, name in ((g_in, g1 + g3, "IN"), (gb, g1, "C1N"), (gc, g3, "VCTRL")):
+        if abs(seen / expected - 1) > FIT_TOLERANCE:
+            raise MeasurementError(f"the conductance at {name} is {seen:.4g} S, its resistors give {expected:.4g} S")
+    return {"r1_ohm": 1 / g1, "c1_f": c1, "c2_f": c2, "r3_ohm": 1 / g3, "c3_f": c3}
+
+
+# ---- Pump
+
+UNIT_CODES = (16, 32, 48)
+LINEARITY = 0.03
+
+
+def unit_current(codes, currents):
+    """Iu (A): the slope through zero of Icp over the code. A code whose current strays from the
+    line by more than LINEARITY fails."""
+    codes = np.asarray(codes, float)
+    currents = np.asarray(currents, float)
+    if codes.shape != currents.shape or codes.size < 2 or not np.all(np.isfinite(currents)) or np.any(codes <= 0):
+        raise MeasurementError("a unit current needs a finite current for each of at least two positive codes")
+    unit = float(np.sum(codes * currents) / np.sum(codes ** 2))
+    if unit <= 0:
+        raise MeasurementError(f"the pump current does not rise with the code ({unit:.4g} A a code)")
+    stray = np.max(np.abs(currents / (unit * codes) - 1))
+    if stray > LINEARITY:
+        raise MeasurementError(f"Icp strays {stray:.1%} from code x Iu")
+    return unit
+
+
+def pump_unit():
+    """Iu at the pump's output with OUT at VMID: the mean of UP and DN, from a DC operating point."""
+    drawn = pfdcp.currents(sr.setting("NETLIST"), "pump_dc", list(UNIT_CODES), sr.corner()["vdd"])
+    middle = pfdcp.LEVELS.index(0.5)
+    icp = [(drawn[code][0][middle] + drawn[code][1][middle]) / 2 for code in UNIT_CODES]
+    return unit_current(UNIT_CODES, icp)
+
+
+# ---- Phase detector, reset and window
+
+WINDOW_WORDS = (0, 32, 63)
+WINDOW_SEARCH_PS = (0.0, 64.0)
+WINDOW_RESOLUTION_PS = 0.25
+# W5..W0 change this far after a REF edge, in the idle part of the cycle
+WORD_CHANGE = 2.0e-9
+
+
+PROBE_PS = 3.0
+
+
+def window_deck(name, cycles, code, vdd, nodeset="", analysis=None):
+    """PFD into the pump and the phase window, one (FB offset ps, trim word) a cycle.
+
+    The pump's output is held at VMID through an ammeter and DUMP by the pump's own amplifier:
+    the window depends on UP and DN as the pump loads them, not on the filter.
+    """
+    offsets = [offset for offset, _ in cycles]
+    times = [0.0] + [pfdcp.START + index * pfdcp.PERIOD + WORD_CHANGE for index in range(len(cycles) - 1)]
+    words = [word for _, word in cycles]
+    trims = "\n".join(driven(f"W{bit}", f"w{bit}", osc.pwl(times, [vdd * (word >> bit & 1) for word in words]))
+                      for bit in range(6))
+    codes = "\n".join(driven(f"C{bit}", f"t{bit}", vdd * (code >> bit & 1)) for bit in range(6))
+    stop = pfdcp.START + (len(cycles) - 1) * pfdcp.PERIOD + pfdcp.CUT
+    analysis = analysis or [f"tran 0.5p {stop:.6e} 0 400p", f"wrdata {name}.txt v(inwin) v(up) v(dn) i(vout)"]
+    return f"""
+VDD vdd 0 {vdd}
+VSS vss 0 0
+{driven("RST", "rstn", f"pwl(0 0 {pfdcp.START / 2:.3e} 0 {pfdcp.START / 2 + pfdcp.EDGE:.3e} {vdd})")}
+{codes}
+{trims}
+{pfdcp.clock("REF", "ref", [0.0] * len(cycles))}
+{pfdcp.clock("FB", "fb", offsets)}
+Xbias vdd vss vdd nb pb bias
+Xiref vdd vss nb iu iref
+Xpfd vdd vss ref fb rstn up upb dn dnb pfd
+Xcp vdd vss up upb dn dnb iu dump outc t0 t1 t2 t3 t4 t5 cp
+Xamp vdd vss outc dump nb cpamp
+VOUT outc held 0
+VHOLD held 0 {vdd / 2}
+Xpwd vdd vss up dn rstn inwin w0 w1 w2 w3 w4 w5 pwd
+.option method=gear rshunt=1e10 abstol=1e-11 chgtol=1e-16 reltol=1e-3
+{nodeset}
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+{chr(10).join(analysis)}
+echo bench_run_complete
+.endc
+"""
+
+
+NODE_VALUE = re.compile(r"^([a-z_][\w.]*) = ([-+]?\d\.\d+e[-+]\d+)$", re.M)
+
+
+def nodesets(log):
+    """.nodeset lines for every node an `op` printed, so later runs of the same deck start Newton
+    at the operating point; direct Newton from zero diverges on this deck, and gmin stepping
+    costs as much as five cycles of transient."""
+    found = NODE_VALUE.findall(log)
+    if len(found) < 10:
+        raise MeasurementError("the operating point printed too few node voltages")
+    return "\n".join(f".nodeset v({node})={value}" for node, value in found)
+
+
+def window_run(name, cycles, code, vdd, nodeset):
+    """INWIN as latched in each cycle, and the waveforms."""
+    sr.run(sr.deck(f"blocks: {name}", window_deck(name, cycles, code, vdd, nodeset)), name)
+    data = read_wrdata(sr.folder() / f"{name}.txt", ["inwin", "up", "dn", "i(vout)"])
+    flags = [float(np.interp(pfdcp.START + index * pfdcp.PERIOD + pfdcp.LATCHED, data["time"], data["inwin"])) > vdd / 2
+             for index in range(len(cycles))]
+    return flags, data
+
+
+def overlap(time, up, down, level, start, stop):
+    """Width (s) of the first interval in [start, stop] where UP and DN are both above level."""
+    time = np.asarray(time, float)
+    both = np.minimum(np.asarray(up, float), np.asarray(down, float))
+    inside = (time >= start) & (time <= stop)
+    rises = crossings(time[inside], both[inside], level, rising=True, least=1)
+    falls = crossings(time[inside], both[inside], level, rising=False, least=1)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasurementError("UP and DN never fall after they are both high")
+    return float(falls[0] - rises[0])
+
+
+def cycle_charge(time, current, cycle):
+    """Charge (C) into the held output over one reference cycle, from 0.5 ns before its REF edge."""
+    begin = pfdcp.START + cycle * pfdcp.PERIOD - 0.5e-9
+    mask = (time >= begin) & (time <= begin + pfdcp.PERIOD)
+    if np.count_nonzero(mask) < 2 or time[-1] < begin + pfdcp.PERIOD:
+        raise MeasurementError(f"the run does not cover cycle {cycle}")
+    return float(np.trapezoid(current[mask], time[mask]))
+
+
+class Bracket:
+    """One window edge, sought by halving: inside is the largest |offset| with INWIN high seen
+    so far, outside the least with it low."""
+
+    def __init__(self, inside, outside):
+        self.inside, self.outside, self.tested_outside = inside, outside, False
+
+    def probe(self):
+        return (self.inside + self.outside) / 2
+
+    def record(self, offset, flag):
+        if flag:
+            if offset >= self.outside:
+                raise MeasurementError(f"INWIN is high at {offset:g} ps but was low at {self.outside:g} ps")
+            self.inside = max(self.inside, offset)
+        else:
+            if offset <= self.inside:
+                raise MeasurementError(f"INWIN is low at {offset:g} ps but was high at {self.inside:g} ps")
+            self.outside = min(self.outside, offset)
+            self.tested_outside = True
+
+    def done(self, resolution):
+        return self.outside - self.inside <= resolution + 1e-9
+
+    def edge(self):
+        if not self.tested_outside:
+            raise MeasurementError(f"INWIN is still high at {self.inside:g} ps: the window is wider than the search")
+        return (self.inside + self.outside) / 2
+
+
+def phase_detector(vdd, code):
+    """PFD reset overlap (s), static phase error (s, FB minus REF), and the words of WINDOW_WORDS
+    at which the window opens with both its edges (s) at each.
+
+    Every run carries one probe a side for every word still open, so the six edges are halved
+    together. The first run starts with a cycle at zero offset for every word, whose INWIN must
+    be high, then two cycles FB PROBE_PS early and late at the loop's word, whose charges give
+    the static error as the zero of the line through them. The off-state leakage of the forcing
+    network, under 0.1 ps of static error in the pfdcp bench, is not in this deck.
+    """
+    first = WINDOW_WORDS[0]
+    log = sr.run(sr.deck("blocks: phase detector operating point",
+                         window_deck("window_op", [(0.0, first)], code, vdd, analysis=["op", "print all"])), "window_op")
+    nodeset = nodesets(log)
+    checks = [(0.0, word) for word in (first, *WINDOW_WORDS[:0:-1])]
+    probes = [(-PROBE_PS, WINDOW_WORD), (PROBE_PS, WINDOW_WORD)]
+    brackets = {(word, side): Bracket(*WINDOW_SEARCH_PS) for word in WINDOW_WORDS for side in (1, -1)}
+    closed = []
+    run = 0
+    while not all(bracket.done(WINDOW_RESOLUTION_PS) for bracket in brackets.values()):
+        keys = [key for key, bracket in brackets.items() if not bracket.done(WINDOW_RESOLUTION_PS)]
+        lead = checks + probes if run == 0 else []
+        cycles = lead + [(side * brackets[word, side].probe(), word) for word, side in keys]
+        flags, data = window_run(f"window{run}", cycles, code, vdd, nodeset)
+        if run == 0:
+            closed = [word for (_, word), flag in zip(checks, flags) if not flag]
+            if WINDOW_WORD in closed:
+                raise MeasurementError(f"INWIN is low at zero offset at the loop's word {WINDOW_WORD}")
+            # the second zero-offset cycle gives the reset overlap
+            start = pfdcp.START + pfdcp.PERIOD - 0.2e-9
+            reset = overlap(data["time"], data["up"], data["dn"], vdd / 2, start, start + 1e-9)
+            charges = [cycle_charge(data["time"], data["i(vout)"], len(checks) + index) for index in range(len(probes))]
+            error = pfdcp.root(list(zip([offset for offset, _ in probes], charges))) * 1e-12
+        for (word, side), flag in zip(keys, flags[len(lead):]):
+            if word not in closed:
+                brackets[word, side].record(brackets[word, side].probe(), flag)
+        for word in closed:
+            brackets.pop((word, 1), None)
+            brackets.pop((word, -1), None)
+        run += 1
+    # a word whose window never opens is left out of the table, which holds open windows only
+    if closed:
+        print(f"window closed at zero offset at word {', '.join(map(str, closed))}: left out of the table",
+              file=sys.stderr, flush=True)
+    words = [word for word in WINDOW_WORDS if word not in closed]
+    low = [-brackets[word, -1].edge() * 1e-12 for word in words]
+    high = [brackets[word, 1].edge() * 1e-12 for word in words]
+    return reset, error, words, low, high
+
+
+# ---- Noise
+
+def noise_grid():
+    decades = math.log10(NOISE_STOP / NOISE_START)
+    return np.logspace(math.log10(NOISE_START), math.log10(NOISE_STOP), int(round(decades * NOISE_PER_DECADE)) + 1)
+
+
+def noise_control(outputs):
+    """A dummy input and control lines: one .noise a named output node (the current through an
+    ammeter, by a unit-gain CCVS), each spectrum written to its own file. The input only names
+    the analysis's gain reference, which nothing here reads."""
+    source = "VNIN"
+    lines = ["VNIN nin 0 dc 0 ac 1", "RNIN nin 0 1", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for index, (name, node) in enumerate(outputs):
+        lines += [f"noise v({node}) {source} dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+                  f"setplot noise{2 * index + 1}", f"wrdata {name}.txt onoise_spectrum"]
+    return "\n".join(lines + ["echo bench_run_complete", ".endc"])
+
+
+def read_spectrum(path):
+    """A .noise spectrum written by wrdata, as A^2/Hz on the bench's grid."""
+    with open(path) as file:
+        rows = [line.split() for line in file if line.strip()]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path}: a row that is not a number") from None
+    grid = noise_grid()
+    if data.ndim != 2 or data.shape != (grid.size, 2) or not np.allclose(data[:, 0], grid, rtol=1e-6):
+        raise MeasurementError(f"{path}: expected {grid.size} rows of frequency and density on the noise grid")
+    if not np.all(np.isfinite(data[:, 1])) or np.any(data[:, 1] < 0):
+        raise MeasurementError(f"{path}: a density that is not a finite positive number")
+    return data[:, 1] ** 2
+
+
+def white_floor(density):
+    """The white part of a spectrum: its least value over the grid, where flicker has faded."""
+    return float(np.min(density))
+
+
+def switched_average(density, duty):
+    """A source that reaches its output for a share duty of each cycle, averaged over the
+    cycle. Its white part is sampled, so it scales with the duty; its flicker, slow against the
+    cycle, passes as the mean of the window, so with the duty squared."""
+    density = np.asarray(density, float)
+    if not 0 < duty <= 1:
+        raise MeasurementError(f"a duty of {duty:g} is not in (0, 1]")
+    floor = white_floor(density)
+    return duty * floor + duty ** 2 * (density - floor)
+
+
+def pump_noise(code, vdd, reset):
+    """Pump output current noise at lock (A^2/Hz), cycle-averaged: UP and DN both on, as in the
+    reset overlap, with OUT at VMID; they reach the filter for the overlap of each cycle."""
+    bits = "\n".join(driven(f"C{bit}", f"t{bit}", vdd * (code >> bit & 1)) for bit in range(6))
+    switches = "\n".join(f"V{name} {name} 0 {vdd * level}" for name, level in (("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0)))
+    body = f"""
+VDD vdd 0 {vdd}
+VSS vss 0 0
+{bits}
+{switches}
+Xbias vdd vss vdd nb pb bias
+Xiref vdd vss nb iu iref
+Xcp vdd vss up upb dn dnb iu dump outc t0 t1 t2 t3 t4 t5 cp
+Xamp vdd vss outc dump nb cpamp
+VPUMP outc held 0
+VHOLD held 0 {vdd / 2}
+HPUMP pump_noise 0 VPUMP 1
+.option sparse
+{noise_control([("pump_noise", "pump_noise")])}
+"""
+    sr.run(sr.deck("blocks: pump noise at lock", body), "pump_noise")
+    return switched_average(read_spectrum(sr.folder() / "pump_noise.txt"), reset / T_REF)
+
+
+def vi_noise(vdd, level):
+    """vi's output current noise (A^2/Hz) with VTUNE at VMID and IRING held at the ring's level."""
+    body = f"""
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VT vtune 0 {vdd / 2}
+Xbias vdd vss vdd nb pb bias
+Xvi vdd vss vtune nb vdd iring_vi vi
+VIR iring_vi held 0
+VHOLD held 0 {level}
+HVI vi_noise 0 VIR 1
+.option sparse
+{noise_control([("vi_noise", "vi_noise")])}
+"""
+    sr.run(sr.deck("blocks: vi output noise", body), "vi_noise")
+    return read_spectrum(sr.folder() / "vi_noise.txt")
+
+
+# ---- Ring phase noise from the impulse sensitivity function
+
+KICKS = 24
+KICK_CYCLES = 5
+KICK_SKIP = 2
+KICK_SHARE = 0.01
+KICK_WIDTH = 2e-12
+KICK_SWEEP = 1.5
+ISF_START_NS = 4.0
+ISF_POINTS_PER_CYCLE = 100
+STAGES = 3
+
+
+def kick_pwl(times, charge, width=KICK_WIDTH):
+    """Triangular current pulses of the given charge (C), one at each time."""
+    peak = 2 * charge / width
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time - width / 2, 0.0), (time, peak), (time + width / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def isf_fit(edges, kicks, period, skip=KICK_SKIP):
+    """Phase step (s) that each kick leaves on the edge train, with the period and first edge.
+
+    The edges are t_j = t_0 + j T + the sum of the steps of the kicks before them; the first
+    `skip` edges after each kick are left out while the ring's amplitude recovers. Solved as one
+    least-squares problem, so the period comes from the whole run.
+    """
+    edges = np.asarray(edges, float)
+    kicks = np.asarray(kicks, float)
+    if edges.size < 4 or kicks.size < 1 or not np.all(np.diff(edges) > 0):
+        raise MeasurementError("an ISF fit needs an increasing edge train and at least one kick")
+    index = np.rint((edges - edges[0]) / period)
+    if np.any(np.diff(index) != 1):
+        raise MeasurementError("the edge train skips or repeats a cycle against the expected period")
+    keep = np.ones(edges.size, bool)
+    for kick in kicks:
+        after = np.flatnonzero(edges > kick)
+        if after.size <= skip:
+            raise MeasurementError("a kick too close to the end of the run")
+        keep[after[:skip]] = False
+    columns = [np.ones(edges.size), index] + [(edges > kick).astype(float) for kick in kicks]
+    matrix = np.stack(columns, axis=1)[keep]
+    solution, *_ = np.linalg.lstsq(matrix, edges[keep], rcond=None)
+    return solution[2:], solution[1], solution[0]
+
+
+def phase_noise(frequency, carrier, phases, sensitivity, densities):
+    """Single-sideband phase noise (dBc/Hz) of a ring of STAGES identical stages at offsets
+    frequency, from the timing sensitivity h (s/C) of one stage's output node at cycle phases
+    (0..1) and that node's noise current density (A^2/Hz, rows by phase, columns by frequency).
+
+    White noise turns into phase by the mean of h^2 S over the cycle, flicker by the square of
+    the mean of h sqrt(S): L = STAGES w0^2 (<h^2 Sw> + <h sqrt(Sf)>^2) / (2 (2 pi f)^2).
+    """
+    frequency = np.asarray(frequency, float)
+    phases = np.asarray(phases, float)
+    sensitivity = np.asarray(sensitivity, float)
+    densities = np.asarray(densities, float)
+    if densities.shape != (phases.size, frequency.size) or sensitivity.shape != phases.shape:
+        raise MeasurementError("one sensitivity and one spectrum are needed at each phase")
+    if phases.size < 4 or np.any(np.diff(np.sort(phases)) <= 0) or np.any((phases < 0) | (phases >= 1)):
+        raise MeasurementError("the phases must be distinct, in [0, 1), at least four")
+    if not (np.all(np.isfinite(densities)) and np.all(np.isfinite(sensitivity))) or np.any(densities < 0):
+        raise MeasurementError("a sensitivity or a density that is not a finite number")
+    order = np.argsort(phases)
+    phases, sensitivity, densities = phases[order], sensitivity[order], densities[order]
+    # each phase stands for half the gap to either neighbour, around the cycle
+    weights = (np.roll(phases, -1) - np.roll(phases, 1)) % 1.0 / 2
+    white = densities.min(axis=1)
+    flicker = np.clip(densities - white[:, None], 0, None)
+    omega = 2 * np.pi * carrier
+    spread = np.sum(weights * sensitivity ** 2 * white)
+    mean = np.sum(weights[:, None] * sensitivity[:, None] * np.sqrt(flicker), axis=0)
+    ssb = STAGES * omega ** 2 * (spread + mean ** 2) / (2 * (2 * np.pi * frequency) ** 2)
+    return 10 * np.log10(ssb)
+
+
+def ring_isf(vdd, band, guess_hz, current):
+    """The ring at one band and VMID, kicked KICKS times at n1 with KICK_SHARE of a cycle's charge
+    in pulses spread over the cycle. Returns the carrier (Hz), the kick phases, the timing
+    sensitivity (s/C) at each, and the node levels (ring, n1, IRING) at each phase."""
+    period = 1 / guess_hz
+    charge = KICK_SHARE * current * period
+    start = ISF_START_NS * 1e-9
+    # The guess comes from the walk, where the unselected band nodes had another history, and may
+    # be a few tenths of a percent off. Over the run that drifts the kicks by a third of a cycle,
+    # so they step through one and a half cycles and cover every phase.
+    kicks = [start + (KICK_CYCLES * index + 2 + KICK_SWEEP * index / KICKS) * period for index in range(KICKS)]
+    stop = kicks[-1] + (KICK_CYCLES + 1) * period
+    stages = ("X1 iring vss ring n1 b0 b1 b2 b3 ring_stage\nX2 iring vss n1 n2 b0 b1 b2 b3 ring_stage\n"
+              "X3 iring vss n2 ring b0 b1 b2 b3 ring_stage\nCN1 n1 0 {cw}\nCN2 n2 0 {cw}")
+    body = oscillator(vdd, vdd / 2, [band], [0.0], f"pwl(0 0 0.1n 0 0.12n {vdd})", ring=stages)
+    body += f"IKICK 0 n1 {kick_pwl(kicks, charge)}\n"
+
+    def deck_at(fraction):
+        step = period / ISF_POINTS_PER_CYCLE * fraction
+        control = "\n".join([".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                             "wrdata isf.txt v(ck) v(ring) v(n1) v(iring)", "echo bench_run_complete", ".endc"])
+        return sr.deck("blocks: ring kicked for its ISF", body + control)
+
+    osc.resilient("isf", deck_at)
+    data = read_wrdata(sr.folder() / "isf.txt", ["ck", "ring", "n1", "iring"])
+    edges = crossings(data["time"], data["ck"], vdd / 2)
+    edges = edges[edges > start]
+    measured = (edges[-1] - edges[0]) / (edges.size - 1)
+    steps, period, first = isf_fit(edges, kicks, measured)
+    # a kick that pushes charge into n1 delays or advances the edge train: h = -step / charge
+    sensitivity = -steps / charge
+    phases = ((np.asarray(kicks) - first) / period) % 1.0
+    quiet = first + period * math.floor((kicks[0] - first) / period - 1)
+    levels = [np.interp(quiet + phase * period, data["time"], data[node]) for node in ("ring", "n1", "iring")
+              for phase in phases]
+    levels = np.array(levels).reshape(3, KICKS).T
+    return 1 / period, phases, sensitivity, levels
+
+
+def stage_noise(vdd, band, levels):
+    """Noise current density (A^2/Hz) at one stage's output with its input, output and IRING
+    held at each row of levels: the stage's own devices at the cycle's bias points."""
+    lines = [f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
+    lines += [f"VB{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(4)]
+    outputs = []
+    for index, (ring, n1, iring) in enumerate(levels):
+        lines += [f"VI{index} in{index} 0 {ring:.6g}", f"VS{index} s{index} 0 {iring:.6g}",
+                  f"X{index} s{index} vss in{index} o{index} b0 b1 b2 b3 ring_stage",
+                  f"VO{index} o{index} h{index} 0", f"VH{index} h{index} 0 {n1:.6g}",
+                  f"HN{index} stage{index} 0 VO{index} 1"]
+        outputs.append((f"stage{index}", f"stage{index}"))
+    body = "\n".join(lines) + "\n.option sparse\n" + noise_control(outputs)
+    sr.run(sr.deck("blocks: ring stage noise at the cycle's bias points", body), "stage_noise")
+    return np.array([read_spectrum(sr.folder() / f"{name}.txt") for name, _ in outputs])
+
+
+# ---- Edge jitter of divider and buffer
+
+EDGE_SOURCES = (("lvlbuf", "XL vdd vss high out_lvlbuf lvlbuf"),
+                ("outbuf", "XO vdd vss vdd out_outbuf outbuf"),
+                ("div_retime", "XR vdd vss mid vdd out_div_retime div_retime"))
+
+
+def edge_jitter(density, drive, slew, vdd):
+    """White jitter (s rms) of an edge: the noise charge that the driver's white current noise
+    (A^2/Hz, one-sided) leaves on the node over the half swing, over the current that slews it.
+    The half swing takes tau = VDD / (2 slew); the charge has variance S tau / 2."""
+    if not (density > 0 and drive > 0 and slew > 0) or not all(map(math.isfinite, (density, drive, slew))):
+        raise MeasurementError(f"edge jitter of density {density!r}, drive {drive!r}, slew {slew!r}")
+    tau = vdd / 2 / slew
+    return math.sqrt(density * tau / 2) / drive
+
+
+def edge_noise(vdd, ring_high):
+    """Each last stage's white noise current (A^2/Hz) and drive current (A), with its input at
+    the level that makes the output rise and the output held at VDD/2: the edge's bias point.
+
+    The retiming flop is dynamic, so at DC with its clock at a rail some node floats; with the
+    clock at VDD/2 and D high, the precharge holds S2 high, QB is pulled low and Q's pmos drives,
+    as in the clock edge that makes FB rise."""
+    lines = [f"VDD vdd 0 {vdd}", "VSS vss 0 0", f"VHIGH high 0 {ring_high:.6g}", f"VMID mid 0 {vdd / 2}"]
+    for name, instance in EDGE_SOURCES:
+        lines += [instance, f"VO_{name} out_{name} held_{name} 0", f"VH_{name} held_{name} 0 {vdd / 2}",
+                  f"H_{name} n_{name} 0 VO_{name} 1"]
+    control = noise_control([(f"edge_{name}", f"n_{name}") for name, _ in EDGE_SOURCES])
+    control = control.replace(".control\n", ".control\nop\n" + "".join(f"let drive_{name} = i(vo_{name})\nprint drive_{name}\n"
+                                                                  for name, _ in EDGE_SOURCES), 1)
+    log = sr.run(sr.deck("blocks: last stages at the edge's bias point", "\n".join(lines) + "\n.option sparse\n" + control),
+                 "edge_noise")
+    found = sr.values(log)
+    result = {}
+    for name, _ in EDGE_SOURCES:
+        drive, = sr.need(found, f"drive_{name}")
+        result[name] = (white_floor(read_spectrum(sr.folder() / f"edge_{name}.txt")), drive)
+    return result
+
+
+def rise_slew(time, value, vdd):
+    """Mean slew (V/s) of the rising edges from 20% to 80% of VDD."""
+    low = crossings(time, value, 0.2 * vdd, least=1)
+    high = crossings(time, value, 0.8 * vdd, least=1)
+    spans = [high[high > t][0] - t for t in low if np.any(high > t)]
+    if not spans:
+        raise MeasurementError("no rising edge from 20% to 80%")
+    return 0.6 * vdd / float(np.median(spans))
+
+
+def edge_slews(vdd, band, guess_hz):
+    """Rising slews (V/s) of lvlbuf, outbuf into 50 fF and the retiming flop, on the running ring."""
+    period = 1 / guess_hz
+    stop = ISF_START_NS * 1e-9 + 6 * period
+    body = oscillator(vdd, vdd / 2, [band], [0.0], f"pwl(0 0 0.1n 0 0.12n {vdd})")
+    body += ("XOUT vdd vss ck ckout outbuf\nCLOAD ckout 0 50f\n"
+             "XR vdd vss ck fbqb fbq div_retime\nCFB fbq 0 {1f+cw}\n"
+             "NTN fbqb fbq vss vss nmos_lvt l=20n nfin=2\nNTP fbqb fbq vdd vdd pmos_lvt l=20n nfin=2\n")
+
+    def deck_at(fraction):
+        step = period / POINTS_PER_CYCLE / 2 * fraction
+        control = "\n".join([".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                             "wrdata edges.txt v(ck) v(ckout) v(fbq)", "echo bench_run_complete", ".endc"])
+        return sr.deck("blocks: edges of lvlbuf, outbuf and the retiming flop", body + control)
+
+    osc.resilient("edges", deck_at)
+    data = read_wrdata(sr.folder() / "edges.txt", ["ck", "ckout", "fbq"])
+    late = data["time"] > ISF_START_NS * 1e-9 - period
+    return {name: rise_slew(data["time"][late], data[node][late], vdd)
+            for name, node in (("lvlbuf", "ck"), ("outbuf", "ckout"), ("div_retime", "fbq"))}
+
+
+# ---- The table
+
+FIELDS = ("corner", "generator", "vdd_v", "temp_c", "f_ref_hz", "vtune_v", "band_hz", "iu_a", "r1_ohm", "c1_f",
+          "c2_f", "r3_ohm", "c3_f", "pfd_reset_s", "static_error_s", "window_trim", "window_lo_s", "window_hi_s",
+          "replica_hz", "vi_settle_s", "noise")
+
+
+def revision():
+    """The commit the bench runs from, marked when the work tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sr.ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=sr.ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown commit"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+def measure():
+    """The block table at signoff's corner, from simulations of the leaves in this run folder."""
+    corner = sr.corner()
+    vdd = corner["vdd"]
+    code = trim.loop_code(corner["process"])
+
+    band_hz, settle, current, level = tuning_walk(vdd)
+    band = nearest_band(band_hz)
+    middle = TUNE_POINTS.index(MIDDLE)
+    print(f"walk: band {band} nearest 4 GHz at {band_hz[band, middle] / 1e9:.4f} GHz; vi settles in {settle * 1e9:.2f} ns",
+          file=sys.stderr, flush=True)
+
+    filter_table = filter_values()
+    unit = pump_unit()
+    reset, error, words, low, high = phase_detector(vdd, code)
+
+    grid = noise_grid()
+    pump = pump_noise(code, vdd, reset)
+    vi = vi_noise(vdd, level[band, middle])
+    gain = (band_hz[band, -1] - band_hz[band, 0]) / (current[band, -1] - current[band, 0])
+    carrier, phases, sensitivity, levels = ring_isf(vdd, band, band_hz[band, middle], current[band, middle])
+    stage = stage_noise(vdd, band, levels)
+    # the ring's phase noise scales as the carrier squared at a fixed sensitivity
+    ring = phase_noise(grid, carrier, phases, sensitivity, stage) + 20 * math.log10(TARGET_HZ / carrier)
+
+    slews = edge_slews(vdd, band, band_hz[band, middle])
+    edges = edge_noise(vdd, float(np.max(levels[:, 2])))
+    jitter = {name: edge_jitter(*edges[name], slews[name], vdd) for name in slews}
+
+    tune = osc.tune_points(vdd)
+    return {
+        "corner": corner["name"],
+        "generator": f"benches/blocks.py, signoff sim signoff/pll.toml blocks --corner {corner['name']}, {revision()}",
+        "vdd_v": vdd, "temp_c": corner["temp"], "f_ref_hz": F_REF,
+        "vtune_v": [float(tune[point]) for point in TUNE_POINTS],
+        "band_hz": band_hz.tolist(),
+        "iu_a": unit,
+        **filter_table,
+        "pfd_reset_s": reset,
+        "static_error_s": error,
+        "window_trim": words,
+        "window_lo_s": low,
+        "window_hi_s": high,
+        "replica_hz": [],
+        "vi_settle_s": settle,
+        "noise": {
+            "freq_hz": grid.tolist(),
+            "pump_a2_hz": pump.tolist(),
+            "vi_a2_hz": vi.tolist(),
+            "ring_hz_per_a": gain,
+            "ring_dbc_hz": ring.tolist(),
+            "divider_s_rms": jitter["div_retime"],
+            "buffer_s_rms": math.hypot(jitter["lvlbuf"], jitter["outbuf"]),
+        },
+    }
+
+
+def check(table):
+    """Every field of the table present and finite; a gap ends the bench."""
+    for field in FIELDS:
+        if field not in table:
+            raise MeasurementError(f"the table has no {field}")
+    numbers = [table[field] for field in FIELDS if field not in ("corner", "generator", "noise", "replica_hz")]
+    numbers += list(table["noise"].values())
+    flat = np.concatenate([np.ravel(np.asarray(value, float)) for value in numbers])
+    if not np.all(np.isfinite(flat)):
+        raise MeasurementError("the table holds a value that is not a finite number")
+
+
+MODEL_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us")
+
+
+def run_model(table, plot):
+    """The model on a table: its figures by name, and its plot of phase noise by source."""
+    done = subprocess.run([sys.executable, "-m", "model", str(table), "--png", str(plot)], cwd=sr.ROOT,
+                          capture_output=True, text=True)
+    (sr.folder() / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise sr.SimulationFailed(f"the model exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    found = sr.values(done.stdout)
+    if not plot.exists():
+        raise sr.SimulationFailed(f"the model wrote no {plot.name}")
+    return dict(zip(MODEL_FIGURES, sr.need(found, *MODEL_FIGURES)))
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bench():
+    where = sr.folder()
+    table = measure()
+    check(table)
+    path = where / f"{table['corner']}.json"
+    path.write_text(json.dumps(table, indent=1) + "\n")
+    print(f"block table {path.name} written after {cpu_seconds():.0f} CPU-s", file=sys.stderr, flush=True)
+    figures = run_model(path, where / f"noise_{table['corner']}.png")
+    for name, value in figures.items():
+        sr.report(name, value)
+    sr.report("blocks_cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    sr.main(bench)

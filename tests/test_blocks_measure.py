@@ -1,0 +1,216 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks
+from measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# filter admittance fit
+
+def test_shunt_fit_returns_conductance_and_capacitance():
+    frequencies = np.array(blocks.FIT_FREQUENCIES)
+    admittance = 1 / 4.9e3 + 2j * np.pi * frequencies * 33e-12
+    conductance, capacitance = blocks.shunt_fit(frequencies, admittance)
+    assert 1 / conductance == pytest.approx(4.9e3, rel=1e-9)
+    assert capacitance == pytest.approx(33e-12, rel=1e-9)
+
+
+def test_shunt_fit_fails_on_a_series_rc():
+    frequencies = np.array(blocks.FIT_FREQUENCIES)
+    series = 1 / (4.9e3 + 1 / (2j * np.pi * frequencies * 33e-12))
+    with pytest.raises(MeasurementError):
+        blocks.shunt_fit(frequencies, series)
+
+
+def test_shunt_fit_fails_on_garbled_input():
+    with pytest.raises(MeasurementError):
+        blocks.shunt_fit([1e6, 1e7], [1e-4])
+    with pytest.raises(MeasurementError):
+        blocks.shunt_fit([1e6, 1e7], [1e-4, complex(math.nan, 0)])
+
+
+# pump unit current
+
+def test_unit_current_is_the_slope_through_zero():
+    assert blocks.unit_current([16, 32, 48], [16 * 0.9e-6, 32 * 0.9e-6, 48 * 0.9e-6]) == pytest.approx(0.9e-6)
+
+
+def test_unit_current_fails_when_a_code_strays_or_the_sign_is_wrong():
+    with pytest.raises(MeasurementError):
+        blocks.unit_current([16, 32, 48], [16e-6, 2 * 32e-6, 48e-6])
+    with pytest.raises(MeasurementError):
+        blocks.unit_current([16, 32], [-16e-6, -32e-6])
+    with pytest.raises(MeasurementError):
+        blocks.unit_current([16, 32], [16e-6])
+
+
+# window bracketing
+
+def halve(edge):
+    bracket = blocks.Bracket(*blocks.WINDOW_SEARCH_PS)
+    while not bracket.done(blocks.WINDOW_RESOLUTION_PS):
+        offset = bracket.probe()
+        bracket.record(offset, offset < edge)
+    return bracket
+
+
+@pytest.mark.parametrize("edge", [3.1, 18.4, 47.9])
+def test_bracket_finds_an_edge_to_the_resolution(edge):
+    bracket = halve(edge)
+    assert bracket.inside < edge <= bracket.outside
+    assert abs(bracket.edge() - edge) <= blocks.WINDOW_RESOLUTION_PS / 2
+
+
+def test_bracket_fails_on_a_window_wider_than_the_search():
+    bracket = halve(100.0)
+    with pytest.raises(MeasurementError):
+        bracket.edge()
+
+
+def test_bracket_fails_when_inwin_contradicts_itself():
+    bracket = blocks.Bracket(0.0, 64.0)
+    bracket.record(20.0, False)
+    with pytest.raises(MeasurementError):
+        bracket.record(30.0, True)
+    bracket = blocks.Bracket(0.0, 64.0)
+    bracket.record(20.0, True)
+    with pytest.raises(MeasurementError):
+        bracket.record(10.0, False)
+
+
+def test_overlap_is_the_time_both_pulses_are_high():
+    time = np.arange(0, 200e-12, 0.5e-12)
+    up = np.where((time > 20e-12) & (time < 80e-12), 0.7, 0.0)
+    down = np.where((time > 50e-12) & (time < 90e-12), 0.7, 0.0)
+    assert blocks.overlap(time, up, down, 0.35, 0, 200e-12) == pytest.approx(30e-12, abs=1e-12)
+    assert blocks.overlap(time, down, up, 0.35, 0, 200e-12) == pytest.approx(30e-12, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        blocks.overlap(time, up, np.zeros_like(time), 0.35, 0, 200e-12)
+
+
+# ISF and phase noise
+
+def edge_train(period, steps, kicks, count=120, start=1e-9, recover=None):
+    edges = start + period * np.arange(count)
+    for step, kick in zip(steps, kicks):
+        edges = edges + step * (edges > kick)
+        if recover is not None:
+            edges[np.flatnonzero(edges > kick)[0]] += recover
+    return edges
+
+
+def test_isf_fit_returns_each_kick_step_and_the_period():
+    period = 250e-12
+    kicks = 1e-9 + period * np.array([10.3, 20.6, 30.9, 41.2])
+    steps = [0.5e-12, -0.3e-12, 1.2e-12, 0.0]
+    found, fitted, _ = blocks.isf_fit(edge_train(period, steps, kicks), kicks, period)
+    assert found == pytest.approx(steps, abs=1e-16)
+    assert fitted == pytest.approx(period, rel=1e-9)
+
+
+def test_isf_fit_leaves_out_the_edges_that_recover():
+    period = 250e-12
+    kicks = 1e-9 + period * np.array([10.3, 20.6])
+    steps = [0.5e-12, -0.3e-12]
+    found, _, _ = blocks.isf_fit(edge_train(period, steps, kicks, recover=3e-12), kicks, period)
+    assert found == pytest.approx(steps, abs=1e-16)
+
+
+def test_isf_fit_fails_on_a_skipped_cycle_or_a_late_kick():
+    period = 250e-12
+    edges = edge_train(period, [], [])
+    with pytest.raises(MeasurementError):
+        blocks.isf_fit(np.delete(edges, 50), [edges[10] + 1e-12], period)
+    with pytest.raises(MeasurementError):
+        blocks.isf_fit(edges, [edges[-2] + 1e-12], period)
+
+
+def test_phase_noise_of_white_noise_and_a_constant_sensitivity():
+    frequency = np.array([1e6, 1e7])
+    phases = np.arange(8) / 8
+    h, density, carrier = 1e3, 1e-22, 4e9
+    found = blocks.phase_noise(frequency, carrier, phases, np.full(8, h), np.full((8, 2), density))
+    expected = 10 * np.log10(3 * (2 * np.pi * carrier) ** 2 * h ** 2 * density / (2 * (2 * np.pi * frequency) ** 2))
+    assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_phase_noise_of_flicker_follows_the_mean_sensitivity():
+    frequency = np.array([1e4, 1e5, 1e9])
+    phases = np.arange(8) / 8
+    white, corner = 1e-22, 1e8
+    density = white * (1 + corner / frequency)
+    density[-1] = white
+    rows = np.tile(density, (8, 1))
+    constant = blocks.phase_noise(frequency, 4e9, phases, np.full(8, 1e3), rows)
+    # the same spread of h with a mean of zero upconverts no flicker: only white noise is left
+    alternating = blocks.phase_noise(frequency, 4e9, phases, 1e3 * np.array([1, -1] * 4), rows)
+    only_white = 10 * np.log10(3 * (2 * np.pi * 4e9) ** 2 * 1e6 * white / (2 * (2 * np.pi * frequency) ** 2))
+    assert alternating == pytest.approx(only_white, abs=1e-9)
+    assert constant[0] - only_white[0] == pytest.approx(10 * np.log10(1 + corner / 1e4), abs=1e-6)
+
+
+def test_phase_noise_fails_on_garbled_input():
+    with pytest.raises(MeasurementError):
+        blocks.phase_noise([1e6], 4e9, [0.0, 0.0, 0.5, 0.75], np.ones(4), np.ones((4, 1)))
+    with pytest.raises(MeasurementError):
+        blocks.phase_noise([1e6], 4e9, np.arange(4) / 4, np.ones(4), np.ones((3, 1)))
+
+
+def test_switched_average_scales_white_by_the_duty_and_flicker_by_its_square():
+    density = np.array([5e-22, 2e-22, 1e-22])
+    averaged = blocks.switched_average(density, 0.01)
+    assert averaged == pytest.approx([0.01 * 1e-22 + 1e-4 * 4e-22, 0.01 * 1e-22 + 1e-4 * 1e-22, 0.01 * 1e-22])
+    with pytest.raises(MeasurementError):
+        blocks.switched_average(density, 0.0)
+
+
+def test_edge_jitter_known_answer():
+    # 1e-23 A^2/Hz over tau = 0.35 V / 50 mV/ps = 7 ps, slewed by 1 mA
+    found = blocks.edge_jitter(1e-23, 1e-3, 0.05 / 1e-12, 0.7)
+    assert found == pytest.approx(math.sqrt(1e-23 * 7e-12 / 2) / 1e-3)
+    with pytest.raises(MeasurementError):
+        blocks.edge_jitter(1e-23, -1e-3, 0.05 / 1e-12, 0.7)
+
+
+def test_rise_slew_of_a_ramp():
+    time = np.arange(0, 100e-12, 0.1e-12)
+    value = np.clip((time - 20e-12) * 0.7 / 10e-12, 0, 0.7)
+    assert blocks.rise_slew(time, value, 0.7) == pytest.approx(0.07 / 1e-12, rel=1e-3)
+
+
+def test_read_spectrum_fails_on_garbled_or_short_files():
+    for name in ("noise_text.txt", "noise_short.txt", "empty.txt"):
+        with pytest.raises(MeasurementError):
+            blocks.read_spectrum(CASES / name)
+
+
+def test_read_spectrum_squares_the_density(tmp_path):
+    grid = blocks.noise_grid()
+    path = tmp_path / "spectrum.txt"
+    path.write_text("frequency onoise_spectrum\n" + "".join(f"{f:.12e} 2e-12\n" for f in grid))
+    assert blocks.read_spectrum(path) == pytest.approx(np.full(grid.size, 4e-24))
+
+
+def test_nearest_band_picks_the_band_at_vmid_nearest_4_ghz():
+    table = np.array([[5e9, 6e9, 7e9], [3.5e9, 4.2e9, 5e9], [3e9, 3.9e9, 4.5e9]])
+    assert blocks.nearest_band(table) == 2
+    assert blocks.nearest_band(table[[1, 0, 2]]) == 2
+
+
+def test_check_fails_on_a_missing_or_bad_field():
+    table = {field: 1.0 for field in blocks.FIELDS}
+    table.update(corner="tt", generator="test", replica_hz=[], noise={"freq_hz": [1.0]})
+    blocks.check(table)
+    del table["iu_a"]
+    with pytest.raises(MeasurementError):
+        blocks.check(table)
+    table["iu_a"] = math.nan
+    with pytest.raises(MeasurementError):
+        blocks.check(table)
