@@ -1,0 +1,290 @@
+"""The analog part of the loop, one reference cycle a step, as the logic sees it."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+# divider phase left to its edge below which a crossing is taken as already made
+PHASE_EPSILON = 1e-12
+
+
+@dataclass
+class Controls:
+    en_bias: bool = False
+    en_ring: bool = False
+    pre: bool = False
+    cal: bool = False
+    sel: int = 1
+    rstn: bool = False
+    band: int = 0
+    code: int = 0
+    wtrim: int = 32
+    n: int = 16
+    replica: bool = False
+
+
+@dataclass
+class Outputs:
+    fb_edges: list = field(default_factory=list)
+    inwin: bool = False
+    wclk_edges: list = field(default_factory=list)
+    error: float | None = None
+
+
+class Filter:
+    """R1-C1 zero, C2 on the pump node, R3-C3 pole, exactly discretised.
+
+    The state is (v_in, v_c1n, v_ctrl), with x' = A x + b i. Over a step of length h with the
+    current held, x(h) = e^(Ah) x + h phi1(Ah) b i, and the integral of v_ctrl, which gives the
+    ring's phase, is c (h phi1(Ah) x + h^2 phi2(Ah) b i). A is taken apart into its modes once.
+    """
+
+    def __init__(self, r1, c1, c2, r3, c3):
+        self.a = np.array([
+            [-(1 / r1 + 1 / r3) / c2, 1 / (r1 * c2), 1 / (r3 * c2)],
+            [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
+            [1 / (r3 * c3), 0.0, -1 / (r3 * c3)],
+        ])
+        self.b = np.array([1 / c2, 0.0, 0.0])
+
+        # the RC network's modes are real: one at zero (charge is kept), two decaying
+        rates, vectors = np.linalg.eig(self.a)
+        if np.max(np.abs(rates.imag)) > 1e-9 * np.max(np.abs(rates)):
+            raise ValueError("loop filter with complex modes: check its R and C values")
+        self.rates = rates.real
+        self.vectors = vectors.real
+        self.inverse = np.linalg.inv(self.vectors)
+        self.input = self.inverse @ self.b
+        self.output = self.vectors[2]
+
+    def step(self, state, current, duration):
+        """State after duration with the pump current held, and the integral of v_ctrl."""
+        if duration <= 0:
+            return state, 0.0
+        z = self.rates * duration
+        first, second = phi(z)
+        modes = self.inverse @ state
+        held = current * self.input
+        state = self.vectors @ (np.exp(z) * modes + duration * first * held)
+        integral = self.output @ (duration * first * modes + duration ** 2 * second * held)
+        return state, float(integral)
+
+
+def phi(z):
+    """phi1(z) = (e^z - 1)/z and phi2(z) = (e^z - 1 - z)/z^2, by series near zero."""
+    small = np.abs(z) < 1e-3
+    safe = np.where(small, 1.0, z)
+    first = np.where(small, 1 + z / 2 + z ** 2 / 6 + z ** 3 / 24, np.expm1(safe) / safe)
+    second = np.where(small, 0.5 + z / 6 + z ** 2 / 24 + z ** 3 / 120, (np.expm1(safe) - safe) / safe ** 2)
+    return first, second
+
+
+class Plant:
+    """Ring, divider, forcing network, filter, PFD with pump, phase window and window replica.
+
+    Each call of cycle() runs from one REF rising edge to the next. Times inside a cycle are
+    seconds after its REF edge.
+    """
+
+    def __init__(self, table, seed=1, noise=True):
+        self.table = table
+        self.filter = Filter(table.r1_ohm, table.c1_f, table.c2_f, table.r3_ohm, table.c3_f)
+        self.rng = np.random.default_rng(seed)
+        self.noise = noise
+        self.period = table.t_ref
+
+        self.time = 0.0
+        self.state = np.full(3, table.level(1))
+        self.ring_since = None
+        self.phase = 0.0
+        self.replica_phase = 0.0
+        self.pfd = 0
+        self.pfd_first = 0.0
+        self.blind_until = -math.inf
+        self.ref_delay = 0.0
+        self.pairs = []
+
+        # white-FM floor of the free-running ring, c in sigma^2(tau) = c tau
+        n = table.noise
+        f0 = table.f_ref_hz * 16
+        self.ring_c = float(np.min(10 ** (n.ring_dbc_hz / 10) * n.freq_hz ** 2)) / f0 ** 2
+
+    def delay_ref(self, seconds):
+        """Make the next REF edge come late by seconds, and every one after it."""
+        self.ref_delay += seconds
+
+    def preset_lock(self, band, code, n):
+        """Start in lock: filter at the VTUNE of n f_ref, FB at its static error."""
+        table = self.table
+        vtune = self.vtune_for(band, n * table.f_ref_hz)
+        self.state = np.full(3, vtune)
+        self.ring_since = -math.inf
+        f = table.frequency(band, vtune)
+        self.phase = (-f * table.static_error_s) % n
+        self.pfd = 0
+        if table.static_error_s < 0:
+            self.pairs = [(self.time + table.static_error_s, table.static_error_s)]
+        return vtune
+
+    def vtune_for(self, band, frequency):
+        table = self.table
+        low, high = 0.0, table.vdd_v
+        if not table.frequency(band, low) <= frequency <= table.frequency(band, high):
+            raise ValueError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if table.frequency(band, middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def cycle(self, ctl):
+        table = self.table
+        length = self.period + self.ref_delay
+        self.ref_delay = 0.0
+        out = Outputs()
+
+        # enables: the ring counts once vi has settled
+        if ctl.en_bias and ctl.en_ring:
+            if self.ring_since is None:
+                self.ring_since = self.time
+        else:
+            self.ring_since = None
+            self.phase = 0.0
+        start = length if self.ring_since is None else self.ring_since + table.vi_settle_s - self.time
+        start = min(max(start, 0.0), length)
+
+        # forcing network and PFD reset
+        if ctl.pre:
+            self.state = np.full(3, table.level(1))
+        if not ctl.rstn:
+            self.pfd = 0
+            self.pairs = []
+        if self.phase >= ctl.n:
+            self.phase %= ctl.n
+        forced = table.level(ctl.sel) if ctl.cal else None
+        icp = ctl.code * table.iu_a
+        pumping = ctl.rstn and not ctl.pre
+
+        # the pump sees REF moved by the static error, so the loop settles with FB that far late
+        error = table.static_error_s
+        ref_at = error if error >= 0 else length + error
+        fixed = sorted(t for t in (start, ref_at if ctl.rstn else None) if t is not None and 0 <= t < length)
+
+        # linearised ring around this cycle's starting VTUNE
+        v_start = forced if forced is not None else self.state[2]
+        f_start = table.frequency(ctl.band, v_start)
+        slope = 0.0 if forced is not None else self.slope(ctl.band, v_start)
+
+        t = 0.0
+        ran = 0.0
+        while t < length:
+            stop = next((mark for mark in fixed if mark > t), length)
+            running = t >= start
+            current = icp * self.pfd if pumping else 0.0
+            state, integral = self.advance(current, stop - t, ctl.pre)
+            if running:
+                gained = f_start * (stop - t) + slope * (integral - v_start * (stop - t))
+                if self.phase + gained >= ctl.n - PHASE_EPSILON:
+                    crossing = self.crossing(ctl, t, stop, gained, f_start, slope, v_start, state)
+                    state, integral = self.advance(current, crossing - t, ctl.pre)
+                    gained = f_start * (crossing - t) + slope * (integral - v_start * (crossing - t))
+                    ran += crossing - t
+                    self.state = state
+                    self.phase = max(self.phase + gained - ctl.n, 0.0)
+                    out.fb_edges.append(crossing)
+                    self.fb_event(crossing)
+                    t = crossing
+                    continue
+                self.phase += gained
+                ran += stop - t
+            self.state = state
+            t = stop
+            if ctl.rstn and t == ref_at and t < length:
+                self.ref_event(t)
+
+        # ring phase noise accumulated over the cycle
+        if self.noise and ran > 0:
+            self.phase += f_start * self.rng.normal(0.0, math.sqrt(self.ring_c * ran))
+            self.phase = max(self.phase, 0.0)
+
+        # Pairs close near REF edges, on either side, so the pwd's latch takes the last pair
+        # closed between the middles of the last cycle and of this one.
+        middle = self.time + length / 2
+        latched = [error for closed, error in self.pairs if closed < middle]
+        self.pairs = [(closed, error) for closed, error in self.pairs if closed >= middle]
+        if ctl.rstn and latched:
+            out.error = latched[-1]
+            lo, hi = table.window(ctl.wtrim)
+            out.inwin = lo < out.error < hi
+
+        # window replica
+        replica = table.replica(ctl.wtrim)
+        if ctl.replica and ctl.en_bias and replica is not None:
+            count = math.floor(self.replica_phase + replica * length)
+            out.wclk_edges = [(k - self.replica_phase) / replica for k in range(math.floor(self.replica_phase) + 1, count + 1)]
+            self.replica_phase = (self.replica_phase + replica * length) % 1.0
+        else:
+            self.replica_phase = 0.0
+
+        self.time += length
+        return out
+
+    def advance(self, current, duration, precharged):
+        if precharged:
+            return self.state, self.state[2] * duration
+        return self.filter.step(self.state, current, duration)
+
+    def slope(self, band, vtune, delta=1e-4):
+        table = self.table
+        return (table.frequency(band, vtune + delta) - table.frequency(band, vtune - delta)) / (2 * delta)
+
+    def crossing(self, ctl, t0, t1, gained, f_start, slope, v_start, state_end):
+        """Time of the divider edge in [t0, t1], from the cubic through the phase and the
+        frequency at both ends."""
+        h = t1 - t0
+        f0 = f_start + slope * (self.state[2] - v_start)
+        f1 = f_start + slope * (state_end[2] - v_start)
+        need = ctl.n - self.phase
+        if need <= 0:
+            return t0
+
+        # Hermite cubic of phase over the segment, x in [0, 1]
+        def phase_at(x):
+            x2, x3 = x * x, x * x * x
+            return (-2 * x3 + 3 * x2) * gained + (x3 - 2 * x2 + x) * f0 * h + (x3 - x2) * f1 * h
+
+        low, high = 0.0, 1.0
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            if phase_at(middle) < need:
+                low = middle
+            else:
+                high = middle
+        return t0 + 0.5 * (low + high) * h
+
+    def ref_event(self, t):
+        absolute = self.time + t
+        if absolute < self.blind_until:
+            return
+        if self.pfd == 0:
+            self.pfd, self.pfd_first = 1, absolute
+        elif self.pfd == -1:
+            self.pair(absolute, self.pfd_first, absolute)
+
+    def fb_event(self, t):
+        absolute = self.time + t
+        if absolute < self.blind_until:
+            return
+        if self.pfd == 0:
+            self.pfd, self.pfd_first = -1, absolute
+        elif self.pfd == 1:
+            self.pair(absolute, absolute, self.pfd_first)
+
+    def pair(self, now, fb, ref):
+        """Both flops set: the PFD resets, and the pair's error is FB minus REF at the pins."""
+        self.pfd = 0
+        self.blind_until = now + self.table.pfd_reset_s
+        self.pairs.append((now, fb - ref + self.table.static_error_s))
