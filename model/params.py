@@ -69,6 +69,19 @@ class Table:
             return f[-1] + (vtune - v[-1]) * (f[-1] - f[-2]) / (v[-1] - v[-2])
         return float(np.interp(vtune, v, f))
 
+    def vtune_at(self, band, frequency):
+        """VTUNE at which a band runs at frequency, by bisection on the table."""
+        low, high = 0.0, self.vdd_v
+        if not self.frequency(band, low) <= frequency <= self.frequency(band, high):
+            raise ValueError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.frequency(band, middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
     def gains(self, band):
         """Kvco of a band at each VTUNE point, in Hz/V: the local slope of the table there."""
         return np.gradient(self.band_hz[band], self.vtune_v)

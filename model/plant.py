@@ -117,7 +117,7 @@ class Plant:
     def preset_lock(self, band, code, n):
         """Start in lock: filter at the VTUNE of n f_ref, FB at its static error."""
         table = self.table
-        vtune = self.vtune_for(band, n * table.f_ref_hz)
+        vtune = table.vtune_at(band, n * table.f_ref_hz)
         self.state = np.full(3, vtune)
         self.ring_since = -math.inf
         f = table.frequency(band, vtune)
@@ -126,19 +126,6 @@ class Plant:
         if table.static_error_s < 0:
             self.pairs = [(self.time + table.static_error_s, table.static_error_s)]
         return vtune
-
-    def vtune_for(self, band, frequency):
-        table = self.table
-        low, high = 0.0, table.vdd_v
-        if not table.frequency(band, low) <= frequency <= table.frequency(band, high):
-            raise ValueError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if table.frequency(band, middle) < frequency:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
 
     def cycle(self, ctl):
         table = self.table

@@ -1,0 +1,66 @@
+"""python -m model TABLE.json [--png FILE]: the model's figures at one corner, as name = value lines."""
+
+import argparse
+import math
+import sys
+
+from . import loop, noise, params
+
+
+def figure(name, value, digits=6):
+    if not math.isfinite(value):
+        raise ValueError(f"figure {name} is not a number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model", description=__doc__.split(":")[1].strip())
+    parser.add_argument("table", help="block table of one corner (JSON)")
+    parser.add_argument("--png", help="write the phase noise by source here")
+    args = parser.parse_args(argv)
+
+    try:
+        table = params.load(args.table)
+        print(f"model: block table of corner {table.corner} ({table.generator})")
+
+        # bandwidth and peaking over every N, band VTUNE point
+        result = loop.sweep(table)
+        figure("bw_min_mhz", result.bw_min_hz / 1e6, 5)
+        figure("bw_max_mhz", result.bw_max_hz / 1e6, 5)
+        figure("peaking_db", result.peaking_db, 4)
+        for n, band, code, vtune, kvco, bw, peak in result.rows:
+            if bw in (result.bw_min_hz, result.bw_max_hz) or peak == result.peaking_db:
+                print(f"model: N = {n}, band {band}, code {code}, VTUNE {vtune:.4f} V, "
+                      f"Kvco {kvco / 1e9:.3f} GHz/V: {bw / 1e6:.3f} MHz, {peak:.3f} dB")
+
+        # noise budget at 4.0 GHz
+        budget = noise.budget(table)
+        print(f"model: phase noise at {budget.f0_hz / 1e9:.1f} GHz in band {budget.band}, code {budget.code}, "
+              f"VTUNE {budget.vtune_v:.4f} V, Kvco {budget.kvco_hz_v / 1e9:.3f} GHz/V (random jitter, estimate)")
+        for name in noise.SOURCES:
+            print(f"model: jitter from {name} {budget.jitter_s[name] * 1e12:.3f} ps rms")
+        figure("jitter_rms_ps", budget.total_jitter_s * 1e12, 4)
+        if args.png:
+            noise.plot(budget, args.png)
+
+        # bring-up on the plant, every N
+        times = loop.lock_time(table)
+        for n, time in times.items():
+            state = f"{time * 1e6:.3f} us" if time is not None else "no lock"
+            print(f"model: N = {n} lock {state}")
+        missing = [n for n, time in times.items() if time is None]
+        if missing:
+            horizon = loop.LOCK_LIMIT_CYCLES * table.t_ref
+            print(f"model: no lock within {horizon * 1e6:.1f} us at N = {missing}; lock_time_us is that "
+                  "horizon, a lower bound")
+            figure("lock_time_us", horizon * 1e6, 5)
+        else:
+            figure("lock_time_us", max(times.values()) * 1e6, 5)
+    except (ValueError, loop.CalibrationFailed) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

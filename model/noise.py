@@ -1,0 +1,125 @@
+"""Phase noise budget at 4.0 GHz: each source's PSD carried through its transfer function."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .control import calibrate_from_table
+from .loop import CalibrationFailed, LoopFilter, open_loop
+
+N = 16
+F_LOW, F_HIGH = 10e3, 100e6
+POINTS = 2001
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_DBC_HZ = -150.0
+
+SOURCES = ("reference", "pump", "R1", "R3", "vi", "ring", "divider", "buffer")
+
+
+@dataclass
+class Budget:
+    corner: str
+    f0_hz: float
+    band: int
+    code: int
+    vtune_v: float
+    kvco_hz_v: float
+    freq_hz: np.ndarray
+    dbc_hz: dict
+    jitter_s: dict
+    total_dbc_hz: np.ndarray
+    total_jitter_s: float
+
+
+def integrated_jitter(freq, dbc_hz, f0):
+    """RMS jitter (s) of single-sideband phase noise L(f) over freq: sqrt(2 int L df) / (2 pi f0)."""
+    freq = np.asarray(freq, float)
+    level = 10 ** (np.asarray(dbc_hz, float) / 10)
+    if freq.ndim != 1 or freq.shape != level.shape or len(freq) < 2:
+        raise ValueError("phase noise needs one frequency grid and one level at each point")
+    if np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(level)):
+        raise ValueError("phase noise grid must ascend and its levels be finite")
+    variance = 2 * float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(freq)))
+    return math.sqrt(variance) / (2 * math.pi * f0)
+
+
+def on_grid(freq, table_freq, values, logarithmic=True):
+    """A table's noise curve on the analysis grid, interpolated in log-log (or dB-log)."""
+    if freq[0] < table_freq[0] * (1 - 1e-9) or freq[-1] > table_freq[-1] * (1 + 1e-9):
+        raise ValueError(f"noise grid {table_freq[0]:.3g}..{table_freq[-1]:.3g} Hz does not cover "
+                         f"{freq[0]:.3g}..{freq[-1]:.3g} Hz")
+    x = np.log(freq)
+    if logarithmic:
+        return np.exp(np.interp(x, np.log(table_freq), np.log(values)))
+    return np.interp(x, np.log(table_freq), values)
+
+
+def budget(table, n=N, freq=None):
+    """Output phase noise by source at n f_ref, in the band and code the logic picks there."""
+    freq = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), POINTS) if freq is None else np.asarray(freq)
+    chosen = calibrate_from_table(table, n)
+    if chosen.failed:
+        raise CalibrationFailed(f"calibration fails at N = {n}")
+    f0 = n * table.f_ref_hz
+    vtune = table.vtune_at(chosen.band, f0)
+    kvco = table.gain(chosen.band, vtune)
+    icp = chosen.code * table.iu_a
+    loop_filter = LoopFilter.of(table)
+    noise = table.noise
+
+    # transfer functions to the output phase
+    s = 2j * np.pi * freq
+    gain = open_loop(freq, icp, kvco, n, loop_filter, table.t_ref)
+    low_pass = np.abs(gain / (1 + gain)) ** 2
+    high_pass = np.abs(1 / (1 + gain)) ** 2
+    per_volt = np.abs(2 * np.pi * kvco / s / (1 + gain)) ** 2
+    per_amp = np.abs(loop_filter.impedance(s)) ** 2 * per_volt
+
+    # R3's own current runs through C3 and back through the rest of the filter
+    rest = 1 / (s * loop_filter.c2 + 1 / (loop_filter.r1 + 1 / (s * loop_filter.c1)))
+    r3_to_vctrl = 1 / (s * loop_filter.c3 * (loop_filter.r3 + 1 / (s * loop_filter.c3) + rest))
+    thermal = 4 * BOLTZMANN * (table.temp_c + 273.15)
+
+    # each source as single-sideband L(f) = S_phi / 2
+    ssb = {
+        "reference": 10 ** (REFERENCE_DBC_HZ / 10) * n ** 2 * low_pass,
+        "pump": on_grid(freq, noise.freq_hz, noise.pump_a2_hz) * per_amp / 2,
+        "R1": thermal * loop_filter.r1 / np.abs(loop_filter.r1 + 1 / (s * loop_filter.c1)) ** 2 * per_amp / 2,
+        "R3": thermal * loop_filter.r3 * np.abs(r3_to_vctrl) ** 2 * per_volt / 2,
+        "vi": on_grid(freq, noise.freq_hz, noise.vi_a2_hz) * noise.ring_hz_per_a ** 2 / freq ** 2 * high_pass / 2,
+        "ring": 10 ** (on_grid(freq, noise.freq_hz, noise.ring_dbc_hz, logarithmic=False) / 10) * high_pass,
+        "divider": (2 * math.pi * f0 * noise.divider_s_rms) ** 2 / table.f_ref_hz * low_pass,
+        "buffer": np.full(len(freq), (2 * math.pi * f0 * noise.buffer_s_rms) ** 2 / f0),
+    }
+    floor = 1e-300
+    dbc = {name: 10 * np.log10(np.maximum(level, floor)) for name, level in ssb.items()}
+    total = 10 * np.log10(np.maximum(sum(ssb.values()), floor))
+    jitter = {name: integrated_jitter(freq, value, f0) for name, value in dbc.items()}
+    return Budget(table.corner, f0, chosen.band, chosen.code, vtune, kvco, freq, dbc, jitter, total,
+                  integrated_jitter(freq, total, f0))
+
+
+def plot(result, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7.5, 4.8))
+    for name in SOURCES:
+        axes.semilogx(result.freq_hz, result.dbc_hz[name],
+                      label=f"{name} ({result.jitter_s[name] * 1e12:.2f} ps)")
+    axes.semilogx(result.freq_hz, result.total_dbc_hz, color="black", linewidth=2,
+                  label=f"total ({result.total_jitter_s * 1e12:.2f} ps)")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    top = float(np.max(result.total_dbc_hz))
+    axes.set_ylim(top - 80, top + 10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    axes.set_title(f"Phase noise by source at {result.f0_hz / 1e9:.1f} GHz, {result.corner}: "
+                   "model estimate, rms jitter 10 kHz to 100 MHz")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
