@@ -1,0 +1,135 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import control, params
+from model.control import VHI, VLO, VMID
+from tests.test_model_params import CASE
+
+
+def counter(vmid, vhi=None, vlo=None):
+    """Counts from lists by band, and a log of what was asked."""
+    asked = []
+
+    def count(ask):
+        asked.append(ask)
+        band, level, _ = ask
+        return {VMID: vmid, VHI: vhi, VLO: vlo}[level][band]
+    return count, asked
+
+
+def search(vmid, vhi=None, vlo=None):
+    count, asked = counter(vmid, vhi, vlo)
+    return control.answer(control.band_search(), count), [(band, level) for band, level, _ in asked]
+
+
+def test_band_search_takes_the_band_nearest_the_target():
+    (band, failed), asked = search([100 - 5 * band for band in range(16)])
+    assert (band, failed) == (7, False)
+    assert asked == [(8, VMID), (4, VMID), (6, VMID), (7, VMID), (8, VMID)]
+
+
+def test_band_search_moves_to_the_slower_band_when_it_is_nearer():
+    counts = [100 - 5 * band for band in range(16)]
+    counts[7], counts[8] = 70, 63
+    assert search(counts)[0] == (8, False)
+
+
+def test_band_search_gives_a_tie_to_the_faster_band():
+    counts = [100 - 5 * band for band in range(16)]
+    counts[7], counts[8] = 66, 62
+    assert search(counts)[0] == (7, False)
+
+
+def test_band_search_counts_band_zero_when_every_candidate_is_slow():
+    counts = [63 - band for band in range(16)]
+    (band, failed), asked = search(counts, vhi=[70] * 16)
+    assert (band, failed) == (0, False)
+    assert asked[-2:] == [(0, VMID), (0, VHI)]
+
+
+def test_band_search_fails_when_band_zero_is_slow_even_at_vhi():
+    counts = [63 - band for band in range(16)]
+    (band, failed), _ = search(counts, vhi=[63] * 16)
+    assert (band, failed) == (0, True)
+
+
+def test_band_search_fails_when_band_fifteen_is_fast_even_at_vlo():
+    counts = [200 - band for band in range(16)]
+    (band, failed), asked = search(counts, vlo=[65] * 16)
+    assert (band, failed) == (15, True)
+    assert asked == [(8, VMID), (12, VMID), (14, VMID), (15, VMID), (15, VLO)]
+    (band, failed), _ = search(counts, vlo=[64] * 16)
+    assert (band, failed) == (15, False)
+
+
+@pytest.mark.parametrize("dcount, code", [(50, 60), (49, None), (200, 15), (205, 15), (207, None),
+                                          (121, 25), (0, None), (-3, None)])
+def test_trim_rounds_k_over_dcount_and_refuses_codes_outside_the_range(dcount, code):
+    assert control.TRIM_K == pytest.approx(8960 / 3)
+    assert control.trim_code(dcount) == code
+
+
+def test_trim_counts_vlo_then_vhi_in_the_chosen_band():
+    asked = []
+
+    def count(ask):
+        asked.append(ask)
+        return {VLO: 1000, VHI: 1121}[ask[1]]
+    assert control.answer(control.pump_trim(6), count) == 25
+    assert asked == [(6, VLO, 256), (6, VHI, 256)]
+
+
+def test_window_search_keeps_each_bit_while_the_replica_is_too_fast():
+    asked = []
+
+    def count(word):
+        asked.append(word)
+        return 200 - 2 * word
+    assert control.answer(control.window_search(), count) == 35
+    assert asked == [32, 48, 40, 36, 34, 35]
+
+
+def test_calibration_from_the_table_at_four_gigahertz():
+    table = params.load(CASE)
+    chosen = control.calibrate_from_table(table, 16)
+    # bands 8 and 9 run at 4.149 and 3.922 GHz at VMID: counts 66 and 62, a tie, so the faster
+    counts = np.floor(64 * table.band_hz[8:10, 3] / 4e9)
+    assert counts == pytest.approx([66, 62])
+    assert chosen.band == 8
+    assert chosen.code == 24
+    assert not chosen.failed
+
+
+def scaled(table, factor):
+    return dataclasses.replace(table, band_hz=table.band_hz * factor)
+
+
+def test_bring_up_locks_on_the_plant():
+    table = params.load(CASE)
+    result = control.bring_up(table, 16, 3000)
+    assert result.locked and not result.cal_fail
+    assert result.code in (24, 25)
+    assert 1100 < result.cycles < 1500
+
+
+@pytest.mark.parametrize("factor, n, band", [(0.4, 24, 0), (2.5, 12, 15)])
+def test_bring_up_parks_when_no_band_reaches(factor, n, band):
+    table = scaled(params.load(CASE), factor)
+    result = control.bring_up(table, n, 3000)
+    assert result.cal_fail and not result.locked
+    assert result.band == band
+    assert result.cycles < 600
+
+
+def test_plant_counts_what_the_ring_runs():
+    table = params.load(CASE)
+    from model.plant import Controls, Plant
+    plant = Plant(table, noise=False)
+    ctl = Controls(en_bias=True, en_ring=True, pre=True, cal=True, sel=VHI, band=9, n=16)
+    for _ in range(16):
+        plant.cycle(ctl)
+    edges = sum(len(plant.cycle(ctl).fb_edges) for _ in range(256))
+    expected = 256 * table.frequency(9, table.level(VHI)) / (16 * table.f_ref_hz)
+    assert abs(edges - expected) < 1

@@ -1,0 +1,67 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import noise, params
+from tests.test_model_params import CASE
+
+
+def test_flat_phase_noise_integrates_to_its_known_jitter():
+    freq = np.logspace(4, 8, 301)
+    jitter = noise.integrated_jitter(freq, np.full(len(freq), -100.0), 4e9)
+    expected = math.sqrt(2 * 1e-10 * (1e8 - 1e4)) / (2 * math.pi * 4e9)
+    assert jitter == pytest.approx(expected, rel=1e-9)
+    assert jitter == pytest.approx(5.627e-12, rel=1e-3)
+
+
+def test_integration_fails_on_garbled_input():
+    freq = np.logspace(4, 8, 11)
+    with pytest.raises(ValueError):
+        noise.integrated_jitter(freq[::-1], np.full(11, -100.0), 4e9)
+    with pytest.raises(ValueError):
+        noise.integrated_jitter(freq, np.full(10, -100.0), 4e9)
+    level = np.full(11, -100.0)
+    level[3] = np.nan
+    with pytest.raises(ValueError):
+        noise.integrated_jitter(freq, level, 4e9)
+
+
+def test_budget_carries_each_source_through_its_transfer():
+    table = params.load(CASE)
+    result = noise.budget(table)
+
+    # reference in band: -150 dBc/Hz times N^2
+    assert result.dbc_hz["reference"][0] == pytest.approx(-150 + 20 * math.log10(16), abs=0.05)
+
+    # ring and vi pass far above the loop's bandwidth, and are suppressed well inside it
+    ring = np.interp(np.log(100e6), np.log(table.noise.freq_hz), table.noise.ring_dbc_hz)
+    assert result.dbc_hz["ring"][-1] == pytest.approx(ring, abs=1.0)
+    assert result.dbc_hz["ring"][0] < np.interp(np.log(1e4), np.log(table.noise.freq_hz), table.noise.ring_dbc_hz) - 40
+    vi = np.exp(np.interp(np.log(100e6), np.log(table.noise.freq_hz), np.log(table.noise.vi_a2_hz)))
+    expected = 10 * math.log10(vi * table.noise.ring_hz_per_a ** 2 / 1e8 ** 2 / 2)
+    assert result.dbc_hz["vi"][-1] == pytest.approx(expected, abs=1.0)
+
+    # buffer jitter is white at the output
+    buffer = 10 * math.log10((2 * math.pi * 4e9 * 0.1e-12) ** 2 / 4e9)
+    assert result.dbc_hz["buffer"] == pytest.approx(buffer)
+
+    # the total is the sum of the sources
+    total = 10 * np.log10(sum(10 ** (level / 10) for level in result.dbc_hz.values()))
+    assert result.total_dbc_hz == pytest.approx(total)
+    assert result.total_jitter_s ** 2 == pytest.approx(sum(j ** 2 for j in result.jitter_s.values()), rel=1e-6)
+
+
+def test_budget_fails_when_the_noise_grid_falls_short(tmp_path):
+    import dataclasses
+    table = params.load(CASE)
+    short = dataclasses.replace(table.noise, freq_hz=table.noise.freq_hz * 100)
+    with pytest.raises(ValueError, match="does not cover"):
+        noise.budget(dataclasses.replace(table, noise=short))
+
+
+def test_plot_writes_a_png(tmp_path):
+    result = noise.budget(params.load(CASE))
+    path = tmp_path / "noise.png"
+    noise.plot(result, path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
