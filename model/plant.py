@@ -98,6 +98,7 @@ class Plant:
         self.state = np.full(3, table.level(1))
         self.ring_since = None
         self.phase = 0.0
+        self.n = None
         self.replica_phase = 0.0
         self.pfd = 0
         self.pfd_first = 0.0
@@ -122,8 +123,9 @@ class Plant:
         self.ring_since = -math.inf
         f = table.frequency(band, vtune)
         self.phase = (-f * table.static_error_s) % n
+        self.n = n
         self.pfd = 0
-        if table.static_error_s < 0:
+        if table.static_error_s <= 0:
             self.pairs = [(self.time + table.static_error_s, table.static_error_s)]
         return vtune
 
@@ -149,16 +151,18 @@ class Plant:
         if not ctl.rstn:
             self.pfd = 0
             self.pairs = []
-        if self.phase >= ctl.n:
+        if ctl.n != self.n:
             self.phase %= ctl.n
+            self.n = ctl.n
         forced = table.level(ctl.sel) if ctl.cal else None
         icp = ctl.code * table.iu_a
         pumping = ctl.rstn and not ctl.pre
 
-        # the pump sees REF moved by the static error, so the loop settles with FB that far late
+        # The pump sees REF moved by the static error, so the loop settles with FB that far
+        # late. Its edge is kept inside (0, length], at the cycle's end when it leads REF.
         error = table.static_error_s
-        ref_at = error if error >= 0 else length + error
-        fixed = sorted(t for t in (start, ref_at if ctl.rstn else None) if t is not None and 0 <= t < length)
+        ref_at = error if error > 0 else length + error
+        marks = sorted(mark for mark in (start, ref_at if ctl.rstn else None) if mark is not None and 0 < mark < length)
 
         # linearised ring around this cycle's starting VTUNE
         v_start = forced if forced is not None else self.state[2]
@@ -168,34 +172,34 @@ class Plant:
         t = 0.0
         ran = 0.0
         while t < length:
-            stop = next((mark for mark in fixed if mark > t), length)
-            running = t >= start
+            stop = next((mark for mark in marks if mark > t), length)
             current = icp * self.pfd if pumping else 0.0
             state, integral = self.advance(current, stop - t, ctl.pre)
-            if running:
-                gained = f_start * (stop - t) + slope * (integral - v_start * (stop - t))
-                if self.phase + gained >= ctl.n - PHASE_EPSILON:
-                    crossing = self.crossing(ctl, t, stop, gained, f_start, slope, v_start, state)
-                    state, integral = self.advance(current, crossing - t, ctl.pre)
-                    gained = f_start * (crossing - t) + slope * (integral - v_start * (crossing - t))
-                    ran += crossing - t
-                    self.state = state
-                    self.phase = max(self.phase + gained - ctl.n, 0.0)
-                    out.fb_edges.append(crossing)
-                    self.fb_event(crossing)
-                    t = crossing
-                    continue
-                self.phase += gained
+            gained = f_start * (stop - t) + slope * (integral - v_start * (stop - t)) if t >= start else 0.0
+            crossing = None
+            if t >= start and self.phase + gained >= ctl.n - PHASE_EPSILON:
+                crossing = self.crossing(ctl, t, stop, gained, f_start, slope, v_start, state)
+
+            # an edge that falls on the cycle's end is left to the next cycle's start
+            if crossing is not None and crossing < length:
+                state, integral = self.advance(current, crossing - t, ctl.pre)
+                gained = f_start * (crossing - t) + slope * (integral - v_start * (crossing - t))
+                stop = crossing
+            if t >= start:
                 ran += stop - t
             self.state = state
+            self.phase += gained
             t = stop
-            if ctl.rstn and t == ref_at and t < length:
+            if crossing is not None and crossing < length:
+                self.phase -= ctl.n
+                out.fb_edges.append(crossing)
+                self.fb_event(crossing)
+            if ctl.rstn and t == ref_at:
                 self.ref_event(t)
 
         # ring phase noise accumulated over the cycle
         if self.noise and ran > 0:
             self.phase += f_start * self.rng.normal(0.0, math.sqrt(self.ring_c * ran))
-            self.phase = max(self.phase, 0.0)
 
         # Pairs close near REF edges, on either side, so the pwd's latch takes the last pair
         # closed between the middles of the last cycle and of this one.
