@@ -200,9 +200,7 @@ class Logic:
         return edges
 
     def window_calibration(self):
-        self.ctl.replica = True
         self.ctl.wtrim = yield from self.run(window_search(), self.window_count)
-        self.ctl.replica = False
 
     def sequence(self):
         ctl = self.ctl

@@ -21,7 +21,6 @@ class Controls:
     code: int = 0
     wtrim: int = 32
     n: int = 16
-    replica: bool = False
 
 
 @dataclass
@@ -211,9 +210,9 @@ class Plant:
             lo, hi = table.window(ctl.wtrim)
             out.inwin = lo < out.error < hi
 
-        # window replica
+        # window replica, running whenever the bias is up
         replica = table.replica(ctl.wtrim)
-        if ctl.replica and ctl.en_bias and replica is not None:
+        if ctl.en_bias and replica is not None:
             count = math.floor(self.replica_phase + replica * length)
             out.wclk_edges = [(k - self.replica_phase) / replica for k in range(math.floor(self.replica_phase) + 1, count + 1)]
             self.replica_phase = (self.replica_phase + replica * length) % 1.0
