@@ -172,15 +172,19 @@ class Logic:
         for _ in range(cycles):
             yield
 
-    def count(self, ask):
-        band, level, cycles = ask
-        self.ctl.band, self.ctl.sel = band, level
-        yield from self.hold(COUNT_WAIT)
+    def edges(self, wait, cycles, which):
+        """Edges of one clock over cycles, counted after wait cycles."""
+        yield from self.hold(wait)
         edges = 0
         for _ in range(cycles):
             out = yield
-            edges += len(out.fb_edges)
+            edges += len(which(out))
         return edges
+
+    def count(self, ask):
+        band, level, cycles = ask
+        self.ctl.band, self.ctl.sel = band, level
+        return (yield from self.edges(COUNT_WAIT, cycles, lambda out: out.fb_edges))
 
     def run(self, rule, count):
         try:
@@ -192,12 +196,7 @@ class Logic:
 
     def window_count(self, word):
         self.ctl.wtrim = word
-        yield from self.hold(WINDOW_WAIT)
-        edges = 0
-        for _ in range(WCYCLES):
-            out = yield
-            edges += len(out.wclk_edges)
-        return edges
+        return (yield from self.edges(WINDOW_WAIT, WCYCLES, lambda out: out.wclk_edges))
 
     def window_calibration(self):
         self.ctl.wtrim = yield from self.run(window_search(), self.window_count)

@@ -113,6 +113,9 @@ def test_bring_up_locks_on_the_plant():
     assert result.code in (24, 25)
     assert 1100 < result.cycles < 1500
 
+    # the replica counts 128 edges over 64 cycles at 500 MHz, between words 16 and 32
+    assert result.wtrim == 20
+
 
 @pytest.mark.parametrize("factor, n, band", [(0.4, 24, 0), (2.5, 12, 15)])
 def test_bring_up_parks_when_no_band_reaches(factor, n, band):
