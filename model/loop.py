@@ -131,7 +131,7 @@ def step_response(table, n=16, band=None, code=None, cycles=None, step_s=STEP_S,
     if cycles is None:
         cycles = step_at + math.ceil(5 * table.r1_ohm * table.c1_f / table.t_ref) + 1
     plant = Plant(table, noise=False)
-    plant.preset_lock(band, code, n)
+    plant.preset_lock(band, n)
     ctl = Controls(en_bias=True, en_ring=True, rstn=True, band=band, code=code, n=n)
     errors = []
     for cycle in range(cycles):

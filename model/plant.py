@@ -5,6 +5,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+# the table's ring phase noise is taken at 4.0 GHz
+RING_NOISE_N = 16
+
 # divider phase left to its edge below which a crossing is taken as already made
 PHASE_EPSILON = 1e-12
 
@@ -106,15 +109,15 @@ class Plant:
         self.pairs = []
 
         # white-FM floor of the free-running ring, c in sigma^2(tau) = c tau
-        n = table.noise
-        f0 = table.f_ref_hz * 16
-        self.ring_c = float(np.min(10 ** (n.ring_dbc_hz / 10) * n.freq_hz ** 2)) / f0 ** 2
+        noise = table.noise
+        f0 = table.f_ref_hz * RING_NOISE_N
+        self.ring_c = float(np.min(10 ** (noise.ring_dbc_hz / 10) * noise.freq_hz ** 2)) / f0 ** 2
 
     def delay_ref(self, seconds):
         """Make the next REF edge come late by seconds, and every one after it."""
         self.ref_delay += seconds
 
-    def preset_lock(self, band, code, n):
+    def preset_lock(self, band, n):
         """Start in lock: filter at the VTUNE of n f_ref, FB at its static error."""
         table = self.table
         vtune = table.vtune_at(band, n * table.f_ref_hz)
