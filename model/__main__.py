@@ -21,45 +21,58 @@ def main(argv=None):
 
     try:
         table = params.load(args.table)
-        print(f"model: block table of corner {table.corner} ({table.generator})")
-
-        # bandwidth and peaking over every N, band VTUNE point
-        result = loop.sweep(table)
-        figure("bw_min_mhz", result.bw_min_hz / 1e6, 5)
-        figure("bw_max_mhz", result.bw_max_hz / 1e6, 5)
-        figure("peaking_db", result.peaking_db, 4)
-        for n, band, code, vtune, kvco, bw, peak in result.rows:
-            if bw in (result.bw_min_hz, result.bw_max_hz) or peak == result.peaking_db:
-                print(f"model: N = {n}, band {band}, code {code}, VTUNE {vtune:.4f} V, "
-                      f"Kvco {kvco / 1e9:.3f} GHz/V: {bw / 1e6:.3f} MHz, {peak:.3f} dB")
-
-        # noise budget at 4.0 GHz
-        budget = noise.budget(table)
-        print(f"model: phase noise at {budget.f0_hz / 1e9:.1f} GHz in band {budget.band}, code {budget.code}, "
-              f"VTUNE {budget.vtune_v:.4f} V, Kvco {budget.kvco_hz_v / 1e9:.3f} GHz/V (random jitter, estimate)")
-        for name in noise.SOURCES:
-            print(f"model: jitter from {name} {budget.jitter_s[name] * 1e12:.3f} ps rms")
-        figure("jitter_rms_ps", budget.total_jitter_s * 1e12, 4)
-        if args.png:
-            noise.plot(budget, args.png)
-
-        # bring-up on the plant, every N
-        times = loop.lock_time(table)
-        for n, time in times.items():
-            state = f"{time * 1e6:.3f} us" if time is not None else "no lock"
-            print(f"model: N = {n} lock {state}")
-        missing = [n for n, time in times.items() if time is None]
-        if missing:
-            horizon = loop.LOCK_LIMIT_CYCLES * table.t_ref
-            print(f"model: no lock within {horizon * 1e6:.1f} us at N = {missing}; lock_time_us is that "
-                  "horizon, a lower bound")
-            figure("lock_time_us", horizon * 1e6, 5)
-        else:
-            figure("lock_time_us", max(times.values()) * 1e6, 5)
-    except (ValueError, loop.CalibrationFailed) as error:
+    except ValueError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
-    return 0
+    print(f"model: block table of corner {table.corner} ({table.generator})")
+
+    # Each part prints what it can. A part that cannot give its figure leaves it out, so that
+    # its row fails as unmeasured, and the run ends with exit code 1.
+    failed = []
+    for part in (bandwidth, jitter, lock_time):
+        try:
+            part(table, args)
+        except (ValueError, loop.CalibrationFailed) as error:
+            print(f"model failed: {part.__name__}: {error}", file=sys.stderr)
+            failed.append(part.__name__)
+    return 1 if failed else 0
+
+
+def bandwidth(table, args):
+    result = loop.sweep(table)
+    figure("bw_min_mhz", result.bw_min_hz / 1e6, 5)
+    figure("bw_max_mhz", result.bw_max_hz / 1e6, 5)
+    figure("peaking_db", result.peaking_db, 4)
+    for n, band, code, vtune, kvco, bw, peak in result.rows:
+        if bw in (result.bw_min_hz, result.bw_max_hz) or peak == result.peaking_db:
+            print(f"model: N {n}, band {band}, code {code}, VTUNE {vtune:.4f} V, "
+                  f"Kvco {kvco / 1e9:.3f} GHz/V: {bw / 1e6:.3f} MHz, {peak:.3f} dB")
+
+
+def jitter(table, args):
+    budget = noise.budget(table)
+    print(f"model: phase noise at {budget.f0_hz / 1e9:.1f} GHz in band {budget.band}, code {budget.code}, "
+          f"VTUNE {budget.vtune_v:.4f} V, Kvco {budget.kvco_hz_v / 1e9:.3f} GHz/V (random jitter, estimate)")
+    for name in noise.SOURCES:
+        print(f"model: jitter from {name} {budget.jitter_s[name] * 1e12:.3f} ps rms")
+    figure("jitter_rms_ps", budget.total_jitter_s * 1e12, 4)
+    if args.png:
+        noise.plot(budget, args.png)
+
+
+def lock_time(table, args):
+    times = loop.lock_time(table)
+    for n, time in times.items():
+        state = f"locks after {time * 1e6:.3f} us" if time is not None else "does not lock"
+        print(f"model: N {n} {state}")
+    missing = [n for n, time in times.items() if time is None]
+    if missing:
+        horizon = loop.LOCK_LIMIT_CYCLES * table.t_ref
+        print(f"model: no lock within {horizon * 1e6:.1f} us at N {', '.join(map(str, missing))}: lock_time_us is that "
+              "horizon, a lower bound")
+        figure("lock_time_us", horizon * 1e6, 5)
+    else:
+        figure("lock_time_us", max(times.values()) * 1e6, 5)
 
 
 if __name__ == "__main__":

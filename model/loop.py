@@ -98,7 +98,7 @@ def sweep(table, ns=range(N_MIN, N_MAX + 1)):
     for n in ns:
         chosen = calibrate_from_table(table, n)
         if chosen.failed:
-            raise CalibrationFailed(f"calibration fails at N = {n} (band {chosen.band})")
+            raise CalibrationFailed(f"calibration fails at N {n} (band {chosen.band})")
         icp = chosen.code * table.iu_a
         kvco = table.gains(chosen.band)
         if np.any(kvco <= 0):
@@ -125,7 +125,7 @@ def step_response(table, n=16, band=None, code=None, cycles=None, step_s=STEP_S,
     if band is None or code is None:
         chosen = calibrate_from_table(table, n)
         if chosen.failed:
-            raise CalibrationFailed(f"calibration fails at N = {n}")
+            raise CalibrationFailed(f"calibration fails at N {n}")
         band = chosen.band if band is None else band
         code = chosen.code if code is None else code
     if cycles is None:

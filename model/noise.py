@@ -61,7 +61,7 @@ def budget(table, n=N, freq=None):
     freq = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), POINTS) if freq is None else np.asarray(freq)
     chosen = calibrate_from_table(table, n)
     if chosen.failed:
-        raise CalibrationFailed(f"calibration fails at N = {n}")
+        raise CalibrationFailed(f"calibration fails at N {n}")
     f0 = n * table.f_ref_hz
     vtune = table.vtune_at(chosen.band, f0)
     kvco = table.gain(chosen.band, vtune)

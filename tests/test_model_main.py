@@ -1,0 +1,39 @@
+import json
+
+from model.__main__ import main
+from tests.test_model_params import CASE
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_main_prints_every_figure(capsys, tmp_path):
+    png = tmp_path / "noise.png"
+    assert main([str(CASE), "--png", str(png)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert set(found) == {"bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us"}
+    assert 8 < found["bw_min_mhz"] < found["bw_max_mhz"] < 12
+    assert png.stat().st_size > 0
+
+
+def test_main_leaves_out_what_a_failed_calibration_stops(capsys, tmp_path):
+    # bands 30% slow: no band reaches 5.75 GHz, so N = 23 and 24 cannot calibrate
+    data = json.loads(CASE.read_text())
+    data["band_hz"] = [[0.7 * f for f in row] for row in data["band_hz"]]
+    path = tmp_path / "slow.json"
+    path.write_text(json.dumps(data))
+    assert main([str(path)]) == 1
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert "bw_min_mhz" not in found and "peaking_db" not in found
+    assert "jitter_rms_ps" in found
+    assert found["lock_time_us"] == 12
+    assert "calibration fails at N 23" in captured.err
+
+
+def test_main_fails_on_a_garbled_table(capsys, tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(CASE.read_text()[:500])
+    assert main([str(path)]) == 1
+    assert figures(capsys.readouterr().out) == {}
