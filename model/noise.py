@@ -56,6 +56,21 @@ def on_grid(freq, table_freq, values, logarithmic=True):
     return np.interp(x, np.log(table_freq), values)
 
 
+def filter_transfers(loop_filter, s):
+    """VCTRL per pump current, and per noise voltage in series with R1 and with R3, loop open."""
+    r1, c1, c2, r3, c3 = loop_filter.r1, loop_filter.c1, loop_filter.c2, loop_filter.r3, loop_filter.c3
+    impedance = loop_filter.impedance(s)
+
+    # R1's voltage drives its own branch's current into the pump node; R3's current runs
+    # through C3 and back through the rest of the filter
+    rest = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+    return {
+        "pump": impedance,
+        "R1": impedance / (r1 + 1 / (s * c1)),
+        "R3": 1 / (s * c3 * (r3 + 1 / (s * c3) + rest)),
+    }
+
+
 def budget(table, n=N, freq=None):
     """Output phase noise by source at n f_ref, in the band and code the logic picks there."""
     freq = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), POINTS) if freq is None else np.asarray(freq)
@@ -75,19 +90,16 @@ def budget(table, n=N, freq=None):
     low_pass = np.abs(gain / (1 + gain)) ** 2
     high_pass = np.abs(1 / (1 + gain)) ** 2
     per_volt = np.abs(2 * np.pi * kvco / s / (1 + gain)) ** 2
-    per_amp = np.abs(loop_filter.impedance(s)) ** 2 * per_volt
 
-    # R3's own current runs through C3 and back through the rest of the filter
-    rest = 1 / (s * loop_filter.c2 + 1 / (loop_filter.r1 + 1 / (s * loop_filter.c1)))
-    r3_to_vctrl = 1 / (s * loop_filter.c3 * (loop_filter.r3 + 1 / (s * loop_filter.c3) + rest))
+    to_vctrl = filter_transfers(loop_filter, s)
     thermal = 4 * BOLTZMANN * (table.temp_c + 273.15)
 
     # each source as single-sideband L(f) = S_phi / 2
     ssb = {
         "reference": 10 ** (REFERENCE_DBC_HZ / 10) * n ** 2 * low_pass,
-        "pump": on_grid(freq, noise.freq_hz, noise.pump_a2_hz) * per_amp / 2,
-        "R1": thermal * loop_filter.r1 / np.abs(loop_filter.r1 + 1 / (s * loop_filter.c1)) ** 2 * per_amp / 2,
-        "R3": thermal * loop_filter.r3 * np.abs(r3_to_vctrl) ** 2 * per_volt / 2,
+        "pump": on_grid(freq, noise.freq_hz, noise.pump_a2_hz) * np.abs(to_vctrl["pump"]) ** 2 * per_volt / 2,
+        "R1": thermal * loop_filter.r1 * np.abs(to_vctrl["R1"]) ** 2 * per_volt / 2,
+        "R3": thermal * loop_filter.r3 * np.abs(to_vctrl["R3"]) ** 2 * per_volt / 2,
         "vi": on_grid(freq, noise.freq_hz, noise.vi_a2_hz) * noise.ring_hz_per_a ** 2 / freq ** 2 * high_pass / 2,
         "ring": 10 ** (on_grid(freq, noise.freq_hz, noise.ring_dbc_hz, logarithmic=False) / 10) * high_pass,
         "divider": (2 * math.pi * f0 * noise.divider_s_rms) ** 2 / table.f_ref_hz * low_pass,

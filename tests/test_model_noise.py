@@ -65,3 +65,20 @@ def test_plot_writes_a_png(tmp_path):
     path = tmp_path / "noise.png"
     noise.plot(result, path)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_filter_transfers_match_a_nodal_solution():
+    from model.loop import LoopFilter
+    r1, c1, c2, r3, c3 = 4.9e3, 33e-12, 0.95e-12, 6e3, 0.35e-12
+    for f in (1e5, 1e7, 1e8):
+        s = 2j * math.pi * f
+        conductance = np.array([[s * c2 + 1 / r1 + 1 / r3, -1 / r1, -1 / r3],
+                                [-1 / r1, 1 / r1 + s * c1, 0],
+                                [-1 / r3, 0, 1 / r3 + s * c3]])
+        pump = np.linalg.solve(conductance, [1, 0, 0])[2]
+        series_r1 = np.linalg.solve(conductance, [1 / r1, -1 / r1, 0])[2]
+        series_r3 = np.linalg.solve(conductance, [1 / r3, 0, -1 / r3])[2]
+        found = noise.filter_transfers(LoopFilter(r1, c1, c2, r3, c3), s)
+        assert abs(found["pump"]) == pytest.approx(abs(pump), rel=1e-9)
+        assert abs(found["R1"]) == pytest.approx(abs(series_r1), rel=1e-9)
+        assert abs(found["R3"]) == pytest.approx(abs(series_r3), rel=1e-9)
