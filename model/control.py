@@ -223,9 +223,11 @@ class Logic:
             yield from self.park()
         ctl.band, ctl.code = band, code
 
-        # close from VMID
+        # close from VMID, once the window search is done
         ctl.sel = VMID
         yield from self.hold(CLOSE_WAIT)
+        while self.side is not None:
+            yield
         ctl.pre, ctl.cal, ctl.rstn = False, False, True
         self.closed = True
         yield from self.watch()
