@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists test tt sim signoff clean
+.PHONY: all venv netlists test tt sim tables signoff clean
 
 all: venv netlists
 
@@ -39,6 +39,13 @@ tt: venv netlists
 
 sim: venv netlists
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The model's block tables for the logic bench, one a corner, each from its own blocks run
+tables: venv netlists
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) blocks --corner $$corner --out build/signoff/blocks_$$corner; \
+		cp build/signoff/blocks_$$corner/spec/blocks/$$corner/$$corner.json model/tables/ || exit 1; \
+	done
 
 signoff: venv netlists
 	$(SIGNOFF) run $(CONFIG)

@@ -34,17 +34,22 @@ NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 5
 
 # EN_RING rises with a middle band at VMID; that state is held long enough to time vi's settling
 SETTLE_BAND = 7
-SETTLE_STATE_NS = 12.0
-SETTLE_HOLD_NS = 6.0
+SETTLE_STATE_NS = 8.0
+SETTLE_HOLD_NS = 4.0
 SETTLE_PCT = 0.5
 
 # A state's time comes from a guess at or under its frequency: band 0 at VMID near 6.6 GHz, each
-# band about 6% under the one before, the curve +-25% over VLO..VHI, and 20% to spare. A guess
+# band about 6% under the one before, the curve 25% lower at VLO and 15% higher at VHI (less
+# than at tt, since the slow corner's curve is flatter), and 15% to spare. A guess
 # too low only lengthens the state.
 GUESS_B0_GHZ = 6.6
 GUESS_BAND_RATIO = 0.94
-GUESS_SPAN = 0.25
-GUESS_SPARE = 0.8
+GUESS_SPAN_DOWN, GUESS_SPAN_UP = 0.25, 0.15
+GUESS_SPARE = 0.85
+
+# the holds take the jump from VMID to VHI as the fastest corner's, so the slow corner's vi has
+# settled too (band 0 at VHI was still 0.9% off after 1.7 ns at ss)
+JUMP_SPAN_UP = 0.3
 
 # 20 steps a cycle of the fastest state, since the frequencies feed gains and band steps, where
 # 0.1% is plenty; BSIM-CMG stalls on the ring's edges above osc's 4 ps cap
@@ -65,9 +70,10 @@ def walk_states():
     return states
 
 
-def guess_ghz(band, point):
+def guess_ghz(band, point, span_up=GUESS_SPAN_UP):
     share = (point - MIDDLE) / MIDDLE
-    return GUESS_SPARE * GUESS_B0_GHZ * GUESS_BAND_RATIO ** band * (1 + GUESS_SPAN * share)
+    span = span_up if share > 0 else GUESS_SPAN_DOWN
+    return GUESS_SPARE * GUESS_B0_GHZ * GUESS_BAND_RATIO ** band * (1 + span * share)
 
 
 def driven(name, node, source):
@@ -104,7 +110,7 @@ def walk_deck(vdd, states, fraction, longer):
     """One transient through every state; the frequency, IRING current and level of each."""
     guesses = [guess_ghz(*state) for state in states]
     bands = [band for band, _ in states]
-    holds = osc.holds(guesses, longer, bands)
+    holds = osc.holds([guess_ghz(*state, span_up=JUMP_SPAN_UP) for state in states], longer, bands)
     holds[0] = max(holds[0], SETTLE_STATE_NS * 1e-9 * longer)
     starts, now = [], 0.0
     for hold, ghz in zip(holds, guesses):
@@ -129,11 +135,19 @@ def walk_deck(vdd, states, fraction, longer):
             f"meas tran vr{index} avg v(iring) from={at:.6g} to=tc{index}",
             f"let f_{index} = {osc.CYCLES}/(tb{index}-ta{index})/1e9",
             f"let g_{index} = {osc.CYCLES}/(tc{index}-tb{index})/1e9",
-            f"let p_{index} = 0",
-            f"print f_{index} g_{index} p_{index} ir{index} vr{index}",
+            f"print f_{index} g_{index} ir{index} vr{index}",
         ]
-    lines += ["wrdata walk.txt v(ck)", "echo bench_run_complete", ".endc"]
+    # breakpoints of the sources can repeat a time point, which the reader rejects
+    lines += ["linearize v(ck)", "wrdata walk.txt v(ck)", "echo bench_run_complete", ".endc"]
     return sr.deck("blocks: tuning walk", body + "\n".join(lines)), starts
+
+
+def settled(found, index, state):
+    """A state's frequency (GHz) from its two windows, which must agree as in the osc bench."""
+    first, second = sr.need(found, f"f_{index}", f"g_{index}")
+    if not 0.3 < first < 30 or abs(second / first - 1) > osc.AGREE:
+        raise osc.NotSettled(f"walk: band {state[0]} at point {state[1]} has not settled: {first:.4f} then {second:.4f} GHz")
+    return (first + second) / 2
 
 
 def tuning_walk(vdd):
@@ -144,7 +158,7 @@ def tuning_walk(vdd):
         try:
             log = osc.resilient("walk", lambda fraction: walk_deck(vdd, states, fraction, longer)[0])
             found = sr.values(log)
-            measured = osc.measured(found, states, vdd, "walk")
+            measured = [settled(found, index, state) for index, state in enumerate(states)]
             break
         except osc.NotSettled as error:
             if longer == 2:
@@ -154,7 +168,7 @@ def tuning_walk(vdd):
     band_hz = np.full((BANDS, len(TUNE_POINTS)), np.nan)
     current = np.full_like(band_hz, np.nan)
     level = np.full_like(band_hz, np.nan)
-    for index, ((band, point), (ghz, _)) in enumerate(zip(states, measured)):
+    for index, ((band, point), ghz) in enumerate(zip(states, measured)):
         if index == 0:
             continue
         column = TUNE_POINTS.index(point)
@@ -164,7 +178,7 @@ def tuning_walk(vdd):
     data = read_wrdata(sr.folder() / "walk.txt", ["ck"])
     edges = crossings(data["time"], data["ck"], vdd / 2)
     edges = edges[edges < starts[1]]
-    settle = osc.settle_time(edges, 0.11e-9, measured[0][0], tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
+    settle = osc.settle_time(edges, 0.11e-9, measured[0], tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
     return band_hz, settle, current, level
 
 
@@ -250,7 +264,6 @@ set numdgt=12
 
 # ---- Pump
 
-UNIT_CODES = (16, 32, 48)
 LINEARITY = 0.03
 
 
@@ -270,12 +283,15 @@ def unit_current(codes, currents):
     return unit
 
 
-def pump_unit():
-    """Iu at the pump's output with OUT at VMID: the mean of UP and DN, from a DC operating point."""
-    drawn = pfdcp.currents(sr.setting("NETLIST"), "pump_dc", list(UNIT_CODES), sr.corner()["vdd"])
+def pump_unit(process, vdd):
+    """Iu at the pump's output with OUT at VMID, the mean of UP and DN from a DC operating point,
+    over the codes the trim uses at the corner: Icp compresses by about 5% from code 16 to 48 at
+    ss, so Iu is taken where the loop runs."""
+    codes = sorted({*trim.code_range(process), trim.loop_code(process)})
+    drawn = pfdcp.currents(sr.setting("NETLIST"), "pump_dc", codes, vdd)
     middle = pfdcp.LEVELS.index(0.5)
-    icp = [(drawn[code][0][middle] + drawn[code][1][middle]) / 2 for code in UNIT_CODES]
-    return unit_current(UNIT_CODES, icp)
+    icp = [(drawn[code][0][middle] + drawn[code][1][middle]) / 2 for code in codes]
+    return unit_current(codes, icp)
 
 
 # ---- Phase detector, reset and window
@@ -459,37 +475,43 @@ def phase_detector(vdd, code):
 
 # ---- Noise
 
-def noise_grid():
+def noise_grid(per_decade=NOISE_PER_DECADE):
     decades = math.log10(NOISE_STOP / NOISE_START)
-    return np.logspace(math.log10(NOISE_START), math.log10(NOISE_STOP), int(round(decades * NOISE_PER_DECADE)) + 1)
+    return np.logspace(math.log10(NOISE_START), math.log10(NOISE_STOP), int(round(decades * per_decade)) + 1)
 
 
-def noise_control(outputs):
+def noise_control(outputs, per_decade=NOISE_PER_DECADE):
     """A dummy input and control lines: one .noise a named output node (the current through an
     ammeter, by a unit-gain CCVS), each spectrum written to its own file. The input only names
     the analysis's gain reference, which nothing here reads."""
     source = "VNIN"
     lines = ["VNIN nin 0 dc 0 ac 1", "RNIN nin 0 1", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for index, (name, node) in enumerate(outputs):
-        lines += [f"noise v({node}) {source} dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+        lines += [f"noise v({node}) {source} dec {per_decade} {NOISE_START:g} {NOISE_STOP:g}",
                   f"setplot noise{2 * index + 1}", f"wrdata {name}.txt onoise_spectrum"]
     return "\n".join(lines + ["echo bench_run_complete", ".endc"])
 
 
-def read_spectrum(path):
-    """A .noise spectrum written by wrdata, as A^2/Hz on the bench's grid."""
+def read_spectrum(path, per_decade=NOISE_PER_DECADE):
+    """A .noise spectrum written by wrdata, as A^2/Hz on the bench's grid; a coarser one is
+    interpolated onto it, log against log, since device noise is white plus a power law."""
     with open(path) as file:
         rows = [line.split() for line in file if line.strip()]
     try:
         data = np.array([[float(word) for word in row] for row in rows[1:]])
     except ValueError:
         raise MeasurementError(f"{path}: a row that is not a number") from None
-    grid = noise_grid()
+    grid = noise_grid(per_decade)
     if data.ndim != 2 or data.shape != (grid.size, 2) or not np.allclose(data[:, 0], grid, rtol=1e-6):
         raise MeasurementError(f"{path}: expected {grid.size} rows of frequency and density on the noise grid")
     if not np.all(np.isfinite(data[:, 1])) or np.any(data[:, 1] < 0):
         raise MeasurementError(f"{path}: a density that is not a finite positive number")
-    return data[:, 1] ** 2
+    density = data[:, 1] ** 2
+    if per_decade == NOISE_PER_DECADE:
+        return density
+    if np.any(density <= 0):
+        raise MeasurementError(f"{path}: a density of zero cannot be interpolated")
+    return np.exp(np.interp(np.log(noise_grid()), np.log(grid), np.log(density)))
 
 
 def white_floor(density):
@@ -553,14 +575,17 @@ HVI vi_noise 0 VIR 1
 # ---- Ring phase noise from the impulse sensitivity function
 
 KICKS = 24
-KICK_CYCLES = 5
+KICK_CYCLES = 4
 KICK_SKIP = 2
 KICK_SHARE = 0.01
 KICK_WIDTH = 2e-12
 KICK_SWEEP = 1.5
-ISF_START_NS = 4.0
+ISF_START_NS = 3.0
 ISF_POINTS_PER_CYCLE = 100
 STAGES = 3
+
+# the stage's spectra at every bias point, one point a decade
+STAGE_PER_DECADE = 1
 
 
 def kick_pwl(times, charge, width=KICK_WIDTH):
@@ -681,9 +706,9 @@ def stage_noise(vdd, band, levels):
                   f"VO{index} o{index} h{index} 0", f"VH{index} h{index} 0 {n1:.6g}",
                   f"HN{index} stage{index} 0 VO{index} 1"]
         outputs.append((f"stage{index}", f"stage{index}"))
-    body = "\n".join(lines) + "\n.option sparse\n" + noise_control(outputs)
+    body = "\n".join(lines) + "\n.option sparse\n" + noise_control(outputs, STAGE_PER_DECADE)
     sr.run(sr.deck("blocks: ring stage noise at the cycle's bias points", body), "stage_noise")
-    return np.array([read_spectrum(sr.folder() / f"{name}.txt") for name, _ in outputs])
+    return np.array([read_spectrum(sr.folder() / f"{name}.txt", STAGE_PER_DECADE) for name, _ in outputs])
 
 
 # ---- Edge jitter of divider and buffer
@@ -747,7 +772,7 @@ def edge_slews(vdd, band, guess_hz):
              "NTN fbqb fbq vss vss nmos_lvt l=20n nfin=2\nNTP fbqb fbq vdd vdd pmos_lvt l=20n nfin=2\n")
 
     def deck_at(fraction):
-        step = period / POINTS_PER_CYCLE / 2 * fraction
+        step = min(STEP_CAP, period / POINTS_PER_CYCLE / 2) * fraction
         control = "\n".join([".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                              "wrdata edges.txt v(ck) v(ckout) v(fbq)", "echo bench_run_complete", ".endc"])
@@ -779,6 +804,10 @@ def revision():
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
+def spent(part):
+    print(f"{part}: done after {cpu_seconds():.0f} CPU-s", file=sys.stderr, flush=True)
+
+
 def measure():
     """The block table at signoff's corner, from simulations of the leaves in this run folder."""
     corner = sr.corner()
@@ -791,15 +820,18 @@ def measure():
     print(f"walk: band {band} nearest 4 GHz at {band_hz[band, middle] / 1e9:.4f} GHz; vi settles in {settle * 1e9:.2f} ns",
           file=sys.stderr, flush=True)
 
+    spent("tuning walk")
     filter_table = filter_values()
-    unit = pump_unit()
+    unit = pump_unit(corner["process"], vdd)
     reset, error, words, low, high = phase_detector(vdd, code)
+    spent("filter, pump and phase detector")
 
     grid = noise_grid()
     pump = pump_noise(code, vdd, reset)
     vi = vi_noise(vdd, level[band, middle])
     gain = (band_hz[band, -1] - band_hz[band, 0]) / (current[band, -1] - current[band, 0])
     carrier, phases, sensitivity, levels = ring_isf(vdd, band, band_hz[band, middle], current[band, middle])
+    spent("pump and vi noise, ring ISF")
     stage = stage_noise(vdd, band, levels)
     # the ring's phase noise scales as the carrier squared at a fixed sensitivity
     ring = phase_noise(grid, carrier, phases, sensitivity, stage) + 20 * math.log10(TARGET_HZ / carrier)
@@ -807,11 +839,13 @@ def measure():
     slews = edge_slews(vdd, band, band_hz[band, middle])
     edges = edge_noise(vdd, float(np.max(levels[:, 2])))
     jitter = {name: edge_jitter(*edges[name], slews[name], vdd) for name in slews}
+    spent("stage noise and edges")
 
     tune = osc.tune_points(vdd)
     return {
         "corner": corner["name"],
-        "generator": f"benches/blocks.py, signoff sim signoff/pll.toml blocks --corner {corner['name']}, {revision()}",
+        "generator": (f"benches/blocks.py through signoff sim signoff/pll.toml blocks --corner {corner['name']} at "
+                      f"{revision()}; make tables copies it to model/tables"),
         "vdd_v": vdd, "temp_c": corner["temp"], "f_ref_hz": F_REF,
         "vtune_v": [float(tune[point]) for point in TUNE_POINTS],
         "band_hz": band_hz.tolist(),

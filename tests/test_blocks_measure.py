@@ -214,3 +214,20 @@ def test_check_fails_on_a_missing_or_bad_field():
     table["iu_a"] = math.nan
     with pytest.raises(MeasurementError):
         blocks.check(table)
+
+
+def test_settled_state_is_the_mean_of_two_windows_that_agree():
+    assert blocks.settled({"f_3": 4.0, "g_3": 4.004}, 3, (6, 3)) == pytest.approx(4.002)
+    for first, second in ((4.0, 4.02), (4.02, 4.0)):
+        with pytest.raises(blocks.osc.NotSettled):
+            blocks.settled({"f_3": first, "g_3": second}, 3, (6, 3))
+    with pytest.raises(blocks.sr.SimulationFailed):
+        blocks.settled({"f_3": 4.0}, 3, (6, 3))
+
+
+def test_walk_guesses_stay_under_the_tt_tuning_curves():
+    # band 0, 7 and 15 at VLO, VMID and VHI from the blocks bench at tt (schematic)
+    measured = {0: (5.442, 6.830, 8.209), 7: (3.104, 3.881, 4.659), 15: (2.054, 2.559, 3.063)}
+    for band, row in measured.items():
+        for point, ghz in zip(blocks.TUNE_POINTS, row):
+            assert blocks.guess_ghz(band, point) < 0.97 * ghz
