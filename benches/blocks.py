@@ -297,7 +297,7 @@ def pump_unit(process, vdd):
 # ---- Phase detector, reset and window
 
 WINDOW_WORDS = (0, 32, 63)
-WINDOW_SEARCH_PS = (0.0, 64.0)
+WINDOW_SEARCH_PS = (0.0, 128.0)
 WINDOW_RESOLUTION_PS = 0.25
 # W5..W0 change this far after a REF edge, in the idle part of the cycle
 WORD_CHANGE = 2.0e-9
@@ -306,7 +306,7 @@ WORD_CHANGE = 2.0e-9
 PROBE_PS = 3.0
 
 
-def window_deck(name, cycles, code, vdd, nodeset="", analysis=None):
+def window_deck(name, cycles, code, vdd, nodeset="", analysis=None, factor=3, reltol=1e-3, step=400e-12):
     """PFD into the pump and the phase window, one (FB offset ps, trim word) a cycle.
 
     The pump's output is held at VMID through an ammeter and DUMP by the pump's own amplifier:
@@ -319,11 +319,12 @@ def window_deck(name, cycles, code, vdd, nodeset="", analysis=None):
                       for bit in range(6))
     codes = "\n".join(driven(f"C{bit}", f"t{bit}", vdd * (code >> bit & 1)) for bit in range(6))
     stop = pfdcp.START + (len(cycles) - 1) * pfdcp.PERIOD + pfdcp.CUT
-    analysis = analysis or [f"tran 0.5p {stop:.6e} 0 400p", f"wrdata {name}.txt v(inwin) v(up) v(dn) i(vout)"]
+    analysis = analysis or [f"tran 0.5p {stop:.6e} 0 {step:g}", f"wrdata {name}.txt v(inwin) v(up) v(dn) i(vout)"]
     return f"""
 VDD vdd 0 {vdd}
 VSS vss 0 0
-{driven("RST", "rstn", f"pwl(0 0 {pfdcp.START / 2:.3e} 0 {pfdcp.START / 2 + pfdcp.EDGE:.3e} {vdd})")}
+VRST rstn_in 0 pwl(0 0 {pfdcp.START / 2:.3e} 0 {pfdcp.START / 2 + pfdcp.EDGE:.3e} {vdd})
+XRST vdd vss rstn_in rstn logic_out
 {codes}
 {trims}
 {pfdcp.clock("REF", "ref", [0.0] * len(cycles))}
@@ -336,7 +337,7 @@ Xamp vdd vss outc dump nb cpamp
 VOUT outc held 0
 VHOLD held 0 {vdd / 2}
 Xpwd vdd vss up dn rstn inwin w0 w1 w2 w3 w4 w5 pwd
-.option method=gear rshunt=1e10 abstol=1e-11 chgtol=1e-16 reltol=1e-3
+.option method=gear rshunt=1e10 gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol={reltol:g}
 {nodeset}
 .control
 set noaskquit
@@ -363,8 +364,9 @@ def nodesets(log):
 
 
 def window_run(name, cycles, code, vdd, nodeset):
-    """INWIN as latched in each cycle, and the waveforms."""
-    sr.run(sr.deck(f"blocks: {name}", window_deck(name, cycles, code, vdd, nodeset)), name)
+    """INWIN as latched in each cycle, and the waveforms. A run that stalls is made again with the
+    pfdcp bench's tighter settings."""
+    pfdcp.attempts(name, lambda *settings: window_deck(name, cycles, code, vdd, nodeset, None, *settings), None, sr.folder())
     data = read_wrdata(sr.folder() / f"{name}.txt", ["inwin", "up", "dn", "i(vout)"])
     flags = [float(np.interp(pfdcp.START + index * pfdcp.PERIOD + pfdcp.LATCHED, data["time"], data["inwin"])) > vdd / 2
              for index in range(len(cycles))]
@@ -435,7 +437,8 @@ def phase_detector(vdd, code):
     """
     first = WINDOW_WORDS[0]
     log = sr.run(sr.deck("blocks: phase detector operating point",
-                         window_deck("window_op", [(0.0, first)], code, vdd, analysis=["op", "print all"])), "window_op")
+                         window_deck("window_op", [(0.0, first)], code, vdd, analysis=["op", "print all"]),
+                         includes=["benches/logic_out.spice"]), "window_op")
     nodeset = nodesets(log)
     checks = [(0.0, word) for word in (first, *WINDOW_WORDS[:0:-1])]
     probes = [(-PROBE_PS, WINDOW_WORD), (PROBE_PS, WINDOW_WORD)]
@@ -463,11 +466,22 @@ def phase_detector(vdd, code):
             brackets.pop((word, 1), None)
             brackets.pop((word, -1), None)
         run += 1
-    # a word whose window never opens is left out of the table, which holds open windows only
-    if closed:
-        print(f"window closed at zero offset at word {', '.join(map(str, closed))}: left out of the table",
+    # A word whose window never opens, or whose edge lies beyond the search, is left out of the
+    # table: the model holds bounded windows only, and the calibration must not settle there.
+    unbounded = [word for word in WINDOW_WORDS if word not in closed
+                 and not all(brackets[word, side].tested_outside for side in (1, -1))]
+    if WINDOW_WORD in unbounded:
+        brackets[WINDOW_WORD, 1].edge()
+        brackets[WINDOW_WORD, -1].edge()
+    for word in closed:
+        print(f"window closed at zero offset at word {word}: left out of the table", file=sys.stderr, flush=True)
+    for word in unbounded:
+        print(f"window at word {word} still open at {WINDOW_SEARCH_PS[1]:g} ps: left out of the table",
               file=sys.stderr, flush=True)
-    words = [word for word in WINDOW_WORDS if word not in closed]
+    words = [word for word in WINDOW_WORDS if word not in closed + unbounded]
+    for word in words:
+        print(f"window at word {word}: {-brackets[word, -1].edge():.3f} to {brackets[word, 1].edge():.3f} ps",
+              file=sys.stderr, flush=True)
     low = [-brackets[word, -1].edge() * 1e-12 for word in words]
     high = [brackets[word, 1].edge() * 1e-12 for word in words]
     return reset, error, words, low, high

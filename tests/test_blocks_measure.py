@@ -61,7 +61,7 @@ def halve(edge):
     return bracket
 
 
-@pytest.mark.parametrize("edge", [3.1, 18.4, 47.9])
+@pytest.mark.parametrize("edge", [3.1, 18.4, 47.9, 101.3])
 def test_bracket_finds_an_edge_to_the_resolution(edge):
     bracket = halve(edge)
     assert bracket.inside < edge <= bracket.outside
@@ -69,7 +69,7 @@ def test_bracket_finds_an_edge_to_the_resolution(edge):
 
 
 def test_bracket_fails_on_a_window_wider_than_the_search():
-    bracket = halve(100.0)
+    bracket = halve(200.0)
     with pytest.raises(MeasurementError):
         bracket.edge()
 

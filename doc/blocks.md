@@ -17,7 +17,7 @@ is from the schematic, and the bandwidth, jitter and lock time are from the mode
 | r1_ohm, c1_f, c2_f, r3_ohm, c3_f | lf | three .ac drives, each fitted as a parallel G-C |
 | pfd_reset_s | bias, iref, pfd, cp, cpamp, pwd | UP and DN overlap with REF and FB together |
 | static_error_s | the same deck | zero of the pump charge between FB 3 ps early and 3 ps late, trim word 32 |
-| window_trim, window_lo_s, window_hi_s | the same deck | INWIN in each cycle, both edges halved to 0.25 ps at words 0, 32 and 63 |
+| window_trim, window_lo_s, window_hi_s | the same deck | INWIN in each cycle, both edges halved to 0.25 ps at words 0, 32 and 63 within 128 ps |
 | noise.pump_a2_hz | bias, iref, cp, cpamp | .noise with UP and DN on and OUT at VMID, averaged over the cycle |
 | noise.vi_a2_hz | bias, vi | .noise of IRING with VTUNE at VMID and IRING at the ring's level |
 | noise.ring_hz_per_a | the tuning transient | (f(VHI) - f(VLO)) / (I(VHI) - I(VLO)) of the band nearest 4 GHz |
@@ -57,7 +57,7 @@ and DN as the pump loads them and the charge of each cycle can be read. Each cyc
 FB offset and one trim word, which changes 2 ns after the REF edge. The first run opens with one
 zero-offset cycle at each word (INWIN must be high there), then FB 3 ps early and 3 ps late at
 word 32 for the static error. After that every run carries one probe a side for each word whose
-edge is still open, halving all six brackets together from 0 to 64 ps until each is 0.25 ps
+edge is still open, halving all six brackets together from 0 to 128 ps until each is 0.25 ps
 wide. An edge whose outer end was never seen low fails, as does an INWIN that contradicts an
 earlier cycle. The operating point is found once by gmin stepping and given to the later runs as
 `.nodeset`, which saves about 8 CPU-s a run. The forcing network is not in this deck. Its

@@ -574,3 +574,45 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   microvolts apart the ring moves by about half of it (single-bench loop runs at ff gave the same
   pattern, -109 then -61 ppm). Not fixed; the locked run still settled (drift 0.27 ps). A longer
   count window or a fourth run would cost about 3 CPU-minutes a run.
+
+## Blocks bench
+
+- The tuning walk stalled at a larger step. Symptom: "timestep too small, trouble with node
+  vtune" at 1.9 to 2.9 ns with a 6.8 ps step, with trap and with gear, through 50 Ohm or 1 kOhm
+  and with 0.35 pF on VTUNE (blocks bench, tt, first cut). Cause: the same BSIM-CMG stall that
+  the osc bench meets. Fix: the walk's step is capped at the osc bench's 4 ps, where tt runs
+  through at once.
+- A state of the walk had not settled at ss. Symptom: band 0 at VHI read 7.548 then 7.619 GHz in
+  its two windows (blocks bench, ss). Cause: the hold after the step from VMID to VHI was set from
+  a guessed jump of 15%, which is smaller than the real one. Fix: the holds take a jump of 30%
+  from VMID to VHI, while the state's length still comes from the lower guess.
+- The walk's waveform repeated a time point. Symptom: "walk.txt, row 12675: time does not
+  increase" (blocks bench, tt). Cause: the sources' breakpoints. Fix: the walk's CK is linearized
+  before it is written; it only serves vi's settling time.
+- Icp was not linear in the code at ss. Symptom: "Icp strays 4.7% from code x Iu" over codes 16,
+  32 and 48, with 0.731, 0.705 and 0.691 uA a code (blocks bench, ss). Cause: the pump's output
+  compresses as the code rises. Fix: Iu is taken over the codes the trim uses at the corner.
+- The phase detector deck spent most of its time in the operating point. Symptom: 3541 of 7695
+  Newton iterations in the operating point of a seven-cycle run, 8 of 20 CPU-s (tt). Cause: direct
+  Newton diverges from zero on this deck and gmin stepping takes the rest. Fix: the operating
+  point is found once and handed to every later run as `.nodeset`, which converges in four
+  iterations.
+- The window did not open at word 63. Symptom: INWIN low at zero offset at word 63 while it is
+  high at words 0 and 32 (blocks bench, tt, ss and ff). Cause: the pwd's longest delay exceeds
+  the 46 ps of the pump pulses, so the delayed edge misses the other pulse. Not fixed here; the
+  table leaves out a word whose window does not open, since the model holds open windows only.
+- The ISF's kicks covered two thirds of the cycle. Symptom: kick phases from 0.20 to 0.83 of the
+  cycle (probe run of ring_isf, tt). Cause: the kicks were timed from the walk's frequency, which
+  was 0.28% off the ISF run's because the unselected band nodes had another history, and over
+  120 cycles that drifted them by a third of a cycle. Fix: the kicks step through one and a half
+  cycles of phase.
+- The retiming flop had no rising edge at DC. Symptom: the driver sank 0.11 mA with the output
+  held at VDD/2 and D and the clock high (blocks bench, tt). Cause: the flop is dynamic, so its
+  inner node floats at DC with the clock at a rail and settles low. Fix: the clock is held at
+  VDD/2, where the precharge holds that node high and Q's pmos drives.
+- vi's noise sets the jitter. Symptom: 13.6 ps rms integrated jitter at 4 GHz, 13.5 ps of it
+  from vi (model on the tt block table of the blocks bench). Cause: at 1 MHz, IRING's noise is
+  3.5e-10 A/rtHz, led by the thermal noise of vi's 20 kOhm filter resistor RF (2.0e-10), then the
+  bias's N1, RS4, RS3 and RB; the RF-CF pole at 8 MHz leaves the resistor's own noise and the
+  bias's below it unfiltered. Not fixed here: vi's fixed-current path needs its noise filtered
+  well under the loop bandwidth.
