@@ -103,7 +103,54 @@ Figures from `signoff sim signoff/pll.toml blocks --corner C --out build/signoff
 (schematic, model where marked). The committed tables in `model/tables/` are these runs' tables,
 copied by `make tables`.
 
-RESULTS
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band 0 at VMID, VHI (GHz) | 6.833, 8.207 | 6.850, 7.622 | 6.926, 8.745 |
+| band 15 at VLO, VMID (GHz) | 2.054, 2.559 | 2.291, 2.603 | 1.873, 2.569 |
+| band nearest 4 GHz at VMID | 6, 4.102 GHz | 7, 3.932 GHz | 7, 3.908 GHz |
+| vi_settle_s (ns) | 2.47 | 1.74 | 2.52 |
+| iu_a (nA) | 888.5 | 692.2 | 1169.5 |
+| R1, R3 (kOhm) | 4.900, 6.000 | 5.880, 7.200 | 3.920, 4.800 |
+| C1, C2, C3 (pF) | 33.00, 0.950, 0.350 | 39.60, 1.140, 0.420 | 26.40, 0.760, 0.280 |
+| pfd_reset_s (ps) | 45.6 | 66.3 | 32.8 |
+| static_error_s (ps) | -1.20 | -2.38 | -0.50 |
+| window at word 0 (ps) | -3.375 to 5.125 | -4.875 to 6.625 | -2.125 to 3.625 |
+| window at word 32 (ps) | -17.125 to 18.375 | -26.125 to 27.625 | -11.625 to 12.875 |
+| window at word 63 (ps) | does not open | -78.125 to 26.125 | -24.125 to 26.125 |
+| pump noise at 1 MHz, cycle-averaged (A²/Hz) | 2.33e-25 | 3.63e-25 | 2.04e-25 |
+| vi noise at 1 MHz (A²/Hz) | 1.23e-19 | 1.11e-19 | 1.30e-19 |
+| ring_hz_per_a (Hz/A) | 2.30e12 | 1.98e12 | 2.13e12 |
+| ring phase noise at 1 MHz, 4 GHz (dBc/Hz) | -91.1 | -90.8 | -91.2 |
+| divider, buffer edge jitter (fs rms) | 92, 46 | 166, 73 | 50, 28 |
+| bw_min_mhz, bw_max_mhz (model) | 9.197, 9.549 | 8.803, 9.924 | 8.806, 9.757 |
+| peaking_db (model) | 1.290 | 1.075 | 1.766 |
+| jitter_rms_ps (model, estimate) | 13.54 | 10.79 | 13.54 |
+| lock_time_us (model) | 4.836 | 5.112 | 4.648 |
+| bench CPU minutes | 5.5 | 5.9 | 8.7 |
+
+The tt and ss tables come from runs of commit 4f7e755's bench (the ss table names commit
+ac67309, which differs only in the committed tables), and the ff table from the same code. The
+filter values are the drawn ones times the corner's rscale and cscale, plus 0.15 fF of wire on
+each node, which shows that the fit reads the schematic. The window at word 63 is ragged: it does
+not open at tt, and at ss its FB-early edge lies at -78 ps while its other edge is narrower than
+word 32's. The calibration of the window has to stay below that word.
+
+Integrated jitter is over the 4 ps limit at every corner, and vi is almost all of it (10.7 of
+10.8 ps at ss, `doc/plots/noise_ss.png`, model on the ss table). At 1 MHz IRING's noise is
+3.5e-10 A/√Hz at tt, of which vi's 20 kOhm filter resistor RF gives 2.0e-10 and the bias's N1,
+RS4, RS3 and RB most of the rest. The RF-CF pole sits at 8 MHz, so it passes the bias's noise and
+its own within the loop bandwidth. The ring's own phase noise, -91 dBc/Hz at 1 MHz, costs about
+1 ps.
+
+The bench takes 5.5 CPU-minutes at tt, 5.9 at ss and 8.7 at ff, of which the tuning walk is 3.2,
+3.0 and 5.4. At ff the walk stalls at the 4 ps step on VTUNE's node in the ring's first
+nanoseconds (as the osc bench does) and runs at 2.4 ps. The phase detector takes 1.3 to 2.0
+minutes, and at ss one of its runs stalls twice before it goes through at the pfdcp bench's
+tightest settings.
+
+The fault `tests/faults/iref_resistor_typo.patch` types iref's RB as 24.58k. Applied to a copy
+and run through the bench at tt, it gives bw_min_mhz 5.236 (at least 8) with the same trim codes,
+since the trim cannot see Iu.
 
 ## Running it
 
