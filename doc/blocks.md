@@ -149,8 +149,8 @@ minutes, and at ss one of its runs stalls twice before it goes through at the pf
 tightest settings.
 
 The fault `tests/faults/iref_resistor_typo.patch` types iref's RB as 24.58k. Applied to a copy
-and run through the bench at tt, it gives bw_min_mhz 5.236 (at least 8) with the same trim codes,
-since the trim cannot see Iu.
+of commit 4f7e755 and run through the bench, it gives bw_min_mhz 5.236 at tt, 5.078 at ss and
+5.318 at ff (at least 8), because the trim cannot see Iu.
 
 ## Running it
 
