@@ -181,7 +181,7 @@ def step_figures(errors, step_at, period, band=SETTLE_BAND, tail=SETTLED_TAIL):
         raise ValueError("the phase error does not settle within the series")
     a, b = abs(response[last]), abs(response[last + 1])
     settled = last + (a - band) / (a - b)
-    return StepFigures(overshoot, settled * period, final)
+    return StepFigures(overshoot, float(settled * period), final)
 
 
 def difference_pct(model, transistors):
