@@ -17,6 +17,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model", description=__doc__.split(":")[1].strip())
     parser.add_argument("table", help="block table of one corner (JSON)")
     parser.add_argument("--png", help="write the phase noise by source here")
+    parser.add_argument("--step", action="store_true",
+                        help="only the response to a 50 ps REF step at N 16, started in lock")
+    parser.add_argument("--band", type=int, help="band of the step response (default: the search's)")
+    parser.add_argument("--code", type=int, help="pump code of the step response (default: the trim's)")
     args = parser.parse_args(argv)
 
     try:
@@ -24,18 +28,25 @@ def main(argv=None):
     except ValueError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
-    print(f"model: block table of corner {table.corner} ({table.generator})")
+    print(f"model: block table of corner {table.corner}, {args.table}")
 
     # Each part prints what it can. A part that cannot give its figure leaves it out, so that
     # its row fails as unmeasured, and the run ends with exit code 1.
     failed = []
-    for part in (bandwidth, jitter, lock_time):
+    for part in (step,) if args.step else (bandwidth, jitter, lock_time):
         try:
             part(table, args)
         except (ValueError, loop.CalibrationFailed) as error:
             print(f"model failed: {part.__name__}: {error}", file=sys.stderr)
             failed.append(part.__name__)
     return 1 if failed else 0
+
+
+def step(table, args):
+    errors = loop.step_response(table, band=args.band, code=args.code)
+    result = loop.step_figures(errors, loop.STEP_AT, table.t_ref)
+    figure("step_overshoot_pct", result.overshoot_pct, 4)
+    figure("step_settling_ns", result.settling_s * 1e9, 4)
 
 
 def bandwidth(table, args):

@@ -37,3 +37,12 @@ def test_main_fails_on_a_garbled_table(capsys, tmp_path):
     path.write_text(CASE.read_text()[:500])
     assert main([str(path)]) == 1
     assert figures(capsys.readouterr().out) == {}
+
+
+def test_step_option_prints_the_step_figures_alone(capsys):
+    assert main([str(CASE), "--step", "--band", "8", "--code", "24"]) == 0
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert set(found) == {"step_overshoot_pct", "step_settling_ns"}
+    assert 0 < found["step_overshoot_pct"] < 40
+    assert all(line.count(" = ") == 1 for line in out.splitlines() if " = " in line)
