@@ -11,7 +11,9 @@ the wrong length or not a finite number, and names that field.
 
 prints `bw_min_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps` and `lock_time_us` as
 `name = value` lines, with `model:` lines that say which N, band, code and VTUNE set each worst
-figure. `--png` writes the phase noise by source. A table it cannot use, or a calibration that
+figure. `--png` writes the phase noise by source. `--step` prints only the step response's
+`step_overshoot_pct` and `step_settling_ns` (below), at the band and code the logic picks at
+N 16 unless `--band` and `--code` are given. A table it cannot use, or a calibration that
 fails at some N, ends it with exit code 1. It takes about 7 CPU-seconds a corner, nearly all of
 it in the thirteen bring-ups.
 
@@ -151,8 +153,8 @@ tables had not landed when these were taken, so those corners are not given here
 | peaking (dB) | 1.30 | N 12, band 11, VLO |
 | integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 13.6 | band 6, code 28, VTUNE 0.329 V |
 | lock time from reset release (µs) | 4.85 | N 24 |
-| step response at N 16: overshoot (%) | 13.6 | band 6, code 28 |
-| step response at N 16: settling to 5% (ns) | 248 | band 6, code 28 |
+| step response at N 16: overshoot (%) | 13.6 | band 6, code 28 (`--step`) |
+| step response at N 16: settling to 5% (ns) | 248 | band 6, code 28 (`--step`) |
 
 The jitter at tt is nearly all vi's (13.5 ps of 13.6). The table gives vi's IRING noise as about
 1.3e-19 A²/Hz (360 pA/√Hz) from 1 kHz to 1 MHz, falling past a pole near 3 MHz, which with
