@@ -28,8 +28,8 @@ LOSS_MISSES, LOSS_SPAN = 4, 16
 INWIN_FLOPS = 2
 
 WINDOW_WAIT = 4
-WCYCLES = 64
-WTARGET = 128
+WCYCLES = 128
+WTARGET = 111
 WTRIM_RESET = 32
 WTRIM_BITS = 6
 CODE_RESET = 32
@@ -145,7 +145,7 @@ class Logic:
     def __init__(self, n=16, window=False):
         if not N_MIN <= n <= N_MAX:
             raise ValueError(f"N = {n} is outside {N_MIN}..{N_MAX}")
-        self.ctl = Controls(n=n, code=CODE_RESET, wtrim=WTRIM_RESET)
+        self.ctl = Controls(n=n, code=CODE_RESET, wtrim=WTRIM_RESET, en_replica=False)
         self.window = window
         self.lock = False
         self.loss = False
@@ -199,7 +199,9 @@ class Logic:
         return (yield from self.edges(WINDOW_WAIT, WCYCLES, lambda out: out.wclk_edges))
 
     def window_calibration(self):
+        self.ctl.en_replica = True
         self.ctl.wtrim = yield from self.run(window_search(), self.window_count)
+        self.ctl.en_replica = False
 
     def sequence(self):
         ctl = self.ctl

@@ -24,6 +24,7 @@ class Controls:
     code: int = 0
     wtrim: int = 32
     n: int = 16
+    en_replica: bool = True
 
 
 @dataclass
@@ -213,9 +214,9 @@ class Plant:
             lo, hi = table.window(ctl.wtrim)
             out.inwin = lo < out.error < hi
 
-        # window replica, running whenever the bias is up
+        # window replica
         replica = table.replica(ctl.wtrim)
-        if ctl.en_bias and replica is not None:
+        if ctl.en_bias and ctl.en_replica and replica is not None:
             count = math.floor(self.replica_phase + replica * length)
             out.wclk_edges = [(k - self.replica_phase) / replica for k in range(math.floor(self.replica_phase) + 1, count + 1)]
             self.replica_phase = (self.replica_phase + replica * length) % 1.0

@@ -87,8 +87,8 @@ def test_window_search_keeps_each_bit_while_the_replica_is_too_fast():
     def count(word):
         asked.append(word)
         return 200 - 2 * word
-    assert control.answer(control.window_search(), count) == 35
-    assert asked == [32, 48, 40, 36, 34, 35]
+    assert control.answer(control.window_search(), count) == 44
+    assert asked == [32, 48, 40, 44, 46, 45]
 
 
 def test_calibration_from_the_table_at_four_gigahertz():
@@ -113,8 +113,8 @@ def test_bring_up_locks_on_the_plant():
     assert result.code in (24, 25)
     assert 1100 < result.cycles < 1500
 
-    # the replica counts 128 edges over 64 cycles at 500 MHz, between words 16 and 32
-    assert result.wtrim == 20
+    # over 128 cycles the replica counts 112.6 edges at word 34 and 110.6 at word 35
+    assert result.wtrim == 34
 
 
 @pytest.mark.parametrize("factor, n, band", [(0.4, 24, 0), (2.5, 12, 15)])

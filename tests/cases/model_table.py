@@ -53,7 +53,7 @@ def table():
         "window_trim": [0, 16, 32, 48, 63],
         "window_lo_s": [-14e-12, -16e-12, -18e-12, -20e-12, -22e-12],
         "window_hi_s": [14e-12, 16e-12, 18e-12, 20e-12, 22e-12],
-        "replica_hz": [600e6, 520e6, 450e6, 390e6, 340e6],
+        "replica_hz": [400e6, 310e6, 228e6, 164e6, 120e6],
         "vi_settle_s": 30e-9,
         "noise": noise(),
     }
