@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists test tt sim tables signoff clean
+.PHONY: all venv netlists test tt sim tables model signoff clean
 
 all: venv netlists
 
@@ -47,8 +47,16 @@ tables: venv netlists
 		cp build/signoff/blocks_$$corner/spec/blocks/$$corner/$$corner.json model/tables/ || exit 1; \
 	done
 
+# The model's figures and phase noise plot at each committed block table
+model: venv
+	@mkdir -p build/model
+	for corner in tt ss ff; do \
+		$(PYTHON) -m model model/tables/$$corner.json --png build/model/noise_$$corner.png > build/model/$$corner.txt || exit 1; \
+		$(PYTHON) -m model model/tables/$$corner.json --step >> build/model/$$corner.txt || exit 1; \
+	done
+
 signoff: venv netlists
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
-	rm -rf build/netlist build/signoff
+	rm -rf build/netlist build/signoff build/model
