@@ -574,3 +574,24 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   microvolts apart the ring moves by about half of it (single-bench loop runs at ff gave the same
   pattern, -109 then -61 ppm). Not fixed; the locked run still settled (drift 0.27 ps). A longer
   count window or a fourth run would cost about 3 CPU-minutes a run.
+
+## Phase model
+
+- REF went unseen with no static error. Symptom: "no PFD pair at REF edge 0 of the step
+  response" with `static_error_s` set to 0, while ±3 ps ran (hand run of
+  `model.loop.step_response` on the made-up test table). Cause: the pump's REF edge sat at the
+  cycle's start, and the plant only acted on edges after it. Fix: the pump's REF edge is kept
+  inside (0, T], at the cycle's end when FB is to lead, and an FB edge that falls on the end is
+  left to the next cycle.
+- INWIN dropped for one cycle in lock. Symptom: a cycle with no phase error while the error
+  crossed zero after a step (hand run of the plant on the made-up test table), which would
+  restart the 64-cycle lock count. Cause: the latch took the pair closed inside the cycle, and a
+  pair closing just past the cycle's end belonged to neither. Fix: the latch takes the last pair
+  closed between the middles of the previous cycle and this one.
+- Integrated jitter far over budget at every corner. Symptom: 10.8 ps rms at ss against the
+  specification's 4 ps, 13.6 at tt and 13.5 at ff, of which vi gives 10.7, 13.5 and 13.4 ps
+  (model, `python -m model` on the blocks bench's tables at commit 4f7e755). Cause: vi's IRING
+  noise is about 1.3e-19 A²/Hz at tt from 1 kHz to 1 MHz, falling past a pole near 3 MHz, and
+  at 2.3 THz/A it modulates the ring inside the loop's bandwidth, where the loop takes out only
+  part of it. Not fixed: the vi bench includes the bias, so the filtered mirror's pole
+  (or the bias's noise behind it) must move well below the loop's 9 MHz.
