@@ -142,29 +142,44 @@ jitter estimated from simulated sensitivities and device noise, not measured in 
 
 ## Results
 
-Model figures, from `python -m model model/tables/tt.json --png doc/plots/noise_tt.png` on the
-committed tt table (blocks bench at tt, `benches/blocks.py` at commit de67c6f). The ss and ff
-tables had not landed when these were taken, so those corners are not given here.
+Model figures from `make model`, which runs `python -m model` and `python -m model --step` on
+the committed block tables (blocks bench at commit 4f7e755 for tt and ff, ac67309 for ss). The
+step response is at N 16 in the band and code that the logic picks there, which at tt are the
+loop bench's presets (band 6, code 28).
 
-| figure | tt | worst case |
+| figure (model) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bandwidth, least (MHz) | 9.20 | 8.80 | 8.81 | at least 8 |
+| bandwidth, largest (MHz) | 9.55 | 9.92 | 9.76 | at most 12 |
+| peaking (dB) | 1.29 | 1.08 | 1.77 | at most 2 |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 13.5 | 10.8 | 13.5 | at most 4, ss only |
+| lock time from reset release, worst N (µs) | 4.84 | 5.11 | 4.65 | at most 6 |
+| step response: overshoot (%) | 13.6 | 13.1 | 16.7 | |
+| step response: settling to 5% (ns) | 247 | 251 | 211 | |
+
+The worst bandwidth and peaking sit at the ends of a band's VTUNE range, where its local gain
+is furthest from the average gain that the trim measures:
+
+| corner | least bandwidth | largest bandwidth, or largest peaking |
 |---|---|---|
-| bandwidth, least (MHz) | 9.13 | N 12, band 11, code 28, VLO, Kvco 3.51 GHz/V |
-| bandwidth, largest (MHz) | 9.48 | N 17, band 5, code 28, VHI, Kvco 5.14 GHz/V |
-| peaking (dB) | 1.30 | N 12, band 11, VLO |
-| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 13.6 | band 6, code 28, VTUNE 0.329 V |
-| lock time from reset release (µs) | 4.85 | N 24 |
-| step response at N 16: overshoot (%) | 13.6 | band 6, code 28 (`--step`) |
-| step response at N 16: settling to 5% (ns) | 248 | band 6, code 28 (`--step`) |
+| tt | N 12, band 11, code 28, VLO, Kvco 3.51 GHz/V | N 17, band 5, VHI, 5.14 GHz/V (peaking: the least-bandwidth case, 1.29 dB) |
+| ss | N 24, band 1, code 47, VHI, 4.24 GHz/V | N 14, band 9, code 51, VLO, 2.55 GHz/V (peaking 1.08 dB at N 24) |
+| ff | N 19, band 4, code 21, VHI, 6.87 GHz/V | N 24, band 1, code 21, VLO, 9.53 GHz/V (peaking 1.77 dB at N 19) |
 
-The jitter at tt is nearly all vi's (13.5 ps of 13.6). The table gives vi's IRING noise as about
-1.3e-19 A²/Hz (360 pA/√Hz) from 1 kHz to 1 MHz, falling past a pole near 3 MHz, which with
-2.31 THz/A of ring gain is about 830 Hz/√Hz of frequency noise, while the loop only starts
-to take it out below 10 MHz. The other sources are R3 1.13 ps, the ring 0.97, R1 0.96, the
-pump 0.27 and the reference 0.10. Note that the vi bench holds the bias's own noise, so the
-source may be the bias current reaching IRING through vi's filtered mirror. The specification
-holds integrated jitter at the slow corner only (section 8).
+Bandwidth, peaking and lock time meet the specification at every corner, with ff's peaking the
+closest (1.77 dB against 2). Integrated jitter misses at ss by a factor of 2.7, and vi is the
+cause at every corner: it gives 10.7 of ss's 10.8 ps, where the other sources together give
+1.8 ps (R3 0.93, R1 0.77, ring 1.10, pump 0.25, reference 0.10). The table gives vi's IRING
+noise as about 1.3e-19 A²/Hz at tt from 1 kHz to 1 MHz, falling past a pole near 3 MHz, and at
+2.3 THz/A of ring gain that is about 830 Hz/√Hz of frequency noise, which the loop only takes
+out well below its 9 MHz bandwidth. Its source is vi's filter resistor and the bias behind it,
+as the blocks bench's noise runs show.
 
-![Phase noise by source at tt, model estimate](plots/noise_tt.png)
+![Phase noise by source at ss, model estimate](plots/noise_ss.png)
 
-The model takes about 5 CPU-seconds for one corner, of which the thirteen bring-ups take
-about 4.
+The lock time hardly depends on the phase at which the loop closes. With the phase of the
+divider shifted by sixteenths of a cycle at closing, a hand run of the plant and the logic's
+copy gave 4.39 to 4.85 µs at tt and 4.54 to 5.11 µs at ss, over N 12, 18 (16 at tt) and 24.
+
+The model takes about 5 CPU-seconds a corner for its figures, of which the thirteen
+bring-ups take about 4, and under a second for the step response.
