@@ -177,9 +177,10 @@ as the blocks bench's noise runs show.
 
 ![Phase noise by source at ss, model estimate](plots/noise_ss.png)
 
-The lock time hardly depends on the phase at which the loop closes. With the phase of the
-divider shifted by sixteenths of a cycle at closing, a hand run of the plant and the logic's
-copy gave 4.39 to 4.85 µs at tt and 4.54 to 5.11 µs at ss, over N 12, 18 (16 at tt) and 24.
+The lock time hardly depends on the phase at which the loop closes. With the divider's phase
+shifted by each sixteenth of a cycle at closing, at N 12, 16 and 24, a hand run of the plant
+and the logic's copy on the committed tables gave 4.38 to 4.84 µs at tt, 4.89 to 5.11 at ss
+and 4.42 to 4.66 at ff.
 
 The model takes about 5 CPU-seconds a corner for its figures, of which the thirteen
 bring-ups take about 4, and under a second for the step response.
