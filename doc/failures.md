@@ -630,10 +630,7 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   restart the 64-cycle lock count. Cause: the latch took the pair closed inside the cycle, and a
   pair closing just past the cycle's end belonged to neither. Fix: the latch takes the last pair
   closed between the middles of the previous cycle and this one.
-- Integrated jitter far over budget at every corner. Symptom: 10.8 ps rms at ss against the
-  specification's 4 ps, 13.6 at tt and 13.5 at ff, of which vi gives 10.7, 13.5 and 13.4 ps
-  (model, `python -m model` on the blocks bench's tables at commit 4f7e755). Cause: vi's IRING
-  noise is about 1.3e-19 A²/Hz at tt from 1 kHz to 1 MHz, falling past a pole near 3 MHz, and
-  at 2.3 THz/A it modulates the ring inside the loop's bandwidth, where the loop takes out only
-  part of it. Not fixed: the vi bench includes the bias, so the filtered mirror's pole
-  (or the bias's noise behind it) must move well below the loop's 9 MHz.
+- Integrated jitter misses at ss. Symptom: 10.8 ps rms at 4 GHz against the specification's
+  4 ps, with 13.5 ps at tt and ff, of which vi gives 10.7, 13.4 and 13.4 ps (model, `make model`
+  on the committed block tables). Cause: vi's IRING noise, as in the blocks bench's note above.
+  Not fixed.
