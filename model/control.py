@@ -11,10 +11,10 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
+from .params import BANDS
 from .plant import Controls, Plant
 
 N_MIN, N_MAX = 12, 24
-BANDS = 16
 VLO, VMID, VHI = 0, 1, 2
 
 START_WAIT = 96
