@@ -66,8 +66,9 @@ hold are each exact. PRE holds all three nodes at VMID.
 **Phase window.** INWIN is high when the error of the last PFD pair, FB minus REF, lies
 between `window_lo_s` and `window_hi_s` at the trim word (linear between the table's words).
 Pairs close near REF edges on either side, so the latch takes the last pair closed between the
-middle of the previous cycle and the middle of this one. The replica clock runs at
-`replica_hz` at the trim word whenever EN_BIAS is high.
+middle of the previous cycle and the middle of this one, and the plant returns that error
+beside INWIN (`error`, None when no pair closed). The replica clock runs at `replica_hz` at the
+trim word while EN_BIAS and EN_REPLICA (`en_replica`, high unless driven) are high.
 
 ## The logic's copy
 
