@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from . import loop, noise, params
+from . import control, loop, noise, params
 
 
 def figure(name, value, digits=6):
@@ -54,6 +54,8 @@ def bandwidth(table, args):
     figure("bw_min_mhz", result.bw_min_hz / 1e6, 5)
     figure("bw_max_mhz", result.bw_max_hz / 1e6, 5)
     figure("peaking_db", result.peaking_db, 4)
+    codes = [row[2] for row in result.rows]
+    print(f"model: the trim picks codes {min(codes)} to {max(codes)} over N {control.N_MIN} to {control.N_MAX}")
     for n, band, code, vtune, kvco, bw, peak in result.rows:
         if bw in (result.bw_min_hz, result.bw_max_hz) or peak == result.peaking_db:
             print(f"model: N {n}, band {band}, code {code}, VTUNE {vtune:.4f} V, "

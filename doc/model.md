@@ -167,6 +167,9 @@ is furthest from the average gain that the trim measures:
 | ss | N 24, band 1, code 47, VHI, 4.24 GHz/V | N 14, band 9, code 51, VLO, 2.55 GHz/V (peaking 1.08 dB at N 24) |
 | ff | N 19, band 4, code 21, VHI, 6.87 GHz/V | N 24, band 1, code 21, VLO, 9.53 GHz/V (peaking 1.77 dB at N 19) |
 
+Over N 12 to 24 the trim picks codes 28 to 29 at tt, 47 to 51 at ss and 21 to 22 at ff, inside
+its range of 15 to 60 (the `model:` lines of the same runs).
+
 Bandwidth, peaking and lock time meet the specification at every corner, with ff's peaking the
 closest (1.77 dB against 2). Integrated jitter misses at ss by a factor of 2.7, and vi is the
 cause at every corner: it gives 10.7 of ss's 10.8 ps, where the other sources together give
