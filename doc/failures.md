@@ -616,3 +616,21 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   bias's N1, RS4, RS3 and RB; the RF-CF pole at 8 MHz leaves the resistor's own noise and the
   bias's below it unfiltered. Not fixed here: vi's fixed-current path needs its noise filtered
   well under the loop bandwidth.
+
+## Phase model
+
+- REF went unseen with no static error. Symptom: "no PFD pair at REF edge 0 of the step
+  response" with `static_error_s` set to 0, while ±3 ps ran (hand run of
+  `model.loop.step_response` on the made-up test table). Cause: the pump's REF edge sat at the
+  cycle's start, and the plant only acted on edges after it. Fix: the pump's REF edge is kept
+  inside (0, T], at the cycle's end when FB is to lead, and an FB edge that falls on the end is
+  left to the next cycle.
+- INWIN dropped for one cycle in lock. Symptom: a cycle with no phase error while the error
+  crossed zero after a step (hand run of the plant on the made-up test table), which would
+  restart the 64-cycle lock count. Cause: the latch took the pair closed inside the cycle, and a
+  pair closing just past the cycle's end belonged to neither. Fix: the latch takes the last pair
+  closed between the middles of the previous cycle and this one.
+- Integrated jitter misses at ss. Symptom: 10.8 ps rms at 4 GHz against the specification's
+  4 ps, with 13.5 ps at tt and ff, of which vi gives 10.7, 13.4 and 13.4 ps (model, `make model`
+  on the committed block tables). Cause: vi's IRING noise, as in the blocks bench's note above.
+  Not fixed.
