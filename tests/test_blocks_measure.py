@@ -231,3 +231,27 @@ def test_walk_guesses_stay_under_the_tt_tuning_curves():
     for band, row in measured.items():
         for point, ghz in zip(blocks.TUNE_POINTS, row):
             assert blocks.guess_ghz(band, point) < 0.97 * ghz
+
+
+def test_nodesets_take_every_node_of_an_operating_point():
+    log = "\n".join(["Doing analysis at TEMP = 25.000000", "dn = 9.706336779633e-07", "xpwd.umid = 6.999e-01",
+                     "n.xpwd.nn1f#di = 5.3e-13", "vdd#branch = -1.2e-04"]
+                    + [f"node{index} = {index / 10:.6e}" for index in range(10)])
+    lines = blocks.nodesets(log).split("\n")
+    assert ".nodeset v(dn)=9.706336779633e-07" in lines
+    assert ".nodeset v(xpwd.umid)=6.999e-01" in lines
+    assert len(lines) == 12
+    with pytest.raises(MeasurementError):
+        blocks.nodesets("dn = 1.0e-01\nup = garbled")
+
+
+def test_cycle_charge_of_one_pulse_a_cycle():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    current = np.zeros_like(time)
+    for cycle, charge in enumerate([1e-15, -2e-15, 0.5e-15]):
+        start = blocks.pfdcp.START + cycle * blocks.pfdcp.PERIOD + 0.2e-9
+        current[(time >= start) & (time < start + 100e-12)] = charge / 100e-12
+    assert blocks.cycle_charge(time, current, 1) == pytest.approx(-2e-15, rel=0.02)
+    assert blocks.cycle_charge(time, current, 2) == pytest.approx(0.5e-15, rel=0.02)
+    with pytest.raises(MeasurementError):
+        blocks.cycle_charge(time, current, 5)
