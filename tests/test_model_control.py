@@ -136,3 +136,55 @@ def test_plant_counts_what_the_ring_runs():
     edges = sum(len(plant.cycle(ctl).fb_edges) for _ in range(256))
     expected = 256 * table.frequency(9, table.level(VHI)) / (16 * table.f_ref_hz)
     assert abs(edges - expected) < 1
+
+
+class Scripted:
+    """A plant whose INWIN follows a script once the loop is closed. Its divider gives one edge a
+    cycle in bands 0 to 7 and none slower, and one more every third cycle at VHI."""
+
+    def __init__(self, script):
+        self.script = list(script)
+        self.cycles = 0
+
+    def cycle(self, ctl):
+        from model.plant import Outputs
+        self.cycles += 1
+        edges = [1e-9] if ctl.band <= 7 else []
+        if edges and ctl.sel == VHI and self.cycles % 3 == 0:
+            edges.append(2e-9)
+        inwin = bool(self.script.pop(0)) if ctl.rstn and self.script else False
+        return Outputs(fb_edges=edges, inwin=inwin)
+
+
+def run_watch(script):
+    logic = control.Logic(16)
+    plant = Scripted(script)
+    seen = []
+    assert logic.ctl.band == 0
+    for _ in range(5000):
+        if not plant.script or logic.cal_fail:
+            break
+        logic.clock(plant.cycle(logic.ctl))
+        if logic.closed:
+            seen.append((logic.lock, logic.loss))
+    return seen
+
+
+def test_lock_needs_64_consecutive_cycles_in_the_window():
+    seen = run_watch([1] * 63 + [0] + [1] * 70)
+    first = next(index for index, (lock, _) in enumerate(seen) if lock)
+
+    # The break in closed cycle 64 restarts the count, and INWIN reaches the watch two cycles
+    # late; seen[0] is the state before the first closed cycle.
+    assert first == 64 + 64 + control.INWIN_FLOPS
+
+
+@pytest.mark.parametrize("misses, lost", [([0, 1, 0, 1, 0, 1, 0], True), ([0, 1, 1, 1, 0, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0], False)])
+def test_loss_of_lock_takes_four_misses_in_sixteen(misses, lost):
+    seen = run_watch([1] * 70 + misses + [1] * 80)
+    locks = [lock for lock, _ in seen]
+    assert any(locks)
+    assert seen[-1][1] == lost
+    if lost:
+        # the sticky flag stays, and LOCK returns after 64 more cycles in the window
+        assert locks[-1] and not all(locks[locks.index(True):])
