@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists test tt sim signoff clean
+.PHONY: all venv netlists regs test tt sim signoff clean
 
 all: venv netlists
 
@@ -29,6 +29,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/devices/*.
 	-xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist -N $*.spice $< >/dev/null 2>&1
 	@grep -qE '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
 	@if grep -n 'IS MISSING' $@; then echo "$<: missing symbol"; rm -f $@; exit 1; fi
+
+# the register table's three generated views, committed with the table
+regs: rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py
+
+rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py &: rtl/registers.txt rtl/regs.tcl
+	tclsh rtl/regs.tcl rtl/registers.txt rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py
 
 test: venv netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,163 @@
+// Calibration and lock logic of the clock generator, clocked by REF. The sequencer brings the
+// analog up, the band search, pump trim and window calibration count divider and replica edges
+// through Gray-coded crossings, and the lock detector watches INWIN once the loop is closed.
+// Every analog control leaves through a flop of its own, so none of them glitches.
+module pll_ctrl
+  import pll_regs_pkg::*;
+(
+  input  logic       REF,
+  input  logic       rst_n,
+
+  // from the analog
+  input  logic       FBCLK,
+  input  logic       WCLK,
+  input  logic       INWIN,
+
+  // to the analog
+  output logic       EN_BIAS,
+  output logic       EN_RING,
+  output logic       PRE,
+  output logic       CAL,
+  output logic [1:0] S,
+  output logic       RSTN,
+  output logic [3:0] B,
+  output logic [5:0] T,
+  output logic [5:0] W,
+  output logic [4:0] N,
+  output logic       WEN,
+
+  // register bus
+  input  logic       bus_write,
+  input  logic [3:0] bus_addr,
+  input  logic [7:0] bus_wdata,
+  output logic [7:0] bus_rdata,
+
+  output logic       lock,
+  output logic       irq
+);
+
+  localparam logic [1:0] VMID = 2'b01;
+
+  logic rst_sync_n;
+
+  reset_sync u_reset_sync (.clk(REF), .rst_n_in(rst_n), .rst_n(rst_sync_n));
+
+  // crossings
+  logic [COUNT_BITS-1:0] fb_count, replica_count;
+  logic                  inwin_synced;
+
+  count_cross #(.BITS(COUNT_BITS)) u_fb_cross (
+    .clk_count (FBCLK),
+    .clk       (REF),
+    .rst_n     (rst_sync_n),
+    .count     (fb_count)
+  );
+
+  count_cross #(.BITS(COUNT_BITS)) u_replica_cross (
+    .clk_count (WCLK),
+    .clk       (REF),
+    .rst_n     (rst_sync_n),
+    .count     (replica_count)
+  );
+
+  inwin_sync u_inwin_sync (.clk(REF), .rst_n(rst_sync_n), .inwin(INWIN), .inwin_synced);
+
+  // registers
+  logic       restart, lol, cal_fail, n_error;
+  logic       band_override, code_override, wtrim_override;
+  logic [3:0] override_band;
+  logic [5:0] override_code, override_wtrim;
+  logic       lost;
+  logic [2:0] state;
+  logic [3:0] band;
+  logic [5:0] code, wtrim;
+
+  regs u_regs (
+    .clk (REF), .rst_n (rst_sync_n),
+    .bus_write, .bus_addr, .bus_wdata, .bus_rdata,
+    .state, .lock, .lost,
+    .band (B), .code (T), .wtrim (W),
+    .restart, .n (N), .lol, .cal_fail, .n_error,
+    .band_override, .code_override, .wtrim_override,
+    .override_band, .override_code, .override_wtrim
+  );
+
+  // sequence
+  logic band_go, trim_go, wcal_go;
+  logic band_done, band_fail, trim_counted, trim_fail, wcal_done;
+  logic en_bias, en_ring, closed;
+  logic [1:0] band_level, trim_level;
+  logic [3:0] band_searched;
+  logic [5:0] code_trimmed, wtrim_calibrated;
+  logic       replica_enable;
+
+  seq u_seq (
+    .clk (REF), .rst_n (rst_sync_n),
+    .restart, .band_override, .code_override, .wtrim_override,
+    .band_done, .band_fail, .trim_counted, .trim_fail, .wcal_done,
+    .state, .band_go, .trim_go, .wcal_go,
+    .en_bias, .en_ring, .closed
+  );
+
+  bandsearch u_bandsearch (
+    .clk (REF), .rst_n (rst_sync_n), .abort (restart), .go (band_go),
+    .count (fb_count),
+    .band  (band_searched), .level (band_level),
+    .done  (band_done), .fail (band_fail)
+  );
+
+  trim u_trim (
+    .clk (REF), .rst_n (rst_sync_n), .abort (restart), .go (trim_go),
+    .count   (fb_count),
+    .level   (trim_level), .counted (trim_counted),
+    .code    (code_trimmed), .fail (trim_fail)
+  );
+
+  wincal u_wincal (
+    .clk (REF), .rst_n (rst_sync_n), .abort (restart), .go (wcal_go),
+    .count  (replica_count),
+    .wtrim  (wtrim_calibrated), .enable (replica_enable), .done (wcal_done)
+  );
+
+  lockdet u_lockdet (
+    .clk (REF), .rst_n (rst_sync_n), .enable (closed && !restart),
+    .inwin (inwin_synced), .lock, .lost
+  );
+
+  assign irq = lol || cal_fail;
+
+  // analog controls, each from its own flop
+  logic [1:0] level;
+
+  assign level = state == 3'(STATE_BAND) ? band_level
+               : state == 3'(STATE_TRIM) ? trim_level : VMID;
+  assign band  = band_override ? override_band : band_searched;
+  assign code  = code_override ? override_code : code_trimmed;
+  assign wtrim = wtrim_override ? override_wtrim : wtrim_calibrated;
+
+  always_ff @(posedge REF or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      EN_BIAS <= 1'b0;
+      EN_RING <= 1'b0;
+      PRE     <= 1'b1;
+      CAL     <= 1'b1;
+      S       <= VMID;
+      RSTN    <= 1'b0;
+      B       <= 4'(B_RESET);
+      T       <= 6'(T_RESET);
+      W       <= 6'(W_RESET);
+      WEN     <= 1'b0;
+    end else begin
+      EN_BIAS <= en_bias;
+      EN_RING <= en_ring;
+      PRE     <= !closed;
+      CAL     <= !closed;
+      S       <= level;
+      RSTN    <= closed;
+      B       <= band;
+      T       <= code;
+      W       <= wtrim;
+      WEN     <= replica_enable;
+    end
+
+endmodule
