@@ -1,0 +1,103 @@
+"""Logic bench: the cocotb bench around the model's plant at every corner's table, and the reset test.
+
+Prints failures (failed checks of the cocotb bench) and reset_unknowns (output bits that were x
+or z after reset). Exits non-zero when a tool, a table, a build or a run fails.
+"""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import MeasurementError  # noqa: E402
+from measure.logic import bench_failures, reset_unknowns  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+TOOLS = ("iverilog", "vvp")
+RESET_MINUTES = 2
+BENCH_MINUTES = 20
+
+
+class BenchFailed(Exception):
+    pass
+
+
+def sources():
+    lines = (ROOT / "rtl" / "sources.f").read_text().split()
+    return [ROOT / line for line in lines]
+
+
+def tables():
+    """The committed corner tables, which the blocks bench writes."""
+    found = {corner: ROOT / "model" / "tables" / f"{corner}.json" for corner in CORNERS}
+    missing = [str(path.relative_to(ROOT)) for path in found.values() if not path.is_file()]
+    if missing:
+        raise BenchFailed(f"no corner table: {', '.join(missing)}")
+    return {corner: str(path) for corner, path in found.items()}
+
+
+def reset_test(folder):
+    binary = folder / "reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary),
+                            *map(str, sources()), str(ROOT / "benches" / "logic_reset.sv")],
+                           capture_output=True, text=True, cwd=ROOT, timeout=RESET_MINUTES * 60)
+    (folder / "reset_build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0 or build.stderr.strip():
+        raise BenchFailed(f"reset test: iverilog failed or warned:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder,
+                         timeout=RESET_MINUTES * 60)
+    (folder / "reset.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchFailed(f"reset test: vvp exited with {run.returncode}")
+    print(run.stdout, file=sys.stderr)
+    return reset_unknowns(run.stdout)
+
+
+def cocotb_bench(folder, corner_tables):
+    from cocotb_tools.runner import get_runner
+
+    results = folder / "checks.json"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
+                 timescale=("1ns", "1ps"), build_args=["-Wall", "-Wno-timescale"], always=True,
+                 log_file=folder / "cocotb_build.log")
+    env = {
+        "LOGIC_RESULTS": str(results),
+        "LOGIC_TABLES": json.dumps(corner_tables),
+        "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT / "benches"), str(ROOT), os.environ.get("PYTHONPATH")])),
+    }
+    runner.test(test_module="logic_tb", hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
+                test_dir=folder, extra_env=env, log_file=folder / "cocotb.log", seed=1)
+    if not results.is_file():
+        raise BenchFailed("cocotb bench: no results (see cocotb.log)")
+    failures, checks = bench_failures(results.read_text())
+    for check in checks:
+        print(f"# {'PASS' if check['passed'] else 'FAIL'} {check['name']}: {check['detail']}", file=sys.stderr)
+    return failures
+
+
+def main():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise BenchFailed(f"not on PATH: {', '.join(missing)}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    unknowns = reset_test(folder)
+    print(f"reset_unknowns = {unknowns}", flush=True)
+
+    failures = cocotb_bench(folder, tables())
+    print(f"failures = {failures}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchFailed, MeasurementError, subprocess.SubprocessError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,424 @@
+"""cocotb bench of pll_ctrl with its loops closed around the model's plant.
+
+benches/logic.py builds and runs it; the cases and the tables it uses come from the environment
+(LOGIC_CASES, LOGIC_TABLES, LOGIC_RESULTS). Every check is appended to the results file, passed
+or failed, so one failed check does not hide the others.
+"""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ReadOnly, Timer
+
+from model import control, params, plant
+from model import regmap as reg
+
+PERIOD_PS = 4000
+INWIN_PS = 1000              # the pwd's latch, after the REF and FB edges
+PULSE_PS = 400               # FBCLK and WCLK high time
+VLO, VMID, VHI = 0, 1, 2
+N_RESET = reg.FIELDS["N"][4]
+
+# LOCK within the specification's lock time (6 us) from reset release or a restart
+LOCK_BOUND = 1500
+# the sync latency: INWIN of cycle m reaches the lock counter in cycle m + 1
+LOCK_LATENCY = 1
+
+
+class Checks:
+    """Named checks, passed or failed, written to the results file as they come."""
+
+    def __init__(self, path, log):
+        self.path = Path(path)
+        self.log = log
+        self.items = []
+
+    def check(self, name, passed, detail=""):
+        self.items.append({"name": name, "passed": bool(passed), "detail": detail})
+        self.log.info("%s %s: %s", "PASS" if passed else "FAIL", name, detail)
+        self.path.write_text(json.dumps({"complete": False, "checks": self.items}, indent=1))
+        return passed
+
+    def close(self):
+        self.path.write_text(json.dumps({"complete": True, "checks": self.items}, indent=1))
+
+
+def value(signal):
+    """A signal's value as an int, or None while any bit is unknown."""
+    logic = signal.value
+    return int(logic) if logic.is_resolvable else None
+
+
+class Harness:
+    """Drives REF, FBCLK, WCLK and INWIN cycle by cycle from the plant, and the register bus."""
+
+    def __init__(self, dut, checks):
+        self.dut = dut
+        self.checks = checks
+        self.plant = None
+        self.cycle = 0
+        self.carry = []
+        self.write_queue = []
+        self.inwin_forced = []
+        self.pins = {}
+        self.counts = []
+        self.unknown_pins = 0
+
+        dut.REF.value = 0
+        dut.FBCLK.value = 0
+        dut.WCLK.value = 0
+        dut.INWIN.value = 0
+        dut.rst_n.value = 0
+        dut.bus_write.value = 0
+        dut.bus_addr.value = 0
+        dut.bus_wdata.value = 0
+
+    def read_pins(self):
+        dut = self.dut
+        names = ("EN_BIAS", "EN_RING", "PRE", "CAL", "S", "RSTN", "B", "T", "W", "N", "WEN", "lock", "irq")
+        pins = {name: value(getattr(dut, name)) for name in names}
+        if any(level is None for level in pins.values()):
+            self.unknown_pins += 1
+            pins = {name: 0 if level is None else level for name, level in pins.items()}
+        pins["state"] = value(dut.u_seq.state)
+        return pins
+
+    def record_counts(self):
+        """The counts that the search, the trim and the window calibration take this cycle."""
+        dut = self.dut
+        search, trim, window = dut.u_bandsearch, dut.u_trim, dut.u_wincal
+        if value(search.done_meter):
+            self.counts.append(("band", value(search.band), value(search.level), value(search.result)))
+        if value(trim.done_meter):
+            self.counts.append(("trim", value(dut.B), value(trim.level), value(trim.result)))
+        if value(window.done_meter) and value(window.enable):
+            self.counts.append(("window", value(window.wtrim), None, value(window.result)))
+
+    async def step(self):
+        """One REF cycle: the pins after REF's edge drive the plant, whose edges drive the logic."""
+        dut = self.dut
+        dut.REF.value = 1
+        await ReadOnly()
+        self.pins = self.read_pins()
+        self.record_counts()
+        pins = self.pins
+        controls = plant.Controls(
+            en_bias=bool(pins["EN_BIAS"]), en_ring=bool(pins["EN_RING"]), pre=bool(pins["PRE"]),
+            cal=bool(pins["CAL"]), sel=pins["S"], rstn=bool(pins["RSTN"]), band=pins["B"],
+            code=pins["T"], wtrim=pins["W"], n=pins["N"])
+        out = self.plant.cycle(controls)
+
+        inwin = out.inwin
+        if self.inwin_forced:
+            inwin = self.inwin_forced.pop(0)
+
+        events = [(t - PERIOD_PS, s, v) for t, s, v in self.carry]
+        events += self.edge_events(out.fb_edges, dut.FBCLK)
+        events += self.edge_events(out.wclk_edges, dut.WCLK)
+        events.append((INWIN_PS, dut.INWIN, int(inwin)))
+        events.append((PERIOD_PS // 2, dut.REF, 0))
+        events.append((1, dut.bus_write, 0))
+        if self.write_queue:
+            address, data = self.write_queue.pop(0)
+            events += [(1, dut.bus_write, 1), (1, dut.bus_addr, address), (1, dut.bus_wdata, data)]
+        events.sort(key=lambda event: event[0])
+
+        self.carry = [event for event in events if event[0] >= PERIOD_PS]
+        now = 0
+        for time, signal, level in events:
+            if time >= PERIOD_PS:
+                break
+            time = max(time, 1)
+            if time > now:
+                await Timer(time - now, unit="ps")
+                now = time
+            signal.value = level
+        await Timer(PERIOD_PS - now, unit="ps")
+        self.cycle += 1
+
+    @staticmethod
+    def edge_events(edges, signal):
+        times = sorted(max(1, int(round(edge * 1e12))) for edge in edges)
+        events = []
+        for index, rise in enumerate(times):
+            gap = times[index + 1] - rise if index + 1 < len(times) else 2 * PULSE_PS
+            events += [(rise, signal, 1), (rise + min(PULSE_PS, gap // 2), signal, 0)]
+        return events
+
+    async def run(self, cycles, until=None):
+        """Run up to cycles; with until, stop at the first cycle whose pins satisfy it."""
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self.pins):
+                return True
+        return until is None
+
+    async def reset(self, cycles=4):
+        self.dut.rst_n.value = 0
+        await self.run(cycles)
+        self.dut.rst_n.value = 1
+
+    def write(self, field_register, data):
+        self.write_queue.append((reg.ADDRESS[field_register], data))
+
+    async def read(self, register):
+        self.dut.bus_addr.value = reg.ADDRESS[register]
+        await Timer(1, unit="ps")
+        return value(self.dut.bus_rdata)
+
+    async def status(self):
+        """STATUS fields by name, read over the bus."""
+        word = await self.read("STATUS")
+        fields = ("LOCK", "LOL", "CAL_FAIL", "N_ERR", "BUSY")
+        if word is None:
+            return {name: None for name in fields}
+        return {name: (word >> reg.FIELDS[name][1]) & 1 for name in fields}
+
+
+def load_table(path):
+    return params.load(path)
+
+
+def ideal_count(table, band, level, n, cycles):
+    """The divider count that a ring at the table's frequency gives over a window, unrounded."""
+    vtune = np.asarray(table.vtune_v)
+    vmid = vtune[np.argmin(np.abs(vtune - table.vdd_v / 2))]
+    forced = {VLO: vtune[0], VMID: vmid, VHI: vtune[-1]}[min(level, VHI)]
+    frequency = np.interp(forced, vtune, table.band_hz[band])
+    return cycles * frequency / (n * table.f_ref_hz)
+
+
+def ideal_replica_count(table, word):
+    frequency = np.interp(word, table.window_trim, table.replica_hz) if len(table.replica_hz) else 0.0
+    return reg.WCYCLES * frequency / table.f_ref_hz
+
+
+class Recorded:
+    """Counts the logic took, replayed in order to the model's copy of the rules."""
+
+    def __init__(self, counts):
+        self.queues = {}
+        for kind, key, level, count in counts:
+            self.queues.setdefault((kind, key, level), []).append(count)
+
+    def take(self, kind, key, level):
+        queue = self.queues.get((kind, key, level))
+        if not queue:
+            raise LookupError(f"the rule asks for a {kind} count at {key}, level {level}, that the logic did not take")
+        return queue.pop(0)
+
+
+async def calibrate(harness, table, n, name, restart_cycle):
+    """Run one calibration to lock and check it against the table and the model's rules."""
+    checks = harness.checks
+    counts_before = len(harness.counts)
+    locked = await harness.run(LOCK_BOUND * 2, until=lambda pins: pins["lock"] or pins["state"] == reg.STATE_FAIL)
+    taken = harness.counts[counts_before:]
+    pins = harness.pins
+
+    # each count against the table
+    worst = 0.0
+    for kind, key, level, count in taken:
+        if kind == "band":
+            ideal = ideal_count(table, key, level, n, reg.BAND_CYCLES)
+        elif kind == "trim":
+            ideal = ideal_count(table, key, level, n, reg.TRIM_CYCLES)
+        else:
+            ideal = ideal_replica_count(table, key)
+        worst = max(worst, abs(count - ideal))
+    checks.check(f"{name}: counts", taken and worst < 1.0,
+                 f"{len(taken)} counts, worst {worst:.2f} from the table's frequency (under 1)")
+
+    # the model's rules on the same counts
+    recorded = Recorded(taken)
+    try:
+        band, band_fail = control.band_search(lambda b, level: recorded.take("band", b, level))
+        code = None
+        if not band_fail:
+            high = recorded.take("trim", band, VHI)
+            low = recorded.take("trim", band, VLO)
+            code = control.pump_code(high - low)
+        wtrim = control.window_search(lambda word: recorded.take("window", word, None))
+    except LookupError as error:
+        checks.check(f"{name}: count sequence", False, str(error))
+        return False
+    checks.check(f"{name}: band", pins["B"] == band, f"logic {pins['B']}, rule {band}")
+    checks.check(f"{name}: code", pins["T"] == code, f"logic {pins['T']}, rule {code}")
+    checks.check(f"{name}: window trim", pins["W"] == wtrim, f"logic {pins['W']}, rule {wtrim}")
+    lock_cycles = harness.cycle - restart_cycle
+    checks.check(f"{name}: lock", locked and pins["lock"] and lock_cycles <= LOCK_BOUND,
+                 f"LOCK {'after ' + str(lock_cycles) if pins['lock'] else 'not raised in ' + str(lock_cycles)} "
+                 f"cycles (at most {LOCK_BOUND})")
+    status = await harness.status()
+    checks.check(f"{name}: no CAL_FAIL", status["CAL_FAIL"] == 0 and pins["state"] == reg.STATE_RUN,
+                 f"CAL_FAIL {status['CAL_FAIL']}, state {pins['state']}")
+    return bool(pins["lock"])
+
+
+RESET_PINS = {"EN_BIAS": 0, "EN_RING": 0, "PRE": 1, "CAL": 1, "S": VMID, "RSTN": 0, "B": reg.FIELDS["B"][4],
+              "T": reg.FIELDS["T"][4], "W": reg.FIELDS["W"][4], "N": N_RESET, "WEN": 0, "lock": 0}
+PARKED_PINS = {"EN_BIAS": 1, "EN_RING": 1, "PRE": 1, "CAL": 1, "S": VMID, "RSTN": 0, "lock": 0, "irq": 1}
+
+
+def differing(pins, wanted):
+    return {name: pins[name] for name, level in wanted.items() if pins[name] != level}
+
+
+def scaled_table(table, path, case):
+    """A copy of a corner's table made too slow, too fast or too flat for calibration to succeed.
+
+    Too slow: band 0 at VHI two thirds of N_MAX f_ref. Too fast: band 15 at VLO 1.5 times
+    N_MIN f_ref. Too flat: every band's gain about VMID a tenth of its own, so the trim's code
+    lands far above CODE_MAX.
+    """
+    data = json.loads(Path(table).read_text())
+    vtune = np.asarray(data["vtune_v"])
+    middle = int(np.argmin(np.abs(vtune - data["vdd_v"] / 2)))
+    bands = np.asarray(data["band_hz"])
+    if case == "slow":
+        bands = bands * (2 / 3) * reg.N_MAX * data["f_ref_hz"] / bands[0, -1]
+    elif case == "fast":
+        bands = bands * 1.5 * reg.N_MIN * data["f_ref_hz"] / bands[15, 0]
+    else:
+        bands = bands[:, [middle]] + 0.1 * (bands - bands[:, [middle]])
+    data["band_hz"] = bands.tolist()
+    data["generator"] = f"benches/logic_tb.py from {table}: made too {case}"
+    Path(path).write_text(json.dumps(data))
+    return load_table(path)
+
+
+async def failing(harness, table, n, name, expect):
+    """A calibration that can't succeed: CAL_FAIL, the loop parked, LOCK never."""
+    checks = harness.checks
+    harness.plant = plant.Plant(table, seed=1)
+    await harness.reset()
+    if n != N_RESET:
+        harness.write("NDIV", n)
+    counts_before = len(harness.counts)
+    await harness.run(LOCK_BOUND * 2, until=lambda pins: pins["state"] == reg.STATE_FAIL or pins["lock"])
+    taken = harness.counts[counts_before:]
+    recorded = Recorded(taken)
+    try:
+        band, band_fail = control.band_search(lambda b, level: recorded.take("band", b, level))
+        fails = band_fail
+        if not band_fail:
+            high = recorded.take("trim", band, VHI)
+            low = recorded.take("trim", band, VLO)
+            fails = control.pump_code(high - low) is None
+        checks.check(f"{name}: the rule fails", fails and (expect == "band") == band_fail,
+                     f"band search {'fails' if band_fail else 'passes'}; {expect} expected to fail")
+    except LookupError as error:
+        checks.check(f"{name}: count sequence", False, str(error))
+    status = await harness.status()
+    checks.check(f"{name}: CAL_FAIL", status["CAL_FAIL"] == 1, f"CAL_FAIL {status['CAL_FAIL']}")
+    parked_lock = False
+    wrong = {}
+    for _ in range(500):
+        await harness.step()
+        parked_lock |= bool(harness.pins["lock"])
+        wrong.update(differing(harness.pins, PARKED_PINS))
+    checks.check(f"{name}: parked", not wrong, f"pins off the parked levels: {wrong}")
+    checks.check(f"{name}: no LOCK", not parked_lock, "LOCK held low for 500 cycles parked")
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    checks = Checks(os.environ["LOGIC_RESULTS"], dut._log)
+    tables = json.loads(os.environ["LOGIC_TABLES"])
+    run_dir = Path(os.environ["LOGIC_RESULTS"]).parent
+    harness = Harness(dut, checks)
+
+    # every N at every corner
+    for corner, path in tables.items():
+        table = load_table(path)
+        for n in range(reg.N_MIN, reg.N_MAX + 1):
+            harness.plant = plant.Plant(table, seed=1)
+            await harness.reset()
+            start = harness.cycle
+            if n != N_RESET:
+                harness.write("NDIV", n)
+            await calibrate(harness, table, n, f"{corner} N={n}", start)
+
+    typical = load_table(tables["tt"])
+
+    # calibrations that can't succeed, each followed by START with a good plant
+    for case, n, step in (("slow", reg.N_MAX, "band"), ("fast", reg.N_MIN, "band"), ("flat", N_RESET, "trim")):
+        table = scaled_table(tables["tt"], run_dir / f"{case}.json", case)
+        await failing(harness, table, n, f"too {case}", step)
+    harness.plant = plant.Plant(typical, seed=1)
+    harness.write("CTRL", 1 << reg.FIELDS["START"][1])
+    start = harness.cycle
+    await harness.run(2)
+    await calibrate(harness, typical, N_RESET, "START after a failure", start)
+
+    # reset in the middle of calibration, after N was written
+    harness.plant = plant.Plant(typical, seed=1)
+    await harness.reset()
+    harness.write("NDIV", 20)
+    await harness.run(400)
+    state = harness.pins["state"]
+    harness.dut.rst_n.value = 0
+    await harness.run(3)
+    wrong = differing(harness.pins, RESET_PINS)
+    checks.check("reset during calibration", state in (reg.STATE_BAND, reg.STATE_TRIM) and not wrong,
+                 f"asserted in state {state}; pins off their reset levels: {wrong}")
+    harness.dut.rst_n.value = 1
+    await calibrate(harness, typical, N_RESET, "after reset during calibration", harness.cycle)
+
+    # N rewritten while locked
+    harness.write("NDIV", 20)
+    start = harness.cycle
+    await harness.run(3)
+    checks.check("N written while locked: recalibrates", not harness.pins["lock"] and harness.pins["N"] == 20
+                 and harness.pins["state"] == reg.STATE_BIAS, f"pins {harness.pins}")
+    await calibrate(harness, typical, 20, "N written while locked", start)
+
+    # refused N
+    before = dict(harness.pins)
+    refused = {}
+    for word in (reg.N_MAX + 1, reg.N_MIN - 1, 0, 31, 0x20 | 20):
+        harness.write("NDIV", word)
+        await harness.run(2)
+        refused[word] = (await harness.status())["N_ERR"]
+    held = True
+    for _ in range(200):
+        await harness.step()
+        held &= all(harness.pins[name] == before[name] for name in ("N", "B", "T", "W", "lock", "state"))
+    checks.check("refused N: error bit", all(refused.values()), f"N_ERR after each word: {refused}")
+    checks.check("refused N: nothing changes", held and await harness.read("NDIV") == 20,
+                 f"N, band, code, trim, LOCK and state held for 200 cycles")
+    harness.write("STATUS", 1 << reg.FIELDS["N_ERR"][1])
+    await harness.run(2)
+    checks.check("refused N: error bit cleared", (await harness.status())["N_ERR"] == 0, "by writing 1")
+
+    # three misses in LOL_SPAN keep LOCK, four drop it
+    three = [0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0]
+    harness.inwin_forced = list(three)
+    dropped = await harness.run(len(three) + 20, until=lambda pins: not pins["lock"])
+    checks.check("LOL: three misses in 16 keep LOCK", not dropped and not (await harness.status())["LOL"],
+                 f"misses at {[i for i, level in enumerate(three) if not level]}")
+    four = [0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 0, 1, 1, 0]
+    harness.inwin_forced = list(four)
+    last_miss = harness.cycle + len(four) - 1
+    dropped = await harness.run(len(four) + 4, until=lambda pins: not pins["lock"])
+    await harness.run(2)
+    status = await harness.status()
+    checks.check("LOL: four misses in 16 drop LOCK", dropped and status["LOL"] == 1 and harness.pins["irq"],
+                 f"LOCK {harness.pins['lock']}, LOL {status['LOL']}, irq {harness.pins['irq']}")
+    returned = await harness.run(reg.LOCK_CYCLES * 2, until=lambda pins: pins["lock"])
+    wanted = last_miss + 1 + reg.LOCK_CYCLES + LOCK_LATENCY
+    checks.check("LOL: LOCK returns after LOCK_CYCLES in a row", returned and harness.cycle - 1 == wanted,
+                 f"LOCK back in cycle {harness.cycle - 1}, {wanted} expected")
+    status = await harness.status()
+    checks.check("LOL: sticky, no recalibration", status["LOL"] == 1 and harness.pins["state"] == reg.STATE_RUN,
+                 f"LOL {status['LOL']}, state {harness.pins['state']}")
+    harness.write("STATUS", 1 << reg.FIELDS["LOL"][1])
+    await harness.run(2)
+    status = await harness.status()
+    checks.check("LOL: cleared by writing 1", status["LOL"] == 0 and status["LOCK"] == 1, f"{status}")
+
+    checks.check("pins known in every cycle", harness.unknown_pins == 0, f"{harness.unknown_pins} cycles with x or z")
+    checks.close()
