@@ -24,6 +24,8 @@ N_RESET = reg.FIELDS["N"][4]
 
 # LOCK within the specification's lock time (6 us) from reset release or a restart
 LOCK_BOUND = 1500
+# cycles from rst_n's release to the logic's first cycle out of reset
+RESET_SYNC = 2
 # the sync latency: INWIN of cycle m reaches the lock counter in cycle m + 1
 LOCK_LATENCY = 1
 
@@ -108,7 +110,7 @@ class Harness:
         controls = plant.Controls(
             en_bias=bool(pins["EN_BIAS"]), en_ring=bool(pins["EN_RING"]), pre=bool(pins["PRE"]),
             cal=bool(pins["CAL"]), sel=pins["S"], rstn=bool(pins["RSTN"]), band=pins["B"],
-            code=pins["T"], wtrim=pins["W"], n=pins["N"])
+            code=pins["T"], wtrim=pins["W"], n=pins["N"], replica=bool(pins["WEN"]))
         out = self.plant.cycle(controls)
 
         inwin = out.inwin
@@ -157,9 +159,12 @@ class Harness:
         return until is None
 
     async def reset(self, cycles=4):
+        """Reset, released so that the logic leaves it (through its two-flop reset sync) in
+        the cycle that follows."""
         self.dut.rst_n.value = 0
         await self.run(cycles)
         self.dut.rst_n.value = 1
+        await self.run(RESET_SYNC)
 
     def write(self, field_register, data):
         self.write_queue.append((reg.ADDRESS[field_register], data))
@@ -220,7 +225,7 @@ async def calibrate(harness, table, n, name, restart_cycle):
     pins = harness.pins
 
     # each count against the table
-    worst = 0.0
+    worst, where = 0.0, ""
     for kind, key, level, count in taken:
         if kind == "band":
             ideal = ideal_count(table, key, level, n, reg.BAND_CYCLES)
@@ -228,9 +233,10 @@ async def calibrate(harness, table, n, name, restart_cycle):
             ideal = ideal_count(table, key, level, n, reg.TRIM_CYCLES)
         else:
             ideal = ideal_replica_count(table, key)
-        worst = max(worst, abs(count - ideal))
+        if abs(count - ideal) >= worst:
+            worst, where = abs(count - ideal), f"{kind} {key} level {level}: {count} against {ideal:.2f}"
     checks.check(f"{name}: counts", taken and worst < 1.0,
-                 f"{len(taken)} counts, worst {worst:.2f} from the table's frequency (under 1)")
+                 f"{len(taken)} counts, worst {worst:.2f} from the table's frequency (under 1), {where}")
 
     # the model's rules on the same counts
     recorded = Recorded(taken)
@@ -245,6 +251,7 @@ async def calibrate(harness, table, n, name, restart_cycle):
     except LookupError as error:
         checks.check(f"{name}: count sequence", False, str(error))
         return False
+    checks.check(f"{name}: N", pins["N"] == n, f"N {pins['N']}")
     checks.check(f"{name}: band", pins["B"] == band, f"logic {pins['B']}, rule {band}")
     checks.check(f"{name}: code", pins["T"] == code, f"logic {pins['T']}, rule {code}")
     checks.check(f"{name}: window trim", pins["W"] == wtrim, f"logic {pins['W']}, rule {wtrim}")
