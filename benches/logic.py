@@ -11,8 +11,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+# the simulator's Python takes this process's path, so logic_tb and the model are found there
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 from measure import MeasurementError  # noqa: E402
 from measure.logic import bench_failures, reset_unknowns  # noqa: E402
 
@@ -69,7 +70,6 @@ def cocotb_bench(folder, corner_tables):
     env = {
         "LOGIC_RESULTS": str(results),
         "LOGIC_TABLES": json.dumps(corner_tables),
-        "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT / "benches"), str(ROOT), os.environ.get("PYTHONPATH")])),
     }
     runner.test(test_module="logic_tb", hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
                 test_dir=folder, extra_env=env, log_file=folder / "cocotb.log", seed=1)

@@ -1,8 +1,8 @@
 // Sets the pump code from the band's gain. The divider is counted over TRIM_CYCLES with VTUNE
 // forced to VLO and then to VHI; their difference dcount is the band's gain over N, and
 // code = round(K / dcount) holds Icp x Kvco / N where the loop filter was designed. The code
-// is worked out in the cycle after the second count, while the sequencer already holds VMID,
-// and fail rises with it when dcount is not positive or the code lies outside CODE_MIN..CODE_MAX.
+// is worked out in the cycle after the second count, once the sequencer holds VMID, and fail
+// rises with it when dcount is not positive or the code lies outside CODE_MIN..CODE_MAX.
 module trim
   import pll_regs_pkg::*;
 (
@@ -103,12 +103,12 @@ module trim
           if (done_meter) begin
             step    <= DIVIDE;
             dcount  <= {1'b0, result} - {1'b0, count_low};
-            level   <= VMID;
             counted <= 1'b1;
           end
 
         DIVIDE: begin
-          step <= IDLE;
+          step  <= IDLE;
+          level <= VMID;
           if (dcount[COUNT_BITS] || dcount == 0 || quotient < 7'(CODE_MIN) || quotient > 7'(CODE_MAX))
             fail <= 1'b1;
           else
