@@ -6,6 +6,7 @@ or failed, so one failed check does not hide the others.
 """
 
 import json
+import math
 import os
 from pathlib import Path
 
@@ -110,7 +111,7 @@ class Harness:
         controls = plant.Controls(
             en_bias=bool(pins["EN_BIAS"]), en_ring=bool(pins["EN_RING"]), pre=bool(pins["PRE"]),
             cal=bool(pins["CAL"]), sel=pins["S"], rstn=bool(pins["RSTN"]), band=pins["B"],
-            code=pins["T"], wtrim=pins["W"], n=pins["N"], replica=bool(pins["WEN"]))
+            code=pins["T"], wtrim=pins["W"], n=pins["N"])
         out = self.plant.cycle(controls)
 
         inwin = out.inwin
@@ -189,16 +190,67 @@ def load_table(path):
 
 def ideal_count(table, band, level, n, cycles):
     """The divider count that a ring at the table's frequency gives over a window, unrounded."""
-    vtune = np.asarray(table.vtune_v)
-    vmid = vtune[np.argmin(np.abs(vtune - table.vdd_v / 2))]
-    forced = {VLO: vtune[0], VMID: vmid, VHI: vtune[-1]}[min(level, VHI)]
-    frequency = np.interp(forced, vtune, table.band_hz[band])
-    return cycles * frequency / (n * table.f_ref_hz)
+    return cycles * table.frequency(band, table.level(level)) / (n * table.f_ref_hz)
 
 
 def ideal_replica_count(table, word):
-    frequency = np.interp(word, table.window_trim, table.replica_hz) if len(table.replica_hz) else 0.0
-    return reg.WCYCLES * frequency / table.f_ref_hz
+    frequency = table.replica(word)
+    return 0.0 if frequency is None else reg.WCYCLES * frequency / table.f_ref_hz
+
+
+def calibration():
+    """The model's band search and pump trim as one rule; returns (band, code)."""
+    band, failed = yield from control.band_search()
+    code = None if failed else (yield from control.pump_trim(band))
+    return band, code
+
+
+def outcomes(make_rule, ideal):
+    """Every result of a rule whose counts each come out as the floor or the ceiling of the
+    ideal count: an edge counter over a window holds either, as the ring's phase falls."""
+    results = set()
+    paths = [[]]
+    while paths:
+        path = paths.pop()
+        taken = []
+
+        def count(ask):
+            value = ideal(ask)
+            options = sorted({math.floor(value), math.ceil(value)})
+            depth = len(taken)
+            if depth < len(path):
+                choice = path[depth]
+            else:
+                choice = 0
+                if len(options) > 1:
+                    paths.append(taken + [1])
+            taken.append(choice)
+            return options[choice]
+
+        results.add(control.answer(make_rule(), count))
+    return results
+
+
+def table_calibrations(table, n):
+    """(band, code) pairs that the model's rule can pick from the table; code None for CAL_FAIL."""
+    return outcomes(calibration, lambda ask: ideal_count(table, ask[0], ask[1], n, ask[2]))
+
+
+def table_windows(table):
+    return outcomes(control.window_search, lambda word: ideal_replica_count(table, word))
+
+
+def replay(taken, window=True):
+    """Band, code and window trim that the model's rules pick from the logic's own counts."""
+    recorded = Recorded(taken)
+    band, failed = control.answer(control.band_search(), lambda ask: recorded.take("band", ask[0], ask[1]))
+    code = None
+    if not failed:
+        code = control.answer(control.pump_trim(band), lambda ask: recorded.take("trim", ask[0], ask[1]))
+    wtrim = None
+    if window:
+        wtrim = control.answer(control.window_search(), lambda word: recorded.take("window", word, None))
+    return band, code, wtrim, failed
 
 
 class Recorded:
@@ -239,22 +291,20 @@ async def calibrate(harness, table, n, name, restart_cycle):
                  f"{len(taken)} counts, worst {worst:.2f} from the table's frequency (under 1), {where}")
 
     # the model's rules on the same counts
-    recorded = Recorded(taken)
+    # the model's rules on the table, and on the very counts that the logic took
+    allowed = table_calibrations(table, n)
+    windows = table_windows(table)
     try:
-        band, band_fail = control.band_search(lambda b, level: recorded.take("band", b, level))
-        code = None
-        if not band_fail:
-            high = recorded.take("trim", band, VHI)
-            low = recorded.take("trim", band, VLO)
-            code = control.pump_code(high - low)
-        wtrim = control.window_search(lambda word: recorded.take("window", word, None))
+        band, code, wtrim, _ = replay(taken)
     except LookupError as error:
         checks.check(f"{name}: count sequence", False, str(error))
         return False
+    picked = (pins["B"], pins["T"])
     checks.check(f"{name}: N", pins["N"] == n, f"N {pins['N']}")
-    checks.check(f"{name}: band", pins["B"] == band, f"logic {pins['B']}, rule {band}")
-    checks.check(f"{name}: code", pins["T"] == code, f"logic {pins['T']}, rule {code}")
-    checks.check(f"{name}: window trim", pins["W"] == wtrim, f"logic {pins['W']}, rule {wtrim}")
+    checks.check(f"{name}: band and code", picked in allowed and picked == (band, code),
+                 f"logic {picked}; rule {sorted(allowed, key=str)} from the table, {(band, code)} from the logic's counts")
+    checks.check(f"{name}: window trim", pins["W"] in windows and pins["W"] == wtrim,
+                 f"logic {pins['W']}; rule {sorted(windows)} from the table, {wtrim} from the logic's counts")
     lock_cycles = harness.cycle - restart_cycle
     checks.check(f"{name}: lock", locked and pins["lock"] and lock_cycles <= LOCK_BOUND,
                  f"LOCK {'after ' + str(lock_cycles) if pins['lock'] else 'not raised in ' + str(lock_cycles)} "
@@ -307,16 +357,13 @@ async def failing(harness, table, n, name, expect):
     counts_before = len(harness.counts)
     await harness.run(LOCK_BOUND * 2, until=lambda pins: pins["state"] == reg.STATE_FAIL or pins["lock"])
     taken = harness.counts[counts_before:]
-    recorded = Recorded(taken)
+    allowed = table_calibrations(table, n)
     try:
-        band, band_fail = control.band_search(lambda b, level: recorded.take("band", b, level))
-        fails = band_fail
-        if not band_fail:
-            high = recorded.take("trim", band, VHI)
-            low = recorded.take("trim", band, VLO)
-            fails = control.pump_code(high - low) is None
-        checks.check(f"{name}: the rule fails", fails and (expect == "band") == band_fail,
-                     f"band search {'fails' if band_fail else 'passes'}; {expect} expected to fail")
+        band, code, _, band_failed = replay(taken, window=False)
+        checks.check(f"{name}: the rule fails",
+                     all(code is None for _, code in allowed) and band_failed == (expect == "band") and code is None,
+                     f"rule {sorted(allowed, key=str)} from the table; from the logic's counts the band search "
+                     f"{'fails' if band_failed else 'passes'}, code {code}; the {expect} step must fail")
     except LookupError as error:
         checks.check(f"{name}: count sequence", False, str(error))
     status = await harness.status()
