@@ -1,0 +1,199 @@
+# Calibration and lock logic
+
+The logic (`rtl/pll_ctrl.sv` and its parts) brings the analog up after reset, picks the ring's
+band, trims the pump current and the phase window, closes the loop and watches for lock. It is
+synthesisable SystemVerilog on one clock, REF at 250 MHz, and every analog control leaves it
+through a flop of its own so that none of them glitches. All times below are in REF cycles.
+
+| module | file | does |
+|---|---|---|
+| `pll_ctrl` | rtl/pll_ctrl.sv | top, output flops, analog control muxes |
+| `seq` | rtl/seq.sv | start-up sequence, overrides, park on a failure |
+| `bandsearch` | rtl/bandsearch.sv | binary band search and the neighbouring band |
+| `trim` | rtl/trim.sv | pump code from the gain, code = round(K / dcount) |
+| `wincal` | rtl/wincal.sv | binary search of the window trim against the replica |
+| `lockdet` | rtl/lockdet.sv | LOCK and loss of lock |
+| `regs` | rtl/regs.sv | register block |
+| `meter` | rtl/meter.sv | counts edges over a window after a wait |
+| `count_cross` | rtl/count_cross.sv | edge counter in a fast clock's domain, Gray crossing |
+| `inwin_sync` | rtl/inwin_sync.sv | INWIN into REF's domain |
+| `reset_sync` | rtl/reset_sync.sv | reset released on REF |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| REF | in | 250 MHz reference, the only clock of the logic |
+| rst_n | in | asynchronous reset, low active; released through two REF flops |
+| FBCLK | in | divider output, counted |
+| WCLK | in | window replica clock, counted |
+| INWIN | in | the pwd's latched in-window bit |
+| EN_BIAS, EN_RING | out | bias and ring enables |
+| PRE | out | filter precharge to VMID |
+| CAL | out | VTUNE forced to the level on S |
+| S[1:0] | out | forced level: 00 VLO, 01 VMID, 10 VHI |
+| RSTN | out | PFD held in reset while low |
+| B[3:0] | out | band, 0 fastest |
+| T[5:0] | out | pump code, Icp = T x Iu |
+| W[5:0] | out | phase window trim, more load is a wider window |
+| N[4:0] | out | divide ratio |
+| WEN | out | window replica enable, high while the window calibration counts |
+| bus_write, bus_addr[3:0], bus_wdata[7:0] | in | register write, one cycle a write |
+| bus_rdata[7:0] | out | register read, combinational from bus_addr |
+| lock | out | LOCK |
+| irq | out | LOL or CAL_FAIL |
+
+## Sequence
+
+The logic starts by itself when reset is released, with N = 16. A write of N or of START
+restarts it from the first step, and nothing else does. In the table, cycle 0 is the first
+cycle out of reset and the cycles are those at the pins.
+
+| step | state | pins | length |
+|---|---|---|---|
+| bias | BIAS (0) | EN_BIAS = 1, PRE = 1, CAL = 1, S = VMID, RSTN = 0, band 0, code 32, window trim 32 | BIAS_WAIT = 96 |
+| ring | RING (1) | EN_RING = 1 | RING_WAIT = 8 |
+| band search | BAND (2) | candidate bands at VMID, VHI or VLO for the end checks | 5 counts of 75 |
+| pump trim | TRIM (3) | chosen band at VLO, then VHI | 2 counts of 267, and 2 cycles of hand-over |
+| close | CLOSE (4) | S = VMID | CLOSE_WAIT = 8 |
+| lock watch | RUN (5) | PRE = 0, CAL = 0, RSTN = 1 in the same cycle | until a restart |
+| parked | FAIL (6) | CAL = 1, S = VMID, RSTN = 0, PRE = 1, EN_BIAS = EN_RING = 1 | until a restart |
+
+Without an end check, EN_BIAS rises in cycle 1, EN_RING in cycle 97, the first candidate
+band goes out in cycle 105, VLO in cycle 481, VHI in cycle 748, VMID in cycle 1016 and the
+loop closes in cycle 1024. The trim's VLO and VMID each come one cycle later than a count's
+next setting would, because the sequencer hands over between the steps. LOCK follows after the loop's acquisition and 64 cycles in
+the window. The window calibration starts with the band search and takes 6 counts of 71
+cycles, so it ends well before the close; the close still waits for it if it has not.
+
+An override (OVERRIDE register) skips its own step and drives the override value instead: a
+band override goes straight from the ring wait to the trim, a code override from the band
+search to the close, and a window override leaves the replica off.
+
+## Counts
+
+Every measurement is a count of edges over a window, taken by `meter` from the crossing's
+count. A count shows its setting (band, level or window trim) on the pins, waits, counts over
+the window, and the next setting goes out COUNT_LATENCY = 3 cycles after the window ends: one
+for the output flop and two for the crossing. A band count is 8 + 64 + 3 = 75 cycles, a trim
+count 8 + 256 + 3 = 267 and a window count 4 + 64 + 3 = 71. A count over a window holds the
+floor or the ceiling of the ideal count (window times frequency), depending on where the
+clock's phase falls.
+
+## Band search
+
+With VTUNE forced to VMID, the band search counts divider edges over 64 cycles against a target
+of 64 (the ring at N x 250 MHz). From the MSB down, each candidate band is the best band so far
+with one more bit set, and it is kept while it still counts at least 64. The search so ends on
+the slowest band that is fast enough. One more count makes both that band b and b + 1 known:
+band 0 is counted if nothing was kept, otherwise b + 1 unless b is 15. The band whose count is
+nearer 64 wins, and a tie goes to b.
+
+For example, if band 8 counts 66 (kept), band 12 53, band 10 59 and band 9 62, the search
+ends on band 8 and counts band 9 once more. If that count is 63, band 9 is 1 count from the
+target against band 8's 2, so band 9 wins.
+
+When the search ends on band 0 still short of 64, band 0 is counted again at VHI, and
+CAL_FAIL is raised if that is short too. When it ends on band 15 still above 64, band 15 is
+counted at VLO, and CAL_FAIL is raised if that is still above.
+
+## Pump trim
+
+In the chosen band the trim counts over 256 cycles at VLO and then at VHI. Their difference
+dcount is the band's gain over N, and the code is round(K / dcount) with K = 8960 / 3 (48 uA /
+0.9 uA x 56.0, the design point in benches/trim.py). The logic works it out as
+floor((2 x 8960 + 3 dcount) / (6 dcount)), which never lands on a half, in the cycle after the
+second count. CAL_FAIL is raised when dcount is not positive or the code lies outside 15..60.
+
+## Window calibration
+
+With the replica enabled, the window trim is searched from the MSB: each candidate sets one
+more bit, waits 4 cycles and counts WCLK over WCYCLES = 64 cycles, and the bit is kept while
+the count is above WTARGET = 128 (the replica still too fast, so the window too narrow).
+WCYCLES and WTARGET are placeholders until the replica is designed.
+
+## Lock detection
+
+INWIN is counted once the loop is closed. LOCK rises after LOCK_CYCLES = 64 cycles in a row
+with INWIN. Once locked, 4 misses within the last 16 cycles drop LOCK and set the sticky LOL
+flag. The logic never recalibrates by itself, and LOCK returns after another 64 cycles in a
+row. Because of the two-flop sync, LOCK rises one cycle after the 64th cycle's INWIN has been
+through it: with the first good INWIN in cycle g, LOCK is high from cycle g + 65.
+
+## Crossings
+
+| signal | from | into REF by |
+|---|---|---|
+| FBCLK count | 10-bit binary counter on FBCLK with a registered Gray copy | two REF flops, then Gray to binary |
+| WCLK count | the same counter on WCLK | the same |
+| INWIN | the pwd's latch | two flops on REF's falling edge |
+
+Only one Gray bit moves per counted edge, so a count read in the middle of a change is off by
+at most one. The counters leave reset on the first edge of their own clock, which only moves
+bit 0, so they need no reset synchroniser of their own. The counts are taken as differences,
+so their starting values do not matter.
+
+Note that rst_n is released through two REF flops, so a register write in the first two
+cycles after rst_n rises is lost.
+
+## Registers
+
+Registers are 8 bits wide. The table `rtl/registers.txt` is the only source: `make regs` runs
+`rtl/regs.tcl`, which writes the SystemVerilog package `rtl/pll_regs_pkg.sv`, the C header
+`bringup/pll_regs.h` and the Python map `model/regmap.py`. The waits, windows, targets and
+limits of the sequence are constants of the same table.
+
+| address | register | field | bits | access | reset | function |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | START | 0 | w1s | 0 | restart the sequence |
+| 0x1 | NDIV | N | 4:0 | rw | 16 | divide ratio; a write outside 12..24 (or with bits 7:5 set) is refused and sets N_ERR |
+| 0x2 | STATUS | LOCK | 0 | ro | 0 | locked |
+| | | LOL | 1 | w1c | 0 | lock lost since the last calibration |
+| | | CAL_FAIL | 2 | ro | 0 | calibration failed, loop parked |
+| | | N_ERR | 3 | w1c | 0 | a write of N was refused |
+| | | BUSY | 4 | ro | 1 | calibration running |
+| 0x3 | BAND | B | 3:0 | ro | 0 | band on the pins |
+| 0x4 | CODE | T | 5:0 | ro | 32 | pump code on the pins |
+| 0x5 | WTRIM | W | 5:0 | ro | 32 | window trim on the pins |
+| 0x6 | OVERRIDE | BAND_OVR, CODE_OVR, WTRIM_OVR | 0, 1, 2 | rw | 0 | overrides replace their step |
+| 0x7 | OVR_BAND | OVR_BAND | 3:0 | rw | 0 | band while BAND_OVR is set |
+| 0x8 | OVR_CODE | OVR_CODE | 5:0 | rw | 32 | pump code while CODE_OVR is set |
+| 0x9 | OVR_WTRIM | OVR_WTRIM | 5:0 | rw | 32 | window trim while WTRIM_OVR is set |
+| 0xA | STATE | STATE | 2:0 | ro | 0 | sequencer state, as in the sequence table |
+
+CAL_FAIL clears on the next restart, and LOL clears on a restart or when written with 1.
+
+## Verification
+
+`benches/logic.py` is the command bench `logic` (no corners). It runs two tests and prints
+their figures:
+
+- The reset test (`benches/logic_reset.sv`, Icarus) holds reset with every input known and
+  clocks running, releases it and reads every register address over 300 cycles. It lists each
+  output bit that is ever x or z and prints `reset_unknowns`.
+- The cocotb bench (`benches/logic_tb.py`) closes the logic's loops around the model's plant,
+  one plant cycle per REF cycle, and prints `failures`, the count of its failed checks; every
+  check is listed in its log.
+
+The cocotb bench runs every N from 12 to 24 on each corner's committed table
+(model/tables/tt.json, ss.json, ff.json). For each it checks that every count the logic took
+lies within one count of the table's frequency, and that the band, code and window trim are
+those that the model's own rules (model/control.py) pick, both from the logic's counts and
+from the table's frequencies with each count taken as its floor or its ceiling. It also
+checks LOCK within 1500 cycles (the specification's 6 us) of the release or the write of N,
+and no CAL_FAIL. Then it runs:
+
+- three calibrations that can't succeed (the table made too slow for N = 24, too fast for
+  N = 12, and with a tenth of its gain), each of which must raise CAL_FAIL, park the loop and
+  never raise LOCK, and then START with a good plant, which must calibrate and lock;
+- reset asserted in the middle of the band search after a write of N = 20, which must bring
+  every output to its reset value, and then calibrate and lock at N = 16;
+- N = 20 written while locked, which must recalibrate and lock at the new N;
+- refused writes of N (25, 11, 0, 31 and 20 with bit 5 set), which must set N_ERR and leave N,
+  the band, the code, the trim and LOCK as they were;
+- three misses of INWIN within 16 cycles, which must keep LOCK, and four, which must drop it
+  and set LOL; LOCK must return exactly 65 cycles after the last miss, with LOL still set
+  until it is written with 1.
+
+The fault `tests/faults/lock_count_short.patch` makes the lock counter one short, which the
+last check catches.
