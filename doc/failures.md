@@ -574,3 +574,17 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   microvolts apart the ring moves by about half of it (single-bench loop runs at ff gave the same
   pattern, -109 then -61 ppm). Not fixed; the locked run still settled (drift 0.27 ps). A longer
   count window or a fourth run would cost about 3 CPU-minutes a run.
+
+## Logic
+
+- Close held VMID for 9 cycles. Symptom: S went to VMID one cycle before the sequencer's
+  CLOSE state began, so the loop closed 9 cycles after VMID instead of CLOSE_WAIT (the pins
+  of one calibration at N = 16, logged cycle by cycle in the cocotb harness on the model's
+  test table). Cause: the trim set its own level to VMID when its second count ended, while
+  the sequencer took over one cycle later. Fix: the trim holds VHI until the sequencer
+  drives VMID.
+- Every case ran at N = 16. Symptom: the trim counts were the same at every N (307 at VHI
+  where 409.6 was due at N = 12), and the count check failed for all N but 16 (logic bench on
+  the model's test table). Cause: the bench wrote N in the first cycle after rst_n rose, while
+  the logic was still held by its two-flop reset sync, so the write was lost. Fix: the bench
+  waits out the reset sync, and the logic note warns bring-up code of the same two cycles.
