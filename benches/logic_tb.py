@@ -248,7 +248,7 @@ def replay(taken, window=True):
     if not failed:
         code = control.answer(control.pump_trim(band), lambda ask: recorded.take("trim", ask[0], ask[1]))
     wtrim = None
-    if window:
+    if window and "window" in {kind for kind, *_ in recorded.queues}:
         wtrim = control.answer(control.window_search(), lambda word: recorded.take("window", word, None))
     return band, code, wtrim, failed
 
@@ -266,6 +266,23 @@ class Recorded:
         if not queue:
             raise LookupError(f"the rule asks for a {kind} count at {key}, level {level}, that the logic did not take")
         return queue.pop(0)
+
+
+async def begin(harness, table, n):
+    """Reset with a fresh plant, then the writes that set up a case; returns the release's cycle.
+
+    A table without a replica has no WCLK to calibrate against, so the window trim is held at
+    its reset word by its override, as bring-up code would do.
+    """
+    harness.plant = plant.Plant(table, seed=1)
+    await harness.reset()
+    released = harness.cycle
+    replica = len(table.replica_hz) > 0
+    harness.write("OVERRIDE", 0 if replica else 1 << reg.FIELDS["WTRIM_OVR"][1])
+    harness.write("OVR_WTRIM", reg.FIELDS["OVR_WTRIM"][4])
+    if n != N_RESET:
+        harness.write("NDIV", n)
+    return released
 
 
 async def calibrate(harness, table, n, name, restart_cycle):
@@ -303,8 +320,12 @@ async def calibrate(harness, table, n, name, restart_cycle):
     checks.check(f"{name}: N", pins["N"] == n, f"N {pins['N']}")
     checks.check(f"{name}: band and code", picked in allowed and picked == (band, code),
                  f"logic {picked}; rule {sorted(allowed, key=str)} from the table, {(band, code)} from the logic's counts")
-    checks.check(f"{name}: window trim", pins["W"] in windows and pins["W"] == wtrim,
-                 f"logic {pins['W']}; rule {sorted(windows)} from the table, {wtrim} from the logic's counts")
+    if len(table.replica_hz):
+        checks.check(f"{name}: window trim", pins["W"] in windows and pins["W"] == wtrim,
+                     f"logic {pins['W']}; rule {sorted(windows)} from the table, {wtrim} from the logic's counts")
+    else:
+        checks.check(f"{name}: window trim", pins["W"] == reg.FIELDS["W"][4] and wtrim is None,
+                     f"logic {pins['W']} held by its override, as the table has no replica")
     lock_cycles = harness.cycle - restart_cycle
     checks.check(f"{name}: lock", locked and pins["lock"] and lock_cycles <= LOCK_BOUND,
                  f"LOCK {'after ' + str(lock_cycles) if pins['lock'] else 'not raised in ' + str(lock_cycles)} "
@@ -350,10 +371,7 @@ def scaled_table(table, path, case):
 async def failing(harness, table, n, name, expect):
     """A calibration that can't succeed: CAL_FAIL, the loop parked, LOCK never."""
     checks = harness.checks
-    harness.plant = plant.Plant(table, seed=1)
-    await harness.reset()
-    if n != N_RESET:
-        harness.write("NDIV", n)
+    await begin(harness, table, n)
     counts_before = len(harness.counts)
     await harness.run(LOCK_BOUND * 2, until=lambda pins: pins["state"] == reg.STATE_FAIL or pins["lock"])
     taken = harness.counts[counts_before:]
@@ -389,12 +407,8 @@ async def logic_cases(dut):
     for corner, path in tables.items():
         table = load_table(path)
         for n in range(reg.N_MIN, reg.N_MAX + 1):
-            harness.plant = plant.Plant(table, seed=1)
-            await harness.reset()
-            start = harness.cycle
-            if n != N_RESET:
-                harness.write("NDIV", n)
-            await calibrate(harness, table, n, f"{corner} N={n}", start)
+            released = await begin(harness, table, n)
+            await calibrate(harness, table, n, f"{corner} N={n}", released)
 
     typical = load_table(tables["tt"])
 
@@ -409,9 +423,7 @@ async def logic_cases(dut):
     await calibrate(harness, typical, N_RESET, "START after a failure", start)
 
     # reset in the middle of calibration, after N was written
-    harness.plant = plant.Plant(typical, seed=1)
-    await harness.reset()
-    harness.write("NDIV", 20)
+    await begin(harness, typical, 20)
     await harness.run(400)
     state = harness.pins["state"]
     harness.dut.rst_n.value = 0
@@ -419,8 +431,12 @@ async def logic_cases(dut):
     wrong = differing(harness.pins, RESET_PINS)
     checks.check("reset during calibration", state in (reg.STATE_BAND, reg.STATE_TRIM) and not wrong,
                  f"asserted in state {state}; pins off their reset levels: {wrong}")
+    released = harness.cycle
     harness.dut.rst_n.value = 1
-    await calibrate(harness, typical, N_RESET, "after reset during calibration", harness.cycle)
+    if not len(typical.replica_hz):
+        await harness.run(RESET_SYNC)
+        harness.write("OVERRIDE", 1 << reg.FIELDS["WTRIM_OVR"][1])
+    await calibrate(harness, typical, N_RESET, "after reset during calibration", released)
 
     # N rewritten while locked
     harness.write("NDIV", 20)
@@ -473,6 +489,25 @@ async def logic_cases(dut):
     await harness.run(2)
     status = await harness.status()
     checks.check("LOL: cleared by writing 1", status["LOL"] == 0 and status["LOCK"] == 1, f"{status}")
+
+    # overrides of band, code and trim skip their steps
+    held = {"B": harness.pins["B"], "T": harness.pins["T"], "W": harness.pins["W"]}
+    harness.write("OVR_BAND", held["B"])
+    harness.write("OVR_CODE", held["T"])
+    harness.write("OVR_WTRIM", held["W"])
+    harness.write("OVERRIDE", sum(1 << reg.FIELDS[name][1] for name in ("BAND_OVR", "CODE_OVR", "WTRIM_OVR")))
+    harness.write("CTRL", 1 << reg.FIELDS["START"][1])
+    await harness.run(6)
+    start, counts_before = harness.cycle - 1, len(harness.counts)
+    locked = await harness.run(LOCK_BOUND, until=lambda pins: pins["lock"])
+    pins = harness.pins
+    checks.check("overrides: steps skipped", len(harness.counts) == counts_before and not pins["WEN"],
+                 f"{len(harness.counts) - counts_before} counts taken")
+    checks.check("overrides: pins", all(pins[name] == level for name, level in held.items()),
+                 f"pins {[pins[name] for name in held]}, overrides {list(held.values())}")
+    checks.check("overrides: lock", locked, f"LOCK after {harness.cycle - start} cycles")
+    harness.write("OVERRIDE", 0)
+    await harness.run(2)
 
     checks.check("pins known in every cycle", harness.unknown_pins == 0, f"{harness.unknown_pins} cycles with x or z")
     checks.close()

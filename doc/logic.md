@@ -110,7 +110,10 @@ second count. CAL_FAIL is raised when dcount is not positive or the code lies ou
 With the replica enabled, the window trim is searched from the MSB: each candidate sets one
 more bit, waits 4 cycles and counts WCLK over WCYCLES = 64 cycles, and the bit is kept while
 the count is above WTARGET = 128 (the replica still too fast, so the window too narrow).
-WCYCLES and WTARGET are placeholders until the replica is designed.
+WCYCLES and WTARGET are placeholders until the replica is designed. Without a replica there
+is no WCLK, every count is 0 and the search would end on word 0, the narrowest window, so
+bring-up code must then hold the trim with WTRIM_OVR (the bench does so for a table without
+replica frequencies).
 
 ## Lock detection
 
@@ -191,6 +194,8 @@ and no CAL_FAIL. Then it runs:
 - N = 20 written while locked, which must recalibrate and lock at the new N;
 - refused writes of N (25, 11, 0, 31 and 20 with bit 5 set), which must set N_ERR and leave N,
   the band, the code, the trim and LOCK as they were;
+- overrides of the band, the code and the window trim at their calibrated values, then
+  START, which must take no count, drive the override values and lock;
 - three misses of INWIN within 16 cycles, which must keep LOCK, and four, which must drop it
   and set LOL; LOCK must return exactly 65 cycles after the last miss, with LOL still set
   until it is written with 1.
