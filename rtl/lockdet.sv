@@ -17,14 +17,16 @@ module lockdet
   logic [RUN_BITS-1:0]   run;
   logic [LOL_SPAN-2:0]   history;
   logic [LOL_SPAN-1:0]   misses;
-  logic [$clog2(LOL_SPAN+1)-1:0] miss_count;
+  localparam int unsigned MISS_BITS = $clog2(LOL_SPAN + 1);
+
+  logic [MISS_BITS-1:0]  miss_count;
 
   assign misses = {history, ~inwin};
 
   always_comb begin
     miss_count = '0;
     for (int i = 0; i < LOL_SPAN; i++)
-      miss_count = miss_count + misses[i];
+      miss_count = miss_count + MISS_BITS'(misses[i]);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -47,7 +49,7 @@ module lockdet
       else if (run != RUN_BITS'(LOCK_CYCLES))
         run <= run + 1'b1;
 
-      if (lock && miss_count >= LOL_MISSES) begin
+      if (lock && miss_count >= MISS_BITS'(LOL_MISSES)) begin
         lock <= 1'b0;
         lost <= 1'b1;
         run  <= '0;

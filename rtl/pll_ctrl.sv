@@ -63,7 +63,7 @@ module pll_ctrl
   inwin_sync u_inwin_sync (.clk(REF), .rst_n(rst_sync_n), .inwin(INWIN), .inwin_synced);
 
   // registers
-  logic       restart, lol, cal_fail, n_error;
+  logic       restart, lol, cal_fail;
   logic       band_override, code_override, wtrim_override;
   logic [3:0] override_band;
   logic [5:0] override_code, override_wtrim;
@@ -77,7 +77,7 @@ module pll_ctrl
     .bus_write, .bus_addr, .bus_wdata, .bus_rdata,
     .state, .lock, .lost,
     .band (B), .code (T), .wtrim (W),
-    .restart, .n (N), .lol, .cal_fail, .n_error,
+    .restart, .n (N), .lol, .cal_fail,
     .band_override, .code_override, .wtrim_override,
     .override_band, .override_code, .override_wtrim
   );

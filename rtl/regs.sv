@@ -22,7 +22,6 @@ module regs
   output logic [4:0] n,
   output logic       lol,
   output logic       cal_fail,
-  output logic       n_error,
   output logic       band_override,
   output logic       code_override,
   output logic       wtrim_override,
@@ -38,6 +37,8 @@ module regs
   function automatic logic [7:0] take(input logic [7:0] value, input int unsigned lsb, input int unsigned width);
     return (value >> lsb) & ((8'd1 << width) - 1'b1);
   endfunction
+
+  logic       n_error;
 
   // writes
   logic       write_ctrl, write_n, write_status, write_override;

@@ -22,6 +22,7 @@ module trim
   // round(K / d) = floor((2 K_NUM + K_DEN d) / (2 K_DEN d)); K_NUM / K_DEN never lands on a half
   localparam int unsigned NUM_BITS = $clog2(2 * TRIM_K_NUM + TRIM_K_DEN * (1 << COUNT_BITS));
   localparam int unsigned DEN_BITS = $clog2(2 * TRIM_K_DEN * (1 << COUNT_BITS));
+  localparam int unsigned WIDE     = (NUM_BITS > DEN_BITS + 7 ? NUM_BITS : DEN_BITS + 7) + 1;
 
   typedef enum logic [1:0] {IDLE, LOW, HIGH, DIVIDE} step_t;
 
@@ -42,11 +43,10 @@ module trim
 
   // rounded quotient, saturating at 127
   function automatic logic [6:0] rounded_code(input logic [COUNT_BITS-1:0] gain);
-    logic [NUM_BITS+6:0] remainder;
-    logic [DEN_BITS+6:0] divisor;
-    logic [6:0]          quotient;
-    remainder = (NUM_BITS + 7)'(2 * TRIM_K_NUM) + (NUM_BITS + 7)'(TRIM_K_DEN) * gain;
-    divisor   = (DEN_BITS + 7)'(2 * TRIM_K_DEN) * gain;
+    logic [WIDE-1:0] remainder, divisor;
+    logic [6:0]      quotient;
+    remainder = WIDE'(2 * TRIM_K_NUM) + WIDE'(TRIM_K_DEN) * WIDE'(gain);
+    divisor   = WIDE'(2 * TRIM_K_DEN) * WIDE'(gain);
     if (remainder >= (divisor << 7))
       return 7'd127;
     quotient = '0;
