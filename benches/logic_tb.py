@@ -1,8 +1,8 @@
 """cocotb bench of pll_ctrl with its loops closed around the model's plant.
 
-benches/logic.py builds and runs it; the cases and the tables it uses come from the environment
-(LOGIC_CASES, LOGIC_TABLES, LOGIC_RESULTS). Every check is appended to the results file, passed
-or failed, so one failed check does not hide the others.
+benches/logic.py builds and runs it, and names the corner tables (LOGIC_TABLES) and the results
+file (LOGIC_RESULTS) in the environment. Every check is appended to the results file, passed or
+failed, so one failed check does not hide the others.
 """
 
 import json
@@ -167,10 +167,12 @@ class Harness:
         self.dut.rst_n.value = 1
         await self.run(RESET_SYNC)
 
-    def write(self, field_register, data):
-        self.write_queue.append((reg.ADDRESS[field_register], data))
+    def write(self, register, data):
+        """Queue a register write; each takes one cycle, in the order written."""
+        self.write_queue.append((reg.ADDRESS[register], data))
 
     async def read(self, register):
+        """Read a register between cycles; it moves the next REF edge 1 ps later."""
         self.dut.bus_addr.value = reg.ADDRESS[register]
         await Timer(1, unit="ps")
         return value(self.dut.bus_rdata)
@@ -307,7 +309,6 @@ async def calibrate(harness, table, n, name, restart_cycle):
     checks.check(f"{name}: counts", taken and worst < 1.0,
                  f"{len(taken)} counts, worst {worst:.2f} from the table's frequency (under 1), {where}")
 
-    # the model's rules on the same counts
     # the model's rules on the table, and on the very counts that the logic took
     allowed = table_calibrations(table, n)
     windows = table_windows(table)
