@@ -10,7 +10,7 @@ module logic_reset;
   logic [3:0] bus_addr = '0;
   logic [7:0] bus_wdata = '0;
 
-  logic       EN_BIAS, EN_RING, PRE, CAL, RSTN, WEN, lock, irq;
+  logic       EN_BIAS, EN_RING, PRE, CAL, RSTN, EN_REPLICA, lock, irq;
   logic [1:0] S;
   logic [3:0] B;
   logic [5:0] T, W;
@@ -26,7 +26,7 @@ module logic_reset;
   // outputs side by side, with their names
   localparam int WIDTH = 39;
   logic [WIDTH-1:0] outputs;
-  assign outputs = {EN_BIAS, EN_RING, PRE, CAL, S, RSTN, B, T, W, N, WEN, bus_rdata, lock, irq};
+  assign outputs = {EN_BIAS, EN_RING, PRE, CAL, S, RSTN, B, T, W, N, EN_REPLICA, bus_rdata, lock, irq};
 
   string names[WIDTH];
   int    i;
@@ -42,7 +42,7 @@ module logic_reset;
     for (int k = 5; k >= 0; k--) begin i--; names[i] = $sformatf("T[%0d]", k); end
     for (int k = 5; k >= 0; k--) begin i--; names[i] = $sformatf("W[%0d]", k); end
     for (int k = 4; k >= 0; k--) begin i--; names[i] = $sformatf("N[%0d]", k); end
-    i--; names[i] = "WEN";
+    i--; names[i] = "EN_REPLICA";
     for (int k = 7; k >= 0; k--) begin i--; names[i] = $sformatf("bus_rdata[%0d]", k); end
     i--; names[i] = "lock";
     i--; names[i] = "irq";

@@ -81,7 +81,7 @@ class Harness:
 
     def read_pins(self):
         dut = self.dut
-        names = ("EN_BIAS", "EN_RING", "PRE", "CAL", "S", "RSTN", "B", "T", "W", "N", "WEN", "lock", "irq")
+        names = ("EN_BIAS", "EN_RING", "PRE", "CAL", "S", "RSTN", "B", "T", "W", "N", "EN_REPLICA", "lock", "irq")
         pins = {name: value(getattr(dut, name)) for name in names}
         if any(level is None for level in pins.values()):
             self.unknown_pins += 1
@@ -338,7 +338,7 @@ async def calibrate(harness, table, n, name, restart_cycle):
 
 
 RESET_PINS = {"EN_BIAS": 0, "EN_RING": 0, "PRE": 1, "CAL": 1, "S": VMID, "RSTN": 0, "B": reg.FIELDS["B"][4],
-              "T": reg.FIELDS["T"][4], "W": reg.FIELDS["W"][4], "N": N_RESET, "WEN": 0, "lock": 0}
+              "T": reg.FIELDS["T"][4], "W": reg.FIELDS["W"][4], "N": N_RESET, "EN_REPLICA": 0, "lock": 0}
 PARKED_PINS = {"EN_BIAS": 1, "EN_RING": 1, "PRE": 1, "CAL": 1, "S": VMID, "RSTN": 0, "lock": 0, "irq": 1}
 
 
@@ -502,7 +502,7 @@ async def logic_cases(dut):
     start, counts_before = harness.cycle - 1, len(harness.counts)
     locked = await harness.run(LOCK_BOUND, until=lambda pins: pins["lock"])
     pins = harness.pins
-    checks.check("overrides: steps skipped", len(harness.counts) == counts_before and not pins["WEN"],
+    checks.check("overrides: steps skipped", len(harness.counts) == counts_before and not pins["EN_REPLICA"],
                  f"{len(harness.counts) - counts_before} counts taken")
     checks.check("overrides: pins", all(pins[name] == level for name, level in held.items()),
                  f"pins {[pins[name] for name in held]}, overrides {list(held.values())}")

@@ -69,8 +69,8 @@
 #define PLL_LOL_SPAN 16u  /* cycles over which misses are counted once locked */
 #define PLL_LOL_MISSES 4u  /* misses within LOL_SPAN that drop LOCK and set LOL */
 #define PLL_WIN_WAIT 4u  /* cycles between a window trim change and its count */
-#define PLL_WCYCLES 64u  /* count window of the window calibration */
-#define PLL_WTARGET 128u  /* replica count above which the window is too narrow */
+#define PLL_WCYCLES 128u  /* count window of the window calibration */
+#define PLL_WTARGET 111u  /* replica count above which the window is too narrow */
 #define PLL_COUNT_BITS 10u  /* width of the edge counters */
 #define PLL_COUNT_LATENCY 3u  /* cycles a count adds to its wait and window (output flop, crossing) */
 #define PLL_STATE_BIAS 0u  /* bias on, ring off */

@@ -24,7 +24,7 @@ module pll_ctrl
   output logic [5:0] T,
   output logic [5:0] W,
   output logic [4:0] N,
-  output logic       WEN,
+  output logic       EN_REPLICA,
 
   // register bus
   input  logic       bus_write,
@@ -137,27 +137,27 @@ module pll_ctrl
 
   always_ff @(posedge REF or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      EN_BIAS <= 1'b0;
-      EN_RING <= 1'b0;
-      PRE     <= 1'b1;
-      CAL     <= 1'b1;
-      S       <= VMID;
-      RSTN    <= 1'b0;
-      B       <= 4'(B_RESET);
-      T       <= 6'(T_RESET);
-      W       <= 6'(W_RESET);
-      WEN     <= 1'b0;
+      EN_BIAS    <= 1'b0;
+      EN_RING    <= 1'b0;
+      PRE        <= 1'b1;
+      CAL        <= 1'b1;
+      S          <= VMID;
+      RSTN       <= 1'b0;
+      B          <= 4'(B_RESET);
+      T          <= 6'(T_RESET);
+      W          <= 6'(W_RESET);
+      EN_REPLICA <= 1'b0;
     end else begin
-      EN_BIAS <= en_bias;
-      EN_RING <= en_ring;
-      PRE     <= !closed;
-      CAL     <= !closed;
-      S       <= level;
-      RSTN    <= closed;
-      B       <= band;
-      T       <= code;
-      W       <= wtrim;
-      WEN     <= replica_enable;
+      EN_BIAS    <= en_bias;
+      EN_RING    <= en_ring;
+      PRE        <= !closed;
+      CAL        <= !closed;
+      S          <= level;
+      RSTN       <= closed;
+      B          <= band;
+      T          <= code;
+      W          <= wtrim;
+      EN_REPLICA <= replica_enable;
     end
 
 endmodule

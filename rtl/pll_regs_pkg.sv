@@ -85,8 +85,8 @@ package pll_regs_pkg;
   localparam int unsigned LOL_SPAN = 16;  // cycles over which misses are counted once locked
   localparam int unsigned LOL_MISSES = 4;  // misses within LOL_SPAN that drop LOCK and set LOL
   localparam int unsigned WIN_WAIT = 4;  // cycles between a window trim change and its count
-  localparam int unsigned WCYCLES = 64;  // count window of the window calibration
-  localparam int unsigned WTARGET = 128;  // replica count above which the window is too narrow
+  localparam int unsigned WCYCLES = 128;  // count window of the window calibration
+  localparam int unsigned WTARGET = 111;  // replica count above which the window is too narrow
   localparam int unsigned COUNT_BITS = 10;  // width of the edge counters
   localparam int unsigned COUNT_LATENCY = 3;  // cycles a count adds to its wait and window (output flop, crossing)
   localparam int unsigned STATE_BIAS = 0;  // bias on, ring off

@@ -69,6 +69,6 @@ def test_reset_test_of_the_rtl(tmp_path):
 
 def test_reset_test_finds_an_output_left_out_of_reset(tmp_path):
     top = (Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl.sv").read_text()
-    line = "      WEN     <= 1'b0;\n"
+    line = "      EN_REPLICA <= 1'b0;\n"
     assert line in top
     assert reset_run(tmp_path, top.replace(line, "", 1)) == 1

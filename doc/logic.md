@@ -37,7 +37,7 @@ through a flop of its own so that none of them glitches. All times below are in 
 | T[5:0] | out | pump code, Icp = T x Iu |
 | W[5:0] | out | phase window trim, more load is a wider window |
 | N[4:0] | out | divide ratio |
-| WEN | out | window replica enable, high while the window calibration counts |
+| EN_REPLICA | out | window replica enable, high while the window calibration counts |
 | bus_write, bus_addr[3:0], bus_wdata[7:0] | in | register write, one cycle a write |
 | bus_rdata[7:0] | out | register read, combinational from bus_addr |
 | lock | out | LOCK |
@@ -62,9 +62,10 @@ cycle out of reset and the cycles are those at the pins.
 Without an end check, EN_BIAS rises in cycle 1, EN_RING in cycle 97, the first candidate
 band goes out in cycle 105, VLO in cycle 481, VHI in cycle 748, VMID in cycle 1016 and the
 loop closes in cycle 1024. The trim's VLO and VMID each come one cycle later than a count's
-next setting would, because the sequencer hands over between the steps. LOCK follows after the loop's acquisition and 64 cycles in
-the window. The window calibration starts with the band search and takes 6 counts of 71
-cycles, so it ends well before the close; the close still waits for it if it has not.
+next setting would, because the sequencer hands over between the steps. LOCK follows after
+the loop's acquisition and 64 cycles in the window. The window calibration starts with the
+band search and takes 6 counts of 135 cycles, so it ends well before the close; the close
+still waits for it if it has not.
 
 An override (OVERRIDE register) skips its own step and drives the override value instead: a
 band override goes straight from the ring wait to the trim, a code override from the band
@@ -76,7 +77,7 @@ Every measurement is a count of edges over a window, taken by `meter` from the c
 count. A count shows its setting (band, level or window trim) on the pins, waits, counts over
 the window, and the next setting goes out COUNT_LATENCY = 3 cycles after the window ends: one
 for the output flop and two for the crossing. A band count is 8 + 64 + 3 = 75 cycles, a trim
-count 8 + 256 + 3 = 267 and a window count 4 + 64 + 3 = 71. A count over a window holds the
+count 8 + 256 + 3 = 267 and a window count 4 + 128 + 3 = 135. A count over a window holds the
 floor or the ceiling of the ideal count (window times frequency), depending on where the
 clock's phase falls.
 
@@ -108,9 +109,9 @@ second count. CAL_FAIL is raised when dcount is not positive or the code lies ou
 ## Window calibration
 
 With the replica enabled, the window trim is searched from the MSB: each candidate sets one
-more bit, waits 4 cycles and counts WCLK over WCYCLES = 64 cycles, and the bit is kept while
-the count is above WTARGET = 128 (the replica still too fast, so the window too narrow).
-WCYCLES and WTARGET are placeholders until the replica is designed. Without a replica there
+more bit, waits 4 cycles and counts WCLK over WCYCLES = 128 cycles, and the bit is kept while
+the count is above WTARGET = 111 (the replica still too fast, so the window too narrow).
+WCYCLES and WTARGET are those of the replica's design in the pfdcp bench. Without a replica there
 is no WCLK, every count is 0 and the search would end on word 0, the narrowest window, so
 bring-up code must then hold the trim with WTRIM_OVR (the bench does so for a table without
 replica frequencies).
