@@ -111,7 +111,7 @@ class Harness:
         controls = plant.Controls(
             en_bias=bool(pins["EN_BIAS"]), en_ring=bool(pins["EN_RING"]), pre=bool(pins["PRE"]),
             cal=bool(pins["CAL"]), sel=pins["S"], rstn=bool(pins["RSTN"]), band=pins["B"],
-            code=pins["T"], wtrim=pins["W"], n=pins["N"])
+            code=pins["T"], wtrim=pins["W"], n=pins["N"], en_replica=bool(pins["EN_REPLICA"]))
         out = self.plant.cycle(controls)
 
         inwin = out.inwin
