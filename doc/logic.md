@@ -203,3 +203,26 @@ and no CAL_FAIL. Then it runs:
 
 The fault `tests/faults/lock_count_short.patch` makes the lock counter one short, which the
 last check catches.
+
+## Results
+
+The logic bench was run as `signoff sim signoff/pll.toml logic --corner tt --out
+build/signoff/logic` at commit 8615ae6, on the corner tables that the blocks bench made from
+the schematics (tt and ff at commit 4f7e755, ss at commit ac67309). The plant is the model's,
+so lock times are model figures. The run took 69 CPU-seconds.
+
+| figure | value |
+|---|---|
+| failures | 0 of 278 checks |
+| reset_unknowns | 0 |
+
+| corner | bands over N = 12..24 | pump codes | LOCK after reset release |
+|---|---|---|---|
+| tt | 11 down to 1 | 28 to 30 | 1147 to 1241 cycles (4.6 to 5.0 us) |
+| ss | 12 down to 1 | 47 to 51 | 1111 to 1288 cycles (4.4 to 5.2 us) |
+| ff | 11 down to 1 | 21 to 22 | 1135 to 1191 cycles (4.5 to 4.8 us) |
+
+None of these tables has replica frequencies yet, so the window trim was held at word 32 by
+its override in every case, and the window search was checked only on the model's made-up
+test table. With the fault planted in a copy of the tree, the same bench printed failures = 1:
+LOCK came back one cycle early after the loss of lock.
