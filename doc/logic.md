@@ -223,6 +223,7 @@ so lock times are model figures. The run took 69 CPU-seconds.
 | ff | 11 down to 1 | 21 to 22 | 1135 to 1191 cycles (4.5 to 4.8 us) |
 
 None of these tables has replica frequencies yet, so the window trim was held at word 32 by
-its override in every case, and the window search was checked only on the model's made-up
-test table. With the fault planted in a copy of the tree, the same bench printed failures = 1:
+its override in every case. The window search was checked only in a run of the cocotb bench
+with the model's made-up test table (tests/cases/model_table.json) in place of the tt table,
+where the logic's window trim was the rule's at every N. With the fault planted in a copy of the tree, the same bench printed failures = 1:
 LOCK came back one cycle early after the loss of lock.
