@@ -5,49 +5,39 @@ take it back, so the same code runs against the plant, one reference cycle at a 
 against a table's frequencies for the loop analysis.
 """
 
-import importlib.util
 import math
 from collections import deque
 from dataclasses import dataclass
-from pathlib import Path
 
 from .params import BANDS
 from .plant import Controls, Plant
 
-N_MIN, N_MAX = 12, 24
+from . import regmap
+
+N_MIN, N_MAX = regmap.N_MIN, regmap.N_MAX
 VLO, VMID, VHI = 0, 1, 2
 
-START_WAIT = 96
-RING_WAIT = 8
-COUNT_WAIT = 8
-BAND_CYCLES = 64
-TARGET = 64
-CLOSE_WAIT = 8
-LOCK_CYCLES = 64
-LOSS_MISSES, LOSS_SPAN = 4, 16
+# the logic's constants, from the register table that the RTL's package is generated from
+START_WAIT = regmap.BIAS_WAIT
+RING_WAIT = regmap.RING_WAIT
+COUNT_WAIT = regmap.SETTLE_WAIT
+BAND_CYCLES = regmap.BAND_CYCLES
+TARGET = regmap.BAND_TARGET
+CLOSE_WAIT = regmap.CLOSE_WAIT
+LOCK_CYCLES = regmap.LOCK_CYCLES
+LOSS_MISSES, LOSS_SPAN = regmap.LOL_MISSES, regmap.LOL_SPAN
 INWIN_FLOPS = 2
 
-WINDOW_WAIT = 4
-WCYCLES = 128
-WTARGET = 111
-WTRIM_RESET = 32
-WTRIM_BITS = 6
-CODE_RESET = 32
+WINDOW_WAIT = regmap.WIN_WAIT
+WCYCLES = regmap.WCYCLES
+WTARGET = regmap.WTARGET
+WTRIM_RESET = regmap.FIELDS["W"][4]
+WTRIM_BITS = regmap.FIELDS["W"][2]
+CODE_RESET = regmap.FIELDS["T"][4]
 
-
-def _trim():
-    path = Path(__file__).resolve().parent.parent / "benches" / "trim.py"
-    spec = importlib.util.spec_from_file_location("trim", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-# the pump trim's constants are the bench's, so the model and the pfdcp bench agree
-trim = _trim()
-TRIM_CYCLES = trim.COUNT_CYCLES
-TRIM_K = trim.K
-CODE_MIN, CODE_MAX = trim.CODE_MIN, trim.CODE_MAX
+TRIM_CYCLES = regmap.TRIM_CYCLES
+TRIM_K = regmap.TRIM_K_NUM / regmap.TRIM_K_DEN
+CODE_MIN, CODE_MAX = regmap.CODE_MIN, regmap.CODE_MAX
 
 
 def band_search():
