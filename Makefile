@@ -6,7 +6,7 @@ CONFIG  := signoff/pll.toml
 CORNER  ?= tt
 BENCH   ?= osc
 
-LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd
+LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all venv netlists test tt sim signoff clean

@@ -28,13 +28,27 @@ LEVELS = (0.25, 0.5, 0.75)
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
 
-# window search (ps): the trim reads both edges in 1 ps bins about the middle of the limits;
-# each seed starts from the seed-free edges and steps out until both edges are bracketed within
-# the resolution, which the CPU budget sets
-TRIM_GRID = [18.0, 19.0]
+# window search (ps): each seed starts 2 ps either side of the middle of the limits, steps out
+# until both edges are bracketed, then splits each bracket in four until it is 0.25 ps wide
+WINDOW_CENTRE = 18.5
 WINDOW_SPAN = 2.0
-WINDOW_RESOLUTION = 2.0
+WINDOW_RESOLUTION = 0.25
 WINDOW_RUNS = 8
+
+# window calibration as the logic runs it: WCLK edges over WCYCLES reference cycles against
+# WTARGET, at each word the binary search visits
+WCYCLES = 128
+WTARGET = 111
+REPLICA_DIVIDE = 8
+REPLICA_START = 0.2e-9
+# the ring's first period after EN is not its own yet; the next one is read, since the ring
+# carries no noise and repeats itself from there
+REPLICA_SKIP = 1
+REPLICA_PERIODS = 1
+# a bound (s, s per LSB) above the ring's period at every corner, which sets each run's length
+REPLICA_BOUND = (130e-12, 35e-12)
+# the divider is checked once a corner, seed-free, over this many WCLK periods
+DIVIDER_PERIODS = 1
 
 PROBE = 3.0
 
@@ -212,7 +226,7 @@ def bracket(offsets, flags, side, vdd):
 def next_offsets(inside, outside):
     """Offsets (ps) for one side's next run, none once its bracket is WINDOW_RESOLUTION wide.
 
-    A missing end is sought WINDOW_SPAN further out, and a wider bracket is halved.
+    A missing end is sought WINDOW_SPAN further out, and a wider bracket is split in four.
     """
     if inside is None and outside is None:
         raise MeasurementError("a window side with no offset tried")
@@ -222,9 +236,10 @@ def next_offsets(inside, outside):
         return [max(outside - WINDOW_SPAN, 0.5)]
     if outside is None:
         return [inside + WINDOW_SPAN]
-    if outside - inside <= WINDOW_RESOLUTION + 1e-9:
+    width = outside - inside
+    if width <= WINDOW_RESOLUTION + 1e-9:
         return []
-    return [(inside + outside) / 2]
+    return [inside + width * k / 4 for k in (1, 2, 3)]
 
 
 def root(points):
@@ -397,49 +412,112 @@ echo bench_run_complete
     return (max(times) - EN_RISE - EDGE / 2) * 1e9, up[-1]
 
 
-def seed_free_edges(netlist, word, code, vdd):
-    """Seed-free window edges {side: ps} at one trim word, read on TRIM_GRID, or None where it never opens.
-
-    An edge beyond the grid is taken half a step outside it.
-    """
-    grid = [side * offset for offset in TRIM_GRID for side in (1, -1)]
-    _, flags = transient(netlist, f"trim{word}", [0.0] + grid, word, code)
-    if flags[0] <= vdd / 2:
-        return None
-    edges = {}
-    for side in (1, -1):
-        inside, outside = bracket(grid, flags[1:], side, vdd)
-        if inside is None:
-            edges[side] = TRIM_GRID[0] - 0.5
-        elif outside is None:
-            edges[side] = TRIM_GRID[-1] + 0.5
-        else:
-            edges[side] = (inside + outside) / 2
-    return edges
+def rising_times(time, voltage, level):
+    """Times (s) at which voltage rises through level, interpolated between samples."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    if time.shape != voltage.shape or len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(voltage)):
+        raise MeasurementError("the clock is not a finite waveform on an increasing time axis")
+    up = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
+    return time[up] + (level - voltage[up]) / (voltage[up + 1] - voltage[up]) * (time[up + 1] - time[up])
 
 
-def trim_code(netlist, code, vdd):
-    """The largest word whose seed-free window, both sides averaged, stays under the middle of its limits.
+def clock_period(time, voltage, level, skip, periods):
+    """Mean period (s) of a clock over periods cycles, after skip rising edges."""
+    edges = rising_times(time, voltage, level)
+    if len(edges) < skip + periods + 1:
+        raise MeasurementError(f"{len(edges)} rising edges, {skip + periods + 1} needed")
+    edges = edges[skip:skip + periods + 1]
+    return float(edges[-1] - edges[0]) / periods
 
-    Found bit by bit; returns the word and its seed-free edges. A word whose delayed edge misses
-    the other pulse altogether never sets INWIN, and counts as too wide.
-    """
-    target = (WINDOW_LOW + WINDOW_HIGH) / 2
-    found = {}
 
-    def edges(word):
-        if word not in found:
-            found[word] = seed_free_edges(netlist, word, code, vdd)
-        return found[word]
+def wclk_count(wclk_period):
+    """WCLK rising edges the logic counts over WCYCLES reference cycles (the whole periods that fit)."""
+    if not (math.isfinite(wclk_period) and wclk_period > 0):
+        raise MeasurementError(f"no count from a WCLK period of {wclk_period!r}")
+    return int(WCYCLES * PERIOD / wclk_period + 1e-9)
 
+
+def calibrate(count):
+    """The logic's window calibration: W5..W0 from the MSB, a bit kept where the replica still
+    counts above WTARGET (too fast, so the window is too narrow). count(word) gives the count."""
     word = 0
     for bit in reversed(range(TRIM_BITS)):
-        trial = edges(word | 1 << bit)
-        if trial is not None and sum(trial.values()) / 2 <= target:
-            word |= 1 << bit
-    if edges(word) is None:
-        raise MeasurementError(f"the seed-free window never opens at trim word {word}")
-    return word, edges(word)
+        trial = word | 1 << bit
+        if count(trial) > WTARGET:
+            word = trial
+    return word
+
+
+def replica_stop(word):
+    """Length (s) of a replica run at one word: its skipped and measured periods with half a period
+    to spare, each taken from a bound above the slowest corner's period."""
+    bound = REPLICA_BOUND[0] + REPLICA_BOUND[1] * word
+    return REPLICA_START + (REPLICA_SKIP + REPLICA_PERIODS + 1.5) * bound
+
+
+def replica_deck(word, stop, divider, save):
+    """The replica with EN raised through the logic's output stage, and the divider where asked;
+    the trim bits share two logic output stages, one high and one low."""
+    trims = " ".join("HI" if word >> bit & 1 else "LO" for bit in range(TRIM_BITS))
+    after = "Xrdiv VDD VSS EN RCLK WCLK replica_div" if divider else "CRCLK RCLK VSS {2f*cscale}"
+    return f"""
+VDD VDD 0 {{vdd}}
+VSS VSS 0 0
+{static_bits(["HI", "LO"], [1, 0])}
+VEN EN_in 0 PWL(0 0 {REPLICA_START:.3e} 0 {REPLICA_START + EDGE:.3e} {{vdd}})
+XEN VDD VSS EN_in EN logic_out
+Xrep VDD VSS EN {trims} RCLK pwd_replica
+{after}
+.option method=gear rshunt={RSHUNT:g} abstol=1e-11 chgtol=1e-16 reltol=1e-3
+.control
+tran 1p {stop:.4e} 0 5p
+wrdata replica.dat {save}
+echo bench_run_complete
+.endc
+"""
+
+
+def replica_period(netlist, tag, word, vdd):
+    """The replica ring's period (s) at one trim word, from its node R0."""
+    body = replica_deck(word, replica_stop(word), False, "v(xrep.r0)").replace("replica.dat", f"{tag}.dat")
+    where = spicerun.folder()
+    spicerun.run(spicerun.deck(tag, body, netlist=netlist, includes=["benches/logic_out.spice"]), tag, where)
+    data = np.loadtxt(where / f"{tag}.dat", ndmin=2)
+    return clock_period(data[:, 0], data[:, 1], vdd / 2, REPLICA_SKIP, REPLICA_PERIODS)
+
+
+def replica_word(netlist, tag, vdd):
+    """The word the logic's calibration picks for this circuit, and the count at each word visited."""
+    counts = {}
+
+    def count(word):
+        counts[word] = wclk_count(replica_period(netlist, f"{tag}_rep{word}", word, vdd) * REPLICA_DIVIDE)
+        return counts[word]
+
+    return calibrate(count), counts
+
+
+def divider_check(word, vdd, ring):
+    """WCLK's period (s) at one word, seed-free, checked against REPLICA_DIVIDE periods of the ring
+    in the same run; ring is the ring's period from a run without the divider."""
+    stop = REPLICA_START + (DIVIDER_PERIODS + 2.5) * REPLICA_DIVIDE * ring
+    body = replica_deck(word, stop, True, "v(xrep.r0) v(WCLK)")
+    where = spicerun.folder()
+    spicerun.run(spicerun.deck("divider", body, includes=["benches/logic_out.spice"]), "divider", where)
+    data = np.loadtxt(where / "replica.dat", ndmin=2)
+    if data.shape[1] != 4:
+        raise MeasurementError(f"replica.dat: {data.shape[1]} columns, expected 4")
+    wclk_edges = rising_times(data[:, 0], data[:, 3], vdd / 2)
+    if len(wclk_edges) < DIVIDER_PERIODS + 2:
+        raise spicerun.SimulationFailed(f"WCLK gave {len(wclk_edges)} rising edges, {DIVIDER_PERIODS + 2} needed")
+    first, last = wclk_edges[1], wclk_edges[DIVIDER_PERIODS + 1]
+    ring_edges = rising_times(data[:, 0], data[:, 1], vdd / 2)
+    inside = ring_edges[(ring_edges >= first) & (ring_edges <= last)]
+    ring = (inside[-1] - inside[0]) / (len(inside) - 1)
+    wclk = (last - first) / DIVIDER_PERIODS
+    if abs(wclk / (REPLICA_DIVIDE * ring) - 1) > 0.005:
+        raise spicerun.SimulationFailed(f"WCLK period {wclk:.4g} s is not {REPLICA_DIVIDE} ring periods ({ring:.4g} s)")
+    return wclk
 
 
 def cpu_seconds():
@@ -468,14 +546,15 @@ def main():
         raise spicerun.SimulationFailed(f"start-up settled at {icp_settled:.4g} A, the operating point gives {up[middle]:.4g} A")
     spicerun.report("iref_headroom_mv", (vdd - nominal["gate"][middle]) * 1e3)
 
-    # The window does not depend on the code, so it runs at the lowest, where its probe
-    # cycles give that code's static error at VMID
-    word, centre = trim_code(spicerun.setting("NETLIST"), ends[0], vdd)
-    print(f"start-up, DC and window trim: {cpu_seconds() - began[0]:.0f} CPU-s; seed-free window "
-          f"{centre[-1]:.2f} / {centre[1]:.2f} ps at word {word}", file=sys.stderr, flush=True)
+    # The seed-free calibration, and a check that WCLK is the ring divided as the logic assumes
+    word, counts = replica_word(spicerun.setting("NETLIST"), "nominal", vdd)
+    wclk = divider_check(word, vdd, replica_period(spicerun.setting("NETLIST"), "divider_ring", word, vdd))
+    print(f"start-up, DC and calibration: {cpu_seconds() - began[0]:.0f} CPU-s; seed-free word {word}, counts "
+          + ", ".join(f"{trial}: {count}" for trial, count in counts.items()), file=sys.stderr, flush=True)
 
-    errors, windows, mismatches, deviations = [], [], [], []
-    window_cpu = 0.0
+    centre = {1: WINDOW_CENTRE, -1: WINDOW_CENTRE}
+    errors, windows, mismatches, deviations, words = [], [], [], [], []
+    window_cpu = replica_cpu = 0.0
     for seed in SEEDS:
         path = where / f"cells_seed{seed}.spice"
         path.write_text(spicerun.mismatched(text, seed))
@@ -487,8 +566,14 @@ def main():
             icp_nominal = sum(nominal[code][k][middle] for k in (0, 1)) / 2
             deviations.append((icp / icp_nominal - 1) * 100)
 
+        # The window is measured at the word the logic's calibration picks on this seed's replica
         spent = cpu_seconds()
-        at_middle, edges = window(str(path), f"seed{seed}", word, ends, vdd, centre)
+        seed_word, seed_counts = replica_word(str(path), f"seed{seed}", vdd)
+        replica_cpu += cpu_seconds() - spent
+        words.append(seed_word)
+
+        spent = cpu_seconds()
+        at_middle, edges = window(str(path), f"seed{seed}", seed_word, ends, vdd, centre)
         window_cpu += cpu_seconds() - spent
         windows += [edges[1], edges[-1]]
 
@@ -496,15 +581,16 @@ def main():
         for code in ends:
             for index, level in enumerate(LEVELS):
                 if (code, level) not in found:
-                    found[code, level] = static_error(str(path), f"seed{seed}_code{code}_v{index}", word, code, level)
+                    found[code, level] = static_error(str(path), f"seed{seed}_code{code}_v{index}", seed_word, code, level)
         worst_at = max(found, key=lambda key: abs(found[key]))
-        print(f"seed {seed}: worst spe {found[worst_at]:.2f} ps at code {worst_at[0]}, VCTRL {worst_at[1]:g} VDD; "
-              f"window {edges[-1]:.2f} / {edges[1]:.2f} ps; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %; "
+        print(f"seed {seed}: word {seed_word} (counts " + ", ".join(f"{trial}: {count}" for trial, count in seed_counts.items())
+              + f"); window {edges[-1]:.3f} / {edges[1]:.3f} ps; worst spe {found[worst_at]:.2f} ps at code {worst_at[0]}, "
+              f"VCTRL {worst_at[1]:g} VDD; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %; "
               + ", ".join(f"{code}/{level:g}: {value:.2f}" for (code, level), value in sorted(found.items())),
               file=sys.stderr, flush=True)
         errors += list(found.values())
 
-    print(f"window runs over the seeds: {window_cpu:.0f} CPU-s", file=sys.stderr, flush=True)
+    print(f"window runs over the seeds: {window_cpu:.0f} CPU-s; replica runs {replica_cpu:.0f} CPU-s", file=sys.stderr, flush=True)
     spicerun.report("spe_ps", abs(worst(errors)))
     spicerun.report("tw_min_ps", min(windows))
     spicerun.report("tw_max_ps", max(windows))
@@ -513,6 +599,9 @@ def main():
     spicerun.report("icp_ua", sum(nominal[loop_code][k][middle] for k in (0, 1)) / 2 * 1e6)
     spicerun.report("loop_code", loop_code)
     spicerun.report("trim_code", word)
+    spicerun.report("trim_code_min", min(words))
+    spicerun.report("trim_code_max", max(words))
+    spicerun.report("wclk_mhz", 1e-6 / wclk)
     spicerun.report("run_cpu_s", cpu_seconds() - began[0])
     spicerun.report("run_wall_s", clock_time.time() - began[1])
 

@@ -92,7 +92,7 @@ COUNTED = 5
 BAND_NETS = ("v(b0)", "v(b1)", "v(b2)", "v(b3)")
 
 PORTS = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
-         "INWIN FBCLK W0 W1 W2 W3 W4 W5").split()
+         "INWIN FBCLK W0 W1 W2 W3 W4 W5 EN_REPLICA WCLK").split()
 
 
 def bits(value, width):
@@ -163,7 +163,9 @@ class Corner:
         self.folder = spicerun.folder()
         self.tag = tag
         self.source = (ROOT / "spice/pll_top.spice").read_text().splitlines()
-        self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"}
+        # The window replica is off in every deck here (EN_REPLICA low), so it is left out: its
+        # 98 devices would cost a quarter of each step and change nothing the loop bench reads.
+        self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"} - {"pwd_replica", "replica_div"}
         self.minutes = 0.0
         self.way = 0
 
@@ -198,7 +200,7 @@ class Corner:
         pins.update({f"T{i}": bit for i, bit in enumerate(bits(setup.code, 6))})
         pins.update({f"N{i}": bit for i, bit in enumerate(bits(setup.n, 5))})
         pins.update({f"W{i}": bit for i, bit in enumerate(bits(WINDOW_TRIM, 6))})
-        pins.update({"CAL": int(bool(levels)), "PRE": 0})
+        pins.update({"CAL": int(bool(levels)), "PRE": 0, "EN_REPLICA": 0})
         moving = {"RSTN": rstn or [(0.0, 0)],
                   "S1": [(time, LEVELS[level][0]) for time, level in levels or [(0.0, "mid")]],
                   "S0": [(time, LEVELS[level][1]) for time, level in levels or [(0.0, "mid")]]}

@@ -92,9 +92,10 @@ def test_codes_under_test_lie_inside_the_trim_range():
     assert trim.loop_code("ff") < trim.loop_code("tt") < trim.loop_code("ss")
 
 
-def test_next_offsets_halves_a_bracket():
-    assert pfdcp.next_offsets(15.0, 18.0) == pytest.approx([16.5])
-    assert pfdcp.next_offsets(16.0, 18.0) == []
+def test_next_offsets_splits_a_bracket_in_four():
+    assert pfdcp.next_offsets(16.0, 18.0) == pytest.approx([16.5, 17.0, 17.5])
+    assert pfdcp.next_offsets(17.0, 17.5) == pytest.approx([17.125, 17.25, 17.375])
+    assert pfdcp.next_offsets(17.25, 17.375) == []
 
 
 def test_next_offsets_steps_outward_toward_a_missing_end():
@@ -145,28 +146,76 @@ def test_window_fails_when_inwin_never_rises(monkeypatch):
         pfdcp.window("cells", "seed", 32, (17, 25), 0.7, {1: 18.0, -1: 18.0})
 
 
-def test_trim_code_takes_the_largest_word_under_the_target(monkeypatch):
-    # window 15.05 ps at word 0, widening 0.1 ps a word: read in 1 ps bins, the edges stay in
-    # the 18 to 19 ps bin up to word 39
-    def transient(netlist, name, offsets, word, code, level=0.5):
-        width = 15.05 + 0.1 * word
-        return [0.0] * len(offsets), [0.7 if abs(offset) < width else 0.0 for offset in offsets]
-
-    monkeypatch.setattr(pfdcp, "transient", transient)
-    word, edges = pfdcp.trim_code("cells", 17, 0.7)
-    assert word == 39
-    assert edges[1] == edges[-1] == pytest.approx(18.5)
+def square_wave(period, stop, vdd=0.7, step=1e-12, delay=0.0):
+    time = np.arange(0.0, stop, step)
+    return time, np.where(((time - delay) % period < period / 2) & (time >= delay), vdd, 0.0)
 
 
-def test_trim_code_counts_a_window_that_never_opens_as_too_wide(monkeypatch):
-    # from word 8 on the delayed edge misses the other pulse and INWIN stays low
-    def transient(netlist, name, offsets, word, code, level=0.5):
-        return [0.0] * len(offsets), [0.7 if word < 8 and abs(offset) < 16.0 else 0.0 for offset in offsets]
+def test_clock_period_of_a_known_wave():
+    time, voltage = square_wave(150e-12, 2e-9, delay=30e-12)
+    assert pfdcp.clock_period(time, voltage, 0.35, 1, 2) == pytest.approx(150e-12, rel=1e-3)
+    time, voltage = square_wave(300e-12, 2e-9)
+    assert pfdcp.clock_period(time, voltage, 0.35, 1, 2) == pytest.approx(300e-12, rel=1e-3)
 
-    monkeypatch.setattr(pfdcp, "transient", transient)
-    word, edges = pfdcp.trim_code("cells", 17, 0.7)
-    assert word == 7
-    assert edges[1] == pytest.approx(pfdcp.TRIM_GRID[0] - 0.5)
+
+def test_clock_period_fails_on_too_few_edges_or_a_garbled_wave():
+    time, voltage = square_wave(600e-12, 1.5e-9)
+    with pytest.raises(MeasurementError):
+        pfdcp.clock_period(time, voltage, 0.35, 1, 2)
+    with pytest.raises(MeasurementError):
+        pfdcp.clock_period(time, np.zeros_like(time), 0.35, 0, 1)
+    time, voltage = square_wave(150e-12, 2e-9)
+    voltage[100] = np.nan
+    with pytest.raises(MeasurementError):
+        pfdcp.clock_period(time, voltage, 0.35, 1, 2)
+    with pytest.raises(MeasurementError):
+        pfdcp.clock_period(time[::-1], voltage, 0.35, 1, 2)
+
+
+def test_wclk_count_is_the_whole_periods_in_the_count_window():
+    # 128 reference cycles are 512 ns: 2.4 ns periods fit 213 times, 4.8 ns 106 times
+    assert pfdcp.WCYCLES * pfdcp.PERIOD == pytest.approx(512e-9)
+    assert pfdcp.wclk_count(2.4e-9) == 213
+    assert pfdcp.wclk_count(4.8e-9) == 106
+    assert pfdcp.wclk_count(2.56e-9) == 200
+    for bad in (0.0, -2.4e-9, float("nan")):
+        with pytest.raises(MeasurementError):
+            pfdcp.wclk_count(bad)
+
+
+def replica_counts(target, slope=4.6):
+    """Counts of a replica that matches WTARGET at word target, falling slope counts a word."""
+    return lambda word: int(round(pfdcp.WTARGET + slope * (target - word)))
+
+
+@pytest.mark.parametrize("target, expected", [(25.4, 25), (14.2, 14), (45.6, 45), (0.2, 0), (62.9, 62), (70.0, 63)])
+def test_calibrate_keeps_the_largest_word_still_too_fast(target, expected):
+    visited = []
+
+    def count(word):
+        visited.append(word)
+        return replica_counts(target)(word)
+
+    assert pfdcp.calibrate(count) == expected
+    # one count a bit, each word a bit above the last kept one
+    assert len(visited) == pfdcp.TRIM_BITS and visited[0] == 32
+
+
+def test_calibrate_does_not_keep_a_bit_that_only_reaches_the_target():
+    # count == WTARGET is not too fast, so the bit is dropped
+    assert pfdcp.calibrate(lambda word: pfdcp.WTARGET + (1 if word < 20 else 0)) == 19
+    assert pfdcp.calibrate(lambda word: pfdcp.WTARGET + (0 if word >= 20 else 1)) == 19
+    # a replica slower than the target at every word gets no load, one faster at every word all of it
+    assert pfdcp.calibrate(lambda word: pfdcp.WTARGET - 5) == 0
+    assert pfdcp.calibrate(lambda word: pfdcp.WTARGET + 5) == 63
+
+
+def test_calibrate_passes_a_failed_count_on():
+    def count(word):
+        raise MeasurementError("no edges")
+
+    with pytest.raises(MeasurementError):
+        pfdcp.calibrate(count)
 
 
 def test_cycle_charges_takes_the_last_cycles_tail_from_the_cycle_before():
