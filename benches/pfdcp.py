@@ -38,7 +38,7 @@ WINDOW_RUNS = 8
 # window calibration as the logic runs it: WCLK edges over WCYCLES reference cycles against
 # WTARGET, at each word the binary search visits
 WCYCLES = 128
-WTARGET = 111
+WTARGET = 108
 REPLICA_DIVIDE = 8
 REPLICA_START = 0.2e-9
 # the ring's first period after EN is not its own yet; the next one is read, since the ring
