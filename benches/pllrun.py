@@ -164,7 +164,7 @@ class Corner:
         self.tag = tag
         self.source = (ROOT / "spice/pll_top.spice").read_text().splitlines()
         # The window replica is off in every deck here (EN_REPLICA low), so it is left out: its
-        # 98 devices would cost a quarter of each step and change nothing the loop bench reads.
+        # 86 devices would cost a quarter of each step and change nothing the loop bench reads.
         self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"} - {"pwd_replica", "replica_div"}
         self.minutes = 0.0
         self.way = 0

@@ -574,3 +574,41 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   microvolts apart the ring moves by about half of it (single-bench loop runs at ff gave the same
   pattern, -109 then -61 ppm). Not fixed; the locked run still settled (drift 0.27 ps). A longer
   count window or a fourth run would cost about 3 CPU-minutes a run.
+
+## Phase window and its calibration (pwd, pwd_replica, replica_div)
+
+- **Window spread by mismatch, and no calibration.** Symptom: 14.5 to 20.5 ps over the ten
+  seeds at tt, each edge ±1 ps, with the word picked by the bench from the seed-free window; a
+  word that gives 18.5 ps at tt gives about 28 ps at ss and 12 ps at ff. Cause: 4-fin devices
+  in the paths (1.8 ps per edge, 1 σ) and nothing that follows the corner. Fix: four times the
+  fins behind a buffer on UP and DN, and a replica ring that the logic counts at power-up. Run:
+  `signoff sim signoff/pll.toml pfdcp --corner tt` before the change.
+- **Replica divider without an operating point.** Symptom: "Transient op failed, timestep too
+  small" on the first replica deck with four toggle flops. Cause: with EN low each single-phase
+  flop's dynamic nodes form a loop with no defined state. Fix: EN low holds each flop's Y low,
+  so QB is high and the output low. Run: replica deck at tt, by hand.
+- **The trim load looks different at ss.** Symptom: seed-free window at ss 14.3 ps at word 14 and
+  22.4 ps at word 20 (1.4 ps per LSB, 0.74 at tt), and the replica at the words that give
+  18.5 ps ran 206, 249 and 214 ps apart over ff, ss and tt. Cause: the NMOS switch between the
+  node and its capacitor conducts weakly near the switching point at ss, where VDD − V is close
+  to Vt, so the window's falling edge sees less of the load there than the ring does. Fix: the
+  switch grounds the capacitor's bottom plate instead. Runs: pfd and pwd deck and replica deck at
+  tt, ss and ff, seed-free, by hand.
+- **Replica's fixed part outweighs the window's.** Symptom: with pwd's own trim load on each of
+  its stages, the ring at the words that give 18.5 ps ran at 191 (tt), 207 (ss) and 180 ps (ff).
+  Cause: the restoring inverters and the NAND make a larger share of the ring's period than the
+  window's fixed part is of τw, and the two shares move apart with the corner. Fix: four times
+  pwd's trim load on each replica stage; the three corners then agree within 0.7% (562, 565 and
+  558 ps). Runs: replica deck at tt, ss and ff, by hand.
+- **Window's centre 1.25 ps late on UP.** Symptom: seed-free window at tt, word 22, in the bench's
+  deck: 16.7 ps with FB early, 19.2 ps with FB late. Cause: UP drives more of the pump than DN
+  does, so its edge reaches pwd later. Fix: 0.6 fF on DN's first buffer; 1.2 fF turned it to
+  18.7 and 17.2 ps at tt, and 0.75 fF gave 19.2 and 17.7 ps at ss (word 13). Runs: the bench's
+  window runs, seed-free, by hand.
+- **Replica counts apart between ss and ff in the bench's deck.** Symptom: with the bits and EN
+  through the logic's output stages, the counts at the words that give 18.5 ps are about 103 (ss)
+  and 113 (ff), where the ring alone with ideal bit drivers agreed within 0.7%. Cause: not found;
+  a local buffer for each bit inside the replica moved the counts by one at most. Fix: none yet;
+  WTARGET 108 shares the error between ss (seed-free 17.4 ps) and ff (19.0 ps). Runs: the bench's
+  replica deck at tt, ss and ff, by hand, and `signoff sim signoff/pll.toml pfdcp --corner tt`
+  with WTARGET 111 (stopped after four seeds: 16.19 to 19.19 ps).

@@ -22,6 +22,8 @@ and W0..W5 carry the phase window's trim code from the registers.
 | INWIN | out | phase error inside the window, once a reference cycle |
 | FBCLK | out | divider output |
 | W0..W5 | in | phase window trim |
+| EN_REPLICA | in | runs the window replica for the window calibration |
+| WCLK | out | window replica clock, the ring over 8 |
 
 ## The loop bench
 
@@ -89,7 +91,9 @@ It accumulates the ring's phase from f(VTUNE), the quadratic through this bench'
 runs of the chosen band at this corner, and takes the divider's output straight from that
 phase with the measured count and delay, so the run never resolves a ring cycle. FB rises after
 N ring cycles and stays high for N/2 − 1 of them (the PFD only uses its rising edge). Bias,
-iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. REF's edges are placed on FB's from
+iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. The window replica and its divider
+are off in every loop deck (EN_REPLICA low) and are left out of them, since they would add 86
+devices to each step and change nothing the bench reads. REF's edges are placed on FB's from
 the first after 8 ns, REF steps 50 ps late at the fourth cycle, and the run lasts 5·R1·C1
 (R1 4.9 kΩ and C1 33 pF scaled by rscale and cscale) past the step, plus a cycle. The lock
 error is the largest phase error over the last 16 reference cycles.

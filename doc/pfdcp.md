@@ -132,6 +132,101 @@ the range the trim uses at a corner as that code divided and multiplied by 1.25 
 34..54 at ss, 17..25 at ff). That spread is an assumption until the oscillator bench's own per-band codes
 are entered in `trim.py`.
 
+## Phase window
+
+The phase window tells the logic once a cycle whether REF and FB were close. UP and DN each
+pass a two-inverter buffer (8 and 32 fins), which loads the PFD as the first cut's paths did.
+Behind each buffer the signal takes two paths. The clock path is a trimmed stage, whose output
+carries the trim load, and three inverters that restore the edge and clock a dynamic flop. The
+data path is four inverters of the same size. The flop clocked by the delayed UP samples DN's
+data path and the other flop the reverse, so each flop is set when the other pulse began no
+later than τw after its own. INWIN is high when both flops are set and RSTN is high. The data
+path cancels the clock path's fixed delay, so τw is mostly the trim load's delay.
+
+W5..W0 switch six binary-weighted capacitors (1.05 fF × 2^k, scaled with the capacitors) onto
+each trimmed node. A high bit grounds its capacitor's bottom plate through an NMOS switch at
+VSS. The first cut put the switch between the node and the capacitor, where at ss (0.665 V,
+Vt near VDD/2) it hardly conducts around the switching point, so the load the window saw
+changed with the corner in a way the replica could not follow. A small capacitor (0.6 fF) on
+DN's buffer delays DN by the 1.25 ps by which UP, which drives more of the pump, arrives late.
+
+The seed-free window in the bench's own deck (pfd, cp, cpamp, lf, vforce and pwd, bits through
+the logic's output stages), with the skew load, by hand:
+
+| corner | word | early edge (ps) | late edge (ps) | one LSB (ps) |
+|---|---|---|---|---|
+| tt | 22 | 17.9 (no skew load: 16.7) | 17.9 (19.2) | 0.63 |
+| ss | 13 | 19.2 (0.75 fF) | 17.7 (0.75 fF) | 1.0 |
+| ff | 44 | 18.8 (0.75 fF) | 19.2 (0.75 fF) | 0.35 |
+
+A word that puts tt at 18.5 ps gives about 28 ps at ss and 12 ps at ff, so no fixed word can
+hold 17 to 20 ps, and the logic calibrates the word at power-up.
+
+### Sizes against mismatch
+
+Before this change the bench measured each edge within ±1 ps, and over the ten seeds at tt the
+edges sat 1.8 ps (1 σ) from the seed-free ones once the bracketing's own share is taken out.
+The 3 ps between the limits is spent about the 18.5 ps middle as follows:
+
+| term | half-width (ps) |
+|---|---|
+| the search stops on the last word still too fast: half an LSB at ss, with WTARGET set to match | 0.5 |
+| one count of WCYCLES | 0.15 |
+| the bench's bracket (0.25 ps) | 0.13 |
+| replica against window, ss to ff, as measured in the bench's deck | 0.8 |
+| left for mismatch | none |
+
+Without the replica's ss-to-ff error, 0.72 ps would be left, and with the worst of twenty
+edges near 2 σ that needs σ ≤ 0.36 ps, five times less than now, or 25 times the fins. That
+would put 400-fin inverters behind UP and DN. We took four times the fins on both paths
+(16 fins, 32 at the flop clocks and data), twice in the flops (8-fin inputs), and the buffer so
+that the PFD does not see them. By the 1/√fins rule that halves the spread to about 0.9 ps.
+The mismatch of the PFD and of the pump's load on UP and DN, which moves the window's centre
+rather than its width, is not touched. The rows below show what that leaves.
+
+### Calibration
+
+pwd_replica is a ring of four copies of the trimmed stage with the inverter after it, closed by
+a NAND with EN_REPLICA. Each copy carries four times pwd's trim load on W5..W0, so more trim is
+a slower ring. replica_div divides the ring by 8 into WCLK. With pwd's own load the ring's fixed
+part (the restoring inverters and the NAND) was a bigger share of its period than the window's
+fixed part is of τw, and those shares move apart with the corner. At the words that give
+18.5 ps, the ring then ran 8% slower at ss than at tt. Four times the load brings the three
+corners within 0.7% (ideal bit drivers, 5 ns runs of the ring alone, by hand):
+
+| corner | word for 18.5 ps | ring period there (ps) | ring period per LSB (ps) |
+|---|---|---|---|
+| tt | 23.2 | 562 | 20.1 |
+| ss | 13.3 | 565 | 33.6 |
+| ff | 42.8 | 558 | 11.3 |
+
+In the bench's deck, with the bits and EN through the logic's output stages, the ring runs 4%
+slower at tt, 10% at ss and 1% at ff than in those runs, and the counts at the same points
+differ by about 10% between ss and ff. We have not found why. The WCLK counts there:
+
+| corner | counts at words |
+|---|---|
+| tt | 22: 114, 23: 110, 24: 106 |
+| ss | 12: 111, 13: 104, 14: 98 |
+| ff | 41: 117, 43: 113, 45: 108 |
+
+The logic runs the rule of the register package: from W5 down, it sets the bit, waits 4 REF
+cycles, counts WCLK's rising edges over WCYCLES = 128 REF cycles (512 ns) and keeps the bit if
+the count exceeds WTARGET = 108. The search takes 6 × 132 = 792 cycles (3.2 us), in parallel
+with the band search and the pump trim. Near the calibrated words WCLK runs at about 210 MHz and
+one LSB moves the count by 4 (tt), 6.5 (ss) and 2.3 (ff), so one count is about 0.15 ps of
+window at every corner. WTARGET 108 puts the seed-free window at 18.6 ps (tt, word 23), 17.4 ps
+(ss, word 12) and 19.0 ps (ff, word 44), which shares the replica's ss-to-ff error between the
+two limits. The ring and the divider run only while EN_REPLICA is high. The fastest WCLK a
+search can meet is at the smallest word it tries: at ss, word 8, about 320 MHz; a corner that
+needed a word below 2 would see WCLK near 1.6 GHz.
+
+The bench applies the same rule at each seed. It runs pwd_replica alone, with that seed's
+mismatch, at each word the search visits, reads the ring's second period after EN (the ring
+carries no noise, and it drifts by about 1% over the next 25 ns at ss), and takes the count
+as the whole WCLK periods of eight ring periods that fit in 512 ns. The divider is checked once
+a corner, seed-free, against eight ring periods in the same run (`wclk_mhz`).
+
 ## The pfdcp bench
 
 REF and FB come from 50 ohm sources with 20 ps edges at 250 MHz, and RSTN and the static inputs
@@ -145,8 +240,8 @@ from the current into the filter less what vforce takes from it.
 |---|---|---|
 | start-up | bias, iref, cp, cpamp from EN, UP alone and UP with DN, 170 ns | `startup_ns` |
 | DC | the same blocks, each code, output held at 0.25, 0.5, 0.75 VDD | `icp_ua`, `icp_dev_pct`, `mismatch_pct`, `iref_headroom_mv` |
-| window trim | seed-free, the trim word bit by bit, five cycles a word | `trim_code` |
-| window | each seed at VMID, one to four runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
+| window calibration | pwd_replica alone at each word the search visits, seed-free and then each seed; the divider once, seed-free | `trim_code`, `trim_code_min`, `trim_code_max`, `wclk_mhz` |
+| window | each seed at VMID at its own calibrated word, three to five runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
 | static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps` |
 
 The static phase error at a point is the zero of the line through the charge of two probe
@@ -157,14 +252,12 @@ grow as the code falls and the timing terms do not depend on it, so the two ends
 between them.
 
 The window does not depend on the code, since the pump loads UP and DN the same way at every
-code. The trim search reads the seed-free window at each trial word with FB at 0, ±18 and
-±19 ps, which places each edge in a 1 ps bin about the 18.5 ps target. It keeps the largest word
-whose two edges average no more than 18.5 ps. Each seed then starts from the seed-free edges:
-its first run places FB at the edge and 2 ps either side, and each later run steps 2 ps
-further out on a side whose edge lies beyond, until both edges lie in brackets of 2 ps. Each
-edge is therefore known to ±1 ps, which is what the bench's CPU share allows. The first run is
-at the low end of the code range and a second, where one is needed, at the high end, and each
-carries that code's probe cycles, which give the static error at VMID.
+code. Each seed's window is measured at the word that the logic's calibration picks on that
+seed's own replica (see below). Its first run places FB at 16.5, 18.5 and 20.5 ps on each side,
+a side whose edge lies beyond steps 2 ps further out, and each later run splits a bracket in
+four until both edges lie in brackets of 0.25 ps. The first run is at the low end of the code
+range and a second at the high end, and each carries that code's probe cycles, which give the
+static error at VMID.
 
 Gear integration is used, because trap rings on the pump current for the rest of the cycle.
 With the largest step at 400 ps and reltol at 1e-3, a static error moves by +0.03 to +0.34 ps
@@ -243,8 +336,5 @@ change takes the systematic part at ss, 0.75 VDD from +8.2 to +4.5 ps.
 | lf | IN C1N VCTRL VSS |
 | iref | VDD VSS NB IU |
 | pwd | VDD VSS UP DN RSTN INWIN W0 W1 W2 W3 W4 W5 |
-
-The phase window delays each of UP and DN through a trimmed delay line and samples the other
-pulse with it, through a four-inverter data path that cancels the fixed part of the delay.
-INWIN is high when both samples are high and RSTN is high. W5..W0 adds a switched load
-(0.35 fF × 2^k, scaled with the capacitors) to both delay lines. No logic sets it yet.
+| pwd_replica | VDD VSS EN W0 W1 W2 W3 W4 W5 RCLK |
+| replica_div | VDD VSS EN RCLK WCLK |
