@@ -455,7 +455,7 @@ def replica_stop(word):
     return REPLICA_START + (REPLICA_SKIP + REPLICA_PERIODS + 1.5) * bound
 
 
-def replica_deck(word, stop, divider, save):
+def replica_deck(word, stop, divider, data, save):
     """The replica with EN raised through the logic's output stage, and the divider where asked;
     the trim bits share two logic output stages, one high and one low."""
     trims = " ".join("HI" if word >> bit & 1 else "LO" for bit in range(TRIM_BITS))
@@ -471,7 +471,7 @@ Xrep VDD VSS EN {trims} RCLK pwd_replica
 .option method=gear rshunt={RSHUNT:g} abstol=1e-11 chgtol=1e-16 reltol=1e-3
 .control
 tran 1p {stop:.4e} 0 5p
-wrdata replica.dat {save}
+wrdata {data} {save}
 echo bench_run_complete
 .endc
 """
@@ -479,7 +479,7 @@ echo bench_run_complete
 
 def replica_period(netlist, tag, word, vdd):
     """The replica ring's period (s) at one trim word, from its node R0."""
-    body = replica_deck(word, replica_stop(word), False, "v(xrep.r0)").replace("replica.dat", f"{tag}.dat")
+    body = replica_deck(word, replica_stop(word), False, f"{tag}.dat", "v(xrep.r0)")
     where = spicerun.folder()
     spicerun.run(spicerun.deck(tag, body, netlist=netlist, includes=["benches/logic_out.spice"]), tag, where)
     data = np.loadtxt(where / f"{tag}.dat", ndmin=2)
@@ -501,18 +501,20 @@ def divider_check(word, vdd, ring):
     """WCLK's period (s) at one word, seed-free, checked against REPLICA_DIVIDE periods of the ring
     in the same run; ring is the ring's period from a run without the divider."""
     stop = REPLICA_START + (DIVIDER_PERIODS + 2.5) * REPLICA_DIVIDE * ring
-    body = replica_deck(word, stop, True, "v(xrep.r0) v(WCLK)")
+    body = replica_deck(word, stop, True, "divider.dat", "v(xrep.r0) v(WCLK)")
     where = spicerun.folder()
     spicerun.run(spicerun.deck("divider", body, includes=["benches/logic_out.spice"]), "divider", where)
-    data = np.loadtxt(where / "replica.dat", ndmin=2)
+    data = np.loadtxt(where / "divider.dat", ndmin=2)
     if data.shape[1] != 4:
-        raise MeasurementError(f"replica.dat: {data.shape[1]} columns, expected 4")
+        raise MeasurementError(f"divider.dat: {data.shape[1]} columns, expected 4")
     wclk_edges = rising_times(data[:, 0], data[:, 3], vdd / 2)
     if len(wclk_edges) < DIVIDER_PERIODS + 2:
         raise spicerun.SimulationFailed(f"WCLK gave {len(wclk_edges)} rising edges, {DIVIDER_PERIODS + 2} needed")
     first, last = wclk_edges[1], wclk_edges[DIVIDER_PERIODS + 1]
     ring_edges = rising_times(data[:, 0], data[:, 1], vdd / 2)
     inside = ring_edges[(ring_edges >= first) & (ring_edges <= last)]
+    if len(inside) < 2:
+        raise MeasurementError(f"{len(inside)} ring edges between two WCLK edges")
     ring = (inside[-1] - inside[0]) / (len(inside) - 1)
     wclk = (last - first) / DIVIDER_PERIODS
     if abs(wclk / (REPLICA_DIVIDE * ring) - 1) > 0.005:
