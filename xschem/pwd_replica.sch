@@ -6,7 +6,7 @@ S {}
 E {}
 T {pwd_replica} 0 -140 0 0 0.4 0.4 {}
 T {Four copies of pwd's trimmed stage and the inverter after it, in a ring closed by a NAND with EN; more trim load is a slower ring.} 400 -150 0 0 0.2 0.2 {}
-T {Each copy carries four times pwd's trim load, so the trim's share of the ring period matches its share of the window at every corner.} 400 -125 0 0 0.2 0.2 {}
+T {Each copy carries four times pwd's trim load, so the trim's share of the ring period is close to its share of the window.} 400 -125 0 0 0.2 0.2 {}
 T {EN low stops the ring with R0 high. RCLK feeds replica_div.} 400 -100 0 0 0.2 0.2 {}
 T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -75 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}

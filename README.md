@@ -12,7 +12,7 @@ transistor schematic simulated in ngspice, and nothing analog is drawn yet.
             │  └──┬──┘       └──▲───┘     └─────┘       └────────┘         │EN_RING   │band[3:0]│
             │  ┌──▼──┐    iref ─┘ code[5:0]                                           └────┬────┘
             │  │ pwd ├─► INWIN (window trim W[5:0])                               lvlbuf │ rail swing
-            │  └─────┘                                                 ┌───────────────┴──────┐
+            │  └─────┘ pwd_replica, replica_div ─► WCLK (EN_REPLICA)   ┌───────────────┴──────┐
             │                                                          ▼                      ▼
             │                                           ┌──────────────────────┐     ┌────────┐
             └──────────────────── FB ◄──────────────────┤ div: 4 × div23 TSPC  │     │ outbuf ├─► CKOUT
@@ -44,11 +44,11 @@ model, which is not built, and no random jitter is quoted.
 | NB when EN_RING rises, 384 ns after EN_BIAS (%) | ≤ 0.5 | 0.002 | 0.036 | 0.000 | osc, power-up |
 | V-to-I settling after EN_RING (ns) | ≤ 32 | 2.41 | 1.77 | 2.54 | osc, power-up |
 | band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 39.3 | 55.8 | 22.0 | bandbits |
-| static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 10.1 | 10.6 | 8.2 | pfdcp |
+| static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 10.8 | 12.3 | 8.3 | pfdcp |
 | pump current spread over seeds (%) | ≤ 6 | 4.76 | 3.43 | 5.61 | pfdcp |
 | pump start-up from EN_BIAS (ns) | ≤ 128 | 48.0 | 50.0 | 24.6 | pfdcp |
-| phase window, narrowest (ps) | ≥ 17 | **14.5** | **14.5** | **15.5** | pfdcp |
-| phase window, widest (ps) | ≤ 20 | **20.5** | **26.5** | **21.5** | pfdcp |
+| phase window, narrowest, calibrated word (ps) | ≥ 17 | 17.19 | **15.69** | 18.06 | pfdcp |
+| phase window, widest, calibrated word (ps) | ≤ 20 | 19.19 | 18.81 | 19.69 | pfdcp |
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
 | output buffer edge into 50 fF, driven by the ring through lvlbuf (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
@@ -70,8 +70,9 @@ at that corner and keeps everything else on transistors; it gives the lock error
 is the whole transistor deck, started from its operating point with the filter at the settling
 run's state, judged over ten reference cycles and ended with a 20 ps REF step (doc/loop.md). At
 ff the open-loop refinement left the ring 29 ppm slow at closing, outside the 5 ppm the project
-asks, and the run still settled within 0.27 ps. The phase window waits for the logic's
-calibration. Bandwidth, peaking, integrated jitter and lock time are model rows, and the model is
+asks, and the run still settled within 0.27 ps. The pfdcp bench sets the phase window's word
+at each seed by the logic's own calibration against the window replica; at ss the window's
+FB-late edge still falls under 17 ps. Bandwidth, peaking, integrated jitter and lock time are model rows, and the model is
 not built.
 
 ## Set-up, main job and tests
@@ -132,8 +133,9 @@ is its CPU time):
 | bandbits | 0.8 | 0.9 | 1.8 |
 | outbuf | 0.4 | 0.4 | 0.4 |
 
-pfdcp prints only the CPU seconds of its parts; single-bench runs of it took 10.9 to 11.3
-CPU-minutes a corner.
+pfdcp prints only the CPU seconds of its parts; single-bench runs of it took 30.4 (tt), 26.2
+(ss) and 32.4 (ff) CPU-minutes with the window's calibration and 0.25 ps edges, against 10.9 to
+11.3 before.
 
 ## Repository
 

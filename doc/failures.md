@@ -612,3 +612,14 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   WTARGET 108 shares the error between ss (seed-free 17.4 ps) and ff (19.0 ps). Runs: the bench's
   replica deck at tt, ss and ff, by hand, and `signoff sim signoff/pll.toml pfdcp --corner tt`
   with WTARGET 111 (stopped after four seeds: 16.19 to 19.19 ps).
+- **Window too narrow at ss after calibration.** Symptom: `tw_min_ps` 15.69 ps at ss (seed 5, FB
+  late), with every seed at word 12; tt 17.19 to 19.19 ps. Cause: word 12 gives 17.3 ps on average
+  at ss, since the replica's count at the 18.5 ps words runs about 10% apart between ss and ff in
+  the bench's deck, and the 0.6 fF skew load, sized at tt, moves DN by more at ss than the pump
+  moves UP, so the FB-late edge sits 1.2 ps inside the other. Attempts on the window rows:
+  (1) four times the fins, the replica and WTARGET 111 (tt stopped after four seeds, 16.19 to
+  19.19 ps, centre 1.25 ps late); (2) bottom-plate switching and four times the replica's load,
+  which brought the ring-alone corners within 0.7%; (3) the skew load and WTARGET 108 (tt met,
+  ss missed). Fix: not found in time; a skew load that copies the pump's load on UP and a replica
+  that agrees between ss and ff in the bench's deck are next. Runs: `signoff sim
+  signoff/pll.toml pfdcp --corner tt` and `--corner ss`.

@@ -149,15 +149,16 @@ VSS. The first cut put the switch between the node and the capacitor, where at s
 Vt near VDD/2) it hardly conducts around the switching point, so the load the window saw
 changed with the corner in a way the replica could not follow. A small capacitor (0.6 fF) on
 DN's buffer delays DN by the 1.25 ps by which UP, which drives more of the pump, arrives late.
+Its value lies between the runs below, taken seed-free in the bench's own deck (pfd, cp, cpamp,
+lf, vforce and pwd, bits through the logic's output stages) by hand. One LSB is 0.63 ps at tt,
+1.0 ps at ss and 0.35 ps at ff (two words a corner, the pfd and pwd alone).
 
-The seed-free window in the bench's own deck (pfd, cp, cpamp, lf, vforce and pwd, bits through
-the logic's output stages), with the skew load, by hand:
-
-| corner | word | early edge (ps) | late edge (ps) | one LSB (ps) |
+| corner | word | skew load | FB early (ps) | FB late (ps) |
 |---|---|---|---|---|
-| tt | 22 | 17.9 (no skew load: 16.7) | 17.9 (19.2) | 0.63 |
-| ss | 13 | 19.2 (0.75 fF) | 17.7 (0.75 fF) | 1.0 |
-| ff | 44 | 18.8 (0.75 fF) | 19.2 (0.75 fF) | 0.35 |
+| tt | 22 | none | 16.69 | 19.19 |
+| tt | 22 | 1.2 fF | 18.69 | 17.19 |
+| ss | 13 | 0.75 fF | 19.19 | 17.69 |
+| ff | 44 | 0.75 fF | 18.81 | 19.19 |
 
 A word that puts tt at 18.5 ps gives about 28 ps at ss and 12 ps at ff, so no fixed word can
 hold 17 to 20 ps, and the logic calibrates the word at power-up.
@@ -213,13 +214,13 @@ differ by about 10% between ss and ff. We have not found why. The WCLK counts th
 The logic runs the rule of the register package: from W5 down, it sets the bit, waits 4 REF
 cycles, counts WCLK's rising edges over WCYCLES = 128 REF cycles (512 ns) and keeps the bit if
 the count exceeds WTARGET = 108. The search takes 6 × 132 = 792 cycles (3.2 us), in parallel
-with the band search and the pump trim. Near the calibrated words WCLK runs at about 210 MHz and
+with the band search and the pump trim. Near the calibrated words WCLK runs at about 216 MHz and
 one LSB moves the count by 4 (tt), 6.5 (ss) and 2.3 (ff), so one count is about 0.15 ps of
 window at every corner. WTARGET 108 puts the seed-free window at 18.6 ps (tt, word 23), 17.4 ps
 (ss, word 12) and 19.0 ps (ff, word 44), which shares the replica's ss-to-ff error between the
 two limits. The ring and the divider run only while EN_REPLICA is high. The fastest WCLK a
-search can meet is at the smallest word it tries: at ss, word 8, about 320 MHz; a corner that
-needed a word below 2 would see WCLK near 1.6 GHz.
+search can meet is at the smallest word it tries: at ss, word 8, about 290 MHz. A corner that
+needed a word below 2 would see WCLK above 1 GHz.
 
 The bench applies the same rule at each seed. It runs pwd_replica alone, with that seed's
 mismatch, at each word the search visits, reads the ring's second period after EN (the ring
@@ -276,30 +277,66 @@ taken from the same stretch of the cycle before (the two agree within 1 aC over 
 ## Results
 
 Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic, ten
-mismatch seeds of 12 mV/√fins, with the pump as it now stands (off-bit ties, 4-fin replica
-amplifier inputs). The CPU time is user and system time of `/usr/bin/time` around the command,
-ngspice included, on a shared machine with about seven other simulations running.
+mismatch seeds of 12 mV/√fins, with the resized window, its replica and WTARGET 108. The CPU
+time is user and system time of `/usr/bin/time` around the command, ngspice included, on a
+shared machine with about seven other simulations running.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `spe_ps`, worst static phase error (ps) | ≤ 15 | 10.58 | 10.56 | 8.23 |
-| where (seed, code, VCTRL) | | 7, 32, 0.75 VDD (−10.58) | 1, 34, 0.75 VDD (+10.56) | 7, 17, 0.75 VDD (−8.23) |
-| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.70 | 3.43 | 5.61 |
+| `spe_ps`, worst static phase error (ps) | ≤ 15 | 10.80 | 12.26 | 8.31 |
+| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.76 | 3.43 | 5.61 |
 | `startup_ns` (ns) | ≤ 128 | 48.0 | 50.0 | 24.6 |
-| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 23.1 (code 26) | 29.9 (code 43) | 23.4 (code 20) |
+| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 22.2 (code 25) | 29.9 (code 43) | 23.4 (code 20) |
 | `iref_headroom_mv` (mV) | | 237 | 245 | 244 |
-| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 6.8 | 10.5 | 7.5 |
-| `tw_min_ps`, `tw_max_ps` (ps), ±1 ps | 17, 20 | 14.5, 20.5 | 14.5, 26.5 | 15.5, 21.5 |
-| `trim_code`, window word | | 32 | 24 | 44 |
-| CPU time (min) | 12 | 10.9 | 11.3 | 11.2 |
+| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 7.2 | 10.5 | 7.5 |
+| `tw_min_ps` (ps), each edge to 0.25 ps | ≥ 17 | 17.19 | **15.69** | 18.06 |
+| `tw_max_ps` (ps) | ≤ 20 | 19.19 | 18.81 | 19.69 |
+| `trim_code`, seed-free calibrated word | | 23 | 12 | 44 |
+| `trim_code_min`, `trim_code_max`, over the seeds | | 23, 23 | 12, 12 | 44, 45 |
+| `wclk_mhz`, WCLK at the calibrated word | | 215.7 | 217.7 | 216.6 |
+| CPU time (min) | 12 | 30.4 | 26.2 | 32.4 |
+
+Every seed's replica picked the seed-free word but one (ff, seed 6, word 45): its four 16-fin
+stages, each with its own load, move the count by about one at most. The windows over the seeds
+(FB early / FB late, ps):
+
+| seed | tt, word 23 | ss, word 12 | ff, word 44 |
+|---|---|---|---|
+| 1 | 18.81 / 17.69 | 18.56 / 16.31 | 19.06 / 18.81 |
+| 2 | 17.69 / 18.69 | 17.31 / 17.44 | 18.06 / 19.69 |
+| 3 | 18.56 / 18.19 | 18.31 / 16.31 | 18.69 / 19.19 |
+| 4 | 17.81 / 18.31 | 17.19 / 17.19 | 18.31 / 19.19 |
+| 5 | 19.19 / 17.19 | 18.81 / 15.69 | 19.19 / 18.31 |
+| 6 | 18.31 / 18.19 | 18.06 / 16.81 | 18.94 / 19.44 (word 45) |
+| 7 | 17.81 / 17.94 | 17.44 / 16.81 | 18.31 / 18.94 |
+| 8 | 18.94 / 17.69 | 18.69 / 15.94 | 19.06 / 18.69 |
+| 9 | 17.81 / 18.69 | 17.06 / 17.44 | 18.19 / 19.69 |
+| 10 | 18.44 / 17.94 | 18.19 / 16.31 | 18.81 / 18.94 |
+
+At tt both rows are met, with 0.19 ps to spare at the low edge, and the edges spread by 0.5 ps
+(1 σ) over the seeds, against 1.8 ps before the resize. At ff both are met, with 0.31 ps to
+spare at the high edge, where the FB-late edge sits 0.4 ps outside the other on average. At ss the window is too narrow
+and its centre too early. Word 12 gives 17.3 ps on average where 18.5 was meant: this is the
+replica's ss-to-ff error of the calibration section. The FB-late edge also sits 1.2 ps inside
+the other one on average, since the 0.6 fF skew load, sized at tt, delays DN's buffer by more at
+ss than the pump delays UP there. Seed-free in the bench's deck by hand, without the skew load,
+ss at word 12 reads 15.94 ps with FB early and 19.19 ps with FB late, so UP is 1.6 ps late at
+ss against 1.25 ps at tt, 1.3 times as much. A capacitor on DN's buffer moves the edges 2.3
+times as much at ss as at tt. A 12-fin gate load on DN in its place moves them 1.6 times as
+much (18.56 / 17.19 ps at tt, word 22, and 19.06 / 15.94 ps at ss, word 12), which is closer.
+Two changes are left to try: a gate load on DN of about 8 fins, and a replica whose count at
+the 18.5 ps words agrees between ss and ff in the bench's deck.
+
+The run takes 30 CPU-minutes at tt against about 11 before. The replica runs take 3, the window
+runs 15 (three or four transients a seed to reach 0.25 ps), and the static-error runs, which did
+not change, now take 1.7 times as long: each deck has the pwd's 12 floating bottom plates, and
+a transient of two cycles takes 601 time points where it took 272 (tt, seed 1, code 31).
 
 The static error is largest at an end of the control range. At 0.75 VDD the UP source is close
 to leaving saturation and the replica amplifier works from its NMOS pair alone, and at 0.25 VDD
 at the high end of the code range the DN source has the least headroom. The UP/DN DC mismatch
 misses the architecture's 3% target at 0.75 VDD for the same reasons, and the worst static
-error includes what it costs. The window rows stay missed; their calibration by the logic comes
-later, and the seed-free trim word the bench picks stands in for it. The slow cold crossing was
-not run again after these changes.
+error includes what it costs. The slow cold crossing was not run again after these changes.
 
 The vforce bench, which shares the forcing network with this one, takes 1.9, 1.7 and 1.9
 CPU-minutes at tt, ss and ff (`signoff sim signoff/pll.toml vforce --corner C`), and its
