@@ -167,8 +167,12 @@ others were estimates from the netlists and the recorded figures, each shown by 
    * - DR-18
      - Mismatch spreads the phase window about 2 ps either way, past 17 to 20 ps.
      - high
-     - Larger delay devices and a power-up calibration run by the logic.
-     - Not built yet: rows window_min and window_max stay in signoff/pending.
+     - Four times the fins behind a buffer on UP and DN, bottom-plate trim loads, and
+       pwd_replica with replica_div, which the logic counts against REF at power-up
+       (WCYCLES 128, WTARGET 108).
+     - pfdcp applies the calibration at each seed and brackets each edge to 0.25 ps: window_max
+       is met at tt, ss and ff, window_min at tt and ff and missed at ss (15.69 ps, in
+       signoff/pending).
    * - DR-19
      - The ring's fixed current was a 20x copy of a 2-fin diode and spread -66% to +52% over ten seeds.
      - high
