@@ -648,3 +648,52 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the model's test table). Cause: the bench wrote N in the first cycle after rst_n rose, while
   the logic was still held by its two-flop reset sync, so the write was lost. Fix: the bench
   waits out the reset sync, and the logic note warns bring-up code of the same two cycles.
+
+## Phase window and its calibration (pwd, pwd_replica, replica_div)
+
+- **Window spread by mismatch, and no calibration.** Symptom: 14.5 to 20.5 ps over the ten
+  seeds at tt, each edge ±1 ps, with the word picked by the bench from the seed-free window; a
+  word that gives 18.5 ps at tt gives about 28 ps at ss and 12 ps at ff. Cause: 4-fin devices
+  in the paths (1.8 ps per edge, 1 σ) and nothing that follows the corner. Fix: four times the
+  fins behind a buffer on UP and DN, and a replica ring that the logic counts at power-up. Run:
+  `signoff sim signoff/pll.toml pfdcp --corner tt` before the change.
+- **Replica divider without an operating point.** Symptom: "Transient op failed, timestep too
+  small" on the first replica deck with four toggle flops. Cause: with EN low each single-phase
+  flop's dynamic nodes form a loop with no defined state. Fix: EN low holds each flop's Y low,
+  so QB is high and the output low. Run: replica deck at tt, by hand.
+- **The trim load looks different at ss.** Symptom: seed-free window at ss 14.3 ps at word 14 and
+  22.4 ps at word 20 (1.4 ps per LSB, 0.74 at tt), and the replica at the words that give
+  18.5 ps ran 206, 249 and 214 ps apart over ff, ss and tt. Cause: the NMOS switch between the
+  node and its capacitor conducts weakly near the switching point at ss, where VDD − V is close
+  to Vt, so the window's falling edge sees less of the load there than the ring does. Fix: the
+  switch grounds the capacitor's bottom plate instead. Runs: pfd and pwd deck and replica deck at
+  tt, ss and ff, seed-free, by hand.
+- **Replica's fixed part outweighs the window's.** Symptom: with pwd's own trim load on each of
+  its stages, the ring at the words that give 18.5 ps ran at 191 (tt), 207 (ss) and 180 ps (ff).
+  Cause: the restoring inverters and the NAND make a larger share of the ring's period than the
+  window's fixed part is of τw, and the two shares move apart with the corner. Fix: four times
+  pwd's trim load on each replica stage; the three corners then agree within 0.7% (562, 565 and
+  558 ps). Runs: replica deck at tt, ss and ff, by hand.
+- **Window's centre 1.25 ps late on UP.** Symptom: seed-free window at tt, word 22, in the bench's
+  deck: 16.7 ps with FB early, 19.2 ps with FB late. Cause: UP drives more of the pump than DN
+  does, so its edge reaches pwd later. Fix: 0.6 fF on DN's first buffer; 1.2 fF turned it to
+  18.7 and 17.2 ps at tt, and 0.75 fF gave 19.2 and 17.7 ps at ss (word 13). Runs: the bench's
+  window runs, seed-free, by hand.
+- **Replica counts apart between ss and ff in the bench's deck.** Symptom: with the bits and EN
+  through the logic's output stages, the counts at the words that give 18.5 ps are about 103 (ss)
+  and 113 (ff), where the ring alone with ideal bit drivers agreed within 0.7%. Cause: not found;
+  a local buffer for each bit inside the replica moved the counts by one at most. Fix: none yet;
+  WTARGET 108 shares the error between ss (seed-free 17.4 ps) and ff (19.0 ps). Runs: the bench's
+  replica deck at tt, ss and ff, by hand, and `signoff sim signoff/pll.toml pfdcp --corner tt`
+  with WTARGET 111 (stopped after four seeds: 16.19 to 19.19 ps).
+- **Window too narrow at ss after calibration.** Symptom: `tw_min_ps` 15.69 ps at ss (seed 5, FB
+  late), with every seed at word 12; tt 17.19 to 19.19 ps. Cause: word 12 gives 17.3 ps on average
+  at ss, since the replica's count at the 18.5 ps words runs about 10% apart between ss and ff in
+  the bench's deck, and the 0.6 fF skew load, sized at tt, moves DN by more at ss than the pump
+  moves UP, so the FB-late edge sits 1.2 ps inside the other. Attempts on the window rows:
+  (1) four times the fins, the replica and WTARGET 111 (tt stopped after four seeds, 16.19 to
+  19.19 ps, centre 1.25 ps late); (2) bottom-plate switching and four times the replica's load,
+  which brought the ring-alone corners within 0.7%; (3) the skew load and WTARGET 108 (tt met,
+  ss missed). Fix: not found in time; a skew load that copies the pump's load on UP and a replica
+  that agrees between ss and ff in the bench's deck are next. Runs: `signoff sim
+  signoff/pll.toml pfdcp --corner tt` and `--corner ss`.
