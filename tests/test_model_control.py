@@ -81,7 +81,8 @@ def test_trim_counts_vlo_then_vhi_in_the_chosen_band():
     assert asked == [(6, VLO, 256), (6, VHI, 256)]
 
 
-def test_window_search_keeps_each_bit_while_the_replica_is_too_fast():
+def test_window_search_keeps_each_bit_while_the_replica_is_too_fast(monkeypatch):
+    monkeypatch.setattr(control, "WTARGET", 111)
     asked = []
 
     def count(word):
@@ -106,7 +107,9 @@ def scaled(table, factor):
     return dataclasses.replace(table, band_hz=table.band_hz * factor)
 
 
-def test_bring_up_locks_on_the_plant():
+def test_bring_up_locks_on_the_plant(monkeypatch):
+    # the made-up table's replica was written for a target of 111
+    monkeypatch.setattr(control, "WTARGET", 111)
     table = params.load(CASE)
     result = control.bring_up(table, 16, 3000)
     assert result.locked and not result.cal_fail
