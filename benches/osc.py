@@ -69,8 +69,13 @@ SPARE_CYCLES = 1
 RAMP_NS = 50.0
 BIAS_ON_NS = 60.0
 RING_ON_NS = BIAS_ON_NS + 384.0
-AFTER_NS = 18.0
+
+# vi keeps its filter bypassed for 12 to 20 ns after EN_RING, so the run goes on well past that
+# and the final frequency comes from its last 8 ns; the ring must then stay within tolerance for
+# 10 ns, which leaves settling up to 35 ns measurable
+AFTER_NS = 45.0
 FINAL_NS = 8.0
+SETTLED_NS = 10.0
 
 # the states the seeds run: the bands and VTUNE points that bound the range and the reach
 SEED_STATES = ((0, 3), (0, 6), (0, 0), (1, 3), (1, 6), (15, 3), (15, 0))
@@ -373,7 +378,7 @@ def power_up(vdd, band):
     if tail.size < 2 * CYCLES:
         raise MeasurementError("too few ring edges at the end of the EN_RING run")
     final = (tail.size - 1) / (tail[-1] - tail[0]) / 1e9
-    from_ring = settle_time(edges, ring_on * ns, final, hold=(AFTER_NS - FINAL_NS) * ns) * 1e9
+    from_ring = settle_time(edges, ring_on * ns, final, hold=SETTLED_NS * ns) * 1e9
     return from_ring, RING_ON_NS + from_ring, nb_pct, final
 
 

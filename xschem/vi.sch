@@ -10,131 +10,187 @@ C {ipin.sym} -200 40 0 0 {name=p2 lab=VTUNE}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=NB}
 C {ipin.sym} -200 80 0 0 {name=p4 lab=EN}
 C {opin.sym} -200 100 0 0 {name=p5 lab=IRING}
-C {devices/pmos_lvt.sym} 200 100 0 0 {name=NPD l=40n nfin=192}
-C {lab_pin.sym} 220 70 0 0 {name=l0 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 180 100 0 0 {name=l1 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 220 130 0 0 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 100 0 0 {name=l3 sig_type=std_logic lab=VDD}
-T {nfin 192: mirror input, 1/20 of NPO, wide for matching; low VSG keeps PG high enough for NTN at VHI} 230 140 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 460 100 0 0 {name=NPO l=40n nfin=3840}
-C {lab_pin.sym} 480 70 0 0 {name=l4 sig_type=std_logic lab=IRING}
-C {lab_pin.sym} 440 100 0 0 {name=l5 sig_type=std_logic lab=PG}
+C {devices/nmos_lvt.sym} 200 100 0 0 {name=NF l=880n nfin=130}
+C {lab_pin.sym} 220 70 0 0 {name=l0 sig_type=std_logic lab=PGD}
+C {lab_pin.sym} 180 100 0 0 {name=l1 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 130 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 100 0 0 {name=l3 sig_type=std_logic lab=VSS}
+T {nfin 130, l 880n: about 4x the NB diode N1 at its own length, the fixed part; puts band 7 near 3.9 GHz at VMID} 230 140 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 460 100 0 0 {name=NPDF l=40n nfin=128}
+C {lab_pin.sym} 480 70 0 0 {name=l4 sig_type=std_logic lab=PGD}
+C {lab_pin.sym} 440 100 0 0 {name=l5 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 480 130 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 100 0 0 {name=l7 sig_type=std_logic lab=VDD}
-T {nfin 3840: about 1.1 mA into the ring with 0.1 to 0.2 V of VSD} 490 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 720 100 0 0 {name=NF l=880n nfin=130}
-C {lab_pin.sym} 740 70 0 0 {name=l8 sig_type=std_logic lab=FD}
-C {lab_pin.sym} 700 100 0 0 {name=l9 sig_type=std_logic lab=NBF}
-C {lab_pin.sym} 740 130 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {nfin 130, l 880n: about 4x the NB diode N1 at its own length, the fixed part; puts band 7 near 3.9 GHz at VMID} 750 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 980 100 0 0 {name=NENF l=20n nfin=64}
-C {lab_pin.sym} 1000 70 0 0 {name=l12 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 960 100 0 0 {name=l13 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1000 130 0 0 {name=l14 sig_type=std_logic lab=FD}
-C {lab_pin.sym} 1000 100 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {nfin 64: EN steers NF's current into PG} 1010 140 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1240 100 0 0 {name=NDUMP l=20n nfin=64}
-C {lab_pin.sym} 1260 70 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 100 0 0 {name=l17 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1260 130 0 0 {name=l18 sig_type=std_logic lab=FD}
-C {lab_pin.sym} 1260 100 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {matches NENF: takes NF's current while EN is low, so FD and NF's gate charge stay put when the ring starts} 1270 140 0 0 0.2 0.2 {}
-C {res.sym} 1500 100 0 0 {name=RF value=\{20k*rscale\} footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1500 70 0 0 {name=l20 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1500 130 0 0 {name=l21 sig_type=std_logic lab=NBF}
-T {20k with CF 1p and NF's gate: 5 MHz corner on the bias noise; NBF follows NB within the 128 ns before EN} 1530 140 0 0 0.2 0.2 {}
-C {capa.sym} 200 300 0 0 {name=CF m=1 value=\{1p*cscale\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 270 0 0 {name=l22 sig_type=std_logic lab=NBF}
-C {lab_pin.sym} 200 330 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/nmos_lvt.sym} 460 300 0 0 {name=NEN l=20n nfin=16}
-C {lab_pin.sym} 480 270 0 0 {name=l24 sig_type=std_logic lab=SE}
-C {lab_pin.sym} 440 300 0 0 {name=l25 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 480 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 300 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {nfin 16: EN low turns NTN off; a few mV in series with it} 490 340 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 720 300 0 0 {name=NPEN l=20n nfin=8}
-C {lab_pin.sym} 740 270 0 0 {name=l28 sig_type=std_logic lab=VTP}
-C {lab_pin.sym} 700 300 0 0 {name=l29 sig_type=std_logic lab=ENB}
+T {nfin 128: input of the fixed mirror, 1/20 of NPOF} 490 140 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 720 100 0 0 {name=NPOF l=40n nfin=2560}
+C {lab_pin.sym} 740 70 0 0 {name=l8 sig_type=std_logic lab=IRING}
+C {lab_pin.sym} 700 100 0 0 {name=l9 sig_type=std_logic lab=PGF}
+C {lab_pin.sym} 740 130 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 100 0 0 {name=l11 sig_type=std_logic lab=VDD}
+T {nfin 2560: the fixed 0.8 mA at about 0.3 uA a fin, as NPOT at VHI, so neither runs short of VSD at the top of the range} 750 140 0 0 0.2 0.2 {}
+C {res.sym} 980 100 0 0 {name=RFP value=\{1meg*rscale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 980 70 0 0 {name=l12 sig_type=std_logic lab=PGD}
+C {lab_pin.sym} 980 130 0 0 {name=l13 sig_type=std_logic lab=PGF}
+T {1M with CFP: a 32 kHz corner on the noise of the bias, NF and NPDF, which NPOF would otherwise copy 400 times over} 1010 140 0 0 0.2 0.2 {}
+C {capa.sym} 1240 100 0 0 {name=CFP m=1 value=\{5p*cscale\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 70 0 0 {name=l14 sig_type=std_logic lab=PGF}
+C {lab_pin.sym} 1240 130 0 0 {name=l15 sig_type=std_logic lab=VDD}
+T {5p to VDD, so NPOF's VSG holds when the supply moves} 1270 140 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1500 100 0 0 {name=NBYN l=20n nfin=8}
+C {lab_pin.sym} 1520 70 0 0 {name=l16 sig_type=std_logic lab=PGD}
+C {lab_pin.sym} 1480 100 0 0 {name=l17 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 1520 130 0 0 {name=l18 sig_type=std_logic lab=PGF}
+C {lab_pin.sym} 1520 100 0 0 {name=l19 sig_type=std_logic lab=VSS}
+T {bypass of RFP while EN is low and about 15 ns after it rises: charges CFP at start-up and soaks up the kick of IRING's rise through NPOF's gate-drain capacitance} 1530 140 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 200 300 0 0 {name=NBYP l=20n nfin=8}
+C {lab_pin.sym} 220 270 0 0 {name=l20 sig_type=std_logic lab=PGD}
+C {lab_pin.sym} 180 300 0 0 {name=l21 sig_type=std_logic lab=BYPB}
+C {lab_pin.sym} 220 330 0 0 {name=l22 sig_type=std_logic lab=PGF}
+C {lab_pin.sym} 220 300 0 0 {name=l23 sig_type=std_logic lab=VDD}
+T {pmos half of the bypass; PGD sits mid-rail, where neither half conducts well alone} 230 340 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 460 300 0 0 {name=NPDT l=40n nfin=320}
+C {lab_pin.sym} 480 270 0 0 {name=l24 sig_type=std_logic lab=PGT}
+C {lab_pin.sym} 440 300 0 0 {name=l25 sig_type=std_logic lab=PGT}
+C {lab_pin.sym} 480 330 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 300 0 0 {name=l27 sig_type=std_logic lab=VDD}
+T {nfin 320: input of the tuning mirror, 1/5 of NPOT} 490 340 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 720 300 0 0 {name=NPOT l=40n nfin=1600}
+C {lab_pin.sym} 740 270 0 0 {name=l28 sig_type=std_logic lab=IRING}
+C {lab_pin.sym} 700 300 0 0 {name=l29 sig_type=std_logic lab=PGT}
 C {lab_pin.sym} 740 330 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 300 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {nfin 8: EN low turns NTP off} 750 340 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 980 300 0 0 {name=NPOFF l=40n nfin=4}
-C {lab_pin.sym} 1000 270 0 0 {name=l32 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 960 300 0 0 {name=l33 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1000 330 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 300 0 0 {name=l35 sig_type=std_logic lab=VDD}
-T {EN low: mirror off, ring stops} 1010 340 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1240 300 0 0 {name=NTN l=40n nfin=16}
-C {lab_pin.sym} 1260 270 0 0 {name=l36 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1220 300 0 0 {name=l37 sig_type=std_logic lab=VTUNE}
-C {lab_pin.sym} 1260 330 0 0 {name=l38 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1260 300 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {nfin 16: adds (VTUNE - VGS)/RTN above VGS} 1270 340 0 0 0.2 0.2 {}
-C {res.sym} 1500 300 0 0 {name=RTN value=\{7k*rscale\} footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1500 270 0 0 {name=l40 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1500 330 0 0 {name=l41 sig_type=std_logic lab=SE}
-T {7k: sets the gain above VMID, where NPO's falling VSD and the ring compress it at ss} 1530 340 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 200 500 0 0 {name=NTP l=40n nfin=16}
-C {lab_pin.sym} 220 470 0 0 {name=l42 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 180 500 0 0 {name=l43 sig_type=std_logic lab=VTUNE}
-C {lab_pin.sym} 220 530 0 0 {name=l44 sig_type=std_logic lab=SP}
+T {nfin 1600: the tuning copy at 1:5 rather than 1:20, which cuts NPDT's noise at the output four times at the same gain} 750 340 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 980 300 0 0 {name=NTN l=40n nfin=64}
+C {lab_pin.sym} 1000 270 0 0 {name=l32 sig_type=std_logic lab=PGT}
+C {lab_pin.sym} 960 300 0 0 {name=l33 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1000 330 0 0 {name=l34 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1000 300 0 0 {name=l35 sig_type=std_logic lab=VSS}
+T {nfin 64: adds (VTUNE - VGS)/RTN above VGS, 4x the current of a 1:20 mirror's input} 1010 340 0 0 0.2 0.2 {}
+C {res.sym} 1240 300 0 0 {name=RTN value=\{1.75k*rscale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1240 270 0 0 {name=l36 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1240 330 0 0 {name=l37 sig_type=std_logic lab=SE}
+T {1.75k: about 2.9 mA/V through the 1:5 mirror; sets the gain above VMID, where NPOT's falling VSD and the ring compress it at ss} 1270 340 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1500 300 0 0 {name=NEN l=20n nfin=64}
+C {lab_pin.sym} 1520 270 0 0 {name=l38 sig_type=std_logic lab=SE}
+C {lab_pin.sym} 1480 300 0 0 {name=l39 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1520 330 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 300 0 0 {name=l41 sig_type=std_logic lab=VSS}
+T {nfin 64: EN low turns NTN off; a few mV in series with it} 1530 340 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 200 500 0 0 {name=NPOFF l=40n nfin=4}
+C {lab_pin.sym} 220 470 0 0 {name=l42 sig_type=std_logic lab=PGT}
+C {lab_pin.sym} 180 500 0 0 {name=l43 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 220 530 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 500 0 0 {name=l45 sig_type=std_logic lab=VDD}
-T {nfin 16: pmos counterpart of NTN; its current falls as NTN's rises, which carries the tuning below VMID and offsets part of NTN's drift with temperature} 230 540 0 0 0.2 0.2 {}
-C {res.sym} 460 500 0 0 {name=RTP value=\{10.5k*rscale\} footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 460 470 0 0 {name=l46 sig_type=std_logic lab=VTP}
-C {lab_pin.sym} 460 530 0 0 {name=l47 sig_type=std_logic lab=SP}
-T {10.5k: above RTN, so the gain below VMID stays near the compressed gain above it} 490 540 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 720 500 0 0 {name=NDN l=40n nfin=16}
-C {lab_pin.sym} 740 470 0 0 {name=l48 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 700 500 0 0 {name=l49 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 740 530 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 500 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {nfin 16: takes NTP's current low, clear of PG; wide for matching} 750 540 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 980 500 0 0 {name=NSUB l=40n nfin=160}
-C {lab_pin.sym} 1000 470 0 0 {name=l52 sig_type=std_logic lab=IRING}
-C {lab_pin.sym} 960 500 0 0 {name=l53 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1000 530 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 500 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {nfin 160: 10x NDN, takes NTP's share out of the ring current at half the weight of NTN's} 1010 540 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1240 500 0 0 {name=NI1 l=40n nfin=4}
-C {lab_pin.sym} 1260 470 0 0 {name=l56 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1220 500 0 0 {name=l57 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1260 530 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1260 500 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {nfin 4: enable inverter, drives NDUMP and NPEN} 1270 540 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1500 500 0 0 {name=NI2 l=40n nfin=4}
-C {lab_pin.sym} 1520 470 0 0 {name=l60 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1480 500 0 0 {name=l61 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1520 530 0 0 {name=l62 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 500 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {capa.sym} 200 900 0 0 {name=CW0 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 870 0 0 {name=l64 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 200 930 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {capa.sym} 460 900 0 0 {name=CW1 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 870 0 0 {name=l66 sig_type=std_logic lab=NBF}
-C {lab_pin.sym} 460 930 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 900 0 0 {name=CW2 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 870 0 0 {name=l68 sig_type=std_logic lab=FD}
-C {lab_pin.sym} 720 930 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {capa.sym} 980 900 0 0 {name=CW3 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 980 870 0 0 {name=l70 sig_type=std_logic lab=SE}
-C {lab_pin.sym} 980 930 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {capa.sym} 1240 900 0 0 {name=CW4 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1240 870 0 0 {name=l72 sig_type=std_logic lab=VTP}
-C {lab_pin.sym} 1240 930 0 0 {name=l73 sig_type=std_logic lab=VSS}
-C {capa.sym} 1500 900 0 0 {name=CW5 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 870 0 0 {name=l74 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1500 930 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 1100 0 0 {name=CW6 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1070 0 0 {name=l76 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 200 1130 0 0 {name=l77 sig_type=std_logic lab=VSS}
-C {capa.sym} 460 1100 0 0 {name=CW7 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 1070 0 0 {name=l78 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 460 1130 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 1100 0 0 {name=CW8 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 1070 0 0 {name=l80 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 720 1130 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {capa.sym} 980 1100 0 0 {name=CW9 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 980 1070 0 0 {name=l82 sig_type=std_logic lab=IRING}
-C {lab_pin.sym} 980 1130 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {EN low: tuning mirror off} 230 540 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 460 500 0 0 {name=NSH l=20n nfin=128}
+C {lab_pin.sym} 480 470 0 0 {name=l46 sig_type=std_logic lab=IRING}
+C {lab_pin.sym} 440 500 0 0 {name=l47 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 480 530 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 500 0 0 {name=l49 sig_type=std_logic lab=VSS}
+T {EN low: takes NPOF's current and holds IRING under 0.1 V, so the ring stops while CFP stays charged} 490 540 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 720 500 0 0 {name=NTP l=40n nfin=16}
+C {lab_pin.sym} 740 470 0 0 {name=l50 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 700 500 0 0 {name=l51 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 740 530 0 0 {name=l52 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 740 500 0 0 {name=l53 sig_type=std_logic lab=VDD}
+T {nfin 16: pmos counterpart of NTN; its current falls as NTN's rises, which carries the tuning below VMID and offsets part of NTN's drift with temperature} 750 540 0 0 0.2 0.2 {}
+C {res.sym} 980 500 0 0 {name=RTP value=\{10.5k*rscale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 980 470 0 0 {name=l54 sig_type=std_logic lab=VTP}
+C {lab_pin.sym} 980 530 0 0 {name=l55 sig_type=std_logic lab=SP}
+T {10.5k through NSUB's 1:10 copy: less gain than NTN's branch, so the gain below VMID stays near the compressed gain above it} 1010 540 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1240 500 0 0 {name=NPEN l=20n nfin=8}
+C {lab_pin.sym} 1260 470 0 0 {name=l56 sig_type=std_logic lab=VTP}
+C {lab_pin.sym} 1220 500 0 0 {name=l57 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1260 530 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 500 0 0 {name=l59 sig_type=std_logic lab=VDD}
+T {nfin 8: EN low turns NTP off} 1270 540 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1500 500 0 0 {name=NDN l=40n nfin=16}
+C {lab_pin.sym} 1520 470 0 0 {name=l60 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1480 500 0 0 {name=l61 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1520 530 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 500 0 0 {name=l63 sig_type=std_logic lab=VSS}
+T {nfin 16: takes NTP's current low, clear of PGT; wide for matching} 1530 540 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 200 700 0 0 {name=NSUB l=40n nfin=160}
+C {lab_pin.sym} 220 670 0 0 {name=l64 sig_type=std_logic lab=IRING}
+C {lab_pin.sym} 180 700 0 0 {name=l65 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 220 730 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 700 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {nfin 160: 10x NDN, takes NTP's share out of the ring current at half the weight of NTN's} 230 740 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 460 700 0 0 {name=NI1 l=40n nfin=4}
+C {lab_pin.sym} 480 670 0 0 {name=l68 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 700 0 0 {name=l69 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 480 730 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 700 0 0 {name=l71 sig_type=std_logic lab=VSS}
+T {nfin 4: enable inverter} 490 740 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 720 700 0 0 {name=NI2 l=40n nfin=4}
+C {lab_pin.sym} 740 670 0 0 {name=l72 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 700 700 0 0 {name=l73 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 740 730 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 700 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {res.sym} 980 700 0 0 {name=RD value=\{100k*rscale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 980 670 0 0 {name=l76 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 980 730 0 0 {name=l77 sig_type=std_logic lab=ENBD}
+T {100k with CD: holds the bypass about 15 ns after EN rises (12 to 20 ns over the corners)} 1010 740 0 0 0.2 0.2 {}
+C {capa.sym} 1240 700 0 0 {name=CD m=1 value=\{0.2p*cscale\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 670 0 0 {name=l78 sig_type=std_logic lab=ENBD}
+C {lab_pin.sym} 1240 730 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/nmos_lvt.sym} 1500 700 0 0 {name=NI3 l=40n nfin=2}
+C {lab_pin.sym} 1520 670 0 0 {name=l80 sig_type=std_logic lab=BYPB}
+C {lab_pin.sym} 1480 700 0 0 {name=l81 sig_type=std_logic lab=ENBD}
+C {lab_pin.sym} 1520 730 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 700 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {bypass drivers} 1530 740 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 200 900 0 0 {name=NI4 l=40n nfin=2}
+C {lab_pin.sym} 220 870 0 0 {name=l84 sig_type=std_logic lab=BYPB}
+C {lab_pin.sym} 180 900 0 0 {name=l85 sig_type=std_logic lab=ENBD}
+C {lab_pin.sym} 220 930 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 900 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/nmos_lvt.sym} 460 900 0 0 {name=NI5 l=40n nfin=2}
+C {lab_pin.sym} 480 870 0 0 {name=l88 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 440 900 0 0 {name=l89 sig_type=std_logic lab=BYPB}
+C {lab_pin.sym} 480 930 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 900 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/pmos_lvt.sym} 720 900 0 0 {name=NI6 l=40n nfin=2}
+C {lab_pin.sym} 740 870 0 0 {name=l92 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 700 900 0 0 {name=l93 sig_type=std_logic lab=BYPB}
+C {lab_pin.sym} 740 930 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 900 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {capa.sym} 200 1300 0 0 {name=CW0 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1270 0 0 {name=l96 sig_type=std_logic lab=PGD}
+C {lab_pin.sym} 200 1330 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {capa.sym} 460 1300 0 0 {name=CW1 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 460 1270 0 0 {name=l98 sig_type=std_logic lab=PGF}
+C {lab_pin.sym} 460 1330 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {capa.sym} 720 1300 0 0 {name=CW2 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 1270 0 0 {name=l100 sig_type=std_logic lab=PGT}
+C {lab_pin.sym} 720 1330 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {capa.sym} 980 1300 0 0 {name=CW3 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 980 1270 0 0 {name=l102 sig_type=std_logic lab=SE}
+C {lab_pin.sym} 980 1330 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {capa.sym} 1240 1300 0 0 {name=CW4 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 1270 0 0 {name=l104 sig_type=std_logic lab=VTP}
+C {lab_pin.sym} 1240 1330 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {capa.sym} 1500 1300 0 0 {name=CW5 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1270 0 0 {name=l106 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1500 1330 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 1500 0 0 {name=CW6 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1470 0 0 {name=l108 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 200 1530 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {capa.sym} 460 1500 0 0 {name=CW7 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 460 1470 0 0 {name=l110 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 460 1530 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {capa.sym} 720 1500 0 0 {name=CW8 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 1470 0 0 {name=l112 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 720 1530 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {capa.sym} 980 1500 0 0 {name=CW9 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 980 1470 0 0 {name=l114 sig_type=std_logic lab=ENBD}
+C {lab_pin.sym} 980 1530 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {capa.sym} 1240 1500 0 0 {name=CW10 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 1470 0 0 {name=l116 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 1240 1530 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {capa.sym} 1500 1500 0 0 {name=CW11 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1470 0 0 {name=l118 sig_type=std_logic lab=BYPB}
+C {lab_pin.sym} 1500 1530 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 1700 0 0 {name=CW12 m=1 value=\{cw\} footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1670 0 0 {name=l120 sig_type=std_logic lab=IRING}
+C {lab_pin.sym} 200 1730 0 0 {name=l121 sig_type=std_logic lab=VSS}
