@@ -10,7 +10,7 @@ C {ipin.sym} -200 40 0 0 {name=p2 lab=VTUNE}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=NB}
 C {ipin.sym} -200 80 0 0 {name=p4 lab=EN}
 C {opin.sym} -200 100 0 0 {name=p5 lab=IRING}
-C {devices/nmos_lvt.sym} 200 100 0 0 {name=NF l=880n nfin=130}
+C {devices/nmos_lvt.sym} 200 100 0 0 {name=NF l=880n nfin=132}
 C {lab_pin.sym} 220 70 0 0 {name=l0 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 180 100 0 0 {name=l1 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 130 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -28,49 +28,49 @@ C {lab_pin.sym} 700 100 0 0 {name=l9 sig_type=std_logic lab=PGF}
 C {lab_pin.sym} 740 130 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 100 0 0 {name=l11 sig_type=std_logic lab=VDD}
 T {nfin 2560: the fixed 0.8 mA at about 0.3 uA a fin, as NPOT at VHI, so neither runs short of VSD at the top of the range} 750 140 0 0 0.2 0.2 {}
-C {res.sym} 980 100 0 0 {name=RFP value=\{1meg*rscale\} footprint=1206 device=resistor m=1}
+C {res.sym} 980 100 0 0 {name=RFP value=\{2meg*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 980 70 0 0 {name=l12 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 980 130 0 0 {name=l13 sig_type=std_logic lab=PGF}
-T {1M with CFP: a 32 kHz corner on the noise of the bias, NF and NPDF, which NPOF would otherwise copy 400 times over} 1010 140 0 0 0.2 0.2 {}
-C {capa.sym} 1240 100 0 0 {name=CFP m=1 value=\{5p*cscale\} footprint=1206 device="ceramic capacitor"}
+T {2M with CFP: an 8 kHz corner on the noise of the bias, NF and NPDF, which NPOF would otherwise copy 400 times over} 1010 140 0 0 0.2 0.2 {}
+C {capa.sym} 1240 100 0 0 {name=CFP m=1 value=\{10p*cscale\} footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1240 70 0 0 {name=l14 sig_type=std_logic lab=PGF}
 C {lab_pin.sym} 1240 130 0 0 {name=l15 sig_type=std_logic lab=VDD}
-T {5p to VDD, so NPOF's VSG holds when the supply moves} 1270 140 0 0 0.2 0.2 {}
+T {10p to VDD, so NPOF's VSG holds when the supply moves} 1270 140 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1500 100 0 0 {name=NBYN l=20n nfin=8}
 C {lab_pin.sym} 1520 70 0 0 {name=l16 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 1480 100 0 0 {name=l17 sig_type=std_logic lab=BYP}
 C {lab_pin.sym} 1520 130 0 0 {name=l18 sig_type=std_logic lab=PGF}
 C {lab_pin.sym} 1520 100 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {bypass of RFP while EN is low and about 15 ns after it rises: charges CFP at start-up and soaks up the kick of IRING's rise through NPOF's gate-drain capacitance} 1530 140 0 0 0.2 0.2 {}
+T {bypass of RFP while EN is low and 10 to 20 ns after it rises: charges CFP at start-up and soaks up the kick of IRING's rise through NPOF's gate-drain capacitance} 1530 140 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 200 300 0 0 {name=NBYP l=20n nfin=8}
 C {lab_pin.sym} 220 270 0 0 {name=l20 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 180 300 0 0 {name=l21 sig_type=std_logic lab=BYPB}
 C {lab_pin.sym} 220 330 0 0 {name=l22 sig_type=std_logic lab=PGF}
 C {lab_pin.sym} 220 300 0 0 {name=l23 sig_type=std_logic lab=VDD}
 T {pmos half of the bypass; PGD sits mid-rail, where neither half conducts well alone} 230 340 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 460 300 0 0 {name=NPDT l=40n nfin=320}
+C {devices/pmos_lvt.sym} 460 300 0 0 {name=NPDT l=40n nfin=640}
 C {lab_pin.sym} 480 270 0 0 {name=l24 sig_type=std_logic lab=PGT}
 C {lab_pin.sym} 440 300 0 0 {name=l25 sig_type=std_logic lab=PGT}
 C {lab_pin.sym} 480 330 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 300 0 0 {name=l27 sig_type=std_logic lab=VDD}
-T {nfin 320: input of the tuning mirror, 1/5 of NPOT} 490 340 0 0 0.2 0.2 {}
+T {nfin 640: input of the tuning mirror, 1/2.5 of NPOT} 490 340 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 720 300 0 0 {name=NPOT l=40n nfin=1600}
 C {lab_pin.sym} 740 270 0 0 {name=l28 sig_type=std_logic lab=IRING}
 C {lab_pin.sym} 700 300 0 0 {name=l29 sig_type=std_logic lab=PGT}
 C {lab_pin.sym} 740 330 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 300 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {nfin 1600: the tuning copy at 1:5 rather than 1:20, which cuts NPDT's noise at the output four times at the same gain} 750 340 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 980 300 0 0 {name=NTN l=40n nfin=64}
+T {nfin 1600: the tuning copy at 1:2.5: NPDT's noise reaches IRING in proportion to the ratio at a given gain, so a low ratio with a strong input branch} 750 340 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 980 300 0 0 {name=NTN l=40n nfin=128}
 C {lab_pin.sym} 1000 270 0 0 {name=l32 sig_type=std_logic lab=PGT}
 C {lab_pin.sym} 960 300 0 0 {name=l33 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 1000 330 0 0 {name=l34 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1000 300 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {nfin 64: adds (VTUNE - VGS)/RTN above VGS, 4x the current of a 1:20 mirror's input} 1010 340 0 0 0.2 0.2 {}
-C {res.sym} 1240 300 0 0 {name=RTN value=\{1.75k*rscale\} footprint=1206 device=resistor m=1}
+T {nfin 128: adds (VTUNE - VGS)/RTN above VGS, about 240 uA at VHI} 1010 340 0 0 0.2 0.2 {}
+C {res.sym} 1240 300 0 0 {name=RTN value=\{875*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1240 270 0 0 {name=l36 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1240 330 0 0 {name=l37 sig_type=std_logic lab=SE}
-T {1.75k: about 2.9 mA/V through the 1:5 mirror; sets the gain above VMID, where NPOT's falling VSD and the ring compress it at ss} 1270 340 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1500 300 0 0 {name=NEN l=20n nfin=64}
+T {875: about 2.9 mA/V through the 1:2.5 mirror; sets the gain above VMID, where NPOT's falling VSD and the ring compress it at ss} 1270 340 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1500 300 0 0 {name=NEN l=20n nfin=128}
 C {lab_pin.sym} 1520 270 0 0 {name=l38 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 1480 300 0 0 {name=l39 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1520 330 0 0 {name=l40 sig_type=std_logic lab=VSS}
@@ -88,34 +88,34 @@ C {lab_pin.sym} 440 500 0 0 {name=l47 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 480 530 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 500 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {EN low: takes NPOF's current and holds IRING under 0.1 V, so the ring stops while CFP stays charged} 490 540 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 720 500 0 0 {name=NTP l=40n nfin=16}
+C {devices/pmos_lvt.sym} 720 500 0 0 {name=NTP l=40n nfin=64}
 C {lab_pin.sym} 740 470 0 0 {name=l50 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 700 500 0 0 {name=l51 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 740 530 0 0 {name=l52 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 740 500 0 0 {name=l53 sig_type=std_logic lab=VDD}
-T {nfin 16: pmos counterpart of NTN; its current falls as NTN's rises, which carries the tuning below VMID and offsets part of NTN's drift with temperature} 750 540 0 0 0.2 0.2 {}
-C {res.sym} 980 500 0 0 {name=RTP value=\{10.5k*rscale\} footprint=1206 device=resistor m=1}
+T {nfin 64: pmos counterpart of NTN; its current falls as NTN's rises, which carries the tuning below VMID and offsets part of NTN's drift with temperature} 750 540 0 0 0.2 0.2 {}
+C {res.sym} 980 500 0 0 {name=RTP value=\{2.625k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 980 470 0 0 {name=l54 sig_type=std_logic lab=VTP}
 C {lab_pin.sym} 980 530 0 0 {name=l55 sig_type=std_logic lab=SP}
-T {10.5k through NSUB's 1:10 copy: less gain than NTN's branch, so the gain below VMID stays near the compressed gain above it} 1010 540 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1240 500 0 0 {name=NPEN l=20n nfin=8}
+T {2.625k, 3x RTN through a mirror of the same ratio: less gain than NTN's branch, so the gain below VMID stays near the compressed gain above it} 1010 540 0 0 0.2 0.2 {}
+C {devices/pmos_lvt.sym} 1240 500 0 0 {name=NPEN l=20n nfin=32}
 C {lab_pin.sym} 1260 470 0 0 {name=l56 sig_type=std_logic lab=VTP}
 C {lab_pin.sym} 1220 500 0 0 {name=l57 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1260 530 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 500 0 0 {name=l59 sig_type=std_logic lab=VDD}
-T {nfin 8: EN low turns NTP off} 1270 540 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1500 500 0 0 {name=NDN l=40n nfin=16}
+T {nfin 32: EN low turns NTP off} 1270 540 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1500 500 0 0 {name=NDN l=40n nfin=64}
 C {lab_pin.sym} 1520 470 0 0 {name=l60 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1480 500 0 0 {name=l61 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1520 530 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 500 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {nfin 16: takes NTP's current low, clear of PGT; wide for matching} 1530 540 0 0 0.2 0.2 {}
+T {nfin 64: takes NTP's current low, clear of PGT} 1530 540 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 200 700 0 0 {name=NSUB l=40n nfin=160}
 C {lab_pin.sym} 220 670 0 0 {name=l64 sig_type=std_logic lab=IRING}
 C {lab_pin.sym} 180 700 0 0 {name=l65 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 220 730 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 700 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {nfin 160: 10x NDN, takes NTP's share out of the ring current at half the weight of NTN's} 230 740 0 0 0.2 0.2 {}
+T {nfin 160: 2.5x NDN, takes NTP's share out of the ring current} 230 740 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 460 700 0 0 {name=NI1 l=40n nfin=4}
 C {lab_pin.sym} 480 670 0 0 {name=l68 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 440 700 0 0 {name=l69 sig_type=std_logic lab=EN}
