@@ -574,3 +574,29 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   microvolts apart the ring moves by about half of it (single-bench loop runs at ff gave the same
   pattern, -109 then -61 ppm). Not fixed; the locked run still settled (drift 0.27 ps). A longer
   count window or a fourth run would cost about 3 CPU-minutes a run.
+
+## vi output noise
+
+- vi set the integrated jitter. Symptom: 13.5 ps of the model's 13.6 ps rms at tt came from vi
+  (blocks bench at tt, the table of commit dfcc60c), with vi's output noise about 1.3e-19 A^2/Hz
+  up to 3 MHz and 8e-21 above 60 MHz. Cause: the whole ring current came through one 1:20 mirror,
+  so every input-side source reached IRING 400 times over. Below the 8 MHz corner of RF and CF on
+  NF's gate, RF's own noise and the bias's (N1, RS3, RS4, RB) made up about 85% of it at 1 MHz,
+  and above it NPD and NF set a floor of about 7e-21 (per-device `.noise` of bias and vi at tt
+  and ss, run while sizing). Fix: the fixed part through its own mirror with the filter on the
+  output gate, and the tuning part through a low-ratio mirror (below).
+- First redesign short of the aim. Symptom: with the fixed part filtered on PGF (1 MOhm, 5 pF)
+  and the tuning through a 1:5 mirror (NSUB still 1:10), vi's noise fell to 1.1e-21 at 10 MHz and
+  8.2e-21 at 1 MHz (tt), but the model still gave 2.65 ps from vi (the tt table of commit dfcc60c
+  with its vi spectrum replaced by the new one, run by hand). Cause: NPDT (3.1e-22) and NDN
+  (2.2e-22), whose share grows with their mirror ratio at a given gain, and RFP's own noise,
+  which was 86% of the total at 1 MHz. Fix: both tuning mirrors at 1:2.5 and RFP and CFP at
+  2 MOhm and 10 pF (8 times the R C^2), which gave 5.9e-22 at 10 MHz and 1.58 ps from vi by the
+  same hand run.
+- The ring started slow and crept up for 20 ns. Symptom: "band 1 at VTUNE 0.333 V has not
+  settled: 6.1998 then 6.2280 GHz" in band00_01 (osc bench, ss), and a run of the same deck held
+  at band 0 and VMID read -0.23% at 3.6 ns and -0.10% at 12 ns against the frequency at 50 ns.
+  Cause: IRING rises about 0.42 V as the ring starts, and NPOF's gate-drain capacitance kicks
+  PGF up by about 0.4 mV, which the bypass only pulls back with a time constant near 8 ns. The
+  windows of two cycles agree within 0.2% all along, so the bench could take a slow state for a
+  settled one. Fix: CK from PGF to ENB, whose fall at EN takes back most of that charge.

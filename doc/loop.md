@@ -51,8 +51,9 @@ shunt also finds the operating point, but it drains the filter, and a locked run
 drifted 8.8 ps at ff (single-bench loop run).
 
 Raising EN_RING inside the run, as an earlier version of the bench did, measures vi's start
-rather than the loop: the enable's step pulls vi's mirror filter (NBF) down by about 60 µV, it
-takes over 100 ns to recover, and the ring drifts by about 500 ppm over the first 40 ns. With the
+rather than the loop. With the first vi, whose filter sat on NF's gate (NBF), the enable's step
+pulled NBF down by about 60 µV, it took over 100 ns to recover, and the ring drifted by about
+500 ppm over the first 40 ns. With the
 ring held at a logic state instead, it runs within about 30 ppm of its final frequency from 5 ns
 on (hand runs of the whole deck, ff, band 7).
 

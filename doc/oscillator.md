@@ -48,26 +48,50 @@ a spread that no 4-bit band plan can cover.
 
 ## V-to-I
 
-`vi` sums three currents into a pmos mirror (NPD, 192 fins) whose 20-times copy NPO feeds IRING:
+`vi` drives IRING from two pmos mirrors, a filtered one for the fixed part of the current and a
+fast one for the tuning part:
 
-- the fixed part, NF (130 fins), about a 4-times copy of the bias's NB diode through RF and CF
-  (20 kOhm and 1 pF with NF's gate, a corner near 5 MHz on the bias noise);
-- NTN, which adds (VTUNE - VGS)/RTN as VTUNE rises above its VGS (RTN = 7 kOhm);
-- NTP, a pmos counterpart of NTN whose current (VDD - VTUNE - VSG)/RTP falls as VTUNE rises
-  (RTP = 10.5 kOhm). Its current is taken through NDN and the 10-times copy NSUB out of IRING.
+- The fixed part is NF (132 fins, l = 880n), about a 4-times copy of the bias's NB diode, into
+  the diode NPDF (128 fins). NPOF (2560 fins) copies it 20 times into IRING, about 0.8 mA. Its
+  gate PGF is fed from NPDF through RFP (2 MOhm) and held by CFP (10 pF to VDD), a corner near
+  8 kHz.
+- NTN adds (VTUNE - VGS)/RTN as VTUNE rises above its VGS (RTN = 875 Ohm). Its current goes into
+  the diode NPDT (640 fins), which NPOT (1600 fins) copies 2.5 times into IRING.
+- NTP, a pmos counterpart of NTN, carries (VDD - VTUNE - VSG)/RTP, which falls as VTUNE rises
+  (RTP = 2.625 kOhm). Its current is taken through NDN (64 fins) and the 2.5-times copy NSUB out
+  of IRING.
 
-Near VMID both branches conduct and add their slopes. Towards either end one branch carries the
-tuning alone, so the curve stays monotonic over the whole control window. The pmos branch also
-offsets part of the nmos branch's drift with temperature, since VGS and VSG move together. The
-two branches are weighted unequally on purpose, for the reason given under the gain over the
-lock range below.
+Near VMID both tuning branches conduct and add their slopes. Towards either end one branch
+carries the tuning alone, so the curve stays monotonic over the whole control window. The pmos
+branch also offsets part of the nmos branch's drift with temperature, since VGS and VSG move
+together. The two branches are weighted unequally on purpose, for the reason given under the
+gain over the lock range below. Each has about the transconductance it had through the earlier
+1:20 and 1:10 mirrors (2.9 mA/V and 0.95 mA/V above their thresholds), with the input current
+scaled up by the drop in ratio.
 
-EN steers NF's current. With EN high NENF passes it into PG, and with EN low NDUMP, the same
-device on VDD, takes it instead, so NF's drain and its gate charge stay where they are when the
-ring starts. An earlier version switched NF at its source and had a bypass that shorted RF for
-70 ns after EN. There the turn-on of NF pulled NB down by 9 mV, and the ring took over 30 ns to
-come within 0.5% of its final frequency. EN low also pulls PG to VDD through NPOFF, which stops
-the ring, and turns NTN and NTP off through NEN and NPEN.
+The fixed part is filtered after its mirror rather than at NF's gate, because at the ring's
+1 mA the noise of every input-side device is multiplied by the square of the mirror ratio. With
+the filter on PGF, the bias, NF and NPDF reach IRING only below 8 kHz, where the loop removes
+them, and what is left is the output devices' own noise. The tuning path cannot be filtered,
+since it sits inside the loop, so it runs at a low ratio instead. The output noise of a mirror's
+input device grows with the ratio at a given gain, so at 1:2.5 NPDT and NDN add about eight
+times less than a 1:20 mirror would. The cost is about 0.3 mA more supply current in the input
+branches at VHI.
+
+CFP is returned to VDD, so PGF holds NPOF's VSG when the supply moves. RFP is bypassed by the
+transmission gate NBYN and NBYP while EN is low and for 10 to 20 ns after it rises (RD and CD,
+then two inverters), so that CFP follows NPDF during start-up. When EN rises, IRING jumps about
+0.42 V from near VSS to the ring's level, and NPOF's gate-drain capacitance lifts PGF by about
+0.4 mV. Through RFP that would hold the ring about 0.2% slow for tens of microseconds, and even
+through the bypass NPDF pulls CFP back with a time constant near 20 ns. CK (18 fF) from PGF to
+ENB takes that charge back as ENB falls, and the bypass removes what is left.
+
+EN low stops the ring. NSH (128 fins) takes NPOF's current and holds IRING under 0.1 V, NPOFF
+pulls PGT to VDD, and NEN and NPEN turn NTN and NTP off. NPOF keeps running into NSH, so CFP
+stays charged and the ring starts at its final current. Note that vi therefore draws about
+0.8 mA while the bias is on and EN is low, which in normal operation is only the 384 ns between
+EN_BIAS and EN_RING. With the bias off, NB is low, NF and NPOF carry nothing, and vi draws only
+leakage.
 
 | port | direction | function |
 |---|---|---|
@@ -76,6 +100,53 @@ the ring, and turns NTN and NTP off through NEN and NPEN.
 | NB | in | gate of the bias's NB diode |
 | EN | in | high runs the ring (EN_RING) |
 | IRING | out | ring current, about 1 mA at VMID (tt) |
+
+## Output current noise
+
+vi's output current noise reaches the ring's frequency directly, and above the loop's bandwidth
+nothing removes it. With the ring's sensitivity of about 2.3 GHz/mA, a white current noise S
+near the loop bandwidth fc gives a phase variance of about K^2 S / fc, so 1 ps rms at 4 GHz
+needs S near 1e-21 A^2/Hz from 1 to 30 MHz.
+
+The contributions below come from `.noise` runs of bias and vi alone, VTUNE at VMID, IRING held
+at 0.5 V and EN high, with ngspice's per-device output noise read at each frequency. These decks
+were run while sizing and are not kept as a bench. The blocks bench measures the total the same
+way with IRING at the ring's own level.
+
+The first vi, with the whole current through one 1:20 mirror and RF (20 kOhm) and CF (1 pF) on
+NF's gate, gave (A^2/Hz, schematic, share of the total in parentheses):
+
+| source | 1 MHz tt | 10 MHz tt | 30 MHz tt | 1 MHz ss | 10 MHz ss | 30 MHz ss |
+|---|---|---|---|---|---|---|
+| RF, thermal | 3.9e-20 (33%) | 6.9e-21 (25%) | 1.1e-21 (10%) | 3.7e-20 (33%) | 3.9e-21 (21%) | 6.0e-22 (6%) |
+| bias N1 | 2.4e-20 (20%) | 3.9e-21 (15%) | 4.3e-22 (4%) | 2.3e-20 (20%) | 2.2e-21 (11%) | 2.0e-22 (2%) |
+| bias RS3, RS4, RB | 4.2e-20 (35%) | 6.9e-21 (26%) | 7.4e-22 (7%) | 3.8e-20 (34%) | 3.7e-21 (19%) | 3.2e-22 (3%) |
+| NPD (mirror input) | 5.1e-21 (4%) | 5.0e-21 (19%) | 5.0e-21 (47%) | 5.2e-21 (5%) | 5.1e-21 (27%) | 5.1e-21 (52%) |
+| NF | 2.3e-21 (2%) | 2.3e-21 (8%) | 2.3e-21 (21%) | 2.5e-21 (2%) | 2.4e-21 (13%) | 2.4e-21 (25%) |
+| total | 1.2e-19 | 2.7e-20 | 1.1e-20 | 1.1e-19 | 1.9e-20 | 9.8e-21 |
+
+The bias noise and RF's own noise pass RF and CF below their corner and reach IRING 400 times
+over through the mirror, and above the corner NPD and NF set a floor of about 7e-21. At 5 MHz
+the total was 5.9e-20 (tt) and 4.1e-20 (ss). With the model's loop this gave 13.5 ps of the
+13.6 ps integrated jitter at tt.
+
+The present vi gives:
+
+| source | 1 MHz tt | 10 MHz tt | 30 MHz tt | 1 MHz ss | 10 MHz ss | 30 MHz ss |
+|---|---|---|---|---|---|---|
+| NPOF | 2.2e-22 (15%) | 2.0e-22 (35%) | 2.0e-22 (35%) | 2.4e-22 (23%) | 2.2e-22 (37%) | 2.2e-22 (38%) |
+| NPDT | 1.6e-22 (10%) | 1.5e-22 (26%) | 1.5e-22 (27%) | 1.4e-22 (14%) | 1.4e-22 (24%) | 1.4e-22 (24%) |
+| NPOT | 6.5e-23 (4%) | 6.5e-23 (11%) | 6.4e-23 (11%) | 6.1e-23 (6%) | 6.0e-23 (10%) | 6.0e-23 (10%) |
+| NDN | 5.6e-23 (4%) | 5.4e-23 (9%) | 5.4e-23 (9%) | 6.1e-23 (6%) | 5.9e-23 (10%) | 5.8e-23 (10%) |
+| RTN | 5.0e-23 (3%) | 5.0e-23 (8%) | 5.0e-23 (9%) | 4.8e-23 (5%) | 4.8e-23 (8%) | 4.8e-23 (8%) |
+| RFP | 8.9e-22 (59%) | 8.9e-24 (2%) | 1.0e-24 (0%) | 4.0e-22 (39%) | 4.0e-24 (1%) | 4.5e-25 (0%) |
+| total | 1.5e-21 | 5.9e-22 | 5.8e-22 | 1.0e-21 | 6.0e-22 | 5.9e-22 |
+
+That is 80 (tt) and 110 (ss) times less at 1 MHz, 46 and 32 times less at 10 MHz, and 19 and
+17 times less at 30 MHz. The floor is now the output devices' own noise and that of the tuning
+path, which the loop cannot filter. NPOF's part is close to the least that 0.8 mA can carry at
+its current density, and only a denser NPOF, with less VSD to spare at the top of the range,
+would lower it.
 
 ## Gain over the lock range
 
@@ -136,15 +207,15 @@ bias and mirror are now sized as follows:
 | N1 (bias) | 2 fins, l 40n | 32 fins, l 880n | 16 times the fins, the length chosen to keep NB at its old level (0.369 V at tt) |
 | N2 (bias) | 12 fins, l 40n | 768 fins, l 880n | 24 times N1, so RB (14 kOhm) takes about 140 mV and N1's offset counts for less |
 | N3, N4 (bias) | 2 fins | 128 fins on 10 kOhm each | the degeneration takes 100 mV, so their offset barely moves the branch ratio |
-| NF (vi) | 15 fins, l 40n | 130 fins, l 880n | matches N1's length (160 fins until the gain was reshaped) |
-| NPD, NPO (vi) | 96, 1920 fins | 192, 3840 fins | halves NPD's offset |
-| NDN, NSUB (vi) | 4, 80 fins | 16, 160 fins | halves NDN's offset (NSUB 320 fins until the gain was reshaped) |
+| NF (vi) | 15 fins, l 40n | 132 fins, l 880n | matches N1's length (160 fins until the gain was reshaped) |
+| NPDF, NPOF (vi) | 96, 1920 fins (one mirror, NPD and NPO) | 128, 2560 fins | about 1 mV one sigma on NPDF, against 0.87 mV on the 192-fin NPD of the single mirror before the noise redesign |
+| NDN, NSUB (vi) | 4, 80 fins | 64, 160 fins | NDN at 1:2.5 for noise (16 fins at 1:10, NSUB 320 fins until the gain was reshaped) |
 
 The other blocks see NB at the level they were designed for, and the bias still draws about
 20 µA. The spread below is from operating points of bias and vi alone (VTUNE at VMID, IRING
 into 0.5 V, seeds 1 to 10 of `spicerun.mismatched`), run while sizing and not kept as a bench.
-They were taken before the gain was reshaped (NF 160 fins, NSUB 320) and have not been taken
-again since:
+They were taken before the gain was reshaped (NF 160 fins, NSUB 320) and before the mirror was
+split for noise, and have not been taken again since:
 
 | corner | ring current at VMID | spread over ten seeds |
 |---|---|---|
@@ -160,20 +231,23 @@ bound the range over the same ten seeds.
 ## Enable sequence
 
 The logic raises EN_BIAS once the supply is up and EN_RING 96 reference cycles (384 ns) later.
-The bias must have settled by then, because the first band count starts 8 reference cycles
-after EN_RING. What sets the time is vi's filter capacitor CF (1 pF), which charges from NB
-through RF (20 kOhm) while the beta multiplier is still starting. With EN_BIAS at 60 ns after a
-50 ns supply ramp, NB is still 1.9% under its operating point 128 ns after EN_BIAS at tt and
-6.1% at ss, so the 32 cycles first planned were not enough. After 384 ns it is within 0.01% (tt),
-0.09% (ss) and 0.00% (ff). These figures are from a bias deck cut from the osc bench's power-up
-run and run to 600 ns at each corner (schematic). The ring current is about ten times more
-sensitive than NB: the design review's deck (bias, iref, cpamp and vi, IRING into a fixed
-0.45 V) put it 0.03% (tt), 0.4% (ss) and 0.7% (ss, -40 C, 0.665 V) low at 384 ns, and 23% to 67%
-low at 128 ns. The 64 extra cycles add 0.26 us to the lock time. Charging CF from a branch of
-its own would let the ring start sooner; it has not been tried.
+The bias and vi's filter must have settled by then, because the first band count starts 8
+reference cycles after EN_RING. In the first vi, what set the time was the filter capacitor CF
+(1 pF) on NF's gate, which charged from NB through RF (20 kOhm) while the beta multiplier was
+still starting. NB was then still 1.9% under its operating point 128 ns after EN_BIAS at tt and
+6.1% at ss, so the 32 cycles first planned were not enough, and the ring current was 23% to 67%
+low at 128 ns in the design review's deck (bias, iref, cpamp and vi, IRING into a fixed 0.45 V).
 
-Once the bias has settled, the ring comes within 0.5% of its final frequency 2.4 ns after
-EN_RING rises (tt), because NF's current is steered rather than switched (see above).
+vi now puts no capacitor on NB. Its filter capacitor CFP sits on the pmos side and follows NPDF
+through the bypass while EN is low, with a time constant of about 17 ns at tt. A deck of bias and
+vi alone from a 50 ns supply ramp, EN_BIAS at 60 ns and EN low (IRING into 0 V, schematic, run
+while sizing) put PGF within 0.01 mV of its level at 2 us by 444 ns, where EN_RING rises, at tt
+and at ss. NB's own figure at EN_RING is the osc bench's nb_at_ring_enable_pct under Results.
+
+Once the bias has settled, the ring comes within 0.5% of its final frequency a few nanoseconds
+after EN_RING rises (settle_ns under Results). The bypass is still on then, and it opens 10 to
+20 ns after EN. In hand runs of bias and vi into 0.333 V plus 177 Ohm with 2 pF, the current
+after the bypass opened moved by less than 0.01% at tt, ss and ff.
 
 ## Level buffer
 
@@ -221,11 +295,12 @@ from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns, and NB is read at 4
 EN_RING rises 96 reference cycles later. With the ring held off, this run takes steps of up to
 100 ps, which read NB to the same 0.1 µV as 20 ps steps in a sixth of the time. The second run
 starts from the operating point with the bias on and raises EN_RING, and settle_ns is the time
-until the ring stays within 0.5% of its final frequency, taken from the last 8 ns of an 18 ns
-run. power_up_ns is 444 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a
+until the ring stays within 0.5% of its final frequency, taken from the last 8 ns of a 45 ns
+run. The run goes on well past the moment vi's filter bypass opens, and the ring must stay within
+0.5% for at least 10 ns, so settling up to 35 ns can be read. power_up_ns is 444 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a
 time step near VTUNE's node at the EN_RING edge, with trap and gear alike, so it is not used.
-Note that settle_ns is taken with the bias settled, so it holds only while the row on NB at
-EN_RING is met.
+Note that settle_ns is taken with the bias and vi's filter settled, so it holds only while the
+row on NB at EN_RING is met and CFP has followed NPDF (see the enable sequence above).
 
 From its own tuning curves the bench also picks, for every N from 12 to 24, the band the band
 search would settle on (binary from the MSB at VMID, then the nearer of that band and the next)
