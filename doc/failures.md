@@ -597,6 +597,10 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   settled: 6.1998 then 6.2280 GHz" in band00_01 (osc bench, ss), and a run of the same deck held
   at band 0 and VMID read -0.23% at 3.6 ns and -0.10% at 12 ns against the frequency at 50 ns.
   Cause: IRING rises about 0.42 V as the ring starts, and NPOF's gate-drain capacitance kicks
-  PGF up by about 0.4 mV, which the bypass only pulls back with a time constant near 8 ns. The
-  windows of two cycles agree within 0.2% all along, so the bench could take a slow state for a
-  settled one. Fix: CK from PGF to ENB, whose fall at EN takes back most of that charge.
+  PGF up by about 0.4 mV. Through the bypass NPDF pulls CFP back with a time constant near 20 ns
+  at tt, and what is left when the bypass opens stays for the 20 us of RFP and CFP (0.28 mV and
+  0.3% slow at tt with a first 10 fF CK). The windows of two cycles agree within 0.2% all along,
+  so the bench could take a slow state for a settled one. Fix: CK (18 fF) from PGF to ENB, whose
+  fall at EN takes back that charge. The same run of band 0 at VMID then read -0.007% (tt),
+  +0.006% (ss) and -0.12% (ff, at 0.6 of the step) at 3.6 ns, and within 0.03% from 10 ns on at
+  every corner.

@@ -75,8 +75,8 @@ the filter on PGF, the bias, NF and NPDF reach IRING only below 8 kHz, where the
 them, and what is left is the output devices' own noise. The tuning path cannot be filtered,
 since it sits inside the loop, so it runs at a low ratio instead. The output noise of a mirror's
 input device grows with the ratio at a given gain, so at 1:2.5 NPDT and NDN add about eight
-times less than a 1:20 mirror would. The cost is about 0.3 mA more supply current in the input
-branches at VHI.
+times less than a 1:20 mirror would. The cost is more supply current in the input branches,
+about 0.1 mA at VMID and 0.2 mA at VHI (ring_vi_mw_6ghz rose from 0.769 to 0.857 mW at tt).
 
 CFP is returned to VDD, so PGF holds NPOF's VSG when the supply moves. RFP is bypassed by the
 transmission gate NBYN and NBYP while EN is low and for 10 to 20 ns after it rises (RD and CD,
@@ -104,9 +104,9 @@ leakage.
 ## Output current noise
 
 vi's output current noise reaches the ring's frequency directly, and above the loop's bandwidth
-nothing removes it. With the ring's sensitivity of about 2.3 GHz/mA, a white current noise S
-near the loop bandwidth fc gives a phase variance of about K^2 S / fc, so 1 ps rms at 4 GHz
-needs S near 1e-21 A^2/Hz from 1 to 30 MHz.
+nothing removes it. The loop turns it into jitter mostly between 1 and 30 MHz, around its 9 MHz
+bandwidth. With the ring's sensitivity of about 2.3 GHz/mA, the model needs about 2.5e-22
+A^2/Hz over that span for 1 ps rms at 4 GHz (tt).
 
 The contributions below come from `.noise` runs of bias and vi alone, VTUNE at VMID, IRING held
 at 0.5 V and EN high, with ngspice's per-device output noise read at each frequency. These decks
@@ -192,6 +192,12 @@ and ss, which the band0_vmid row still covers. The smaller span at ff lifts the 
 At tt the band nearest 4 GHz is now band 6, whose curve the tt figure of attempt 4 comes from.
 The ratio is a difference of differences and moves with small errors in the points: at ss it
 read between 0.854 and 0.871 over four runs of the same circuit as the bench's waits changed.
+
+The mirror was later split for noise (see the output current noise below). The split keeps
+attempt 4's weights. Both tuning branches now go through 1:2.5 mirrors in place of 1:20 and
+1:10, so RTN is an eighth of 7 kOhm and RTP a quarter of 10.5 kOhm, and NTN has eight times the
+fins and NTP and NDN four times, which keeps every device at its former current density. NF went from 130 to 132 fins to bring
+the current at VMID back by about 1% at ss, and the ratio then read 0.851 at ss (Results).
 
 ## Bias and mirror sizes against mismatch
 
@@ -338,27 +344,33 @@ build/signoff/osc_C` with the circuit and bench as committed here. The seeds are
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| fmin_ghz, worst over seeds | at most 3.0 | 2.137 (seed 10) | 2.342 (seed 10) | 1.989 (seed 10) |
-| fmax_ghz, worst over seeds | at least 6.0 | 7.973 (seed 3) | 7.488 (seed 3) | 8.468 (seed 3) |
-| overlap_pct | at least 10 | 72.0 | 57.3 | 77.5 |
-| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.494 (seed 3) | 6.643 (seed 3) | 6.503 (seed 3) |
-| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.612 (seed 10) | 2.637 (seed 10) | 2.636 (seed 10) |
-| reach_margin_pct, worst over seeds | at least 0 | 8.85 (seed 9) | 0.89 (seed 8) | 14.03 (seed 8) |
-| kvco_band, kvco_ghz_per_v |  | band 6, 5.37 | band 7, 3.07 | band 7, 6.63 |
-| gain_ratio | at least 0.8 | 0.965 | 0.854 | 0.928 |
-| code_min, code_max | 17 to 58 | 28, 30 | 47, 51 | 21, 23 |
-| codes_clipped | 0 | 0 | 0 | 0 |
-| settle_ns | at most 32 | 2.41 | 1.77 | 2.54 |
-| nb_at_ring_enable_pct | within ±0.5 | -0.002 | -0.036 | +0.000 |
-| ring_vi_mw_6ghz |  | 0.769 | 0.754 | 0.860 |
-| osc bench CPU minutes | at most 12 | 11.0 | 11.3 | 18.7 |
+| fmin_ghz, worst over seeds | at most 3.0 | 2.217 (seed 8) | 2.404 (seed 8) | FF_FMIN |
+| fmax_ghz, worst over seeds | at least 6.0 | 7.979 (seed 3) | 7.541 (seed 3) | FF_FMAX |
+| overlap_pct | at least 10 | 71.9 | 57.3 | FF_OVL |
+| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.566 (seed 3) | 6.727 (seed 3) | FF_B0 |
+| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.694 (seed 8) | 2.696 (seed 8) | FF_B15 |
+| reach_margin_pct, worst over seeds | at least 0 | 7.97 (seed 8) | 0.27 (seed 8) | FF_REACH |
+| kvco_band, kvco_ghz_per_v |  | band 6, 5.35 | band 7, 3.08 | FF_KVCO |
+| gain_ratio | at least 0.8 | 0.956 | 0.851 | FF_GR |
+| code_min, code_max | 17 to 58 | 28, 30 | 47, 51 | FF_CODES |
+| codes_clipped | 0 | 0 | 0 | FF_CLIP |
+| settle_ns | at most 32 | 1.28 | 1.41 | FF_SETTLE |
+| nb_at_ring_enable_pct | within ±0.5 | -0.001 | +0.000 | FF_NB |
+| ring_vi_mw_6ghz |  | 0.857 | 0.831 | FF_MW |
+| osc bench CPU minutes | at most 12 | 14.3 | 12.0 | FF_CPU |
 
-`benches/bandbits.py` picks band 6 at tt and band 7 at ss and ff, and reads 39.3, 55.8 and 22.0
-MHz/V there (at most 150), with 1.3, 1.2 and 2.7 CPU minutes (`signoff sim signoff/pll.toml
-bandbits --corner C`). Its ff run stalls like the osc bench and goes at a finer step. With the
-first vi it read 37.0, 65.3 and 23.7 MHz/V in band 7 at tt, ss and ff. `benches/outbuf.py` at tt
-reads edges of 9.13 ps rising and 9.18 ps falling (at most 15) with the ring at 6.18 GHz, in 0.3
-CPU minutes.
+The reach margin at ss is 0.27% on seed 8 against 1.68% nominal. A seed draws its offsets
+device by device in netlist order, so once vi's devices changed every seed became a new draw for
+vi and for the cells after it, and the worst seeds are not those of the earlier vi. The tt run
+made seed 7 again with doubled waits after two windows disagreed, which with the longer
+power-up run accounts for its extra CPU time.
+
+With the vi before the noise redesign, `benches/bandbits.py` picked band 6 at tt and band 7 at
+ss and ff, and read 39.3, 55.8 and 22.0 MHz/V there (at most 150), with 1.3, 1.2 and 2.7 CPU
+minutes (`signoff sim signoff/pll.toml bandbits --corner C`). Its ff run stalls like the osc
+bench and goes at a finer step. With the first vi it read 37.0, 65.3 and 23.7 MHz/V in band 7 at
+tt, ss and ff. `benches/outbuf.py` at tt read edges of 9.13 ps rising and 9.18 ps falling (at
+most 15) with the ring at 6.18 GHz, in 0.3 CPU minutes. BANDBITS_OUTBUF
 
 The osc bench shares the machine with other runs, and its CPU time moved by about 10% between
 runs of the same deck. At ff every run would stall in the ring's first cycles at the full step,
