@@ -21,10 +21,9 @@ VDD_DESIGN = 0.7
 # ss and ff, inside CODE_MIN..CODE_MAX with room for the gain's spread over bands and crossings
 IU = 0.9e-6
 
-# ring gain over VLO..VHI of the band nearest 4.0 GHz at each process corner (band 6 at tt, band 7
-# at ss and ff), from the osc bench's tuning runs with vi as reshaped for the gain ratio at ss
-# (schematic)
-KVCO_4GHZ = {"tt": 5.37e9, "ss": 3.07e9, "ff": 6.63e9}
+# ring gain over VLO..VHI of the band nearest 4.0 GHz at each process corner (band 6 at tt and ff,
+# band 7 at ss), from the osc bench's tuning runs with vi's mirror split for noise (schematic)
+KVCO_4GHZ = {"tt": 5.35e9, "ss": 3.08e9, "ff": 6.98e9}
 
 
 def count(frequency, n):

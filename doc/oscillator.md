@@ -128,7 +128,7 @@ NF's gate, gave (A^2/Hz, schematic, share of the total in parentheses):
 The bias noise and RF's own noise pass RF and CF below their corner and reach IRING 400 times
 over through the mirror, and above the corner NPD and NF set a floor of about 7e-21. At 5 MHz
 the total was 5.9e-20 (tt) and 4.1e-20 (ss). With the model's loop this gave 13.5 ps of the
-13.6 ps integrated jitter at tt.
+13.6 ps integrated jitter at tt (blocks bench at tt, the table of commit dfcc60c).
 
 The present vi gives:
 
@@ -147,6 +147,15 @@ That is 80 (tt) and 110 (ss) times less at 1 MHz, 46 and 32 times less at 10 MHz
 path, which the loop cannot filter. NPOF's part is close to the least that 0.8 mA can carry at
 its current density, and only a denser NPOF, with less VSD to spare at the top of the range,
 would lower it.
+
+In the model, the blocks bench at tt (`signoff sim signoff/pll.toml blocks --corner tt`, commit
+308ce6c, now `model/tables/tt.json`) gives 1.59 ps rms from vi and 2.44 ps integrated jitter in
+all, against 4 ps. The budget's 1.0 ps for vi is therefore not reached, and vi is still the
+largest single source. The blocks bench at ss stops before the model, first on the pump's unit
+current (a code 4.7% off the line through zero, against 3%) and, with that check eased in a
+scratch copy, on the phase window, which is wider than its 64 ps search. Neither involves vi. By
+hand, vi's ss spectrum from the decks above put into the tt table gives 1.52 ps from vi, against
+11.8 ps with the first vi's ss spectrum in the same table.
 
 ## Gain over the lock range
 
@@ -316,17 +325,17 @@ counted, and its own row holds that count at zero.
 | figure | meaning |
 |---|---|
 | fmin_ghz, fmax_ghz | band 15 at VLO and band 0 at VHI, worst over nominal and seeds |
-| overlap_pct | least overlap of adjacent bands, in % of the wider band's span | 72.0 | 57.3 | 77.5 |
+| overlap_pct | least overlap of adjacent bands, in % of the wider band's span |
 | f_mid_b0 .. f_mid_b15 | each band at VMID; b0 and b15 worst over nominal and seeds |
 | reach_margin_pct | least over adjacent bands of the reach from VMID (down for the faster band, up for the slower) less half the step, 1.6% and 3%; seeds on bands 0 and 1 |
-| kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID ± 1/12 VDD | band 6, 5.37 | band 7, 3.07 | band 7, 6.63 |
-| gain_ratio | least over greatest slope between grid points where that band can lock | 0.965 | 0.854 | 0.928 |
-| code_min, code_max | least and greatest pump code over N = 12 to 24 | 28, 30 | 47, 51 | 21, 23 |
-| codes_clipped | values of N for which the trim would clip the code | 0 | 0 | 0 |
-| settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence | 2.41 | 1.77 | 2.54 |
+| kvco_band, kvco_ghz_per_v | the band nearest 4 GHz at VMID and its slope over VMID ± 1/12 VDD |
+| gain_ratio | least over greatest slope between grid points where that band can lock |
+| code_min, code_max | least and greatest pump code over N = 12 to 24 |
+| codes_clipped | values of N for which the trim would clip the code |
+| settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence |
 | power_up_ns | start of the supply ramp to within 0.5% |
-| nb_at_ring_enable_pct | NB at EN_RING against its operating point (the abs value has a row) | -0.002 | -0.036 | +0.000 |
-| ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID | 0.769 | 0.754 | 0.860 |
+| nb_at_ring_enable_pct | NB at EN_RING against its operating point (the abs value has a row) |
+| ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID |
 | cpu_minutes | CPU time of the bench's simulations |
 
 `benches/bandbits.py` finds the band nearest 4 GHz the way the band search does, and then moves
@@ -344,20 +353,20 @@ build/signoff/osc_C` with the circuit and bench as committed here. The seeds are
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| fmin_ghz, worst over seeds | at most 3.0 | 2.217 (seed 8) | 2.404 (seed 8) | FF_FMIN |
-| fmax_ghz, worst over seeds | at least 6.0 | 7.979 (seed 3) | 7.541 (seed 3) | FF_FMAX |
-| overlap_pct | at least 10 | 71.9 | 57.3 | FF_OVL |
-| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.566 (seed 3) | 6.727 (seed 3) | FF_B0 |
-| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.694 (seed 8) | 2.696 (seed 8) | FF_B15 |
-| reach_margin_pct, worst over seeds | at least 0 | 7.97 (seed 8) | 0.27 (seed 8) | FF_REACH |
-| kvco_band, kvco_ghz_per_v |  | band 6, 5.35 | band 7, 3.08 | FF_KVCO |
-| gain_ratio | at least 0.8 | 0.956 | 0.851 | FF_GR |
-| code_min, code_max | 17 to 58 | 28, 30 | 47, 51 | FF_CODES |
-| codes_clipped | 0 | 0 | 0 | FF_CLIP |
-| settle_ns | at most 32 | 1.28 | 1.41 | FF_SETTLE |
-| nb_at_ring_enable_pct | within ±0.5 | -0.001 | +0.000 | FF_NB |
-| ring_vi_mw_6ghz |  | 0.857 | 0.831 | FF_MW |
-| osc bench CPU minutes | at most 12 | 14.3 | 12.0 | FF_CPU |
+| fmin_ghz, worst over seeds | at most 3.0 | 2.217 (seed 8) | 2.404 (seed 8) | 2.094 (seed 8) |
+| fmax_ghz, worst over seeds | at least 6.0 | 7.979 (seed 3) | 7.541 (seed 3) | 8.414 (seed 3) |
+| overlap_pct | at least 10 | 71.9 | 57.3 | 77.3 |
+| f_mid_b0, worst over seeds (GHz) | at least 6.24 | 6.566 (seed 3) | 6.727 (seed 3) | 6.548 (seed 3) |
+| f_mid_b15, worst over seeds (GHz) | at most 2.885 | 2.694 (seed 8) | 2.696 (seed 8) | 2.730 (seed 8) |
+| reach_margin_pct, worst over seeds | at least 0 | 7.97 (seed 8) | 0.27 (seed 8) | 12.74 (seed 8) |
+| kvco_band, kvco_ghz_per_v |  | band 6, 5.35 | band 7, 3.08 | band 6, 6.98 |
+| gain_ratio | at least 0.8 | 0.956 | 0.851 | 0.930 |
+| code_min, code_max | 17 to 58 | 28, 30 | 47, 51 | 21, 22 |
+| codes_clipped | 0 | 0 | 0 | 0 |
+| settle_ns | at most 32 | 1.28 | 1.41 | 1.23 |
+| nb_at_ring_enable_pct | within ±0.5 | -0.001 | +0.000 | +0.000 |
+| ring_vi_mw_6ghz |  | 0.857 | 0.831 | 0.965 |
+| osc bench CPU minutes | at most 12 | 14.3 | 12.0 | 22.7 |
 
 The reach margin at ss is 0.27% on seed 8 against 1.68% nominal. A seed draws its offsets
 device by device in netlist order, so once vi's devices changed every seed became a new draw for
