@@ -15,7 +15,7 @@ C {lab_pin.sym} 220 70 0 0 {name=l0 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 180 100 0 0 {name=l1 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 130 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 100 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {nfin 130, l 880n: about 4x the NB diode N1 at its own length, the fixed part; puts band 7 near 3.9 GHz at VMID} 230 140 0 0 0.2 0.2 {}
+T {nfin 132, l 880n: about 4x the NB diode N1 at its own length, the fixed part; puts band 7 near 3.9 GHz at VMID} 230 140 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 460 100 0 0 {name=NPDF l=40n nfin=128}
 C {lab_pin.sym} 480 70 0 0 {name=l4 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 440 100 0 0 {name=l5 sig_type=std_logic lab=PGD}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l18 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 180 300 0 0 {name=l19 sig_type=std_logic lab=BYP}
 C {lab_pin.sym} 220 330 0 0 {name=l20 sig_type=std_logic lab=PGF}
 C {lab_pin.sym} 220 300 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {bypass of RFP while EN is low and 10 to 20 ns after it rises: charges CFP at start-up and soaks up the kick of IRING's rise through NPOF's gate-drain capacitance} 230 340 0 0 0.2 0.2 {}
+T {bypass of RFP while EN is low and 10 to 20 ns after it rises: charges CFP at start-up and clears what CK leaves of the ring-start kick} 230 340 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 460 300 0 0 {name=NBYP l=20n nfin=8}
 C {lab_pin.sym} 480 270 0 0 {name=l22 sig_type=std_logic lab=PGD}
 C {lab_pin.sym} 440 300 0 0 {name=l23 sig_type=std_logic lab=BYPB}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1000 270 0 0 {name=l30 sig_type=std_logic lab=IRING}
 C {lab_pin.sym} 960 300 0 0 {name=l31 sig_type=std_logic lab=PGT}
 C {lab_pin.sym} 1000 330 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1000 300 0 0 {name=l33 sig_type=std_logic lab=VDD}
-T {nfin 1600: the tuning copy at 1:2.5: NPDT's noise reaches IRING in proportion to the ratio at a given gain, so a low ratio with a strong input branch} 1010 340 0 0 0.2 0.2 {}
+T {nfin 1600: the tuning copy at 1:2.5; NPDT's noise at IRING grows with the ratio at a given gain, so the ratio is low and the input branch strong} 1010 340 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1240 300 0 0 {name=NTN l=40n nfin=128}
 C {lab_pin.sym} 1260 270 0 0 {name=l34 sig_type=std_logic lab=PGT}
 C {lab_pin.sym} 1220 300 0 0 {name=l35 sig_type=std_logic lab=VTUNE}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 220 470 0 0 {name=l40 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 180 500 0 0 {name=l41 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 220 530 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {nfin 64: EN low turns NTN off; a few mV in series with it} 230 540 0 0 0.2 0.2 {}
+T {nfin 128: EN low turns NTN off; a few mV in series with it} 230 540 0 0 0.2 0.2 {}
 C {devices/pmos_lvt.sym} 460 500 0 0 {name=NPOFF l=40n nfin=4}
 C {lab_pin.sym} 480 470 0 0 {name=l44 sig_type=std_logic lab=PGT}
 C {lab_pin.sym} 440 500 0 0 {name=l45 sig_type=std_logic lab=EN}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1000 700 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {res.sym} 1240 700 0 0 {name=RD value=\{100k*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1240 670 0 0 {name=l78 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1240 730 0 0 {name=l79 sig_type=std_logic lab=ENBD}
-T {100k with CD: holds the bypass about 15 ns after EN rises (12 to 20 ns over the corners)} 1270 740 0 0 0.2 0.2 {}
+T {100k with CD: holds the bypass 10 to 20 ns after EN rises, over the corners} 1270 740 0 0 0.2 0.2 {}
 C {capa.sym} 1500 700 0 0 {name=CD m=1 value=\{0.2p*cscale\} footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 670 0 0 {name=l80 sig_type=std_logic lab=ENBD}
 C {lab_pin.sym} 1500 730 0 0 {name=l81 sig_type=std_logic lab=VSS}

@@ -379,7 +379,11 @@ ss and ff, and read 39.3, 55.8 and 22.0 MHz/V there (at most 150), with 1.3, 1.2
 minutes (`signoff sim signoff/pll.toml bandbits --corner C`). Its ff run stalls like the osc
 bench and goes at a finer step. With the first vi it read 37.0, 65.3 and 23.7 MHz/V in band 7 at
 tt, ss and ff. `benches/outbuf.py` at tt read edges of 9.13 ps rising and 9.18 ps falling (at
-most 15) with the ring at 6.18 GHz, in 0.3 CPU minutes. BANDBITS_OUTBUF
+most 15) with the ring at 6.18 GHz, in 0.3 CPU minutes. With the present vi, bandbits
+picks band 6 at tt and ff and band 7 at ss and reads 44.2, 56.6 and 42.0 MHz/V, in 1.3, 1.8 and
+2.8 CPU minutes. The ring moved 0.19, 0.95 and 3.69 MHz between its first and last nominal
+windows, against the bench's 5 MHz, and the ff figure has not been explained. outbuf at tt reads
+9.13 ps rising and 9.18 ps falling with the ring at 6.18 GHz, in 0.4 CPU minutes.
 
 The osc bench shares the machine with other runs, and its CPU time moved by about 10% between
 runs of the same deck. At ff every run would stall in the ring's first cycles at the full step,
