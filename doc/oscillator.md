@@ -157,6 +157,12 @@ scratch copy, on the phase window, which is wider than its 64 ps search. Neither
 hand, vi's ss spectrum from the decks above put into the tt table gives 1.52 ps from vi, against
 11.8 ps with the first vi's ss spectrum in the same table.
 
+`doc/plots/noise_tt.png` is the model's phase noise by source from that blocks run (written by
+`python -m model --png` through the bench). vi sets the total below about 1 MHz and stays the
+largest source up to about 10 MHz, where R1, R3 and the ring come close to it.
+
+![Phase noise by source at tt, model](plots/noise_tt.png)
+
 ## Gain over the lock range
 
 The loop's bandwidth follows the ring gain where the band locks, so the row lock_gain_ratio
