@@ -48,7 +48,7 @@ LEVELS_ABOVE = {"ring": "spice/ring.spice", "div": "spice/div.spice"}
 # Every deck starts from its operating point with the supply up and both enables high, as the IP
 # stands when the loop closes, microseconds after the sequencer raised EN_RING. The ring's three
 # nodes are held at a logic state for the operating point, so that it starts at once from there.
-# Raising EN_RING in the run instead measures vi's start: with the first vi, whose filter sat on
+# Raising EN_RING in the run instead measures vi's start: with an earlier vi, whose filter sat on
 # NF's gate, the enable's step took over 100 ns to recover and the ring drifted 500 ppm over 40 ns
 # (hand runs, ff).
 RING_STATES = ({"xpll.ring": 0.0, "xpll.xring.n1": 0.6, "xpll.xring.n2": 0.0},

@@ -51,11 +51,10 @@ shunt also finds the operating point, but it drains the filter, and a locked run
 drifted 8.8 ps at ff (single-bench loop run).
 
 Raising EN_RING inside the run, as an earlier version of the bench did, measures vi's start
-rather than the loop. With the first vi, whose filter sat on NF's gate (NBF), the enable's step
+rather than the loop. With an earlier vi, whose filter sat on NF's gate (NBF), the enable's step
 pulled NBF down by about 60 µV, it took over 100 ns to recover, and the ring drifted by about
-500 ppm over the first 40 ns. With the
-ring held at a logic state instead, it runs within about 30 ppm of its final frequency from 5 ns
-on (hand runs of the whole deck, ff, band 7).
+500 ppm over the first 40 ns. With the ring held at a logic state instead, it runs within about
+30 ppm of its final frequency from 5 ns on (hand runs of the whole deck, ff, band 7).
 
 Every code the logic drives (band word, pump code, N, window trim, CAL, PRE, S1, S0, RSTN)
 comes through `benches/logic_out.spice` from the IP's VDD. Each band bit has its own driver

@@ -113,7 +113,7 @@ at 0.5 V and EN high, with ngspice's per-device output noise read at each freque
 were run while sizing and are not kept as a bench. The blocks bench measures the total the same
 way with IRING at the ring's own level.
 
-The first vi, with the whole current through one 1:20 mirror and RF (20 kOhm) and CF (1 pF) on
+The previous vi, with the whole current through one 1:20 mirror and RF (20 kOhm) and CF (1 pF) on
 NF's gate, gave (A^2/Hz, schematic, share of the total in parentheses):
 
 | source | 1 MHz tt | 10 MHz tt | 30 MHz tt | 1 MHz ss | 10 MHz ss | 30 MHz ss |
@@ -142,7 +142,8 @@ The present vi gives:
 | RFP | 8.9e-22 (59%) | 8.9e-24 (2%) | 1.0e-24 (0%) | 4.0e-22 (39%) | 4.0e-24 (1%) | 4.5e-25 (0%) |
 | total | 1.5e-21 | 5.9e-22 | 5.8e-22 | 1.0e-21 | 6.0e-22 | 5.9e-22 |
 
-That is 80 (tt) and 110 (ss) times less at 1 MHz, 46 and 32 times less at 10 MHz, and 19 and
+At 5 MHz the total is 6.2e-22 (tt) and 6.1e-22 (ss), with the same order of sources as at
+10 MHz. That is 80 (tt) and 110 (ss) times less at 1 MHz, 46 and 32 times less at 10 MHz, and 19 and
 17 times less at 30 MHz. The floor is now the output devices' own noise and that of the tuning
 path, which the loop cannot filter. NPOF's part is close to the least that 0.8 mA can carry at
 its current density, and only a denser NPOF, with less VSD to spare at the top of the range,
@@ -155,7 +156,7 @@ largest single source. The blocks bench at ss stops before the model, first on t
 current (a code 4.7% off the line through zero, against 3%) and, with that check eased in a
 scratch copy, on the phase window, which is wider than its 64 ps search. Neither involves vi. By
 hand, vi's ss spectrum from the decks above put into the tt table gives 1.52 ps from vi, against
-11.8 ps with the first vi's ss spectrum in the same table.
+11.8 ps with the previous vi's ss spectrum in the same table.
 
 `doc/plots/noise_tt.png` is the model's phase noise by source from that blocks run (written by
 `python -m model --png` through the bench). vi sets the total below about 1 MHz and stays the
@@ -253,7 +254,7 @@ bound the range over the same ten seeds.
 
 The logic raises EN_BIAS once the supply is up and EN_RING 96 reference cycles (384 ns) later.
 The bias and vi's filter must have settled by then, because the first band count starts 8
-reference cycles after EN_RING. In the first vi, what set the time was the filter capacitor CF
+reference cycles after EN_RING. In the previous vi, what set the time was the filter capacitor CF
 (1 pF) on NF's gate, which charged from NB through RF (20 kOhm) while the beta multiplier was
 still starting. NB was then still 1.9% under its operating point 128 ns after EN_BIAS at tt and
 6.1% at ss, so the 32 cycles first planned were not enough, and the ring current was 23% to 67%
