@@ -580,8 +580,8 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
 - vi set the integrated jitter. Symptom: 13.5 ps of the model's 13.6 ps rms at tt came from vi
   (blocks bench at tt, the table of commit dfcc60c), with vi's output noise about 1.3e-19 A^2/Hz
   up to 3 MHz and 8e-21 above 60 MHz. Cause: the whole ring current came through one 1:20 mirror,
-  so every input-side source reached IRING 400 times over. Below the 8 MHz corner of RF and CF on
-  NF's gate, RF's own noise and the bias's (N1, RS3, RS4, RB) made up about 85% of it at 1 MHz,
+  so every input-side source reached IRING 400 times over. Below the corner of RF and CF on NF's
+  gate (near 5 MHz), RF's own noise and the bias's (N1, RS3, RS4, RB) made up about 85% of it at 1 MHz,
   and above it NPD and NF set a floor of about 7e-21 (per-device `.noise` of bias and vi at tt
   and ss, run while sizing). Fix: the fixed part through its own mirror with the filter on the
   output gate, and the tuning part through a low-ratio mirror (below).
