@@ -55,10 +55,13 @@ RING_STATES = ({"xpll.ring": 0.0, "xpll.xring.n1": 0.6, "xpll.xring.n2": 0.0},
 PACED = 500
 
 # longest step of the settling run, where no ring cycle is resolved, and its breakpoints about
-# each REF edge
-SETTLING_STEP = 50e-12
+# each REF edge and about the falling edges half a cycle later. After every breakpoint ngspice
+# cuts the step to a tenth of the spacing and restarts at first order, so the spacing, not the
+# circuit, sets the step count inside a window.
+SETTLING_STEP = 200e-12
 EDGE_WINDOW = (-100e-12, 220e-12)
-WINDOW_STEPS = (6e-12, 3e-12)
+FALL_WINDOW = (-60e-12, 60e-12)
+WINDOW_STEPS = (12e-12, 6e-12)
 SETTLING_OPTIONS = "abstol=1e-11 chgtol=1e-16 reltol=5e-4"
 
 # the switch sources of a pump code bit that is off float: a gigaohm to VSS gives each a level
@@ -82,6 +85,10 @@ ICP_FLAT = 1e-3
 ICP_AFTER = 60e-9
 SETTLE_WINDOW = 20e-9
 
+# least frequency step between two open-loop runs, as a share of the target, whose secant slope is
+# taken: the counts of two runs closer than that scatter by a good part of their difference
+SLOPE_SPAN = 100e-6
+
 # ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level;
 # the whole deck's ring is counted from COUNT_FROM, past its first 100 ppm of start-up
 RING_START = 2.5e-9
@@ -89,6 +96,12 @@ COUNT_FROM = 3e-9
 DWELL = 3e-9
 VTUNE_SETTLE = 1e-9
 COUNTED = 5
+
+# A band search run holds one level from its operating point, where the ring is within 0.06% of
+# its final period 1.5 ns after it starts (band 7 at VMID, ff), so it counts from there for
+# 2.5 ns, five cycles of a 2 GHz band. The logic's own count resolves 1.5%.
+SEARCH_START = 1.5e-9
+SEARCH_DWELL = 2.5e-9
 BAND_NETS = ("v(b0)", "v(b1)", "v(b2)", "v(b3)")
 
 PORTS = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
@@ -166,6 +179,7 @@ class Corner:
         self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"}
         self.minutes = 0.0
         self.way = 0
+        self.last_open = None
 
     def blocks(self, kind):
         return {"whole": self.every,
@@ -190,9 +204,10 @@ class Corner:
         includes += [path_above for block, path_above in LEVELS_ABOVE.items() if block in keep]
         return includes + [str(path)]
 
-    def harness(self, setup, ref=None, rstn=None, levels=None):
+    def harness(self, setup, ref=None, rstn=None, levels=None, ring=True):
         """Supply and both enables up, REF through 50 ohm, and every code through the logic's output
-        stage."""
+        stage. A deck without the ring shares the static drivers for its band bits too, since
+        nothing in it loads them."""
         vdd = self.vdd
         pins = {f"B{i}": bit for i, bit in enumerate(bits(setup.band, 4))}
         pins.update({f"T{i}": bit for i, bit in enumerate(bits(setup.code, 6))})
@@ -213,7 +228,7 @@ class Corner:
                 f"Venr EN_RING 0 DC {vdd}"]
         nets = {}
         for pin, bit in pins.items():
-            if pin.startswith("B"):
+            if pin.startswith("B") and ring:
                 body.append(f"Xd{pin.lower()} VDD 0 {'VDD' if bit else '0'} {pin} logic_out")
             else:
                 nets[pin] = "HI" if bit else "LO"
@@ -262,7 +277,7 @@ class Corner:
     def run(self, name, kind, setup, stop, step, initial=None, ref=None, rstn=None, levels=None,
             save=(), inside=()):
         """A transient of one deck from its operating point, the nodes in initial held there for it."""
-        body = self.harness(setup, ref=ref, rstn=rstn, levels=levels)
+        body = self.harness(setup, ref=ref, rstn=rstn, levels=levels, ring="ring" in self.blocks(kind))
         vectors = ["v(ref)", "v(fbclk)", "v(xpll.vtune)", "i(vvdd)", *save]
         if "outbuf" in self.blocks(kind):
             vectors.append("v(ckout)")
@@ -290,7 +305,7 @@ class Corner:
         of the check, so no share can be given."""
         name = f"{self.tag}_pump_check"
         stop = closing + ICP_AFTER
-        body = self.harness(setup)
+        body = self.harness(setup, ring=False)
         body.append(pace())
         body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                  "save v.xpll.vhold#branch",
@@ -318,8 +333,9 @@ class Corner:
     def forced(self, setup, levels, cycles=8, steps=50):
         """Ring frequency at each forced level in turn, the PFD held in reset; with three levels, also
         the divider's count and its delay from RINGF to FB."""
-        times = [0.0] + [RING_START + k * DWELL for k in range(1, len(levels))]
-        stop = RING_START + len(levels) * DWELL if len(levels) > 1 else RING_START + DWELL
+        first = RING_START if len(levels) > 1 else SEARCH_START
+        times = [0.0] + [first + k * DWELL for k in range(1, len(levels))]
+        stop = first + len(levels) * DWELL if len(levels) > 1 else SEARCH_START + SEARCH_DWELL
         step = min(1 / setup.target / steps, MAX_STEP)
         name = f"{self.tag}_forced_b{setup.band}_{'_'.join(levels)}"
         run = self.run(name, "osc", setup, stop, step, levels=list(zip(times, levels)),
@@ -327,7 +343,7 @@ class Corner:
         out = self.edges(run, "v(ckout)")
         found = {}
         for index, level in enumerate(levels):
-            start = RING_START if index == 0 else times[index] + VTUNE_SETTLE
+            start = first if index == 0 else times[index] + VTUNE_SETTLE
             end = times[index + 1] if index + 1 < len(levels) else stop
             inside = out[(out > start) & (out <= end)][-(cycles + 1):]
             if len(inside) < COUNTED:
@@ -409,19 +425,18 @@ class Corner:
         name = f"{self.tag}_settling"
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
         # the steps are long between edges here: breakpoints keep them short about every edge, and
-        # the tolerances are the PFD bench's. A run that stalls all the same is made again with the
-        # breakpoints twice as close.
-        fb_fall = (setup.count / 2 - 1) / setup.target
+        # the tolerances are the PFD bench's. FB falls with REF in lock, so one window covers both
+        # falling edges. A run that stalls all the same is made again with the breakpoints twice as
+        # close.
         windows = [(closing - T_REF / 2 - 20e-12, closing - T_REF / 2 + 80e-12)]
         for edge in edges:
             windows += [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]),
-                        (edge + fb_fall - 60e-12, edge + fb_fall + 60e-12),
-                        (edge + T_REF / 2 - 40e-12, edge + T_REF / 2 + 40e-12)]
+                        (edge + T_REF / 2 + FALL_WINDOW[0], edge + T_REF / 2 + FALL_WINDOW[1])]
         vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
         stop = edges[-1] + T_REF / 4
         includes = self.top("settling", [self.fitted(setup)]) + ["spice/behavioural/osc.spice"]
         for attempt, spacing in enumerate(WINDOW_STEPS):
-            body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn)
+            body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn, ring=False)
             body += [pace(windows, spacing), f".option {SETTLING_OPTIONS}"]
             body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                      "save " + " ".join(vectors),
@@ -457,7 +472,7 @@ class Corner:
         """The filter's capacitors at vtune with the offsets of a settled loop, for the operating point."""
         return {f"xpll.{node}": vtune + setup.filter.get(node, 0.0) for node in HELD}
 
-    def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6):
+    def open_loop(self, setup, after, steps, report=print, tries=4, tolerance=3e-6):
         """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
         moved by secant steps until the ring runs within tolerance of the target there. Returns that
         FB edge from the last run, whose VTUNE is the one kept and whose deck the locked run repeats
@@ -477,19 +492,30 @@ class Corner:
             if not len(fb):
                 raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
             closing = float(fb[0])
-            frequency = measure.frequency(self.edges(run, "v(ckout)"), COUNT_FROM, closing)
+            # counted over the locked run's own window for closing_ppm, which ends at RSTN's release
+            frequency = measure.frequency(self.edges(run, "v(ckout)"), COUNT_FROM, closing - T_REF / 2)
             error = frequency / setup.target - 1
-            report(f"open loop at VTUNE {setup.vtune:.6f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
-                   f"up to FB at {closing * 1e9:.3f} ns")
+            report(f"open loop at VTUNE {setup.vtune:.7f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
+                   f"up to RSTN's release before FB at {closing * 1e9:.3f} ns")
+            self.last_open = (setup.vtune, frequency)
             if abs(error) < tolerance or attempt == tries - 1:
                 return closing
-            # the slope comes from the first two runs alone: a few tens of ppm of start-up and
-            # count scatter would swamp the slope between two close VTUNEs
-            if attempt == 1:
+            # Each step takes the slope of the last two runs. The fitted gain is the quadratic's
+            # slope over VLO to VHI and was 14% low at ff, where it left the third run 26 ppm off.
+            if last is not None and abs(frequency - last[1]) > SLOPE_SPAN * setup.target:
                 slope = (frequency - last[1]) / (setup.vtune - last[0])
             last = (setup.vtune, frequency)
             setup.vtune -= (frequency - setup.target) / slope
         return closing
+
+    def retune(self, setup, closing):
+        """VTUNE moved onto the target by the fitted gain from the last open-loop run, and that run's
+        FB edge moved as the ring's new frequency would move it. The edge is then a prediction, a
+        few picoseconds off for every thousand ppm left, so a locked run closed on it starts with
+        that phase error."""
+        vtune, frequency = self.last_open
+        setup.vtune = vtune - (frequency - setup.target) / setup.kvco
+        return closing * frequency / setup.target
 
     def closed(self, name, setup, closing, cycles, steps, steps_at=(), report=print, save=()):
         """The whole deck in lock from the presets: REF's first edge at closing less the static error,
@@ -527,7 +553,7 @@ def describe(way):
 
 def held(nodes):
     """Nodes held at a level for the operating point and released for the transient (no uic)."""
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
+    return ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in nodes.items())
 
 
 def closing_ppm(corner, run, setup):

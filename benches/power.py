@@ -9,18 +9,25 @@ from pllrun import Corner, Setup
 
 N = 24
 CLOSE_AFTER = 6e-9
-CYCLES = 4          # one to settle from closing, then three averaged
 STEPS = 50
+
+# In lock the supply current repeats every reference cycle, so one whole cycle gives the average;
+# the cycle before it lets the PFD and pump take up their locked pattern from reset.
+CYCLES = 2
+AVERAGED = 1
 
 
 def main():
     corner = Corner("power")
     setup = Setup(n=N, vtune=corner.vdd / 2)
     corner.presets(setup)
+
+    # one open-loop run for the FB edge, then the locked run at the VTUNE it points to
     closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, tries=1)
+    closing = corner.retune(setup, closing)
     run = corner.closed("power", setup, closing, CYCLES, STEPS)
     ref = corner.edges(run, "v(ref)")
-    report("total_mw", pllrun.power_mw(corner.vdd, run, ref, CYCLES - 1), 4)
+    report("total_mw", pllrun.power_mw(corner.vdd, run, ref, AVERAGED), 4)
     report("closing_ppm", pllrun.closing_ppm(corner, run, setup), 4)
     report("band", setup.band)
     report("code", setup.code)
