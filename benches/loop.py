@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Loop bench at 4.0 GHz (N = 16): presets, the settling run, then the locked run on transistors."""
+"""Loop bench at 4.0 GHz (N = 16): the block table, presets, the settling run against the model,
+then the locked run on transistors."""
 
+import json
 import math
 import time as clock
 
@@ -9,10 +11,14 @@ import numpy as np
 import spicerun
 from spicerun import SimulationFailed, report
 
+import blocks
 import pllrun
 from pllrun import C1, F_REF, ICP_TOLERANCE, R1, T_REF, Corner, Setup
 
 import measure
+from measure import MeasurementError
+from model import loop as model_loop
+from model import params
 
 N = 16
 CLOSE_AFTER = 8e-9
@@ -38,11 +44,58 @@ def note(text):
     print(text, flush=True)
 
 
+def block_table(corner):
+    """The blocks bench's table at this corner, measured in this run folder."""
+    table = blocks.measure()
+    blocks.check(table)
+    path = corner.folder / f"{table['corner']}.json"
+    path.write_text(json.dumps(table, indent=1) + "\n")
+    return params.load(path)
+
+
+def step_figures(errors, name):
+    try:
+        return model_loop.step_figures(errors, STEP_AT, T_REF)
+    except ValueError as error:
+        raise MeasurementError(f"{name}: {error}") from None
+
+
+def against_model(table, setup, errors):
+    """The model's response to the same 50 ps step, started in lock in the settling run's band
+    and code, against the settling run's: overshoot and settling time, each measured alike on
+    both series."""
+    try:
+        model = model_loop.step_response(table, n=N, band=setup.band, code=setup.code, cycles=len(errors),
+                                         step_s=STEP, step_at=STEP_AT)
+    except (ValueError, RuntimeError) as error:
+        raise SimulationFailed(f"the model's step response: {error}") from None
+    found = step_figures(errors, "settling run")
+    expected = step_figures(model, "model")
+    note(f"model against the settling run: overshoot {expected.overshoot_pct:.2f}% against "
+         f"{found.overshoot_pct:.2f}%, settling {expected.settling_s * 1e9:.1f} ns against "
+         f"{found.settling_s * 1e9:.1f} ns (within {model_loop.SETTLE_BAND:.0%} of the step)")
+    report("transistor_overshoot_pct", found.overshoot_pct, 4)
+    report("model_overshoot_pct", expected.overshoot_pct, 4)
+    report("transistor_settling_ns", found.settling_s * 1e9, 4)
+    report("model_settling_ns", expected.settling_s * 1e9, 4)
+    try:
+        overshoot = model_loop.difference_pct(expected.overshoot_pct, found.overshoot_pct)
+        settling = model_loop.difference_pct(expected.settling_s, found.settling_s)
+    except ValueError as error:
+        raise MeasurementError(f"model comparison: {error}") from None
+    report("overshoot_diff_pct", overshoot, 4)
+    report("settling_diff_pct", settling, 4)
+
+
 def main():
     started = clock.monotonic()
     corner = Corner("loop")
     name = corner.corner["name"]
     setup = Setup(n=N, vtune=corner.vdd / 2)
+
+    # the block table the model runs on, from this corner's block simulations
+    table = block_table(corner)
+    report("blocks_minutes", (clock.monotonic() - started) / 60, 4)
 
     # band, tuning curve and pump code as the logic would set them
     corner.presets(setup, steps=STEPS, report=note)
@@ -63,7 +116,7 @@ def main():
         raise SimulationFailed(f"the settling run ends {(ref[-1] - after_step) * 1e9:.0f} ns after the step, "
                                f"less than 5 R1 C1 ({5 * rc * 1e9:.0f} ns)")
     error = measure.lock_error(ref, fb, SETTLED_CYCLES)
-    _, errors = measure.phase_errors(ref, fb)
+    times, errors = measure.phase_errors(ref, fb)
     setup.static_error = float(np.mean(errors[-SETTLED_CYCLES:]))
     title = f"Settling run, 50 ps REF step, {name} (schematic, fitted oscillator)"
     measure.lock_transient_png(ref, fb, corner.folder / f"settling_{name}.png", title=title)
@@ -72,6 +125,13 @@ def main():
     report("lock_error_ps", abs(error) * 1e12, 4)
     report("settling_static_error_ps", setup.static_error * 1e12, 4)
     report("settling_minutes", run.minutes, 4)
+
+    # the model after the same step, from the REF edge that closed the loop on; the last REF edge
+    # drops out where FB leads it
+    if len(errors) < cycles or times[0] != ref[0]:
+        raise SimulationFailed(f"the settling run's phase errors do not start at its first REF edge "
+                               f"or miss more than its last ({len(errors)} of {cycles + 1})")
+    against_model(table, setup, errors)
 
     # locked run, whole deck: closing in lock, after the open-loop refinement of VTUNE
     closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note)

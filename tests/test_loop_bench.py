@@ -1,0 +1,106 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import pllrun  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from model import params  # noqa: E402
+from model.control import calibrate_from_table  # noqa: E402
+from tests.test_model_loop import decay  # noqa: E402
+from tests.test_model_params import CASE  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("loopbench", BENCHES / "loop.py")
+loopbench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loopbench)
+
+T_REF = 4e-9
+
+
+def after_open_loop(vtune, frequency):
+    corner = object.__new__(pllrun.Corner)
+    corner.last_open = (vtune, frequency)
+    return corner
+
+
+# ---- the power run's start from one open-loop run
+
+def test_retune_of_a_fast_ring():
+    # 4 MHz fast at 5 GHz/V is 0.8 mV too high, and FB comes 0.1% later at the new VTUNE
+    setup = pllrun.Setup(n=16, kvco=5e9)
+    closing = after_open_loop(0.4, 4.004e9).retune(setup, 8e-9)
+    assert setup.vtune == pytest.approx(0.3992)
+    assert closing == pytest.approx(8.008e-9)
+
+
+def test_retune_of_a_slow_ring():
+    setup = pllrun.Setup(n=24, kvco=4e9)
+    closing = after_open_loop(0.5, 5.994e9).retune(setup, 10e-9)
+    assert setup.vtune == pytest.approx(0.5015)
+    assert closing == pytest.approx(9.99e-9)
+
+
+# ---- the settling run against the model
+
+@pytest.fixture
+def loop_at_tt():
+    table = params.load(CASE)
+    chosen = calibrate_from_table(table, 16)
+    return table, pllrun.Setup(n=16, band=chosen.band, code=chosen.code)
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_model_against_its_own_response_differs_by_nothing(loop_at_tt, capsys):
+    table, setup = loop_at_tt
+    cycles = loopbench.STEP_AT + math.ceil(5 * table.r1_ohm * table.c1_f / T_REF) + 1
+    own = model_loop.step_response(table, band=setup.band, code=setup.code, cycles=cycles)
+    loopbench.against_model(table, setup, own)
+    found = printed(capsys.readouterr().out)
+    assert found["overshoot_diff_pct"] == pytest.approx(0, abs=1e-9)
+    assert found["settling_diff_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_model_against_a_known_response(loop_at_tt, capsys):
+    # a damped sine whose overshoot and settling are set by hand; the differences are taken
+    # against this series, not the model's
+    table, setup = loop_at_tt
+    k = np.arange(220)
+    response = np.exp(-k / 20) * np.cos(2 * math.pi * k / 48)
+    transistors = decay(loopbench.STEP_AT, -1e-12, 50e-12, response)
+    loopbench.against_model(table, setup, transistors)
+    found = printed(capsys.readouterr().out)
+
+    model = model_loop.step_figures(model_loop.step_response(table, band=setup.band, code=setup.code,
+                                                             cycles=len(transistors)), loopbench.STEP_AT, T_REF)
+    overshoot = -np.min(response) * 100
+    assert found["transistor_overshoot_pct"] == pytest.approx(overshoot, rel=1e-3)
+    assert found["overshoot_diff_pct"] == pytest.approx(abs(model.overshoot_pct - overshoot) / overshoot * 100,
+                                                        rel=1e-3)
+    outside = np.nonzero(np.abs(response) > model_loop.SETTLE_BAND)[0][-1]
+    a, b = abs(response[outside]), abs(response[outside + 1])
+    settling = (outside + (a - model_loop.SETTLE_BAND) / (a - b)) * T_REF
+    assert found["transistor_settling_ns"] == pytest.approx(settling * 1e9, rel=1e-3)
+    assert found["settling_diff_pct"] == pytest.approx(abs(model.settling_s - settling) / settling * 100, rel=1e-3)
+
+
+def test_model_comparison_fails_on_a_series_without_a_step_or_settling(loop_at_tt):
+    table, setup = loop_at_tt
+    with pytest.raises(MeasurementError):
+        loopbench.against_model(table, setup, np.zeros(220))
+    ringing = decay(loopbench.STEP_AT, 0.0, 50e-12, np.cos(np.arange(216)))
+    with pytest.raises(MeasurementError):
+        loopbench.against_model(table, setup, ringing)
+    garbled = decay(loopbench.STEP_AT, 0.0, 50e-12, np.exp(-np.arange(216) / 20))
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError):
+        loopbench.against_model(table, setup, garbled)
