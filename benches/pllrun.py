@@ -89,6 +89,13 @@ SETTLE_WINDOW = 20e-9
 # taken: the counts of two runs closer than that scatter by a good part of their difference
 SLOPE_SPAN = 100e-6
 
+# Largest error of an open-loop run whose correction is forecast rather than run, with the slope of
+# the last two runs (False) or the fitted gain (True). The secant slopes of successive runs agreed to
+# 4%, the fitted gain was 14% low, and what is left must stay within a third of the 5 ppm row. An
+# FB edge moved by such a forecast lands within 0.01 ps of the run (ff: a 578 ppm step moved it by
+# 4.649 ps against 4.646 forecast).
+FORECAST = {False: 40e-6, True: 10e-6}
+
 # ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level;
 # the whole deck's ring is counted from COUNT_FROM, past its first 100 ppm of start-up
 RING_START = 2.5e-9
@@ -124,6 +131,7 @@ class Setup:
     fit: np.ndarray = None                          # f(VTUNE), quadratic through the forced points
     delay: float = 0.0                              # divider: RINGF edge to FB edge (s)
     count: int = 0                                  # RINGF cycles per FB cycle, forced run
+    first_fb: float = 0.0                           # RINGF cycles from the ring's start to FB's first edge
     filter: dict = field(default_factory=dict)      # filter nodes less VTUNE, from a settled loop
     static_error: float = 0.0                       # t_FB - t_REF of a settled loop (s)
 
@@ -358,6 +366,9 @@ class Corner:
             setup.count = counts.pop()
             before = ringf[np.searchsorted(ringf, fb[-1]) - 1]
             setup.delay = float(fb[-1] - before)
+            # the divider leaves its operating point in the same state in every deck
+            first = self.edges(run, "v(fbclk)", least=1)[0]
+            setup.first_fb = float(np.interp(first - setup.delay, ringf, np.arange(len(ringf))))
         return found
 
     def presets(self, setup, steps=50, report=print):
@@ -472,21 +483,31 @@ class Corner:
         """The filter's capacitors at vtune with the offsets of a settled loop, for the operating point."""
         return {f"xpll.{node}": vtune + setup.filter.get(node, 0.0) for node in HELD}
 
-    def open_loop(self, setup, after, steps, report=print, tries=4, tolerance=3e-6):
+    def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6, forecast=True):
         """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
-        moved by secant steps until the ring runs within tolerance of the target there. Returns that
-        FB edge from the last run, whose VTUNE is the one kept and whose deck the locked run repeats
-        up to RSTN's release."""
+        moved by secant steps until the ring runs within tolerance of the target. Returns the FB edge
+        that the locked run closes on. Where a run lands within tolerance, its VTUNE and FB edge are
+        kept and the locked run repeats its deck up to RSTN's release. Where a run lands close enough
+        for the last step to be forecast (FORECAST), VTUNE takes that step and the FB edge moves as
+        the new frequency moves it, so the locked run is the last run; without forecast, or after
+        the last try, the last run's VTUNE and FB edge are kept."""
         step = min(1 / setup.target / steps, MAX_STEP)
-        slope, last = setup.kvco, None
-        closing = None
+        slope, last, fitted = setup.kvco, None, True
+        # The first run stops just past the FB edge foretold by the forced run's divider count at the
+        # fitted frequency (within 0.05 ns at ff), a later run just past the last one found; each
+        # falls back to a run a whole reference cycle past `after`.
+        foretold = setup.delay + (setup.first_fb + np.arange(16) * setup.count) / setup.target
+        closing = float(foretold[np.argmax(foretold > after)])
         for attempt in range(tries):
             name = f"{self.tag}_open_{attempt}"
-            # a later run's FB edge moves by picoseconds, so it stops just past the last one found
-            for stop in ([closing + 0.3e-9] if closing else []) + [after + T_REF + 0.2e-9]:
+            for stop, near in ((closing + 0.3e-9, closing), (after + T_REF + 0.2e-9, None)):
                 run = self.run(name, "whole", setup, stop, step, initial=self.whole_start(setup, setup.vtune),
                                save=BAND_NETS)
-                fb = self.edges(run, "v(fbclk)", after, least=1)
+                if near is None:
+                    fb = self.edges(run, "v(fbclk)", after, least=1)
+                else:
+                    fb = self.edges(run, "v(fbclk)", near - T_REF / 4, least=1)
+                    fb = fb[fb < near + T_REF / 4]
                 if len(fb):
                     break
             if not len(fb):
@@ -498,13 +519,21 @@ class Corner:
             report(f"open loop at VTUNE {setup.vtune:.7f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
                    f"up to RSTN's release before FB at {closing * 1e9:.3f} ns")
             self.last_open = (setup.vtune, frequency)
-            if abs(error) < tolerance or attempt == tries - 1:
+            if abs(error) < tolerance:
                 return closing
+
             # Each step takes the slope of the last two runs. The fitted gain is the quadratic's
             # slope over VLO to VHI and was 14% low at ff, where it left the third run 26 ppm off.
             if last is not None and abs(frequency - last[1]) > SLOPE_SPAN * setup.target:
-                slope = (frequency - last[1]) / (setup.vtune - last[0])
+                slope, fitted = (frequency - last[1]) / (setup.vtune - last[0]), False
             last = (setup.vtune, frequency)
+            if forecast and abs(error) < FORECAST[fitted]:
+                setup.vtune -= (frequency - setup.target) / slope
+                closing *= frequency / setup.target
+                report(f"open loop: last step forecast, VTUNE {setup.vtune:.7f} V, FB at {closing * 1e9:.4f} ns")
+                return closing
+            if attempt == tries - 1:
+                return closing
             setup.vtune -= (frequency - setup.target) / slope
         return closing
 

@@ -23,7 +23,7 @@ def main():
     corner.presets(setup)
 
     # one open-loop run for the FB edge, then the locked run at the VTUNE it points to
-    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, tries=1)
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, tries=1, forecast=False)
     closing = corner.retune(setup, closing)
     run = corner.closed("power", setup, closing, CYCLES, STEPS)
     ref = corner.edges(run, "v(ref)")

@@ -66,16 +66,27 @@ from sources.
 
 | preset | deck | how |
 |---|---|---|
-| band | bias, vforce, vi, ring, lvlbuf, divider, outbuf | VTUNE forced to VMID, binary search from the MSB, then the neighbouring band, nearest to N·f_ref wins |
-| tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each, at the locked run's step (trap's frequency moves with the step); the divider's count between FB edges and the delay from the RINGF edge to FB |
+| band | bias, vforce, vi, ring, lvlbuf, divider, outbuf | VTUNE forced to VMID, binary search from the MSB, then the neighbouring band, nearest to N·f_ref wins; each band is a 4 ns run counted from 1.5 ns |
+| tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each, at the locked run's step (trap's frequency moves with the step); the divider's count between FB edges, the delay from the RINGF edge to FB, and the ring cycles from the start to FB's first edge |
 | pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
 | VTUNE | none | the quadratic through the three forced points, at N·f_ref |
 | filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
-| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to the first FB edge after 8 ns (least-squares slope of its edges); VTUNE moved by secant steps (the slope from the first two runs) until the ring runs within 3 ppm, at most three runs; the last run's VTUNE and FB edge are kept |
+| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to RSTN's release half a cycle before the first FB edge after 8 ns (least-squares slope of its edges), the window the locked run's `closing_ppm` uses; VTUNE moved by secant steps until the ring runs within 3 ppm or the last step can be forecast, at most three runs |
 
-The locked run keeps the VTUNE of the last open-loop run, whose deck it repeats exactly up to
-RSTN's release, so its first FB edge is the one that run found. RSTN has its own driver in both
-for that reason.
+The first open-loop run stops 0.3 ns past the FB edge that the forced run's divider count
+foretells at N·f_ref, and a later run 0.3 ns past the edge the run before it found. A run
+that finds no FB edge there is made again to a whole reference cycle past 8 ns.
+
+Each secant step takes the slope of the last two runs, and the first takes the fitted gain. A
+run within 3 ppm is kept as it is: the locked run repeats its deck exactly up to RSTN's release,
+so its first FB edge is the one that run found. RSTN has its own driver in both for that
+reason. A run left within 40 ppm (10 ppm while only the fitted gain is known) is not followed by
+another. The locked run takes the secant's last step itself, and its first REF edge goes on
+that run's FB edge moved by the change of frequency, t·f/f', since the ring's phase grows from
+its start at t = 0. At ff a 578 ppm step moved that edge by 4.649 ps against 4.646 ps so
+forecast, and the secant slopes of successive runs agreed to 4%, so such a step leaves about
+0.01 ps of phase and a ppm of frequency. The locked run measures both
+(`closing_ppm`, and its first judged phase error against the settling run's static error).
 
 The pump's current at closing is checked from the same operating point: the pump path deck
 (bias, iref, cp, cpamp, lf, vforce and vi, with a 500 Ω and 1 pF load in place of the ring) with the pump's output held at VTUNE and UP on gives Icp at the closing
@@ -88,17 +99,23 @@ The ring, vi, lvlbuf and the divider are one behavioural block (`spice/behaviour
 It accumulates the ring's phase from f(VTUNE), the quadratic through this bench's own forced
 runs of the chosen band at this corner, and takes the divider's output straight from that
 phase with the measured count and delay, so the run never resolves a ring cycle. FB rises after
-N ring cycles and stays high for N/2 − 1 of them (the PFD only uses its rising edge). Bias,
+N ring cycles and stays high for N/2 of them, so that in lock it falls with REF (the PFD only
+uses its rising edge). Bias,
 iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. REF's edges are placed on FB's from
 the first after 8 ns, REF steps 50 ps late at the fourth cycle, and the run lasts 5·R1·C1
 (R1 4.9 kΩ and C1 33 pF scaled by rscale and cscale) past the step, plus a cycle. The lock
 error is the largest phase error over the last 16 reference cycles.
 
 The PFD's dynamic flops stall trap ("timestep too small") when a REF or FB edge meets a long
-step, so the run keeps 6 ps breakpoints from 100 ps before to 220 ps after each REF edge and
-about each falling edge, with steps of up to 50 ps between them, at the PFD bench's tolerances
-(reltol 5e-4, abstol 10 pA, chgtol 0.1 aC). A run that stalls all the same is made again with
-3 ps breakpoints.
+step, so the run keeps breakpoints every 12 ps from 100 ps before to 220 ps after each REF edge
+and within 60 ps of the falling edges half a cycle later, with steps of up to 200 ps between
+them, at the PFD bench's tolerances (reltol 5e-4, abstol 10 pA, chgtol 0.1 aC). A run that
+stalls all the same is made again with 6 ps breakpoints. The window must open 100 ps ahead,
+since FB leads REF by 49 ps just after the step, and a window opening 40 or 80 ps ahead stalled
+there. Note that the breakpoints, not the circuit, set most of the step count: after each one
+ngspice cuts the step to a tenth of the spacing and restarts at first order, so 6 ps spacing
+held the steps near 1 ps across the whole window. Between windows nothing moves faster than the
+filter (R3·C3 is 2 ns), and the fitted oscillator's phase is a ramp that trap follows exactly.
 
 ### Locked run
 
