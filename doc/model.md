@@ -11,7 +11,9 @@ the wrong length or not a finite number, and names that field.
 
 prints `bw_min_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps` and `lock_time_us` as
 `name = value` lines, with `model:` lines that say which N, band, code and VTUNE set each worst
-figure. `--png` writes the phase noise by source. A table it cannot use, or a calibration that
+figure. `--png` writes the phase noise by source. `--step` prints only the step response's
+`step_overshoot_pct` and `step_settling_ns` (below), at the band and code the logic picks at
+N 16 unless `--band` and `--code` are given. A table it cannot use, or a calibration that
 fails at some N, ends it with exit code 1. It takes about 7 CPU-seconds a corner, nearly all of
 it in the thirteen bring-ups.
 
@@ -139,3 +141,30 @@ cover. The rms jitter of each source and of their sum is √(2∫L df) / (2π f0
 jitter estimated from simulated sensitivities and device noise, not measured in a transient.
 
 ## Results
+
+Model figures, from `python -m model model/tables/tt.json --png doc/plots/noise_tt.png` on the
+committed tt table (blocks bench at tt, `benches/blocks.py` at commit de67c6f). The ss and ff
+tables had not landed when these were taken, so those corners are not given here.
+
+| figure | tt | worst case |
+|---|---|---|
+| bandwidth, least (MHz) | 9.13 | N 12, band 11, code 28, VLO, Kvco 3.51 GHz/V |
+| bandwidth, largest (MHz) | 9.48 | N 17, band 5, code 28, VHI, Kvco 5.14 GHz/V |
+| peaking (dB) | 1.30 | N 12, band 11, VLO |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 13.6 | band 6, code 28, VTUNE 0.329 V |
+| lock time from reset release (µs) | 4.85 | N 24 |
+| step response at N 16: overshoot (%) | 13.6 | band 6, code 28 (`--step`) |
+| step response at N 16: settling to 5% (ns) | 248 | band 6, code 28 (`--step`) |
+
+The jitter at tt is nearly all vi's (13.5 ps of 13.6). The table gives vi's IRING noise as about
+1.3e-19 A²/Hz (360 pA/√Hz) from 1 kHz to 1 MHz, falling past a pole near 3 MHz, which with
+2.31 THz/A of ring gain is about 830 Hz/√Hz of frequency noise, while the loop only starts
+to take it out below 10 MHz. The other sources are R3 1.13 ps, the ring 0.97, R1 0.96, the
+pump 0.27 and the reference 0.10. Note that the vi bench holds the bias's own noise, so the
+source may be the bias current reaching IRING through vi's filtered mirror. The specification
+holds integrated jitter at the slow corner only (section 8).
+
+![Phase noise by source at tt, model estimate](plots/noise_tt.png)
+
+The model takes about 5 CPU-seconds for one corner, of which the thirteen bring-ups take
+about 4.
