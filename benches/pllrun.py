@@ -89,13 +89,6 @@ SETTLE_WINDOW = 20e-9
 # taken: the counts of two runs closer than that scatter by a good part of their difference
 SLOPE_SPAN = 100e-6
 
-# Largest error of an open-loop run whose correction is forecast rather than run, with the slope of
-# the last two runs (False) or the fitted gain (True). The secant slopes of successive runs agreed to
-# 4%, the fitted gain was 14% low, and what is left must stay within a third of the 5 ppm row. An
-# FB edge moved by such a forecast lands within 0.01 ps of the run (ff: a 578 ppm step moved it by
-# 4.649 ps against 4.646 forecast).
-FORECAST = {False: 40e-6, True: 10e-6}
-
 # ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level;
 # the whole deck's ring is counted from COUNT_FROM, past its first 100 ppm of start-up
 RING_START = 2.5e-9
@@ -483,16 +476,15 @@ class Corner:
         """The filter's capacitors at vtune with the offsets of a settled loop, for the operating point."""
         return {f"xpll.{node}": vtune + setup.filter.get(node, 0.0) for node in HELD}
 
-    def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6, forecast=True):
+    def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6, count_from=COUNT_FROM,
+                  to_release=True):
         """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
         moved by secant steps until the ring runs within tolerance of the target. Returns the FB edge
-        that the locked run closes on. Where a run lands within tolerance, its VTUNE and FB edge are
-        kept and the locked run repeats its deck up to RSTN's release. Where a run lands close enough
-        for the last step to be forecast (FORECAST), VTUNE takes that step and the FB edge moves as
-        the new frequency moves it, so the locked run is the last run; without forecast, or after
-        the last try, the last run's VTUNE and FB edge are kept."""
+        of the run nearest the target, whose VTUNE is the one kept and whose deck the locked run
+        repeats up to RSTN's release."""
         step = min(1 / setup.target / steps, MAX_STEP)
-        slope, last, fitted = setup.kvco, None, True
+        slope, last, best = setup.kvco, None, None
+
         # The first run stops just past the FB edge foretold by the forced run's divider count at the
         # fitted frequency (within 0.05 ns at ff), a later run just past the last one found; each
         # falls back to a run a whole reference cycle past `after`.
@@ -513,35 +505,40 @@ class Corner:
             if not len(fb):
                 raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
             closing = float(fb[0])
-            # counted over the locked run's own window for closing_ppm, which ends at RSTN's release
-            frequency = measure.frequency(self.edges(run, "v(ckout)"), COUNT_FROM, closing - T_REF / 2)
+
+            # counted by default over the locked run's own window for closing_ppm, which ends at
+            # RSTN's release
+            end = closing - T_REF / 2 if to_release else closing
+            frequency = measure.frequency(self.edges(run, "v(ckout)"), count_from, end)
             error = frequency / setup.target - 1
             report(f"open loop at VTUNE {setup.vtune:.7f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
-                   f"up to RSTN's release before FB at {closing * 1e9:.3f} ns")
+                   f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, FB at {closing * 1e9:.3f} ns")
             self.last_open = (setup.vtune, frequency)
-            if abs(error) < tolerance:
-                return closing
+            if best is None or abs(error) < abs(best[0]):
+                best = (error, setup.vtune, closing)
+            if abs(error) < tolerance or attempt == tries - 1:
+                break
 
             # Each step takes the slope of the last two runs. The fitted gain is the quadratic's
-            # slope over VLO to VHI and was 14% low at ff, where it left the third run 26 ppm off.
+            # slope over VLO to VHI and was 14% low at ff.
             if last is not None and abs(frequency - last[1]) > SLOPE_SPAN * setup.target:
-                slope, fitted = (frequency - last[1]) / (setup.vtune - last[0]), False
+                slope = (frequency - last[1]) / (setup.vtune - last[0])
             last = (setup.vtune, frequency)
-            if forecast and abs(error) < FORECAST[fitted]:
-                setup.vtune -= (frequency - setup.target) / slope
-                closing *= frequency / setup.target
-                report(f"open loop: last step forecast, VTUNE {setup.vtune:.7f} V, FB at {closing * 1e9:.4f} ns")
-                return closing
-            if attempt == tries - 1:
-                return closing
             setup.vtune -= (frequency - setup.target) / slope
+
+        # A run after the nearest can land further off, since the count scatters by tens of ppm
+        # between close VTUNEs, so the nearest is the one repeated.
+        error, setup.vtune, closing = best
+        if best[1] != self.last_open[0]:
+            report(f"open loop: the run at VTUNE {setup.vtune:.7f} V ({error * 1e6:+.1f} ppm) is kept")
         return closing
 
     def retune(self, setup, closing):
         """VTUNE moved onto the target by the fitted gain from the last open-loop run, and that run's
-        FB edge moved as the ring's new frequency would move it. The edge is then a prediction, a
-        few picoseconds off for every thousand ppm left, so a locked run closed on it starts with
-        that phase error."""
+        FB edge moved as the ring's new frequency would move it, t f / f', since the ring's phase
+        grows from its start at t = 0. A run closed on that edge starts a few picoseconds off for
+        every thousand ppm left, and its frequency is the run's own, within the fitted gain's error
+        and a scatter of tens of ppm."""
         vtune, frequency = self.last_open
         setup.vtune = vtune - (frequency - setup.target) / setup.kvco
         return closing * frequency / setup.target

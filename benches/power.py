@@ -4,12 +4,17 @@
 import spicerun
 from spicerun import report
 
+import measure
 import pllrun
 from pllrun import Corner, Setup
 
 N = 24
-CLOSE_AFTER = 6e-9
 STEPS = 50
+
+# The loop closes on the first FB edge after 3 ns (about 4 ns), and the open-loop run counts
+# the ring from 1.5 ns, where it is within 0.06% of its period, up to that edge. A tenth of a
+# percent of frequency is a tenth of a percent of power at most.
+CLOSE_AFTER = 3e-9
 
 # In lock the supply current repeats every reference cycle, so one whole cycle gives the average;
 # the cycle before it lets the PFD and pump take up their locked pattern from reset.
@@ -23,12 +28,15 @@ def main():
     corner.presets(setup)
 
     # one open-loop run for the FB edge, then the locked run at the VTUNE it points to
-    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, tries=1, forecast=False)
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, tries=1,
+                               count_from=pllrun.SEARCH_START, to_release=False)
     closing = corner.retune(setup, closing)
     run = corner.closed("power", setup, closing, CYCLES, STEPS)
     ref = corner.edges(run, "v(ref)")
     report("total_mw", pllrun.power_mw(corner.vdd, run, ref, AVERAGED), 4)
-    report("closing_ppm", pllrun.closing_ppm(corner, run, setup), 4)
+
+    # ring cycles over the averaged reference cycle, N when the loop holds the ring there
+    report("averaged_ratio", measure.ratio(ref, corner.edges(run, "v(ckout)"), AVERAGED), 7)
     report("band", setup.band)
     report("code", setup.code)
     report("ms_per_step", run.ms_per_step, 4)
