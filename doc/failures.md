@@ -573,4 +573,29 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the secant keeps the slope of its first two runs, and between two VTUNEs a few hundred
   microvolts apart the ring moves by about half of it (single-bench loop runs at ff gave the same
   pattern, -109 then -61 ppm). Not fixed; the locked run still settled (drift 0.27 ps). A longer
-  count window or a fourth run would cost about 3 CPU-minutes a run.
+  count window or a fourth run would cost about 3 CPU-minutes a run. Looked into later (see
+  "Loop bench run time"): the secant now takes the slope of its last two runs, and the runs count
+  over the locked run's own window, but the count scatters by tens of ppm between close VTUNEs,
+  which no secant step resolves.
+
+## Loop bench run time
+
+- The settling run stalled with a later edge window. Symptom: "timestep too small, trouble with
+  node ref" at 27.97 ns and at 27.83 ns, in the cycle after the 50 ps step, with the breakpoint
+  window opening 40 ps and then 80 ps ahead of each REF edge instead of 100 ps (hand runs of the
+  settling deck, ff, 150 ns). Cause: just after the step FB leads REF by 49 ps, so FB's edge and
+  the PFD's response to it began inside a long step. Fix: the window still opens 100 ps ahead;
+  only the breakpoint spacing (6 to 12 ps) and the longest step between windows (50 to 200 ps)
+  changed, which moved no phase error of those 150 ns by more than 0.1 ps.
+- The closing frequency missed by 54 ppm with a forecast last step. Symptom: the third
+  open-loop run read -37.5 ppm, the locked run took the secant's next step of +24.8 uV (slope
+  6.05 GHz/V from the last two runs) without a run of its own, and read `closing_ppm` +53.9
+  (single-bench loop run at ff, forecast version of the bench). Cause: against the third run,
+  the locked run's ring edges came 37 fs/ns earlier over the first 2 ns, as that step should
+  give, and then 134 fs/ns over the next 2 ns, though the two decks differ only in the held
+  filter levels before RSTN's release. The count over 3 ns to the release therefore scatters by
+  tens of ppm between runs a few tens of microvolts apart (the two secant slopes of that run
+  were 6.46 and 6.05 GHz/V), and no step below that scatter can be forecast. Fix: the forecast
+  is dropped, and the open-loop run nearest the target is the one the locked run repeats. Its
+  FB edge forecast was good: the first judged phase error was 0.08 ps from the static error and
+  the drift 0.04 ps.

@@ -28,10 +28,10 @@ and W0..W5 carry the phase window's trim code from the registers.
 A settled transient of the whole transistor deck would take about 95 minutes a corner, so the
 bench (`benches/loop.py`, decks in `benches/pllrun.py`) uses the specification's two-run form
 of section 10. A settling run with a fitted oscillator follows a 50 ps REF step for more than
-5·R1·C1 and gives the lock error. A locked run on the whole transistor deck starts where the
-settling run ended, is judged over ten reference cycles for ratio, spur, deterministic jitter
-and drift, and ends with a 20 ps REF step that shows the divider's count and the sign of the
-correction. Each figure that the bench prints names its run, or comes from the run named on
+5·R1·C1 and gives the lock error and the response that the model is compared with. A locked
+run on the whole transistor deck starts where the settling run ended, is judged over ten
+reference cycles for ratio, spur, deterministic jitter and drift, and ends with a 20 ps REF
+step that shows the divider's count and the sign of the correction. Each figure that the bench prints names its run, or comes from the run named on
 the line above it in the bench's output.
 
 Every run starts from its operating point with the supply up and both enables high, which is how
@@ -71,22 +71,18 @@ from sources.
 | pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
 | VTUNE | none | the quadratic through the three forced points, at N·f_ref |
 | filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
-| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to RSTN's release half a cycle before the first FB edge after 8 ns (least-squares slope of its edges), the window the locked run's `closing_ppm` uses; VTUNE moved by secant steps until the ring runs within 3 ppm or the last step can be forecast, at most three runs |
+| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to RSTN's release half a cycle before the first FB edge after 8 ns (least-squares slope of its edges), the window the locked run's `closing_ppm` uses; VTUNE moved by secant steps until the ring runs within 3 ppm, at most three runs; the run nearest N·f_ref is kept |
 
 The first open-loop run stops 0.3 ns past the FB edge that the forced run's divider count
 foretells at N·f_ref, and a later run 0.3 ns past the edge the run before it found. A run
 that finds no FB edge there is made again to a whole reference cycle past 8 ns.
 
-Each secant step takes the slope of the last two runs, and the first takes the fitted gain. A
-run within 3 ppm is kept as it is: the locked run repeats its deck exactly up to RSTN's release,
-so its first FB edge is the one that run found. RSTN has its own driver in both for that
-reason. A run left within 40 ppm (10 ppm while only the fitted gain is known) is not followed by
-another. The locked run takes the secant's last step itself, and its first REF edge goes on
-that run's FB edge moved by the change of frequency, t·f/f', since the ring's phase grows from
-its start at t = 0. At ff a 578 ppm step moved that edge by 4.649 ps against 4.646 ps so
-forecast, and the secant slopes of successive runs agreed to 4%, so such a step leaves about
-0.01 ps of phase and a ppm of frequency. The locked run measures both
-(`closing_ppm`, and its first judged phase error against the settling run's static error).
+Each secant step takes the slope of the last two runs, and the first takes the fitted gain. The
+run nearest the target is kept, and the locked run repeats its deck exactly up to RSTN's release,
+so its first FB edge is the one that run found and its `closing_ppm` is that run's error. RSTN
+has its own driver in both for that reason. Note that the count over that window scatters by
+tens of ppm between runs a few tens of microvolts apart (see the failure notes), so a run can
+land further off than the secant aims, and a later run is not always the nearest.
 
 The pump's current at closing is checked from the same operating point: the pump path deck
 (bias, iref, cp, cpamp, lf, vforce and vi, with a 500 Ω and 1 pF load in place of the ring) with the pump's output held at VTUNE and UP on gives Icp at the closing
@@ -120,7 +116,7 @@ filter (R3·C3 is 2 ns), and the fitted oscillator's phase is a ramp that trap f
 ### Locked run
 
 The whole transistor deck starts from its operating point with the filter at the refined VTUNE
-plus the settling run's offsets. REF's first edge is placed on the last open-loop run's FB edge
+plus the settling run's offsets. REF's first edge is placed on the kept open-loop run's FB edge
 less the settling run's static error, and RSTN is released half a reference cycle before it. The run is 14
 reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged, then REF
 20 ps late and two more. The bench prints:
@@ -140,6 +136,19 @@ largest phase error, the count and VTUNE's move, states on a line of its own tha
 deterministic jitter and the step correction are not measured, and leaves those rows unmeasured.
 It exits non-zero only when a simulation or a measurement fails. A count other than N or a
 correction of the wrong sign fails its own row.
+
+### Model comparison
+
+The bench starts by measuring the block table at its corner with the blocks bench's own
+measurement (`benches/blocks.py`), into its run folder. After the settling run the model
+(`model/loop.py`) runs its step response from that table in the settling run's band and pump
+code, started in lock, with REF 50 ps late at the same fourth edge and for as many edges. Both
+series then go through the model's `step_figures`: the overshoot past the final value (the mean
+of the last 16 errors) in percent of the step, and the settling time until the error stays
+within 5% of the step about that final value. The bench prints both pairs and
+`overshoot_diff_pct` and `settling_diff_pct`, each |model − transistors| / transistors. The
+settling run's 5·R1·C1 after the step leaves the settling time (about 60 cycles) well inside
+the series.
 
 ## Results
 
@@ -163,11 +172,37 @@ Schematic, from the clean-clone CI run of commit 1a767c2 (loop bench at tt, ss a
 | VTUNE's move after the step (mV) | -0.18 | -0.19 | -0.25 | locked |
 
 Every row the loop bench feeds is met at every corner except the ring's frequency before closing
-at ff. There the secant's slope from its first two runs (+3886 and -606 ppm) overshot the small
-last step, since between two close VTUNEs the ring moves by about half the fitted gain, and
-three runs ended at -26.5 ppm. The loop pulled that in with a drift of 0.27 ps over the judged
-cycles. The locked run takes 11 to 13 minutes a corner (13 to 14 ms a step), the settling run 15
-to 28.
+at ff, where three runs ended at -26.5 ppm. The loop pulled that in with a drift of 0.27 ps over
+the judged cycles. The locked run takes 11 to 13 minutes a corner (13 to 14 ms a step), the
+settling run 15 to 28.
+
+The bench as it now stands, with the model comparison, gave these at tt (schematic,
+single-bench run). The ff column is from the same bench before the nearest open-loop run was
+kept: its locked run took a forecast last step instead, which read +53.9 ppm before closing.
+ss was started but is not recorded here.
+
+| figure | tt | ff | run |
+|---|---|---|---|
+| band, pump code | 6, 28 | 7, 23 | presets |
+| lock error, last 16 cycles (ps) | 0.49 | 0.12 | settling |
+| static phase error (ps) | -0.47 | -0.11 | settling |
+| overshoot, transistors and model (%) | 14.46, 13.61 | | settling, model |
+| settling to 5% of the step, transistors and model (ns) | 261.6, 247.1 | | settling, model |
+| `overshoot_diff_pct`, `settling_diff_pct` | 5.9, 5.5 | | settling, model |
+| open-loop runs, nearest error (ppm) | 3, -0.7 | 3, -37.5 | whole deck, open loop |
+| ring before closing (ppm) | -0.69 | | locked |
+| drift over ten judged cycles (ps) | 0.92 | 0.04 | locked |
+| ratio | 15.99949 | 15.99995 | locked |
+| reference spur (dBc) | -64.5 | -64.1 | locked |
+| deterministic jitter, peak to peak (ps) | 0.92 | 0.69 | locked |
+| ring cycles between FB edges | 16 | 16 | locked |
+| phase error taken back after the 20 ps step (ps) | 0.96 | 1.69 | locked |
+
+At ff the open-loop runs read +3888, -596 and -37.5 ppm, so the locked run repeats the last and
+the row is still missed there. The count over the 3 ns before RSTN's release scatters by tens of
+ppm between runs a few tens of microvolts apart, which no secant resolves (see the failure
+notes). The blocks bench's tuning walk stopped at ff in the run made with it ("time does not
+increase" in walk.txt), so the model comparison has no ff figure yet.
 
 The lock transient of the settling run at tt (CI run of commit 1a767c2) is
 `doc/plots/lock_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
@@ -177,16 +212,62 @@ into the run folder and copied here.
 
 ## Power
 
-The power bench (`benches/power.py`) takes the same presets at N = 24 (6.0 GHz), makes one
-open-loop run of the whole deck at the fitted VTUNE for the FB edge, and averages the supply
-power over the last three of four closed-loop reference cycles at 50 steps a ring cycle. It
-prints the ring's frequency before closing as well.
+The power bench (`benches/power.py`) takes the same presets at N = 24 (6.0 GHz) and makes one
+open-loop run of the whole deck at the fitted VTUNE, up to the first FB edge after 3 ns (near
+4 ns), for the ring's frequency from 1.5 ns and that edge. The locked run then starts at the
+VTUNE that the fitted gain points to from there, with REF on the forecast FB edge, and runs two
+reference cycles at 50 steps a ring cycle. In lock the supply current repeats every reference
+cycle, so the bench averages the power over the second cycle, after the PFD and pump have left
+reset in the first. It prints the ring cycles in that averaged cycle (`averaged_ratio`) to show
+how near N the loop holds the ring there. A tenth of a percent of frequency moves the power by a
+tenth of a percent at most.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| supply power (mW) | 1.149 | 1.101 | 1.283 | closed loop, last three cycles |
+| supply power (mW), last three of four cycles | 1.149 | 1.101 | 1.283 | CI run of commit 1a767c2 |
+| ring before closing in that run (ppm) | -4115 | -3685 | -8361 | the same |
+| supply power (mW), second of two cycles | | | 1.293 | single-bench power run |
+| ring cycles in the averaged cycle | | | 24.027 | the same |
 
-These come from the CI run above. One open-loop run does not refine VTUNE, so the loop closes
-4115, 3685 and 8361 ppm slow at tt, ss and ff in that run, and the power is
-taken while it pulls in; at about 1.2 mW against the specification's 20 mW that does not matter,
-but the run is not a settled one.
+All are schematic. The earlier bench closed the loop on the open-loop run's own VTUNE, so the
+ring ran 0.4 to 0.8% slow while the power was taken. Now the retuned VTUNE leaves it 0.11%
+fast at ff, where the fitted gain was 14% low, and the power reads 0.8% higher, as a dynamic
+power that follows the frequency should. tt and ss were not run with the new bench.
+
+## Run time
+
+The loop and power benches were the largest share of the CI's signoff run, so both were cut
+where the cut takes nothing from a figure. Every change was timed by a single-bench run at ff,
+the cheapest corner, and the loop bench at tt too. These runs shared the machine with other
+work, and the whole deck then took 21 to 24 ms a step where the CI run had 13 to 14, so the
+minutes below compare with each other and not with the CI's.
+
+| change | what it saves | loop, ff (CPU-min) |
+|---|---|---|
+| settling run: breakpoints every 12 ps instead of 6, FB falling with REF so one window covers both falling edges, steps of up to 200 ps between windows, no band-bit drivers in a deck without the ring | 559 steps a reference cycle become 286, at the same cost a step | 14.49 → 8.4 to 9.1 |
+| band search runs of 4 ns counted from 1.5 ns, in place of 5.5 ns from 2.5 ns | 27% of each of the four or five runs | presets 4.57 → 3.6 to 3.9 |
+| first open-loop run stops past the FB edge that the divider count foretells | up to 4 ns of the whole deck | first run 3.49 → 2.91 |
+| open-loop runs counted over the locked run's window, secant from the last two runs, nearest run kept | nothing | |
+| block table and model comparison at the start and after the settling run | adds the blocks bench's measurement | + 6.6 (tt) |
+
+| bench, corner | before | after | runs |
+|---|---|---|---|
+| loop, ff, without the block table | 46.4 | 37.7 | single-bench runs of commit 3eb360c and of the bench with the changes above |
+| of which presets, settling run, open-loop runs, locked run | 4.6, 14.5, 8.7, 19.2 | 3.9, 9.1, 8.1, 18.7 | the same |
+| loop, tt, with the block table | 44.5 in CI | 45.5 | CI run of commit 1a767c2, single-bench run |
+| of which block table, presets, settling run, open-loop runs, locked run | 0, 4.6, 21.4, 7.3, 11.2 in CI | 6.6, 4.1, 11.4, 7.1, 19.1 | the same |
+| power, ff | 10.4 | 7.2 | single-bench runs |
+
+The ff run after the changes made its locked run on a forecast step that has since been
+dropped (see the failure notes), which changed none of its costs. The tt run after them is the
+bench as it stands. On the CI's footing, where a whole-deck step costs 13 ms, the loop bench
+should come to about 29 CPU-minutes at ff and 38 at tt with the block table, and the settling
+run at ss to about 16 of its 27.5. That is still over the 20 aimed at: the locked run alone is
+11 to 13 of them, and the blocks bench's measurement adds about 6.
+
+The settling run's phase errors moved by less than 0.1 ps with the sparser breakpoints (the
+first 150 ns at ff, against the run with 6 ps breakpoints), and its static error by 0.07 ps
+over the whole run. The locked run, 52 800 steps at 200 a ring cycle, is the one part left as it
+was: its step is the jitter's resolution, its ten judged cycles and the step after them are the
+rows themselves, and its open-loop part from 0 to RSTN's release is the window of
+`closing_ppm`.
