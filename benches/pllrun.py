@@ -360,8 +360,8 @@ class Corner:
             before = ringf[np.searchsorted(ringf, fb[-1]) - 1]
             setup.delay = float(fb[-1] - before)
             # the divider leaves its operating point in the same state in every deck
-            first = self.edges(run, "v(fbclk)", least=1)[0]
-            setup.first_fb = float(np.interp(first - setup.delay, ringf, np.arange(len(ringf))))
+            edge = self.edges(run, "v(fbclk)", least=1)[0]
+            setup.first_fb = float(np.interp(edge - setup.delay, ringf, np.arange(len(ringf))))
         return found
 
     def presets(self, setup, steps=50, report=print):
