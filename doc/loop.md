@@ -96,11 +96,10 @@ It accumulates the ring's phase from f(VTUNE), the quadratic through this bench'
 runs of the chosen band at this corner, and takes the divider's output straight from that
 phase with the measured count and delay, so the run never resolves a ring cycle. FB rises after
 N ring cycles and stays high for N/2 of them, so that in lock it falls with REF (the PFD only
-uses its rising edge). Bias,
-iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. REF's edges are placed on FB's from
-the first after 8 ns, REF steps 50 ps late at the fourth cycle, and the run lasts 5·R1·C1
-(R1 4.9 kΩ and C1 33 pF scaled by rscale and cscale) past the step, plus a cycle. The lock
-error is the largest phase error over the last 16 reference cycles.
+uses its rising edge). Bias, iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. REF's
+edges are placed on FB's from the first after 8 ns, REF steps 50 ps late at the fourth cycle,
+and the run lasts 5·R1·C1 (R1 4.9 kΩ and C1 33 pF scaled by rscale and cscale) past the step,
+plus a cycle. The lock error is the largest phase error over the last 16 reference cycles.
 
 The PFD's dynamic flops stall trap ("timestep too small") when a REF or FB edge meets a long
 step, so the run keeps breakpoints every 12 ps from 100 ps before to 220 ps after each REF edge
@@ -117,9 +116,9 @@ filter (R3·C3 is 2 ns), and the fitted oscillator's phase is a ramp that trap f
 
 The whole transistor deck starts from its operating point with the filter at the refined VTUNE
 plus the settling run's offsets. REF's first edge is placed on the kept open-loop run's FB edge
-less the settling run's static error, and RSTN is released half a reference cycle before it. The run is 14
-reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged, then REF
-20 ps late and two more. The bench prints:
+less the settling run's static error, and RSTN is released half a reference cycle before it.
+The run is 14 reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged,
+then REF 20 ps late and two more. The bench prints:
 
 - the ring frequency before closing, from 3 ns to RSTN's release in the run's own open-loop part
   (`closing_ppm`);
