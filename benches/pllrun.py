@@ -488,8 +488,7 @@ class Corner:
         # The first run stops just past the FB edge foretold by the forced run's divider count at the
         # fitted frequency (within 0.05 ns at ff), a later run just past the last one found; each
         # falls back to a run a whole reference cycle past `after`.
-        foretold = setup.delay + (setup.first_fb + np.arange(16) * setup.count) / setup.target
-        closing = float(foretold[np.argmax(foretold > after)])
+        closing = foretold_edge(setup, after)
         for attempt in range(tries):
             name = f"{self.tag}_open_{attempt}"
             for stop, near in ((closing + 0.3e-9, closing), (after + T_REF + 0.2e-9, None)):
@@ -560,6 +559,16 @@ class Corner:
         report(f"{name}: {cycles} reference cycles from {first * 1e9:.3f} ns, {run.ms_per_step:.3f} ms a step, "
                f"{run.minutes:.2f} minutes")
         return run
+
+
+def foretold_edge(setup, after):
+    """The first FB edge after `after` with the ring at N f_ref from t = 0, as the forced run's
+    divider count and delay foretell it."""
+    if setup.count <= 0 or setup.target <= 0:
+        raise SimulationFailed("no divider count or target frequency to foretell an FB edge from")
+    periods = max(0, int(np.ceil((after * setup.target - setup.first_fb) / setup.count)))
+    edge = setup.delay + (setup.first_fb + periods * setup.count) / setup.target
+    return edge if edge > after else edge + setup.count / setup.target
 
 
 def pace(windows=(), step=2e-12):

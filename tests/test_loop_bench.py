@@ -104,3 +104,23 @@ def test_model_comparison_fails_on_a_series_without_a_step_or_settling(loop_at_t
     garbled[100] = np.nan
     with pytest.raises(MeasurementError):
         loopbench.against_model(table, setup, garbled)
+
+
+# ---- the first open-loop run's stop
+
+def test_foretold_edge_counts_whole_divider_periods():
+    # 16.1 ring cycles to the first FB edge at 4 GHz, 10 ps of divider delay: 4.035 ns, 8.035 ns, ...
+    setup = pllrun.Setup(n=16, count=16, first_fb=16.1, delay=10e-12)
+    assert pllrun.foretold_edge(setup, 8e-9) == pytest.approx(8.035e-9)
+    assert pllrun.foretold_edge(setup, 8.04e-9) == pytest.approx(12.035e-9)
+    assert pllrun.foretold_edge(setup, 1e-9) == pytest.approx(4.035e-9)
+
+
+def test_foretold_edge_at_n_24():
+    setup = pllrun.Setup(n=24, count=24, first_fb=24.4, delay=10e-12)
+    assert pllrun.foretold_edge(setup, 3e-9) == pytest.approx(24.4 / 6e9 + 10e-12)
+
+
+def test_foretold_edge_needs_a_divider_count():
+    with pytest.raises(pllrun.SimulationFailed):
+        pllrun.foretold_edge(pllrun.Setup(n=16), 8e-9)
