@@ -225,13 +225,13 @@ tenth of a percent at most.
 |---|---|---|---|---|
 | supply power (mW), last three of four cycles | 1.149 | 1.101 | 1.283 | CI run of commit 1a767c2 |
 | ring before closing in that run (ppm) | -4115 | -3685 | -8361 | the same |
-| supply power (mW), second of two cycles | | | 1.293 | single-bench power run |
-| ring cycles in the averaged cycle | | | 24.027 | the same |
+| supply power (mW), second of two cycles | 1.152 | | 1.293 | single-bench power runs |
+| ring cycles in the averaged cycle | 24.010 | | 24.027 | the same |
 
 All are schematic. The earlier bench closed the loop on the open-loop run's own VTUNE, so the
 ring ran 0.4 to 0.8% slow while the power was taken. Now the retuned VTUNE leaves it 0.11%
-fast at ff, where the fitted gain was 14% low, and the power reads 0.8% higher, as a dynamic
-power that follows the frequency should. tt and ss were not run with the new bench.
+fast at ff, where the fitted gain was 14% low (0.04% at tt), and the power reads 0.8% higher
+at ff, as a dynamic power that follows the frequency should. ss was not run with the new bench.
 
 ## Run time
 
@@ -256,6 +256,7 @@ minutes below compare with each other and not with the CI's.
 | loop, tt, with the block table | 44.5 in CI | 45.5 | CI run of commit 1a767c2, single-bench run |
 | of which block table, presets, settling run, open-loop runs, locked run | 0, 4.6, 21.4, 7.3, 11.2 in CI | 6.6, 4.1, 11.4, 7.1, 19.1 | the same |
 | power, ff | 10.4 | 7.2 | single-bench runs |
+| power, tt | 11.5 in CI | 6.5 | CI run of commit 1a767c2, single-bench run |
 
 The ff run after the changes made its locked run on a forecast step that has since been
 dropped (see the failure notes), which changed none of its costs. The tt run after them is the
