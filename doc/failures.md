@@ -595,7 +595,16 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   give, and then 134 fs/ns over the next 2 ns, though the two decks differ only in the held
   filter levels before RSTN's release. The count over 3 ns to the release therefore scatters by
   tens of ppm between runs a few tens of microvolts apart (the two secant slopes of that run
-  were 6.46 and 6.05 GHz/V), and no step below that scatter can be forecast. Fix: the forecast
-  is dropped, and the open-loop run nearest the target is the one the locked run repeats. Its
-  FB edge forecast was good: the first judged phase error was 0.08 ps from the static error and
-  the drift 0.04 ps.
+  were 6.46 and 6.05 GHz/V), and no step below that scatter can be forecast. Its FB edge
+  forecast was good: the first judged phase error was 0.08 ps from the static error and the
+  drift 0.04 ps. The forecast was dropped, and the open-loop run nearest the target is the one
+  the locked run repeats.
+- The scatter itself came from Newton's tolerance. Symptom: the third open-loop run at ff and a
+  copy of it with CPOUT and C1N held 24.8 uV higher read -37.5 and +53.9 ppm, where the secant
+  slope gave 38 ppm apart (hand runs of the whole deck, ff). Cause: at ngspice's default reltol
+  of 1e-3 each step's ring edges converge only to within a fraction of a millivolt, and the
+  error does not repeat between two runs that differ at all, so their ring edges part at up to
+  130 fs a nanosecond. With reltol 1e-4 the same pair read -269.0 and -229.0 ppm, and their
+  edges parted at a steady 38 to 40 fs a nanosecond, for 5% more CPU. Note that the tighter
+  tolerance also moved the count by -231 ppm, so the default tolerance biased the frequency too.
+  Fix: every whole-deck run takes reltol 1e-4.
