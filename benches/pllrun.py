@@ -92,7 +92,7 @@ ICP_AFTER = 60e-9
 SETTLE_WINDOW = 20e-9
 
 # least frequency step between two open-loop runs, as a share of the target, whose secant slope is
-# taken: the counts of two runs closer than that scatter by a good part of their difference
+# taken, so that a few ppm of count error cannot swing the slope
 SLOPE_SPAN = 100e-6
 
 # ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level;
@@ -533,8 +533,7 @@ class Corner:
             last = (setup.vtune, frequency)
             setup.vtune -= (frequency - setup.target) / slope
 
-        # A run after the nearest can land further off, since the count scatters by tens of ppm
-        # between close VTUNEs, so the nearest is the one repeated.
+        # the nearest run is repeated, since a run after it can still land further off
         error, setup.vtune, closing = best
         if best[1] != self.last_open[0]:
             report(f"open loop: the run at VTUNE {setup.vtune:.7f} V ({error * 1e6:+.1f} ppm) is kept")

@@ -80,9 +80,10 @@ that finds no FB edge there is made again to a whole reference cycle past 8 ns.
 Each secant step takes the slope of the last two runs, and the first takes the fitted gain. The
 run nearest the target is kept, and the locked run repeats its deck exactly up to RSTN's release,
 so its first FB edge is the one that run found and its `closing_ppm` is that run's error. RSTN
-has its own driver in both for that reason. Note that the count over that window scatters by
-tens of ppm between runs a few tens of microvolts apart (see the failure notes), so a run can
-land further off than the secant aims, and a later run is not always the nearest.
+has its own driver in both for that reason. Every whole-deck run takes Newton's tolerance at
+reltol 1e-4, since at ngspice's default of 1e-3 the count over that window scattered by tens of
+ppm between runs a few tens of microvolts apart (see the failure notes), more than a secant
+step can resolve.
 
 The pump's current at closing is checked from the same operating point: the pump path deck
 (bias, iref, cp, cpamp, lf, vforce and vi, with a 500 Ω and 1 pF load in place of the ring) with the pump's output held at VTUNE and UP on gives Icp at the closing
