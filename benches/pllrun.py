@@ -522,7 +522,7 @@ class Corner:
                    f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, FB at {closing * 1e9:.3f} ns")
             self.last_open = (setup.vtune, frequency)
             if best is None or abs(error) < abs(best[0]):
-                best = (error, setup.vtune, closing)
+                best = (error, setup.vtune, closing, self.way)
             if abs(error) < tolerance or attempt == tries - 1:
                 break
 
@@ -533,8 +533,9 @@ class Corner:
             last = (setup.vtune, frequency)
             setup.vtune -= (frequency - setup.target) / slope
 
-        # the nearest run is repeated, since a run after it can still land further off
-        error, setup.vtune, closing = best
+        # the nearest run is repeated, by the way to the operating point it took, since a run after
+        # it can still land further off
+        error, setup.vtune, closing, self.way = best
         if best[1] != self.last_open[0]:
             report(f"open loop: the run at VTUNE {setup.vtune:.7f} V ({error * 1e6:+.1f} ppm) is kept")
         return closing
