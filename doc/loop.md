@@ -198,11 +198,14 @@ ss was started but is not recorded here.
 | ring cycles between FB edges | 16 | 16 | locked |
 | phase error taken back after the 20 ps step (ps) | 0.96 | 1.69 | locked |
 
-At ff the open-loop runs read +3888, -596 and -37.5 ppm, so the locked run repeats the last and
-the row is still missed there. The count over the 3 ns before RSTN's release scatters by tens of
-ppm between runs a few tens of microvolts apart, which no secant resolves (see the failure
-notes). The blocks bench's tuning walk stopped at ff in the run made with it ("time does not
-increase" in walk.txt), so the model comparison has no ff figure yet.
+At ff the open-loop runs of that bench read +3888, -596 and -37.5 ppm, and at ngspice's default
+tolerance their count scattered by tens of ppm between close VTUNEs (see the failure notes).
+With reltol 1e-4 on the whole deck they read +3634, -574 and -38.4 ppm (single-bench run that
+took band 7 and the settling run's state from the run above). There the third run found no
+operating point with the ring held in its first logic state and started from the other, which
+moved its count, so the row is still missed at ff. The blocks bench's tuning walk stopped at ff
+in the run made with it ("time does not increase" in walk.txt), so the model comparison has no
+ff figure yet.
 
 The lock transient of the settling run at tt (CI run of commit 1a767c2) is
 `doc/plots/lock_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
