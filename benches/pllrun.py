@@ -527,10 +527,11 @@ class Corner:
                 break
 
             # Each step takes the slope of the last two runs. The fitted gain is the quadratic's
-            # slope over VLO to VHI and was 14% low at ff.
-            if last is not None and abs(frequency - last[1]) > SLOPE_SPAN * setup.target:
+            # slope over VLO to VHI and was 14% low at ff. Two runs that reached their operating
+            # points by different ways start the ring differently, so no slope is taken across them.
+            if last is not None and last[2] == self.way and abs(frequency - last[1]) > SLOPE_SPAN * setup.target:
                 slope = (frequency - last[1]) / (setup.vtune - last[0])
-            last = (setup.vtune, frequency)
+            last = (setup.vtune, frequency, self.way)
             setup.vtune -= (frequency - setup.target) / slope
 
         # the nearest run is repeated, by the way to the operating point it took, since a run after

@@ -611,5 +611,5 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   third open-loop run found no operating point with the ring held in its first logic state,
   with more iterations too, and started from the other, whose count differs, so it ended at
   -38.4 ppm after +3634 and -574 (single-bench loop run at ff with band 7 and the settling
-  run's state given). The secant should not take a slope across two ways to the operating
-  point, and a fourth run would cost about 2.5 CPU-minutes.
+  run's state given). The secant now takes no slope across two ways to the operating point
+  (not run since), and a fourth run would cost about 2.5 CPU-minutes.
