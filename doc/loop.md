@@ -259,14 +259,15 @@ minutes below compare with each other and not with the CI's.
 | of which presets, settling run, open-loop runs, locked run | 4.6, 14.5, 8.7, 19.2 | 3.9, 9.1, 8.1, 18.7 | the same |
 | loop, tt, with the block table | 44.5 in CI | 45.5 | CI run of commit 1a767c2, single-bench run |
 | of which block table, presets, settling run, open-loop runs, locked run | 0, 4.6, 21.4, 7.3, 11.2 in CI | 6.6, 4.1, 11.4, 7.1, 19.1 | the same |
+| settling run, ss | 27.5 in CI | 14.0 | CI run of commit 1a767c2, single-bench run |
 | power, ff | 10.4 | 7.2 | single-bench runs |
 | power, tt | 11.5 in CI | 6.5 | CI run of commit 1a767c2, single-bench run |
 
 The ff run after the changes made its locked run on a forecast step that has since been
 dropped (see the failure notes), which changed none of its costs. The tt run after them is the
 bench as it stands. On the CI's footing, where a whole-deck step costs 13 ms, the loop bench
-should come to about 29 CPU-minutes at ff and 38 at tt with the block table, and the settling
-run at ss to about 16 of its 27.5. That is still over the 20 aimed at: the locked run alone is
+should come to about 29 CPU-minutes at ff and 38 at tt with the block table. The whole deck's
+reltol of 1e-4, set after these runs, costs about 5% more on its runs. That is still over the 20 aimed at: the locked run alone is
 11 to 13 of them, and the blocks bench's measurement adds about 6.
 
 The settling run's phase errors moved by less than 0.1 ps with the sparser breakpoints (the
