@@ -64,12 +64,6 @@ FALL_WINDOW = (-60e-12, 60e-12)
 WINDOW_STEPS = (12e-12, 6e-12)
 SETTLING_OPTIONS = "abstol=1e-11 chgtol=1e-16 reltol=5e-4"
 
-# Newton's tolerance on the whole deck. At ngspice's default of 1e-3 the ring's count over the
-# 3 ns before RSTN's release scattered by tens of ppm between runs 25 uV of VTUNE apart (+92 ppm
-# where 38 were due), so no secant could bring it within the 5 ppm row; at 1e-4 the same pair
-# moved by 40 ppm, at 5% more CPU (open-loop runs at ff, by hand).
-WHOLE_OPTIONS = "reltol=1e-4"
-
 # the switch sources of a pump code bit that is off float: a gigaohm to VSS gives each a level
 # for the operating point
 SHUNT = "rshunt=1e9"
@@ -285,8 +279,6 @@ class Corner:
             save=(), inside=()):
         """A transient of one deck from its operating point, the nodes in initial held there for it."""
         body = self.harness(setup, ref=ref, rstn=rstn, levels=levels, ring="ring" in self.blocks(kind))
-        if kind == "whole":
-            body.append(f".option {WHOLE_OPTIONS}")
         vectors = ["v(ref)", "v(fbclk)", "v(xpll.vtune)", "i(vvdd)", *save]
         if "outbuf" in self.blocks(kind):
             vectors.append("v(ckout)")

@@ -607,9 +607,12 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   130 fs a nanosecond. With reltol 1e-4 the same pair read -269.0 and -229.0 ppm, and their
   edges parted at a steady 38 to 40 fs a nanosecond, for 5% more CPU. Note that the tighter
   tolerance also moved the count by -231 ppm, so the default tolerance biased the frequency too.
-  Fix: every whole-deck run takes reltol 1e-4. Not enough at ff: at the tighter tolerance the
-  third open-loop run found no operating point with the ring held in its first logic state,
-  with more iterations too, and started from the other, whose count differs, so it ended at
-  -38.4 ppm after +3634 and -574 (single-bench loop run at ff with band 7 and the settling
-  run's state given). The secant now takes no slope across two ways to the operating point
-  (not run since), and a fourth run would cost about 2.5 CPU-minutes.
+  Tried: every whole-deck run at reltol 1e-4 (single-bench loop run at ff with band 7 and the
+  settling run's state given). The third open-loop run then found no operating point with the
+  ring held in its first logic state, with more iterations too, and started from the other,
+  whose count differs, so it ended at -38.4 ppm after +3634 and -574. The locked run repeated it
+  and drifted 1.16 ps, against the settling run's static error taken at the default tolerance,
+  so ratio, spur, jitter and correction went unmeasured. Not kept: the whole deck runs at the
+  default tolerance again, and the secant now takes no slope across two ways to the operating
+  point (not run since). A tolerance set for the settling run and the whole deck alike, with
+  the operating point's ways tried at it, is still to be done.

@@ -80,10 +80,10 @@ that finds no FB edge there is made again to a whole reference cycle past 8 ns.
 Each secant step takes the slope of the last two runs, and the first takes the fitted gain. The
 run nearest the target is kept, and the locked run repeats its deck exactly up to RSTN's release,
 so its first FB edge is the one that run found and its `closing_ppm` is that run's error. RSTN
-has its own driver in both for that reason. Every whole-deck run takes Newton's tolerance at
-reltol 1e-4, since at ngspice's default of 1e-3 the count over that window scattered by tens of
-ppm between runs a few tens of microvolts apart (see the failure notes), more than a secant
-step can resolve.
+has its own driver in both for that reason. Note that at ngspice's default tolerance (reltol
+1e-3) the count over that window scatters by tens of ppm between runs a few tens of microvolts
+apart (see the failure notes), more than a secant step can resolve, and a run after the nearest
+can land further off.
 
 The pump's current at closing is checked from the same operating point: the pump path deck
 (bias, iref, cp, cpamp, lf, vforce and vi, with a 500 Ω and 1 pF load in place of the ring) with the pump's output held at VTUNE and UP on gives Icp at the closing
@@ -200,10 +200,10 @@ ss was started but is not recorded here.
 
 At ff the open-loop runs of that bench read +3888, -596 and -37.5 ppm, and at ngspice's default
 tolerance their count scattered by tens of ppm between close VTUNEs (see the failure notes).
-With reltol 1e-4 on the whole deck they read +3634, -574 and -38.4 ppm (single-bench run that
-took band 7 and the settling run's state from the run above). There the third run found no
-operating point with the ring held in its first logic state and started from the other, which
-moved its count, so the row is still missed at ff. The blocks bench's tuning walk stopped at ff
+With reltol 1e-4 on the whole deck they read +3634, -574 and -38.4 ppm, the third having found
+its operating point only with the ring in its other logic state, and the locked run drifted
+1.16 ps (single-bench run that took band 7 and the settling run's state from the run above), so
+the bench keeps the default tolerance and the row is still missed at ff. The blocks bench's tuning walk stopped at ff
 in the run made with it ("time does not increase" in walk.txt), so the model comparison has no
 ff figure yet.
 
@@ -266,8 +266,7 @@ minutes below compare with each other and not with the CI's.
 The ff run after the changes made its locked run on a forecast step that has since been
 dropped (see the failure notes), which changed none of its costs. The tt run after them is the
 bench as it stands. On the CI's footing, where a whole-deck step costs 13 ms, the loop bench
-should come to about 29 CPU-minutes at ff and 38 at tt with the block table. The whole deck's
-reltol of 1e-4, set after these runs, costs about 5% more on its runs. That is still over the 20 aimed at: the locked run alone is
+should come to about 29 CPU-minutes at ff and 38 at tt with the block table. That is still over the 20 aimed at: the locked run alone is
 11 to 13 of them, and the blocks bench's measurement adds about 6.
 
 The settling run's phase errors moved by less than 0.1 ps with the sparser breakpoints (the
