@@ -176,27 +176,27 @@ at ff, where three runs ended at -26.5 ppm. The loop pulled that in with a drift
 the judged cycles. The locked run takes 11 to 13 minutes a corner (13 to 14 ms a step), the
 settling run 15 to 28.
 
-The bench as it now stands, with the model comparison, gave these at tt (schematic,
-single-bench run). The ff column is from the same bench before the nearest open-loop run was
-kept: its locked run took a forecast last step instead, which read +53.9 ppm before closing.
-ss was started but is not recorded here.
+The bench as it now stands gave these (schematic, single-bench runs). tt ran with the model
+comparison. ss ran without it, since the blocks bench's measurement stopped there ("INWIN is
+still high at 63.75 ps"). The ff column is from the same bench before the nearest open-loop run
+was kept: its locked run took a forecast last step instead, which read +53.9 ppm before closing.
 
-| figure | tt | ff | run |
-|---|---|---|---|
-| band, pump code | 6, 28 | 7, 23 | presets |
-| lock error, last 16 cycles (ps) | 0.49 | 0.12 | settling |
-| static phase error (ps) | -0.47 | -0.11 | settling |
-| overshoot, transistors and model (%) | 14.46, 13.61 | | settling, model |
-| settling to 5% of the step, transistors and model (ns) | 261.6, 247.1 | | settling, model |
-| `overshoot_diff_pct`, `settling_diff_pct` | 5.9, 5.5 | | settling, model |
-| open-loop runs, nearest error (ppm) | 3, -0.7 | 3, -37.5 | whole deck, open loop |
-| ring before closing (ppm) | -0.69 | | locked |
-| drift over ten judged cycles (ps) | 0.92 | 0.04 | locked |
-| ratio | 15.99949 | 15.99995 | locked |
-| reference spur (dBc) | -64.5 | -64.1 | locked |
-| deterministic jitter, peak to peak (ps) | 0.92 | 0.69 | locked |
-| ring cycles between FB edges | 16 | 16 | locked |
-| phase error taken back after the 20 ps step (ps) | 0.96 | 1.69 | locked |
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| band, pump code | 6, 28 | 7, 51 | 7, 23 | presets |
+| lock error, last 16 cycles (ps) | 0.49 | 3.10 | 0.12 | settling |
+| static phase error (ps) | -0.47 | -3.09 | -0.11 | settling |
+| overshoot, transistors and model (%) | 14.46, 13.61 | | | settling, model |
+| settling to 5% of the step, transistors and model (ns) | 261.6, 247.1 | | | settling, model |
+| `overshoot_diff_pct`, `settling_diff_pct` | 5.9, 5.5 | | | settling, model |
+| open-loop runs, nearest error (ppm) | 3, -0.7 | 3, +1.3 | 3, -37.5 | whole deck, open loop |
+| ring before closing (ppm) | -0.69 | +1.28 | | locked |
+| drift over ten judged cycles (ps) | 0.92 | 0.59 | 0.04 | locked |
+| ratio | 15.99949 | 15.99968 | 15.99995 | locked |
+| reference spur (dBc) | -64.5 | -61.8 | -64.1 | locked |
+| deterministic jitter, peak to peak (ps) | 0.92 | 0.99 | 0.69 | locked |
+| ring cycles between FB edges | 16 | 16 | 16 | locked |
+| phase error taken back after the 20 ps step (ps) | 0.96 | 0.55 | 1.69 | locked |
 
 At ff the open-loop runs of that bench read +3888, -596 and -37.5 ppm, and at ngspice's default
 tolerance their count scattered by tens of ppm between close VTUNEs (see the failure notes).
@@ -258,8 +258,9 @@ minutes below compare with each other and not with the CI's.
 | loop, ff, without the block table | 46.4 | 37.7 | single-bench runs of commit 3eb360c and of the bench with the changes above |
 | of which presets, settling run, open-loop runs, locked run | 4.6, 14.5, 8.7, 19.2 | 3.9, 9.1, 8.1, 18.7 | the same |
 | loop, tt, with the block table | 44.5 in CI | 45.5 | CI run of commit 1a767c2, single-bench run |
-| of which block table, presets, settling run, open-loop runs, locked run | 0, 4.6, 21.4, 7.3, 11.2 in CI | 6.6, 4.1, 11.4, 7.1, 19.1 | the same |
-| settling run, ss | 27.5 in CI | 14.0 | CI run of commit 1a767c2, single-bench run |
+| of which settling run, locked run, the rest | 21.4, 11.2, 11.9 in CI | 11.4, 19.1, 15.0 with the block table's 6.6 | the same |
+| loop, ss, without the block table | 52.3 in CI | 42.7 | CI run of commit 1a767c2, single-bench run |
+| of which settling run, locked run, the rest | 27.5, 13.0, 11.8 in CI | 14.0, 16.2, 12.5 | the same |
 | power, ff | 10.4 | 7.2 | single-bench runs |
 | power, tt | 11.5 in CI | 6.5 | CI run of commit 1a767c2, single-bench run |
 
