@@ -56,10 +56,13 @@ RING_STATES = ({"xpll.ring": 0.0, "xpll.xring.n1": 0.6, "xpll.xring.n2": 0.0},
 PACED = 500
 
 # longest step of the settling run, where no ring cycle is resolved, and its breakpoints about
-# each REF edge
-SETTLING_STEP = 50e-12
+# each REF edge and about the falling edges half a cycle later. After every breakpoint ngspice
+# cuts the step to a tenth of the spacing and restarts at first order, so the spacing, not the
+# circuit, sets the step count inside a window.
+SETTLING_STEP = 200e-12
 EDGE_WINDOW = (-100e-12, 220e-12)
-WINDOW_STEPS = (6e-12, 3e-12)
+FALL_WINDOW = (-60e-12, 60e-12)
+WINDOW_STEPS = (12e-12, 6e-12)
 SETTLING_OPTIONS = "abstol=1e-11 chgtol=1e-16 reltol=5e-4"
 
 # the switch sources of a pump code bit that is off float: a gigaohm to VSS gives each a level
@@ -83,6 +86,10 @@ ICP_FLAT = 1e-3
 ICP_AFTER = 60e-9
 SETTLE_WINDOW = 20e-9
 
+# least frequency step between two open-loop runs, as a share of the target, whose secant slope is
+# taken, so that a few ppm of count error cannot swing the slope
+SLOPE_SPAN = 100e-6
+
 # ring start-up in the oscillator decks before frequencies are counted, and the dwell at each level;
 # the whole deck's ring is counted from COUNT_FROM, past its first 100 ppm of start-up
 RING_START = 2.5e-9
@@ -90,6 +97,12 @@ COUNT_FROM = 3e-9
 DWELL = 3e-9
 VTUNE_SETTLE = 1e-9
 COUNTED = 5
+
+# A band search run holds one level from its operating point, where the ring is within 0.06% of
+# its final period 1.5 ns after it starts (band 7 at VMID, ff), so it counts from there for
+# 2.5 ns, five cycles of a 2 GHz band. The logic's own count resolves 1.5%.
+SEARCH_START = 1.5e-9
+SEARCH_DWELL = 2.5e-9
 BAND_NETS = ("v(b0)", "v(b1)", "v(b2)", "v(b3)")
 
 PORTS = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
@@ -112,6 +125,7 @@ class Setup:
     fit: np.ndarray = None                          # f(VTUNE), quadratic through the forced points
     delay: float = 0.0                              # divider: RINGF edge to FB edge (s)
     count: int = 0                                  # RINGF cycles per FB cycle, forced run
+    first_fb: float = 0.0                           # RINGF cycles from the ring's start to FB's first edge
     filter: dict = field(default_factory=dict)      # filter nodes less VTUNE, from a settled loop
     static_error: float = 0.0                       # t_FB - t_REF of a settled loop (s)
 
@@ -169,6 +183,7 @@ class Corner:
         self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"} - {"pwd_replica", "replica_div"}
         self.minutes = 0.0
         self.way = 0
+        self.last_open = None
 
     def blocks(self, kind):
         return {"whole": self.every,
@@ -193,9 +208,10 @@ class Corner:
         includes += [path_above for block, path_above in LEVELS_ABOVE.items() if block in keep]
         return includes + [str(path)]
 
-    def harness(self, setup, ref=None, rstn=None, levels=None):
+    def harness(self, setup, ref=None, rstn=None, levels=None, ring=True):
         """Supply and both enables up, REF through 50 ohm, and every code through the logic's output
-        stage."""
+        stage. A deck without the ring shares the static drivers for its band bits too, since
+        nothing in it loads them."""
         vdd = self.vdd
         pins = {f"B{i}": bit for i, bit in enumerate(bits(setup.band, 4))}
         pins.update({f"T{i}": bit for i, bit in enumerate(bits(setup.code, 6))})
@@ -216,7 +232,7 @@ class Corner:
                 f"Venr EN_RING 0 DC {vdd}"]
         nets = {}
         for pin, bit in pins.items():
-            if pin.startswith("B"):
+            if pin.startswith("B") and ring:
                 body.append(f"Xd{pin.lower()} VDD 0 {'VDD' if bit else '0'} {pin} logic_out")
             else:
                 nets[pin] = "HI" if bit else "LO"
@@ -265,7 +281,7 @@ class Corner:
     def run(self, name, kind, setup, stop, step, initial=None, ref=None, rstn=None, levels=None,
             save=(), inside=()):
         """A transient of one deck from its operating point, the nodes in initial held there for it."""
-        body = self.harness(setup, ref=ref, rstn=rstn, levels=levels)
+        body = self.harness(setup, ref=ref, rstn=rstn, levels=levels, ring="ring" in self.blocks(kind))
         vectors = ["v(ref)", "v(fbclk)", "v(xpll.vtune)", "i(vvdd)", *save]
         if "outbuf" in self.blocks(kind):
             vectors.append("v(ckout)")
@@ -293,7 +309,7 @@ class Corner:
         of the check, so no share can be given."""
         name = f"{self.tag}_pump_check"
         stop = closing + ICP_AFTER
-        body = self.harness(setup)
+        body = self.harness(setup, ring=False)
         body.append(pace())
         body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                  "save v.xpll.vhold#branch",
@@ -321,8 +337,9 @@ class Corner:
     def forced(self, setup, levels, cycles=8, steps=50):
         """Ring frequency at each forced level in turn, the PFD held in reset; with three levels, also
         the divider's count and its delay from RINGF to FB."""
-        times = [0.0] + [RING_START + k * DWELL for k in range(1, len(levels))]
-        stop = RING_START + len(levels) * DWELL if len(levels) > 1 else RING_START + DWELL
+        first = RING_START if len(levels) > 1 else SEARCH_START
+        times = [0.0] + [first + k * DWELL for k in range(1, len(levels))]
+        stop = first + len(levels) * DWELL if len(levels) > 1 else SEARCH_START + SEARCH_DWELL
         step = min(1 / setup.target / steps, MAX_STEP)
         name = f"{self.tag}_forced_b{setup.band}_{'_'.join(levels)}"
         run = self.run(name, "osc", setup, stop, step, levels=list(zip(times, levels)),
@@ -330,7 +347,7 @@ class Corner:
         out = self.edges(run, "v(ckout)")
         found = {}
         for index, level in enumerate(levels):
-            start = RING_START if index == 0 else times[index] + VTUNE_SETTLE
+            start = first if index == 0 else times[index] + VTUNE_SETTLE
             end = times[index + 1] if index + 1 < len(levels) else stop
             inside = out[(out > start) & (out <= end)][-(cycles + 1):]
             if len(inside) < COUNTED:
@@ -345,6 +362,9 @@ class Corner:
             setup.count = counts.pop()
             before = ringf[np.searchsorted(ringf, fb[-1]) - 1]
             setup.delay = float(fb[-1] - before)
+            # the divider leaves its operating point in the same state in every deck
+            edge = self.edges(run, "v(fbclk)", least=1)[0]
+            setup.first_fb = float(np.interp(edge - setup.delay, ringf, np.arange(len(ringf))))
         return found
 
     def presets(self, setup, steps=50, report=print):
@@ -412,19 +432,18 @@ class Corner:
         name = f"{self.tag}_settling"
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
         # the steps are long between edges here: breakpoints keep them short about every edge, and
-        # the tolerances are the PFD bench's. A run that stalls all the same is made again with the
-        # breakpoints twice as close.
-        fb_fall = (setup.count / 2 - 1) / setup.target
+        # the tolerances are the PFD bench's. FB falls with REF in lock, so one window covers both
+        # falling edges. A run that stalls all the same is made again with the breakpoints twice as
+        # close.
         windows = [(closing - T_REF / 2 - 20e-12, closing - T_REF / 2 + 80e-12)]
         for edge in edges:
             windows += [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]),
-                        (edge + fb_fall - 60e-12, edge + fb_fall + 60e-12),
-                        (edge + T_REF / 2 - 40e-12, edge + T_REF / 2 + 40e-12)]
+                        (edge + T_REF / 2 + FALL_WINDOW[0], edge + T_REF / 2 + FALL_WINDOW[1])]
         vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
         stop = edges[-1] + T_REF / 4
         includes = self.top("settling", [self.fitted(setup)]) + ["spice/behavioural/osc.spice"]
         for attempt, spacing in enumerate(WINDOW_STEPS):
-            body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn)
+            body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn, ring=False)
             body += [pace(windows, spacing), f".option {SETTLING_OPTIONS}"]
             body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                      "save " + " ".join(vectors),
@@ -460,39 +479,72 @@ class Corner:
         """The filter's capacitors at vtune with the offsets of a settled loop, for the operating point."""
         return {f"xpll.{node}": vtune + setup.filter.get(node, 0.0) for node in HELD}
 
-    def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6):
+    def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6, count_from=COUNT_FROM,
+                  to_release=True):
         """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
-        moved by secant steps until the ring runs within tolerance of the target there. Returns that
-        FB edge from the last run, whose VTUNE is the one kept and whose deck the locked run repeats
-        up to RSTN's release."""
+        moved by secant steps until the ring runs within tolerance of the target. Returns the FB edge
+        of the run nearest the target, whose VTUNE is the one kept and whose deck the locked run
+        repeats up to RSTN's release."""
         step = min(1 / setup.target / steps, MAX_STEP)
-        slope, last = setup.kvco, None
-        closing = None
+        slope, last, best = setup.kvco, None, None
+
+        # The first run stops just past the FB edge foretold by the forced run's divider count at the
+        # fitted frequency (within 0.05 ns at ff), a later run just past the last one found; each
+        # falls back to a run a whole reference cycle past `after`.
+        closing = foretold_edge(setup, after)
         for attempt in range(tries):
             name = f"{self.tag}_open_{attempt}"
-            # a later run's FB edge moves by picoseconds, so it stops just past the last one found
-            for stop in ([closing + 0.3e-9] if closing else []) + [after + T_REF + 0.2e-9]:
+            for stop, near in ((closing + 0.3e-9, closing), (after + T_REF + 0.2e-9, None)):
                 run = self.run(name, "whole", setup, stop, step, initial=self.whole_start(setup, setup.vtune),
                                save=BAND_NETS)
-                fb = self.edges(run, "v(fbclk)", after, least=1)
+                if near is None:
+                    fb = self.edges(run, "v(fbclk)", after, least=1)
+                else:
+                    fb = self.edges(run, "v(fbclk)", near - T_REF / 4, least=1)
+                    fb = fb[fb < near + T_REF / 4]
                 if len(fb):
                     break
             if not len(fb):
                 raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
             closing = float(fb[0])
-            frequency = measure.frequency(self.edges(run, "v(ckout)"), COUNT_FROM, closing)
+
+            # counted by default over the locked run's own window for closing_ppm, which ends at
+            # RSTN's release
+            end = closing - T_REF / 2 if to_release else closing
+            frequency = measure.frequency(self.edges(run, "v(ckout)"), count_from, end)
             error = frequency / setup.target - 1
-            report(f"open loop at VTUNE {setup.vtune:.6f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
-                   f"up to FB at {closing * 1e9:.3f} ns")
+            report(f"open loop at VTUNE {setup.vtune:.7f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
+                   f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, FB at {closing * 1e9:.3f} ns")
+            self.last_open = (setup.vtune, frequency)
+            if best is None or abs(error) < abs(best[0]):
+                best = (error, setup.vtune, closing, self.way)
             if abs(error) < tolerance or attempt == tries - 1:
-                return closing
-            # the slope comes from the first two runs alone: a few tens of ppm of start-up and
-            # count scatter would swamp the slope between two close VTUNEs
-            if attempt == 1:
+                break
+
+            # Each step takes the slope of the last two runs. The fitted gain is the quadratic's
+            # slope over VLO to VHI and was 14% low at ff. Two runs that reached their operating
+            # points by different ways start the ring differently, so no slope is taken across them.
+            if last is not None and last[2] == self.way and abs(frequency - last[1]) > SLOPE_SPAN * setup.target:
                 slope = (frequency - last[1]) / (setup.vtune - last[0])
-            last = (setup.vtune, frequency)
+            last = (setup.vtune, frequency, self.way)
             setup.vtune -= (frequency - setup.target) / slope
+
+        # the nearest run is repeated, by the way to the operating point it took, since a run after
+        # it can still land further off
+        error, setup.vtune, closing, self.way = best
+        if best[1] != self.last_open[0]:
+            report(f"open loop: the run at VTUNE {setup.vtune:.7f} V ({error * 1e6:+.1f} ppm) is kept")
         return closing
+
+    def retune(self, setup, closing):
+        """VTUNE moved onto the target by the fitted gain from the last open-loop run, and that run's
+        FB edge moved as the ring's new frequency would move it, t f / f', since the ring's phase
+        grows from its start at t = 0. A run closed on that edge starts a few picoseconds off for
+        every thousand ppm left, and its frequency is the run's own, within the fitted gain's error
+        and a scatter of tens of ppm."""
+        vtune, frequency = self.last_open
+        setup.vtune = vtune - (frequency - setup.target) / setup.kvco
+        return closing * frequency / setup.target
 
     def closed(self, name, setup, closing, cycles, steps, steps_at=(), report=print, save=()):
         """The whole deck in lock from the presets: REF's first edge at closing less the static error,
@@ -513,6 +565,16 @@ class Corner:
         return run
 
 
+def foretold_edge(setup, after):
+    """The first FB edge after `after` with the ring at N f_ref from t = 0, as the forced run's
+    divider count and delay foretell it."""
+    if setup.count <= 0 or setup.target <= 0:
+        raise SimulationFailed("no divider count or target frequency to foretell an FB edge from")
+    periods = max(0, int(np.ceil((after * setup.target - setup.first_fb) / setup.count)))
+    edge = setup.delay + (setup.first_fb + periods * setup.count) / setup.target
+    return edge if edge > after else edge + setup.count / setup.target
+
+
 def pace(windows=(), step=2e-12):
     """Trap stalls at long steps through EN_RING's edge ("timestep too small"): a source's
     breakpoints keep the steps to 2 ps for a nanosecond, and to step inside each window given."""
@@ -530,7 +592,7 @@ def describe(way):
 
 def held(nodes):
     """Nodes held at a level for the operating point and released for the transient (no uic)."""
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
+    return ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in nodes.items())
 
 
 def closing_ppm(corner, run, setup):

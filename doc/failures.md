@@ -726,3 +726,47 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   fall at EN takes back that charge. The same run of band 0 at VMID then read -0.007% (tt),
   +0.006% (ss) and -0.12% (ff, at 0.6 of the step) at 3.6 ns, and within 0.03% from 10 ns on at
   every corner.
+
+  count window or a fourth run would cost about 3 CPU-minutes a run. Looked into later (see
+  "Loop bench run time"): the secant now takes the slope of its last two runs, and the runs count
+  over the locked run's own window, but the count scatters by tens of ppm between close VTUNEs,
+  which no secant step resolves.
+
+## Loop bench run time
+
+- The settling run stalled with a later edge window. Symptom: "timestep too small, trouble with
+  node ref" at 27.97 ns and at 27.83 ns, in the cycle after the 50 ps step, with the breakpoint
+  window opening 40 ps and then 80 ps ahead of each REF edge instead of 100 ps (hand runs of the
+  settling deck, ff, 150 ns). Cause: just after the step FB leads REF by 49 ps, so FB's edge and
+  the PFD's response to it began inside a long step. Fix: the window still opens 100 ps ahead;
+  only the breakpoint spacing (6 to 12 ps) and the longest step between windows (50 to 200 ps)
+  changed, which moved no phase error of those 150 ns by more than 0.1 ps.
+- The closing frequency missed by 54 ppm with a forecast last step. Symptom: the third
+  open-loop run read -37.5 ppm, the locked run took the secant's next step of +24.8 uV (slope
+  6.05 GHz/V from the last two runs) without a run of its own, and read `closing_ppm` +53.9
+  (single-bench loop run at ff, forecast version of the bench). Cause: against the third run,
+  the locked run's ring edges came 37 fs/ns earlier over the first 2 ns, as that step should
+  give, and then 134 fs/ns over the next 2 ns, though the two decks differ only in the held
+  filter levels before RSTN's release. The count over 3 ns to the release therefore scatters by
+  tens of ppm between runs a few tens of microvolts apart (the two secant slopes of that run
+  were 6.46 and 6.05 GHz/V), and no step below that scatter can be forecast. Its FB edge
+  forecast was good: the first judged phase error was 0.08 ps from the static error and the
+  drift 0.04 ps. The forecast was dropped, and the open-loop run nearest the target is the one
+  the locked run repeats.
+- The scatter itself came from Newton's tolerance. Symptom: the third open-loop run at ff and a
+  copy of it with CPOUT and C1N held 24.8 uV higher read -37.5 and +53.9 ppm, where the secant
+  slope gave 38 ppm apart (hand runs of the whole deck, ff). Cause: at ngspice's default reltol
+  of 1e-3 each step's ring edges converge only to within a fraction of a millivolt, and the
+  error does not repeat between two runs that differ at all, so their ring edges part at up to
+  130 fs a nanosecond. With reltol 1e-4 the same pair read -269.0 and -229.0 ppm, and their
+  edges parted at a steady 38 to 40 fs a nanosecond, for 5% more CPU. Note that the tighter
+  tolerance also moved the count by -231 ppm, so the default tolerance biased the frequency too.
+  Tried: every whole-deck run at reltol 1e-4 (single-bench loop run at ff with band 7 and the
+  settling run's state given). The third open-loop run then found no operating point with the
+  ring held in its first logic state, with more iterations too, and started from the other,
+  whose count differs, so it ended at -38.4 ppm after +3634 and -574. The locked run repeated it
+  and drifted 1.16 ps, against the settling run's static error taken at the default tolerance,
+  so ratio, spur, jitter and correction went unmeasured. Not kept: the whole deck runs at the
+  default tolerance again, and the secant now takes no slope across two ways to the operating
+  point (not run since). A tolerance set for the settling run and the whole deck alike, with
+  the operating point's ways tried at it, is still to be done.
