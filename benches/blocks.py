@@ -20,7 +20,6 @@ from measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 F_REF = 250e6
 T_REF = 1 / F_REF
 BANDS = 16
-WINDOW_WORD = 32
 
 # VTUNE points of the table, as indices into the osc bench's seven-point grid over VLO..VHI
 TUNE_POINTS = (0, 3, 6)
@@ -296,9 +295,15 @@ def pump_unit(process, vdd):
 
 # ---- Phase detector, reset and window
 
-WINDOW_WORDS = (0, 32, 63)
+# the table holds the words the calibration visits at the corner and both ends of the trim
+WINDOW_ENDS = (0, 63)
 WINDOW_SEARCH_PS = (0.0, 128.0)
 WINDOW_RESOLUTION_PS = 0.25
+# a word off the calibration's own is sought from a guess this far either side of the line
+# through the measured words nearest it
+GUESS_PS = 1.0
+PROBE_FLOOR_PS = 0.5
+WINDOW_RUN_LIMIT = 24
 # W5..W0 change this far after a REF edge, in the idle part of the cycle
 WORD_CHANGE = 2.0e-9
 
@@ -397,27 +402,45 @@ def cycle_charge(time, current, cycle):
 
 class Bracket:
     """One window edge, sought by halving: inside is the largest |offset| with INWIN high seen
-    so far, outside the least with it low."""
+    so far, outside the least with it low. A bracket made from a guess first tries both its
+    ends, and moves out or in by its own width while an end proves wrong."""
 
-    def __init__(self, inside, outside):
+    def __init__(self, inside, outside, guessed=False):
         self.inside, self.outside, self.tested_outside = inside, outside, False
+        self.inside_known = not guessed
+        self.guessed = guessed
+
+    def probes(self):
+        if self.guessed and not (self.inside_known and self.tested_outside):
+            return [end for end, known in ((self.inside, self.inside_known), (self.outside, self.tested_outside))
+                    if not known]
+        return [self.probe()]
 
     def probe(self):
         return (self.inside + self.outside) / 2
 
     def record(self, offset, flag):
+        width = self.outside - self.inside
         if flag:
-            if offset >= self.outside:
+            if self.tested_outside and offset >= self.outside:
                 raise MeasurementError(f"INWIN is high at {offset:g} ps but was low at {self.outside:g} ps")
+            if offset >= self.outside:
+                self.outside = offset + width
             self.inside = max(self.inside, offset)
+            self.inside_known = True
         else:
-            if offset <= self.inside:
+            if self.inside_known and offset <= self.inside:
                 raise MeasurementError(f"INWIN is low at {offset:g} ps but was high at {self.inside:g} ps")
+            if offset <= self.inside:
+                if offset <= PROBE_FLOOR_PS:
+                    raise MeasurementError(f"INWIN is low at {offset:g} ps: the window never opens")
+                self.inside = max(offset - width, PROBE_FLOOR_PS)
             self.outside = min(self.outside, offset)
             self.tested_outside = True
 
     def done(self, resolution):
-        return self.outside - self.inside <= resolution + 1e-9
+        known = self.inside_known and self.tested_outside if self.guessed else True
+        return known and self.outside - self.inside <= resolution + 1e-9
 
     def edge(self):
         if not self.tested_outside:
@@ -425,66 +448,120 @@ class Bracket:
         return (self.inside + self.outside) / 2
 
 
-def phase_detector(vdd, code):
-    """PFD reset overlap (s), static phase error (s, FB minus REF), and the words of WINDOW_WORDS
-    at which the window opens with both its edges (s) at each.
+def guess_edge(words, edges, word):
+    """An edge (ps) at word, on the line through the two measured words nearest it."""
+    if len(words) < 2:
+        raise MeasurementError("a guess at a window edge needs two measured words")
+    nearest = sorted(range(len(words)), key=lambda index: (abs(words[index] - word), words[index]))[:2]
+    (w1, e1), (w2, e2) = [(words[index], edges[index]) for index in nearest]
+    return e1 + (e2 - e1) * (word - w1) / (w2 - w1)
 
-    Every run carries one probe a side for every word still open, so the six edges are halved
-    together. The first run starts with a cycle at zero offset for every word, whose INWIN must
-    be high, then two cycles FB PROBE_PS early and late at the loop's word, whose charges give
-    the static error as the zero of the line through them. The off-state leakage of the forcing
-    network, under 0.1 ps of static error in the pfdcp bench, is not in this deck.
+
+def phase_detector(vdd, code, loop_word, words):
+    """PFD reset overlap (s), static phase error (s, FB minus REF), and the words at which the
+    window opens with both its edges (s) at each.
+
+    The first run starts with a cycle at zero offset for every word, whose INWIN must be high
+    at the loop's word, then two cycles FB PROBE_PS early and late at the loop's word, whose
+    charges give the static error as the zero of the line through them. The edges at the ends
+    of the trim and at the loop's word are halved together from WINDOW_SEARCH_PS, one probe a
+    side for every edge still open. The other words then start from a guess on the line through
+    the measured words nearest them. The off-state leakage of the forcing network, under 0.1 ps
+    of static error in the pfdcp bench, is not in this deck.
     """
-    first = WINDOW_WORDS[0]
+    words = sorted(set(words))
+    anchors = sorted({*WINDOW_ENDS, loop_word} & set(words))
+    first = words[0]
     log = sr.run(sr.deck("blocks: phase detector operating point",
                          window_deck("window_op", [(0.0, first)], code, vdd, analysis=["op", "print all"]),
                          includes=["benches/logic_out.spice"]), "window_op")
     nodeset = nodesets(log)
-    checks = [(0.0, word) for word in (first, *WINDOW_WORDS[:0:-1])]
-    probes = [(-PROBE_PS, WINDOW_WORD), (PROBE_PS, WINDOW_WORD)]
-    brackets = {(word, side): Bracket(*WINDOW_SEARCH_PS) for word in WINDOW_WORDS for side in (1, -1)}
+    checks = [(0.0, word) for word in (first, *words[:0:-1])]
+    probes = [(-PROBE_PS, loop_word), (PROBE_PS, loop_word)]
+    brackets = {(word, side): Bracket(*WINDOW_SEARCH_PS) for word in anchors for side in (1, -1)}
+    guessed = [word for word in words if word not in anchors]
     closed = []
     run = 0
-    while not all(bracket.done(WINDOW_RESOLUTION_PS) for bracket in brackets.values()):
-        keys = [key for key, bracket in brackets.items() if not bracket.done(WINDOW_RESOLUTION_PS)]
+    while True:
+        if all(bracket.done(WINDOW_RESOLUTION_PS) for bracket in brackets.values()):
+            if not guessed:
+                break
+            measured = [word for word in anchors if word not in closed
+                        and all(brackets[word, side].tested_outside for side in (1, -1))]
+            for word in guessed:
+                if word in closed:
+                    continue
+                for side in (1, -1):
+                    guess = guess_edge(measured, [brackets[known, side].edge() for known in measured], word)
+                    brackets[word, side] = Bracket(max(guess - GUESS_PS, PROBE_FLOOR_PS), guess + GUESS_PS, guessed=True)
+            guessed = []
+            continue
+        if run == WINDOW_RUN_LIMIT:
+            raise MeasurementError(f"window edges still open after {WINDOW_RUN_LIMIT} runs")
+        asked = [(key, offset) for key, bracket in brackets.items() if not bracket.done(WINDOW_RESOLUTION_PS)
+                 for offset in bracket.probes()]
         lead = checks + probes if run == 0 else []
-        cycles = lead + [(side * brackets[word, side].probe(), word) for word, side in keys]
+        cycles = lead + [(side * offset, word) for (word, side), offset in asked]
         flags, data = window_run(f"window{run}", cycles, code, vdd, nodeset)
         if run == 0:
             closed = [word for (_, word), flag in zip(checks, flags) if not flag]
-            if WINDOW_WORD in closed:
-                raise MeasurementError(f"INWIN is low at zero offset at the loop's word {WINDOW_WORD}")
+            if loop_word in closed:
+                raise MeasurementError(f"INWIN is low at zero offset at the loop's word {loop_word}")
             # the second zero-offset cycle gives the reset overlap
             start = pfdcp.START + pfdcp.PERIOD - 0.2e-9
             reset = overlap(data["time"], data["up"], data["dn"], vdd / 2, start, start + 1e-9)
             charges = [cycle_charge(data["time"], data["i(vout)"], len(checks) + index) for index in range(len(probes))]
             error = pfdcp.root(list(zip([offset for offset, _ in probes], charges))) * 1e-12
-        for (word, side), flag in zip(keys, flags[len(lead):]):
+        for ((word, side), offset), flag in zip(asked, flags[len(lead):]):
             if word not in closed:
-                brackets[word, side].record(brackets[word, side].probe(), flag)
+                brackets[word, side].record(offset, flag)
+                if brackets[word, side].inside > WINDOW_SEARCH_PS[1]:
+                    raise MeasurementError(f"the window at word {word} is wider than {WINDOW_SEARCH_PS[1]:g} ps")
         for word in closed:
             brackets.pop((word, 1), None)
             brackets.pop((word, -1), None)
         run += 1
     # A word whose window never opens, or whose edge lies beyond the search, is left out of the
     # table: the model holds bounded windows only, and the calibration must not settle there.
-    unbounded = [word for word in WINDOW_WORDS if word not in closed
+    unbounded = [word for word in words if word not in closed
                  and not all(brackets[word, side].tested_outside for side in (1, -1))]
-    if WINDOW_WORD in unbounded:
-        brackets[WINDOW_WORD, 1].edge()
-        brackets[WINDOW_WORD, -1].edge()
+    if loop_word in unbounded:
+        brackets[loop_word, 1].edge()
+        brackets[loop_word, -1].edge()
     for word in closed:
         print(f"window closed at zero offset at word {word}: left out of the table", file=sys.stderr, flush=True)
     for word in unbounded:
         print(f"window at word {word} still open at {WINDOW_SEARCH_PS[1]:g} ps: left out of the table",
               file=sys.stderr, flush=True)
-    words = [word for word in WINDOW_WORDS if word not in closed + unbounded]
-    for word in words:
+    kept = [word for word in words if word not in closed + unbounded]
+    for word in kept:
         print(f"window at word {word}: {-brackets[word, -1].edge():.3f} to {brackets[word, 1].edge():.3f} ps",
               file=sys.stderr, flush=True)
-    low = [-brackets[word, -1].edge() * 1e-12 for word in words]
-    high = [brackets[word, 1].edge() * 1e-12 for word in words]
-    return reset, error, words, low, high
+    low = [-brackets[word, -1].edge() * 1e-12 for word in kept]
+    high = [brackets[word, 1].edge() * 1e-12 for word in kept]
+    return reset, error, kept, low, high
+
+
+# ---- Window replica
+
+def replica_calibration(vdd):
+    """The logic's window calibration on the seed-free replica: the word it picks, and WCLK's
+    frequency (Hz) at every word it visits and at both ends of the trim. WCLK is the replica
+    ring's period times the divide ratio, and is checked once through replica_div at the word
+    picked."""
+    netlist = sr.setting("NETLIST")
+    periods = {}
+
+    def ring(word):
+        if word not in periods:
+            periods[word] = pfdcp.replica_period(netlist, f"replica{word}", word, vdd)
+        return periods[word]
+
+    word = pfdcp.calibrate(lambda trial: pfdcp.wclk_count(ring(trial) * pfdcp.REPLICA_DIVIDE))
+    for end in WINDOW_ENDS:
+        ring(end)
+    pfdcp.divider_check(word, vdd, ring(word))
+    return word, {trial: 1 / (period * pfdcp.REPLICA_DIVIDE) for trial, period in sorted(periods.items())}
 
 
 # ---- Noise
@@ -828,17 +905,23 @@ def measure():
     vdd = corner["vdd"]
     code = trim.loop_code(corner["process"])
 
+    # the window and its replica first, so a window that fails ends the run early
+    filter_table = filter_values()
+    unit = pump_unit(corner["process"], vdd)
+    loop_word, replica = replica_calibration(vdd)
+    print(f"replica: calibration picks word {loop_word}; WCLK "
+          + ", ".join(f"{word}: {hz / 1e6:.2f} MHz ({pfdcp.wclk_count(1 / hz)})" for word, hz in replica.items()),
+          file=sys.stderr, flush=True)
+    spent("filter, pump and window replica")
+    reset, error, words, low, high = phase_detector(vdd, code, loop_word, list(replica))
+    spent("phase detector")
+
     band_hz, settle, current, level = tuning_walk(vdd)
     band = nearest_band(band_hz)
     middle = TUNE_POINTS.index(MIDDLE)
     print(f"walk: band {band} nearest 4 GHz at {band_hz[band, middle] / 1e9:.4f} GHz; vi settles in {settle * 1e9:.2f} ns",
           file=sys.stderr, flush=True)
-
     spent("tuning walk")
-    filter_table = filter_values()
-    unit = pump_unit(corner["process"], vdd)
-    reset, error, words, low, high = phase_detector(vdd, code)
-    spent("filter, pump and phase detector")
 
     grid = noise_grid()
     pump = pump_noise(code, vdd, reset)
@@ -870,7 +953,7 @@ def measure():
         "window_trim": words,
         "window_lo_s": low,
         "window_hi_s": high,
-        "replica_hz": [],
+        "replica_hz": [replica[word] for word in words],
         "vi_settle_s": settle,
         "noise": {
             "freq_hz": grid.tolist(),
@@ -889,11 +972,13 @@ def check(table):
     for field in FIELDS:
         if field not in table:
             raise MeasurementError(f"the table has no {field}")
-    numbers = [table[field] for field in FIELDS if field not in ("corner", "generator", "noise", "replica_hz")]
+    numbers = [table[field] for field in FIELDS if field not in ("corner", "generator", "noise")]
     numbers += list(table["noise"].values())
     flat = np.concatenate([np.ravel(np.asarray(value, float)) for value in numbers])
     if not np.all(np.isfinite(flat)):
         raise MeasurementError("the table holds a value that is not a finite number")
+    if len(table["replica_hz"]) != len(table["window_trim"]):
+        raise MeasurementError("the table needs a replica frequency at every window word")
 
 
 MODEL_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us")

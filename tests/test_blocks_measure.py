@@ -85,6 +85,44 @@ def test_bracket_fails_when_inwin_contradicts_itself():
         bracket.record(10.0, False)
 
 
+def guessed(edge, guess):
+    bracket = blocks.Bracket(guess - blocks.GUESS_PS, guess + blocks.GUESS_PS, guessed=True)
+    probes = 0
+    while not bracket.done(blocks.WINDOW_RESOLUTION_PS):
+        offsets = bracket.probes()
+        for offset in offsets:
+            bracket.record(offset, offset < edge)
+        probes += len(offsets)
+    return bracket, probes
+
+
+@pytest.mark.parametrize("edge, guess", [(18.4, 18.0), (18.4, 19.3), (18.4, 14.2), (18.4, 23.9), (3.1, 1.0)])
+def test_guessed_bracket_moves_to_the_edge_from_either_side(edge, guess):
+    bracket, probes = guessed(edge, guess)
+    assert bracket.inside < edge <= bracket.outside
+    assert abs(bracket.edge() - edge) <= blocks.WINDOW_RESOLUTION_PS / 2
+    # both ends and three halvings when the guess holds the edge
+    if abs(edge - guess) < blocks.GUESS_PS:
+        assert probes == 5
+
+
+def test_guessed_bracket_fails_when_the_window_never_opens_or_contradicts_itself():
+    with pytest.raises(MeasurementError):
+        guessed(0.2, 2.0)
+    bracket = blocks.Bracket(17.0, 19.0, guessed=True)
+    bracket.record(17.0, False)
+    with pytest.raises(MeasurementError):
+        bracket.record(19.0, True)
+
+
+def test_guess_edge_is_on_the_line_through_the_nearest_words():
+    assert blocks.guess_edge([0, 23, 63], [4.0, 18.5, 40.0], 20) == pytest.approx(4.0 + 14.5 * 20 / 23)
+    assert blocks.guess_edge([0, 23], [4.0, 18.5], 32) == pytest.approx(4.0 + 14.5 * 32 / 23)
+    assert blocks.guess_edge([0, 23, 63], [4.0, 18.5, 40.0], 48) == pytest.approx(18.5 + 21.5 * 25 / 40)
+    with pytest.raises(MeasurementError):
+        blocks.guess_edge([23], [18.5], 20)
+
+
 def test_overlap_is_the_time_both_pulses_are_high():
     time = np.arange(0, 200e-12, 0.5e-12)
     up = np.where((time > 20e-12) & (time < 80e-12), 0.7, 0.0)
@@ -206,8 +244,13 @@ def test_nearest_band_picks_the_band_at_vmid_nearest_4_ghz():
 
 def test_check_fails_on_a_missing_or_bad_field():
     table = {field: 1.0 for field in blocks.FIELDS}
-    table.update(corner="tt", generator="test", replica_hz=[], noise={"freq_hz": [1.0]})
+    table.update(corner="tt", generator="test", window_trim=[0, 23], replica_hz=[290e6, 216e6],
+                 noise={"freq_hz": [1.0]})
     blocks.check(table)
+    table["replica_hz"] = []
+    with pytest.raises(MeasurementError):
+        blocks.check(table)
+    table["replica_hz"] = [290e6, 216e6]
     del table["iu_a"]
     with pytest.raises(MeasurementError):
         blocks.check(table)
