@@ -403,12 +403,13 @@ def cycle_charge(time, current, cycle):
 class Bracket:
     """One window edge, sought by halving: inside is the largest |offset| with INWIN high seen
     so far, outside the least with it low. A bracket made from a guess first tries both its
-    ends, and moves out or in by its own width while an end proves wrong."""
+    ends, and moves while an end proves wrong, twice as far each time."""
 
     def __init__(self, inside, outside, guessed=False):
         self.inside, self.outside, self.tested_outside = inside, outside, False
         self.inside_known = not guessed
         self.guessed = guessed
+        self.step = outside - inside
 
     def probes(self):
         if self.guessed and not (self.inside_known and self.tested_outside):
@@ -420,12 +421,12 @@ class Bracket:
         return (self.inside + self.outside) / 2
 
     def record(self, offset, flag):
-        width = self.outside - self.inside
         if flag:
             if self.tested_outside and offset >= self.outside:
                 raise MeasurementError(f"INWIN is high at {offset:g} ps but was low at {self.outside:g} ps")
             if offset >= self.outside:
-                self.outside = offset + width
+                self.step *= 2
+                self.outside = offset + self.step
             self.inside = max(self.inside, offset)
             self.inside_known = True
         else:
@@ -434,7 +435,8 @@ class Bracket:
             if offset <= self.inside:
                 if offset <= PROBE_FLOOR_PS:
                     raise MeasurementError(f"INWIN is low at {offset:g} ps: the window never opens")
-                self.inside = max(offset - width, PROBE_FLOOR_PS)
+                self.step *= 2
+                self.inside = max(offset - self.step, PROBE_FLOOR_PS)
             self.outside = min(self.outside, offset)
             self.tested_outside = True
 
@@ -486,7 +488,9 @@ def phase_detector(vdd, code, loop_word, words):
         if all(bracket.done(WINDOW_RESOLUTION_PS) for bracket in brackets.values()):
             if not guessed:
                 break
-            measured = [word for word in anchors if word not in closed
+            # the last word's window is ragged (its FB-late edge lies inside word 32's at tt), so
+            # the guesses come from the first word and the loop's
+            measured = [word for word in anchors if word not in closed and word != WINDOW_ENDS[-1]
                         and all(brackets[word, side].tested_outside for side in (1, -1))]
             for word in guessed:
                 if word in closed:
