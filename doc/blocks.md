@@ -16,8 +16,9 @@ is from the schematic, and the bandwidth, jitter and lock time are from the mode
 | iu_a | bias, iref, cp, cpamp | DC operating point at the codes the trim uses at the corner, OUT at VMID; the slope through zero of Icp |
 | r1_ohm, c1_f, c2_f, r3_ohm, c3_f | lf | three .ac drives, each fitted as a parallel G-C |
 | pfd_reset_s | bias, iref, pfd, cp, cpamp, pwd | UP and DN overlap with REF and FB together |
-| static_error_s | the same deck | zero of the pump charge between FB 3 ps early and 3 ps late, trim word 32 |
-| window_trim, window_lo_s, window_hi_s | the same deck | INWIN in each cycle, both edges halved to 0.25 ps at words 0, 32 and 63 within 128 ps |
+| static_error_s | the same deck | zero of the pump charge between FB 3 ps early and 3 ps late, at the calibrated trim word |
+| window_trim, window_lo_s, window_hi_s | the same deck | INWIN in each cycle, both edges halved to 0.25 ps at words 0 and 63 and at every word the calibration visits |
+| replica_hz | pwd_replica, replica_div | seed-free, the ring's second period after EN times 8 at each of those words |
 | noise.pump_a2_hz | bias, iref, cp, cpamp | .noise with UP and DN on and OUT at VMID, averaged over the cycle |
 | noise.vi_a2_hz | bias, vi | .noise of IRING with VTUNE at VMID and IRING at the ring's level |
 | noise.ring_hz_per_a | the tuning transient | (f(VHI) - f(VLO)) / (I(VHI) - I(VLO)) of the band nearest 4 GHz |
@@ -25,7 +26,7 @@ is from the schematic, and the bandwidth, jitter and lock time are from the mode
 | noise.divider_s_rms, noise.buffer_s_rms | lvlbuf, outbuf, div_retime | white noise charge over the edge, divided by the drive current |
 
 The pump code of every deck is the code the trim picks at N = 16 (`benches/trim.py`), the
-window's trim word is 32, and the frequency grid of the noise fields runs from 1 kHz to 1 GHz
+window's trim word is the one the logic's calibration picks on the seed-free replica, and the frequency grid of the noise fields runs from 1 kHz to 1 GHz
 with five points a decade.
 
 ## Tuning curves
@@ -52,20 +53,40 @@ admittance must be a parallel G-C within 1%, and the conductances of the three d
 so a filter wired otherwise fails instead of fitting. Each capacitance includes its node's wire
 load.
 
-The phase detector deck holds the pump's output at VMID through an ammeter, so the window sees UP
-and DN as the pump loads them and the charge of each cycle can be read. Each cycle carries one
-FB offset and one trim word, which changes 2 ns after the REF edge. The first run opens with one
-zero-offset cycle at each word (INWIN must be high there), then FB 3 ps early and 3 ps late at
-word 32 for the static error. After that every run carries one probe a side for each word whose
-edge is still open, halving all six brackets together from 0 to 128 ps until each is 0.25 ps
-wide. An edge whose outer end was never seen low fails, as does an INWIN that contradicts an
-earlier cycle. The operating point is found once by gmin stepping and given to the later runs as
-`.nodeset`, which saves about 8 CPU-s a run. The forcing network is not in this deck. Its
-off-state leakage moved the static error by under 0.1 ps in the pfdcp bench.
+## Window replica and phase window
 
-A word whose window does not open at zero offset is left out of the table, since the model's
-table holds open windows only. At present that is word 63 at every corner: the pwd's longest
-delay is longer than the pump pulses, so the delayed edge misses the other pulse.
+The replica is run first, seed-free, through the pfdcp bench's own code: pwd_replica alone with
+EN and the trim bits through the logic's output stages, its ring's second period after EN read
+from node R0. WCLK is eight ring periods, and the count is the whole WCLK periods in WCYCLES =
+128 reference cycles. The bench runs the logic's search on those counts (from W5 down, a bit is
+kept while the count is above WTARGET = 108), so it visits six words and ends on the calibrated
+one. It also runs words 0 and 63, the ends of the trim, and checks WCLK once through
+replica_div at the calibrated word against eight ring periods in the same run. `replica_hz` is
+the ring's frequency over 8 at every one of these words.
+
+Every word that the search visits is in the table, so the model's search on the table meets
+exactly the counts of the circuit and takes the same path. Between the table's words the model
+interpolates linearly, which is not within a count away from that path, because WCLK goes as
+1/(a + b w). At ss, word 8 runs at 291 MHz where the line between words 0 and 16 would give
+553 MHz. A search at that corner does not reach the words in between, since its decisions
+there are many counts away from WTARGET.
+
+The phase detector deck holds the pump's output at VMID through an ammeter, so the window sees
+UP and DN as the pump loads them and the charge of each cycle can be read. Each cycle carries
+one FB offset and one trim word, which changes 2 ns after the REF edge. The first run opens with
+one zero-offset cycle at each word (INWIN must be high there), then FB 3 ps early and 3 ps late
+at the calibrated word for the static error. The edges at words 0 and 63 and at the calibrated
+word are then halved together from 0 to 128 ps until each bracket is 0.25 ps wide, one probe a
+side for each edge still open. An edge whose outer end was never seen low fails, as does an
+INWIN that contradicts an earlier cycle. The other words start from a guess 1 ps either side
+of the line through word 0 and the calibrated word. Both ends of a guess are tried first, and a
+guess whose end proves wrong moves out or in, twice as far each time, before it is halved. The
+operating point is found once by gmin stepping and given to the later runs as `.nodeset`, which
+saves about 8 CPU-s a run. The forcing network is not in this deck. Its off-state leakage moved
+the static error by under 0.1 ps in the pfdcp bench.
+
+A word whose window does not open at zero offset is left out of the table, with its replica
+frequency, since the model's table holds open windows only.
 
 ## Noise
 
