@@ -44,7 +44,7 @@ The walk also averages the current through an ammeter between vi and the ring, a
 level, in every state. They give the ring's gain in current and the level at which vi's noise is
 taken.
 
-## Filter, pump and phase detector
+## Filter
 
 The filter is measured, not typed in, so a wrong value in the schematic shows in the model. Three
 copies of lf are driven at 100 kHz, 1 MHz, 10 MHz and 100 MHz: IN with C1N and VCTRL shorted
@@ -65,11 +65,11 @@ replica_div at the calibrated word against eight ring periods in the same run. `
 the ring's frequency over 8 at every one of these words.
 
 Every word that the search visits is in the table, so the model's search on the table meets
-exactly the counts of the circuit and takes the same path. Between the table's words the model
-interpolates linearly, which is not within a count away from that path, because WCLK goes as
-1/(a + b w). At ss, word 8 runs at 291 MHz where the line between words 0 and 16 would give
-553 MHz. A search at that corner does not reach the words in between, since its decisions
-there are many counts away from WTARGET.
+exactly the counts of the circuit, takes the same path and ends on the same word. Between the
+table's words the model interpolates linearly, which is not within a count, because WCLK goes
+as 1/(a + b w). At ss, word 8 runs at 291 MHz where the line between words 0 and 16 would give
+553 MHz. The search on a corner's own table never reads such a count, since every word it
+visits is one of the table's.
 
 The phase detector deck holds the pump's output at VMID through an ammeter, so the window sees
 UP and DN as the pump loads them and the charge of each cycle can be read. Each cycle carries
@@ -121,57 +121,74 @@ stage of each block is counted. The buffer figure is lvlbuf and outbuf together.
 ## Results
 
 Figures from `signoff sim signoff/pll.toml blocks --corner C --out build/signoff/blocks_C`
-(schematic, model where marked). The committed tables in `model/tables/` are these runs' tables,
-copied by `make tables`.
+(schematic, model where marked), with vi split for noise and the window replica measured. The
+committed tables in `model/tables/` are these runs' tables, copied as `make tables` does. The ss
+table names commit b016a25 and the ff table commit afb9db9, which differ only in the committed
+tables. The tt table names b016a25 "with uncommitted changes": the ss table had been copied into
+`model/tables/` while the tt run was going, and the bench code was that of b016a25.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band 0 at VMID, VHI (GHz) | 6.833, 8.207 | 6.850, 7.622 | 6.926, 8.745 |
-| band 15 at VLO, VMID (GHz) | 2.054, 2.559 | 2.291, 2.603 | 1.873, 2.569 |
-| band nearest 4 GHz at VMID | 6, 4.102 GHz | 7, 3.932 GHz | 7, 3.908 GHz |
-| vi_settle_s (ns) | 2.47 | 1.74 | 2.52 |
-| iu_a (nA) | 888.5 | 692.2 | 1169.5 |
+| band 0 at VMID, VHI (GHz) | 6.849, 8.212 | 6.882, 7.650 | 6.915, 8.712 |
+| band 15 at VLO, VMID (GHz) | 2.023, 2.535 | 2.285, 2.602 | 1.831, 2.525 |
+| band nearest 4 GHz at VMID | 6, 4.092 GHz | 7, 3.940 GHz | 6, 4.096 GHz |
+| vi_settle_s (ns) | 1.30 | 1.35 | 1.25 |
+| iu_a (nA) | 888.5 | 692.2 | 1169.9 |
 | R1, R3 (kOhm) | 4.900, 6.000 | 5.880, 7.200 | 3.920, 4.800 |
 | C1, C2, C3 (pF) | 33.00, 0.950, 0.350 | 39.60, 1.140, 0.420 | 26.40, 0.760, 0.280 |
-| pfd_reset_s (ps) | 45.6 | 66.3 | 32.8 |
-| static_error_s (ps) | -1.20 | -2.38 | -0.50 |
-| window at word 0 (ps) | -3.375 to 5.125 | -4.875 to 6.625 | -2.125 to 3.625 |
-| window at word 32 (ps) | -17.125 to 18.375 | -26.125 to 27.625 | -11.625 to 12.875 |
-| window at word 63 (ps) | does not open | -78.125 to 26.125 | -24.125 to 26.125 |
-| pump noise at 1 MHz, cycle-averaged (A²/Hz) | 2.33e-25 | 3.63e-25 | 2.04e-25 |
-| vi noise at 1 MHz (A²/Hz) | 1.23e-19 | 1.11e-19 | 1.30e-19 |
-| ring_hz_per_a (Hz/A) | 2.30e12 | 1.98e12 | 2.13e12 |
-| ring phase noise at 1 MHz, 4 GHz (dBc/Hz) | -91.1 | -90.8 | -91.2 |
-| divider, buffer edge jitter (fs rms) | 92, 46 | 166, 73 | 50, 28 |
-| bw_min_mhz, bw_max_mhz (model) | 9.197, 9.549 | 8.803, 9.924 | 8.806, 9.757 |
-| peaking_db (model) | 1.290 | 1.075 | 1.766 |
-| jitter_rms_ps (model, estimate) | 13.54 | 10.79 | 13.54 |
-| lock_time_us (model) | 4.836 | 5.112 | 4.648 |
-| bench CPU minutes | 5.5 | 5.9 | 8.7 |
+| pfd_reset_s (ps) | 45.2 | 65.8 | 32.5 |
+| static_error_s (ps) | -1.60 | -2.66 | -0.85 |
+| calibrated window word | 23 | 12 | 44 |
+| window at that word (ps) | -18.375 to 18.125 | -17.875 to 16.875 | -18.625 to 19.125 |
+| window at word 0 (ps) | -4.625 to 14.125 | -7.125 to 23.125 | -2.625 to 9.375 |
+| window at word 63 (ps) | -42.875 to 18.375 | -70.625 to 17.875 | -25.375 to 25.875 |
+| WCLK at the calibrated word (MHz) | 215.69 | 216.84 | 216.56 |
+| pump noise at 1 MHz, cycle-averaged (A²/Hz) | 2.31e-25 | 3.60e-25 | 1.93e-25 |
+| vi noise at 1 MHz (A²/Hz) | 1.54e-21 | 1.02e-21 | 3.12e-21 |
+| ring_hz_per_a (Hz/A) | 2.32e12 | 2.00e12 | 2.25e12 |
+| ring phase noise at 1 MHz, 4 GHz (dBc/Hz) | -90.8 | -90.7 | -90.2 |
+| divider, buffer edge jitter (fs rms) | 92, 45 | 166, 73 | 50, 28 |
+| bw_min_mhz, bw_max_mhz (model) | 9.087, 9.580 | 8.723, 10.008 | 8.617, 9.806 |
+| peaking_db (model) | 1.298 | 1.078 | 1.788 |
+| jitter_rms_ps (model, estimate) | 2.425 | 2.135 | 2.470 |
+| lock_time_us (model) | 4.864 | 5.188 | 4.624 |
+| bench CPU minutes | 13.6 | 8.2 | 12.2 |
 
-The tt and ss tables come from runs of commit 4f7e755's bench (the ss table names commit
-ac67309, which differs only in the committed tables), and the ff table from the same code. The
-filter values are the drawn ones times the corner's rscale and cscale, plus 0.15 fF of wire on
-each node, which shows that the fit reads the schematic. The window at word 63 is ragged: it does
-not open at tt, and at ss its FB-early edge lies at -78 ps while its other edge is narrower than
-word 32's. The calibration of the window has to stay below that word.
+The window and the replica at every word in the tables, with the count of WCLK edges in 128
+reference cycles that the bench's search took (the whole periods that fit):
 
-Integrated jitter is over the 4 ps limit at every corner, and vi is almost all of it (10.7 of
-10.8 ps at ss, `doc/plots/noise_ss.png`, model on the ss table). At 1 MHz IRING's noise is
-3.5e-10 A/√Hz at tt, of which vi's 20 kOhm filter resistor RF gives 2.0e-10 and the bias's N1,
-RS4, RS3 and RB most of the rest. The RF-CF pole sits at 8 MHz, so it passes the bias's noise and
-its own within the loop bandwidth. The ring's own phase noise, -91 dBc/Hz at 1 MHz, costs about
-1 ps.
+| corner | word: window (ps), WCLK (MHz), count |
+|---|---|
+| tt | 0: -4.625 to 14.125, 1270.72, 650; 16: -14.065 to 17.783, 286.15, 146; 20: -16.457 to 16.478, 240.76, 123; 22: -17.902 to 17.576, 223.30, 114; 23: -18.375 to 18.125, 215.69, 110; 24: -19.098 to 19.174, 207.81, 106; 32: -24.380 to 26.565, 163.37, 83; 63: -42.875 to 18.375, 90.64, 46 |
+| ss | 0: -7.125 to 23.125, 934.80, 478; 8: -14.417 to 19.833, 291.25, 149; 12: -17.875 to 16.875, 216.84, 111; 13: -18.896 to 18.229, 204.21, 104; 14: -20.042 to 19.208, 192.62, 98; 16: -22.583 to 24.667, 172.48, 88; 32: -39.167 to 43.333, 96.27, 49; 63: -70.625 to 17.875, 52.52, 26 |
+| ff | 0: -2.625 to 9.375, 1685.41, 862; 32: -14.386 to 17.341, 281.18, 143; 40: -17.295 to 17.614, 234.44, 120; 44: -18.625 to 19.125, 216.56, 110; 45: -18.864 to 19.472, 212.67, 108; 46: -19.227 to 19.943, 208.81, 106; 48: -20.205 to 20.886, 201.13, 102; 63: -25.375 to 25.875, 159.46, 81 |
 
-The bench takes 5.5 CPU-minutes at tt, 5.9 at ss and 8.7 at ff, of which the tuning walk is 3.2,
-3.0 and 5.4. At ff the walk stalls at the 4 ps step on VTUNE's node in the ring's first
-nanoseconds (as the osc bench does) and runs at 2.4 ps. The phase detector takes 1.3 to 2.0
-minutes, and at ss one of its runs stalls twice before it goes through at the pfdcp bench's
-tightest settings.
+The calibrated words and their counts are those of the pfdcp bench's seed-free calibration. At
+ff, word 45 gives 108.9 edges in the window, so a count there is 108 or 109 depending on where
+WCLK's phase falls, and the logic can end on word 44 or 45. The window now opens at zero offset
+at every word and every corner. The FB-early edge grows with the word throughout, but the FB-late
+edge does not grow steadily: at ss it is 23.1 ps at word 0 against 19.8 ps at word 8, at tt
+17.8 ps at word 16 against 16.5 ps at word 20, and at word 63 it lies inside word 32's at tt
+and ss. The filter values are the drawn ones times the corner's rscale
+and cscale, plus 0.15 fF of wire on each node, which shows that the fit reads the schematic.
+
+Integrated jitter now meets the 4 ps limit at every corner, with 2.1 to 2.5 ps (model, estimate).
+vi still gives the largest share (1.40 of ss's 2.14 ps, `doc/plots/noise_ss.png`, model on the
+committed ss table), then the ring (1.12), R3 (0.87) and R1 (0.72). At tt the shares are vi
+1.59, R3 1.13, ring 1.04 and R1 0.96 ps.
+
+The bench takes 13.6 CPU-minutes at tt, 8.2 at ss and 12.2 at ff. The replica runs, the divider
+check included, take 34 to 52 CPU-s of that. The window at the calibration's words is the
+larger cost: the phase detector now takes 4.4 to 5.0 CPU-minutes against 1.3 to 2.0 with three
+words, because every word adds two edges, each of five probe cycles or more. The tuning walk
+takes 7.1 minutes at tt, where band 4 at VMID had not settled (4.7126 then 4.7294 GHz) and the
+walk ran again with every hold doubled, 2.5 at ss and 4.8 at ff, where it stalls at the 4 ps
+step on VTUNE's node and runs at 0.6 of it. At ss one phase detector run stalls twice before it
+goes through at the pfdcp bench's tightest settings.
 
 The fault `tests/faults/iref_resistor_typo.patch` types iref's RB as 24.58k. Applied to a copy
 of commit 4f7e755 and run through the bench, it gives bw_min_mhz 5.236 at tt, 5.078 at ss and
-5.318 at ff (at least 8), because the trim cannot see Iu.
+5.318 at ff (at least 8), because the trim cannot see Iu. It was not run again with the split vi.
 
 ## Running it
 

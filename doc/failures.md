@@ -616,6 +616,13 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   bias's N1, RS4, RS3 and RB; the RF-CF pole at 8 MHz leaves the resistor's own noise and the
   bias's below it unfiltered. Not fixed here: vi's fixed-current path needs its noise filtered
   well under the loop bandwidth.
+- The window search ran out of runs at ss. Symptom: "window edges still open after 24 runs"
+  (blocks bench at ss, commit 05293b4), with word 32's FB-late edge probed 2 ps further out in
+  each run from 24 to 46 ps. Cause: a word off the calibration's path was guessed on the line
+  through the two measured words nearest it, for word 32 words 12 and 63, and word 63's FB-late
+  edge (18 ps) lies inside word 32's (43 ps). A wrong end then moved only by the bracket's 2 ps.
+  Fix: the guesses come from word 0 and the calibrated word, and a wrong end moves twice as far
+  each time (commit be4621c).
 
 ## Phase model
 

@@ -110,7 +110,7 @@ second count. CAL_FAIL is raised when dcount is not positive or the code lies ou
 
 With the replica enabled, the window trim is searched from the MSB: each candidate sets one
 more bit, waits 4 cycles and counts WCLK over WCYCLES = 128 cycles, and the bit is kept while
-the count is above WTARGET = 111 (the replica still too fast, so the window too narrow).
+the count is above WTARGET = 108 (the replica still too fast, so the window too narrow).
 WCYCLES and WTARGET are those of the replica's design in the pfdcp bench. Without a replica there
 is no WCLK, every count is 0 and the search would end on word 0, the narrowest window, so
 bring-up code must then hold the trim with WTRIM_OVR (the bench does so for a table without
@@ -207,23 +207,27 @@ last check catches.
 ## Results
 
 The logic bench was run as `signoff sim signoff/pll.toml logic --corner tt --out
-build/signoff/logic` at commit 8615ae6, on the corner tables that the blocks bench made from
-the schematics (tt and ff at commit 4f7e755, ss at commit ac67309). The plant is the model's,
-so lock times are model figures. The run took 69 CPU-seconds.
+build/signoff/logic` at commit b9760de, on the corner tables that the blocks bench made from
+the schematics with vi split for noise and the window replica measured (tt and ss at commit
+b016a25, ff at commit afb9db9). The plant is the model's, so lock times are model figures. A run
+of the same bench with the earlier ff table took 69 CPU-seconds.
 
 | figure | value |
 |---|---|
 | failures | 0 of 278 checks |
 | reset_unknowns | 0 |
 
-| corner | bands over N = 12..24 | pump codes | LOCK after reset release |
-|---|---|---|---|
-| tt | 11 down to 1 | 28 to 30 | 1147 to 1241 cycles (4.6 to 5.0 us) |
-| ss | 12 down to 1 | 47 to 51 | 1111 to 1288 cycles (4.4 to 5.2 us) |
-| ff | 11 down to 1 | 21 to 22 | 1135 to 1191 cycles (4.5 to 4.8 us) |
+| corner | bands over N = 12..24 | pump codes | window trim | LOCK after reset release or N write |
+|---|---|---|---|---|
+| tt | 11 down to 1 | 28 to 30 | 23 | 1149 to 1245 cycles (4.6 to 5.0 us) |
+| ss | 12 down to 1 | 47 to 51 | 12 | 1126 to 1332 cycles (4.5 to 5.3 us) |
+| ff | 11 down to 1 | 21 to 23 | 45 | 1132 to 1186 cycles (4.5 to 4.7 us) |
 
-None of these tables has replica frequencies yet, so the window trim was held at word 32 by
-its override in every case. The window search was checked only in a run of the cocotb bench
-with the model's made-up test table (tests/cases/model_table.json) in place of the tt table,
-where the logic's window trim was the rule's at every N. With the fault planted in a copy of the tree, the same bench printed failures = 1:
-LOCK came back one cycle early after the loss of lock.
+Every table now has replica frequencies, so the window search ran in every case, in parallel
+with the band search and the pump trim. The trim is the rule's at every N, both from the table
+and from the logic's own counts. At ff the replica gives 108.9 edges at word 45, so the rule
+allows word 44 or 45, and the logic's count there was 109 at every N. The blocks bench's own
+search, which takes the whole periods that fit, ended on word 44. With the fault
+`tests/faults/lock_count_short.patch` planted in a copy of the tree, an earlier run of the same
+bench printed failures = 1: LOCK came back one cycle early after the loss of lock. It was not
+run again on these tables.
