@@ -18,7 +18,7 @@ is from the schematic, and the bandwidth, jitter and lock time are from the mode
 | pfd_reset_s | bias, iref, pfd, cp, cpamp, pwd | UP and DN overlap with REF and FB together |
 | static_error_s | the same deck | zero of the pump charge between FB 3 ps early and 3 ps late, at the calibrated trim word |
 | window_trim, window_lo_s, window_hi_s | the same deck | INWIN in each cycle, both edges halved to 0.25 ps at words 0 and 63 and at every word the calibration visits |
-| replica_hz | pwd_replica, replica_div | seed-free, the ring's second period after EN times 8 at each of those words |
+| replica_hz | pwd_replica, replica_div | WCLK, seed-free: the inverse of 8 times the ring's second period after EN, at each of those words |
 | noise.pump_a2_hz | bias, iref, cp, cpamp | .noise with UP and DN on and OUT at VMID, averaged over the cycle |
 | noise.vi_a2_hz | bias, vi | .noise of IRING with VTUNE at VMID and IRING at the ring's level |
 | noise.ring_hz_per_a | the tuning transient | (f(VHI) - f(VLO)) / (I(VHI) - I(VLO)) of the band nearest 4 GHz |
@@ -26,8 +26,8 @@ is from the schematic, and the bandwidth, jitter and lock time are from the mode
 | noise.divider_s_rms, noise.buffer_s_rms | lvlbuf, outbuf, div_retime | white noise charge over the edge, divided by the drive current |
 
 The pump code of every deck is the code the trim picks at N = 16 (`benches/trim.py`), the
-window's trim word is the one the logic's calibration picks on the seed-free replica, and the frequency grid of the noise fields runs from 1 kHz to 1 GHz
-with five points a decade.
+window's trim word is the one the logic's calibration picks on the seed-free replica, and the
+frequency grid of the noise fields runs from 1 kHz to 1 GHz with five points a decade.
 
 ## Tuning curves
 
@@ -55,9 +55,9 @@ load.
 
 ## Window replica and phase window
 
-The replica is run first, seed-free, through the pfdcp bench's own code: pwd_replica alone with
-EN and the trim bits through the logic's output stages, its ring's second period after EN read
-from node R0. WCLK is eight ring periods, and the count is the whole WCLK periods in WCYCLES =
+The replica is run before the phase detector deck, seed-free, through the pfdcp bench's own
+code: pwd_replica alone with EN and the trim bits through the logic's output stages, its ring's
+second period after EN read from node R0. WCLK is eight ring periods, and the count is the whole WCLK periods in WCYCLES =
 128 reference cycles. The bench runs the logic's search on those counts (from W5 down, a bit is
 kept while the count is above WTARGET = 108), so it visits six words and ends on the calibrated
 one. It also runs words 0 and 63, the ends of the trim, and checks WCLK once through
