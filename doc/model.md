@@ -144,46 +144,43 @@ jitter estimated from simulated sensitivities and device noise, not measured in 
 ## Results
 
 Model figures from `make model`, which runs `python -m model` and `python -m model --step` on
-the committed block tables (blocks bench at commit 4f7e755 for tt and ff, ac67309 for ss). The
-step response is at N 16 in the band and code that the logic picks there, which at tt are the
-loop bench's presets (band 6, code 28).
+the committed block tables (blocks bench runs with the split vi and the window replica; each
+table's `generator` field names its run). The step response is at N 16 in the band and code
+that the logic picks there.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth, least (MHz) | 9.20 | 8.80 | 8.81 | at least 8 |
-| bandwidth, largest (MHz) | 9.55 | 9.92 | 9.76 | at most 12 |
-| peaking (dB) | 1.29 | 1.08 | 1.77 | at most 2 |
-| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 13.5 | 10.8 | 13.5 | at most 4, ss only |
-| lock time from reset release, worst N (µs) | 4.84 | 5.11 | 4.65 | at most 6 |
-| step response: overshoot (%) | 13.6 | 13.1 | 16.7 | |
-| step response: settling to 5% (ns) | 247 | 251 | 211 | |
+| bandwidth, least (MHz) | 9.09 | 8.72 | 8.62 | at least 8 |
+| bandwidth, largest (MHz) | 9.58 | 10.01 | 9.81 | at most 12 |
+| peaking (dB) | 1.30 | 1.08 | 1.79 | at most 2 |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.43 | 2.14 | 2.47 | at most 4, ss only |
+| lock time from reset release, worst N (µs) | 4.86 | 5.19 | 4.62 | at most 6 |
+| step response: overshoot (%) | 13.5 | 12.8 | 16.7 | |
+| step response: settling to 5% (ns) | 244 | 273 | 210 | |
 
 The worst bandwidth and peaking sit at the ends of a band's VTUNE range, where its local gain
 is furthest from the average gain that the trim measures:
 
-| corner | least bandwidth | largest bandwidth, or largest peaking |
+| corner | least bandwidth (and largest peaking) | largest bandwidth |
 |---|---|---|
-| tt | N 12, band 11, code 28, VLO, Kvco 3.51 GHz/V | N 17, band 5, VHI, 5.14 GHz/V (peaking: the least-bandwidth case, 1.29 dB) |
-| ss | N 24, band 1, code 47, VHI, 4.24 GHz/V | N 14, band 9, code 51, VLO, 2.55 GHz/V (peaking 1.08 dB at N 24) |
-| ff | N 19, band 4, code 21, VHI, 6.87 GHz/V | N 24, band 1, code 21, VLO, 9.53 GHz/V (peaking 1.77 dB at N 19) |
+| tt | N 17, band 5, code 27, VHI, Kvco 5.10 GHz/V, 1.30 dB | N 20, band 3, code 28, VLO, 6.06 GHz/V |
+| ss | N 12, band 11, code 47, VMID, 2.10 GHz/V, 1.08 dB | N 17, band 6, code 51, VLO, 3.13 GHz/V |
+| ff | N 12, band 11, code 21, 0.55 V, 4.25 GHz/V, 1.79 dB | N 24, band 1, code 21, VLO, 9.57 GHz/V |
 
-Over N 12 to 24 the trim picks codes 28 to 29 at tt, 47 to 51 at ss and 21 to 22 at ff, inside
+Over N 12 to 24 the trim picks codes 27 to 29 at tt, 47 to 51 at ss and 21 to 22 at ff, inside
 its range of 15 to 60 (the `model:` lines of the same runs).
 
-Bandwidth, peaking and lock time meet the specification at every corner, with ff's peaking the
-closest (1.77 dB against 2). Integrated jitter misses at ss by a factor of 2.7, and vi is the
-cause at every corner: it gives 10.7 of ss's 10.8 ps, where the other sources together give
-1.8 ps (R3 0.93, R1 0.77, ring 1.10, pump 0.25, reference 0.10). The table gives vi's IRING
-noise as about 1.3e-19 A²/Hz at tt from 1 kHz to 1 MHz, falling past a pole near 3 MHz, and at
-2.3 THz/A of ring gain that is about 830 Hz/√Hz of frequency noise, which the loop only takes
-out well below its 9 MHz bandwidth. Its source is vi's filter resistor and the bias behind it,
-as the blocks bench's noise runs show.
+Bandwidth, peaking, integrated jitter and lock time meet the specification at every corner,
+with ff's peaking the closest (1.79 dB against 2). vi is still the largest noise source: at ss
+it gives 1.40 of the 2.14 ps, then the ring 1.12, R3 0.87, R1 0.72, the pump 0.24 and the
+reference 0.10. Before vi's fixed current got its own filtered mirror, vi gave 10.7 ps at ss
+(doc/failures.md, "vi output noise").
 
 ![Phase noise by source at ss, model estimate](plots/noise_ss.png)
 
 The lock time hardly depends on the phase at which the loop closes. With the divider's phase
 shifted by each sixteenth of a cycle at closing, at N 12, 16 and 24, a hand run of the plant
-and the logic's copy on the committed tables gave 4.38 to 4.84 µs at tt, 4.89 to 5.11 at ss
+and the logic's copy on the tables of the earlier vi (before its split) gave 4.38 to 4.84 µs at tt, 4.89 to 5.11 at ss
 and 4.42 to 4.66 at ff.
 
 The model takes about 5 CPU-seconds a corner for its figures, of which the thirteen
