@@ -180,8 +180,8 @@ reference 0.10. Before vi's fixed current got its own filtered mirror, vi gave 1
 
 The lock time hardly depends on the phase at which the loop closes. With the divider's phase
 shifted by each sixteenth of a cycle at closing, at N 12, 16 and 24, a hand run of the plant
-and the logic's copy on the tables of the earlier vi (before its split) gave 4.38 to 4.84 µs at tt, 4.89 to 5.11 at ss
-and 4.42 to 4.66 at ff.
+and the logic's copy on the tables of the earlier vi (before its split) gave 4.38 to 4.84 µs at
+tt, 4.89 to 5.11 at ss and 4.42 to 4.66 at ff.
 
 The model takes about 5 CPU-seconds a corner for its figures, of which the thirteen
 bring-ups take about 4, and under a second for the step response.
