@@ -263,3 +263,140 @@ repaired design did not take them up, so they have still not been through a roun
   ``div_retime``), so ``div`` is four ``div23`` cells and these two.
 - ``cp`` sets its DN current with a replica of the closed paths held at DUMP by an amplifier
   of its own, besides ``cpamp``.
+
+Review of the window calibration
+--------------------------------
+
+The first change above came back with its calibration: larger delay devices in ``pwd``,
+``pwd_replica`` and ``replica_div`` in ``pll_top``, the logic's search (``wincal``) and the
+same rule in the pfdcp bench. It was reviewed with short decks of single cells, all seed-free.
+The replica was run as the pfdcp bench builds it (bits and EN through the logic's output
+stage, the ring's second period after EN) through the whole search at every corner and at the
+two crossings. The window was measured on the PFD and ``pwd`` alone, with REF and FB from
+50 ohm sources with 20 ps edges, 1 fF on each PFD output in place of the pump, and 74
+consecutive 4 ns cycles with FB stepped by 0.25 ps from 13 to 24 ps on either side. The pump
+is missing from that deck, so its edges sit up to 1 ps from the bench's, and only differences
+between corners are used below. Each edge lies in a 0.25 ps bracket, and the count is
+512 ns over eight ring periods before it is rounded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Word picked
+     - Count at the word, at the word + 1
+     - FB early (ps)
+     - FB late (ps)
+   * - tt, 25 C, 0.7 V
+     - 23
+     - 110.42, 106.40
+     - 19.25 to 19.5
+     - 17.25 to 17.5
+   * - ss, 125 C, 0.665 V
+     - 12
+     - 111.02, 104.56
+     - 19.0 to 19.25
+     - 15.25 to 15.5
+   * - ff, -40 C, 0.735 V
+     - 44
+     - 110.88, 108.89
+     - 19.5 to 19.75
+     - 18.25 to 18.5
+   * - ff, -40 C, 0.735 V
+     - 45
+     - 108.89, 106.91
+     - 19.75 to 20.0
+     - 18.5 to 18.75
+   * - ss, -40 C, 0.665 V
+     - 14
+     - 113.49, 107.76
+     - 20.0 to 20.25
+     - 16.5 to 16.75
+   * - ff, 125 C, 0.665 V
+     - 33
+     - 109.73, 107.08
+     - 18.75 to 19.0
+     - 17.25 to 17.5
+
+The counts at tt, ss and ff agree with the pfdcp note's within one count. Some things were
+checked and showed no fault. The ring does not drift over a count window: at ff, word 45, its
+mean period from 16 to 540 ns after EN is 587.71 ps against 587.76 ps for the second period,
+and at ss, -40 C, 0.665 V, word 15, 593.87 ps from 16 to 300 ns against 593.92 ps. So the
+bench's short replica runs stand for the logic's 512 ns counts. ``replica_div`` divides by
+exactly 8 at the fastest word any search tries (word 8 at ss and at the slow cold crossing,
+ring periods 425.6 and 376.2 ps). Near the picked words the period grows by 19.8 to 21.9 ps
+per LSB at tt, and the 23 to 24 carry is the heavier step, so the search stays monotonic
+there. The calibration ends by cycle 915, before the earliest close (cycle 1024 without
+overrides), so it adds nothing to the lock time. With EN_REPLICA low the ring and its divider
+stand still, so nothing toggles on W5..W0 or the supply while the loop runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - The bench's rule is not the logic's. The bench takes the floor of the ideal count,
+       but the logic counts WCLK edges in 512 ns, which gives the floor or the ceiling
+       depending on the phase. At ff the seed-free count at word 45 is 108.89, so the logic
+       keeps W0 and picks 45 on about 89% of power-ups, where the bench measured 44. Word 45
+       moves both edges out by one 0.25 ps bracket in the table above. Seeds 2 and 9 read
+       19.69 ps at word 44, which puts them near 19.94 ps at 45, closer to the 20 ps limit
+       than the bench's own bracket. window_max at ff is therefore not shown for the word the
+       logic picks. ``model/control.py`` takes the floor too.
+     - high
+     - Where a word's ideal count lies between WTARGET and WTARGET + 1, the bench follows both
+       outcomes of the search and holds the rows at the worst word that can result. The model
+       rule should do the same.
+     - pfdcp at ff: the words each seed can end on, with tw_min_ps and tw_max_ps taken over
+       all of them (not built).
+   * - R4-2
+     - The count-to-window relation moves with temperature as well as with process. At the
+       picked word, the mean of the two edges in the table is about 17.3 ps at ss and 18.4 ps
+       at ss, -40 C, 0.665 V (same process and supply). It is 19.0 ps at ff and 18.1 ps at
+       ff, 125 C, 0.665 V (which also has the lower supply). Hot corners read 0.9 to 1.1 ps
+       narrower for the same count, which is most of the ss-to-ff error that the pfdcp note
+       leaves unexplained. At the slow cold
+       crossing the FB-late edge is 0.75 ps earlier than at tt in the same deck, and the
+       FB-early edge 0.75 ps later. Moved by that much, the worst tt seeds (17.19 and
+       19.19 ps) become about 16.4 and 19.9 ps, so window_min is expected to miss at that
+       crossing as it does at ss, with window_max 0.1 ps inside. The
+       pfdcp bench has not been run at either crossing since the change.
+     - high
+     - Make the replica follow the window over temperature, then set WTARGET again. One lead
+       to follow: the off bits still carry 8.6% of the ring's period at ss, word 12, and 7.2%
+       at the slow cold crossing, word 14 (off capacitors removed by hand). Their floating
+       bottom plates see the same 0.15 fF wire load in ``pwd`` as in the replica against a
+       quarter of the capacitor, so the off-bit share differs between the two. A skew load
+       on DN that scales like the pump's load on UP, as in the pfdcp note.
+     - pfdcp at ss, -40 C, 0.665 V and at ff, 125 C, 0.665 V, in ``make crossings`` (listed
+       in signoff/pending, crossings). window_min stays in signoff/pending.
+   * - R4-3
+     - The pfdcp bench drives ``pwd``'s W5..W0 from the supply rails, while the replica's bits
+       come through the logic's output stage, as the pfdcp note says every static input does. In
+       ``pll_top`` both share one set of W nets. Seed-free at ss, word 12, the replica with
+       ideal bit and EN sources runs at 584.2 ps against 576.5 ps through the output stages,
+       1.3% or about one and a half counts. So the drivers do not explain the 10% between
+       the ring alone and the bench's deck. The ideal-driver periods in the note's calibration
+       table (565 ps at ss, word 13.3) were not reproduced with the netlist as committed.
+     - low
+     - Drive ``pwd``'s bits through the logic's output stage in the window runs. Take the
+       calibration table again from the committed netlist, or remove it.
+     - pfdcp window runs, with the trim bits through ``logic_out``.
+   * - R4-4
+     - The logic note gives the window search's target as WTARGET = 111. The register table,
+       the package, the model and the bench use 108.
+     - low
+     - Correct the logic note.
+     - None needed beyond the register table's generated package.
+   * - R4-5
+     - The fastest WCLK that a search meets is 332 MHz, at ss, -40 C, 0.665 V on word 8
+       (ring 376.2 ps, WCLK 3.009 ns). The pfdcp note gives 290 MHz at ss. The WCLK counter
+       and its Gray register in ``count_cross`` must close timing at that rate.
+     - low
+     - Constrain WCLK at 3.0 ns or faster in the logic's flow.
+     - The flow's slack rows (not built yet, listed in signoff/pending).
