@@ -269,10 +269,10 @@ Review of the window calibration
 
 The first change above came back with its calibration: larger delay devices in ``pwd``,
 ``pwd_replica`` and ``replica_div`` in ``pll_top``, the logic's search (``wincal``) and the
-same rule in the pfdcp bench. It was reviewed with short decks of single cells, all seed-free.
-The replica was run as the pfdcp bench builds it (bits and EN through the logic's output
-stage, the ring's second period after EN) through the whole search at every corner and at the
-two crossings. The window was measured on the PFD and ``pwd`` alone, with REF and FB from
+same rule in the pfdcp bench. It was reviewed with short decks of single cells, seed-free
+unless a seed is named. The replica was run as the pfdcp bench builds it (bits and EN
+through the logic's output stage, the ring's second period after EN) through the whole search
+at every corner and at the two crossings. The window was measured on the PFD and ``pwd`` alone, with REF and FB from
 50 ohm sources with 20 ps edges, 1 fF on each PFD output in place of the pump, and 74
 consecutive 4 ns cycles with FB stepped by 0.25 ps from 13 to 24 ps on either side. The pump
 is missing from that deck, so its edges sit up to 1 ps from the bench's, and only differences
@@ -326,8 +326,8 @@ bench's short replica runs stand for the logic's 512 ns counts. ``replica_div`` 
 exactly 8 at the fastest word any search tries (word 8 at ss and at the slow cold crossing,
 ring periods 425.6 and 376.2 ps). Near the picked words the period grows by 19.8 to 21.9 ps
 per LSB at tt, and the 23 to 24 carry is the heavier step, so the search stays monotonic
-there. The calibration ends by cycle 915, before the earliest close (cycle 1024 without
-overrides), so it adds nothing to the lock time. With EN_REPLICA low the ring and its divider
+there. The calibration ends by cycle 915, before the close of the normal sequence (cycle 1024),
+so it adds nothing to the lock time. With EN_REPLICA low the ring and its divider
 stand still, so nothing toggles on W5..W0 or the supply while the loop runs.
 
 .. list-table::
@@ -343,12 +343,14 @@ stand still, so nothing toggles on W5..W0 or the supply while the loop runs.
      - The bench's rule is not the logic's. The bench takes the floor of the ideal count,
        but the logic counts WCLK edges in 512 ns, which gives the floor or the ceiling
        depending on the phase. At ff the seed-free count at word 45 is 108.89, so the logic
-       keeps W0 and picks 45 on about 89% of power-ups, where the bench measured 44. Word 45
-       moves both edges out by one 0.25 ps bracket in the table above. Seeds 2 and 9 read
-       19.69 ps at word 44, which puts them near 19.94 ps at 45, closer to the 20 ps limit
-       than the bench's own bracket. window_max at ff is therefore not shown for the word the
-       logic picks. ``model/control.py`` takes the floor too.
-     - high
+       keeps W0 and picks 45 on about 89% of power-ups, where the bench measured 44. The two
+       seeds that set tw_max_ps count 108.54 (seed 2) and 108.94 (seed 9) at word 45. At
+       word 44 they read 18.06 / 19.69 and 18.19 / 19.69 ps (FB early / FB late), as the bench
+       printed, and at word 45 18.44 / 19.81 and 18.56 / 19.81 ps (the bench's own window
+       search on the seeded deck, run by hand). So the widest window the logic can set at ff
+       is 0.12 ps wider than the row's figure, and the margin to 20 ps is 0.19 ps, not 0.31.
+       ``model/control.py`` takes the floor too.
+     - medium
      - Where a word's ideal count lies between WTARGET and WTARGET + 1, the bench follows both
        outcomes of the search and holds the rows at the worst word that can result. The model
        rule should do the same.
