@@ -276,8 +276,8 @@ at every corner and at the two crossings. The window was measured on the PFD and
 with REF and FB from 50 ohm sources with 20 ps edges, 1 fF on each PFD output in place of the
 pump, and 74 consecutive 4 ns cycles with FB stepped by 0.25 ps from 13 to 24 ps on either
 side. The pump is missing from that deck, so its edges sit up to 1 ps from the bench's, and
-only differences between corners are used below. Each edge lies in a 0.25 ps bracket, and the count is
-512 ns over eight ring periods before it is rounded.
+only differences between corners are used below. Each edge lies in a 0.25 ps bracket, and
+the count is 512 ns over eight ring periods before it is rounded.
 
 .. list-table::
    :header-rows: 1
