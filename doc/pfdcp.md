@@ -219,8 +219,10 @@ one LSB moves the count by 4 (tt), 6.5 (ss) and 2.3 (ff), so one count is about 
 window at every corner. WTARGET 108 puts the seed-free window at 18.6 ps (tt, word 23), 17.4 ps
 (ss, word 12) and 19.0 ps (ff, word 44), which shares the replica's ss-to-ff error between the
 two limits. The ring and the divider run only while EN_REPLICA is high. The fastest WCLK a
-search can meet is at the smallest word it tries: at ss, word 8, about 290 MHz. A corner that
-needed a word below 2 would see WCLK above 1 GHz.
+search can meet is at the smallest word it tries, word 8: about 290 MHz at ss, and 332 MHz at
+the slow cold crossing (ss, -40 °C, 0.665 V; hand deck of the design review of the calibration),
+so the logic's timing must hold WCLK at 3.0 ns or faster. A corner that needed a word below 2
+would see WCLK above 1 GHz.
 
 The bench applies the same rule at each seed. It runs pwd_replica alone, with that seed's
 mismatch, at each word the search visits, reads the ring's second period after EN (the ring
