@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Power bench: the whole IP locked at 6.0 GHz (N = 24), average supply power."""
 
+import sys
+
 import spicerun
-from spicerun import report
+from spicerun import SimulationFailed, report
 
 import measure
 import pllrun
@@ -10,6 +12,10 @@ from pllrun import Corner, Setup
 
 N = 24
 STEPS = 50
+
+# trap can stall on REF's first edge at the 2 ps cap ("timestep too small" at ff, CI run of
+# commit 163a27b); the run is then taken once more at about 1.1 ps
+FINE_STEPS = 150
 
 # The loop closes on the first FB edge after 3 ns (about 4 ns), and the open-loop run counts
 # the ring from 1.5 ns, where it is within 0.06% of its period, up to that edge. A tenth of a
@@ -31,7 +37,11 @@ def main():
     closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, tries=1,
                                count_from=pllrun.SEARCH_START, to_release=False)
     closing = corner.retune(setup, closing)
-    run = corner.closed("power", setup, closing, CYCLES, STEPS)
+    try:
+        run = corner.closed("power", setup, closing, CYCLES, STEPS)
+    except SimulationFailed as failure:
+        print(f"power: {failure}; once more at {FINE_STEPS} steps a ring cycle", file=sys.stderr, flush=True)
+        run = corner.closed("power_fine", setup, closing, CYCLES, FINE_STEPS)
     ref = corner.edges(run, "v(ref)")
     report("total_mw", pllrun.power_mw(corner.vdd, run, ref, AVERAGED), 4)
 

@@ -777,3 +777,15 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   default tolerance again, and the secant now takes no slope across two ways to the operating
   point (not run since). A tolerance set for the settling run and the whole deck alike, with
   the operating point's ways tried at it, is still to be done.
+
+## Integration of the model, logic and window replica
+
+- The loop bench stopped at every corner before its first deck. Symptom: "unknown subckt ...
+  pwd_replica" in the blocks measurement's replica run (clean-clone CI run of commit 163a27b,
+  loop at tt, ss and ff). Cause: the loop bench calls the blocks bench's measurement, which now
+  runs the window replica, but the loop bench's cell list had not gained pwd_replica and
+  replica_div. Fix: both leaves are in the loop and power benches' cell lists.
+- The power bench stopped at ff. Symptom: "Timestep too small ... trouble with node ref" at
+  4.12 ns, REF's first edge, in the locked run (same CI run, power at ff). Cause: trap at the
+  2 ps cap on REF's first edge, with the split vi's operating point. Fix: the locked run is
+  taken once more at about 1.1 ps when the first attempt fails.
