@@ -73,9 +73,13 @@ SHUNT = "rshunt=1e9"
 # failed"), and where the fallback does finish its state is not the operating point, since it
 # ignores the held levels. These ways to the operating point are tried in turn: the ring held at
 # one logic state or the other, as drawn or with more iterations. The first that works is kept
-# for the decks after it, so a locked run repeats its open-loop run's deck exactly. A heavier
-# shunt also gets through, but it drains the filter and the locked run drifts.
-OP_WAYS = ((0, ""), (0, "itl1=1000 itl6=1000"), (1, ""), (1, "itl1=1000 itl6=1000"))
+# for the decks after it, so a locked run repeats its open-loop run's deck exactly. The last way
+# doubles the shunt: at ff with pump code 24 no other way finds the settling run's operating
+# point (clean-clone CI run of commit bb357ad; a hand deck found it at 5e8 and not at 1e9). It
+# drains 0.7 nA from the filter, about 0.13 ps of static error; a shunt of 1e8 made the locked
+# run drift.
+OP_WAYS = ((0, ""), (0, "itl1=1000 itl6=1000"), (1, ""), (1, "itl1=1000 itl6=1000"),
+           (0, "itl1=1000 itl6=1000 rshunt=5e8"))
 OP_FAILED = ("transient op failed", "operating point could not be simulated")
 OP_FALLBACK = "transient op started"
 

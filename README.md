@@ -36,52 +36,53 @@ N = 12 to 24; its first cell runs at the full ring rate (see doc/divider.md).
 ## Results
 
 Schematic figures (transistors, no extraction), worst over the run's seeds where it has them,
-from the clean-clone CI run of commit 1a767c2 (54 minutes on 8 cores). No figure comes from the
-model, which is not built, and no random jitter is quoted.
+from the clean-clone CI runs of commits 163a27b (every bench but loop) and bb357ad (loop), on
+8 cores; power at ff is from a single-bench run of commit cd61923, whose power bench retakes a
+locked run that trap stalls on. Figures marked model come from the phase model on the block
+table that the blocks bench measured at that corner in the same run; integrated jitter is a
+random-jitter estimate from simulated sensitivities and device noise, not a measurement.
 
 | row | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|
-| output range, lowest (GHz) | ≤ 3.0 | 2.14 | 2.34 | 1.99 | osc, ten seeds |
-| output range, highest (GHz) | ≥ 6.0 | 7.97 | 7.49 | 8.47 | osc, ten seeds |
-| band overlap (% of span) | ≥ 10 | 72.0 | 57.3 | 77.5 | osc |
-| band reach margin (%) | ≥ 0 | 8.85 | 0.89 | 14.0 | osc, ten seeds |
-| band 0 at VMID (GHz) | ≥ 6.24 | 6.49 | 6.64 | 6.50 | osc, ten seeds |
-| band 15 at VMID (GHz) | ≤ 2.885 | 2.61 | 2.64 | 2.64 | osc, ten seeds |
-| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.965 | 0.854 | 0.928 | osc |
-| pump code the trim picks, N = 12..24 | 17..58 | 28..30 | 47..51 | 21..23 | osc |
-| NB when EN_RING rises, 384 ns after EN_BIAS (%) | ≤ 0.5 | 0.002 | 0.036 | 0.000 | osc, power-up |
-| V-to-I settling after EN_RING (ns) | ≤ 32 | 2.41 | 1.77 | 2.54 | osc, power-up |
-| band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 39.3 | 55.8 | 22.0 | bandbits |
+| output range, lowest (GHz) | ≤ 3.0 | 2.22 | 2.40 | 2.09 | osc, ten seeds |
+| output range, highest (GHz) | ≥ 6.0 | 7.98 | 7.54 | 8.41 | osc, ten seeds |
+| band overlap (% of span) | ≥ 10 | 71.9 | 57.3 | 77.3 | osc |
+| band reach margin (%) | ≥ 0 | 7.97 | 0.27 | 12.7 | osc, ten seeds |
+| band 0 at VMID (GHz) | ≥ 6.24 | 6.57 | 6.73 | 6.55 | osc, ten seeds |
+| band 15 at VMID (GHz) | ≤ 2.885 | 2.69 | 2.70 | 2.73 | osc, ten seeds |
+| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.956 | 0.851 | 0.930 | osc |
+| pump code the trim picks, N = 12..24 | 17..58 | 28..30 | 47..51 | 21..22 | osc |
+| V-to-I settling after EN_RING (ns) | ≤ 32 | 1.28 | 1.41 | 1.23 | osc, power-up |
+| band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 44.2 | 56.6 | 42.0 | bandbits |
 | static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 10.8 | 12.3 | 8.3 | pfdcp |
-| pump current spread over seeds (%) | ≤ 6 | 4.76 | 3.43 | 5.61 | pfdcp |
+| pump current spread over seeds (%) | ≤ 6 | 4.76 | 3.43 | 5.85 | pfdcp |
 | pump start-up from EN_BIAS (ns) | ≤ 128 | 48.0 | 50.0 | 24.6 | pfdcp |
-| phase window, narrowest, calibrated word (ps) | ≥ 17 | 17.19 | **15.69** | 18.06 | pfdcp |
-| phase window, widest, calibrated word (ps) | ≤ 20 | 19.19 | 18.81 | 19.69 | pfdcp |
+| phase window at the calibrated word, narrowest (ps) | ≥ 17 | 17.19 | **15.69** | 18.06 | pfdcp, ten seeds |
+| phase window at the calibrated word, widest (ps) | ≤ 20 | 19.19 | 18.81 | 19.69 | pfdcp, ten seeds |
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
-| output buffer edge into 50 fF, driven by the ring through lvlbuf (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
+| output buffer edge into 50 fF (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.57 | 3.21 | 0.22 | loop, settling run |
-| Icp at closing against settled (% off) | ≤ 1 | 0.000 | 0.000 | 0.000 | loop, pump check |
-| ring before closing against N·f_ref (ppm) | ±5 | -0.74 | -0.29 | **-29.4** | loop, locked run |
-| drift over the judged cycles (ps) | ≤ 1 | 0.98 | 0.70 | 0.27 | loop, locked run |
-| ratio, ring cycles per REF cycle | 16 ± 0.01 | 15.99946 | 15.99962 | 15.99986 | loop, locked run |
-| reference spur (dBc) | ≤ -35 | -64.6 | -61.8 | -64.2 | loop, locked run |
-| deterministic jitter, peak to peak (ps) | ≤ 4 | 0.93 | 1.00 | 0.88 | loop, locked run |
-| ring cycles between FB edges | 16 | 16 | 16 | 16 | loop, locked run |
-| phase error taken back after a 20 ps REF step (ps) | ≥ 0 | 0.96 | 0.56 | 1.85 | loop, locked run |
-| power at 6.0 GHz (mW) | ≤ 20 | 1.15 | 1.10 | 1.28 | power |
+LOOPROWS| power at 6.0 GHz (mW) | ≤ 20 | 1.37 | 1.18 | 1.54 | power |
+| closed-loop bandwidth, least (MHz) | ≥ 8 | 9.09 | 8.72 | 8.62 | blocks, model |
+| closed-loop bandwidth, largest (MHz) | ≤ 12 | 9.58 | 10.01 | 9.81 | blocks, model |
+| peaking (dB) | ≤ 2 | 1.30 | 1.08 | 1.79 | blocks, model |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | ≤ 4 at ss | 2.43 | 2.14 | 2.47 | blocks, model |
+| lock time from reset release, worst N (µs) | ≤ 6 | 4.86 | 5.19 | 4.62 | blocks, model |
+| logic bench: failed checks of 278 | 0 | 0 | | | logic (cocotb, Icarus) |
+| logic reset test: unknown outputs | 0 | 0 | | | logic (Icarus) |
 
 Bold figures miss their limit and stand in `signoff/pending` with their reasons. The loop bench
 has two runs, as the specification's section 10 allows. The settling run replaces vi, ring,
 lvlbuf and divider with one phase-accumulating block fitted to the bench's own transistor runs
-at that corner and keeps everything else on transistors; it gives the lock error. The locked run
-is the whole transistor deck, started from its operating point with the filter at the settling
-run's state, judged over ten reference cycles and ended with a 20 ps REF step (doc/loop.md). At
-ff the open-loop refinement left the ring 29 ppm slow at closing, outside the 5 ppm the project
-asks, and the run still settled within 0.27 ps. The pfdcp bench sets the phase window's word
-at each seed by the logic's own calibration against the window replica; at ss the window's
-FB-late edge still falls under 17 ps. Bandwidth, peaking, integrated jitter and lock time are model rows, and the model is
-not built.
+at that corner and keeps everything else on transistors; it gives the lock error and the
+transistors' side of the model comparison. The locked run is the whole transistor deck,
+started from its operating point with the filter at the settling run's state, judged over ten
+reference cycles and ended with a 20 ps REF step (doc/loop.md). The model (doc/model.md) runs
+the loop one reference cycle at a time with the logic's own calibration rule; the blocks bench
+(doc/blocks.md) measures its inputs. The logic (doc/logic.md) calibrates the phase window at
+power-up against a replica of its delay path (doc/pfdcp.md), and the pfdcp bench applies the
+same rule at each seed. The bring-up code, the logic's layout flow and the datasheet are not
+built yet.
 
 ## Set-up, main job and tests
 
