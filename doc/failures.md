@@ -789,3 +789,11 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   4.12 ns, REF's first edge, in the locked run (same CI run, power at ff). Cause: trap at the
   2 ps cap on REF's first edge, with the split vi's operating point. Fix: the locked run is
   taken once more at about 1.1 ps when the first attempt fails.
+- The loop bench found no operating point for its settling run at ff. Symptom: all four ways
+  to the operating point failed ("Dynamic gmin stepping failed ... source stepping failed")
+  with band 7 and pump code 24 at ff (clean-clone CI run of commit bb357ad, loop at ff); tt
+  and ss went through. Cause: not found. Hand decks of that settling deck, 20 ps of transient
+  each, showed that it is the pump code (code 31 goes through, and so does every window word
+  tried with code 24) and that a shunt of 5e8 in place of 1e9 goes through, while removing the
+  held levels, more iterations, more gmin or source steps and a larger gmin do not. Fix: a
+  fifth way with the shunt at 5e8; not yet run through a whole loop bench when this was written.
