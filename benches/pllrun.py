@@ -498,9 +498,17 @@ class Corner:
         closing = foretold_edge(setup, after)
         for attempt in range(tries):
             name = f"{self.tag}_open_{attempt}"
+            # A run that stalls on its last step (trap at ss, "timestep too small" at the stop time,
+            # clean-clone CI run of commit bb357ad) is made again to the later stop.
             for stop, near in ((closing + 0.3e-9, closing), (after + T_REF + 0.2e-9, None)):
-                run = self.run(name, "whole", setup, stop, step, initial=self.whole_start(setup, setup.vtune),
-                               save=BAND_NETS)
+                try:
+                    run = self.run(name, "whole", setup, stop, step, initial=self.whole_start(setup, setup.vtune),
+                                   save=BAND_NETS)
+                except SimulationFailed as failure:
+                    if near is None:
+                        raise
+                    report(f"{name}: {failure}; again to {(after + T_REF + 0.2e-9) * 1e9:.3f} ns")
+                    continue
                 if near is None:
                     fb = self.edges(run, "v(fbclk)", after, least=1)
                 else:

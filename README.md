@@ -131,25 +131,21 @@ everything that failed is on the list of open items, `signoff/pending`.
 ## Run times
 
 The benches run on one core each, and signoff runs up to eight at once. The clean-clone CI run
-took 54 minutes on 8 cores, and its signoff run 304.6 CPU-minutes (user + system, ngspice
-included), which `.ci/run` prints. That is over the 180 CPU-minutes within which a 2-core
-machine finishes CI inside 120 minutes, so the budget is listed in `signoff/pending`. Minutes a
-corner, from the benches' own figures in that run (single-threaded, so wall time of the bench
-is its CPU time):
+of commit 163a27b took 70 minutes on 8 cores, and its signoff run 316.3 CPU-minutes (user +
+system, ngspice included), which `.ci/run` prints; its loop bench stopped about ten minutes into
+each corner, and a whole loop bench adds about 30 CPU-minutes a corner. That is far over the
+180 CPU-minutes within which a 2-core machine finishes CI inside 120 minutes, so the budget is
+listed in `signoff/pending`. Minutes a corner, from the benches' own figures in that run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (presets, settling run, open-loop runs, pump check, locked run) | 44.5 | 52.3 | 41.4 |
-| of which the settling run | 21.4 | 27.5 | 14.9 |
-| of which the locked run | 11.2 | 13.0 | 12.1 |
-| osc (16 bands, ten seeds on the bounding states, power-up) | 12.2 | 11.9 | 19.8 |
-| power | 11.5 | 10.0 | 8.1 |
-| bandbits | 0.8 | 0.9 | 1.8 |
+| pfdcp (ten seeds, window to 0.25 ps at the calibrated word) | 29.8 | 25.1 | 32.1 |
+| osc (16 bands, ten seeds on the bounding states, power-up) | 14.5 | 12.3 | 21.4 |
+| blocks (block table and the model), and again for its fault | 15.7 | 10.0 | 13.4 |
+| power | 6.1 | 8.2 | |
+| bandbits | 1.4 | 1.6 | 2.6 |
 | outbuf | 0.4 | 0.4 | 0.4 |
-
-pfdcp prints only the CPU seconds of its parts; single-bench runs of it took 30.4 (tt), 26.2
-(ss) and 32.4 (ff) CPU-minutes with the window's calibration and 0.25 ps edges, against 10.9 to
-11.3 before.
+| logic (no corners) | 1.0 | | |
 
 ## Repository
 

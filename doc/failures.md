@@ -797,3 +797,9 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   tried with code 24) and that a shunt of 5e8 in place of 1e9 goes through, while removing the
   held levels, more iterations, more gmin or source steps and a larger gmin do not. Fix: a
   fifth way with the shunt at 5e8; not yet run through a whole loop bench when this was written.
+- The loop bench's first open-loop run stalled at ss. Symptom: "Timestep too small; time =
+  1.05691e-08 ... trouble with node venr#branch", exactly at the run's stop time, just past the
+  foretold FB edge (clean-clone CI run of commit bb357ad, loop at ss, after the settling run and
+  the model comparison had passed). Cause: not found. Fix: a run that fails to its first stop is
+  made again to the later stop, a whole reference cycle past the closing time; not yet run
+  through a whole loop bench when this was written.
