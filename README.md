@@ -62,7 +62,13 @@ random-jitter estimate from simulated sensitivities and device noise, not a meas
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
 | output buffer edge into 50 fF (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-LOOPROWS| power at 6.0 GHz (mW) | ≤ 20 | 1.37 | 1.18 | 1.54 | power |
+| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 1.46 | 3.59 | — | loop, settling run |
+| model against transistors after the 50 ps step: overshoot (% apart) | ≤ 20 | 9.37 | 10.69 | — | loop, settling run and model |
+| model against transistors after the 50 ps step: settling to 5% (% apart) | ≤ 20 | 5.50 | 7.19 | — | loop, settling run and model |
+| Icp at closing against settled (% off) | ≤ 1 | 0.000 | — | — | loop, pump check |
+| ring before closing against N·f_ref, last open-loop run (ppm) | ±5 | **+23.2** | — | — | loop, open-loop runs |
+| ratio, spur, deterministic jitter, count, drift, correction | | — | — | — | loop, locked run |
+| power at 6.0 GHz (mW) | ≤ 20 | 1.37 | 1.18 | 1.54 | power |
 | closed-loop bandwidth, least (MHz) | ≥ 8 | 9.09 | 8.72 | 8.62 | blocks, model |
 | closed-loop bandwidth, largest (MHz) | ≤ 12 | 9.58 | 10.01 | 9.81 | blocks, model |
 | peaking (dB) | ≤ 2 | 1.30 | 1.08 | 1.79 | blocks, model |
@@ -77,7 +83,15 @@ lvlbuf and divider with one phase-accumulating block fitted to the bench's own t
 at that corner and keeps everything else on transistors; it gives the lock error and the
 transistors' side of the model comparison. The locked run is the whole transistor deck,
 started from its operating point with the filter at the settling run's state, judged over ten
-reference cycles and ended with a 20 ps REF step (doc/loop.md). The model (doc/model.md) runs
+reference cycles and ended with a 20 ps REF step (doc/loop.md). In the CI run of commit
+bb357ad the loop bench did not complete: at ff its settling run found no operating point, at
+ss its first open-loop run stalled on its last step after the settling run and the model
+comparison had passed, and at tt its last open-loop run left the ring 23 ppm fast, outside the
+5 ppm the project asks; its locked-run figures (ratio, spur, deterministic jitter, count,
+drift, correction) are therefore not quoted here, and the last ones measured are those of the
+CI run of commit 1a767c2, before vi's noise redesign and the resized window (doc/loop.md).
+The bench changes that answer the ff and ss failures (doc/failures.md) have not been run
+through a whole loop bench yet. The model (doc/model.md) runs
 the loop one reference cycle at a time with the logic's own calibration rule; the blocks bench
 (doc/blocks.md) measures its inputs. The logic (doc/logic.md) calibrates the phase window at
 power-up against a replica of its delay path (doc/pfdcp.md), and the pfdcp bench applies the
