@@ -15,7 +15,7 @@ import spicerun as sr  # noqa: E402
 import osc  # noqa: E402
 import pfdcp  # noqa: E402
 import trim  # noqa: E402
-from measure import MeasurementError, crossings, read_wrdata  # noqa: E402
+from measure import MeasurementError, crossings, read_wrdata, rise_slew  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -845,16 +845,6 @@ def edge_noise(vdd, ring_high):
         drive, = sr.need(found, f"drive_{name}")
         result[name] = (white_floor(read_spectrum(sr.folder() / f"edge_{name}.txt")), drive)
     return result
-
-
-def rise_slew(time, value, vdd):
-    """Mean slew (V/s) of the rising edges from 20% to 80% of VDD."""
-    low = crossings(time, value, 0.2 * vdd, least=1)
-    high = crossings(time, value, 0.8 * vdd, least=1)
-    spans = [high[high > t][0] - t for t in low if np.any(high > t)]
-    if not spans:
-        raise MeasurementError("no rising edge from 20% to 80%")
-    return 0.6 * vdd / float(np.median(spans))
 
 
 def edge_slews(vdd, band, guess_hz):

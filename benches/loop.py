@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Loop bench at 4.0 GHz (N = 16): the block table, presets, the settling run against the model,
-then the locked run on transistors."""
+"""Loop bench at 4.0 GHz (N = 16): the block table, presets, the open-loop runs on the whole deck,
+the settling run against the model, then the locked run on transistors."""
 
 import json
 import math
@@ -35,6 +35,11 @@ GROUP = 4
 SMALL_STEP = 20e-12
 AFTER_STEP = 2
 STEPS = 200
+
+# open-loop runs at most: the first misses by the forced deck's offset from the whole deck (2700
+# to 3900 ppm), the second by the quadratic's curvature (hundreds of ppm), and the secant of the
+# last two then comes within the tolerance in one or two more
+OPEN_TRIES = 5
 
 # beyond this drift over the judged cycles the locked run is not settled
 DRIFT_LIMIT = 1e-12
@@ -89,7 +94,7 @@ def against_model(table, setup, errors):
 
 def main():
     started = clock.monotonic()
-    corner = Corner("loop")
+    corner = Corner("loop", precise=True)
     name = corner.corner["name"]
     setup = Setup(n=N, vtune=corner.vdd / 2)
 
@@ -106,6 +111,11 @@ def main():
     report("div_count", setup.count)
     report("div_delay_ps", setup.delay * 1e12)
     report("presets_minutes", corner.minutes, 4)
+
+    # open loop on the whole deck: VTUNE for N f_ref at closing, and FB's edge as the divider
+    # drives the PFD, which the settling run's fitted oscillator takes
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=OPEN_TRIES)
+    report("fb_rise_ps", 0.6 * corner.vdd / setup.fb_slew * 1e12, 4)
 
     # settling run, fitted oscillator
     rc = R1 * C1 * corner.corner["rscale"] * corner.corner["cscale"]
@@ -133,8 +143,7 @@ def main():
                                f"or miss more than its last ({len(errors)} of {cycles + 1})")
     against_model(table, setup, errors)
 
-    # locked run, whole deck: closing in lock, after the open-loop refinement of VTUNE
-    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note)
+    # locked run, whole deck: closing in lock at the kept open-loop run
     share = corner.pump_at_closing(setup, min(closing, CLOSE_AFTER), report=note)
     if share is not None:
         report("icp_closing_pct", share, 5)

@@ -69,15 +69,17 @@ SETTLING_OPTIONS = "abstol=1e-11 chgtol=1e-16 reltol=5e-4"
 # for the operating point
 SHUNT = "rshunt=1e9"
 
-# Gmin and source stepping and ngspice's transient fallback can all fail ("Transient op
-# failed"), and where the fallback does finish its state is not the operating point, since it
-# ignores the held levels. These ways to the operating point are tried in turn: the ring held at
-# one logic state or the other, as drawn or with more iterations. The first that works is kept
-# for the decks after it, so a locked run repeats its open-loop run's deck exactly. The last way
-# doubles the shunt: at ff with pump code 24 no other way finds the settling run's operating
-# point (clean-clone CI run of commit bb357ad; a hand deck found it at 5e8 and not at 1e9). It
-# drains 0.7 nA from the filter, about 0.13 ps of static error; a shunt of 1e8 made the locked
-# run drift.
+# Gmin and source stepping and ngspice's transient fallback can all fail ("Transient op failed"),
+# and where the fallback does finish its state is not the operating point, since it ignores the held
+# levels. These ways to the operating point are tried in turn: the ring held at one logic state or
+# the other, as drawn or with more iterations. The first that works is kept for the decks of its
+# kind after it, so a locked run repeats its open-loop run's deck exactly. The last way doubles the
+# shunt: at ff with pump code 24 no other way finds the settling run's operating point (clean-clone
+# CI run of commit bb357ad; a hand deck found it at 5e8 and not at 1e9). It drains 0.7 nA from the
+# filter, about 0.13 ps of static error; a shunt of 1e8 made the locked run drift. In a deck with vi
+# it also runs the ring 3.1% faster (band 7 at VMID, ff, hand runs; a gigaohm from vi's filtered
+# gate PGF to ground alone gave +1.0%), so each kind of deck keeps its own way: the settling run's
+# way is not handed on to the whole deck.
 OP_WAYS = ((0, ""), (0, "itl1=1000 itl6=1000"), (1, ""), (1, "itl1=1000 itl6=1000"),
            (0, "itl1=1000 itl6=1000 rshunt=5e8"))
 OP_FAILED = ("transient op failed", "operating point could not be simulated")
@@ -89,6 +91,14 @@ ICP_TOLERANCE = 0.01
 ICP_FLAT = 1e-3
 ICP_AFTER = 60e-9
 SETTLE_WINDOW = 20e-9
+
+# The loop bench's open-loop and locked runs on the whole deck are taken at a tenth of ngspice's
+# default reltol. At the default each step's ring edges converge only to a fraction of a
+# millivolt, and two runs that differ at all part at up to 130 fs a nanosecond, so the open-loop
+# count scattered by tens of ppm between VTUNEs a few tens of microvolts apart and no secant step
+# could reach the +-5 ppm at closing; at 1e-4 the same pair of hand runs parted at a steady 38 to
+# 40 fs a nanosecond, as their VTUNEs should, for about 5% more CPU (hand runs, ff).
+PRECISE = "reltol=1e-4"
 
 # least frequency step between two open-loop runs, as a share of the target, whose secant slope is
 # taken, so that a few ppm of count error cannot swing the slope
@@ -130,7 +140,7 @@ class Setup:
     delay: float = 0.0                              # divider: RINGF edge to FB edge (s)
     count: int = 0                                  # RINGF cycles per FB cycle, forced run
     first_fb: float = 0.0                           # RINGF cycles from the ring's start to FB's first edge
-    filter: dict = field(default_factory=dict)      # filter nodes less VTUNE, from a settled loop
+    fb_slew: float = 0.0                            # FB's rising slew, 20 to 80%, on the whole deck (V/s)
     static_error: float = 0.0                       # t_FB - t_REF of a settled loop (s)
 
     @property
@@ -176,7 +186,8 @@ def logic_level(changes, vdd, rise=20e-12):
 class Corner:
     """The IP at one corner, as decks of some or all of its blocks."""
 
-    def __init__(self, tag):
+    def __init__(self, tag, precise=False):
+        self.precise = precise
         self.corner = spicerun.corner()
         self.vdd = self.corner["vdd"]
         self.folder = spicerun.folder()
@@ -186,7 +197,7 @@ class Corner:
         # 86 devices would cost a quarter of each step and change nothing the loop bench reads.
         self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"} - {"pwd_replica", "replica_div"}
         self.minutes = 0.0
-        self.way = 0
+        self.ways = {}          # kind of deck -> the way to its operating point that last worked
         self.last_open = None
 
     def blocks(self, kind):
@@ -253,11 +264,11 @@ class Corner:
                  f".option method=trap {SHUNT}"]
         return body
 
-    def simulate(self, name, title, body, includes, hold=None, ring=False):
+    def simulate(self, name, title, body, includes, kind, hold=None, ring=False):
         """One deck, the nodes in hold held for its operating point, by the first of OP_WAYS from
-        the one that last worked that finds it."""
+        the one that last worked for its kind that finds it."""
         started = clock.monotonic()
-        for way in range(self.way, len(OP_WAYS)):
+        for way in range(self.ways.get(kind, 0), len(OP_WAYS)):
             state, options = OP_WAYS[way]
             nodes = dict(hold or {})
             if ring:
@@ -276,7 +287,7 @@ class Corner:
                     raise
                 print(f"{name}: no operating point {describe(way)}; trying {describe(way + 1)}", flush=True)
                 continue
-            self.way = way
+            self.ways[kind] = way
             break
         taken = (clock.monotonic() - started) / 60
         self.minutes += taken
@@ -286,6 +297,8 @@ class Corner:
             save=(), inside=()):
         """A transient of one deck from its operating point, the nodes in initial held there for it."""
         body = self.harness(setup, ref=ref, rstn=rstn, levels=levels, ring="ring" in self.blocks(kind))
+        if kind == "whole" and self.precise:
+            body.append(f".option {PRECISE}")
         vectors = ["v(ref)", "v(fbclk)", "v(xpll.vtune)", "i(vvdd)", *save]
         if "outbuf" in self.blocks(kind):
             vectors.append("v(ckout)")
@@ -294,7 +307,7 @@ class Corner:
                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                  f"wrdata {name}.txt " + " ".join(vectors),
                  "rusage all", "echo bench_run_complete", ".endc"]
-        log, taken = self.simulate(name, f"pll_top {name}", body, self.top(kind, inside), hold=initial,
+        log, taken = self.simulate(name, f"pll_top {name}", body, self.top(kind, inside), kind, hold=initial,
                                    ring="ring" in self.blocks(kind))
         data = measure.read_wrdata(self.folder / f"{name}.txt", vectors)
         return Run(log, data, taken)
@@ -322,7 +335,7 @@ class Corner:
         inside = [f"Vhold CPOUT VSS {setup.vtune:.6g}", "Rring IRING VSS 500", "Cringload IRING VSS 1p"]
         inside += [f"Xd{net} VDD VSS {'VDD' if high else 'VSS'} {net} logic_out"
                    for net, high in (("UP", True), ("UPB", False), ("DN", False), ("DNB", True))]
-        self.simulate(name, f"pump path {name}", body, self.top("pump", inside))
+        self.simulate(name, f"pump path {name}", body, self.top("pump", inside), "pump")
         data = measure.read_wrdata(self.folder / f"{name}.txt", ["v.xpll.vhold#branch"])
         time, current = data["time"], np.abs(data["v.xpll.vhold#branch"])
         at_closing = float(np.interp(closing, time, current))
@@ -417,9 +430,18 @@ class Corner:
     # ---- the settling run: the oscillator fitted, every other block on transistors
 
     def fitted(self, setup):
-        """The instance of the fitted oscillator, from this corner's forced runs."""
+        """The instance of the fitted oscillator, from this corner's forced runs, with FB's rising
+        edge as the divider drives the PFD in the whole deck. The PFD's FB input does not switch at
+        mid-swing, so the settled phase error read there hangs on FB's edge: with a 20 ps edge in
+        place of the divider's 8 ps (10 to 90%), the settling run settled 2.2 ps from the whole
+        deck, and a locked run that started on it drifted 1.16 ps over its ten judged cycles
+        (single-bench loop run and hand runs of the settling deck, tt)."""
+        if setup.fb_slew <= 0:
+            raise SimulationFailed("no FB edge from the whole deck to fit the oscillator's edge to")
         a2, a1, a0 = setup.fit
-        edge = 20e-12 * setup.target / 2.2
+        # 20 to 80% of (1 + tanh(x / edge)) / 2 spans 2 atanh(0.6) edge, in ring cycles
+        rise = 0.6 * self.vdd / setup.fb_slew
+        edge = rise * setup.target / (2 * np.arctanh(0.6))
         return (f"Xosc VDD VSS VTUNE FBCLK osc_fitted f0={setup.target:.9g} a2={a2:.9g} a1={a1:.9g} a0={a0:.9g} "
                 f"n={setup.count} delay={setup.delay:.6g} edge={edge:.4g}")
 
@@ -455,7 +477,7 @@ class Corner:
                      f"wrdata {name}.txt " + " ".join(vectors),
                      "rusage all", "echo bench_run_complete", ".endc"]
             try:
-                log, taken = self.simulate(name, f"settling run {name}", body, includes, hold=initial)
+                log, taken = self.simulate(name, f"settling run {name}", body, includes, "settling", hold=initial)
                 break
             except SimulationFailed:
                 stalled = "timestep too small" in (self.folder / f"{name}.log").read_text().lower()
@@ -472,16 +494,18 @@ class Corner:
         # the filter's state just before the last REF edge, as offsets from VTUNE
         at = ref[-1] - 0.1e-9
         level = {node: float(np.interp(at, run.data["time"], run.data[f"v(xpll.{node})"])) for node in FILTER}
-        setup.filter = {node: value - level["vtune"] for node, value in level.items()}
         report("settled filter: VTUNE {:.5f} V, ".format(level["vtune"])
-               + ", ".join(f"{node} {offset * 1e3:+.3f} mV" for node, offset in setup.filter.items() if node != "vtune"))
+               + ", ".join(f"{node} {(value - level['vtune']) * 1e3:+.3f} mV" for node, value in level.items()
+                           if node != "vtune"))
         return run, ref, fb
 
     # ---- the whole deck
 
     def whole_start(self, setup, vtune):
-        """The filter's capacitors at vtune with the offsets of a settled loop, for the operating point."""
-        return {f"xpll.{node}": vtune + setup.filter.get(node, 0.0) for node in HELD}
+        """The filter's capacitors at vtune for the operating point. The settled loop's offsets from
+        VTUNE (tens of microvolts) are left out, so that every whole deck holds the same state and
+        a locked run repeats its open-loop run up to RSTN's release."""
+        return {f"xpll.{node}": vtune for node in HELD}
 
     def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6, count_from=COUNT_FROM,
                   to_release=True):
@@ -528,22 +552,24 @@ class Corner:
             report(f"open loop at VTUNE {setup.vtune:.7f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
                    f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, FB at {closing * 1e9:.3f} ns")
             self.last_open = (setup.vtune, frequency)
+            late = run.data["time"] >= count_from
+            setup.fb_slew = measure.rise_slew(run.data["time"][late], run.data["v(fbclk)"][late], self.vdd)
             if best is None or abs(error) < abs(best[0]):
-                best = (error, setup.vtune, closing, self.way)
+                best = (error, setup.vtune, closing, self.ways["whole"])
             if abs(error) < tolerance or attempt == tries - 1:
                 break
 
             # Each step takes the slope of the last two runs. The fitted gain is the quadratic's
             # slope over VLO to VHI and was 14% low at ff. Two runs that reached their operating
             # points by different ways start the ring differently, so no slope is taken across them.
-            if last is not None and last[2] == self.way and abs(frequency - last[1]) > SLOPE_SPAN * setup.target:
+            if last is not None and last[2] == self.ways["whole"] and abs(frequency - last[1]) > SLOPE_SPAN * setup.target:
                 slope = (frequency - last[1]) / (setup.vtune - last[0])
-            last = (setup.vtune, frequency, self.way)
+            last = (setup.vtune, frequency, self.ways["whole"])
             setup.vtune -= (frequency - setup.target) / slope
 
         # the nearest run is repeated, by the way to the operating point it took, since a run after
         # it can still land further off
-        error, setup.vtune, closing, self.way = best
+        error, setup.vtune, closing, self.ways["whole"] = best
         if best[1] != self.last_open[0]:
             report(f"open loop: the run at VTUNE {setup.vtune:.7f} V ({error * 1e6:+.1f} ppm) is kept")
         return closing

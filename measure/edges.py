@@ -40,3 +40,13 @@ def crossings(time, value, level, rising=True, least=2, hysteresis=0.0):
         kind = "rising" if rising else "falling"
         raise MeasurementError(f"{len(edges)} {kind} crossings of {threshold:g}, at least {least} needed")
     return edges
+
+
+def rise_slew(time, value, vdd):
+    """Mean slew (V/s) of the rising edges from 20% to 80% of VDD."""
+    low = crossings(time, value, 0.2 * vdd, least=1)
+    high = crossings(time, value, 0.8 * vdd, least=1)
+    spans = [high[high > t][0] - t for t in low if np.any(high > t)]
+    if not spans:
+        raise MeasurementError("no rising edge from 20% to 80%")
+    return 0.6 * vdd / float(np.median(spans))

@@ -217,12 +217,6 @@ def test_edge_jitter_known_answer():
         blocks.edge_jitter(1e-23, -1e-3, 0.05 / 1e-12, 0.7)
 
 
-def test_rise_slew_of_a_ramp():
-    time = np.arange(0, 100e-12, 0.1e-12)
-    value = np.clip((time - 20e-12) * 0.7 / 10e-12, 0, 0.7)
-    assert blocks.rise_slew(time, value, 0.7) == pytest.approx(0.07 / 1e-12, rel=1e-3)
-
-
 def test_read_spectrum_fails_on_garbled_or_short_files():
     for name in ("noise_text.txt", "noise_short.txt", "empty.txt"):
         with pytest.raises(MeasurementError):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasurementError, crossings, deterministic_jitter, lock_error, lock_transient_png,
-                     ms_per_step, phase_errors, ratio, read_wrdata, reference_spur)
+                     ms_per_step, phase_errors, ratio, read_wrdata, reference_spur, rise_slew)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 4e9
@@ -120,6 +120,23 @@ def test_too_few_edges_raise():
         crossings(time, value, 0.35)
     with pytest.raises(MeasurementError, match="0 rising crossings"):
         crossings(time, np.zeros_like(time), 0.35)
+
+
+def test_rise_slew_of_a_ramp():
+    time = np.arange(0, 100e-12, 0.1e-12)
+    value = np.clip((time - 20e-12) * 0.7 / 10e-12, 0, 0.7)
+    assert rise_slew(time, value, 0.7) == pytest.approx(0.07 / 1e-12, rel=1e-3)
+
+
+def test_rise_slew_takes_rising_edges_only():
+    # 20 ps rising edges and 40 ps falling ones: the slew is the rising edges' 0.56 V / 20 ps
+    corners = np.array([100, 120, 300, 340, 500, 520, 700, 740]) * PS
+    levels = [0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0]
+    time = np.arange(0, 800 * PS, 0.25 * PS)
+    value = np.interp(time, corners, levels)
+    assert rise_slew(time, value, 0.7) == pytest.approx(0.7 / (20 * PS), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        rise_slew(time, np.full_like(time, 0.7), 0.7)
 
 
 def test_hysteresis_takes_ringing_as_one_edge():

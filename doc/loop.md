@@ -28,13 +28,14 @@ and W0..W5 carry the phase window's trim code from the registers.
 ## The loop bench
 
 A settled transient of the whole transistor deck would take about 95 minutes a corner, so the
-bench (`benches/loop.py`, decks in `benches/pllrun.py`) uses the specification's two-run form
-of section 10. A settling run with a fitted oscillator follows a 50 ps REF step for more than
-5·R1·C1 and gives the lock error and the response that the model is compared with. A locked
-run on the whole transistor deck starts where the settling run ended, is judged over ten
-reference cycles for ratio, spur, deterministic jitter and drift, and ends with a 20 ps REF
-step that shows the divider's count and the sign of the correction. Each figure that the bench prints names its run, or comes from the run named on
-the line above it in the bench's output.
+bench (`benches/loop.py`, decks in `benches/pllrun.py`) uses the specification's two-run form of
+section 10. A settling run with a fitted oscillator follows a 50 ps REF step for more than
+5·R1·C1 and gives the lock error and the response that the model is compared with. A locked run
+on the whole transistor deck closes on an open-loop run's FB edge at the settling run's static
+error, is judged over ten reference cycles for ratio, spur, deterministic jitter and drift, and
+ends with a 20 ps REF step that shows the divider's count and the sign of the correction. Each
+figure that the bench prints names its run, or comes from the run named on the line above it in
+the bench's output.
 
 Every run starts from its operating point with the supply up and both enables high, which is how
 the IP stands when the loop closes: the sequencer raised EN_BIAS and then EN_RING long before, so
@@ -46,11 +47,16 @@ held at their levels; VCTRL and VTUNE follow them through R3 and vforce. Holding
 leaves gmin and source stepping without a solution at tt in band 7. A gigaohm shunt on every node
 gives the floating sources of the pump's off code branches a level. Where ngspice still finds no
 operating point, the deck is made again with more iterations, then with the ring held at its
-other logic state, then with both. A run whose operating point came from ngspice's transient
+other logic state, then with both, and last with the shunt at 500 MΩ, which the settling run
+at ff with pump code 24 needs. A run whose operating point came from ngspice's transient
 fallback counts as failed, since that fallback ignores the held levels. The first way that works
-is kept for the later decks, so that the locked run repeats its open-loop run's deck. A 100 MΩ
-shunt also finds the operating point, but it drains the filter, and a locked run made that way
-drifted 8.8 ps at ff (single-bench loop run).
+is kept for the later decks of its kind (settling, whole, pump path), so that the locked run
+repeats its open-loop run's deck; the ways are not handed from one kind to another, since the
+500 MΩ shunt runs the ring 3.1% faster in a deck with vi (hand runs, ff, band 7 at VMID) and the
+ring held at its other logic state ran about 0.8% faster at the same VTUNE (single-bench loop run
+at ff; the unselected band nodes keep their history, see the open list). A 100 MΩ shunt also
+finds the operating point, but it drains the filter, and a locked run made that way drifted
+8.8 ps at ff (single-bench loop run).
 
 Raising EN_RING inside the run, as an earlier version of the bench did, measures vi's start
 rather than the loop. With an earlier vi, whose filter sat on NF's gate (NBF), the enable's step
@@ -72,8 +78,8 @@ from sources.
 | tuning curve, divider count and delay | the same deck | one run of the chosen band forced to VLO, VMID and VHI in turn, 3 ns each, at the locked run's step (trap's frequency moves with the step); the divider's count between FB edges, the delay from the RINGF edge to FB, and the ring cycles from the start to FB's first edge |
 | pump code | none | `benches/trim.py` on the VLO and VHI frequencies of the chosen band |
 | VTUNE | none | the quadratic through the three forced points, at N·f_ref |
-| filter state, phase | settling run | the filter's offsets from VTUNE just before the last REF edge, and the mean phase error of the last 16 cycles |
-| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to RSTN's release half a cycle before the first FB edge after 8 ns (least-squares slope of its edges), the window the locked run's `closing_ppm` uses; VTUNE moved by secant steps until the ring runs within 3 ppm, at most three runs; the run nearest N·f_ref is kept |
+| VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to RSTN's release half a cycle before the first FB edge after 8 ns (least-squares slope of its edges), the window the locked run's `closing_ppm` uses; VTUNE moved by secant steps until the ring runs within 3 ppm, at most five runs; the run nearest N·f_ref is kept; FB's rising slew (20 to 80%) as the divider drives the PFD |
+| phase | settling run | the mean phase error of the last 16 cycles (static error) |
 
 The first open-loop run stops 0.3 ns past the FB edge that the forced run's divider count
 foretells at N·f_ref, and a later run 0.3 ns past the edge the run before it found. A run
@@ -82,10 +88,12 @@ that finds no FB edge there is made again to a whole reference cycle past 8 ns.
 Each secant step takes the slope of the last two runs, and the first takes the fitted gain. The
 run nearest the target is kept, and the locked run repeats its deck exactly up to RSTN's release,
 so its first FB edge is the one that run found and its `closing_ppm` is that run's error. RSTN
-has its own driver in both for that reason. Note that at ngspice's default tolerance (reltol
-1e-3) the count over that window scatters by tens of ppm between runs a few tens of microvolts
-apart (see the failure notes), more than a secant step can resolve, and a run after the nearest
-can land further off.
+has its own driver in both for that reason. The open-loop and locked runs are taken at reltol
+1e-4: at ngspice's default of 1e-3 the count over that window scattered by tens of ppm between
+runs a few tens of microvolts apart (see the failure notes), more than a secant step can resolve,
+while at 1e-4 three runs came within 1.3 ppm at tt and ss (single-bench loop runs). Every whole
+deck holds CPOUT and C1N at the same VTUNE; the settled loop's offsets between them (tens of
+microvolts) are left out, so that the locked run is the open-loop run's deck.
 
 The pump's current at closing is checked from the same operating point: the pump path deck
 (bias, iref, cp, cpamp, lf, vforce and vi, with a 500 Ω and 1 pF load in place of the ring) with the pump's output held at VTUNE and UP on gives Icp at the closing
@@ -99,7 +107,12 @@ It accumulates the ring's phase from f(VTUNE), the quadratic through this bench'
 runs of the chosen band at this corner, and takes the divider's output straight from that
 phase with the measured count and delay, so the run never resolves a ring cycle. FB rises after
 N ring cycles and stays high for N/2 of them, so that in lock it falls with REF (the PFD only
-uses its rising edge). Bias, iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. The
+uses its rising edge). Its rising edge has the slew of the divider's own FB edge into the PFD,
+taken from the open-loop runs of the whole deck (about 8 ps from 10 to 90% at tt): the PFD's FB
+input does not switch at mid-swing, so the static error read there hangs on that edge. With a
+20 ps edge the settling run settled at -1.38 ps where the same deck with an 8 ps edge settled
+near +0.7 ps (hand runs of the settling deck without the step, tt, 60 cycles), and the locked
+run that started on the first drifted 1.16 ps. Bias, iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. The
 window replica and its divider are off in every loop deck (EN_REPLICA low) and are left out of
 them, since they would add 86 devices to each step and change nothing the bench reads. REF's
 edges are placed on FB's from the first after 8 ns, REF steps 50 ps late at the fourth cycle,
@@ -119,8 +132,7 @@ filter (R3·C3 is 2 ns), and the fitted oscillator's phase is a ramp that trap f
 
 ### Locked run
 
-The whole transistor deck starts from its operating point with the filter at the refined VTUNE
-plus the settling run's offsets. REF's first edge is placed on the kept open-loop run's FB edge
+The whole transistor deck starts from its operating point with the filter at the refined VTUNE. REF's first edge is placed on the kept open-loop run's FB edge
 less the settling run's static error, and RSTN is released half a reference cycle before it.
 The run is 14 reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged,
 then REF 20 ps late and two more. The bench prints:
