@@ -106,7 +106,7 @@ def main():
     corner.presets(setup, steps=STEPS, report=note)
     report("band", setup.band)
     report("code", setup.code)
-    report("vtune_fit_v", setup.vtune)
+    report("vtune_fit_v", setup.vtune_fit)
     report("kvco_ghz_per_v", setup.kvco / 1e9)
     report("div_count", setup.count)
     report("div_delay_ps", setup.delay * 1e12)

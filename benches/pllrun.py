@@ -137,6 +137,7 @@ class Setup:
     kvco: float = 0.0
     curve: dict = field(default_factory=dict)       # forced level -> ring frequency in the band
     fit: np.ndarray = None                          # f(VTUNE), quadratic through the forced points
+    vtune_fit: float = 0.0                          # VTUNE where the fit gives N f_ref
     delay: float = 0.0                              # divider: RINGF edge to FB edge (s)
     count: int = 0                                  # RINGF cycles per FB cycle, forced run
     first_fb: float = 0.0                           # RINGF cycles from the ring's start to FB's first edge
@@ -420,7 +421,7 @@ class Corner:
         inside = [r for r in roots if volts[0] <= r <= volts[2]]
         if not inside:
             raise SimulationFailed(f"no VTUNE in band {setup.band} for {setup.target / 1e9:.3f} GHz")
-        setup.vtune = inside[0]
+        setup.vtune = setup.vtune_fit = inside[0]
         setup.kvco = float(np.polyval(np.polyder(setup.fit), setup.vtune))
         report(f"band {setup.band}: " + ", ".join(f"{k} {v / 1e9:.4f} GHz" for k, v in setup.curve.items())
                + f"; VTUNE {setup.vtune:.4f} V, Kvco {setup.kvco / 1e9:.3f} GHz/V, code {setup.code}, "
@@ -453,7 +454,8 @@ class Corner:
         closing = first + np.ceil((after - first) / period) * period
         edges = [closing + k * T_REF + (step if k >= step_at else 0.0) for k in range(cycles + 1)]
         rstn = [(0.0, 0), (closing - T_REF / 2, 1)]
-        initial = self.whole_start(setup, setup.vtune)
+        # the fitted oscillator runs at N f_ref at the fit's VTUNE, not at the whole deck's
+        initial = self.whole_start(setup, setup.vtune_fit)
         initial["xpll.xosc.psi"] = 0.0
         name = f"{self.tag}_settling"
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and

@@ -10,6 +10,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import pllrun  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from model import params  # noqa: E402
@@ -124,3 +125,35 @@ def test_foretold_edge_at_n_24():
 def test_foretold_edge_needs_a_divider_count():
     with pytest.raises(pllrun.SimulationFailed):
         pllrun.foretold_edge(pllrun.Setup(n=16), 8e-9)
+
+
+# ---- the settling run's fitted FB edge
+
+def fitted_edge(rise_20_80, vdd=0.7):
+    corner = object.__new__(pllrun.Corner)
+    corner.vdd = vdd
+    setup = pllrun.Setup(n=16, count=16, delay=10e-12, fit=np.array([0.0, 5e9, 2e9]),
+                         fb_slew=0.6 * vdd / rise_20_80)
+    line = corner.fitted(setup)
+    return float(line.split("edge=")[1].split()[0]), setup.target
+
+
+def test_fitted_edge_reproduces_the_measured_slew():
+    # the behavioural edge (1 + tanh(f0 t / edge)) / 2, sampled, gives back the 20-80% rise it was fitted to
+    edge, target = fitted_edge(5e-12)
+    time = np.arange(-100e-12, 100e-12, 0.01e-12)
+    value = 0.7 * 0.5 * (1 + np.tanh(target * time / edge))
+    assert 0.6 * 0.7 / measure.rise_slew(time, value, 0.7) == pytest.approx(5e-12, rel=2e-3)
+
+
+def test_fitted_edge_scales_with_the_rise_time():
+    slow, _ = fitted_edge(10e-12)
+    fast, _ = fitted_edge(5e-12)
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_fitted_edge_needs_a_measured_slew():
+    corner = object.__new__(pllrun.Corner)
+    corner.vdd = 0.7
+    with pytest.raises(pllrun.SimulationFailed):
+        corner.fitted(pllrun.Setup(n=16, count=16, fit=np.array([0.0, 5e9, 2e9])))

@@ -803,3 +803,29 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the model comparison had passed). Cause: not found. Fix: a run that fails to its first stop is
   made again to the later stop, a whole reference cycle past the closing time; not yet run
   through a whole loop bench when this was written.
+- The ring ended 23 ppm fast at closing at tt. Symptom: open-loop runs at +2675.5, -352.6 and
+  +23.2 ppm, `closing_ppm` +23.18 against ±5 (CI run of commit cd33dd5, loop at tt; a second
+  corner of that run also read over +5). Cause: at ngspice's default reltol the count scatters by
+  tens of ppm between close VTUNEs (see "Loop bench run time"), so the third secant step can
+  land anywhere within that scatter. Fix: the loop bench's whole decks run at reltol 1e-4 and
+  take up to five open-loop runs. The next single-bench runs read +2587.7, -329.1 and -1.3 ppm
+  at tt and +1284.1, -138.2 and +0.7 ppm at ss, and the locked runs read `closing_ppm` -1.33 and
+  +0.74.
+- The whole deck ran 3.2% fast at ff. Symptom: the first open-loop run read +31596 ppm where
+  the earlier CI runs had read +780 to +3900, and the third found no operating point by the last
+  way (single-bench loop run at ff with the whole decks at reltol 1e-4). Cause: the way to the
+  operating point was handed from the settling run, which at ff needs the 500 MΩ shunt, to the
+  whole deck, where that shunt runs the ring faster: band 7 at VMID read 3.9887 GHz at 1 GΩ and
+  4.1118 GHz at 500 MΩ, and 1 GΩ from vi's filtered gate PGF to ground alone gave 4.0299 GHz
+  (hand runs of the forced deck, ff; reltol 1e-4 moved each by under 0.01%). Fix: each kind of
+  deck keeps its own way. The shunt's pull on the ring is a leak sensitivity of vi's 2 MΩ filter
+  and stands in the open list.
+- The locked run drifted 1.16 ps at tt with the ring within 1.3 ppm. Symptom: phase errors from
+  -1.42 ps at closing to +0.33 ps ten cycles later and still rising, drift +1.162 ps against
+  1 (single-bench loop run at tt, the whole deck at reltol 1e-4; ss drifted 0.92 ps, and the CI
+  run of commit cd33dd5 read 1.04 ps at ff). Cause: the settling run's fitted oscillator drove
+  FB with a 20 ps edge (10 to 90%) where the divider drives the PFD with 8 ps, and the PFD's FB
+  input does not switch at mid-swing, so the static error read at mid-swing was 2.2 ps apart
+  between the decks: the settling deck without the step settled at -1.38 ps with the 20 ps edge
+  and near +0.7 ps with an 8 ps edge (hand runs, tt, 60 cycles). Fix: the open-loop runs come
+  before the settling run and give FB's slew into the PFD, which the fitted oscillator takes.
