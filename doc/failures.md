@@ -829,3 +829,10 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   between the decks: the settling deck without the step settled at -1.38 ps with the 20 ps edge
   and near +0.7 ps with an 8 ps edge (hand runs, tt, 60 cycles). Fix: the open-loop runs come
   before the settling run and give FB's slew into the PFD, which the fitted oscillator takes.
+- The settling run started off frequency once the open-loop runs came first. Symptom: phase
+  errors of 7.2 to 13.6 ps over the four cycles before the 50 ps step, overshoot 48.09% against
+  the model's 16.74% (single-bench loop run at ff, commit 37585a5). Cause: the open-loop runs
+  leave VTUNE at the whole deck's value, 0.45 mV under the fit's at ff (2.1 mV at tt), where the
+  fitted oscillator runs about 600 ppm slow, so the loop was still pulling in when REF stepped.
+  Fix: the settling run holds the filter at the fit's VTUNE, where the fitted oscillator runs at
+  N·f_ref.
