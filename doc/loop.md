@@ -168,62 +168,40 @@ the series.
 
 ## Results
 
-Schematic, from the clean-clone CI run of commit 1a767c2 (loop bench at tt, ss and ff).
+Schematic, from single-bench loop runs of commit 51f6714 at tt, ss and ff (one ngspice thread
+each, three at once on a machine shared with other runs).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, pump code | 6, 28 | 7, 51 | 7, 23 | presets |
-| Kvco at the fitted VTUNE (GHz/V) | 4.68 | 2.69 | 5.60 | forced runs |
-| lock error, last 16 cycles (ps) | 0.57 | 3.21 | 0.22 | settling |
-| static phase error (ps) | -0.57 | -3.20 | -0.18 | settling |
-| open-loop runs, last error (ppm) | 3, -0.4 | 3, +1.0 | 3, -26.5 | whole deck, open loop |
+| band, pump code | 7, 31 | 7, 52 | 7, 24 | presets |
+| Kvco at the fitted VTUNE (GHz/V) | 4.26 | 2.66 | 5.37 | forced runs |
+| open-loop runs and their errors (ppm) | +2552.6, -324.0, +1.4 | +1260.7, -136.2, +1.5 | +701.7, -115.2, +0.1 | whole deck, open loop |
+| FB's rise into the PFD, 20 to 80% (ps) | 5.13 | 8.27 | 3.42 | whole deck, open loop |
+| lock error, last 16 cycles (ps) | 0.65 | 2.47 | 3.30 | settling |
+| static phase error (ps) | +0.64 | -2.47 | +3.30 | settling |
+| overshoot, transistors and model (%) | 15.01, 13.42 | 14.54, 12.91 | 19.13, 16.74 | settling, model |
+| settling to 5% of the step, transistors and model (ns) | 272.8, 240.0 | 296.2, 262.5 | 222.1, 210.8 | settling, model |
+| `overshoot_diff_pct`, `settling_diff_pct` | 10.6, 12.0 | 11.2, 11.4 | 12.5, 5.1 | settling, model |
 | Icp at closing, % off settled | 0.000 | 0.000 | 0.000 | pump check |
-| ring before closing (ppm) | -0.74 | -0.29 | -29.4 | locked |
-| drift over ten judged cycles (ps) | 0.98 | 0.70 | 0.27 | locked |
-| ratio | 15.99946 | 15.99962 | 15.99986 | locked |
-| reference spur (dBc) | -64.6 | -61.8 | -64.2 | locked |
-| deterministic jitter, peak to peak (ps) | 0.93 | 1.00 | 0.88 | locked |
+| ring before closing (ppm) | +1.42 | +1.49 | +0.09 | locked |
+| drift over ten judged cycles (ps) | -0.25 | +0.15 | -0.85 | locked |
+| ratio | 16.000124 | 15.999914 | 16.000475 | locked |
+| reference spur (dBc) | -64.9 | -61.8 | -67.0 | locked |
+| deterministic jitter, peak to peak (ps) | 0.75 | 0.95 | 0.91 | locked |
 | ring cycles between FB edges | 16 | 16 | 16 | locked |
-| phase error taken back after the 20 ps step (ps) | 0.96 | 0.56 | 1.85 | locked |
-| VTUNE's move after the step (mV) | -0.18 | -0.19 | -0.25 | locked |
+| phase error taken back after the 20 ps step (ps) | 0.94 | 0.57 | 1.60 | locked |
+| VTUNE's move after the step (mV) | -0.20 | -0.19 | -0.26 | locked |
+| bench minutes: block table, presets, settling, locked, whole | 13.7, 3.7, 11.7, 18.6, 56.1 | 9.0, 3.8, 16.1, 19.4, 62.8 | 12.3, 3.3, 11.1, 19.0, 54.5 | the bench's own count |
 
-Every row the loop bench feeds is met at every corner except the ring's frequency before closing
-at ff, where three runs ended at -26.5 ppm. The loop pulled that in with a drift of 0.27 ps over
-the judged cycles. The locked run takes 11 to 13 minutes a corner (13 to 14 ms a step), the
-settling run 15 to 28.
+Every row the loop bench feeds is met at every corner. The ff drift, 0.85 ps against 1, is the
+smallest margin: the settling run there reached its operating point only with the 500 MΩ shunt,
+which drains the filter by about 0.7 nA (0.13 ps of static error), and it runs at reltol 5e-4
+where the whole deck runs at 1e-4. Before the fitted FB edge took the divider's slew, the
+locked runs drifted +1.16 ps at tt and +0.92 ps at ss from a static error about 2 ps off (see
+the failure notes). The whole deck at reltol 1e-4 costs 19 to 21 ms a step on this shared
+machine, so the locked run takes 19 minutes a corner and the bench 55 to 63.
 
-The bench as it now stands gave these (schematic, single-bench runs). tt ran with the model
-comparison. ss ran without it, since the blocks bench's measurement stopped there ("INWIN is
-still high at 63.75 ps"). The ff column is from the same bench before the nearest open-loop run
-was kept: its locked run took a forecast last step instead, which read +53.9 ppm before closing.
-
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| band, pump code | 6, 28 | 7, 51 | 7, 23 | presets |
-| lock error, last 16 cycles (ps) | 0.49 | 3.10 | 0.12 | settling |
-| static phase error (ps) | -0.47 | -3.09 | -0.11 | settling |
-| overshoot, transistors and model (%) | 14.46, 13.61 | | | settling, model |
-| settling to 5% of the step, transistors and model (ns) | 261.6, 247.1 | | | settling, model |
-| `overshoot_diff_pct`, `settling_diff_pct` | 5.9, 5.5 | | | settling, model |
-| open-loop runs, nearest error (ppm) | 3, -0.7 | 3, +1.3 | 3, -37.5 | whole deck, open loop |
-| ring before closing (ppm) | -0.69 | +1.28 | | locked |
-| drift over ten judged cycles (ps) | 0.92 | 0.59 | 0.04 | locked |
-| ratio | 15.99949 | 15.99968 | 15.99995 | locked |
-| reference spur (dBc) | -64.5 | -61.8 | -64.1 | locked |
-| deterministic jitter, peak to peak (ps) | 0.92 | 0.99 | 0.69 | locked |
-| ring cycles between FB edges | 16 | 16 | 16 | locked |
-| phase error taken back after the 20 ps step (ps) | 0.96 | 0.55 | 1.69 | locked |
-
-At ff the open-loop runs of that bench read +3888, -596 and -37.5 ppm, and at ngspice's default
-tolerance their count scattered by tens of ppm between close VTUNEs (see the failure notes).
-With reltol 1e-4 on the whole deck they read +3634, -574 and -38.4 ppm, the third having found
-its operating point only with the ring in its other logic state, and the locked run drifted
-1.16 ps (single-bench run that took band 7 and the settling run's state from the run above), so
-the bench keeps the default tolerance and the row is still missed at ff. The blocks bench's tuning walk stopped at ff
-in the run made with it ("time does not increase" in walk.txt), so the model comparison has no
-ff figure yet.
-
-The lock transient of the settling run at tt (CI run of commit 1a767c2) is
+The lock transient of the settling run at tt (single-bench loop run of commit 51f6714) is
 `doc/plots/lock_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
 into the run folder and copied here.
 
