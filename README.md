@@ -36,9 +36,7 @@ N = 12 to 24; its first cell runs at the full ring rate (see doc/divider.md).
 ## Results
 
 Schematic figures (transistors, no extraction), worst over the run's seeds where it has them,
-from the clean-clone CI runs of commits 163a27b (every bench but loop) and bb357ad (loop), on
-8 cores; power at ff is from a single-bench run of commit cd61923, whose power bench retakes a
-locked run that trap stalls on. Figures marked model come from the phase model on the block
+from the clean-clone CI run of commit 40255f0 on 8 cores. Figures marked model come from the phase model on the block
 table that the blocks bench measured at that corner in the same run; integrated jitter is a
 random-jitter estimate from simulated sensitivities and device noise, not a measurement.
 
@@ -62,12 +60,17 @@ random-jitter estimate from simulated sensitivities and device noise, not a meas
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
 | output buffer edge into 50 fF (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 1.46 | 3.59 | — | loop, settling run |
-| model against transistors after the 50 ps step: overshoot (% apart) | ≤ 20 | 9.37 | 10.69 | — | loop, settling run and model |
-| model against transistors after the 50 ps step: settling to 5% (% apart) | ≤ 20 | 5.50 | 7.19 | — | loop, settling run and model |
-| Icp at closing against settled (% off) | ≤ 1 | 0.000 | — | — | loop, pump check |
-| ring before closing against N·f_ref, last open-loop run (ppm) | ±5 | **+23.2** | — | — | loop, open-loop runs |
-| ratio, spur, deterministic jitter, count, drift, correction | | — | — | — | loop, locked run |
+| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.65 | 2.47 | 3.30 | loop, settling run |
+| model against transistors after the 50 ps step: overshoot (% apart) | ≤ 20 | 10.6 | 11.2 | 12.5 | loop, settling run and model |
+| model against transistors after the 50 ps step: settling to 5% (% apart) | ≤ 20 | 12.0 | 11.4 | 5.1 | loop, settling run and model |
+| Icp at closing against settled (% off) | ≤ 1 | 0.000 | 0.000 | 0.000 | loop, pump check |
+| ring before closing against N·f_ref (ppm) | ±5 | +1.42 | +1.49 | +0.09 | loop, locked run |
+| drift over the ten judged cycles (ps) | ≤ 1 | 0.25 | 0.15 | 0.85 | loop, locked run |
+| ring cycles per reference cycle | 15.99..16.01 | 16.000124 | 15.999914 | 16.000475 | loop, locked run |
+| reference spur at 4.0 GHz (dBc) | ≤ -35 | -64.9 | -61.8 | -67.0 | loop, locked run |
+| deterministic jitter, peak to peak (ps) | ≤ 4 | 0.75 | 0.95 | 0.91 | loop, locked run |
+| ring cycles between FB edges | 16 | 16 | 16 | 16 | loop, locked run |
+| phase error taken back after a 20 ps REF step (ps) | ≥ 0 | 0.94 | 0.57 | 1.60 | loop, locked run |
 | power at 6.0 GHz (mW) | ≤ 20 | 1.37 | 1.18 | 1.54 | power |
 | closed-loop bandwidth, least (MHz) | ≥ 8 | 9.09 | 8.72 | 8.62 | blocks, model |
 | closed-loop bandwidth, largest (MHz) | ≤ 12 | 9.58 | 10.01 | 9.81 | blocks, model |
@@ -81,17 +84,12 @@ Bold figures miss their limit and stand in `signoff/pending` with their reasons.
 has two runs, as the specification's section 10 allows. The settling run replaces vi, ring,
 lvlbuf and divider with one phase-accumulating block fitted to the bench's own transistor runs
 at that corner and keeps everything else on transistors; it gives the lock error and the
-transistors' side of the model comparison. The locked run is the whole transistor deck,
-started from its operating point with the filter at the settling run's state, judged over ten
-reference cycles and ended with a 20 ps REF step (doc/loop.md). In the CI run of commit
-bb357ad the loop bench did not complete: at ff its settling run found no operating point, at
-ss its first open-loop run stalled on its last step after the settling run and the model
-comparison had passed, and at tt its last open-loop run left the ring 23 ppm fast, outside the
-5 ppm the project asks; its locked-run figures (ratio, spur, deterministic jitter, count,
-drift, correction) are therefore not quoted here, and the last ones measured are those of the
-CI run of commit 1a767c2, before vi's noise redesign and the resized window (doc/loop.md).
-The bench changes that answer the ff and ss failures (doc/failures.md) have not been run
-through a whole loop bench yet. The model (doc/model.md) runs
+transistors' side of the model comparison; its FB edge has the slew of the divider's own edge
+into the PFD, since the PFD's FB input does not switch at mid-swing. The locked run is the whole
+transistor deck at ngspice's reltol 1e-4, started from its operating point at the VTUNE that up
+to five open-loop runs of the same deck refined to within a few ppm of N·f_ref, with REF on
+their FB edge less the settling run's static error; it is judged over ten reference cycles and
+ended with a 20 ps REF step (doc/loop.md). The model (doc/model.md) runs
 the loop one reference cycle at a time with the logic's own calibration rule; the blocks bench
 (doc/blocks.md) measures its inputs. The logic (doc/logic.md) calibrates the phase window at
 power-up against a replica of its delay path (doc/pfdcp.md), and the pfdcp bench applies the
@@ -108,8 +106,8 @@ do all set-up:
     make all
 
 `make all` makes the Python environment in build/venv (NumPy, SciPy, Matplotlib, pytest and
-cocotb from PyPI) and netlists every leaf schematic into build/netlist. The main job runs the loop bench at the typical corner (presets, the settling
-run, the open-loop refinement, the pump check and the locked run on transistors) and prints its
+cocotb from PyPI) and netlists every leaf schematic into build/netlist. The main job runs the loop bench at the typical corner (presets, the open-loop
+refinement, the settling run, the pump check and the locked run on transistors) and prints its
 figures:
 
     make tt
