@@ -143,21 +143,21 @@ everything that failed is on the list of open items, `signoff/pending`.
 ## Run times
 
 The benches run on one core each, and signoff runs up to eight at once. The clean-clone CI run
-of commit 163a27b took 70 minutes on 8 cores, and its signoff run 316.3 CPU-minutes (user +
-system, ngspice included), which `.ci/run` prints; its loop bench stopped about ten minutes into
-each corner, and a whole loop bench adds about 30 CPU-minutes a corner. That is far over the
-180 CPU-minutes within which a 2-core machine finishes CI inside 120 minutes, so the budget is
+of commit 40255f0 took 84 minutes on 8 cores, and its signoff run 476.6 CPU-minutes (user +
+system, ngspice included, the faults too), which `.ci/run` prints. That is far over the 180
+CPU-minutes within which a 2-core machine finishes CI inside 120 minutes, so the budget is
 listed in `signoff/pending`. Minutes a corner, from the benches' own figures in that run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| pfdcp (ten seeds, window to 0.25 ps at the calibrated word) | 29.8 | 25.1 | 32.1 |
-| osc (16 bands, ten seeds on the bounding states, power-up) | 14.5 | 12.3 | 21.4 |
-| blocks (block table and the model), and again for its fault | 15.7 | 10.0 | 13.4 |
-| power | 6.1 | 8.2 | |
-| bandbits | 1.4 | 1.6 | 2.6 |
+| loop (block table, presets, open-loop runs, settling and locked runs) | 57.8 | 63.8 | 55.0 |
+| pfdcp (ten seeds, window to 0.25 ps at the calibrated word) | 28.6 | 25.0 | 30.9 |
+| osc (16 bands, ten seeds on the bounding states, power-up) | 13.9 | 11.5 | 21.4 |
+| blocks (block table and the model), and again for its fault | 15.6 | 10.4 | 12.1 |
+| power | 6.6 | 6.5 | 8.5 |
+| bandbits | 1.3 | 1.7 | 2.8 |
 | outbuf | 0.4 | 0.4 | 0.4 |
-| logic (no corners) | 1.0 | | |
+| logic (no corners) | about 1 | | |
 
 ## Repository
 

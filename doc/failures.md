@@ -796,13 +796,15 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   each, showed that it is the pump code (code 31 goes through, and so does every window word
   tried with code 24) and that a shunt of 5e8 in place of 1e9 goes through, while removing the
   held levels, more iterations, more gmin or source steps and a larger gmin do not. Fix: a
-  fifth way with the shunt at 5e8; not yet run through a whole loop bench when this was written.
+  fifth way with the shunt at 5e8. The settling run at ff has reached its operating point by it
+  in every loop bench since (clean-clone CI run of commit 40255f0).
 - The loop bench's first open-loop run stalled at ss. Symptom: "Timestep too small; time =
   1.05691e-08 ... trouble with node venr#branch", exactly at the run's stop time, just past the
   foretold FB edge (clean-clone CI run of commit bb357ad, loop at ss, after the settling run and
   the model comparison had passed). Cause: not found. Fix: a run that fails to its first stop is
-  made again to the later stop, a whole reference cycle past the closing time; not yet run
-  through a whole loop bench when this was written.
+  made again to the later stop, a whole reference cycle past the closing time. It stalls the
+  same way every time at ss and goes through on the retry (clean-clone CI run of commit
+  40255f0).
 - The ring ended 23 ppm fast at closing at tt. Symptom: open-loop runs at +2675.5, -352.6 and
   +23.2 ppm, `closing_ppm` +23.18 against ±5 (CI run of commit cd33dd5, loop at tt; a second
   corner of that run also read over +5). Cause: at ngspice's default reltol the count scatters by
