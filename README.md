@@ -157,7 +157,7 @@ listed in `signoff/pending`. Minutes a corner, from the benches' own figures in 
 | power | 6.6 | 6.5 | 8.5 |
 | bandbits | 1.3 | 1.7 | 2.8 |
 | outbuf | 0.4 | 0.4 | 0.4 |
-| logic (no corners) | about 1 | | |
+| logic (no corners), CI run of commit 163a27b | 1.0 | | |
 
 ## Repository
 
