@@ -97,7 +97,10 @@ SETTLE_WINDOW = 20e-9
 # millivolt, and two runs that differ at all part at up to 130 fs a nanosecond, so the open-loop
 # count scattered by tens of ppm between VTUNEs a few tens of microvolts apart and no secant step
 # could reach the +-5 ppm at closing; at 1e-4 the same pair of hand runs parted at a steady 38 to
-# 40 fs a nanosecond, as their VTUNEs should, for about 5% more CPU (hand runs, ff).
+# 40 fs a nanosecond, as their VTUNEs should (hand runs, ff). Those hand runs cost about 5% more
+# CPU; in CI the locked run took 20 to 21 ms a step at 1e-4 (CI run of commit 40255f0) against 13
+# to 14 at the default (CI run of commit 1a767c2), on a machine loaded alike but with an earlier
+# vi and window, so the tolerance's own share of that is not separated.
 PRECISE = "reltol=1e-4"
 
 # least frequency step between two open-loop runs, as a share of the target, whose secant slope is
@@ -434,8 +437,8 @@ class Corner:
         """The instance of the fitted oscillator, from this corner's forced runs, with FB's rising
         edge as the divider drives the PFD in the whole deck. The PFD's FB input does not switch at
         mid-swing, so the settled phase error read there hangs on FB's edge: with a 20 ps edge in
-        place of the divider's 8 ps (10 to 90%), the settling run settled 2.2 ps from the whole
-        deck, and a locked run that started on it drifted 1.16 ps over its ten judged cycles
+        place of the divider's 8 ps (10 to 90%), the settling run settled about 2 ps from the
+        whole deck, and a locked run that started on it drifted 1.16 ps over its ten judged cycles
         (single-bench loop run and hand runs of the settling deck, tt)."""
         if setup.fb_slew <= 0:
             raise SimulationFailed("no FB edge from the whole deck to fit the oscillator's edge to")

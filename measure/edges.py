@@ -43,7 +43,7 @@ def crossings(time, value, level, rising=True, least=2, hysteresis=0.0):
 
 
 def rise_slew(time, value, vdd):
-    """Mean slew (V/s) of the rising edges from 20% to 80% of VDD."""
+    """Slew (V/s) of the rising edges from 20% to 80% of VDD, over the median edge."""
     low = crossings(time, value, 0.2 * vdd, least=1)
     high = crossings(time, value, 0.8 * vdd, least=1)
     spans = [high[high > t][0] - t for t in low if np.any(high > t)]

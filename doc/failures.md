@@ -827,7 +827,7 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   1 (single-bench loop run at tt, the whole deck at reltol 1e-4; ss drifted 0.92 ps, and the CI
   run of commit cd33dd5 read 1.04 ps at ff). Cause: the settling run's fitted oscillator drove
   FB with a 20 ps edge (10 to 90%) where the divider drives the PFD with 8 ps, and the PFD's FB
-  input does not switch at mid-swing, so the static error read at mid-swing was 2.2 ps apart
+  input does not switch at mid-swing, so the static error read at mid-swing was about 2 ps apart
   between the decks: the settling deck without the step settled at -1.38 ps with the 20 ps edge
   and near +0.7 ps with an 8 ps edge (hand runs, tt, 60 cycles). Fix: the open-loop runs come
   before the settling run and give FB's slew into the PFD, which the fitted oscillator takes.

@@ -91,7 +91,7 @@ so its first FB edge is the one that run found and its `closing_ppm` is that run
 has its own driver in both for that reason. The open-loop and locked runs are taken at reltol
 1e-4: at ngspice's default of 1e-3 the count over that window scattered by tens of ppm between
 runs a few tens of microvolts apart (see the failure notes), more than a secant step can resolve,
-while at 1e-4 three runs came within 1.3 ppm at tt and ss (single-bench loop runs). Every whole
+while at 1e-4 the third run came within 1.5 ppm at every corner (+1.4, +1.5 and +0.1 ppm at tt, ss and ff, CI run of commit 40255f0). Every whole
 deck holds CPOUT and C1N at the same VTUNE; the settled loop's offsets between them (tens of
 microvolts) are left out, so that the locked run is the open-loop run's deck.
 
