@@ -1,5 +1,6 @@
 """Divider bench: the ratio at every N at the test rate, the highest rate that divides right, power."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -10,6 +11,8 @@ from spicerun import (SimulationFailed, corner, deck, folder, main, report, run)
 
 F_TEST = 12e9
 GRID = (4e9, 6e9, 8e9, 10e9, 12e9, 14e9, 16e9)
+# No row judges fmax, so CI runs the test rate alone and make crossings sets DIV_FMAX=grid.
+FMAX_GRID = os.environ.get("DIV_FMAX") == "grid"
 RATIOS = range(12, 25)
 FAST_RATIOS = (12, 16, 24)
 LOW_RATE = 2.5e9
@@ -120,18 +123,18 @@ def bench():
 
     # fmax: up the grid from the test rate with three N, or down it with every N
     fmax = 0.0
-    if not errors:
+    if FMAX_GRID and not errors:
         fmax = F_TEST
         for rate in (rate for rate in GRID if rate > F_TEST):
             if not all(divides(rate, ratio) for ratio in FAST_RATIOS):
                 break
             fmax = rate
-    else:
+    elif FMAX_GRID:
         for rate in sorted((rate for rate in GRID if rate < F_TEST), reverse=True):
             if all(divides(rate, ratio) for ratio in RATIOS):
                 fmax = rate
                 break
-    if fmax == 0.0:
+    if FMAX_GRID and fmax == 0.0:
         print(f"# no rate of the grid divides right; fmax is below {GRID[0] / 1e9:g} GHz", file=sys.stderr)
 
     # slowest ring rate: the dynamic nodes hold longest here
@@ -141,7 +144,8 @@ def bench():
 
     report("f_test_ghz", F_TEST / 1e9)
     report("ratio_errors", len(errors))
-    report("fmax_ghz", fmax / 1e9)
+    if FMAX_GRID:
+        report("fmax_ghz", fmax / 1e9)
     report("low_rate_ghz", LOW_RATE / 1e9)
     report("low_rate_errors", low_errors)
     report("div_mw", watts * 1e3)

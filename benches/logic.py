@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 from measure import MeasurementError  # noqa: E402
 from measure.logic import bench_failures, reset_unknowns  # noqa: E402
+from spicerun import cpu_minutes  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 TOOLS = ("iverilog", "vvp")
@@ -93,6 +94,7 @@ def main():
 
     failures = cocotb_bench(folder, tables())
     print(f"failures = {failures}", flush=True)
+    print(f"bench_cpu_minutes = {cpu_minutes():.4g}", flush=True)
 
 
 if __name__ == "__main__":

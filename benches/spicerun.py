@@ -8,6 +8,7 @@ writes includes both, so the figures it prints are this circuit's at this corner
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -146,12 +147,21 @@ def report(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def cpu_minutes():
+    """User and system CPU of this bench and of every run it waited for, ngspice included."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main(function):
-    """Run a bench's main; a failed simulation or measurement ends the bench with exit code 1."""
+    """Run a bench's main and print its CPU minutes; a failed simulation or measurement ends the
+    bench with exit code 1."""
     from measure import MeasurementError
 
     try:
         function()
     except (SimulationFailed, MeasurementError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
+        print(f"bench CPU: {cpu_minutes():.2f} minutes", file=sys.stderr)
         sys.exit(1)
+    report("bench_cpu_minutes", cpu_minutes(), 4)

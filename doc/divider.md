@@ -61,7 +61,7 @@ four output periods after start-up.
 | figure | meaning |
 |---|---|
 | `ratio_errors` | number of N from 12 to 24 that divide wrongly at `f_test_ghz` (12 GHz) |
-| `fmax_ghz` | highest rate of the grid 4, 6 ... 16 GHz at which every N divides right (above 12 GHz, N = 12, 16 and 24) |
+| `fmax_ghz` | highest rate of the grid 4, 6 ... 16 GHz at which every N divides right (above 12 GHz, N = 12, 16 and 24); no row judges it, so it is printed only under `make crossings`, which sets `DIV_FMAX=grid` |
 | `low_rate_errors` | N of 12, 16 and 24 that divide wrongly at `low_rate_ghz` (2.5 GHz), where the dynamic nodes hold longest |
 | `div_mw` | supply power at 6 GHz input, N = 24 |
 | `ckin_ff` | charge drawn from the clock per input cycle, over VDD |
