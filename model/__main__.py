@@ -54,12 +54,15 @@ def bandwidth(table, args):
     figure("bw_min_mhz", result.bw_min_hz / 1e6, 5)
     figure("bw_max_mhz", result.bw_max_hz / 1e6, 5)
     figure("peaking_db", result.peaking_db, 4)
-    codes = [row[2] for row in result.rows]
-    print(f"model: the trim picks codes {min(codes)} to {max(codes)} over N {control.N_MIN} to {control.N_MAX}")
-    for n, band, code, vtune, kvco, bw, peak in result.rows:
-        if bw in (result.bw_min_hz, result.bw_max_hz) or peak == result.peaking_db:
-            print(f"model: N {n}, band {band}, code {code}, VTUNE {vtune:.4f} V, "
-                  f"Kvco {kvco / 1e9:.3f} GHz/V: {bw / 1e6:.3f} MHz, {peak:.3f} dB")
+    codes = [row.code for row in result.rows]
+    bands = sorted({row.band for row in result.rows})
+    print(f"model: over N {control.N_MIN} to {control.N_MAX} the logic can pick bands {bands[0]} to {bands[-1]} "
+          f"and codes {min(codes)} to {max(codes)}; {len(result.rows)} cases")
+    for name, row in (("least bandwidth", result.slowest), ("largest bandwidth", result.fastest),
+                      ("largest peaking", result.peakiest)):
+        print(f"model: {name} at N {row.n}, band {row.band}, code {row.code}, VTUNE {row.vtune_v:.4f} V, "
+              f"Icp {row.spread:.2f} of nominal ({row.icp_a * 1e6:.2f} uA), Kvco {row.kvco_hz_v / 1e9:.3f} GHz/V: "
+              f"{row.bandwidth_hz / 1e6:.3f} MHz, {row.peaking_db:.3f} dB")
 
 
 def jitter(table, args):

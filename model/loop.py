@@ -5,11 +5,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .control import N_MAX, N_MIN, bring_up, calibrate_from_table
-from .plant import Controls, Plant
+from .control import N_MAX, N_MIN, band_search, bring_up, calibrate_from_table, pump_trim
+from .plant import Controls, Filter, Plant
 
 # analysis grid of the closed-loop response
 GRID = np.logspace(4, 9, 2501)
+
+# Icp at both ends of the pump current spread
+PUMP_SPREAD = 0.03
+
+# a count this close to an integer, relative, is taken as on it
+COUNT_TOLERANCE = 1e-9
 
 # lock time horizon: well past the specification's 6 us
 LOCK_LIMIT_CYCLES = 3000
@@ -51,63 +57,207 @@ def open_loop(freq, icp, kvco, n, loop_filter, t_ref):
     return icp * kvco * loop_filter.impedance(s) * np.exp(-s * t_ref / 2) / (n * s)
 
 
-def closed_loop(freq, icp, kvco, n, loop_filter, t_ref):
-    gain = open_loop(freq, icp, kvco, n, loop_filter, t_ref)
-    return gain / (1 + gain)
+def sampled_open_loop(freq, icp, kvco, n, loop_filter, t_ref):
+    """G(z) at z = e^(sT), s = j 2pi freq: the open loop of the charge-pump loop as its REF edges
+    sample it.
+
+    The pump puts q_k = Icp e_k into the filter at REF edge k, e_k being REF less FB there, and
+    FB's shift at later edges is the impulse response l(t) of T L(s), with
+
+        L(s) = Icp Kvco Z(s) / (N s)
+
+    the continuous open loop without any delay. Sampled at the edges,
+
+        G(z) = sum over k >= 1 of l(kT) z^-k = sum over m of L(s + j 2pi m / T)
+
+    (the sum over L's aliases). l(0) is zero because Z falls as 1/s^2, so the charge of edge k
+    first moves FB at edge k + 1 and the alias sum converges. With the filter's modes
+    Z(s) = g0/s + sum over j of gj/(s - pj) (one mode at zero, the others real and negative),
+
+        l(t) = K [g0 t + sum over j of (gj/pj)(e^(pj t) - 1)],    K = T Icp Kvco / N
+        G(z) = K [g0 T z^-1/(1 - z^-1)^2 + sum over j of (gj/pj)(1/(1 - e^(pj T) z^-1) - 1/(1 - z^-1))]
+
+    which is also the z-domain loop of the filter as the plant steps it exactly.
+    """
+    modes = Filter(loop_filter.r1, loop_filter.c1, loop_filter.c2, loop_filter.r3, loop_filter.c3)
+    weights = modes.output * modes.input
+    zero = int(np.argmin(np.abs(modes.rates)))
+    s = 2j * np.pi * np.asarray(freq)
+    k = icp * kvco * t_ref / n
+
+    # 1 - z^-1 and 1 - e^(pT) z^-1 through expm1, for T short against the loop's time constants
+    delay = np.exp(-s * t_ref)
+    integrator = -np.expm1(-s * t_ref)
+    gain = weights[zero] * t_ref * delay / integrator ** 2
+    for j, (rate, weight) in enumerate(zip(modes.rates, weights)):
+        if j != zero:
+            gain = gain + weight / rate * (1 / -np.expm1((rate - s) * t_ref) - 1 / integrator)
+    return k * gain
 
 
-def bandwidth_and_peaking(icp, kvco, n, loop_filter, t_ref, freq=GRID):
-    """Closed-loop -3 dB frequency (Hz) and peaking (dB) of FB phase on REF phase.
+def sampled_response(icp, kvco, n, loop_filter, t_ref, freq=GRID):
+    """Closed-loop -3 dB frequency (Hz) and peaking (dB) of FB phase on REF phase at the REF edges,
 
+        H(z) = G(z) / (1 + G(z))
+
+    with G the sampled open loop above, up to half the reference frequency, where H repeats.
     icp and kvco may be arrays of the same shape; so are the results.
     """
     icp, kvco = np.broadcast_arrays(np.asarray(icp, float), np.asarray(kvco, float))
-    response = np.abs(closed_loop(freq[None, :], icp.reshape(-1, 1), kvco.reshape(-1, 1), n, loop_filter, t_ref))
+    freq = np.asarray(freq)
+    freq = freq[freq <= 0.5 / t_ref]
+    gain = sampled_open_loop(freq[None, :], icp.reshape(-1, 1), kvco.reshape(-1, 1), n, loop_filter, t_ref)
+    response = np.abs(gain / (1 + gain))
+    bandwidth = np.array([corner(freq, curve) for curve in response])
     peaking = 20 * np.log10(np.max(response, axis=1))
-
-    # first fall below 1/sqrt(2) above the peak, interpolated in log frequency
-    level = 1 / math.sqrt(2)
-    bandwidth = np.empty(len(response))
-    for row, curve in enumerate(response):
-        top = int(np.argmax(curve))
-        below = np.nonzero(curve[top:] < level)[0]
-        if len(below) == 0:
-            raise ValueError("closed-loop response never falls 3 dB inside the analysis grid")
-        k = top + int(below[0])
-        if k == 0:
-            raise ValueError("closed-loop response is below -3 dB at the grid's first point")
-        x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
-        y0, y1 = curve[k - 1], curve[k]
-        bandwidth[row] = math.exp(x0 + (y0 - level) / (y0 - y1) * (x1 - x0))
+    if icp.ndim == 0:
+        return float(bandwidth[0]), float(peaking[0])
     return bandwidth.reshape(icp.shape), peaking.reshape(icp.shape)
+
+
+def corner(freq, curve):
+    """First fall below 1/sqrt(2) above the peak, interpolated in log frequency."""
+    level = 1 / math.sqrt(2)
+    top = int(np.argmax(curve))
+    below = np.nonzero(curve[top:] < level)[0]
+    if len(below) == 0:
+        raise ValueError("closed-loop response never falls 3 dB inside the analysis grid")
+    k = top + int(below[0])
+    if k == 0:
+        raise ValueError("closed-loop response is below -3 dB at the grid's first point")
+    x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
+    y0, y1 = curve[k - 1], curve[k]
+    return math.exp(x0 + (y0 - level) / (y0 - y1) * (x1 - x0))
+
+
+def response_at(table, n, code, kvco, vtune):
+    """Bandwidth and peaking of one case, the pump gain the smaller of UP and DN at vtune."""
+    icp = code * table.pump_gain(vtune)
+    return sampled_response(icp, kvco, n, LoopFilter.of(table), table.t_ref)
+
+
+def counts(fraction):
+    """Counts the logic can hold for a ring that gives fraction edges over the count window.
+
+    The window's start and end fall at any phase of the ring, so a fraction between two integers
+    gives either. On an integer both ends can sit on an edge at once, and either edge can fall
+    on either side of its end, so that integer gives itself or one more or one less.
+    """
+    nearest = round(fraction)
+    if abs(fraction - nearest) <= COUNT_TOLERANCE * max(1.0, abs(fraction)):
+        return (nearest - 1, nearest, nearest + 1)
+    return (math.floor(fraction), math.floor(fraction) + 1)
+
+
+def table_counts(table, n):
+    def count(ask):
+        band, level, cycles = ask
+        return counts(cycles * table.frequency(band, table.level(level)) / (n * table.f_ref_hz))
+    return count
+
+
+def outcomes(make_rule, count):
+    """Every result a rule can return when each count it asks for may be any of count(ask)."""
+    results = []
+    pending = [()]
+    while pending:
+        chosen = pending.pop()
+        rule = make_rule()
+        taken = ()
+        try:
+            ask = next(rule)
+            while True:
+                options = count(ask)
+                if len(taken) < len(chosen):
+                    value = chosen[len(taken)]
+                else:
+                    pending.extend(taken + (other,) for other in options[1:])
+                    value = options[0]
+                taken += (value,)
+                ask = rule.send(value)
+        except StopIteration as done:
+            if done.value not in results:
+                results.append(done.value)
+    return results
+
+
+def calibrations(table, n):
+    """(band, code) pairs the logic can pick at n from the edges it counts; CalibrationFailed
+    where any count it can get fails the band search or the trim."""
+    count = table_counts(table, n)
+    picked = []
+    for band, failed in sorted(outcomes(band_search, count)):
+        if failed:
+            raise CalibrationFailed(f"calibration fails at N {n} (band {band})")
+        for code in sorted(outcomes(lambda: pump_trim(band), count), key=lambda code: (code is None, code)):
+            if code is None:
+                raise CalibrationFailed(f"calibration fails at N {n} (band {band}: no pump code)")
+            picked.append((band, code))
+    return picked
+
+
+@dataclass(frozen=True)
+class Row:
+    n: int
+    band: int
+    code: int
+    vtune_v: float
+    kvco_hz_v: float
+    icp_a: float
+    spread: float
+    bandwidth_hz: float
+    peaking_db: float
 
 
 @dataclass
 class Sweep:
-    bw_min_hz: float
-    bw_max_hz: float
-    peaking_db: float
     rows: list
+
+    @property
+    def slowest(self):
+        return min(self.rows, key=lambda row: row.bandwidth_hz)
+
+    @property
+    def fastest(self):
+        return max(self.rows, key=lambda row: row.bandwidth_hz)
+
+    @property
+    def peakiest(self):
+        return max(self.rows, key=lambda row: row.peaking_db)
+
+    @property
+    def bw_min_hz(self):
+        return self.slowest.bandwidth_hz
+
+    @property
+    def bw_max_hz(self):
+        return self.fastest.bandwidth_hz
+
+    @property
+    def peaking_db(self):
+        return self.peakiest.peaking_db
 
 
 def sweep(table, ns=range(N_MIN, N_MAX + 1)):
-    """Bandwidth and peaking at every N with the band and code the logic picks there, over every
-    VTUNE point of that band (Kvco the table's local slope at each)."""
+    """Bandwidth and peaking at every N, every band and code the logic can pick there, every
+    VTUNE point of that band (Kvco the table's local slope, the pump gain the smaller of UP and
+    DN there) and Icp at both ends of its spread."""
     loop_filter = LoopFilter.of(table)
+    spreads = np.array([1 - PUMP_SPREAD, 1 + PUMP_SPREAD])
     rows = []
     for n in ns:
-        chosen = calibrate_from_table(table, n)
-        if chosen.failed:
-            raise CalibrationFailed(f"calibration fails at N {n} (band {chosen.band})")
-        icp = chosen.code * table.iu_a
-        kvco = table.gains(chosen.band)
-        if np.any(kvco <= 0):
-            raise ValueError(f"band {chosen.band} has a gain of zero or below at some VTUNE point")
-        bandwidth, peaking = bandwidth_and_peaking(icp, kvco, n, loop_filter, table.t_ref)
-        for vtune, k, bw, peak in zip(table.vtune_v, kvco, bandwidth, peaking):
-            rows.append((n, chosen.band, chosen.code, float(vtune), float(k), float(bw), float(peak)))
-    bw = [row[5] for row in rows]
-    return Sweep(min(bw), max(bw), max(row[6] for row in rows), rows)
+        for band, code in calibrations(table, n):
+            kvco = table.gains(band)
+            if np.any(kvco <= 0):
+                raise ValueError(f"band {band} has a gain of zero or below at some VTUNE point")
+            icp = code * table.pump_gain(table.vtune_v)[:, None] * spreads[None, :]
+            bandwidth, peaking = sampled_response(icp, np.broadcast_to(kvco[:, None], icp.shape), n, loop_filter,
+                                                  table.t_ref)
+            for point, vtune in enumerate(table.vtune_v):
+                for end, spread in enumerate(spreads):
+                    rows.append(Row(n, band, code, float(vtune), float(kvco[point]), float(icp[point, end]),
+                                    float(spread), float(bandwidth[point, end]), float(peaking[point, end])))
+    return Sweep(rows)
 
 
 def lock_time(table, ns=range(N_MIN, N_MAX + 1), seed=1):
@@ -121,7 +271,8 @@ def lock_time(table, ns=range(N_MIN, N_MAX + 1), seed=1):
 
 def step_response(table, n=16, band=None, code=None, cycles=None, step_s=STEP_S, step_at=STEP_AT):
     """Phase error (FB minus REF) at each REF edge, started in lock, with REF step_s late from
-    edge step_at on. Noise is off, so the series is the loop's own response."""
+    edge step_at on. Noise is off, so the series is the loop's own response. A loop table will
+    do when band and code are given."""
     if band is None or code is None:
         chosen = calibrate_from_table(table, n)
         if chosen.failed:
@@ -132,7 +283,7 @@ def step_response(table, n=16, band=None, code=None, cycles=None, step_s=STEP_S,
         cycles = step_at + math.ceil(5 * table.r1_ohm * table.c1_f / table.t_ref) + 1
     plant = Plant(table, noise=False)
     plant.preset_lock(band, n)
-    ctl = Controls(en_bias=True, en_ring=True, rstn=True, band=band, code=code, n=n)
+    ctl = Controls(en_bias=True, en_ring=True, rstn=True, band=band, code=code, n=n, en_replica=False)
     errors = []
     for cycle in range(cycles):
         if cycle == step_at - 1:

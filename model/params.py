@@ -14,6 +14,9 @@ TRIM_WORDS = 64
 LEVELS = (0.25, 0.5, 0.75)
 LEVEL_TOLERANCE = 0.02
 
+# what a loop table may leave out
+LOOP_OPTIONAL = ("window_trim", "window_lo_s", "window_hi_s", "replica_hz", "vi_settle_s", "noise")
+
 
 @dataclass(frozen=True)
 class Noise:
@@ -26,16 +29,23 @@ class Noise:
     buffer_s_rms: float
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, eq=False, repr=False)
 class Table:
+    """band_hz holds a row for each of bands. A loop table holds the loop bench's band alone and
+    may leave out LOOP_OPTIONAL, which then reads as a ValueError naming the field."""
+
     corner: str
     generator: str
     vdd_v: float
     temp_c: float
     f_ref_hz: float
     vtune_v: np.ndarray
+    bands: tuple
     band_hz: np.ndarray
     iu_a: float
+    pump_levels_v: np.ndarray
+    iu_up_a: np.ndarray
+    iu_dn_a: np.ndarray
     r1_ohm: float
     c1_f: float
     c2_f: float
@@ -50,6 +60,22 @@ class Table:
     vi_settle_s: float
     noise: Noise
 
+    def __getattribute__(self, name):
+        value = object.__getattribute__(self, name)
+        if value is None and name in LOOP_OPTIONAL:
+            raise ValueError(f"block table of corner {self.corner}: field {name} is missing (a loop table)")
+        return value
+
+    def has(self, name):
+        return object.__getattribute__(self, name) is not None
+
+    def curve(self, band):
+        """The band's frequencies at the VTUNE points."""
+        if band not in self.bands:
+            raise ValueError(f"block table of corner {self.corner}: field band_hz holds no band {band} "
+                             f"(bands {', '.join(map(str, self.bands))})")
+        return self.band_hz[self.bands.index(band)]
+
     @property
     def t_ref(self):
         return 1.0 / self.f_ref_hz
@@ -61,7 +87,7 @@ class Table:
     def frequency(self, band, vtune):
         """Ring frequency of a band, linear between the VTUNE points and along the end
         segments beyond them, since the loop can carry VTUNE a little past VLO or VHI."""
-        v, f = self.vtune_v, self.band_hz[band]
+        v, f = self.vtune_v, self.curve(band)
         vtune = min(max(vtune, 0.0), self.vdd_v)
         if vtune < v[0]:
             return f[0] + (vtune - v[0]) * (f[1] - f[0]) / (v[1] - v[0])
@@ -84,11 +110,19 @@ class Table:
 
     def gains(self, band):
         """Kvco of a band at each VTUNE point, in Hz/V: the local slope of the table there."""
-        return np.gradient(self.band_hz[band], self.vtune_v)
+        return np.gradient(self.curve(band), self.vtune_v)
 
     def gain(self, band, vtune):
         """Kvco of a band between the VTUNE points, interpolated from the points' slopes."""
         return float(np.interp(vtune, self.vtune_v, self.gains(band)))
+
+    def pump_gain(self, vtune):
+        """Small-signal pump current per code at the pump output vtune: the smaller of UP and DN,
+        since with the reset overlap only the longer pulse, that of the smaller current, moves
+        with the phase error. Linear between the pump levels, held beyond them."""
+        up = np.interp(vtune, self.pump_levels_v, self.iu_up_a)
+        down = np.interp(vtune, self.pump_levels_v, self.iu_dn_a)
+        return np.minimum(up, down) if np.ndim(vtune) else float(min(up, down))
 
     def window(self, word):
         """INWIN's lower and upper edge in phase error at a trim word."""
@@ -128,39 +162,46 @@ def parse(data, source="block table"):
     if abs(vtune[0] - LEVELS[0] * vdd) > LEVEL_TOLERANCE * vdd or abs(vtune[-1] - LEVELS[2] * vdd) > LEVEL_TOLERANCE * vdd:
         fields.fail("vtune_v", "must run from VLO to VHI")
 
-    bands = fields.get("band_hz")
-    if not isinstance(bands, list) or len(bands) != BANDS:
-        fields.fail("band_hz", f"must hold {BANDS} lists")
-    band_hz = np.array([fields.array(f"band_hz[{band}]", bands[band], len(vtune), positive=True)
-                        for band in range(BANDS)])
+    loop = "bands" in data
+    if loop:
+        listed = fields.get("bands")
+        if not isinstance(listed, list) or not listed or not all(
+                isinstance(b, int) and not isinstance(b, bool) and 0 <= b < BANDS for b in listed):
+            fields.fail("bands", f"must list bands within 0..{BANDS - 1}")
+        if len(set(listed)) != len(listed):
+            fields.fail("bands", "lists a band twice")
+    else:
+        listed = list(range(BANDS))
+    rows = fields.get("band_hz")
+    if not isinstance(rows, list) or len(rows) != len(listed):
+        fields.fail("band_hz", f"must hold {len(listed)} lists")
+    band_hz = np.array([fields.array(f"band_hz[{row}]", rows[row], len(vtune), positive=True)
+                        for row in range(len(listed))])
 
-    trim_words = fields.array("window_trim")
-    if np.any(np.diff(trim_words) <= 0) or trim_words[0] < 0 or trim_words[-1] >= TRIM_WORDS:
-        fields.fail("window_trim", f"must ascend within 0..{TRIM_WORDS - 1}")
-    window_lo = fields.array("window_lo_s", length=len(trim_words))
-    window_hi = fields.array("window_hi_s", length=len(trim_words))
-    if np.any(window_hi <= window_lo):
-        fields.fail("window_hi_s", "must lie above window_lo_s at every word")
-    replica = fields.array("replica_hz", positive=True, empty=True)
-    if len(replica) not in (0, len(trim_words)):
-        fields.fail("replica_hz", f"must be empty or hold {len(trim_words)} values")
+    # UP and DN per code at each pump level
+    levels = fields.array("pump_levels_v", positive=True)
+    if np.any(np.diff(levels) <= 0):
+        fields.fail("pump_levels_v", "must ascend")
+    up = fields.array("iu_up_a", length=len(levels), positive=True)
+    down = fields.array("iu_dn_a", length=len(levels), positive=True)
 
-    noise_data = fields.get("noise")
-    if not isinstance(noise_data, dict):
-        fields.fail("noise", "must be an object")
-    noise_fields = Fields(noise_data, source, "noise.")
-    freq = noise_fields.array("freq_hz", positive=True)
-    if np.any(np.diff(freq) <= 0):
-        noise_fields.fail("freq_hz", "must ascend")
-    noise = Noise(
-        freq_hz=freq,
-        pump_a2_hz=noise_fields.array("pump_a2_hz", length=len(freq), positive=True),
-        vi_a2_hz=noise_fields.array("vi_a2_hz", length=len(freq), positive=True),
-        ring_hz_per_a=noise_fields.positive("ring_hz_per_a"),
-        ring_dbc_hz=noise_fields.array("ring_dbc_hz", length=len(freq)),
-        divider_s_rms=noise_fields.number("divider_s_rms", least=0.0),
-        buffer_s_rms=noise_fields.number("buffer_s_rms", least=0.0),
-    )
+    # a loop table may leave out what the step response does not need
+    present = {name: name in data or not loop for name in LOOP_OPTIONAL}
+    trim_words = window_lo = window_hi = replica = None
+    if present["window_trim"] or present["window_lo_s"] or present["window_hi_s"]:
+        trim_words = fields.array("window_trim")
+        if np.any(np.diff(trim_words) <= 0) or trim_words[0] < 0 or trim_words[-1] >= TRIM_WORDS:
+            fields.fail("window_trim", f"must ascend within 0..{TRIM_WORDS - 1}")
+        window_lo = fields.array("window_lo_s", length=len(trim_words))
+        window_hi = fields.array("window_hi_s", length=len(trim_words))
+        if np.any(window_hi <= window_lo):
+            fields.fail("window_hi_s", "must lie above window_lo_s at every word")
+    if present["replica_hz"]:
+        replica = fields.array("replica_hz", positive=True, empty=True)
+        if len(replica) not in (0, len(trim_words) if trim_words is not None else 0):
+            fields.fail("replica_hz", "must be empty or hold a value at each window_trim word")
+    settle = fields.number("vi_settle_s", least=0.0) if present["vi_settle_s"] else None
+    noise = parse_noise(fields, source) if present["noise"] else None
 
     return Table(
         corner=fields.text("corner"),
@@ -169,8 +210,12 @@ def parse(data, source="block table"):
         temp_c=fields.number("temp_c"),
         f_ref_hz=fields.positive("f_ref_hz"),
         vtune_v=vtune,
+        bands=tuple(listed),
         band_hz=band_hz,
         iu_a=fields.positive("iu_a"),
+        pump_levels_v=levels,
+        iu_up_a=up,
+        iu_dn_a=down,
         r1_ohm=fields.positive("r1_ohm"),
         c1_f=fields.positive("c1_f"),
         c2_f=fields.positive("c2_f"),
@@ -182,8 +227,27 @@ def parse(data, source="block table"):
         window_lo_s=window_lo,
         window_hi_s=window_hi,
         replica_hz=replica,
-        vi_settle_s=fields.number("vi_settle_s", least=0.0),
+        vi_settle_s=settle,
         noise=noise,
+    )
+
+
+def parse_noise(fields, source):
+    noise_data = fields.get("noise")
+    if not isinstance(noise_data, dict):
+        fields.fail("noise", "must be an object")
+    noise_fields = Fields(noise_data, source, "noise.")
+    freq = noise_fields.array("freq_hz", positive=True)
+    if np.any(np.diff(freq) <= 0):
+        noise_fields.fail("freq_hz", "must ascend")
+    return Noise(
+        freq_hz=freq,
+        pump_a2_hz=noise_fields.array("pump_a2_hz", length=len(freq), positive=True),
+        vi_a2_hz=noise_fields.array("vi_a2_hz", length=len(freq), positive=True),
+        ring_hz_per_a=noise_fields.positive("ring_hz_per_a"),
+        ring_dbc_hz=noise_fields.array("ring_dbc_hz", length=len(freq)),
+        divider_s_rms=noise_fields.number("divider_s_rms", least=0.0),
+        buffer_s_rms=noise_fields.number("buffer_s_rms", least=0.0),
     )
 
 

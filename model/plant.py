@@ -110,9 +110,10 @@ class Plant:
         self.pairs = []
 
         # white-FM floor of the free-running ring, c in sigma^2(tau) = c tau
-        noise = table.noise
-        f0 = table.f_ref_hz * RING_NOISE_N
-        self.ring_c = float(np.min(10 ** (noise.ring_dbc_hz / 10) * noise.freq_hz ** 2)) / f0 ** 2
+        if noise:
+            noise = table.noise
+            f0 = table.f_ref_hz * RING_NOISE_N
+            self.ring_c = float(np.min(10 ** (noise.ring_dbc_hz / 10) * noise.freq_hz ** 2)) / f0 ** 2
 
     def delay_ref(self, seconds):
         """Make the next REF edge come late by seconds, and every one after it."""
@@ -145,7 +146,12 @@ class Plant:
         else:
             self.ring_since = None
             self.phase = 0.0
-        start = length if self.ring_since is None else self.ring_since + table.vi_settle_s - self.time
+        if self.ring_since is None:
+            start = length
+        elif self.ring_since == -math.inf:
+            start = 0.0
+        else:
+            start = self.ring_since + table.vi_settle_s - self.time
         start = min(max(start, 0.0), length)
 
         # forcing network and PFD reset
@@ -158,7 +164,7 @@ class Plant:
             self.phase %= ctl.n
             self.n = ctl.n
         forced = table.level(ctl.sel) if ctl.cal else None
-        icp = ctl.code * table.iu_a
+        icp = ctl.code * table.pump_gain(self.state[0])
         pumping = ctl.rstn and not ctl.pre
 
         # The pump sees REF moved by the static error, so the loop settles with FB that far
@@ -211,12 +217,13 @@ class Plant:
         self.pairs = [(closed, error) for closed, error in self.pairs if closed >= middle]
         if ctl.rstn and latched:
             out.error = latched[-1]
-            lo, hi = table.window(ctl.wtrim)
-            out.inwin = lo < out.error < hi
+            if table.has("window_trim"):
+                lo, hi = table.window(ctl.wtrim)
+                out.inwin = lo < out.error < hi
 
         # window replica
-        replica = table.replica(ctl.wtrim)
-        if ctl.en_bias and ctl.en_replica and replica is not None:
+        replica = table.replica(ctl.wtrim) if ctl.en_bias and ctl.en_replica else None
+        if replica is not None:
             count = math.floor(self.replica_phase + replica * length)
             out.wclk_edges = [(k - self.replica_phase) / replica for k in range(math.floor(self.replica_phase) + 1, count + 1)]
             self.replica_phase = (self.replica_phase + replica * length) % 1.0

@@ -1,10 +1,12 @@
+import json
 import math
 
 import numpy as np
 import pytest
 
-from model import loop, params
-from model.plant import Filter
+import measure
+from model import control, loop, params
+from model.plant import Filter, Plant
 from tests.test_model_params import CASE
 
 
@@ -16,26 +18,68 @@ def second_order(zeta, natural_hz, n=16, icp=50e-6, c1=33e-12):
     return loop.LoopFilter(r1, c1, 1e-19, 1e-3, 1e-19), icp, kvco, n
 
 
-@pytest.mark.parametrize("zeta", [0.5, 0.8])
-def test_second_order_limit_gives_the_textbook_bandwidth_and_peaking(zeta):
-    natural = 3e6
-    loop_filter, icp, kvco, n = second_order(zeta, natural)
-    bandwidth, peaking = loop.bandwidth_and_peaking(icp, kvco, n, loop_filter, 1e-15)
-
+def textbook(zeta, natural_hz):
     spread = 1 + 2 * zeta ** 2
-    expected = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1))
+    bandwidth = natural_hz * math.sqrt(spread + math.sqrt(spread ** 2 + 1))
     x = (math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
     a = 4 * zeta ** 2
-    expected_peak = 10 * math.log10((1 + a * x) / ((1 - x) ** 2 + a * x))
-    assert float(bandwidth) == pytest.approx(expected, rel=2e-3)
-    assert float(peaking) == pytest.approx(expected_peak, abs=0.01)
+    return bandwidth, 10 * math.log10((1 + a * x) / ((1 - x) ** 2 + a * x))
 
 
-def test_half_cycle_delay_adds_peaking():
-    loop_filter, icp, kvco, n = second_order(0.7, 3e6)
-    _, without = loop.bandwidth_and_peaking(icp, kvco, n, loop_filter, 1e-15)
-    _, with_delay = loop.bandwidth_and_peaking(icp, kvco, n, loop_filter, 4e-9)
-    assert with_delay > without + 0.1
+@pytest.mark.parametrize("zeta", [0.5, 0.8])
+def test_fast_sampling_gives_the_textbook_bandwidth_and_peaking(zeta):
+    # sampled at 1 THz, the loop is the continuous second-order one
+    loop_filter, icp, kvco, n = second_order(zeta, 3e6)
+    bandwidth, peaking = loop.sampled_response(icp, kvco, n, loop_filter, 1e-12)
+    expected, expected_peak = textbook(zeta, 3e6)
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    assert peaking == pytest.approx(expected_peak, abs=0.01)
+
+
+def test_doubled_pump_current_moves_the_figures_as_the_equations_say():
+    # Icp x 2 raises wn by sqrt 2 and zeta by sqrt 2
+    loop_filter, icp, kvco, n = second_order(0.5, 3e6)
+    bandwidth, peaking = loop.sampled_response(2 * icp, kvco, n, loop_filter, 1e-12)
+    expected, expected_peak = textbook(0.5 * math.sqrt(2), 3e6 * math.sqrt(2))
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    assert peaking == pytest.approx(expected_peak, abs=0.01)
+
+
+def test_sampled_open_loop_is_the_sum_of_the_continuous_loop_over_its_aliases():
+    table = params.load(CASE)
+    loop_filter = loop.LoopFilter.of(table)
+    icp, kvco, n, period = 24 * 0.87e-6, 5.7e9, 16, table.t_ref
+    freq = np.logspace(5, math.log10(0.5 / period), 40)
+    aliases = np.arange(-20000, 20001)
+    s = 2j * np.pi * (freq[:, None] + aliases[None, :] / period)
+    summed = np.sum(icp * kvco * loop_filter.impedance(s) / (n * s), axis=1)
+    assert loop.sampled_open_loop(freq, icp, kvco, n, loop_filter, period) == pytest.approx(summed, rel=1e-6)
+
+    # near f_ref/2 the aliases matter: the continuous loop alone is off by far more
+    alone = icp * kvco * loop_filter.impedance(s[-1, 20000]) / (n * s[-1, 20000])
+    assert abs(alone / summed[-1] - 1) > 0.5
+
+
+def test_sampled_response_follows_the_plant_after_a_small_ref_step():
+    table = params.load(CASE)
+    n, band, code = 16, 8, 24
+    errors = loop.step_response(table, n=n, band=band, code=code, step_s=1e-12)
+    found = measure.step_response_figures(errors, loop.STEP_AT, table.t_ref)
+
+    # the plant's own gains at its lock point: Kvco its local slope, Icp the smaller of UP and DN
+    plant = Plant(table, noise=False)
+    vtune = plant.preset_lock(band, n)
+    bandwidth, peaking = loop.sampled_response(code * table.pump_gain(vtune), plant.slope(band, vtune), n,
+                                               loop.LoopFilter.of(table), table.t_ref)
+    assert bandwidth == pytest.approx(found.bandwidth_hz, rel=0.02)
+    assert peaking == pytest.approx(found.peaking_db, rel=0.02)
+    assert loop.response_at(table, n, code, plant.slope(band, vtune), vtune) == pytest.approx((bandwidth, peaking))
+
+    # half a cycle of delay, as the rows once took it, is well outside
+    gain = loop.open_loop(loop.GRID, code * table.pump_gain(vtune), plant.slope(band, vtune), n,
+                          loop.LoopFilter.of(table), table.t_ref)
+    delayed = np.abs(gain / (1 + gain))
+    assert loop.corner(loop.GRID, delayed) > 1.05 * found.bandwidth_hz
 
 
 @pytest.mark.parametrize("current", [20e-6, -35e-6])
@@ -141,7 +185,66 @@ def test_step_response_starts_in_lock_and_takes_the_step_back():
 def test_sweep_reports_the_worst_rows():
     table = params.load(CASE)
     result = loop.sweep(table)
-    bandwidths = [row[5] for row in result.rows]
-    assert len(result.rows) == 13 * 7
+    picked = [case for n in range(12, 25) for case in loop.calibrations(table, n)]
+    assert len(result.rows) == len(picked) * 7 * 2
+    bandwidths = [row.bandwidth_hz for row in result.rows]
     assert result.bw_min_hz == min(bandwidths) < result.bw_max_hz == max(bandwidths)
-    assert result.peaking_db == max(row[6] for row in result.rows)
+    assert result.peaking_db == max(row.peaking_db for row in result.rows)
+    assert {row.spread for row in result.rows} == {0.97, 1.03}
+    assert result.slowest.spread == 0.97 and result.fastest.spread == 1.03
+
+
+def test_sweep_takes_the_pump_gain_at_each_vtune_point():
+    table = params.load(CASE)
+    result = loop.sweep(table, ns=[16])
+    for row in result.rows:
+        assert row.icp_a == pytest.approx(row.code * row.spread * table.pump_gain(row.vtune_v), rel=1e-12)
+        assert (row.bandwidth_hz, row.peaking_db) == pytest.approx(
+            loop.sampled_response(row.icp_a, row.kvco_hz_v, 16, loop.LoopFilter.of(table), table.t_ref))
+
+
+@pytest.mark.parametrize("fraction, expected", [(100.0, (99, 100, 101)), (100.25, (100, 101)), (99.999, (99, 100)),
+                                                (57.5, (57, 58))])
+def test_counts_the_logic_can_hold(fraction, expected):
+    assert loop.counts(fraction) == expected
+
+
+def boundary_table(tmp_path, band, high):
+    """The made-up table with the band's VHI frequency set to give high edges in the trim's window at N 16."""
+    data = json.loads(CASE.read_text())
+    data["band_hz"][band][-1] = high * 16 * data["f_ref_hz"] / control.TRIM_CYCLES
+    path = tmp_path / "boundary.json"
+    path.write_text(json.dumps(data))
+    return params.load(path)
+
+
+def test_sweep_takes_both_codes_of_a_count_on_a_code_boundary(tmp_path):
+    table = params.load(CASE)
+    band = control.calibrate_from_table(table, 16).band
+    window = control.TRIM_CYCLES / (16 * table.f_ref_hz)
+    low = window * table.frequency(band, table.level(control.VLO))
+    high = window * table.frequency(band, table.level(control.VHI))
+
+    # the VHI count moved onto an integer, at the last difference that still rounds to the code above
+    start = math.floor(high) - math.floor(low)
+    dcount = next(d for d in range(start, start + 40) if control.trim_code(d) != control.trim_code(d + 1))
+    table = boundary_table(tmp_path, band, math.floor(low) + dcount)
+    floor = control.calibrate_from_table(table, 16)
+    assert floor.band == band and floor.code == control.trim_code(dcount)
+
+    codes = {row.code for row in loop.sweep(table, ns=[16]).rows if row.band == band}
+    assert {control.trim_code(dcount), control.trim_code(dcount + 1)} <= codes
+    assert codes <= {control.trim_code(d) for d in range(dcount - 2, dcount + 2)}
+
+
+def test_calibrations_take_both_bands_where_the_counts_tie_within_one():
+    table = params.load(CASE)
+    assert loop.calibrations(table, 16) == [(8, 24), (9, 25)]
+    for n in range(12, 25):
+        count = control.table_count(table, n)
+        chosen = control.calibrate_from_table(table, n)
+        bands = {band for band, _ in loop.calibrations(table, n)}
+        assert chosen.band in bands
+        distance = [abs(count((b, control.VMID, control.BAND_CYCLES)) - control.TARGET) for b in (chosen.band, chosen.band + 1)]
+        if abs(distance[0] - distance[1]) > 2:
+            assert len(bands) == 1

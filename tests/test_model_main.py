@@ -1,5 +1,8 @@
 import json
 
+import pytest
+
+from model import loop, params
 from model.__main__ import main
 from tests.test_model_params import CASE
 
@@ -13,7 +16,11 @@ def test_main_prints_every_figure(capsys, tmp_path):
     assert main([str(CASE), "--png", str(png)]) == 0
     found = figures(capsys.readouterr().out)
     assert set(found) == {"bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us"}
-    assert 8 < found["bw_min_mhz"] < found["bw_max_mhz"] < 12
+    result = loop.sweep(params.load(CASE))
+    assert found["bw_min_mhz"] == pytest.approx(result.bw_min_hz / 1e6, rel=1e-4)
+    assert found["bw_max_mhz"] == pytest.approx(result.bw_max_hz / 1e6, rel=1e-4)
+    assert found["peaking_db"] == pytest.approx(result.peaking_db, rel=1e-3)
+    assert 5 < found["bw_min_mhz"] < found["bw_max_mhz"] < 15
     assert png.stat().st_size > 0
 
 

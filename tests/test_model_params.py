@@ -62,3 +62,69 @@ def test_load_fails_on_a_file_that_is_not_a_table(tmp_path):
         params.load(path)
     with pytest.raises(ValueError):
         params.load(tmp_path / "absent.json")
+
+
+def test_pump_gain_is_the_smaller_of_up_and_down():
+    table = params.load(CASE)
+    assert table.pump_gain(0.175) == pytest.approx(0.83e-6)
+    assert table.pump_gain(0.525) == pytest.approx(0.87e-6)
+    assert table.pump_gain(0.35) == pytest.approx(0.885e-6)
+
+    # UP and DN cross between VMID and VHI: DN below, then UP
+    assert table.pump_gain(0.4) == pytest.approx(min(0.915 - 0.045 * 0.05 / 0.175, 0.885 + 0.045 * 0.05 / 0.175) * 1e-6)
+    assert table.pump_gain(0.45) == pytest.approx((0.915 - 0.045 * 0.1 / 0.175) * 1e-6)
+    assert table.pump_gain([0.175, 0.525]) == pytest.approx([0.83e-6, 0.87e-6])
+
+
+@pytest.mark.parametrize("name", ["pump_levels_v", "iu_up_a", "iu_dn_a"])
+def test_load_refuses_a_table_without_the_pump_sides(tmp_path, name):
+    path = written(tmp_path, lambda data: data.pop(name))
+    with pytest.raises(ValueError, match=name):
+        params.load(path)
+
+
+def test_load_names_a_pump_side_of_the_wrong_length(tmp_path):
+    path = written(tmp_path, lambda data: data["iu_dn_a"].pop())
+    with pytest.raises(ValueError, match="iu_dn_a"):
+        params.load(path)
+
+
+def loop_table(data, band=8):
+    data["bands"] = [band]
+    data["band_hz"] = [data["band_hz"][band]]
+    for name in params.LOOP_OPTIONAL:
+        data.pop(name)
+
+
+def test_loop_table_holds_its_band_alone(tmp_path):
+    full = params.load(CASE)
+    table = params.load(written(tmp_path, loop_table))
+    assert table.bands == (8,)
+    assert table.frequency(8, 0.3) == pytest.approx(full.frequency(8, 0.3))
+    assert table.gains(8) == pytest.approx(full.gains(8))
+    with pytest.raises(ValueError, match="band 7"):
+        table.frequency(7, 0.3)
+    for name in params.LOOP_OPTIONAL:
+        with pytest.raises(ValueError, match=name):
+            getattr(table, name)
+
+
+def test_loop_table_runs_the_step_response(tmp_path):
+    from model import loop
+
+    full = loop.step_response(params.load(CASE), band=8, code=24)
+    table = params.load(written(tmp_path, loop_table))
+    assert loop.step_response(table, band=8, code=24) == pytest.approx(full, abs=1e-18)
+
+    # the band search needs every band
+    with pytest.raises(ValueError, match="band_hz"):
+        loop.step_response(table)
+
+
+@pytest.mark.parametrize("bands", [[16], [3, 3], [], "8", [8, 9]])
+def test_load_refuses_bad_bands_of_a_loop_table(tmp_path, bands):
+    def change(data):
+        loop_table(data)
+        data["bands"] = bands
+    with pytest.raises(ValueError, match="band"):
+        params.load(written(tmp_path, change))

@@ -14,6 +14,12 @@ RATIO = (2.8 / 6.5) ** (1 / 15)
 GAIN = 1.35
 BOW = -0.4
 
+# UP and DN per code at VCTRL of 0.25, 0.5 and 0.75 VDD, 0.9 uA on average at VMID: UP sags and DN
+# grows as VCTRL rises, 3.4% apart at VMID
+PUMP_LEVELS = [0.175, 0.35, 0.525]
+UP = [0.95e-6, 0.915e-6, 0.87e-6]
+DOWN = [0.83e-6, 0.885e-6, 0.93e-6]
+
 
 def band(index):
     middle = 6.5e9 * RATIO ** index
@@ -43,6 +49,9 @@ def table():
         "vtune_v": VTUNE,
         "band_hz": [band(index) for index in range(16)],
         "iu_a": 0.9e-6,
+        "pump_levels_v": PUMP_LEVELS,
+        "iu_up_a": UP,
+        "iu_dn_a": DOWN,
         "r1_ohm": 4.9e3,
         "c1_f": 33e-12,
         "c2_f": 0.95e-12,

@@ -641,6 +641,22 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   4 ps, with 13.5 ps at tt and ff, of which vi gives 10.7, 13.4 and 13.4 ps (model, `make model`
   on the committed block tables). Cause: vi's IRING noise, as in the blocks bench's note above.
   Not fixed.
+- Bandwidth read high (DR-23). Symptom: at N 16 in the band and code the logic picks, at the
+  plant's lock point, the rows' form gave 9.46, 8.82 and 9.56 MHz at tt, ss and ff where the
+  plant's own response to a 1 ps REF step gives 8.66, 8.21 and 8.75 (model, hand run on the
+  committed tables with UP and DN both the mean). Cause: the open loop carried e^(-sT/2), a
+  sample-and-hold's delay, but the pump puts its charge in at the REF edge and holds nothing.
+  Fix: the rows take the closed loop of the impulse-sampled loop, the continuous open loop
+  summed over its aliases, which gives 8.66, 8.22 and 8.76 MHz in the same run.
+- Pump gain and trim code taken too kindly (DR-24, DR-25). Symptom: with the sampled loop, the
+  least bandwidth falls from 8.34, 8.13 and 7.97 MHz (tt, ss, ff, the trim's floor count, Icp
+  nominal) to 8.00, 7.72 and 7.72 MHz once every count outcome and Icp at 0.97 are taken, with
+  UP and DN both still the mean (hand run of `model.loop.sweep` on the committed tables), and
+  the smaller of UP and DN will lower it further. Cause: the rows took the mean of UP and DN,
+  where only the smaller side's pulse moves with the error, and only the count the floor gives,
+  where the logic can get either neighbour. Fix in the model: the pump gain is min(UP, DN) at
+  each VTUNE, and the sweep takes every band and code the counts allow and both ends of the
+  pump spread. The loop itself is not yet fixed: its gain must rise to clear 8 MHz.
 
 ## Logic
 

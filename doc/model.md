@@ -5,13 +5,17 @@ simulations measured at a corner. It closes the loop around the same calibration
 as the logic, gives bandwidth, peaking and lock time, and carries each noise source through its
 transfer function to the output. Its only input is the corner's block table, written by the
 blocks bench and read by `model.params.load`, which refuses a table with a field missing, of
-the wrong length or not a finite number, and names that field.
+the wrong length or not a finite number, and names that field. The loop bench hands the model
+a loop table, a block table that holds only its own band (`bands: [b]` and one row of
+`band_hz`) and may leave out the window, the replica, `vi_settle_s` and the noise. The step
+response runs on it, and anything that needs a field it left out stops with a ValueError that
+names the field.
 
     python -m model TABLE.json [--png FILE]
 
 prints `bw_min_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps` and `lock_time_us` as
-`name = value` lines, with `model:` lines that say which N, band, code and VTUNE set each worst
-figure. `--png` writes the phase noise by source. `--step` prints only the step response's
+`name = value` lines, with `model:` lines that say which N, band, code, VTUNE and end of the
+pump spread set each worst figure. `--png` writes the phase noise by source. `--step` prints only the step response's
 `step_overshoot_pct` and `step_settling_ns` (below), at the band and code the logic picks at
 N 16 unless `--band` and `--code` are given. A table it cannot use, or a calibration that
 fails at some N, ends it with exit code 1. It takes about 7 CPU-seconds a corner, nearly all of
@@ -42,7 +46,8 @@ stretch, then the state is carried exactly to that time.
 
 **PFD and pump.** A tristate PFD: the first of REF and FB sets its flop, the second resets
 both, and edges within `pfd_reset_s` after a reset are lost. The pump's net current is
-code × Iu while only UP is high and the same negative while only DN is high. The overlap at
+code × Iu while only UP is high and the same negative while only DN is high, with Iu the
+pump gain at the pump node's voltage at the cycle's start (below). The overlap at
 reset carries no net charge, so the reset width sets no charge of its own. The pump sees REF
 moved by `static_error_s`, so the loop settles with FB that much late, as the transistors do.
 RSTN low holds the PFD in reset.
@@ -79,22 +84,70 @@ plant, with the sequencer's waits, the lock watch (64 consecutive INWIN, then 4 
 as through the two flops of its crossing. A count is the number of FBCLK edges over its window
 of reference cycles. `calibrate_from_table` runs the same rules on counts taken as the logic's
 counter would hold them for the table's frequencies (the floor of edges over the window), and
-the loop analysis and the noise budget take their band and code from it. The trim's constant
+the noise budget takes its band and code from it. The bandwidth rows take every band and code
+that the counts can give (below). The trim's constant
 K, its count window and its code range come from `benches/trim.py`.
 
 ## Bandwidth and peaking
 
-The loop gain is
+The pump puts its charge into the filter at the REF edges and holds nothing between them, so
+the loop is sampled by impulses. At edge k the pump delivers q_k = Icp e_k, with e_k REF less
+FB, and FB's shift at the later edges is the impulse response l(t) of T·L(s), where
 
-    L(s) = Icp/2π · Z(s) · 2π Kvco/s · 1/N · e^(-sT/2)
+    L(s) = Icp Kvco Z(s) / (N s)
     Z(s) = [1 / (s C2 + 1/(R1 + 1/sC1) + 1/(R3 + 1/sC3))] / (1 + s R3 C3)
 
-with the PFD's sampling as half a reference period of delay. The closed-loop response is
-H = L/(1 + L). The bandwidth is the first frequency above the peak where |H| falls to
-1/√2 (interpolated in log frequency on a grid of 500 points a decade), and the peaking is the
-largest |H| in dB. For every N from 12 to 24 the band and code are those the logic picks at N,
-and Kvco takes the table's local slope at every VTUNE point of that band, since the band's
-lock point can sit anywhere between VLO and VHI. The figures are the worst over all of these.
+is the continuous open loop with no delay. Sampled at the REF edges, with z = e^(sT),
+
+    G(z) = Σ_{k≥1} l(kT) z^-k = Σ_m L(s + j2πm/T)
+    H(z) = G(z) / (1 + G(z))
+
+so the sampled open loop is L summed over its aliases. Z falls as 1/s² (C2, then R3 and C3),
+so l(0) = 0: the charge of edge k first moves FB at edge k + 1, and the sum converges. Well
+below f_ref/2 the aliases add little and G is close to L. `model.loop.sampled_open_loop`
+takes G in closed form from the filter's three modes, Z(s) = g0/s + Σ_j gj/(s − pj) with
+p1, p2 real and negative:
+
+    G(z) = K [g0 T z^-1/(1 − z^-1)² + Σ_j (gj/pj)(1/(1 − e^(pj T) z^-1) − 1/(1 − z^-1))]
+    K = T Icp Kvco / N
+
+which is also the z-domain loop of the filter as the plant steps it. `sampled_response` gives
+the bandwidth, the first frequency above the peak where |H(e^(j2πfT))| falls to 1/√2
+(interpolated in log frequency on a grid of 500 points a decade up to f_ref/2), and the
+peaking, the largest |H| in dB. The rows once took the PFD's sampling as a hold of half a cycle,
+e^(-sT/2) in L, which adds phase lag the pump does not have and reads the bandwidth high
+(DR-23): on the committed tt table at N 16 and VMID, with the pump gain the mean of UP and DN,
+it gives 9.37 MHz where the sampled loop gives 8.58 (model, a hand run of both forms). The noise budget still uses that form of L.
+
+**Pump gain.** With the reset overlap, UP and DN are both on for the reset width, and the side
+whose edge came first stays on for the phase error as well. In lock the loop settles where the
+side with the smaller current carries the longer pulse, and only that pulse's width moves with
+the error, so the small-signal gain is the smaller of UP and DN (DR-24). The blocks bench
+measures both per code at the pump levels 0.25, 0.5 and 0.75 VDD (`pump_levels_v`, `iu_up_a`,
+`iu_dn_a`), and `Table.pump_gain(v)` is the smaller of the two, each linear between the levels
+and held beyond them. The bandwidth rows take Icp = code × `pump_gain(VTUNE)`, and the plant
+takes the same gain at its pump node, so its step response and the rows agree. `iu_a`, the
+mean at VMID, is kept for the noise budget.
+
+**Cases.** The figures are the worst over every N from 12 to 24, every band and code the logic
+can pick at N, every VTUNE point of the band (Kvco the table's local slope there, since the
+lock point can sit anywhere between VLO and VHI), and Icp at 0.97 and 1.03 of its nominal
+value, the ends of the pump current spread row (`PUMP_SPREAD`). The logic counts FBCLK edges
+over a window of reference cycles. A ring that gives x edges over the window gives ⌊x⌋ or
+⌊x⌋ + 1, whatever its phase, when x is not an integer. When x is an integer both ends of the
+window can sit on an edge at once, so it gives x − 1, x or x + 1. `model.loop.calibrations`
+runs the band search and the trim on every combination of the counts they ask for, so a band
+count that ties within one with its neighbour's gives both bands, and a trim count within one
+of a code boundary gives both codes (DR-25). On the made-up test table, for example, N 16 can
+end in band 8 with code 24 or band 9 with code 25 (`tests/test_model_loop.py`).
+
+`model.loop.response_at(table, n, code, kvco, vtune)` gives one case, for the loop bench's
+comparison with its transistor run. `measure.step_response_figures` measures the same two
+figures on a phase error series after a REF step, the transistors' or the plant's: FB's shift
+after the step, normalised to settle at 1, is differenced into the loop's impulse response at
+the REF edges, and its transform is H. On the made-up test table at N 16, band 8, code 24, the
+plant's response to a 1 ps step and `sampled_response` at the plant's own gains agree within
+0.01% in bandwidth and peaking (`tests/test_model_loop.py`, model).
 
 ## Lock time
 
@@ -143,37 +196,24 @@ jitter estimated from simulated sensitivities and device noise, not measured in 
 
 ## Results
 
-Model figures from `make model`, which runs `python -m model` and `python -m model --step` on
-the committed block tables (blocks bench runs with the split vi and the window replica; each
-table's `generator` field names its run). The step response is at N 16 in the band and code
-that the logic picks there.
+The committed block tables were written before the blocks bench measured UP and DN apart,
+so the model refuses them (field `pump_levels_v` is missing) until `make tables` writes them
+again, and no bandwidth or peaking is given here. The figures below are from `make model`,
+which runs `python -m model` and `python -m model --step` on those tables, as it ran before the
+sampled bandwidth and the pump's two sides (blocks bench runs with the split vi and the window
+replica; each table's `generator` field names its run), with the pump gain then the mean of UP
+and DN. The step response is at N 16 in the band and code that the logic picks there.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth, least (MHz) | 9.09 | 8.72 | 8.62 | at least 8 |
-| bandwidth, largest (MHz) | 9.58 | 10.01 | 9.81 | at most 12 |
-| peaking (dB) | 1.30 | 1.08 | 1.79 | at most 2 |
 | integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.43 | 2.14 | 2.47 | at most 4, ss only |
 | lock time from reset release, worst N (µs) | 4.86 | 5.19 | 4.62 | at most 6 |
 | step response: overshoot (%) | 13.5 | 12.8 | 16.7 | |
 | step response: settling to 5% (ns) | 244 | 273 | 210 | |
 
-The worst bandwidth and peaking sit at the ends of a band's VTUNE range, where its local gain
-is furthest from the average gain that the trim measures:
-
-| corner | least bandwidth (and largest peaking) | largest bandwidth |
-|---|---|---|
-| tt | N 17, band 5, code 27, VHI, Kvco 5.10 GHz/V, 1.30 dB | N 20, band 3, code 28, VLO, 6.06 GHz/V |
-| ss | N 12, band 11, code 47, VMID, 2.10 GHz/V, 1.08 dB | N 17, band 6, code 51, VLO, 3.13 GHz/V |
-| ff | N 12, band 11, code 21, 0.55 V, 4.25 GHz/V, 1.79 dB | N 24, band 1, code 21, VLO, 9.57 GHz/V |
-
-Over N 12 to 24 the trim picks codes 27 to 29 at tt, 47 to 51 at ss and 21 to 22 at ff, inside
-its range of 15 to 60 (the `model:` lines of the same runs).
-
-Bandwidth, peaking, integrated jitter and lock time meet the specification at every corner,
-with ff's peaking the closest (1.79 dB against 2). vi is still the largest noise source: at ss
-it gives 1.40 of the 2.14 ps, then the ring 1.12, R3 0.87, R1 0.72, the pump 0.24 and the
-reference 0.10. Before vi's fixed current got its own filtered mirror, vi gave 10.7 ps at ss
+Integrated jitter and lock time met the specification at every corner. vi is still the
+largest noise source: at ss it gives 1.40 of the 2.14 ps, then the ring 1.12, R3 0.87, R1 0.72,
+the pump 0.24 and the reference 0.10. Before vi's fixed current got its own filtered mirror, vi gave 10.7 ps at ss
 (doc/failures.md, "vi output noise").
 
 ![Phase noise by source at ss, model estimate](plots/noise_ss.png)
