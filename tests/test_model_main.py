@@ -14,13 +14,17 @@ def figures(text):
 def test_main_prints_every_figure(capsys, tmp_path):
     png = tmp_path / "noise.png"
     assert main([str(CASE), "--png", str(png)]) == 0
-    found = figures(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    found = figures(out)
     assert set(found) == {"bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us"}
     result = loop.sweep(params.load(CASE))
     assert found["bw_min_mhz"] == pytest.approx(result.bw_min_hz / 1e6, rel=1e-4)
     assert found["bw_max_mhz"] == pytest.approx(result.bw_max_hz / 1e6, rel=1e-4)
     assert found["peaking_db"] == pytest.approx(result.peaking_db, rel=1e-3)
     assert 5 < found["bw_min_mhz"] < found["bw_max_mhz"] < 15
+    slowest = result.slowest
+    assert (f"least bandwidth at N {slowest.n}, band {slowest.band}, code {slowest.code}, "
+            f"VTUNE {slowest.vtune_v:.4f} V, Icp {slowest.spread:.2f} of nominal") in out
     assert png.stat().st_size > 0
 
 
