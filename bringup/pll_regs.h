@@ -73,6 +73,10 @@
 #define PLL_WTARGET 108u  /* replica count above which the window is too narrow */
 #define PLL_COUNT_BITS 10u  /* width of the edge counters */
 #define PLL_COUNT_LATENCY 3u  /* cycles a count adds to its wait and window (output flop, crossing) */
+#define PLL_RESET_SYNC 2u  /* cycles from reset release to the logic's first cycle (reset_sync) */
+#define PLL_TRIM_GO_LATENCY 1u  /* cycles from the band search's result to the trim's first level (done flop) */
+#define PLL_TRIM_DIVIDE_CYCLES 1u  /* cycles from the trim's second count to its code (divide step) */
+#define PLL_INWIN_LATENCY 1u  /* cycles from INWIN to the lock detector (two flops on REF's falling edge) */
 #define PLL_STATE_BIAS 0u  /* bias on, ring off */
 #define PLL_STATE_RING 1u  /* ring on, waiting for it to settle */
 #define PLL_STATE_BAND 2u  /* band search */

@@ -74,18 +74,21 @@ def jitter(table, args):
 
 
 def lock_time(table, args):
-    times = loop.lock_time(table)
-    for n, time in times.items():
-        state = f"locks after {time * 1e6:.3f} us" if time is not None else "does not lock"
+    results = loop.lock_time(table)
+    for n, result in results.items():
+        state = f"locks after {result.lock_cycles * table.t_ref * 1e6:.3f} us" if result.locked else "does not lock"
         print(f"model: N {n} {state}")
-    missing = [n for n, time in times.items() if time is None]
+    missing = [n for n, result in results.items() if not result.locked]
     if missing:
         horizon = loop.LOCK_LIMIT_CYCLES * table.t_ref
         print(f"model: no lock within {horizon * 1e6:.1f} us at N {', '.join(map(str, missing))}: lock_time_us is that "
               "horizon, a lower bound")
         figure("lock_time_us", horizon * 1e6, 5)
-    else:
-        figure("lock_time_us", max(times.values()) * 1e6, 5)
+        return
+    worst = max(results.values(), key=lambda result: result.lock_cycles)
+    steps = ", ".join(f"{name} {cycles}" for name, cycles in worst.steps())
+    print(f"model: lock time at N {worst.n} in reference cycles: {steps}; {worst.lock_cycles} in all")
+    figure("lock_time_us", worst.lock_cycles * table.t_ref * 1e6, 5)
 
 
 if __name__ == "__main__":

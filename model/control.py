@@ -18,15 +18,22 @@ N_MIN, N_MAX = regmap.N_MIN, regmap.N_MAX
 VLO, VMID, VHI = 0, 1, 2
 
 # the logic's constants, from the register table that the RTL's package is generated from
+RESET_SYNC = regmap.RESET_SYNC
 START_WAIT = regmap.BIAS_WAIT
 RING_WAIT = regmap.RING_WAIT
 COUNT_WAIT = regmap.SETTLE_WAIT
+COUNT_LATENCY = regmap.COUNT_LATENCY
 BAND_CYCLES = regmap.BAND_CYCLES
 TARGET = regmap.BAND_TARGET
+TRIM_GO_LATENCY = regmap.TRIM_GO_LATENCY
+TRIM_DIVIDE_CYCLES = regmap.TRIM_DIVIDE_CYCLES
 CLOSE_WAIT = regmap.CLOSE_WAIT
 LOCK_CYCLES = regmap.LOCK_CYCLES
 LOSS_MISSES, LOSS_SPAN = regmap.LOL_MISSES, regmap.LOL_SPAN
-INWIN_FLOPS = 2
+INWIN_LATENCY = regmap.INWIN_LATENCY
+
+# the window calibration's done reaches the sequencer through its pending flop and the state
+WINDOW_HANDOVER = 2
 
 WINDOW_WAIT = regmap.WIN_WAIT
 WCYCLES = regmap.WCYCLES
@@ -130,7 +137,11 @@ def calibrate_from_table(table, n):
 
 
 class Logic:
-    """The sequencer, band search, trim, window search and lock watch, one REF cycle a step."""
+    """The sequencer, band search, trim, window search and lock watch, one REF cycle a step.
+
+    self.ctl holds the pins of the next cycle, as the analog sees them through the output flops,
+    so every wait, count window and latency below is the RTL's to the cycle.
+    """
 
     def __init__(self, n=16, window=False):
         if not N_MIN <= n <= N_MAX:
@@ -141,13 +152,17 @@ class Logic:
         self.loss = False
         self.cal_fail = False
         self.closed = False
-        self.inwin = deque([False] * INWIN_FLOPS, maxlen=INWIN_FLOPS)
+        self.cycle = 0
+        self.marks = {}
+        self.run_start = None
+        self.inwin = deque([False] * INWIN_LATENCY, maxlen=INWIN_LATENCY)
         self.main = self.sequence()
         self.side = None
         next(self.main)
 
     def clock(self, out):
         """Takes the plant's outputs of the cycle just run; self.ctl then holds the next."""
+        self.cycle += 1
         synced = self.inwin[0]
         self.inwin.append(out.inwin)
         self.synced = synced
@@ -158,17 +173,23 @@ class Logic:
                 self.side = None
         self.main.send(out)
 
+    def mark(self, step):
+        """The first cycle that shows a step's controls."""
+        self.marks[step] = self.cycle + 1
+
     def hold(self, cycles):
         for _ in range(cycles):
             yield
 
     def edges(self, wait, cycles, which):
-        """Edges of one clock over cycles, counted after wait cycles."""
+        """Edges of one clock over cycles, counted after wait cycles; the count reaches the
+        logic COUNT_LATENCY cycles after its window."""
         yield from self.hold(wait)
         edges = 0
         for _ in range(cycles):
             out = yield
             edges += len(which(out))
+        yield from self.hold(COUNT_LATENCY)
         return edges
 
     def count(self, ask):
@@ -192,6 +213,7 @@ class Logic:
         self.ctl.en_replica = True
         self.ctl.wtrim = yield from self.run(window_search(), self.window_count)
         self.ctl.en_replica = False
+        yield from self.hold(WINDOW_HANDOVER)
 
     def sequence(self):
         ctl = self.ctl
@@ -199,35 +221,50 @@ class Logic:
         # bias and precharge
         ctl.en_bias, ctl.pre, ctl.cal, ctl.sel, ctl.rstn, ctl.en_ring = True, True, True, VMID, False, False
         ctl.band, ctl.wtrim = 0, WTRIM_RESET
+        self.mark("bias")
         yield from self.hold(START_WAIT)
 
         ctl.en_ring = True
+        self.mark("ring")
+        yield from self.hold(RING_WAIT)
+
+        # band search, with the window calibration beside it
         if self.window:
             self.side = self.window_calibration()
             next(self.side)
-        yield from self.hold(RING_WAIT)
-
+        self.mark("band")
         band, failed = yield from self.run(band_search(), self.count)
-        code = None
-        if not failed:
-            code = yield from self.run(pump_trim(band), self.count)
-        if failed or code is None:
+        ctl.band, ctl.sel = band, VMID
+        self.mark("handover")
+        yield from self.hold(TRIM_GO_LATENCY)
+        if failed:
             yield from self.park()
-        ctl.band, ctl.code = band, code
+
+        # pump trim; a code out of range parks the loop once the close wait is over
+        self.mark("trim")
+        code = yield from self.run(pump_trim(band), self.count)
+        yield from self.hold(TRIM_DIVIDE_CYCLES)
+        ctl.sel = VMID
+        if code is not None:
+            ctl.code = code
 
         # close from VMID, once the window search is done
-        ctl.sel = VMID
+        self.mark("close")
         yield from self.hold(CLOSE_WAIT)
+        if code is None:
+            yield from self.park()
         while self.side is not None:
             yield
         ctl.pre, ctl.cal, ctl.rstn = False, False, True
         self.closed = True
+        self.mark("closed")
         yield from self.watch()
 
     def park(self):
         ctl = self.ctl
         self.cal_fail = True
         ctl.cal, ctl.sel, ctl.rstn, ctl.pre = True, VMID, False, True
+        self.mark("parked")
         while True:
             yield
 
@@ -243,6 +280,10 @@ class Logic:
                     self.lock, self.loss, run = False, True, 0
                 continue
             run = run + 1 if inwin else 0
+
+            # the run's first INWIN came from the plant INWIN_LATENCY cycles before
+            if run == 1:
+                self.run_start = self.cycle - INWIN_LATENCY
             if run >= LOCK_CYCLES:
                 self.lock = True
                 misses.clear()
@@ -257,10 +298,31 @@ class Bringup:
     band: int
     code: int | None
     wtrim: int
+    marks: dict
+    run_start: int | None
+
+    @property
+    def lock_cycles(self):
+        """Cycles from reset release to the end of the cycle in which LOCK rises."""
+        return RESET_SYNC + self.cycles
+
+    def steps(self):
+        """(step, cycles) from reset release to LOCK, in order; they add up to lock_cycles."""
+        if not self.locked:
+            raise ValueError(f"N {self.n} did not lock, so its bring-up has no breakdown")
+        marks = self.marks
+        order = ("bias", "ring", "band", "handover", "trim", "close", "closed")
+        names = ("bias wait", "ring wait", "band search", "hand-over to the trim", "pump trim", "close wait",
+                 "acquisition")
+        ends = [marks[step] for step in order] + [self.run_start]
+        steps = [("reset sync", RESET_SYNC)]
+        steps += [(name, end - start) for name, start, end in zip(names, ends, ends[1:])]
+        steps += [("lock run", LOCK_CYCLES), ("INWIN sync", self.cycles - (self.run_start + LOCK_CYCLES - 1))]
+        return steps
 
 
 def bring_up(table, n, limit, seed=1, window=None):
-    """Reset release to LOCK (or CAL_FAIL, or limit cycles) on the plant."""
+    """The logic's first cycle out of reset to LOCK (or CAL_FAIL, or limit cycles) on the plant."""
     window = len(table.replica_hz) > 0 if window is None else window
     plant = Plant(table, seed=seed)
     logic = Logic(n, window)
@@ -269,4 +331,5 @@ def bring_up(table, n, limit, seed=1, window=None):
         if logic.lock or logic.cal_fail:
             break
     ctl = logic.ctl
-    return Bringup(n, cycle, logic.lock, logic.cal_fail, ctl.band, ctl.code if logic.closed else None, ctl.wtrim)
+    return Bringup(n, cycle, logic.lock, logic.cal_fail, ctl.band, ctl.code if logic.closed else None, ctl.wtrim,
+                   dict(logic.marks), logic.run_start)

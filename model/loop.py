@@ -111,12 +111,9 @@ def sweep(table, ns=range(N_MIN, N_MAX + 1)):
 
 
 def lock_time(table, ns=range(N_MIN, N_MAX + 1), seed=1):
-    """Reset release to LOCK at each N on the plant; a run that never locks is returned as None."""
-    times = {}
-    for n in ns:
-        result = bring_up(table, n, LOCK_LIMIT_CYCLES, seed=seed)
-        times[n] = result.cycles * table.t_ref if result.locked else None
-    return times
+    """Bring-up on the plant at each N: reset release to LOCK is lock_cycles reference cycles
+    of each result that locked."""
+    return {n: bring_up(table, n, LOCK_LIMIT_CYCLES, seed=seed) for n in ns}
 
 
 def step_response(table, n=16, band=None, code=None, cycles=None, step_s=STEP_S, step_at=STEP_AT):

@@ -89,6 +89,10 @@ package pll_regs_pkg;
   localparam int unsigned WTARGET = 108;  // replica count above which the window is too narrow
   localparam int unsigned COUNT_BITS = 10;  // width of the edge counters
   localparam int unsigned COUNT_LATENCY = 3;  // cycles a count adds to its wait and window (output flop, crossing)
+  localparam int unsigned RESET_SYNC = 2;  // cycles from reset release to the logic's first cycle (reset_sync)
+  localparam int unsigned TRIM_GO_LATENCY = 1;  // cycles from the band search's result to the trim's first level (done flop)
+  localparam int unsigned TRIM_DIVIDE_CYCLES = 1;  // cycles from the trim's second count to its code (divide step)
+  localparam int unsigned INWIN_LATENCY = 1;  // cycles from INWIN to the lock detector (two flops on REF's falling edge)
   localparam int unsigned STATE_BIAS = 0;  // bias on, ring off
   localparam int unsigned STATE_RING = 1;  // ring on, waiting for it to settle
   localparam int unsigned STATE_BAND = 2;  // band search

@@ -177,9 +177,9 @@ def test_lock_needs_64_consecutive_cycles_in_the_window():
     seen = run_watch([1] * 63 + [0] + [1] * 70)
     first = next(index for index, (lock, _) in enumerate(seen) if lock)
 
-    # The break in closed cycle 64 restarts the count, and INWIN reaches the watch two cycles
-    # late; seen[0] is the state before the first closed cycle.
-    assert first == 64 + 64 + control.INWIN_FLOPS
+    # The break in closed cycle 64 restarts the count, and INWIN reaches the watch a cycle late;
+    # seen[0] is the state before the first closed cycle.
+    assert first == 64 + 64 + control.INWIN_LATENCY
 
 
 @pytest.mark.parametrize("misses, lost", [([0, 1, 0, 1, 0, 1, 0], True), ([0, 1, 1, 1, 0, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0], False)])
