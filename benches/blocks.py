@@ -575,15 +575,19 @@ def noise_grid(per_decade=NOISE_PER_DECADE):
     return np.logspace(math.log10(NOISE_START), math.log10(NOISE_STOP), int(round(decades * per_decade)) + 1)
 
 
-def noise_control(outputs, per_decade=NOISE_PER_DECADE):
+def noise_control(outputs, per_decade=NOISE_PER_DECADE, shares=None):
     """A dummy input and control lines: one .noise a named output node (the current through an
-    ammeter, by a unit-gain CCVS), each spectrum written to its own file. The input only names
-    the analysis's gain reference, which nothing here reads."""
+    ammeter, by a unit-gain CCVS), each spectrum written to its own file, and with shares, the
+    (suffix, vector) pairs of each output whose share of its spectrum goes to a file of its own.
+    The input only names the analysis's gain reference, which nothing here reads."""
     source = "VNIN"
     lines = ["VNIN nin 0 dc 0 ac 1", "RNIN nin 0 1", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for index, (name, node) in enumerate(outputs):
-        lines += [f"noise v({node}) {source} dec {per_decade} {NOISE_START:g} {NOISE_STOP:g}",
+        # a device's share is kept only when the analysis summarises every point
+        summary = " 1" if shares else ""
+        lines += [f"noise v({node}) {source} dec {per_decade} {NOISE_START:g} {NOISE_STOP:g}{summary}",
                   f"setplot noise{2 * index + 1}", f"wrdata {name}.txt onoise_spectrum"]
+        lines += [f"wrdata {name}_{suffix}.txt {vector}" for suffix, vector in (shares[index] if shares else ())]
     return "\n".join(lines + ["echo bench_run_complete", ".endc"])
 
 
@@ -681,6 +685,8 @@ STAGES = 3
 
 # the stage's spectra at every bias point, one point a decade
 STAGE_PER_DECADE = 1
+# the stage's inverter devices, whose flicker is measured one by one
+STAGE_DEVICES = ("np", "nn")
 
 
 def kick_pwl(times, charge, width=KICK_WIDTH):
@@ -721,31 +727,37 @@ def isf_fit(edges, kicks, period, skip=KICK_SKIP):
 def phase_noise(frequency, carrier, phases, sensitivity, densities):
     """Single-sideband phase noise (dBc/Hz) of a ring of STAGES identical stages at offsets
     frequency, from the timing sensitivity h (s/C) of one stage's output node at cycle phases
-    (0..1) and that node's noise current density (A^2/Hz, rows by phase, columns by frequency).
+    (0..1) and the noise current density (A^2/Hz) that each of the stage's devices puts on that
+    node (devices by phases by frequencies; rows by phase and columns by frequency for one).
 
-    White noise turns into phase by the mean of h^2 S over the cycle, flicker by the square of
-    the mean of h sqrt(S): L = STAGES w0^2 (<h^2 Sw> + <h sqrt(Sf)>^2) / (2 (2 pi f)^2).
+    White noise turns into phase by the mean of h^2 Sw over the cycle, Sw the devices' white
+    parts together. A device's flicker is slow against the cycle, so it is one source whose
+    strength follows that device's bias, and it turns into phase by its own mean of h sqrt(Sf).
+    The devices are uncorrelated, so their flicker terms add in power:
+    L = STAGES w0^2 (<h^2 Sw> + sum over devices of <h sqrt(Sf)>^2) / (2 (2 pi f)^2).
     """
     frequency = np.asarray(frequency, float)
     phases = np.asarray(phases, float)
     sensitivity = np.asarray(sensitivity, float)
     densities = np.asarray(densities, float)
-    if densities.shape != (phases.size, frequency.size) or sensitivity.shape != phases.shape:
-        raise MeasurementError("one sensitivity and one spectrum are needed at each phase")
+    if densities.ndim == 2:
+        densities = densities[None]
+    if densities.ndim != 3 or densities.shape[1:] != (phases.size, frequency.size) or sensitivity.shape != phases.shape:
+        raise MeasurementError("one sensitivity, and one spectrum of each device, are needed at each phase")
     if phases.size < 4 or np.any(np.diff(np.sort(phases)) <= 0) or np.any((phases < 0) | (phases >= 1)):
         raise MeasurementError("the phases must be distinct, in [0, 1), at least four")
     if not (np.all(np.isfinite(densities)) and np.all(np.isfinite(sensitivity))) or np.any(densities < 0):
         raise MeasurementError("a sensitivity or a density that is not a finite number")
     order = np.argsort(phases)
-    phases, sensitivity, densities = phases[order], sensitivity[order], densities[order]
+    phases, sensitivity, densities = phases[order], sensitivity[order], densities[:, order]
     # each phase stands for half the gap to either neighbour, around the cycle
     weights = (np.roll(phases, -1) - np.roll(phases, 1)) % 1.0 / 2
-    white = densities.min(axis=1)
-    flicker = np.clip(densities - white[:, None], 0, None)
+    white = densities.min(axis=2)
+    flicker = np.clip(densities - white[:, :, None], 0, None)
     omega = 2 * np.pi * carrier
-    spread = np.sum(weights * sensitivity ** 2 * white)
-    mean = np.sum(weights[:, None] * sensitivity[:, None] * np.sqrt(flicker), axis=0)
-    ssb = STAGES * omega ** 2 * (spread + mean ** 2) / (2 * (2 * np.pi * frequency) ** 2)
+    spread = np.sum(weights * sensitivity ** 2 * white.sum(axis=0))
+    means = np.sum(weights[None, :, None] * sensitivity[None, :, None] * np.sqrt(flicker), axis=1)
+    ssb = STAGES * omega ** 2 * (spread + np.sum(means ** 2, axis=0)) / (2 * (2 * np.pi * frequency) ** 2)
     return 10 * np.log10(ssb)
 
 
@@ -791,7 +803,8 @@ def ring_isf(vdd, band, guess_hz, current):
 
 def stage_noise(vdd, band, levels):
     """Noise current density (A^2/Hz) at one stage's output with its input, output and IRING
-    held at each row of levels: the stage's own devices at the cycle's bias points."""
+    held at each row of levels: the stage's own devices at the cycle's bias points, one device
+    at a time (STAGE_DEVICES, then the band loads together), as devices by rows by frequencies."""
     lines = [f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
     lines += [f"VB{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(4)]
     outputs = []
@@ -801,9 +814,17 @@ def stage_noise(vdd, band, levels):
                   f"VO{index} o{index} h{index} 0", f"VH{index} h{index} 0 {n1:.6g}",
                   f"HN{index} stage{index} 0 VO{index} 1"]
         outputs.append((f"stage{index}", f"stage{index}"))
-    body = "\n".join(lines) + "\n.option sparse\n" + noise_control(outputs, STAGE_PER_DECADE)
+    shares = [[(device, f"onoise_n.x{index}.{device}") for device in STAGE_DEVICES] for index in range(len(levels))]
+    body = "\n".join(lines) + "\n.option sparse\n" + noise_control(outputs, STAGE_PER_DECADE, shares)
     sr.run(sr.deck("blocks: ring stage noise at the cycle's bias points", body), "stage_noise")
-    return np.array([read_spectrum(sr.folder() / f"{name}.txt", STAGE_PER_DECADE) for name, _ in outputs])
+
+    def spectra(suffix):
+        return np.array([read_spectrum(sr.folder() / f"{name}{suffix}.txt", STAGE_PER_DECADE) for name, _ in outputs])
+
+    total = spectra("")
+    devices = [spectra(f"_{device}") for device in STAGE_DEVICES]
+    rest = np.clip(total - sum(devices), 0, None)
+    return np.array(devices + [rest])
 
 
 # ---- Edge jitter of divider and buffer

@@ -69,6 +69,9 @@ class Harness:
         self.pins = {}
         self.counts = []
         self.unknown_pins = 0
+        self.reset_level = 0
+        self.sequence_start = None
+        self.closed_at = None
 
         dut.REF.value = 0
         dut.FBCLK.value = 0
@@ -105,7 +108,14 @@ class Harness:
         dut = self.dut
         dut.REF.value = 1
         await ReadOnly()
+        level = value(dut.rst_n)
+        if level and not self.reset_level:
+            self.sequence_start = self.cycle + RESET_SYNC
+        self.reset_level = level
+        closed = self.pins.get("RSTN", 0)
         self.pins = self.read_pins()
+        if self.pins["RSTN"] and not closed:
+            self.closed_at = self.cycle
         self.record_counts()
         pins = self.pins
         controls = plant.Controls(
@@ -127,6 +137,10 @@ class Harness:
         if self.write_queue:
             address, data = self.write_queue.pop(0)
             events += [(1, dut.bus_write, 1), (1, dut.bus_addr, address), (1, dut.bus_wdata, data)]
+            start = address == reg.ADDRESS["CTRL"] and data >> reg.FIELDS["START"][1] & 1
+            # the restart takes the next REF edge, and the sequence's first pins the one after
+            if start or address == reg.ADDRESS["NDIV"] and reg.N_MIN <= data <= reg.N_MAX:
+                self.sequence_start = self.cycle + 2
         events.sort(key=lambda event: event[0])
 
         self.carry = [event for event in events if event[0] >= PERIOD_PS]
@@ -238,6 +252,15 @@ def table_calibrations(table, n):
     return outcomes(calibration, lambda ask: ideal_count(table, ask[0], ask[1], n, ask[2]))
 
 
+def model_close(table, n):
+    """The cycle of the model's sequence in which it closes the loop, on a plant of its own."""
+    logic = control.Logic(n, window=len(table.replica_hz) > 0)
+    analog = plant.Plant(table, seed=1)
+    while not (logic.closed or logic.cal_fail) and logic.cycle < 2 * LOCK_BOUND:
+        logic.clock(analog.cycle(logic.ctl))
+    return logic.marks.get("closed")
+
+
 def table_windows(table):
     return outcomes(control.window_search, lambda word: ideal_replica_count(table, word))
 
@@ -327,6 +350,10 @@ async def calibrate(harness, table, n, name, restart_cycle):
     else:
         checks.check(f"{name}: window trim", pins["W"] == reg.FIELDS["W"][4] and wtrim is None,
                      f"logic {pins['W']} held by its override, as the table has no replica")
+    closed = None if harness.closed_at is None else harness.closed_at - harness.sequence_start + 1
+    expected = model_close(table, n)
+    checks.check(f"{name}: close cycle", closed is not None and closed == expected,
+                 f"RSTN in cycle {closed} of the sequence, the model's {expected}")
     lock_cycles = harness.cycle - restart_cycle
     checks.check(f"{name}: lock", locked and pins["lock"] and lock_cycles <= LOCK_BOUND,
                  f"LOCK {'after ' + str(lock_cycles) if pins['lock'] else 'not raised in ' + str(lock_cycles)} "

@@ -4,7 +4,12 @@ import argparse
 import math
 import sys
 
+import numpy as np
+
 from . import control, loop, noise, params
+
+# locked cycles of the plant for its random phase error
+LOCKED_CYCLES = 8192
 
 
 def figure(name, value, digits=6):
@@ -71,6 +76,12 @@ def jitter(table, args):
     figure("jitter_rms_ps", budget.total_jitter_s * 1e12, 4)
     if args.png:
         noise.plot(budget, args.png)
+
+    error = noise.pfd_error(table)
+    locked = loop.locked_errors(table, cycles=LOCKED_CYCLES)
+    print(f"model: random phase error at the PFD {error.total_sigma_s * 1e12:.3f} ps rms from the budget through "
+          f"the error transfer, {np.std(locked) * 1e12:.3f} ps on the plant over {LOCKED_CYCLES} locked cycles "
+          f"(mean {np.mean(locked) * 1e12:.2f} ps; estimate)")
 
 
 def lock_time(table, args):

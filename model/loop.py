@@ -141,6 +141,27 @@ def step_response(table, n=16, band=None, code=None, cycles=None, step_s=STEP_S,
     return np.array(errors)
 
 
+def locked_errors(table, n=16, cycles=16384, seed=1, settle=None):
+    """Phase error (FB minus REF) at each REF edge of a loop started in lock with every noise
+    source of the budget on, after settle cycles (5 R1 C1 by default) have passed."""
+    chosen = calibrate_from_table(table, n)
+    if chosen.failed:
+        raise CalibrationFailed(f"calibration fails at N {n}")
+    if settle is None:
+        settle = math.ceil(5 * table.r1_ohm * table.c1_f / table.t_ref)
+    plant = Plant(table, seed=seed)
+    plant.preset_lock(chosen.band, n)
+    ctl = Controls(en_bias=True, en_ring=True, rstn=True, band=chosen.band, code=chosen.code, n=n)
+    errors = []
+    for cycle in range(settle + cycles):
+        out = plant.cycle(ctl)
+        if out.error is None:
+            raise RuntimeError(f"no PFD pair at REF edge {cycle} of the locked run")
+        if cycle >= settle:
+            errors.append(out.error)
+    return np.array(errors)
+
+
 @dataclass(frozen=True)
 class StepFigures:
     overshoot_pct: float

@@ -12,8 +12,7 @@ N = 16
 F_LOW, F_HIGH = 10e3, 100e6
 POINTS = 2001
 
-BOLTZMANN = 1.380649e-23
-REFERENCE_DBC_HZ = -150.0
+from .plant import BOLTZMANN, REFERENCE_DBC_HZ
 
 SOURCES = ("reference", "pump", "R1", "R3", "vi", "ring", "divider", "buffer")
 
@@ -111,6 +110,45 @@ def budget(table, n=N, freq=None):
     jitter = {name: integrated_jitter(freq, value, f0) for name, value in dbc.items()}
     return Budget(table.corner, f0, chosen.band, chosen.code, vtune, kvco, freq, dbc, jitter, total,
                   integrated_jitter(freq, total, f0))
+
+
+@dataclass
+class ErrorBudget:
+    freq_hz: np.ndarray
+    sigma_s: dict
+    total_sigma_s: float
+
+
+def pfd_error(table, n=N):
+    """The random part of the phase error at the PFD (FB minus REF, s rms) by source.
+
+    A source inside the loop moves FB as it moves the output, so its error has the output's
+    timing noise, S_e = 2 L(f) / (2 pi f0)^2, taken up to the top of the table's noise grid.
+    REF's and the divider's white edge jitter reach the error through E = 1/(1+L) (REF's with
+    the opposite sign), S_e = |E|^2 2 sigma^2 / f_ref over the sampled band up to f_ref/2. The
+    buffer comes after the loop.
+    """
+    freq = np.logspace(math.log10(F_LOW), math.log10(table.noise.freq_hz[-1]), POINTS)
+    result = budget(table, n, freq)
+    f0 = result.f0_hz
+    loop_filter = LoopFilter.of(table)
+    gain = open_loop(freq, result.code * table.iu_a, result.kvco_hz_v, n, loop_filter, table.t_ref)
+    high_pass = np.abs(1 / (1 + gain)) ** 2
+
+    def sigma(density, top=np.inf):
+        inside = freq <= top
+        return math.sqrt(float(np.sum((density[inside][1:] + density[inside][:-1]) / 2 * np.diff(freq[inside]))))
+
+    sigmas = {}
+    for name in ("pump", "R1", "R3", "vi", "ring"):
+        sigmas[name] = sigma(2 * 10 ** (result.dbc_hz[name] / 10) / (2 * math.pi * f0) ** 2)
+    level = 10 ** (REFERENCE_DBC_HZ / 10)
+    edges = {"reference": math.sqrt(level * table.f_ref_hz) / (2 * math.pi * table.f_ref_hz),
+             "divider": table.noise.divider_s_rms}
+    for name, jitter in edges.items():
+        sigmas[name] = sigma(high_pass * 2 * jitter ** 2 / table.f_ref_hz, table.f_ref_hz / 2)
+    sigmas["buffer"] = 0.0
+    return ErrorBudget(freq, sigmas, math.sqrt(sum(value ** 2 for value in sigmas.values())))
 
 
 def plot(result, path):

@@ -5,8 +5,14 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .sources import Shaped
+
 # the table's ring phase noise is taken at 4.0 GHz
 RING_NOISE_N = 16
+
+BOLTZMANN = 1.380649e-23
+# reference phase noise floor at 250 MHz, as the datasheet states it
+REFERENCE_DBC_HZ = -150.0
 
 # divider phase left to its edge below which a crossing is taken as already made
 PHASE_EPSILON = 1e-12
@@ -61,14 +67,19 @@ class Filter:
         self.input = self.inverse @ self.b
         self.output = self.vectors[2]
 
-    def step(self, state, current, duration):
-        """State after duration with the pump current held, and the integral of v_ctrl."""
+        # thermal voltages in series with R1 and with R3, as inputs beside the pump's
+        self.r1_input = self.inverse @ np.array([1 / (r1 * c2), -1 / (r1 * c1), 0.0])
+        self.r3_input = self.inverse @ np.array([1 / (r3 * c2), 0.0, -1 / (r3 * c3)])
+
+    def step(self, state, current, duration, v_r1=0.0, v_r3=0.0):
+        """State after duration with the pump current and the resistors' noise voltages held,
+        and the integral of v_ctrl."""
         if duration <= 0:
             return state, 0.0
         z = self.rates * duration
         first, second = phi(z)
         modes = self.inverse @ state
-        held = current * self.input
+        held = current * self.input + v_r1 * self.r1_input + v_r3 * self.r3_input
         state = self.vectors @ (np.exp(z) * modes + duration * first * held)
         integral = self.output @ (duration * first * modes + duration ** 2 * second * held)
         return state, float(integral)
@@ -108,11 +119,14 @@ class Plant:
         self.blind_until = -math.inf
         self.ref_delay = 0.0
         self.pairs = []
+        self.pump_noise = 0.0
 
-        # white-FM floor of the free-running ring, c in sigma^2(tau) = c tau
-        noise = table.noise
-        f0 = table.f_ref_hz * RING_NOISE_N
-        self.ring_c = float(np.min(10 ** (noise.ring_dbc_hz / 10) * noise.freq_hz ** 2)) / f0 ** 2
+        self.ref_jitter = 0.0
+        self.fb_offset = 0.0
+        self.noise_v = (0.0, 0.0)
+        if noise:
+            self.sources = NoiseSources(table, self.rng)
+            self.ref_jitter = self.sources.reference()
 
     def delay_ref(self, seconds):
         """Make the next REF edge come late by seconds, and every one after it."""
@@ -137,6 +151,12 @@ class Plant:
         length = self.period + self.ref_delay
         self.ref_delay = 0.0
         out = Outputs()
+
+        # the reference's own edge jitter moves the next REF edge
+        if self.noise:
+            following = self.sources.reference()
+            length += following - self.ref_jitter
+            self.ref_jitter = following
 
         # enables: the ring counts once vi has settled
         if ctl.en_bias and ctl.en_ring:
@@ -167,20 +187,24 @@ class Plant:
         ref_at = error if error > 0 else length + error
         marks = sorted(mark for mark in (start, ref_at if ctl.rstn else None) if mark is not None and 0 < mark < length)
 
-        # linearised ring around this cycle's starting VTUNE
+        # linearised ring around this cycle's starting VTUNE, with its frequency noise
         v_start = forced if forced is not None else self.state[2]
         f_start = table.frequency(ctl.band, v_start)
         slope = 0.0 if forced is not None else self.slope(ctl.band, v_start)
+        if self.noise:
+            f_start += self.sources.ring_hz(f_start, length - start)
+            self.pump_noise = self.sources.pump() if pumping else 0.0
+            self.noise_v = self.sources.resistors(length)
 
         t = 0.0
         ran = 0.0
         while t < length:
             stop = next((mark for mark in marks if mark > t), length)
-            current = icp * self.pfd if pumping else 0.0
+            current = icp * self.pfd + self.pump_noise if pumping else 0.0
             state, integral = self.advance(current, stop - t, ctl.pre)
             gained = f_start * (stop - t) + slope * (integral - v_start * (stop - t)) if t >= start else 0.0
             crossing = None
-            if t >= start and self.phase + gained >= ctl.n - PHASE_EPSILON:
+            if t >= start and self.phase + gained >= ctl.n + self.fb_offset - PHASE_EPSILON:
                 crossing = self.crossing(ctl, t, stop, gained, f_start, slope, v_start, state)
 
             # an edge that falls on the cycle's end is left to the next cycle's start
@@ -197,12 +221,10 @@ class Plant:
                 self.phase -= ctl.n
                 out.fb_edges.append(crossing)
                 self.fb_event(crossing)
+                if self.noise:
+                    self.fb_offset = f_start * self.sources.divider()
             if ctl.rstn and t == ref_at:
                 self.ref_event(t)
-
-        # ring phase noise accumulated over the cycle
-        if self.noise and ran > 0:
-            self.phase += f_start * self.rng.normal(0.0, math.sqrt(self.ring_c * ran))
 
         # Pairs close near REF edges, on either side, so the pwd's latch takes the last pair
         # closed between the middles of the last cycle and of this one.
@@ -229,7 +251,7 @@ class Plant:
     def advance(self, current, duration, precharged):
         if precharged:
             return self.state, self.state[2] * duration
-        return self.filter.step(self.state, current, duration)
+        return self.filter.step(self.state, current, duration, *self.noise_v)
 
     def slope(self, band, vtune, delta=1e-4):
         table = self.table
@@ -241,7 +263,7 @@ class Plant:
         h = t1 - t0
         f0 = f_start + slope * (self.state[2] - v_start)
         f1 = f_start + slope * (state_end[2] - v_start)
-        need = ctl.n - self.phase
+        need = ctl.n + self.fb_offset - self.phase
         if need <= 0:
             return t0
 
@@ -282,3 +304,48 @@ class Plant:
         self.pfd = 0
         self.blind_until = now + self.table.pfd_reset_s
         self.pairs.append((now, fb - ref + self.table.static_error_s))
+
+
+class NoiseSources:
+    """Every source of the noise budget as the plant takes it, each from its own seeded series.
+
+    The ring's own noise is fractional frequency noise y with S_y = 2 f^2 L_ring(f) / f0^2 (f0
+    the table's 4.0 GHz), vi's is its output current times ring_hz_per_a. Both add to the ring's
+    frequency for the cycle as their means over the time the ring runs. The pump's noise current
+    joins the pump's own, and 4kT R1 and 4kT R3 sit in series with their resistors, each held
+    over the cycle. REF edges move by white jitter of sigma sqrt(L_ref f_ref) / (2 pi f_ref)
+    (L_ref over the Nyquist band), FB edges by the divider's sigma. The buffer comes after the
+    loop, so it has no part here.
+    """
+
+    def __init__(self, table, rng):
+        noise = table.noise
+        period = table.t_ref
+        freq = noise.freq_hz
+        f0 = table.f_ref_hz * RING_NOISE_N
+        thermal = 4 * BOLTZMANN * (table.temp_c + 273.15)
+        self.rng = rng
+        self.ring = Shaped(freq, 2 * freq ** 2 * 10 ** (noise.ring_dbc_hz / 10) / f0 ** 2, period, rng)
+        self.vi = Shaped(freq, noise.vi_a2_hz, period, rng)
+        self.vi_gain = noise.ring_hz_per_a
+        self.pump_current = Shaped(freq, noise.pump_a2_hz, period, rng)
+        self.r1 = Shaped(freq, np.full(freq.size, thermal * table.r1_ohm), period, rng)
+        self.r3 = Shaped(freq, np.full(freq.size, thermal * table.r3_ohm), period, rng)
+        level = 10 ** (REFERENCE_DBC_HZ / 10)
+        self.reference_s = math.sqrt(level * table.f_ref_hz) / (2 * math.pi * table.f_ref_hz)
+        self.divider_s = noise.divider_s_rms
+
+    def ring_hz(self, frequency, running):
+        return frequency * self.ring.draw(running) + self.vi_gain * self.vi.draw(running)
+
+    def pump(self):
+        return self.pump_current.draw(self.pump_current.period)
+
+    def resistors(self, length):
+        return self.r1.draw(length), self.r3.draw(length)
+
+    def reference(self):
+        return self.reference_s * self.rng.standard_normal()
+
+    def divider(self):
+        return self.divider_s * self.rng.standard_normal()

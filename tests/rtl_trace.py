@@ -21,4 +21,4 @@ async def pin_trace(dut):
         if harness.pins["lock"]:
             break
     with open(os.environ["TRACE_OUT"], "w") as file:
-        json.dump(rows, file)
+        json.dump({"before": released, "rows": rows}, file)

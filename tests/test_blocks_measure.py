@@ -194,11 +194,35 @@ def test_phase_noise_of_flicker_follows_the_mean_sensitivity():
     assert constant[0] - only_white[0] == pytest.approx(10 * np.log10(1 + corner / 1e4), abs=1e-6)
 
 
+def test_phase_noise_adds_the_flicker_of_two_devices_in_power():
+    # The pmos conducts, and its flicker reaches the node, while h is positive, the nmos while
+    # it is negative: one device's term alone is h sqrt(F) / 2 over the cycle.
+    frequency = np.array([1e4, 1e9])
+    phases = np.arange(8) / 8
+    h, white, flicker = 1e3, 1e-24, 1e-18
+    sensitivity = h * np.array([1, 1, 1, 1, -1, -1, -1, -1])
+    conducting = np.array([1, 1, 1, 1, 0, 0, 0, 0])
+    devices = np.zeros((2, 8, 2))
+    for device, on in enumerate((conducting, 1 - conducting)):
+        devices[device, :, 0] = white + flicker * on
+        devices[device, :, 1] = white
+    found = blocks.phase_noise(frequency, 4e9, phases, sensitivity, devices)
+    scale = 3 * (2 * np.pi * 4e9) ** 2 / (2 * (2 * np.pi * frequency) ** 2)
+    expected = 10 * np.log10(scale * (h ** 2 * 2 * white + 2 * (h * np.sqrt(flicker) / 2) ** 2 * np.array([1, 0])))
+    assert found == pytest.approx(expected, abs=1e-9)
+
+    # summed into one node's spectrum, the two terms would cancel and leave the white part
+    summed = blocks.phase_noise(frequency, 4e9, phases, sensitivity, devices.sum(axis=0))
+    assert found[0] - summed[0] == pytest.approx(10 * np.log10(1 + flicker / (4 * white)), abs=1e-6)
+
+
 def test_phase_noise_fails_on_garbled_input():
     with pytest.raises(MeasurementError):
         blocks.phase_noise([1e6], 4e9, [0.0, 0.0, 0.5, 0.75], np.ones(4), np.ones((4, 1)))
     with pytest.raises(MeasurementError):
         blocks.phase_noise([1e6], 4e9, np.arange(4) / 4, np.ones(4), np.ones((3, 1)))
+    with pytest.raises(MeasurementError):
+        blocks.phase_noise([1e6], 4e9, np.arange(4) / 4, np.ones(4), np.ones((2, 3, 1)))
 
 
 def test_switched_average_scales_white_by_the_duty_and_flicker_by_its_square():

@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from model import noise, params
+from model import loop, noise, params, sources
 from tests.test_model_params import CASE
+
+TYPICAL = CASE.parent.parent.parent / "model" / "tables" / "tt.json"
 
 
 def test_flat_phase_noise_integrates_to_its_known_jitter():
@@ -82,3 +84,71 @@ def test_filter_transfers_match_a_nodal_solution():
         assert abs(found["pump"]) == pytest.approx(abs(pump), rel=1e-9)
         assert abs(found["R1"]) == pytest.approx(abs(series_r1), rel=1e-9)
         assert abs(found["R3"]) == pytest.approx(abs(series_r3), rel=1e-9)
+
+
+def test_plant_in_lock_carries_the_budget_at_the_pfd():
+    table = params.load(TYPICAL)
+    expected = noise.pfd_error(table).total_sigma_s
+    errors = loop.locked_errors(table, cycles=16384, seed=3)
+    assert np.mean(errors) == pytest.approx(table.static_error_s, abs=0.2e-12)
+    assert np.std(errors) == pytest.approx(expected, rel=0.15)
+    assert 1.5e-12 < expected < 4e-12
+
+
+def test_pfd_error_takes_each_source_through_its_own_path():
+    table = params.load(TYPICAL)
+    result = noise.pfd_error(table)
+    assert result.sigma_s["buffer"] == 0.0
+
+    # the reference's white jitter passes the high-pass nearly whole, a little raised by its peak
+    reference = math.sqrt(10 ** (-15) * table.f_ref_hz) / (2 * math.pi * table.f_ref_hz)
+    assert 0.95 * reference < result.sigma_s["reference"] < 1.15 * reference
+    assert result.total_sigma_s ** 2 == pytest.approx(sum(value ** 2 for value in result.sigma_s.values()))
+
+
+def test_plant_without_noise_needs_no_noise_table():
+    import dataclasses
+    from model.plant import Controls, Plant
+    table = dataclasses.replace(params.load(CASE), noise=None)
+    plant = Plant(table, noise=False)
+    plant.preset_lock(6, 16)
+    for _ in range(8):
+        assert plant.cycle(Controls(en_bias=True, en_ring=True, rstn=True, band=6, code=28, n=16)).error is not None
+
+
+def welch(series, period, segment=16384):
+    """One-sided PSD of a series, averaged over half-overlapping Hann segments."""
+    window = np.hanning(segment)
+    starts = range(0, len(series) - segment + 1, segment // 2)
+    spectra = [np.abs(np.fft.rfft(window * (series[k:k + segment] - np.mean(series[k:k + segment])))) ** 2
+               for k in starts]
+    scale = 2 * period / np.sum(window ** 2)
+    return np.fft.rfftfreq(segment, period), scale * np.mean(spectra, axis=0)
+
+
+def test_shaped_series_has_its_white_and_flicker_density():
+    period = 4e-9
+    freq = np.logspace(3, 9, 61)
+    white, corner = 1e-20, 1e6
+    density = white * (1 + corner / freq)
+    series = sources.Shaped(freq, density, period, np.random.default_rng(5))
+    assert np.max(np.abs(10 * np.log10(series.fitted))) < 0.5
+
+    values = np.array([series.draw(period) for _ in range(1 << 17)])
+    found_freq, found = welch(values, period)
+    for f in (1e5, 1e6, 1e7, 5e7):
+        k = int(np.argmin(np.abs(found_freq - f)))
+        band = found[k - 3:k + 4].mean()
+        assert 10 * np.log10(band / (white * (1 + corner / found_freq[k]))) == pytest.approx(0, abs=1.0), f
+
+
+def test_shaped_series_is_reproducible_and_refuses_a_short_grid():
+    freq = np.logspace(3, 9, 61)
+    first = sources.Shaped(freq, np.full(61, 1e-20), 4e-9, np.random.default_rng(2))
+    second = sources.Shaped(freq, np.full(61, 1e-20), 4e-9, np.random.default_rng(2))
+    assert [first.draw(4e-9) for _ in range(5)] == [second.draw(4e-9) for _ in range(5)]
+    assert first.white == pytest.approx(1e-20, rel=1e-6)
+    with pytest.raises(ValueError, match="does not cover"):
+        sources.Shaped(np.logspace(5, 9, 41), np.full(41, 1e-20), 4e-9, np.random.default_rng(2))
+    with pytest.raises(ValueError):
+        sources.Shaped(freq, np.full(61, np.nan), 4e-9, np.random.default_rng(2))

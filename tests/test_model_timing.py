@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from model import control, params
-from model.plant import Plant
+from model.plant import Controls, Plant
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "model" / "tables" / "tt.json"
@@ -14,7 +14,8 @@ CYCLES = 2000
 
 
 def rtl_trace(folder, table, monkeypatch):
-    """pll_ctrl's pins from its first cycle out of reset to LOCK, on Icarus around the plant."""
+    """pll_ctrl's pins from its first cycle out of reset to LOCK, on Icarus around the plant, and
+    the plant's cycles before that."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
@@ -36,9 +37,13 @@ def rtl_trace(folder, table, monkeypatch):
     return json.loads(out.read_text())
 
 
-def model_trace(table):
-    """The model's pins, cycle by cycle, from the same start on a plant of the same seed."""
+def model_trace(table, before):
+    """The model's pins, cycle by cycle, from the same start on a plant of the same seed that
+    has run the same cycles in reset."""
     plant = Plant(table, seed=1)
+    reset = Controls(pre=True, cal=True, code=control.CODE_RESET, wtrim=control.WTRIM_RESET, en_replica=False)
+    for _ in range(before):
+        plant.cycle(reset)
     logic = control.Logic(control.regmap.FIELDS["N"][4], window=len(table.replica_hz) > 0)
     rows = []
     for cycle in range(1, CYCLES + 1):
@@ -58,8 +63,9 @@ def first(rows, pin):
 
 def test_model_closes_and_locks_in_the_cycles_of_the_rtl(tmp_path, monkeypatch):
     table = params.load(TABLE)
-    rtl = rtl_trace(tmp_path, TABLE, monkeypatch)
-    model = model_trace(table)
+    trace = rtl_trace(tmp_path, TABLE, monkeypatch)
+    rtl = trace["rows"]
+    model = model_trace(table, trace["before"])
 
     assert first(rtl, "RSTN") is not None and first(rtl, "lock") is not None
     assert first(model, "RSTN") == first(rtl, "RSTN")
