@@ -15,20 +15,21 @@ TOP_SECTION = 0.1
 class Shaped:
     """A noise quantity with one-sided PSD S(f), drawn as its mean over each cycle.
 
-    S(f) is fitted between F_LOW and f_ref/2 as a white floor and a sum of first-order sections
-    with corners f_j, log-spaced from F_LOW to f_ref/10:
-
-        S(f) = S_w + sum_j s_j / (1 + (f/f_j)^2),    S_w, s_j >= 0
-
-    A section is an Ornstein-Uhlenbeck process of variance sigma_j^2 = pi f_j s_j / 2, carried
-    from cycle to cycle exactly,
+    The quantity is a white floor and a sum of first-order sections j, each an Ornstein-Uhlenbeck
+    process of variance sigma_j^2 and corner f_j, carried from cycle to cycle exactly:
 
         x_j[k+1] = a_j x_j[k] + sigma_j sqrt(1 - a_j^2) w,    a_j = exp(-2 pi f_j T)
+        value_k  = sum_j x_j[k] + sqrt(S_w / 2h) w
 
-    and the white floor's mean over a stretch h has variance S_w / (2h). With w standard normal
-    draws, a value is sum_j x_j + sqrt(S_w / 2h) w. A 1/f flicker part comes out as equal
-    sigma_j, since sum_j s_j / (1 + (f/f_j)^2) tends to (pi/2) s_j f_j / (f ln r) for sections
-    a factor r apart.
+    with w independent standard normal draws and h the stretch the value is held over (the
+    white floor's mean over h has variance S_w / 2h). Sampled once a cycle, the series has
+
+        S(f) = S_w + sum_j sigma_j^2 2T (1 - a_j^2) / (1 - 2 a_j cos(2 pi f T) + a_j^2)
+
+    which is fitted to the given S(f) between F_LOW and f_ref/2 by non-negative least squares
+    on the relative error, with corners three a decade from F_LOW/10 to f_ref/10. Well below
+    f_ref a section is the Lorentzian (2 sigma_j^2 / pi f_j) / (1 + (f/f_j)^2), so a 1/f part
+    comes out as equal sigma_j.
     """
 
     def __init__(self, freq, density, period, rng, low=F_LOW):
@@ -45,27 +46,25 @@ class Shaped:
         # fit on a log grid over the band
         grid = np.logspace(math.log10(low), math.log10(high), 200)
         target = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, 1e-300))))
-        decades = math.log10(TOP_SECTION * high * 2 / low)
-        self.corners = np.logspace(math.log10(low), math.log10(TOP_SECTION * high * 2),
-                                   max(2, round(decades * SECTIONS_PER_DECADE) + 1))
-        basis = np.column_stack([np.ones(grid.size)] + [1 / (1 + (grid / corner) ** 2) for corner in self.corners])
+        # a decade of sections below the band lets the fit follow a slope steeper than 1/f there
+        bottom, top = low / 10, TOP_SECTION * high * 2
+        decades = math.log10(top / bottom)
+        self.corners = np.logspace(math.log10(bottom), math.log10(top), round(decades * SECTIONS_PER_DECADE) + 1)
+        self.decay = np.exp(-2 * math.pi * self.corners * period)
+        cosine = np.cos(2 * math.pi * grid * period)[:, None]
+        sections = 2 * period * (1 - self.decay ** 2) / (1 - 2 * self.decay * cosine + self.decay ** 2)
+        basis = np.column_stack([np.ones(grid.size), sections])
         relative = basis / target[:, None]
         scale = np.linalg.norm(relative, axis=0)
         weights, _ = nnls(relative / scale, np.ones(grid.size), maxiter=50 * scale.size)
         weights = weights / scale
         self.white = float(weights[0])
-        self.levels = weights[1:]
+        self.variances = weights[1:]
         self.fitted = basis @ weights / target
         self.grid = grid
 
-        self.decay = np.exp(-2 * math.pi * self.corners * period)
-        self.sigma = np.sqrt(math.pi * self.corners * self.levels / 2)
+        self.sigma = np.sqrt(self.variances)
         self.state = self.sigma * rng.standard_normal(self.corners.size)
-
-    def density(self, freq):
-        """The fitted S(f)."""
-        freq = np.asarray(freq, float)
-        return self.white + np.sum(self.levels[:, None] / (1 + (freq[None, :] / self.corners[:, None]) ** 2), axis=0)
 
     def draw(self, duration):
         """The quantity's mean over the next stretch of the given length, then one cycle on."""
