@@ -641,6 +641,27 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   4 ps, with 13.5 ps at tt and ff, of which vi gives 10.7, 13.4 and 13.4 ps (model, `make model`
   on the committed block tables). Cause: vi's IRING noise, as in the blocks bench's note above.
   Not fixed.
+- Lock time 0.13 µs short (DR-26). Symptom: the model closed the loop in cycle 1001 where the
+  logic closes in cycle 1024, and gave 5.19 µs at ss where the logic's latencies give 5.32
+  (`python -m model` on the committed ss table against the pins of pll_ctrl around the same
+  plant in Icarus). Cause: the model's copy of the sequence left out the three cycles each
+  count takes through its crossing and output flop (COUNT_LATENCY), the cycle between the band
+  search's result and the trim's first level, the trim's divide step, the eight cycles by which
+  the window search started early, and it took INWIN one cycle later than its falling-edge
+  flops deliver it. Fix: every wait and latency is a constant of the register table, and
+  `tests/test_model_timing.py` compares the model's pins with the RTL's in every cycle of a
+  bring-up.
+- Ring flicker too low (DR-27). Symptom: the ring's 1/f³ noise at 10 kHz rose by 9.3 dB
+  when the stage's devices were taken apart (hand run of `ring_isf` and `stage_noise` at tt,
+  band 6). Cause: the budget formed one mean of h √Sf from the stage's whole noise, so the
+  pmos's term on the rising edge and the nmos's on the falling edge, of opposite h, cancelled.
+  Fix: `stage_noise` writes each inverter device's share of the spectrum, and `phase_noise`
+  adds the devices' flicker terms in power.
+- Plant too quiet (DR-28). Symptom: the plant's phase error in lock had a σ of about 1.1 ps
+  where the budget gives 2.2 to 2.5 ps at the PFD (`model.loop.locked_errors` on the committed
+  tables). Cause: the plant carried only the ring's white frequency noise. Fix: the plant
+  carries every source of the budget from seeded series, and its σ is held within 15% of the
+  budget's by a test.
 
 ## Logic
 

@@ -185,7 +185,8 @@ lies within one count of the table's frequency, and that the band, code and wind
 those that the model's own rules (model/control.py) pick, both from the logic's counts and
 from the table's frequencies with each count taken as its floor or its ceiling. It also
 checks LOCK within 1500 cycles (the specification's 6 us) of the release or the write of N,
-and no CAL_FAIL. Then it runs:
+no CAL_FAIL, and that RSTN rises in the cycle of the sequence in which the model's copy of the
+logic closes the loop (cycle 1024 with five band counts). Then it runs:
 
 - three calibrations that can't succeed (the table made too slow for N = 24, too fast for
   N = 12, and with a tenth of its gain), each of which must raise CAL_FAIL, park the loop and
@@ -207,21 +208,21 @@ last check catches.
 ## Results
 
 The logic bench was run as `signoff sim signoff/pll.toml logic --corner tt --out
-build/signoff/logic` at commit b9760de, on the corner tables that the blocks bench made from
+build/signoff/logic` at commit f478068, on the corner tables that the blocks bench made from
 the schematics with vi split for noise and the window replica measured (tt and ss at commit
-b016a25, ff at commit afb9db9). The plant is the model's, so lock times are model figures. A run
-of the same bench with the earlier ff table took 69 CPU-seconds.
+b016a25, ff at commit afb9db9). The plant is the model's, with every source of the noise budget
+on, so lock times are model figures. The run took about 45 seconds.
 
 | figure | value |
 |---|---|
-| failures | 0 of 278 checks |
+| failures | 0 of 320 checks |
 | reset_unknowns | 0 |
 
 | corner | bands over N = 12..24 | pump codes | window trim | LOCK after reset release or N write |
 |---|---|---|---|---|
-| tt | 11 down to 1 | 28 to 30 | 23 | 1149 to 1245 cycles (4.6 to 5.0 us) |
-| ss | 12 down to 1 | 47 to 51 | 12 | 1126 to 1332 cycles (4.5 to 5.3 us) |
-| ff | 11 down to 1 | 21 to 23 | 45 | 1132 to 1186 cycles (4.5 to 4.7 us) |
+| tt | 11 down to 1 | 28 to 30 | 23 | 1143 to 1246 cycles (4.6 to 5.0 us) |
+| ss | 12 down to 1 | 47 to 51 | 12 | 1136 to 1315 cycles (4.5 to 5.3 us) |
+| ff | 11 down to 1 | 21 to 23 | 45 | 1146 to 1186 cycles (4.6 to 4.7 us) |
 
 Every table now has replica frequencies, so the window search ran in every case, in parallel
 with the band search and the pump trim. The trim is the rule's at every N, both from the table

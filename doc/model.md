@@ -11,11 +11,12 @@ the wrong length or not a finite number, and names that field.
 
 prints `bw_min_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps` and `lock_time_us` as
 `name = value` lines, with `model:` lines that say which N, band, code and VTUNE set each worst
-figure. `--png` writes the phase noise by source. `--step` prints only the step response's
-`step_overshoot_pct` and `step_settling_ns` (below), at the band and code the logic picks at
-N 16 unless `--band` and `--code` are given. A table it cannot use, or a calibration that
-fails at some N, ends it with exit code 1. It takes about 7 CPU-seconds a corner, nearly all of
-it in the thirteen bring-ups.
+figure, the slowest N's lock time step by step, and the random phase error at the PFD from the
+budget and from the plant in lock. `--png` writes the phase noise by source. `--step` prints
+only the step response's `step_overshoot_pct` and `step_settling_ns` (below), at the band and
+code the logic picks at N 16 unless `--band` and `--code` are given. A table it cannot use, or a calibration that
+fails at some N, ends it with exit code 1. It takes 7 to 10 CPU-seconds a corner, most of it in
+the thirteen bring-ups and the 8192 locked cycles.
 
 ## The plant
 
@@ -28,13 +29,12 @@ segments beyond them. While CAL is high VTUNE is the forced level (0.25, 0.5 or 
 the frequency is constant over the cycle. In the closed loop VTUNE is VCTRL, and the ring is
 linearised about the cycle's starting VCTRL v0:
 
-    f(t) = f_b(v0) + K0 (v_ctrl(t) - v0),    K0 = df_b/dv at v0
+    f(t) = f_b(v0) + Δf_k + K0 (v_ctrl(t) - v0),    K0 = df_b/dv at v0
 
-so the ring's phase over a stretch of the cycle is f_b(v0) h + K0 (∫v_ctrl dt - v0 h), with the
-integral taken exactly from the filter's state (below). The ring counts only once EN_BIAS and
-EN_RING have both been high for `vi_settle_s`. The ring's white-FM floor is added as a random
-phase step each cycle, of variance c·t over the t the ring ran, with
-c = min over the table's grid of L(f)·f²/f0² (fixed seed, off for the step response).
+so the ring's phase over a stretch of the cycle is (f_b(v0) + Δf_k) h + K0 (∫v_ctrl dt - v0 h),
+with the integral taken exactly from the filter's state (below) and Δf_k the cycle's frequency
+noise (see "Noise in the plant"). The ring counts only once EN_BIAS and EN_RING have both been
+high for `vi_settle_s`.
 
 **Divider.** An FBCLK edge comes each time the ring's phase passes N cycles. Inside a stretch
 the edge time is found on the cubic through the phase and the frequency at both ends of the
@@ -63,6 +63,37 @@ modes once (one at zero, since the filter keeps its charge), so a stretch costs 
 vector products. A cycle is cut into stretches at the pump's edges: the charge pulse and the
 hold are each exact. PRE holds all three nodes at VMID.
 
+**Noise in the plant.** Unless it is built with `noise=False` (as the step response is), the
+plant carries every source of the noise budget, each from its own series drawn from the plant's
+seed, so a run is reproducible. Cycle k gets:
+
+| source | enters as | one-sided PSD |
+|---|---|---|
+| ring | Δf_k += f_b(v0) y_k over the time the ring runs | S_y = 2 f² L_ring(f) / f0², f0 = 4.0 GHz |
+| vi | Δf_k += `ring_hz_per_a` i_k | S_i = `vi_a2_hz` |
+| pump | i_k added to the pump's current while the loop is closed | `pump_a2_hz` |
+| R1, R3 | v_k in series with the resistor, held over the cycle | 4kT R |
+| reference | the next REF edge moved by x_k, so the cycle lasts T + x_(k+1) - x_k | white, σ = √(L_ref f_ref) / (2π f_ref) |
+| divider | each FB edge when the ring's phase passes N + f x, a fresh x each edge | white, σ = `divider_s_rms` |
+
+The buffer comes after the loop and is not in the plant. A held value is the source's mean over
+its stretch h. Each source is a white floor and a sum of first-order sections j, each an
+Ornstein-Uhlenbeck process of variance σ_j² and corner f_j carried from cycle to cycle exactly:
+
+    x_j[k+1] = a_j x_j[k] + σ_j √(1 - a_j²) w,    a_j = exp(-2π f_j T)
+    value_k  = Σ_j x_j[k] + √(S_w / 2h) w
+
+with w independent standard normal draws (the white floor's mean over h has variance S_w / 2h).
+Sampled once a cycle, the series has the one-sided PSD
+
+    S(f) = S_w + Σ_j σ_j² 2T (1 - a_j²) / (1 - 2 a_j cos 2πfT + a_j²)
+
+and S_w and σ_j² ≥ 0 are fitted to the source's spectrum between 10 kHz and f_ref/2 by
+non-negative least squares on the relative error, with corners three a decade from 1 kHz to
+25 MHz. Well below f_ref a section is the Lorentzian (2σ_j² / π f_j) / (1 + (f/f_j)²), so a
+1/f part comes out as equal σ_j, and the decade below 10 kHz lets the fit follow vi's steeper
+low end. On the committed tables the fit stays within 0.15 dB of every curve over the band.
+
 **Phase window.** INWIN is high when the error of the last PFD pair, FB minus REF, lies
 between `window_lo_s` and `window_hi_s` at the trim word (linear between the table's words).
 Pairs close near REF edges on either side, so the latch takes the last pair closed between the
@@ -75,11 +106,31 @@ trim word while EN_BIAS and EN_REPLICA (`en_replica`, high unless driven) are hi
 `model.control` holds the band search, the pump trim and the window search as generators that
 ask for a count and take it back. `Logic` drives them one reference cycle at a time around the
 plant, with the sequencer's waits, the lock watch (64 consecutive INWIN, then 4 misses in any
-16 for loss of lock) and the park on CAL_FAIL. INWIN reaches the lock watch two cycles late,
-as through the two flops of its crossing. A count is the number of FBCLK edges over its window
-of reference cycles. `calibrate_from_table` runs the same rules on counts taken as the logic's
-counter would hold them for the table's frequencies (the floor of edges over the window), and
-the loop analysis and the noise budget take their band and code from it. The trim's constant
+16 for loss of lock) and the park on CAL_FAIL. Its controls are the pins of pll_ctrl as the
+analog sees them, cycle for cycle, and every wait and latency is a constant of the register
+table (`model/regmap.py`, generated from `rtl/registers.txt` with the RTL's package):
+
+| step | cycles | constants |
+|---|---|---|
+| reset release to the logic's first cycle | 2 | RESET_SYNC |
+| bias, then ring | 96, 8 | BIAS_WAIT, RING_WAIT |
+| one band count, setting to next setting | 75 | SETTLE_WAIT + BAND_CYCLES + COUNT_LATENCY |
+| band search's result to the trim's first level | 1 | TRIM_GO_LATENCY |
+| trim counts at VLO and VHI, then the code | 267 + 267 + 1 | SETTLE_WAIT + TRIM_CYCLES + COUNT_LATENCY, TRIM_DIVIDE_CYCLES |
+| VMID before the loop closes | 8 | CLOSE_WAIT |
+| one window count | 135 | WIN_WAIT + WCYCLES + COUNT_LATENCY |
+| INWIN to the lock detector | 1 | INWIN_LATENCY |
+
+A count is the number of FBCLK edges over its window of reference cycles, which starts
+SETTLE_WAIT (or WIN_WAIT) cycles after the setting reaches the analog, and reaches the logic
+COUNT_LATENCY cycles after the window ends. The window search starts with the band search and
+runs beside it. With five band counts the loop closes in cycle 1024 of the logic.
+`tests/test_model_timing.py` runs pll_ctrl in Icarus around the plant at N 16 on the committed
+tt table and holds the model's pins equal to the RTL's in every cycle up to LOCK.
+
+`calibrate_from_table` runs the same rules on counts taken as the logic's counter would hold
+them for the table's frequencies (the floor of edges over the window), and the loop analysis
+and the noise budget take their band and code from it. The trim's constant
 K, its count window and its code range come from `benches/trim.py`.
 
 ## Bandwidth and peaking
@@ -98,10 +149,19 @@ lock point can sit anywhere between VLO and VHI. The figures are the worst over 
 
 ## Lock time
 
-Each N from 12 to 24 is brought up on the plant from reset release, with start-up, band search,
-trim, closing from VMID and the lock watch. The figure is the slowest N, from reset release to
-the end of the cycle in which LOCK rises. A run that has not locked after 3000 cycles (12 µs)
-prints that horizon as a lower bound and says which N did not lock.
+Each N from 12 to 24 is brought up on the plant, noise on, from reset release, with start-up,
+band search, trim, closing from VMID and the lock watch. The figure is the slowest N, from the
+release of the reset pin (so the reset sync's two cycles are in) to the end of the cycle in
+which LOCK rises:
+
+    t_lock = T (RESET_SYNC + BIAS_WAIT + RING_WAIT + 5 × 75 + 1 + 2 × 267 + 1 + CLOSE_WAIT
+                + acquisition + LOCK_CYCLES + INWIN_LATENCY)
+
+where acquisition counts the closed cycles before the first INWIN of the 64 in a row, and a
+band search that ends at band 0 or 15 takes a sixth count. The fixed part is 1090 cycles
+(4.360 µs). `python -m model` prints the slowest N's breakdown in these terms. A run that has
+not locked after 3000 cycles (12 µs) prints that horizon as a lower bound and says which N did
+not lock.
 
 ## Step response
 
@@ -141,12 +201,46 @@ The table's noise curves are interpolated in log-log onto the analysis grid, whi
 cover. The rms jitter of each source and of their sum is √(2∫L df) / (2π f0). This is random
 jitter estimated from simulated sensitivities and device noise, not measured in a transient.
 
+The ring's curve comes from the blocks bench. With h(θ) the timing sensitivity of a stage's
+output node at cycle phase θ and S_d(θ, f) = S_w,d(θ) + S_f,d(θ, f) the noise current that
+device d of the stage puts on that node (`.noise` at the cycle's bias points, one device at a
+time), three stages give
+
+    L_ring(f) = 3 ω0² [ <h² Σ_d S_w,d> + Σ_d <h √S_f,d>² ] / (2 (2π f)²)
+
+with <·> the mean over the cycle. A device's flicker is slow against the cycle, so each is one
+source whose strength follows its own bias, and the devices are uncorrelated, so their terms
+add in power. The pmos carries the rising edge and the nmos the falling one, where h has the
+other sign, so a single mean of h √S over the stage's whole noise would let the two cancel.
+
+### Phase error at the PFD
+
+The random part of the phase error that INWIN judges is the budget carried to the PFD's error
+e = t_FB - t_REF instead of to the output. A source inside the loop moves FB as it moves the
+output, so its error is the output's timing noise, 2 L(f) / (2π f0)², integrated up to the
+top of the table's grid (1 GHz). REF's white edge jitter reaches the error through -E and the
+divider's through E, each as 2σ² / f_ref over the sampled band up to f_ref/2. The buffer does
+not reach it. `model.noise.pfd_error` gives σ by source, and `model.loop.locked_errors` runs
+the plant in lock with its noise on:
+
+| σ at the PFD at N 16 (ps rms, estimate) | tt | ss | ff |
+|---|---|---|---|
+| budget through the error transfer | 2.46 | 2.18 | 2.51 |
+| plant, 16384 locked cycles, seed 1 (hand run of `model.loop.locked_errors`, commit f478068) | 2.37 | 2.11 | 2.39 |
+
+Run one source at a time on tt, the plant gives 0.93 to 1.01 of the budget's σ for each
+(hand run). `tests/test_model_noise.py` holds the two within 15% on the committed tt table.
+
 ## Results
 
 Model figures from `make model`, which runs `python -m model` and `python -m model --step` on
 the committed block tables (blocks bench runs with the split vi and the window replica; each
-table's `generator` field names its run). The step response is at N 16 in the band and code
-that the logic picks there.
+table's `generator` field names its run), at commit f478068. The step response is at N 16 in
+the band and code that the logic picks there. The tables predate the per-device ring flicker,
+so their ring curves, the jitter figures and the plot below still carry the cancellation of
+DR-27. The review puts the change of integrated jitter at ss at 2.135 to 2.150 ps. Once the
+tables are regenerated (`make tables`), `make model` writes the plots again to
+`build/model/noise_tt.png`, `noise_ss.png` and `noise_ff.png`, to be copied to `doc/plots/`.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -154,7 +248,7 @@ that the logic picks there.
 | bandwidth, largest (MHz) | 9.58 | 10.01 | 9.81 | at most 12 |
 | peaking (dB) | 1.30 | 1.08 | 1.79 | at most 2 |
 | integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.43 | 2.14 | 2.47 | at most 4, ss only |
-| lock time from reset release, worst N (µs) | 4.86 | 5.19 | 4.62 | at most 6 |
+| lock time from reset release, worst N (µs) | 4.98 | 5.32 | 4.73 | at most 6 |
 | step response: overshoot (%) | 13.5 | 12.8 | 16.7 | |
 | step response: settling to 5% (ns) | 244 | 273 | 210 | |
 
@@ -178,10 +272,21 @@ reference 0.10. Before vi's fixed current got its own filtered mirror, vi gave 1
 
 ![Phase noise by source at ss, model estimate](plots/noise_ss.png)
 
+The slowest N's lock time, in reference cycles, breaks down as follows (the `model:` lines of
+the same runs). Only the acquisition differs between corners. It stays inside the 250 cycles
+that the architecture allows it, with ss the closest at 241:
+
+| corner, N | reset sync | bias | ring | band search | hand-over | trim | close | acquisition | lock run | INWIN sync | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 17 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 154 | 64 | 1 | 1244 |
+| ss, 20 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 241 | 64 | 1 | 1331 |
+| ff, 13 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 93 | 64 | 1 | 1183 |
+
 The lock time hardly depends on the phase at which the loop closes. With the divider's phase
 shifted by each sixteenth of a cycle at closing, at N 12, 16 and 24, a hand run of the plant
-and the logic's copy on the tables of the earlier vi (before its split) gave 4.38 to 4.84 µs at
-tt, 4.89 to 5.11 at ss and 4.42 to 4.66 at ff.
+and the logic's copy on the tables of the earlier vi (before its split, and before the model
+took the logic's latencies) gave 4.38 to 4.84 µs at tt, 4.89 to 5.11 at ss and 4.42 to 4.66
+at ff.
 
-The model takes about 5 CPU-seconds a corner for its figures, of which the thirteen
-bring-ups take about 4, and under a second for the step response.
+The model takes 7 to 10 CPU-seconds a corner for its figures (commit f478068), and under a
+second for the step response.
