@@ -26,9 +26,9 @@ N_RESET = reg.FIELDS["N"][4]
 # LOCK within the specification's lock time (6 us) from reset release or a restart
 LOCK_BOUND = 1500
 # cycles from rst_n's release to the logic's first cycle out of reset
-RESET_SYNC = 2
+RESET_SYNC = reg.RESET_SYNC
 # the sync latency: INWIN of cycle m reaches the lock counter in cycle m + 1
-LOCK_LATENCY = 1
+LOCK_LATENCY = reg.INWIN_LATENCY
 
 
 class Checks:

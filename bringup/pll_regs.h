@@ -77,6 +77,7 @@
 #define PLL_TRIM_GO_LATENCY 1u  /* cycles from the band search's result to the trim's first level (done flop) */
 #define PLL_TRIM_DIVIDE_CYCLES 1u  /* cycles from the trim's second count to its code (divide step) */
 #define PLL_INWIN_LATENCY 1u  /* cycles from INWIN to the lock detector (two flops on REF's falling edge) */
+#define PLL_WCAL_DONE_LATENCY 2u  /* cycles from the window calibration's last word to the sequencer's close (pending flop, state) */
 #define PLL_STATE_BIAS 0u  /* bias on, ring off */
 #define PLL_STATE_RING 1u  /* ring on, waiting for it to settle */
 #define PLL_STATE_BAND 2u  /* band search */

@@ -31,9 +31,7 @@ CLOSE_WAIT = regmap.CLOSE_WAIT
 LOCK_CYCLES = regmap.LOCK_CYCLES
 LOSS_MISSES, LOSS_SPAN = regmap.LOL_MISSES, regmap.LOL_SPAN
 INWIN_LATENCY = regmap.INWIN_LATENCY
-
-# the window calibration's done reaches the sequencer through its pending flop and the state
-WINDOW_HANDOVER = 2
+WINDOW_HANDOVER = regmap.WCAL_DONE_LATENCY
 
 WINDOW_WAIT = regmap.WIN_WAIT
 WCYCLES = regmap.WCYCLES

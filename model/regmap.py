@@ -62,6 +62,7 @@ RESET_SYNC = 2  # cycles from reset release to the logic's first cycle (reset_sy
 TRIM_GO_LATENCY = 1  # cycles from the band search's result to the trim's first level (done flop)
 TRIM_DIVIDE_CYCLES = 1  # cycles from the trim's second count to its code (divide step)
 INWIN_LATENCY = 1  # cycles from INWIN to the lock detector (two flops on REF's falling edge)
+WCAL_DONE_LATENCY = 2  # cycles from the window calibration's last word to the sequencer's close (pending flop, state)
 STATE_BIAS = 0  # bias on, ring off
 STATE_RING = 1  # ring on, waiting for it to settle
 STATE_BAND = 2  # band search

@@ -93,6 +93,7 @@ package pll_regs_pkg;
   localparam int unsigned TRIM_GO_LATENCY = 1;  // cycles from the band search's result to the trim's first level (done flop)
   localparam int unsigned TRIM_DIVIDE_CYCLES = 1;  // cycles from the trim's second count to its code (divide step)
   localparam int unsigned INWIN_LATENCY = 1;  // cycles from INWIN to the lock detector (two flops on REF's falling edge)
+  localparam int unsigned WCAL_DONE_LATENCY = 2;  // cycles from the window calibration's last word to the sequencer's close (pending flop, state)
   localparam int unsigned STATE_BIAS = 0;  // bias on, ring off
   localparam int unsigned STATE_RING = 1;  // ring on, waiting for it to settle
   localparam int unsigned STATE_BAND = 2;  // band search
