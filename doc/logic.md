@@ -208,7 +208,7 @@ last check catches.
 ## Results
 
 The logic bench was run as `signoff sim signoff/pll.toml logic --corner tt --out
-build/signoff/logic` at commit f478068, on the corner tables that the blocks bench made from
+build/signoff/logic` at commit a9c0cd5, on the corner tables that the blocks bench made from
 the schematics with vi split for noise and the window replica measured (tt and ss at commit
 b016a25, ff at commit afb9db9). The plant is the model's, with every source of the noise budget
 on, so lock times are model figures. The run took about 45 seconds.
