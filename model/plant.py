@@ -197,7 +197,6 @@ class Plant:
             self.noise_v = self.sources.resistors(length)
 
         t = 0.0
-        ran = 0.0
         while t < length:
             stop = next((mark for mark in marks if mark > t), length)
             current = icp * self.pfd + self.pump_noise if pumping else 0.0
@@ -212,8 +211,6 @@ class Plant:
                 state, integral = self.advance(current, crossing - t, ctl.pre)
                 gained = f_start * (crossing - t) + slope * (integral - v_start * (crossing - t))
                 stop = crossing
-            if t >= start:
-                ran += stop - t
             self.state = state
             self.phase += gained
             t = stop
