@@ -651,9 +651,9 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   flops deliver it. Fix: every wait and latency is a constant of the register table, and
   `tests/test_model_timing.py` compares the model's pins with the RTL's in every cycle of a
   bring-up.
-- Ring flicker too low (DR-27). Symptom: the ring's 1/f³ noise at 10 kHz rose by 9.3 dB
-  when the stage's devices were taken apart (hand run of `ring_isf` and `stage_noise` at tt,
-  band 6). Cause: the budget formed one mean of h √Sf from the stage's whole noise, so the
+- Ring flicker too low (DR-27). Symptom: the ring's L at 10 kHz rose by 9.7 dB, and its
+  flicker corner moved from about 6.5 kHz to about 140 kHz, when the stage's devices were taken
+  apart (blocks bench, tt, commit 09cd449). Cause: the budget formed one mean of h √Sf from the stage's whole noise, so the
   pmos's term on the rising edge and the nmos's on the falling edge, of opposite h, cancelled.
   Fix: `stage_noise` writes each inverter device's share of the spectrum, and `phase_noise`
   adds the devices' flicker terms in power.

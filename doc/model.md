@@ -238,7 +238,12 @@ the committed block tables (blocks bench runs with the split vi and the window r
 table's `generator` field names its run), at commit f478068. The step response is at N 16 in
 the band and code that the logic picks there. The tables predate the per-device ring flicker,
 so their ring curves, the jitter figures and the plot below still carry the cancellation of
-DR-27. The review puts the change of integrated jitter at ss at 2.135 to 2.150 ps. Once the
+DR-27. The review puts the change of integrated jitter at ss at 2.135 to 2.150 ps. A blocks
+bench run at tt with the devices taken apart (`signoff sim signoff/pll.toml blocks --corner tt`
+at commit 09cd449, its table not committed) raised the ring's L by 9.7 dB at 10 kHz and 3.6 dB
+at 100 kHz and moved its flicker corner from about 6.5 kHz to about 140 kHz, while the
+integrated jitter at tt went from 2.425 to 2.433 ps and the σ at the PFD from 2.46 to 2.47 ps
+(2.39 ps on the plant). Once the
 tables are regenerated (`make tables`), `make model` writes the plots again to
 `build/model/noise_tt.png`, `noise_ss.png` and `noise_ff.png`, to be copied to `doc/plots/`.
 
