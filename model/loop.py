@@ -261,12 +261,9 @@ def sweep(table, ns=range(N_MIN, N_MAX + 1)):
 
 
 def lock_time(table, ns=range(N_MIN, N_MAX + 1), seed=1):
-    """Reset release to LOCK at each N on the plant; a run that never locks is returned as None."""
-    times = {}
-    for n in ns:
-        result = bring_up(table, n, LOCK_LIMIT_CYCLES, seed=seed)
-        times[n] = result.cycles * table.t_ref if result.locked else None
-    return times
+    """Bring-up on the plant at each N: reset release to LOCK is lock_cycles reference cycles
+    of each result that locked."""
+    return {n: bring_up(table, n, LOCK_LIMIT_CYCLES, seed=seed) for n in ns}
 
 
 def step_response(table, n=16, band=None, code=None, cycles=None, step_s=STEP_S, step_at=STEP_AT):
@@ -292,6 +289,27 @@ def step_response(table, n=16, band=None, code=None, cycles=None, step_s=STEP_S,
         if out.error is None:
             raise RuntimeError(f"no PFD pair at REF edge {cycle} of the step response")
         errors.append(out.error)
+    return np.array(errors)
+
+
+def locked_errors(table, n=16, cycles=16384, seed=1, settle=None):
+    """Phase error (FB minus REF) at each REF edge of a loop started in lock with every noise
+    source of the budget on, after settle cycles (5 R1 C1 by default) have passed."""
+    chosen = calibrate_from_table(table, n)
+    if chosen.failed:
+        raise CalibrationFailed(f"calibration fails at N {n}")
+    if settle is None:
+        settle = math.ceil(5 * table.r1_ohm * table.c1_f / table.t_ref)
+    plant = Plant(table, seed=seed)
+    plant.preset_lock(chosen.band, n)
+    ctl = Controls(en_bias=True, en_ring=True, rstn=True, band=chosen.band, code=chosen.code, n=n)
+    errors = []
+    for cycle in range(settle + cycles):
+        out = plant.cycle(ctl)
+        if out.error is None:
+            raise RuntimeError(f"no PFD pair at REF edge {cycle} of the locked run")
+        if cycle >= settle:
+            errors.append(out.error)
     return np.array(errors)
 
 

@@ -657,6 +657,27 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   where the logic can get either neighbour. Fix in the model: the pump gain is min(UP, DN) at
   each VTUNE, and the sweep takes every band and code the counts allow and both ends of the
   pump spread. The loop itself is not yet fixed: its gain must rise to clear 8 MHz.
+- Lock time 0.13 µs short (DR-26). Symptom: the model closed the loop in cycle 1001 where the
+  logic closes in cycle 1024, and gave 5.19 µs at ss where the logic's latencies give 5.32
+  (`python -m model` on the committed ss table against the pins of pll_ctrl around the same
+  plant in Icarus). Cause: the model's copy of the sequence left out the three cycles each
+  count takes through its crossing and output flop (COUNT_LATENCY), the cycle between the band
+  search's result and the trim's first level, the trim's divide step, the eight cycles by which
+  the window search started early, and it took INWIN one cycle later than its falling-edge
+  flops deliver it. Fix: every wait and latency is a constant of the register table, and
+  `tests/test_model_timing.py` compares the model's pins with the RTL's in every cycle of a
+  bring-up.
+- Ring flicker too low (DR-27). Symptom: the ring's L at 10 kHz rose by 9.7 dB, and its
+  flicker corner moved from about 6.5 kHz to about 140 kHz, when the stage's devices were taken
+  apart (blocks bench, tt, commit 09cd449). Cause: the budget formed one mean of h √Sf from the stage's whole noise, so the
+  pmos's term on the rising edge and the nmos's on the falling edge, of opposite h, cancelled.
+  Fix: `stage_noise` writes each inverter device's share of the spectrum, and `phase_noise`
+  adds the devices' flicker terms in power.
+- Plant too quiet (DR-28). Symptom: the plant's phase error in lock had a σ of about 1.1 ps
+  where the budget gives 2.2 to 2.5 ps at the PFD (`model.loop.locked_errors` on the committed
+  tables). Cause: the plant carried only the ring's white frequency noise. Fix: the plant
+  carries every source of the budget from seeded series, and its σ is held within 15% of the
+  budget's by a test.
 
 ## Logic
 
