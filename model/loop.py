@@ -51,10 +51,12 @@ class LoopFilter:
         return node / (1 + s * self.r3 * self.c3)
 
 
-def open_loop(freq, icp, kvco, n, loop_filter, t_ref):
-    """L(s) = Icp/2pi Z(s) 2pi Kvco/s 1/N e^(-sT/2), the PFD's sampling as half a cycle's delay."""
+def open_loop(freq, icp, kvco, n, loop_filter):
+    """L(s) = Icp Kvco Z(s) / (N s), the continuous open loop with no delay. The noise budget
+    carries its sources through it; its aliases, which the sampled loop below adds, matter only
+    near f_ref/2, where every source is already far down."""
     s = 2j * np.pi * np.asarray(freq)
-    return icp * kvco * loop_filter.impedance(s) * np.exp(-s * t_ref / 2) / (n * s)
+    return icp * kvco * loop_filter.impedance(s) / (n * s)
 
 
 def sampled_open_loop(freq, icp, kvco, n, loop_filter, t_ref):

@@ -79,13 +79,13 @@ def budget(table, n=N, freq=None):
     f0 = n * table.f_ref_hz
     vtune = table.vtune_at(chosen.band, f0)
     kvco = table.gain(chosen.band, vtune)
-    icp = chosen.code * table.iu_a
+    icp = chosen.code * table.pump_gain(vtune)
     loop_filter = LoopFilter.of(table)
     noise = table.noise
 
     # transfer functions to the output phase
     s = 2j * np.pi * freq
-    gain = open_loop(freq, icp, kvco, n, loop_filter, table.t_ref)
+    gain = open_loop(freq, icp, kvco, n, loop_filter)
     low_pass = np.abs(gain / (1 + gain)) ** 2
     high_pass = np.abs(1 / (1 + gain)) ** 2
     per_volt = np.abs(2 * np.pi * kvco / s / (1 + gain)) ** 2
@@ -132,7 +132,7 @@ def pfd_error(table, n=N):
     result = budget(table, n, freq)
     f0 = result.f0_hz
     loop_filter = LoopFilter.of(table)
-    gain = open_loop(freq, result.code * table.iu_a, result.kvco_hz_v, n, loop_filter, table.t_ref)
+    gain = open_loop(freq, result.code * table.pump_gain(result.vtune_v), result.kvco_hz_v, n, loop_filter)
     high_pass = np.abs(1 / (1 + gain)) ** 2
 
     def sigma(density, top=np.inf):

@@ -76,8 +76,9 @@ def test_sampled_response_follows_the_plant_after_a_small_ref_step():
     assert loop.response_at(table, n, code, plant.slope(band, vtune), vtune) == pytest.approx((bandwidth, peaking))
 
     # half a cycle of delay, as the rows once took it, is well outside
+    s = 2j * np.pi * loop.GRID
     gain = loop.open_loop(loop.GRID, code * table.pump_gain(vtune), plant.slope(band, vtune), n,
-                          loop.LoopFilter.of(table), table.t_ref)
+                          loop.LoopFilter.of(table)) * np.exp(-s * table.t_ref / 2)
     delayed = np.abs(gain / (1 + gain))
     assert loop.corner(loop.GRID, delayed) > 1.05 * found.bandwidth_hz
 
