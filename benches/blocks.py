@@ -546,6 +546,24 @@ def phase_detector(vdd, code, loop_word, words):
     return reset, error, kept, low, high
 
 
+def reset_and_static_error(vdd, code, word):
+    """PFD reset overlap (s) and static phase error (s, FB minus REF) at one code and window word,
+    from phase_detector's first cycles alone: two at zero offset, the second giving the overlap,
+    then FB PROBE_PS early and late. A last cycle at zero offset lets the late probe's charge be
+    read over its whole cycle."""
+    log = sr.run(sr.deck("blocks: phase detector operating point",
+                         window_deck("reset_op", [(0.0, word)], code, vdd, analysis=["op", "print all"]),
+                         includes=["benches/logic_out.spice"]), "reset_op")
+    probes = [(-PROBE_PS, word), (PROBE_PS, word)]
+    cycles = [(0.0, word), (0.0, word), *probes, (0.0, word)]
+    _, data = window_run("reset", cycles, code, vdd, nodesets(log))
+    start = pfdcp.START + pfdcp.PERIOD - 0.2e-9
+    reset = overlap(data["time"], data["up"], data["dn"], vdd / 2, start, start + 1e-9)
+    charges = [cycle_charge(data["time"], data["i(vout)"], 2 + index) for index in range(len(probes))]
+    error = pfdcp.root(list(zip([offset for offset, _ in probes], charges))) * 1e-12
+    return reset, error
+
+
 # ---- Window replica
 
 def replica_calibration(vdd):

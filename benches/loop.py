@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Loop bench at 4.0 GHz (N = 16): the block table, presets, the open-loop runs on the whole deck,
-the settling run against the model, then the locked run on transistors."""
+"""Loop bench at 4.0 GHz (N = 16): presets, the loop's own table, the open-loop runs on the whole
+deck, the settling run against the model, then the locked run on transistors."""
 
 import json
 import math
@@ -9,11 +9,12 @@ import time as clock
 import numpy as np
 
 import spicerun
+import standins  # noqa: F401
 from spicerun import SimulationFailed, report
 
 import blocks
 import pllrun
-from pllrun import C1, F_REF, ICP_TOLERANCE, R1, T_REF, Corner, Setup
+from pllrun import C1, F_REF, ICP_TOLERANCE, R1, SHARE, T_REF, WINDOW_TRIM, Corner, Setup
 
 import measure
 from measure import MeasurementError
@@ -49,13 +50,42 @@ def note(text):
     print(text, flush=True)
 
 
-def block_table(corner):
-    """The blocks bench's table at this corner, measured in this run folder."""
-    table = blocks.measure()
-    blocks.check(table)
-    path = corner.folder / f"{table['corner']}.json"
-    path.write_text(json.dumps(table, indent=1) + "\n")
-    return params.load(path)
+def loop_fields(corner, setup, filter_values, pump, reset, static_error):
+    """A loop table: the block table's fields that the model's noise-free step response reads, with
+    the chosen band's curve from the presets' forced runs as its only row."""
+    levels, up, down, mean = pump
+    name = corner.corner["name"]
+    forced = ("lo", "mid", "hi")
+    return {
+        "corner": name,
+        "generator": f"benches/loop.py through signoff sim signoff/pll.toml loop --corner {name} at {blocks.revision()}",
+        "vdd_v": corner.vdd, "temp_c": corner.corner["temp"], "f_ref_hz": F_REF,
+        "vtune_v": [SHARE[level] * corner.vdd for level in forced],
+        "bands": [setup.band],
+        "band_hz": [[setup.curve[level] for level in forced]],
+        "iu_a": mean,
+        "pump_levels_v": list(levels),
+        "iu_up_a": list(up),
+        "iu_dn_a": list(down),
+        **filter_values,
+        "pfd_reset_s": reset,
+        "static_error_s": static_error,
+    }
+
+
+def loop_table(corner, setup):
+    """The loop table at this corner, in this run folder: the filter from its .ac drives, the pump
+    from its DC currents, and the PFD's reset overlap and static error from four cycles of the
+    PFD, pump and window at the loop's code and word."""
+    pump = blocks.pump_units(corner.corner["process"], corner.vdd)
+    reset, static_error = blocks.reset_and_static_error(corner.vdd, setup.code, WINDOW_TRIM)
+    fields = loop_fields(corner, setup, blocks.filter_values(), pump, reset, static_error)
+    path = corner.folder / f"loop_{fields['corner']}.json"
+    path.write_text(json.dumps(fields, indent=1) + "\n")
+    try:
+        return params.load(path)
+    except ValueError as error:
+        raise MeasurementError(f"the loop table: {error}") from None
 
 
 def step_figures(errors, name):
@@ -92,15 +122,35 @@ def against_model(table, setup, errors):
     report("settling_diff_pct", settling, 4)
 
 
+def bandwidth_against_model(table, setup, errors):
+    """The settling run's own -3 dB bandwidth and peaking of FB phase on REF phase, from its step
+    response, beside the model's sampled loop at the settling run's N, code, gain and VTUNE."""
+    try:
+        found = measure.step_response_figures(errors, STEP_AT, T_REF)
+    except MeasurementError as error:
+        raise MeasurementError(f"settling run: {error}") from None
+    try:
+        bandwidth, peaking = model_loop.response_at(table, N, setup.code, setup.kvco, setup.vtune_fit)
+    except ValueError as error:
+        raise SimulationFailed(f"the model's response: {error}") from None
+    bandwidth, peaking = float(bandwidth), float(peaking)
+    note(f"model against the settling run: bandwidth {bandwidth / 1e6:.3f} MHz against "
+         f"{found.bandwidth_hz / 1e6:.3f} MHz, peaking {peaking:.3f} dB against {found.peaking_db:.3f} dB")
+    report("transistor_bw_mhz", found.bandwidth_hz / 1e6, 4)
+    report("transistor_peaking_db", found.peaking_db, 4)
+    report("model_bw_mhz", bandwidth / 1e6, 4)
+    report("model_peaking_db", peaking, 4)
+    try:
+        report("bw_diff_pct", model_loop.difference_pct(bandwidth, found.bandwidth_hz), 4)
+    except ValueError as error:
+        raise MeasurementError(f"bandwidth comparison: {error}") from None
+
+
 def main():
     started = clock.monotonic()
     corner = Corner("loop", precise=True)
     name = corner.corner["name"]
     setup = Setup(n=N, vtune=corner.vdd / 2)
-
-    # the block table the model runs on, from this corner's block simulations
-    table = block_table(corner)
-    report("blocks_minutes", (clock.monotonic() - started) / 60, 4)
 
     # band, tuning curve and pump code as the logic would set them
     corner.presets(setup, steps=STEPS, report=note)
@@ -112,13 +162,18 @@ def main():
     report("div_delay_ps", setup.delay * 1e12)
     report("presets_minutes", corner.minutes, 4)
 
+    # the model's table of this loop alone
+    before = clock.monotonic()
+    table = loop_table(corner, setup)
+    report("table_minutes", (clock.monotonic() - before) / 60, 4)
+
     # open loop on the whole deck: VTUNE for N f_ref at closing, and FB's edge as the divider
     # drives the PFD, which the settling run's fitted oscillator takes
     closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=OPEN_TRIES)
     report("fb_rise_ps", 0.6 * corner.vdd / setup.fb_slew * 1e12, 4)
 
-    # settling run, fitted oscillator
-    rc = R1 * C1 * corner.corner["rscale"] * corner.corner["cscale"]
+    # settling run, fitted oscillator, for 5 R1 C1 after the step as drawn or as measured if longer
+    rc = max(R1 * C1 * corner.corner["rscale"] * corner.corner["cscale"], table.r1_ohm * table.c1_f)
     cycles = STEP_AT + math.ceil(5 * rc / T_REF) + 1
     run, ref, fb = corner.settling(setup, CLOSE_AFTER, cycles, STEP_AT, STEP, report=note)
     after_step = ref[STEP_AT] if len(ref) > STEP_AT else math.inf
@@ -142,6 +197,7 @@ def main():
         raise SimulationFailed(f"the settling run's phase errors do not start at its first REF edge "
                                f"or miss more than its last ({len(errors)} of {cycles + 1})")
     against_model(table, setup, errors)
+    bandwidth_against_model(table, setup, errors)
 
     # locked run, whole deck: closing in lock at the kept open-loop run
     share = corner.pump_at_closing(setup, min(closing, CLOSE_AFTER), report=note)
