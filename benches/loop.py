@@ -13,8 +13,9 @@ import standins  # noqa: F401
 from spicerun import SimulationFailed, report
 
 import blocks
+import osc
 import pllrun
-from pllrun import C1, F_REF, ICP_TOLERANCE, R1, SHARE, T_REF, WINDOW_TRIM, Corner, Setup
+from pllrun import C1, F_REF, ICP_TOLERANCE, R1, T_REF, WINDOW_TRIM, Corner, Setup
 
 import measure
 from measure import MeasurementError
@@ -50,19 +51,18 @@ def note(text):
     print(text, flush=True)
 
 
-def loop_fields(corner, setup, filter_values, pump, reset, static_error):
+def loop_fields(corner, setup, curve, filter_values, pump, reset, static_error):
     """A loop table: the block table's fields that the model's noise-free step response reads, with
-    the chosen band's curve from the presets' forced runs as its only row."""
+    the chosen band's curve, a list of (VTUNE, Hz), as its only row."""
     levels, up, down, mean = pump
     name = corner.corner["name"]
-    forced = ("lo", "mid", "hi")
     return {
         "corner": name,
         "generator": f"benches/loop.py through signoff sim signoff/pll.toml loop --corner {name} at {blocks.revision()}",
         "vdd_v": corner.vdd, "temp_c": corner.corner["temp"], "f_ref_hz": F_REF,
-        "vtune_v": [SHARE[level] * corner.vdd for level in forced],
+        "vtune_v": [float(vtune) for vtune, _ in curve],
         "bands": [setup.band],
-        "band_hz": [[setup.curve[level] for level in forced]],
+        "band_hz": [[float(hz) for _, hz in curve]],
         "iu_a": mean,
         "pump_levels_v": list(levels),
         "iu_up_a": list(up),
@@ -74,12 +74,17 @@ def loop_fields(corner, setup, filter_values, pump, reset, static_error):
 
 
 def loop_table(corner, setup):
-    """The loop table at this corner, in this run folder: the filter from its .ac drives, the pump
-    from its DC currents, and the PFD's reset overlap and static error from four cycles of the
-    PFD, pump and window at the loop's code and word."""
+    """The loop table at this corner, in this run folder. The chosen band's curve comes from the
+    blocks bench's walk of that band alone, as the block table has it: the presets' forced runs
+    run up to 3.3% faster and move the model's step figures by a few percent. The filter comes from
+    its .ac drives, the pump from its DC currents, and the PFD's reset overlap and static error
+    from five cycles of the PFD, pump and window at the loop's code and word."""
+    tune = osc.tune_points(corner.vdd)
+    band_hz = blocks.band_walk(corner.vdd, setup.band, setup.frequency)
+    curve = [(tune[point], hz) for point, hz in zip(blocks.TUNE_POINTS, band_hz)]
     pump = blocks.pump_units(corner.corner["process"], corner.vdd)
     reset, static_error = blocks.reset_and_static_error(corner.vdd, setup.code, WINDOW_TRIM)
-    fields = loop_fields(corner, setup, blocks.filter_values(), pump, reset, static_error)
+    fields = loop_fields(corner, setup, curve, blocks.filter_values(), pump, reset, static_error)
     path = corner.folder / f"loop_{fields['corner']}.json"
     path.write_text(json.dumps(fields, indent=1) + "\n")
     try:

@@ -157,3 +157,92 @@ def test_fitted_edge_needs_a_measured_slew():
     corner.vdd = 0.7
     with pytest.raises(pllrun.SimulationFailed):
         corner.fitted(pllrun.Setup(n=16, count=16, fit=np.array([0.0, 5e9, 2e9])))
+
+
+# ---- the loop table
+
+def test_loop_table_holds_the_chosen_band_only():
+    corner = object.__new__(pllrun.Corner)
+    corner.corner = {"name": "tt", "temp": 25}
+    corner.vdd = 0.7
+    setup = pllrun.Setup(n=16, band=6)
+    curve = [(0.175, 3.1e9), (0.35, 4.0e9), (0.525, 4.8e9)]
+    pump = ([0.175, 0.35, 0.525], [0.95e-6, 0.9e-6, 0.8e-6], [0.85e-6, 0.9e-6, 0.93e-6], 0.9e-6)
+    filter_values = {"r1_ohm": 4.9e3, "c1_f": 33e-12, "c2_f": 2e-12, "r3_ohm": 1e3, "c3_f": 1e-12}
+    table = loopbench.loop_fields(corner, setup, curve, filter_values, pump, 30e-12, 0.6e-12)
+    assert table["bands"] == [6]
+    assert table["vtune_v"] == pytest.approx([0.175, 0.35, 0.525])
+    assert table["band_hz"] == [[3.1e9, 4.0e9, 4.8e9]]
+    assert table["iu_up_a"] == pump[1] and table["iu_dn_a"] == pump[2] and table["iu_a"] == pump[3]
+    assert table["pump_levels_v"] == pump[0]
+    assert table["r1_ohm"] == 4.9e3 and table["pfd_reset_s"] == 30e-12 and table["static_error_s"] == 0.6e-12
+    assert not {"window_trim", "replica_hz", "vi_settle_s", "noise"} & set(table)
+
+
+# ---- the settling run's bandwidth against the model's
+
+@pytest.fixture
+def responses(monkeypatch):
+    asked = {}
+
+    def step_response(errors, step_at, period):
+        asked["step"] = (len(errors), step_at, period)
+        return asked["transistors"]
+
+    def model(table, n, code, kvco, vtune):
+        asked["model_at"] = (n, code, kvco, vtune)
+        return asked["model"]
+
+    monkeypatch.setattr(measure, "step_response_figures", step_response, raising=False)
+    monkeypatch.setattr(model_loop, "response_at", model, raising=False)
+    return asked
+
+
+def settled_setup():
+    return pllrun.Setup(n=16, band=6, code=31, kvco=4.26e9, vtune=0.3512, vtune_fit=0.3498)
+
+
+def test_bandwidth_against_the_model_in_both_orders(responses, capsys):
+    Response = type("Response", (), {})
+    for transistors, model, diff in ((10e6, 12e6, 20.0), (12e6, 10e6, 100 * 2 / 12)):
+        found = Response()
+        found.bandwidth_hz, found.peaking_db = transistors, 1.4
+        responses.update(transistors=found, model=(np.array(model), np.array(1.1)))
+        loopbench.bandwidth_against_model(None, settled_setup(), np.zeros(208))
+        printed_figures = printed(capsys.readouterr().out)
+        assert printed_figures["transistor_bw_mhz"] == pytest.approx(transistors / 1e6)
+        assert printed_figures["model_bw_mhz"] == pytest.approx(model / 1e6)
+        assert printed_figures["transistor_peaking_db"] == pytest.approx(1.4)
+        assert printed_figures["model_peaking_db"] == pytest.approx(1.1)
+        assert printed_figures["bw_diff_pct"] == pytest.approx(diff, rel=1e-3)
+    # the model runs at the settling run's own point: the fit's VTUNE, not the open loop's
+    assert responses["model_at"] == (16, 31, 4.26e9, 0.3498)
+    assert responses["step"] == (208, loopbench.STEP_AT, T_REF)
+
+
+def test_bandwidth_comparison_fails_without_a_measurement(responses, monkeypatch):
+    def unmeasured(errors, step_at, period):
+        raise MeasurementError("the phase error has not settled")
+
+    responses.update(model=(10e6, 1.0))
+    monkeypatch.setattr(measure, "step_response_figures", unmeasured, raising=False)
+    with pytest.raises(MeasurementError):
+        loopbench.bandwidth_against_model(None, settled_setup(), np.zeros(208))
+
+
+def test_bandwidth_comparison_fails_without_the_model(responses, monkeypatch):
+    def no_response(table, n, code, kvco, vtune):
+        raise ValueError("the table has no field iu_up_a")
+
+    found = type("Response", (), {"bandwidth_hz": 10e6, "peaking_db": 1.0})()
+    responses.update(transistors=found)
+    monkeypatch.setattr(model_loop, "response_at", no_response, raising=False)
+    with pytest.raises(pllrun.SimulationFailed):
+        loopbench.bandwidth_against_model(None, settled_setup(), np.zeros(208))
+
+
+def test_bandwidth_comparison_fails_on_a_zero_bandwidth(responses):
+    found = type("Response", (), {"bandwidth_hz": 0.0, "peaking_db": 0.0})()
+    responses.update(transistors=found, model=(10e6, 1.0))
+    with pytest.raises(MeasurementError):
+        loopbench.bandwidth_against_model(None, settled_setup(), np.zeros(208))

@@ -81,6 +81,18 @@ from sources.
 | VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to RSTN's release half a cycle before the first FB edge after 8 ns (least-squares slope of its edges), the window the locked run's `closing_ppm` uses; VTUNE moved by secant steps until the ring runs within 3 ppm, at most five runs; the run nearest N·f_ref is kept; FB's rising slew (20 to 80%) as the divider drives the PFD |
 | phase | settling run | the mean phase error of the last 16 cycles (static error) |
 
+The forced runs count each level over a window of fixed length: 2.5 ns from 1.5 ns in the band
+search, 3 ns at VLO and 2 ns at VMID and VHI after VTUNE's 1 ns to settle, from the last nine
+ring edges inside it and at least five. They cannot fail as the blocks bench's tuning walk did
+at the cold crossing (DR-34), where a ring 30% under its guess put the fifth counted edge into
+the next state. Here the edges are the crossings inside the level's own window, so a slow ring
+leaves fewer edges and the run fails outright, and no count starts on an edge at the window's
+start. Five edges are certain above 2.0 GHz in the search, 1.7 GHz at VLO and 2.5 GHz at VMID
+and VHI. The chosen band runs near 4 GHz at VMID at every corner, since the search picks it so,
+and the slowest levels counted at N = 16 are band 7 at VLO (2.79 GHz at ff) and band 8 at VMID
+in the search (3.57 GHz at ff), from the committed block tables. A ring 35% slower than those
+would still be counted, so the windows are left as they are.
+
 The first open-loop run stops 0.3 ns past the FB edge that the forced run's divider count
 foretells at N·f_ref, and a later run 0.3 ns past the edge the run before it found. A run
 that finds no FB edge there is made again to a whole reference cycle past 8 ns.
@@ -155,16 +167,45 @@ correction of the wrong sign fails its own row.
 
 ### Model comparison
 
-The bench starts by measuring the block table at its corner with the blocks bench's own
-measurement (`benches/blocks.py`), into its run folder. After the settling run the model
-(`model/loop.py`) runs its step response from that table in the settling run's band and pump
-code, started in lock, with REF 50 ps late at the same fourth edge and for as many edges. Both
-series then go through the model's `step_figures`: the overshoot past the final value (the mean
-of the last 16 errors) in percent of the step, and the settling time until the error stays
-within 5% of the step about that final value. The bench prints both pairs and
-`overshoot_diff_pct` and `settling_diff_pct`, each |model − transistors| / transistors. The
-settling run's 5·R1·C1 after the step leaves the settling time (about 60 cycles) well inside
-the series.
+The model runs on a loop table, which the bench measures at its corner into its run folder
+(`loop_tt.json` at tt) from the cheapest runs that give what the model's noise-free step
+response reads. Its `bands` field names the chosen band, which is the only row of `band_hz`.
+It holds no window, replica, vi settling time or noise.
+
+| fields | run |
+|---|---|
+| `r1_ohm`, `c1_f`, `c2_f`, `r3_ohm`, `c3_f` | the lf leaf's three .ac drives (`blocks.filter_values`) |
+| `pump_levels_v`, `iu_up_a`, `iu_dn_a`, `iu_a` | DC operating points of the pump over the trim's codes (`blocks.pump_units`) |
+| `pfd_reset_s`, `static_error_s` | PFD, pump and window over five cycles at the loop's code and word 32, the pump's output held at VMID: the second cycle at zero offset gives the reset overlap, FB 3 ps early and late the static error (`blocks.reset_and_static_error`) |
+| `vtune_v`, `band_hz` | the presets' forced run of the chosen band at VLO, VMID and VHI |
+
+Earlier the bench measured the whole block table here with the blocks bench's own
+measurement, window search, replica, tuning walk of all 16 bands, noise and ISF included,
+which took 13.7 minutes at tt where the loop table takes 0.1.
+
+After the settling run the model (`model/loop.py`) runs its step response from that table in
+the settling run's band and pump code, started in lock, with REF 50 ps late at the same fourth
+edge and for as many edges. Both series then go through the model's `step_figures`: the
+overshoot past the final value (the mean of the last 16 errors) in percent of the step, and the
+settling time until the error stays within 5% of the step about that final value. The bench
+prints both pairs and `overshoot_diff_pct` and `settling_diff_pct`, each
+|model − transistors| / transistors.
+
+The settling run's series also gives the loop's own bandwidth. Its response to the step is
+transformed into the -3 dB bandwidth and the peaking of FB phase on REF phase
+(`measure.step_response_figures`), and the bench prints them (`transistor_bw_mhz`,
+`transistor_peaking_db`) beside the model's sampled loop (`model.loop.response_at`) at the
+same N and code, with the gain and VTUNE of the fitted oscillator, which runs at N·f_ref at the
+fit's VTUNE (`model_bw_mhz`, `model_peaking_db`, and `bw_diff_pct` as above). The rows
+`loop_bandwidth_agreement` (5%) and `loop_peaking` (2 dB) hold them at every corner.
+
+The run lasts 5·R1·C1 past the step, with R1·C1 the longer of the drawn values and the loop
+table's, so it grows with the filter. That is long enough for the transform: on the model's
+own step response at tt (table `model/tables/tt.json`, band 6, code 28) the bandwidth over
+5·R1·C1 came within 0.06% of that over 20·R1·C1 and the peaking within 0.005 dB, and with R1
+17% higher and the series grown alike within 0.06% and 0.004 dB (model, hand runs with the
+transform the bench used for its run at tt below). The settling time, about 60 cycles, lies
+well inside the series.
 
 ## Results
 
