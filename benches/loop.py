@@ -9,7 +9,6 @@ import time as clock
 import numpy as np
 
 import spicerun
-import standins  # noqa: F401
 from spicerun import SimulationFailed, report
 
 import blocks
@@ -76,7 +75,7 @@ def loop_fields(corner, setup, curve, filter_values, pump, reset, static_error):
 def loop_table(corner, setup):
     """The loop table at this corner, in this run folder. The chosen band's curve comes from the
     blocks bench's walk of that band alone, as the block table has it: the presets' forced runs
-    run up to 3.3% faster and move the model's step figures by a few percent. The filter comes from
+    ran up to 3.3% faster and moved the model's settling time by 3.5% (tt). The filter comes from
     its .ac drives, the pump from its DC currents, and the PFD's reset overlap and static error
     from five cycles of the PFD, pump and window at the loop's code and word."""
     tune = osc.tune_points(corner.vdd)

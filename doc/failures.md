@@ -778,6 +778,18 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   point (not run since). A tolerance set for the settling run and the whole deck alike, with
   the operating point's ways tried at it, is still to be done.
 
+- The loop table from the forced runs moved the model's step figures. Symptom: with the chosen
+  band's curve from the presets' forced runs, the model's overshoot after the 50 ps step came to
+  13.65% and its settling time to 248.5 ns, against 13.41% and 240.0 ns on the full block table
+  at the same band and code (band 7, code 31; first single-bench loop run at tt of commit
+  6121c3e, against the block table of a single-bench blocks run at tt; model). Cause: the
+  forced deck, with vforce in VTUNE's path, the whole oscillator's load and 200 steps a ring
+  cycle, ran band 7 3.3%, 1.7% and 0.7% faster than the tuning walk's deck at VLO, VMID and VHI,
+  so the slope where the model locks fell from 4.43 to 4.24 GHz/V. Fix: the loop table takes the
+  band's curve from a walk of that band alone on the walk's deck and step, which came within
+  0.01% of the full walk and gave 13.413% and 239.98 ns (hand run of the one-band walk at tt,
+  model).
+
 ## Integration of the model, logic and window replica
 
 - The loop bench stopped at every corner before its first deck. Symptom: "unknown subckt ...

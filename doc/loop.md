@@ -177,11 +177,26 @@ It holds no window, replica, vi settling time or noise.
 | `r1_ohm`, `c1_f`, `c2_f`, `r3_ohm`, `c3_f` | the lf leaf's three .ac drives (`blocks.filter_values`) |
 | `pump_levels_v`, `iu_up_a`, `iu_dn_a`, `iu_a` | DC operating points of the pump over the trim's codes (`blocks.pump_units`) |
 | `pfd_reset_s`, `static_error_s` | PFD, pump and window over five cycles at the loop's code and word 32, the pump's output held at VMID: the second cycle at zero offset gives the reset overlap, FB 3 ps early and late the static error (`blocks.reset_and_static_error`) |
-| `vtune_v`, `band_hz` | the presets' forced run of the chosen band at VLO, VMID and VHI |
+| `vtune_v`, `band_hz` | the blocks bench's tuning walk over the chosen band alone (`blocks.band_walk`) |
 
 Earlier the bench measured the whole block table here with the blocks bench's own
-measurement, window search, replica, tuning walk of all 16 bands, noise and ISF included,
-which took 13.7 minutes at tt where the loop table takes 0.1.
+measurement, window search, replica, tuning walk of all 16 bands, noise and ISF included.
+
+The band's curve is taken on the walk's own deck (vi and the ring into lvlbuf and the
+divider's first cell, VTUNE from a source through 50 Ω) and at its step, because that is how
+the block table has it. The presets' forced runs of the same band ran 3.3%, 1.7% and 0.7%
+faster at VLO, VMID and VHI (vforce in the path, 200 steps a ring cycle), and a loop table with
+their curve moved the model's overshoot from 13.41% to 13.65% and its settling time from 240.0
+to 248.5 ns (see the failure notes).
+
+The one-band walk holds the settling state first, as the full walk does, then the band's three
+points in the full walk's order. The full walk sized each count from a guess of the band's
+frequency, and at the cold crossing a ring 30% under its guess ran its count into the next
+state (DR-34). The one-band walk sizes each state from the forced runs' quadratic at its point
+instead, taken 10% low, so it holds its count while the walk's deck runs up to 10% slower than
+the forced deck (3.3% at tt). Each count starts on the second ring edge after its hold, so it
+cannot start on an edge at the hold's end. A count that still overruns shows as two windows that
+disagree, and the walk is run again with every hold doubled, as in the blocks bench.
 
 After the settling run the model (`model/loop.py`) runs its step response from that table in
 the settling run's band and pump code, started in lock, with REF 50 ps late at the same fourth
@@ -242,6 +257,44 @@ locked runs drifted +1.16 ps at tt and +0.92 ps at ss from a static error about 
 the failure notes). The whole deck at reltol 1e-4 costs 19 to 21 ms a step on this shared
 machine, so the locked run takes 19 minutes a corner and the bench 55 to 63.
 
+### The loop table against the block table at tt
+
+The bench with its loop table and the bandwidth comparison was run once, at tt: the
+single-bench loop run of commit f692f65, in which the pump's per-level currents, the loop
+table's load, the model's sampled response and the step response's transform were interim
+versions of their own, written to the interfaces that the blocks bench, the model and the
+measurements hold. The block table beside it is that of a single-bench blocks run at tt, from
+the blocks bench of commit a469225, with the model run on it by hand at the loop run's band 7,
+code 31 and 208 cycles.
+
+| figure | block table | loop table | run |
+|---|---|---|---|
+| band 7 at VLO, VMID, VHI (GHz) | 3.0753, 3.8640, 4.6388 | 3.0751, 3.8636, 4.6384 | full walk, one-band walk |
+| Iu at VMID (nA a code), R1, C1 | 888.53, 4.90 kΩ, 33.0 pF | the same | pump DC, filter .ac |
+| PFD reset overlap (ps), static error (ps) | 45.20, -1.60 at code 25, word 23 | 45.00, -1.94 at code 31, word 32 | phase detector, five-cycle deck |
+| overshoot, transistors and model (%) | 15.01, 13.4125 | 15.01, 13.4125 | settling, model |
+| settling to 5%, transistors and model (ns) | 272.8, 239.966 | 272.8, 239.967 | settling, model |
+| `overshoot_diff_pct`, `settling_diff_pct` | 10.64, 12.04 | 10.64, 12.04 | settling, model |
+| table's measurement (minutes) | 5.6 of CPU | 0.28 of one-thread runs | blocks run, loop run |
+
+The static error and the reset overlap do not reach the step figures, since the series are read
+against their own final value and no PFD pair falls inside the reset. The new figures of that
+run:
+
+| figure | tt | run |
+|---|---|---|
+| -3 dB bandwidth, transistors and model (MHz) | 8.409, 8.446 | settling, model |
+| peaking, transistors and model (dB) | 1.307, 1.200 | settling, model |
+| `bw_diff_pct` | 0.44 | settling, model |
+| bench minutes: presets, loop table, settling, locked, whole | 1.27, 0.28, 4.67, 6.55, 15.75 | the bench's own count |
+
+The model's side is the sampled loop at Icp = 31 × min(UP, DN) interpolated at the fit's VTUNE
+(0.3663 V) and Kvco 4.265 GHz/V. Every other figure of the run repeated the run of commit
+51f6714 in the table above (band, code, the three open-loop runs, lock error, ratio, spur,
+deterministic jitter, drift, count and correction), and every loop row, the two new ones
+included, is met at tt. The run shared the machine with fewer runs than the earlier ones, so the
+locked run took 7.4 ms a step against 19 to 21. ss and ff were not run.
+
 The lock transient of the settling run at tt (single-bench loop run of commit 51f6714) is
 `doc/plots/lock_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
 into the run folder and copied here.
@@ -287,6 +340,7 @@ minutes below compare with each other and not with the CI's.
 | first open-loop run stops past the FB edge that the divider count foretells | up to 4 ns of the whole deck | first run 3.49 → 2.91 |
 | open-loop runs counted over the locked run's window, secant from the last two runs, nearest run kept | nothing | |
 | block table and model comparison at the start and after the settling run | adds the blocks bench's measurement | + 6.6 (tt) |
+| loop table in place of the block table | the window search, replica, 15 of the walk's 16 bands, noise and ISF | 13.7 → 0.28 (tt) |
 
 | bench, corner | before | after | runs |
 |---|---|---|---|
@@ -302,8 +356,9 @@ minutes below compare with each other and not with the CI's.
 The ff run after the changes made its locked run on a forecast step that has since been
 dropped (see the failure notes), which changed none of its costs. The tt run after them is the
 bench as it stands. On the CI's footing, where a whole-deck step costs 13 ms, the loop bench
-should come to about 29 CPU-minutes at ff and 38 at tt with the block table. That is still over the 20 aimed at: the locked run alone is
-11 to 13 of them, and the blocks bench's measurement adds about 6.
+should come to about 29 CPU-minutes at ff and 38 at tt with the block table, and about 32 at tt
+with the loop table in its place (0.3 minutes alone, against the block table's 6). That is
+still over the 20 aimed at: the locked run alone is 11 to 13 of them.
 
 The settling run's phase errors moved by less than 0.1 ps with the sparser breakpoints (the
 first 150 ns at ff, against the run with 6 ps breakpoints), and its static error by 0.07 ps
