@@ -81,6 +81,18 @@ from sources.
 | VTUNE refined, FB edge | whole deck, open loop | PFD in reset, the ring's frequency from 3 ns to RSTN's release half a cycle before the first FB edge after 8 ns (least-squares slope of its edges), the window the locked run's `closing_ppm` uses; VTUNE moved by secant steps until the ring runs within 3 ppm, at most five runs; the run nearest N·f_ref is kept; FB's rising slew (20 to 80%) as the divider drives the PFD |
 | phase | settling run | the mean phase error of the last 16 cycles (static error) |
 
+The forced runs count each level over a window of fixed length: 2.5 ns from 1.5 ns in the band
+search, 3 ns at VLO and 2 ns at VMID and VHI after VTUNE's 1 ns to settle, from the last nine
+ring edges inside it and at least five. They cannot fail as the blocks bench's tuning walk did
+at the cold crossing (DR-34), where a ring 30% under its guess put the fifth counted edge into
+the next state. Here the edges are the crossings inside the level's own window, so a slow ring
+leaves fewer edges and the run fails outright, and no count starts on an edge at the window's
+start. Five edges are certain above 2.0 GHz in the search, 1.7 GHz at VLO and 2.5 GHz at VMID
+and VHI. The chosen band runs near 4 GHz at VMID at every corner, since the search picks it so,
+and the slowest levels counted at N = 16 are band 7 at VLO (2.79 GHz at ff) and band 8 at VMID
+in the search (3.57 GHz at ff), from the committed block tables. A ring 35% slower than those
+would still be counted, so the windows are left as they are.
+
 The first open-loop run stops 0.3 ns past the FB edge that the forced run's divider count
 foretells at N·f_ref, and a later run 0.3 ns past the edge the run before it found. A run
 that finds no FB edge there is made again to a whole reference cycle past 8 ns.
@@ -155,16 +167,60 @@ correction of the wrong sign fails its own row.
 
 ### Model comparison
 
-The bench starts by measuring the block table at its corner with the blocks bench's own
-measurement (`benches/blocks.py`), into its run folder. After the settling run the model
-(`model/loop.py`) runs its step response from that table in the settling run's band and pump
-code, started in lock, with REF 50 ps late at the same fourth edge and for as many edges. Both
-series then go through the model's `step_figures`: the overshoot past the final value (the mean
-of the last 16 errors) in percent of the step, and the settling time until the error stays
-within 5% of the step about that final value. The bench prints both pairs and
-`overshoot_diff_pct` and `settling_diff_pct`, each |model − transistors| / transistors. The
-settling run's 5·R1·C1 after the step leaves the settling time (about 60 cycles) well inside
-the series.
+The model runs on a loop table, which the bench measures at its corner into its run folder
+(`loop_tt.json` at tt) from the cheapest runs that give what the model's noise-free step
+response reads. Its `bands` field names the chosen band, which is the only row of `band_hz`.
+It holds no window, replica, vi settling time or noise.
+
+| fields | run |
+|---|---|
+| `r1_ohm`, `c1_f`, `c2_f`, `r3_ohm`, `c3_f` | the lf leaf's three .ac drives (`blocks.filter_values`) |
+| `pump_levels_v`, `iu_up_a`, `iu_dn_a`, `iu_a` | DC operating points of the pump over the trim's codes (`blocks.pump_units`) |
+| `pfd_reset_s`, `static_error_s` | PFD, pump and window over five cycles at the loop's code and word 32, the pump's output held at VMID: the second cycle at zero offset gives the reset overlap, FB 3 ps early and late the static error (`blocks.reset_and_static_error`) |
+| `vtune_v`, `band_hz` | the blocks bench's tuning walk over the chosen band alone (`blocks.band_walk`) |
+
+Earlier the bench measured the whole block table here with the blocks bench's own
+measurement, window search, replica, tuning walk of all 16 bands, noise and ISF included.
+
+The band's curve is taken on the walk's own deck (vi and the ring into lvlbuf and the
+divider's first cell, VTUNE from a source through 50 Ω) and at its step, because that is how
+the block table has it. The presets' forced runs of the same band ran 3.3%, 1.7% and 0.7%
+faster at VLO, VMID and VHI (vforce in the path, 200 steps a ring cycle), and a loop table with
+their curve moved the model's overshoot from 13.41% to 13.65% and its settling time from 240.0
+to 248.5 ns (see the failure notes).
+
+The one-band walk holds the settling state first, as the full walk does, then the band's three
+points in the full walk's order. The full walk sized each count from a guess of the band's
+frequency, and at the cold crossing a ring 30% under its guess ran its count into the next
+state (DR-34). The one-band walk sizes each state from the forced runs' quadratic at its point
+instead, taken 10% low, so it holds its count while the walk's deck runs up to 10% slower than
+the forced deck (3.3% at tt). Each count starts on the second ring edge after its hold, so it
+cannot start on an edge at the hold's end. A count that still overruns shows as two windows that
+disagree, and the walk is run again with every hold doubled, as in the blocks bench.
+
+After the settling run the model (`model/loop.py`) runs its step response from that table in
+the settling run's band and pump code, started in lock, with REF 50 ps late at the same fourth
+edge and for as many edges. Both series then go through the model's `step_figures`: the
+overshoot past the final value (the mean of the last 16 errors) in percent of the step, and the
+settling time until the error stays within 5% of the step about that final value. The bench
+prints both pairs and `overshoot_diff_pct` and `settling_diff_pct`, each
+|model − transistors| / transistors.
+
+The settling run's series also gives the loop's own bandwidth. Its response to the step is
+transformed into the -3 dB bandwidth and the peaking of FB phase on REF phase
+(`measure.step_response_figures`), and the bench prints them (`transistor_bw_mhz`,
+`transistor_peaking_db`) beside the model's sampled loop (`model.loop.response_at`) at the
+same N and code, with the gain and VTUNE of the fitted oscillator, which runs at N·f_ref at the
+fit's VTUNE (`model_bw_mhz`, `model_peaking_db`, and `bw_diff_pct` as above). The rows
+`loop_bandwidth_agreement` (5%) and `loop_peaking` (2 dB) hold them at every corner.
+
+The run lasts 5·R1·C1 past the step, with R1·C1 the longer of the drawn values and the loop
+table's, so it grows with the filter. That is long enough for the transform: on the model's
+own step response at tt (table `model/tables/tt.json`, band 6, code 28) the bandwidth over
+5·R1·C1 came within 0.06% of that over 20·R1·C1 and the peaking within 0.005 dB, and with R1
+17% higher and the series grown alike within 0.06% and 0.004 dB (model, hand runs with the
+transform the bench used for its run at tt below). The settling time, about 60 cycles, lies
+well inside the series.
 
 ## Results
 
@@ -200,6 +256,44 @@ where the whole deck runs at 1e-4. Before the fitted FB edge took the divider's 
 locked runs drifted +1.16 ps at tt and +0.92 ps at ss from a static error about 2 ps off (see
 the failure notes). The whole deck at reltol 1e-4 costs 19 to 21 ms a step on this shared
 machine, so the locked run takes 19 minutes a corner and the bench 55 to 63.
+
+### The loop table against the block table at tt
+
+The bench with its loop table and the bandwidth comparison was run once, at tt: the
+single-bench loop run of commit f692f65, in which the pump's per-level currents, the loop
+table's load, the model's sampled response and the step response's transform were interim
+versions of their own, written to the interfaces that the blocks bench, the model and the
+measurements hold. The block table beside it is that of a single-bench blocks run at tt, from
+the blocks bench of commit a469225, with the model run on it by hand at the loop run's band 7,
+code 31 and 208 cycles.
+
+| figure | block table | loop table | run |
+|---|---|---|---|
+| band 7 at VLO, VMID, VHI (GHz) | 3.0753, 3.8640, 4.6388 | 3.0751, 3.8636, 4.6384 | full walk, one-band walk |
+| Iu at VMID (nA a code), R1, C1 | 888.53, 4.90 kΩ, 33.0 pF | the same | pump DC, filter .ac |
+| PFD reset overlap (ps), static error (ps) | 45.20, -1.60 at code 25, word 23 | 45.00, -1.94 at code 31, word 32 | phase detector, five-cycle deck |
+| overshoot, transistors and model (%) | 15.01, 13.4125 | 15.01, 13.4125 | settling, model |
+| settling to 5%, transistors and model (ns) | 272.8, 239.966 | 272.8, 239.967 | settling, model |
+| `overshoot_diff_pct`, `settling_diff_pct` | 10.64, 12.04 | 10.64, 12.04 | settling, model |
+| table's measurement (minutes) | 5.6 of CPU | 0.28 of one-thread runs | blocks run, loop run |
+
+The static error and the reset overlap do not reach the step figures, since the series are read
+against their own final value and no PFD pair falls inside the reset. The new figures of that
+run:
+
+| figure | tt | run |
+|---|---|---|
+| -3 dB bandwidth, transistors and model (MHz) | 8.409, 8.446 | settling, model |
+| peaking, transistors and model (dB) | 1.307, 1.200 | settling, model |
+| `bw_diff_pct` | 0.44 | settling, model |
+| bench minutes: presets, loop table, settling, locked, whole | 1.27, 0.28, 4.67, 6.55, 15.75 | the bench's own count |
+
+The model's side is the sampled loop at Icp = 31 × min(UP, DN) interpolated at the fit's VTUNE
+(0.3663 V) and Kvco 4.265 GHz/V. Every other figure of the run repeated the run of commit
+51f6714 in the table above (band, code, the three open-loop runs, lock error, ratio, spur,
+deterministic jitter, drift, count and correction), and every loop row, the two new ones
+included, is met at tt. The run shared the machine with fewer runs than the earlier ones, so the
+locked run took 7.4 ms a step against 19 to 21. ss and ff were not run.
 
 The lock transient of the settling run at tt (single-bench loop run of commit 51f6714) is
 `doc/plots/lock_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
@@ -246,6 +340,7 @@ minutes below compare with each other and not with the CI's.
 | first open-loop run stops past the FB edge that the divider count foretells | up to 4 ns of the whole deck | first run 3.49 → 2.91 |
 | open-loop runs counted over the locked run's window, secant from the last two runs, nearest run kept | nothing | |
 | block table and model comparison at the start and after the settling run | adds the blocks bench's measurement | + 6.6 (tt) |
+| loop table in place of the block table | the window search, replica, 15 of the walk's 16 bands, noise and ISF | 13.7 → 0.28 (tt) |
 
 | bench, corner | before | after | runs |
 |---|---|---|---|
@@ -261,8 +356,9 @@ minutes below compare with each other and not with the CI's.
 The ff run after the changes made its locked run on a forecast step that has since been
 dropped (see the failure notes), which changed none of its costs. The tt run after them is the
 bench as it stands. On the CI's footing, where a whole-deck step costs 13 ms, the loop bench
-should come to about 29 CPU-minutes at ff and 38 at tt with the block table. That is still over the 20 aimed at: the locked run alone is
-11 to 13 of them, and the blocks bench's measurement adds about 6.
+should come to about 29 CPU-minutes at ff and 38 at tt with the block table, and about 32 at tt
+with the loop table in its place (0.3 minutes alone, against the block table's 6). That is
+still over the 20 aimed at: the locked run alone is 11 to 13 of them.
 
 The settling run's phase errors moved by less than 0.1 ps with the sparser breakpoints (the
 first 150 ns at ff, against the run with 6 ps breakpoints), and its static error by 0.07 ps
