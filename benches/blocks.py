@@ -21,9 +21,9 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 BANDS = 16
 
-# VTUNE points of the table, as indices into the osc bench's seven-point grid over VLO..VHI
-TUNE_POINTS = (0, 3, 6)
-MIDDLE = 3
+# VTUNE points of the table: the osc bench's seven-point grid over VLO..VHI
+TUNE_POINTS = tuple(range(osc.POINTS))
+MIDDLE = osc.POINTS // 2
 TARGET_HZ = 4.0e9
 
 # noise grid, five points a decade
@@ -105,86 +105,100 @@ CCK ck 0 {{cw}}
 """
 
 
-def walk_deck(vdd, states, fraction, longer):
-    """One transient through every state; the frequency, IRING current and level of each."""
-    guesses = [guess_ghz(*state) for state in states]
+def walk_schedule(states, guesses, longer=1, settling=True):
+    """Start and hold (s) of every state and the end of the run."""
     bands = [band for band, _ in states]
     holds = osc.holds([guess_ghz(*state, span_up=JUMP_SPAN_UP) for state in states], longer, bands)
-    holds[0] = max(holds[0], SETTLE_STATE_NS * 1e-9 * longer)
+    if settling:
+        holds[0] = max(holds[0], SETTLE_STATE_NS * 1e-9 * longer)
     starts, now = [], 0.0
     for hold, ghz in zip(holds, guesses):
         starts.append(now)
         now += hold + (2 * osc.CYCLES + osc.SPARE_CYCLES) / (ghz * 1e9)
+    return starts, holds, now
+
+
+def walk_deck(vdd, states, guesses, schedule, fraction, name="walk", fastest=None):
+    """One transient through the states, writing the ring clock, the IRING current and level.
+    The step is sized from the fastest guess (GHz), by default the fastest state's."""
+    starts, _, stop = schedule
+    bands = [band for band, _ in states]
     tune = osc.tune_points(vdd)
     body = oscillator(vdd, osc.pwl(starts, [tune[point] for _, point in states]), bands, starts,
                       f"pwl(0 0 0.1n 0 0.12n {vdd})")
     # the divider's first cell on the ring clock, as in the divider
     body += "XDIV vdd vss ck vss vss divck divmod div23\nCDIV divck 0 0.2f\nCMOD divmod 0 0.2f\n"
-    step = min(STEP_CAP, osc.GUESS / (POINTS_PER_CYCLE * max(guesses) * 1e9)) * fraction
-    half = vdd / 2
+    step = min(STEP_CAP, osc.GUESS / (POINTS_PER_CYCLE * (fastest or max(guesses)) * 1e9)) * fraction
     lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-             f"tran {step:.4g} {now:.6g} 0 {step:.4g}"]
-    for index, (start, hold) in enumerate(zip(starts, holds)):
-        at = start + hold
-        lines += [
-            f"meas tran ta{index} when v(ck)={half:.6g} rise=1 td={at:.6g}",
-            f"meas tran tb{index} when v(ck)={half:.6g} rise={osc.CYCLES + 1} td={at:.6g}",
-            f"meas tran tc{index} when v(ck)={half:.6g} rise={2 * osc.CYCLES + 1} td={at:.6g}",
-            f"meas tran ir{index} avg i(vir) from={at:.6g} to=tc{index}",
-            f"meas tran vr{index} avg v(iring) from={at:.6g} to=tc{index}",
-            f"let f_{index} = {osc.CYCLES}/(tb{index}-ta{index})/1e9",
-            f"let g_{index} = {osc.CYCLES}/(tc{index}-tb{index})/1e9",
-            f"print f_{index} g_{index} ir{index} vr{index}",
-        ]
-    # breakpoints of the sources can repeat a time point, which the reader rejects
-    lines += ["linearize v(ck)", "wrdata walk.txt v(ck)", "echo bench_run_complete", ".endc"]
-    return sr.deck("blocks: tuning walk", body + "\n".join(lines)), starts
+             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt v(ck) i(vir) v(iring)",
+             "echo bench_run_complete", ".endc"]
+    return sr.deck(f"blocks: tuning {name}", body + "\n".join(lines))
 
 
-def settled(found, index, state):
-    """A state's frequency (GHz) from its two windows, which must agree as in the osc bench."""
-    first, second = sr.need(found, f"f_{index}", f"g_{index}")
-    if not 0.3 < first < 30 or abs(second / first - 1) > osc.AGREE:
-        raise osc.NotSettled(f"walk: band {state[0]} at point {state[1]} has not settled: {first:.4f} then {second:.4f} GHz")
-    return (first + second) / 2
+def walk_run(vdd, states, guesses, name, longer=1, settling=True, fastest=None):
+    """Each state's (GHz, IRING current, IRING level) or the NotSettled it failed with, and the
+    ring's edges."""
+    schedule = walk_schedule(states, guesses, longer, settling)
+    osc.resilient(name, lambda fraction: walk_deck(vdd, states, guesses, schedule, fraction, name, fastest))
+    data = osc.waveform(sr.folder() / f"{name}.txt", ["v(ck)", "i(vir)", "v(iring)"])
+    edges = crossings(data["time"], data["v(ck)"], vdd / 2, least=0)
+    starts, holds, stop = schedule
+    ends = [start - osc.STEP_EDGE for start in starts[1:]] + [stop]
+    results = []
+    for (band, point), start, hold, end in zip(states, starts, holds, ends):
+        try:
+            ghz, span = osc.windows(edges, start + hold, end, f"{name}: band {band} at point {point}")
+            results.append((ghz, osc.mean_over(data["time"], data["i(vir)"], span),
+                            osc.mean_over(data["time"], data["v(iring)"], span)))
+        except osc.NotSettled as error:
+            results.append(error)
+    return results, edges, starts
+
+
+def state_alone(vdd, state, guess, name, settling, fastest):
+    """One state run alone from its own operating point at the walk's step, its hold doubled
+    while it has not settled."""
+    for longer in (1, 2, 4):
+        (result,), edges, _ = walk_run(vdd, [state], [guess], name, longer, settling, fastest)
+        if not isinstance(result, osc.NotSettled):
+            return result, edges
+        if longer == 4:
+            raise result
+        guess = osc.alone_guess(result, guess)
+        print(f"{result}; run again with its hold doubled", file=sys.stderr, flush=True)
 
 
 def tuning_walk(vdd):
     """band_hz (Hz) over the table's VTUNE points, vi's settling time (s), and each band's
     IRING current (A) and level (V) at those points."""
     states = walk_states()
-    for longer in (1, 2):
-        try:
-            log = osc.resilient("walk", lambda fraction: walk_deck(vdd, states, fraction, longer)[0])
-            found = sr.values(log)
-            measured = [settled(found, index, state) for index, state in enumerate(states)]
-            break
-        except osc.NotSettled as error:
-            if longer == 2:
-                raise
-            print(f"{error}; run again with every hold doubled", file=sys.stderr)
-    _, starts = walk_deck(vdd, states, 1.0, longer)
+    guesses = [guess_ghz(*state) for state in states]
+    results, edges, starts = walk_run(vdd, states, guesses, "walk")
+    settle_edges = edges[edges < starts[1]]
+    for index, result in enumerate(results):
+        if isinstance(result, osc.NotSettled):
+            print(f"{result}; that state runs again alone", file=sys.stderr, flush=True)
+            results[index], alone = state_alone(vdd, states[index], osc.alone_guess(result, guesses[index]),
+                                                f"walk_s{index:03d}", index == 0, max(guesses))
+            if index == 0:
+                settle_edges = alone
+
     band_hz = np.full((BANDS, len(TUNE_POINTS)), np.nan)
     current = np.full_like(band_hz, np.nan)
     level = np.full_like(band_hz, np.nan)
-    for index, ((band, point), ghz) in enumerate(zip(states, measured)):
-        if index == 0:
-            continue
+    for (band, point), (ghz, amps, volts) in zip(states[1:], results[1:]):
         column = TUNE_POINTS.index(point)
         band_hz[band, column] = ghz * 1e9
-        current[band, column], level[band, column] = sr.need(found, f"ir{index}", f"vr{index}")
-
-    data = read_wrdata(sr.folder() / "walk.txt", ["ck"])
-    edges = crossings(data["time"], data["ck"], vdd / 2)
-    edges = edges[edges < starts[1]]
-    settle = osc.settle_time(edges, 0.11e-9, measured[0], tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
+        current[band, column], level[band, column] = amps, volts
+    settle = osc.settle_time(settle_edges, 0.11e-9, results[0][0], tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
     return band_hz, settle, current, level
 
 
 def nearest_band(band_hz, target=TARGET_HZ):
-    """The band whose VMID frequency is nearest the target."""
-    middle = TUNE_POINTS.index(MIDDLE)
-    return int(np.argmin(np.abs(np.asarray(band_hz)[:, middle] - target)))
+    """The band whose VMID frequency, the middle column of an odd number of VTUNE points, is
+    nearest the target."""
+    band_hz = np.asarray(band_hz)
+    return int(np.argmin(np.abs(band_hz[:, band_hz.shape[1] // 2] - target)))
 
 
 # ---- Filter
@@ -282,15 +296,29 @@ def unit_current(codes, currents):
     return unit
 
 
-def pump_unit(process, vdd):
-    """Iu at the pump's output with OUT at VMID, the mean of UP and DN from a DC operating point,
-    over the codes the trim uses at the corner: Icp compresses by about 5% from code 16 to 48 at
-    ss, so Iu is taken where the loop runs."""
+def pump_fit(codes, drawn, levels=pfdcp.LEVELS):
+    """Iu (A a code) of UP and of DN at each pump level, and the mean of the two at VMID, each the
+    fit through zero over the codes. drawn[code] holds (up, down) over the levels, as
+    pfdcp.currents gives it."""
+    for code in codes:
+        if code not in drawn or any(np.shape(side) != (len(levels),) for side in drawn[code]):
+            raise MeasurementError(f"the pump currents at code {code} do not cover the {len(levels)} levels")
+    up = [unit_current(codes, [drawn[code][0][index] for code in codes]) for index in range(len(levels))]
+    down = [unit_current(codes, [drawn[code][1][index] for code in codes]) for index in range(len(levels))]
+    middle = levels.index(0.5)
+    mean = unit_current(codes, [(drawn[code][0][middle] + drawn[code][1][middle]) / 2 for code in codes])
+    return up, down, mean
+
+
+def pump_units(process, vdd):
+    """The pump levels (V) and Iu of UP and of DN at each, with the output held there, and the
+    mean of UP and DN at VMID, from DC operating points over the codes the trim uses at the
+    corner: Icp compresses by about 5% from code 16 to 48 at ss, so Iu is taken where the loop
+    runs. Only the smaller of UP and DN moves with the phase error at lock, so the model takes
+    the least of the two."""
     codes = sorted({*trim.code_range(process), trim.loop_code(process)})
-    drawn = pfdcp.currents(sr.setting("NETLIST"), "pump_dc", codes, vdd)
-    middle = pfdcp.LEVELS.index(0.5)
-    icp = [(drawn[code][0][middle] + drawn[code][1][middle]) / 2 for code in codes]
-    return unit_current(codes, icp)
+    up, down, mean = pump_fit(codes, pfdcp.currents(sr.setting("NETLIST"), "pump_dc", codes, vdd))
+    return [level * vdd for level in pfdcp.LEVELS], up, down, mean
 
 
 # ---- Phase detector, reset and window
@@ -872,9 +900,9 @@ def edge_slews(vdd, band, guess_hz):
 
 # ---- The table
 
-FIELDS = ("corner", "generator", "vdd_v", "temp_c", "f_ref_hz", "vtune_v", "band_hz", "iu_a", "r1_ohm", "c1_f",
-          "c2_f", "r3_ohm", "c3_f", "pfd_reset_s", "static_error_s", "window_trim", "window_lo_s", "window_hi_s",
-          "replica_hz", "vi_settle_s", "noise")
+FIELDS = ("corner", "generator", "vdd_v", "temp_c", "f_ref_hz", "vtune_v", "band_hz", "iu_a", "pump_levels_v",
+          "iu_up_a", "iu_dn_a", "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "pfd_reset_s", "static_error_s",
+          "window_trim", "window_lo_s", "window_hi_s", "replica_hz", "vi_settle_s", "noise")
 
 
 def revision():
@@ -901,7 +929,9 @@ def measure():
 
     # the window and its replica first, so a window that fails ends the run early
     filter_table = filter_values()
-    unit = pump_unit(corner["process"], vdd)
+    levels, up, down, unit = pump_units(corner["process"], vdd)
+    print("pump: Iu of UP, DN at " + ", ".join(f"{volts:.4f} V {a * 1e9:.1f}, {b * 1e9:.1f} nA"
+                                              for volts, a, b in zip(levels, up, down)), file=sys.stderr, flush=True)
     loop_word, replica = replica_calibration(vdd)
     print(f"replica: calibration picks word {loop_word}; WCLK "
           + ", ".join(f"{word}: {hz / 1e6:.2f} MHz ({pfdcp.wclk_count(1 / hz)})" for word, hz in replica.items()),
@@ -941,6 +971,9 @@ def measure():
         "vtune_v": [float(tune[point]) for point in TUNE_POINTS],
         "band_hz": band_hz.tolist(),
         "iu_a": unit,
+        "pump_levels_v": levels,
+        "iu_up_a": up,
+        "iu_dn_a": down,
         **filter_table,
         "pfd_reset_s": reset,
         "static_error_s": error,
@@ -973,6 +1006,11 @@ def check(table):
         raise MeasurementError("the table holds a value that is not a finite number")
     if len(table["replica_hz"]) != len(table["window_trim"]):
         raise MeasurementError("the table needs a replica frequency at every window word")
+    if np.shape(table["band_hz"]) != (BANDS, len(table["vtune_v"])) or len(table["vtune_v"]) < 3:
+        raise MeasurementError(f"band_hz must be {BANDS} bands by the VTUNE points, at least three")
+    levels = len(table["pump_levels_v"])
+    if levels < 1 or np.shape(table["iu_up_a"]) != (levels,) or np.shape(table["iu_dn_a"]) != (levels,):
+        raise MeasurementError("iu_up_a and iu_dn_a need one current at every pump level")
 
 
 MODEL_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us")

@@ -64,6 +64,9 @@ STEP_GUESS = 0.92
 SEED_GUESS = 0.8
 SPARE_CYCLES = 1
 
+# the stepped sources' edge, which ends a state's windows
+STEP_EDGE = 20e-12
+
 # power-up sequence, its step left to the error control (at most 100 ps while the ring is off): the
 # logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
 RAMP_NS = 50.0
@@ -115,7 +118,7 @@ def tune_points(vdd):
     return np.linspace(LOW, HIGH, POINTS) * vdd
 
 
-def pwl(times, levels, edge=20e-12):
+def pwl(times, levels, edge=STEP_EDGE):
     """A stepped PWL: level k from times[k], each step taking one edge."""
     pairs = [(0.0, levels[0])]
     for when, level in zip(times[1:], levels[1:]):
@@ -160,69 +163,131 @@ def schedule(guesses, longer=1, bands=None):
     return starts, now
 
 
-def stepped(vdd, states, guesses, fraction=1.0, longer=1):
-    """One run through (band, point) states; the frequency of each from two windows that must agree."""
+def stepped(vdd, states, guesses, fraction=1.0, longer=1, name="stepped", fastest=None):
+    """One run through (band, point) states, writing the buffer's output and the vi + ring supply
+    current to NAME.txt for the states' windows. The step is sized from the fastest guess (GHz),
+    by default the fastest state's."""
     tune = tune_points(vdd)
     bands = [band for band, _ in states]
     starts, stop = schedule(guesses, longer, bands)
     bits = bit_drivers(vdd, starts, bands)
     body = circuit(vdd, pwl(starts, [tune[point] for _, point in states]), bits)
-    step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * max(guesses) * 1e9)) * fraction
-    lines = [".control", "set noaskquit", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
-    for index, (start, hold) in enumerate(zip(starts, holds(guesses, longer, bands))):
-        at = start + hold
-        lines += [
-            f"meas tran ta{index} when v(ck)={vdd / 2:.6g} rise=1 td={at:.6g}",
-            f"meas tran tb{index} when v(ck)={vdd / 2:.6g} rise={CYCLES + 1} td={at:.6g}",
-            f"meas tran tc{index} when v(ck)={vdd / 2:.6g} rise={2 * CYCLES + 1} td={at:.6g}",
-            f"meas tran ia{index} avg i(vosc) from={at:.6g} to=tc{index}",
-            f"let f_{index} = {CYCLES}/(tb{index}-ta{index})/1e9",
-            f"let g_{index} = {CYCLES}/(tc{index}-tb{index})/1e9",
-            f"let p_{index} = -ia{index}*{vdd:.6g}*1e3",
-            f"print f_{index} g_{index} p_{index}",
-        ]
-    lines += ["echo bench_run_complete", ".endc"]
+    step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * (fastest or max(guesses)) * 1e9)) * fraction
+    lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt v(ck) i(vosc)",
+             "echo bench_run_complete", ".endc"]
     return body, "\n".join(lines)
 
 
 class NotSettled(sr.SimulationFailed):
-    """A state whose two frequency windows disagree: the ring was still moving."""
+    """A state whose two frequency windows disagree or do not fit in it. The period (s) its
+    edges showed, where it had two or more, sizes the state's run alone."""
+
+    def __init__(self, message, period=None):
+        super().__init__(message)
+        self.period = period
 
 
-def measured(found, states, vdd, name):
-    """Frequency (GHz) and vi + ring power (mW) of each state; a state still moving fails."""
-    tune = tune_points(vdd)
-    result = []
-    for index, (band, point) in enumerate(states):
-        first, second, power = sr.need(found, f"f_{index}", f"g_{index}", f"p_{index}")
-        if not 0.3 < first < 30 or abs(second / first - 1) > AGREE:
-            raise NotSettled(
-                f"{name}: band {band} at VTUNE {tune[point]:.3f} V has not settled: {first:.4f} then {second:.4f} GHz")
-        result.append(((first + second) / 2, power))
-    return result
+def waveform(path, names):
+    """Time and the named columns of a wrdata file as ngspice wrote them, without interpolation.
+    A source breakpoint repeats a time point, and only the last row at a time is kept."""
+    with open(path) as file:
+        header = file.readline().split()
+    if header[:1] != ["time"] or any(name not in header for name in names):
+        raise MeasurementError(f"{path}: header {header} lacks time or one of {names}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(header) or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: {data.shape} rows and columns under a header of {len(header)}")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    data = data[np.append(steps > 0, True)]
+    return {"time": data[:, 0], **{name: data[:, header.index(name)] for name in names}}
+
+
+def windows(edges, begin, end, label, cycles=CYCLES):
+    """A state's frequency (GHz) and the span (s) of its two windows, from the rising edges
+    between the end of its hold and the start of the next state. The windows run from edge to
+    edge over whole periods, so neither starts on a part of a cycle, and a state whose edges
+    stop short of two windows fails like one whose windows disagree."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges > begin) & (edges < end)]
+    period = float(np.mean(np.diff(inside))) if inside.size >= 2 else None
+    if inside.size < 2 * cycles + 1:
+        raise NotSettled(f"{label} has {inside.size} edges before the next state, {2 * cycles + 1} needed", period)
+    first = cycles / (inside[cycles] - inside[0]) / 1e9
+    second = cycles / (inside[2 * cycles] - inside[cycles]) / 1e9
+    if not 0.3 < first < 30 or abs(second / first - 1) > AGREE:
+        raise NotSettled(f"{label} has not settled: {first:.4f} then {second:.4f} GHz", period)
+    return (first + second) / 2, (float(inside[0]), float(inside[2 * cycles]))
+
+
+def mean_over(time, value, span):
+    """Mean of a waveform over a span, interpolated at both ends."""
+    begin, end = span
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    levels = np.concatenate([[np.interp(begin, time, value)], value[inside], [np.interp(end, time, value)]])
+    return float(np.trapezoid(levels, points) / (end - begin))
+
+
+def alone_guess(error, guess, margin=SEED_GUESS):
+    """The guess (GHz) for a state run alone: under the rate its edges showed, where they showed one."""
+    if error.period is None:
+        return guess * margin
+    return min(guess, margin / error.period / 1e9)
+
+
+def state_label(name, vdd, state):
+    return f"{name}: band {state[0]} at VTUNE {tune_points(vdd)[state[1]]:.3f} V"
 
 
 def run_states(vdd, states, guesses, name, netlist_text=None):
+    """Frequency (GHz) and vi + ring power (mW) of each state. A state that fails is run again
+    alone from its own operating point, sized from the period it showed, and only that state:
+    the slow cold crossing runs up to 30% under the guess and settles more slowly. The state
+    alone keeps the run's step, since the frequency moves by about 0.1% with the step."""
     netlist = None
     if netlist_text is not None:
         netlist = sr.folder() / f"{name}.cells.spice"
         netlist.write_text(netlist_text)
-    # the slow cold crossing needs longer than the corners to settle after a VTUNE step, so a
-    # run whose windows disagree is made again with every hold doubled, the first one too
+    found = stepped_run(vdd, states, guesses, name, netlist)
+    for index, result in enumerate(found):
+        if isinstance(result, NotSettled):
+            print(f"{result}; that state runs again alone", file=sys.stderr, flush=True)
+            found[index] = state_alone(vdd, states[index], alone_guess(result, guesses[index]),
+                                       f"{name}_s{index:02d}", netlist, max(guesses))
+    return found
+
+
+def state_alone(vdd, state, guess, name, netlist, fastest):
     for longer in (1, 2, 4):
+        result, = stepped_run(vdd, [state], [guess], name, netlist, longer, fastest)
+        if not isinstance(result, NotSettled):
+            return result
+        if longer == 4:
+            raise result
+        guess = alone_guess(result, guess)
+        print(f"{result}; run again with {2 * longer * FIRST_NS:g} ns to settle", file=sys.stderr, flush=True)
+
+
+def stepped_run(vdd, states, guesses, name, netlist, longer=1, fastest=None):
+    """Each state's (GHz, mW), or the NotSettled that it failed with."""
+    resilient(name, lambda fraction: sr.deck(
+        f"osc: {name}", "".join(stepped(vdd, states, guesses, fraction, longer, name, fastest)), netlist=netlist))
+    data = waveform(sr.folder() / f"{name}.txt", ["v(ck)", "i(vosc)"])
+    edges = crossings(data["time"], data["v(ck)"], vdd / 2, least=0)
+    starts, stop = schedule(guesses, longer, [band for band, _ in states])
+    holds_s = holds(guesses, longer, [band for band, _ in states])
+    ends = [start - STEP_EDGE for start in starts[1:]] + [stop]
+    result = []
+    for state, start, hold, end in zip(states, starts, holds_s, ends):
         try:
-            return stepped_run(vdd, states, guesses, name, netlist, longer)
+            ghz, span = windows(edges, start + hold, end, state_label(name, vdd, state))
+            result.append((ghz, -mean_over(data["time"], data["i(vosc)"], span) * vdd * 1e3))
         except NotSettled as error:
-            if longer == 4:
-                raise
-            print(f"{error}; run again with {2 * longer * FIRST_NS:g} ns at the first state and "
-                  f"{2 * longer * HOLD_NS:g} ns at the others", file=sys.stderr)
-
-
-def stepped_run(vdd, states, guesses, name, netlist, longer):
-    log = resilient(name, lambda fraction: sr.deck(
-        f"osc: {name}", "".join(stepped(vdd, states, guesses, fraction, longer)), netlist=netlist))
-    return measured(sr.values(log), states, vdd, name)
+            result.append(error)
+    return result
 
 
 def resilient(name, deck_at):

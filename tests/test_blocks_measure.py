@@ -232,14 +232,23 @@ def test_read_spectrum_squares_the_density(tmp_path):
 
 def test_nearest_band_picks_the_band_at_vmid_nearest_4_ghz():
     table = np.array([[5e9, 6e9, 7e9], [3.5e9, 4.2e9, 5e9], [3e9, 3.9e9, 4.5e9]])
+    seven = np.array([np.interp(np.linspace(0, 2, 7), [0, 1, 2], row) for row in table])
+    assert blocks.nearest_band(seven) == 2
     assert blocks.nearest_band(table) == 2
     assert blocks.nearest_band(table[[1, 0, 2]]) == 2
 
 
-def test_check_fails_on_a_missing_or_bad_field():
+def full_table():
     table = {field: 1.0 for field in blocks.FIELDS}
     table.update(corner="tt", generator="test", window_trim=[0, 23], replica_hz=[290e6, 216e6],
+                 vtune_v=list(np.linspace(0.175, 0.525, 7)), band_hz=np.ones((16, 7)).tolist(),
+                 pump_levels_v=[0.175, 0.35, 0.525], iu_up_a=[0.9e-6] * 3, iu_dn_a=[0.8e-6] * 3,
                  noise={"freq_hz": [1.0]})
+    return table
+
+
+def test_check_fails_on_a_missing_or_bad_field():
+    table = full_table()
     blocks.check(table)
     table["replica_hz"] = []
     with pytest.raises(MeasurementError):
@@ -253,21 +262,73 @@ def test_check_fails_on_a_missing_or_bad_field():
         blocks.check(table)
 
 
-def test_settled_state_is_the_mean_of_two_windows_that_agree():
-    assert blocks.settled({"f_3": 4.0, "g_3": 4.004}, 3, (6, 3)) == pytest.approx(4.002)
-    for first, second in ((4.0, 4.02), (4.02, 4.0)):
-        with pytest.raises(blocks.osc.NotSettled):
-            blocks.settled({"f_3": first, "g_3": second}, 3, (6, 3))
-    with pytest.raises(blocks.sr.SimulationFailed):
-        blocks.settled({"f_3": 4.0}, 3, (6, 3))
+def test_check_holds_the_shapes_of_the_curve_and_the_pump():
+    table = full_table()
+    table["band_hz"] = np.ones((16, 3)).tolist()
+    with pytest.raises(MeasurementError):
+        blocks.check(table)
+    table = full_table()
+    table["iu_dn_a"] = [0.8e-6] * 2
+    with pytest.raises(MeasurementError):
+        blocks.check(table)
+    table = full_table()
+    del table["iu_up_a"]
+    with pytest.raises(MeasurementError):
+        blocks.check(table)
+
+
+def pump_currents(codes, up_unit, down_unit):
+    """UP and DN at each of the three levels, UP falling 2% a level toward VDD and DN toward VSS."""
+    slope = np.array([1.02, 1.0, 0.98])
+    return {code: (code * up_unit * slope, code * down_unit * slope[::-1]) for code in codes}
+
+
+@pytest.mark.parametrize("up_unit, down_unit", [(0.85e-6, 0.95e-6), (0.95e-6, 0.85e-6)])
+def test_pump_fit_keeps_up_and_down_apart(up_unit, down_unit):
+    codes = [24, 30, 38]
+    up, down, mean = blocks.pump_fit(codes, pump_currents(codes, up_unit, down_unit))
+    assert up == pytest.approx([up_unit * 1.02, up_unit, up_unit * 0.98], rel=1e-9)
+    assert down == pytest.approx([down_unit * 0.98, down_unit, down_unit * 1.02], rel=1e-9)
+    assert mean == pytest.approx((up_unit + down_unit) / 2, rel=1e-9)
+
+
+def test_pump_fit_fails_on_a_missing_level_or_code_or_a_stray_code():
+    codes = [24, 30, 38]
+    drawn = pump_currents(codes, 0.9e-6, 0.9e-6)
+    drawn[30] = (drawn[30][0][:2], drawn[30][1])
+    with pytest.raises(MeasurementError):
+        blocks.pump_fit(codes, drawn)
+    with pytest.raises(MeasurementError):
+        blocks.pump_fit(codes + [46], pump_currents(codes, 0.9e-6, 0.9e-6))
+    drawn = pump_currents(codes, 0.9e-6, 0.9e-6)
+    drawn[38][1][2] *= 1.1
+    with pytest.raises(MeasurementError):
+        blocks.pump_fit(codes, drawn)
+
+
+def test_walk_snakes_through_seven_points_a_band():
+    states = blocks.walk_states()
+    assert len(blocks.TUNE_POINTS) == 7 and len(states) == 1 + 16 * 7
+    assert states[1:8] == [(0, point) for point in range(7)]
+    assert states[8:15] == [(1, point) for point in reversed(range(7))]
+    for before, after in zip(states[1:], states[2:]):
+        assert before[1] == after[1] or before[0] == after[0]
 
 
 def test_walk_guesses_stay_under_the_tt_tuning_curves():
     # band 0, 7 and 15 at VLO, VMID and VHI from the blocks bench at tt (schematic)
     measured = {0: (5.442, 6.830, 8.209), 7: (3.104, 3.881, 4.659), 15: (2.054, 2.559, 3.063)}
     for band, row in measured.items():
-        for point, ghz in zip(blocks.TUNE_POINTS, row):
+        for point, ghz in zip((0, 3, 6), row):
             assert blocks.guess_ghz(band, point) < 0.97 * ghz
+
+
+def test_walk_schedule_holds_the_settling_state_and_spares_a_state_alone():
+    starts, holds, _ = blocks.walk_schedule([(7, 3), (0, 0)], [3.3, 4.6])
+    assert holds[0] == pytest.approx(blocks.SETTLE_STATE_NS * 1e-9)
+    assert starts[1] == pytest.approx(holds[0] + (2 * blocks.osc.CYCLES + blocks.osc.SPARE_CYCLES) / 3.3e9)
+    _, alone, _ = blocks.walk_schedule([(0, 0)], [4.6], settling=False)
+    assert alone[0] == pytest.approx(blocks.osc.FIRST_NS * 1e-9)
 
 
 def test_nodesets_take_every_node_of_an_operating_point():
