@@ -929,9 +929,10 @@ def measure():
 
     # the window and its replica first, so a window that fails ends the run early
     filter_table = filter_values()
-    levels, up, down, unit = pump_units(corner["process"], vdd)
+    pump_levels, up, down, unit = pump_units(corner["process"], vdd)
     print("pump: Iu of UP, DN at " + ", ".join(f"{volts:.4f} V {a * 1e9:.1f}, {b * 1e9:.1f} nA"
-                                              for volts, a, b in zip(levels, up, down)), file=sys.stderr, flush=True)
+                                              for volts, a, b in zip(pump_levels, up, down)),
+          file=sys.stderr, flush=True)
     loop_word, replica = replica_calibration(vdd)
     print(f"replica: calibration picks word {loop_word}; WCLK "
           + ", ".join(f"{word}: {hz / 1e6:.2f} MHz ({pfdcp.wclk_count(1 / hz)})" for word, hz in replica.items()),
@@ -971,7 +972,7 @@ def measure():
         "vtune_v": [float(tune[point]) for point in TUNE_POINTS],
         "band_hz": band_hz.tolist(),
         "iu_a": unit,
-        "pump_levels_v": levels,
+        "pump_levels_v": pump_levels,
         "iu_up_a": up,
         "iu_dn_a": down,
         **filter_table,

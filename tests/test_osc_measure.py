@@ -135,3 +135,66 @@ def test_a_band_switch_waits_longer():
     same, switched = osc.holds(guesses, bands=[3, 3, 3]), osc.holds(guesses, bands=[3, 3, 4])
     assert switched[1] == same[1]
     assert switched[2] == pytest.approx(osc.BAND_NS * 1e-9) and switched[2] > same[2]
+
+
+def clock_edges(ghz_before, ghz_after, switch, stop, first=0.013e-9):
+    edges, now = [], first
+    while now < stop:
+        edges.append(now)
+        now += 1 / ((ghz_before if now < switch else ghz_after) * 1e9)
+    return np.array(edges)
+
+
+def test_windows_count_whole_periods_after_the_hold():
+    edges = clock_edges(5.0, 5.0, 1.0, 3e-9)
+    ghz, span = osc.windows(edges, 1.0e-9, 3e-9, "test")
+    assert ghz == pytest.approx(5.0, rel=1e-9)
+    # the hold ends on an edge: the windows start at the next one, a whole period on
+    begin = edges[4]
+    _, (start, stop) = osc.windows(edges, begin, 3e-9, "test")
+    assert start == pytest.approx(begin + 0.2e-9) and stop - start == pytest.approx(2 * osc.CYCLES * 0.2e-9)
+
+
+def test_windows_fail_when_the_state_ends_first_and_give_the_period_seen():
+    edges = clock_edges(5.0, 5.0, 1.0, 3e-9)
+    with pytest.raises(osc.NotSettled) as short:
+        osc.windows(edges, 1.0e-9, 1.0e-9 + 3.5 * 0.2e-9, "test")
+    assert short.value.period == pytest.approx(0.2e-9)
+    with pytest.raises(osc.NotSettled) as empty:
+        osc.windows(edges, 1.0e-9, 1.1e-9, "test")
+    assert empty.value.period is None
+
+
+@pytest.mark.parametrize("before, after", [(5.0, 5.1), (5.1, 5.0)])
+def test_windows_fail_on_a_ring_still_moving_either_way(before, after):
+    edges = clock_edges(before, after, 1.0e-9 + 2.5 * 0.2e-9, 3e-9)
+    with pytest.raises(osc.NotSettled):
+        osc.windows(edges, 1.0e-9, 3e-9, "test")
+
+
+def test_a_state_alone_is_sized_under_the_rate_it_showed():
+    seen = osc.NotSettled("short", 1 / 4.0e9)
+    assert osc.alone_guess(seen, 6.0) == pytest.approx(osc.SEED_GUESS * 4.0)
+    assert osc.alone_guess(seen, 3.0) == pytest.approx(3.0)
+    assert osc.alone_guess(osc.NotSettled("no edges"), 6.0) == pytest.approx(osc.SEED_GUESS * 6.0)
+
+
+def test_mean_over_a_span_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 2.0, 3.0])
+    assert osc.mean_over(time, value, (0.5, 2.5)) == pytest.approx(1.5)
+    assert osc.mean_over(time, np.array([1.0, 1.0, 3.0, 3.0]), (1.0, 2.0)) == pytest.approx(2.0)
+
+
+def test_waveform_drops_a_repeated_time_point_and_fails_on_garbled_files(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(ck) i(vosc)\n0 0 1\n1e-12 0.1 1\n1e-12 0.2 1\n2e-12 0.3 1\n")
+    data = osc.waveform(path, ["v(ck)", "i(vosc)"])
+    assert data["time"] == pytest.approx([0, 1e-12, 2e-12])
+    assert data["v(ck)"] == pytest.approx([0, 0.2, 0.3])
+    path.write_text("time v(ck)\n0 0\n2e-12 0.1\n1e-12 0.2\n")
+    with pytest.raises(MeasurementError):
+        osc.waveform(path, ["v(ck)"])
+    path.write_text("time v(ck)\n0 0\n1e-12 0.1\n")
+    with pytest.raises(MeasurementError):
+        osc.waveform(path, ["v(ck)", "i(vosc)"])

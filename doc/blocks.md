@@ -11,9 +11,10 @@ is from the schematic, and the bandwidth, jitter and lock time are from the mode
 
 | field | deck | how |
 |---|---|---|
-| band_hz | bias, vi, ring, lvlbuf, first div23 cell | one transient through the 16 bands at VLO, VMID and VHI |
+| vtune_v, band_hz | bias, vi, ring, lvlbuf, first div23 cell | one transient through the 16 bands at the osc bench's seven VTUNE points from VLO to VHI |
 | vi_settle_s | the same transient | EN_RING to the ring within 0.5% of its frequency, with a middle band at VMID |
-| iu_a | bias, iref, cp, cpamp | DC operating point at the codes the trim uses at the corner, OUT at VMID; the slope through zero of Icp |
+| iu_a | bias, iref, cp, cpamp | DC operating point at the codes the trim uses at the corner, OUT at VMID; the slope through zero of the mean of UP and DN |
+| pump_levels_v, iu_up_a, iu_dn_a | the same deck | the same points with OUT held at 0.25, 0.5 and 0.75 VDD; the slope through zero of UP and of DN at each level |
 | r1_ohm, c1_f, c2_f, r3_ohm, c3_f | lf | three .ac drives, each fitted as a parallel G-C |
 | pfd_reset_s | bias, iref, pfd, cp, cpamp, pwd | UP and DN overlap with REF and FB together |
 | static_error_s | the same deck | zero of the pump charge between FB 3 ps early and 3 ps late, at the calibrated trim word |
@@ -32,17 +33,44 @@ frequency grid of the noise fields runs from 1 kHz to 1 GHz with five points a d
 ## Tuning curves
 
 One transient walks every band. EN_RING rises with band 7 at VMID, and that state is held for
-8 ns, which gives vi's settling time as the osc bench defines it. Then VTUNE snakes through VLO,
-VMID and VHI in band 0, VHI, VMID and VLO in band 1, and so on, so a band switch never moves
-VTUNE at the same time. The holds, the two windows of two cycles that must agree within 0.2%,
-and the rerun with doubled holds are the osc bench's. Each state's time comes from a guess at
-or under its frequency, and a guess that is too low only makes the state longer. The step is
-capped at 4 ps, because BSIM-CMG stalls on VTUNE's node at larger steps (a 7 ps try stalled at
-tt). The band bits, EN_RING and VTUNE come from sources behind 50 Ohm with 20 ps edges.
+8 ns, which gives vi's settling time as the osc bench defines it. Then VTUNE snakes up through
+the osc bench's seven points from VLO to VHI in band 0, down again in band 1, and so on, so a
+band switch never moves VTUNE at the same time. With the settling state that makes 113 states.
+The holds are the osc bench's: at least 1.5 ns, longer for a larger jump, and 2.5 ns after a band
+switch. Each state's time comes from a guess at or under its frequency, with one cycle to spare.
+The step is capped at 4 ps, because BSIM-CMG stalls on VTUNE's node at larger steps (a 7 ps try
+stalled at tt). The band bits, EN_RING and VTUNE come from sources behind 50 Ohm with 20 ps edges.
+
+The frequency of a state is read from the edges of the ring clock as ngspice wrote it, at its
+own time points (a source breakpoint repeats a time point, and the later row is kept). After
+the hold, the first rising edge opens the first of two windows of two whole periods, and the
+two windows must agree within 0.2%. The last edge must come before the sources of the next state
+start to move. Because the windows run from edge to edge, none can start on a part of a cycle,
+and a ring slower than its guess can no longer count edges of the next state, as the former
+`meas` windows did at the cold crossing (DR-34).
+
+A state whose edges run out first, or whose windows disagree, is run again alone. That deck
+holds the state's band and VTUNE from its own operating point, raises EN_RING at 0.1 ns, waits
+3.5 ns and sizes its windows under the period that the state's edges showed in the walk. It
+keeps the walk's step, since the ring's frequency moves by about 0.1% with the step (band 0 read
+0.15% lower at VMID with a 2.0 ps step than with 2.9 ps, osc deck at tt). A state alone that
+has still not settled runs again with its hold doubled, twice at most. Only the failed state
+pays for the retry. Before, one state that had not settled made the whole walk run again with
+every hold doubled, which does not lengthen the windows (DR-33).
 
 The walk also averages the current through an ammeter between vi and the ring, and IRING's
-level, in every state. They give the ring's gain in current and the level at which vi's noise is
-taken.
+level, over each state's two windows. They give the ring's gain in current and the level at
+which vi's noise is taken.
+
+## Pump current
+
+The pump is held at 0.25, 0.5 and 0.75 VDD by a DC source at its output, at every code the trim
+uses at the corner, first with UP alone and then with UP and DN together, as in the pfdcp
+bench. Each level's UP current and DN current are fitted through zero over the codes
+(`iu_up_a`, `iu_dn_a`), and a code more than 3% off the line fails. `iu_a` is the same fit of
+the mean of UP and DN at VMID, as before. At lock only the shorter of the two pulses moves with
+the phase error, so the model takes the smaller current at the loop's VTUNE (DR-24).
+`pump_units(process, vdd)` gives the levels and the three fits for the loop bench.
 
 ## Filter
 

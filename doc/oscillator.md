@@ -289,14 +289,19 @@ three points are all that the range, overlap, reach and code rows use. The band 
 at VMID gets one more run through the four points between them, so its whole curve is there
 for the gain rows.
 
-After each step the bench waits, then times two windows of two cycles of the buffer's output,
-which must agree within 0.2%. A ring that is still moving therefore fails instead of giving a
-wrong figure. The first state waits 3.5 ns for the start, and every later state waits long
+After each step the bench waits, then times two windows of two whole periods of the buffer's
+output, which must agree within 0.2%. The windows are read from the edges of the waveform as
+ngspice wrote it, from the first rising edge after the wait, and must end before the next
+state's sources move. A ring that is still moving, or one too slow for its state, therefore
+fails instead of giving a wrong figure. The first state waits 3.5 ns for the start, and every later state waits long
 enough for the expected jump in frequency to decay to 0.05% with the 0.3 ns time constant of
 vi's mirror and the ring, at least 1.5 ns (about 1.9 ns for a step from VMID to VLO). A state
 entered by a band switch waits at least 2.5 ns, because the unselected band nodes follow IRING's
-new level only through their 2-fin holds. A run whose windows disagree is made again with every
-wait doubled, the first one included, twice at most. The step is held to about 40 points a cycle
+new level only through their 2-fin holds. A state that fails is made again alone, from its own
+operating point with EN_RING at 0.1 ns, a 3.5 ns wait and windows sized under the period its
+edges showed, at the step of the run it came from, since the ring's frequency moves by about
+0.1% with the step. Its wait is doubled while it has not settled, twice at most, and the other
+states of the run keep their figures. The step is held to about 40 points a cycle
 and at most 4 ps. A run whose step stalls, which happens in the ring's first cycles at ff nearly
 every time and elsewhere now and then, is made again at 0.6 of the step and then at 0.3 with
 gear, and the runs after it start at the step that last ran, so a corner that stalls pays for
