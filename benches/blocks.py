@@ -46,6 +46,11 @@ GUESS_BAND_RATIO = 0.94
 GUESS_SPAN_DOWN, GUESS_SPAN_UP = 0.25, 0.15
 GUESS_SPARE = 0.85
 
+# band 7 at VMID runs at 0.90 to 0.92 of the guess's nominal at tt, ss and ff (the committed
+# tables); where it runs slower than 0.89, as at the cold crossings, every guess of the walk is
+# lowered by as much
+GUESS_FIT = 0.89
+
 # the holds take the jump from VMID to VHI as the fastest corner's, so the slow corner's vi has
 # settled too (band 0 at VHI was still 0.9% off after 1.7 ns at ss)
 JUMP_SPAN_UP = 0.3
@@ -173,24 +178,31 @@ def tuning_walk(vdd):
     IRING current (A) and level (V) at those points."""
     states = walk_states()
     guesses = [guess_ghz(*state) for state in states]
-    results, edges, starts = walk_run(vdd, states, guesses, "walk")
-    settle_edges = edges[edges < starts[1]]
+    fastest = max(guesses)
+
+    # the settling state alone, which is also the first look at the corner's ring
+    (settled_ghz, _, _), settle_edges = state_alone(vdd, states[0], guesses[0], "walk_settle", True, fastest)
+    scale = min(1.0, settled_ghz / (guesses[0] / GUESS_SPARE) / GUESS_FIT)
+    if scale < 1:
+        print(f"walk: band {SETTLE_BAND} at VMID runs at {settled_ghz:.4f} GHz, so every guess is taken "
+              f"{(1 - scale) * 100:.1f}% lower", file=sys.stderr, flush=True)
+    states, guesses = states[1:], [guess * scale for guess in guesses[1:]]
+
+    results, _, _ = walk_run(vdd, states, guesses, "walk", settling=False, fastest=fastest)
     for index, result in enumerate(results):
         if isinstance(result, osc.NotSettled):
             print(f"{result}; that state runs again alone", file=sys.stderr, flush=True)
-            results[index], alone = state_alone(vdd, states[index], osc.alone_guess(result, guesses[index]),
-                                                f"walk_s{index:03d}", index == 0, max(guesses))
-            if index == 0:
-                settle_edges = alone
+            results[index], _ = state_alone(vdd, states[index], osc.alone_guess(result, guesses[index]),
+                                            f"walk_s{index:03d}", False, fastest)
 
     band_hz = np.full((BANDS, len(TUNE_POINTS)), np.nan)
     current = np.full_like(band_hz, np.nan)
     level = np.full_like(band_hz, np.nan)
-    for (band, point), (ghz, amps, volts) in zip(states[1:], results[1:]):
+    for (band, point), (ghz, amps, volts) in zip(states, results):
         column = TUNE_POINTS.index(point)
         band_hz[band, column] = ghz * 1e9
         current[band, column], level[band, column] = amps, volts
-    settle = osc.settle_time(settle_edges, 0.11e-9, results[0][0], tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
+    settle = osc.settle_time(settle_edges, 0.11e-9, settled_ghz, tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
     return band_hz, settle, current, level
 
 

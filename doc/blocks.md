@@ -52,8 +52,9 @@ and a ring slower than its guess can no longer count edges of the next state, as
 A state whose edges run out first, or whose windows disagree, is run again alone. That deck
 holds the state's band and VTUNE from its own operating point, raises EN_RING at 0.1 ns, waits
 3.5 ns and sizes its windows under the period that the state's edges showed in the walk. It
-keeps the walk's step, since the ring's frequency moves by about 0.1% with the step (band 0 read
-0.15% lower at VMID with a 2.0 ps step than with 2.9 ps, osc deck at tt). A state alone that
+keeps the walk's step, since the ring's frequency moves by about 0.1% with the step (band 0 at
+VMID read 0.16% lower with a 2.0 ps step than with 2.9 ps, scratch runs of the osc deck at tt).
+A state alone that
 has still not settled runs again with its hold doubled, twice at most. Only the failed state
 pays for the retry. Before, one state that had not settled made the whole walk run again with
 every hold doubled, which does not lengthen the windows (DR-33).

@@ -623,6 +623,28 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   edge (18 ps) lies inside word 32's (43 ps). A wrong end then moved only by the bracket's 2 ps.
   Fix: the guesses come from word 0 and the calibrated word, and a wrong end moves twice as far
   each time (commit be4621c).
+- One unsettled state made the whole walk run again. Symptom: "walk: band 4 at point 3 has not
+  settled: 4.7126 then 4.7294 GHz; run again with every hold doubled", and the walk took 192 of
+  the bench's 334 CPU-s (blocks bench at tt, commit a469225, `--out build/signoff/blocks_tt_before`).
+  Cause: the retry doubled every hold of every state, although one had failed. Fix: a state
+  that fails runs again alone from its own operating point (DR-33).
+- The walk's windows ran into the next state at the cold crossing. Symptom: DR-34's case, where
+  the walk's settle check failed on one band (5.578 then 5.649 GHz) at a cold crossing and the
+  retry with doubled holds failed alike. Cause: the windows' length came from a guess with 15%
+  to spare while the ring ran up to 30% under it there, so the counted edges fell in the next
+  state, and a `meas` whose start fell on an edge took that edge as its first. Fix: the windows
+  are read from the waveform's edges, from the first edge after the hold, must end before the
+  next state starts, and a state that runs short is retried alone with windows sized from the
+  period it showed.
+- A state alone read 0.3% high at first. Symptom: band 0 at VHI read 8.208 GHz alone against
+  8.182 GHz in a run of VMID and VHI at the step of the run it came from (scratch runs of the
+  osc deck at tt). Cause: the state alone took its step from its own, lower guess, 3.5 ps
+  against the run's 2.0 ps, and the ring's frequency moves by about 0.1% with the step. Fix: a
+  state alone keeps the step of its run, and then reads 8.183 GHz.
+- The first seven-point run stopped at the table check. Symptom: "iu_up_a and iu_dn_a need one
+  current at every pump level" (blocks bench at tt, commit c3531aa). Cause: the pump levels were
+  held in a name that the ring's ISF step reused for its node levels later in the bench. Fix: the
+  pump levels keep a name of their own (commit 69c6b37).
 
 ## Phase model
 
