@@ -161,16 +161,15 @@ def walk_run(vdd, states, guesses, name, longer=1, settling=True, fastest=None):
 
 
 def state_alone(vdd, state, guess, name, settling, fastest):
-    """One state run alone from its own operating point at the walk's step, its hold doubled
-    while it has not settled."""
-    for longer in (1, 2, 4):
+    """One state run alone from its own operating point at the walk's step, as osc.state_alone."""
+    longer = 1
+    for run in range(osc.ALONE_RUNS):
         (result,), edges, _ = walk_run(vdd, [state], [guess], name, longer, settling, fastest)
         if not isinstance(result, osc.NotSettled):
             return result, edges
-        if longer == 4:
+        if run == osc.ALONE_RUNS - 1 or not (result.short or longer < osc.ALONE_LONGEST):
             raise result
-        guess = osc.alone_guess(result, guess)
-        print(f"{result}; run again with its hold doubled", file=sys.stderr, flush=True)
+        longer, guess = osc.retry_alone(result, guess, longer)
 
 
 def tuning_walk(vdd):

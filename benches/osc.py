@@ -67,6 +67,10 @@ SPARE_CYCLES = 1
 # the stepped sources' edge, which ends a state's windows
 STEP_EDGE = 20e-12
 
+# a state run alone: at most four runs, its hold at most four times the first
+ALONE_RUNS = 4
+ALONE_LONGEST = 4
+
 # power-up sequence, its step left to the error control (at most 100 ps while the ring is off): the
 # logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
 RAMP_NS = 50.0
@@ -180,12 +184,13 @@ def stepped(vdd, states, guesses, fraction=1.0, longer=1, name="stepped", fastes
 
 
 class NotSettled(sr.SimulationFailed):
-    """A state whose two frequency windows disagree or do not fit in it. The period (s) its
-    edges showed, where it had two or more, sizes the state's run alone."""
+    """A state whose two frequency windows disagree or do not fit in it (short). The period (s)
+    its edges showed, where it had two or more, sizes the state's run alone."""
 
-    def __init__(self, message, period=None):
+    def __init__(self, message, period=None, short=False):
         super().__init__(message)
         self.period = period
+        self.short = short
 
 
 def waveform(path, names):
@@ -214,7 +219,8 @@ def windows(edges, begin, end, label, cycles=CYCLES):
     inside = edges[(edges > begin) & (edges < end)]
     period = float(np.mean(np.diff(inside))) if inside.size >= 2 else None
     if inside.size < 2 * cycles + 1:
-        raise NotSettled(f"{label} has {inside.size} edges before the next state, {2 * cycles + 1} needed", period)
+        raise NotSettled(f"{label} has {inside.size} edges before the next state, {2 * cycles + 1} needed", period,
+                         short=True)
     first = cycles / (inside[cycles] - inside[0]) / 1e9
     second = cycles / (inside[2 * cycles] - inside[cycles]) / 1e9
     if not 0.3 < first < 30 or abs(second / first - 1) > AGREE:
@@ -261,14 +267,24 @@ def run_states(vdd, states, guesses, name, netlist_text=None):
 
 
 def state_alone(vdd, state, guess, name, netlist, fastest):
-    for longer in (1, 2, 4):
+    longer = 1
+    for run in range(ALONE_RUNS):
         result, = stepped_run(vdd, [state], [guess], name, netlist, longer, fastest)
         if not isinstance(result, NotSettled):
             return result
-        if longer == 4:
+        if run == ALONE_RUNS - 1 or not (result.short or longer < ALONE_LONGEST):
             raise result
-        guess = alone_guess(result, guess)
-        print(f"{result}; run again with {2 * longer * FIRST_NS:g} ns to settle", file=sys.stderr, flush=True)
+        longer, guess = retry_alone(result, guess, longer)
+
+
+def retry_alone(error, guess, longer):
+    """The hold (times its first) and guess (GHz) of a state alone's next run: a state whose
+    edges ran out runs again sized from them, one still moving with its hold doubled."""
+    if error.short:
+        print(f"{error}; run again sized from its edges", file=sys.stderr, flush=True)
+        return longer, alone_guess(error, guess)
+    print(f"{error}; run again with its hold doubled", file=sys.stderr, flush=True)
+    return 2 * longer, guess
 
 
 def stepped_run(vdd, states, guesses, name, netlist, longer=1, fastest=None):

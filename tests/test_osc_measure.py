@@ -160,6 +160,7 @@ def test_windows_fail_when_the_state_ends_first_and_give_the_period_seen():
     with pytest.raises(osc.NotSettled) as short:
         osc.windows(edges, 1.0e-9, 1.0e-9 + 3.5 * 0.2e-9, "test")
     assert short.value.period == pytest.approx(0.2e-9)
+    assert short.value.short
     with pytest.raises(osc.NotSettled) as empty:
         osc.windows(edges, 1.0e-9, 1.1e-9, "test")
     assert empty.value.period is None
@@ -168,8 +169,9 @@ def test_windows_fail_when_the_state_ends_first_and_give_the_period_seen():
 @pytest.mark.parametrize("before, after", [(5.0, 5.1), (5.1, 5.0)])
 def test_windows_fail_on_a_ring_still_moving_either_way(before, after):
     edges = clock_edges(before, after, 1.0e-9 + 2.5 * 0.2e-9, 3e-9)
-    with pytest.raises(osc.NotSettled):
+    with pytest.raises(osc.NotSettled) as moving:
         osc.windows(edges, 1.0e-9, 3e-9, "test")
+    assert not moving.value.short
 
 
 def test_a_state_alone_is_sized_under_the_rate_it_showed():
@@ -198,3 +200,10 @@ def test_waveform_drops_a_repeated_time_point_and_fails_on_garbled_files(tmp_pat
     path.write_text("time v(ck)\n0 0\n1e-12 0.1\n")
     with pytest.raises(MeasurementError):
         osc.waveform(path, ["v(ck)", "i(vosc)"])
+
+
+def test_a_state_alone_that_ran_short_is_resized_and_one_still_moving_waits_longer():
+    short = osc.NotSettled("short", 1 / 4.0e9, short=True)
+    assert osc.retry_alone(short, 6.0, 1) == (1, pytest.approx(osc.SEED_GUESS * 4.0))
+    moving = osc.NotSettled("moving", 1 / 4.0e9)
+    assert osc.retry_alone(moving, 3.0, 2) == (4, 3.0)

@@ -32,12 +32,15 @@ frequency grid of the noise fields runs from 1 kHz to 1 GHz with five points a d
 
 ## Tuning curves
 
-One transient walks every band. EN_RING rises with band 7 at VMID, and that state is held for
-8 ns, which gives vi's settling time as the osc bench defines it. Then VTUNE snakes up through
-the osc bench's seven points from VLO to VHI in band 0, down again in band 1, and so on, so a
-band switch never moves VTUNE at the same time. With the settling state that makes 113 states.
-The holds are the osc bench's: at least 1.5 ns, longer for a larger jump, and 2.5 ns after a band
-switch. Each state's time comes from a guess at or under its frequency, with one cycle to spare.
+A short run comes first. EN_RING rises with band 7 at VMID, and that state is held for 8 ns,
+which gives vi's settling time as the osc bench defines it. It is also the first look at the
+ring at this corner. Then one transient walks every band: VTUNE snakes up through the osc
+bench's seven points from VLO to VHI in band 0, down again in band 1, and so on, so a band switch
+never moves VTUNE at the same time, 112 states in all. The holds are the osc bench's: 3.5 ns for
+the start, then at least 1.5 ns, longer for a larger jump, and 2.5 ns after a band switch. Each
+state's time comes from a guess at or under its frequency, with one cycle to spare. The guesses
+hold at tt, ss and ff, where band 7 at VMID runs at 0.90 to 0.92 of their nominal. Where it
+runs under 0.89 of it, as at a cold crossing, every guess is lowered in proportion.
 The step is capped at 4 ps, because BSIM-CMG stalls on VTUNE's node at larger steps (a 7 ps try
 stalled at tt). The band bits, EN_RING and VTUNE come from sources behind 50 Ohm with 20 ps edges.
 
@@ -54,8 +57,8 @@ holds the state's band and VTUNE from its own operating point, raises EN_RING at
 3.5 ns and sizes its windows under the period that the state's edges showed in the walk. It
 keeps the walk's step, since the ring's frequency moves by about 0.1% with the step (band 0 at
 VMID read 0.16% lower with a 2.0 ps step than with 2.9 ps, scratch runs of the osc deck at tt).
-A state alone that
-has still not settled runs again with its hold doubled, twice at most. Only the failed state
+A state alone whose edges run out again is resized from them, and one that has still not
+settled runs with its hold doubled, four runs and four times the hold at most. Only the failed state
 pays for the retry. Before, one state that had not settled made the whole walk run again with
 every hold doubled, which does not lengthen the windows (DR-33).
 

@@ -300,8 +300,9 @@ entered by a band switch waits at least 2.5 ns, because the unselected band node
 new level only through their 2-fin holds. A state that fails is made again alone, from its own
 operating point with EN_RING at 0.1 ns, a 3.5 ns wait and windows sized under the period its
 edges showed, at the step of the run it came from, since the ring's frequency moves by about
-0.1% with the step. Its wait is doubled while it has not settled, twice at most, and the other
-states of the run keep their figures. The step is held to about 40 points a cycle
+0.1% with the step. It runs again resized where its edges ran out once more, and with its wait
+doubled where it has not settled, four runs and four times the wait at most. The other states
+of the run keep their figures. The step is held to about 40 points a cycle
 and at most 4 ps. A run whose step stalls, which happens in the ring's first cycles at ff nearly
 every time and elsewhere now and then, is made again at 0.6 of the step and then at 0.3 with
 gear, and the runs after it start at the step that last ran, so a corner that stalls pays for
