@@ -179,29 +179,34 @@ def tuning_walk(vdd):
     guesses = [guess_ghz(*state) for state in states]
     fastest = max(guesses)
 
-    # the settling state alone, which is also the first look at the corner's ring
-    (settled_ghz, _, _), settle_edges = state_alone(vdd, states[0], guesses[0], "walk_settle", True, fastest)
-    scale = min(1.0, settled_ghz / (guesses[0] / GUESS_SPARE) / GUESS_FIT)
+    # first look: the settling state alone
+    (looked, _, _), _ = state_alone(vdd, states[0], guesses[0], "walk_look", True, fastest)
+    scale = min(1.0, looked / (guesses[0] / GUESS_SPARE) / GUESS_FIT)
     if scale < 1:
-        print(f"walk: band {SETTLE_BAND} at VMID runs at {settled_ghz:.4f} GHz, so every guess is taken "
+        print(f"walk: band {SETTLE_BAND} at VMID runs at {looked:.4f} GHz, so every guess is taken "
               f"{(1 - scale) * 100:.1f}% lower", file=sys.stderr, flush=True)
-    states, guesses = states[1:], [guess * scale for guess in guesses[1:]]
+    guesses = [guess * scale for guess in guesses]
 
-    results, _, _ = walk_run(vdd, states, guesses, "walk", settling=False, fastest=fastest)
+    # The walk keeps the settling state at its head: started from rest, band 0 at the next
+    # point read 1.4% low at the cold crossing, where the band nodes follow IRING slowly.
+    results, edges, starts = walk_run(vdd, states, guesses, "walk", fastest=fastest)
+    settle_edges = edges[edges < starts[1]]
     for index, result in enumerate(results):
         if isinstance(result, osc.NotSettled):
             print(f"{result}; that state runs again alone", file=sys.stderr, flush=True)
-            results[index], _ = state_alone(vdd, states[index], osc.alone_guess(result, guesses[index]),
-                                            f"walk_s{index:03d}", False, fastest)
+            results[index], alone = state_alone(vdd, states[index], osc.alone_guess(result, guesses[index]),
+                                                f"walk_s{index:03d}", index == 0, fastest)
+            if index == 0:
+                settle_edges = alone
 
     band_hz = np.full((BANDS, len(TUNE_POINTS)), np.nan)
     current = np.full_like(band_hz, np.nan)
     level = np.full_like(band_hz, np.nan)
-    for (band, point), (ghz, amps, volts) in zip(states, results):
+    for (band, point), (ghz, amps, volts) in zip(states[1:], results[1:]):
         column = TUNE_POINTS.index(point)
         band_hz[band, column] = ghz * 1e9
         current[band, column], level[band, column] = amps, volts
-    settle = osc.settle_time(settle_edges, 0.11e-9, settled_ghz, tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
+    settle = osc.settle_time(settle_edges, 0.11e-9, results[0][0], tolerance_pct=SETTLE_PCT, hold=SETTLE_HOLD_NS * 1e-9)
     return band_hz, settle, current, level
 
 
