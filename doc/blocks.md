@@ -32,17 +32,21 @@ frequency grid of the noise fields runs from 1 kHz to 1 GHz with five points a d
 
 ## Tuning curves
 
-A short run comes first. EN_RING rises with band 7 at VMID, and that state is held for 8 ns,
-which gives vi's settling time as the osc bench defines it. It is also the first look at the
-ring at this corner. Then one transient walks every band: VTUNE snakes up through the osc
-bench's seven points from VLO to VHI in band 0, down again in band 1, and so on, so a band switch
-never moves VTUNE at the same time, 112 states in all. The holds are the osc bench's: 3.5 ns for
-the start, then at least 1.5 ns, longer for a larger jump, and 2.5 ns after a band switch. Each
-state's time comes from a guess at or under its frequency, with one cycle to spare. The guesses
-hold at tt, ss and ff, where band 7 at VMID runs at 0.90 to 0.92 of their nominal. Where it
-runs under 0.89 of it, as at a cold crossing, every guess is lowered in proportion.
-The step is capped at 4 ps, because BSIM-CMG stalls on VTUNE's node at larger steps (a 7 ps try
-stalled at tt). The band bits, EN_RING and VTUNE come from sources behind 50 Ohm with 20 ps edges.
+A short run comes first, with band 7 at VMID alone. It is the bench's first look at the ring at
+this corner. The guesses below hold at tt, ss and ff, where band 7 at VMID runs at 0.90 to 0.92
+of their nominal, and where it runs under 0.89 of it, as at a cold crossing, every guess is
+lowered in proportion.
+
+Then one transient walks every band. EN_RING rises with band 7 at VMID, and that state is held
+for 8 ns, which gives vi's settling time as the osc bench defines it. VTUNE then snakes up
+through the osc bench's seven points from VLO to VHI in band 0, down again in band 1, and so on,
+so a band switch never moves VTUNE at the same time, 113 states in all. The walk starts with the
+settling state rather than with band 0, because at the cold crossing band 0 read 1.4% low at
+its second point in a walk that started from rest there (commit faea9c3), most likely
+because the band nodes were still following IRING. The holds are the osc bench's: at least 1.5 ns, longer for a larger
+jump, and 2.5 ns after a band switch. Each state's time comes from a guess at or under its
+frequency, with one cycle to spare. The step is capped at 4 ps, because BSIM-CMG stalls on
+VTUNE's node at larger steps (a 7 ps try stalled at tt). The band bits, EN_RING and VTUNE come from sources behind 50 Ohm with 20 ps edges.
 
 The frequency of a state is read from the edges of the ring clock as ngspice wrote it, at its
 own time points (a source breakpoint repeats a time point, and the later row is kept). After
@@ -58,8 +62,8 @@ holds the state's band and VTUNE from its own operating point, raises EN_RING at
 keeps the walk's step, since the ring's frequency moves by about 0.1% with the step (band 0 at
 VMID read 0.16% lower with a 2.0 ps step than with 2.9 ps, scratch runs of the osc deck at tt).
 A state alone whose edges run out again is resized from them, and one that has still not
-settled runs with its hold doubled, four runs and four times the hold at most. Only the failed state
-pays for the retry. Before, one state that had not settled made the whole walk run again with
+settled runs with its hold doubled, four runs and four times the hold at most. Only the failed
+state pays for the retry. Before, one state that had not settled made the whole walk run again with
 every hold doubled, which does not lengthen the windows (DR-33).
 
 The walk also averages the current through an ammeter between vi and the ring, and IRING's
@@ -221,6 +225,56 @@ goes through at the pfdcp bench's tightest settings.
 The fault `tests/faults/iref_resistor_typo.patch` types iref's RB as 24.58k. Applied to a copy
 of commit 4f7e755 and run through the bench, it gives bw_min_mhz 5.236 at tt, 5.078 at ss and
 5.318 at ff (at least 8), because the trim cannot see Iu. It was not run again with the split vi.
+
+## Results with seven points a band
+
+The table above comes from the three-point walk and from iu_a alone. With the seven-point walk,
+UP and DN apart and the walk's states read from their own edges, the bench was run at tt
+(`signoff sim signoff/pll.toml blocks --corner tt --out build/signoff/blocks_tt_final`) and at
+the slow cold crossing (`--corner ss --at temp=-40 --at vdd=0.665 --out
+build/signoff/blocks_ss_cold_final`), both at commit b00a2e8 (schematic, model where marked).
+Neither table is in `model/tables/` yet.
+
+| figure | tt | ss, -40 C, 0.665 V |
+|---|---|---|
+| band 0 from VLO to VHI (GHz) | 5.452 to 8.212 | 4.202 to 6.880 |
+| band 15 from VLO to VHI (GHz) | 2.022 to 3.033 | 1.571 to 2.544 |
+| band nearest 4 GHz, its seven points (GHz) | 6: 3.251, 3.471, 3.771, 4.090, 4.397, 4.675, 4.917 | 3: 3.191, 3.376, 3.697, 4.112, 4.527, 4.896, 5.215 |
+| vi_settle_s (ns) | 1.30 | 1.64 |
+| iu_a (nA) | 888.5 | 690.9 |
+| iu_up_a, iu_dn_a at 0.25 VDD (nA) | 902.2, 901.4 | 697.4, 695.6 |
+| the same at 0.5 VDD (nA) | 888.6, 888.5 | 691.1, 690.7 |
+| the same at 0.75 VDD (nA) | 821.8, 836.6 | 643.1, 643.5 |
+| states run alone | 0 | 0 |
+| bw_min_mhz, bw_max_mhz (model) | 7.079, 10.961 | 4.733, 11.659 |
+| peaking_db (model) | 1.478 | 1.466 |
+| jitter_rms_ps (model, estimate) | 2.425 | 3.216 |
+| lock_time_us (model) | 4.884 | 5.568 |
+| bench CPU-s, walk and first look CPU-s | 305, 152 | 328, 169 |
+
+At tt the seven-point curves agree with the committed three-point table at the shared points
+within 0.06%, and vi_settle_s and iu_a are unchanged. The UP current falls faster than DN
+toward VDD, so at 0.75 VDD DN is 1.8% the larger at tt. The model as committed gives a least
+bandwidth of 7.08 MHz at tt on this table against 9.09 MHz on the three-point one, because the
+curve between the three points bends (band 6 rises 0.220 GHz over the first step and 0.319 GHz
+over the third). That is the gain that DR-35 says three points hide, and the row
+bandwidth_low misses at tt until the model and the filter follow it.
+
+The bench took 333.5 CPU-s at tt before the change (commit a469225, `--out
+build/signoff/blocks_tt_before`), 192 of them in the walk, which ran twice because band 4 at
+VMID had not settled (4.7126 then 4.7294 GHz). With seven points it took 305 CPU-s, 152 in the
+walk and its first look, with no state run alone. Both runs shared the machine with one other
+bench of ours and with the other work on it. A three-point walk that needs no retry takes about
+88 CPU-s (DR-33), so seven points cost about 1.7 times that when nothing fails.
+
+At the cold crossing band 7 at VMID runs at 3.071 GHz, 0.72 of the guess's nominal, and the
+first look lowers every guess by 19.4%. Without the first look (commit 69c6b37, `--out
+build/signoff/blocks_ss_cold`) 64 of the 113 states ran short and ran again alone, 12 of them
+with the hold doubled, and the walk took 473 of the bench's 649 CPU-s. The states alone read
+0.20% under to 0.12% over the same states in the walk of the final run (median 0.04% under),
+and the states that stayed in the walk agree with it within 0.02%. The model figures at the
+crossing are the same in both runs. Its least bandwidth there, 4.73 MHz, is under the 8 MHz
+limit. It is the model's on the crossing's table, and it was not looked into here.
 
 ## Running it
 

@@ -641,6 +641,12 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   osc deck at tt). Cause: the state alone took its step from its own, lower guess, 3.5 ps
   against the run's 2.0 ps, and the ring's frequency moves by about 0.1% with the step. Fix: a
   state alone keeps the step of its run, and then reads 8.183 GHz.
+- A walk started from rest read band 0 low. Symptom: band 0 at its second VTUNE point read
+  4.3869 GHz against 4.4469 GHz in a walk led by the settling state, 1.4% apart, while the other
+  states agreed within 0.02% (blocks bench at the cold crossing, commits faea9c3 and b00a2e8).
+  Cause: the walk had moved the settling state to a run of its own and started at band 0 from
+  rest, most likely with the band nodes still following IRING. Fix: the walk keeps the settling
+  state at its head, and the first look is a run of its own.
 - The first seven-point run stopped at the table check. Symptom: "iu_up_a and iu_dn_a need one
   current at every pump level" (blocks bench at tt, commit c3531aa). Cause: the pump levels were
   held in a name that the ring's ISF step reused for its node levels later in the bench. Fix: the
