@@ -404,13 +404,14 @@ so all but the first run there go at 0.6 of it, which is why ff takes about 1.7 
 others. The pump codes are those of `benches/trim.py` as it stands.
 
 The windows are now read from the waveform and a state that fails runs again alone. Run with
-that change (`signoff sim signoff/pll.toml osc --corner tt --out build/signoff/osc_tt_after`,
-commit c3531aa), every figure of the tt column reads the same to the digits shown: fmin 2.217
+that change (`signoff sim signoff/pll.toml osc --corner tt --out build/signoff/osc_tt_final`,
+commit 33eb57a), every figure of the tt column reads the same to the digits shown: fmin 2.217
 (seed 8), fmax 7.979 (seed 3), overlap 71.9%, band 0 at VMID 6.566 and band 15 2.694 GHz, reach
 margin 7.97%, band 6 at 5.35 GHz/V, gain ratio 0.956, codes 28 to 30, settle_ns 1.28.
 ring_vi_mw_6ghz reads 0.856 mW against 0.857, since its average now spans the two windows only.
-No state ran alone. That run took 5.2 CPU minutes with one other bench of ours beside it, which
-does not compare with the table's figure from a fuller machine.
+No state ran alone. That run took 5.5 CPU minutes with one other bench of ours beside it, which
+does not compare with the table's figure from a fuller machine. An earlier run of the change
+(commit c3531aa) read the same figures in 5.2 CPU minutes.
 
 The slow cold crossing (ss, -40 C, 0.665 V, `--corner ss --at temp=-40 --at vdd=0.665`) was run
 once by hand, with the bench as it stood before band switches got their longer wait. There band
