@@ -330,7 +330,7 @@ def pump_units(process, vdd):
     """The pump levels (V) and Iu of UP and of DN at each, with the output held there, and the
     mean of UP and DN at VMID, from DC operating points over the codes the trim uses at the
     corner: Icp compresses by about 5% from code 16 to 48 at ss, so Iu is taken where the loop
-    runs. Only the smaller of UP and DN moves with the phase error at lock, so the model takes
+    runs. With the reset overlap the gain at lock is the smaller current's, so the model takes
     the least of the two."""
     codes = sorted({*trim.code_range(process), trim.loop_code(process)})
     up, down, mean = pump_fit(codes, pfdcp.currents(sr.setting("NETLIST"), "pump_dc", codes, vdd))

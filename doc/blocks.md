@@ -76,8 +76,9 @@ The pump is held at 0.25, 0.5 and 0.75 VDD by a DC source at its output, at ever
 uses at the corner, first with UP alone and then with UP and DN together, as in the pfdcp
 bench. Each level's UP current and DN current are fitted through zero over the codes
 (`iu_up_a`, `iu_dn_a`), and a code more than 3% off the line fails. `iu_a` is the same fit of
-the mean of UP and DN at VMID, as before. At lock only the shorter of the two pulses moves with
-the phase error, so the model takes the smaller current at the loop's VTUNE (DR-24).
+the mean of UP and DN at VMID, as before. With the reset overlap, the small-signal gain at lock
+is that of the smaller of the two currents (DR-24), so the model takes the smaller one at the
+loop's VTUNE.
 `pump_units(process, vdd)` gives the levels and the three fits for the loop bench.
 
 ## Filter
