@@ -301,7 +301,19 @@ def test_pump_fit_fails_on_a_missing_level_or_code_or_a_stray_code():
     with pytest.raises(MeasurementError):
         blocks.pump_fit(codes + [46], pump_currents(codes, 0.9e-6, 0.9e-6))
     drawn = pump_currents(codes, 0.9e-6, 0.9e-6)
-    drawn[38][1][2] *= 1.1
+    drawn[38][1][2] *= 1.2
+    with pytest.raises(MeasurementError):
+        blocks.pump_fit(codes, drawn)
+
+
+def test_pump_fit_holds_vmid_tighter_than_the_levels_toward_the_rails():
+    codes = [34, 43, 54]
+    drawn = pump_currents(codes, 0.7e-6, 0.7e-6)
+    # compressing with the code as UP at ss and 0.75 VDD: 4.5% off the line through zero
+    drawn[54][0][2] *= 0.93
+    up, _, _ = blocks.pump_fit(codes, drawn)
+    assert up[2] < 0.7e-6 * 0.98
+    drawn[54][0][1] *= 0.93
     with pytest.raises(MeasurementError):
         blocks.pump_fit(codes, drawn)
 
