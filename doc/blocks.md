@@ -75,7 +75,11 @@ which vi's noise is taken.
 The pump is held at 0.25, 0.5 and 0.75 VDD by a DC source at its output, at every code the trim
 uses at the corner, first with UP alone and then with UP and DN together, as in the pfdcp
 bench. Each level's UP current and DN current are fitted through zero over the codes
-(`iu_up_a`, `iu_dn_a`), and a code more than 3% off the line fails. `iu_a` is the same fit of
+(`iu_up_a`, `iu_dn_a`). A code more than 3% off the line fails at VMID and more than 6% at the
+other two levels, where UP or DN loses headroom and compresses with the code. At ss, 0.75 VDD,
+UP falls from 600 to 559 nA a code over codes 34 to 54 and strays 4.5% from its fit (blocks
+bench at ss, commit c0ed829), so the model's code times Iu is that far off at the ends of the
+codes there. The bench prints each level's stray. `iu_a` is the same fit of
 the mean of UP and DN at VMID, as before. With the reset overlap, the small-signal gain at lock
 is that of the smaller of the two currents (DR-24), so the model takes the smaller one at the
 loop's VTUNE.
