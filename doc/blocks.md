@@ -77,9 +77,9 @@ uses at the corner, first with UP alone and then with UP and DN together, as in 
 bench. Each level's UP current and DN current are fitted through zero over the codes
 (`iu_up_a`, `iu_dn_a`). A code more than 3% off the line fails at VMID and more than 6% at the
 other two levels, where UP or DN loses headroom and compresses with the code. At ss, 0.75 VDD,
-UP falls from 600 to 559 nA a code over codes 34 to 54 and strays 4.5% from its fit (blocks
-bench at ss, commit c0ed829), so the model's code times Iu is that far off at the ends of the
-codes there. The bench prints each level's stray. `iu_a` is the same fit of
+UP falls from 600 to 559 nA a code over codes 34 to 54 and strays 4.5% from its fit, and DN
+there strays 5.4% (blocks bench at ss, commit c1819b6), so the model's code times Iu is that far
+off at the ends of the codes there. The bench prints each level's stray. `iu_a` is the same fit of
 the mean of UP and DN at VMID, as before. With the reset overlap, the small-signal gain at lock
 is that of the smaller of the two currents (DR-24), so the model takes the smaller one at the
 loop's VTUNE.
@@ -271,6 +271,15 @@ VMID had not settled (4.7126 then 4.7294 GHz). With seven points it took 305 CPU
 walk and its first look, with no state run alone. Both runs shared the machine with one other
 bench of ours and with the other work on it. A three-point walk that needs no retry takes about
 88 CPU-s (DR-33), so seven points cost about 1.7 times that when nothing fails.
+
+At ss (`--corner ss --out build/signoff/blocks_ss_final`, commit c1819b6) and ff (`--corner
+ff --out build/signoff/blocks_ff_final`, commit 8d43fe9) the seven-point curves agree with the
+committed tables at the shared points within 0.03% and 0.08%, no state ran alone, and
+vi_settle_s and iu_a are unchanged. Iu of UP and DN at 0.25, 0.5 and 0.75 VDD is 710.1 and
+686.6, 692.3 and 692.1, 573.6 and 602.6 nA at ss, and 1187.1 and 1186.2, 1169.9 and 1169.8,
+1104.5 and 1115.5 nA at ff. The model gives 7.36 to 10.67 MHz and 1.16 dB of peaking at ss, and
+6.78 to 11.30 MHz and 2.07 dB at ff, where the peaking row misses as well. The bench took 356
+CPU-s at ss and 534 at ff, where the walk ran at 0.6 of the step, as it did before.
 
 At the cold crossing band 7 at VMID runs at 3.071 GHz, 0.72 of the guess's nominal, and the
 first look lowers every guess by 19.4%. Without the first look (commit 69c6b37, `--out

@@ -648,7 +648,7 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   rest, most likely with the band nodes still following IRING. Fix: the walk keeps the settling
   state at its head, and the first look is a run of its own.
 - The UP and DN fits failed at ss. Symptom: "Icp strays 4.5% from code x Iu" (blocks bench at
-  ss, commit c0ed829). Cause: toward the rails UP or DN loses headroom and compresses with the
+  ss, commit 8d43fe9). Cause: toward the rails UP or DN loses headroom and compresses with the
   code, UP at 0.75 VDD from 600 to 559 nA a code and DN at 0.25 VDD from 715 to 670 nA a code
   over codes 34 to 54, against 2.5% for the mean at VMID. Fix: the fits at 0.25 and 0.75 VDD are
   held to 6% and VMID's to 3% as before. The compression itself is the pump's (DR-36).
