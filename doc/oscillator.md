@@ -289,14 +289,20 @@ three points are all that the range, overlap, reach and code rows use. The band 
 at VMID gets one more run through the four points between them, so its whole curve is there
 for the gain rows.
 
-After each step the bench waits, then times two windows of two cycles of the buffer's output,
-which must agree within 0.2%. A ring that is still moving therefore fails instead of giving a
-wrong figure. The first state waits 3.5 ns for the start, and every later state waits long
+After each step the bench waits, then times two windows of two whole periods of the buffer's
+output, which must agree within 0.2%. The windows are read from the edges of the waveform as
+ngspice wrote it, from the first rising edge after the wait, and must end before the next
+state's sources move. A ring that is still moving, or one too slow for its state, therefore
+fails instead of giving a wrong figure. The first state waits 3.5 ns for the start, and every later state waits long
 enough for the expected jump in frequency to decay to 0.05% with the 0.3 ns time constant of
 vi's mirror and the ring, at least 1.5 ns (about 1.9 ns for a step from VMID to VLO). A state
 entered by a band switch waits at least 2.5 ns, because the unselected band nodes follow IRING's
-new level only through their 2-fin holds. A run whose windows disagree is made again with every
-wait doubled, the first one included, twice at most. The step is held to about 40 points a cycle
+new level only through their 2-fin holds. A state that fails is made again alone, from its own
+operating point with EN_RING at 0.1 ns, a 3.5 ns wait and windows sized under the period its
+edges showed, at the step of the run it came from, since the ring's frequency moves by about
+0.1% with the step. It runs again resized where its edges ran out once more, and with its wait
+doubled where it has not settled, four runs and four times the wait at most. The other states
+of the run keep their figures. The step is held to about 40 points a cycle
 and at most 4 ps. A run whose step stalls, which happens in the ring's first cycles at ff nearly
 every time and elsewhere now and then, is made again at 0.6 of the step and then at 0.3 with
 gear, and the runs after it start at the step that last ran, so a corner that stalls pays for
@@ -396,6 +402,16 @@ The osc bench shares the machine with other runs, and its CPU time moved by abou
 runs of the same deck. At ff every run would stall in the ring's first cycles at the full step,
 so all but the first run there go at 0.6 of it, which is why ff takes about 1.7 times the
 others. The pump codes are those of `benches/trim.py` as it stands.
+
+The windows are now read from the waveform and a state that fails runs again alone. Run with
+that change (`signoff sim signoff/pll.toml osc --corner tt --out build/signoff/osc_tt_final`,
+commit 33eb57a), every figure of the tt column reads the same to the digits shown: fmin 2.217
+(seed 8), fmax 7.979 (seed 3), overlap 71.9%, band 0 at VMID 6.566 and band 15 2.694 GHz, reach
+margin 7.97%, band 6 at 5.35 GHz/V, gain ratio 0.956, codes 28 to 30, settle_ns 1.28.
+ring_vi_mw_6ghz reads 0.856 mW against 0.857, since its average now spans the two windows only.
+No state ran alone. That run took 5.5 CPU minutes with one other bench of ours beside it, which
+does not compare with the table's figure from a fuller machine. An earlier run of the change
+(commit c3531aa) read the same figures in 5.2 CPU minutes.
 
 The slow cold crossing (ss, -40 C, 0.665 V, `--corner ss --at temp=-40 --at vdd=0.665`) was run
 once by hand, with the bench as it stood before band switches got their longer wait. There band
