@@ -5,7 +5,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .control import N_MAX, N_MIN, band_search, bring_up, calibrate_from_table, pump_trim
+from .control import (N_MAX, N_MIN, TARGET as BAND_TARGET, VMID, band_search, bring_up, calibrate_from_table,
+                      pump_trim)
+from .params import BANDS
 from .plant import Controls, Filter, Plant
 
 # analysis grid of the closed-loop response
@@ -240,24 +242,48 @@ class Sweep:
         return self.peakiest.peaking_db
 
 
+def lock_interval(table, band):
+    """VTUNE interval where a band can hold lock: the band search leaves it only for targets within
+    half the step to the next band and one count of its VMID frequency, as the osc bench's
+    lock_gain_ratio row takes it. Returns (low, high) in volts."""
+    curve = table.curve(band)
+    middle = len(table.vtune_v) // 2
+    if abs(table.vtune_v[middle] - table.level(VMID)) > 1e-3 * table.vdd_v:
+        raise ValueError("the table's middle VTUNE point is not VMID")
+    neighbour = band + 1 if band + 1 < BANDS else band - 1
+    mid = curve[middle]
+    reach = abs(mid - table.curve(neighbour)[middle]) / 2 + mid / BAND_TARGET
+    if not curve[0] < mid - reach and mid + reach < curve[-1]:
+        raise ValueError(f"band {band} does not span VMID plus or minus {reach / 1e9:.3f} GHz")
+    return (float(np.interp(mid - reach, curve, table.vtune_v)), float(np.interp(mid + reach, curve, table.vtune_v)))
+
+
+def lock_points(table, band):
+    """The lock interval's ends and the table's VTUNE points inside it."""
+    low, high = lock_interval(table, band)
+    inside = [float(v) for v in table.vtune_v if low < v < high]
+    return [low, *inside, high]
+
+
 def sweep(table, ns=range(N_MIN, N_MAX + 1)):
-    """Bandwidth and peaking at every N, every band and code the logic can pick there, every
-    VTUNE point of that band (Kvco the table's local slope, the pump gain the smaller of UP and
-    DN there) and Icp at both ends of its spread."""
+    """Bandwidth and peaking at every N, every band and code the logic can pick there, across the
+    VTUNE interval where that band can lock (Kvco the table's local slope, the pump gain the
+    smaller of UP and DN there) and Icp at both ends of its spread."""
     loop_filter = LoopFilter.of(table)
     spreads = np.array([1 - PUMP_SPREAD, 1 + PUMP_SPREAD])
     rows = []
     for n in ns:
         for band, code in calibrations(table, n):
-            kvco = table.gains(band)
+            points = lock_points(table, band)
+            kvco = np.array([table.gain(band, v) for v in points])
             if np.any(kvco <= 0):
-                raise ValueError(f"band {band} has a gain of zero or below at some VTUNE point")
-            icp = code * table.pump_gain(table.vtune_v)[:, None] * spreads[None, :]
+                raise ValueError(f"band {band} has a gain of zero or below where it can lock")
+            icp = code * np.array([table.pump_gain(v) for v in points])[:, None] * spreads[None, :]
             bandwidth, peaking = sampled_response(icp, np.broadcast_to(kvco[:, None], icp.shape), n, loop_filter,
                                                   table.t_ref)
-            for point, vtune in enumerate(table.vtune_v):
+            for point, vtune in enumerate(points):
                 for end, spread in enumerate(spreads):
-                    rows.append(Row(n, band, code, float(vtune), float(kvco[point]), float(icp[point, end]),
+                    rows.append(Row(n, band, code, vtune, float(kvco[point]), float(icp[point, end]),
                                     float(spread), float(bandwidth[point, end]), float(peaking[point, end])))
     return Sweep(rows)
 

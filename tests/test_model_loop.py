@@ -187,7 +187,7 @@ def test_sweep_reports_the_worst_rows():
     table = params.load(CASE)
     result = loop.sweep(table)
     picked = [case for n in range(12, 25) for case in loop.calibrations(table, n)]
-    assert len(result.rows) == len(picked) * 7 * 2
+    assert len(result.rows) == sum(len(loop.lock_points(table, band)) for band, _ in picked) * 2
     bandwidths = [row.bandwidth_hz for row in result.rows]
     assert result.bw_min_hz == min(bandwidths) < result.bw_max_hz == max(bandwidths)
     assert result.peaking_db == max(row.peaking_db for row in result.rows)
@@ -249,3 +249,30 @@ def test_calibrations_take_both_bands_where_the_counts_tie_within_one():
         distance = [abs(count((b, control.VMID, control.BAND_CYCLES)) - control.TARGET) for b in (chosen.band, chosen.band + 1)]
         if abs(distance[0] - distance[1]) > 2:
             assert len(bands) == 1
+
+
+def test_lock_interval_is_vmid_plus_or_minus_half_a_band_step_and_one_count(tmp_path):
+    data = json.loads(CASE.read_text())
+    vtune = np.array(data["vtune_v"])
+    middle = len(vtune) // 2
+    # band 5 straight at 2 GHz/V through 4 GHz, band 6 100 MHz under it at VMID
+    data["band_hz"][5] = (4e9 + 2e9 * (vtune - vtune[middle])).tolist()
+    data["band_hz"][6] = (3.9e9 + 2e9 * (vtune - vtune[middle])).tolist()
+    path = tmp_path / "straight.json"
+    path.write_text(json.dumps(data))
+    table = params.load(path)
+    reach = 50e6 + 4e9 / control.TARGET
+    low, high = loop.lock_interval(table, 5)
+    assert low == pytest.approx(vtune[middle] - reach / 2e9, abs=1e-9)
+    assert high == pytest.approx(vtune[middle] + reach / 2e9, abs=1e-9)
+    points = loop.lock_points(table, 5)
+    assert points[0] == low and points[-1] == high
+    assert all(low < v < high for v in points[1:-1]) and vtune[middle] in points
+
+
+def test_sweep_stays_inside_the_lock_interval():
+    table = params.load(CASE)
+    for row in loop.sweep(table, ns=[12, 16, 24]).rows:
+        low, high = loop.lock_interval(table, row.band)
+        assert low <= row.vtune_v <= high
+        assert row.kvco_hz_v == pytest.approx(table.gain(row.band, row.vtune_v))
