@@ -838,3 +838,35 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   fitted oscillator runs about 600 ppm slow, so the loop was still pulling in when REF stepped.
   Fix: the settling run holds the filter at the fit's VTUNE, where the fitted oscillator runs at
   N·f_ref.
+
+## Loop re-centring and pump spread
+
+- The bandwidth cases at ss do not fit the window. Symptom: with the re-centred filter the
+  cases at ss span 7.09 to 11.52 MHz, a ratio of 1.62 against the window's 1.50, where tt and ff
+  span 1.28 and 1.36 (our analysis of the sampled loop on the committed tables, model). Cause:
+  min(UP, DN) at 0.75 VDD at ss is 0.81 of its VMID value, since the UP source leaves
+  saturation there (pfdcp DC deck, seed-free, code 54), and the band's gain falls towards VHI as
+  well. Taken flat over the control range, the same cases give 8.91 to 11.73 MHz. Fix: none in
+  the filter. The pump's current at 0.75 VDD at ss has to hold, which is open.
+- The pump's spread is not iref's. Symptom: `icp_dev_pct` 4.76, 3.43 and 5.85% at tt, ss and ff
+  against the 3% the bandwidth cases take (pfdcp runs of commit a469225). Cause: with one group's
+  mismatch at a time on the bench's seeds, the unit diode NPD and the down pair NNS, NNR give 1.4
+  and 1.3% (1 σ) at tt and 1.8 and 1.7% at ff, and iref about 1% (DC deck by hand). Fix, in part:
+  the diode at 512 fins with iref sinking 64 Iu, and iref's amplifier at four times its fins,
+  which give 3.91, 2.81 and 4.81% (single-bench pfdcp runs). The down pair is left, see the
+  pump note.
+- Iu rose 16% with the larger diode. Symptom: 1356 nA a code against 1172 at ff with NPD at 512
+  fins and iref at 64 Iu (DC deck by hand). Cause: NPDS, the diode's always-on copy of a code
+  switch, stayed at 32 fins and carried four times the current, so its drop took the diode's
+  source below the bank's. Fix: NPDS at 128 fins, the code switches' 1:4 ratio, and Iu is
+  within 0.1% of the first cut.
+- A shorter down pair broke DN at ss. Symptom: DN at 0.25 VDD 13% above its VMID value and a
+  40% UP/DN mismatch at ss, with NNS and NNR at four times the fins and 125 nm and the replica
+  at 1:1 (DC deck by hand). Cause: not worked out, and the change was dropped.
+- The static error moved with the larger diode and the filter. Symptom: the worst static error
+  11.04 ps at tt against 10.80 (single-bench pfdcp runs before and after), 12.31 against 12.26
+  at ss and 8.38 against 8.31 at ff. Cause: seed-free at tt, code 20, 0.75 VDD, the larger diode
+  moves the error from -0.22 to +0.14 ps, and the smaller C2 lets IN move more while UP and DN
+  overlap, which moves seed 7 at code 31 from -10.80 to -10.90 ps (hand runs of the bench's
+  static-error deck with one change at a time). Fix: none. The row keeps 2.7 ps to spare at ss,
+  its worst corner.

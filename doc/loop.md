@@ -25,6 +25,107 @@ and W0..W5 carry the phase window's trim code from the registers.
 | EN_REPLICA | in | runs the window replica for the window calibration |
 | WCLK | out | window replica clock, the ring over 8 |
 
+## Loop design
+
+The pump puts its charge into the filter at each reference edge, so the loop is an
+impulse-sampled system with no hold. Its closed loop follows the continuous open loop with no
+delay, plus the aliases of that loop around each multiple of f_ref:
+
+    L(s) = Icp · Kvco · Z(s) / (N s)                      (Kvco in Hz/V)
+    Z(s) = [1 / (s C2 + 1/(R1 + 1/sC1) + 1/(R3 + 1/sC3))] / (1 + s R3 C3)
+    H(f) = L(f) / (1 + Σk L(f + k f_ref))
+
+The small-signal pump gain Icp is the smaller of UP and DN at the control voltage, because with
+the reset overlap only the smaller side's pulse width moves with the error. Above the zero and
+below the poles |Z| is close to R1, so the crossover and the filter's corners are
+
+    fc  ≈ Icp R1 Kvco / (2π N)
+    fz  = 1 / (2π R1 C1)
+    fp2 = 1 / (2π R1 C1 C2 / (C1 + C2))
+    fp3 = 1 / (2π R3 C3)
+
+and the closed-loop −3 dB frequency is about 1.5 fc. The shape is fz ≈ fc/6, fp2 ≈ 6 fc and
+fp3 ≈ 12 fc, with C3 under C2/3 so that the last pole does not load the filter node, and at
+most 40 pF in all.
+
+The first cut (R1 4.9 kΩ, C1 33 pF, C2 0.95 pF, R3 6 kΩ, C3 0.35 pF) was centred with a
+half-cycle delay in L(s), which flattered the least bandwidth by about 9% (DR-23). Without
+the delay its cases fall to 7.3 MHz. The trim holds Icp·Kvco/N at the design point, and its
+codes at ss (47 to 51) leave no room under the code row, while a larger Iu takes the UP source
+further out of saturation at ss. We therefore raised the loop gain through R1, by 18%, which
+moves fz down by the same amount if C1 stays. C1 was reduced to 27 pF, which brings fz back near
+fc/6 and shortens 5·R1·C1 (the settling run's length) from 809 to 783 ns at tt. C2 and C3 go
+down with 1/R1² and R3C3 with 1/R1, which keeps fp2 and fp3 where they were relative to fc.
+
+| device | value | reason |
+|---|---|---|
+| R1 | 5.8 kΩ | fc, the bandwidth centred near 9.8 MHz |
+| C1 | 27 pF | fz at 1.0 MHz (fc/6.4 at tt) |
+| C2 | 0.67 pF | fp2 at 42 MHz (6.5 fc at tt) |
+| R3 | 7.9 kΩ | fp3 at 92 MHz (14 fc at tt) |
+| C3 | 0.22 pF | under C2/3 |
+
+Every value is drawn at tt and spreads with rscale and cscale (±20%). The total capacitance is
+27.9 pF.
+
+### At the settling run's operating point
+
+Computed from the equations above on the committed block tables (model, our analysis, not a
+run of the rows), at N 16 in band 7 with the settling run's codes and Kvco (31, 52, 24 and
+4.26, 2.66, 5.37 GHz/V at tt, ss and ff):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fc (MHz), first cut | 5.44 | 5.17 | 5.78 |
+| fc (MHz) | 6.46 | 6.16 | 6.83 |
+| phase margin (°) | 65.6 | 62.5 | 66.4 |
+| fc/fz, fp2/fc, fp3/fc | 6.4, 6.5, 14.2 | 8.7, 4.7, 10.3 | 4.3, 9.6, 20.9 |
+| closed-loop −3 dB (MHz), first cut | 8.50 | 8.56 | 8.59 |
+| closed-loop −3 dB (MHz) | 9.95 | 10.10 | 9.98 |
+| peaking (dB), first cut | 1.20 | 0.97 | 1.58 |
+| peaking (dB) | 1.04 | 0.84 | 1.38 |
+
+The first cut's figures match the model's own no-delay figures at these points in DR-23 (8.50,
+8.57, 8.57 MHz). There the transistors' settling run gave 8.28, 8.08 and 8.77 MHz and peaked
+1.22, 0.71 and 1.88 dB, so at ff the transistors peak about 0.3 dB above the model, and the
+model's peaking is kept near 1.5 dB.
+
+### Over the cases
+
+The bandwidth rows hold every N from 12 to 24 in the band the search picks, every VTUNE point
+of that band, both codes where the trim's count lies within one of a code boundary, and Icp 3%
+below and above nominal. The bandwidth and peaking depend on Icp·Kvco/N alone, so the figures
+below are those of the least and the greatest of it. This analysis ran on the committed tables
+(model, not yet the rows' run), which hold three VTUNE points a band. We took seven from the
+quadratic through the three, with its slope spread scaled so that the gain ratio over the band at
+ss is the osc bench's seven-point 0.851 (the plain quadratic gives 0.822). The pump gain is
+min(UP, DN) at the control voltage, with its level dependence taken from the pfdcp bench's DC
+deck (seed-free, the corner's highest trim code): 1.014, 1.000 and 0.922 of the VMID mean at
+0.25, 0.5 and 0.75 VDD at tt, 0.977, 1.000 and 0.814 at ss, 1.014, 1.000 and 0.944 at ff.
+
+| corner | least (MHz), case | greatest (MHz), case | margin to 8 and 12 MHz | worst peaking (dB) |
+|---|---|---|---|---|
+| tt | 8.58, N 17, band 5, code 27, VHI | 11.00, N 13, band 10, code 30, VLO | +7.2%, +8.3% | 1.14 |
+| ss | 7.09, N 12, band 11, code 47, VHI | 11.52, N 17, band 6, code 51, 0.33 VDD | −11.4%, +4.0% | 1.03 |
+| ff | 8.22, N 12, band 11, code 21, VHI | 11.15, N 19, band 4, code 22, VLO | +2.8%, +7.1% | 1.59 |
+
+Together the cases span a ratio of 1.36 at ff and 1.28 at tt. At ss they span 1.62, more than
+the window's 1.50, because the UP source leaves saturation near VHI and its current there is
+0.81 of the VMID value while the band's gain falls too. With the pump's gain taken flat over the
+control range, as the first cut's rows took it, ss gives 8.91 to 11.73 MHz. No filter puts the
+ss cases inside 8 to 12 MHz while the pump's current falls that far at 0.75 VDD. With the plain
+quadratic the figures move by under 1.5% (tt 8.55 to 11.03, ss 6.94 to 11.65, ff 8.10 to 11.28
+MHz).
+
+The pump's spread over seeds is still 3.91, 2.81 and 4.81% at tt, ss and ff (the pump note,
+"How much Icp may spread"). With those spreads in place of 3%, the least bandwidth is 8.49 MHz
+at tt and 8.08 MHz at ff, under the 2% margin at ff but inside 8 MHz.
+
+With the model's noise budget and lock time run on the committed tables with these filter values
+in place of the drawn ones (model, estimate for the jitter, still with the half-cycle delay),
+the integrated jitter is 2.32, 2.02 and 2.35 ps at tt, ss and ff (2.43, 2.14 and 2.47 with the
+first cut), and the longest lock time 4.83, 5.14 and 4.62 µs.
+
 ## The loop bench
 
 A settled transient of the whole transistor deck would take about 95 minutes a corner, so the
@@ -116,7 +217,7 @@ run that started on the first drifted 1.16 ps. Bias, iref, pfd, cp, cpamp, lf, v
 window replica and its divider are off in every loop deck (EN_REPLICA low) and are left out of
 them, since they would add 86 devices to each step and change nothing the bench reads. REF's
 edges are placed on FB's from the first after 8 ns, REF steps 50 ps late at the fourth cycle,
-and the run lasts 5·R1·C1 (R1 4.9 kΩ and C1 33 pF scaled by rscale and cscale) past the step,
+and the run lasts 5·R1·C1 (R1 5.8 kΩ and C1 27 pF scaled by rscale and cscale) past the step,
 plus a cycle. The lock error is the largest phase error over the last 16 reference cycles.
 
 The PFD's dynamic flops stall trap ("timestep too small") when a REF or FB edge meets a long
