@@ -50,12 +50,13 @@ most 40 pF in all.
 
 The first cut (R1 4.9 kΩ, C1 33 pF, C2 0.95 pF, R3 6 kΩ, C3 0.35 pF) was centred with a
 half-cycle delay in L(s), which flattered the least bandwidth by about 9% (DR-23). Without
-the delay its cases fall to 7.3 MHz. The trim holds Icp·Kvco/N at the design point, and its
+the delay its least bandwidth over the cases below is 7.3, 5.9 and 7.0 MHz at tt, ss and ff. The trim holds Icp·Kvco/N at the design point, and its
 codes at ss (47 to 51) leave no room under the code row, while a larger Iu takes the UP source
 further out of saturation at ss. We therefore raised the loop gain through R1, by 18%, which
 moves fz down by the same amount if C1 stays. C1 was reduced to 27 pF, which brings fz back near
-fc/6 and shortens 5·R1·C1 (the settling run's length) from 809 to 783 ns at tt. C2 and C3 go
-down with 1/R1² and R3C3 with 1/R1, which keeps fp2 and fp3 where they were relative to fc.
+fc/6 and shortens 5·R1·C1 (the settling run's length) from 809 to 783 ns at tt. C2 goes
+down with 1/R1² and R3·C3 with 1/R1, which keeps fp2 and fp3 where they were relative to fc,
+and C3 stays under C2/3.
 
 | device | value | reason |
 |---|---|---|
