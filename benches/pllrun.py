@@ -26,7 +26,7 @@ LOAD = "50f"
 MAX_STEP = 2e-12
 
 # the filter as drawn in xschem/lf.sch
-R1, C1 = 5.8e3, 27e-12
+R1, C1 = 5.6e3, 27e-12
 
 # the phase window does not act on the loop: its trim sits mid-range
 WINDOW_TRIM = 32

@@ -15,7 +15,7 @@ C {iopin.sym} 280 -60 0 0 {name=p3 lab=VCTRL}
 N 280 -60 320 -60 {lab=VCTRL}
 C {iopin.sym} 400 -60 0 0 {name=p4 lab=VSS}
 N 400 -60 440 -60 {lab=VSS}
-C {res.sym} 100 100 0 0 {name=R1 m=1 value=\{5.8k*rscale\}}
+C {res.sym} 100 100 0 0 {name=R1 m=1 value=\{5.6k*rscale\}}
 N 100 70 100 50 {lab=IN}
 C {lab_pin.sym} 100 50 0 0 {name=l1 sig_type=std_logic lab=IN}
 N 100 130 100 150 {lab=C1N}
