@@ -218,53 +218,23 @@ MEASURED_SPARE = 0.9
 def band_walk(vdd, band, measured):
     """One band's frequencies (Hz) over the table's VTUNE points, on the tuning walk's deck and
     step, after its settling state. measured(vtune) gives a frequency there (Hz), from which each
-    state's count is sized where the full walk takes a guess. Each count starts on the second
-    edge after its hold, clear of an edge at the hold's end."""
+    state's count is sized where the full walk takes a guess; a state that fails runs again alone,
+    as in the full walk."""
     points = TUNE_POINTS if band % 2 == 0 else tuple(reversed(TUNE_POINTS))
     states = [(SETTLE_BAND, MIDDLE)] + [(band, point) for point in points]
     tune = osc.tune_points(vdd)
-    sized = [MEASURED_SPARE * measured(tune[point]) / 1e9 for _, point in states]
+    guesses = [MEASURED_SPARE * measured(tune[point]) / 1e9 for _, point in states]
+    # the full walk's step, set by its fastest state
     fastest = max(guess_ghz(*state) for state in walk_states())
-    bands = [state_band for state_band, _ in states]
-    half = vdd / 2
 
-    def deck(fraction, longer):
-        holds = osc.holds([guess_ghz(*state, span_up=JUMP_SPAN_UP) for state in states], longer, bands)
-        holds[0] = max(holds[0], SETTLE_STATE_NS * 1e-9 * longer)
-        starts, now = [], 0.0
-        for hold, ghz in zip(holds, sized):
-            starts.append(now)
-            now += hold + (2 * osc.CYCLES + 1 + osc.SPARE_CYCLES) / (ghz * 1e9)
-        body = oscillator(vdd, osc.pwl(starts, [tune[point] for _, point in states]), bands, starts,
-                          f"pwl(0 0 0.1n 0 0.12n {vdd})")
-        body += "XDIV vdd vss ck vss vss divck divmod div23\nCDIV divck 0 0.2f\nCMOD divmod 0 0.2f\n"
-        # the full walk's step, set by its fastest state
-        step = min(STEP_CAP, osc.GUESS / (POINTS_PER_CYCLE * fastest * 1e9)) * fraction
-        lines = [".control", "set noaskquit", f"tran {step:.4g} {now:.6g} 0 {step:.4g}"]
-        for index, (start, hold) in enumerate(zip(starts, holds)):
-            at = start + hold
-            lines += [
-                f"meas tran ta{index} when v(ck)={half:.6g} rise=2 td={at:.6g}",
-                f"meas tran tb{index} when v(ck)={half:.6g} rise={osc.CYCLES + 2} td={at:.6g}",
-                f"meas tran tc{index} when v(ck)={half:.6g} rise={2 * osc.CYCLES + 2} td={at:.6g}",
-                f"let f_{index} = {osc.CYCLES}/(tb{index}-ta{index})/1e9",
-                f"let g_{index} = {osc.CYCLES}/(tc{index}-tb{index})/1e9",
-                f"print f_{index} g_{index}",
-            ]
-        lines += ["echo bench_run_complete", ".endc"]
-        return sr.deck(f"blocks: walk of band {band}", body + "\n".join(lines))
-
-    for longer in (1, 2):
-        try:
-            found = sr.values(osc.resilient(f"walk_b{band}", lambda fraction: deck(fraction, longer)))
-            measured_ghz = {point: settled(found, index, (band, point)) for index, (_, point) in enumerate(states)
-                            if index > 0}
-            break
-        except osc.NotSettled as error:
-            if longer == 2:
-                raise
-            print(f"{error}; run again with every hold doubled", file=sys.stderr)
-    return [measured_ghz[point] * 1e9 for point in TUNE_POINTS]
+    results, _, _ = walk_run(vdd, states, guesses, f"walk_b{band}", fastest=fastest)
+    for index, result in enumerate(results):
+        if isinstance(result, osc.NotSettled):
+            print(f"{result}; that state runs again alone", file=sys.stderr, flush=True)
+            results[index], _ = state_alone(vdd, states[index], osc.alone_guess(result, guesses[index]),
+                                            f"walk_b{band}_s{index}", index == 0, fastest)
+    found = {point: ghz * 1e9 for (_, point), (ghz, _, _) in zip(states[1:], results[1:])}
+    return [found[point] for point in TUNE_POINTS]
 
 
 def nearest_band(band_hz, target=TARGET_HZ):
