@@ -176,6 +176,16 @@ def main():
     closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=OPEN_TRIES)
     report("fb_rise_ps", 0.6 * corner.vdd / setup.fb_slew * 1e12, 4)
 
+    # The settling run's oscillator takes the whole deck's own gain at closing: the quadratic
+    # through VLO, VMID and VHI read it 11% low at tt, where the ring bends between those levels,
+    # and the model then settled 20% faster than the settling run (single-bench loop run, tt).
+    gain = setup.whole_gain()
+    if gain is None:
+        raise SimulationFailed("no two open-loop runs of one way, far enough apart, to take the ring's gain from")
+    note(f"whole deck's gain at closing {gain / 1e9:.4f} GHz/V against the fit's {setup.kvco / 1e9:.4f} GHz/V")
+    setup.refit(gain)
+    report("kvco_whole_ghz_per_v", gain / 1e9)
+
     # settling run, fitted oscillator, for 5 R1 C1 after the step as drawn or as measured if longer
     rc = max(R1 * C1 * corner.corner["rscale"] * corner.corner["cscale"], table.r1_ohm * table.c1_f)
     cycles = STEP_AT + math.ceil(5 * rc / T_REF) + 1

@@ -146,6 +146,7 @@ class Setup:
     first_fb: float = 0.0                           # RINGF cycles from the ring's start to FB's first edge
     fb_slew: float = 0.0                            # FB's rising slew, 20 to 80%, on the whole deck (V/s)
     static_error: float = 0.0                       # t_FB - t_REF of a settled loop (s)
+    open_runs: list = field(default_factory=list)   # (VTUNE, frequency, way) of each open-loop run
 
     @property
     def target(self):
@@ -153,6 +154,25 @@ class Setup:
 
     def frequency(self, vtune):
         return float(np.polyval(self.fit, vtune))
+
+    def whole_gain(self):
+        """The whole deck's ring gain (Hz/V) at the kept VTUNE: the secant of the two open-loop runs
+        nearest it that reached their operating points the same way and lie at least SLOPE_SPAN
+        apart in frequency, or None where no two runs do."""
+        pairs = [(a, b) for index, a in enumerate(self.open_runs) for b in self.open_runs[index + 1:]
+                 if a[2] == b[2] and abs(a[1] - b[1]) > SLOPE_SPAN * self.target]
+        if not pairs:
+            return None
+        a, b = min(pairs, key=lambda pair: abs(pair[0][0] - self.vtune) + abs(pair[1][0] - self.vtune))
+        return (a[1] - b[1]) / (a[0] - b[0])
+
+    def refit(self, gain):
+        """The fit's slope at vtune_fit set to gain, keeping its curvature and its value there."""
+        a2 = float(self.fit[0])
+        a1 = gain - 2 * a2 * self.vtune_fit
+        a0 = self.target - a2 * self.vtune_fit ** 2 - a1 * self.vtune_fit
+        self.fit = np.array([a2, a1, a0])
+        self.kvco = gain
 
 
 @dataclass
@@ -557,6 +577,7 @@ class Corner:
             report(f"open loop at VTUNE {setup.vtune:.7f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
                    f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, FB at {closing * 1e9:.3f} ns")
             self.last_open = (setup.vtune, frequency)
+            setup.open_runs.append((setup.vtune, frequency, self.ways["whole"]))
             late = run.data["time"] >= count_from
             setup.fb_slew = measure.rise_slew(run.data["time"][late], run.data["v(fbclk)"][late], self.vdd)
             if best is None or abs(error) < abs(best[0]):

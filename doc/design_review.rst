@@ -402,3 +402,104 @@ stand still, so nothing toggles on W5..W0 or the supply while the loop runs.
      - low
      - Constrain WCLK at 3.0 ns or faster in the logic's flow.
      - The flow's slack rows (not built yet, listed in signoff/pending).
+
+Third review: the loop's bandwidth, the model and CI
+----------------------------------------------------
+
+Four readers took the landed logic and model: one on the loop as built, one on the model, one
+on the logic, one on the CPU of CI. The findings on the loop's bandwidth, the model's timing
+and noise, and CI's cost are answered here. DR-28 to DR-32 and DR-36 to DR-40 (lock detection,
+the window's recount, the pump's UP/DN match and REF's receiver) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-23
+     - The bandwidth rows carried e^(-sT/2), a sample-and-hold's delay, which a charge pump
+       does not have. Without it the least bandwidth was 8.32, 8.12 and 7.93 MHz, and the
+       transistors' settling run gave 8.28, 8.08 and 8.77 MHz at tt, ss and ff.
+     - high
+     - The rows take the closed loop of the impulse-sampled loop, G(z) the continuous open
+       loop summed over its aliases (``model.loop.sampled_response``). The filter was
+       re-centred (R1 5.6 kΩ, C1 27 pF, C2 0.67 pF, R3 7.9 kΩ, C3 0.22 pF).
+     - tests/test_model_loop.py: within 2% of the plant's response to a 1 ps REF step, and
+       known-answer second-order loops with Icp doubled. loop: ``transistor_bw_mhz`` and
+       ``transistor_peaking_db`` from the settling run beside ``model_bw_mhz``, rows
+       loop_bandwidth_agreement (at most 5%) and loop_peaking (at most 2 dB). blocks: the
+       bandwidth rows.
+   * - DR-24
+     - The pump gain was the mean of UP and DN, where with the reset overlap only the smaller
+       side's pulse moves with the error.
+     - medium
+     - The blocks bench measures UP and DN apart at 0.25, 0.5 and 0.75 VDD over the trim's
+       codes (``blocks.pump_units``). The model takes min(UP, DN) at each control voltage.
+     - tests/test_blocks_measure.py (unequal UP and DN in both orders, a missing level).
+       tests/test_model_params.py (``pump_gain``). The bandwidth rows.
+   * - DR-25
+     - The sweep followed the trim's floor count, while the logic's edge count can give either
+       neighbour, which allowed codes 48 to 50 at ss, N 13.
+     - medium
+     - ``model.loop.calibrations`` runs the band search and the trim on every count the logic
+       can hold (either neighbour of a fraction, one either side of an integer).
+     - tests/test_model_loop.py: a count placed exactly on a code boundary gives both codes.
+   * - DR-26
+     - The model closed the loop at cycle 1000 where the logic closes at 1024, so the lock
+       time at ss was 5.19 µs, not 5.32.
+     - medium
+     - Every count, wait and latency is a constant of the register table, and the model's
+       pins follow the RTL's cycle for cycle.
+     - tests/test_model_timing.py runs pll_ctrl in Icarus around the plant and holds the
+       model's pins equal to the RTL's in every cycle up to LOCK. The logic bench checks the
+       close cycle at every N and corner.
+   * - DR-27
+     - The ring's flicker terms of opposite ISF sign cancelled between the rising and falling
+       edges, 18.8 dB too little 1/f³ noise.
+     - low
+     - ``stage_noise`` writes each device's share and ``phase_noise`` adds the devices'
+       flicker terms in power. The plots were remade from the new tables.
+     - tests/test_blocks_measure.py: two devices of opposite sensitivity add in power. At tt
+       the ring's L at 10 kHz rose by 9.7 dB and the integrated jitter from 2.425 to 2.433 ps
+       (blocks bench, tt).
+   * - DR-33
+     - CI spent its CPU on runs that no row needs: the loop bench's whole block table, the iref
+       fault's blocks run at every corner, a whole tuning walk rerun for one state.
+     - medium
+     - The loop bench measures its own loop table (filter, UP and DN, reset delay and static
+       error from a four-cycle deck, its band's curve from a one-band walk). The iref fault is
+       judged on the row bandwidth_low_typical, one blocks run at tt. A walk state that fails
+       runs again alone. The divider's fmax grid moved to ``make crossings``. Every bench prints
+       ``bench_cpu_minutes``, and CI lists them.
+     - loop at tt: the model comparison's figures equal to 0.001% against the full table, the
+       table in 0.28 minutes against 5.6. CI's per-bench CPU list.
+   * - DR-34
+     - At a cold crossing the tuning walk counted edges of the next state, and the retry with
+       longer holds failed alike.
+     - medium
+     - Each state is counted on its own edges from the waveform, inside its own time, and a
+       state that fails runs again alone from its own operating point with windows sized from
+       its measured period. The blocks bench first runs band 7 at VMID alone and lowers every
+       guess when the ring runs slower than they allow.
+     - blocks at ss, -40 C, 0.665 V completed with no state re-run (328 CPU-s). The loop bench
+       no longer walks all bands. The loop bench at the crossings was not run (signoff/pending,
+       crossings).
+   * - DR-35
+     - No loop gain put every case inside 8.5 to 11.5 MHz, and three VTUNE points a band hid
+       gain (0.907 where seven show 0.851 at ss).
+     - medium
+     - Seven VTUNE points a band in the tables, the pump spread row tightened to 3%, the
+       rows taken over the VTUNE interval where the band can lock.
+     - The bandwidth rows are met at every corner, 8.14 to 11.91 MHz at ss, but not with 2%
+       at both ends (signoff/pending, bandwidth_margin). The pump's spread is 3.91 and 4.81%
+       at tt and ff (signoff/pending, pump_current_spread).
+   * - DR-39
+     - The CPU plan did not add up: the loop bench without its table and pfdcp were already
+       over the budget, and CI on two cores took 100 of its 120 minutes before the flow.
+     - high
+     - The cuts of DR-33. The budget is judged by CI's time on two cores.
+     - The clean-clone CI run on two cores in the README's run-time table.

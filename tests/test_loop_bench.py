@@ -246,3 +246,31 @@ def test_bandwidth_comparison_fails_on_a_zero_bandwidth(responses):
     responses.update(transistors=found, model=(10e6, 1.0))
     with pytest.raises(MeasurementError):
         loopbench.bandwidth_against_model(None, settled_setup(), np.zeros(208))
+
+
+def test_whole_gain_takes_the_secant_of_the_runs_nearest_the_kept_vtune():
+    setup = pllrun.Setup(n=16, vtune=0.3641)
+    # 4.8 GHz/V near the kept VTUNE, 4.0 GHz/V out to the far run
+    setup.open_runs = [(0.3700, 4.0097e9 + 4.0e9 * 0.0038, 0), (0.3662, 4.0097e9, 0),
+                       (0.3639, 4.0097e9 - 4.8e9 * 0.0023, 0)]
+    assert setup.whole_gain() == pytest.approx(4.8e9, rel=1e-9)
+    setup.open_runs.reverse()
+    assert setup.whole_gain() == pytest.approx(4.8e9, rel=1e-9)
+
+
+def test_whole_gain_skips_runs_of_another_way_or_too_close():
+    setup = pllrun.Setup(n=16, vtune=0.364)
+    setup.open_runs = [(0.3662, 4.0100e9, 0), (0.3639, 3.9990e9, 1), (0.3641, 4.0099e9, 0)]
+    assert setup.whole_gain() is None
+    setup.open_runs.append((0.3600, 3.9900e9, 0))
+    assert setup.whole_gain() == pytest.approx((4.0099e9 - 3.9900e9) / (0.3641 - 0.3600), rel=1e-9)
+
+
+def test_refit_sets_the_slope_at_vtune_fit_and_keeps_the_target():
+    setup = pllrun.Setup(n=16)
+    setup.fit = np.array([-1.2e9, 5.0e9, 2.4e9])
+    setup.vtune_fit = 0.37
+    setup.refit(4.8e9)
+    assert setup.frequency(0.37) == pytest.approx(setup.target, rel=1e-12)
+    assert np.polyval(np.polyder(setup.fit), 0.37) == pytest.approx(4.8e9, rel=1e-12)
+    assert setup.fit[0] == -1.2e9 and setup.kvco == 4.8e9

@@ -49,83 +49,71 @@ fp3 ≈ 12 fc, with C3 under C2/3 so that the last pole does not load the filter
 most 40 pF in all.
 
 The first cut (R1 4.9 kΩ, C1 33 pF, C2 0.95 pF, R3 6 kΩ, C3 0.35 pF) was centred with a
-half-cycle delay in L(s), which flattered the least bandwidth by about 9% (DR-23). Without
-the delay its least bandwidth over the cases below is 7.3, 5.9 and 7.0 MHz at tt, ss and ff. The trim holds Icp·Kvco/N at the design point, and its
-codes at ss (47 to 51) leave no room under the code row, while a larger Iu takes the UP source
-further out of saturation at ss. We therefore raised the loop gain through R1, by 18%, which
-moves fz down by the same amount if C1 stays. C1 was reduced to 27 pF, which brings fz back near
-fc/6 and shortens 5·R1·C1 (the settling run's length) from 809 to 783 ns at tt. C2 goes
-down with 1/R1² and R3·C3 with 1/R1, which keeps fp2 and fp3 where they were relative to fc,
-and C3 stays under C2/3.
+half-cycle delay in L(s), which flattered the least bandwidth by about 9% (DR-23). The trim
+holds Icp·Kvco/N at the design point, and its codes at ss (47 to 51) leave no room under the
+code row, while a larger Iu takes the UP source further out of saturation at ss. We therefore
+raised the loop gain through R1, by 14%, which moves fz down by the same amount if C1 stays.
+C1 was reduced to 27 pF, which brings fz back near fc/6 and shortens 5·R1·C1 (the settling
+run's length) from 809 to 756 ns at tt. C2 goes down about as 1/R1² and R3·C3 as 1/R1, which
+keeps fp2 and fp3 where they were relative to fc, and C3 stays under C2/3.
 
 | device | value | reason |
 |---|---|---|
-| R1 | 5.8 kΩ | fc, the bandwidth centred near 9.8 MHz |
-| C1 | 27 pF | fz at 1.0 MHz (fc/6.4 at tt) |
-| C2 | 0.67 pF | fp2 at 42 MHz (6.5 fc at tt) |
-| R3 | 7.9 kΩ | fp3 at 92 MHz (14 fc at tt) |
+| R1 | 5.6 kΩ | fc, the bandwidth centred between 8 and 12 MHz over the cases below |
+| C1 | 27 pF | fz near fc/6 |
+| C2 | 0.67 pF | fp2 near 6 fc |
+| R3 | 7.9 kΩ | fp3 near 13 fc |
 | C3 | 0.22 pF | under C2/3 |
 
 Every value is drawn at tt and spreads with rscale and cscale (±20%). The total capacitance is
-27.9 pF.
+27.9 pF at tt and 33.5 pF at ss, under 40 pF. A first choice of 5.8 kΩ, made on the three-point
+tables, put the largest bandwidth of the seven-point tables at 12.3 to 12.6 MHz (failure notes).
 
-### At the settling run's operating point
+### At N 16
 
-Computed from the equations above on the committed block tables (model, our analysis, not a
-run of the rows), at N 16 in band 7 with the settling run's codes and Kvco (31, 52, 24 and
-4.26, 2.66, 5.37 GHz/V at tt, ss and ff):
+The model's figures at N 16, in the band and code the trim's floor count picks, at the VTUNE
+where that band runs at 4.0 GHz (`python -m model` on the committed tables, which the blocks
+bench made at commit 3fcb493; model):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fc (MHz), first cut | 5.44 | 5.17 | 5.78 |
-| fc (MHz) | 6.46 | 6.16 | 6.83 |
-| phase margin (°) | 65.6 | 62.5 | 66.4 |
-| fc/fz, fp2/fc, fp3/fc | 6.4, 6.5, 14.2 | 8.7, 4.7, 10.3 | 4.3, 9.6, 20.9 |
-| closed-loop −3 dB (MHz), first cut | 8.50 | 8.56 | 8.59 |
-| closed-loop −3 dB (MHz) | 9.95 | 10.10 | 9.98 |
-| peaking (dB), first cut | 1.20 | 0.97 | 1.58 |
-| peaking (dB) | 1.04 | 0.84 | 1.38 |
+| band, code | 6, 28 | 7, 50 | 6, 21 |
+| Kvco (GHz/V), Icp = code × min(UP, DN) (µA) | 5.35, 24.9 | 3.00, 33.9 | 6.98, 24.6 |
+| fc (MHz) | 7.05 | 6.32 | 7.48 |
+| phase margin (°) | 65.1 | 62.5 | 66.4 |
+| fc/fz, fp2/fc, fp3/fc | 6.7, 6.2, 13.0 | 8.7, 4.8, 10.0 | 4.5, 9.1, 19.1 |
+| closed-loop −3 dB (MHz), sampled | 11.03 | 10.40 | 11.07 |
+| peaking (dB), sampled | 1.01 | 0.85 | 1.34 |
 
-The first cut's figures match the model's own no-delay figures at these points in DR-23 (8.50,
-8.57, 8.57 MHz). There the transistors' settling run gave 8.28, 8.08 and 8.77 MHz and peaked
-1.22, 0.71 and 1.88 dB, so at ff the transistors peak about 0.3 dB above the model, and the
-model's peaking is kept near 1.5 dB.
+The passives spread with the corner, so at ss the zero and the poles sit 1.44 times lower than
+at tt against a similar fc, and at ff 1.56 times higher.
 
 ### Over the cases
 
-The bandwidth rows hold every N from 12 to 24 in the band the search picks, every VTUNE point
-of that band, both codes where the trim's count lies within one of a code boundary, and Icp 3%
-below and above nominal. The bandwidth and peaking depend on Icp·Kvco/N alone, so the figures
-below are those of the least and the greatest of it. This analysis ran on the committed tables
-(model, not yet the rows' run), which hold three VTUNE points a band. We took seven from the
-quadratic through the three, with its slope spread scaled so that the gain ratio over the band at
-ss is the osc bench's seven-point 0.851 (the plain quadratic gives 0.822). The pump gain is
-min(UP, DN) at the control voltage, with its level dependence taken from the pfdcp bench's DC
-deck (seed-free, the corner's highest trim code): 1.014, 1.000 and 0.922 of the VMID mean at
-0.25, 0.5 and 0.75 VDD at tt, 0.977, 1.000 and 0.814 at ss, 1.014, 1.000 and 0.944 at ff.
+The bandwidth rows take every N from 12 to 24, every band and code the logic can pick from the
+edges it counts (both outcomes of a count between two integers, and one either side of a count
+on an integer), the VTUNE interval where that band can lock (its VMID frequency plus or minus
+half the step to the next band and one count, with the interval's ends and the table points
+inside it), the pump gain min(UP, DN) at each of those control voltages, and Icp 3% below and
+above nominal (doc/model.md). From `make model` on the committed tables (model):
 
-| corner | least (MHz), case | greatest (MHz), case | margin to 8 and 12 MHz | worst peaking (dB) |
+| corner | cases | least (MHz), case | greatest (MHz), case | worst peaking (dB) |
 |---|---|---|---|---|
-| tt | 8.58, N 17, band 5, code 27, VHI | 11.00, N 13, band 10, code 30, VLO | +7.2%, +8.3% | 1.14 |
-| ss | 7.09, N 12, band 11, code 47, VHI | 11.52, N 17, band 6, code 51, 0.33 VDD | −11.4%, +4.0% | 1.03 |
-| ff | 8.22, N 12, band 11, code 21, VHI | 11.15, N 19, band 4, code 22, VLO | +2.8%, +7.1% | 1.59 |
+| tt | 150 | 9.48, N 24, band 1, code 27, 0.400 V, Icp −3% | 11.86, N 21, band 3, code 30, 0.350 V, Icp +3% | 1.10 |
+| ss | 364 | 8.14, N 24, band 1, code 47, 0.416 V, Icp −3% | 11.91, N 18, band 5, code 51, 0.277 V, Icp +3% | 0.97 |
+| ff | 126 | 9.60, N 24, band 1, code 20, 0.407 V, Icp −3% | 11.84, N 17, band 6, code 23, 0.343 V, Icp +3% | 1.47 |
 
-Together the cases span a ratio of 1.36 at ff and 1.28 at tt. At ss they span 1.62, more than
-the window's 1.50, because the UP source leaves saturation near VHI and its current there is
-0.81 of the VMID value while the band's gain falls too. With the pump's gain taken flat over the
-control range, as the first cut's rows took it, ss gives 8.91 to 11.73 MHz. No filter puts the
-ss cases inside 8 to 12 MHz while the pump's current falls that far at 0.75 VDD. With the plain
-quadratic the figures move by under 1.5% (tt 8.55 to 11.03, ss 6.94 to 11.65, ff 8.10 to 11.28
-MHz).
-
-The pump's spread over seeds is still 3.91, 2.81 and 4.81% at tt, ss and ff (the pump note,
-"How much Icp may spread"). With those spreads in place of 3%, the least bandwidth is 8.49 MHz
-at tt and 8.08 MHz at ff, under the 2% margin at ff but inside 8 MHz.
-
-With the model's noise budget and lock time run on the committed tables with these filter values
-in place of the drawn ones (model, estimate for the jitter, still with the half-cycle delay),
-the integrated jitter is 2.32, 2.02 and 2.35 ps at tt, ss and ff (2.43, 2.14 and 2.47 with the
-first cut), and the longest lock time 4.83, 5.14 and 4.62 µs.
+Every row is met, but not with the 2% aimed at both ends (8.16 to 11.76 MHz). At ss the cases
+alone span a ratio of 1.46 against the 1.44 that the margins leave, so no loop gain gives them.
+The span comes from the band's gain falling toward the top of its lock interval (band 1 at ss
+runs 4.25 GHz/V there against its trim's average), the pump's UP source leaving saturation
+toward 0.75 VDD, the trim's code step and count outcomes (2% each way at ss's codes), and the
+pump spread (3% each way). The margin stands in signoff/pending (`bandwidth_margin`). The pump's
+spread over seeds is 3.91, 2.81 and 4.81% at tt, ss and ff (the pump note), above the 3% the rows
+take, and that row stands in signoff/pending as well. With each corner's measured spread in place of 3%
+(hand run of `model.loop.sweep` on the committed tables) the figures become 9.38 to 11.97 MHz
+at tt, 8.16 to 11.89 at ss and 9.42 to 12.06 at ff, so ff would then miss the 12 MHz row by
+0.5%.
 
 ## The loop bench
 
@@ -230,7 +218,7 @@ run that started on the first drifted 1.16 ps. Bias, iref, pfd, cp, cpamp, lf, v
 window replica and its divider are off in every loop deck (EN_REPLICA low) and are left out of
 them, since they would add 86 devices to each step and change nothing the bench reads. REF's
 edges are placed on FB's from the first after 8 ns, REF steps 50 ps late at the fourth cycle,
-and the run lasts 5·R1·C1 (R1 5.8 kΩ and C1 27 pF scaled by rscale and cscale) past the step,
+and the run lasts 5·R1·C1 (R1 5.6 kΩ and C1 27 pF scaled by rscale and cscale) past the step,
 plus a cycle. The lock error is the largest phase error over the last 16 reference cycles.
 
 The PFD's dynamic flops stall trap ("timestep too small") when a REF or FB edge meets a long

@@ -286,37 +286,42 @@ Run one source at a time on tt, the plant gives 0.93 to 1.01 of the budget's σ 
 
 ## Results
 
-The committed block tables were written before the blocks bench measured UP and DN apart,
-so the model refuses them (field `pump_levels_v` is missing) until `make tables` writes them
-again, and no bandwidth or peaking is given here. The figures below are from `make model`,
-which runs `python -m model` and `python -m model --step` on those tables, as it ran before the
-sampled bandwidth and the pump's two sides (blocks bench runs with the split vi and the window
-replica; each table's `generator` field names its run), with the pump gain then the mean of UP
-and DN. The step response is at N 16 in the band and code that the logic picks there.
+The figures below are from `make model`, which runs `python -m model` and `python -m model
+--step` on the committed block tables. The blocks bench made those tables at commit 3fcb493
+(seven VTUNE points a band, UP and DN apart, the ring's devices added in power; each table's
+`generator` field names its run). The step response is at N 16 in the band and code that the
+logic picks there.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.43 | 2.14 | 2.47 | at most 4, ss only |
-| lock time from reset release, worst N (µs) | 4.98 | 5.32 | 4.73 | at most 6 |
-| step response: overshoot (%) | 13.5 | 12.8 | 16.7 | |
-| step response: settling to 5% (ns) | 244 | 273 | 210 | |
+| closed-loop bandwidth, least over the cases (MHz) | 9.48 | 8.14 | 9.60 | at least 8 |
+| closed-loop bandwidth, largest over the cases (MHz) | 11.86 | 11.91 | 11.84 | at most 12 |
+| peaking, largest over the cases (dB) | 1.10 | 0.97 | 1.47 | at most 2 |
+| cases (N, band, code, VTUNE, Icp end) | 150 | 364 | 126 | |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.24 | 1.96 | 2.24 | at most 4, ss only |
+| random phase error at the PFD, budget / plant over 8192 locked cycles (ps rms, estimate) | 2.28 / 2.31 | 2.01 / 2.07 | 2.29 / 2.32 | |
+| lock time from reset release, worst N (µs) | 4.90 | 5.23 | 4.71 | at most 6 |
+| step response: overshoot (%) | 11.6 | 11.3 | 14.3 | |
+| step response: settling to 5% (ns) | 193 | 214 | 170 | |
 
-Integrated jitter and lock time met the specification at every corner. vi is still the
-largest noise source: at ss it gives 1.40 of the 2.14 ps, then the ring 1.12, R3 0.87, R1 0.72,
-the pump 0.24 and the reference 0.10. Before vi's fixed current got its own filtered mirror, vi gave 10.7 ps at ss
-(doc/failures.md, "vi output noise").
+Every row is met at every corner. The bandwidth misses the 2% aimed at both ends at ss (the
+loop note gives the cases). vi is still the largest noise source: at ss it gives 1.19 of the
+1.96 ps, then the ring 0.98, R3 0.93, R1 0.72, the pump 0.26 and the reference 0.10. R3 rose
+from 6 to 7.9 kΩ when the loop was re-centred, and its share rose with it. Before vi's fixed
+current got its own filtered mirror, vi gave 10.7 ps at ss (doc/failures.md, "vi output
+noise").
 
 ![Phase noise by source at ss, model estimate](plots/noise_ss.png)
 
 The slowest N's lock time, in reference cycles, breaks down as follows (the `model:` lines of
-the same runs). Only the acquisition differs between corners. It stays inside the 250 cycles
-that the architecture allows it, with ss the closest at 241:
+the same runs). Only the acquisition differs between corners, and it stays inside the 250
+cycles that the architecture allows it:
 
 | corner, N | reset sync | bias | ring | band search | hand-over | trim | close | acquisition | lock run | INWIN sync | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 17 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 154 | 64 | 1 | 1244 |
-| ss, 20 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 241 | 64 | 1 | 1331 |
-| ff, 13 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 93 | 64 | 1 | 1183 |
+| tt, 13 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 136 | 64 | 1 | 1226 |
+| ss, 20 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 218 | 64 | 1 | 1308 |
+| ff, 23 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 88 | 64 | 1 | 1178 |
 
 The lock time hardly depends on the phase at which the loop closes. With the divider's phase
 shifted by each sixteenth of a cycle at closing, at N 12, 16 and 24, a hand run of the plant
