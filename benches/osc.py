@@ -486,10 +486,15 @@ def gains(table, vdd, band):
     centre = POINTS // 2
     kvco = (curve[centre + 1] - curve[centre - 1]) / (tune[centre + 1] - tune[centre - 1])
     mid = curve[centre]
-    step = abs(mid - table[band + 1, centre]) if band + 1 < BANDS else abs(table[band - 1, centre] - mid)
-    reach_ghz = step / 2 + mid * COUNT_PCT / 100
-    low = np.interp(mid - reach_ghz, curve, tune)
-    high = np.interp(mid + reach_ghz, curve, tune)
+
+    # each end reaches half way to its own neighbour, band 0 and band 15 to their one neighbour
+    def step(neighbour):
+        return abs(table[neighbour, centre] - mid)
+
+    slower = step(band + 1) if band + 1 < BANDS else step(band - 1)
+    faster = step(band - 1) if band > 0 else step(band + 1)
+    low = np.interp(mid - slower / 2 - mid * COUNT_PCT / 100, curve, tune)
+    high = np.interp(mid + faster / 2 + mid * COUNT_PCT / 100, curve, tune)
     slopes = np.diff(curve) / np.diff(tune)
     used = [slope for left, right, slope in zip(tune[:-1], tune[1:], slopes) if right > low and left < high]
     return kvco, min(used) / max(used), (low, high)

@@ -243,19 +243,25 @@ class Sweep:
 
 
 def lock_interval(table, band):
-    """VTUNE interval where a band can hold lock: the band search leaves it only for targets within
-    half the step to the next band and one count of its VMID frequency, as the osc bench's
-    lock_gain_ratio row takes it. Returns (low, high) in volts."""
-    curve = table.curve(band)
+    """VTUNE interval where a band can hold lock: the band search leaves it for a slower target
+    only past half the step to the slower band and one count under its VMID frequency, and for a
+    faster one past half the step to the faster band and one count over it (band 0 and band 15
+    take their one neighbour's step on both sides). Returns (low, high) in volts."""
     middle = len(table.vtune_v) // 2
     if abs(table.vtune_v[middle] - table.level(VMID)) > 1e-3 * table.vdd_v:
         raise ValueError("the table's middle VTUNE point is not VMID")
-    neighbour = band + 1 if band + 1 < BANDS else band - 1
-    mid = curve[middle]
-    reach = abs(mid - table.curve(neighbour)[middle]) / 2 + mid / BAND_TARGET
-    if not curve[0] < mid - reach and mid + reach < curve[-1]:
-        raise ValueError(f"band {band} does not span VMID plus or minus {reach / 1e9:.3f} GHz")
-    return (float(np.interp(mid - reach, curve, table.vtune_v)), float(np.interp(mid + reach, curve, table.vtune_v)))
+
+    def step(neighbour):
+        return abs(table.curve(neighbour)[middle] - table.curve(band)[middle])
+
+    slower = step(band + 1) if band + 1 < BANDS else step(band - 1)
+    faster = step(band - 1) if band > 0 else step(band + 1)
+    mid = table.curve(band)[middle]
+    low, high = mid - slower / 2 - mid / BAND_TARGET, mid + faster / 2 + mid / BAND_TARGET
+    ends = [table.frequency(band, table.vtune_v[0]), table.frequency(band, table.vtune_v[-1])]
+    if not ends[0] < low and high < ends[1]:
+        raise ValueError(f"band {band} does not span {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+    return table.vtune_at(band, low), table.vtune_at(band, high)
 
 
 def lock_points(table, band):

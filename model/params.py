@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 BANDS = 16
 TRIM_WORDS = 64
@@ -84,16 +85,22 @@ class Table:
         """VTUNE forced by S1 S0 (0 VLO, 1 VMID, 2 or 3 VHI)."""
         return LEVELS[min(sel, 2)] * self.vdd_v
 
+    def tuning(self, band):
+        """The band's tuning curve: a not-a-knot cubic spline through the VTUNE points, so that its
+        slope follows the curve's bend between them (central differences on seven points read the
+        slope 1 to 3% low where the band is steepest)."""
+        splines = self.__dict__.setdefault("_splines", {})
+        if band not in splines:
+            splines[band] = CubicSpline(self.vtune_v, self.curve(band))
+        return splines[band]
+
     def frequency(self, band, vtune):
-        """Ring frequency of a band, linear between the VTUNE points and along the end
-        segments beyond them, since the loop can carry VTUNE a little past VLO or VHI."""
-        v, f = self.vtune_v, self.curve(band)
+        """Ring frequency of a band on its tuning curve, and along the curve's end slopes beyond
+        the VTUNE points, since the loop can carry VTUNE a little past VLO or VHI."""
+        v, spline = self.vtune_v, self.tuning(band)
         vtune = min(max(vtune, 0.0), self.vdd_v)
-        if vtune < v[0]:
-            return f[0] + (vtune - v[0]) * (f[1] - f[0]) / (v[1] - v[0])
-        if vtune > v[-1]:
-            return f[-1] + (vtune - v[-1]) * (f[-1] - f[-2]) / (v[-1] - v[-2])
-        return float(np.interp(vtune, v, f))
+        end = min(max(vtune, v[0]), v[-1])
+        return float(spline(end) + (vtune - end) * spline(end, 1))
 
     def vtune_at(self, band, frequency):
         """VTUNE at which a band runs at frequency, by bisection on the table."""
@@ -109,12 +116,13 @@ class Table:
         return 0.5 * (low + high)
 
     def gains(self, band):
-        """Kvco of a band at each VTUNE point, in Hz/V: the local slope of the table there."""
-        return np.gradient(self.curve(band), self.vtune_v)
+        """Kvco of a band at each VTUNE point, in Hz/V: the tuning curve's slope there."""
+        return self.tuning(band)(self.vtune_v, 1)
 
     def gain(self, band, vtune):
-        """Kvco of a band between the VTUNE points, interpolated from the points' slopes."""
-        return float(np.interp(vtune, self.vtune_v, self.gains(band)))
+        """Kvco of a band at vtune, the tuning curve's slope, held at the end slopes beyond it."""
+        v = self.vtune_v
+        return float(self.tuning(band)(min(max(vtune, v[0]), v[-1]), 1))
 
     def pump_gain(self, vtune):
         """Small-signal pump current per code at the pump output vtune: the smaller of UP and DN,

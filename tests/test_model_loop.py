@@ -251,23 +251,31 @@ def test_calibrations_take_both_bands_where_the_counts_tie_within_one():
             assert len(bands) == 1
 
 
-def test_lock_interval_is_vmid_plus_or_minus_half_a_band_step_and_one_count(tmp_path):
+def test_lock_interval_takes_each_end_from_its_own_neighbour(tmp_path):
     data = json.loads(CASE.read_text())
     vtune = np.array(data["vtune_v"])
     middle = len(vtune) // 2
-    # band 5 straight at 2 GHz/V through 4 GHz, band 6 100 MHz under it at VMID
-    data["band_hz"][5] = (4e9 + 2e9 * (vtune - vtune[middle])).tolist()
-    data["band_hz"][6] = (3.9e9 + 2e9 * (vtune - vtune[middle])).tolist()
+    # band 5 straight at 2 GHz/V through 4 GHz; band 4 300 MHz over it and band 6 100 MHz under it
+    for band, offset in ((4, 0.3e9), (5, 0.0), (6, -0.1e9)):
+        data["band_hz"][band] = (4e9 + offset + 2e9 * (vtune - vtune[middle])).tolist()
     path = tmp_path / "straight.json"
     path.write_text(json.dumps(data))
     table = params.load(path)
-    reach = 50e6 + 4e9 / control.TARGET
+    count = 4e9 / control.TARGET
     low, high = loop.lock_interval(table, 5)
-    assert low == pytest.approx(vtune[middle] - reach / 2e9, abs=1e-9)
-    assert high == pytest.approx(vtune[middle] + reach / 2e9, abs=1e-9)
+    assert low == pytest.approx(vtune[middle] - (50e6 + count) / 2e9, abs=1e-9)
+    assert high == pytest.approx(vtune[middle] + (150e6 + count) / 2e9, abs=1e-9)
     points = loop.lock_points(table, 5)
     assert points[0] == low and points[-1] == high
     assert all(low < v < high for v in points[1:-1]) and vtune[middle] in points
+
+
+def test_every_lock_point_the_logic_can_reach_lies_in_its_band_interval():
+    table = params.load(CASE)
+    for n in range(12, 25):
+        for band, _ in loop.calibrations(table, n):
+            low, high = loop.lock_interval(table, band)
+            assert low <= table.vtune_at(band, n * table.f_ref_hz) <= high
 
 
 def test_sweep_stays_inside_the_lock_interval():

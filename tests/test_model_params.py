@@ -1,6 +1,7 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import params
@@ -128,3 +129,25 @@ def test_load_refuses_bad_bands_of_a_loop_table(tmp_path, bands):
         data["bands"] = bands
     with pytest.raises(ValueError, match="band"):
         params.load(written(tmp_path, change))
+
+
+def test_gain_follows_a_cubic_tuning_curve_between_its_points(tmp_path):
+    data = json.loads(CASE.read_text())
+    vtune = np.array(data["vtune_v"])
+    middle = vtune[len(vtune) // 2]
+
+    def curve(v):
+        return 4e9 + 5e9 * (v - middle) - 8e9 * (v - middle) ** 2 - 40e9 * (v - middle) ** 3
+
+    def slope(v):
+        return 5e9 - 16e9 * (v - middle) - 120e9 * (v - middle) ** 2
+
+    data["band_hz"][5] = curve(vtune).tolist()
+    path = tmp_path / "cubic.json"
+    path.write_text(json.dumps(data))
+    table = params.load(path)
+    for v in (middle, middle - 0.06, middle + 0.07, vtune[0] + 0.01):
+        assert table.gain(5, v) == pytest.approx(slope(v), rel=5e-3)
+        assert table.frequency(5, v) == pytest.approx(curve(v), rel=1e-6)
+    # beyond the last point the curve runs on along its end slope
+    assert table.frequency(5, vtune[-1] + 0.01) == pytest.approx(curve(vtune[-1]) + 0.01 * slope(vtune[-1]), rel=1e-6)

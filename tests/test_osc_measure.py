@@ -207,3 +207,20 @@ def test_a_state_alone_that_ran_short_is_resized_and_one_still_moving_waits_long
     assert osc.retry_alone(short, 6.0, 1) == (1, pytest.approx(osc.SEED_GUESS * 4.0))
     moving = osc.NotSettled("moving", 1 / 4.0e9)
     assert osc.retry_alone(moving, 3.0, 2) == (4, 3.0)
+
+
+def test_lock_interval_of_the_gain_ratio_takes_each_neighbour_on_its_side():
+    vdd = 0.7
+    tune = np.asarray(osc.tune_points(vdd))
+    centre = osc.POINTS // 2
+    table = np.array([[6.0 - 0.25 * band + 2.0 * (v - tune[centre]) for v in tune] for band in range(osc.BANDS)])
+    # band 5 at 4 GHz, band 4 300 MHz over it, band 6 100 MHz under it, every band at 2 GHz/V
+    table[4] = 4.3 + 2.0 * (tune - tune[centre])
+    table[5] = 4.0 + 2.0 * (tune - tune[centre])
+    table[6] = 3.9 + 2.0 * (tune - tune[centre])
+    kvco, ratio, (low, high) = osc.gains(table, vdd, 5)
+    count = 4.0 * osc.COUNT_PCT / 100
+    assert kvco == pytest.approx(2.0)
+    assert ratio == pytest.approx(1.0)
+    assert low == pytest.approx(tune[centre] - (0.05 + count) / 2.0)
+    assert high == pytest.approx(tune[centre] + (0.15 + count) / 2.0)
