@@ -493,13 +493,118 @@ the window's recount, the pump's UP/DN match and REF's receiver) are not built y
        gain (0.907 where seven show 0.851 at ss).
      - medium
      - Seven VTUNE points a band in the tables, the pump spread row tightened to 3%, the
-       rows taken over the VTUNE interval where the band can lock.
-     - The bandwidth rows are met at every corner, 8.14 to 11.91 MHz at ss, but not with 2%
-       at both ends (signoff/pending, bandwidth_margin). The pump's spread is 3.91 and 4.81%
-       at tt and ff (signoff/pending, pump_current_spread).
+       rows taken over the VTUNE interval where the band can lock, R1 at the cases' geometric
+       middle.
+     - The bandwidth rows: 7.82 to 12.15 MHz at ss, a ratio of 1.55 against the window's 1.50,
+       so both rows stand in signoff/pending with their figures. The pump's spread is 3.91 and
+       4.81% at tt and ff (signoff/pending, pump_current_spread).
    * - DR-39
      - The CPU plan did not add up: the loop bench without its table and pfdcp were already
        over the budget, and CI on two cores took 100 of its 120 minutes before the flow.
      - high
      - The cuts of DR-33. The budget is judged by CI's time on two cores.
      - The clean-clone CI run on two cores in the README's run-time table.
+
+Review of the re-centred loop
+-----------------------------
+
+The change above (the filter re-centred, the pump's unit diode and iref resized, the model's
+sampled bandwidth over the cases) was reviewed by a reader with no part in it, who worked the
+model on the committed tables through its own functions and ran hand DC decks of the pump over
+ten mismatch draws (not the pfdcp bench's seeds). The sampled-response formula agreed with an
+independent discrete state-space loop to four decimals, the count outcomes and band search
+followed the RTL's rules, the filter's shape, total capacitance and 5·R1·C1 were within the
+plan, the trim's codes stayed two or more under 60, and the iref fault patch still applied and
+pulled the tt bandwidth to 5.5 to 6.7 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R5-1
+     - The sweep takes Icp at ±3%, but pfdcp measures 3.91, 2.81 and 4.81% at tt, ss and ff.
+       With the measured spread ff reached 12.06 MHz on the model of that review.
+     - high
+     - None yet. The rows take the pump spread row's limit, and that row stands in
+       signoff/pending, so the bandwidth's dependence on it is listed. The pump's spread is
+       the pump's own (unit diode and down pair), for its redesign (DR-36).
+     - pfdcp: icp_dev_pct, row pump_current_spread (signoff/pending).
+   * - R5-2
+     - The lock interval took half the step to the slower band on both sides, but the steps
+       are uneven, so the high end of even bands was cut short and a real lock point (ff,
+       N 15, band 8, 0.397 V) fell outside it.
+     - high
+     - Each end of the interval takes its own neighbour's step, in the model and in the osc
+       bench's gain ratio. The least bandwidth at ss fell to 7.82 MHz (signoff/pending,
+       bandwidth_low).
+     - tests/test_model_loop.py: a band with steps of 300 and 100 MHz either side, and every
+       lock point the logic can reach inside its band's interval. tests/test_osc_measure.py:
+       the same for osc.gains.
+   * - R5-3
+     - The model rows were never run at the passives-against-transistors crossings. Moving
+       only the passives, the cases spanned 7.91 to 12.58 MHz over the corners and both
+       crossings, a ratio of 1.59.
+     - high
+     - Not mended: the crossings' block tables wait for ``make crossings`` (signoff/pending,
+       crossings).
+     - The model rows on the crossings' block tables, recorded.
+   * - R5-4
+     - Central differences over seven points read Kvco 1 to 3.4% low where the curve is
+       steepest, and the plant stepped on segment slopes that differed from the sweep's gain by
+       about ±5%.
+     - medium
+     - Each band's tuning curve is a cubic spline through its seven points, and the plant and
+       the rows take its slope. The largest bandwidth rose to 12.15 to 12.27 MHz
+       (signoff/pending, bandwidth_high).
+     - tests/test_model_params.py: a known cubic curve's slope within 0.5%.
+   * - R5-5
+     - The spread row measures the mean of UP and DN, but the loop runs on the smaller. On ten
+       hand draws at ff the mean's worst was −3.56% where min(UP, DN) fell to −5.31%.
+     - medium
+     - Not mended: pfdcp's spread figure is to take min(UP, DN) at each level with the
+       pump's redesign (signoff/pending, pump_spread_measure).
+     - A pfdcp measurement test with equal mean and a 10% UP/DN split (not built).
+   * - R5-6
+     - The settling run's fitted oscillator took the slope of the quadratic through VLO, VMID
+       and VHI, 8 to 12% under the seven-point curve's, and the model comparison took the
+       same slope.
+     - medium
+     - The fitted oscillator takes the whole deck's own gain at closing, the secant of the
+       open-loop runs nearest the kept VTUNE (4.81 GHz/V at tt where the quadratic gave
+       4.26), and the bandwidth comparison takes it too. With the quadratic's slope the
+       model settled 20.3% apart from the transistors at tt (limit 20).
+     - tests/test_loop_bench.py: the secant's choice of runs and the refit. loop:
+       ``kvco_whole_ghz_per_v``, settling_diff_pct and bw_diff_pct at every corner.
+   * - R5-7
+     - A part calibrated hot and cooled by about 85 C walks VTUNE to VHI while still locked,
+       where the bandwidth falls to 6.0 MHz at ss and ff peaks 1.86 dB.
+     - medium
+     - Not mended. Recalibrating the pump code when VTUNE leaves its lock interval (a window
+       on VTUNE read by the logic) or stating the allowed temperature change after calibration
+       in the datasheet are the two ways (signoff/pending, bandwidth_drift).
+     - A logic bench case with VTUNE drifting out of the interval (not built).
+   * - R5-8
+     - No loop bench run on the new filter, which passes 4.4 dB more ripple at 250 MHz; spur
+       and deterministic jitter were estimated to rise toward −57 dBc and 1.6 ps.
+     - medium
+     - The loop bench was run at tt on the new filter: spur −64.9 dBc, deterministic jitter
+       0.79 ps, drift 0.31 ps, transistors' bandwidth 9.54 MHz against the model's 9.52
+       (single-bench loop run at commit 3fcb493). ss and ff run in CI.
+     - loop: ref_spur, det_jitter, bw_diff_pct at every corner.
+   * - R5-9
+     - With R3 at 7.9 kΩ the resistors give 1.56 ps at tt against their 0.95 ps share, and
+       the random phase error at the PFD is 2.28 to 2.32 ps, over the plan's 1.98 to 2.23.
+     - low
+     - Not mended: the integrated jitter stays inside its row (1.96 ps at ss). The lock
+       window's margin is to be worked with 2.3 ps (signoff/pending, noise_budget_share).
+     - The model's jitter by source.
+   * - R5-10
+     - Notes and schematic comments described R1 5.8 kΩ.
+     - low
+     - Corrected with the figures of the committed filter and tables.
+     - None needed.

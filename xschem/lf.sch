@@ -20,25 +20,25 @@ N 100 70 100 50 {lab=IN}
 C {lab_pin.sym} 100 50 0 0 {name=l1 sig_type=std_logic lab=IN}
 N 100 130 100 150 {lab=C1N}
 C {lab_pin.sym} 100 150 0 0 {name=l2 sig_type=std_logic lab=C1N}
-T {sets fc = Icp R1 Kvco / (2 pi N): -3 dB near 9.8 MHz over the cases} 130 140 0 0 0.15 0.15 {}
+T {sets fc = Icp R1 Kvco / (2 pi N): cases centred on 9.8 MHz} 130 140 0 0 0.15 0.15 {}
 C {capa.sym} 360 100 0 0 {name=C1 m=1 value=\{27p*cscale\}}
 N 360 70 360 50 {lab=C1N}
 C {lab_pin.sym} 360 50 0 0 {name=l3 sig_type=std_logic lab=C1N}
 N 360 130 360 150 {lab=VSS}
 C {lab_pin.sym} 360 150 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {zero at 1.0 MHz, fc/6.4 at tt} 390 140 0 0 0.15 0.15 {}
+T {zero at 1.05 MHz, fc/6.8 at tt} 390 140 0 0 0.15 0.15 {}
 C {capa.sym} 620 100 0 0 {name=C2 m=1 value=\{0.67p*cscale\}}
 N 620 70 620 50 {lab=IN}
 C {lab_pin.sym} 620 50 0 0 {name=l5 sig_type=std_logic lab=IN}
 N 620 130 620 150 {lab=VSS}
 C {lab_pin.sym} 620 150 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {first pole at 42 MHz, 6.5 fc at tt} 650 140 0 0 0.15 0.15 {}
+T {first pole at 43.5 MHz, 6 fc at tt} 650 140 0 0 0.15 0.15 {}
 C {res.sym} 880 100 0 0 {name=R3 m=1 value=\{7.9k*rscale\}}
 N 880 70 880 50 {lab=IN}
 C {lab_pin.sym} 880 50 0 0 {name=l7 sig_type=std_logic lab=IN}
 N 880 130 880 150 {lab=VCTRL}
 C {lab_pin.sym} 880 150 0 0 {name=l8 sig_type=std_logic lab=VCTRL}
-T {third pole at 92 MHz, 14 fc at tt} 910 140 0 0 0.15 0.15 {}
+T {third pole at 92 MHz, 13 fc at tt} 910 140 0 0 0.15 0.15 {}
 C {capa.sym} 1140 100 0 0 {name=C3 m=1 value=\{0.22p*cscale\}}
 N 1140 70 1140 50 {lab=VCTRL}
 C {lab_pin.sym} 1140 50 0 0 {name=l9 sig_type=std_logic lab=VCTRL}

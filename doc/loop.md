@@ -73,17 +73,17 @@ tables, put the largest bandwidth of the seven-point tables at 12.3 to 12.6 MHz 
 
 The model's figures at N 16, in the band and code the trim's floor count picks, at the VTUNE
 where that band runs at 4.0 GHz (`python -m model` on the committed tables, which the blocks
-bench made at commit 3fcb493; model):
+bench made at commit 3fcb493, with the model of commit 5ee51da; model):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, code | 6, 28 | 7, 50 | 6, 21 |
-| Kvco (GHz/V), Icp = code × min(UP, DN) (µA) | 5.35, 24.9 | 3.00, 33.9 | 6.98, 24.6 |
-| fc (MHz) | 7.05 | 6.32 | 7.48 |
-| phase margin (°) | 65.1 | 62.5 | 66.4 |
-| fc/fz, fp2/fc, fp3/fc | 6.7, 6.2, 13.0 | 8.7, 4.8, 10.0 | 4.5, 9.1, 19.1 |
-| closed-loop −3 dB (MHz), sampled | 11.03 | 10.40 | 11.07 |
-| peaking (dB), sampled | 1.01 | 0.85 | 1.34 |
+| Kvco (GHz/V), Icp = code × min(UP, DN) (µA) | 5.47, 24.9 | 3.05, 33.9 | 7.14, 24.6 |
+| fc (MHz) | 7.20 | 6.42 | 7.64 |
+| phase margin (°) | 65.0 | 62.3 | 66.4 |
+| fc/fz, fp2/fc, fp3/fc | 6.8, 6.0, 12.7 | 8.8, 4.7, 9.9 | 4.6, 8.9, 18.7 |
+| closed-loop −3 dB (MHz), sampled | 11.31 | 10.59 | 11.34 |
+| peaking (dB), sampled | 0.99 | 0.84 | 1.32 |
 
 The passives spread with the corner, so at ss the zero and the poles sit 1.44 times lower than
 at tt against a similar fc, and at ff 1.56 times higher.
@@ -92,28 +92,34 @@ at tt against a similar fc, and at ff 1.56 times higher.
 
 The bandwidth rows take every N from 12 to 24, every band and code the logic can pick from the
 edges it counts (both outcomes of a count between two integers, and one either side of a count
-on an integer), the VTUNE interval where that band can lock (its VMID frequency plus or minus
-half the step to the next band and one count, with the interval's ends and the table points
-inside it), the pump gain min(UP, DN) at each of those control voltages, and Icp 3% below and
-above nominal (doc/model.md). From `make model` on the committed tables (model):
+on an integer), the VTUNE interval where that band can lock, the pump gain min(UP, DN) at each
+of those control voltages, and Icp 3% below and above nominal (doc/model.md). The lock interval
+runs from the band's VMID frequency less half the step to the slower band and one count, to its
+VMID frequency plus half the step to the faster band and one count. The model reads the gain
+from a cubic spline through the seven points of the band. From `make model` on the committed
+tables (model):
 
 | corner | cases | least (MHz), case | greatest (MHz), case | worst peaking (dB) |
 |---|---|---|---|---|
-| tt | 150 | 9.48, N 24, band 1, code 27, 0.400 V, Icp −3% | 11.86, N 21, band 3, code 30, 0.350 V, Icp +3% | 1.10 |
-| ss | 364 | 8.14, N 24, band 1, code 47, 0.416 V, Icp −3% | 11.91, N 18, band 5, code 51, 0.277 V, Icp +3% | 0.97 |
-| ff | 126 | 9.60, N 24, band 1, code 20, 0.407 V, Icp −3% | 11.84, N 17, band 6, code 23, 0.343 V, Icp +3% | 1.47 |
+| tt | 150 | 9.54, N 24, band 1, code 27, 0.402 V, Icp −3% | **12.17**, N 21, band 3, code 30, 0.305 V, Icp +3% | 1.10 |
+| ss | 370 | **7.82**, N 23, band 2, code 48, 0.421 V, Icp −3% | **12.15**, N 18, band 5, code 51, 0.277 V, Icp +3% | 0.99 |
+| ff | 126 | 9.71, N 24, band 1, code 20, 0.408 V, Icp −3% | **12.27**, N 24, band 1, code 21, 0.331 V, Icp +3% | 1.46 |
 
-Every row is met, but not with the 2% aimed at both ends (8.16 to 11.76 MHz). At ss the cases
-alone span a ratio of 1.46 against the 1.44 that the margins leave, so no loop gain gives them.
-The span comes from the band's gain falling toward the top of its lock interval (band 1 at ss
-runs 4.25 GHz/V there against its trim's average), the pump's UP source leaving saturation
-toward 0.75 VDD, the trim's code step and count outcomes (2% each way at ss's codes), and the
-pump spread (3% each way). The margin stands in signoff/pending (`bandwidth_margin`). The pump's
-spread over seeds is 3.91, 2.81 and 4.81% at tt, ss and ff (the pump note), above the 3% the rows
-take, and that row stands in signoff/pending as well. With each corner's measured spread in place of 3%
-(hand run of `model.loop.sweep` on the committed tables) the figures become 9.38 to 11.97 MHz
-at tt, 8.16 to 11.89 at ss and 9.42 to 12.06 at ff, so ff would then miss the 12 MHz row by
-0.5%.
+Peaking is met everywhere, and the bandwidth rows are missed at both ends by about 2%. At ss
+the cases alone span a ratio of 1.55 against the 1.50 of the window, so no loop gain meets both
+rows there. R1 5.6 kΩ puts the geometric middle of all three corners' cases (7.82 to 12.27 MHz)
+at 9.80 MHz, so the two misses are about equal. The span at ss comes from four terms:
+
+- the band's gain falls toward the top of its lock interval (band 2 at ss runs 3.87 GHz/V at
+  0.421 V),
+- the pump's UP source leaves saturation toward 0.75 VDD (min(UP, DN) there is 0.83 of its VMID
+  value at ss),
+- the trim's code step and count outcomes give about 2% each way at ss's codes (46 to 52),
+- the pump's spread over seeds, taken as 3% each way.
+
+The pump's measured spread is 3.91, 2.81 and 4.81% at tt, ss and ff (the pump note), above the
+3% the rows take, and that row stands in signoff/pending as well. The misses and their causes
+are listed there, for the pump's redesign (DR-36) and the oscillator's.
 
 ## The loop bench
 

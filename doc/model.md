@@ -28,8 +28,8 @@ the thirteen bring-ups and the 8192 locked cycles.
 runs from one REF rising edge to the next and returns the FBCLK edges of that cycle, the INWIN
 that the phase window latched, and the replica's clock edges.
 
-**Ring.** Band b runs at f_b(VTUNE), linear between the table's VTUNE points and along the end
-segments beyond them. While CAL is high VTUNE is the forced level (0.25, 0.5 or 0.75 VDD) and
+**Ring.** Band b runs at f_b(VTUNE), the band's tuning curve (a cubic spline through the
+table's VTUNE points, below), carried on along its end slopes beyond them. While CAL is high VTUNE is the forced level (0.25, 0.5 or 0.75 VDD) and
 the frequency is constant over the cycle. In the closed loop VTUNE is VCTRL, and the ring is
 linearised about the cycle's starting VCTRL v0:
 
@@ -168,7 +168,9 @@ the bandwidth, the first frequency above the peak where |H(e^(j2πfT))| falls to
 peaking, the largest |H| in dB. The rows once took the PFD's sampling as a hold of half a cycle,
 e^(-sT/2) in L, which adds phase lag the pump does not have and reads the bandwidth high
 (DR-23): on the committed tt table at N 16 and VMID, with the pump gain the mean of UP and DN,
-it gives 9.37 MHz where the sampled loop gives 8.58 (model, a hand run of both forms). The noise budget still uses that form of L.
+it gives 9.37 MHz where the sampled loop gives 8.58 (model, a hand run of both forms). The noise budget
+carries its sources through the continuous L with no delay, whose aliases matter only near
+f_ref/2, with the same pump gain.
 
 **Pump gain.** With the reset overlap, UP and DN are both on for the reset width, and the side
 whose edge came first stays on for the phase error as well. In lock the loop settles where the
@@ -180,10 +182,18 @@ and held beyond them. The bandwidth rows take Icp = code × `pump_gain(VTUNE)`, 
 takes the same gain at its pump node, so its step response and the rows agree. `iu_a`, the
 mean at VMID, is kept for the noise budget.
 
+**Tuning curve.** Each band's frequency is a not-a-knot cubic spline through its seven VTUNE
+points, carried on along its end slopes past VLO and VHI, and Kvco is the spline's slope. The
+plant and the bandwidth rows use the same curve. Central differences on seven points read the
+slope 1 to 3% low where a band is steepest, and straight segments put steps of about ±5% in it.
+
 **Cases.** The figures are the worst over every N from 12 to 24, every band and code the logic
-can pick at N, every VTUNE point of the band (Kvco the table's local slope there, since the
-lock point can sit anywhere between VLO and VHI), and Icp at 0.97 and 1.03 of its nominal
-value, the ends of the pump current spread row (`PUMP_SPREAD`). The logic counts FBCLK edges
+can pick at N, the VTUNE interval where that band can lock (`lock_interval`: the band search
+leaves the band for a slower target past half the step to the slower band and one count under
+its VMID frequency, and for a faster one past half the step to the faster band and one count
+over it; the sweep takes the interval's ends and the table points inside it), and Icp at 0.97
+and 1.03 of its nominal value, the ends of the pump current spread row (`PUMP_SPREAD`). The
+osc bench's lock_gain_ratio row takes the same interval. The logic counts FBCLK edges
 over a window of reference cycles. A ring that gives x edges over the window gives ⌊x⌋ or
 ⌊x⌋ + 1, whatever its phase, when x is not an integer. When x is an integer both ends of the
 window can sit on an edge at once, so it gives x − 1, x or x + 1. `model.loop.calibrations`
@@ -287,29 +297,29 @@ Run one source at a time on tt, the plant gives 0.93 to 1.01 of the budget's σ 
 ## Results
 
 The figures below are from `make model`, which runs `python -m model` and `python -m model
---step` on the committed block tables. The blocks bench made those tables at commit 3fcb493
-(seven VTUNE points a band, UP and DN apart, the ring's devices added in power; each table's
-`generator` field names its run). The step response is at N 16 in the band and code that the
-logic picks there.
+--step` on the committed block tables, with the model of commit 5ee51da. The blocks bench made
+those tables at commit 3fcb493 (seven VTUNE points a band, UP and DN apart, the ring's devices
+added in power; each table's `generator` field names its run). The step response is at N 16 in
+the band and code that the logic picks there.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| closed-loop bandwidth, least over the cases (MHz) | 9.48 | 8.14 | 9.60 | at least 8 |
-| closed-loop bandwidth, largest over the cases (MHz) | 11.86 | 11.91 | 11.84 | at most 12 |
-| peaking, largest over the cases (dB) | 1.10 | 0.97 | 1.47 | at most 2 |
-| cases (N, band, code, VTUNE, Icp end) | 150 | 364 | 126 | |
-| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.24 | 1.96 | 2.24 | at most 4, ss only |
-| random phase error at the PFD, budget / plant over 8192 locked cycles (ps rms, estimate) | 2.28 / 2.31 | 2.01 / 2.07 | 2.29 / 2.32 | |
-| lock time from reset release, worst N (µs) | 4.90 | 5.23 | 4.71 | at most 6 |
+| closed-loop bandwidth, least over the cases (MHz) | 9.54 | **7.82** | 9.71 | at least 8 |
+| closed-loop bandwidth, largest over the cases (MHz) | **12.17** | **12.15** | **12.27** | at most 12 |
+| peaking, largest over the cases (dB) | 1.10 | 0.99 | 1.46 | at most 2 |
+| cases (N, band, code, VTUNE, Icp end) | 150 | 370 | 126 | |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.24 | 1.96 | 2.25 | at most 4, ss only |
+| random phase error at the PFD, budget / plant over 8192 locked cycles (ps rms, estimate) | 2.29 / 2.31 | 2.01 / 2.07 | 2.29 / 2.32 | |
+| lock time from reset release, worst N (µs) | 4.90 | 5.22 | 4.73 | at most 6 |
 | step response: overshoot (%) | 11.6 | 11.3 | 14.3 | |
-| step response: settling to 5% (ns) | 193 | 214 | 170 | |
+| step response: settling to 5% (ns) | 193 | 210 | 171 | |
 
-Every row is met at every corner. The bandwidth misses the 2% aimed at both ends at ss (the
-loop note gives the cases). vi is still the largest noise source: at ss it gives 1.19 of the
-1.96 ps, then the ring 0.98, R3 0.93, R1 0.72, the pump 0.26 and the reference 0.10. R3 rose
-from 6 to 7.9 kΩ when the loop was re-centred, and its share rose with it. Before vi's fixed
-current got its own filtered mirror, vi gave 10.7 ps at ss (doc/failures.md, "vi output
-noise").
+Bold figures miss their limit. The bandwidth rows miss at both ends by about 2%, and the loop
+note gives the cases and their causes. Integrated jitter, lock time and peaking are met. vi is
+still the largest noise source: at ss it gives 1.18 of the 1.96 ps, then the ring 0.98, R3
+0.94, R1 0.73, the pump 0.26 and the reference 0.10. R3 rose from 6 to 7.9 kΩ when the loop was
+re-centred, and its share rose with it. Before vi's fixed current got its own filtered mirror,
+vi gave 10.7 ps at ss (doc/failures.md, "vi output noise").
 
 ![Phase noise by source at ss, model estimate](plots/noise_ss.png)
 
@@ -320,8 +330,8 @@ cycles that the architecture allows it:
 | corner, N | reset sync | bias | ring | band search | hand-over | trim | close | acquisition | lock run | INWIN sync | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 13 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 136 | 64 | 1 | 1226 |
-| ss, 20 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 218 | 64 | 1 | 1308 |
-| ff, 23 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 88 | 64 | 1 | 1178 |
+| ss, 20 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 215 | 64 | 1 | 1305 |
+| ff, 23 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 92 | 64 | 1 | 1182 |
 
 The lock time hardly depends on the phase at which the loop closes. With the divider's phase
 shifted by each sixteenth of a cycle at closing, at N 12, 16 and 24, a hand run of the plant
