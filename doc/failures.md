@@ -952,3 +952,32 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   overlap, which moves seed 7 at code 31 from -10.80 to -10.90 ps (hand runs of the bench's
   static-error deck with one change at a time). Fix: none. The row keeps 2.7 ps to spare at ss,
   its worst corner.
+
+## Model and loop bench after the re-centring
+
+- Largest bandwidth over 12 MHz with R1 5.8 kΩ. Symptom: the sweep on the seven-point tables gave
+  the largest bandwidth 12.3 to 12.6 MHz at every corner (hand run of the sweep on the blocks
+  bench's tables, commit b00a2e8, with the re-centred filter). Cause: R1 was chosen on the
+  three-point tables, whose central differences read the gain low where a band bends between
+  its points. Fix: R1 5.6 kΩ, the geometric middle of the three corners' cases.
+- The lock interval cut even bands short. Symptom: a real lock point (ff, N 15, band 8, VTUNE
+  0.397 V) lay outside its band's interval (design review R5-2, model on the committed tables).
+  Cause: the interval took half the step to the slower band on both sides, and the band steps
+  are uneven (band 7 at tt is 227 MHz from band 6 and 284 MHz from band 8). Fix: each end takes
+  its own neighbour's step, in the model and in the osc bench's gain ratio. The least bandwidth
+  at ss fell from 8.14 to 7.82 MHz, under the row.
+- The one-band walk called a function the walk's rework had removed. Symptom: the loop bench at
+  tt stopped with NameError: settled (single-bench loop run, commit 3fcb493). Cause: the loop
+  table's one-band walk was written against the earlier tuning walk, and the two changes met in
+  the merge. Fix: the one-band walk runs on the new walk's states, each counted on its own edges
+  and retried alone.
+- Model and transistors 20.3% apart in settling at tt. Symptom: settling to 5% 195.9 ns in the
+  model against 245.8 ns in the settling run, overshoot 11.68 against 13.94%, while the two
+  bandwidths at the run's gain agreed within 0.24% (single-bench loop run at tt, commit
+  3fcb493). Cause: the settling run's fitted oscillator took the slope of the quadratic through
+  the forced VLO, VMID and VHI runs, 4.26 GHz/V, where the open-loop runs of the whole deck give
+  4.81 GHz/V at the closing VTUNE and the loop table's seven-point curve 4.93. The model ran on
+  the true gain, the transistors on one 11% low. Fix: the fitted oscillator takes the whole
+  deck's gain, the secant of the open-loop runs nearest the kept VTUNE, and the model's
+  bandwidth at the run's gain takes it too. Settling then came 13.6% apart (195.0 against
+  225.8 ns) and overshoot 12.5% apart (single-bench loop run at tt, commit 5ee51da).
