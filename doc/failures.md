@@ -973,8 +973,8 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   and retried alone.
 - Model and transistors 20.3% apart in settling at tt. Symptom: settling to 5% 195.9 ns in the
   model against 245.8 ns in the settling run, overshoot 11.68 against 13.94%, while the two
-  bandwidths at the run's gain agreed within 0.24% (single-bench loop run at tt, commit
-  3fcb493). Cause: the settling run's fitted oscillator took the slope of the quadratic through
+  bandwidths at the run's gain agreed within 0.24% (single-bench loop run at tt, on the bench
+  of commit bcdb879). Cause: the settling run's fitted oscillator took the slope of the quadratic through
   the forced VLO, VMID and VHI runs, 4.26 GHz/V, where the open-loop runs of the whole deck give
   4.81 GHz/V at the closing VTUNE and the loop table's seven-point curve 4.93. The model ran on
   the true gain, the transistors on one 11% low. Fix: the fitted oscillator takes the whole
