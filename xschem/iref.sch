@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {iref} 0 -140 0 0 0.4 0.4 {}
-T {IU sinks 64 Iu from the pump's unit diode (cp), with Iu = 0.3 VDD / (64 Rb), so Icp R1 holds over R.} 400 -150 0 0 0.2 0.2 {}
+T {IU sinks 16 Iu from the pump's unit diode (cp), with Iu = 0.3 VDD / (16 Rb), so Icp R1 holds over R.} 400 -150 0 0 0.2 0.2 {}
 T {A two-stage amplifier holds X at REFV. G sits one gate-source drop above X, which leaves headroom at 0.665 V and -40 C.} 400 -125 0 0 0.2 0.2 {}
 T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -100 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
@@ -28,12 +28,12 @@ C {lab_pin.sym} 360 50 0 0 {name=l3 sig_type=std_logic lab=REFV}
 N 360 130 360 150 {lab=VSS}
 C {lab_pin.sym} 360 150 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {ratio holds over R} 390 140 0 0 0.15 0.15 {}
-C {res.sym} 620 100 0 0 {name=RB m=1 value=\{3.645k*rscale\}}
+C {res.sym} 620 100 0 0 {name=RB m=1 value=\{14.58k*rscale\}}
 N 620 70 620 50 {lab=X}
 C {lab_pin.sym} 620 50 0 0 {name=l5 sig_type=std_logic lab=X}
 N 620 130 620 150 {lab=VSS}
 C {lab_pin.sym} 620 150 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {Rb: 64 Iu = 0.3 VDD / Rb} 650 140 0 0 0.15 0.15 {}
+T {Rb: 16 Iu = 0.3 VDD / Rb} 650 140 0 0 0.15 0.15 {}
 C {devices/nmos_lvt.sym} 880 100 0 0 {name=NBN l=40n nfin=1}
 N 900 70 940 70 {lab=PBL}
 C {lab_pin.sym} 940 70 0 0 {name=l7 sig_type=std_logic lab=PBL}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 1460 130 0 0 {name=l17 sig_type=std_logic lab=VDD}
 N 1420 100 1460 100 {lab=VDD}
 C {lab_pin.sym} 1460 100 0 0 {name=l18 sig_type=std_logic lab=VDD}
 T {first stage tail, 5 uA} 1430 140 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 1660 100 0 0 {name=NA1 l=20n nfin=512}
+C {devices/pmos_lvt.sym} 1660 100 0 0 {name=NA1 l=20n nfin=128}
 N 1680 70 1720 70 {lab=O1}
 C {lab_pin.sym} 1720 70 0 0 {name=l19 sig_type=std_logic lab=O1}
 N 1640 100 1600 100 {lab=REFV}
@@ -73,8 +73,8 @@ N 1680 130 1720 130 {lab=TL}
 C {lab_pin.sym} 1720 130 0 0 {name=l21 sig_type=std_logic lab=TL}
 N 1680 100 1720 100 {lab=VDD}
 C {lab_pin.sym} 1720 100 0 0 {name=l22 sig_type=std_logic lab=VDD}
-T {input, REFV side; 512 fins: 0.5 mV offset, 0.25% of Iu} 1690 140 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 1920 100 0 0 {name=NA2 l=20n nfin=512}
+T {input, REFV side; 128 fins: 1 mV offset} 1690 140 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1920 100 0 0 {name=NA2 l=20n nfin=128}
 N 1940 70 1980 70 {lab=MA}
 C {lab_pin.sym} 1980 70 0 0 {name=l23 sig_type=std_logic lab=MA}
 N 1900 100 1860 100 {lab=X}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1980 130 0 0 {name=l25 sig_type=std_logic lab=TL}
 N 1940 100 1980 100 {lab=VDD}
 C {lab_pin.sym} 1980 100 0 0 {name=l26 sig_type=std_logic lab=VDD}
 T {input, X side} 1950 140 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 100 300 0 0 {name=NL1 l=200n nfin=256}
+C {devices/nmos_lvt.sym} 100 300 0 0 {name=NL1 l=200n nfin=64}
 N 120 270 160 270 {lab=MA}
 C {lab_pin.sym} 160 270 0 0 {name=l27 sig_type=std_logic lab=MA}
 N 80 300 40 300 {lab=MA}
@@ -93,8 +93,8 @@ N 120 330 160 330 {lab=VSS}
 C {lab_pin.sym} 160 330 0 0 {name=l29 sig_type=std_logic lab=VSS}
 N 120 300 160 300 {lab=VSS}
 C {lab_pin.sym} 160 300 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {mirror load, 256 fins against offset} 130 340 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 360 300 0 0 {name=NL2 l=200n nfin=256}
+T {mirror load, 64 fins against offset} 130 340 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 360 300 0 0 {name=NL2 l=200n nfin=64}
 N 380 270 420 270 {lab=O1}
 C {lab_pin.sym} 420 270 0 0 {name=l31 sig_type=std_logic lab=O1}
 N 340 300 300 300 {lab=MA}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 420 330 0 0 {name=l33 sig_type=std_logic lab=VSS}
 N 380 300 420 300 {lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {mirror load} 390 340 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 620 300 0 0 {name=NS2 l=200n nfin=256}
+C {devices/nmos_lvt.sym} 620 300 0 0 {name=NS2 l=200n nfin=64}
 N 640 270 680 270 {lab=G}
 C {lab_pin.sym} 680 270 0 0 {name=l35 sig_type=std_logic lab=G}
 N 600 300 560 300 {lab=O1}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1140 250 0 0 {name=l43 sig_type=std_logic lab=G}
 N 1140 330 1140 350 {lab=O1}
 C {lab_pin.sym} 1140 350 0 0 {name=l44 sig_type=std_logic lab=O1}
 T {Miller compensation} 1170 340 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 1400 300 0 0 {name=NM l=40n nfin=128}
+C {devices/nmos_lvt.sym} 1400 300 0 0 {name=NM l=40n nfin=32}
 N 1420 270 1460 270 {lab=IU}
 C {lab_pin.sym} 1460 270 0 0 {name=l45 sig_type=std_logic lab=IU}
 N 1380 300 1340 300 {lab=G}
