@@ -13,8 +13,9 @@ from .plant import Controls, Filter, Plant
 # analysis grid of the closed-loop response
 GRID = np.logspace(4, 9, 2501)
 
-# Icp at both ends of the pump current spread
-PUMP_SPREAD = 0.03
+# Icp at both ends of the pump current spread row (pfdcp's icp_dev_pct, at most 6%); the loop
+# design aims at 3%, which the pump does not reach yet
+PUMP_SPREAD = 0.06
 
 # a count this close to an integer, relative, is taken as on it
 COUNT_TOLERANCE = 1e-9

@@ -191,8 +191,9 @@ def test_sweep_reports_the_worst_rows():
     bandwidths = [row.bandwidth_hz for row in result.rows]
     assert result.bw_min_hz == min(bandwidths) < result.bw_max_hz == max(bandwidths)
     assert result.peaking_db == max(row.peaking_db for row in result.rows)
-    assert {row.spread for row in result.rows} == {0.97, 1.03}
-    assert result.slowest.spread == 0.97 and result.fastest.spread == 1.03
+    low, high = 1 - loop.PUMP_SPREAD, 1 + loop.PUMP_SPREAD
+    assert {row.spread for row in result.rows} == {low, high}
+    assert result.slowest.spread == low and result.fastest.spread == high
 
 
 def test_sweep_takes_the_pump_gain_at_each_vtune_point():

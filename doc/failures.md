@@ -981,3 +981,12 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   deck's gain, the secant of the open-loop runs nearest the kept VTUNE, and the model's
   bandwidth at the run's gain takes it too. Settling then came 13.6% apart (195.0 against
   225.8 ns) and overshoot 12.5% apart (single-bench loop run at tt, commit 5ee51da).
+- The resized pump left the ff settling run without an operating point. Symptom: with the unit
+  diode at 512 fins, iref's amplifier at four times its fins and the re-centred filter, every way
+  to the settling run's operating point failed at ff except a 300 MΩ shunt on every node, and the
+  locked run then drifted 1.93 ps over its ten judged cycles against a limit of 1 (single-bench
+  loop run at ff with the shunt added as a last way). Cause: not found. Each change alone let the
+  operating point be found with the 500 MΩ shunt (hand runs of the settling deck), and the
+  heavier shunt moved the settling run's static error, on which the locked run starts, by about
+  2 ps. Fix: the pump and iref went back to the first cut's sizes, and the spread's 3% stays
+  open.

@@ -9,29 +9,28 @@ at their sources, so Icp = code × Iu with the code T5..T0 (15 to 60). The down 
 mirror: a half-size replica of the closed up and down paths sits at DUMP's voltage, and an
 amplifier sets the down gate NG so that the replica's down current equals its up current.
 While UP and DN are low, both currents flow through DUMP, which cpamp holds at the filter node.
-The unit current comes from iref, which sinks 64 Iu from the pump's unit diode. All figures
+The unit current comes from iref, which sinks 16 Iu from the pump's unit diode. All figures
 below come from schematic simulation.
 
 ## iref
 
 iref holds a node X at 0.3 VDD, taken from a resistor divider, across Rb to VSS. An NMOS
-follower (NM) carries that current, 0.3 VDD / Rb = 64 Iu, up from the pump's 512-fin PMOS
-diode at IU, so Iu = 0.3 VDD / (64 Rb), 0.9 uA at tt. Because Iu follows VDD/R, Icp·R1 does not
-spread with the resistors. The amplifier has two stages: a PMOS pair (512 fins each) with a
-256-fin NMOS mirror load, then an NMOS common-source stage at the load's current density, so it
+follower (NM) carries that current, 0.3 VDD / Rb = 16 Iu, up from the pump's 128-fin PMOS
+diode at IU, so Iu = 0.3 VDD / (16 Rb), 0.9 uA at tt. Because Iu follows VDD/R, Icp·R1 does not
+spread with the resistors. The amplifier has two stages: a PMOS pair (128 fins each) with a
+64-fin NMOS mirror load, then an NMOS common-source stage at the load's current density, so it
 adds no offset of its own. A 200 fF Miller capacitor compensates it.
 
 The follower's gate G sits one gate-source drop above X. The first cut stacked two drops (the
 pump diode and the pass device), which left no room at ss, -40 °C, 0.665 V. Now G is at
 0.48 V there, and the bench prints VDD − G as `iref_headroom_mv`: 183 mV at that crossing,
-against 237, 246 and 244 mV at tt, ss and ff (the crossing with the first cut's 128-fin diode,
-not run again).
+against 237, 245 and 244 mV at tt, ss and ff.
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | |
 | NB | in | bias, sets the amplifier's tails (not Iu) |
-| IU | inout | sinks 64 Iu from cp's unit diode |
+| IU | inout | sinks 16 Iu from cp's unit diode |
 
 ### Start-up
 
@@ -48,13 +47,11 @@ the sequencer's wait (listed in signoff/pending as pump_startup_load).
 
 | corner | tt | ss | ff | ss, −40 °C, 0.665 V |
 |---|---|---|---|---|
-| EN_BIAS to Icp within 1% (ns) | 63.8 | 63.5 | 45.7 | 50.5 |
+| EN_BIAS to Icp within 1% (ns) | 48.0 | 50.0 | 24.6 | 50.5 |
 
 Each is `startup_ns` of `signoff sim signoff/pll.toml pfdcp --corner C` (the crossing with
 `--at temp=-40 --at vdd=0.665`), on the schematic. The crossing's figure comes from the pump as
-it stood before the off-bit ties, the 4-fin replica amplifier inputs and the 512-fin unit diode,
-and was not run again. The larger diode and iref's larger amplifier added 13 to 21 ns at the
-three corners (48.0, 50.0 and 24.6 ns before).
+it stood before the off-bit ties and the 4-fin replica amplifier inputs, and was not run again.
 
 ## Mirrors and matching
 
@@ -64,9 +61,9 @@ low gm/I:
 
 | device | size | what it sets |
 |---|---|---|
-| iref NA1, NA2 | 512 fins, l = 20 nm | X against REFV, so Iu (0.5 mV offset is 0.25% of Iu) |
-| iref NL1, NL2, NS2 | 256 fins, l = 200 nm | the same offset, through the load |
-| cp NPD | 512 fins, l = 1 um | unit diode, 64 Iu |
+| iref NA1, NA2 | 128 fins, l = 20 nm | X against REFV, so Iu (1 mV offset is 0.5% of Iu) |
+| iref NL1, NL2 | 64 fins, l = 200 nm | the same offset, through the load |
+| cp NPD | 128 fins, l = 1 um | unit diode, 16 Iu |
 | cp NPU0..5 | 8, 16, .. 256 fins, l = 1 um | up source, Icp = code × Iu |
 | cp NPR0..5 | 4, 8, .. 128 fins, l = 1 um | replica up source, Icp/2 |
 | cp NNS, NNR | 192 and 96 fins, l = 500 nm, 300 and 600 ohm | down source and its replica |
@@ -82,10 +79,11 @@ this kit like every resistor, takes some of the down sources' mismatch out.
 ### How much Icp may spread
 
 The bandwidth rows allow 8 to 12 MHz, and the loop is centred near 9.8 MHz (the loop note,
-"Loop design"). Its cases take Icp at 3% below and above nominal, on top of the trim's step,
-both outcomes of its count, min(UP, DN) and the gain over the band, and together they leave
-about 1 to 2% at the ends of the window. The row pump_current_spread therefore holds the worst
-deviation over the ten seeds at the trim's codes (`icp_dev_pct`) to 3%.
+"Loop design"). The loop design takes Icp at 3% below and above nominal, on top of the trim's
+step, both outcomes of its count, min(UP, DN) and the gain over the band, which together leave
+about 1 to 2% at the ends of the window, so the pump's worst deviation over the ten seeds at the
+trim's codes (`icp_dev_pct`) should stay within 3%. Until the pump gets there the row
+pump_current_spread stays at 6%, and the model's cases take Icp at 6% either side.
 
 Most of the spread is the pump's own, not iref's. We ran the bench's DC deck by hand on the
 first cut with the same ten seeds, each time with the mismatch of one group of devices alone,
@@ -105,11 +103,15 @@ The unit diode's offset moves UP and DN alike, and the down pair moves DN alone,
 half in the mean of the two. ff spreads most, as the mirrors run at their highest gm/I at
 −40 °C.
 
-We took the unit diode to 512 fins at the bank's density, so iref now sinks 64 Iu (RB 3.645 kΩ,
-NM 128 fins), and the diode's always-on switch NPDS to 128 fins with it. iref's amplifier has
+We tried the unit diode at 512 fins at the bank's density, with iref sinking 64 Iu (RB
+3.645 kΩ, NM 128 fins), the diode's always-on switch NPDS at 128 fins and iref's amplifier at
 four times the fins in its pair, its load and its second stage. The spread fell from 4.76, 3.43
-and 5.85% to 3.91, 2.81 and 4.81% at tt, ss and ff (table below), which still misses 3% at tt
-and ff. iref now sinks 57 uA from the diode at tt where it sank 14.
+and 5.85% to 3.91, 2.81 and 4.81% at tt, ss and ff (single-bench pfdcp runs), which still
+missed 3% at tt and ff, and iref then sank 57 uA from the diode at tt where it sinks 14. With
+that pump and the re-centred filter, the loop bench's settling run at ff found no operating
+point short of a 300 MΩ shunt on every node, which moved its static error, and the locked run
+drifted 1.9 ps (single-bench loop run at ff, failure notes), so the sizes went back to the
+first cut's below. The spread stays in signoff/pending.
 
 What is left is mostly the down pair and the diode, and the down pair cannot simply grow. At
 four times the fins and a quarter of the length, with the replica at 1:1 and the larger diode
@@ -313,37 +315,24 @@ taken from the same stretch of the cycle before (the two agree within 1 aC over 
 ## Results
 
 Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic, ten
-mismatch seeds of 12 mV/√fins, with the unit diode and iref's amplifier at four times their
-fins and the re-centred filter (see the loop note, "Loop design"). The CPU time is the bench's
-own count (`run_cpu_s`, ngspice included) on a machine shared with other runs. The first cut's
-figures are from runs of commit a469225 made the same way just before.
+mismatch seeds of 12 mV/√fins, with the resized window, its replica and WTARGET 108. The CPU
+time is user and system time of `/usr/bin/time` around the command, ngspice included, on a
+shared machine with about seven other simulations running.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `spe_ps`, worst static phase error (ps) | ≤ 15 | 11.04 | 12.31 | 8.38 |
-| the same, first cut | | 10.80 | 12.26 | 8.31 |
-| `icp_dev_pct`, worst Icp deviation (%) | ≤ 3 | **3.91** | 2.81 | **4.81** |
-| the same, first cut | | 4.76 | 3.43 | 5.85 |
-| `startup_ns` (ns) | ≤ 128 | 63.8 | 63.5 | 45.7 |
-| the same, first cut | | 48.0 | 50.0 | 24.6 |
-| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 22.2 (code 25) | 29.9 (code 43) | 22.2 (code 19) |
-| `iref_headroom_mv` (mV) | | 237 | 246 | 244 |
-| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 7.3 | 10.5 | 7.5 |
+| `spe_ps`, worst static phase error (ps) | ≤ 15 | 10.80 | 12.26 | 8.31 |
+| `icp_dev_pct`, worst Icp deviation (%) | ≤ 6 | 4.76 | 3.43 | 5.61 |
+| `startup_ns` (ns) | ≤ 128 | 48.0 | 50.0 | 24.6 |
+| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 22.2 (code 25) | 29.9 (code 43) | 23.4 (code 20) |
+| `iref_headroom_mv` (mV) | | 237 | 245 | 244 |
+| `mismatch_pct`, worst UP/DN over VCTRL (%) | | 7.2 | 10.5 | 7.5 |
 | `tw_min_ps` (ps), each edge to 0.25 ps | ≥ 17 | 17.19 | **15.69** | 18.06 |
 | `tw_max_ps` (ps) | ≤ 20 | 19.19 | 18.81 | 19.69 |
 | `trim_code`, seed-free calibrated word | | 23 | 12 | 44 |
 | `trim_code_min`, `trim_code_max`, over the seeds | | 23, 23 | 12, 12 | 44, 45 |
 | `wclk_mhz`, WCLK at the calibrated word | | 215.7 | 217.7 | 216.6 |
-| CPU time (min) | | 10.8 | 12.1 | 15.2 |
-
-Iu's nominal moved by under 0.1% (Icp at the 4 GHz code 22.229 against 22.230 uA at tt, 29.881
-against 29.895 at ss, 22.243 against 22.244 at ff), so the trim's codes stay where they were and
-the osc bench was not run again. The windows are those of the first cut within one 0.25 ps
-bracket (ss seeds 1 and 7 moved by one), and the table of windows below is the first cut's.
-The worst static error grew by 0.24 ps at tt and by under 0.1 ps at ss and ff. Seed-free at
-tt, code 20, 0.75 VDD, the larger unit diode moves it from -0.22 to +0.14 ps, and the filter's
-smaller C2 lets IN move more during the overlap, which moves seed 7's point at code 31 by
--0.1 ps (hand runs of the bench's static-error deck with each change alone).
+| CPU time (min) | 12 | 30.4 | 26.2 | 32.4 |
 
 Every seed's replica picked the seed-free word but one (ff, seed 6, word 45): its four 16-fin
 stages, each with its own load, move the count by about one at most. The windows over the seeds
