@@ -492,12 +492,14 @@ the window's recount, the pump's UP/DN match and REF's receiver) are not built y
      - No loop gain put every case inside 8.5 to 11.5 MHz, and three VTUNE points a band hid
        gain (0.907 where seven show 0.851 at ss).
      - medium
-     - Seven VTUNE points a band in the tables, the pump spread row tightened to 3%, the
+     - Seven VTUNE points a band in the tables, Icp at both ends of the pump spread row, the
        rows taken over the VTUNE interval where the band can lock, R1 at the cases' geometric
-       middle.
-     - The bandwidth rows: 7.82 to 12.15 MHz at ss, a ratio of 1.55 against the window's 1.50,
-       so both rows stand in signoff/pending with their figures. The pump's spread is 3.91 and
-       4.81% at tt and ff (signoff/pending, pump_current_spread).
+       middle. The pump's spread stays at the row's 6% until the pump reaches the 3% the design
+       wants: a larger unit diode and iref amplifier gave 3.91, 2.81 and 4.81% but left the ff
+       settling run without an operating point, and were taken back.
+     - The bandwidth rows: 7.55 to 12.52 MHz at ss with Icp at 6%, a ratio of 1.66 against the
+       window's 1.50, so both rows stand in signoff/pending with their figures. The pump's spread
+       is 4.76, 3.43 and 5.85% (signoff/pending, pump_spread_target).
    * - DR-39
      - The CPU plan did not add up: the loop bench without its table and pfdcp were already
        over the budget, and CI on two cores took 100 of its 120 minutes before the flow.
@@ -508,8 +510,8 @@ the window's recount, the pump's UP/DN match and REF's receiver) are not built y
 Review of the re-centred loop
 -----------------------------
 
-The change above (the filter re-centred, the pump's unit diode and iref resized, the model's
-sampled bandwidth over the cases) was reviewed by a reader with no part in it, who worked the
+The change above (the filter re-centred, the pump's unit diode and iref resized, since taken
+back, the model's sampled bandwidth over the cases) was reviewed by a reader with no part in it, who worked the
 model on the committed tables through its own functions and ran hand DC decks of the pump over
 ten mismatch draws (not the pfdcp bench's seeds). The sampled-response formula agreed with an
 independent discrete state-space loop to four decimals, the count outcomes and band search
@@ -530,9 +532,9 @@ pulled the tt bandwidth to 5.5 to 6.7 MHz.
      - The sweep takes Icp at ±3%, but pfdcp measures 3.91, 2.81 and 4.81% at tt, ss and ff.
        With the measured spread ff reached 12.06 MHz on the model of that review.
      - high
-     - None yet. The rows take the pump spread row's limit, and that row stands in
-       signoff/pending, so the bandwidth's dependence on it is listed. The pump's spread is
-       the pump's own (unit diode and down pair), for its redesign (DR-36).
+     - The rows take Icp at the pump spread row's limit, which stays at 6% (met: 4.76, 3.43 and
+       5.85%) until the pump reaches 3%. The spread is the pump's own (unit diode and down
+       pair), for its redesign (DR-36).
      - pfdcp: icp_dev_pct, row pump_current_spread (signoff/pending).
    * - R5-2
      - The lock interval took half the step to the slower band on both sides, but the steps
@@ -540,8 +542,8 @@ pulled the tt bandwidth to 5.5 to 6.7 MHz.
        N 15, band 8, 0.397 V) fell outside it.
      - high
      - Each end of the interval takes its own neighbour's step, in the model and in the osc
-       bench's gain ratio. The least bandwidth at ss fell to 7.82 MHz (signoff/pending,
-       bandwidth_low).
+       bench's gain ratio. The least bandwidth at ss fell to 7.82 MHz with Icp at 3%, 7.55 MHz
+       at 6% (signoff/pending, bandwidth_low).
      - tests/test_model_loop.py: a band with steps of 300 and 100 MHz either side, and every
        lock point the logic can reach inside its band's interval. tests/test_osc_measure.py:
        the same for osc.gains.
@@ -559,8 +561,8 @@ pulled the tt bandwidth to 5.5 to 6.7 MHz.
        about ±5%.
      - medium
      - Each band's tuning curve is a cubic spline through its seven points, and the plant and
-       the rows take its slope. The largest bandwidth rose to 12.15 to 12.27 MHz
-       (signoff/pending, bandwidth_high).
+       the rows take its slope. The largest bandwidth rose to 12.15 to 12.27 MHz with Icp at
+       3%, 12.52 to 12.65 MHz at 6% (signoff/pending, bandwidth_high).
      - tests/test_model_params.py: a known cubic curve's slope within 0.5%.
    * - R5-5
      - The spread row measures the mean of UP and DN, but the loop runs on the smaller. On ten
@@ -592,9 +594,11 @@ pulled the tt bandwidth to 5.5 to 6.7 MHz.
      - No loop bench run on the new filter, which passes 4.4 dB more ripple at 250 MHz; spur
        and deterministic jitter were estimated to rise toward −57 dBc and 1.6 ps.
      - medium
-     - The loop bench was run at tt on the new filter: spur −64.9 dBc, deterministic jitter
-       0.79 ps, drift 0.31 ps, transistors' bandwidth 9.54 MHz against the model's 9.52
-       (single-bench loop run at commit 3fcb493). ss and ff run in CI.
+     - The loop bench was run on the new filter at tt (spur −64.9 dBc, deterministic jitter
+       0.79 ps, drift 0.31 ps, transistors' bandwidth 10.81 MHz against the model's 10.88,
+       single-bench run at commit 5ee51da) and at ff with the first cut's pump (spur −66.9 dBc,
+       0.79 ps, drift 0.05 ps, 11.60 against 11.66 MHz, single-bench run at commit 548125b).
+       The ripple the estimate feared did not show. Every corner runs in CI.
      - loop: ref_spur, det_jitter, bw_diff_pct at every corner.
    * - R5-9
      - With R3 at 7.9 kΩ the resistors give 1.56 ps at tt against their 0.95 ps share, and

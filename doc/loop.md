@@ -73,7 +73,7 @@ tables, put the largest bandwidth of the seven-point tables at 12.3 to 12.6 MHz 
 
 The model's figures at N 16, in the band and code the trim's floor count picks, at the VTUNE
 where that band runs at 4.0 GHz (`python -m model` on the committed tables, which the blocks
-bench made at commit 3fcb493, with the model of commit 5ee51da; model):
+bench made at commit 16f75e2; model):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -93,33 +93,34 @@ at tt against a similar fc, and at ff 1.56 times higher.
 The bandwidth rows take every N from 12 to 24, every band and code the logic can pick from the
 edges it counts (both outcomes of a count between two integers, and one either side of a count
 on an integer), the VTUNE interval where that band can lock, the pump gain min(UP, DN) at each
-of those control voltages, and Icp 3% below and above nominal (doc/model.md). The lock interval
-runs from the band's VMID frequency less half the step to the slower band and one count, to its
-VMID frequency plus half the step to the faster band and one count. The model reads the gain
-from a cubic spline through the seven points of the band. From `make model` on the committed
-tables (model):
+of those control voltages, and Icp 6% below and above nominal, the limit of the pump spread row
+(doc/model.md). The lock interval runs from the band's VMID frequency less half the step to the
+slower band and one count, to its VMID frequency plus half the step to the faster band and one
+count. The model reads the gain from a cubic spline through the seven points of the band. From
+`make model` on the committed tables (model):
 
 | corner | cases | least (MHz), case | greatest (MHz), case | worst peaking (dB) |
 |---|---|---|---|---|
-| tt | 150 | 9.54, N 24, band 1, code 27, 0.402 V, Icp −3% | **12.17**, N 21, band 3, code 30, 0.305 V, Icp +3% | 1.10 |
-| ss | 370 | **7.82**, N 23, band 2, code 48, 0.421 V, Icp −3% | **12.15**, N 18, band 5, code 51, 0.277 V, Icp +3% | 0.99 |
-| ff | 126 | 9.71, N 24, band 1, code 20, 0.408 V, Icp −3% | **12.27**, N 24, band 1, code 21, 0.331 V, Icp +3% | 1.46 |
+| tt | 150 | 9.21, N 24, band 1, code 27, 0.402 V, Icp −6% | **12.57**, N 21, band 3, code 30, 0.305 V, Icp +6% | 1.12 |
+| ss | 370 | **7.55**, N 23, band 2, code 48, 0.421 V, Icp −6% | **12.52**, N 18, band 5, code 51, 0.277 V, Icp +6% | 1.01 |
+| ff | 126 | 9.41, N 24, band 1, code 20, 0.408 V, Icp −6% | **12.65**, N 24, band 1, code 21, 0.331 V, Icp +6% | 1.50 |
 
-Peaking is met everywhere, and the bandwidth rows are missed at both ends by about 2%. At ss
-the cases alone span a ratio of 1.55 against the 1.50 of the window, so no loop gain meets both
-rows there. R1 5.6 kΩ puts the geometric middle of all three corners' cases (7.82 to 12.27 MHz)
-at 9.80 MHz, so the two misses are about equal. The span at ss comes from four terms:
+Peaking is met everywhere, and the bandwidth rows are missed at both ends by about 5%. At ss
+the cases alone span a ratio of 1.66 against the 1.50 of the window, so no loop gain meets both
+rows there. R1 5.6 kΩ puts the geometric middle of all three corners' cases (7.55 to 12.65 MHz)
+at 9.77 MHz, so the two misses are about equal. The span at ss comes from four terms:
 
+- the pump's spread over seeds, 6% each way at the row's limit (the loop design wants 3%),
 - the band's gain falls toward the top of its lock interval (band 2 at ss runs 3.87 GHz/V at
   0.421 V),
-- the pump's UP source leaves saturation toward 0.75 VDD (min(UP, DN) there is 0.83 of its VMID
-  value at ss),
-- the trim's code step and count outcomes give about 2% each way at ss's codes (46 to 52),
-- the pump's spread over seeds, taken as 3% each way.
+- the pump's UP source leaves saturation toward 0.75 VDD (min(UP, DN) there is about 0.83 of
+  its VMID value at ss),
+- the trim's code step and count outcomes give about 2% each way at ss's codes (46 to 52).
 
-The pump's measured spread is 3.91, 2.81 and 4.81% at tt, ss and ff (the pump note), above the
-3% the rows take, and that row stands in signoff/pending as well. The misses and their causes
-are listed there, for the pump's redesign (DR-36) and the oscillator's.
+With Icp at 3% either side, as the loop design wants, the cases span 7.82 to 12.27 MHz over the
+three corners (hand run of `model.loop.sweep` on the same tables), still about 2% outside at
+both ends. The misses and their causes are listed in signoff/pending, for the pump's redesign
+(DR-36) and the oscillator's.
 
 ## The loop bench
 

@@ -191,8 +191,9 @@ slope 1 to 3% low where a band is steepest, and straight segments put steps of a
 can pick at N, the VTUNE interval where that band can lock (`lock_interval`: the band search
 leaves the band for a slower target past half the step to the slower band and one count under
 its VMID frequency, and for a faster one past half the step to the faster band and one count
-over it; the sweep takes the interval's ends and the table points inside it), and Icp at 0.97
-and 1.03 of its nominal value, the ends of the pump current spread row (`PUMP_SPREAD`). The
+over it; the sweep takes the interval's ends and the table points inside it), and Icp at 0.94
+and 1.06 of its nominal value, the ends of the pump current spread row (`PUMP_SPREAD`, 6%; the
+loop design wants 3%, which the pump does not reach yet). The
 osc bench's lock_gain_ratio row takes the same interval. The logic counts FBCLK edges
 over a window of reference cycles. A ring that gives x edges over the window gives ⌊x⌋ or
 ⌊x⌋ + 1, whatever its phase, when x is not an integer. When x is an integer both ends of the
@@ -297,25 +298,25 @@ Run one source at a time on tt, the plant gives 0.93 to 1.01 of the budget's σ 
 ## Results
 
 The figures below are from `make model`, which runs `python -m model` and `python -m model
---step` on the committed block tables, with the model of commit 5ee51da. The blocks bench made
-those tables at commit 3fcb493 (seven VTUNE points a band, UP and DN apart, the ring's devices
-added in power; each table's `generator` field names its run). The step response is at N 16 in
+--step` on the committed block tables, which the blocks bench made at commit 16f75e2 (seven
+VTUNE points a band, UP and DN apart, the ring's devices added in power; each table's
+`generator` field names its run). The step response is at N 16 in
 the band and code that the logic picks there.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| closed-loop bandwidth, least over the cases (MHz) | 9.54 | **7.82** | 9.71 | at least 8 |
-| closed-loop bandwidth, largest over the cases (MHz) | **12.17** | **12.15** | **12.27** | at most 12 |
-| peaking, largest over the cases (dB) | 1.10 | 0.99 | 1.46 | at most 2 |
+| closed-loop bandwidth, least over the cases (MHz) | 9.21 | **7.55** | 9.41 | at least 8 |
+| closed-loop bandwidth, largest over the cases (MHz) | **12.57** | **12.52** | **12.65** | at most 12 |
+| peaking, largest over the cases (dB) | 1.12 | 1.01 | 1.50 | at most 2 |
 | cases (N, band, code, VTUNE, Icp end) | 150 | 370 | 126 | |
 | integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.24 | 1.96 | 2.25 | at most 4, ss only |
-| random phase error at the PFD, budget / plant over 8192 locked cycles (ps rms, estimate) | 2.29 / 2.31 | 2.01 / 2.07 | 2.29 / 2.32 | |
+| random phase error at the PFD, budget / plant over 8192 locked cycles (ps rms, estimate) | 2.29 / 2.32 | 2.01 / 2.06 | 2.29 / 2.32 | |
 | lock time from reset release, worst N (µs) | 4.90 | 5.22 | 4.73 | at most 6 |
 | step response: overshoot (%) | 11.6 | 11.3 | 14.3 | |
 | step response: settling to 5% (ns) | 193 | 210 | 171 | |
 
-Bold figures miss their limit. The bandwidth rows miss at both ends by about 2%, and the loop
-note gives the cases and their causes. Integrated jitter, lock time and peaking are met. vi is
+Bold figures miss their limit. The bandwidth rows miss at both ends by about 5% with Icp at the
+pump spread row's 6%, and the loop note gives the cases and their causes. Integrated jitter, lock time and peaking are met. vi is
 still the largest noise source: at ss it gives 1.18 of the 1.96 ps, then the ring 0.98, R3
 0.94, R1 0.73, the pump 0.26 and the reference 0.10. R3 rose from 6 to 7.9 kΩ when the loop was
 re-centred, and its share rose with it. Before vi's fixed current got its own filtered mirror,
