@@ -84,10 +84,19 @@ cells with a grid up to 20 GHz divided right at 20 GHz at tt and failed at 18 GH
 The power is taken from VDD over four output periods. The clock input adds CKIN's charge,
 about 1 fF × VDD² × 6 GHz = 3 µW, to the driving stage.
 
-Two crossings were run once, outside the corners: ff at 0.665 V and 125 °C, where the
-ring is fastest, and ss at 0.665 V and −40 °C.
+`make crossings` runs the bench with the fmax grid at the three corners and at the four
+crossings: ff at 0.665 V and 125 °C, where the ring is fastest, ss at 0.665 V and −40 °C, and
+the passives against the transistors (ss with R and C at 0.8, ff with R and C at 1.2). Its run
+of commit b832338 gave the following (the divider's cells and bench have not changed since):
 
-| crossing | ratio_errors at 12 GHz | fmax_ghz | low_rate_errors | div_mw | ckin_ff |
+| case | ratio_errors at 12 GHz | fmax_ghz | low_rate_errors | div_mw | ckin_ff |
 |---|---|---|---|---|---|
+| tt | 0 | 16 (top of the grid) | 0 | 0.018 | 1.00 |
+| ss | 0 | 16 (top of the grid) | 0 | 0.018 | 0.90 |
+| ff | 0 | 16 (top of the grid) | 0 | 0.020 | 1.17 |
 | ff, 0.665 V, 125 °C | 0 | 16 (top of the grid) | 0 | 0.018 | 1.16 |
 | ss, 0.665 V, −40 °C | 0 | 16 (top of the grid) | 0 | 0.015 | 0.88 |
+| ss, R and C at 0.8 | 0 | 16 (top of the grid) | 0 | 0.015 | 0.90 |
+| ff, R and C at 1.2 | 0 | 16 (top of the grid) | 0 | 0.023 | 1.16 |
+
+In CI the bench runs the 12 GHz row and the 2.5 GHz check alone, since no row judges fmax.
