@@ -321,38 +321,42 @@ well inside the series.
 
 ## Results
 
-Schematic, from single-bench loop runs of commit 51f6714 at tt, ss and ff (one ngspice thread
-each, three at once on a machine shared with other runs).
+Schematic, from the clean-clone CI run of commit 1650590 on two cores (the bench's figures in
+its run folders).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | band, pump code | 7, 31 | 7, 52 | 7, 24 | presets |
-| Kvco at the fitted VTUNE (GHz/V) | 4.26 | 2.66 | 5.37 | forced runs |
-| open-loop runs and their errors (ppm) | +2552.6, -324.0, +1.4 | +1260.7, -136.2, +1.5 | +701.7, -115.2, +0.1 | whole deck, open loop |
-| FB's rise into the PFD, 20 to 80% (ps) | 5.13 | 8.27 | 3.42 | whole deck, open loop |
-| lock error, last 16 cycles (ps) | 0.65 | 2.47 | 3.30 | settling |
-| static phase error (ps) | +0.64 | -2.47 | +3.30 | settling |
-| overshoot, transistors and model (%) | 15.01, 13.42 | 14.54, 12.91 | 19.13, 16.74 | settling, model |
-| settling to 5% of the step, transistors and model (ns) | 272.8, 240.0 | 296.2, 262.5 | 222.1, 210.8 | settling, model |
-| `overshoot_diff_pct`, `settling_diff_pct` | 10.6, 12.0 | 11.2, 11.4 | 12.5, 5.1 | settling, model |
+| Kvco, fit and whole deck at closing (GHz/V) | 4.26, 4.83 | 2.66, 2.95 | 5.37, 6.42 | forced runs, open-loop runs |
+| FB's rise into the PFD, 20 to 80% (ps) | 5.12 | 8.27 | 3.44 | whole deck, open loop |
+| lock error, last 16 cycles (ps) | 0.63 | 2.50 | 2.19 | settling |
+| static phase error (ps) | +0.62 | -2.49 | +1.98 | settling |
+| overshoot, transistors and model (%) | 13.33, 11.65 | 13.11, 11.51 | 15.90, 14.22 | settling, model |
+| settling to 5% of the step, transistors and model (ns) | 225.3, 195.0 | 241.1, 198.9 | 180.1, 169.3 | settling, model |
+| `overshoot_diff_pct`, `settling_diff_pct` | 12.5, 13.4 | 12.2, 17.5 | 10.6, 6.0 | settling, model |
+| −3 dB bandwidth, transistors and model (MHz) | 10.86, 10.93 | 10.84, 10.66 | 11.60, 11.66 | settling, model |
+| peaking, transistors and model (dB) | 1.15, 1.01 | 1.06, 0.83 | 1.49, 1.30 | settling, model |
+| `bw_diff_pct` | 0.64 | 1.69 | 0.51 | settling, model |
 | Icp at closing, % off settled | 0.000 | 0.000 | 0.000 | pump check |
-| ring before closing (ppm) | +1.42 | +1.49 | +0.09 | locked |
-| drift over ten judged cycles (ps) | -0.25 | +0.15 | -0.85 | locked |
-| ratio | 16.000124 | 15.999914 | 16.000475 | locked |
-| reference spur (dBc) | -64.9 | -61.8 | -67.0 | locked |
-| deterministic jitter, peak to peak (ps) | 0.75 | 0.95 | 0.91 | locked |
+| ring before closing (ppm) | +1.34 | +0.15 | +2.84 | locked |
+| drift over ten judged cycles (ps) | 0.33 | 0.12 | 0.05 | locked |
+| ratio | 16.000170 | 15.999929 | 16.000043 | locked |
+| reference spur (dBc) | -64.9 | -61.7 | -66.9 | locked |
+| deterministic jitter, peak to peak (ps) | 0.80 | 0.95 | 0.79 | locked |
 | ring cycles between FB edges | 16 | 16 | 16 | locked |
-| phase error taken back after the 20 ps step (ps) | 0.94 | 0.57 | 1.60 | locked |
-| VTUNE's move after the step (mV) | -0.20 | -0.19 | -0.26 | locked |
-| bench minutes: block table, presets, settling, locked, whole | 13.7, 3.7, 11.7, 18.6, 56.1 | 9.0, 3.8, 16.1, 19.4, 62.8 | 12.3, 3.3, 11.1, 19.0, 54.5 | the bench's own count |
+| phase error taken back after the 20 ps step (ps) | 1.36 | 0.85 | 2.23 | locked |
+| bench minutes: presets, loop table, settling, locked, whole | 1.8, 0.50, 5.6, 7.8, 19.4 | 1.4, 0.35, 6.4, 8.2, 21.9 | 1.6, 0.53, 3.8, 7.1, 16.4 | the bench's own count |
+| bench CPU (minutes) | 19.4 | 21.9 | 16.4 | the bench's own count |
 
-Every row the loop bench feeds is met at every corner. The ff drift, 0.85 ps against 1, is the
-smallest margin: the settling run there reached its operating point only with the 500 MΩ shunt,
-which drains the filter by about 0.7 nA (0.13 ps of static error), and it runs at reltol 5e-4
-where the whole deck runs at 1e-4. Before the fitted FB edge took the divider's slew, the
-locked runs drifted +1.16 ps at tt and +0.92 ps at ss from a static error about 2 ps off (see
-the failure notes). The whole deck at reltol 1e-4 costs 19 to 21 ms a step on this shared
-machine, so the locked run takes 19 minutes a corner and the bench 55 to 63.
+
+Every row the loop bench feeds is met at every corner, the two rows on the bandwidth comparison
+included. The settling comparison has the least margin at ss, 17.5% against 20: the transistors'
+loop rings a little more than the model at every corner (0.14 to 0.23 dB more peaking) and
+settles 6 to 18% slower. Extra capacitance at the filter's nodes, tried in the model, raises its
+overshoot but not its settling time, so it does not explain the gap. The settling run at each
+corner found its operating point without a shunt beyond ngspice's 1 GΩ, and the locked runs
+drift 0.05 to 0.33 ps. The bench costs 16 to 22 CPU-minutes a corner on two cores, where it took
+55 to 64 with the block table among eight benches at once (CI run of commit 40255f0).
 
 ### The loop table against the block table at tt
 
@@ -392,11 +396,35 @@ deterministic jitter, drift, count and correction), and every loop row, the two 
 included, is met at tt. The run shared the machine with fewer runs than the earlier ones, so the
 locked run took 7.4 ms a step against 19 to 21. ss and ff were not run.
 
-The lock transient of the settling run at tt (single-bench loop run of commit 51f6714) is
+The lock transient of the settling run at tt (the clean-clone CI run of commit 1650590) is
 `doc/plots/lock_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
 into the run folder and copied here.
 
 ![Settling run at tt](plots/lock_tt.png)
+
+### At the crossings
+
+The loop bench ran once at each temperature crossing, outside CI (`signoff sim signoff/pll.toml
+loop --corner ss --at temp=-40 --at vdd=0.665`, and ff at 125 °C and 0.665 V), with the
+filter re-centred and the first cut's pump (commit 1650590; schematic). Both complete, with the
+one-band walk counting each state on its own edges.
+
+| figure | ss, −40 °C, 0.665 V | ff, 125 °C, 0.665 V |
+|---|---|---|
+| band, pump code, whole deck's Kvco (GHz/V) | 4, 26, 6.63 | 9, 51, 3.09 |
+| lock error, last 16 cycles (ps) | 0.06 | 0.65 |
+| overshoot, transistors and model (%), `overshoot_diff_pct` | 15.24, 12.18, **20.1** | 15.38, 14.25, 7.4 |
+| `settling_diff_pct` | 18.6 | 8.7 |
+| −3 dB bandwidth, transistors and model (MHz), `bw_diff_pct` | 12.87, 12.16, **5.5** | 10.59, 11.11, 4.9 |
+| transistors' peaking (dB) | 1.21 | 1.42 |
+| ring before closing (ppm), drift (ps), ratio | +2.04, 0.38, 16.000185 | +0.71, 0.06, 16.000038 |
+| reference spur (dBc), deterministic jitter (ps) | −65.7, 0.72 | −63.2, 0.88 |
+| correction after the 20 ps step (ps) | 0.96 | 2.09 |
+| bench CPU (minutes) | 20.5 | 18.2 |
+
+At the slow cold crossing the model settles and rings less than the transistors by just over
+the 20% and 5% that the corners' rows allow, with the transistors the faster and more peaked
+loop, as at ff. The gap is listed with the crossings in signoff/pending.
 
 ## Power
 
