@@ -36,7 +36,7 @@ N = 12 to 24; its first cell runs at the full ring rate (see doc/divider.md).
 ## Results
 
 Schematic figures (transistors, no extraction), worst over the run's seeds where it has them,
-from the clean-clone CI run of commit 40255f0 on 8 cores. Figures marked model come from the phase model on the block
+from the clean-clone CI run of commit 1650590 on two cores. Figures marked model come from the phase model on the block
 table that the blocks bench measured at that corner in the same run; integrated jitter is a
 random-jitter estimate from simulated sensitivities and device noise, not a measurement.
 
@@ -45,14 +45,14 @@ random-jitter estimate from simulated sensitivities and device noise, not a meas
 | output range, lowest (GHz) | ≤ 3.0 | 2.22 | 2.40 | 2.09 | osc, ten seeds |
 | output range, highest (GHz) | ≥ 6.0 | 7.98 | 7.54 | 8.41 | osc, ten seeds |
 | band overlap (% of span) | ≥ 10 | 71.9 | 57.3 | 77.3 | osc |
-| band reach margin (%) | ≥ 0 | 7.97 | 0.27 | 12.7 | osc, ten seeds |
+| band reach margin (%) | ≥ 0 | 7.97 | 0.27 | 12.74 | osc, ten seeds |
 | band 0 at VMID (GHz) | ≥ 6.24 | 6.57 | 6.73 | 6.55 | osc, ten seeds |
 | band 15 at VMID (GHz) | ≤ 2.885 | 2.69 | 2.70 | 2.73 | osc, ten seeds |
 | gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.956 | 0.851 | 0.930 | osc |
 | pump code the trim picks, N = 12..24 | 17..58 | 28..30 | 47..51 | 21..22 | osc |
 | V-to-I settling after EN_RING (ns) | ≤ 32 | 1.28 | 1.41 | 1.23 | osc, power-up |
 | band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 44.2 | 56.6 | 42.0 | bandbits |
-| static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 10.8 | 12.3 | 8.3 | pfdcp |
+| static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 10.9 | 12.3 | 8.4 | pfdcp |
 | pump current spread over seeds (%) | ≤ 6 | 4.76 | 3.43 | 5.85 | pfdcp |
 | pump start-up from EN_BIAS (ns) | ≤ 128 | 48.0 | 50.0 | 24.6 | pfdcp |
 | phase window at the calibrated word, narrowest (ps) | ≥ 17 | 17.19 | **15.69** | 18.06 | pfdcp, ten seeds |
@@ -60,24 +60,26 @@ random-jitter estimate from simulated sensitivities and device noise, not a meas
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
 | output buffer edge into 50 fF (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.65 | 2.47 | 3.30 | loop, settling run |
-| model against transistors after the 50 ps step: overshoot (% apart) | ≤ 20 | 10.6 | 11.2 | 12.5 | loop, settling run and model |
-| model against transistors after the 50 ps step: settling to 5% (% apart) | ≤ 20 | 12.0 | 11.4 | 5.1 | loop, settling run and model |
+| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.63 | 2.50 | 2.19 | loop, settling run |
+| model against transistors after the 50 ps step: overshoot (% apart) | ≤ 20 | 12.5 | 12.2 | 10.6 | loop, settling run and model |
+| model against transistors after the 50 ps step: settling to 5% (% apart) | ≤ 20 | 13.4 | 17.5 | 6.0 | loop, settling run and model |
+| model against transistors: −3 dB bandwidth at the run's gain (% apart) | ≤ 5 | 0.6 | 1.7 | 0.5 | loop, settling run and model |
+| peaking of the settling run's step response (dB) | ≤ 2 | 1.15 | 1.06 | 1.49 | loop, settling run |
 | Icp at closing against settled (% off) | ≤ 1 | 0.000 | 0.000 | 0.000 | loop, pump check |
-| ring before closing against N·f_ref (ppm) | ±5 | +1.42 | +1.49 | +0.09 | loop, locked run |
-| drift over the ten judged cycles (ps) | ≤ 1 | 0.25 | 0.15 | 0.85 | loop, locked run |
-| ring cycles per reference cycle | 15.99..16.01 | 16.000124 | 15.999914 | 16.000475 | loop, locked run |
-| reference spur at 4.0 GHz (dBc) | ≤ -35 | -64.9 | -61.8 | -67.0 | loop, locked run |
-| deterministic jitter, peak to peak (ps) | ≤ 4 | 0.75 | 0.95 | 0.91 | loop, locked run |
+| ring before closing against N·f_ref (ppm) | ±5 | +1.34 | +0.15 | +2.84 | loop, locked run |
+| drift over the ten judged cycles (ps) | ≤ 1 | 0.33 | 0.12 | 0.05 | loop, locked run |
+| ring cycles per reference cycle | 15.99..16.01 | 16.000170 | 15.999929 | 16.000043 | loop, locked run |
+| reference spur at 4.0 GHz (dBc) | ≤ -35 | -64.9 | -61.7 | -66.9 | loop, locked run |
+| deterministic jitter, peak to peak (ps) | ≤ 4 | 0.80 | 0.95 | 0.79 | loop, locked run |
 | ring cycles between FB edges | 16 | 16 | 16 | 16 | loop, locked run |
-| phase error taken back after a 20 ps REF step (ps) | ≥ 0 | 0.94 | 0.57 | 1.60 | loop, locked run |
+| phase error taken back after a 20 ps REF step (ps) | ≥ 0 | 1.36 | 0.85 | 2.23 | loop, locked run |
 | power at 6.0 GHz (mW) | ≤ 20 | 1.37 | 1.18 | 1.54 | power |
-| closed-loop bandwidth, least (MHz) | ≥ 8 | 9.09 | 8.72 | 8.62 | blocks, model |
-| closed-loop bandwidth, largest (MHz) | ≤ 12 | 9.58 | 10.01 | 9.81 | blocks, model |
-| peaking (dB) | ≤ 2 | 1.30 | 1.08 | 1.79 | blocks, model |
-| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | ≤ 4 at ss | 2.43 | 2.14 | 2.47 | blocks, model |
-| lock time from reset release, worst N (µs) | ≤ 6 | 4.86 | 5.19 | 4.62 | blocks, model |
-| logic bench: failed checks of 278 | 0 | 0 | | | logic (cocotb, Icarus) |
+| closed-loop bandwidth, least over the cases (MHz) | ≥ 8 | 9.21 | **7.55** | 9.41 | blocks, model |
+| closed-loop bandwidth, largest over the cases (MHz) | ≤ 12 | **12.57** | **12.52** | **12.65** | blocks, model |
+| peaking, largest over the cases (dB) | ≤ 2 | 1.12 | 1.01 | 1.50 | blocks, model |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | ≤ 4 at ss | 2.24 | 1.96 | 2.24 | blocks, model |
+| lock time from reset release, worst N (µs) | ≤ 6 | 4.90 | 5.22 | 4.73 | blocks, model |
+| logic bench: failed checks of 320 | 0 | 0 | | | logic (cocotb, Icarus) |
 | logic reset test: unknown outputs | 0 | 0 | | | logic (Icarus) |
 
 Bold figures miss their limit and stand in `signoff/pending` with their reasons. The loop bench
@@ -149,22 +151,31 @@ everything that failed is on the list of open items, `signoff/pending`.
 
 ## Run times
 
-The benches run on one core each, and signoff runs up to eight at once. The clean-clone CI run
-of commit 40255f0 took 84 minutes on 8 cores, and its signoff run 476.6 CPU-minutes (user +
-system, ngspice included, the faults too), which `.ci/run` prints. That is far over the 180
-CPU-minutes within which a 2-core machine finishes CI inside 120 minutes, so the budget is
-listed in `signoff/pending`. Minutes a corner, from the benches' own figures in that run:
+The benches run on one core each, and signoff runs as many at once as it has cores. The
+clean-clone CI run of commit 1650590 on two cores (`taskset -c 0,1 bash .ci/run`) took 95
+minutes from start to end, and its signoff run 185.0 CPU-minutes (user + system, ngspice
+included, the faults too), which `.ci/run` prints. That is inside CI's 120 minutes, but 10 over
+the 85 aimed at, and the loop bench (57.6 CPU-minutes over the three corners), pfdcp (35.3),
+div (22.1) and osc (21.6) hold most of it. CPU-minutes a corner, from each bench's own
+`bench_cpu_minutes` in that run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (block table, presets, open-loop runs, settling and locked runs) | 57.8 | 63.8 | 55.0 |
-| pfdcp (ten seeds, window to 0.25 ps at the calibrated word) | 28.6 | 25.0 | 30.9 |
-| osc (16 bands, ten seeds on the bounding states, power-up) | 13.9 | 11.5 | 21.4 |
-| blocks (block table and the model), and again for its fault | 15.6 | 10.4 | 12.1 |
-| power | 6.6 | 6.5 | 8.5 |
-| bandbits | 1.3 | 1.7 | 2.8 |
-| outbuf | 0.4 | 0.4 | 0.4 |
-| logic (no corners), CI run of commit 163a27b | 1.0 | | |
+| loop (presets, loop table, open-loop runs, settling and locked runs) | 19.4 | 21.9 | 16.4 |
+| pfdcp (ten seeds, window to 0.25 ps at the calibrated word) | 11.2 | 10.5 | 13.7 |
+| osc (16 bands, ten seeds on the bounding states, power-up) | 6.0 | 5.4 | 10.2 |
+| blocks (block table and the model) | 5.8 | 6.7 | 10.4 |
+| div (N = 12..24 at 12 GHz, 2.5 GHz check, power) | 7.5 | 7.6 | 7.0 |
+| power | 3.6 | 3.0 | 3.9 |
+| bandbits | 0.5 | 0.6 | 1.0 |
+| vforce | 1.2 | 1.1 | 0.9 |
+| outbuf | 0.2 | 0.2 | 0.2 |
+| logic (no corners) | 1.1 |  |  |
+
+The faults added 7.6 CPU-minutes: the iref fault's one blocks run at tt (5.1), the band load
+fault's bandbits runs (1.9) and the lock count fault's logic run (0.7). The same CI on 8 cores
+of commit 40255f0 took 84 minutes and 476.6 CPU-minutes, with the loop bench measuring the
+whole block table and the iref fault rerunning the blocks bench at every corner.
 
 ## Repository
 
