@@ -79,10 +79,11 @@ SHUNT = "rshunt=1e9"
 # filter, about 0.13 ps of static error; a shunt of 1e8 made the locked run drift. In a deck with vi
 # it also runs the ring 3.1% faster (band 7 at VMID, ff, hand runs; a gigaohm from vi's filtered
 # gate PGF to ground alone gave +1.0%), so each kind of deck keeps its own way: the settling run's
-# way is not handed on to the whole deck. With the re-centred filter and pump at ff the settling
-# run found its operating point at 5e8 with 12 ps breakpoints, stalled, and found none at 5e8 with
-# 6 ps ones, while 3e8 found it (single-bench loop run and hand decks, ff), so a shunt of 3e8 (1.2
-# nA from the filter, about 0.2 ps) is the last way.
+# way is not handed on to the whole deck. A shunt of 3e8 is the very last way: with the re-centred
+# filter and a resized pump (since taken back) at ff only it found the settling run's operating
+# point, and the locked run then drifted 1.9 ps, so a run that needs it is expected to fail its
+# drift check rather than pass. With the first cut's pump every corner finds its operating point
+# on the first way (clean-clone CI run of commit 1650590).
 OP_WAYS = ((0, ""), (0, "itl1=1000 itl6=1000"), (1, ""), (1, "itl1=1000 itl6=1000"),
            (0, "itl1=1000 itl6=1000 rshunt=5e8"), (0, "itl1=1000 itl6=1000 rshunt=3e8"))
 OP_FAILED = ("transient op failed", "operating point could not be simulated")
