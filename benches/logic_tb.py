@@ -492,19 +492,19 @@ async def logic_cases(dut):
     await harness.run(2)
     checks.check("refused N: error bit cleared", (await harness.status())["N_ERR"] == 0, "by writing 1")
 
-    # three misses in LOL_SPAN keep LOCK, four drop it
-    three = [0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0]
-    harness.inwin_forced = list(three)
-    dropped = await harness.run(len(three) + 20, until=lambda pins: not pins["lock"])
-    checks.check("LOL: three misses in 16 keep LOCK", not dropped and not (await harness.status())["LOL"],
-                 f"misses at {[i for i, level in enumerate(three) if not level]}")
-    four = [0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 0, 1, 1, 0]
-    harness.inwin_forced = list(four)
-    last_miss = harness.cycle + len(four) - 1
-    dropped = await harness.run(len(four) + 4, until=lambda pins: not pins["lock"])
+    # LOL_RUN - 1 misses in a row keep LOCK, however often they come; LOL_RUN drop it
+    short = ([0] * (reg.LOL_RUN - 1) + [1]) * 3
+    harness.inwin_forced = list(short)
+    dropped = await harness.run(len(short) + 20, until=lambda pins: not pins["lock"])
+    checks.check(f"LOL: {reg.LOL_RUN - 1} misses in a row keep LOCK", not dropped and not (await harness.status())["LOL"],
+                 f"misses at {[i for i, level in enumerate(short) if not level]}")
+    full = [0] * reg.LOL_RUN
+    harness.inwin_forced = list(full)
+    last_miss = harness.cycle + len(full) - 1
+    dropped = await harness.run(len(full) + 4, until=lambda pins: not pins["lock"])
     await harness.run(2)
     status = await harness.status()
-    checks.check("LOL: four misses in 16 drop LOCK", dropped and status["LOL"] == 1 and harness.pins["irq"],
+    checks.check(f"LOL: {reg.LOL_RUN} misses in a row drop LOCK", dropped and status["LOL"] == 1 and harness.pins["irq"],
                  f"LOCK {harness.pins['lock']}, LOL {status['LOL']}, irq {harness.pins['irq']}")
     returned = await harness.run(reg.LOCK_CYCLES * 2, until=lambda pins: pins["lock"])
     wanted = last_miss + 1 + reg.LOCK_CYCLES + LOCK_LATENCY

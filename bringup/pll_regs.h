@@ -66,8 +66,7 @@
 #define PLL_CODE_MAX 60u  /* greatest pump code the trim accepts */
 #define PLL_CLOSE_WAIT 8u  /* cycles at VMID before the loop closes */
 #define PLL_LOCK_CYCLES 64u  /* cycles in a row inside the window for LOCK */
-#define PLL_LOL_SPAN 16u  /* cycles over which misses are counted once locked */
-#define PLL_LOL_MISSES 4u  /* misses within LOL_SPAN that drop LOCK and set LOL */
+#define PLL_LOL_RUN 8u  /* misses in a row, once locked, that drop LOCK and set LOL */
 #define PLL_WIN_WAIT 4u  /* cycles between a window trim change and its count */
 #define PLL_WCYCLES 128u  /* count window of the window calibration */
 #define PLL_WTARGET 108u  /* replica count above which the window is too narrow */

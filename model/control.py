@@ -29,7 +29,7 @@ TRIM_GO_LATENCY = regmap.TRIM_GO_LATENCY
 TRIM_DIVIDE_CYCLES = regmap.TRIM_DIVIDE_CYCLES
 CLOSE_WAIT = regmap.CLOSE_WAIT
 LOCK_CYCLES = regmap.LOCK_CYCLES
-LOSS_MISSES, LOSS_SPAN = regmap.LOL_MISSES, regmap.LOL_SPAN
+LOSS_RUN = regmap.LOL_RUN
 INWIN_LATENCY = regmap.INWIN_LATENCY
 WINDOW_HANDOVER = regmap.WCAL_DONE_LATENCY
 
@@ -268,13 +268,12 @@ class Logic:
 
     def watch(self):
         run = 0
-        misses = deque(maxlen=LOSS_SPAN)
+        watch = LockWatch()
         while True:
             yield
             inwin = self.synced
             if self.lock:
-                misses.append(not inwin)
-                if sum(misses) >= LOSS_MISSES:
+                if watch.lost(inwin):
                     self.lock, self.loss, run = False, True, 0
                 continue
             run = run + 1 if inwin else 0
@@ -284,7 +283,33 @@ class Logic:
                 self.run_start = self.cycle - INWIN_LATENCY
             if run >= LOCK_CYCLES:
                 self.lock = True
-                misses.clear()
+                watch = LockWatch()
+
+
+class LockWatch:
+    """Loss of lock once locked: LOSS_RUN misses of the window in a row."""
+
+    def __init__(self):
+        self.misses = 0
+
+    def lost(self, inwin):
+        self.misses = 0 if inwin else self.misses + 1
+        return self.misses >= LOSS_RUN
+
+
+def loss_events(inwin):
+    """LOL events of the logic's rule over a series of INWIN, locked at its start; after each
+    loss, lock returns after LOCK_CYCLES in a row."""
+    events, locked, run, watch = 0, True, 0, LockWatch()
+    for hit in inwin:
+        if locked:
+            if watch.lost(hit):
+                events, locked, run = events + 1, False, 0
+            continue
+        run = run + 1 if hit else 0
+        if run >= LOCK_CYCLES:
+            locked, watch = True, LockWatch()
+    return events
 
 
 @dataclass

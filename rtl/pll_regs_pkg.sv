@@ -82,8 +82,7 @@ package pll_regs_pkg;
   localparam int unsigned CODE_MAX = 60;  // greatest pump code the trim accepts
   localparam int unsigned CLOSE_WAIT = 8;  // cycles at VMID before the loop closes
   localparam int unsigned LOCK_CYCLES = 64;  // cycles in a row inside the window for LOCK
-  localparam int unsigned LOL_SPAN = 16;  // cycles over which misses are counted once locked
-  localparam int unsigned LOL_MISSES = 4;  // misses within LOL_SPAN that drop LOCK and set LOL
+  localparam int unsigned LOL_RUN = 8;  // misses in a row, once locked, that drop LOCK and set LOL
   localparam int unsigned WIN_WAIT = 4;  // cycles between a window trim change and its count
   localparam int unsigned WCYCLES = 128;  // count window of the window calibration
   localparam int unsigned WTARGET = 108;  // replica count above which the window is too narrow

@@ -182,8 +182,8 @@ def test_lock_needs_64_consecutive_cycles_in_the_window():
     assert first == 64 + 64 + control.INWIN_LATENCY
 
 
-@pytest.mark.parametrize("misses, lost", [([0, 1, 0, 1, 0, 1, 0], True), ([0, 1, 1, 1, 0, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0], False)])
-def test_loss_of_lock_takes_four_misses_in_sixteen(misses, lost):
+@pytest.mark.parametrize("misses, lost", [([0] * 8, True), ([0, 1] * 40 + ([0] * 7 + [1]) * 4, False)])
+def test_loss_of_lock_takes_eight_misses_in_a_row(misses, lost):
     seen = run_watch([1] * 70 + misses + [1] * 80)
     locks = [lock for lock, _ in seen]
     assert any(locks)
@@ -191,3 +191,13 @@ def test_loss_of_lock_takes_four_misses_in_sixteen(misses, lost):
     if lost:
         # the sticky flag stays, and LOCK returns after 64 more cycles in the window
         assert locks[-1] and not all(locks[locks.index(True):])
+
+
+@pytest.mark.parametrize("inwin, events", [
+    ([0] * 8 + [1] * 64 + [0] * 8, 2),
+    ([0] * 8 + [1] * 63 + [0] * 8, 1),
+    (([0] * 7 + [1]) * 100, 0),
+    ([1] * 1000, 0),
+])
+def test_loss_events_follow_the_rule(inwin, events):
+    assert control.loss_events([bool(hit) for hit in inwin]) == events
