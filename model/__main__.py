@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import control, loop, noise, params
+from . import control, lockloss, loop, noise, params
 
 # locked cycles of the plant for its random phase error
 LOCKED_CYCLES = 8192
@@ -38,7 +38,7 @@ def main(argv=None):
     # Each part prints what it can. A part that cannot give its figure leaves it out, so that
     # its row fails as unmeasured, and the run ends with exit code 1.
     failed = []
-    for part in (step,) if args.step else (bandwidth, jitter, lock_time):
+    for part in (step,) if args.step else (bandwidth, jitter, lock_time, false_lol):
         try:
             part(table, args)
         except (ValueError, loop.CalibrationFailed) as error:
@@ -103,6 +103,18 @@ def lock_time(table, args):
     steps = ", ".join(f"{name} {cycles}" for name, cycles in worst.steps())
     print(f"model: lock time at N {worst.n} in reference cycles: {steps}; {worst.lock_cycles} in all")
     figure("lock_time_us", worst.lock_cycles * table.t_ref * 1e6, 5)
+
+
+def false_lol(table, args):
+    check = lockloss.false_losses(table)
+    print(f"model: false loss of lock at window word {check.word} ({check.lo_s * 1e12:.3f} to {check.hi_s * 1e12:.3f} ps), "
+          f"static error {lockloss.MARGIN_S * 1e12:g} ps inside the edge on its side, the budget's random error "
+          f"{check.budget_sigma_s * 1e12:.3f} ps rms (estimate), {lockloss.CYCLES} locked cycles a run")
+    for run in check.runs:
+        print(f"model: false loss of lock, {run.side} side, seed {run.seed}: static error {run.static_s * 1e12:.3f} ps, "
+              f"random {run.sigma_s * 1e12:.3f} ps rms, {run.misses} misses, at most {run.longest} in a row, "
+              f"{run.events} LOL events")
+    figure("false_lol_events", check.events)
 
 
 if __name__ == "__main__":

@@ -117,16 +117,25 @@ class ErrorBudget:
     freq_hz: np.ndarray
     sigma_s: dict
     total_sigma_s: float
+    density_s2_hz: dict
+
+    def total_density(self):
+        """The one-sided PSD of the whole random error (s^2/Hz) on freq_hz."""
+        missing = [name for name in SOURCES if name not in self.density_s2_hz]
+        if missing:
+            raise ValueError(f"the error budget has no density for {', '.join(missing)}")
+        return sum(np.asarray(self.density_s2_hz[name], float) for name in SOURCES)
 
 
 def pfd_error(table, n=N):
-    """The random part of the phase error at the PFD (FB minus REF, s rms) by source.
+    """The random part of the phase error at the PFD (FB minus REF, s rms) by source, and its
+    one-sided PSD by source.
 
     A source inside the loop moves FB as it moves the output, so its error has the output's
     timing noise, S_e = 2 L(f) / (2 pi f0)^2, taken up to the top of the table's noise grid.
     REF's and the divider's white edge jitter reach the error through E = 1/(1+L) (REF's with
-    the opposite sign), S_e = |E|^2 2 sigma^2 / f_ref over the sampled band up to f_ref/2. The
-    buffer comes after the loop.
+    the opposite sign), S_e = |E|^2 2 sigma^2 / f_ref over the sampled band up to f_ref/2, and
+    their densities are zero above it. The buffer comes after the loop.
     """
     freq = np.logspace(math.log10(F_LOW), math.log10(table.noise.freq_hz[-1]), POINTS)
     result = budget(table, n, freq)
@@ -139,16 +148,59 @@ def pfd_error(table, n=N):
         inside = freq <= top
         return math.sqrt(float(np.sum((density[inside][1:] + density[inside][:-1]) / 2 * np.diff(freq[inside]))))
 
-    sigmas = {}
+    densities, sigmas = {}, {}
     for name in ("pump", "R1", "R3", "vi", "ring"):
-        sigmas[name] = sigma(2 * 10 ** (result.dbc_hz[name] / 10) / (2 * math.pi * f0) ** 2)
+        densities[name] = 2 * 10 ** (result.dbc_hz[name] / 10) / (2 * math.pi * f0) ** 2
+        sigmas[name] = sigma(densities[name])
     level = 10 ** (REFERENCE_DBC_HZ / 10)
     edges = {"reference": math.sqrt(level * table.f_ref_hz) / (2 * math.pi * table.f_ref_hz),
              "divider": table.noise.divider_s_rms}
+    sampled = table.f_ref_hz / 2
     for name, jitter in edges.items():
-        sigmas[name] = sigma(high_pass * 2 * jitter ** 2 / table.f_ref_hz, table.f_ref_hz / 2)
+        density = high_pass * 2 * jitter ** 2 / table.f_ref_hz
+        sigmas[name] = sigma(density, sampled)
+        densities[name] = np.where(freq <= sampled, density, 0.0)
+    densities["buffer"] = np.zeros(len(freq))
     sigmas["buffer"] = 0.0
-    return ErrorBudget(freq, sigmas, math.sqrt(sum(value ** 2 for value in sigmas.values())))
+    return ErrorBudget(freq, sigmas, math.sqrt(sum(value ** 2 for value in sigmas.values())), densities)
+
+
+def folded(freq, density, period, cycles):
+    """A one-sided PSD as a sample taken once a period sees it, on the FFT's bins k / (cycles
+    period) from 0 to 1 / (2 period): every image |f + m/period| adds in. Zero off the grid."""
+    freq = np.asarray(freq, float)
+    density = np.asarray(density, float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise ValueError("a noise density needs one frequency grid and one value at each point")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("a noise density's frequency grid must be positive and ascend")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("a noise density that is not a finite number of zero or more")
+    if cycles < 4 or cycles % 2:
+        raise ValueError(f"a series of {cycles} cycles: the FFT needs an even count of at least 4")
+    rate = 1 / period
+    bins = np.arange(cycles // 2 + 1) * rate / cycles
+    result = np.zeros(bins.size)
+    for image in range(int(freq[-1] // rate) + 1):
+        for shifted in (image * rate + bins, (image + 1) * rate - bins):
+            result += np.interp(shifted, freq, density, left=0.0, right=0.0)
+    return bins, result
+
+
+def gaussian_series(freq, density, period, cycles, seed):
+    """A stationary Gaussian series, one value a period, whose one-sided PSD is density folded
+    into 0..1/(2 period); zero mean, and periodic over its length, as an FFT makes it."""
+    bins, level = folded(freq, density, period, cycles)
+    step = bins[1]
+    rng = np.random.default_rng(seed)
+
+    # the inverse FFT turns bin j into (2/cycles) Re(X_j e^(2 pi i j k / cycles)), so X_j =
+    # (cycles/2) sqrt(S_j step) (a + ib) gives that bin's share S_j step; the Nyquist bin is
+    # real and half as wide
+    spectrum = cycles / 2 * np.sqrt(level * step) * (rng.standard_normal(bins.size) + 1j * rng.standard_normal(bins.size))
+    spectrum[0] = 0.0
+    spectrum[-1] = cycles * math.sqrt(level[-1] * step / 2) * rng.standard_normal()
+    return np.fft.irfft(spectrum, n=cycles)
 
 
 def plot(result, path):

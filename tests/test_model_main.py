@@ -16,7 +16,9 @@ def test_main_prints_every_figure(capsys, tmp_path):
     assert main([str(CASE), "--png", str(png)]) == 0
     out = capsys.readouterr().out
     found = figures(out)
-    assert set(found) == {"bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us"}
+    assert set(found) == {"bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us", "false_lol_events"}
+    assert found["false_lol_events"] == 0
+    assert out.count("model: false loss of lock, ") == 8
     result = loop.sweep(params.load(CASE))
     assert found["bw_min_mhz"] == pytest.approx(result.bw_min_hz / 1e6, rel=1e-4)
     assert found["bw_max_mhz"] == pytest.approx(result.bw_max_hz / 1e6, rel=1e-4)

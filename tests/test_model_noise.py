@@ -153,3 +153,69 @@ def test_shaped_series_is_reproducible_and_refuses_a_short_grid():
         sources.Shaped(np.logspace(5, 9, 41), np.full(41, 1e-20), 4e-9, np.random.default_rng(2))
     with pytest.raises(ValueError):
         sources.Shaped(freq, np.full(61, np.nan), 4e-9, np.random.default_rng(2))
+
+
+RATE = 250e6
+TABLES = CASE.parent.parent.parent / "model" / "tables"
+
+
+def white(top, level=1e-30):
+    freq = np.linspace(1.0, top, 2001)
+    return freq, np.full(freq.size, level)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_error_series_carries_the_budget_sigma(corner):
+    table = params.load(TABLES / f"{corner}.json")
+    budget = noise.pfd_error(table)
+    series = noise.gaussian_series(budget.freq_hz, budget.total_density(), table.t_ref, 2 ** 20, seed=1)
+    assert np.std(series) == pytest.approx(budget.total_sigma_s, rel=0.10)
+    assert abs(np.mean(series)) < 0.01 * budget.total_sigma_s
+
+
+def test_white_density_gives_its_known_sigma():
+    freq, density = white(RATE / 2)
+    series = noise.gaussian_series(freq, density, 1 / RATE, 2 ** 16, seed=2)
+    assert np.std(series) == pytest.approx(math.sqrt(1e-30 * RATE / 2), rel=0.02)
+
+
+def test_density_above_half_the_rate_folds_into_the_series():
+    # white up to twice the rate: four times the power of the sampled band alone
+    freq, density = white(2 * RATE)
+    series = noise.gaussian_series(freq, density, 1 / RATE, 2 ** 16, seed=3)
+    assert np.std(series) == pytest.approx(math.sqrt(1e-30 * 2 * RATE), rel=0.02)
+
+    # a narrow band at 0.9 of the rate lands at 0.1 of it
+    freq = np.linspace(1e6, 249e6, 2001)
+    density = np.where(np.abs(freq - 225e6) < 1e6, 1e-30, 0.0)
+    bins, level = noise.folded(freq, density, 1 / RATE, 2 ** 12)
+    assert np.sum(bins * level) / np.sum(level) == pytest.approx(25e6, abs=0.1e6)
+
+
+def test_slow_density_correlates_from_cycle_to_cycle_and_white_does_not():
+    freq = np.logspace(3, 8.1, 2001)
+    slow = np.where(freq < 100e3, 1e-24, 0.0)
+    series = noise.gaussian_series(freq, slow, 1 / RATE, 2 ** 16, seed=4)
+    assert np.corrcoef(series[:-1], series[1:])[0, 1] > 0.99
+
+    freq, density = white(RATE / 2)
+    series = noise.gaussian_series(freq, density, 1 / RATE, 2 ** 16, seed=4)
+    assert abs(np.corrcoef(series[:-1], series[1:])[0, 1]) < 0.02
+
+
+def test_error_series_fails_on_a_bad_density():
+    freq, density = white(RATE / 2)
+    for bad in (-1e-30, np.nan):
+        garbled = density.copy()
+        garbled[100] = bad
+        with pytest.raises(ValueError):
+            noise.gaussian_series(freq, garbled, 1 / RATE, 2 ** 10, seed=1)
+    with pytest.raises(ValueError):
+        noise.gaussian_series(freq, density[:-1], 1 / RATE, 2 ** 10, seed=1)
+    with pytest.raises(ValueError):
+        noise.gaussian_series(freq, None, 1 / RATE, 2 ** 10, seed=1)
+
+    budget = noise.pfd_error(params.load(TYPICAL))
+    del budget.density_s2_hz["vi"]
+    with pytest.raises(ValueError, match="vi"):
+        budget.total_density()
