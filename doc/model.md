@@ -13,8 +13,8 @@ names the field.
 
     python -m model TABLE.json [--png FILE]
 
-prints `bw_min_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps` and `lock_time_us` as
-`name = value` lines, with `model:` lines that say which N, band, code, VTUNE and end of the
+prints `bw_min_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps`, `lock_time_us` and
+`false_lol_events` as `name = value` lines, with `model:` lines that say which N, band, code, VTUNE and end of the
 pump spread set each worst figure, the slowest N's lock time step by step, and the random phase error at the PFD from the
 budget and from the plant in lock. `--png` writes the phase noise by source. `--step` prints
 only the step response's `step_overshoot_pct` and `step_settling_ns` (below), at the band and
@@ -110,8 +110,8 @@ trim word while EN_BIAS and EN_REPLICA (`en_replica`, high unless driven) are hi
 
 `model.control` holds the band search, the pump trim and the window search as generators that
 ask for a count and take it back. `Logic` drives them one reference cycle at a time around the
-plant, with the sequencer's waits, the lock watch (64 consecutive INWIN, then 4 misses in any
-16 for loss of lock) and the park on CAL_FAIL. Its controls are the pins of pll_ctrl as the
+plant, with the sequencer's waits, the lock watch (64 consecutive INWIN, then 8 misses in a row
+for loss of lock) and the park on CAL_FAIL. Its controls are the pins of pll_ctrl as the
 analog sees them, cycle for cycle, and every wait and latency is a constant of the register
 table (`model/regmap.py`, generated from `rtl/registers.txt` with the RTL's package):
 
@@ -295,6 +295,56 @@ the plant in lock with its noise on:
 Run one source at a time on tt, the plant gives 0.93 to 1.01 of the budget's σ for each
 (hand run). `tests/test_model_noise.py` holds the two within 15% on the committed tt table.
 
+### False loss of lock
+
+A locked loop must not drop LOCK on its own random error (DR-28). The lock watch drops it
+after 8 misses of the window in a row, and the window must hold the static error at least
+10 ps inside its edge on the error's side, so the check puts the static error exactly there
+and adds the random error the budget predicts. `model.lockloss.false_losses` runs the logic's
+rule (`model.control.loss_events`, locked at the start, back in lock after 64 hits in a row)
+over 2^20 locked cycles, with the static error 10 ps inside the upper edge (four seeds) and
+10 ps inside the lower one (four more seeds). The window's edges are those at the word the
+window search ends on with the table's replica counts. Where a count can come out either side,
+as at ff (words 44 and 45), the narrower window is taken. `false_lol_events` is the sum of
+the eight runs' events, and the false_lock_loss row holds it at 0.
+
+The plant would take minutes a corner for 2^20 cycles (DR-39), so the random error is a
+synthesised series with the budget's spectrum instead. `pfd_error` also gives each source's
+one-sided PSD at the PFD, the in-loop sources up to 1 GHz and REF and the divider up to
+f_ref/2. The PFD samples the error once a cycle, so the sum of those densities is folded into
+0..f_ref/2, each image |f + m f_ref| adding in, on the FFT's grid of 2^20 points
+(`model.noise.folded`). `model.noise.gaussian_series` then gives every bin a complex Gaussian
+amplitude of that bin's power from a fixed seed, and an inverse FFT turns it into the series.
+Folding keeps the power, so the series' σ is the budget's. Its lag-1 correlation is 0.86 to
+0.88, because half of the error's power lies below 8 MHz, near the loop's bandwidth. A series is periodic over
+its length, which is harmless at 2^20 cycles against a correlation time of a few cycles.
+
+`tests/test_model_noise.py` holds the series' σ within 10% of `pfd_error` on each committed
+table, a white density's σ within 2% (up to f_ref/2, and folded from up to 2 f_ref), a narrow
+band at 225 MHz folded to 25 MHz, and the lag-1 correlation of a slow density and of a white one.
+A negative, NaN or missing density raises a ValueError. `tests/test_model_lockloss.py`
+checks that the same check, with the static error on the edge, does count losses.
+
+| at N 16 (model, random error an estimate) | tt | ss | ff |
+|---|---|---|---|
+| window word and edges (ps) | 23: -18.38, 18.13 | 12: -17.88, 16.88 | 44: -18.63, 19.13 |
+| static error, upper and lower side (ps) | 8.13, -8.38 | 6.88, -7.88 | 9.13, -8.63 |
+| random error at the PFD, budget / series (ps rms) | 2.285 / 2.279 to 2.289 | 2.009 / 2.004 to 2.013 | 2.288 / 2.281 to 2.291 |
+| misses in the eight runs of 2^20 cycles | 55 | 3 | 56 |
+| most misses in a row | 3 | 2 | 3 |
+| LOL events (`false_lol_events`) | 0 | 0 | 0 |
+
+These come from `python -m model` on the committed tables at commit 9ff6a0a, seeds 1 to 4 on
+the upper side and 5 to 8 on the lower. The misses are what a Gaussian tail gives at 4.4σ (tt,
+ff) and 5.0σ (ss), which expects 51, 3 and 52, and none comes near 8 in a row. The margin has room,
+though not much. In a hand run of `false_losses` at the same commit, the first events came
+with the static error 8 ps inside the edge at tt and ff (1 event each, 9 misses in a row at
+most) and 7 ps at ss (2 events), and 9 ps gave none at any corner. The check takes under
+2 CPU-seconds a corner. A blocks run at tt at the same commit (`signoff sim signoff/pll.toml
+blocks --corner tt`, 6.3 CPU-minutes) remade the tt table from the schematic and gave the same
+model figures, with `false_lol_events` 0 and the false_lock_loss row met. ss and ff were not run
+through the blocks bench.
+
 ## Results
 
 The figures below are from `make model`, which runs `python -m model` and `python -m model
@@ -312,6 +362,7 @@ the band and code that the logic picks there.
 | integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.24 | 1.96 | 2.25 | at most 4, ss only |
 | random phase error at the PFD, budget / plant over 8192 locked cycles (ps rms, estimate) | 2.29 / 2.32 | 2.01 / 2.06 | 2.29 / 2.32 | |
 | lock time from reset release, worst N (µs) | 4.90 | 5.22 | 4.73 | at most 6 |
+| false loss-of-lock events, eight runs of 2^20 cycles at the lock margin (commit 9ff6a0a) | 0 | 0 | 0 | 0 |
 | step response: overshoot (%) | 11.6 | 11.3 | 14.3 | |
 | step response: settling to 5% (ns) | 193 | 210 | 171 | |
 
