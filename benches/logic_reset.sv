@@ -13,7 +13,7 @@ module logic_reset;
   logic       EN_BIAS, EN_RING, PRE, CAL, RSTN, EN_REPLICA, lock, irq;
   logic [1:0] S;
   logic [3:0] B;
-  logic [5:0] T, W;
+  logic [5:0] T, W, WR;
   logic [4:0] N;
   logic [7:0] bus_rdata;
 
@@ -24,9 +24,9 @@ module logic_reset;
   always #1.1 WCLK = !WCLK;
 
   // outputs side by side, with their names
-  localparam int WIDTH = 39;
+  localparam int WIDTH = 45;
   logic [WIDTH-1:0] outputs;
-  assign outputs = {EN_BIAS, EN_RING, PRE, CAL, S, RSTN, B, T, W, N, EN_REPLICA, bus_rdata, lock, irq};
+  assign outputs = {EN_BIAS, EN_RING, PRE, CAL, S, RSTN, B, T, W, WR, N, EN_REPLICA, bus_rdata, lock, irq};
 
   string names[WIDTH];
   int    i;
@@ -41,6 +41,7 @@ module logic_reset;
     for (int k = 3; k >= 0; k--) begin i--; names[i] = $sformatf("B[%0d]", k); end
     for (int k = 5; k >= 0; k--) begin i--; names[i] = $sformatf("T[%0d]", k); end
     for (int k = 5; k >= 0; k--) begin i--; names[i] = $sformatf("W[%0d]", k); end
+    for (int k = 5; k >= 0; k--) begin i--; names[i] = $sformatf("WR[%0d]", k); end
     for (int k = 4; k >= 0; k--) begin i--; names[i] = $sformatf("N[%0d]", k); end
     i--; names[i] = "EN_REPLICA";
     for (int k = 7; k >= 0; k--) begin i--; names[i] = $sformatf("bus_rdata[%0d]", k); end

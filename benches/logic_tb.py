@@ -29,6 +29,19 @@ LOCK_BOUND = 1500
 RESET_SYNC = reg.RESET_SYNC
 # the sync latency: INWIN of cycle m reaches the lock counter in cycle m + 1
 LOCK_LATENCY = reg.INWIN_LATENCY
+# locked cycles after each calibration of the every-N runs, which must raise no LOL
+LOCKED_HOLD = 1024
+# a real loss of lock must raise LOL within this many cycles
+REAL_LOSS_BOUND = 64
+# FB's period with REF stopped: the ring at N f_ref or slower, as DN pulls VCTRL down
+REF_STOPPED_FB_PS = 5000
+# the replica made three times too fast, so that it counts over WTARGET at word 63
+REPLICA_TOO_FAST = 3.0
+# the replica's walk in lock: its frequency down by DRIFT and back, over DRIFT_WALK recount
+# periods each way with DRIFT_REST periods at either end
+DRIFT = 0.05
+DRIFT_WALK = 4
+DRIFT_REST = 2
 
 
 class Checks:
@@ -84,7 +97,7 @@ class Harness:
 
     def read_pins(self):
         dut = self.dut
-        names = ("EN_BIAS", "EN_RING", "PRE", "CAL", "S", "RSTN", "B", "T", "W", "N", "EN_REPLICA", "lock", "irq")
+        names = ("EN_BIAS", "EN_RING", "PRE", "CAL", "S", "RSTN", "B", "T", "W", "WR", "N", "EN_REPLICA", "lock", "irq")
         pins = {name: value(getattr(dut, name)) for name in names}
         if any(level is None for level in pins.values()):
             self.unknown_pins += 1
@@ -93,15 +106,17 @@ class Harness:
         return pins
 
     def record_counts(self):
-        """The counts that the search, the trim and the window calibration take this cycle."""
+        """The counts that the search, the trim, the window calibration and the window's
+        recount take this cycle."""
         dut = self.dut
         search, trim, window = dut.u_bandsearch, dut.u_trim, dut.u_wincal
         if value(search.done_meter):
             self.counts.append(("band", value(search.band), value(search.level), value(search.result)))
         if value(trim.done_meter):
             self.counts.append(("trim", value(dut.B), value(trim.level), value(trim.result)))
-        if value(window.done_meter) and value(window.enable):
-            self.counts.append(("window", value(window.wtrim), None, value(window.result)))
+        if value(window.done_meter) and value(window.enable) and not value(window.cancel):
+            kind = "recount" if value(window.recounting) else "window"
+            self.counts.append((kind, value(window.replica_word), None, value(window.result)))
 
     async def step(self):
         """One REF cycle: the pins after REF's edge drive the plant, whose edges drive the logic."""
@@ -121,7 +136,7 @@ class Harness:
         controls = plant.Controls(
             en_bias=bool(pins["EN_BIAS"]), en_ring=bool(pins["EN_RING"]), pre=bool(pins["PRE"]),
             cal=bool(pins["CAL"]), sel=pins["S"], rstn=bool(pins["RSTN"]), band=pins["B"],
-            code=pins["T"], wtrim=pins["W"], n=pins["N"], en_replica=bool(pins["EN_REPLICA"]))
+            code=pins["T"], wtrim=pins["W"], wreplica=pins["WR"], n=pins["N"], en_replica=bool(pins["EN_REPLICA"]))
         out = self.plant.cycle(controls)
 
         inwin = out.inwin
@@ -190,6 +205,23 @@ class Harness:
         self.dut.bus_addr.value = reg.ADDRESS[register]
         await Timer(1, unit="ps")
         return value(self.dut.bus_rdata)
+
+    async def stop_ref(self, edges, period_ps):
+        """REF held low while FBCLK keeps running, for edges FB edges of period_ps; returns, for
+        each edge, the lock and irq pins and STATUS read over the bus just after it."""
+        dut = self.dut
+        self.carry = []
+        dut.FBCLK.value = 0
+        dut.WCLK.value = 0
+        seen = []
+        for _ in range(edges):
+            await Timer(period_ps - PULSE_PS, unit="ps")
+            dut.FBCLK.value = 1
+            await Timer(PULSE_PS, unit="ps")
+            dut.FBCLK.value = 0
+            status = await self.status()
+            seen.append((value(dut.lock), value(dut.irq), status))
+        return seen
 
     async def status(self):
         """STATUS fields by name, read over the bus."""
@@ -261,21 +293,25 @@ def model_close(table, n):
     return logic.marks.get("closed")
 
 
-def table_windows(table):
-    return outcomes(control.window_search, lambda word: ideal_replica_count(table, word))
+def table_windows(table, scale=1.0):
+    """Words that the model's window search can pick from the table, the replica's frequency
+    scaled by scale."""
+    found = outcomes(control.window_search, lambda word: scale * ideal_replica_count(table, word))
+    return {word for word, failed in found if not failed}
 
 
 def replay(taken, window=True):
-    """Band, code and window trim that the model's rules pick from the logic's own counts."""
+    """Band, code and window trim that the model's rules pick from the logic's own counts, and
+    whether the band search and the window search fail."""
     recorded = Recorded(taken)
     band, failed = control.answer(control.band_search(), lambda ask: recorded.take("band", ask[0], ask[1]))
     code = None
     if not failed:
         code = control.answer(control.pump_trim(band), lambda ask: recorded.take("trim", ask[0], ask[1]))
-    wtrim = None
+    wtrim, window_failed = None, False
     if window and "window" in {kind for kind, *_ in recorded.queues}:
-        wtrim = control.answer(control.window_search(), lambda word: recorded.take("window", word, None))
-    return band, code, wtrim, failed
+        wtrim, window_failed = control.answer(control.window_search(), lambda word: recorded.take("window", word, None))
+    return band, code, wtrim, failed, window_failed
 
 
 class Recorded:
@@ -310,8 +346,9 @@ async def begin(harness, table, n):
     return released
 
 
-async def calibrate(harness, table, n, name, restart_cycle):
-    """Run one calibration to lock and check it against the table and the model's rules."""
+async def calibrate(harness, table, n, name, restart_cycle, hold=0):
+    """Run one calibration to lock and check it against the table and the model's rules; with
+    hold, run that many locked cycles more, which must keep LOCK and raise no LOL."""
     checks = harness.checks
     counts_before = len(harness.counts)
     locked = await harness.run(LOCK_BOUND * 2, until=lambda pins: pins["lock"] or pins["state"] == reg.STATE_FAIL)
@@ -336,7 +373,7 @@ async def calibrate(harness, table, n, name, restart_cycle):
     allowed = table_calibrations(table, n)
     windows = table_windows(table)
     try:
-        band, code, wtrim, _ = replay(taken)
+        band, code, wtrim, _, _ = replay(taken)
     except LookupError as error:
         checks.check(f"{name}: count sequence", False, str(error))
         return False
@@ -361,11 +398,17 @@ async def calibrate(harness, table, n, name, restart_cycle):
     status = await harness.status()
     checks.check(f"{name}: no CAL_FAIL", status["CAL_FAIL"] == 0 and pins["state"] == reg.STATE_RUN,
                  f"CAL_FAIL {status['CAL_FAIL']}, state {pins['state']}")
+    if hold and pins["lock"]:
+        dropped = await harness.run(hold, until=lambda pins: not pins["lock"])
+        status = await harness.status()
+        checks.check(f"{name}: {hold} cycles locked", not dropped and status["LOL"] == 0,
+                     f"LOCK {'fell' if dropped else 'held'}, LOL {status['LOL']}")
     return bool(pins["lock"])
 
 
 RESET_PINS = {"EN_BIAS": 0, "EN_RING": 0, "PRE": 1, "CAL": 1, "S": VMID, "RSTN": 0, "B": reg.FIELDS["B"][4],
-              "T": reg.FIELDS["T"][4], "W": reg.FIELDS["W"][4], "N": N_RESET, "EN_REPLICA": 0, "lock": 0}
+              "T": reg.FIELDS["T"][4], "W": reg.FIELDS["W"][4], "WR": reg.FIELDS["W"][4], "N": N_RESET,
+              "EN_REPLICA": 0, "lock": 0, "irq": 0}
 PARKED_PINS = {"EN_BIAS": 1, "EN_RING": 1, "PRE": 1, "CAL": 1, "S": VMID, "RSTN": 0, "lock": 0, "irq": 1}
 
 
@@ -396,20 +439,29 @@ def scaled_table(table, path, case):
     return load_table(path)
 
 
-async def failing(harness, table, n, name, expect):
+async def failing(harness, table, n, name, expect, replica_scale=1.0):
     """A calibration that can't succeed: CAL_FAIL, the loop parked, LOCK never."""
     checks = harness.checks
     await begin(harness, table, n)
+    harness.plant.replica_scale = replica_scale
     counts_before = len(harness.counts)
     await harness.run(LOCK_BOUND * 2, until=lambda pins: pins["state"] == reg.STATE_FAIL or pins["lock"])
     taken = harness.counts[counts_before:]
     allowed = table_calibrations(table, n)
     try:
-        band, code, _, band_failed = replay(taken, window=False)
-        checks.check(f"{name}: the rule fails",
-                     all(code is None for _, code in allowed) and band_failed == (expect == "band") and code is None,
-                     f"rule {sorted(allowed, key=str)} from the table; from the logic's counts the band search "
-                     f"{'fails' if band_failed else 'passes'}, code {code}; the {expect} step must fail")
+        if expect == "window":
+            band, code, word, band_failed, window_failed = replay(taken)
+            windows = outcomes(control.window_search, lambda word: replica_scale * ideal_replica_count(table, word))
+            checks.check(f"{name}: the rule fails",
+                         not band_failed and code is not None and window_failed and all(failed for _, failed in windows),
+                         f"rule {sorted(windows)} from the table; from the logic's counts band {band}, code {code}, "
+                         f"window word {word} {'fails' if window_failed else 'passes'}; the window step must fail")
+        else:
+            band, code, _, band_failed, _ = replay(taken, window=False)
+            checks.check(f"{name}: the rule fails",
+                         all(code is None for _, code in allowed) and band_failed == (expect == "band") and code is None,
+                         f"rule {sorted(allowed, key=str)} from the table; from the logic's counts the band search "
+                         f"{'fails' if band_failed else 'passes'}, code {code}; the {expect} step must fail")
     except LookupError as error:
         checks.check(f"{name}: count sequence", False, str(error))
     status = await harness.status()
@@ -424,6 +476,145 @@ async def failing(harness, table, n, name, expect):
     checks.check(f"{name}: no LOCK", not parked_lock, "LOCK held low for 500 cycles parked")
 
 
+async def ref_loss(harness):
+    """REF stopped under a locked loop while FB runs on: LOCK falls, LOL and irq rise without
+    REF; with REF back, LOCK returns after LOCK_CYCLES in a row and nothing recalibrates."""
+    checks = harness.checks
+    before = dict(harness.pins)
+    counts_before = len(harness.counts)
+    bound = reg.REF_LOSS_EDGES + 4
+    seen = await harness.stop_ref(bound + 8, REF_STOPPED_FB_PS)
+    lost = [lock == 0 and irq == 1 and status["LOCK"] == 0 and status["LOL"] == 1 for lock, irq, status in seen]
+    tripped = lost.index(True) + 1 if True in lost else None
+    checks.check("REF stopped: LOCK falls, LOL and irq rise", before["lock"] and tripped is not None
+                 and tripped <= bound and all(lost[tripped - 1:]),
+                 f"after {tripped} FB edges of {REF_STOPPED_FB_PS} ps (at most {bound}), STATUS read without REF")
+
+    back = harness.cycle
+    states = set()
+    returned = False
+    for _ in range(2 * reg.LOCK_CYCLES):
+        await harness.step()
+        states.add(harness.pins["state"])
+        if harness.pins["lock"]:
+            returned = True
+            break
+    cycles = harness.cycle - back
+    checks.check("REF back: LOCK after LOCK_CYCLES in a row", returned and reg.LOCK_CYCLES < cycles <= reg.LOCK_CYCLES + 8,
+                 f"LOCK back in the {cycles}th cycle after REF's return (LOCK_CYCLES, then the loss's release "
+                 f"and the INWIN sync: {reg.LOCK_CYCLES + 1} to {reg.LOCK_CYCLES + 8})")
+    status = await harness.status()
+    same = all(harness.pins[name] == before[name] for name in ("B", "T", "W", "N"))
+    checks.check("REF back: no recalibration, LOL held", status["LOL"] == 1 and states == {reg.STATE_RUN} and same
+                 and len(harness.counts) == counts_before,
+                 f"LOL {status['LOL']}, states {sorted(states)}, band, code, trim and N held: {same}, "
+                 f"{len(harness.counts) - counts_before} counts")
+    harness.write("STATUS", 1 << reg.FIELDS["LOL"][1])
+    await harness.run(3)
+    status = await harness.status()
+    checks.check("REF back: LOL cleared by writing 1", status["LOL"] == 0 and not harness.pins["irq"], f"{status}")
+
+
+async def real_loss(harness, name, fault):
+    """A fault of the plant under a locked loop, which the logic does not know of: LOCK must
+    fall and LOL rise within REAL_LOSS_BOUND cycles."""
+    locked = harness.pins["lock"]
+    fault(harness.plant, harness.pins)
+    start = harness.cycle
+    dropped = await harness.run(REAL_LOSS_BOUND, until=lambda pins: not pins["lock"])
+    cycles = harness.cycle - start
+    await harness.run(2)
+    status = await harness.status()
+    harness.checks.check(f"{name}: LOL", locked and dropped and status["LOL"] == 1 and harness.pins["irq"],
+                         f"LOCK fell {cycles} cycles after the fault (at most {REAL_LOSS_BOUND}), LOL {status['LOL']}, "
+                         f"irq {harness.pins['irq']}")
+
+
+async def drift(harness, table, name):
+    """The replica walks slowly down by DRIFT and back up in lock, over a few recounts each way.
+    The window must follow one word a move by the model's rule, LOCK must hold, and the word must
+    end where a fresh search would put it."""
+    checks = harness.checks
+    released = await begin(harness, table, N_RESET)
+    if not await calibrate(harness, table, N_RESET, f"{name}: calibration", released):
+        return
+    count = reg.WIN_WAIT + reg.WCYCLES + reg.COUNT_LATENCY
+    period = reg.RECOUNT_CYCLES + 2 * count
+    walk, rest = DRIFT_WALK * period, DRIFT_REST * period
+    low = 1 - DRIFT
+    scales = [1 - DRIFT * min(i / walk, 1) for i in range(walk + rest)]
+    scales += [low + DRIFT * min(i / walk, 1) for i in range(walk + rest)]
+
+    # INWIN forced low after the first move: the cycles still blanked when the move shows on
+    # the pin, then LOL_RUN - 1 misses, which must keep LOCK only if the blank is there
+    blanked = reg.WIN_BLANK + reg.INWIN_LATENCY - 2
+    forced = blanked + reg.LOL_RUN - 1
+
+    words, stretches = [harness.pins["W"]], []
+    lock_held, replica = True, False
+    at_low = None
+    for index, scale in enumerate(scales):
+        harness.plant.replica_scale = scale
+        await harness.step()
+        pins = harness.pins
+        lock_held &= bool(pins["lock"])
+        if pins["W"] != words[-1]:
+            words.append(pins["W"])
+            if len(words) == 2:
+                harness.inwin_forced = [0] * forced
+                forced_at = harness.cycle
+        if len(words) == 2 and harness.cycle == forced_at + forced + reg.INWIN_LATENCY + 1:
+            status = await harness.status()
+            checks.check(f"{name}: INWIN blanked after a move", pins["lock"] and status["LOL"] == 0,
+                         f"INWIN low for {forced} cycles from the second cycle of the new word on the pin, of which "
+                         f"{blanked} blanked: LOCK {pins['lock']}, LOL {status['LOL']}")
+        if pins["EN_REPLICA"] and not replica:
+            stretches.append({"start": harness.cycle, "before": pins["W"], "counts": len(harness.counts)})
+        elif replica and not pins["EN_REPLICA"]:
+            stretches[-1].update(end=harness.cycle, after=pins["W"], taken=harness.counts[stretches[-1]["counts"]:])
+        replica = bool(pins["EN_REPLICA"])
+        if index == walk + rest - 1:
+            at_low = pins["W"]
+    harness.plant.replica_scale = 1.0
+    stretches = [stretch for stretch in stretches if "end" in stretch]
+    status = await harness.status()
+
+    steps = [later - earlier for earlier, later in zip(words, words[1:])]
+    checks.check(f"{name}: one word a move", steps and all(abs(step) == 1 for step in steps) and min(words) < words[0],
+                 f"W went {words}")
+    checks.check(f"{name}: LOCK held, no LOL", lock_held and status["LOL"] == 0,
+                 f"LOCK {'held' if lock_held else 'fell'} over {len(scales)} cycles, LOL {status['LOL']}")
+
+    lengths = sorted({stretch["end"] - stretch["start"] for stretch in stretches})
+    gaps = sorted({later["start"] - earlier["end"] for earlier, later in zip(stretches, stretches[1:])})
+    checks.check(f"{name}: replica off between recounts", stretches and set(lengths) <= {count, 2 * count}
+                 and gaps == [reg.RECOUNT_CYCLES],
+                 f"{len(stretches)} recounts, EN_REPLICA high for {lengths} cycles, low for {gaps} between them")
+
+    wrong = []
+    for stretch in stretches:
+        taken = [(key, value) for kind, key, _, value in stretch["taken"] if kind == "recount"]
+
+        def recorded(word):
+            key, value = taken.pop(0)
+            if key != word:
+                raise LookupError(f"counted word {key} where the rule asks for {word}")
+            return value
+        try:
+            ruled = control.answer(control.window_recount(stretch["before"]), recorded)
+        except (LookupError, IndexError) as error:
+            ruled = str(error)
+        if ruled != stretch["after"] or taken:
+            wrong.append((stretch["start"], stretch["before"], stretch["after"], ruled))
+    checks.check(f"{name}: every recount by the rule", stretches and not wrong,
+                 f"(cycle, W before, after, the rule's) where they differ: {wrong}")
+
+    lowest, final = table_windows(table, low), table_windows(table)
+    checks.check(f"{name}: W follows the drift", at_low in lowest and words[-1] in final,
+                 f"W {at_low} at {low:.2f} of the replica's frequency (a fresh search: {sorted(lowest)}), "
+                 f"{words[-1]} back at 1 (a fresh search: {sorted(final)})")
+
+
 @cocotb.test()
 async def logic_cases(dut):
     checks = Checks(os.environ["LOGIC_RESULTS"], dut._log)
@@ -436,7 +627,7 @@ async def logic_cases(dut):
         table = load_table(path)
         for n in range(reg.N_MIN, reg.N_MAX + 1):
             released = await begin(harness, table, n)
-            await calibrate(harness, table, n, f"{corner} N={n}", released)
+            await calibrate(harness, table, n, f"{corner} N={n}", released, hold=LOCKED_HOLD)
 
     typical = load_table(tables["tt"])
 
@@ -444,6 +635,8 @@ async def logic_cases(dut):
     for case, n, step in (("slow", reg.N_MAX, "band"), ("fast", reg.N_MIN, "band"), ("flat", N_RESET, "trim")):
         table = scaled_table(tables["tt"], run_dir / f"{case}.json", case)
         await failing(harness, table, n, f"too {case}", step)
+    for name, scale in (("WCLK dead", 0.0), ("replica too fast", REPLICA_TOO_FAST)):
+        await failing(harness, typical, N_RESET, name, "window", replica_scale=scale)
     harness.plant = plant.Plant(typical, seed=1)
     harness.write("CTRL", 1 << reg.FIELDS["START"][1])
     start = harness.cycle
@@ -466,10 +659,17 @@ async def logic_cases(dut):
         harness.write("OVERRIDE", 1 << reg.FIELDS["WTRIM_OVR"][1])
     await calibrate(harness, typical, N_RESET, "after reset during calibration", released)
 
-    # N rewritten while locked
+    # N rewritten while locked: the divider takes it once the loop is open
     harness.write("NDIV", 20)
     start = harness.cycle
-    await harness.run(3)
+    trace = []
+    for _ in range(4):
+        await harness.step()
+        trace.append((harness.pins["N"], harness.pins["RSTN"]))
+    n_moved = next((index for index, (n, _) in enumerate(trace) if n == 20), None)
+    opened = next((index for index, (_, rstn) in enumerate(trace) if not rstn), None)
+    checks.check("N written while locked: N after RSTN falls", None not in (n_moved, opened) and n_moved >= opened,
+                 f"N and RSTN in the cycles after the write: {trace}")
     checks.check("N written while locked: recalibrates", not harness.pins["lock"] and harness.pins["N"] == 20
                  and harness.pins["state"] == reg.STATE_BIAS, f"pins {harness.pins}")
     await calibrate(harness, typical, 20, "N written while locked", start)
@@ -518,6 +718,19 @@ async def logic_cases(dut):
     status = await harness.status()
     checks.check("LOL: cleared by writing 1", status["LOL"] == 0 and status["LOCK"] == 1, f"{status}")
 
+    await ref_loss(harness)
+
+    # real losses of lock, each followed by START
+    for name, fault in (("ring a band away", lambda analog, pins: setattr(analog, "band_forced", pins["B"] + 1 if pins["B"] < 15 else 14)),
+                        ("divider at N + 1", lambda analog, pins: setattr(analog, "n_forced", pins["N"] + 1))):
+        await real_loss(harness, name, fault)
+        harness.plant.band_forced = harness.plant.n_forced = None
+        harness.write("STATUS", 1 << reg.FIELDS["LOL"][1])
+        harness.write("CTRL", 1 << reg.FIELDS["START"][1])
+        start = harness.cycle + 1
+        await harness.run(3)
+        await calibrate(harness, typical, 20, f"{name}: START", start)
+
     # overrides of band, code and trim skip their steps
     held = {"B": harness.pins["B"], "T": harness.pins["T"], "W": harness.pins["W"]}
     harness.write("OVR_BAND", held["B"])
@@ -536,6 +749,9 @@ async def logic_cases(dut):
     checks.check("overrides: lock", locked, f"LOCK after {harness.cycle - start} cycles")
     harness.write("OVERRIDE", 0)
     await harness.run(2)
+
+    # the replica drifting in lock, at the corner with the most words to the per cent
+    await drift(harness, load_table(tables["ff"]), "replica drift at ff")
 
     checks.check("pins known in every cycle", harness.unknown_pins == 0, f"{harness.unknown_pins} cycles with x or z")
     checks.close()

@@ -75,6 +75,9 @@
 #define PLL_RESET_SYNC 2u  /* cycles from reset release to the logic's first cycle (reset_sync) */
 #define PLL_TRIM_GO_LATENCY 1u  /* cycles from the band search's result to the trim's first level (done flop) */
 #define PLL_TRIM_DIVIDE_CYCLES 1u  /* cycles from the trim's second count to its code (divide step) */
+#define PLL_WIN_BLANK 4u  /* cycles INWIN is ignored after a move of the window trim, besides INWIN_LATENCY */
+#define PLL_RECOUNT_CYCLES 4096u  /* cycles in lock between recounts of the window replica */
+#define PLL_REF_LOSS_EDGES 8u  /* FBCLK edges without a REF edge that clear LOCK and raise LOL */
 #define PLL_INWIN_LATENCY 1u  /* cycles from INWIN to the lock detector (two flops on REF's falling edge) */
 #define PLL_WCAL_DONE_LATENCY 2u  /* cycles from the window calibration's last word to the sequencer's close (pending flop, state) */
 #define PLL_STATE_BIAS 0u  /* bias on, ring off */

@@ -32,12 +32,15 @@ LOCK_CYCLES = regmap.LOCK_CYCLES
 LOSS_RUN = regmap.LOL_RUN
 INWIN_LATENCY = regmap.INWIN_LATENCY
 WINDOW_HANDOVER = regmap.WCAL_DONE_LATENCY
+RECOUNT_CYCLES = regmap.RECOUNT_CYCLES
+WINDOW_BLANK = regmap.WIN_BLANK
 
 WINDOW_WAIT = regmap.WIN_WAIT
 WCYCLES = regmap.WCYCLES
 WTARGET = regmap.WTARGET
 WTRIM_RESET = regmap.FIELDS["W"][4]
 WTRIM_BITS = regmap.FIELDS["W"][2]
+WTRIM_MAX = (1 << WTRIM_BITS) - 1
 CODE_RESET = regmap.FIELDS["T"][4]
 
 TRIM_CYCLES = regmap.TRIM_CYCLES
@@ -90,12 +93,27 @@ def trim_code(dcount):
 
 
 def window_search():
-    """Binary search of the window trim from the MSB; yields a word, takes its WCLK count."""
+    """Binary search of the window trim from the MSB; yields a word, takes its WCLK count.
+    Returns (word, failed): it fails when it ends at either end of the word still on the wrong
+    side of the target, word 0 counted once more since the search never tries it."""
     word = 0
     for bit in reversed(range(WTRIM_BITS)):
         candidate = word | 1 << bit
         if (yield candidate) > WTARGET:
             word = candidate
+    if word == 0:
+        return word, (yield 0) <= WTARGET
+    return word, word == WTRIM_MAX
+
+
+def window_recount(word):
+    """The window's step in lock: yields the words it counts, takes their counts, returns the
+    new word. One word down when the window's own word counts at or under the target, one up
+    when the word above still counts over it."""
+    if (yield word) <= WTARGET:
+        return max(word - 1, 0)
+    if word < WTRIM_MAX and (yield word + 1) > WTARGET:
+        return word + 1
     return word
 
 
@@ -144,8 +162,10 @@ class Logic:
     def __init__(self, n=16, window=False):
         if not N_MIN <= n <= N_MAX:
             raise ValueError(f"N = {n} is outside {N_MIN}..{N_MAX}")
-        self.ctl = Controls(n=n, code=CODE_RESET, wtrim=WTRIM_RESET, en_replica=False)
+        self.ctl = Controls(n=n, code=CODE_RESET, wtrim=WTRIM_RESET, wreplica=WTRIM_RESET, en_replica=False)
         self.window = window
+        self.window_failed = False
+        self.moves = []
         self.lock = False
         self.loss = False
         self.cal_fail = False
@@ -204,14 +224,26 @@ class Logic:
             return done.value
 
     def window_count(self, word):
-        self.ctl.wtrim = word
+        self.ctl.wreplica = word
         return (yield from self.edges(WINDOW_WAIT, WCYCLES, lambda out: out.wclk_edges))
 
     def window_calibration(self):
-        self.ctl.en_replica = True
-        self.ctl.wtrim = yield from self.run(window_search(), self.window_count)
-        self.ctl.en_replica = False
+        ctl = self.ctl
+        ctl.en_replica = True
+        word, self.window_failed = yield from self.run(window_search(), self.window_count)
+        ctl.wtrim = ctl.wreplica = word
+        ctl.en_replica = False
         yield from self.hold(WINDOW_HANDOVER)
+
+    def window_step(self):
+        """One recount in lock; returns whether the window moved."""
+        ctl = self.ctl
+        ctl.en_replica = True
+        word = yield from self.run(window_recount(ctl.wtrim), self.window_count)
+        moved = word != ctl.wtrim
+        ctl.wtrim = ctl.wreplica = word
+        ctl.en_replica = False
+        return moved
 
     def sequence(self):
         ctl = self.ctl
@@ -253,6 +285,8 @@ class Logic:
             yield from self.park()
         while self.side is not None:
             yield
+        if self.window_failed:
+            yield from self.park()
         ctl.pre, ctl.cal, ctl.rstn = False, False, True
         self.closed = True
         self.mark("closed")
@@ -267,23 +301,57 @@ class Logic:
             yield
 
     def watch(self):
-        run = 0
+        """The lock watch and the window's recount. LOCK is a flop of the lock detector with no
+        output flop after it, so the recount, whose pins come through one, acts on LOCK as it was
+        a cycle earlier."""
+        ctl = self.ctl
+        run, blank, since = 0, 0, 0
         watch = LockWatch()
+        step = None
+        locked = False
         while True:
-            yield
+            out = yield
             inwin = self.synced
-            if self.lock:
+            earlier, locked = locked, self.lock
+
+            if blank:
+                blank -= 1
+            elif self.lock:
                 if watch.lost(inwin):
                     self.lock, self.loss, run = False, True, 0
-                continue
-            run = run + 1 if inwin else 0
+            else:
+                run = run + 1 if inwin else 0
 
-            # the run's first INWIN came from the plant INWIN_LATENCY cycles before
-            if run == 1:
-                self.run_start = self.cycle - INWIN_LATENCY
-            if run >= LOCK_CYCLES:
-                self.lock = True
-                watch = LockWatch()
+                # the run's first INWIN came from the plant INWIN_LATENCY cycles before
+                if run == 1:
+                    self.run_start = self.cycle - INWIN_LATENCY
+                if run >= LOCK_CYCLES:
+                    self.lock = True
+                    watch = LockWatch()
+
+            # recount every RECOUNT_CYCLES in lock; lock's fall stops it
+            if not self.window:
+                continue
+            if step is not None and not earlier:
+                step.close()
+                step, since = None, 0
+                ctl.en_replica, ctl.wreplica = False, ctl.wtrim
+            elif step is not None:
+                try:
+                    step.send(out)
+                except StopIteration as done:
+                    step = None
+                    if done.value:
+                        self.moves.append((self.cycle + 1, ctl.wtrim))
+                        blank = WINDOW_BLANK + INWIN_LATENCY
+            elif not earlier:
+                since = 0
+            elif since == RECOUNT_CYCLES - 1:
+                since = 0
+                step = self.window_step()
+                next(step)
+            else:
+                since += 1
 
 
 class LockWatch:

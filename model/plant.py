@@ -1,5 +1,6 @@
 """The analog part of the loop, one reference cycle a step, as the logic sees it."""
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -29,6 +30,7 @@ class Controls:
     band: int = 0
     code: int = 0
     wtrim: int = 32
+    wreplica: int = 32
     n: int = 16
     en_replica: bool = True
 
@@ -99,6 +101,11 @@ class Plant:
 
     Each call of cycle() runs from one REF rising edge to the next. Times inside a cycle are
     seconds after its REF edge.
+
+    A few faults can be set between cycles: the replica's frequency scaled by replica_scale (0
+    stops WCLK), with the window's edges scaled by its inverse, since the replica is built from the
+    window's own stage; the ring held in band_forced whatever the band pins say; the divider
+    dividing by n_forced whatever N says.
     """
 
     def __init__(self, table, seed=1, noise=True):
@@ -120,6 +127,10 @@ class Plant:
         self.ref_delay = 0.0
         self.pairs = []
         self.pump_noise = 0.0
+
+        self.replica_scale = 1.0
+        self.band_forced = None
+        self.n_forced = None
 
         self.ref_jitter = 0.0
         self.fb_offset = 0.0
@@ -148,6 +159,10 @@ class Plant:
 
     def cycle(self, ctl):
         table = self.table
+        if self.band_forced is not None:
+            ctl = dataclasses.replace(ctl, band=self.band_forced)
+        if self.n_forced is not None:
+            ctl = dataclasses.replace(ctl, n=self.n_forced)
         length = self.period + self.ref_delay
         self.ref_delay = 0.0
         out = Outputs()
@@ -237,11 +252,14 @@ class Plant:
             out.error = latched[-1]
             if table.has("window_trim"):
                 lo, hi = table.window(ctl.wtrim)
+                if self.replica_scale > 0:
+                    lo, hi = lo / self.replica_scale, hi / self.replica_scale
                 out.inwin = lo < out.error < hi
 
-        # window replica
-        replica = table.replica(ctl.wtrim) if ctl.en_bias and ctl.en_replica else None
-        if replica is not None:
+        # window replica, on its own word
+        replica = table.replica(ctl.wreplica) if ctl.en_bias and ctl.en_replica else None
+        if replica is not None and self.replica_scale > 0:
+            replica *= self.replica_scale
             count = math.floor(self.replica_phase + replica * length)
             out.wclk_edges = [(k - self.replica_phase) / replica for k in range(math.floor(self.replica_phase) + 1, count + 1)]
             self.replica_phase = (self.replica_phase + replica * length) % 1.0

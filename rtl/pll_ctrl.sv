@@ -1,7 +1,9 @@
 // Calibration and lock logic of the clock generator, clocked by REF. The sequencer brings the
 // analog up, the band search, pump trim and window calibration count divider and replica edges
-// through Gray-coded crossings, and the lock detector watches INWIN once the loop is closed.
-// Every analog control leaves through a flop of its own, so none of them glitches.
+// through Gray-coded crossings, and the lock detector watches INWIN once the loop is closed and
+// has the window recounted now and then. A detector on FBCLK sees REF stop, and clears LOCK and
+// raises LOL and irq without REF. Every analog control leaves through a flop of its own, so none
+// of them glitches.
 module pll_ctrl
   import pll_regs_pkg::*;
 (
@@ -23,6 +25,7 @@ module pll_ctrl
   output logic [3:0] B,
   output logic [5:0] T,
   output logic [5:0] W,
+  output logic [5:0] WR,
   output logic [4:0] N,
   output logic       EN_REPLICA,
 
@@ -62,12 +65,25 @@ module pll_ctrl
 
   inwin_sync u_inwin_sync (.clk(REF), .rst_n(rst_sync_n), .inwin(INWIN), .inwin_synced);
 
+  // REF loss: asserted at once, released on REF through two flops
+  logic ref_lost_fb, ref_present, ref_lost, watch_rst_n;
+
+  refloss u_refloss (.clk_ref(REF), .clk_fb(FBCLK), .rst_n(rst_sync_n), .lost(ref_lost_fb));
+
+  reset_sync u_ref_present (.clk(REF), .rst_n_in(!ref_lost_fb), .rst_n(ref_present));
+
+  // The synchroniser has no reset of its own, so it is only heeded out of reset; by then REF has
+  // clocked it twice.
+  assign ref_lost    = rst_sync_n && !ref_present;
+  assign watch_rst_n = rst_sync_n && ref_present;
+
   // registers
   logic       restart, lol, cal_fail;
   logic       band_override, code_override, wtrim_override;
   logic [3:0] override_band;
   logic [5:0] override_code, override_wtrim;
   logic       lost;
+  logic [4:0] n_register;
   logic [2:0] state;
   logic [3:0] band;
   logic [5:0] code, wtrim;
@@ -75,28 +91,30 @@ module pll_ctrl
   regs u_regs (
     .clk (REF), .rst_n (rst_sync_n),
     .bus_write, .bus_addr, .bus_wdata, .bus_rdata,
-    .state, .lock, .lost,
+    .state, .lock, .lost, .ref_lost,
     .band (B), .code (T), .wtrim (W),
-    .restart, .n (N), .lol, .cal_fail,
+    .restart, .n (n_register), .lol, .cal_fail,
     .band_override, .code_override, .wtrim_override,
     .override_band, .override_code, .override_wtrim
   );
 
   // sequence
   logic band_go, trim_go, wcal_go;
-  logic band_done, band_fail, trim_counted, trim_fail, wcal_done;
+  logic band_done, band_fail, trim_counted, trim_fail, wcal_done, wcal_fail, wtrim_moved;
   logic en_bias, en_ring, closed;
   logic [1:0] band_level, trim_level;
   logic [3:0] band_searched;
-  logic [5:0] code_trimmed, wtrim_calibrated;
+  logic [5:0] code_trimmed, wtrim_calibrated, replica_word;
+  logic [4:0] divide;
   logic       replica_enable;
 
   seq u_seq (
     .clk (REF), .rst_n (rst_sync_n),
     .restart, .band_override, .code_override, .wtrim_override,
-    .band_done, .band_fail, .trim_counted, .trim_fail, .wcal_done,
+    .band_done, .band_fail, .trim_counted, .trim_fail, .wcal_done, .wcal_fail,
+    .n (n_register),
     .state, .band_go, .trim_go, .wcal_go,
-    .en_bias, .en_ring, .closed
+    .en_bias, .en_ring, .closed, .divide
   );
 
   bandsearch u_bandsearch (
@@ -115,16 +133,28 @@ module pll_ctrl
 
   wincal u_wincal (
     .clk (REF), .rst_n (rst_sync_n), .abort (restart), .go (wcal_go),
+    .locked (lock), .hold (wtrim_override),
     .count  (replica_count),
-    .wtrim  (wtrim_calibrated), .enable (replica_enable), .done (wcal_done)
+    .wtrim  (wtrim_calibrated), .replica_word, .enable (replica_enable),
+    .done   (wcal_done), .fail (wcal_fail), .moved (wtrim_moved)
   );
 
   lockdet u_lockdet (
-    .clk (REF), .rst_n (rst_sync_n), .enable (closed && !restart),
-    .inwin (inwin_synced), .lock, .lost
+    .clk (REF), .rst_n (watch_rst_n), .enable (closed && !restart),
+    .inwin (inwin_synced), .moved (wtrim_moved), .lock, .lost
   );
 
-  assign irq = lol || cal_fail;
+  // irq from flops: its own, and the REF-loss synchroniser's for a loss without REF. The first
+  // is already set when the second releases, so the OR cannot glitch.
+  logic irq_held;
+
+  always_ff @(posedge REF or negedge rst_sync_n)
+    if (!rst_sync_n)
+      irq_held <= 1'b0;
+    else
+      irq_held <= lol || cal_fail;
+
+  assign irq = irq_held || ref_lost;
 
   // analog controls, each from its own flop
   logic [1:0] level;
@@ -146,6 +176,8 @@ module pll_ctrl
       B          <= 4'(B_RESET);
       T          <= 6'(T_RESET);
       W          <= 6'(W_RESET);
+      WR         <= 6'(W_RESET);
+      N          <= 5'(N_RESET);
       EN_REPLICA <= 1'b0;
     end else begin
       EN_BIAS    <= en_bias;
@@ -157,6 +189,8 @@ module pll_ctrl
       B          <= band;
       T          <= code;
       W          <= wtrim;
+      WR         <= replica_word;
+      N          <= divide;
       EN_REPLICA <= replica_enable;
     end
 

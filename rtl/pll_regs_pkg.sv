@@ -91,6 +91,9 @@ package pll_regs_pkg;
   localparam int unsigned RESET_SYNC = 2;  // cycles from reset release to the logic's first cycle (reset_sync)
   localparam int unsigned TRIM_GO_LATENCY = 1;  // cycles from the band search's result to the trim's first level (done flop)
   localparam int unsigned TRIM_DIVIDE_CYCLES = 1;  // cycles from the trim's second count to its code (divide step)
+  localparam int unsigned WIN_BLANK = 4;  // cycles INWIN is ignored after a move of the window trim, besides INWIN_LATENCY
+  localparam int unsigned RECOUNT_CYCLES = 4096;  // cycles in lock between recounts of the window replica
+  localparam int unsigned REF_LOSS_EDGES = 8;  // FBCLK edges without a REF edge that clear LOCK and raise LOL
   localparam int unsigned INWIN_LATENCY = 1;  // cycles from INWIN to the lock detector (two flops on REF's falling edge)
   localparam int unsigned WCAL_DONE_LATENCY = 2;  // cycles from the window calibration's last word to the sequencer's close (pending flop, state)
   localparam int unsigned STATE_BIAS = 0;  // bias on, ring off

@@ -1,6 +1,6 @@
 // Register block on a one-cycle write strobe with a combinational read. A write of N inside
 // N_MIN..N_MAX or of START restarts the calibration; a write of N outside it is refused and
-// sets N_ERR instead.
+// sets N_ERR instead. LOL rises at once, without REF, when REF is lost.
 module regs
   import pll_regs_pkg::*;
 (
@@ -14,6 +14,7 @@ module regs
   input  logic [2:0] state,
   input  logic       lock,
   input  logic       lost,
+  input  logic       ref_lost,
   input  logic [3:0] band,
   input  logic [5:0] code,
   input  logic [5:0] wtrim,
@@ -60,7 +61,6 @@ module regs
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       n              <= 5'(N_RESET);
-      lol            <= 1'(LOL_RESET);
       n_error        <= 1'(N_ERR_RESET);
       band_override  <= 1'(BAND_OVR_RESET);
       code_override  <= 1'(CODE_OVR_RESET);
@@ -77,11 +77,6 @@ module regs
       else if (write_status && bus_wdata[N_ERR_LSB])
         n_error <= 1'b0;
 
-      if (lost)
-        lol <= 1'b1;
-      else if (restart || write_status && bus_wdata[LOL_LSB])
-        lol <= 1'b0;
-
       if (write_override) begin
         band_override  <= bus_wdata[BAND_OVR_LSB];
         code_override  <= bus_wdata[CODE_OVR_LSB];
@@ -94,6 +89,20 @@ module regs
       if (bus_write && bus_addr == 4'(ADDR_OVR_WTRIM))
         override_wtrim <= 6'(take(bus_wdata, OVR_WTRIM_LSB, OVR_WTRIM_WIDTH));
     end
+
+  // LOL reads high at once on REF loss; its flop is set in the two REF cycles that release the
+  // loss, since one flop can't take both the loss and the reset asynchronously here
+  logic lol_held;
+
+  assign lol = lol_held || ref_lost;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      lol_held <= 1'(LOL_RESET);
+    else if (lost || ref_lost)
+      lol_held <= 1'b1;
+    else if (restart || write_status && bus_wdata[LOL_LSB])
+      lol_held <= 1'b0;
 
   // reads
   always_comb

@@ -2,7 +2,8 @@
 // the bias on, then the ring, runs the band search and the pump trim with VTUNE forced and the
 // window calibration beside them, holds VMID for CLOSE_WAIT cycles and closes the loop. A
 // calibration that fails parks the loop with VTUNE forced to VMID until the next restart.
-// An override skips its own calibration step.
+// An override skips its own calibration step. The divider takes the register's N only while the
+// loop is open, so a new N never reaches a closed loop.
 module seq
   import pll_regs_pkg::*;
 (
@@ -17,13 +18,16 @@ module seq
   input  logic       trim_counted,
   input  logic       trim_fail,
   input  logic       wcal_done,
+  input  logic       wcal_fail,
+  input  logic [4:0] n,
   output logic [2:0] state,
   output logic       band_go,
   output logic       trim_go,
   output logic       wcal_go,
   output logic       en_bias,
   output logic       en_ring,
-  output logic       closed
+  output logic       closed,
+  output logic [4:0] divide
 );
 
   localparam int unsigned TIMER_BITS = $clog2(BIAS_WAIT);
@@ -66,7 +70,7 @@ module seq
         if (timer == 0 && trim_fail)
           state_next = 3'(STATE_FAIL);
         else if (timer == 0 && !wcal_pending)
-          state_next = 3'(STATE_RUN);
+          state_next = wcal_fail ? 3'(STATE_FAIL) : 3'(STATE_RUN);
       default: ;
     endcase
   end
@@ -76,12 +80,16 @@ module seq
       state        <= 3'(STATE_BIAS);
       timer        <= TIMER_BITS'(BIAS_WAIT - 1);
       wcal_pending <= 1'b0;
+      divide       <= 5'(N_RESET);
     end else if (restart) begin
       state        <= 3'(STATE_BIAS);
       timer        <= TIMER_BITS'(BIAS_WAIT - 1);
       wcal_pending <= 1'b0;
     end else begin
       state <= state_next;
+
+      if (!closed)
+        divide <= n;
 
       if (wcal_go)
         wcal_pending <= 1'b1;

@@ -7,6 +7,7 @@ rtl/bandsearch.sv
 rtl/trim.sv
 rtl/wincal.sv
 rtl/lockdet.sv
+rtl/refloss.sv
 rtl/seq.sv
 rtl/regs.sv
 rtl/pll_ctrl.sv

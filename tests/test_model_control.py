@@ -88,8 +88,41 @@ def test_window_search_keeps_each_bit_while_the_replica_is_too_fast(monkeypatch)
     def count(word):
         asked.append(word)
         return 200 - 2 * word
-    assert control.answer(control.window_search(), count) == 44
+    assert control.answer(control.window_search(), count) == (44, False)
     assert asked == [32, 48, 40, 44, 46, 45]
+
+
+@pytest.mark.parametrize("counts, word, failed, extra", [
+    (lambda word: 0, 0, True, [0]),              # WCLK dead
+    (lambda word: 108 + (word == 0), 0, False, [0]),  # word 0 is right
+    (lambda word: 400 - 2 * word, 63, True, []),  # the replica too fast at every word
+    (lambda word: 108 + (word < 63) * 10, 62, False, []),
+])
+def test_window_search_fails_at_either_end_on_the_wrong_side(counts, word, failed, extra):
+    asked = []
+
+    def count(trial):
+        asked.append(trial)
+        return counts(trial)
+    assert control.answer(control.window_search(), count) == (word, failed)
+    assert asked[6:] == extra
+
+
+@pytest.mark.parametrize("word, counts, moved_to, asked", [
+    (23, {23: 108}, 22, [23]),
+    (23, {23: 109, 24: 108}, 23, [23, 24]),
+    (23, {23: 109, 24: 109}, 24, [23, 24]),
+    (0, {0: 50}, 0, [0]),
+    (63, {63: 200}, 63, [63]),
+])
+def test_window_recount_moves_one_word_towards_the_search(word, counts, moved_to, asked):
+    seen = []
+
+    def count(trial):
+        seen.append(trial)
+        return counts[trial]
+    assert control.answer(control.window_recount(word), count) == moved_to
+    assert seen == asked
 
 
 def test_calibration_from_the_table_at_four_gigahertz():
@@ -201,3 +234,56 @@ def test_loss_of_lock_takes_eight_misses_in_a_row(misses, lost):
 ])
 def test_loss_events_follow_the_rule(inwin, events):
     assert control.loss_events([bool(hit) for hit in inwin]) == events
+
+
+class Recounted(Scripted):
+    """Scripted's divider and a replica that counts one edge a cycle below edge_word and none
+    from it on. INWIN is high in the closed loop except for misses cycles from the first cycle
+    that shows a new window word."""
+
+    def __init__(self, misses):
+        super().__init__([])
+        self.edge_word = 20
+        self.misses = misses
+        self.word = None
+        self.left = 0
+        self.moved_at = []
+
+    def cycle(self, ctl):
+        out = super().cycle(ctl)
+        if self.word is not None and ctl.wtrim != self.word:
+            self.left = self.misses
+            self.moved_at.append(self.cycles)
+        self.word = ctl.wtrim
+        out.wclk_edges = [1e-9] if ctl.en_replica and ctl.wreplica < self.edge_word else []
+        out.inwin = ctl.rstn and not self.left
+        self.left = max(self.left - 1, 0)
+        return out
+
+
+def run_recount(misses):
+    logic = control.Logic(16, window=True)
+    plant = Recounted(misses)
+    replica = []
+    while not logic.lock:
+        logic.clock(plant.cycle(logic.ctl))
+    assert logic.ctl.wtrim == 19 and not logic.window_failed
+    plant.edge_word = 18
+    for _ in range(control.RECOUNT_CYCLES + 300):
+        logic.clock(plant.cycle(logic.ctl))
+        replica.append(logic.ctl.en_replica)
+    return logic, plant, replica
+
+
+# the new word's first WIN_BLANK cycles are blanked, then LOL_RUN misses in a row drop LOCK
+@pytest.mark.parametrize("misses, lost", [(control.WINDOW_BLANK + control.LOSS_RUN - 1, False),
+                                          (control.WINDOW_BLANK + control.LOSS_RUN, True)])
+def test_recount_moves_the_window_one_word_and_blanks_inwin(misses, lost):
+    logic, plant, replica = run_recount(misses)
+    count = control.WINDOW_WAIT + control.WCYCLES + control.COUNT_LATENCY
+
+    # the replica's word 19 now counts none, so the window steps down to 18 after one count, which
+    # starts RECOUNT_CYCLES + 1 cycles after LOCK's first (replica[0] is the pins' second)
+    assert logic.ctl.wtrim == 18 and logic.moves and logic.moves[-1][1] == 18
+    assert replica.index(True) == control.RECOUNT_CYCLES and sum(replica) == count
+    assert logic.loss == lost
