@@ -725,6 +725,17 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the model's test table). Cause: the bench wrote N in the first cycle after rst_n rose, while
   the logic was still held by its two-flop reset sync, so the write was lost. Fix: the bench
   waits out the reset sync, and the logic note warns bring-up code of the same two cycles.
+- LOL and irq on flops set by the REF loss would not synthesise. Symptom: read_slang stopped
+  with "multiple asynchronous loads unsupported" on the LOL and irq flops, each with the reset
+  and the REF loss as asynchronous controls (Yosys with read_slang on rtl/sources.f). Cause:
+  the front end takes one asynchronous control a flop. Fix: each is the OR of a flop on the
+  reset alone, set in the two REF cycles that release the loss, and the loss synchroniser's
+  output.
+- irq unknown in the first cycle. Symptom: the logic bench's "pins known in every cycle" check
+  failed with one cycle of x (logic bench, first run with the REF-loss detector). Cause: the
+  REF-loss synchroniser has no reset of its own, so its output was x until REF had clocked it
+  twice, and irq took it while the logic was still in reset. Fix: the synchroniser is heeded
+  only out of reset, which needs the same two REF edges.
 
 ## Phase window and its calibration (pwd, pwd_replica, replica_div)
 

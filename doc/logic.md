@@ -2,8 +2,9 @@
 
 The logic (`rtl/pll_ctrl.sv` and its parts) brings the analog up after reset, picks the ring's
 band, trims the pump current and the phase window, closes the loop and watches for lock. It is
-synthesisable SystemVerilog on one clock, REF at 250 MHz, and every analog control leaves it
-through a flop of its own so that none of them glitches. All times below are in REF cycles.
+synthesisable SystemVerilog on REF at 250 MHz, and every analog control leaves it through a flop
+of its own so that none of them glitches. The only other clocked part is a small REF-loss
+detector on FBCLK, because logic on REF can't see REF stop. All times below are in REF cycles.
 
 | module | file | does |
 |---|---|---|
@@ -11,21 +12,22 @@ through a flop of its own so that none of them glitches. All times below are in 
 | `seq` | rtl/seq.sv | start-up sequence, overrides, park on a failure |
 | `bandsearch` | rtl/bandsearch.sv | binary band search and the neighbouring band |
 | `trim` | rtl/trim.sv | pump code from the gain, code = round(K / dcount) |
-| `wincal` | rtl/wincal.sv | binary search of the window trim against the replica |
+| `wincal` | rtl/wincal.sv | binary search of the window trim against the replica, recount in lock |
 | `lockdet` | rtl/lockdet.sv | LOCK and loss of lock |
+| `refloss` | rtl/refloss.sv | REF's edges counted in FBCLK's domain, REF loss |
 | `regs` | rtl/regs.sv | register block |
 | `meter` | rtl/meter.sv | counts edges over a window after a wait |
 | `count_cross` | rtl/count_cross.sv | edge counter in a fast clock's domain, Gray crossing |
 | `inwin_sync` | rtl/inwin_sync.sv | INWIN into REF's domain |
-| `reset_sync` | rtl/reset_sync.sv | reset released on REF |
+| `reset_sync` | rtl/reset_sync.sv | reset released on REF, and the REF-loss synchroniser |
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
-| REF | in | 250 MHz reference, the only clock of the logic |
+| REF | in | 250 MHz reference, the clock of the logic |
 | rst_n | in | asynchronous reset, low active; released through two REF flops |
-| FBCLK | in | divider output, counted |
+| FBCLK | in | divider output, counted, and the REF-loss detector's clock |
 | WCLK | in | window replica clock, counted |
 | INWIN | in | the pwd's latched in-window bit |
 | EN_BIAS, EN_RING | out | bias and ring enables |
@@ -36,12 +38,13 @@ through a flop of its own so that none of them glitches. All times below are in 
 | B[3:0] | out | band, 0 fastest |
 | T[5:0] | out | pump code, Icp = T x Iu |
 | W[5:0] | out | phase window trim, more load is a wider window |
-| N[4:0] | out | divide ratio |
-| EN_REPLICA | out | window replica enable, high while the window calibration counts |
+| WR[5:0] | out | the window replica's own trim word |
+| N[4:0] | out | divide ratio, taken from the register only while RSTN is low |
+| EN_REPLICA | out | window replica enable, high only while the replica is counted |
 | bus_write, bus_addr[3:0], bus_wdata[7:0] | in | register write, one cycle a write |
 | bus_rdata[7:0] | out | register read, combinational from bus_addr |
 | lock | out | LOCK |
-| irq | out | LOL or CAL_FAIL |
+| irq | out | LOL or CAL_FAIL, registered |
 
 ## Sequence
 
@@ -65,11 +68,18 @@ loop closes in cycle 1024. The trim's VLO and VMID each come one cycle later tha
 next setting would, because the sequencer hands over between the steps. LOCK follows after
 the loop's acquisition and 64 cycles in the window. The window calibration starts with the
 band search and takes 6 counts of 135 cycles, so it ends well before the close; the close
-still waits for it if it has not.
+still waits for it if it has not. A failed window calibration parks the loop at the end of the
+close wait, as a failed pump trim does.
+
+N reaches the divider through the sequencer, which takes the register's value only while the
+loop is open. After a write of N under a locked loop, RSTN falls two cycles after the write's
+cycle and the N pins change one cycle after that, so the PFD never compares with the new ratio
+while the loop is still closed.
 
 An override (OVERRIDE register) skips its own step and drives the override value instead: a
 band override goes straight from the ring wait to the trim, a code override from the band
-search to the close, and a window override leaves the replica off.
+search to the close, and a window override leaves the replica off and stops its recount in
+lock.
 
 ## Counts
 
@@ -108,29 +118,87 @@ second count. CAL_FAIL is raised when dcount is not positive or the code lies ou
 
 ## Window calibration
 
-With the replica enabled, the window trim is searched from the MSB: each candidate sets one
-more bit, waits 4 cycles and counts WCLK over WCYCLES = 128 cycles, and the bit is kept while
-the count is above WTARGET = 108 (the replica still too fast, so the window too narrow).
-WCYCLES and WTARGET are those of the replica's design in the pfdcp bench. Without a replica there
-is no WCLK, every count is 0 and the search would end on word 0, the narrowest window, so
-bring-up code must then hold the trim with WTRIM_OVR (the bench does so for a table without
-replica frequencies).
+The replica has a trim word of its own on WR, so the window (W) never sits at a trial word.
+With the replica enabled, WR is searched from the MSB: each candidate sets one more bit, waits
+4 cycles and counts WCLK over WCYCLES = 128 cycles, and the bit is kept while the count is above
+WTARGET = 108 (the replica still too fast, so the window too narrow). W stays at its reset word
+32 during the search and takes the result when it ends, and WR is left on the same word. WCYCLES
+and WTARGET are those of the replica's design in the pfdcp bench.
+
+The search raises CAL_FAIL when it ends at either end of the word still on the wrong side of
+its target. Word 0 is never a trial word, so a search that ends there counts it once more, and
+fails if that count is at or under WTARGET (WCLK dead, or the replica too slow at every word).
+A search that ends on word 63 has counted it over WTARGET (the replica too fast at every word)
+and fails at once. Without a replica in the analog there is no WCLK, so bring-up code must then
+hold the trim with WTRIM_OVR (the bench does so for a table without replica frequencies).
+
+## Window recount
+
+The replica tracks the window's own stage over temperature, so while locked the logic recounts
+it and moves W one word at a time towards where the search would put it now. The replica is
+enabled only for the recount, every RECOUNT_CYCLES = 4096 cycles in lock:
+
+1. WR = W, one count. A count at or under WTARGET moves W down one word (not below 0), and the
+   recount ends.
+2. Otherwise, WR = W + 1, one more count. A count over WTARGET there moves W up one word, and
+   otherwise W stays. At W = 63 this count is skipped.
+
+A recount is 135 or 270 cycles, and EN_REPLICA then stays low for exactly 4096 cycles until the
+next. The first recount goes out 4097 cycles after LOCK's first cycle. A fall of LOCK stops a
+recount at once without a move, and WTRIM_OVR holds W and skips the recount. Note that the
+recount holds the replica's count, not the window: the window rows are judged at the word the
+recount picks (DR-37).
+
+For example, at ff the search picks word 45 (108.9 edges in 128 cycles, so it counts 108 or 109).
+If the replica slows by 5%, word 45 counts 103 and W steps to 44, 43 and 42 on three recounts,
+where word 42 (about 114 edges, 108.3 slowed) is the last above the target.
 
 ## Lock detection
 
 INWIN is counted once the loop is closed. LOCK rises after LOCK_CYCLES = 64 cycles in a row
-with INWIN. Once locked, 4 misses within the last 16 cycles drop LOCK and set the sticky LOL
-flag. The logic never recalibrates by itself, and LOCK returns after another 64 cycles in a
-row. Because of the two-flop sync, LOCK rises one cycle after the 64th cycle's INWIN has been
-through it: with the first good INWIN in cycle g, LOCK is high from cycle g + 65.
+with INWIN. Once locked, LOL_RUN = 8 misses in a row drop LOCK and set the sticky LOL flag. A
+locked loop misses the window only now and then on its random phase error, while a real loss
+(the ring a band away, or the divider at another ratio) misses every cycle. The logic never
+recalibrates by itself, and LOCK returns after another 64 cycles in a row. Because of the
+two-flop sync, LOCK rises one cycle after the 64th cycle's INWIN has been through it: with the
+first good INWIN in cycle g, LOCK is high from cycle g + 65.
+
+After each move of W, INWIN counts as neither a hit nor a miss for WIN_BLANK + INWIN_LATENCY = 5
+cycles of the lock detector, while the window settles. These are the INWIN of the last cycle
+with the old word and of the first WIN_BLANK = 4 cycles with the new one.
+
+## REF loss
+
+Logic on REF can't see REF stop, so `refloss` watches it from FBCLK's domain. REF's edges are
+counted in a 3-bit Gray counter, which two FBCLK flops take across; REF_LOSS_EDGES = 8 FBCLK
+edges in a row without a change raise the loss, and the first change clears it. A single
+toggling bit would not do, because FB at exactly half REF's rate samples it at the same level
+every time. With 3 bits a running REF could be missed only with FB at an eighth of REF or
+slower, for 8 edges on end. The slowest FB of the corner tables is 0.31 of REF (ff, band 15 at
+VLO, N = 24, 1.83 GHz), and FB stays above a tenth of REF wherever the ring runs.
+
+The loss enters REF's domain through a synchroniser like reset_sync: asserted at once, released
+on REF through two flops. While it is asserted, it clears the lock detector (LOCK falls) and
+reads as LOL and irq, so STATUS, a combinational read, shows LOCK 0 and LOL 1 with REF stopped,
+and irq rises, all within REF_LOSS_EDGES + 2 FBCLK edges. In the two REF cycles that release it,
+the LOL flop is set, so LOL stays until it is written with 1. Nothing recalibrates, and LOCK
+returns after 64 cycles in a row in the window. The synchroniser has no reset of its own and is
+heeded only out of reset, by which time REF has clocked it twice.
+
+LOL and irq are each the OR of their own flop and the synchroniser's. One flop can't take both
+the reset and the loss as asynchronous controls in the synthesis front end (read_slang refuses
+two asynchronous loads), and the OR can't glitch: its flop is already set when the loss
+releases.
 
 ## Crossings
 
-| signal | from | into REF by |
-|---|---|---|
-| FBCLK count | 10-bit binary counter on FBCLK with a registered Gray copy | two REF flops, then Gray to binary |
-| WCLK count | the same counter on WCLK | the same |
-| INWIN | the pwd's latch | two flops on REF's falling edge |
+| signal | from | into | by |
+|---|---|---|---|
+| FBCLK count | 10-bit binary counter on FBCLK with a registered Gray copy | REF | two REF flops, then Gray to binary |
+| WCLK count | the same counter on WCLK | REF | the same |
+| INWIN | the pwd's latch | REF | two flops on REF's falling edge |
+| REF count | 3-bit counter on REF with a registered Gray copy | FBCLK | two FBCLK flops |
+| REF loss | FBCLK flop in `refloss` | REF | asynchronous assertion, release through two REF flops |
 
 Only one Gray bit moves per counted edge, so a count read in the middle of a change is off by
 at most one. The counters leave reset on the first edge of their own clock, which only moves
@@ -152,7 +220,7 @@ limits of the sequence are constants of the same table.
 | 0x0 | CTRL | START | 0 | w1s | 0 | restart the sequence |
 | 0x1 | NDIV | N | 4:0 | rw | 16 | divide ratio; a write outside 12..24 (or with bits 7:5 set) is refused and sets N_ERR |
 | 0x2 | STATUS | LOCK | 0 | ro | 0 | locked |
-| | | LOL | 1 | w1c | 0 | lock lost since the last calibration |
+| | | LOL | 1 | w1c | 0 | lock lost since the last calibration, or REF lost |
 | | | CAL_FAIL | 2 | ro | 0 | calibration failed, loop parked |
 | | | N_ERR | 3 | w1c | 0 | a write of N was refused |
 | | | BUSY | 4 | ro | 1 | calibration running |
@@ -165,7 +233,8 @@ limits of the sequence are constants of the same table.
 | 0x9 | OVR_WTRIM | OVR_WTRIM | 5:0 | rw | 32 | window trim while WTRIM_OVR is set |
 | 0xA | STATE | STATE | 2:0 | ro | 0 | sequencer state, as in the sequence table |
 
-CAL_FAIL clears on the next restart, and LOL clears on a restart or when written with 1.
+CAL_FAIL clears on the next restart, and LOL clears on a restart or when written with 1, once
+REF is back. The window word of the recount is W, and WR is not a register.
 
 ## Verification
 
@@ -185,50 +254,86 @@ lies within one count of the table's frequency, and that the band, code and wind
 those that the model's own rules (model/control.py) pick, both from the logic's counts and
 from the table's frequencies with each count taken as its floor or its ceiling. It also
 checks LOCK within 1500 cycles (the specification's 6 us) of the release or the write of N,
-no CAL_FAIL, and that RSTN rises in the cycle of the sequence in which the model's copy of the
-logic closes the loop (cycle 1024 with five band counts). Then it runs:
+no CAL_FAIL, that RSTN rises in the cycle of the sequence in which the model's copy of the
+logic closes the loop (cycle 1024 with five band counts), and then 1024 more locked cycles on
+the plant, with every noise source on and seed 1, without LOL. Then it runs:
 
 - three calibrations that can't succeed (the table made too slow for N = 24, too fast for
-  N = 12, and with a tenth of its gain), each of which must raise CAL_FAIL, park the loop and
-  never raise LOCK, and then START with a good plant, which must calibrate and lock;
+  N = 12, and with a tenth of its gain), and two of the window (WCLK dead, and the replica
+  three times too fast), each of which must raise CAL_FAIL, park the loop and never raise LOCK,
+  and then START with a good plant, which must calibrate and lock;
 - reset asserted in the middle of the band search after a write of N = 20, which must bring
   every output to its reset value, and then calibrate and lock at N = 16;
-- N = 20 written while locked, which must recalibrate and lock at the new N;
+- N = 20 written while locked, whose N pins must not change before RSTN falls, and which must
+  recalibrate and lock at the new N;
 - refused writes of N (25, 11, 0, 31 and 20 with bit 5 set), which must set N_ERR and leave N,
   the band, the code, the trim and LOCK as they were;
+- seven misses of INWIN in a row, three times over, which must keep LOCK, and eight, which
+  must drop it and set LOL; LOCK must return exactly 65 cycles after the last miss, with LOL
+  still set until it is written with 1;
+- REF stopped under the locked loop with FBCLK driven on at 5 ns a period: LOCK 0, LOL 1 (both
+  read over the bus without REF) and irq 1 within REF_LOSS_EDGES + 4 FBCLK edges; with REF back,
+  LOCK within 65 to 72 cycles, no state but RUN, no count taken, and LOL held until written;
+- the plant's ring held a band away from the logic's band, and the plant's divider at N + 1
+  with the logic unaware, under a locked loop: LOL within 64 cycles, then START, which must
+  calibrate and lock;
 - overrides of the band, the code and the window trim at their calibrated values, then
   START, which must take no count, drive the override values and lock;
-- three misses of INWIN within 16 cycles, which must keep LOCK, and four, which must drop it
-  and set LOL; LOCK must return exactly 65 cycles after the last miss, with LOL still set
-  until it is written with 1.
+- at ff, N = 16, the replica's frequency (and with it the window, which it replicates) walking
+  5% down over 4 recount periods, resting 2, and back up the same way: every move of W one
+  word, each recount's result that of the model's rule from the logic's own counts, EN_REPLICA
+  high for 135 or 270 cycles a recount and low for 4096 between them, LOCK held with no LOL,
+  W at the bottom and at the end where a fresh search would put it; after the first move,
+  INWIN forced low for the blanked cycles still to come and then 7 cycles must keep LOCK.
 
 The fault `tests/faults/lock_count_short.patch` makes the lock counter one short, which the
-last check catches.
+LOCK-return check after the eight misses catches. The model's copy of the logic is held to the
+RTL's pins cycle by cycle from reset to LOCK and through the first recount, with the replica
+slowed by 3% so that W moves (tests/test_model_timing.py), and its recount, blank and window
+failure have tests of their own (tests/test_model_control.py). The model has no restart, so N's
+timing after a write is checked on the RTL only.
 
 ## Results
 
-The logic bench was run as `signoff sim signoff/pll.toml logic --corner tt --out
-build/signoff/logic` at commit a9c0cd5, on the corner tables that the blocks bench made from
-the schematics with vi split for noise and the window replica measured (tt and ss at commit
-b016a25, ff at commit afb9db9). The plant is the model's, with every source of the noise budget
-on, so lock times are model figures. The run took about 45 seconds.
+The logic bench was run as `signoff sim signoff/pll.toml logic --out build/signoff/logic_mine`
+at commit c31585f, on the committed corner tables (the blocks bench's, with the window replica
+measured). The plant is the model's, with every source of the noise budget on and seed 1, so
+lock times are model figures. The run took 2.5 CPU-minutes, about two thirds of it in the 1024
+locked cycles after each calibration and the replica's drift.
 
 | figure | value |
 |---|---|
-| failures | 0 of 320 checks |
+| failures | 0 of 401 checks |
 | reset_unknowns | 0 |
 
 | corner | bands over N = 12..24 | pump codes | window trim | LOCK after reset release or N write |
 |---|---|---|---|---|
-| tt | 11 down to 1 | 28 to 30 | 23 | 1143 to 1246 cycles (4.6 to 5.0 us) |
-| ss | 12 down to 1 | 47 to 51 | 12 | 1136 to 1315 cycles (4.5 to 5.3 us) |
-| ff | 11 down to 1 | 21 to 23 | 45 | 1146 to 1186 cycles (4.6 to 4.7 us) |
+| tt | 11 down to 1 | 28 to 30 | 23 | 1131 to 1226 cycles (4.5 to 4.9 us) |
+| ss | 12 down to 1 | 47 to 51 | 12 | 1112 to 1311 cycles (4.4 to 5.2 us) |
+| ff | 11 down to 1 | 21 to 22 | 45 | 1140 to 1184 cycles (4.6 to 4.7 us) |
 
-Every table now has replica frequencies, so the window search ran in every case, in parallel
-with the band search and the pump trim. The trim is the rule's at every N, both from the table
-and from the logic's own counts. At ff the replica gives 108.9 edges at word 45, so the rule
-allows word 44 or 45, and the logic's count there was 109 at every N. The blocks bench's own
-search, which takes the whole periods that fit, ended on word 44. With the fault
-`tests/faults/lock_count_short.patch` planted in a copy of the tree, an earlier run of the same
-bench printed failures = 1: LOCK came back one cycle early after the loss of lock. It was not
-run again on these tables.
+Bands, codes, window words and lock times are the same as those of the bench at commit c0bbd28,
+before the changes of this note. No calibration raised LOL in its 1024 locked cycles. The trim
+is the rule's at every N, both from the table and from the logic's own counts. At ff the
+replica gives 108.9 edges at word 45, so the rule allows word 44 or 45, and the logic's count
+there was 109 at every N.
+
+| case | result |
+|---|---|
+| REF stopped, FBCLK at 5 ns | LOCK 0, LOL 1 and irq 1 after 10 FBCLK edges; LOCK back 69 cycles after REF's return, in RUN, no count taken |
+| ring a band away | LOCK fell and LOL rose 11 cycles after the fault |
+| divider at N + 1 | LOCK fell and LOL rose 11 cycles after the fault |
+| WCLK dead | search ended on word 0, CAL_FAIL, parked |
+| replica three times too fast | search ended on word 63, CAL_FAIL, parked |
+| N = 20 written in lock | RSTN fell in the second cycle after the write, N in the third |
+| replica drift at ff, 5% | W went 45, 44, 43, 42 and back to 45 over 12 recounts, one word a recount, LOCK held over 52392 cycles |
+
+At 95% of its frequency the replica's fresh search picks word 42, and back at 100% word 44 or
+45, so W ended where a search would put it. Forcing INWIN low for 10 cycles after the first
+move, 3 of them still blanked, kept LOCK.
+
+Two faults were planted in copies of the tree and the same bench run on each. With
+`tests/faults/lock_count_short.patch` it printed failures = 1 (LOCK came back one cycle early
+after the eight misses). With the lock detector's blank tied off (moved held low) it printed
+failures = 3: LOCK fell on the forced misses after the first move, so the drift's LOCK check
+failed too, and the recount after it came 77 cycles late because of the lost lock.

@@ -103,15 +103,21 @@ low end. On the committed tables the fit stays within 0.15 dB of every curve ove
 between `window_lo_s` and `window_hi_s` at the trim word (linear between the table's words).
 Pairs close near REF edges on either side, so the latch takes the last pair closed between the
 middle of the previous cycle and the middle of this one, and the plant returns that error
-beside INWIN (`error`, None when no pair closed). The replica clock runs at `replica_hz` at the
-trim word while EN_BIAS and EN_REPLICA (`en_replica`, high unless driven) are high.
+beside INWIN (`error`, None when no pair closed). The replica clock runs at `replica_hz` at its
+own word WR (`wreplica`) while EN_BIAS and EN_REPLICA (`en_replica`, high unless driven) are high.
+
+**Faults.** For the logic bench, a plant can be given faults between cycles: `replica_scale`
+scales the replica's frequency (0 stops WCLK) and divides the window's edges by the same factor,
+since the replica is built from the window's own stage; `band_forced` runs the ring in another
+band than the pins say, and `n_forced` divides by another ratio than N.
 
 ## The logic's copy
 
 `model.control` holds the band search, the pump trim and the window search as generators that
 ask for a count and take it back. `Logic` drives them one reference cycle at a time around the
-plant, with the sequencer's waits, the lock watch (64 consecutive INWIN, then 4 misses in any
-16 for loss of lock) and the park on CAL_FAIL. Its controls are the pins of pll_ctrl as the
+plant, with the sequencer's waits, the lock watch (64 consecutive INWIN, then 8 misses in a
+row for loss of lock, INWIN blanked after a move of the window), the window's recount in lock
+and the park on CAL_FAIL, the window's failure included. Its controls are the pins of pll_ctrl as the
 analog sees them, cycle for cycle, and every wait and latency is a constant of the register
 table (`model/regmap.py`, generated from `rtl/registers.txt` with the RTL's package):
 
@@ -125,13 +131,18 @@ table (`model/regmap.py`, generated from `rtl/registers.txt` with the RTL's pack
 | VMID before the loop closes | 8 | CLOSE_WAIT |
 | one window count | 135 | WIN_WAIT + WCYCLES + COUNT_LATENCY |
 | INWIN to the lock detector | 1 | INWIN_LATENCY |
+| LOCK's first cycle to the first recount on the pins | 4097 | RECOUNT_CYCLES + 1 |
+| between recounts, EN_REPLICA low | 4096 | RECOUNT_CYCLES |
+| lock detector cycles blanked after a move of W | 5 | WIN_BLANK + INWIN_LATENCY |
 
 A count is the number of FBCLK edges over its window of reference cycles, which starts
 SETTLE_WAIT (or WIN_WAIT) cycles after the setting reaches the analog, and reaches the logic
 COUNT_LATENCY cycles after the window ends. The window search starts with the band search and
 runs beside it. With five band counts the loop closes in cycle 1024 of the logic.
 `tests/test_model_timing.py` runs pll_ctrl in Icarus around the plant at N 16 on the committed
-tt table and holds the model's pins equal to the RTL's in every cycle up to LOCK.
+tt table and holds the model's pins equal to the RTL's in every cycle up to LOCK, and on through
+the first recount with the replica slowed by 3% from LOCK on, so that W moves one word down.
+The model has no restart (a write of N or START), so it holds N from its start.
 
 `calibrate_from_table` runs the same rules on counts taken as the logic's counter would hold
 them for the table's frequencies (the floor of edges over the window), and the noise budget takes
