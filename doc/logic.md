@@ -291,15 +291,20 @@ LOCK-return check after the eight misses catches. The model's copy of the logic 
 RTL's pins cycle by cycle from reset to LOCK and through the first recount, with the replica
 slowed by 3% so that W moves (tests/test_model_timing.py), and its recount, blank and window
 failure have tests of their own (tests/test_model_control.py). The model has no restart, so N's
-timing after a write is checked on the RTL only.
+timing after a write is checked on the RTL only. `refloss` has its own Icarus tests
+(tests/test_refloss.py): REF stopped raises the loss on the tenth FBCLK edge after REF's last,
+REF's return clears it within three, a running REF with FB at its rate (edges together too),
+faster, at a half and at a sixth of its rate never raises it, and a 1-bit count at half the
+rate, or the 3-bit count at an eighth, does.
 
 ## Results
 
 The logic bench was run as `signoff sim signoff/pll.toml logic --out build/signoff/logic_mine`
 at commit c31585f, on the committed corner tables (the blocks bench's, with the window replica
 measured). The plant is the model's, with every source of the noise budget on and seed 1, so
-lock times are model figures. The run took 2.5 CPU-minutes, about two thirds of it in the 1024
-locked cycles after each calibration and the replica's drift.
+lock times are model figures. The run took 2.5 CPU-minutes while another run shared its core
+(2.1 in an earlier run alone), about two thirds of it in the 1024 locked cycles after each
+calibration and the replica's drift.
 
 | figure | value |
 |---|---|
