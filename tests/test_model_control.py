@@ -287,3 +287,23 @@ def test_recount_moves_the_window_one_word_and_blanks_inwin(misses, lost):
     assert logic.ctl.wtrim == 18 and logic.moves and logic.moves[-1][1] == 18
     assert replica.index(True) == control.RECOUNT_CYCLES and sum(replica) == count
     assert logic.loss == lost
+
+
+def test_lock_falling_stops_a_recount_without_a_move():
+    logic = control.Logic(16, window=True)
+    plant = Recounted(0)
+    while not logic.lock:
+        logic.clock(plant.cycle(logic.ctl))
+    plant.edge_word = 18
+    for _ in range(control.RECOUNT_CYCLES + 50):
+        logic.clock(plant.cycle(logic.ctl))
+    assert logic.ctl.en_replica
+
+    # eight misses drop LOCK; the recount stops two cycles later, as the RTL's pins do
+    plant.left = control.LOSS_RUN
+    replica = []
+    for _ in range(control.LOSS_RUN + 4):
+        logic.clock(plant.cycle(logic.ctl))
+        replica.append(logic.ctl.en_replica)
+    assert logic.loss and logic.ctl.wtrim == 19 and logic.ctl.wreplica == 19
+    assert replica.index(False) == control.LOSS_RUN + control.INWIN_LATENCY + 1
