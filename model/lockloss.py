@@ -43,8 +43,11 @@ def window_word(table):
     at its reset word."""
     if len(table.replica_hz) == 0:
         return control.WTRIM_RESET
-    words = loop.outcomes(control.window_search,
-                          lambda word: loop.counts(control.WCYCLES * table.replica(word) / table.f_ref_hz))
+    outcomes = loop.outcomes(control.window_search,
+                             lambda word: loop.counts(control.WCYCLES * table.replica(word) / table.f_ref_hz))
+    words = {word for word, failed in outcomes if not failed}
+    if not words:
+        raise ValueError("the window search fails on the table's replica")
     return min(words, key=lambda word: (table.window(word)[1] - table.window(word)[0], word))
 
 
