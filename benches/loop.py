@@ -14,7 +14,7 @@ from spicerun import SimulationFailed, report
 import blocks
 import osc
 import pllrun
-from pllrun import C1, F_REF, ICP_TOLERANCE, R1, T_REF, WINDOW_TRIM, Corner, Setup
+from pllrun import C1, F_REF, ICP_TOLERANCE, R1, T_REF, Corner, Setup
 
 import measure
 from measure import MeasurementError
@@ -82,7 +82,7 @@ def loop_table(corner, setup):
     band_hz = blocks.band_walk(corner.vdd, setup.band, setup.frequency)
     curve = [(tune[point], hz) for point, hz in zip(blocks.TUNE_POINTS, band_hz)]
     pump = blocks.pump_units(corner.corner["process"], corner.vdd)
-    reset, static_error = blocks.reset_and_static_error(corner.vdd, setup.code, WINDOW_TRIM)
+    reset, static_error = blocks.reset_and_static_error(corner.vdd, setup.code, corner.word)
     fields = loop_fields(corner, setup, curve, blocks.filter_values(), pump, reset, static_error)
     path = corner.folder / f"loop_{fields['corner']}.json"
     path.write_text(json.dumps(fields, indent=1) + "\n")
@@ -152,7 +152,10 @@ def bandwidth_against_model(table, setup, errors):
 
 def main():
     started = clock.monotonic()
-    corner = Corner("loop", precise=True)
+    # The whole decks hold the window replica, running at the window's word from the start: the
+    # logic's recount runs it while locked, and the locked run repeats its open-loop run's deck up
+    # to RSTN's release.
+    corner = Corner("loop", precise=True, replica=True)
     name = corner.corner["name"]
     setup = Setup(n=N, vtune=corner.vdd / 2)
 
@@ -173,7 +176,9 @@ def main():
 
     # open loop on the whole deck: VTUNE for N f_ref at closing, and FB's edge as the divider
     # drives the PFD, which the settling run's fitted oscillator takes
+    before = corner.minutes
     closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=OPEN_TRIES)
+    report("open_loop_minutes", corner.minutes - before, 4)
     report("fb_rise_ps", 0.6 * corner.vdd / setup.fb_slew * 1e12, 4)
 
     # The settling run's oscillator takes the whole deck's own gain at closing: the quadratic
@@ -238,6 +243,7 @@ def main():
         raise SimulationFailed(f"{len(ref)} REF edges in the locked run, {cycles + 1} placed")
 
     report("closing_ppm", pllrun.closing_ppm(corner, run, setup), 4)
+    report("replica_ghz", pllrun.replica_ghz(corner, run), 5)
 
     judged = ref[1:2 + JUDGED]
     inside = out[out <= judged[-1] + 1e-12]

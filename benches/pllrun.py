@@ -10,6 +10,7 @@ import spicerun
 from spicerun import ROOT, SimulationFailed
 
 import measure
+import pfdcp
 import trim
 
 # vforce's idle switches leave a node with no DC path, so the first operating-point matrix is
@@ -28,8 +29,10 @@ MAX_STEP = 2e-12
 # the filter as drawn in xschem/lf.sch
 R1, C1 = 5.6e3, 27e-12
 
-# the phase window does not act on the loop: its trim sits mid-range
-WINDOW_TRIM = 32
+# The window replica is raised this long after the start of a deck that holds it, so that its
+# ring starts from the logic state that EN_REPLICA low gives it for the operating point rather
+# than from its balanced point.
+REPLICA_ON = 0.2e-9
 
 # vforce's select word (S1, S0) for each forced level
 LEVELS = {"lo": (0, 0), "mid": (0, 1), "hi": (1, 0)}
@@ -37,6 +40,7 @@ SHARE = {"lo": 0.25, "mid": 0.5, "hi": 0.75}
 
 # what the pump path leaves out
 OSCILLATOR = ("ring", "lvlbuf", "div", "outbuf")
+REPLICA = ("pwd_replica", "replica_div")
 FILTER = ("cpout", "c1n", "vctrl", "vtune")
 
 # The filter's charge sits on C2 (CPOUT) and C1 (C1N), and the operating point holds those two;
@@ -127,7 +131,7 @@ SEARCH_DWELL = 2.5e-9
 BAND_NETS = ("v(b0)", "v(b1)", "v(b2)", "v(b3)")
 
 PORTS = ("VDD 0 EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN "
-         "INWIN FBCLK W0 W1 W2 W3 W4 W5 EN_REPLICA WCLK").split()
+         "INWIN FBCLK W0 W1 W2 W3 W4 W5 WR0 WR1 WR2 WR3 WR4 WR5 EN_REPLICA WCLK").split()
 
 
 def bits(value, width):
@@ -214,22 +218,25 @@ def logic_level(changes, vdd, rise=20e-12):
 class Corner:
     """The IP at one corner, as decks of some or all of its blocks."""
 
-    def __init__(self, tag, precise=False):
+    def __init__(self, tag, precise=False, replica=False):
         self.precise = precise
+        self.replica = replica
         self.corner = spicerun.corner()
         self.vdd = self.corner["vdd"]
+        self.word = trim.window_word(self.corner["process"])
         self.folder = spicerun.folder()
         self.tag = tag
         self.source = (ROOT / "spice/pll_top.spice").read_text().splitlines()
-        # The window replica is off in every deck here (EN_REPLICA low), so it is left out: its
-        # 86 devices would cost a quarter of each step and change nothing the loop bench reads.
-        self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"} - {"pwd_replica", "replica_div"}
+        # The window replica runs only in the whole decks of a corner made with replica set, where
+        # the logic's recount would run it while locked; elsewhere EN_REPLICA is low and its 86
+        # devices are left out, since they would cost a quarter of each step and change nothing.
+        self.every = {line.split()[-1] for line in self.source if line[:1].upper() == "X"} - set(REPLICA)
         self.minutes = 0.0
         self.ways = {}          # kind of deck -> the way to its operating point that last worked
         self.last_open = None
 
     def blocks(self, kind):
-        return {"whole": self.every,
+        return {"whole": self.every | (set(REPLICA) if self.replica else set()),
                 "pump": self.every - {"pfd", "pwd", *OSCILLATOR},
                 "osc": {"bias", "vforce", "vi", *OSCILLATOR},
                 "settling": self.every - {"vi", *OSCILLATOR}}[kind]
@@ -251,17 +258,20 @@ class Corner:
         includes += [path_above for block, path_above in LEVELS_ABOVE.items() if block in keep]
         return includes + [str(path)]
 
-    def harness(self, setup, ref=None, rstn=None, levels=None, ring=True):
+    def harness(self, setup, ref=None, rstn=None, levels=None, ring=True, replica=False):
         """Supply and both enables up, REF through 50 ohm, and every code through the logic's output
         stage. A deck without the ring shares the static drivers for its band bits too, since
-        nothing in it loads them."""
+        nothing in it loads them. With replica, EN_REPLICA rises at REPLICA_ON and the replica
+        counts at the window's own word, as the logic's recount runs it at W."""
         vdd = self.vdd
         pins = {f"B{i}": bit for i, bit in enumerate(bits(setup.band, 4))}
         pins.update({f"T{i}": bit for i, bit in enumerate(bits(setup.code, 6))})
         pins.update({f"N{i}": bit for i, bit in enumerate(bits(setup.n, 5))})
-        pins.update({f"W{i}": bit for i, bit in enumerate(bits(WINDOW_TRIM, 6))})
-        pins.update({"CAL": int(bool(levels)), "PRE": 0, "EN_REPLICA": 0})
+        pins.update({f"W{i}": bit for i, bit in enumerate(bits(self.word, 6))})
+        pins.update({f"WR{i}": bit for i, bit in enumerate(bits(self.word, 6))})
+        pins.update({"CAL": int(bool(levels)), "PRE": 0})
         moving = {"RSTN": rstn or [(0.0, 0)],
+                  "EN_REPLICA": [(0.0, 0), (REPLICA_ON, 1)] if replica else [(0.0, 0)],
                   "S1": [(time, LEVELS[level][0]) for time, level in levels or [(0.0, "mid")]],
                   "S0": [(time, LEVELS[level][1]) for time, level in levels or [(0.0, "mid")]]}
         body = [f"Vvdd VDD 0 DC {vdd}",
@@ -324,12 +334,15 @@ class Corner:
     def run(self, name, kind, setup, stop, step, initial=None, ref=None, rstn=None, levels=None,
             save=(), inside=()):
         """A transient of one deck from its operating point, the nodes in initial held there for it."""
-        body = self.harness(setup, ref=ref, rstn=rstn, levels=levels, ring="ring" in self.blocks(kind))
+        body = self.harness(setup, ref=ref, rstn=rstn, levels=levels, ring="ring" in self.blocks(kind),
+                            replica="pwd_replica" in self.blocks(kind))
         if kind == "whole" and self.precise:
             body.append(f".option {PRECISE}")
         vectors = ["v(ref)", "v(fbclk)", "v(xpll.vtune)", "i(vvdd)", *save]
         if "outbuf" in self.blocks(kind):
             vectors.append("v(ckout)")
+        if "replica_div" in self.blocks(kind):
+            vectors += ["v(xpll.rclk)", "v(wclk)"]
         body += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                  "save " + " ".join(vectors),
                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -669,6 +682,23 @@ def closing_ppm(corner, run, setup):
     ref = corner.edges(run, "v(ref)")
     found = measure.frequency(corner.edges(run, "v(ckout)"), COUNT_FROM, ref[0] - T_REF / 2)
     return (found / setup.target - 1) * 1e6
+
+
+def replica_ghz(corner, run):
+    """The window replica's ring frequency (GHz) over a run that holds it, from a nanosecond after
+    EN_REPLICA rises, checked against WCLK through replica_div."""
+    if "v(wclk)" not in run.data:
+        raise SimulationFailed("the run holds no window replica")
+    rclk = corner.edges(run, "v(xpll.rclk)")
+    frequency = measure.frequency(rclk, REPLICA_ON + 1e-9, run.data["time"][-1])
+    wclk = corner.edges(run, "v(wclk)", REPLICA_ON + 1e-9, least=2)
+    if len(wclk) < 2:
+        raise SimulationFailed(f"WCLK gave {len(wclk)} edges in the run, at least 2 needed")
+    divided = (len(wclk) - 1) / (wclk[-1] - wclk[0])
+    if abs(divided * pfdcp.REPLICA_DIVIDE / frequency - 1) > 0.02:
+        raise SimulationFailed(f"WCLK runs at {divided / 1e6:.1f} MHz against the replica's "
+                               f"{frequency / 1e9:.4f} GHz over {pfdcp.REPLICA_DIVIDE}")
+    return frequency / 1e9
 
 
 def power_mw(vdd, run, ref_edges, cycles):

@@ -29,7 +29,8 @@ AVERAGED = 1
 
 
 def main():
-    corner = Corner("power")
+    # the replica runs through both decks, as the logic's recount would run it in lock at its worst
+    corner = Corner("power", replica=True)
     setup = Setup(n=N, vtune=corner.vdd / 2)
     corner.presets(setup)
 
@@ -47,6 +48,7 @@ def main():
 
     # ring cycles over the averaged reference cycle, N when the loop holds the ring there
     report("averaged_ratio", measure.ratio(ref, corner.edges(run, "v(ckout)"), AVERAGED), 7)
+    report("replica_ghz", pllrun.replica_ghz(corner, run), 5)
     report("band", setup.band)
     report("code", setup.code)
     report("ms_per_step", run.ms_per_step, 4)

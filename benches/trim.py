@@ -64,3 +64,16 @@ def pump_code(f_lo, f_hi, n):
         return None
     code = round(K / dcount)
     return code if CODE_MIN <= code <= CODE_MAX else None
+
+
+# The window word the logic's calibration picks at each process corner, seed-free: the pfdcp
+# bench's trim_code in the clean-clone CI run of commit 1650590. The loop and power benches set
+# the window (W5..W0) and the replica (WR5..WR0) to it.
+WINDOW_WORD = {"tt": 23, "ss": 12, "ff": 44}
+
+
+def window_word(process):
+    """The window word the calibration picks at a process corner."""
+    if process not in WINDOW_WORD:
+        raise ValueError(f"no calibrated window word for process {process!r}")
+    return WINDOW_WORD[process]

@@ -2,7 +2,7 @@
 * The bias and the ring have enables of their own: the ring's is raised only once the bias and
 * iref have settled, so the first band count sees the final ring current.
 .subckt pll_top VDD VSS EN_BIAS EN_RING REF CKOUT B0 B1 B2 B3 T0 T1 T2 T3 T4 T5 N0 N1 N2 N3 N4 CAL PRE S1 S0 RSTN
-+ INWIN FBCLK W0 W1 W2 W3 W4 W5 EN_REPLICA WCLK
++ INWIN FBCLK W0 W1 W2 W3 W4 W5 WR0 WR1 WR2 WR3 WR4 WR5 EN_REPLICA WCLK
 
 * bias and pump unit current
 Xbias VDD VSS EN_BIAS NB PB bias
@@ -15,7 +15,7 @@ Xcpamp VDD VSS CPOUT DUMP NB cpamp
 Xpwd VDD VSS UP DN RSTN INWIN W0 W1 W2 W3 W4 W5 pwd
 
 * window calibration: a replica of the window's trimmed stage, counted by the logic against REF
-Xrep VDD VSS EN_REPLICA W0 W1 W2 W3 W4 W5 RCLK pwd_replica
+Xrep VDD VSS EN_REPLICA WR0 WR1 WR2 WR3 WR4 WR5 RCLK pwd_replica
 Xrdiv VDD VSS EN_REPLICA RCLK WCLK replica_div
 
 * filter, calibration forcing and precharge

@@ -274,3 +274,51 @@ def test_refit_sets_the_slope_at_vtune_fit_and_keeps_the_target():
     assert setup.frequency(0.37) == pytest.approx(setup.target, rel=1e-12)
     assert np.polyval(np.polyder(setup.fit), 0.37) == pytest.approx(4.8e9, rel=1e-12)
     assert setup.fit[0] == -1.2e9 and setup.kvco == 4.8e9
+
+
+# ---- the window replica in the whole deck
+
+def replica_run(ghz, divide=8, stop=20e-9, wclk=True):
+    """A run holding a replica ring at ghz from REPLICA_ON, with WCLK its count over divide."""
+    time = np.arange(0.0, stop, 1e-12)
+    on = time >= pllrun.REPLICA_ON
+    phase = np.where(on, (time - pllrun.REPLICA_ON) * ghz * 1e9, 0.0)
+    data = {"time": time, "v(xpll.rclk)": np.where(on & (phase % 1 < 0.5), 0.7, 0.0)}
+    if wclk:
+        data["v(wclk)"] = np.where(on & ((phase / divide) % 1 < 0.5), 0.7, 0.0)
+    corner = object.__new__(pllrun.Corner)
+    corner.vdd = 0.7
+    return corner, pllrun.Run("", data, 0.0)
+
+
+def test_replica_frequency():
+    corner, run = replica_run(1.8)
+    assert pllrun.replica_ghz(corner, run) == pytest.approx(1.8, rel=1e-3)
+    corner, run = replica_run(2.2)
+    assert pllrun.replica_ghz(corner, run) == pytest.approx(2.2, rel=1e-3)
+
+
+def test_replica_divider_off_its_ratio_fails():
+    corner, run = replica_run(1.8, divide=4)
+    with pytest.raises(pllrun.SimulationFailed):
+        pllrun.replica_ghz(corner, run)
+
+
+def test_run_without_replica_fails():
+    corner, run = replica_run(1.8, wclk=False)
+    with pytest.raises(pllrun.SimulationFailed):
+        pllrun.replica_ghz(corner, run)
+
+
+def test_replica_that_stays_put_fails():
+    corner, run = replica_run(1.8)
+    run.data["v(xpll.rclk)"] = np.zeros_like(run.data["time"])
+    with pytest.raises((pllrun.SimulationFailed, MeasurementError)):
+        pllrun.replica_ghz(corner, run)
+
+
+def test_window_word_by_process():
+    import trim
+    assert [trim.window_word(process) for process in ("tt", "ss", "ff")] == [23, 12, 44]
+    with pytest.raises(ValueError):
+        trim.window_word("fs")

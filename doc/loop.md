@@ -4,8 +4,9 @@
 leaves wired to one another with nothing ideal in between, and a wire load on every net that
 joins two blocks. The bias and the ring have enables of their own (EN_BIAS, EN_RING), and the
 sequencer raises EN_RING 96 reference cycles (384 ns) after EN_BIAS. The level restorer feeds both the
-divider and the output buffer. FBCLK is the divider's output, brought out for the logic's count,
-and W0..W5 carry the phase window's trim code from the registers.
+divider and the output buffer. FBCLK is the divider's output, brought out for the logic's count.
+W0..W5 carry the phase window's trim word and WR0..WR5 the window replica's own word, so that
+the logic can count the replica at W and at W+1 while the window stays at W (DR-29).
 
 | port | direction | function |
 |---|---|---|
@@ -22,7 +23,8 @@ and W0..W5 carry the phase window's trim code from the registers.
 | INWIN | out | phase error inside the window, once a reference cycle |
 | FBCLK | out | divider output |
 | W0..W5 | in | phase window trim |
-| EN_REPLICA | in | runs the window replica for the window calibration |
+| WR0..WR5 | in | window replica trim |
+| EN_REPLICA | in | runs the window replica for the window calibration and its recount in lock |
 | WCLK | out | window replica clock, the ring over 8 |
 
 ## Loop design
@@ -161,11 +163,15 @@ pulled NBF down by about 60 µV, it took over 100 ns to recover, and the ring dr
 500 ppm over the first 40 ns. With the ring held at a logic state instead, it runs within about
 30 ppm of its final frequency from 5 ns on (hand runs of the whole deck, ff, band 7).
 
-Every code the logic drives (band word, pump code, N, window trim, CAL, PRE, S1, S0, RSTN)
-comes through `benches/logic_out.spice` from the IP's VDD. Each band bit has its own driver
-because the ring couples into it, the bits that move (RSTN, and S1 and S0 while forcing) have
-one each, and the other static bits share one driver at each level. The enables come straight
-from sources.
+Every code the logic drives (band word, pump code, N, window and replica trims, CAL, PRE, S1,
+S0, RSTN, EN_REPLICA) comes through `benches/logic_out.spice` from the IP's VDD. Each band bit
+has its own driver because the ring couples into it, the bits that move (RSTN, EN_REPLICA where
+the replica runs, and S1 and S0 while forcing) have one each, and the other static bits share
+one driver at each level. The enables EN_BIAS and EN_RING come straight from sources.
+
+The window word is the one the logic's calibration picks at the corner's process, seed-free:
+23 at tt, 12 at ss and 44 at ff, the pfdcp bench's `trim_code` in the clean-clone CI run of
+commit 1650590 (`trim.WINDOW_WORD`). The loop and power benches set both W and WR to it.
 
 ### Presets
 
@@ -222,8 +228,9 @@ input does not switch at mid-swing, so the static error read there hangs on that
 20 ps edge the settling run settled at -1.38 ps where the same deck with an 8 ps edge settled
 near +0.7 ps (hand runs of the settling deck without the step, tt, 60 cycles), and the locked
 run that started on the first drifted 1.16 ps. Bias, iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. The
-window replica and its divider are off in every loop deck (EN_REPLICA low) and are left out of
-them, since they would add 86 devices to each step and change nothing the bench reads. REF's
+window replica and its divider are off in the settling run, the presets' forced runs and the
+pump check (EN_REPLICA low), and are left out of them, since they would add 86 devices to each
+step and change nothing those runs read. REF's
 edges are placed on FB's from the first after 8 ns, REF steps 50 ps late at the fourth cycle,
 and the run lasts 5·R1·C1 (R1 5.6 kΩ and C1 27 pF scaled by rscale and cscale) past the step,
 plus a cycle. The lock error is the largest phase error over the last 16 reference cycles.
@@ -241,7 +248,15 @@ filter (R3·C3 is 2 ns), and the fitted oscillator's phase is a ramp that trap f
 
 ### Locked run
 
-The whole transistor deck starts from its operating point with the filter at the refined VTUNE. REF's first edge is placed on the kept open-loop run's FB edge
+The whole transistor deck starts from its operating point with the filter at the refined VTUNE.
+The window replica and its divider run in it, at the window's own word, from 0.2 ns to the end
+of the run: the logic recounts the replica now and then while locked (DR-29), and a replica
+that runs through every judged cycle is the worst case of that recount for the spur and the
+deterministic jitter. EN_REPLICA is low for the operating point, so the replica's ring starts
+from a logic state. The open-loop runs hold the replica the same way, because the locked run
+repeats the deck of the open-loop run it closes on up to RSTN's release. The bench prints the
+replica's ring frequency over the locked run (`replica_ghz`), checked against WCLK through the
+divide-by-8. REF's first edge is placed on the kept open-loop run's FB edge
 less the settling run's static error, and RSTN is released half a reference cycle before it.
 The run is 14 reference cycles on trap at 200 steps a ring cycle: one from closing, ten judged,
 then REF 20 ps late and two more. The bench prints:
@@ -273,7 +288,7 @@ It holds no window, replica, vi settling time or noise.
 |---|---|
 | `r1_ohm`, `c1_f`, `c2_f`, `r3_ohm`, `c3_f` | the lf leaf's three .ac drives (`blocks.filter_values`) |
 | `pump_levels_v`, `iu_up_a`, `iu_dn_a`, `iu_a` | DC operating points of the pump over the trim's codes (`blocks.pump_units`) |
-| `pfd_reset_s`, `static_error_s` | PFD, pump and window over five cycles at the loop's code and word 32, the pump's output held at VMID: the second cycle at zero offset gives the reset overlap, FB 3 ps early and late the static error (`blocks.reset_and_static_error`) |
+| `pfd_reset_s`, `static_error_s` | PFD, pump and window over five cycles at the loop's code and the corner's window word, the pump's output held at VMID: the second cycle at zero offset gives the reset overlap, FB 3 ps early and late the static error (`blocks.reset_and_static_error`) |
 | `vtune_v`, `band_hz` | the blocks bench's tuning walk over the chosen band alone (`blocks.band_walk`) |
 
 Earlier the bench measured the whole block table here with the blocks bench's own
