@@ -87,7 +87,8 @@ SHUNT = "rshunt=1e9"
 # filter and a resized pump (since taken back) at ff only it found the settling run's operating
 # point, and the locked run then drifted 1.9 ps, so a run that needs it is expected to fail its
 # drift check rather than pass. With the first cut's pump every corner finds its operating point
-# on the first way (clean-clone CI run of commit 1650590).
+# on the first way at window word 32 (clean-clone CI run of commit 1650590); at the calibrated
+# word 44 the settling run at ff needs the 5e8 shunt (single-bench loop run of commit 7bafe0c).
 OP_WAYS = ((0, ""), (0, "itl1=1000 itl6=1000"), (1, ""), (1, "itl1=1000 itl6=1000"),
            (0, "itl1=1000 itl6=1000 rshunt=5e8"), (0, "itl1=1000 itl6=1000 rshunt=3e8"))
 OP_FAILED = ("transient op failed", "operating point could not be simulated")

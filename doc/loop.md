@@ -337,7 +337,8 @@ well inside the series.
 ## Results
 
 Schematic, from the clean-clone CI run of commit 1650590 on two cores (the bench's figures in
-its run folders).
+its run folders). That bench held the window at word 32 and left the replica out; the figures
+with the calibrated word and the replica running follow in the next section.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -372,6 +373,63 @@ overshoot but not its settling time, so it does not explain the gap. The settlin
 corner found its operating point without a shunt beyond ngspice's 1 GΩ, and the locked runs
 drift 0.05 to 0.33 ps. The bench costs 16 to 22 CPU-minutes a corner on two cores, where it took
 55 to 64 with the block table among eight benches at once (CI run of commit 40255f0).
+
+### With the calibrated word and the replica running
+
+The single-bench loop runs of commit 7bafe0c set the window and the replica to the calibrated
+word (23, 12 and 44) and run the replica through the open-loop and locked runs. To tell the
+word from the replica, the same bench was also run with the replica left out at tt and ff
+(a copy of that commit with `replica=False` in the loop and power benches). All figures are
+schematic.
+
+| figure | tt, CI, word 32 | tt, word 23 | tt, word 23, replica | ss, CI, word 32 | ss, word 12, replica |
+|---|---|---|---|---|---|
+| reference spur (dBc) | -64.9 | -64.88 | -64.89 | -61.7 | -61.86 |
+| deterministic jitter, peak to peak (ps) | 0.80 | 0.794 | 0.787 | 0.95 | 0.930 |
+| drift over ten judged cycles (ps) | 0.33 | 0.320 | 0.305 | 0.12 | 0.024 |
+| lock error, last 16 cycles (ps) | 0.63 | 0.644 | 0.642 | 2.50 | 2.318 |
+| static phase error (ps) | +0.62 | +0.636 | +0.634 | -2.49 | -2.311 |
+| ratio | 16.000170 | 16.000166 | 16.000158 | 15.999929 | 16.000007 |
+| ring before closing (ppm) | +1.34 | -0.16 | -0.74 | +0.15 | +1.11 |
+| phase error taken back after the 20 ps step (ps) | 1.36 | 1.363 | 1.365 | 0.85 | 0.844 |
+| `overshoot_diff_pct`, `settling_diff_pct` | 12.5, 13.4 | 12.9, 15.6 | 12.4, 14.5 | 12.2, 17.5 | 13.6, 19.8 |
+| replica ring over the locked run (GHz) | | | 1.720 | | 1.747 |
+
+At tt, where the same word was also run without it, the replica moves the spur by 0.01 dB and
+the deterministic jitter and the drift by 0.01 to 0.02 ps, the size of the scatter between two
+runs that differ at all. At ss, against the CI run at word 32, the word and the replica
+together move the spur by 0.16 dB, the jitter by 0.02 ps and the drift by 0.1 ps, all toward
+the better. The replica shares only VDD and the static bit drivers with the loop, and the
+bench's VDD is an ideal source, so what the replica would put on a real supply is not in these
+figures. The word does reach the loop, although the window loads UP and DN only
+through its own buffers: the static error moves by 0.18 ps at ss (word 12 against 32) and by
+0.02 ps at tt, and the lock error with it. The settling comparison moves with the whole deck's
+gain from the open-loop runs, whose secant scatters by about 2% from run to run (4.80 and
+4.89 GHz/V at tt without and with the replica, 4.83 in CI), and at ss `settling_diff_pct` now
+reads 19.8 against the row's 20.
+
+| figure | ff, CI, word 32 | ff, word 44 | ff, word 44, replica |
+|---|---|---|---|
+| reference spur (dBc) | -66.9 | -67.05 | -67.07 |
+| deterministic jitter, peak to peak (ps) | 0.79 | 0.995 | 0.996 |
+| drift over ten judged cycles (ps) | 0.05 | 0.911 | 0.917 |
+| lock error, last 16 cycles (ps) | 2.19 | 3.299 | 3.299 |
+| static phase error (ps) | +1.98 | +3.282 | +3.282 |
+| ratio | 16.000043 | 16.000529 | 16.000531 |
+| ring before closing (ppm) | +2.84 | -0.57 | -0.64 |
+| phase error taken back after the 20 ps step (ps) | 2.23 | 2.224 | 2.215 |
+| `overshoot_diff_pct`, `settling_diff_pct` | 10.6, 6.0 | 17.3, 10.1 | 17.4, 10.3 |
+| replica ring over the locked run (GHz) | | | 1.727 |
+
+At ff the replica again changes nothing beyond a hundredth of a picosecond, but word 44 does.
+With the window at 44 the settling run finds no operating point by the first four ways and
+takes the 500 MΩ shunt (see the loop bench above), and it settles at +3.28 ps, 1.3 ps later
+than at word 32, of which the shunt's drain accounts for about 0.13 ps. The whole deck found
+its operating point on the first way. The locked run closes on the settling run's static error
+and drifts 0.91 ps over its judged cycles, against the `lock_drift` row's 1 ps, and the ratio
+(16.00053) and the deterministic jitter (1.0 ps) read higher with that drift. Every row is met
+at each corner, but the ff drift has 0.08 ps to spare, and the overshoot comparison 2.6% of
+its 20.
 
 ### The loop table against the block table at tt
 
@@ -465,6 +523,22 @@ ring ran 0.4 to 0.8% slow while the power was taken. Now the retuned VTUNE leave
 fast at ff, where the fitted gain was 14% low (0.04% at tt), and the power reads 0.8% higher
 at ff, as a dynamic power that follows the frequency should. ss was not run with the new bench.
 
+The power bench now runs the window replica through both of its decks at the calibrated word,
+since the logic's recount runs it while locked and a replica that never stops is the recount's
+worst case. The replica then draws a fifth to a quarter of the IP's power:
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| supply power (mW), calibrated word, replica left out | 1.370 | | | single-bench power run, commit 7bafe0c with `replica=False` |
+| supply power (mW), calibrated word, replica running | 1.749 | 1.423 | 2.149 | single-bench power runs of commit 7bafe0c |
+| replica ring (GHz) | 1.720 | 1.738 | 1.727 | the same |
+| ring cycles in the averaged cycle | 23.988 | 24.010 | 23.989 | the same |
+
+At tt the replica adds 0.38 mW, and 1.370 mW without it matches the CI run at word 32, so
+the word itself costs nothing measurable. ss and ff with the replica left out were not run;
+against the CI run's 1.18 and 1.54 mW at word 32 the replica adds about 0.24 mW at ss and
+0.6 mW at ff. The row allows 20 mW.
+
 ## Run time
 
 The loop and power benches were the largest share of the CI's signoff run, so both were cut
@@ -506,3 +580,31 @@ over the whole run. The locked run, 52 800 steps at 200 a ring cycle, is the one
 was: its step is the jitter's resolution, its ten judged cycles and the step after them are the
 rows themselves, and its open-loop part from 0 to RSTN's release is the window of
 `closing_ppm`.
+
+### The window replica's cost
+
+The replica adds 86 devices to the 486 of the whole deck (18%), and about 2 to 3% more Newton
+iterations at the same time points (182 218 against 178 479 in the locked run at tt, 23 338
+against 22 713 in the first open-loop run). Device evaluation is 90% of a step, so it should cost
+about a fifth of every whole-deck step, in the open-loop runs as in the locked run. The benches'
+own minutes do not show it cleanly, since they moved by more than that with the machine's load:
+
+| run | bench CPU | open-loop runs | locked run | locked, ms a step |
+|---|---|---|---|---|
+| tt, word 23, replica left out | 21.0 | 3.7 (three runs) | 10.1 | 11.4 |
+| tt, word 23, replica running | 23.2 | 9.7 (four runs) | 9.9 | 11.2 |
+| ss, word 12, replica running | 24.1 | 9.2 (three runs) | 9.6 | 10.4 |
+| ff, word 44, replica left out | 19.6 | 3.5 (three runs) | 8.8 | 9.9 |
+| ff, word 44, replica running | 23.9 | 4.9 (three runs) | 11.5 | 12.9 |
+| CI, word 32, replica left out (tt, ss, ff) | 19.4, 21.9, 16.4 | | 7.8, 8.2, 7.1 | |
+
+The runs are single-bench runs of commit 7bafe0c (or its copy without the replica), two at
+once on two cores beside other work, and the CI run of commit 1650590. Bench CPU is the bench's
+`bench_cpu_minutes`; the open-loop and locked columns are the bench's own minutes for those
+runs, each one ngspice thread. Five
+pairs of 5 ns hand runs of the tt locked deck, with and without the replica and taken in turn,
+gave 54 against 43 CPU-seconds as their medians (the pairs scattered from +6% to +123%). We
+take about 25% of the whole-deck runs as the replica's cost: on the CI's footing, where the
+open-loop and locked runs are 11 to 14 of the loop bench's 16 to 22 CPU-minutes, that is about
+3 CPU-minutes a corner, 9 over the three corners, and a fraction of a minute in the power
+bench.
