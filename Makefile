@@ -6,7 +6,7 @@ CONFIG  := signoff/pll.toml
 CORNER  ?= tt
 BENCH   ?= osc
 
-LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div
+LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div clkrx
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all venv netlists regs test tt sim tables model signoff crossings clean

@@ -420,7 +420,11 @@ XRST vdd vss rstn_in rstn logic_out
 {pfdcp.clock("FB", "fb", offsets)}
 Xbias vdd vss vdd nb pb bias
 Xiref vdd vss nb iu iref
-Xpfd vdd vss ref fb rstn up upb dn dnb pfd
+Xrxref vdd vss ref refr clkrx
+Xrxfb vdd vss fb fbr clkrx
+Crefr refr vss {{cw}}
+Cfbr fbr vss {{cw}}
+Xpfd vdd vss refr fbr rstn up upb dn dnb pfd
 Xcp vdd vss up upb dn dnb iu dump outc t0 t1 t2 t3 t4 t5 cp
 Xamp vdd vss outc dump nb cpamp
 VOUT outc held 0

@@ -70,7 +70,7 @@ DC_GMIN_FACTORS = (3, 10)
 # Where every stepping fails, ngspice falls back on a transient of its own to find the
 # operating point; that run is not trusted and is made again too.
 # The circuit is never changed to find an operating point.
-ATTEMPTS = ((3, 1e-3, 400e-12), (10, 1e-3, 400e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12))
+ATTEMPTS = ((3, 1e-3, 400e-12), (10, 1e-3, 400e-12), (20, 1e-3, 400e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12))
 RETRIED = re.compile(r"operating point could not be simulated|source stepping failed|timestep too small", re.I)
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
@@ -80,14 +80,20 @@ EN_RISE = 2e-9
 SETTLE_STOP = 170e-9
 SETTLE_SHARE = 0.01
 
+# REF's slow edge: 80 ps from 10 to 90%, a 100 ps ramp, against the bench's own 20 ps ramp
+SLOW_EDGE = 80e-12 / 0.8
 
-def clock(name, node, offsets):
-    """A 50-ohm clock source with 20 ps edges, each rising edge shifted by its cycle's offset (ps)."""
+
+def clock(name, node, offsets, edge=EDGE):
+    """A 50-ohm clock source with linear edges edge (s) long, each rising edge shifted by its cycle's offset (ps).
+
+    Every edge crosses mid-swing when a 20 ps edge would, so offsets are between mid-swing crossings.
+    """
     points = [(0.0, 0.0)]
     for cycle, offset in enumerate(offsets):
-        rise = START + cycle * PERIOD + offset * 1e-12
+        rise = START + cycle * PERIOD + offset * 1e-12 + (EDGE - edge) / 2
         fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
+        points += [(rise, 0.0), (rise + edge, 1.0), (fall, 1.0), (fall + edge, 0.0)]
     pwl = " ".join(f"{time:.6e} {{vdd*{level:g}}}" for time, level in points)
     return f"V{name} {name}s 0 PWL({pwl})\nR{name} {name}s {node} 50"
 
@@ -107,9 +113,11 @@ def code_bits(code):
 def circuit(code, trim):
     """PFD into the pump and the filter, the forcing network attached and idle, the window on UP and DN.
 
-    The filter's three nodes reach vforce through zero-volt sources, so its off-state leakage is
-    read beside the pump's charge. VTUNE carries the V-to-I's input load. The static inputs share
-    two logic output stages, one high and one low, to keep the device count down.
+    REF and FB reach the PFD through a receiver each, as in the IP, so the offset between them
+    at which the pump's charge balances is the PFD's and the pump's own. The filter's three
+    nodes reach vforce through zero-volt sources, so its off-state leakage is read beside the
+    pump's charge. VTUNE carries the V-to-I's input load. The static inputs share two logic
+    output stages, one high and one low, to keep the device count down.
     """
     bits = " ".join("HI" if code >> bit & 1 else "LO" for bit in range(6))
     trims = " ".join(f"{'VDD' if trim >> bit & 1 else 'VSS'}" for bit in range(TRIM_BITS))
@@ -121,7 +129,11 @@ XRSTN VDD VSS RSTN_in RSTN logic_out
 {static_bits(["HI", "LO"], [1, 0])}
 Xbias VDD VSS VDD NB PB bias
 Xiref VDD VSS NB IU iref
-Xpfd VDD VSS REF FB RSTN UP UPB DN DNB pfd
+Xrxref VDD VSS REF REFR clkrx
+Xrxfb VDD VSS FB FBR clkrx
+CREFR REFR VSS {{cw}}
+CFBR FBR VSS {{cw}}
+Xpfd VDD VSS REFR FBR RSTN UP UPB DN DNB pfd
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC {bits} cp
 Vpump OUTC IN 0
 Xamp VDD VSS IN DUMP NB cpamp
@@ -135,8 +147,9 @@ Xpwd VDD VSS UP DN RSTN INWIN {trims} pwd
 """
 
 
-def transient(netlist, name, offsets, trim, code, level=0.5):
-    """One run with one REF-to-FB offset (ps) per cycle, the filter preset to level x VDD.
+def transient(netlist, name, offsets, trim, code, level=0.5, ref_edge=EDGE):
+    """One run with one REF-to-FB offset (ps) per cycle, the filter preset to level x VDD, and
+    REF's edges ref_edge (s) long.
 
     Per cycle: the net charge (C) that the pump leaves on the filter, less what vforce takes
     from it (none for a run of one cycle), and INWIN.
@@ -151,7 +164,7 @@ def transient(netlist, name, offsets, trim, code, level=0.5):
     # Gear, because trap rings on the current through Vpump for the rest of the cycle after each
     # pulse. The default abstol, chgtol and reltol stop with "timestep too small" at some edges.
     def body(factor, reltol, step):
-        return circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets)) + "\n" + clock("FB", "FB", offsets) + f"""
+        return circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets), ref_edge) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd*{level}}} v(C1N)={{vdd*{level}}} v(VCTRL)={{vdd*{level}}}
 .option method=gear rshunt={RSHUNT:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol={reltol:g}
 .control
@@ -260,14 +273,19 @@ def worst(values):
     return max(values, key=abs)
 
 
-def static_error(netlist, tag, trim, code, level):
+def static_error(netlist, tag, trim, code, level, ref_edge=EDGE):
     """Static phase error (ps) at one code and filter level, from two probe cycles either side of zero.
 
     The first probe is the first cycle after the operating point, which sits within 0.1 ps of
     the same cycle later in a run.
     """
-    charges, _ = transient(netlist, tag, [-PROBE, PROBE], trim, code, level)
+    charges, _ = transient(netlist, tag, [-PROBE, PROBE], trim, code, level, ref_edge)
     return root(list(zip([-PROBE, PROBE], charges)))
+
+
+def edge_shift(netlist, trim, code):
+    """Seed-free static error (ps) at VMID with REF's edge at EDGE and at SLOW_EDGE, FB's at EDGE."""
+    return [static_error(netlist, f"ref_edge{edge * 1e12:.0f}", trim, code, 0.5, edge) for edge in (EDGE, SLOW_EDGE)]
 
 
 def window(netlist, tag, trim, codes, vdd, centre):
@@ -592,8 +610,17 @@ def main():
               file=sys.stderr, flush=True)
         errors += list(found.values())
 
+        # REF's slow edge at the seed's worst code and level joins the static errors
+        slow = static_error(str(path), f"seed{seed}_slow_ref", seed_word, *worst_at, SLOW_EDGE)
+        print(f"seed {seed}: spe {slow:.2f} ps with REF's slow edge", file=sys.stderr, flush=True)
+        errors.append(slow)
+
     print(f"window runs over the seeds: {window_cpu:.0f} CPU-s; replica runs {replica_cpu:.0f} CPU-s", file=sys.stderr, flush=True)
     spicerun.report("spe_ps", abs(worst(errors)))
+    fast, slow = edge_shift(spicerun.setting("NETLIST"), word, loop_code)
+    spicerun.report("spe_ref_fast_ps", fast)
+    spicerun.report("spe_ref_slow_ps", slow)
+    spicerun.report("spe_edge_shift_ps", slow - fast)
     spicerun.report("tw_min_ps", min(windows))
     spicerun.report("tw_max_ps", max(windows))
     spicerun.report("mismatch_pct", abs(worst(mismatches)))

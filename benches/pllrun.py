@@ -230,7 +230,7 @@ class Corner:
 
     def blocks(self, kind):
         return {"whole": self.every,
-                "pump": self.every - {"pfd", "pwd", *OSCILLATOR},
+                "pump": self.every - {"clkrx", "pfd", "pwd", *OSCILLATOR},
                 "osc": {"bias", "vforce", "vi", *OSCILLATOR},
                 "settling": self.every - {"vi", *OSCILLATOR}}[kind]
 
@@ -489,8 +489,10 @@ class Corner:
         # the steps are long between edges here: breakpoints keep them short about every edge, and
         # the tolerances are the PFD bench's. FB falls with REF in lock, so one window covers both
         # falling edges. A run that stalls all the same is made again with the breakpoints twice as
-        # close.
+        # close. FB's edges before closing meet no REF edge, and the receiver on FBCLK stalls trap
+        # on them too, so they get windows of their own.
         windows = [(closing - T_REF / 2 - 20e-12, closing - T_REF / 2 + 80e-12)]
+        windows += [(edge + FALL_WINDOW[0], edge + FALL_WINDOW[1]) for edge in np.arange(first, closing, period / 2)]
         for edge in edges:
             windows += [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]),
                         (edge + T_REF / 2 + FALL_WINDOW[0], edge + T_REF / 2 + FALL_WINDOW[1])]

@@ -8,8 +8,12 @@
 Xbias VDD VSS EN_BIAS NB PB bias
 Xiref VDD VSS NB IU iref
 
-* phase detector, pump and its idle-branch amplifier
-Xpfd VDD VSS REF FBCLK RSTN UP UPB DN DNB pfd
+* phase detector, each input through its own receiver so that both see the same edge
+Xrxref VDD VSS REF REFR clkrx
+Xrxfb VDD VSS FBCLK FBR clkrx
+Xpfd VDD VSS REFR FBR RSTN UP UPB DN DNB pfd
+
+* pump and its idle-branch amplifier
 Xcp VDD VSS UP UPB DN DNB IU DUMP CPOUT T0 T1 T2 T3 T4 T5 cp
 Xcpamp VDD VSS CPOUT DUMP NB cpamp
 Xpwd VDD VSS UP DN RSTN INWIN W0 W1 W2 W3 W4 W5 pwd
@@ -35,6 +39,8 @@ Xout VDD VSS RINGF CKOUT outbuf
 Cnb NB VSS {cw}
 Cpb PB VSS {cw}
 Ciu IU VSS {cw}
+Crefr REFR VSS {cw}
+Cfbr FBR VSS {cw}
 Cup UP VSS {cw}
 Cupb UPB VSS {cw}
 Cdn DN VSS {cw}

@@ -229,3 +229,22 @@ def test_cycle_charges_takes_the_last_cycles_tail_from_the_cycle_before():
     assert found == pytest.approx([1e-15 + 1e-9 * pfdcp.PERIOD] * 3, rel=0.01)
     with pytest.raises(MeasurementError):
         pfdcp.cycle_charges(time, current, 1)
+
+
+def clock_points(line):
+    values = line.split("PWL(")[1].split(")")[0].replace("{vdd*", "").replace("}", "").split()
+    return np.array(values[0::2], float), np.array(values[1::2], float)
+
+
+@pytest.mark.parametrize("edge", [pfdcp.EDGE, pfdcp.SLOW_EDGE])
+def test_clock_edges_cross_mid_swing_at_the_offset_whatever_their_length(edge):
+    time, level = clock_points(pfdcp.clock("REF", "REF", [0.0, 5.0], edge))
+    rising = [pfdcp.rising_times(time, level, 0.5)[cycle] for cycle in (0, 1)]
+    expected = [pfdcp.START + pfdcp.EDGE / 2, pfdcp.START + pfdcp.PERIOD + 5e-12 + pfdcp.EDGE / 2]
+    assert rising == pytest.approx(expected, abs=1e-15)
+    ramp = time[np.nonzero(level[1:] > level[:-1])[0] + 1] - time[np.nonzero(level[1:] > level[:-1])[0]]
+    assert ramp == pytest.approx([edge, edge], abs=1e-15)
+
+
+def test_slow_edge_is_80_ps_from_10_to_90_percent():
+    assert 0.8 * pfdcp.SLOW_EDGE == pytest.approx(80e-12)

@@ -23,6 +23,7 @@ jitter and lock time.
                                                         │ Vaucher, N = 12..24  │     └────────┘  (50 fF)
  bias (beta multiplier with start-up, EN_BIAS)          └──────────────────────┘
  feeds iref, cpamp, pwd and vi.
+ clkrx, one in front of each pfd input, gives REF and FB the same edge.
 
  logic (rtl/, on REF): sequencer, band search, pump trim, window calibration against
  pwd_replica's clock WCLK, lock and loss of lock, registers; it drives EN_*, PRE, CAL, S,

@@ -990,3 +990,30 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   heavier shunt moved the settling run's static error, on which the locked run starts, by about
   2 ps. Fix: the pump and iref went back to the first cut's sizes, and the spread's 3% stays
   open.
+
+## Clock receiver (clkrx)
+
+- A receiver switching at mid-supply made REF's edge count for more. Symptom: with the first
+  stage at mid-supply (NP1 3 fins against NN1 2, 0.35 V at tt) the static error moved by
+  +7.84 ps from REF's 20 ps edge to its 80 ps edge, against +3.44 ps with the PFD alone (hand
+  runs of the pfdcp bench's static-error deck, seed-free at VMID, tt). Cause: an inverter's delay
+  grows with its input's edge time, and two stages add up. Fix: since the PFD reads rising
+  edges only, the first stage is skewed to NN1 6 fins against NP1 2 (0.43 VDD), which gives
+  +0.12, +0.34 and −1.00 ps at tt, ss and ff (same decks).
+- The slow edge first read 40 ps late. Symptom: REF's 80 ps edge gave a static error of +41.6 ps
+  (first hand run, tt). Cause: the bench's offsets were taken from the start of each ramp, and a
+  100 ps ramp crosses mid-swing 40 ps after a 20 ps one. Fix: every edge is placed so that it
+  crosses mid-swing where the 20 ps edge does.
+- The settling run stalled on FB's first edge. Symptom: "timestep too small" at 1.85 ns at tt,
+  with 12 and with 6 ps breakpoints, long before the first REF edge (single-bench loop run, tt).
+  Cause: the fitted oscillator's FB edges before the loop closes had no breakpoints and met
+  200 ps steps, and with the receiver on FBCLK trap no longer got through them. The same deck
+  with the FB receiver left out ran through, and a fitted oscillator into one receiver alone
+  stalled at a 20 ps largest step and not at 5 ps (hand decks). Fix: breakpoint windows of
+  ±60 ps about every FB edge before closing.
+- One pfdcp operating point failed at every setting. Symptom: seed 3, code 31, 0.75 VDD found
+  no operating point at any of the bench's four transient settings with the receivers in
+  (single-bench pfdcp run, tt). Cause: gmin stepping on this deck converges at some factors and
+  not at others, and the receivers moved it; without them the same deck fails at factors 3 and
+  100 too and converges at 10 (hand runs). Fix: a gmin factor of 20 at the first settings as a
+  third attempt, which converges there.

@@ -221,7 +221,11 @@ taken from the open-loop runs of the whole deck (about 8 ps from 10 to 90% at tt
 input does not switch at mid-swing, so the static error read there hangs on that edge. With a
 20 ps edge the settling run settled at -1.38 ps where the same deck with an 8 ps edge settled
 near +0.7 ps (hand runs of the settling deck without the step, tt, 60 cycles), and the locked
-run that started on the first drifted 1.16 ps. Bias, iref, pfd, cp, cpamp, lf, vforce and pwd are transistors. The
+run that started on the first drifted 1.16 ps. Those runs predate the clock receivers, which
+now give the PFD the same edge on both inputs, so FB's edge counts for much less. FB's edges
+before the loop closes meet no REF edge, and they get breakpoint windows of their own (±60 ps):
+without them the settling run stalled at tt on FB's first edge once the receiver loaded it
+(single-bench loop run, "timestep too small"). Bias, iref, clkrx, pfd, cp, cpamp, lf, vforce and pwd are transistors. The
 window replica and its divider are off in every loop deck (EN_REPLICA low) and are left out of
 them, since they would add 86 devices to each step and change nothing the bench reads. REF's
 edges are placed on FB's from the first after 8 ns, REF steps 50 ps late at the fourth cycle,
@@ -357,6 +361,37 @@ overshoot but not its settling time, so it does not explain the gap. The settlin
 corner found its operating point without a shunt beyond ngspice's 1 GΩ, and the locked runs
 drift 0.05 to 0.33 ps. The bench costs 16 to 22 CPU-minutes a corner on two cores, where it took
 55 to 64 with the block table among eight benches at once (CI run of commit 40255f0).
+
+### With the clock receivers
+
+One run at tt with a clkrx in front of each PFD input (`signoff sim signoff/pll.toml loop
+--corner tt --out build/signoff/loop_tt_rx`, schematic, 19.1 CPU-minutes with one other bench
+running). Every row the bench feeds is met. The figures against the tt column above:
+
+| figure | before | with receivers |
+|---|---|---|
+| FB's rise at FBCLK, 20 to 80% (ps) | 5.12 | 7.38 |
+| lock error, last 16 cycles (ps) | 0.63 | 0.80 |
+| static phase error, settling run (ps) | +0.62 | −0.79 |
+| PFD reset overlap, static error in the loop table (ps) | 45.00, −1.94 | 45.08, −1.98 |
+| overshoot, transistors and model (%) | 13.33, 11.65 | 13.37, 11.65 |
+| settling to 5%, transistors and model (ns) | 225.3, 195.0 | 215.6, 194.9 |
+| `overshoot_diff_pct`, `settling_diff_pct` | 12.5, 13.4 | 12.85, 9.61 |
+| −3 dB bandwidth, transistors and model (MHz) | 10.86, 10.93 | 10.97, 10.84 |
+| peaking, transistors and model (dB) | 1.15, 1.01 | 1.21, 1.02 |
+| `bw_diff_pct` | 0.64 | 1.22 |
+| ring before closing (ppm) | +1.34 | −0.81 |
+| drift over ten judged cycles (ps) | 0.33 | 0.11 |
+| ratio | 16.000170 | 16.000054 |
+| reference spur (dBc) | −64.9 | −64.66 |
+| deterministic jitter, peak to peak (ps) | 0.80 | 0.75 |
+| phase error taken back after the 20 ps step (ps) | 1.36 | 1.36 |
+
+FBCLK now drives the receiver's 8 fins where it drove the PFD's 4, so its edge is slower. The
+settling run's static error now sits 1.2 ps from the PFD's own in the loop table (−0.79 against
+−1.98 ps), where it sat 2.6 ps away before (+0.62 against −1.94), since FB's edge from the
+divider and REF's 20 ps edge now reach the PFD alike. The loop bench was
+not run at ss or ff with the receivers, nor were the power and blocks benches.
 
 ### The loop table against the block table at tt
 

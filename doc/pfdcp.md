@@ -1,6 +1,6 @@
 # Phase detector, charge pump and phase window
 
-The REF and FB edges set two dynamic flops in the PFD. When both are set, a NAND, a NAND with
+The REF and FB edges, each through its own clock receiver, set two dynamic flops in the PFD. When both are set, a NAND, a NAND with
 RSTN and two inverters clear them about 40 ps later, so the pump always sees a short overlap
 and there is no dead zone. RSTN low holds the clear, which is how calibration parks the loop.
 
@@ -11,6 +11,48 @@ amplifier sets the down gate NG so that the replica's down current equals its up
 While UP and DN are low, both currents flow through DUMP, which cpamp holds at the filter node.
 The unit current comes from iref, which sinks 16 Iu from the pump's unit diode. All figures
 below come from schematic simulation.
+
+## Clock receiver
+
+The PFD's inputs do not switch at mid-swing, so the edge of REF or FB that reaches them moves
+the settled static error. Without a receiver, REF's edge at 80 ps (10 to 90%) in place of 20 ps
+moved it by 3.4 ps at tt, while FB arrives with the divider's sharp edge (DR-40). Each input now
+has its own clkrx, REF in front of the PFD's REF input and FBCLK in front of its FB input, so the
+PFD sees the same edge from the same driver on both, whatever REF's edge is.
+
+clkrx is two inverters. Note that a first stage switching at mid-supply does not help: an
+inverter's delay grows with its input's edge time, and two such stages in a row lose more to a
+slow edge than the PFD did. The PFD acts on rising edges only, so we skew the first stage
+toward its NMOS. A slow rising edge then trips it early by about what the two stages lose to
+that edge. The falling edges are left late, which nothing downstream reads.
+
+| device | size | purpose |
+|---|---|---|
+| NP1, NN1 | 2 and 6 fins, l = 20 nm | first stage, threshold 0.30 V (0.43 VDD) at tt |
+| NP2, NN2 | 4 fins each, l = 20 nm | drive the PFD input's 4 fins and the wire in about 4 ps (tt) |
+
+Every net in the cell carries the wire load cw, and pll_top adds one on REFR and FBR. Each
+receiver loads REF or FBCLK with 8 fins.
+
+The first stage was sized by hand in the pfdcp bench's static-error deck, seed-free at VMID at
+the loop's code and the seed-free window word, with both receivers in place. The table gives the
+shift of the static error from REF's 20 ps edge to its 80 ps edge (FB at 20 ps). "none" is the
+PFD alone, as before the receiver.
+
+| first stage NP1 : NN1 (fins) | threshold at tt | tt | ss | ff |
+|---|---|---|---|---|
+| none | | +3.44 | | |
+| 3 : 2 | 0.35 V | +7.84 | | |
+| 2 : 5 | 0.30 V | +1.07 | +1.73 | −0.48 |
+| 2 : 6 (kept) | 0.30 V | +0.12 | +0.34 | −1.00 |
+
+These are hand runs on the schematic at each corner's process, supply and temperature, with
+the resistors and capacitors at their typical values (codes 25, 43 and 19, words 23, 12 and 44
+at tt, ss and ff). The 2 : 6 stage keeps every corner within about 1 ps. Mismatch moves the receiver's delay
+by 0.12 ps (1 σ) with a 20 ps edge and 0.52 ps with an 80 ps edge, from 100 draws of one
+receiver into the PFD's input load at tt (hand deck), so the two receivers add about 0.17 ps to
+the spread of REF against FB at the bench's edges. The bench itself gives a shift of +0.12 ps at
+tt (`spe_edge_shift_ps`, see the results with the clock receivers below).
 
 ## iref
 
@@ -268,8 +310,9 @@ a corner, seed-free, against eight ring periods in the same run (`wclk_mhz`).
 
 ## The pfdcp bench
 
-REF and FB come from 50 ohm sources with 20 ps edges at 250 MHz, and RSTN and the static inputs
-come through the logic's output stage. The forcing network is attached and idle (CAL and PRE
+REF and FB come from 50 ohm sources with 20 ps linear edges (16 ps from 10 to 90%) at 250 MHz,
+each through a clkrx as in pll_top, and RSTN and the static inputs come through the logic's
+output stage. The forcing network is attached and idle (CAL and PRE
 low), with 30 fF on VTUNE for the V-to-I's input, and zero-volt sources between it and the
 filter read its leakage. Each transient starts from its own operating point, so the pump's bias
 is settled, with the filter preset to the level under test. The charge per cycle is integrated
@@ -282,11 +325,16 @@ from the current into the filter less what vforce takes from it.
 | window calibration | pwd_replica alone at each word the search visits, seed-free and then each seed; the divider once, seed-free | `trim_code`, `trim_code_min`, `trim_code_max`, `wclk_mhz` |
 | window | each seed at VMID at its own calibrated word, three to five runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
 | static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps` |
+| REF's slow edge | each seed at its worst code and level, REF's edge at 80 ps (10 to 90%), two cycles | `spe_ps` |
+| edge shift | seed-free at VMID at the loop's code and word, REF at 20 ps and at 80 ps (10 to 90%), FB at 20 ps | `spe_ref_fast_ps`, `spe_ref_slow_ps`, `spe_edge_shift_ps` |
 
 The static phase error at a point is the zero of the line through the charge of two probe
 cycles, with FB 3 ps early and 3 ps late. The first cycle after the operating point sits within
 0.1 ps of a later one, so no warm-up cycle is run. `spe_ps` is the worst magnitude over the ten
-seeds, the two ends of the code range the trim uses and the three levels. The charge-type terms
+seeds, the two ends of the code range the trim uses and the three levels, together with one
+more run a seed at its worst point with REF's edge at 80 ps from 10 to 90% (a 100 ps ramp).
+The slow edge is placed so that it crosses mid-swing where the 20 ps edge would, so an offset
+is always taken between mid-swing crossings. The charge-type terms
 grow as the code falls and the timing terms do not depend on it, so the two ends bound the codes
 between them.
 
@@ -315,7 +363,9 @@ taken from the same stretch of the cycle before (the two agree within 1 aC over 
 ## Results
 
 Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic, ten
-mismatch seeds of 12 mV/√fins, with the resized window, its replica and WTARGET 108. The CPU
+mismatch seeds of 12 mV/√fins, with the resized window, its replica and WTARGET 108. These runs
+were made before the clock receivers went in; the run at tt with them follows in its own
+subsection. The CPU
 time is user and system time of `/usr/bin/time` around the command, ngspice included, on a
 shared machine with about seven other simulations running.
 
@@ -380,6 +430,38 @@ The vforce bench, which shares the forcing network with this one, takes 1.9, 1.7
 CPU-minutes at tt, ss and ff (`signoff sim signoff/pll.toml vforce --corner C`), and its
 `vtune_error_mv` is 0.044, 0.549 and 0.330 mV (at most 1).
 
+### With the clock receivers
+
+One run at tt with both receivers in the deck (`signoff sim signoff/pll.toml pfdcp --corner tt
+--out build/signoff/pfdcp_tt_rx`, schematic, 16.4 CPU-minutes with one other bench running). The
+receiver is the last cell in the bench's list, so every other block draws the same mismatch as in
+the columns above, and the differences are the receivers' own.
+
+| figure | limit | before (tt column above) | with receivers |
+|---|---|---|---|
+| `spe_ps` (ps), now with REF's slow edge at each seed's worst point | ≤ 15 | 10.80 | 10.15 |
+| `spe_ref_fast_ps`, seed-free, REF at 20 ps (ps) | | | −2.07 |
+| `spe_ref_slow_ps`, seed-free, REF at 80 ps (ps) | | | −1.95 |
+| `spe_edge_shift_ps` (ps) | | +3.44 (hand run, PFD alone) | +0.12 |
+| `tw_min_ps` (ps) | ≥ 17 | 17.19 | 17.69 |
+| `tw_max_ps` (ps) | ≤ 20 | 19.19 | 19.19 |
+| `icp_dev_pct` (%) | ≤ 6 | 4.76 | 4.76 |
+| `startup_ns` (ns) | ≤ 128 | 48.0 | 48.0 |
+
+The worst static error is seed 7 at code 31 and 0.75 VDD, −10.11 ps with REF at 20 ps and
+−10.15 ps with it at 80 ps. Over the ten seeds, the slow edge moves the static error at each
+seed's worst point by −1.17 to +1.20 ps, which is the receivers' mismatch at a slow edge (see
+the receiver's section). The narrowest window grew by 0.5 ps (seed 5, FB late, 17.69 ps), since
+the PFD now sees the receivers' 4 ps edges on both inputs. The windows over the seeds (FB early /
+FB late, ps) are 19.06 / 18.19, 18.19 / 18.69, 19.06 / 18.31, 18.19 / 18.69, 19.19 / 17.69,
+18.69 / 18.44, 18.44 / 18.31, 19.06 / 18.19, 18.19 / 18.81 and 18.69 / 18.44 for seeds 1 to 10.
+At ss and ff the bench was not run with the receivers.
+
+With the receivers in, one operating point (seed 3, code 31, 0.75 VDD) failed at all four of the
+bench's transient settings, so a gmin factor of 20 at the first settings was added as a third
+attempt. The same deck without the receivers also fails at factors 3 and 100 and converges at
+10 (hand runs).
+
 ### Static phase error at ff
 
 The CI run before this work read 16.5 ps at ff (6.1 at tt, 10.6 at ss). Three changes were made
@@ -405,6 +487,7 @@ change takes the systematic part at ss, 0.75 VDD from +8.2 to +4.5 ps.
 
 | cell | ports (SPICE order) |
 |---|---|
+| clkrx | VDD VSS IN OUT |
 | pfd | VDD VSS REF FB RSTN UP UPB DN DNB |
 | cp | VDD VSS UP UPB DN DNB IU DUMP OUT T0 T1 T2 T3 T4 T5 |
 | cpamp | VDD VSS INP OUT NB |
