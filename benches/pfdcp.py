@@ -70,7 +70,8 @@ DC_GMIN_FACTORS = (3, 10)
 # Where every stepping fails, ngspice falls back on a transient of its own to find the
 # operating point; that run is not trusted and is made again too.
 # The circuit is never changed to find an operating point.
-ATTEMPTS = ((3, 1e-3, 400e-12), (10, 1e-3, 400e-12), (20, 1e-3, 400e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12))
+ATTEMPTS = ((3, 1e-3, 400e-12), (10, 1e-3, 400e-12), (20, 1e-3, 400e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12),
+            (100, 2e-4, 40e-12))
 RETRIED = re.compile(r"operating point could not be simulated|source stepping failed|timestep too small", re.I)
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later

@@ -6,7 +6,7 @@ S {}
 E {}
 T {clkrx: clock receiver, the same in front of both PFD inputs} 0 -220 0 0 0.4 0.4 {}
 T {The PFD acts on rising edges only. NN1 against NP1 puts the first threshold at 0.43 VDD, below mid-supply,} 0 -190 0 0 0.2 0.2 {}
-T {so a slow rising edge trips it early by about what the two stages then lose, and 20 and 80 ps edges come out within about 1 ps at every corner.} 0 -170 0 0 0.2 0.2 {}
+T {so a slow rising edge trips it early by about what the two stages then lose, and 20 and 80 ps edges come out within 1.4 ps of each other at every corner.} 0 -170 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=VDD}
 N 0 -100 0 -70 {lab=VDD}
 C {lab_pin.sym} 0 -70 0 0 {name=l_p1 sig_type=std_logic lab=VDD}

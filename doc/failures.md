@@ -1017,3 +1017,8 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   not at others, and the receivers moved it; without them the same deck fails at factors 3 and
   100 too and converges at 10 (hand runs). Fix: a gmin factor of 20 at the first settings as a
   third attempt, which converges there.
+- One pfdcp window run stalled at every setting. Symptom: seed 10's second window run at ff
+  stopped with "timestep too small" at REF's fifth edge at all five settings (single-bench pfdcp
+  run, ff). Cause: numerical, since the same deck ran through with a 5 ps largest step and with
+  reltol 2e-4 (hand runs). Fix: reltol 2e-4 at the last setting's factor and step as a sixth
+  attempt.

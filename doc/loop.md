@@ -390,8 +390,10 @@ running). Every row the bench feeds is met. The figures against the tt column ab
 FBCLK now drives the receiver's 8 fins where it drove the PFD's 4, so its edge is slower. The
 settling run's static error now sits 1.2 ps from the PFD's own in the loop table (−0.79 against
 −1.98 ps), where it sat 2.6 ps away before (+0.62 against −1.94), since FB's edge from the
-divider and REF's 20 ps edge now reach the PFD alike. The loop bench was
-not run at ss or ff with the receivers, nor were the power and blocks benches.
+divider and REF's 20 ps edge now reach the PFD alike. The power bench with
+the receivers gives 1.372 mW at tt (`signoff sim signoff/pll.toml power --corner tt --out
+build/signoff/power_tt_rx`, schematic, 3.1 CPU-minutes), against 1.37 mW in the clean-clone CI
+run. The loop bench was not run at ss or ff with the receivers, nor was the blocks bench.
 
 ### The loop table against the block table at tt
 

@@ -48,11 +48,12 @@ PFD alone, as before the receiver.
 
 These are hand runs on the schematic at each corner's process, supply and temperature, with
 the resistors and capacitors at their typical values (codes 25, 43 and 19, words 23, 12 and 44
-at tt, ss and ff). The 2 : 6 stage keeps every corner within about 1 ps. Mismatch moves the receiver's delay
+at tt, ss and ff). The 2 : 6 stage keeps every corner within about 1 ps there. In the bench, with each
+corner's resistor and capacitor scale, it gives +0.12, +1.39 and −1.01 ps. Mismatch moves the receiver's delay
 by 0.12 ps (1 σ) with a 20 ps edge and 0.52 ps with an 80 ps edge, from 100 draws of one
 receiver into the PFD's input load at tt (hand deck), so the two receivers add about 0.17 ps to
-the spread of REF against FB at the bench's edges. The bench itself gives a shift of +0.12 ps at
-tt (`spe_edge_shift_ps`, see the results with the clock receivers below).
+the spread of REF against FB at the bench's edges. The bench's own figures are in the results
+with the clock receivers below.
 
 ## iref
 
@@ -432,35 +433,152 @@ CPU-minutes at tt, ss and ff (`signoff sim signoff/pll.toml vforce --corner C`),
 
 ### With the clock receivers
 
-One run at tt with both receivers in the deck (`signoff sim signoff/pll.toml pfdcp --corner tt
---out build/signoff/pfdcp_tt_rx`, schematic, 16.4 CPU-minutes with one other bench running). The
-receiver is the last cell in the bench's list, so every other block draws the same mismatch as in
-the columns above, and the differences are the receivers' own.
+One run a corner with both receivers in the deck (`signoff sim signoff/pll.toml pfdcp --corner C
+--out build/signoff/pfdcp_C_rx`), on the schematic. The receiver is the last cell in the bench's
+list, so every other block draws the same mismatch as in the columns above, and the differences
+are the receivers' own. The columns before come from the table above, and the shift before from
+a hand run of the PFD alone.
 
-| figure | limit | before (tt column above) | with receivers |
+| figure | limit | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|---|
+| `spe_ps` (ps), now with REF's slow edge at each seed's worst point | ≤ 15 | 10.80 | 10.15 | 12.26 | 11.18 | 8.31 | 9.30 |
+| `spe_ref_fast_ps`, seed-free, REF at 20 ps (ps) | | | −2.07 | | −3.55 | | −0.74 |
+| `spe_ref_slow_ps`, seed-free, REF at 80 ps (ps) | | | −1.95 | | −2.15 | | −1.74 |
+| `spe_edge_shift_ps` (ps) | | +3.44 | +0.12 | | +1.39 | | −1.01 |
+| `tw_min_ps` (ps) | ≥ 17 | 17.19 | 17.69 | **15.69** | **15.69** | 18.06 | 18.56 |
+| `tw_max_ps` (ps) | ≤ 20 | 19.19 | 19.19 | 18.81 | 19.31 | 19.69 | 19.69 |
+| `icp_dev_pct` (%) | ≤ 6 | 4.76 | 4.76 | 3.43 | 3.43 | 5.61 | 5.85 |
+| `startup_ns` (ns) | ≤ 128 | 48.0 | 48.0 | 50.0 | 50.0 | 24.6 | 24.6 |
+| CPU time (min) | | 30.4 | 16.4 | 26.2 | 14.4 | 32.4 | 24.4 |
+
+The CPU times with the receivers were taken with one or two other benches running, against
+about seven before, so they do not compare. The pump current and its start-up come from decks
+without the PFD, so the receivers do not reach them; at ff the table above reads 5.61% where the
+clean-clone CI run read 5.85%, as now.
+
+The edge shift is +0.12 ps at tt, well under the 3.44 ps of the PFD alone, +1.39 ps at ss and
+−1.01 ps at ff. The hand runs of the receiver's section gave +0.34 ps at ss with the resistors
+and capacitors at their typical values. The same hand deck with ss's resistor and capacitor
+scale of 1.2 gives +1.39 ps, so that scale accounts for the rest.
+
+The worst static error is seed 7's at every corner. REF's slow edge sets `spe_ps` at tt (code
+31, 0.75 VDD, −10.11 ps with REF at 20 ps and −10.15 ps at 80 ps) and at ff (code 17, 0.75 VDD,
+−8.66 and −9.30 ps), and not at ss (code 54, 0.25 VDD, −11.18 and −10.24 ps). Over the ten
+seeds, the slow edge moves the static error at each seed's worst point by −1.17 to +1.20 ps at
+tt, by −1.39 to +1.92 ps at ss and by −1.46 to +0.17 ps at ff. The hand draws of the receiver's
+section put about 0.5 ps (1 σ) on REF's receiver alone at an 80 ps edge. The spread over these
+seeds is wider than that, and its cause was not looked into.
+
+The narrowest window grew by 0.5 ps at tt (seed 5, FB late, now 17.69 ps) and at ff, and the
+PFD now sees the receivers' 4 ps edges on both inputs in place of 20 ps ones through 50 Ω. At ss
+the narrowest window is unchanged and stays under 17 ps, as listed in the open items. The
+windows over the seeds (FB early / FB late, ps):
+
+| seed | tt, word 23 | ss, word 12 | ff, word 44 |
 |---|---|---|---|
-| `spe_ps` (ps), now with REF's slow edge at each seed's worst point | ≤ 15 | 10.80 | 10.15 |
-| `spe_ref_fast_ps`, seed-free, REF at 20 ps (ps) | | | −2.07 |
-| `spe_ref_slow_ps`, seed-free, REF at 80 ps (ps) | | | −1.95 |
-| `spe_edge_shift_ps` (ps) | | +3.44 (hand run, PFD alone) | +0.12 |
-| `tw_min_ps` (ps) | ≥ 17 | 17.19 | 17.69 |
-| `tw_max_ps` (ps) | ≤ 20 | 19.19 | 19.19 |
-| `icp_dev_pct` (%) | ≤ 6 | 4.76 | 4.76 |
-| `startup_ns` (ns) | ≤ 128 | 48.0 | 48.0 |
+| 1 | 18.81 / 17.69 | 18.56 / 16.31 | 19.06 / 18.81 |
+| 2 | 17.69 / 18.69 | 17.31 / 17.44 | 18.06 / 19.69 |
+| 3 | 18.56 / 18.19 | 18.31 / 16.31 | 18.69 / 19.19 |
+| 4 | 17.81 / 18.31 | 17.19 / 17.19 | 18.31 / 19.19 |
+| 5 | 19.19 / 17.19 | 18.81 / 15.69 | 19.19 / 18.31 |
+| 6 | 18.31 / 18.19 | 18.06 / 16.81 | 18.94 / 19.44 (word 45) |
+| 7 | 17.81 / 17.94 | 17.44 / 16.81 | 18.31 / 18.94 |
+| 8 | 18.94 / 17.69 | 18.69 / 15.94 | 19.06 / 18.69 |
+| 9 | 17.81 / 18.69 | 17.06 / 17.44 | 18.19 / 19.69 |
+| 10 | 18.44 / 17.94 | 18.19 / 16.31 | 18.81 / 18.94 |
 
-The worst static error is seed 7 at code 31 and 0.75 VDD, −10.11 ps with REF at 20 ps and
-−10.15 ps with it at 80 ps. Over the ten seeds, the slow edge moves the static error at each
-seed's worst point by −1.17 to +1.20 ps, which is the receivers' mismatch at a slow edge (see
-the receiver's section). The narrowest window grew by 0.5 ps (seed 5, FB late, 17.69 ps), since
-the PFD now sees the receivers' 4 ps edges on both inputs. The windows over the seeds (FB early /
-FB late, ps) are 19.06 / 18.19, 18.19 / 18.69, 19.06 / 18.31, 18.19 / 18.69, 19.19 / 17.69,
-18.69 / 18.44, 18.44 / 18.31, 19.06 / 18.19, 18.19 / 18.81 and 18.69 / 18.44 for seeds 1 to 10.
-At ss and ff the bench was not run with the receivers.
+At tt both rows are met, with 0.19 ps to spare at the low edge, and the edges spread by 0.5 ps
+(1 σ) over the seeds, against 1.8 ps before the resize. At ff both are met, with 0.31 ps to
+spare at the high edge, where the FB-late edge sits 0.4 ps outside the other on average. At ss the window is too narrow
+and its centre too early. Word 12 gives 17.3 ps on average where 18.5 was meant: this is the
+replica's ss-to-ff error of the calibration section. The FB-late edge also sits 1.2 ps inside
+the other one on average, since the 0.6 fF skew load, sized at tt, delays DN's buffer by more at
+ss than the pump delays UP there. Seed-free in the bench's deck by hand, without the skew load,
+ss at word 12 reads 15.94 ps with FB early and 19.19 ps with FB late, so UP is 1.6 ps late at
+ss against 1.25 ps at tt, 1.3 times as much. A capacitor on DN's buffer moves the edges 2.3
+times as much at ss as at tt. A 12-fin gate load on DN in its place moves them 1.6 times as
+much (18.56 / 17.19 ps at tt, word 22, and 19.06 / 15.94 ps at ss, word 12), which is closer.
+Two changes are left to try: a gate load on DN of about 8 fins, and a replica whose count at
+the 18.5 ps words agrees between ss and ff in the bench's deck.
 
-With the receivers in, one operating point (seed 3, code 31, 0.75 VDD) failed at all four of the
-bench's transient settings, so a gmin factor of 20 at the first settings was added as a third
-attempt. The same deck without the receivers also fails at factors 3 and 100 and converges at
-10 (hand runs).
+The run takes 30 CPU-minutes at tt against about 11 before. The replica runs take 3, the window
+runs 15 (three or four transients a seed to reach 0.25 ps), and the static-error runs, which did
+not change, now take 1.7 times as long: each deck has the pwd's 12 floating bottom plates, and
+a transient of two cycles takes 601 time points where it took 272 (tt, seed 1, code 31).
+
+The static error is largest at an end of the control range. At 0.75 VDD the UP source is close
+to leaving saturation and the replica amplifier works from its NMOS pair alone, and at 0.25 VDD
+at the high end of the code range the DN source has the least headroom. The UP/DN DC mismatch
+misses the architecture's 3% target at 0.75 VDD for the same reasons, and the worst static
+error includes what it costs. The slow cold crossing was not run again after these changes.
+
+The vforce bench, which shares the forcing network with this one, takes 1.9, 1.7 and 1.9
+CPU-minutes at tt, ss and ff (`signoff sim signoff/pll.toml vforce --corner C`), and its
+`vtune_error_mv` is 0.044, 0.549 and 0.330 mV (at most 1).
+
+### With the clock receivers
+
+One run a corner with both receivers in the deck (`signoff sim signoff/pll.toml pfdcp --corner C
+--out build/signoff/pfdcp_C_rx`), on the schematic. The receiver is the last cell in the bench's
+list, so every other block draws the same mismatch as in the columns above, and the differences
+are the receivers' own. The columns before come from the table above, and the shift before from
+a hand run of the PFD alone.
+
+| figure | limit | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|---|
+| `spe_ps` (ps), now with REF's slow edge at each seed's worst point | ≤ 15 | 10.80 | 10.15 | 12.26 | 11.18 | 8.31 | 9.30 |
+| `spe_ref_fast_ps`, seed-free, REF at 20 ps (ps) | | | −2.07 | | −3.55 | | −0.74 |
+| `spe_ref_slow_ps`, seed-free, REF at 80 ps (ps) | | | −1.95 | | −2.15 | | −1.74 |
+| `spe_edge_shift_ps` (ps) | | +3.44 | +0.12 | | +1.39 | | −1.01 |
+| `tw_min_ps` (ps) | ≥ 17 | 17.19 | 17.69 | **15.69** | **15.69** | 18.06 | 18.56 |
+| `tw_max_ps` (ps) | ≤ 20 | 19.19 | 19.19 | 18.81 | 19.31 | 19.69 | 19.69 |
+| `icp_dev_pct` (%) | ≤ 6 | 4.76 | 4.76 | 3.43 | 3.43 | 5.61 | 5.85 |
+| `startup_ns` (ns) | ≤ 128 | 48.0 | 48.0 | 50.0 | 50.0 | 24.6 | 24.6 |
+| CPU time (min) | | 30.4 | 16.4 | 26.2 | 14.4 | 32.4 | 24.4 |
+
+The CPU times with the receivers were taken with one or two other benches running, against
+about seven before, so they do not compare. The pump current and its start-up come from decks
+without the PFD, so the receivers do not reach them; at ff the table above reads 5.61% where the
+clean-clone CI run read 5.85%, as now.
+
+The edge shift is +0.12 ps at tt, well under the 3.44 ps of the PFD alone, and +1.39 ps at ss.
+The hand runs of the receiver's section gave +0.34 ps at ss with the resistors and capacitors
+at their typical values. The same hand deck with ss's resistor and capacitor scale of 1.2 gives
++1.39 ps, so that scale accounts for the rest.At ff the shift is −1.01 ps, as the hand run gave, and there REF's
+slow edge sets `spe_ps`: seed 7 at code 17 and 0.75 VDD reads −8.66 ps with REF at 20 ps and
+−9.30 ps at 80 ps.
+
+Over the ten seeds, the slow edge moves the static error at each seed's worst point by −1.17 to
++1.20 ps at tt, by −1.39 to +1.92 ps at ss and by −1.46 to +0.17 ps at ff. The hand draws of the receiver's section put
+about 0.5 ps (1 σ) on REF's receiver alone at an 80 ps edge. The spread over these seeds is
+wider than that, and its cause was not looked into. The worst point is seed 7 at both corners (tt: code
+31, 0.75 VDD, −10.11 ps with REF at 20 ps and −10.15 ps at 80 ps; ss: code 54, 0.25 VDD,
+−11.18 and −10.24 ps), so REF's slow edge does not set `spe_ps` at either. At tt the narrowest
+window grew by 0.5 ps (seed 5, FB late, now 17.69 ps), and the PFD now sees the receivers' 4 ps
+edges on both inputs in place of 20 ps ones through 50 Ω. At ss the narrowest window is
+unchanged and stays under 17 ps, as listed in the open items. The windows over the seeds (FB
+early / FB late, ps):
+
+| seed | tt, word 23 | ss, word 12 | ff, word 44 |
+|---|---|---|---|
+| 1 | 19.06 / 18.19 | 18.94 / 16.31 | 19.06 / 19.19 |
+| 2 | 18.19 / 18.69 | 17.81 / 17.44 | 18.56 / 19.31 |
+| 3 | 19.06 / 18.31 | 18.81 / 16.81 | 19.06 / 19.19 |
+| 4 | 18.19 / 18.69 | 17.69 / 17.44 | 18.69 / 19.44 |
+| 5 | 19.19 / 17.69 | 19.31 / 15.69 | 19.19 / 18.69 |
+| 6 | 18.69 / 18.44 | 18.56 / 17.31 | 19.06 / 19.69 (word 45) |
+| 7 | 18.44 / 18.31 | 17.81 / 16.81 | 18.69 / 18.94 |
+| 8 | 19.06 / 18.19 | 19.19 / 16.31 | 19.19 / 19.19 |
+| 9 | 18.19 / 18.81 | 17.69 / 17.94 | 18.69 / 19.69 |
+| 10 | 18.69 / 18.44 | 18.69 / 16.81 | 19.06 / 19.19 |
+
+With the receivers in, two decks failed at every one of the bench's transient settings, and two
+settings were added at the end of the list of attempts. One operating point at tt (seed 3, code
+31, 0.75 VDD) converges at a gmin factor of 20 and at none of the others. The same deck without
+the receivers fails at factors 3 and 100 too and converges at 10 (hand runs). At ff, seed 10's
+second window run stalled with "timestep too small" at REF's fifth edge at every setting, and
+ran through at reltol 2e-4 with the last setting's factor and step, and with a 5 ps largest
+step (hand runs of that deck).
 
 ### Static phase error at ff
 
