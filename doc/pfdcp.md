@@ -573,7 +573,7 @@ early / FB late, ps):
 | 10 | 18.69 / 18.44 | 18.69 / 16.81 | 19.06 / 19.19 |
 
 With the receivers in, two decks failed at every one of the bench's transient settings, and two
-settings were added at the end of the list of attempts. One operating point at tt (seed 3, code
+settings were added to the list of attempts. One operating point at tt (seed 3, code
 31, 0.75 VDD) converges at a gmin factor of 20 and at none of the others. The same deck without
 the receivers fails at factors 3 and 100 too and converges at 10 (hand runs). At ff, seed 10's
 second window run stalled with "timestep too small" at REF's fifth edge at every setting, and
