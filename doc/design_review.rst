@@ -612,3 +612,120 @@ pulled the tt bandwidth to 5.5 to 6.7 MHz.
      - low
      - Corrected with the figures of the committed filter and tables.
      - None needed.
+
+Review of lock detection
+------------------------
+
+The lock detection change (loss of lock after eight misses in a row, the REF-loss detector on
+FBCLK, the window's recount on the replica's own word WR, CAL_FAIL at either end of the window
+search, N through the sequencer, the registered irq, and the clock receivers in front of the
+PFD) was read by a reader with no part in it, against the specification, the plan's lock
+detection and logic sections and DR-28 to DR-32 and DR-36 to DR-40. The RTL was read for the
+cases below. The model's own functions were run on the committed tables (the false loss-of-lock
+check at other margins, the recount with both outcomes of a count), the logic's rules were run
+in short numpy scripts on synthesised error series (slow slips, a tristate PFD at rational
+ratios), and hand ngspice decks drove clkrx alone at five process, supply and temperature points.
+No bench was run. Cases worked without a fault: a tristate PFD with FB at 9/8, 8/7 or 10/9 of
+REF never reports INWIN, so a real loss cannot alias into the window and LOL falls on the eighth
+miss; with REF stopped, DN stays on and VTUNE falls by Icp·R1 (about 0.23 V at ss) within
+R1·C2 and then about 1 mV/ns, but vi's fixed current keeps the ring running, so FBCLK reaches
+its ten edges; REF at half rate is caught by the lock detector rather than by the REF-loss
+detector; irq does not glitch when REF returns, as irq_held is set on REF's first edge back; N
+reaches its pin one REF cycle after RSTN falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R6-1
+     - The false loss-of-lock check places the static error 10 ps inside each window edge,
+       the margin DR-28 asks for, not the margin the plant has. With the pfdcp bench's worst
+       seed (seed 7, −10.15 ps at tt against edges of 17.81 and 17.94 ps, −11.18 ps at ss
+       against 17.44 and 16.81 ps) the margin is 7.7 ps at tt and 5.6 to 6.3 ps at ss. The
+       same check at those margins gives 2 false LOL events at tt and 9 to 44 at ss in eight
+       runs of 2^20 cycles (44 is one every 0.76 ms), while the row prints 0.
+     - high
+     - The check takes each corner's least margin from the pfdcp bench's seeds (static error
+       against the window edge on its side, at the word the recount settles on) and prints it
+       beside the events, so that the row follows the pump's redesign (DR-36) instead of
+       assuming it.
+     - ``lockloss.false_losses`` at margins of 10, 7.7, 6.3, 5.6 and 4.5 ps on the tt and ss
+       tables: 0, 2, 31, 211, 1876 events at tt and 0, 0, 9, 44, 799 at ss (σ 2.29 and
+       2.01 ps).
+   * - R6-2
+     - clkrx makes REF's arrival at the PFD match FB's only near the edge it was sized at. The
+       first stage trips at 0.43 VDD, so a slower edge arrives early. Shift of the receiver's
+       delay from REF's 20 ps edge (10 to 90%) to 80, 160 and 320 ps: −0.45, −4.14 and
+       −14.42 ps at tt, −0.13, −4.01 and −15.21 ps at ss, −1.31, −5.60 and −16.45 ps at ff,
+       +2.86, +2.93 and −0.74 ps at ss, −40 °C, and −2.34, −8.35 and −22.93 ps at ff,
+       125 °C, 0.665 V. Every picosecond moves the static error and comes out of R6-1's margin,
+       and no document states which REF edge the IP accepts.
+     - medium
+     - The datasheet states REF's edge at the pin (at most 80 ps, 10 to 90%, through 50 Ω),
+       and the pfdcp bench's slow-edge static error runs at the crossings. A slower reference
+       needs a receiver whose delay does not follow the edge, which the present two inverters
+       cannot give.
+     - Hand decks of clkrx alone from a 50 Ω source into a 4-fin inverter and the wire load,
+       rising edges, delay from REF's mid-swing at the pin to the output's mid-swing.
+   * - R6-3
+     - REF lost or paused during calibration does not restart it. The REF-loss detector only
+       resets the lock detector, and the band search, trim and window counts then hold FB or
+       WCLK edges from the whole pause. At tt (code 29, Δcount 103) a pause of 64 ns adds
+       about 16 counts to one trim count and gives code 25 or 34, 128 ns gives 22 or 42, with
+       no CAL_FAIL. LOL is set, but LOCK follows on the wrong code, and a pause under ten FB
+       edges (about 40 ns) sets nothing.
+     - medium
+     - A REF loss while the sequencer is outside RUN restarts the calibration on REF's
+       return, as a write of START does. The datasheet says that LOL with LOCK means the
+       calibration must be rerun.
+     - ``control.trim_code`` with Δcount moved by 1 to 250 counts. A logic bench case that
+       stops REF for 64 ns inside the trim's count window (not built).
+   * - R6-4
+     - At ff the recount makes W alternate between words 44 and 45 while locked. Word 45
+       counts 108.89 seed-free, so the logic reads 109 on about 89% of recounts and 108 on the
+       rest: from 44 the recount moves up, from 45 it moves down whenever it reads 108. A
+       move comes every 5.2 recounts, about every 85 µs, each with five blanked cycles and a
+       0.35 ps step of the FB-late edge (19.12 to 19.47 ps). What a move does to the locked
+       loop is not run (DR-29).
+     - medium
+     - One count of hysteresis in the recount: W moves down only on a count at or under
+       WTARGET − 1, and up only when the word above counts over WTARGET, as now. At ff it then
+       stays on 45, where the search also ends on most power-ups.
+     - ``control.window_recount`` on the ff table, 20,000 recounts with the count floor or
+       ceiling at random by its fraction: 3871 moves, 89% of the time on 45.
+   * - R6-5
+     - A loop that slips slowly, as one with VTUNE at the end of its band's range does,
+       brings its error back through the window once a beat, and LOCK returns each time.
+       With a slip of 10^-5 of the reference period a cycle, LOCK is set for 367 cycles
+       (1.5 µs) of every 100,000 (400 µs), at 2·10^-5 for 156 of 50,000. LOL is set on the
+       first pass, but bring-up code that waits for LOCK alone can take such a pass for a
+       lock.
+     - low
+     - Bring-up code and the datasheet treat LOCK as valid only with LOL clear, and clear
+       LOL once after calibration before waiting for LOCK.
+     - The lock detector's rule on a wrapped linear error with the ss window (−17.9 to
+       16.9 ps), slips of 10^-4 down to 10^-5.
+   * - R6-6
+     - At power-up the REF-loss synchroniser's two flops are not reset, because its reset is
+       the REF-loss flop, which is held low. If they power up low and REF starts after rst_n
+       is released, they rise on REF's second edge together with the reset synchroniser's,
+       and irq, which takes the AND of the two, can show a pulse of their clock-to-output skew.
+     - low
+     - The AND takes the reset one REF cycle later, through a third flop after the reset
+       synchroniser, so its two inputs never move on the same edge.
+     - Reading ``pll_ctrl`` and ``reset_sync``. The zero-delay reset test in Icarus cannot
+       show it, and the flow's netlist with delays would.
+   * - R6-7
+     - The two receivers' own noise is in neither the noise budget nor the false loss-of-lock
+       check's spectrum. For a 2-fin first stage driven by an 80 ps edge, kT/C on about 1 fF
+       gives roughly 0.2 ps a REF edge, of which about 0.07 ps falls inside the loop's
+       bandwidth (estimate).
+     - low
+     - The receivers' noise from ``.noise`` at the edge's bias points joins the budget's
+       reference term.
+     - Hand estimate, not simulated.
