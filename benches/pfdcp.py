@@ -24,7 +24,7 @@ SEEDS = range(1, 11)
 PERIOD = 4e-9
 EDGE = 20e-12
 START = 0.5e-9
-LEVELS = (0.25, 0.5, 0.75)
+LEVELS = (0.35, 0.5, 0.65)
 WINDOW_LOW, WINDOW_HIGH = 17.0, 20.0
 TRIM_BITS = 6
 
@@ -258,6 +258,45 @@ def worst(values):
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasurementError(f"no worst of {values!r}")
     return max(values, key=abs)
+
+
+def lock_margin(errors, edges):
+    """Least distance (ps) from a static error to the window edge on its own side.
+
+    errors are one circuit's static errors (ps, positive with FB late) and edges its window
+    {1: FB-late edge, -1: FB-early edge}, both positive. An error of exactly zero takes the
+    nearer edge.
+    """
+    errors = list(errors)
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise MeasurementError(f"no lock margin from the static errors {errors!r}")
+    if set(edges) != {1, -1} or not all(math.isfinite(edges[side]) and edges[side] > 0 for side in (1, -1)):
+        raise MeasurementError(f"no lock margin from the window edges {edges!r}")
+    return min((edges[1] if error > 0 else edges[-1] if error < 0 else min(edges.values())) - abs(error)
+               for error in errors)
+
+
+def up_down_mismatch(up, down):
+    """Largest |UP - DN| over their mean (%) across the pump levels, with its sign (UP above DN positive)."""
+    up, down = np.asarray(up, float), np.asarray(down, float)
+    if up.shape != down.shape or up.size == 0 or not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasurementError("UP and DN must be finite currents at the same levels")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasurementError("UP and DN must both flow at every level")
+    return worst((up - down) / ((up + down) / 2) * 100)
+
+
+def current_deviation(up, down, nominal_up, nominal_down):
+    """Largest deviation (%) of min(UP, DN) from the seed-free min(UP, DN), across the pump levels, with its sign.
+
+    The loop's gain follows the smaller of the two currents, so that one is compared level by level.
+    """
+    drawn, nominal = [np.asarray(value, float) for value in (up, down)], [np.asarray(value, float) for value in (nominal_up, nominal_down)]
+    if len({value.shape for value in drawn + nominal}) != 1 or drawn[0].size == 0:
+        raise MeasurementError("the currents must be given at the same levels")
+    if not all(np.all(np.isfinite(value)) and np.all(value > 0) for value in drawn + nominal):
+        raise MeasurementError("every current must be finite and flowing")
+    return worst((np.minimum(*drawn) / np.minimum(*nominal) - 1) * 100)
 
 
 def static_error(netlist, tag, trim, code, level):
@@ -555,18 +594,15 @@ def main():
           + ", ".join(f"{trial}: {count}" for trial, count in counts.items()), file=sys.stderr, flush=True)
 
     centre = {1: WINDOW_CENTRE, -1: WINDOW_CENTRE}
-    errors, windows, mismatches, deviations, words = [], [], [], [], []
+    errors, windows, mismatches, deviations, words, margins = [], [], [], [], [], []
     window_cpu = replica_cpu = 0.0
     for seed in SEEDS:
         path = where / f"cells_seed{seed}.spice"
         path.write_text(spicerun.mismatched(text, seed))
         drawn = currents(str(path), f"seed{seed}_dc", codes, vdd)
         for code in codes:
-            up, down = drawn[code]
-            mismatches.append(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
-            icp = (up[middle] + down[middle]) / 2
-            icp_nominal = sum(nominal[code][k][middle] for k in (0, 1)) / 2
-            deviations.append((icp / icp_nominal - 1) * 100)
+            mismatches.append(up_down_mismatch(*drawn[code]))
+        deviations += [current_deviation(*drawn[code], *nominal[code]) for code in codes]
 
         # The window is measured at the word the logic's calibration picks on this seed's replica
         spent = cpu_seconds()
@@ -584,10 +620,12 @@ def main():
             for index, level in enumerate(LEVELS):
                 if (code, level) not in found:
                     found[code, level] = static_error(str(path), f"seed{seed}_code{code}_v{index}", seed_word, code, level)
+        margins.append(lock_margin(found.values(), edges))
         worst_at = max(found, key=lambda key: abs(found[key]))
         print(f"seed {seed}: word {seed_word} (counts " + ", ".join(f"{trial}: {count}" for trial, count in seed_counts.items())
               + f"); window {edges[-1]:.3f} / {edges[1]:.3f} ps; worst spe {found[worst_at]:.2f} ps at code {worst_at[0]}, "
-              f"VCTRL {worst_at[1]:g} VDD; Icp at code {loop_code} {deviations[-len(codes) + codes.index(loop_code)]:+.2f} %; "
+              f"VCTRL {worst_at[1]:g} VDD; lock margin {margins[-1]:.2f} ps; UP/DN {max(mismatches[-len(codes):], key=abs):+.2f} %; "
+              f"min(UP, DN) {max(deviations[-len(codes):], key=abs):+.2f} %; "
               + ", ".join(f"{code}/{level:g}: {value:.2f}" for (code, level), value in sorted(found.items())),
               file=sys.stderr, flush=True)
         errors += list(found.values())
@@ -596,6 +634,7 @@ def main():
     spicerun.report("spe_ps", abs(worst(errors)))
     spicerun.report("tw_min_ps", min(windows))
     spicerun.report("tw_max_ps", max(windows))
+    spicerun.report("lock_margin_ps", min(margins))
     spicerun.report("mismatch_pct", abs(worst(mismatches)))
     spicerun.report("icp_dev_pct", abs(worst(deviations)))
     spicerun.report("icp_ua", sum(nominal[loop_code][k][middle] for k in (0, 1)) / 2 * 1e6)

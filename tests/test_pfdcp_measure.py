@@ -229,3 +229,79 @@ def test_cycle_charges_takes_the_last_cycles_tail_from_the_cycle_before():
     assert found == pytest.approx([1e-15 + 1e-9 * pfdcp.PERIOD] * 3, rel=0.01)
     with pytest.raises(MeasurementError):
         pfdcp.cycle_charges(time, current, 1)
+
+
+def test_lock_margin_takes_the_edge_on_each_errors_side():
+    # window 16 ps with FB early, 19 ps with FB late
+    edges = {1: 19.0, -1: 16.0}
+    assert pfdcp.lock_margin([4.0], edges) == pytest.approx(15.0)
+    assert pfdcp.lock_margin([-4.0], edges) == pytest.approx(12.0)
+    # a larger late error can leave more margin than a smaller early one
+    assert pfdcp.lock_margin([6.0, -5.0], edges) == pytest.approx(11.0)
+    assert pfdcp.lock_margin([-5.0, 6.0], edges) == pytest.approx(11.0)
+    assert pfdcp.lock_margin([0.0], edges) == pytest.approx(16.0)
+
+
+def test_lock_margin_fails_on_garbled_input():
+    edges = {1: 19.0, -1: 16.0}
+    with pytest.raises(MeasurementError):
+        pfdcp.lock_margin([], edges)
+    with pytest.raises(MeasurementError):
+        pfdcp.lock_margin([1.0, float("nan")], edges)
+    with pytest.raises(MeasurementError):
+        pfdcp.lock_margin([1.0], {1: 19.0})
+    with pytest.raises(MeasurementError):
+        pfdcp.lock_margin([1.0], {1: 19.0, -1: float("nan")})
+
+
+def test_up_down_mismatch_keeps_the_sign_of_the_worst_level():
+    # 2% and -5% of the mean at two levels
+    up, down = np.array([30.3e-6, 29.25e-6]), np.array([29.7e-6, 30.75e-6])
+    assert pfdcp.up_down_mismatch(up, down) == pytest.approx(-5.0)
+    assert pfdcp.up_down_mismatch(up[::-1], down[::-1]) == pytest.approx(-5.0)
+    assert pfdcp.up_down_mismatch(down, up) == pytest.approx(5.0)
+
+
+def test_up_down_mismatch_fails_on_garbled_input():
+    with pytest.raises(MeasurementError):
+        pfdcp.up_down_mismatch([30e-6, 30e-6], [30e-6])
+    with pytest.raises(MeasurementError):
+        pfdcp.up_down_mismatch([30e-6, float("nan")], [30e-6, 30e-6])
+    with pytest.raises(MeasurementError):
+        pfdcp.up_down_mismatch([30e-6, 0.0], [30e-6, 30e-6])
+    with pytest.raises(MeasurementError):
+        pfdcp.up_down_mismatch([], [])
+
+
+def test_current_deviation_follows_the_smaller_current_at_each_level():
+    nominal_up, nominal_down = np.array([30e-6, 28e-6]), np.array([29e-6, 30e-6])
+    # min 29 and 28 uA nominal; drawn min 29.58 (+2%) and 26.6 (-5%), the last from DN
+    up, down = np.array([31e-6, 28.5e-6]), np.array([29.58e-6, 26.6e-6])
+    assert pfdcp.current_deviation(up, down, nominal_up, nominal_down) == pytest.approx(-5.0)
+    assert pfdcp.current_deviation(up[::-1], down[::-1], nominal_up[::-1], nominal_down[::-1]) == pytest.approx(-5.0)
+    # the mean of UP and DN would read only -1.9% at the second level
+    assert pfdcp.current_deviation(up * 1.1, down * 1.1, nominal_up, nominal_down) == pytest.approx(12.2)
+
+
+def test_current_deviation_fails_on_garbled_input():
+    good = np.array([30e-6, 30e-6])
+    with pytest.raises(MeasurementError):
+        pfdcp.current_deviation(good, good, good, good[:1])
+    with pytest.raises(MeasurementError):
+        pfdcp.current_deviation(good, np.array([30e-6, np.inf]), good, good)
+    with pytest.raises(MeasurementError):
+        pfdcp.current_deviation(good, good, good, np.array([30e-6, -1e-6]))
+
+
+def test_levels_cover_every_lock_interval_of_the_committed_tables():
+    # the pump is judged over the control range in which some band the logic picks can hold lock
+    from model import loop, params
+
+    tables = sorted((Path(__file__).resolve().parent.parent / "model" / "tables").glob("*.json"))
+    assert tables
+    for path in tables:
+        table = params.load(path)
+        for n in range(12, 25):
+            for band, _ in loop.calibrations(table, n):
+                low, high = loop.lock_interval(table, band)
+                assert pfdcp.LEVELS[0] * table.vdd_v <= low and high <= pfdcp.LEVELS[-1] * table.vdd_v, (path.name, n, band)

@@ -29,7 +29,7 @@ C {lab_pin.sym} 160 130 0 0 {name=l3 sig_type=std_logic lab=VSS}
 N 120 100 160 100 {lab=VSS}
 C {lab_pin.sym} 160 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {nmos pair tail, 40 uA} 130 140 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 360 100 0 0 {name=NIA l=40n nfin=32}
+C {devices/nmos_lvt.sym} 360 100 0 0 {name=NIA l=40n nfin=128}
 N 380 70 420 70 {lab=MA}
 C {lab_pin.sym} 420 70 0 0 {name=l5 sig_type=std_logic lab=MA}
 N 340 100 300 100 {lab=INP}
@@ -38,8 +38,8 @@ N 380 130 420 130 {lab=TN}
 C {lab_pin.sym} 420 130 0 0 {name=l7 sig_type=std_logic lab=TN}
 N 380 100 420 100 {lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input} 390 140 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 620 100 0 0 {name=NIB l=40n nfin=32}
+T {input; 128 fins, about 1 ps of static error a mV of offset} 390 140 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 620 100 0 0 {name=NIB l=40n nfin=128}
 N 640 70 680 70 {lab=OUT}
 C {lab_pin.sym} 680 70 0 0 {name=l9 sig_type=std_logic lab=OUT}
 N 600 100 560 100 {lab=OUT}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 680 130 0 0 {name=l11 sig_type=std_logic lab=TN}
 N 640 100 680 100 {lab=VSS}
 C {lab_pin.sym} 680 100 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {output side, tied as a follower} 650 140 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 880 100 0 0 {name=NLA l=40n nfin=96}
+C {devices/pmos_lvt.sym} 880 100 0 0 {name=NLA l=40n nfin=384}
 N 900 70 940 70 {lab=MA}
 C {lab_pin.sym} 940 70 0 0 {name=l13 sig_type=std_logic lab=MA}
 N 860 100 820 100 {lab=MA}
@@ -58,8 +58,8 @@ N 900 130 940 130 {lab=VDD}
 C {lab_pin.sym} 940 130 0 0 {name=l15 sig_type=std_logic lab=VDD}
 N 900 100 940 100 {lab=VDD}
 C {lab_pin.sym} 940 100 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {mirror load} 910 140 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 1140 100 0 0 {name=NLB l=40n nfin=96}
+T {mirror load; 384 fins, so its offset counts less than the pair's} 910 140 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 1140 100 0 0 {name=NLB l=40n nfin=384}
 N 1160 70 1200 70 {lab=OUT}
 C {lab_pin.sym} 1200 70 0 0 {name=l17 sig_type=std_logic lab=OUT}
 N 1120 100 1080 100 {lab=MA}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1980 130 0 0 {name=l31 sig_type=std_logic lab=VDD}
 N 1940 100 1980 100 {lab=VDD}
 C {lab_pin.sym} 1980 100 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {pmos pair tail, 40 uA, covers the low end} 1950 140 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 100 300 0 0 {name=NJA l=40n nfin=32}
+C {devices/pmos_lvt.sym} 100 300 0 0 {name=NJA l=40n nfin=128}
 N 120 270 160 270 {lab=MB}
 C {lab_pin.sym} 160 270 0 0 {name=l33 sig_type=std_logic lab=MB}
 N 80 300 40 300 {lab=INP}
@@ -108,8 +108,8 @@ N 120 330 160 330 {lab=TP}
 C {lab_pin.sym} 160 330 0 0 {name=l35 sig_type=std_logic lab=TP}
 N 120 300 160 300 {lab=VDD}
 C {lab_pin.sym} 160 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {input} 130 340 0 0 0.15 0.15 {}
-C {devices/pmos_lvt.sym} 360 300 0 0 {name=NJB l=40n nfin=32}
+T {input, 128 fins like NIA} 130 340 0 0 0.15 0.15 {}
+C {devices/pmos_lvt.sym} 360 300 0 0 {name=NJB l=40n nfin=128}
 N 380 270 420 270 {lab=OUT}
 C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=OUT}
 N 340 300 300 300 {lab=OUT}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 420 330 0 0 {name=l39 sig_type=std_logic lab=TP}
 N 380 300 420 300 {lab=VDD}
 C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {output side} 390 340 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 620 300 0 0 {name=NKA l=40n nfin=96}
+C {devices/nmos_lvt.sym} 620 300 0 0 {name=NKA l=40n nfin=384}
 N 640 270 680 270 {lab=MB}
 C {lab_pin.sym} 680 270 0 0 {name=l41 sig_type=std_logic lab=MB}
 N 600 300 560 300 {lab=MB}
@@ -128,8 +128,8 @@ N 640 330 680 330 {lab=VSS}
 C {lab_pin.sym} 680 330 0 0 {name=l43 sig_type=std_logic lab=VSS}
 N 640 300 680 300 {lab=VSS}
 C {lab_pin.sym} 680 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {mirror load} 650 340 0 0 0.15 0.15 {}
-C {devices/nmos_lvt.sym} 880 300 0 0 {name=NKB l=40n nfin=96}
+T {mirror load, 384 fins like NLA} 650 340 0 0 0.15 0.15 {}
+C {devices/nmos_lvt.sym} 880 300 0 0 {name=NKB l=40n nfin=384}
 N 900 270 940 270 {lab=OUT}
 C {lab_pin.sym} 940 270 0 0 {name=l45 sig_type=std_logic lab=OUT}
 N 860 300 820 300 {lab=MB}

@@ -6,7 +6,7 @@ and there is no dead zone. RSTN low holds the clear, which is how calibration pa
 
 The pump steers two sources. The up source is a bank of PMOS mirrors whose code switches sit
 at their sources, so Icp = code × Iu with the code T5..T0 (15 to 60). The down source is not a
-mirror: a half-size replica of the closed up and down paths sits at DUMP's voltage, and an
+mirror: a full-size replica of the closed up and down paths sits at DUMP's voltage, and an
 amplifier sets the down gate NG so that the replica's down current equals its up current.
 While UP and DN are low, both currents flow through DUMP, which cpamp holds at the filter node.
 The unit current comes from iref, which sinks 16 Iu from the pump's unit diode. All figures
@@ -63,18 +63,18 @@ low gm/I:
 |---|---|---|
 | iref NA1, NA2 | 128 fins, l = 20 nm | X against REFV, so Iu (1 mV offset is 0.5% of Iu) |
 | iref NL1, NL2 | 64 fins, l = 200 nm | the same offset, through the load |
-| cp NPD | 128 fins, l = 1 um | unit diode, 16 Iu |
-| cp NPU0..5 | 8, 16, .. 256 fins, l = 1 um | up source, Icp = code × Iu |
-| cp NPR0..5 | 4, 8, .. 128 fins, l = 1 um | replica up source, Icp/2 |
-| cp NNS, NNR | 192 and 96 fins, l = 500 nm, 300 and 600 ohm | down source and its replica |
-| cp NAN1, NAN2 | 4 fins, l = 20 nm | replica amplifier's NMOS pair (see below) |
-| cpamp pairs, loads | 32 and 96 fins | DUMP against the filter |
+| cp NPD | 128 fins, l = 2 um | unit diode, 16 Iu |
+| cp NPU0..5 | 8, 16, .. 256 fins, l = 2 um | up source, Icp = code × Iu |
+| cp NPR0..5 | 8, 16, .. 256 fins, l = 2 um | replica up source, Icp |
+| cp NNS, NNR | 384 fins each, l = 1 um, 600 ohm each | down source and its replica |
+| cp NAN1, NAN2 | 16 fins, l = 20 nm | replica amplifier's NMOS pair (see below) |
+| cpamp pairs, loads | 128 and 384 fins | DUMP against the filter |
 
 The up bank and its diode use the same fins per unit of current, and every code switch has a
-fixed ratio to its source, so the bank's drain voltage does not change with the code. The down
-sources are shorter than the up ones because the replica loop's gate NG must stay light: with
-1 um devices it carried about 1 pF and the loop oscillated. The 300 ohm degeneration, ideal in
-this kit like every resistor, takes some of the down sources' mismatch out.
+fixed ratio to its source, so the bank's drain voltage does not change with the code. The
+replica is a full copy of the up bank and of the down source, so UP and DN compare devices of
+equal size. The 600 ohm degeneration, ideal in this kit like every resistor, takes some of the
+down sources' mismatch out. The sizes come from the section on UP/DN match below.
 
 ### How much Icp may spread
 
