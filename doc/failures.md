@@ -990,3 +990,42 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   heavier shunt moved the settling run's static error, on which the locked run starts, by about
   2 ps. Fix: the pump and iref went back to the first cut's sizes, and the spread's 3% stays
   open.
+
+## Pump match and lock margin
+
+- UP/DN mismatch over 4% over the lock range. Symptom: with the pump held at 0.35, 0.5 and
+  0.65 VDD, the first cut's worst UP/DN over ten seeds was 5.16, 4.64 and 6.74% at tt, ss and ff
+  (the bench's DC deck by hand). Cause: the down pair and both up banks run near weak inversion
+  (NNS at 31 /V, the up bank at 18 /V, seed-free at ff), so their threshold mismatch reaches the
+  current almost whole, and the replica at 1:2 adds the larger spread of the half-size copy.
+  With one group's mismatch at a time at ff, the down pair gave 3.4% rms, the replica up bank
+  2.1 and the up bank 1.5. Fix: the replica at 1:1, the up bank and its diode at 2 um, the down
+  pair at 384 fins and 1 um each with 600 Ω, and the replica amplifier's NMOS pair at 16 fins.
+  Runs: DC by hand, then `signoff sim signoff/pll.toml pfdcp --corner C` (2.80, 3.35 and
+  3.92% at tt, ss and ff).
+- Longer down sources starve DN at ss. Symptom: with the down pair at 2 um and 1 kΩ, DN at
+  0.35 VDD at ss fell 10% under UP at code 54 (12.0% worst over the seeds), and at 4 um with
+  2 kΩ and a 4 um up bank 31%. Cause: 46 mV and more across the degeneration on top of the
+  longer source's saturation voltage leaves the down source no room at 0.233 V. Fix: 1 um and
+  600 Ω with twice the fins instead. Run: DC by hand at ss.
+- A 2 um up bank slows the pump's start-up. Symptom: 111 ns at ss against 52 ns with the 1 um
+  bank (start-up deck of the bench by hand, row at most 128). Cause: iref settles the unit
+  diode's gate with the whole bank and its replica on it. 1.5 um gave 77 ns but 4.30% at ff.
+  Fix: none, 2 um is kept as the only length that meets 4% at ff; the slow cold crossing was
+  not run.
+- cpamp's offset is a static error. Symptom: the worst static error at ss stayed at −14.5 ps
+  (seed 7, code 34, 0.65 VDD) with the pump's mismatch at 3.7% (hand transient of the bench's
+  static-error deck), where the mismatch times the reset overlap gives about 2.4 ps. Cause: the
+  source nodes SU and SD move across DUMP's offset from the filter at every switch edge, about
+  1 ps a mV at 0.65 VDD at ss, and seed 7's cpamp moved the error by −4.7 ps alone. Fix: cpamp's
+  pairs at 128 fins and its loads at 384 fins, 1.1 mV rms offset over the seeds against 2.2 mV
+  (DC by hand at ss). Seed 7 then read −12.1 ps. Run: `signoff sim signoff/pll.toml pfdcp
+  --corner ss`.
+- Lock margin under 10 ps on seed 7. Symptom: `lock_margin_ps` 8.44 ps at tt and 5.05 ps at ss
+  (seed 7, FB-early edge 17.69 and 17.19 ps, errors −9.25 and −12.14 ps at 0.65 VDD), and
+  9.35 ps on seed 8 at ss (`signoff sim signoff/pll.toml pfdcp --corner C`). Cause: a seed-free
+  error of −3 to −4.6 ps at 0.65 VDD at ss, partly cpamp's systematic offset, plus seed 7's
+  charge terms in cp (down pair, replica amplifier, switches) and cpamp, which add in the same
+  direction. Fix: none yet. The switches at 16 fins took the seed-free error at ss, code 54,
+  0.65 VDD from −4.4 to −9.2 ps, and slvt switches from −4.4 to −5.5 ps (hand transients), so
+  neither was kept.

@@ -82,8 +82,10 @@ The bandwidth rows allow 8 to 12 MHz, and the loop is centred near 9.8 MHz (the 
 "Loop design"). The loop design takes Icp at 3% below and above nominal, on top of the trim's
 step, both outcomes of its count, min(UP, DN) and the gain over the band, which together leave
 about 1 to 2% at the ends of the window, so the pump's worst deviation over the ten seeds at the
-trim's codes (`icp_dev_pct`) should stay within 3%. Until the pump gets there the row
-pump_current_spread stays at 6%, and the model's cases take Icp at 6% either side.
+trim's codes (`icp_dev_pct`) should stay within 3%. Since the loop runs on the smaller current,
+the figure compares min(UP, DN) with its seed-free value at each of the three levels. Until the
+pump gets there the row pump_current_spread stays at 6%, and the model's cases take Icp at 6%
+either side.
 
 Most of the spread is the pump's own, not iref's. We ran the bench's DC deck by hand on the
 first cut with the same ten seeds, each time with the mismatch of one group of devices alone,
@@ -122,6 +124,61 @@ amplifier, three times the degeneration (900 and 1800 Ω) takes ff to 4.0% but l
 0.25 VDD at ss by 4%, and longer up mirrors (2 um) cost 5% of the UP current at 0.75 VDD at ss.
 Each of these was a DC run by hand on the bench's seeds, not a run of the bench.
 
+### UP/DN match and the control range
+
+The pump is judged where a band can hold lock. The model's lock intervals over every band the
+logic picks for N 12 to 24 span 0.432 to 0.575 VDD at tt, 0.385 to 0.633 at ss and 0.450 to
+0.557 at ff (model, committed tables), so the bench holds the output at 0.35, 0.5 and 0.65 VDD,
+and a test checks that every committed table's intervals lie inside those ends. A part
+calibrated hot and then cooled walks VTUNE past its interval, and that is not covered here.
+
+Over that range the first cut's UP/DN mismatch was 5.2, 4.6 and 6.7% at tt, ss and ff (worst of
+ten seeds and the trim's codes, the bench's DC deck by hand), almost all of it random. The kit's
+mismatch is 12 mV/√fins whatever the length, and the sources run near weak inversion, where
+gm/I is highest: seed-free at ff, code 19, NNS ran at 31 /V (l = 500 nm) and the up bank at
+18 /V (l = 1 um). So a longer device at the same fins mismatches less, and so does more
+degeneration, until the headroom runs out. Each source was weighed in hand DC decks on the
+bench's seeds (worst UP/DN, %):
+
+| change, each on top of the one before | tt | ss | ff |
+|---|---|---|---|
+| first cut | 5.16 | 4.64 | 6.74 |
+| replica at 1:1 (NPR, NNR, NRSU, NRSD as large as the main paths) | | | 6.06 |
+| up bank and diode at 2 um, down pair at 2 um, 1 kΩ | 3.10 | 12.0 | 3.86 |
+| down pair at 1 um, 384 fins each, 600 Ω, replica amplifier's NMOS pair at 16 fins | 2.85 | 3.66 | 3.95 |
+
+The third line shows the limit at ss: with 46 mV across the degeneration and a 2 um down source,
+DN at 0.35 VDD falls 10% at code 54. At 4 um and 2 kΩ the UP source loses 13% at 0.65 VDD as
+well. Longer up devices cost start-up time, since iref settles the unit diode's gate with the
+whole bank on it. At 1 um, 1.5 um and 2 um the pump settled in 52, 77 and 111 ns at ss, and the
+worst mismatch at ff was 4.82, 4.30 and 3.95%. We kept 2 um, the only length that meets 4% at ff.
+The 4 Iu tails of the replica amplifier stay at 1 um, which gives them about 8 Iu and the
+16-fin pair the current it needs. NG now carries 768 fins at 1 um. The start-up runs settle
+without ringing (the net current steady within 14 nA over the last 50 ns at ss, hand run).
+
+### Lock margin
+
+In lock the phase error is the static error plus a random part of about 2.2 ps rms, so the
+static error must sit at least 10 ps inside the window's edge on its own side. `lock_margin_ps`
+is, for each seed, that seed's window edge on the side of each static error (the FB-late edge for
+a positive error, FB-early for a negative one) less the error's size, the least over seeds, codes
+and levels, held by the row lock_margin (at least 10 ps).
+
+The static error is a charge balance, so besides the current mismatch times the reset overlap
+(about 66 ps at ss) it collects every charge that UP or DN leaves on the filter. The largest of
+these is cpamp's offset. The source nodes SU and SD sit at DUMP while idle and at the filter
+while on, so each pulse moves their capacitance across the difference. An offset of 2 mV in
+cpamp's inputs moved the seed-free static error by −1.0 ps at 0.35 VDD and −2.5 ps at 0.65 VDD
+(ss, code 34). Seed-free, cpamp's own systematic offset runs from +1.8 mV at 0.35 VDD to −0.7 mV
+at 0.65 VDD at ss, which is most of the seed-free error's slope over the range. With 128-fin
+pairs and 384-fin loads, its random offset fell from 2.2 to 1.1 mV rms over the seeds (DC by
+hand at ss), and seed 7's worst error at ss from −14.5 to −12.1 ps.
+
+Seed 7 is the worst seed at every corner. By hand at ss, code 34, 0.65 VDD, with one block's
+mismatch at a time against −2.9 ps seed-free (before cpamp's resize), cp moved it by −6.2 ps
+(the down pair −2.0, the replica amplifier −1.2, the switches, tails and code switches together
+−2.5), cpamp by −4.7 and the PFD by −0.6.
+
 ## Switches and DUMP
 
 At 0.7 V a single switch has little gate drive at one end of the control range (PMOS near
@@ -158,6 +215,9 @@ devices, which costs up to 2 ps at 0.75 VDD at tt (seed 7, code 21), and the wor
 ss falls by about 3 ps (seeds 1, 3, 5 and 7, pfdcp transients by hand). The down sources were
 not lengthened instead, because a longer NNS leaves less headroom at 0.25 VDD: with 1 um devices
 the seed-free error at code 54, 0.25 VDD, went from -5.2 to -13.0 ps at ss.
+
+Since the pump is now judged up to 0.65 VDD only, the NMOS pair is back at 16 fins, where its
+offset is half that of the 4-fin pair, and the worst UP/DN at ss stays at 3.35% (pfdcp at ss).
 
 ## Code range
 
@@ -278,10 +338,10 @@ from the current into the filter less what vforce takes from it.
 | step | what runs | figures |
 |---|---|---|
 | start-up | bias, iref, cp, cpamp from EN, UP alone and UP with DN, 170 ns | `startup_ns` |
-| DC | the same blocks, each code, output held at 0.25, 0.5, 0.75 VDD | `icp_ua`, `icp_dev_pct`, `mismatch_pct`, `iref_headroom_mv` |
+| DC | the same blocks, each code, output held at 0.35, 0.5, 0.65 VDD | `icp_ua`, `icp_dev_pct`, `mismatch_pct`, `iref_headroom_mv` |
 | window calibration | pwd_replica alone at each word the search visits, seed-free and then each seed; the divider once, seed-free | `trim_code`, `trim_code_min`, `trim_code_max`, `wclk_mhz` |
 | window | each seed at VMID at its own calibrated word, three to five runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
-| static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps` |
+| static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps`, `lock_margin_ps` |
 
 The static phase error at a point is the zero of the line through the charge of two probe
 cycles, with FB 3 ps early and 3 ps late. The first cycle after the operating point sits within
@@ -314,10 +374,32 @@ taken from the same stretch of the cycle before (the two agree within 1 aC over 
 
 ## Results
 
-Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic, ten
-mismatch seeds of 12 mV/√fins, with the resized window, its replica and WTARGET 108. The CPU
-time is user and system time of `/usr/bin/time` around the command, ngspice included, on a
-shared machine with about seven other simulations running.
+Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic of the
+pump described above, ten mismatch seeds of 12 mV/√fins, the pump held at 0.35, 0.5 and 0.65 VDD.
+The CPU time is user and system time of `/usr/bin/time` around the command, ngspice included,
+with two runs at once on two cores of a shared machine.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| `mismatch_pct`, worst UP/DN (%) | ≤ 4 | 2.80 | 3.35 | 3.92 |
+| `lock_margin_ps`, least margin to the window edge (ps) | ≥ 10 | **8.44** | **5.05** | 11.24 |
+| `spe_ps`, worst static phase error (ps) | ≤ 15 | 9.25 | 12.14 | 7.07 |
+| `icp_dev_pct`, worst min(UP, DN) deviation (%) | ≤ 6 | 3.82 | 3.13 | 4.55 |
+| `startup_ns` (ns) | ≤ 128 | 60.4 | 111.7 | 26.8 |
+| `icp_ua`, Icp at the 4 GHz code, VMID (uA) | | 22.0 (code 25) | 29.0 (code 43) | 22.1 (code 19) |
+| `iref_headroom_mv` (mV) | | 235 | 240 | 243 |
+| `tw_min_ps`, `tw_max_ps` (ps) | ≥ 17, ≤ 20 | 17.19, 19.06 | **15.69**, 18.81 | 18.06, 19.69 |
+| CPU time (min) | | 12.9 | 11.9 | 14.4 |
+
+Seed 7 sets the lock margin at every corner, with its static error at 0.65 VDD on the FB-early
+side (−9.25, −12.14 and −7.07 ps). At ss seed 8 also misses, with 9.35 ps. The windows did not
+move with the pump, and the worst static error fell by 1.6 ps at tt and 0.1 ps at ss against the
+first cut's run below, judged over the narrower range. Run the same way on the first cut over
+0.35 to 0.65 VDD at ss, the bench gave a worst error of −14.20 ps (seed 7, lock margin 3.2 ps
+by hand from its log) and 4.64% UP/DN.
+
+The first cut's pump, judged from 0.25 to 0.75 VDD, gave the figures below (one run a corner, the
+resized window, its replica and WTARGET 108, with about seven other simulations running).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -370,8 +452,8 @@ runs 15 (three or four transients a seed to reach 0.25 ps), and the static-error
 not change, now take 1.7 times as long: each deck has the pwd's 12 floating bottom plates, and
 a transient of two cycles takes 601 time points where it took 272 (tt, seed 1, code 31).
 
-The static error is largest at an end of the control range. At 0.75 VDD the UP source is close
-to leaving saturation and the replica amplifier works from its NMOS pair alone, and at 0.25 VDD
+With the first cut the static error was largest at an end of the 0.25 to 0.75 VDD range. At
+0.75 VDD the UP source is close to leaving saturation and the replica amplifier works from its NMOS pair alone, and at 0.25 VDD
 at the high end of the code range the DN source has the least headroom. The UP/DN DC mismatch
 misses the architecture's 3% target at 0.75 VDD for the same reasons, and the worst static
 error includes what it costs. The slow cold crossing was not run again after these changes.
