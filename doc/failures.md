@@ -1028,4 +1028,8 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   charge terms in cp (down pair, replica amplifier, switches) and cpamp, which add in the same
   direction. Fix: none yet. The switches at 16 fins took the seed-free error at ss, code 54,
   0.65 VDD from −4.4 to −9.2 ps, and slvt switches from −4.4 to −5.5 ps (hand transients), so
-  neither was kept.
+  neither was kept. The inverters that make UPD at 16 fins in place of 4 moved every error at ss by about
+  +2.5 ps (seed-free −3.35 to −0.84 ps at code 34, 0.65 VDD, seed 7 −12.14 to −9.55 ps, seed 8
+  −9.34 to −7.22 ps at code 54), and at 8 fins by about +1 ps (hand transients of the
+  static-error deck with cpamp resized). They also load UP more than NSDO loads DN, which moves
+  the window's skew, so they wait for a pfdcp run at the three corners and were not kept.

@@ -398,6 +398,11 @@ first cut's run below, judged over the narrower range. Run the same way on the f
 0.35 to 0.65 VDD at ss, the bench gave a worst error of −14.20 ps (seed 7, lock margin 3.2 ps
 by hand from its log) and 4.64% UP/DN.
 
+The loop bench finds its operating point with this pump at ff and tt and meets every row there
+(`signoff sim signoff/pll.toml loop --corner C`, one run each): lock error 1.67 and 0.86 ps,
+drift over the judged cycles 0.15 and 0.29 ps, bandwidth 0.41 and 0.04% from the model's and
+peaking 1.44 and 1.15 dB, in 21.6 and 17.5 CPU-minutes at ff and tt. It was not run at ss.
+
 The first cut's pump, judged from 0.25 to 0.75 VDD, gave the figures below (one run a corner, the
 resized window, its replica and WTARGET 108, with about seven other simulations running).
 
