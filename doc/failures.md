@@ -1031,5 +1031,8 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   neither was kept. The inverters that make UPD at 16 fins in place of 4 moved every error at ss by about
   +2.5 ps (seed-free −3.35 to −0.84 ps at code 34, 0.65 VDD, seed 7 −12.14 to −9.55 ps, seed 8
   −9.34 to −7.22 ps at code 54), and at 8 fins by about +1 ps (hand transients of the
-  static-error deck with cpamp resized). They also load UP more than NSDO loads DN, which moves
-  the window's skew, so they wait for a pfdcp run at the three corners and were not kept.
+  static-error deck with cpamp resized). They also load UP four times as much as NSDO loads DN:
+  in the pfdcp bench the window on seed 1 at tt read 13.69 ps with FB early and 29.19 ps with FB
+  late, and at ss the window search found no edges within its eight runs (pfdcp at tt and ss),
+  so they were taken back. A size between, with the window's skew load moved to match, is left
+  to try.
