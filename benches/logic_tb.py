@@ -35,6 +35,8 @@ LOCKED_HOLD = 1024
 REAL_LOSS_BOUND = 64
 # FB's period with REF stopped: the ring at N f_ref or slower, as DN pulls VCTRL down
 REF_STOPPED_FB_PS = 5000
+# REF's pause inside the pump trim's count window, FB running on at its own rate
+TRIM_PAUSE_PS = 128000
 # the replica made three times too fast, so that it counts over WTARGET at word 63
 REPLICA_TOO_FAST = 3.0
 # the replica's walk in lock: its frequency down by DRIFT and back, over DRIFT_WALK recount
@@ -515,6 +517,35 @@ async def ref_loss(harness):
     checks.check("REF back: LOL cleared by writing 1", status["LOL"] == 0 and not harness.pins["irq"], f"{status}")
 
 
+async def ref_loss_in_trim(harness, table):
+    """REF stopped for TRIM_PAUSE_PS in the middle of the pump trim's count window: once REF is
+    back the sequence restarts and calibrates as after START, with no CAL_FAIL and LOL held."""
+    checks = harness.checks
+    released = await begin(harness, table, N_RESET)
+    meter = harness.dut.u_trim.u_meter
+    inside = await harness.run(LOCK_BOUND, until=lambda pins: value(meter.phase) == 2
+                               and value(meter.timer) == reg.TRIM_CYCLES // 2)
+    pins = harness.pins
+    period_ps = round(1e12 * pins["N"] / table.frequency(pins["B"], table.level(pins["S"])))
+    seen = await harness.stop_ref(TRIM_PAUSE_PS // period_ps, period_ps)
+    noticed = any(irq and status["LOL"] for _, irq, status in seen)
+
+    back = harness.cycle
+    restarted = await harness.run(8, until=lambda pins: pins["state"] == reg.STATE_BIAS)
+    checks.check("REF stopped in the trim: restart", inside and noticed and restarted,
+                 f"paused {len(seen)} FB edges of {period_ps} ps after {back - released} cycles, LOL and irq "
+                 f"{'seen' if noticed else 'not seen'} without REF, "
+                 + (f"state BIAS {harness.cycle - back} cycles after REF's return" if restarted
+                    else "no restart within 8 cycles of REF's return"))
+    if not restarted:
+        return
+    # the restart pulses in the cycle before BIAS shows, as a START write does
+    harness.sequence_start = harness.cycle
+    await calibrate(harness, table, N_RESET, "REF stopped in the trim", back)
+    status = await harness.status()
+    checks.check("REF stopped in the trim: LOL held", status["LOL"] == 1, f"{status}")
+
+
 async def real_loss(harness, name, fault):
     """A fault of the plant under a locked loop, which the logic does not know of: LOCK must
     fall and LOL rise within REAL_LOSS_BOUND cycles."""
@@ -642,6 +673,8 @@ async def logic_cases(dut):
     start = harness.cycle
     await harness.run(2)
     await calibrate(harness, typical, N_RESET, "START after a failure", start)
+
+    await ref_loss_in_trim(harness, typical)
 
     # reset in the middle of calibration, after N was written
     await begin(harness, typical, 20)

@@ -680,11 +680,16 @@ reaches its pin one REF cycle after RSTN falls.
        no CAL_FAIL. LOL is set, but LOCK follows on the wrong code, and a pause under ten FB
        edges (about 40 ns) sets nothing.
      - medium
-     - A REF loss while the sequencer is outside RUN restarts the calibration on REF's
-       return, as a write of START does. The datasheet says that LOL with LOCK means the
-       calibration must be rerun.
-     - ``control.trim_code`` with Δcount moved by 1 to 250 counts. A logic bench case that
-       stops REF for 64 ns inside the trim's count window (not built).
+     - A REF loss seen in REF's domain in any state but RUN and FAIL is held in a flop, and
+       the REF cycle after the synchroniser releases it restarts the sequence from BIAS, as a
+       write of START does (``pll_ctrl``). LOL stays set. In RUN nothing changes. A pause too
+       short for the REF-loss detector (under about 40 ns) still restarts nothing.
+     - ``control.trim_code`` with Δcount moved by 1 to 250 counts. Logic bench case "REF
+       stopped in the trim" (``signoff sim signoff/pll.toml logic``, run logic_fix): REF held
+       for 26 FB edges of 4.92 ns (128 ns) halfway through the trim's window at N = 16 on the
+       tt table, BIAS 7 cycles after REF's return, then band 6, code 28 and window word 23 as
+       the rule picks from the table, RSTN in cycle 1024 as in the model, LOCK after 1183
+       cycles, no CAL_FAIL, LOL held. All 410 checks passed, reset_unknowns 0.
    * - R6-4
      - At ff the recount makes W alternate between words 44 and 45 while locked. Word 45
        counts 108.89 seed-free, so the logic reads 109 on about 89% of recounts and 108 on the
@@ -716,10 +721,15 @@ reaches its pin one REF cycle after RSTN falls.
        is released, they rise on REF's second edge together with the reset synchroniser's,
        and irq, which takes the AND of the two, can show a pulse of their clock-to-output skew.
      - low
-     - The AND takes the reset one REF cycle later, through a third flop after the reset
-       synchroniser, so its two inputs never move on the same edge.
-     - Reading ``pll_ctrl`` and ``reset_sync``. The zero-delay reset test in Icarus cannot
-       show it, and the flow's netlist with delays would.
+     - The synchroniser's flops take the pin rst_n as well as the loss, so they are never
+       unknown and leave reset on the same REF edge as the logic. The loss is heeded through
+       a flop that rises one REF cycle after the logic's reset, so the AND's two inputs never
+       move on the same edge.
+     - ``tests/test_irq_powerup.py`` (Icarus): REF starting 0.3, 3 and 17 ns after rst_n's
+       release, the synchroniser's flops forced to 0 or to 1 at power-up. irq is 0 from reset
+       on and never x, and the mask rises 4 ns after the synchroniser in every case. The test
+       passes on the old logic too for irq, since a zero-delay simulation can't show the
+       pulse. The netlist with delays was not run.
    * - R6-7
      - The two receivers' own noise is in neither the noise budget nor the false loss-of-lock
        check's spectrum. For a 2-fin first stage driven by an 80 ps edge, kT/C on about 1 fF

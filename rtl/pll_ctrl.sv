@@ -2,8 +2,8 @@
 // analog up, the band search, pump trim and window calibration count divider and replica edges
 // through Gray-coded crossings, and the lock detector watches INWIN once the loop is closed and
 // has the window recounted now and then. A detector on FBCLK sees REF stop, and clears LOCK and
-// raises LOL and irq without REF. Every analog control leaves through a flop of its own, so none
-// of them glitches.
+// raises LOL and irq without REF; a stop during calibration restarts it once REF is back. Every
+// analog control leaves through a flop of its own, so none of them glitches.
 module pll_ctrl
   import pll_regs_pkg::*;
 (
@@ -66,15 +66,22 @@ module pll_ctrl
   inwin_sync u_inwin_sync (.clk(REF), .rst_n(rst_sync_n), .inwin(INWIN), .inwin_synced);
 
   // REF loss: asserted at once, released on REF through two flops
-  logic ref_lost_fb, ref_present, ref_lost, watch_rst_n;
+  logic ref_lost_fb, ref_present, ref_heeded, ref_lost, watch_rst_n;
 
   refloss u_refloss (.clk_ref(REF), .clk_fb(FBCLK), .rst_n(rst_sync_n), .lost(ref_lost_fb));
 
-  reset_sync u_ref_present (.clk(REF), .rst_n_in(!ref_lost_fb), .rst_n(ref_present));
+  reset_sync u_ref_present (.clk(REF), .rst_n_in(rst_n && !ref_lost_fb), .rst_n(ref_present));
 
-  // The synchroniser has no reset of its own, so it is only heeded out of reset; by then REF has
-  // clocked it twice.
-  assign ref_lost    = rst_sync_n && !ref_present;
+  // The synchroniser leaves reset on the same REF edge as the logic, so the loss is heeded from
+  // one cycle later. Otherwise the AND below would see both of its inputs move on one edge and
+  // could pulse irq at power-up.
+  always_ff @(posedge REF or negedge rst_sync_n)
+    if (!rst_sync_n)
+      ref_heeded <= 1'b0;
+    else
+      ref_heeded <= 1'b1;
+
+  assign ref_lost    = ref_heeded && !ref_present;
   assign watch_rst_n = rst_sync_n && ref_present;
 
   // registers
@@ -98,6 +105,22 @@ module pll_ctrl
     .override_band, .override_code, .override_wtrim
   );
 
+  // A REF loss while calibrating restarts the sequence once REF is back, as START does,
+  // because the counts taken across the pause are wrong. In RUN and FAIL nothing restarts.
+  logic calibrating, ref_lost_calibrating, ref_restart, restart_any;
+
+  assign calibrating = state != 3'(STATE_RUN) && state != 3'(STATE_FAIL);
+  assign restart_any = restart || ref_restart;
+
+  always_ff @(posedge REF or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      ref_lost_calibrating <= 1'b0;
+      ref_restart          <= 1'b0;
+    end else begin
+      ref_lost_calibrating <= ref_lost && (calibrating || ref_lost_calibrating);
+      ref_restart          <= ref_lost_calibrating && !ref_lost;
+    end
+
   // sequence
   logic band_go, trim_go, wcal_go;
   logic band_done, band_fail, trim_counted, trim_fail, wcal_done, wcal_fail, wtrim_moved;
@@ -110,7 +133,7 @@ module pll_ctrl
 
   seq u_seq (
     .clk (REF), .rst_n (rst_sync_n),
-    .restart, .band_override, .code_override, .wtrim_override,
+    .restart (restart_any), .band_override, .code_override, .wtrim_override,
     .band_done, .band_fail, .trim_counted, .trim_fail, .wcal_done, .wcal_fail,
     .n (n_register),
     .state, .band_go, .trim_go, .wcal_go,
@@ -118,21 +141,21 @@ module pll_ctrl
   );
 
   bandsearch u_bandsearch (
-    .clk (REF), .rst_n (rst_sync_n), .abort (restart), .go (band_go),
+    .clk (REF), .rst_n (rst_sync_n), .abort (restart_any), .go (band_go),
     .count (fb_count),
     .band  (band_searched), .level (band_level),
     .done  (band_done), .fail (band_fail)
   );
 
   trim u_trim (
-    .clk (REF), .rst_n (rst_sync_n), .abort (restart), .go (trim_go),
+    .clk (REF), .rst_n (rst_sync_n), .abort (restart_any), .go (trim_go),
     .count   (fb_count),
     .level   (trim_level), .counted (trim_counted),
     .code    (code_trimmed), .fail (trim_fail)
   );
 
   wincal u_wincal (
-    .clk (REF), .rst_n (rst_sync_n), .abort (restart), .go (wcal_go),
+    .clk (REF), .rst_n (rst_sync_n), .abort (restart_any), .go (wcal_go),
     .locked (lock), .hold (wtrim_override),
     .count  (replica_count),
     .wtrim  (wtrim_calibrated), .replica_word, .enable (replica_enable),
@@ -140,7 +163,7 @@ module pll_ctrl
   );
 
   lockdet u_lockdet (
-    .clk (REF), .rst_n (watch_rst_n), .enable (closed && !restart),
+    .clk (REF), .rst_n (watch_rst_n), .enable (closed && !restart_any),
     .inwin (inwin_synced), .moved (wtrim_moved), .lock, .lost
   );
 

@@ -736,6 +736,17 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   REF-loss synchroniser has no reset of its own, so its output was x until REF had clocked it
   twice, and irq took it while the logic was still in reset. Fix: the synchroniser is heeded
   only out of reset, which needs the same two REF edges.
+- A REF pause during calibration left a wrong code. Symptom: REF stopped inside the trim's
+  count window stretched the window by the pause, so the count held every FB edge of the pause
+  and the code moved by several steps with no CAL_FAIL (design review, Review of lock
+  detection). Cause: the REF loss only reset the lock detector. Fix: a loss seen outside RUN and
+  FAIL restarts the sequence once REF is back. Run: logic bench, runs logic_nofix (the restart
+  check failed) and logic_fix (0 failures).
+- irq could pulse at power-up. Symptom: with REF starting after rst_n's release, the REF-loss
+  synchroniser and the logic's reset sync rose on the same REF edge, and the AND between them
+  could pass their skew to irq (design review, Review of lock detection). Cause: the
+  synchroniser had no reset. Fix: it takes rst_n as well, and the loss is heeded from one REF
+  cycle after the reset's release. Run: tests/test_irq_powerup.py.
 
 ## Phase window and its calibration (pwd, pwd_replica, replica_div)
 

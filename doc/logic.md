@@ -49,8 +49,8 @@ detector on FBCLK, because logic on REF can't see REF stop. All times below are 
 ## Sequence
 
 The logic starts by itself when reset is released, with N = 16. A write of N or of START
-restarts it from the first step, and nothing else does. In the table, cycle 0 is the first
-cycle out of reset and the cycles are those at the pins.
+restarts it from the first step, and so does a REF loss during calibration (see REF loss). In
+the table, cycle 0 is the first cycle out of reset and the cycles are those at the pins.
 
 | step | state | pins | length |
 |---|---|---|---|
@@ -181,13 +181,25 @@ The loss enters REF's domain through a synchroniser like reset_sync: asserted at
 on REF through two flops. While it is asserted, it clears the lock detector (LOCK falls) and
 reads as LOL and irq, so STATUS, a combinational read, shows LOCK 0 and LOL 1 with REF stopped,
 and irq rises, all within REF_LOSS_EDGES + 2 FBCLK edges. In the two REF cycles that release it,
-the LOL flop is set, so LOL stays until it is written with 1. Nothing recalibrates, and LOCK
-returns after 64 cycles in a row in the window. The synchroniser has no reset of its own and is
-heeded only out of reset, by which time REF has clocked it twice.
+the LOL flop is set, so LOL stays until it is written with 1. In RUN nothing recalibrates, and
+LOCK returns after 64 cycles in a row in the window. In FAIL the loop stays parked.
 
-LOL and irq are each the OR of their own flop and the synchroniser's. One flop can't take both
-the reset and the loss as asynchronous controls in the synthesis front end (read_slang refuses
-two asynchronous loads), and the OR can't glitch: its flop is already set when the loss
+In any other state the loss restarts the sequence from BIAS once REF is back, as a write of
+START would, because the band, trim and window counts taken across the pause hold FB or WCLK
+edges of the whole pause. At tt and N = 16 a 128 ns pause adds 26 FB edges to a trim count,
+which moves the code by several steps. The state is taken as the loss is seen in REF's domain,
+and the restart pulses in the REF cycle after the synchroniser releases. LOL stays set, so
+bring-up code can tell that the calibration was rerun. A pause shorter than REF_LOSS_EDGES + 2
+FBCLK edges (about 40 ns) is not seen, and neither restarts nor sets LOL.
+
+The synchroniser's flops take the pin rst_n too, so they leave reset on the same REF edge as
+the logic's own reset sync. The loss is heeded through a flop that rises one REF cycle later,
+so the AND that masks it never has both inputs move on one edge, and irq can't pulse at
+power-up, whichever way the flops power up and whenever REF starts.
+
+LOL and irq are each the OR of their own flop and the masked synchroniser output. One flop can't
+take both the reset and the loss as asynchronous controls in the synthesis front end (read_slang
+refuses two asynchronous loads), and the OR can't glitch: its flop is already set when the loss
 releases.
 
 ## Crossings
@@ -271,6 +283,9 @@ the plant, with every noise source on and seed 1, without LOL. Then it runs:
 - seven misses of INWIN in a row, three times over, which must keep LOCK, and eight, which
   must drop it and set LOL; LOCK must return exactly 65 cycles after the last miss, with LOL
   still set until it is written with 1;
+- REF stopped for 128 ns in the middle of the pump trim's count window at N = 16 on the tt
+  table, with FBCLK driven on at the ring's own rate, which must restart the sequence once REF
+  is back and then pass the calibration checks above, with LOL held;
 - REF stopped under the locked loop with FBCLK driven on at 5 ns a period: LOCK 0, LOL 1 (both
   read over the bus without REF) and irq 1 within REF_LOSS_EDGES + 4 FBCLK edges; with REF back,
   LOCK within 65 to 72 cycles, no state but RUN, no count taken, and LOL held until written;
@@ -295,7 +310,11 @@ timing after a write is checked on the RTL only. `refloss` has its own Icarus te
 (tests/test_refloss.py): REF stopped raises the loss on the tenth FBCLK edge after REF's last,
 REF's return clears it within three, a running REF with FB at its rate (edges together too),
 faster, at a half and at a sixth of its rate never raises it, and a 1-bit count at half the
-rate, or the 3-bit count at an eighth, does.
+rate, or the 3-bit count at an eighth, does. A power-up test (tests/test_irq_powerup.py,
+Icarus) starts REF 0.3, 3 and 17 ns after rst_n's release, with the REF-loss synchroniser's
+flops powered up at 0 and at 1. irq must be 0 from reset on, never x, and the loss's mask must
+rise one REF cycle after the synchroniser. With no delays in the simulation, the pulse itself
+can't show, so the test checks the edges instead.
 
 ## Results
 
@@ -336,6 +355,16 @@ there was 109 at every N.
 At 95% of its frequency the replica's fresh search picks word 42, and back at 100% word 44 or
 45, so W ended where a search would put it. Forcing INWIN low for 10 cycles after the first
 move, 3 of them still blanked, kept LOCK.
+
+With the restart on a REF loss during calibration and the synchroniser's reset, the bench was
+run again as `signoff sim signoff/pll.toml logic --out build/signoff/logic_fix`: failures = 0 of
+410 checks, reset_unknowns = 0, in 1.9 CPU-minutes (2.1 with the tests on the same core). In the
+case of REF stopped in the trim, 26 FB edges of 4.92 ns went by without REF 618 cycles after
+reset release, BIAS followed 7 cycles after REF's return, and the new calibration picked band 6,
+code 28 and word 23, the rule's from the table, and locked after 1183 cycles with LOL still set.
+The same bench on the logic before the restart (run logic_nofix) failed that case's restart
+check and printed failures = 1. Every other check printed the same figures in both runs, so the
+tables above still hold.
 
 Two faults were planted in copies of the tree and the same bench run on each. With
 `tests/faults/lock_count_short.patch` it printed failures = 1 (LOCK came back one cycle early
