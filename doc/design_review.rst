@@ -408,8 +408,9 @@ Third review: the loop's bandwidth, the model and CI
 
 Four readers took the landed logic and model: one on the loop as built, one on the model, one
 on the logic, one on the CPU of CI. The findings on the loop's bandwidth, the model's timing
-and noise, and CI's cost are answered here. DR-28 to DR-32 and DR-36 to DR-40 (lock detection,
-the window's recount, the pump's UP/DN match and REF's receiver) are not built yet.
+and noise, and CI's cost are answered here. DR-28 to DR-32, DR-36 to DR-38 and DR-40 (lock
+detection, the window's recount, the pump's UP/DN match and REF's receiver) are answered in the
+section on lock detection below.
 
 .. list-table::
    :header-rows: 1
@@ -613,6 +614,108 @@ pulled the tt bandwidth to 5.5 to 6.7 MHz.
      - Corrected with the figures of the committed filter and tables.
      - None needed.
 
+Lock detection
+--------------
+
+The findings of the third review on lock and loss of lock, the window's calibration and the
+static error are answered here. Figures are schematic unless marked model; the runs are named
+in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-28
+     - Lock and loss of lock ignored the phase error's random part. With 4 misses in 16 and
+       1.6σ between the static error and the window's edge, a locked loop dropped lock 1309
+       times in 1.6 ms.
+     - high
+     - Loss of lock after LOL_RUN (8) misses in a row (``lockdet``, ``control.LockWatch``).
+       A project row lock_margin (pfdcp, at least 10 ps): each seed's window edge on the
+       static error's side less that error, over the trim's codes and 0.35 to 0.65 VDD, REF's
+       slow edge included. The model's row false_lock_loss runs the rule on a synthesised error
+       series with the budget's spectrum, the static error 10 ps inside either edge.
+     - model: ``false_lol_events`` 0 at tt, ss and ff (eight runs of 2^20 cycles a corner, σ
+       2.29, 2.01 and 2.29 ps, an estimate). Logic bench: no LOL over 1024 locked cycles after
+       each of the 39 calibrations on the plant with every noise source. pfdcp: lock_margin
+       stands in signoff/pending with its figures (the row is missed at tt and ss, see DR-36).
+   * - DR-29
+     - The window was trimmed only at power-up, so a part calibrated cold and heated had its
+       FB-early edge near 21 ps.
+     - high
+     - While locked the logic recounts the replica every RECOUNT_CYCLES (4096), on its own word
+       WR: W moves down one when its own count is at or under WTARGET, up one when the word
+       above still counts over it. INWIN is ignored for WIN_BLANK cycles after a move. The
+       replica runs through the loop bench's locked run and the power bench.
+     - Logic bench: the replica drifting 5% down and back at ff moves W 45, 44, 43, 42 and back
+       one word a recount, LOCK held, no LOL, each recount equal to the model's rule. Loop bench
+       with the replica running at the calibrated word: every row met at tt, ss and ff (doc/loop.md).
+   * - DR-30
+     - The window's calibration never failed: with WCLK dead it ended on word 0, with the
+       replica too fast on 63, and LOCK was declared.
+     - medium
+     - The search counts word 0 once more when it ends there, and fails when that count is at
+       or under WTARGET, or when it ends on 63 with 63 still over it. The sequencer parks with
+       CAL_FAIL.
+     - Logic bench: WCLK dead and the replica three times too fast both raise CAL_FAIL, park
+       and never raise LOCK.
+   * - DR-31
+     - irq was combinational on the state.
+     - low
+     - irq is the OR of its own flop and the REF-loss detector's output, which is a flop ANDed
+       with the flop that heeds it a cycle after reset (R6-6). Each input of the OR moves on
+       its own edge, so irq does not glitch. read_slang takes one asynchronous control a flop,
+       so irq cannot be one flop with both the reset and the loss.
+     - ``tests/test_irq_powerup.py``; logic bench REF-stopped case. The flow's netlist is not
+       built yet.
+   * - DR-32
+     - A write of N reached the divider a cycle before the loop opened.
+     - medium
+     - The sequencer takes N for the divider only while the loop is open.
+     - Logic bench: on a write of N while locked, N's pin moves one cycle after RSTN falls.
+   * - DR-36
+     - A 7 ps static error needs a pump change: 10.5% UP/DN mismatch at ss, +4.5 ps from the UP
+       source's headroom at 0.75 VDD.
+     - high
+     - The pump is judged over 0.35 to 0.65 VDD, where every band the logic picks can lock
+       (0.385 to 0.633 VDD at ss on the committed tables, a test holds it). Replica 1:1, up
+       bank at 2 µm, down pair at 384 fins, 1 µm, 600 Ω, replica amplifier inputs at 16 fins,
+       larger cpamp. A project row pump_match (at most 4%).
+     - pfdcp runs in doc/pfdcp.md: pump_match met at tt, ss and ff. lock_margin missed at tt
+       and ss: the seed-free error at 0.65 VDD and cpamp's offset remain (signoff/pending,
+       three attempts in doc/failures.md).
+   * - DR-37
+     - The recount holds the replica's count, not the window, which still moves about 1 ps
+       over temperature.
+     - medium
+     - The recount ends on the word a fresh search would pick at that temperature, so the
+       window rows are judged at the word the calibration picks at each corner, seed by seed,
+       as the pfdcp bench does.
+     - pfdcp at tt, ss and ff. The crossings are not run (signoff/pending, crossings).
+   * - DR-38
+     - A detector clocked by REF cannot see REF stop.
+     - high
+     - ``refloss`` counts REF's edges in a 3-bit Gray counter, read in FBCLK's domain; 8 FB
+       edges without a change clear LOCK and set LOL and irq through an asynchronous path, read
+       over the bus without REF. A loss while calibrating restarts the sequence when REF is
+       back (R6-3).
+     - Logic bench: REF stopped with FB running, LOL and irq after 10 FB edges; REF stopped in
+       the trim. ``tests/test_refloss.py``: a 1-bit count aliases at half REF's rate, the 3-bit
+       count only at an eighth.
+   * - DR-40
+     - The static error moved 3.4 ps with REF's edge at 80 ps.
+     - medium
+     - ``clkrx``, two inverters with the first tripping at 0.43 VDD, in front of both PFD
+       inputs. pfdcp takes each seed's static error with REF at 20 ps and, at its worst
+       point, at 80 ps.
+     - pfdcp: ``spe_edge_shift_ps`` seed-free (doc/pfdcp.md). Slower edges and the crossings:
+       R6-2.
+
 Review of lock detection
 ------------------------
 
@@ -739,3 +842,17 @@ reaches its pin one REF cycle after RSTN falls.
      - The receivers' noise from ``.noise`` at the edge's bias points joins the budget's
        reference term.
      - Hand estimate, not simulated.
+
+Of these, R6-3 and R6-6 were built as written above. The others stand as follows.
+
+- R6-1: the false loss-of-lock row keeps the lock margin's limit, 10 ps, as its static error,
+  and the row lock_margin is what holds the plant to it. While lock_margin is missed at tt and
+  ss, its line in signoff/pending gives the false loss-of-lock events the model finds at the
+  margins the pfdcp bench measures.
+- R6-2: the crossings item in signoff/pending carries REF's slow-edge static error at the
+  crossings, and the datasheet (not built yet) states REF's edge at the pin.
+- R6-4: not changed. Both words are outcomes of the search itself at ff, and a move blanks
+  five cycles. Listed in signoff/pending as recount_dither with the hysteresis proposed.
+- R6-5: doc/logic.md says that LOCK counts only with LOL clear, and that bring-up code clears
+  LOL once after calibration; the bring-up code is not built yet.
+- R6-7: added to noise_budget_share in signoff/pending.

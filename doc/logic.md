@@ -163,6 +163,11 @@ recalibrates by itself, and LOCK returns after another 64 cycles in a row. Becau
 two-flop sync, LOCK rises one cycle after the 64th cycle's INWIN has been through it: with the
 first good INWIN in cycle g, LOCK is high from cycle g + 65.
 
+A loop that slips slowly (VTUNE at the end of its band's range) brings its error back through
+the window once a beat, and LOCK comes back each time for a few hundred cycles, while LOL was
+set on the first pass. So software must take LOCK as valid only with LOL clear: after a
+calibration it clears LOL once, then waits for LOCK and checks LOL with it.
+
 After each move of W, INWIN counts as neither a hit nor a miss for WIN_BLANK + INWIN_LATENCY = 5
 cycles of the lock detector, while the window settles. These are the INWIN of the last cycle
 with the old word and of the first WIN_BLANK = 4 cycles with the new one.
