@@ -395,7 +395,7 @@ WORD_CHANGE = 2.0e-9
 PROBE_PS = 3.0
 
 
-def window_deck(name, cycles, code, vdd, nodeset="", analysis=None, factor=3, reltol=1e-3, step=400e-12):
+def window_deck(name, cycles, code, vdd, nodeset="", analysis=None, factor=3, reltol=1e-3, step=400e-12, shunt=1e10):
     """PFD into the pump and the phase window, one (FB offset ps, trim word) a cycle.
 
     The pump's output is held at VMID through an ammeter and DUMP by the pump's own amplifier:
@@ -430,7 +430,7 @@ Xamp vdd vss outc dump nb cpamp
 VOUT outc held 0
 VHOLD held 0 {vdd / 2}
 Xpwd vdd vss up dn rstn inwin w0 w1 w2 w3 w4 w5 pwd
-.option method=gear rshunt=1e10 gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol={reltol:g}
+.option method=gear rshunt={shunt:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol={reltol:g}
 {nodeset}
 .control
 set noaskquit

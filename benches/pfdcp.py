@@ -69,9 +69,12 @@ DC_GMIN_FACTORS = (3, 10)
 # stops on "timestep too small" is made again with the tighter settings the bench used before.
 # Where every stepping fails, ngspice falls back on a transient of its own to find the
 # operating point; that run is not trusted and is made again too.
-# The circuit is never changed to find an operating point.
-ATTEMPTS = ((3, 1e-3, 400e-12), (10, 1e-3, 400e-12), (20, 1e-3, 400e-12), (10, 5e-4, 40e-12), (100, 5e-4, 40e-12),
-            (100, 2e-4, 40e-12))
+# The circuit is never changed to find an operating point. The last attempt lowers ngspice's
+# shunt on every node to 1 Gohm, which found the operating point where every stepping failed
+# (tt, seed 4, 0.65 VDD, with the clock receivers); its current is taken back out as at 1e10.
+ATTEMPTS = ((3, 1e-3, 400e-12, RSHUNT), (10, 1e-3, 400e-12, RSHUNT), (20, 1e-3, 400e-12, RSHUNT),
+            (10, 5e-4, 40e-12, RSHUNT), (100, 5e-4, 40e-12, RSHUNT), (100, 2e-4, 40e-12, RSHUNT),
+            (10, 1e-3, 400e-12, 1e9))
 RETRIED = re.compile(r"operating point could not be simulated|source stepping failed|timestep too small", re.I)
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
@@ -164,10 +167,10 @@ def transient(netlist, name, offsets, trim, code, level=0.5, ref_edge=EDGE):
     # vforce's four filter-side nodes, which the ammeters see, are taken back out.
     # Gear, because trap rings on the current through Vpump for the rest of the cycle after each
     # pulse. The default abstol, chgtol and reltol stop with "timestep too small" at some edges.
-    def body(factor, reltol, step):
+    def body(factor, reltol, step, shunt):
         return circuit(code, trim) + clock("REF", "REF", [0.0] * len(offsets), ref_edge) + "\n" + clock("FB", "FB", offsets) + f"""
 .ic v(IN)={{vdd*{level}}} v(C1N)={{vdd*{level}}} v(VCTRL)={{vdd*{level}}}
-.option method=gear rshunt={RSHUNT:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol={reltol:g}
+.option method=gear rshunt={shunt:g} gminfactor={factor:g} abstol=1e-11 chgtol=1e-16 reltol={reltol:g}
 .control
 tran 0.5p {stop:.6e} 0 {step:g}
 wrdata {name}.dat i(Vpump) v(INWIN) v(OUTC) i(Vleak1) i(Vleak2) i(Vleak3) v(INF) v(C1NF) v(VCTRLF) v(VTUNE)
@@ -176,26 +179,28 @@ echo bench_run_complete
 """
 
     where = spicerun.folder()
-    attempts(name, body, netlist, where)
+    shunt = attempts(name, body, netlist, where)[3]
     data = np.loadtxt(where / f"{name}.dat", ndmin=2)
     if data.shape[1] != 20:
         raise MeasurementError(f"{name}.dat: {data.shape[1]} columns, expected 20")
     time, inwin = data[:, 0], data[:, 3]
-    shunted = (data[:, 5] + data[:, 13] + data[:, 15] + data[:, 17] + data[:, 19]) / RSHUNT
+    shunted = (data[:, 5] + data[:, 13] + data[:, 15] + data[:, 17] + data[:, 19]) / shunt
     current = data[:, 1] - data[:, 7] - data[:, 9] - data[:, 11] + shunted
     flags = [np.interp(START + cycle * PERIOD + LATCHED, time, inwin) for cycle in range(len(offsets))]
     return (cycle_charges(time, current, len(offsets)) if len(offsets) > 1 else []), flags
 
 
 def attempts(name, body, netlist, where):
-    """Run the deck body(gmin factor, reltol, step) gives, at each of ATTEMPTS in turn until one runs through."""
+    """Run the deck body(gmin factor, reltol, step, shunt) gives, at each of ATTEMPTS in turn until one
+    runs through; returns the attempt that did."""
     for attempt in ATTEMPTS:
         try:
-            return spicerun.run(spicerun.deck(name, body(*attempt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+            spicerun.run(spicerun.deck(name, body(*attempt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+            return attempt
         except spicerun.SimulationFailed as error:
             if attempt == ATTEMPTS[-1] or not RETRIED.search((where / f"{name}.log").read_text()):
                 raise
-            print(f"{name}: {error}; run again with gmin factor, reltol and step {ATTEMPTS[ATTEMPTS.index(attempt) + 1]}",
+            print(f"{name}: {error}; run again with gmin factor, reltol, step and shunt {ATTEMPTS[ATTEMPTS.index(attempt) + 1]}",
                   file=sys.stderr, flush=True)
 
 
@@ -439,7 +444,7 @@ def startup(code, vdd):
     """
     results = []
     for name, down in (("startup_up", 0), ("startup_net", 1)):
-        def body(factor, reltol, step):
+        def body(factor, reltol, step, shunt):
             return f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
@@ -452,7 +457,7 @@ Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
 Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
-.option method=gear rshunt=1e10 gminfactor={factor:g} reltol={reltol:g}
+.option method=gear rshunt={shunt:g} gminfactor={factor:g} reltol={reltol:g}
 .control
 tran 10p {SETTLE_STOP:.4g} 0 {min(step, 100e-12):g}
 wrdata {name}.dat i(Vpump)
