@@ -53,11 +53,13 @@ random-jitter estimate from simulated sensitivities and device noise, not a meas
 | pump code the trim picks, N = 12..24 | 17..58 | 28..30 | 47..51 | 21..22 | osc |
 | V-to-I settling after EN_RING (ns) | ≤ 32 | 1.28 | 1.41 | 1.23 | osc, power-up |
 | band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 44.2 | 56.6 | 42.0 | bandbits |
-| static phase error, 10 seeds, trim codes, 3 VCTRL (ps) | ≤ 15 | 10.9 | 12.3 | 8.4 | pfdcp |
-| pump current spread over seeds (%) | ≤ 6 | 4.76 | 3.43 | 5.85 | pfdcp |
-| pump start-up from EN_BIAS (ns) | ≤ 128 | 48.0 | 50.0 | 24.6 | pfdcp |
-| phase window at the calibrated word, narrowest (ps) | ≥ 17 | 17.19 | **15.69** | 18.06 | pfdcp, ten seeds |
-| phase window at the calibrated word, widest (ps) | ≤ 20 | 19.19 | 18.81 | 19.69 | pfdcp, ten seeds |
+| static phase error, 10 seeds, trim codes, 0.35..0.65 VDD, REF at 20 and 80 ps (ps) | ≤ 15 | 8.86 | 11.38 | 7.89 | pfdcp † |
+| lock margin: window edge less static error, worst seed (ps) | ≥ 10 | **9.58** | **6.43** | 10.80 | pfdcp † |
+| pump UP/DN mismatch, 10 seeds, trim codes, 0.35..0.65 VDD (%) | ≤ 4 | 2.80 | 3.35 | 3.92 | pfdcp † |
+| pump current spread over seeds, min(UP, DN) (%) | ≤ 6 | 3.82 | 3.13 | 4.55 | pfdcp † |
+| pump start-up from EN_BIAS (ns) | ≤ 128 | 60.4 | 111.7 | 26.8 | pfdcp † |
+| phase window at the calibrated word, narrowest (ps) | ≥ 17 | 17.69 | **15.81** | 18.56 | pfdcp †, ten seeds |
+| phase window at the calibrated word, widest (ps) | ≤ 20 | 19.19 | 19.31 | 19.69 | pfdcp †, ten seeds |
 | forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
 | output buffer edge into 50 fF (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
 | divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
@@ -75,15 +77,21 @@ random-jitter estimate from simulated sensitivities and device noise, not a meas
 | ring cycles between FB edges | 16 | 16 | 16 | 16 | loop, locked run |
 | phase error taken back after a 20 ps REF step (ps) | ≥ 0 | 1.36 | 0.85 | 2.23 | loop, locked run |
 | power at 6.0 GHz (mW) | ≤ 20 | 1.37 | 1.18 | 1.54 | power |
-| closed-loop bandwidth, least over the cases (MHz) | ≥ 8 | 9.21 | **7.55** | 9.41 | blocks, model |
-| closed-loop bandwidth, largest over the cases (MHz) | ≤ 12 | **12.57** | **12.52** | **12.65** | blocks, model |
-| peaking, largest over the cases (dB) | ≤ 2 | 1.12 | 1.01 | 1.50 | blocks, model |
-| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | ≤ 4 at ss | 2.24 | 1.96 | 2.24 | blocks, model |
-| lock time from reset release, worst N (µs) | ≤ 6 | 4.90 | 5.22 | 4.73 | blocks, model |
-| logic bench: failed checks of 320 | 0 | 0 | | | logic (cocotb, Icarus) |
+| closed-loop bandwidth, least over the cases (MHz) | ≥ 8 | 9.14 | **7.36** | 9.35 | blocks †, model |
+| closed-loop bandwidth, largest over the cases (MHz) | ≤ 12 | **12.44** | **12.35** | **12.55** | blocks †, model |
+| peaking, largest over the cases (dB) | ≤ 2 | 1.13 | 1.03 | 1.50 | blocks †, model |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | ≤ 4 at ss | 2.25 | 1.98 | 2.25 | blocks †, model |
+| lock time from reset release, worst N (µs) | ≤ 6 | 4.89 | 5.23 | 4.71 | blocks †, model |
+| false loss-of-lock events, 8 × 2^20 locked cycles at a 10 ps margin | 0 | 0 | 0 | 0 | blocks †, model |
+| logic bench: failed checks of 410 | 0 | 0 | | | logic (cocotb, Icarus), run logic_fix |
 | logic reset test: unknown outputs | 0 | 0 | | | logic (Icarus) |
 
-Bold figures miss their limit and stand in `signoff/pending` with their reasons. The loop bench
+Rows marked † come from single-bench runs of the design with the resized pump, the clock
+receivers and the window replica on its own word (pfdcp_tt_v3 of commit bb296e9, pfdcp_ss_v2,
+pfdcp_ff_v2 and blocks_C_v2 of commit 12543fb; the model figures on the tables those blocks
+runs wrote, committed in model/tables); the loop bench's single-bench runs of that design
+(loop_C_v2) met every loop row at tt, ss and ff (doc/loop.md). The other rows are from the CI
+run named above. Bold figures miss their limit and stand in `signoff/pending` with their reasons. The loop bench
 has two runs, as the specification's section 10 allows. The settling run replaces vi, ring,
 lvlbuf and divider with one phase-accumulating block fitted to the bench's own transistor runs
 at that corner and keeps everything else on transistors; it gives the lock error and the

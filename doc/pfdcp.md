@@ -425,17 +425,31 @@ taken from the same stretch of the cycle before (the two agree within 1 aC over 
 
 ## Results
 
-Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic, ten
-mismatch seeds of 12 mV/√fins, with the resized window, its replica and WTARGET 108. These runs
-were made before the clock receivers went in; the run at tt with them follows in its own
-subsection. The CPU
-time is user and system time of `/usr/bin/time` around the command, ngspice included, on a
-shared machine with about seven other simulations running.
+The design as it stands, with the resized pump and the clock receivers, one run a corner of
+`signoff sim signoff/pll.toml pfdcp --corner C` on the schematic (runs pfdcp_tt_v3 of commit
+bb296e9, pfdcp_ss_v2 and pfdcp_ff_v2 of commit 12543fb, which differ only in the transient's
+last way to an operating point), ten mismatch seeds of 12 mV/√fins, the pump held at 0.35, 0.5
+and 0.65 VDD, REF at 20 ps and, at each seed's worst point, at 80 ps. CPU time is the bench's
+own, with up to nine simulations sharing eight cores.
 
-Each column is one run of `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic of the
-pump described above, ten mismatch seeds of 12 mV/√fins, the pump held at 0.35, 0.5 and 0.65 VDD.
-The CPU time is user and system time of `/usr/bin/time` around the command, ngspice included,
-with two runs at once on two cores of a shared machine.
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| `mismatch_pct`, worst UP/DN (%) | ≤ 4 | 2.80 | 3.35 | 3.92 |
+| `lock_margin_ps`, least margin to the window edge (ps) | ≥ 10 | **9.58** | **6.43** | 10.80 |
+| `spe_ps`, worst static phase error (ps) | ≤ 15 | 8.86 | 11.38 | 7.89 |
+| `spe_edge_shift_ps`, seed-free, REF at 80 against 20 ps (ps) | | +0.03 | +1.13 | −1.05 |
+| `icp_dev_pct`, worst min(UP, DN) deviation (%) | ≤ 6 | 3.82 | 3.13 | 4.55 |
+| `startup_ns` (ns) | ≤ 128 | 60.4 | 111.7 | 26.8 |
+| `tw_min_ps`, `tw_max_ps` (ps) | ≥ 17, ≤ 20 | 17.69, 19.19 | **15.81**, 19.31 | 18.56, 19.69 |
+| CPU time (min) | | 17.0 | 12.4 | 20.2 |
+
+Seed 7 sets the lock margin at every corner, its static error on the FB-early side at 0.65 VDD
+(−9.76 ps at ss with REF's slow edge). At ss seeds 7 and 8 miss 10 ps, at tt seed 7 alone. The
+loop bench meets every row at tt, ss and ff with this design (doc/loop.md).
+
+### Earlier runs
+
+The resized pump before the receivers went in, one run a corner:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -609,70 +623,6 @@ error includes what it costs. The slow cold crossing was not run again after the
 The vforce bench, which shares the forcing network with this one, takes 1.9, 1.7 and 1.9
 CPU-minutes at tt, ss and ff (`signoff sim signoff/pll.toml vforce --corner C`), and its
 `vtune_error_mv` is 0.044, 0.549 and 0.330 mV (at most 1).
-
-### With the clock receivers
-
-One run a corner with both receivers in the deck (`signoff sim signoff/pll.toml pfdcp --corner C
---out build/signoff/pfdcp_C_rx`), on the schematic. The receiver is the last cell in the bench's
-list, so every other block draws the same mismatch as in the columns above, and the differences
-are the receivers' own. The columns before come from the table above, and the shift before from
-a hand run of the PFD alone.
-
-| figure | limit | tt before | tt | ss before | ss | ff before | ff |
-|---|---|---|---|---|---|---|---|
-| `spe_ps` (ps), now with REF's slow edge at each seed's worst point | ≤ 15 | 10.80 | 10.15 | 12.26 | 11.18 | 8.31 | 9.30 |
-| `spe_ref_fast_ps`, seed-free, REF at 20 ps (ps) | | | −2.07 | | −3.55 | | −0.74 |
-| `spe_ref_slow_ps`, seed-free, REF at 80 ps (ps) | | | −1.95 | | −2.15 | | −1.74 |
-| `spe_edge_shift_ps` (ps) | | +3.44 | +0.12 | | +1.39 | | −1.01 |
-| `tw_min_ps` (ps) | ≥ 17 | 17.19 | 17.69 | **15.69** | **15.69** | 18.06 | 18.56 |
-| `tw_max_ps` (ps) | ≤ 20 | 19.19 | 19.19 | 18.81 | 19.31 | 19.69 | 19.69 |
-| `icp_dev_pct` (%) | ≤ 6 | 4.76 | 4.76 | 3.43 | 3.43 | 5.61 | 5.85 |
-| `startup_ns` (ns) | ≤ 128 | 48.0 | 48.0 | 50.0 | 50.0 | 24.6 | 24.6 |
-| CPU time (min) | | 30.4 | 16.4 | 26.2 | 14.4 | 32.4 | 24.4 |
-
-The CPU times with the receivers were taken with one or two other benches running, against
-about seven before, so they do not compare. The pump current and its start-up come from decks
-without the PFD, so the receivers do not reach them; at ff the table above reads 5.61% where the
-clean-clone CI run read 5.85%, as now.
-
-The edge shift is +0.12 ps at tt, well under the 3.44 ps of the PFD alone, and +1.39 ps at ss.
-The hand runs of the receiver's section gave +0.34 ps at ss with the resistors and capacitors
-at their typical values. The same hand deck with ss's resistor and capacitor scale of 1.2 gives
-+1.39 ps, so that scale accounts for the rest.At ff the shift is −1.01 ps, as the hand run gave, and there REF's
-slow edge sets `spe_ps`: seed 7 at code 17 and 0.75 VDD reads −8.66 ps with REF at 20 ps and
-−9.30 ps at 80 ps.
-
-Over the ten seeds, the slow edge moves the static error at each seed's worst point by −1.17 to
-+1.20 ps at tt, by −1.39 to +1.92 ps at ss and by −1.46 to +0.17 ps at ff. The hand draws of the receiver's section put
-about 0.5 ps (1 σ) on REF's receiver alone at an 80 ps edge. The spread over these seeds is
-wider than that, and its cause was not looked into. The worst point is seed 7 at both corners (tt: code
-31, 0.75 VDD, −10.11 ps with REF at 20 ps and −10.15 ps at 80 ps; ss: code 54, 0.25 VDD,
-−11.18 and −10.24 ps), so REF's slow edge does not set `spe_ps` at either. At tt the narrowest
-window grew by 0.5 ps (seed 5, FB late, now 17.69 ps), and the PFD now sees the receivers' 4 ps
-edges on both inputs in place of 20 ps ones through 50 Ω. At ss the narrowest window is
-unchanged and stays under 17 ps, as listed in the open items. The windows over the seeds (FB
-early / FB late, ps):
-
-| seed | tt, word 23 | ss, word 12 | ff, word 44 |
-|---|---|---|---|
-| 1 | 19.06 / 18.19 | 18.94 / 16.31 | 19.06 / 19.19 |
-| 2 | 18.19 / 18.69 | 17.81 / 17.44 | 18.56 / 19.31 |
-| 3 | 19.06 / 18.31 | 18.81 / 16.81 | 19.06 / 19.19 |
-| 4 | 18.19 / 18.69 | 17.69 / 17.44 | 18.69 / 19.44 |
-| 5 | 19.19 / 17.69 | 19.31 / 15.69 | 19.19 / 18.69 |
-| 6 | 18.69 / 18.44 | 18.56 / 17.31 | 19.06 / 19.69 (word 45) |
-| 7 | 18.44 / 18.31 | 17.81 / 16.81 | 18.69 / 18.94 |
-| 8 | 19.06 / 18.19 | 19.19 / 16.31 | 19.19 / 19.19 |
-| 9 | 18.19 / 18.81 | 17.69 / 17.94 | 18.69 / 19.69 |
-| 10 | 18.69 / 18.44 | 18.69 / 16.81 | 19.06 / 19.19 |
-
-With the receivers in, two decks failed at every one of the bench's transient settings, and two
-settings were added to the list of attempts. One operating point at tt (seed 3, code
-31, 0.75 VDD) converges at a gmin factor of 20 and at none of the others. The same deck without
-the receivers fails at factors 3 and 100 too and converges at 10 (hand runs). At ff, seed 10's
-second window run stalled with "timestep too small" at REF's fifth edge at every setting, and
-ran through at reltol 2e-4 with the last setting's factor and step, and with a 5 ps largest
-step (hand runs of that deck).
 
 ### Static phase error at ff
 
