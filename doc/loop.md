@@ -645,3 +645,23 @@ take about 25% of the whole-deck runs as the replica's cost: on the CI's footing
 open-loop and locked runs are 11 to 14 of the loop bench's 16 to 22 CPU-minutes, that is about
 3 CPU-minutes a corner, 9 over the three corners, and a fraction of a minute in the power
 bench.
+
+### With the resized pump, the receivers and the replica
+
+One single-bench run a corner of the merged design (`signoff sim signoff/pll.toml loop --corner C
+--out build/signoff/loop_C_v2`, commit 12543fb, schematic, up to nine simulations sharing eight
+cores). Every row the bench feeds is met.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| reference spur (dBc) | −64.81 | −61.87 | −66.97 |
+| deterministic jitter, peak to peak (ps) | 0.77 | 1.00 | 0.82 |
+| lock error, last 16 cycles (ps) | 0.44 | 1.42 | 0.46 |
+| drift over ten judged cycles (ps) | 0.19 | 0.55 | 0.18 |
+| ratio | 16.00009 | 16.00028 | 16.00012 |
+| `overshoot_diff_pct`, `settling_diff_pct` | 11.9, 8.2 | 3.0, 2.0 | 6.1, 0.9 |
+| `bw_diff_pct`, transistors' peaking (dB) | 0.83, 1.17 | 0.62, 0.88 | 0.42, 1.38 |
+| CPU (min) | 23.1 | 26.3 | 20.2 |
+
+The model now agrees with the transistors' settling far better at ss and ff than with the first
+cut's pump; why the resized pump closes most of that gap was not looked into.
