@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div clkrx
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists regs test tt sim tables model signoff crossings clean
+.PHONY: all venv netlists regs test tt sim tables model signoff wire2 crossings clean
 
 all: venv netlists
 
@@ -64,19 +64,14 @@ model: venv
 signoff: venv netlists
 	$(SIGNOFF) run $(CONFIG)
 
-# Sweeps outside CI, each run recorded in doc/: the divider's fmax grid at the corners and at the
-# crossings (slow and cold, fast and hot at low supply, passives against transistors)
-CROSSINGS := tt: ss: ff: \
-	ss:--at,temp=-40,--at,vdd=0.665 ff:--at,temp=125,--at,vdd=0.665 \
-	ss:--at,rscale=0.8,--at,cscale=0.8 ff:--at,rscale=1.2,--at,cscale=1.2
+# Sweeps outside CI, each run recorded in doc/: every bench with wire loads doubled, and each
+# block's shortest bench at the crossings (slow and cold, fast and hot at low supply, passives
+# against transistors). JOBS sets the workers; REPORT_ONLY=1 remakes a report from the runs.
+wire2: venv netlists
+	tclsh sweeps/wire2.tcl
 
 crossings: venv netlists
-	@for case in $(CROSSINGS); do \
-		corner=$${case%%:*}; at=$$(echo $${case#*:} | tr , ' '); \
-		out=build/crossings/div_$$corner$$(echo "$$at" | tr -d ' -' | tr = _); \
-		echo "div at $$corner $$at"; \
-		DIV_FMAX=grid $(SIGNOFF) sim $(CONFIG) div --corner $$corner $$at --out $$out || echo "div failed at $$corner $$at"; \
-	done
+	tclsh sweeps/crossings.tcl
 
 clean:
 	rm -rf build/netlist build/signoff build/model

@@ -71,10 +71,29 @@ def folder():
     return path
 
 
+def wire_load():
+    """The wire-load lines for a run with SIGNOFF_WIREX set, else none.
+
+    signoff's header sets wirex before it includes spice/params.spice, whose own wirex=1 then
+    wins (ngspice keeps a parameter's last definition), so the run's value is set once more
+    after the header and cw is derived from it again.
+    """
+    text = os.environ.get("SIGNOFF_WIREX")
+    if text is None:
+        return []
+    try:
+        wirex = float(text)
+    except ValueError:
+        raise SimulationFailed(f"SIGNOFF_WIREX is not a number: {text!r}") from None
+    if not math.isfinite(wirex) or wirex <= 0:
+        raise SimulationFailed(f"SIGNOFF_WIREX must be a positive number, not {text!r}")
+    return [f".param wirex={wirex:g}", ".param cw={cwire*cscale*wirex}"]
+
+
 def deck(title, body, netlist=None, includes=()):
-    """A whole deck: header, leaf netlist, the project's SPICE above the leaves, then the body."""
-    lines = [f"* {title}",
-             f'.include "{setting("HEADER")}"',
+    """A whole deck: header, wire load, leaf netlist, the project's SPICE above the leaves, then
+    the body."""
+    lines = [f"* {title}", f'.include "{setting("HEADER")}"', *wire_load(),
              f'.include "{netlist or setting("NETLIST")}"']
     lines += [f'.include "{ROOT / path}"' for path in includes]
     return "\n".join(lines + [body.strip(), ".end", ""])

@@ -56,4 +56,21 @@ Cringf RINGF VSS {cw}
 Cfbclk FBCLK VSS {cw}
 Crclk RCLK VSS {cw}
 Cwclk WCLK VSS {cw}
+
+* wire load of the logic's static control pins, which reach no other net's load
+Cpin_en_bias EN_BIAS VSS {cw}
+Cpin_en_ring EN_RING VSS {cw}
+Cpin_b0 B0 VSS {cw}
+Cpin_b1 B1 VSS {cw}
+Cpin_b2 B2 VSS {cw}
+Cpin_b3 B3 VSS {cw}
+Cpin_n0 N0 VSS {cw}
+Cpin_n1 N1 VSS {cw}
+Cpin_n2 N2 VSS {cw}
+Cpin_n3 N3 VSS {cw}
+Cpin_n4 N4 VSS {cw}
+Cpin_cal CAL VSS {cw}
+Cpin_pre PRE VSS {cw}
+Cpin_s0 S0 VSS {cw}
+Cpin_s1 S1 VSS {cw}
 .ends pll_top
