@@ -64,3 +64,22 @@ proc sweep_jobs {} {
     catch { set cores [exec nproc] }
     return [expr {max(1, $cores - 1)}]
 }
+
+# The commit the runs are made at, kept beside them so that a report remade later names it
+proc record_commit {folder} {
+    file mkdir $folder
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no] ne ""} { append commit " with uncommitted changes" }
+    set out [open [file join $folder commit] w]
+    puts $out $commit
+    close $out
+}
+
+proc read_commit {folder} {
+    set path [file join $folder commit]
+    if {![file exists $path]} { error "$path is missing: the runs were not made by this sweep" }
+    set in [open $path]
+    set commit [string trim [read $in]]
+    close $in
+    return $commit
+}

@@ -1,12 +1,13 @@
 # make crossings: each block's shortest bench once at the crossings that the specification's
 # ranges allow beyond the three corners (slow and cold, fast and hot at the low supply, and
-# the passives spread against the transistors), the divider over its fmax grid, then
+# the passives spread against the transistors), the divider over its fmax grid and the loop
+# bench, whose tuning walk must complete there (design review DR-34), then
 # doc/crossings.md from the runs' printed figures (measure/margins.py). Runs go to
 # build/crossings; set JOBS to share the cores among the four crossings.
 source [file join [file dirname [info script]] common.tcl]
 cd [sweep_root]
 
-set benches {osc div pfdcp vforce power blocks}
+set benches {osc div pfdcp vforce power blocks loop}
 set crossings {
     ss_cold       ss {--at temp=-40 --at vdd=0.665}
     ff_hot_low    ff {--at temp=125 --at vdd=0.665}
@@ -20,6 +21,7 @@ foreach {name corner at} $crossings {
         --corner $corner {*}$at -j $jobs --out build/crossings/$name]]
 }
 if {![info exists ::env(REPORT_ONLY)]} {
+    record_commit build/crossings
     set result [run_cases $cases build/crossings]
 } else {
     set result {}
@@ -28,7 +30,7 @@ if {![info exists ::env(REPORT_ONLY)]} {
 set logs {}
 foreach {name corner at} $crossings { lappend logs --log build/crossings/$name.log }
 set report [list build/venv/bin/python -m measure.margins crossings --config signoff/pll.toml \
-                {*}$logs --out doc/crossings.md]
+                {*}$logs --commit [read_commit build/crossings] --out doc/crossings.md]
 if {[catch {exec {*}$report >@stdout 2>@stderr} message]} {
     puts stderr "margin report failed: $message"
     exit 1

@@ -1090,3 +1090,20 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   late, and at ss the window search found no edges within its eight runs (pfdcp at tt and ss),
   so they were taken back. A size between, with the window's skew load moved to match, is left
   to try.
+
+## Margins: wire loads doubled and the crossings
+
+- Doubled wire load changed nothing. Symptom: `signoff sim signoff/pll.toml outbuf --corner tt
+  --at wirex=2` gave the same figures as without it (ring 6.178 GHz, single-bench run of commit
+  919c7dd). Cause: signoff's header sets `.param wirex=2` and then includes spice/params.spice,
+  whose `.param wirex=1` comes later and wins, since ngspice keeps a parameter's last
+  definition (a four-line hand deck with two definitions showed it). Fix: benches/spicerun.py
+  sets wirex and cw once more right after the header whenever SIGNOFF_WIREX is set, so every
+  deck of every bench takes the run's value; a garbled or non-positive value ends the bench.
+  After it the same run gives 6.143 GHz at wirex = 2 (single-bench outbuf runs at tt and ss of
+  commit 088ec17). tests/test_wire_loads.py holds the order of the lines.
+- Nets without a wire load. Symptom: flattening pll_top through ring, div and every leaf
+  netlist found 15 of 369 nets with no {cw} capacitor (tests/test_wire_loads.py). Cause: the
+  logic's static control pins (EN_BIAS, EN_RING, B0 to B3, N0 to N4, CAL, PRE, S0, S1) reach
+  only transistor gates inside the leaves, and pll_top loaded only the nets between blocks.
+  Fix: each has its own {cw} in pll_top; the test fails when one is taken out.
