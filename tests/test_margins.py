@@ -39,15 +39,18 @@ def test_rows_come_from_the_limits_then_the_configuration():
     assert margins.names(CONFIG, "bench") == BENCHES
 
 
-def test_a_missing_include_or_a_row_without_limit_fails(tmp_path):
-    lost = tmp_path / "c.toml"
-    lost.write_text('include = "nowhere/limits.toml"\n')
+@pytest.mark.parametrize("text", ['include = "nowhere/limits.toml"\n',
+                                  '[[spec]]\nname = "a"\nfigure = "osc.x"\n',
+                                  '[[spec]]\nname = "a"\nmax = 1\n',
+                                  '[[spec]\nname = "a"\n', ""])
+def test_a_missing_include_a_row_without_limit_or_garbled_text_fails(tmp_path, text):
+    config = tmp_path / "c.toml"
+    config.write_text(text)
     with pytest.raises(margins.ReportError):
-        margins.rows(lost)
-    bare = tmp_path / "d.toml"
-    bare.write_text('[[spec]]\nname = "a"\nfigure = "osc.x"\n')
-    with pytest.raises(margins.ReportError):
-        margins.rows(bare)
+        margins.rows(config)
+
+
+def test_a_missing_configuration_fails(tmp_path):
     with pytest.raises(margins.ReportError):
         margins.rows(tmp_path / "absent.toml")
 
