@@ -66,7 +66,8 @@ signoff: venv netlists
 
 # Sweeps outside CI, each run recorded in doc/: every bench with wire loads doubled, and each
 # block's shortest bench at the crossings (slow and cold, fast and hot at low supply, passives
-# against transistors). JOBS sets the workers; REPORT_ONLY=1 remakes a report from the runs.
+# against transistors). JOBS sets the workers, CROSSINGS picks crossing cases by name, and
+# REPORT_ONLY=1 remakes a report from the runs already made.
 wire2: venv netlists
 	tclsh sweeps/wire2.tcl
 

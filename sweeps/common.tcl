@@ -65,18 +65,18 @@ proc sweep_jobs {} {
     return [expr {max(1, $cores - 1)}]
 }
 
-# The commit the runs are made at, kept beside them so that a report remade later names it
-proc record_commit {folder} {
-    file mkdir $folder
+# The commit the runs are made at, kept in a file beside them so that a report remade later
+# names it
+proc record_commit {path} {
+    file mkdir [file dirname $path]
     set commit [exec git rev-parse --short HEAD]
     if {[exec git status --porcelain --untracked-files=no] ne ""} { append commit " with uncommitted changes" }
-    set out [open [file join $folder commit] w]
+    set out [open $path w]
     puts $out $commit
     close $out
 }
 
-proc read_commit {folder} {
-    set path [file join $folder commit]
+proc read_commit {path} {
     if {![file exists $path]} { error "$path is missing: the runs were not made by this sweep" }
     set in [open $path]
     set commit [string trim [read $in]]

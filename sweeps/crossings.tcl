@@ -1,36 +1,50 @@
 # make crossings: each block's shortest bench once at the crossings that the specification's
 # ranges allow beyond the three corners (slow and cold, fast and hot at the low supply, and
 # the passives spread against the transistors), the divider over its fmax grid and the loop
-# bench, whose tuning walk must complete there (design review DR-34), then
-# doc/crossings.md from the runs' printed figures (measure/margins.py). Runs go to
-# build/crossings; set JOBS to share the cores among the four crossings.
+# bench, whose tuning walk must complete there (design review DR-34); then osc and the divider
+# at ff, 125 C and the fast corner's own supply, where band 15 and the ring run fastest and the
+# divider is slowest. doc/crossings.md is written from the runs' printed figures
+# (measure/margins.py). Runs go to build/crossings; JOBS shares the cores among the cases, and
+# CROSSINGS (names, spaces between) runs only those cases: the report always reads every case.
 source [file join [file dirname [info script]] common.tcl]
 cd [sweep_root]
 
-set benches {osc div pfdcp vforce power blocks loop}
-set crossings {
-    ss_cold       ss {--at temp=-40 --at vdd=0.665}
-    ff_hot_low    ff {--at temp=125 --at vdd=0.665}
-    ss_passives   ss {--at rscale=0.8 --at cscale=0.8}
-    ff_passives   ff {--at rscale=1.2 --at cscale=1.2}
+set all {osc div pfdcp vforce power blocks loop}
+set crossings [list \
+    ss_cold      ss {--at temp=-40 --at vdd=0.665}       $all \
+    ff_hot_low   ff {--at temp=125 --at vdd=0.665}       $all \
+    ss_passives  ss {--at rscale=0.8 --at cscale=0.8}    $all \
+    ff_passives  ff {--at rscale=1.2 --at cscale=1.2}    $all \
+    ff_hot       ff {--at temp=125}                      {osc div}]
+set known [lmap {name corner at benches} $crossings {set name}]
+set chosen $known
+if {[info exists ::env(CROSSINGS)]} {
+    set chosen $::env(CROSSINGS)
+    foreach name $chosen {
+        if {$name ni $known} { puts stderr "no crossing '$name': the cases are $known"; exit 2 }
+    }
 }
-set jobs [expr {max(1, [sweep_jobs] / 4)}]
+set jobs [expr {max(1, [sweep_jobs] / [llength $chosen])}]
 set cases {}
-foreach {name corner at} $crossings {
+foreach {name corner at benches} $crossings {
+    if {$name ni $chosen} { continue }
     lappend cases [list $name {DIV_FMAX grid} [list signoff sim signoff/pll.toml {*}$benches \
         --corner $corner {*}$at -j $jobs --out build/crossings/$name]]
 }
+set result {}
 if {![info exists ::env(REPORT_ONLY)]} {
-    record_commit build/crossings
+    foreach case $cases { record_commit build/crossings/[lindex $case 0].commit }
     set result [run_cases $cases build/crossings]
-} else {
-    set result {}
-    foreach {name corner at} $crossings { lappend result $name 0 }
 }
 set logs {}
-foreach {name corner at} $crossings { lappend logs --log build/crossings/$name.log }
+set commits {}
+foreach {name corner at benches} $crossings {
+    lappend logs --log build/crossings/$name.log
+    dict lappend commits [read_commit build/crossings/$name.commit] $name
+}
+set named [join [lmap {commit names} $commits {string cat $commit " (" [join $names ", "] ")"}] "; "]
 set report [list build/venv/bin/python -m measure.margins crossings --config signoff/pll.toml \
-                {*}$logs --commit [read_commit build/crossings] --out doc/crossings.md]
+                {*}$logs --commit $named --out doc/crossings.md]
 if {[catch {exec {*}$report >@stdout 2>@stderr} message]} {
     puts stderr "margin report failed: $message"
     exit 1

@@ -9,13 +9,13 @@ set benches {osc div pfdcp vforce outbuf bandbits loop power blocks}
 set command [list signoff sim signoff/pll.toml {*}$benches --corner tt,ss,ff --at wirex=1,2 \
                  -j [sweep_jobs] --out build/wire2/runs]
 if {![info exists ::env(REPORT_ONLY)]} {
-    record_commit build/wire2
+    record_commit build/wire2/commit
     set result [run_cases [list [list all {} $command]] build/wire2]
 } else {
     set result {all 0}
 }
 set report [list build/venv/bin/python -m measure.margins wire2 --config signoff/pll.toml \
-                --log build/wire2/all.log --commit [read_commit build/wire2] --out doc/wire2.md]
+                --log build/wire2/all.log --commit [read_commit build/wire2/commit] --out doc/wire2.md]
 if {[catch {exec {*}$report >@stdout 2>@stderr} message]} {
     puts stderr "margin report failed: $message"
     exit 1
