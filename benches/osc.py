@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr
 from measure import MeasurementError, crossings, read_wrdata
-from trim import pump_code
+from trim import CODE_MAX, CODE_MIN, wanted_code
 
 # At rest every terminal of a band load sits on one node, so source stepping passes through
 # singular matrices on the loads' internal nodes and still converges, and where gmin stepping
@@ -512,23 +512,28 @@ def searched_band(at_mid, target):
 
 
 def trim_codes(table):
-    """For every N, the band the search picks and the pump code the trim takes from its VLO and
-    VHI; None where the trim would clip it."""
+    """For every N, the band the search picks and the pump code the trim's rule asks for from its
+    VLO and VHI, before the logic's clip; None where the band does not tune."""
     mid = table[:, POINTS // 2]
     codes = {}
     for n in DIVIDES:
         band = searched_band(lambda b: mid[b], n * F_REF_GHZ)
-        codes[n] = (band, pump_code(table[band, 0] * 1e9, table[band, -1] * 1e9, n))
+        codes[n] = (band, wanted_code(table[band, 0] * 1e9, table[band, -1] * 1e9, n))
     return codes
 
 
+def clipped(code):
+    """Whether the logic clips a wanted code (and flags CAL_FAIL)."""
+    return code is None or not CODE_MIN <= code <= CODE_MAX
+
+
 def code_figures(codes):
-    """Least and greatest code the trim takes, and how many N it would clip (CAL_FAIL)."""
-    taken = [code for _, code in codes.values() if code is not None]
-    clipped = len(codes) - len(taken)
-    if not taken:
-        raise MeasurementError("the trim clips the pump code for every N")
-    return min(taken), max(taken), clipped
+    """Least and greatest code the trim's rule asks for over N, clipped ones included, so that a
+    clipped code shows how far it lies outside the range; and how many N the logic would clip."""
+    wanted = [code for _, code in codes.values() if code is not None]
+    if not wanted:
+        raise MeasurementError("no band the search picks tunes: the trim has no code for any N")
+    return min(wanted), max(wanted), sum(clipped(code) for _, code in codes.values())
 
 
 def plot(table, vdd, where, name):
@@ -578,8 +583,8 @@ def bench():
     codes = trim_codes(table)
     for n, (band, code) in codes.items():
         print(f"N = {n}: band {band}, VLO {table[band, 0]:.4f} GHz, VHI {table[band, -1]:.4f} GHz, "
-              f"code {'clipped' if code is None else code}")
-    least, greatest, clipped = code_figures(codes)
+              f"code {code}{' (clipped)' if clipped(code) else ''}")
+    least, greatest, codes_clipped = code_figures(codes)
 
     # mismatch seeds on the bounding states
     worst = seed_extremes(vdd, table)
@@ -606,7 +611,7 @@ def bench():
     sr.report("gain_ratio", ratio)
     sr.report("code_min", least)
     sr.report("code_max", greatest)
-    sr.report("codes_clipped", clipped)
+    sr.report("codes_clipped", codes_clipped)
     sr.report("settle_ns", settle_ns)
     sr.report("power_up_ns", power_up_ns)
     sr.report("nb_at_ring_enable_pct", nb_pct)

@@ -56,14 +56,20 @@ def loop_code(process):
     return round(K / (design_dcount() * KVCO_4GHZ[process] / KVCO_DESIGN))
 
 
-def pump_code(f_lo, f_hi, n):
-    """The code the trim picks from the ring frequencies at VLO and VHI; None where it clips
-    (the logic flags CAL_FAIL there)."""
+def wanted_code(f_lo, f_hi, n):
+    """The code the trim's rule asks for from the ring frequencies at VLO and VHI, before the
+    logic clips it to CODE_MIN..CODE_MAX; None where the band does not tune at all."""
     dcount = count(f_hi, n) - count(f_lo, n)
     if dcount <= 0:
         return None
-    code = round(K / dcount)
-    return code if CODE_MIN <= code <= CODE_MAX else None
+    return round(K / dcount)
+
+
+def pump_code(f_lo, f_hi, n):
+    """The code the trim picks from the ring frequencies at VLO and VHI; None where it clips
+    (the logic flags CAL_FAIL there)."""
+    code = wanted_code(f_lo, f_hi, n)
+    return code if code is not None and CODE_MIN <= code <= CODE_MAX else None
 
 
 # The window word the logic's calibration picks at each process corner, seed-free: the pfdcp

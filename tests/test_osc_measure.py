@@ -69,14 +69,18 @@ def test_codes_follow_the_fractional_gain():
         assert narrow[n][1] > 1.7 * wide[n][1]
 
 
-def test_a_clipped_code_is_counted():
+def test_a_clipped_code_is_counted_and_its_wanted_value_kept():
     codes = osc.trim_codes(ideal_table(span=0.02))
-    assert all(code is None for _, code in codes.values())
+    assert all(code > osc.CODE_MAX for _, code in codes.values())
+    least, greatest, clipped = osc.code_figures(codes)
+    assert clipped == len(osc.DIVIDES) and least > osc.CODE_MAX and greatest >= least
+    for mixed in ({12: (3, 20), 13: (3, 61), 14: (2, 41)}, {14: (2, 41), 13: (3, 61), 12: (3, 20)}):
+        assert osc.code_figures(mixed) == (20, 61, 1)
+    assert osc.code_figures({12: (3, 14), 13: (2, 60)}) == (14, 60, 1)
+    assert osc.code_figures({12: (3, 41), 13: (2, 15)}) == (15, 41, 0)
+    assert osc.code_figures({12: (3, None), 13: (2, 30)}) == (30, 30, 1)
     with pytest.raises(MeasurementError):
-        osc.code_figures(codes)
-    mixed = {12: (3, 20), 13: (3, None), 14: (2, 41)}
-    assert osc.code_figures(mixed) == (20, 41, 1)
-    assert osc.code_figures({12: (3, 41), 13: (2, 20)}) == (20, 41, 0)
+        osc.code_figures({12: (3, None), 13: (2, None)})
 
 
 def test_stepped_pwl_holds_each_level():
