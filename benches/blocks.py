@@ -562,10 +562,11 @@ def phase_detector(vdd, code, loop_word, words):
     words = sorted(set(words))
     anchors = sorted({*WINDOW_ENDS, loop_word} & set(words))
     first = words[0]
-    log = sr.run(sr.deck("blocks: phase detector operating point",
-                         window_deck("window_op", [(0.0, first)], code, vdd, analysis=["op", "print all"]),
-                         includes=["benches/logic_out.spice"]), "window_op")
-    nodeset = nodesets(log)
+    # the operating point takes the same retries as the runs: at ss, -40 C every stepping fails
+    # with the first settings
+    pfdcp.attempts("window_op", lambda *settings: window_deck("window_op", [(0.0, first)], code, vdd, "",
+                                                               ["op", "print all"], *settings), None, sr.folder())
+    nodeset = nodesets((sr.folder() / "window_op.log").read_text())
     checks = [(0.0, word) for word in (first, *words[:0:-1])]
     probes = [(-PROBE_PS, loop_word), (PROBE_PS, loop_word)]
     brackets = {(word, side): Bracket(*WINDOW_SEARCH_PS) for word in anchors for side in (1, -1)}

@@ -1,20 +1,10 @@
-"""Margins of the sign-off rows, from the figures that signoff sim printed.
+"""Margins of the sign-off rows from the figures that the benches of signoff sim runs printed.
 
-The rows (name, figure, min, max, unit, corners) come from a sign-off configuration and the
-limits file it includes. Each bench run prints one line of figures,
-
-    BENCH CORNER [NAME=VALUE ...]: figure=value, figure=value, ...
-
-and a row's figure is "BENCH.figure". A row's margin is how far its figure sits inside the
-limit, in the row's unit: the figure less the minimum, the maximum less the figure, or the
-smaller of the two for a row with both; a negative margin is a miss.
-
-    python -m measure.margins wire2 --config signoff/pll.toml --log build/wire2/all.log \
-        --commit C --out doc/wire2.md
-    python -m measure.margins crossings --config signoff/pll.toml --log A.log --log B.log ...
-
-Each writes its report and exits 1 when a run it expected printed no figures, so a bench that
-failed is named in the report and never read as a pass.
+A row's margin is how far its figure sits inside the limit, in the row's unit: the figure less
+the minimum, the maximum less the figure, or the smaller of the two for a row with both. A
+negative margin is a miss. Each run folder of `signoff sim --out OUT` (OUT/spec/BENCH/WHERE)
+holds the bench's own log, command.log, whose "name = value" lines are its figures; a bench
+that finished printed bench_cpu_minutes last.
 """
 
 import argparse
@@ -25,8 +15,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PAIR = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER}|nan|[-+]?inf)$")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+FINISHED = "bench_cpu_minutes"
 
 # figures that no row judges but whose move the wire-load report must show
 WATCHED = [
@@ -55,6 +45,7 @@ class Row:
     corners: list | None
     stretch: bool
     owner: str
+    open: bool = False
 
     @property
     def bench(self):
@@ -118,7 +109,22 @@ def rows(config):
                              spec.get("unit", ""), spec.get("corners"), bool(spec.get("stretch")), owner))
     if not found:
         raise ReportError(f"{config}: no rows")
+    listed = open_rows(config)
+    for row in found:
+        row.open = row.name in listed
     return found
+
+
+def open_rows(config):
+    """The rows on the configuration's open list (NAME:spec:ROW lines of pending beside it)."""
+    config = Path(config)
+    name = documents(config)[-1][0].get("name", config.stem)
+    pending = config.parent / "pending"
+    if not pending.is_file():
+        return set()
+    prefix = f"{name}:spec:"
+    return {line.split()[0][len(prefix):] for line in pending.read_text().splitlines()
+            if line.startswith(prefix)}
 
 
 def names(config, table):
@@ -138,46 +144,41 @@ class Run:
     failure: str | None = None
 
 
-def parse_log(text, benches, corners):
-    """Every bench run's figure line in a signoff sim log, as Runs.
+def parse_where(name, corners):
+    """(corner, settings) from a run folder's name, e.g. ss_temp_-40.0_vdd_0.665."""
+    corner, *rest = name.split("_")
+    if corner not in corners or len(rest) % 2:
+        raise ReportError(f"run folder {name} is not CORNER[_NAME_VALUE...] of a known corner")
+    return corner, dict(zip(rest[0::2], rest[1::2]))
 
-    A line that starts with a known bench and corner but does not hold figures is a failed run
-    and is kept with its text; a garbled figure in a figure line raises ReportError.
-    """
+
+def parse_command_log(text):
+    """(figures, failure) from a bench's own log: failure is None for a bench that finished."""
+    figures = {name: float(value) for name, value in VALUE.findall(text)}
+    failed = [line for line in text.splitlines() if line.startswith("bench failed:")]
+    if failed:
+        return figures, failed[-1][len("bench failed:"):].strip()
+    if FINISHED not in figures:
+        return figures, f"the bench printed no {FINISHED}, so it did not finish"
+    return figures, None
+
+
+def read_runs(folder, corners):
+    """Every bench run below a signoff sim output folder, as Runs."""
     found = []
-    head = re.compile(rf"^({'|'.join(map(re.escape, benches))}) ({'|'.join(map(re.escape, corners))})"
-                      r"((?: [A-Za-z_]\w*=\S+)*): (.*)$")
-    for line in text.splitlines():
-        match = head.match(line.strip())
-        if not match:
-            continue
-        bench, corner, at, body = match.groups()
-        settings = dict(part.split("=", 1) for part in at.split())
+    for where in sorted(Path(folder).glob("spec/*/*/")):
+        bench = where.parent.name
+        corner, settings = parse_where(where.name, corners)
         run = Run(bench, corner, settings)
-        parts = [part.strip() for part in body.split(",")]
-        pairs = [PAIR.match(part) for part in parts]
-        if all(pairs):
-            run.figures = {f"{bench}.{p[1]}": float(p[2]) for p in pairs}
-        elif any(pairs):
-            bad = [part for part, pair in zip(parts, pairs) if not pair]
-            raise ReportError(f"garbled figure in '{line.strip()}': {bad[0]}")
+        log = where / "command.log"
+        if not log.is_file():
+            run.failure = "no command.log in its run folder"
         else:
-            run.failure = body.strip()
+            figures, run.failure = parse_command_log(log.read_text(errors="replace"))
+            run.figures = {f"{bench}.{name}": value for name, value in figures.items()}
         found.append(run)
-    return found
-
-
-def read_logs(paths, benches, corners):
-    found = []
-    for path in paths:
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise ReportError(f"log {path}: {error}") from None
-        runs = parse_log(text, benches, corners)
-        if not runs:
-            raise ReportError(f"log {path} holds no bench run")
-        found.extend(runs)
+    if not found:
+        raise ReportError(f"no bench run below {folder}")
     return found
 
 
@@ -224,12 +225,13 @@ def status(row, value):
 
 def wire2(spec_rows, runs, commit, corners):
     """The wire-load report's Markdown and the list of runs that printed no figures."""
-    table, failures = {}, []
+    table, failures, runs_by_key = {}, [], {}
     for run in runs:
         wirex = run.settings.get("wirex")
         if wirex is None:
             raise ReportError(f"{run.bench} at {run.corner}: the run has no wirex setting")
         key = (run.bench, run.corner, float(wirex))
+        runs_by_key[key] = run
         if run.failure is not None:
             failures.append(f"{run.bench} at {run.corner}, wirex = {float(wirex):g}: {run.failure}")
         table[key] = run.figures
@@ -238,7 +240,7 @@ def wire2(spec_rows, runs, commit, corners):
         for corner in corners:
             for wirex in (1.0, 2.0):
                 if (bench, corner, wirex) not in table:
-                    failures.append(f"{bench} at {corner}, wirex = {wirex:g}: no run in the log")
+                    failures.append(f"{bench} at {corner}, wirex = {wirex:g}: no run in its folder")
 
     def value(figure, corner, wirex):
         bench = figure.split(".", 1)[0]
@@ -258,8 +260,6 @@ def wire2(spec_rows, runs, commit, corners):
         "of the margin at wirex = 1.",
         "",
     ]
-    if failures:
-        lines += ["## Runs that printed no figures", ""] + [f"- {text}" for text in failures] + [""]
     at1, at2, lost = [], [], []
     body = ["## Rows", "",
             "| row | limit | corner | wirex = 1 | wirex = 2 | margin at 1 | margin at 2 | move | share of margin (%) |",
@@ -271,6 +271,10 @@ def wire2(spec_rows, runs, commit, corners):
             if not row.judged_at(corner):
                 continue
             one, two = value(row.figure, corner, 1.0), value(row.figure, corner, 2.0)
+            for wirex, figure in ((1.0, one), (2.0, two)):
+                run = runs_by_key.get((row.bench, corner, wirex))
+                if figure is None and run is not None and run.failure is None and not row.open:
+                    failures.append(f"{row.name} at {corner}, wirex = {wirex:g}: the run printed no {row.figure}")
             m1 = None if one is None else row.margin(one)
             m2 = None if two is None else row.margin(two)
             move = None if m1 is None or m2 is None else m2 - m1
@@ -304,7 +308,13 @@ def wire2(spec_rows, runs, commit, corners):
             one, two = value(figure, corner, 1.0), value(figure, corner, 2.0)
             move = None if one in (None, 0) or two is None else 100 * (two - one) / abs(one)
             watched.append(f"| {figure} ({unit}) | {what} | {corner} | {fmt(one)} | {fmt(two)} | {fmt(move, 3)} |")
-    return "\n".join(lines + summary + body + [""] + watched + [""]), failures
+    return "\n".join(lines + failure_list(failures) + summary + body + [""] + watched + [""]), failures
+
+
+def failure_list(failures):
+    if not failures:
+        return []
+    return ["## Runs that printed no figures", ""] + [f"- {text}" for text in failures] + [""]
 
 
 def cell(row, value):
@@ -330,7 +340,8 @@ def divider_check(div, osc):
 def crossings(spec_rows, named_runs, commit):
     """The crossings report's Markdown and the list of runs that printed no figures.
 
-    named_runs: (crossing name, runs of its log) in order.
+    named_runs: (crossing name, its runs, the benches asked for there or None for every bench
+    that ran at any crossing) in order.
     """
     lines = [
         "# Each block's shortest bench at the crossings",
@@ -343,26 +354,24 @@ def crossings(spec_rows, named_runs, commit):
         "",
     ]
     failures, table, wheres, judged = [], {}, {}, []
-    for name, runs in named_runs:
+    for name, runs, _ in named_runs:
         for run in runs:
             wheres[name] = " ".join([run.corner] + [f"{k}={v}" for k, v in run.settings.items()])
             if run.failure is not None:
                 failures.append(f"{run.bench} at {name} ({wheres[name]}): {run.failure}")
             table[(name, run.bench)] = run
-    names = [name for name, _ in named_runs]
+    names = [name for name, _, _ in named_runs]
     benches = sorted({bench for _, bench in table})
-    for name in names:
-        for bench in benches:
+    for name, _, asked in named_runs:
+        for bench in asked or benches:
             if (name, bench) not in table:
-                failures.append(f"{bench} at {name}: no run in the log")
+                failures.append(f"{bench} at {name}: no run in its folder")
         div = table.get((name, "div"))
         if div and div.failure is None and "div.fmax_ghz" not in div.figures:
             failures.append(f"div at {name}: no fmax, so the divider ran without its fmax grid")
     lines += ["| crossing | corner and settings |", "|---|---|"]
     lines += [f"| {name} | {wheres.get(name, '—')} |" for name in names]
     lines.append("")
-    if failures:
-        lines += ["## Runs that printed no figures", ""] + [f"- {text}" for text in failures] + [""]
     rows_md = ["## Rows", "", "| bench | row | limit | " + " | ".join(names) + " |",
                "|---|---|---|" + "---|" * len(names)]
     missed = []
@@ -375,11 +384,13 @@ def crossings(spec_rows, named_runs, commit):
                 run = table.get((name, bench))
                 corner = run.corner if run else None
                 if run is None or not row.judged_at(corner):
-                    cells.append("not judged here" if run else "—")
+                    cells.append("not judged here" if run else "not run")
                     continue
                 figure = run.figures.get(row.figure)
                 if figure is None:
-                    cells.append("no figure")
+                    cells.append("open" if row.open and run.failure is None else "no figure")
+                    if run.failure is None and not row.open:
+                        failures.append(f"{row.name} at {name}: the run printed no {row.figure}")
                     continue
                 judged.append((row, name, figure))
                 if row.margin(figure) < 0:
@@ -402,26 +413,31 @@ def crossings(spec_rows, named_runs, commit):
                "Three smallest margins over the crossings (against the limit's size; misses first):", ""]
     for _, row, where, figure, margin in smallest(judged):
         summary.append(f"- {row.name} at {where}: {fmt(figure)} {row.unit} against {row.limit()}, margin {fmt(margin)}")
-    return "\n".join(lines + summary + [""] + rows_md + [""] + divider + [""]), failures
+    return "\n".join(lines + failure_list(failures) + summary + [""] + rows_md + [""] + divider + [""]), failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m measure.margins", description=__doc__.split("\n\n")[0])
     parser.add_argument("report", choices=["wire2", "crossings"])
     parser.add_argument("--config", required=True)
-    parser.add_argument("--log", action="append", required=True, help="a signoff sim log; crossings: one a crossing")
+    parser.add_argument("--runs", action="append", required=True,
+                        help="a signoff sim output folder; crossings: one a crossing, named by the folder, "
+                             "with =BENCH,BENCH for the benches asked for there")
     parser.add_argument("--commit", required=True, help="the commit the runs were made at")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         spec_rows = rows(args.config)
-        benches, corners = names(args.config, "bench"), names(args.config, "corner")
+        corners = names(args.config, "corner")
         if args.report == "wire2":
-            if len(args.log) != 1:
-                raise ReportError("wire2 reads one log")
-            text, failures = wire2(spec_rows, read_logs(args.log, benches, corners), args.commit, corners)
+            if len(args.runs) != 1:
+                raise ReportError("wire2 reads one output folder")
+            text, failures = wire2(spec_rows, read_runs(args.runs[0], corners), args.commit, corners)
         else:
-            named = [(Path(log).stem, read_logs([log], benches, corners)) for log in args.log]
+            named = []
+            for entry in args.runs:
+                folder, _, asked = entry.partition("=")
+                named.append((Path(folder).name, read_runs(folder, corners), asked.split(",") if asked else None))
             text, failures = crossings(spec_rows, named, args.commit)
     except ReportError as error:
         print(f"margins: {error}", file=sys.stderr)

@@ -39,7 +39,7 @@ if {![info exists ::env(REPORT_ONLY)]} {
 set logs {}
 set commits {}
 foreach {name corner at benches} $crossings {
-    lappend logs --log build/crossings/$name.log
+    lappend logs --runs build/crossings/$name=[join $benches ,]
     dict lappend commits [read_commit build/crossings/$name.commit] $name
 }
 set named [join [lmap {commit names} $commits {string cat $commit " (" [join $names ", "] ")"}] "; "]

@@ -15,7 +15,7 @@ if {![info exists ::env(REPORT_ONLY)]} {
     set result {all 0}
 }
 set report [list build/venv/bin/python -m measure.margins wire2 --config signoff/pll.toml \
-                --log build/wire2/all.log --commit [read_commit build/wire2/commit] --out doc/wire2.md]
+                --runs build/wire2/runs --commit [read_commit build/wire2/commit] --out doc/wire2.md]
 if {[catch {exec {*}$report >@stdout 2>@stderr} message]} {
     puts stderr "margin report failed: $message"
     exit 1

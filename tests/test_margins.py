@@ -1,4 +1,4 @@
-"""The margin report of make wire2 and make crossings on logs with known answers."""
+"""The margin report of make wire2 and make crossings on run folders with known answers."""
 
 import math
 from pathlib import Path
@@ -9,7 +9,27 @@ from measure import margins
 
 CASES = Path(__file__).resolve().parent / "cases" / "margins"
 CONFIG = CASES / "config.toml"
-BENCHES, CORNERS = ["osc", "div"], ["tt", "ss"]
+CORNERS = ["tt", "ss"]
+
+
+def unpack(case, folder, edit=None):
+    """Write each '== PATH' section of a case file as PATH's command.log below folder/spec (the
+    first part of PATH, for crossings, names a crossing's own folder)."""
+    sections, current = {}, None
+    for line in (CASES / case).read_text().splitlines():
+        if line.startswith("== "):
+            current = line[3:].strip()
+            sections[current] = []
+        elif current is not None:
+            sections[current].append(line)
+    for path, lines in sections.items():
+        parts = path.split("/")
+        base = folder / parts[0] if len(parts) == 3 else folder
+        run = base / "spec" / parts[-2] / parts[-1]
+        run.mkdir(parents=True)
+        text = "\n".join(lines) + "\n"
+        (run / "command.log").write_text(edit(path, text) if edit else text)
+    return folder
 
 
 def row(name="r", minimum=None, maximum=None, corners=None, stretch=False):
@@ -36,7 +56,7 @@ def test_rows_come_from_the_limits_then_the_configuration():
     assert [r.owner for r in found] == ["specification"] * 3 + ["project"]
     assert found[2].corners == ["tt"] and found[1].stretch
     assert margins.names(CONFIG, "corner") == CORNERS
-    assert margins.names(CONFIG, "bench") == BENCHES
+    assert margins.names(CONFIG, "bench") == ["osc", "div"]
 
 
 @pytest.mark.parametrize("text", ['include = "nowhere/limits.toml"\n',
@@ -55,33 +75,32 @@ def test_a_missing_configuration_fails(tmp_path):
         margins.rows(tmp_path / "absent.toml")
 
 
-def test_figure_lines_are_read_and_others_left():
-    runs = margins.parse_log((CASES / "wire2.log").read_text(), BENCHES, CORNERS)
+def test_run_folders_are_read(tmp_path):
+    runs = margins.read_runs(unpack("wire2_runs.txt", tmp_path), CORNERS)
     assert len(runs) == 8
-    first = runs[0]
-    assert (first.bench, first.corner, first.settings) == ("osc", "tt", {"wirex": "1.0"})
-    assert first.figures["osc.fmax_ghz"] == 8 and first.figures["osc.edge_ps"] == 10
-    cold = margins.parse_log((CASES / "cold.log").read_text(), BENCHES, CORNERS)
-    assert cold[1].settings == {"temp": "-40.0", "vdd": "0.665"}
-    assert cold[1].figures["div.fmax_ghz"] == 6.2
+    osc = next(r for r in runs if (r.bench, r.corner, r.settings) == ("osc", "tt", {"wirex": "1.0"}))
+    assert osc.figures["osc.fmax_ghz"] == 8 and osc.figures["osc.edge_ps"] == 10
+    assert osc.failure is None and "osc.n" not in osc.figures
+    assert margins.parse_where("ss_temp_-40.0_vdd_0.665", CORNERS) == ("ss", {"temp": "-40.0", "vdd": "0.665"})
 
 
-def test_a_garbled_figure_fails_and_a_failed_run_is_kept():
-    with pytest.raises(margins.ReportError, match="5.9x"):
-        margins.parse_log((CASES / "wire2_garbled.log").read_text(), BENCHES, CORNERS)
-    runs = margins.parse_log((CASES / "wire2_failed.log").read_text(), BENCHES, CORNERS)
-    failed = [r for r in runs if r.failure]
-    assert [(r.bench, r.corner) for r in failed] == [("osc", "ss")]
-    assert "exit code 1" in failed[0].failure
-
-
-def test_a_log_with_no_run_or_no_file_fails(tmp_path):
-    empty = tmp_path / "e.log"
-    empty.write_text("Not a sign-off.\n")
+@pytest.mark.parametrize("name", ["xx_wirex_1.0", "tt_wirex", "tt_wirex_1.0_vdd"])
+def test_a_garbled_run_folder_name_fails(name):
     with pytest.raises(margins.ReportError):
-        margins.read_logs([empty], BENCHES, CORNERS)
+        margins.parse_where(name, CORNERS)
+
+
+def test_a_failed_or_unfinished_bench_is_kept_as_a_failure():
+    figures, failure = margins.parse_command_log("fmax_ghz = 7\nbench failed: ngspice exit code 1\nbench CPU: 1 minutes\n")
+    assert failure == "ngspice exit code 1" and figures == {"fmax_ghz": 7}
+    figures, failure = margins.parse_command_log("fmax_ghz = 7\nTraceback (most recent call last):\n")
+    assert "did not finish" in failure
+    assert margins.parse_command_log("fmax_ghz = 7\nbench_cpu_minutes = 1\n")[1] is None
+
+
+def test_an_empty_output_folder_fails(tmp_path):
     with pytest.raises(margins.ReportError):
-        margins.read_logs([tmp_path / "absent.log"], BENCHES, CORNERS)
+        margins.read_runs(tmp_path, CORNERS)
 
 
 def test_smallest_takes_misses_first_in_either_order():
@@ -95,8 +114,8 @@ def test_smallest_takes_misses_first_in_either_order():
         assert margins.smallest(order, 1)[0][1].name == "c"
 
 
-def test_wire2_report_has_each_margin_and_its_move():
-    runs = margins.read_logs([CASES / "wire2.log"], BENCHES, CORNERS)
+def test_wire2_report_has_each_margin_and_its_move(tmp_path):
+    runs = margins.read_runs(unpack("wire2_runs.txt", tmp_path), CORNERS)
     text, failures = margins.wire2(margins.rows(CONFIG), runs, "abc1234", CORNERS)
     assert failures == []
     assert "commit abc1234" in text and "make wire2" in text
@@ -110,26 +129,50 @@ def test_wire2_report_has_each_margin_and_its_move():
     assert "| osc.kvco_ghz_per_v (GHz/V) | ring gain in the band nearest 4 GHz | ss | 4 | 3 | -25 |" in text
 
 
-def test_wire2_names_a_missing_or_failed_run(tmp_path):
-    for log, expected in (("wire2_missing.log", "div at ss, wirex = 2: no run in the log"),
-                          ("wire2_failed.log", "osc at ss, wirex = 2: ngspice exit code 1")):
-        out = tmp_path / "w.md"
-        assert margins.main(["wire2", "--config", str(CONFIG), "--log", str(CASES / log),
-                             "--commit", "abc", "--out", str(out)]) == 1
-        assert expected in out.read_text()
+def report(tmp_path, edit):
+    runs = unpack("wire2_runs.txt", tmp_path / "runs", edit)
+    out = tmp_path / "w.md"
+    code = margins.main(["wire2", "--config", str(CONFIG), "--runs", str(runs), "--commit", "abc", "--out", str(out)])
+    return code, out.read_text() if out.exists() else None
+
+
+def test_wire2_names_a_failed_run_or_a_missing_figure(tmp_path):
+    def failed(path, text):
+        return text + "bench failed: ngspice exit code 1\n" if path == "osc/ss_wirex_2.0" else text
+
+    code, text = report(tmp_path / "a", failed)
+    assert code == 1 and "osc at ss, wirex = 2: ngspice exit code 1" in text
+
+    def garbled(path, text):
+        return text.replace("fmax_ghz = 5.9", "fmax_ghz = 5.9x") if path == "osc/ss_wirex_2.0" else text
+
+    code, text = report(tmp_path / "b", garbled)
+    assert code == 1 and "range_high at ss, wirex = 2: the run printed no osc.fmax_ghz" in text
+
+
+def test_wire2_names_a_missing_run(tmp_path):
+    runs = [r for r in margins.read_runs(unpack("wire2_runs.txt", tmp_path), CORNERS)
+            if (r.bench, r.corner, r.settings["wirex"]) != ("div", "ss", "2.0")]
+    _, failures = margins.wire2(margins.rows(CONFIG), runs, "abc", CORNERS)
+    assert failures == ["div at ss, wirex = 2: no run in its folder"]
 
 
 def test_main_exit_codes(tmp_path):
+    assert report(tmp_path / "a", None)[0] == 0
     out = tmp_path / "w.md"
     args = ["--config", str(CONFIG), "--commit", "abc", "--out", str(out)]
-    assert margins.main(["wire2", "--log", str(CASES / "wire2.log")] + args) == 0
-    assert margins.main(["wire2", "--log", str(CASES / "wire2_garbled.log")] + args) == 2
-    assert margins.main(["wire2", "--log", str(tmp_path / "absent.log")] + args) == 2
+    assert margins.main(["wire2", "--runs", str(tmp_path / "absent")] + args) == 2
+    (tmp_path / "odd" / "spec" / "osc" / "xx_1").mkdir(parents=True)
+    assert margins.main(["wire2", "--runs", str(tmp_path / "odd")] + args) == 2
 
 
-def test_crossings_report_judges_each_crossing_and_the_divider():
-    named = [(name, margins.read_logs([CASES / f"{name}.log"], BENCHES, CORNERS)) for name in ("cold", "hot")]
-    text, failures = margins.crossings(margins.rows(CONFIG), named, "abc1234")
+def crossing_runs(tmp_path, edit=None):
+    unpack("crossings_runs.txt", tmp_path, edit)
+    return [(name, margins.read_runs(tmp_path / name, CORNERS), None) for name in ("cold", "hot")]
+
+
+def test_crossings_report_judges_each_crossing_and_the_divider(tmp_path):
+    text, failures = margins.crossings(margins.rows(CONFIG), crossing_runs(tmp_path), "abc1234")
     assert failures == []
     assert "| cold | ss temp=-40.0 vdd=0.665 |" in text
     assert "| osc | range_high | ≥ 6 GHz | 6.4 | 5.5 (missed) |" in text
@@ -154,8 +197,36 @@ def test_divider_check_takes_the_headroom_on_the_ring():
 
 
 def test_crossings_without_the_divider_grid_fail(tmp_path):
-    log = tmp_path / "cold.log"
-    log.write_text((CASES / "cold.log").read_text().replace(", fmax_ghz=6.2", ""))
-    named = [("cold", margins.read_logs([log], BENCHES, CORNERS))]
-    _, failures = margins.crossings(margins.rows(CONFIG), named, "abc")
+    def no_grid(path, text):
+        return text.replace("fmax_ghz = 6.2\n", "") if path.startswith("cold/div") else text
+
+    _, failures = margins.crossings(margins.rows(CONFIG), crossing_runs(tmp_path, no_grid), "abc")
     assert failures == ["div at cold: no fmax, so the divider ran without its fmax grid"]
+
+
+def test_crossings_take_the_benches_asked_for(tmp_path):
+    named = crossing_runs(tmp_path)
+    cold, hot = named
+    only_osc = [(cold[0], [r for r in cold[1] if r.bench == "osc"], ["osc"]), hot]
+    text, failures = margins.crossings(margins.rows(CONFIG), only_osc, "abc")
+    assert failures == [] and "| div | ratio | 15.99 to 16.01 | not run | 16.02 (missed) |" in text
+    lost_div = [(cold[0], [r for r in cold[1] if r.bench == "osc"], ["osc", "div"]), hot]
+    _, failures = margins.crossings(margins.rows(CONFIG), lost_div, "abc")
+    assert failures == ["div at cold: no run in its folder"]
+
+
+def test_an_open_row_without_figure_is_no_failure(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text((CASES / "config.toml").read_text().replace(
+        'include = "tests/cases/margins/limits.toml"', f'include = "{CASES / "limits.toml"}"\nname = "pll"'))
+    (tmp_path / "pending").write_text("pll:spec:edge   not built yet\n")
+    spec_rows = margins.rows(config)
+    assert [r.name for r in spec_rows if r.open] == ["edge"]
+
+    def no_edge(path, text):
+        return text.replace("edge_ps = 16\n", "") if path.startswith("cold/osc") else text
+
+    text, failures = margins.crossings(spec_rows, crossing_runs(tmp_path / "runs", no_edge), "abc")
+    assert failures == [] and "| osc | edge | ≤ 15 ps | open | 9 |" in text
+    text, failures = margins.crossings(margins.rows(CONFIG), crossing_runs(tmp_path / "again", no_edge), "abc")
+    assert failures == ["edge at cold: the run printed no osc.edge_ps"]
