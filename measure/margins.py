@@ -61,6 +61,10 @@ class Row:
             return f"≥ {self.minimum:g}{unit}"
         return f"≤ {self.maximum:g}{unit}"
 
+    def quantity(self, value):
+        """A figure with the row's unit."""
+        return f"{fmt(value)} {self.unit}" if self.unit else fmt(value)
+
     def margin(self, value):
         """How far value sits inside the limit, in the row's unit; negative is a miss."""
         if not math.isfinite(value):
@@ -283,7 +287,7 @@ def wire2(spec_rows, runs, commit, corners):
             if two is not None:
                 at2.append((row, corner, two))
             if m1 is not None and m2 is not None and m1 >= 0 > m2 and not row.stretch:
-                lost.append(f"{row.name} at {corner}: {fmt(one)} to {fmt(two)} {row.unit} ({row.limit()})")
+                lost.append(f"{row.name} at {corner}: {fmt(one)} to {row.quantity(two)} ({row.limit()})")
             name = f"{row.name} (stretch)" if row.stretch else row.name
             body.append(f"| {name} | {row.limit()} | {corner} | {cell(row, one)} | "
                         f"{cell(row, two)} | {fmt(m1)} | {fmt(m2)} | {fmt(move, 3)} | "
@@ -296,7 +300,7 @@ def wire2(spec_rows, runs, commit, corners):
         summary.append(f"Three smallest margins at {label} (against the limit's size; misses first):")
         summary.append("")
         for _, row, where, figure, margin in smallest(entries):
-            summary.append(f"- {row.name} at {where}: {fmt(figure)} {row.unit} against {row.limit()}, "
+            summary.append(f"- {row.name} at {where}: {row.quantity(figure)} against {row.limit()}, "
                            f"margin {fmt(margin)}")
         summary.append("")
     watched = ["## Figures without a row", "",
@@ -394,7 +398,7 @@ def crossings(spec_rows, named_runs, commit):
                     continue
                 judged.append((row, name, figure))
                 if row.margin(figure) < 0:
-                    missed.append(f"{row.name} at {name}: {fmt(figure)} {row.unit} ({row.limit()})")
+                    missed.append(f"{row.name} at {name}: {row.quantity(figure)} ({row.limit()})")
                 cells.append(cell(row, figure))
             rows_md.append(f"| {bench} | {row.name} | {row.limit()} | " + " | ".join(cells) + " |")
     divider = ["## Divider against the ring's fastest rate", "",
@@ -412,7 +416,7 @@ def crossings(spec_rows, named_runs, commit):
     summary = ["## Summary", "", "Rows missed at a crossing: " + ("; ".join(missed) if missed else "none") + ".", "",
                "Three smallest margins over the crossings (against the limit's size; misses first):", ""]
     for _, row, where, figure, margin in smallest(judged):
-        summary.append(f"- {row.name} at {where}: {fmt(figure)} {row.unit} against {row.limit()}, margin {fmt(margin)}")
+        summary.append(f"- {row.name} at {where}: {row.quantity(figure)} against {row.limit()}, margin {fmt(margin)}")
     return "\n".join(lines + failure_list(failures) + summary + [""] + rows_md + [""] + divider + [""]), failures
 
 

@@ -1107,3 +1107,25 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   logic's static control pins (EN_BIAS, EN_RING, B0 to B3, N0 to N4, CAL, PRE, S0, S1) reach
   only transistor gates inside the leaves, and pll_top loaded only the nets between blocks.
   Fix: each has its own {cw} in pll_top; the test fails when one is taken out.
+- The osc bench stopped at a crossing. Symptom: at ss with the passives at ×0.8 the bench ended
+  with "the trim clips the pump code for every N" and printed no figure at all (make crossings,
+  commit 0f8e621). Cause: the band nearest 4 GHz has only 1.81 GHz/V there, so every code the
+  trim asks for lies above 60, and the bench gave up where it found no code inside the range.
+  Fix: the code rows take the code the trim's rule asks for, clipped ones included, so the
+  bench prints every figure and the rows show codes 85 to 91 and 13 values of N clipped (make
+  crossings, commit 567733c). The ring current behind it is listed under crossings in
+  signoff/pending (doc/oscillator.md).
+- The blocks bench stopped at the slow cold crossing. Symptom: "window_op: ngspice exit code 1"
+  after gmin and source stepping both failed (ss, -40 °C, 0.665 V, make crossings, commit
+  0f8e621). Cause: the phase detector's operating point ran with the first settings only,
+  while its transient runs already went through the pump bench's ladder of gmin factor,
+  reltol and shunt. Fix: the operating point takes the same ladder and finds its point on the
+  second setting (single-bench blocks run at that crossing, commit 4e7d868).
+- Benches that stop at the passives crossings, not mended: at ss with the passives at ×0.8 the
+  loop and power benches stop at CAL_FAIL (the code for the 4 GHz band and for the 6 GHz band
+  lies outside 15 to 60), and the blocks bench stops because the pump current strays 4.2% from
+  code times Iu at the codes it must fit. At ff with the passives at ×1.2 the power bench's
+  run failed in ngspice, and its retry at 150 steps a ring cycle spans only two reference
+  cycles, in which WCLK rises once where its check needs two edges. Its power, 1.775 mW, was
+  printed before the check (make crossings, commit 0f8e621; listed under crossings in
+  signoff/pending).

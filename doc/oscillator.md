@@ -430,3 +430,39 @@ the row fails as it should. That run has not been made again since vi changed.
 
 `doc/plots/tuning_tt.png` is the tuning plot of the tt run above. Every band shows its three
 points, and the band nearest 4 GHz its whole curve.
+
+## Range at the crossings
+
+`make crossings` runs the osc bench at five cases beyond the corners (doc/crossings.md). The
+3.0 to 6.0 GHz range is covered at all of them, but the band plan is not. Band 0 at VMID falls
+to 5.08 GHz at ss, -40 °C, 0.665 V and to 5.02 GHz at ff with the passives at ×1.2, against
+6.24. Band 15 at VMID rises to 3.15 GHz at ff, 125 °C, 0.665 V, to 3.27 GHz at ff, 125 °C,
+0.735 V and to 3.07 GHz at ss with the passives at ×0.8, against 2.885. At ss with the passives
+at ×0.8 the band nearest 4 GHz has only 1.81 GHz/V, so the trim asks for pump codes 85 to 91
+and the logic would flag CAL_FAIL at every N. The gain of that band spans 1.81 to 8.21 GHz/V
+over the crossings, against the 4:1 of the code range.
+
+The cause is the ring's fixed current. The bias is a beta multiplier whose N1 and N2 run in
+weak inversion, so its current goes as the absolute temperature over RB. At the corners the
+two factors cancel, since ss is hot with RB high and ff is cold with RB low. At the crossings
+they add. An operating point of bias and vi alone, with VTUNE at VMID and IRING held at 0.5 V
+(hand deck, commit 567733c), gives the following ring currents:
+
+| case | ring current at VMID (mA) |
+|---|---|
+| tt | 0.944 |
+| ss | 0.983 |
+| ff | 1.000 |
+| ss, -40 °C, 0.665 V | 0.592 |
+| ff, 125 °C, 0.665 V | 1.495 |
+| ff, 125 °C, 0.735 V | 1.660 |
+| ss, passives ×0.8 | 1.554 |
+| ff, passives ×1.2 | 0.627 |
+
+That is a spread of 2.8 to 1, and band 0 at VMID follows it from 5.02 to 8.27 GHz. To hold
+band 0 at 6.24 GHz or more and band 15 at 2.885 GHz or less in every case, band 0 over band 15
+within one case would have to be 6.24 / 2.885 times that 1.65, about 3.6, where the plan gives
+2.44 at tt. The levers are a ring current that does not follow temperature and RB together, a
+wider band plan (more or wider bands, with more gain a band for the reach margin), and a
+wider pump code range. Each one changes the architecture and needs its own review, so the
+misses are listed in signoff/pending for now.
