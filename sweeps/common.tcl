@@ -83,3 +83,16 @@ proc read_commit {path} {
     close $in
     return $commit
 }
+
+# Write a margin report; it exits 1 when it names runs that printed no figures, so the sweep
+# ends non-zero with the report written
+proc run_report {command out} {
+    if {![catch {exec {*}$command >@stdout 2>@stderr} message options]} { return }
+    set code [lindex [dict get $options -errorcode] end]
+    if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" && $code == 1} {
+        puts stderr "$out lists runs that printed no figures"
+        exit 1
+    }
+    puts stderr "margin report failed: $message"
+    exit 2
+}

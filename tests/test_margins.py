@@ -109,9 +109,10 @@ def test_smallest_takes_misses_first_in_either_order():
     for order in (entries, entries[::-1]):
         picked = margins.smallest(order, 2)
         assert [(p[1].name, p[2]) for p in picked] == [("b", "ss"), ("a", "tt")]
-    missed = [(a, "tt", 12.0), (c, "ff", 1.0)]
+    missed = [(a, "tt", 9.0), (c, "ff", 1.0), (c, "ss", 27.0)]
     for order in (missed, missed[::-1]):
-        assert margins.smallest(order, 1)[0][1].name == "c"
+        picked = margins.smallest(order, 3)
+        assert [(p[1].name, p[2]) for p in picked] == [("c", "ss"), ("c", "ff"), ("a", "tt")]
 
 
 def test_wire2_report_has_each_margin_and_its_move(tmp_path):

@@ -113,6 +113,32 @@ power-up against a replica of its delay path (doc/pfdcp.md), and the pfdcp bench
 same rule at each seed. The bring-up code, the logic's layout flow and the datasheet are not
 built yet.
 
+## Margins
+
+Two sweeps outside CI record how far each row sits inside its limit. `make wire2` reruns every
+bench at tt, ss and ff with the wire load of every net doubled (doc/wire2.md), and `make
+crossings` runs each block's shortest bench and the loop bench at the crossings of the
+specification's ranges (doc/crossings.md). Both are schematic runs, with the blocks bench's
+rows from the model on the table it measured. The three smallest margins, misses first:
+
+| where | row | figure | limit | run |
+|---|---|---|---|---|
+| wirex = 1, ss | lock margin | 6.43 ps | ≥ 10 | make wire2, pfdcp |
+| wirex = 1, ss | least bandwidth | 7.36 MHz | ≥ 8 | make wire2, blocks (model) |
+| wirex = 1, ss | narrowest window | 15.81 ps | ≥ 17 | make wire2, pfdcp |
+| wirex = 2, ss | divider ratio errors at 12 GHz | 1 | 0 | make wire2, div |
+| wirex = 2, ss | lock margin | 5.58 ps | ≥ 10 | make wire2, pfdcp |
+| wirex = 2, ss | narrowest window | 15.31 ps | ≥ 17 | make wire2, pfdcp |
+| ff, passives ×1.2 | false loss-of-lock events | 27 | 0 | make crossings, blocks (model) |
+| ss, passives ×0.8 | pump codes clipped | 13 of 13 N | 0 | make crossings, osc |
+| ss, passives ×0.8 | band reach margin | -4.48% | ≥ 0 | make crossings, osc |
+
+Doubling the wire load moves the oscillator by under 1% and the loop's bandwidth by a few
+percent, but it widens the phase window past 20 ps at tt and ff, since the window's replica
+does not carry the window's wire load in the same share. At the crossings the ring's current
+spans 0.59 to 1.66 mA, so the band plan misses its targets and at ss with the passives at ×0.8
+the pump trim has no code (doc/oscillator.md). Both are listed in `signoff/pending`.
+
 ## Set-up, main job and tests
 
 On a fresh machine of this project's kind (ngspice 45 with OSDI, xschem, Icarus Verilog 13,

@@ -1129,3 +1129,18 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   cycles, in which WCLK rises once where its check needs two edges. Its power, 1.775 mW, was
   printed before the check (make crossings, commit 0f8e621; listed under crossings in
   signoff/pending).
+- The phase window widens with doubled wire loads. Symptom: the widest window over ten seeds
+  reads 20.19 ps at tt and 20.31 ps at ff at wirex = 2, against 19.19 and 19.69 ps at wirex = 1
+  (make wire2, pfdcp runs of commit 088ec17 and later). Cause: the calibration keeps word 23 at
+  tt, since the replica's count there falls only from 110 to 109, while the window widens by
+  about 1 ps. pfdcp runs at tt with one cell's wire loads doubled in a copy of its netlist put
+  most of it in pwd's own nets (window 18.31 to 20.06 ps), little in pfd and clkrx (17.81 to
+  19.44) or cp and cpamp (17.69 to 19.31). The replica's trimmed stage carries four times pwd's
+  trim load but the same single {cw} a node, so it sees a quarter of the wire load's share.
+  Fix: not made yet; the replica's trimmed nodes are to carry four times pwd's wire load.
+  Listed under wire2 in signoff/pending.
+- A divider start-up period at doubled wire loads. Symptom: at ss with wirex = 2, N = 17 at
+  12 GHz gives a 9-cycle period as the third after the supply ramp and 17 cycles after it, so
+  the div bench, which skips two, counts one wrong ratio (make wire2, commit 088ec17 and
+  later). Cause not found. The N word is set before the supply ramp in the bench, while in the
+  IP it reaches the divider through the sequencer with RSTN low. Listed under wire2.
