@@ -1137,8 +1137,14 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   most of it in pwd's own nets (window 18.31 to 20.06 ps), little in pfd and clkrx (17.81 to
   19.44) or cp and cpamp (17.69 to 19.31). The replica's trimmed stage carries four times pwd's
   trim load but the same single {cw} a node, so it sees a quarter of the wire load's share.
-  Fix: not made yet; the replica's trimmed nodes are to carry four times pwd's wire load.
-  Listed under wire2 in signoff/pending.
+  Attempt 1: the replica's trimmed nodes and trim-capacitor plates carry four times pwd's wire
+  load (a hand edit of a netlist copy, pfdcp at tt, ss and ff with wirex = 1 and 2, commit
+  2c51ebe). The window then holds 17 to 20 ps at tt (17.31 to 19.06 ps, 17.94 to 19.81 ps with
+  wirex = 2, word 22) and ff (18.56 to 19.69, 18.69 to 19.81 ps, word 43), but the replica runs
+  about 1.5% slower everywhere, so at ss with wirex = 1 its count at word 12 drops to 107, the
+  search takes word 11 and the narrowest window falls from 15.81 to 14.31 ps (lock margin 6.43
+  to 4.77 ps). A WTARGET of 106 would restore word 12 at ss but moves ff to word 45, whose window
+  reached 19.81 ps at wirex = 1 already. Not kept. Listed under wire2 in signoff/pending.
 - A divider start-up period at doubled wire loads. Symptom: at ss with wirex = 2, N = 17 at
   12 GHz gives a 9-cycle period as the third after the supply ramp and 17 cycles after it, so
   the div bench, which skips two, counts one wrong ratio (make wire2, commit 088ec17 and
