@@ -190,28 +190,29 @@ everything that failed is on the list of open items, `signoff/pending`.
 ## Run times
 
 The benches run on one core each, and signoff runs as many at once as it has cores. The
-clean-clone CI run of commit 1650590 on two cores (`taskset -c 0,1 bash .ci/run`) took 95
-minutes from start to end, and its signoff run 185.0 CPU-minutes (user + system, ngspice
-included, the faults too), which `.ci/run` prints. That is inside CI's 120 minutes, but 10 over
-the 85 aimed at, and the loop bench (57.6 CPU-minutes over the three corners), pfdcp (35.3),
-div (22.1) and osc (21.6) hold most of it. CPU-minutes a corner, from each bench's own
-`bench_cpu_minutes` in that run:
+clean-clone CI run of commit a969a8f on two cores (`taskset -c 0,1 bash .ci/run`) took 100
+minutes from start to end, and its signoff run 195.9 CPU-minutes (user + system, ngspice
+included, the faults too), which `.ci/run` prints. Sweeps shared the machine's other six cores
+during that run; the run of commit 919c7dd on a quieter machine took 89 minutes and 174.1
+CPU-minutes. Both are inside CI's 120 minutes but over the 85 aimed at, and the loop bench and
+pfdcp hold most of it. CPU-minutes a corner, from each bench's own `bench_cpu_minutes` in the
+run of commit a969a8f:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (presets, loop table, open-loop runs, settling and locked runs) | 19.4 | 21.9 | 16.4 |
-| pfdcp (ten seeds, window to 0.25 ps at the calibrated word) | 11.2 | 10.5 | 13.7 |
-| osc (16 bands, ten seeds on the bounding states, power-up) | 6.0 | 5.4 | 10.2 |
-| blocks (block table and the model) | 5.8 | 6.7 | 10.4 |
-| div (N = 12..24 at 12 GHz, 2.5 GHz check, power) | 7.5 | 7.6 | 7.0 |
-| power | 3.6 | 3.0 | 3.9 |
-| bandbits | 0.5 | 0.6 | 1.0 |
-| vforce | 1.2 | 1.1 | 0.9 |
-| outbuf | 0.2 | 0.2 | 0.2 |
-| logic (no corners) | 1.1 |  |  |
+| loop (presets, loop table, open-loop runs, settling and locked runs) | 21.1 | 22.1 | 17.7 |
+| pfdcp (ten seeds, window to 0.25 ps at the calibrated word) | 13.6 | 11.9 | 18.6 |
+| osc (16 bands, ten seeds on the bounding states, power-up) | 6.1 | 5.3 | 9.4 |
+| blocks (block table and the model) | 5.7 | 6.0 | 12.0 |
+| div (N = 12..24 at 12 GHz, 2.5 GHz check, power) | 6.4 | 6.4 | 6.4 |
+| power | 2.6 | 3.2 | 4.9 |
+| bandbits | 0.5 | 0.6 | 1.1 |
+| vforce | 0.8 | 0.7 | 0.7 |
+| outbuf | 0.1 | 0.1 | 0.2 |
+| logic (no corners) | 1.8 |  |  |
 
-The faults added 7.6 CPU-minutes: the iref fault's one blocks run at tt (5.1), the band load
-fault's bandbits runs (1.9) and the lock count fault's logic run (0.7). The same CI on 8 cores
+The faults added 9.5 CPU-minutes: the iref fault's one blocks run at tt (5.6), the band load
+fault's bandbits runs (1.9) and the lock count fault's logic run (2.0). The same CI on 8 cores
 of commit 40255f0 took 84 minutes and 476.6 CPU-minutes, with the loop bench measuring the
 whole block table and the iref fault rerunning the blocks bench at every corner.
 
