@@ -179,7 +179,9 @@ def read_runs(folder, corners):
             run.failure = "no command.log in its run folder"
         else:
             figures, run.failure = parse_command_log(log.read_text(errors="replace"))
-            run.figures = {f"{bench}.{name}": value for name, value in figures.items()}
+            # a bench that stopped may have printed some figures first; none of them is judged
+            if run.failure is None:
+                run.figures = {f"{bench}.{name}": value for name, value in figures.items()}
         found.append(run)
     if not found:
         raise ReportError(f"no bench run below {folder}")

@@ -231,3 +231,14 @@ def test_an_open_row_without_figure_is_no_failure(tmp_path):
     assert failures == [] and "| osc | edge | ≤ 15 ps | open | 9 |" in text
     text, failures = margins.crossings(margins.rows(CONFIG), crossing_runs(tmp_path / "again", no_edge), "abc")
     assert failures == ["edge at cold: the run printed no osc.edge_ps"]
+
+
+def test_figures_of_a_bench_that_stopped_are_not_judged(tmp_path):
+    def stopped(path, text):
+        return text + "bench failed: WCLK gave 1 edges\n" if path == "hot/osc/tt_temp_125.0" else text
+
+    text, failures = margins.crossings(margins.rows(CONFIG), crossing_runs(tmp_path, stopped), "abc")
+    assert failures == ["osc at hot (tt temp=125.0): WCLK gave 1 edges"]
+    assert "| osc | range_high | ≥ 6 GHz | 6.4 | no figure |" in text
+    assert "range_high at hot" not in text.split("## Rows")[0]
+    assert "| hot | 12 | — | — | — |" in text

@@ -76,7 +76,7 @@ Three smallest margins over the crossings (against the limit's size; misses firs
 | pfdcp | pump_match | ≤ 4 % | 3.572 | 6.089 (missed) | 6.115 (missed) | 4.609 (missed) | not run |
 | pfdcp | lock_margin | ≥ 10 ps | 9.723 (missed) | 9.136 (missed) | 4.693 (missed) | 9.182 (missed) | not run |
 | power | power | ≤ 20 mW | not judged here | not judged here | not judged here | not judged here | not run |
-| power | power_corners | ≤ 20 mW | 1.178 | 2.131 | no figure | 1.775 | not run |
+| power | power_corners | ≤ 20 mW | 1.178 | 2.131 | no figure | no figure | not run |
 | vforce | forced_vtune_error | ≤ 1 mV | 0.1302 | 0.4453 | 1.645 (missed) | 0.8358 | not run |
 
 ## Divider against the ring's fastest rate
