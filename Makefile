@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div clkrx
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists regs test tt sim tables model signoff wire2 crossings clean
+.PHONY: all venv netlists regs bringup test tt sim tables model signoff wire2 crossings clean
 
 all: venv netlists
 
@@ -35,6 +35,18 @@ regs: rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py
 
 rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py &: rtl/registers.txt rtl/regs.tcl
 	tclsh rtl/regs.tcl rtl/registers.txt rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py
+
+# The bring-up code as a shared library, which the register shim loads against the model.
+# BRINGUP_DIR lets each bench build its own copy in its run folder.
+BRINGUP_DIR ?= build/bringup
+CXX := g++
+BRINGUP_FLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -fPIC
+
+bringup: $(BRINGUP_DIR)/libpll_bringup.so
+
+$(BRINGUP_DIR)/libpll_bringup.so: bringup/pll_bringup.c bringup/pll_bringup.h bringup/pll_regs.h
+	@mkdir -p $(BRINGUP_DIR)
+	$(CXX) $(BRINGUP_FLAGS) -shared -o $@ bringup/pll_bringup.c
 
 test: venv netlists
 	$(PYTHON) -m pytest -q tests
@@ -75,4 +87,4 @@ crossings: venv netlists
 	tclsh sweeps/crossings.tcl
 
 clean:
-	rm -rf build/netlist build/signoff build/model
+	rm -rf build/netlist build/signoff build/model build/bringup

@@ -15,6 +15,7 @@ import spicerun as sr  # noqa: E402
 import osc  # noqa: E402
 import pfdcp  # noqa: E402
 import trim  # noqa: E402
+import bringup  # noqa: E402
 from measure import MeasurementError, crossings, read_wrdata, rise_slew  # noqa: E402
 
 F_REF = 250e6
@@ -1130,6 +1131,19 @@ def run_model(table, plot):
     return dict(zip(MODEL_FIGURES, sr.need(found, *MODEL_FIGURES)))
 
 
+def run_bringup(table):
+    """The C bring-up against the model on this run's table, every N and the cases it must report;
+    returns how many ended otherwise than expected. The register traces stay in the run folder."""
+    folder = sr.folder() / "bringup"
+    folder.mkdir(exist_ok=True)
+    try:
+        library = bringup.build(folder)
+        outcomes = bringup.run_cases(library, bringup.corner_cases(table, folder), folder)
+    except bringup.BringupFailed as error:
+        raise sr.SimulationFailed(str(error)) from None
+    return sum(not outcome.passed for outcome in outcomes)
+
+
 def cpu_seconds():
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
@@ -1145,6 +1159,7 @@ def bench():
     figures = run_model(path, where / f"noise_{table['corner']}.png")
     for name, value in figures.items():
         sr.report(name, value)
+    sr.report("bringup_failures", run_bringup(path))
     sr.report("blocks_cpu_s", cpu_seconds())
 
 

@@ -646,6 +646,48 @@ async def drift(harness, table, name):
                  f"{words[-1]} back at 1 (a fresh search: {sorted(final)})")
 
 
+async def window_override(harness):
+    """Writes of the window's override under a locked loop: the override turned on one word
+    away, its word moved one more, and turned off. Each moves W on the second cycle after the
+    write, as a recount's move does, and must blank the lock detector as one: INWIN is forced low
+    from the cycle after the write for the blanked cycles and then LOL_RUN - 1 more, which keeps
+    LOCK only if the blank is there and in the right cycles."""
+    checks = harness.checks
+    pins = harness.pins
+    calibrated = pins["W"]
+    if not checks.check("window override: locked before", pins["lock"] and pins["state"] == reg.STATE_RUN,
+                        f"LOCK {pins['lock']}, state {pins['state']}"):
+        return
+    # towards the middle of the word, so that both steps stay inside it
+    toward = 1 if calibrated <= control.WTRIM_MAX // 2 else -1
+    harness.write("OVR_WTRIM", calibrated + toward)
+    await harness.run(2)
+    on = 1 << reg.FIELDS["WTRIM_OVR"][1]
+    blanked = reg.WIN_BLANK + reg.INWIN_LATENCY
+    for name, register, data, word in (("turned on", "OVERRIDE", on, calibrated + toward),
+                                       ("word written", "OVR_WTRIM", calibrated + 2 * toward, calibrated + 2 * toward),
+                                       ("turned off", "OVERRIDE", 0, calibrated)):
+        before = harness.pins["W"]
+        harness.write(register, data)
+        await harness.step()
+        written = harness.cycle
+        harness.inwin_forced = [0] * (blanked + reg.LOL_RUN - 1)
+        words, held = [], True
+        for _ in range(200):
+            await harness.step()
+            words.append(harness.pins["W"])
+            held &= bool(harness.pins["lock"])
+        status = await harness.status()
+        moved_at = next((index + 1 for index, level in enumerate(words) if level != before), None)
+        checks.check(f"window override {name}: W moves as a recount does",
+                     moved_at == 2 and set(words[1:]) == {word},
+                     f"W {before} to {sorted(set(words))}, moved in the {moved_at}th cycle after the write's "
+                     f"(cycle {written}), {word} wanted in the 2nd")
+        checks.check(f"window override {name}: blanked, LOCK held", held and status["LOL"] == 0,
+                     f"INWIN low for {blanked + reg.LOL_RUN - 1} cycles from the one after the write's, "
+                     f"{blanked} of them blanked: LOCK {'held' if held else 'fell'}, LOL {status['LOL']}")
+
+
 @cocotb.test()
 async def logic_cases(dut):
     checks = Checks(os.environ["LOGIC_RESULTS"], dut._log)
@@ -763,6 +805,8 @@ async def logic_cases(dut):
         start = harness.cycle + 1
         await harness.run(3)
         await calibrate(harness, typical, 20, f"{name}: START", start)
+
+    await window_override(harness)
 
     # overrides of band, code and trim skip their steps
     held = {"B": harness.pins["B"], "T": harness.pins["T"], "W": harness.pins["W"]}

@@ -18,38 +18,55 @@
 /* fields */
 #define PLL_START_SHIFT 0u
 #define PLL_START_MASK 0x01u  /* w1s, recalibrate from the start of the sequence */
+#define PLL_START_RESET 0u
 #define PLL_N_SHIFT 0u
 #define PLL_N_MASK 0x1fu  /* rw, divide ratio; a write outside N_MIN..N_MAX is refused and sets N_ERR */
+#define PLL_N_RESET 16u
 #define PLL_LOCK_SHIFT 0u
 #define PLL_LOCK_MASK 0x01u  /* ro, phase error inside the window for LOCK_CYCLES cycles in a row */
+#define PLL_LOCK_RESET 0u
 #define PLL_LOL_SHIFT 1u
 #define PLL_LOL_MASK 0x02u  /* w1c, lock was lost since the last calibration (sticky) */
+#define PLL_LOL_RESET 0u
 #define PLL_CAL_FAIL_SHIFT 2u
 #define PLL_CAL_FAIL_MASK 0x04u  /* ro, calibration failed and the loop is parked */
+#define PLL_CAL_FAIL_RESET 0u
 #define PLL_N_ERR_SHIFT 3u
 #define PLL_N_ERR_MASK 0x08u  /* w1c, a write of N was refused */
+#define PLL_N_ERR_RESET 0u
 #define PLL_BUSY_SHIFT 4u
 #define PLL_BUSY_MASK 0x10u  /* ro, calibration running */
+#define PLL_BUSY_RESET 1u
 #define PLL_B_SHIFT 0u
 #define PLL_B_MASK 0x0fu  /* ro, band on B3..B0 */
+#define PLL_B_RESET 0u
 #define PLL_T_SHIFT 0u
 #define PLL_T_MASK 0x3fu  /* ro, pump code on T5..T0 */
+#define PLL_T_RESET 32u
 #define PLL_W_SHIFT 0u
 #define PLL_W_MASK 0x3fu  /* ro, window trim on W5..W0 */
+#define PLL_W_RESET 32u
 #define PLL_BAND_OVR_SHIFT 0u
 #define PLL_BAND_OVR_MASK 0x01u  /* rw, OVR_BAND replaces the band search */
+#define PLL_BAND_OVR_RESET 0u
 #define PLL_CODE_OVR_SHIFT 1u
 #define PLL_CODE_OVR_MASK 0x02u  /* rw, OVR_CODE replaces the pump trim */
+#define PLL_CODE_OVR_RESET 0u
 #define PLL_WTRIM_OVR_SHIFT 2u
 #define PLL_WTRIM_OVR_MASK 0x04u  /* rw, OVR_WTRIM replaces the window calibration */
+#define PLL_WTRIM_OVR_RESET 0u
 #define PLL_OVR_BAND_SHIFT 0u
 #define PLL_OVR_BAND_MASK 0x0fu  /* rw, band used while BAND_OVR is set */
+#define PLL_OVR_BAND_RESET 0u
 #define PLL_OVR_CODE_SHIFT 0u
 #define PLL_OVR_CODE_MASK 0x3fu  /* rw, pump code used while CODE_OVR is set */
+#define PLL_OVR_CODE_RESET 32u
 #define PLL_OVR_WTRIM_SHIFT 0u
 #define PLL_OVR_WTRIM_MASK 0x3fu  /* rw, window trim used while WTRIM_OVR is set */
+#define PLL_OVR_WTRIM_RESET 32u
 #define PLL_STATE_SHIFT 0u
 #define PLL_STATE_MASK 0x07u  /* ro, sequencer state */
+#define PLL_STATE_RESET 0u
 
 /* sequence and measurement constants */
 #define PLL_N_MIN 12u  /* least divide ratio */

@@ -34,6 +34,8 @@ INWIN_LATENCY = regmap.INWIN_LATENCY
 WINDOW_HANDOVER = regmap.WCAL_DONE_LATENCY
 RECOUNT_CYCLES = regmap.RECOUNT_CYCLES
 WINDOW_BLANK = regmap.WIN_BLANK
+STATE_BIAS, STATE_RING, STATE_BAND = regmap.STATE_BIAS, regmap.STATE_RING, regmap.STATE_BAND
+STATE_TRIM, STATE_CLOSE, STATE_RUN, STATE_FAIL = regmap.STATE_TRIM, regmap.STATE_CLOSE, regmap.STATE_RUN, regmap.STATE_FAIL
 
 WINDOW_WAIT = regmap.WIN_WAIT
 WCYCLES = regmap.WCYCLES
@@ -135,6 +137,14 @@ def table_count(table, n):
     return count
 
 
+@dataclass(frozen=True)
+class Overrides:
+    """Values that the OVERRIDE register puts in place of a step's result, or None."""
+    band: int | None = None
+    code: int | None = None
+    wtrim: int | None = None
+
+
 @dataclass
 class Calibration:
     band: int
@@ -156,10 +166,16 @@ class Logic:
     """The sequencer, band search, trim, window search and lock watch, one REF cycle a step.
 
     self.ctl holds the pins of the next cycle, as the analog sees them through the output flops,
-    so every wait, count window and latency below is the RTL's to the cycle.
+    so every wait, count window and latency below is the RTL's to the cycle. After clock(),
+    self.state is the sequencer's state in the cycle just run, and self.lost is high in the
+    cycle that LOCK fell in.
+
+    self.override holds the override registers of the cycle about to run. The sequencer and the
+    recount act on them a cycle later, as they act on LOCK, while the window pin follows them at
+    once. The band and code pins take their overrides outside (model/registers.py).
     """
 
-    def __init__(self, n=16, window=False):
+    def __init__(self, n=16, window=False, override=None):
         if not N_MIN <= n <= N_MAX:
             raise ValueError(f"N = {n} is outside {N_MIN}..{N_MAX}")
         self.ctl = Controls(n=n, code=CODE_RESET, wtrim=WTRIM_RESET, wreplica=WTRIM_RESET, en_replica=False)
@@ -170,6 +186,11 @@ class Logic:
         self.loss = False
         self.cal_fail = False
         self.closed = False
+        self.lost = False
+        self.state = STATE_BIAS
+        self.override = override or Overrides()
+        self.decide = self.seen = self.override
+        self.blank = 0
         self.cycle = 0
         self.marks = {}
         self.run_start = None
@@ -177,10 +198,13 @@ class Logic:
         self.main = self.sequence()
         self.side = None
         next(self.main)
+        self.window_pin = self.window_word()
 
     def clock(self, out):
         """Takes the plant's outputs of the cycle just run; self.ctl then holds the next."""
         self.cycle += 1
+        self.lost = False
+        self.decide, self.seen = self.seen, self.override
         synced = self.inwin[0]
         self.inwin.append(out.inwin)
         self.synced = synced
@@ -190,6 +214,16 @@ class Logic:
             except StopIteration:
                 self.side = None
         self.main.send(out)
+
+        # every move of the window pin blanks the lock detector, a recount's or an override's
+        word = self.window_word()
+        if self.state == STATE_RUN and word != self.window_pin:
+            self.blank = WINDOW_BLANK + INWIN_LATENCY
+        self.window_pin = word
+
+    def window_word(self):
+        """W as the next cycle's pin shows it."""
+        return self.ctl.wtrim if self.override.wtrim is None else self.override.wtrim
 
     def mark(self, step):
         """The first cycle that shows a step's controls."""
@@ -255,33 +289,44 @@ class Logic:
         yield from self.hold(START_WAIT)
 
         ctl.en_ring = True
+        self.state = STATE_RING
         self.mark("ring")
         yield from self.hold(RING_WAIT)
 
-        # band search, with the window calibration beside it
-        if self.window:
+        # band search, with the window calibration beside it; an override skips its step
+        skip = self.decide
+        if self.window and skip.wtrim is None:
             self.side = self.window_calibration()
             next(self.side)
-        self.mark("band")
-        band, failed = yield from self.run(band_search(), self.count)
-        ctl.band, ctl.sel = band, VMID
-        self.mark("handover")
-        yield from self.hold(TRIM_GO_LATENCY)
-        if failed:
-            yield from self.park()
+        band = ctl.band
+        if skip.band is None:
+            self.state = STATE_BAND
+            self.mark("band")
+            band, failed = yield from self.run(band_search(), self.count)
+            ctl.band, ctl.sel = band, VMID
+            self.mark("handover")
+            yield from self.hold(TRIM_GO_LATENCY)
+            if failed:
+                yield from self.park()
+            skip = self.decide
 
         # pump trim; a code out of range parks the loop once the close wait is over
-        self.mark("trim")
-        code = yield from self.run(pump_trim(band), self.count)
-        yield from self.hold(TRIM_DIVIDE_CYCLES)
-        ctl.sel = VMID
-        if code is not None:
-            ctl.code = code
+        trimmed = True
+        if skip.code is None:
+            self.state = STATE_TRIM
+            self.mark("trim")
+            code = yield from self.run(pump_trim(band), self.count)
+            yield from self.hold(TRIM_DIVIDE_CYCLES)
+            ctl.sel = VMID
+            if code is not None:
+                ctl.code = code
+            trimmed = code is not None
 
         # close from VMID, once the window search is done
+        self.state = STATE_CLOSE
         self.mark("close")
         yield from self.hold(CLOSE_WAIT)
-        if code is None:
+        if not trimmed:
             yield from self.park()
         while self.side is not None:
             yield
@@ -289,12 +334,14 @@ class Logic:
             yield from self.park()
         ctl.pre, ctl.cal, ctl.rstn = False, False, True
         self.closed = True
+        self.state = STATE_RUN
         self.mark("closed")
         yield from self.watch()
 
     def park(self):
         ctl = self.ctl
         self.cal_fail = True
+        self.state = STATE_FAIL
         ctl.cal, ctl.sel, ctl.rstn, ctl.pre = True, VMID, False, True
         self.mark("parked")
         while True:
@@ -303,9 +350,9 @@ class Logic:
     def watch(self):
         """The lock watch and the window's recount. LOCK is a flop of the lock detector with no
         output flop after it, so the recount, whose pins come through one, acts on LOCK as it was
-        a cycle earlier."""
+        a cycle earlier, and so on the override."""
         ctl = self.ctl
-        run, blank, since = 0, 0, 0
+        run, since = 0, 0
         watch = LockWatch()
         step = None
         locked = False
@@ -314,11 +361,11 @@ class Logic:
             inwin = self.synced
             earlier, locked = locked, self.lock
 
-            if blank:
-                blank -= 1
+            if self.blank:
+                self.blank -= 1
             elif self.lock:
                 if watch.lost(inwin):
-                    self.lock, self.loss, run = False, True, 0
+                    self.lock, self.loss, self.lost, run = False, True, True, 0
             else:
                 run = run + 1 if inwin else 0
 
@@ -329,10 +376,11 @@ class Logic:
                     self.lock = True
                     watch = LockWatch()
 
-            # recount every RECOUNT_CYCLES in lock; lock's fall stops it
+            # recount every RECOUNT_CYCLES in lock; lock's fall or the override stops it
+            held = self.decide.wtrim is not None
             if not self.window:
                 continue
-            if step is not None and not earlier:
+            if step is not None and (not earlier or held):
                 step.close()
                 step, since = None, 0
                 ctl.en_replica, ctl.wreplica = False, ctl.wtrim
@@ -343,8 +391,7 @@ class Logic:
                     step = None
                     if done.value:
                         self.moves.append((self.cycle + 1, ctl.wtrim))
-                        blank = WINDOW_BLANK + INWIN_LATENCY
-            elif not earlier:
+            elif not earlier or held:
                 since = 0
             elif since == RECOUNT_CYCLES - 1:
                 since = 0

@@ -123,7 +123,7 @@ module pll_ctrl
 
   // sequence
   logic band_go, trim_go, wcal_go;
-  logic band_done, band_fail, trim_counted, trim_fail, wcal_done, wcal_fail, wtrim_moved;
+  logic band_done, band_fail, trim_counted, trim_fail, wcal_done, wcal_fail;
   logic en_bias, en_ring, closed;
   logic [1:0] band_level, trim_level;
   logic [3:0] band_searched;
@@ -159,12 +159,18 @@ module pll_ctrl
     .locked (lock), .hold (wtrim_override),
     .count  (replica_count),
     .wtrim  (wtrim_calibrated), .replica_word, .enable (replica_enable),
-    .done   (wcal_done), .fail (wcal_fail), .moved (wtrim_moved)
+    .done   (wcal_done), .fail (wcal_fail)
   );
+
+  // Any move of W blanks the lock detector, the recount's and an override's alike, since both
+  // shift the window under a locked loop. W takes wtrim at the next edge.
+  logic wtrim_moving;
+
+  assign wtrim_moving = wtrim != W;
 
   lockdet u_lockdet (
     .clk (REF), .rst_n (watch_rst_n), .enable (closed && !restart_any),
-    .inwin (inwin_synced), .moved (wtrim_moved), .lock, .lost
+    .inwin (inwin_synced), .moved (wtrim_moving), .lock, .lost
   );
 
   // irq from flops: its own, and the REF-loss synchroniser's for a loss without REF. The first

@@ -127,6 +127,7 @@ foreach field $fields {
     lassign $field register name lsb width access reset text
     puts $out [format "#define PLL_%s_SHIFT %du" $name $lsb]
     puts $out [format "#define PLL_%s_MASK 0x%02xu  /* %s, %s */" $name [expr {((1 << $width) - 1) << $lsb}] $access $text]
+    puts $out [format "#define PLL_%s_RESET %du" $name $reset]
 }
 puts $out ""
 puts $out "/* sequence and measurement constants */"

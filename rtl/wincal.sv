@@ -19,8 +19,7 @@ module wincal
   output logic [5:0]            replica_word,
   output logic                  enable,
   output logic                  done,
-  output logic                  fail,
-  output logic                  moved
+  output logic                  fail
 );
 
   localparam int unsigned SINCE_BITS = $clog2(RECOUNT_CYCLES);
@@ -68,7 +67,6 @@ module wincal
       enable       <= 1'b0;
       done         <= 1'b0;
       fail         <= 1'b0;
-      moved        <= 1'b0;
     end else if (abort) begin
       phase        <= IDLE;
       kept         <= '0;
@@ -79,11 +77,9 @@ module wincal
       enable       <= 1'b0;
       done         <= 1'b0;
       fail         <= 1'b0;
-      moved        <= 1'b0;
     end else begin
       start <= 1'b0;
       done  <= 1'b0;
-      moved <= 1'b0;
 
       if (go) begin
         phase        <= SEARCH;
@@ -154,7 +150,6 @@ module wincal
                 if (!fast && wtrim != 0) begin
                   wtrim        <= wtrim - 1'b1;
                   replica_word <= wtrim - 1'b1;
-                  moved        <= 1'b1;
                 end
               end else begin
                 phase        <= ABOVE;
@@ -166,12 +161,10 @@ module wincal
             if (done_meter) begin
               phase  <= IDLE;
               enable <= 1'b0;
-              if (fast) begin
+              if (fast)
                 wtrim <= replica_word;
-                moved <= 1'b1;
-              end else begin
+              else
                 replica_word <= wtrim;
-              end
             end
 
           default:
