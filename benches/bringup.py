@@ -144,9 +144,15 @@ def run(library, case, folder, seed=SEED):
     return Outcome(case, result, report, block.cycle - 1, trace, passed, detail)
 
 
+def table_name(path):
+    """A table inside the repository by its path from the root, so a trace reads the same in a clone."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def write_trace(path, case, block, result, seed):
     lines = [f"# {TRACE_FORMAT}: the C bring-up against the model, written by benches/bringup.py",
-             f"table {Path(case.table).resolve()}", f"seed {seed}", f"reset {block.before}", f"n {case.n}",
+             f"table {table_name(case.table)}", f"seed {seed}", f"reset {block.before}", f"n {case.n}",
              f"expect {case.expect}"]
     lines += [f"{cycle} {kind} {address:#04x} {data:#04x}" for cycle, kind, address, data in block.trace]
     lines.append(f"end {result} {block.cycle - 1}")

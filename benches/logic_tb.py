@@ -681,8 +681,8 @@ async def window_override(harness):
         moved_at = next((index + 1 for index, level in enumerate(words) if level != before), None)
         checks.check(f"window override {name}: W moves as a recount does",
                      moved_at == 2 and set(words[1:]) == {word},
-                     f"W {before} to {sorted(set(words))}, moved in the {moved_at}th cycle after the write's "
-                     f"(cycle {written}), {word} wanted in the 2nd")
+                     f"W {before} to {sorted(set(words))}, moved {moved_at} cycles after the write's cycle "
+                     f"({written}), {word} wanted 2 cycles after")
         checks.check(f"window override {name}: blanked, LOCK held", held and status["LOL"] == 0,
                      f"INWIN low for {blanked + reg.LOL_RUN - 1} cycles from the one after the write's, "
                      f"{blanked} of them blanked: LOCK {'held' if held else 'fell'}, LOL {status['LOL']}")

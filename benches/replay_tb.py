@@ -17,6 +17,8 @@ import logic_tb
 from measure.replay import parse_trace
 from model import params, plant
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 async def read_address(dut, address):
     """The bus's read of one address at the end of the cycle; None while a bit is unknown."""
@@ -32,7 +34,8 @@ async def replay(dut, path):
     if released < 1:
         raise ValueError(f"{path}: {header['reset']} reset cycles leave none with rst_n low")
     harness = logic_tb.Harness(dut, None)
-    harness.plant = plant.Plant(params.load(header["table"]), seed=header["seed"])
+    table = Path(header["table"])
+    harness.plant = plant.Plant(params.load(table if table.is_absolute() else ROOT / table), seed=header["seed"])
     await harness.reset(released)
 
     accesses = {access.cycle: access for access in trace.accesses}

@@ -79,7 +79,8 @@ while the loop is still closed.
 An override (OVERRIDE register) skips its own step and drives the override value instead: a
 band override goes straight from the ring wait to the trim, a code override from the band
 search to the close, and a window override leaves the replica off and stops its recount in
-lock.
+lock. The override muxes sit in front of the output flops, so a write of an override shows on
+the pins two cycles after the write's cycle, whatever the state.
 
 ## Counts
 
@@ -170,7 +171,11 @@ calibration it clears LOL once, then waits for LOCK and checks LOL with it.
 
 After each move of W, INWIN counts as neither a hit nor a miss for WIN_BLANK + INWIN_LATENCY = 5
 cycles of the lock detector, while the window settles. These are the INWIN of the last cycle
-with the old word and of the first WIN_BLANK = 4 cycles with the new one.
+with the old word and of the first WIN_BLANK = 4 cycles with the new one. A write of the window
+override moves W as a recount does (WTRIM_OVR turned on or off, or OVR_WTRIM written while it is
+on), so the lock detector takes any change of W as a move: it blanks whenever the word about to
+go out differs from the one on the pins. A write that moves W by several words gets the same
+5 cycles.
 
 ## REF loss
 
@@ -255,7 +260,7 @@ REF is back. The window word of the recount is W, and WR is not a register.
 
 ## Verification
 
-`benches/logic.py` is the command bench `logic` (no corners). It runs two tests and prints
+`benches/logic.py` is the command bench `logic` (no corners). It runs three tests and prints
 their figures:
 
 - The reset test (`benches/logic_reset.sv`, Icarus) holds reset with every input known and
@@ -264,6 +269,9 @@ their figures:
 - The cocotb bench (`benches/logic_tb.py`) closes the logic's loops around the model's plant,
   one plant cycle per REF cycle, and prints `failures`, the count of its failed checks; every
   check is listed in its log.
+- The replay runs the C bring-up code against the model's register block on the committed
+  tables, replays each register trace on the RTL around the plant (`benches/replay_tb.py`) and
+  prints `replay_mismatches`, the reads that differ from the model's (doc/bringup.md).
 
 The cocotb bench runs every N from 12 to 24 on each corner's committed table
 (model/tables/tt.json, ss.json, ff.json). For each it checks that every count the logic took
@@ -297,6 +305,10 @@ the plant, with every noise source on and seed 1, without LOL. Then it runs:
 - the plant's ring held a band away from the logic's band, and the plant's divider at N + 1
   with the logic unaware, under a locked loop: LOL within 64 cycles, then START, which must
   calibrate and lock;
+- the window override turned on one word away from the calibrated word, its word moved one
+  more, and turned off, under the locked loop at N = 20: each must move W two cycles after the
+  write's cycle, and INWIN forced low from the cycle after the write for the 5 blanked cycles
+  and LOL_RUN - 1 more must keep LOCK with LOL clear;
 - overrides of the band, the code and the window trim at their calibrated values, then
   START, which must take no count, drive the override values and lock;
 - at ff, N = 16, the replica's frequency (and with it the window, which it replicates) walking
@@ -310,8 +322,9 @@ The fault `tests/faults/lock_count_short.patch` makes the lock counter one short
 LOCK-return check after the eight misses catches. The model's copy of the logic is held to the
 RTL's pins cycle by cycle from reset to LOCK and through the first recount, with the replica
 slowed by 3% so that W moves (tests/test_model_timing.py), and its recount, blank and window
-failure have tests of their own (tests/test_model_control.py). The model has no restart, so N's
-timing after a write is checked on the RTL only. `refloss` has its own Icarus tests
+failure have tests of their own (tests/test_model_control.py). The model's register block
+(`model/registers.py`) has the restart, N's timing after a write and the overrides, and the
+replay holds its reads to the RTL's in every cycle of a bring-up. `refloss` has its own Icarus tests
 (tests/test_refloss.py): REF stopped raises the loss on the tenth FBCLK edge after REF's last,
 REF's return clears it within three, a running REF with FB at its rate (edges together too),
 faster, at a half and at a sixth of its rate never raises it, and a 1-bit count at half the
