@@ -747,6 +747,15 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   could pass their skew to irq (design review, Review of lock detection). Cause: the
   synchroniser had no reset. Fix: it takes rst_n as well, and the loss is heeded from one REF
   cycle after the reset's release. Run: tests/test_irq_powerup.py.
+- A write of the window override could drop LOCK. Symptom: with the override turned on one
+  word away, its word moved once more and the override turned off under a locked loop at tt and
+  N = 20, INWIN forced low for 12 cycles from the cycle after each write dropped LOCK and set LOL
+  all three times, where the 5 cycles of a recount's blank and 7 misses must keep it (the logic
+  bench's window override case run alone in Icarus on pll_ctrl and wincal of commit bf41697).
+  Cause: only the recount's own move pulsed the lock detector's blank, while the override's mux
+  moved W with no pulse. Fix: the lock detector blanks on any change of W, taken as the word about
+  to go out differing from the pin, and wincal's move pulse is gone. Run: logic bench, run logic1
+  (all six checks of the case pass).
 
 ## Phase window and its calibration (pwd, pwd_replica, replica_div)
 
