@@ -83,8 +83,10 @@ random-jitter estimate from simulated sensitivities and device noise, not a meas
 | integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | ≤ 4 at ss | 2.25 | 1.98 | 2.25 | blocks †, model |
 | lock time from reset release, worst N (µs) | ≤ 6 | 4.89 | 5.23 | 4.71 | blocks †, model |
 | false loss-of-lock events, 8 × 2^20 locked cycles at a 10 ps margin | 0 | 0 | 0 | 0 | blocks †, model |
-| logic bench: failed checks of 410 | 0 | 0 | | | logic (cocotb, Icarus), run logic_fix |
+| bring-up code against the model: cases ending otherwise than expected (N = 12..24 and 4 that must fail) | 0 | 0 | 0 | 0 | blocks, model, runs b_tt, b_ss, b_ff |
+| logic bench: failed checks of 417 | 0 | 0 | | | logic (cocotb, Icarus), run logic1 |
 | logic reset test: unknown outputs | 0 | 0 | | | logic (Icarus) |
+| bring-up traces replayed on the RTL: reads that differ from the model's | 0 | 0 | | | logic (cocotb, Icarus), run logic1 |
 
 Rows marked † come from single-bench runs of the design with the resized pump, the clock
 receivers and the window replica on its own word (pfdcp_tt_v3 of commit bb296e9, pfdcp_ss_v2,

@@ -137,4 +137,31 @@ otherwise than expected. The logic bench runs its own cases on the committed tab
 N = 16, 12 and 24, ff at N = 16, the same four failing cases on the tt table, and every
 override at the values of the tt N = 16 run) and replays their traces.
 
-RESULTS
+The figures below are from the model (the plant and the logic's copy in Python) on block
+tables measured from the schematic. The blocks bench was run as `signoff sim signoff/pll.toml
+blocks --corner C --out build/signoff/b_C` for C = tt, ss and ff, each on its own table. The tt
+run was made at commit 4a78bc9, and the ss and ff runs with the traces' table line of commit
+410f783 as well, which changes nothing else. The logic bench was run as `signoff sim
+signoff/pll.toml logic --out build/signoff/logic1` at commit 291701b.
+
+| corner | bringup_failures | bands over N = 12..24 | codes | window | polls from START to LOCK |
+|---|---|---|---|---|---|
+| tt | 0 of 17 cases | 11 down to 1 | 28 to 29 | 23 | 1110 to 1222 (4.4 to 4.9 µs) |
+| ss | 0 of 17 cases | 12 down to 1 | 47 to 51 | 12 | 1205 to 1309 (4.8 to 5.2 µs) |
+| ff | 0 of 17 cases | 11 down to 1 | 21 to 23 | 45 | 1119 to 1177 (4.5 to 4.7 µs) |
+
+At every corner the four failing cases came back as expected: the refused N after 13 accesses
+with nothing started, the flat table as `PLL_CAL_FAILED` after 1024 polls with the loop parked
+(state 6), and the short budget as `PLL_TIMEOUT` in the band search. The bands, codes and words
+are those of the logic bench on the committed tables (doc/logic.md). A locked bring-up takes
+1380 to 1579 accesses, 256 of them the confirm polls.
+
+The logic bench replayed nine traces on the RTL, 7492 reads in all, and printed
+`replay_mismatches = 0`; the override case locked after 299 polls, since it skips every count.
+The same run gave `failures = 0` of 417 checks and `reset_unknowns = 0`, in 2.27 CPU-minutes.
+
+The model part of the blocks bench (the model's figures and then the bring-up) took 16, 17 and
+18 CPU-s at tt, ss and ff in those runs, where the machine was shared. Run alone on the
+committed tables, the model's figures took 8.8, 9.9 and 10.1 CPU-s before the bring-up was
+added, and the model with the bring-up 16.4, 18.1 and 15.2 CPU-s, the library's build included:
+about 0.12 CPU-minutes more a corner.

@@ -389,3 +389,12 @@ Two faults were planted in copies of the tree and the same bench run on each. Wi
 after the eight misses). With the lock detector's blank tied off (moved held low) it printed
 failures = 3: LOCK fell on the forced misses after the first move, so the drift's LOCK check
 failed too, and the recount after it came 77 cycles late because of the lost lock.
+
+With the window override's blanking and the replay of the bring-up's traces, the bench was run
+as `signoff sim signoff/pll.toml logic --out build/signoff/logic1` at commit 291701b:
+failures = 0 of 417 checks, reset_unknowns = 0 and replay_mismatches = 0 over nine traces, in
+2.27 CPU-minutes while a blocks bench shared the machine. Every figure of the tables above came
+out the same. The override's three writes at tt and N = 20 moved W from 23 to 24, to 25 and back
+to 23, each two cycles after the write's cycle, and LOCK held with LOL clear through 12 forced
+misses. The same case alone on the logic before the change (pll_ctrl and wincal of commit
+bf41697, which blanked only on a recount's move) lost LOCK and set LOL on all three writes.
