@@ -853,6 +853,7 @@ Of these, R6-3 and R6-6 were built as written above. The others stand as follows
   crossings, and the datasheet (not built yet) states REF's edge at the pin.
 - R6-4: not changed. Both words are outcomes of the search itself at ff, and a move blanks
   five cycles. Listed in signoff/pending as recount_dither with the hysteresis proposed.
-- R6-5: doc/logic.md says that LOCK counts only with LOL clear, and that bring-up code clears
-  LOL once after calibration; the bring-up code is not built yet.
+- R6-5: doc/logic.md says that LOCK counts only with LOL clear, and the bring-up code
+  (doc/bringup.md) clears LOL once after calibration, takes LOCK only with LOL clear and then
+  polls 256 times more, each with LOCK and LOL clear.
 - R6-7: added to noise_budget_share in signoff/pending.

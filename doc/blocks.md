@@ -3,7 +3,9 @@
 The model does not know the circuit. Everything it uses about the blocks comes from one JSON
 file a corner, the block table, which `benches/blocks.py` measures from the leaf schematics at
 the corner that signoff gives it. The bench then runs the model on that table, and the model's
-bandwidth, peaking, jitter and lock time are printed as the bench's own figures. The loop bench
+bandwidth, peaking, jitter and lock time are printed as the bench's own figures, and so is
+`bringup_failures`, from the C bring-up code run against the model on the same table
+(doc/bringup.md). The loop bench
 calls the same measurement (`blocks.measure()`) before its own decks. Every figure on this page
 is from the schematic, and the bandwidth, jitter and lock time are from the model run on it.
 

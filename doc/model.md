@@ -116,7 +116,7 @@ band than the pins say, and `n_forced` divides by another ratio than N.
 `model.control` holds the band search, the pump trim and the window search as generators that
 ask for a count and take it back. `Logic` drives them one reference cycle at a time around the
 plant, with the sequencer's waits, the lock watch (64 consecutive INWIN, then 8 misses in a
-row for loss of lock, INWIN blanked after a move of the window), the window's recount in lock
+row for loss of lock, INWIN blanked after any move of the window pin), the window's recount in lock
 and the park on CAL_FAIL, the window's failure included. Its controls are the pins of pll_ctrl as the
 analog sees them, cycle for cycle, and every wait and latency is a constant of the register
 table (`model/regmap.py`, generated from `rtl/registers.txt` with the RTL's package):
@@ -142,7 +142,13 @@ runs beside it. With five band counts the loop closes in cycle 1024 of the logic
 `tests/test_model_timing.py` runs pll_ctrl in Icarus around the plant at N 16 on the committed
 tt table and holds the model's pins equal to the RTL's in every cycle up to LOCK, and on through
 the first recount with the replica slowed by 3% from LOCK on, so that W moves one word down.
-The model has no restart (a write of N or START), so it holds N from its start.
+
+`model.registers` puts the register block of rtl/regs.sv around `Logic` and the plant, one REF
+cycle a bus access, for the bring-up code's shim (doc/bringup.md). It holds N, N_ERR, LOL and
+the overrides, restarts the sequence on START or a legal write of N with the RTL's timing, and
+drives the band, code and window pins through the overrides' muxes. The logic bench replays its
+register traces on the RTL and compares every read. `Logic` alone has no restart (a write of N
+or START), so it holds N from its start.
 
 `calibrate_from_table` runs the same rules on counts taken as the logic's counter would hold
 them for the table's frequencies (the floor of edges over the window), and the noise budget takes
