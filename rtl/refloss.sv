@@ -2,8 +2,9 @@
 // small Gray counter, which FBCLK takes across through two flops; REF_LOSS_EDGES FBCLK edges in a
 // row without a change raise lost, and the first change clears it. A single toggling bit would
 // not do: FB at exactly half REF's rate would sample it at the same level every time. With BITS
-// bits a running REF is missed only if FB is slower than REF / 2^BITS, and FB stays above a tenth
-// of REF wherever the ring runs.
+// bits a running REF can read as lost only with FB near REF / 2^BITS or a lower multiple of that
+// period (REF/8, REF/16 for three bits). The slowest FB is band 15 at VLO with N = 24, which stays
+// above a quarter of REF at every corner and crossing. A slow FB never hides a real loss.
 module refloss
   import pll_regs_pkg::*;
 #(

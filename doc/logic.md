@@ -178,9 +178,20 @@ Logic on REF can't see REF stop, so `refloss` watches it from FBCLK's domain. RE
 counted in a 3-bit Gray counter, which two FBCLK flops take across; REF_LOSS_EDGES = 8 FBCLK
 edges in a row without a change raise the loss, and the first change clears it. A single
 toggling bit would not do, because FB at exactly half REF's rate samples it at the same level
-every time. With 3 bits a running REF could be missed only with FB at an eighth of REF or
-slower, for 8 edges on end. The slowest FB of the corner tables is 0.31 of REF (ff, band 15 at
-VLO, N = 24, 1.83 GHz), and FB stays above a tenth of REF wherever the ring runs.
+every time. Between two FB edges REF advances by f_ref / f_FB counts, so with 3 bits the count
+that FB samples stands still only where that ratio is a multiple of 8. It must stay there for
+REF_LOSS_EDGES edges on end, which takes a ratio within about an eighth of 8 (or of 16, and so
+on). A running REF can therefore read as lost only with FB near REF/8 or slower. That would be a
+false loss (LOCK falls and LOL is set in RUN, and a calibration restarts), never a missed one,
+because a stopped REF freezes the count at any FB rate and a slow FB only stretches the
+REF_LOSS_EDGES + 2 edges that the detection takes.
+
+In lock FB runs at REF's rate. FB is slowest in calibration, and band 15 at VLO with N = 24
+bounds it from below, since no count of the band search or the trim runs a slower band or a
+lower level. That bound is 0.34, 0.38 and 0.31 of REF in the committed tt, ss and ff block
+tables (ff: 1.83 GHz, FB 76 MHz), and 0.26 at the fast crossing with the passives at ×1.2, where
+band 15 at VLO runs at 1.54 GHz on the worst seed (osc bench of `make crossings`). FB would have
+to run about half as fast again before the count could alias, so neither case comes near it.
 
 The loss enters REF's domain through a synchroniser like reset_sync: asserted at once, released
 on REF through two flops. While it is asserted, it clears the lock detector (LOCK falls) and
@@ -195,7 +206,8 @@ edges of the whole pause. At tt and N = 16 a 128 ns pause adds 26 FB edges to a 
 which moves the code by several steps. The state is taken as the loss is seen in REF's domain,
 and the restart pulses in the REF cycle after the synchroniser releases. LOL stays set, so
 bring-up code can tell that the calibration was rerun. A pause shorter than REF_LOSS_EDGES + 2
-FBCLK edges (about 40 ns) is not seen, and neither restarts nor sets LOL.
+FBCLK edges (about 40 ns in lock, and up to about 160 ns in calibration with FB at a quarter of
+REF) is not seen, and neither restarts nor sets LOL.
 
 The synchroniser's flops take the pin rst_n too, so they leave reset on the same REF edge as
 the logic's own reset sync. The loss is heeded through a flop that rises one REF cycle later,
