@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div clkrx
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists regs test tt sim tables model signoff wire2 crossings clean
+.PHONY: all venv netlists regs test tt sim tables temperature-tables model plots signoff wire2 crossings clean
 
 all: venv netlists
 
@@ -53,6 +53,19 @@ tables: venv netlists
 		cp build/signoff/blocks_$$corner/spec/blocks/$$corner/$$corner.json model/tables/ || exit 1; \
 	done
 
+# Block tables at the other end of the temperature range from each corner's own, from which
+# the model's temperature law for the drift after calibration is taken (RUN:CORNER:TEMP)
+TEMPERATURE_RUNS := tt_cold:tt:-40 tt_hot:tt:125 ss_cold:ss:-40 ff_hot:ff:125
+
+temperature-tables: venv netlists
+	@mkdir -p model/tables/temperature
+	for run in $(TEMPERATURE_RUNS); do \
+		name=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; temp=$${rest#*:}; \
+		$(SIGNOFF) sim $(CONFIG) blocks --corner $$corner --at temp=$$temp --out build/signoff/blocks_$$name; \
+		cp build/signoff/blocks_$$name/spec/blocks/$${corner}_temp_$$temp.0/$$corner.json \
+			model/tables/temperature/$$name.json || exit 1; \
+	done
+
 # The model's figures and phase noise plot at each committed block table
 model: venv
 	@mkdir -p build/model
@@ -60,6 +73,10 @@ model: venv
 		$(PYTHON) -m model model/tables/$$corner.json --png build/model/noise_$$corner.png > build/model/$$corner.txt || exit 1; \
 		$(PYTHON) -m model model/tables/$$corner.json --step >> build/model/$$corner.txt || exit 1; \
 	done
+
+# The model's plots in doc/plots, from the committed tt and ss tables
+plots: venv
+	$(PYTHON) -m model.plots doc/plots
 
 signoff: venv netlists
 	$(SIGNOFF) run $(CONFIG)

@@ -1114,7 +1114,8 @@ def check(table):
         raise MeasurementError("iu_up_a and iu_dn_a need one current at every pump level")
 
 
-MODEL_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us", "false_lol_events")
+MODEL_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "drift_warm_k", "drift_cool_k", "jitter_rms_ps", "lock_time_us",
+                 "false_lol_events")
 
 
 def run_model(table, plot):

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import control, lockloss, loop, noise, params
+from . import control, drift, lockloss, loop, noise, params
 
 # locked cycles of the plant for its random phase error
 LOCKED_CYCLES = 8192
@@ -38,7 +38,7 @@ def main(argv=None):
     # Each part prints what it can. A part that cannot give its figure leaves it out, so that
     # its row fails as unmeasured, and the run ends with exit code 1.
     failed = []
-    for part in (step,) if args.step else (bandwidth, jitter, lock_time, false_lol):
+    for part in (step,) if args.step else (bandwidth, temperature_drift, jitter, lock_time, false_lol):
         try:
             part(table, args)
         except (ValueError, loop.CalibrationFailed) as error:
@@ -68,6 +68,19 @@ def bandwidth(table, args):
         print(f"model: {name} at N {row.n}, band {row.band}, code {row.code}, VTUNE {row.vtune_v:.4f} V, "
               f"Icp {row.spread:.2f} of nominal ({row.icp_a * 1e6:.2f} uA), Kvco {row.kvco_hz_v / 1e9:.3f} GHz/V: "
               f"{row.bandwidth_hz / 1e6:.3f} MHz, {row.peaking_db:.3f} dB")
+
+
+def temperature_drift(table, args):
+    result = drift.tolerance(table)
+    print(f"model: drift after calibration at {table.temp_c:g} C, the ring's frequency at a fixed band and VTUNE "
+          f"taken as (T/T_cal)^g, T absolute, g {drift.EXPONENT_VLO:g} at VLO to {drift.EXPONENT_VHI:g} at VHI; "
+          "VCTRL must stay within VLO..VHI")
+    for name, item, kelvin, edge, sign in (("warm-up", result.least_warm, result.least_warm.warm_k, "VLO", 1),
+                                           ("cool-down", result.least_cool, result.least_cool.cool_k, "VHI", -1)):
+        print(f"model: least {name} at N {item.n}, band {item.band}, code {item.code}, locked at VTUNE "
+              f"{item.vtune_v:.4f} V: {kelvin:.1f} K to {edge} ({table.temp_c + sign * kelvin:.0f} C)")
+    figure("drift_warm_k", result.least_warm.warm_k, 4)
+    figure("drift_cool_k", result.least_cool.cool_k, 4)
 
 
 def jitter(table, args):

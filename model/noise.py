@@ -203,7 +203,7 @@ def gaussian_series(freq, density, period, cycles, seed):
     return np.fft.irfft(spectrum, n=cycles)
 
 
-def plot(result, path):
+def plot(result, path, note=None, dpi=90):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -220,8 +220,12 @@ def plot(result, path):
     axes.set_ylim(top - 80, top + 10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
+    axes.text(0.99, 0.97, f"integrated jitter {result.total_jitter_s * 1e12:.2f} ps rms\n(random jitter, estimate)",
+              transform=axes.transAxes, ha="right", va="top", fontsize=8)
     axes.set_title(f"Phase noise by source at {result.f0_hz / 1e9:.1f} GHz, {result.corner}: "
-                   "model estimate, rms jitter 10 kHz to 100 MHz")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
+                   "model estimate, rms jitter 10 kHz to 100 MHz", fontsize=10)
+    if note:
+        figure.text(0.01, 0.005, note, fontsize=6.5, color="0.3")
+    figure.tight_layout(rect=(0, 0.02 if note else 0, 1, 1))
+    figure.savefig(path, dpi=dpi)
     plt.close(figure)

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from model import loop, params
+from model import drift, loop, params
 from model.__main__ import main
 from tests.test_model_params import CASE
 
@@ -16,7 +16,8 @@ def test_main_prints_every_figure(capsys, tmp_path):
     assert main([str(CASE), "--png", str(png)]) == 0
     out = capsys.readouterr().out
     found = figures(out)
-    assert set(found) == {"bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_rms_ps", "lock_time_us", "false_lol_events"}
+    assert set(found) == {"bw_min_mhz", "bw_max_mhz", "peaking_db", "drift_warm_k", "drift_cool_k", "jitter_rms_ps",
+                          "lock_time_us", "false_lol_events"}
     assert found["false_lol_events"] == 0
     assert out.count("model: false loss of lock, ") == 8
     result = loop.sweep(params.load(CASE))
@@ -28,6 +29,10 @@ def test_main_prints_every_figure(capsys, tmp_path):
     assert (f"least bandwidth at N {slowest.n}, band {slowest.band}, code {slowest.code}, "
             f"VTUNE {slowest.vtune_v:.4f} V, Icp {slowest.spread:.2f} of nominal") in out
     assert png.stat().st_size > 0
+    tolerance = drift.tolerance(params.load(CASE))
+    assert found["drift_warm_k"] == pytest.approx(tolerance.least_warm.warm_k, rel=1e-3)
+    assert found["drift_cool_k"] == pytest.approx(tolerance.least_cool.cool_k, rel=1e-3)
+    assert f"model: least warm-up at N {tolerance.least_warm.n}, band {tolerance.least_warm.band}" in out
 
 
 def test_main_leaves_out_what_a_failed_calibration_stops(capsys, tmp_path):
@@ -39,7 +44,7 @@ def test_main_leaves_out_what_a_failed_calibration_stops(capsys, tmp_path):
     assert main([str(path)]) == 1
     captured = capsys.readouterr()
     found = figures(captured.out)
-    assert "bw_min_mhz" not in found and "peaking_db" not in found
+    assert "bw_min_mhz" not in found and "peaking_db" not in found and "drift_warm_k" not in found
     assert "jitter_rms_ps" in found
     assert found["lock_time_us"] == 12
     assert "calibration fails at N 23" in captured.err

@@ -214,8 +214,8 @@ and ss. The filter values are the drawn ones times the corner's rscale
 and cscale, plus 0.15 fF of wire on each node, which shows that the fit reads the schematic.
 
 Integrated jitter now meets the 4 ps limit at every corner, with 2.1 to 2.5 ps (model, estimate).
-vi still gives the largest share (1.40 of ss's 2.14 ps, `doc/plots/noise_ss.png`, model on the
-committed ss table), then the ring (1.12), R3 (0.87) and R1 (0.72). At tt the shares are vi
+vi still gives the largest share (1.40 of ss's 2.14 ps, model on the
+ss table of those runs), then the ring (1.12), R3 (0.87) and R1 (0.72). At tt the shares are vi
 1.59, R3 1.13, ring 1.04 and R1 0.96 ps.
 
 The bench takes 13.6 CPU-minutes at tt, 8.2 at ss and 12.2 at ff. The replica runs, the divider

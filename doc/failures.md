@@ -1150,3 +1150,19 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the div bench, which skips two, counts one wrong ratio (make wire2, commit 088ec17 and
   later). Cause not found. The N word is set before the supply ramp in the bench, while in the
   IP it reaches the divider through the sequencer with RSTN low. Listed under wire2.
+
+## Drift after calibration (model)
+
+- Temperature law too strong. Symptom: with the ring's whole frequency taken in proportion to
+  absolute temperature, as the bias's current goes, the model gave a tolerance of 34.4 K of
+  warm-up and 23.8 K of cool-down at ss (`python -m model` on the committed ss table). Cause:
+  only part of the ring current follows T, and the frequency follows the current to about the
+  power one half. The blocks bench at tt and 125 °C (`--at temp=125`, commit bf41697) put the
+  frequency 22 to 24% above the 25 °C table's at VLO and 5 to 7% above it at VHI, where T rose
+  34%. Fix: the law (T/T_cal)^g with g from block tables at both ends of the temperature range,
+  0.80 at VLO and 0.30 at VHI, which gives 43.4 and 74.1 K at ss.
+- Bandwidth at the drift limit unusable. Symptom: Kvco at VLO from the drifted curve's slope came
+  out negative for the ss table at -40 °C, so the bandwidth there read 0.22 MHz, and against
+  the far tables the drifted slope at VLO and VHI was 0.2 to 2.2 times the measured one. Cause:
+  the law is fitted to the frequency at VLO and VHI, while the slope there moves with how the
+  tuning branches shift with temperature. Fix: the model prints no bandwidth after a drift.

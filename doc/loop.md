@@ -507,10 +507,10 @@ included, is met at tt. The run shared the machine with fewer runs than the earl
 locked run took 7.4 ms a step against 19 to 21. ss and ff were not run.
 
 The lock transient of the settling run at tt (the clean-clone CI run of commit 1650590) is
-`doc/plots/lock_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
+`doc/plots/settling_tt.png`, written by `benches/loop.py` (through `measure.lock_transient_png`)
 into the run folder and copied here.
 
-![Settling run at tt](plots/lock_tt.png)
+![Settling run at tt](plots/settling_tt.png)
 
 ### At the crossings
 

@@ -13,13 +13,14 @@ names the field.
 
     python -m model TABLE.json [--png FILE]
 
-prints `bw_min_mhz`, `bw_max_mhz`, `peaking_db`, `jitter_rms_ps`, `lock_time_us` and
-`false_lol_events` as `name = value` lines, with `model:` lines that say which N, band, code, VTUNE and end of the
-pump spread set each worst figure, the slowest N's lock time step by step, and the random phase error at the PFD from the
-budget and from the plant in lock. `--png` writes the phase noise by source. `--step` prints
+prints `bw_min_mhz`, `bw_max_mhz`, `peaking_db`, `drift_warm_k`, `drift_cool_k`, `jitter_rms_ps`,
+`lock_time_us` and `false_lol_events` as `name = value` lines, with `model:` lines that say which N, band, code,
+VTUNE and end of the pump spread set each worst figure, the bandwidth at the drift limits, the slowest N's lock time
+step by step, and the random phase error at the PFD from the budget and from the plant in lock. The blocks bench
+prints the same figures; the two drift figures have no row. `--png` writes the phase noise by source. `--step` prints
 only the step response's `step_overshoot_pct` and `step_settling_ns` (below), at the band and
 code the logic picks at N 16 unless `--band` and `--code` are given. A table it cannot use, or a calibration that
-fails at some N, ends it with exit code 1. It takes 7 to 10 CPU-seconds a corner, most of it in
+fails at some N, ends it with exit code 1. It takes 7 to 9 CPU-seconds a corner, most of it in
 the thirteen bring-ups and the 8192 locked cycles.
 
 ## The plant
@@ -187,7 +188,7 @@ f_ref/2, with the same pump gain.
 whose edge came first stays on for the phase error as well. In lock the loop settles where the
 side with the smaller current carries the longer pulse, and only that pulse's width moves with
 the error, so the small-signal gain is the smaller of UP and DN (DR-24). The blocks bench
-measures both per code at the pump levels 0.25, 0.5 and 0.75 VDD (`pump_levels_v`, `iu_up_a`,
+measures both per code at the pump levels 0.35, 0.5 and 0.65 VDD (`pump_levels_v`, `iu_up_a`,
 `iu_dn_a`), and `Table.pump_gain(v)` is the smaller of the two, each linear between the levels
 and held beyond them. The bandwidth rows take Icp = code × `pump_gain(VTUNE)`, and the plant
 takes the same gain at its pump node, so its step response and the rows agree. `iu_a`, the
@@ -356,33 +357,109 @@ blocks --corner tt`, 6.3 CPU-minutes) remade the tt table from the schematic and
 model figures, with `false_lol_events` 0 and the false_lock_loss row met. ss and ff were not run
 through the blocks bench.
 
+## Drift after calibration
+
+The band and pump code are picked at the temperature where the part is calibrated, and from then
+on the loop holds N f_ref with VCTRL alone. The ring's fixed current is a copy of the bias's,
+which goes as absolute temperature at a fixed range word (1.71 times from -40 to 125 °C), so a
+part that warms runs its ring faster and the loop walks VCTRL down, and a part that cools walks
+it up. Once VCTRL passes VLO or VHI the band no longer reaches N f_ref, and lock is lost.
+`python -m model` prints how far a part calibrated at the table's temperature can warm
+(`drift_warm_k`) and cool (`drift_cool_k`) before that happens, the least over every N from 12
+to 24 and every band and code the logic can pick there (`model.drift`).
+
+The ring's frequency at a fixed band and VTUNE is taken to follow absolute temperature as
+
+    f_b(v, T) = f_b(v, T_cal) (T / T_cal)^g(v)
+
+with g falling linearly from 0.80 at VLO to 0.30 at VHI. The fixed current dominates at VLO,
+while towards VHI the tuning branches, whose current hardly moves with temperature, carry a
+growing share, and the ring's frequency follows its current to a power of about one half. The
+values of g come from block tables measured at the far end of the temperature range from each
+corner's own (`make temperature-tables`, kept in `model/tables/temperature/`). For every band,
+ln(f_other / f_own) / ln(T_other / T_own) at VLO and at VHI gives:
+
+| pair of block tables (blocks bench, schematic) | g at VLO, bands 0 to 15 | g at VHI, bands 0 to 15 |
+|---|---|---|
+| tt at 25 °C and at 125 °C | 0.689 to 0.738 | 0.173 to 0.224 |
+| tt at 25 °C and at -40 °C | 0.756 to 0.773 | 0.231 to 0.265 |
+| ss at 125 °C and at -40 °C | 0.677 to 0.709 | 0.198 to 0.240 |
+| ff at -40 °C and at 125 °C | 0.714 to 0.745 | 0.158 to 0.208 |
+
+The model takes the largest of these, rounded up, so the law errs on the side of less
+tolerance. At the far tables' temperatures it moves the frequency at VLO and VHI further than
+those tables show, by 0.7 to 7.9% of the frequency, in every band.
+`tests/test_model_drift.py` holds g at or above every measured value and within 0.15 of it.
+
+The corner tables are those of commit 9521397. The far tables were made at commits bf41697
+(tt at 125 °C) and 447dd05 (the other three), whose uncommitted changes were in the model and
+the documents only, so their circuits are those of the corner tables. The four runs took 30.1
+CPU-minutes. The far tables of ss and ff are crossings, where the band plan misses its rows
+(see the oscillator note), but the model still calibrates every N on them.
+
+The loop holds N f_ref at the VTUNE v0 where f_b(v0, T) = N f_ref, so with T_cal in kelvin
+
+    warm-up   = T_cal [(N f_ref / f_b(VLO, T_cal))^(1/g(VLO)) - 1]
+    cool-down = T_cal [1 - (N f_ref / f_b(VHI, T_cal))^(1/g(VHI))]
+
+At tt, for example, N 17 locks in band 5 at 0.321 V, and band 5 runs at 3.514 GHz at VLO, so
+the ring must speed up by 4.25 / 3.514 = 1.209 at VLO before VCTRL reaches it. That takes
+298 K × (1.209^(1/0.80) - 1), or 80 K. The least over every case at each table (model,
+`make model` on the committed tables, and `python -m model` on the far ones):
+
+| calibrated at | least warm-up to VLO | least cool-down to VHI |
+|---|---|---|
+| tt, 25 °C | 80.0 K, to 105 °C (N 17, band 5) | 114.7 K, past -40 °C (N 17, band 6) |
+| ss, 125 °C | 43.4 K, past 125 °C (N 20, band 3) | 74.1 K, to 51 °C (N 22, band 3) |
+| ff, -40 °C | 100.1 K, to 60 °C (N 24, band 1) | 106.7 K, past -40 °C (N 15, band 8) |
+| tt, 125 °C | 60.8 K, past 125 °C | 88.0 K, to 37 °C |
+| tt, -40 °C | 82.0 K, to 42 °C | 110.1 K, past -40 °C |
+| ss, -40 °C | 70.0 K, to 30 °C | 85.4 K, past -40 °C |
+| ff, 125 °C | 51.9 K, past 125 °C | 101.2 K, to 24 °C |
+
+The tolerance is set by where the band search leaves the lock point, not by the calibration
+temperature as such. A lock point low in its band, as at ss with N 20 in band 3 at 0.273 V, can
+sit as low at any temperature, so the least of all, 43 K, applies everywhere. The datasheet
+therefore states that the part must be recalibrated (a write of START) when its temperature
+has moved by more than 40 K since the last calibration, or when LOL is set. A monitor that
+flags VCTRL leaving its band's interval would make the rule the part's own, and a ring current
+with a zero temperature coefficient would remove the drift.
+
+The bandwidth rows are judged over each band's lock interval at the calibration temperature
+only. A drift moves VCTRL out of that interval after a few kelvin where the lock point lies
+near its end, and the model gives no bandwidth there: the far tables show that the slope at
+VLO and VHI itself changes to between about half and twice its value over the temperature
+range, which the law above, fitted to frequency, does not follow.
+
 ## Results
 
 The figures below are from `make model`, which runs `python -m model` and `python -m model
---step` on the committed block tables, which the blocks bench made at commit 16f75e2 (seven
-VTUNE points a band, UP and DN apart, the ring's devices added in power; each table's
-`generator` field names its run). The step response is at N 16 in
-the band and code that the logic picks there.
+--step` on the committed block tables. The blocks bench made those tables at commit 9521397
+(seven VTUNE points a band, UP and DN apart, the ring's devices added in power, the pump
+measured at 0.35, 0.5 and 0.65 VDD; each table's `generator` field names
+its run). The step response is at N 16 in the band and code that the logic picks there.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| closed-loop bandwidth, least over the cases (MHz) | 9.21 | **7.55** | 9.41 | at least 8 |
-| closed-loop bandwidth, largest over the cases (MHz) | **12.57** | **12.52** | **12.65** | at most 12 |
-| peaking, largest over the cases (dB) | 1.12 | 1.01 | 1.50 | at most 2 |
+| closed-loop bandwidth, least over the cases (MHz) | 9.14 | **7.36** | 9.35 | at least 8 |
+| closed-loop bandwidth, largest over the cases (MHz) | **12.44** | **12.35** | **12.55** | at most 12 |
+| peaking, largest over the cases (dB) | 1.13 | 1.03 | 1.50 | at most 2 |
 | cases (N, band, code, VTUNE, Icp end) | 150 | 370 | 126 | |
-| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.24 | 1.96 | 2.25 | at most 4, ss only |
-| random phase error at the PFD, budget / plant over 8192 locked cycles (ps rms, estimate) | 2.29 / 2.32 | 2.01 / 2.06 | 2.29 / 2.32 | |
-| lock time from reset release, worst N (µs) | 4.90 | 5.22 | 4.73 | at most 6 |
-| false loss-of-lock events, eight runs of 2^20 cycles at the lock margin (commit 9ff6a0a) | 0 | 0 | 0 | 0 |
-| step response: overshoot (%) | 11.6 | 11.3 | 14.3 | |
-| step response: settling to 5% (ns) | 193 | 210 | 171 | |
+| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | 2.25 | 1.98 | 2.25 | at most 4, ss only |
+| random phase error at the PFD, budget / plant over 8192 locked cycles (ps rms, estimate) | 2.29 / 2.33 | 2.03 / 2.11 | 2.29 / 2.33 | |
+| lock time from reset release, worst N (µs) | 4.89 | 5.23 | 4.71 | at most 6 |
+| false loss-of-lock events, eight runs of 2^20 cycles at the lock margin | 0 | 0 | 0 | 0 |
+| warm-up after calibration until VCTRL reaches VLO, least (K) | 86.0 | 46.5 | 108.1 | |
+| cool-down after calibration until VCTRL reaches VHI, least (K) | 131.7 | 87.1 | 121.3 | |
+| step response: overshoot (%) | 11.7 | 11.3 | 14.4 | |
+| step response: settling to 5% (ns) | 195 | 217 | 172 | |
 
-Bold figures miss their limit. The bandwidth rows miss at both ends by about 5% with Icp at the
-pump spread row's 6%, and the loop note gives the cases and their causes. Integrated jitter, lock time and peaking are met. vi is
-still the largest noise source: at ss it gives 1.18 of the 1.96 ps, then the ring 0.98, R3
-0.94, R1 0.73, the pump 0.26 and the reference 0.10. R3 rose from 6 to 7.9 kΩ when the loop was
-re-centred, and its share rose with it. Before vi's fixed current got its own filtered mirror,
-vi gave 10.7 ps at ss (doc/failures.md, "vi output noise").
+Bold figures miss their limit. The bandwidth rows miss at both ends by about 4% with Icp at the
+pump spread row's 6%, and the loop note gives the cases and their causes. Integrated jitter,
+lock time and peaking are met. vi is still the largest noise source: at ss it gives 1.20 of the
+1.98 ps, then the ring 0.99, R3 0.95, R1 0.74, the pump 0.21 and the reference 0.10. R3 rose
+from 6 to 7.9 kΩ when the loop was re-centred, and its share rose with it. Before vi's fixed
+current got its own filtered mirror, vi gave 10.7 ps at ss (doc/failures.md, "vi output noise").
 
 ![Phase noise by source at ss, model estimate](plots/noise_ss.png)
 
@@ -392,9 +469,9 @@ cycles that the architecture allows it:
 
 | corner, N | reset sync | bias | ring | band search | hand-over | trim | close | acquisition | lock run | INWIN sync | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 13 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 136 | 64 | 1 | 1226 |
-| ss, 20 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 215 | 64 | 1 | 1305 |
-| ff, 23 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 92 | 64 | 1 | 1182 |
+| tt, 13 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 133 | 64 | 1 | 1223 |
+| ss, 20 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 218 | 64 | 1 | 1308 |
+| ff, 23 | 2 | 96 | 8 | 375 | 1 | 535 | 8 | 88 | 64 | 1 | 1178 |
 
 The lock time hardly depends on the phase at which the loop closes. With the divider's phase
 shifted by each sixteenth of a cycle at closing, at N 12, 16 and 24, a hand run of the plant
@@ -404,3 +481,20 @@ at ff.
 
 The model takes 7 to 10 CPU-seconds a corner for its figures (commit f478068), and under a
 second for the step response.
+
+## Plots
+
+`make plots` runs `python -m model.plots doc/plots` on the committed tt and ss tables and writes
+four PNGs, each naming in a footnote the blocks run and commit that made its table:
+
+| plot | what it shows |
+|---|---|
+| `lock_tt.png`, `lock_ss.png` | bring-up at N 16 from reset release on the plant with its noise on (seed 1, as the lock time): the ring's frequency, VTUNE and the phase error FB − REF once the loop has closed, with the sequence's steps and LOCK marked |
+| `noise_tt.png`, `noise_ss.png` | phase noise at 4.0 GHz by source and in total, with each source's integrated jitter from 10 kHz to 100 MHz (random jitter, estimate) |
+
+On the tables of commit 9521397 the bring-up locks after 4.84 µs at tt and 5.12 µs at ss. The
+band search's candidates show as steps of the ring's frequency at VMID, the trim as the two
+forced levels. The loop closes at 4.10 µs, and the phase error stays in the window from about
+0.48 µs (tt) and 0.76 µs (ss) later, 64 cycles before LOCK.
+
+![Lock from reset release at ss, model](plots/lock_ss.png)

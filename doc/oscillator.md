@@ -158,9 +158,9 @@ scratch copy, on the phase window, which is wider than its 64 ps search. Neither
 hand, vi's ss spectrum from the decks above put into the tt table gives 1.52 ps from vi, against
 11.8 ps with the previous vi's ss spectrum in the same table.
 
-`doc/plots/noise_tt.png` is the model's phase noise by source from that blocks run (written by
-`python -m model --png` through the bench). vi sets the total below about 1 MHz and stays the
-largest source up to about 10 MHz, where R1, R3 and the ring come close to it.
+`doc/plots/noise_tt.png` is the model's phase noise by source on the committed tt table (made by
+`make plots`; the blocks bench made the table at commit 9521397). There vi gives 1.30 of the
+2.25 ps. It sets the total below about 2 MHz, and R3 comes level with it from 2 to 10 MHz.
 
 ![Phase noise by source at tt, model](plots/noise_tt.png)
 
