@@ -162,7 +162,9 @@ parsers and RTL reads) pass with:
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner while designing, `make model`
 prints the model's figures on the committed block tables, `make tables` remakes those tables
-from the blocks bench, `make regs` regenerates the register package, C header and Python
+from the blocks bench, `make temperature-tables` remakes the tables at the far end of the
+temperature range that the model's drift after calibration is taken from, `make plots` writes
+the model's lock and phase noise plots in doc/plots, `make regs` regenerates the register package, C header and Python
 map from `rtl/registers.txt`. Two sweeps are kept out of CI and record their results in doc/:
 `make wire2` runs every bench at tt, ss and ff with the wire load of every net at its own value
 and doubled (doc/wire2.md), and `make crossings` runs each block's shortest bench, the divider's
