@@ -66,12 +66,17 @@ temperature-tables: venv netlists
 			model/tables/temperature/$$name.json || exit 1; \
 	done
 
-# The model's figures and phase noise plot at each committed block table
+# The model's figures and phase noise plot at each committed block table, and the bandwidth
+# after a drift from each corner's table and its far one
 model: venv
 	@mkdir -p build/model
 	for corner in tt ss ff; do \
 		$(PYTHON) -m model model/tables/$$corner.json --png build/model/noise_$$corner.png > build/model/$$corner.txt || exit 1; \
 		$(PYTHON) -m model model/tables/$$corner.json --step >> build/model/$$corner.txt || exit 1; \
+	done
+	for pair in tt:tt_hot tt:tt_cold ss:ss_cold ff:ff_hot; do \
+		$(PYTHON) -m model.drift model/tables/$${pair%%:*}.json model/tables/temperature/$${pair#*:}.json \
+			> build/model/drift_$${pair#*:}.txt || exit 1; \
 	done
 
 # The model's plots in doc/plots, from the committed tt and ss tables

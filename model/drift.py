@@ -1,13 +1,17 @@
 """Temperature drift after calibration: how far a locked part can warm or cool before VCTRL
 leaves its band's reach."""
 
+import argparse
+import dataclasses
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 
+from . import params
 from .control import N_MAX, N_MIN, VHI, VLO
-from .loop import calibrations
+from .loop import PUMP_SPREAD, LoopFilter, Row, calibrations, sampled_response
 
 KELVIN = 273.15
 
@@ -87,19 +91,138 @@ def tolerance(table, ns=range(N_MIN, N_MAX + 1)):
     return Tolerance([case(table, n, band, code) for n in ns for band, code in calibrations(table, n)])
 
 
-def exponents(base, other):
-    """g at VLO and at VHI, the largest over the bands, from two block tables of one corner at
-    two temperatures: ln(f_other / f_base) / ln(T_other / T_base) at each point."""
+def paired(base, other):
+    """Absolute temperatures of two block tables of one corner that differ in temperature alone."""
     if base.corner != other.corner:
         raise ValueError(f"tables of corners {base.corner} and {other.corner}")
     if abs(base.temp_c - other.temp_c) < 1.0:
         raise ValueError(f"both tables are at {base.temp_c:g} C")
-    if base.bands != other.bands or not np.allclose(base.vtune_v, other.vtune_v):
-        raise ValueError("the tables hold different bands or VTUNE points")
-    ratio = math.log((other.temp_c + KELVIN) / (base.temp_c + KELVIN))
+    if (base.bands != other.bands or not np.allclose(base.vtune_v, other.vtune_v)
+            or not np.allclose(base.pump_levels_v, other.pump_levels_v)):
+        raise ValueError("the tables hold different bands, VTUNE points or pump levels")
+    return base.temp_c + KELVIN, other.temp_c + KELVIN
+
+
+def exponents(base, other):
+    """g at VLO and at VHI, the largest over the bands, from two block tables of one corner at
+    two temperatures: ln(f_other / f_base) / ln(T_other / T_base) at each point."""
+    own, far = paired(base, other)
+    ratio = math.log(far / own)
     result = []
     for level in VLO, VHI:
         vtune = base.level(level)
         result.append(max(math.log(other.frequency(band, vtune) / base.frequency(band, vtune)) / ratio
                           for band in base.bands))
     return tuple(result)
+
+
+def between(base, other, kelvin):
+    """base's table at kelvin between its own temperature and other's: every band frequency and
+    pump current a power of absolute temperature through both tables' values, so that the
+    curve's slope is also the measured one at either end."""
+    own, far = paired(base, other)
+    if not min(own, far) <= kelvin <= max(own, far):
+        raise ValueError(f"{kelvin - KELVIN:g} C lies outside {base.temp_c:g} to {other.temp_c:g} C")
+    share = math.log(kelvin / own) / math.log(far / own)
+
+    def moved(mine, theirs):
+        return mine * (theirs / mine) ** share
+
+    return dataclasses.replace(base, temp_c=kelvin - KELVIN, band_hz=moved(base.band_hz, other.band_hz),
+                               iu_up_a=moved(base.iu_up_a, other.iu_up_a), iu_dn_a=moved(base.iu_dn_a, other.iu_dn_a))
+
+
+@dataclass
+class After:
+    change_k: float
+    rows: list
+    lost: list
+
+    @property
+    def slowest(self):
+        return min(self.rows, key=lambda row: row.bandwidth_hz)
+
+    @property
+    def fastest(self):
+        return max(self.rows, key=lambda row: row.bandwidth_hz)
+
+    @property
+    def peakiest(self):
+        return max(self.rows, key=lambda row: row.peaking_db)
+
+
+def bandwidth_after(base, other, change, ns=range(N_MIN, N_MAX + 1)):
+    """Every case calibrated on base, after the part has moved by change kelvin towards other's
+    temperature: VCTRL where the band then gives N f_ref, Kvco and the pump gain there, and the
+    bandwidth and peaking at both ends of Icp's spread. A case whose VCTRL has passed VLO or VHI
+    has lost lock and goes to lost as (n, band, code)."""
+    own, far = paired(base, other)
+    table = between(base, other, own + math.copysign(change, far - own))
+    loop_filter = LoopFilter.of(table)
+    spreads = np.array([1 - PUMP_SPREAD, 1 + PUMP_SPREAD])
+    low, high = table.level(VLO), table.level(VHI)
+    rows, lost = [], []
+    for n in ns:
+        target = n * table.f_ref_hz
+        for band, code in calibrations(base, n):
+            if not table.frequency(band, low) <= target <= table.frequency(band, high):
+                lost.append((n, band, code))
+                continue
+            vtune = table.vtune_at(band, target)
+            kvco = table.gain(band, vtune)
+            icp = code * table.pump_gain(vtune) * spreads
+            bandwidth, peaking = sampled_response(icp, np.full(2, kvco), n, loop_filter, table.t_ref)
+            rows += [Row(n, band, code, vtune, kvco, float(current), float(spread), float(bw), float(db))
+                     for current, spread, bw, db in zip(icp, spreads, bandwidth, peaking)]
+    return After(change, rows, lost)
+
+
+def first_loss(base, other, step=1.0, ns=range(N_MIN, N_MAX + 1)):
+    """The least move towards other's temperature, in steps of step kelvin, at which a case
+    calibrated on base has VCTRL past VLO or VHI; None if none has at other's temperature."""
+    own, far = paired(base, other)
+    cases = [(n, band) for n in ns for band, _ in calibrations(base, n)]
+    for index in range(1, math.floor(abs(far - own) / step) + 1):
+        change = index * step
+        table = between(base, other, own + math.copysign(change, far - own))
+        low, high = table.level(VLO), table.level(VHI)
+        if any(not table.frequency(band, low) <= n * table.f_ref_hz <= table.frequency(band, high)
+               for n, band in cases):
+            return change
+    return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model.drift",
+                                     description="bandwidth and lock after a drift, from a corner's block table "
+                                                 "and one of the same corner at another temperature")
+    parser.add_argument("table", help="block table the part is calibrated on")
+    parser.add_argument("other", help="block table of the same corner at another temperature")
+    parser.add_argument("--step", type=float, default=20.0, help="kelvin between the lines (default 20)")
+    args = parser.parse_args(argv)
+    base, other = params.load(args.table), params.load(args.other)
+    own, far = paired(base, other)
+    print(f"model.drift: calibrated at {base.temp_c:g} C on {args.table}, moving towards {other.temp_c:g} C "
+          f"({args.other}), every case of N {N_MIN} to {N_MAX}, Icp at both ends of its spread")
+    change = 0.0
+    while change <= abs(far - own) + 1e-9:
+        result = bandwidth_after(base, other, change)
+        where = f"{base.temp_c + math.copysign(change, far - own):g} C"
+        if result.rows:
+            print(f"model.drift: {change:g} K ({where}): bandwidth {result.slowest.bandwidth_hz / 1e6:.2f} "
+                  f"(N {result.slowest.n}, band {result.slowest.band}) to {result.fastest.bandwidth_hz / 1e6:.2f} MHz "
+                  f"(N {result.fastest.n}, band {result.fastest.band}), peaking {result.peakiest.peaking_db:.2f} dB, "
+                  f"{len(result.lost)} cases past VLO or VHI")
+        else:
+            print(f"model.drift: {change:g} K ({where}): every case past VLO or VHI")
+        change += args.step
+    loss = first_loss(base, other)
+    if loss is None:
+        print(f"model.drift: no case reaches VLO or VHI by {other.temp_c:g} C")
+    else:
+        print(f"model.drift: the first case reaches VLO or VHI after {loss:g} K")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

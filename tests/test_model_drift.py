@@ -124,3 +124,51 @@ def test_the_temperature_law_covers_the_measured_tables(name):
     assert abs(other.temp_c - base.temp_c) >= 65
     assert 0.5 < low <= drift.EXPONENT_VLO < low + 0.15
     assert 0.1 < high <= drift.EXPONENT_VHI < high + 0.15
+
+
+def test_between_runs_through_both_tables(tmp_path):
+    base = params.load(CASE)
+    other = heated(tmp_path, CASE, 398.15, 0.7, 0.2)
+    assert drift.between(base, other, 298.15).band_hz == pytest.approx(base.band_hz, rel=1e-12)
+    assert drift.between(base, other, 398.15).band_hz == pytest.approx(other.band_hz, rel=1e-12)
+    middle = math.sqrt(298.15 * 398.15)
+    assert drift.between(base, other, middle).band_hz == pytest.approx(np.sqrt(base.band_hz * other.band_hz), rel=1e-12)
+    with pytest.raises(ValueError, match="outside"):
+        drift.between(base, other, 410.0)
+
+
+def test_bandwidth_after_follows_vctrl_down_when_warm(tmp_path):
+    base = params.load(CASE)
+    other = heated(tmp_path, CASE, 398.15, 0.7, 0.2)
+    still = drift.bandwidth_after(base, other, 0.0, ns=[16])
+    warm = drift.bandwidth_after(base, other, 20.0, ns=[16])
+    for row in still.rows:
+        icp = row.code * base.pump_gain(row.vtune_v) * row.spread
+        assert row.vtune_v == pytest.approx(base.vtune_at(row.band, 4e9), abs=1e-9)
+        assert (row.bandwidth_hz, row.peaking_db) == pytest.approx(
+            loop.sampled_response(icp, base.gain(row.band, row.vtune_v), 16, loop.LoopFilter.of(base), base.t_ref))
+    assert len(warm.rows) == len(still.rows) and not warm.lost
+    assert all(after.vtune_v < before.vtune_v for before, after in zip(still.rows, warm.rows))
+
+
+@pytest.mark.parametrize("kelvin", [600.0, 150.0])
+def test_first_loss_of_a_table_that_follows_the_law_is_the_law_s_tolerance(tmp_path, monkeypatch, kelvin):
+    monkeypatch.setattr(drift, "EXPONENT_VLO", 0.7)
+    monkeypatch.setattr(drift, "EXPONENT_VHI", 0.3)
+    base = params.load(CASE)
+    other = heated(tmp_path, CASE, kelvin, 0.7, 0.3)
+    tolerance = drift.tolerance(base)
+    expected = tolerance.least_warm.warm_k if kelvin > 298.15 else tolerance.least_cool.cool_k
+    assert drift.first_loss(base, other) == math.ceil(expected)
+    after = drift.bandwidth_after(base, other, math.ceil(expected))
+    assert after.lost and (tolerance.least_warm if kelvin > 298.15 else tolerance.least_cool).n in {n for n, _, _ in after.lost}
+
+
+def test_main_prints_each_step_and_the_first_loss(tmp_path, capsys):
+    other = tmp_path / "hot.json"
+    heated(tmp_path, CASE, 398.15, 0.7, 0.2)
+    (tmp_path / "heated_398.15.json").rename(other)
+    assert drift.main([str(CASE), str(other), "--step", "50"]) == 0
+    out = capsys.readouterr().out
+    assert out.count("model.drift: 0 K") == 1 and "model.drift: 100 K" in out
+    assert "the first case reaches VLO or VHI after" in out or "no case reaches" in out

@@ -1165,4 +1165,6 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   out negative for the ss table at -40 °C, so the bandwidth there read 0.22 MHz, and against
   the far tables the drifted slope at VLO and VHI was 0.2 to 2.2 times the measured one. Cause:
   the law is fitted to the frequency at VLO and VHI, while the slope there moves with how the
-  tuning branches shift with temperature. Fix: the model prints no bandwidth after a drift.
+  tuning branches shift with temperature. Fix: the bandwidth after a drift comes from the
+  corner's table and its far table together (`python -m model.drift`), whose curves and slopes
+  are both measured, and the single-table law gives only the tolerance.

@@ -425,11 +425,31 @@ has moved by more than 40 K since the last calibration, or when LOL is set. A mo
 flags VCTRL leaving its band's interval would make the rule the part's own, and a ring current
 with a zero temperature coefficient would remove the drift.
 
-The bandwidth rows are judged over each band's lock interval at the calibration temperature
-only. A drift moves VCTRL out of that interval after a few kelvin where the lock point lies
-near its end, and the model gives no bandwidth there: the far tables show that the slope at
-VLO and VHI itself changes to between about half and twice its value over the temperature
-range, which the law above, fitted to frequency, does not follow.
+The law is fitted to frequency and does not give Kvco after a drift, since the far tables show
+the slope at VLO and VHI moving to between about half and twice its value over the temperature
+range. For the bandwidth after a drift, `python -m model.drift TABLE FAR` takes the corner's
+table and its far one together: every band frequency and pump current at a temperature between
+them is a power of absolute temperature through both measured values, so both curves and their
+slopes are met at the ends. For every case that the logic can pick on the corner's table it
+finds VCTRL where the band gives N f_ref, takes Kvco and the pump gain there, and gives the
+bandwidth and peaking at both ends of Icp's spread (`make model` writes
+`build/model/drift_*.txt`). At 0 K this covers the lock points only, a narrower set than the
+bandwidth rows' lock intervals:
+
+| calibrated at, moving to | 0 K | 20 K | 40 K | 60 K | 80 K | first case past VLO or VHI |
+|---|---|---|---|---|---|---|
+| tt, 25 °C, warmer | 9.61 to 12.21 MHz | 9.28 to 11.58 | 8.83 to 10.93 | 7.71 to 10.18 | 6.28 to 9.20 | 91 K |
+| tt, 25 °C, colder | 9.61 to 12.21 | 9.84 to 13.07 | 9.90 to 13.59 | 9.83 to 13.85 | | none by -40 °C |
+| ss, 125 °C, colder | 8.40 to 12.06 | 8.62 to 13.18 | 8.81 to 14.10 | 9.06 to 14.62 | 9.27 to 14.95 | 100 K |
+| ff, -40 °C, warmer | 9.59 to 12.43 | 9.45 to 11.95 | 9.24 to 11.47 | 8.85 to 10.83 | 7.80 to 10.24 | 112 K |
+
+Peaking stays at or under 1.71 dB in every entry. The measured curves lose lock later than the
+law's 80.0, 74.1 and 100.1 K, so the law is on the safe side by 11 to 26 K. The bandwidth
+moves well before lock is lost. The largest is already over 12 MHz at 0 K, as the
+bandwidth_high row is missed at every corner, and 40 K of cooling raises it by about 1.4 MHz
+at tt and 2 MHz at ss. Warming lowers the least, under 8 MHz after 56 K at tt and 77 K at ff.
+Within the 40 K of the rule above lock holds, the bandwidth stays between 8.4 and 14.1 MHz and
+the peaking under 1.6 dB.
 
 ## Results
 
