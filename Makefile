@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div clkrx
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists regs bringup test tt sim tables model signoff wire2 crossings clean
+.PHONY: all venv netlists regs bringup test tt sim tables temperature-tables model plots signoff wire2 crossings clean
 
 all: venv netlists
 
@@ -65,13 +65,35 @@ tables: venv netlists
 		cp build/signoff/blocks_$$corner/spec/blocks/$$corner/$$corner.json model/tables/ || exit 1; \
 	done
 
-# The model's figures and phase noise plot at each committed block table
+# Block tables at the other end of the temperature range from each corner's own, from which
+# the model's temperature law for the drift after calibration is taken (RUN:CORNER:TEMP)
+TEMPERATURE_RUNS := tt_cold:tt:-40 tt_hot:tt:125 ss_cold:ss:-40 ff_hot:ff:125
+
+temperature-tables: venv netlists
+	@mkdir -p model/tables/temperature
+	for run in $(TEMPERATURE_RUNS); do \
+		name=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; temp=$${rest#*:}; \
+		$(SIGNOFF) sim $(CONFIG) blocks --corner $$corner --at temp=$$temp --out build/signoff/blocks_$$name; \
+		cp build/signoff/blocks_$$name/spec/blocks/$${corner}_temp_$$temp.0/$$corner.json \
+			model/tables/temperature/$$name.json || exit 1; \
+	done
+
+# The model's figures and phase noise plot at each committed block table, and the bandwidth
+# after a drift from each corner's table and its far one
 model: venv
 	@mkdir -p build/model
 	for corner in tt ss ff; do \
 		$(PYTHON) -m model model/tables/$$corner.json --png build/model/noise_$$corner.png > build/model/$$corner.txt || exit 1; \
 		$(PYTHON) -m model model/tables/$$corner.json --step >> build/model/$$corner.txt || exit 1; \
 	done
+	for pair in tt:tt_hot tt:tt_cold ss:ss_cold ff:ff_hot; do \
+		$(PYTHON) -m model.drift model/tables/$${pair%%:*}.json model/tables/temperature/$${pair#*:}.json \
+			> build/model/drift_$${pair#*:}.txt || exit 1; \
+	done
+
+# The model's plots in doc/plots, from the committed tt and ss tables
+plots: venv
+	$(PYTHON) -m model.plots doc/plots
 
 signoff: venv netlists
 	$(SIGNOFF) run $(CONFIG)
