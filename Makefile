@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div clkrx
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists regs test tt sim tables model signoff wire2 crossings clean
+.PHONY: all venv netlists regs test tt sim tables model signoff wire2 crossings flow layout-png clean
 
 all: venv netlists
 
@@ -74,5 +74,18 @@ wire2: venv netlists
 crossings: venv netlists
 	tclsh sweeps/crossings.tcl
 
+# The logic through the kit's stock OpenROAD flow (flow/flow.tcl), into build/flow, and the figures
+# of its routed design; then a picture of the routed layout from the flow's final GDS
+FLOW_REPORT := build/flow/reports/asap7/pll_ctrl/base/6_flow_checks.rpt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+flow: venv
+	tclsh flow/flow.tcl build/flow
+	$(PYTHON) -m measure.flow $(FLOW_REPORT)
+
+layout-png:
+	$(KLAYOUT_PYTHON) flow/layout_png.py build/flow/results/asap7/pll_ctrl/base/6_final.gds \
+		$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/flow_layout.png
+
 clean:
-	rm -rf build/netlist build/signoff build/model
+	rm -rf build/netlist build/signoff build/model build/flow
