@@ -2,9 +2,10 @@
 
 set ref_period 4000.0
 
-# The divider runs the ring fastest in band 0 at VHI: 9.33 GHz at ff, 125 C (crossings). We time
-# FBCLK for a 10 GHz ring at N = 12, and its high phase is one ring cycle.
-set ring_period  100.0
+# The ring runs fastest in band 0 at VHI: 9.33 GHz on the slowest of ten seeds at ff and 125 C,
+# and the part without mismatch runs about 3.5% faster than that seed at ff. We time FBCLK for a
+# 90 ps ring cycle (11.1 GHz) at N = 12. Its high phase is one ring cycle.
+set ring_period  90.0
 set fb_period    [expr {12 * $ring_period}]
 
 # A search meets its fastest WCLK at word 8, 332 MHz at the slow cold crossing, and any word of
