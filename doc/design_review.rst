@@ -401,7 +401,8 @@ stand still, so nothing toggles on W5..W0 or the supply while the loop runs.
        and its Gray register in ``count_cross`` must close timing at that rate.
      - low
      - Constrain WCLK at 3.0 ns or faster in the logic's flow.
-     - The flow's slack rows (not built yet, listed in signoff/pending).
+     - WCLK is timed at 1.0 ns; the flow's slack rows are met in the flow bench run flowrun of
+       commit a13c553 (doc/flow.md).
 
 Third review: the loop's bandwidth, the model and CI
 ----------------------------------------------------

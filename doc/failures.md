@@ -1150,3 +1150,17 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the div bench, which skips two, counts one wrong ratio (make wire2, commit 088ec17 and
   later). Cause not found. The N word is set before the supply ramp in the bench, while in the
   IP it reaches the divider through the sequencer with RSTN low. Listed under wire2.
+
+## Logic flow (flow/)
+
+- The check report stopped the flow's last step. Symptom: `[ERROR STA-0564] report_units
+  positional arguments not supported` in 6_report, after routing had finished (first run of
+  flow/flow.tcl into build/flow, before commit 4e6fd60). Cause: OpenSTA takes `> file` only on
+  the commands that declare it, and report_units does not. Fix: flow/report.tcl captures every
+  section through `sta::redirect_string_begin` and writes the file itself.
+- INWIN's first flop left untimed. Symptom: `check_setup -unconstrained_endpoints` listed
+  `u_inwin_sync.meta/D` on the routed design of that run. Cause: the SDC had a false path from
+  INWIN and no input delay on it, so the endpoint had no requirement, and a max delay cannot
+  override a false path. Fix: INWIN gets an input delay of 0 on REF and a max delay of 500 ps in
+  place of the false path; check_setup then finds nothing (OpenSTA on the same database, then the
+  flow bench run flowrun of commit a13c553).
