@@ -17,7 +17,7 @@ from measure import MeasurementError  # noqa: E402
 from measure.flow import flow_figures  # noqa: E402
 from spicerun import cpu_minutes  # noqa: E402
 
-FLOW_MINUTES = 60
+FLOW_MINUTES = 40
 REPORT = Path("reports/asap7/pll_ctrl/base/6_flow_checks.rpt")
 
 
