@@ -44,9 +44,9 @@ The SDC is in ps, like the library.
 The ring runs fastest in band 0 at VHI. The crossings give 9.33 GHz there on the slowest of ten
 seeds at ff and 125 °C, and at ff the part without mismatch runs about 3.5% faster than that
 seed, so a 90 ps cycle leaves room for the fastest seed. We time FBCLK for the fastest ring the
-analog can make at the smallest N, whatever the sequence does. The window calibration meets its fastest WCLK at word 8, 332 MHz at the
-slow cold crossing, and any word of 2 or more keeps WCLK under 1 GHz, so 1 GHz covers every word
-the search can try.
+analog can make at the smallest N, whatever the sequence does. The window calibration meets its
+fastest WCLK at word 8, 332 MHz at the slow cold crossing, and any word of 2 or more keeps WCLK
+under 1 GHz, so 1 GHz covers every word the search can try.
 
 Setup has 40 ps of clock uncertainty and hold 10 ps. With one figure for both, hold repair ran
 out of buffers (RSZ-0060) in an earlier trial of this logic. The derate is 0.95 on early and
@@ -69,7 +69,7 @@ cover every register.
 
 The kit gives the flops' minimum pulse widths only under `when` conditions, which OpenSTA leaves
 out: it reported no pulse-width check even with FBCLK's high phase cut to 10 ps. The slow library
-asks 60 to 61 ps of high phase on the clock of DFFASRHQNx1 at the 20 ps clock slew that
+asks about 60 ps of high phase on the clock of DFFASRHQNx1 at the 20 ps clock slew that
 FBCLK's flops see. At those flops the high phase is 92 to 102 ps, because the tree's fall
 latency is 2 ps longer than its rise latency at the sink with the least latency and 12 ps longer
 at the one with the most (OpenSTA on the routed design of the run below, by hand).
