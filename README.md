@@ -144,7 +144,8 @@ the pump trim has no code (doc/oscillator.md). Both are listed in `signoff/pendi
 ## Set-up, main job and tests
 
 On a fresh machine of this project's kind (ngspice 45 with OSDI, xschem, Icarus Verilog 13,
-Verilator, Yosys, tclsh, the ASAP7 kit under `$PDK_ROOT` and `signoff` installed), two commands
+Verilator, Yosys, tclsh, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under
+`$FLOW_HOME` with OpenROAD and KLayout, and `signoff` installed), two commands
 do all set-up:
 
     apt-get update && apt-get install -y make python3-venv
