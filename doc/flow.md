@@ -126,8 +126,16 @@ on M5 and M6.
 
 ## Fault
 
-`tests/faults/wclk_period_in_ns.patch` writes WCLK's period as 1.0, in ns, in the ps constraint
-file. On a copy of commit a13c553 with the patch, the flow bench gave a slack of -0.457 ns at
-the slow corner and -0.227 ns at the fast corner (setup on WCLK's counter, and the bound on WCLK's crossing), so
-`flow_slack_slow` fails, which the fault names, and `flow_slack_fast` too; routing still had no
-violation. That rerun took 9.5 minutes of wall time and 13.3 CPU-minutes (run fault_wclk).
+`tests/faults/router_capped.patch` caps the detailed router's iterations at 1 in
+`flow/config.mk`, a setting that looks like a saving of CI time. The router then stops after its
+second pass, while this design needs a third and the pass on the global route's guides to reach
+no violation. On a copy of commit 72a3ae5 with the patch (its setting as committed), the flow
+bench gave 69 route violations, so `flow_violations` fails, while both slack rows were met
+(0.044 and 0.014 ns). The rerun took 7.0 minutes of wall time and 10.6 CPU-minutes (run
+fault_router), less than the flow's own 8.9 minutes above; the detailed router's part fell from
+294 to 227 s.
+
+A units slip in the SDC was run first and is not kept, because its rerun was longer than the
+flow: WCLK's period written as 1.0, in ns, gave a slack of -0.457 ns at the slow corner and
+-0.227 ns at the fast corner (WCLK's counter and the bound on its crossing), with no route
+violation, in 9.5 minutes and 13.3 CPU-minutes (run fault_wclk on a copy of commit a13c553).
