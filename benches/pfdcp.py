@@ -46,7 +46,10 @@ REPLICA_START = 0.2e-9
 REPLICA_SKIP = 1
 REPLICA_PERIODS = 1
 # a bound (s, s per LSB) above the ring's period at every corner, which sets each run's length
+# where no seed-free run of the same word has given its period; with one, a seed's run is sized
+# from REPLICA_MARGIN times that period (a seed moves it by about 1%)
 REPLICA_BOUND = (130e-12, 35e-12)
+REPLICA_MARGIN = 1.25
 # the divider is checked once a corner, seed-free, over this many WCLK periods
 DIVIDER_PERIODS = 1
 
@@ -76,6 +79,8 @@ ATTEMPTS = ((3, 1e-3, 400e-12, RSHUNT), (10, 1e-3, 400e-12, RSHUNT), (20, 1e-3, 
             (10, 5e-4, 40e-12, RSHUNT), (100, 5e-4, 40e-12, RSHUNT), (100, 2e-4, 40e-12, RSHUNT),
             (10, 1e-3, 400e-12, 1e9))
 RETRIED = re.compile(r"operating point could not be simulated|source stepping failed|timestep too small", re.I)
+OP_FAILED = re.compile(r"operating point could not be simulated|source stepping failed|gmin stepping failed", re.I)
+TIMESTEP = re.compile(r"TRAN:\s+Timestep too small", re.I)
 
 # start-up: EN_BIAS rises at EN_RISE; the sequencer raises EN_RING 128 ns later
 EN_RISE = 2e-9
@@ -83,6 +88,11 @@ EN_RISE = 2e-9
 # times up to about 134 ns, past the 128 ns that the row allows
 SETTLE_STOP = 170e-9
 SETTLE_SHARE = 0.01
+
+# code step: the trim's code replaces the reset code at CODE_STEP_AT with the pump's bias settled,
+# and the sequencer closes the loop CLOSE_WAIT reference cycles later
+CODE_RESET = 32
+CODE_STEP_AT = 2e-9
 
 # REF's slow edge: 80 ps from 10 to 90%, a 100 ps ramp, against the bench's own 20 ps ramp
 SLOW_EDGE = 80e-12 / 0.8
@@ -193,15 +203,34 @@ echo bench_run_complete
 def attempts(name, body, netlist, where):
     """Run the deck body(gmin factor, reltol, step, shunt) gives, at each of ATTEMPTS in turn until one
     runs through; returns the attempt that did."""
-    for attempt in ATTEMPTS:
+    attempt = ATTEMPTS[0]
+    while True:
         try:
             spicerun.run(spicerun.deck(name, body(*attempt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
             return attempt
         except spicerun.SimulationFailed as error:
-            if attempt == ATTEMPTS[-1] or not RETRIED.search((where / f"{name}.log").read_text()):
+            following = next_attempt(attempt, (where / f"{name}.log").read_text())
+            if following is None:
                 raise
-            print(f"{name}: {error}; run again with gmin factor, reltol, step and shunt {ATTEMPTS[ATTEMPTS.index(attempt) + 1]}",
-                  file=sys.stderr, flush=True)
+            print(f"{name}: {error}; run again with gmin factor, reltol, step and shunt {following}", file=sys.stderr, flush=True)
+            attempt = following
+
+
+def next_attempt(attempt, log):
+    """The attempt after one that failed with this log, or None where none is left or the failure
+    is not one that other settings can mend.
+
+    A transient that found its operating point and then stopped on "timestep too small" skips the
+    attempts that differ from it in the gmin factor alone, since that factor only moves the
+    operating point (at ff such a run failed at factors 3, 10 and 20 alike, and each failure
+    cost as much as a whole run).
+    """
+    if not RETRIED.search(log):
+        return None
+    later = ATTEMPTS[ATTEMPTS.index(attempt) + 1:]
+    if TIMESTEP.search(log) and not OP_FAILED.search(log):
+        later = [following for following in later if following[1:] != attempt[1:]]
+    return later[0] if later else None
 
 
 def cycle_charges(time, current, cycles):
@@ -279,20 +308,28 @@ def worst(values):
     return max(values, key=abs)
 
 
-def lock_margin(errors, edges):
+def lock_margin(errors, windows):
     """Least distance (ps) from a static error to the window edge on its own side.
 
-    errors are one circuit's static errors (ps, positive with FB late) and edges its window
-    {1: FB-late edge, -1: FB-early edge}, both positive. An error of exactly zero takes the
+    errors {REF edge (s): static errors (ps), positive with FB late} and windows {REF edge (s):
+    {1: FB-late edge, -1: FB-early edge}, both positive} are one circuit's. Each error is set
+    against the window measured with the same REF edge, because the window's edges and the
+    pump's balance point both sit behind the clock receivers and move together with that edge.
+    An error at an edge with no window of its own fails. An error of exactly zero takes the
     nearer edge.
     """
-    errors = list(errors)
-    if not errors or not all(math.isfinite(error) for error in errors):
-        raise MeasurementError(f"no lock margin from the static errors {errors!r}")
-    if set(edges) != {1, -1} or not all(math.isfinite(edges[side]) and edges[side] > 0 for side in (1, -1)):
-        raise MeasurementError(f"no lock margin from the window edges {edges!r}")
-    return min((edges[1] if error > 0 else edges[-1] if error < 0 else min(edges.values())) - abs(error)
-               for error in errors)
+    if not errors or set(errors) - set(windows):
+        raise MeasurementError(f"no window measured at REF edges {sorted(set(errors) - set(windows))!r}")
+    margins = []
+    for ref_edge, values in errors.items():
+        values, edges = list(values), windows[ref_edge]
+        if not values or not all(math.isfinite(error) for error in values):
+            raise MeasurementError(f"no lock margin from the static errors {values!r}")
+        if set(edges) != {1, -1} or not all(math.isfinite(edges[side]) and edges[side] > 0 for side in (1, -1)):
+            raise MeasurementError(f"no lock margin from the window edges {edges!r}")
+        margins += [(edges[1] if error > 0 else edges[-1] if error < 0 else min(edges.values())) - abs(error)
+                    for error in values]
+    return min(margins)
 
 
 def up_down_mismatch(up, down):
@@ -475,6 +512,69 @@ echo bench_run_complete
     return (max(times) - EN_RISE - EDGE / 2) * 1e9, up[-1]
 
 
+def stepped_bits(names, before, after, at):
+    """Logic inputs that change from the levels before to the levels after at time at, each
+    through the logic's own output stage."""
+    lines = []
+    for name, start, end in zip(names, before, after):
+        lines += [f"V{name} {name}_in 0 PWL(0 {{vdd*{start:g}}} {at:.4g} {{vdd*{start:g}}} {at + EDGE:.4g} {{vdd*{end:g}}})",
+                  f"X{name} VDD VSS {name}_in {name} logic_out"]
+    return "\n".join(lines)
+
+
+def code_step(code, vdd):
+    """Pump current after the code steps from CODE_RESET to code with the bias settled: time (ns)
+    from the step's edge until the up current and the net current of UP with DN both lie
+    within 1% of the settled up current, the settled up current (A), and the up current
+    before the step (A).
+
+    Each run starts from its operating point at CODE_RESET with EN high, as the pump stands
+    after the band search and the trim's counts.
+    """
+    results = []
+    for name, down in ((f"code{code}_step_up", 0), (f"code{code}_step_net", 1)):
+        def body(factor, reltol, step, shunt):
+            bits = [f"T{bit}" for bit in range(6)]
+            return f"""
+VDD VDD 0 {{vdd}}
+VSS VSS 0 0
+{static_bits(["EN", "UP", "UPB", "DN", "DNB"], [1, 1, 0, down, 1 - down])}
+{stepped_bits(bits, [CODE_RESET >> bit & 1 for bit in range(6)], [code >> bit & 1 for bit in range(6)], CODE_STEP_AT)}
+Xbias VDD VSS EN NB PB bias
+Xiref VDD VSS NB IU iref
+Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
+Vpump OUTC 0 {{vdd/2}}
+Xamp VDD VSS OUTC DUMP NB cpamp
+.option method=gear rshunt={shunt:g} gminfactor={factor:g} reltol={reltol:g}
+.control
+tran 10p {CODE_STEP_AT + SETTLE_STOP:.4g} 0 {min(step, 100e-12):g}
+wrdata {name}.dat i(Vpump)
+echo bench_run_complete
+.endc
+"""
+        where = spicerun.folder()
+        attempts(name, body, None, where)
+        data = np.loadtxt(where / f"{name}.dat", ndmin=2)
+        results.append((data[:, 0], data[:, 1]))
+    (time, up), (net_time, net) = results
+    if not up[-1] > 0:
+        raise spicerun.SimulationFailed(f"no up current after the step to code {code} ({up[-1]:.3g} A)")
+    return step_settling(time, up, net_time, net), up[-1], float(np.interp(CODE_STEP_AT, time, up))
+
+
+def step_settling(time, up, net_time, net):
+    """Time (ns) from the code step's edge until the up current and the net current both stay
+    within SETTLE_SHARE of the settled up current; what either does before the step is not read."""
+    times = []
+    for axis, current in ((time, up), (net_time, net)):
+        axis, current = np.asarray(axis, float), np.asarray(current, float)
+        if axis.shape != current.shape or len(axis) < 2 or axis[0] > CODE_STEP_AT or axis[-1] <= CODE_STEP_AT:
+            raise MeasurementError("the code step's run does not cover the step")
+        after = axis >= CODE_STEP_AT
+        times.append(settle_time(axis[after], current[after], up[-1]))
+    return (max(times) - CODE_STEP_AT - EDGE / 2) * 1e9
+
+
 def rising_times(time, voltage, level):
     """Times (s) at which voltage rises through level, interpolated between samples."""
     time, voltage = np.asarray(time, float), np.asarray(voltage, float)
@@ -511,10 +611,15 @@ def calibrate(count):
     return word
 
 
-def replica_stop(word):
+def replica_stop(word, expected=None):
     """Length (s) of a replica run at one word: its skipped and measured periods with half a period
-    to spare, each taken from a bound above the slowest corner's period."""
+    to spare, each taken from a bound above the slowest corner's period, or from REPLICA_MARGIN
+    times the expected period (s) where that is shorter."""
     bound = REPLICA_BOUND[0] + REPLICA_BOUND[1] * word
+    if expected is not None:
+        if not (math.isfinite(expected) and expected > 0):
+            raise MeasurementError(f"no replica run length from an expected period of {expected!r}")
+        bound = min(bound, REPLICA_MARGIN * expected)
     return REPLICA_START + (REPLICA_SKIP + REPLICA_PERIODS + 1.5) * bound
 
 
@@ -540,24 +645,27 @@ echo bench_run_complete
 """
 
 
-def replica_period(netlist, tag, word, vdd):
-    """The replica ring's period (s) at one trim word, from its node R0."""
-    body = replica_deck(word, replica_stop(word), False, f"{tag}.dat", "v(xrep.r0)")
+def replica_period(netlist, tag, word, vdd, expected=None):
+    """The replica ring's period (s) at one trim word, from its node R0; expected (s), where
+    given, sizes the run."""
+    body = replica_deck(word, replica_stop(word, expected), False, f"{tag}.dat", "v(xrep.r0)")
     where = spicerun.folder()
     spicerun.run(spicerun.deck(tag, body, netlist=netlist, includes=["benches/logic_out.spice"]), tag, where)
     data = np.loadtxt(where / f"{tag}.dat", ndmin=2)
     return clock_period(data[:, 0], data[:, 1], vdd / 2, REPLICA_SKIP, REPLICA_PERIODS)
 
 
-def replica_word(netlist, tag, vdd):
-    """The word the logic's calibration picks for this circuit, and the count at each word visited."""
-    counts = {}
+def replica_word(netlist, tag, vdd, expected=None):
+    """The word the logic's calibration picks for this circuit, the count at each word visited and
+    the ring's period there (s); expected {word: s} sizes the runs of the words it holds."""
+    counts, periods = {}, {}
 
     def count(word):
-        counts[word] = wclk_count(replica_period(netlist, f"{tag}_rep{word}", word, vdd) * REPLICA_DIVIDE)
+        periods[word] = replica_period(netlist, f"{tag}_rep{word}", word, vdd, (expected or {}).get(word))
+        counts[word] = wclk_count(periods[word] * REPLICA_DIVIDE)
         return counts[word]
 
-    return calibrate(count), counts
+    return calibrate(count), counts, periods
 
 
 def divider_check(word, vdd, ring):
@@ -611,8 +719,23 @@ def main():
         raise spicerun.SimulationFailed(f"start-up settled at {icp_settled:.4g} A, the operating point gives {up[middle]:.4g} A")
     spicerun.report("iref_headroom_mv", (vdd - nominal["gate"][middle]) * 1e3)
 
+    # The trim's code step from the reset code to each end of the code range
+    spent = cpu_seconds()
+    held = {**currents(spicerun.setting("NETLIST"), "reset_dc", [CODE_RESET], vdd), **nominal}
+    steps = []
+    for code in ends:
+        step_ns, settled, before = code_step(code, vdd)
+        for current, at, when in ((before, CODE_RESET, "before"), (settled, code, "after")):
+            if abs(current - held[at][0][middle]) > SETTLE_SHARE * held[at][0][middle]:
+                raise spicerun.SimulationFailed(f"code step to {code}: up current {current:.4g} A {when} the step, "
+                                                f"the operating point at code {at} gives {held[at][0][middle]:.4g} A")
+        print(f"code step {CODE_RESET} to {code}: settled in {step_ns:.1f} ns", file=sys.stderr, flush=True)
+        steps.append(step_ns)
+    print(f"code step runs: {cpu_seconds() - spent:.0f} CPU-s", file=sys.stderr, flush=True)
+    spicerun.report("code_step_ns", max(steps))
+
     # The seed-free calibration, and a check that WCLK is the ring divided as the logic assumes
-    word, counts = replica_word(spicerun.setting("NETLIST"), "nominal", vdd)
+    word, counts, nominal_periods = replica_word(spicerun.setting("NETLIST"), "nominal", vdd)
     wclk = divider_check(word, vdd, replica_period(spicerun.setting("NETLIST"), "divider_ring", word, vdd))
     print(f"start-up, DC and calibration: {cpu_seconds() - began[0]:.0f} CPU-s; seed-free word {word}, counts "
           + ", ".join(f"{trial}: {count}" for trial, count in counts.items()), file=sys.stderr, flush=True)
@@ -630,7 +753,7 @@ def main():
 
         # The window is measured at the word the logic's calibration picks on this seed's replica
         spent = cpu_seconds()
-        seed_word, seed_counts = replica_word(str(path), f"seed{seed}", vdd)
+        seed_word, seed_counts, _ = replica_word(str(path), f"seed{seed}", vdd, nominal_periods)
         replica_cpu += cpu_seconds() - spent
         words.append(seed_word)
 
@@ -645,20 +768,21 @@ def main():
                 if (code, level) not in found:
                     found[code, level] = static_error(str(path), f"seed{seed}_code{code}_v{index}", seed_word, code, level)
         worst_at = max(found, key=lambda key: abs(found[key]))
+        margins.append(lock_margin({EDGE: found.values()}, {EDGE: edges}))
         print(f"seed {seed}: word {seed_word} (counts " + ", ".join(f"{trial}: {count}" for trial, count in seed_counts.items())
               + f"); window {edges[-1]:.3f} / {edges[1]:.3f} ps; worst spe {found[worst_at]:.2f} ps at code {worst_at[0]}, "
-              f"VCTRL {worst_at[1]:g} VDD; lock margin {lock_margin(found.values(), edges):.2f} ps; UP/DN {max(mismatches[-len(codes):], key=abs):+.2f} %; "
+              f"VCTRL {worst_at[1]:g} VDD; lock margin {margins[-1]:.2f} ps; UP/DN {max(mismatches[-len(codes):], key=abs):+.2f} %; "
               f"min(UP, DN) {max(deviations[-len(codes):], key=abs):+.2f} %; "
               + ", ".join(f"{code}/{level:g}: {value:.2f}" for (code, level), value in sorted(found.items())),
               file=sys.stderr, flush=True)
         errors += list(found.values())
 
-        # REF's slow edge at the seed's worst code and level joins the static errors
+        # REF's slow edge at the seed's worst code and level joins the static errors only. The
+        # window was measured with REF's fast edge, and both move with REF's edge, so the lock
+        # margin pairs the fast-edge errors with it.
         slow = static_error(str(path), f"seed{seed}_slow_ref", seed_word, *worst_at, SLOW_EDGE)
         errors.append(slow)
-        margins.append(lock_margin([*found.values(), slow], edges))
-        print(f"seed {seed}: spe {slow:.2f} ps with REF's slow edge; lock margin {margins[-1]:.2f} ps with it",
-              file=sys.stderr, flush=True)
+        print(f"seed {seed}: spe {slow:.2f} ps with REF's slow edge", file=sys.stderr, flush=True)
 
     print(f"window runs over the seeds: {window_cpu:.0f} CPU-s; replica runs {replica_cpu:.0f} CPU-s", file=sys.stderr, flush=True)
     spicerun.report("spe_ps", abs(worst(errors)))

@@ -249,27 +249,52 @@ def test_clock_edges_cross_mid_swing_at_the_offset_whatever_their_length(edge):
 def test_slow_edge_is_80_ps_from_10_to_90_percent():
     assert 0.8 * pfdcp.SLOW_EDGE == pytest.approx(80e-12)
 
+
 def test_lock_margin_takes_the_edge_on_each_errors_side():
     # window 16 ps with FB early, 19 ps with FB late
-    edges = {1: 19.0, -1: 16.0}
-    assert pfdcp.lock_margin([4.0], edges) == pytest.approx(15.0)
-    assert pfdcp.lock_margin([-4.0], edges) == pytest.approx(12.0)
+    windows = {pfdcp.EDGE: {1: 19.0, -1: 16.0}}
+
+    def margin(errors):
+        return pfdcp.lock_margin({pfdcp.EDGE: errors}, windows)
+
+    assert margin([4.0]) == pytest.approx(15.0)
+    assert margin([-4.0]) == pytest.approx(12.0)
     # a larger late error can leave more margin than a smaller early one
-    assert pfdcp.lock_margin([6.0, -5.0], edges) == pytest.approx(11.0)
-    assert pfdcp.lock_margin([-5.0, 6.0], edges) == pytest.approx(11.0)
-    assert pfdcp.lock_margin([0.0], edges) == pytest.approx(16.0)
+    assert margin([6.0, -5.0]) == pytest.approx(11.0)
+    assert margin([-5.0, 6.0]) == pytest.approx(11.0)
+    assert margin([0.0]) == pytest.approx(16.0)
+
+
+def test_lock_margin_sets_each_error_against_the_window_at_its_own_ref_edge():
+    # with REF's slow edge the balance point and both window edges move 0.75 ps toward FB late
+    fast, slow = pfdcp.EDGE, pfdcp.SLOW_EDGE
+    windows = {fast: {1: 17.0, -1: 18.0}, slow: {1: 16.25, -1: 18.75}}
+    errors = {fast: [-8.0, 2.0], slow: [-7.25]}
+    # fast: 18 - 8 = 10 and 17 - 2 = 15; slow: 18.75 - 7.25 = 11.5
+    assert pfdcp.lock_margin(errors, windows) == pytest.approx(10.0)
+    assert pfdcp.lock_margin(dict(reversed(errors.items())), windows) == pytest.approx(10.0)
+    # 14 and 12.25; set against the fast-edge window alone, or each against the other's, 13
+    late = {fast: [3.0], slow: [4.0]}
+    assert pfdcp.lock_margin(late, windows) == pytest.approx(12.25)
+    assert pfdcp.lock_margin({slow: [-9.5]}, windows) == pytest.approx(9.25)
+    assert pfdcp.lock_margin({fast: [-9.5]}, windows) == pytest.approx(8.5)
 
 
 def test_lock_margin_fails_on_garbled_input():
-    edges = {1: 19.0, -1: 16.0}
+    windows = {pfdcp.EDGE: {1: 19.0, -1: 16.0}}
     with pytest.raises(MeasurementError):
-        pfdcp.lock_margin([], edges)
+        pfdcp.lock_margin({pfdcp.EDGE: []}, windows)
     with pytest.raises(MeasurementError):
-        pfdcp.lock_margin([1.0, float("nan")], edges)
+        pfdcp.lock_margin({}, windows)
     with pytest.raises(MeasurementError):
-        pfdcp.lock_margin([1.0], {1: 19.0})
+        pfdcp.lock_margin({pfdcp.EDGE: [1.0, float("nan")]}, windows)
     with pytest.raises(MeasurementError):
-        pfdcp.lock_margin([1.0], {1: 19.0, -1: float("nan")})
+        pfdcp.lock_margin({pfdcp.EDGE: [1.0]}, {pfdcp.EDGE: {1: 19.0}})
+    with pytest.raises(MeasurementError):
+        pfdcp.lock_margin({pfdcp.EDGE: [1.0]}, {pfdcp.EDGE: {1: 19.0, -1: float("nan")}})
+    # a slow-edge error with no window measured at the slow edge
+    with pytest.raises(MeasurementError):
+        pfdcp.lock_margin({pfdcp.EDGE: [1.0], pfdcp.SLOW_EDGE: [-2.0]}, windows)
 
 
 def test_up_down_mismatch_keeps_the_sign_of_the_worst_level():
@@ -323,3 +348,83 @@ def test_levels_cover_every_lock_interval_of_the_committed_tables():
             for band, _ in loop.calibrations(table, n):
                 low, high = loop.lock_interval(table, band)
                 assert pfdcp.LEVELS[0] * table.vdd_v <= low and high <= pfdcp.LEVELS[-1] * table.vdd_v, (path.name, n, band)
+
+
+def stepped(time, before, after, tau):
+    """A current at before until the code step's edge, then settling to after with time constant tau."""
+    edge = pfdcp.CODE_STEP_AT + pfdcp.EDGE / 2
+    return np.where(time < edge, before, after + (before - after) * np.exp(-(time - edge) / tau))
+
+
+def test_step_settling_of_known_exponentials_takes_the_later_current():
+    time = np.linspace(0, pfdcp.CODE_STEP_AT + 170e-9, 40001)
+    up = stepped(time, 32e-6, 20e-6, 5e-9)
+    # the net current jumps 2 uA off at the step and settles back twice as slowly
+    net = stepped(time, 2e-6, 0.0, 10e-9) * (time >= pfdcp.CODE_STEP_AT + pfdcp.EDGE / 2)
+    # UP within 1% of 20 uA after 5 ns ln(60); the net within 0.2 uA after 10 ns ln(10)
+    assert pfdcp.step_settling(time, up, time, np.zeros_like(time)) == pytest.approx(5 * np.log(60), abs=0.02)
+    assert pfdcp.step_settling(time, up, time, net) == pytest.approx(10 * np.log(10), abs=0.02)
+    assert pfdcp.step_settling(time, net + 20e-6, time, up) == pytest.approx(10 * np.log(10), abs=0.02)
+
+
+def test_step_settling_does_not_read_the_start_before_the_step():
+    time = np.linspace(0, pfdcp.CODE_STEP_AT + 170e-9, 40001)
+    # a current far off before the step and already settled after it
+    up = np.where(time < pfdcp.CODE_STEP_AT, 5e-6, 20e-6)
+    assert pfdcp.step_settling(time, up, time, np.zeros_like(time)) == pytest.approx(-pfdcp.EDGE / 2 * 1e9, abs=0.01)
+
+
+def test_step_settling_fails_on_a_run_that_misses_the_step_or_still_moves():
+    time = np.linspace(pfdcp.CODE_STEP_AT + 1e-9, pfdcp.CODE_STEP_AT + 170e-9, 2001)
+    with pytest.raises(MeasurementError):
+        pfdcp.step_settling(time, np.full_like(time, 20e-6), time, np.zeros_like(time))
+    time = np.linspace(0, pfdcp.CODE_STEP_AT + 170e-9, 2001)
+    ramp = 20e-6 * time / time[-1]
+    with pytest.raises(MeasurementError):
+        pfdcp.step_settling(time, np.full_like(time, 20e-6), time, ramp)
+
+
+def test_stepped_bits_change_at_the_step():
+    lines = pfdcp.stepped_bits(["T0", "T5"], [0, 1], [1, 0], pfdcp.CODE_STEP_AT).split("\n")
+    assert lines[1] == "XT0 VDD VSS T0_in T0 logic_out"
+    for line, (start, end) in zip(lines[0::2], ((0, 1), (1, 0))):
+        time, level = clock_points(line)
+        assert level[0] == level[1] == start and level[-1] == end
+        assert time[1] == pytest.approx(pfdcp.CODE_STEP_AT) and time[2] == pytest.approx(pfdcp.CODE_STEP_AT + pfdcp.EDGE)
+
+
+OP_LOG = "Note: Starting dynamic gmin stepping\nWarning: source stepping failed\n"
+STEP_LOG = "Note: Dynamic gmin stepping completed\ndoAnalyses: TRAN:  Timestep too small; time = 8.50495e-09\n"
+
+
+def test_next_attempt_tries_every_gmin_factor_where_the_operating_point_fails():
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[0], OP_LOG) == pfdcp.ATTEMPTS[1]
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[1], OP_LOG) == pfdcp.ATTEMPTS[2]
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[-2], OP_LOG) == pfdcp.ATTEMPTS[-1]
+
+
+def test_next_attempt_skips_to_other_step_settings_after_a_timestep_failure():
+    first = pfdcp.next_attempt(pfdcp.ATTEMPTS[0], STEP_LOG)
+    assert first[1:] != pfdcp.ATTEMPTS[0][1:]
+    assert first == next(attempt for attempt in pfdcp.ATTEMPTS if attempt[1:] != pfdcp.ATTEMPTS[0][1:])
+    # the same transient failing after a failed operating point still moves the gmin factor
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[0], OP_LOG + STEP_LOG) == pfdcp.ATTEMPTS[1]
+
+
+def test_next_attempt_gives_up_at_the_end_or_on_another_error():
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[-1], OP_LOG) is None
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[-1], STEP_LOG) is None
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[0], "Error: unknown subckt: cp\n") is None
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[0], "") is None
+
+
+def test_replica_stop_takes_the_shorter_of_the_bound_and_the_expected_period():
+    spans = pfdcp.REPLICA_SKIP + pfdcp.REPLICA_PERIODS + 1.5
+    bound = 130e-12 + 35e-12 * 44
+    assert pfdcp.replica_stop(44) == pytest.approx(pfdcp.REPLICA_START + spans * bound)
+    assert pfdcp.replica_stop(44, 577e-12) == pytest.approx(pfdcp.REPLICA_START + spans * 1.25 * 577e-12)
+    # an expected period near the bound leaves the bound
+    assert pfdcp.replica_stop(12, 600e-12) == pytest.approx(pfdcp.REPLICA_START + spans * (130e-12 + 35e-12 * 12))
+    for garbled in (0.0, -5e-10, float("nan")):
+        with pytest.raises(MeasurementError):
+            pfdcp.replica_stop(44, garbled)
