@@ -846,8 +846,7 @@ reaches its pin one REF cycle after RSTN falls.
 Of these, R6-3 and R6-6 were built as written above. The others stand as follows.
 
 - R6-1: the false loss-of-lock row keeps the lock margin's limit, 10 ps, as its static error,
-  and the row lock_margin is what holds the plant to it. While lock_margin is missed at tt and
-  ss, its line in signoff/pending gives the false loss-of-lock events the model finds at the
+  and the row lock_margin is what holds the plant to it. While lock_margin is missed, its line in signoff/pending gives the false loss-of-lock events the model finds at the
   margins the pfdcp bench measures.
 - R6-2: the crossings item in signoff/pending carries REF's slow-edge static error at the
   crossings, and the datasheet (not built yet) states REF's edge at the pin.

@@ -1150,3 +1150,31 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the div bench, which skips two, counts one wrong ratio (make wire2, commit 088ec17 and
   later). Cause not found. The N word is set before the supply ramp in the bench, while in the
   IP it reaches the divider through the sequencer with RSTN low. Listed under wire2.
+
+## Pump bench: lock margin, code step and run time
+
+- The lock margin counted REF's slow edge once. Symptom: `lock_margin_ps` 9.58 ps at tt, set by
+  seed 7's error with REF at 80 ps (−8.86 ps) against its window at 20 ps (single-bench run
+  pfdcp_tt_base of commit bf41697). Cause: the window and the balance point both sit behind the
+  clock receivers and move with REF's edge, but the bench set the slow-edge error against the
+  fast-edge window. Fix: each error against the window at its own REF edge, and the slow-edge
+  error in `spe_ps` only. tt now reads 10.05 ps and ss is unchanged at 6.43 ps (pfdcp_tt_new and
+  pfdcp_ss_new of commit f8414a3).
+- The window narrows with REF's slow edge. Symptom: at ss, word 12, the window search with REF at
+  80 ps gave 17.81 / 16.19 ps seed-free and 17.69 / 15.19 ps on seed 7, against 18.31 / 17.31 and
+  17.81 / 16.94 ps at 20 ps, while the balance point moved 1.2 to 2.2 ps toward FB late (window
+  searches by hand with the bench's functions, commit f8414a3). Cause not found; a hand deck of
+  clkrx, pfd and pwd without the pump showed a plain shift. Not fixed, listed as
+  ref_edge_window in signoff/pending.
+- The pump is not settled when the loop closes at ss. Symptom: after the trim's code step from 32
+  to 54 the up current takes 79.8 ns to settle to 1% and is 9.6% short 32 ns after the step, when
+  the sequencer closes the loop (`code_step_ns`, pfdcp_ss_new). Cause: the sections that turn on
+  draw their channel charge from IU, and iref's loop restores it as slowly as at start-up.
+  Proposed fix: CLOSE_WAIT of 32 cycles (lock time +96 ns in the model); listed as close_wait.
+- pfdcp at ff cost half as much again as at tt. Symptom: 19.8 CPU-minutes against 14.9 at tt
+  (pfdcp_ff_base, pfdcp_tt_base). Cause: 11 of 30 window transients stopped on "timestep too
+  small" at a REF edge and were run again at two more gmin factors, which only move the
+  operating point, before the 40 ps step (28 retries), and the replica runs lasted three times
+  what the ring at ff needs. Fix: a transient that stopped on a timestep goes straight to other
+  step settings, and a seed's replica run is sized from the seed-free period. Every figure is
+  unchanged and the bench costs about 15% less at ff on equal terms (pfdcp_ff_new).

@@ -96,6 +96,50 @@ Each is `startup_ns` of `signoff sim signoff/pll.toml pfdcp --corner C` (the cro
 `--at temp=-40 --at vdd=0.665`), on the schematic. The crossing's figure comes from the pump as
 it stood before the off-bit ties and the 4-fin replica amplifier inputs, and was not run again.
 
+### After the trim's code step
+
+The pump runs at the reset code 32 from EN_BIAS through the band search and the trim's counts.
+The trim then writes its code into T5..T0, and the sequencer closes the loop CLOSE_WAIT = 8
+reference cycles (32 ns) later. A code step switches whole sections of the up bank and of its
+replica on or off at their sources, and the channel charge of the sections that turn on is drawn
+from the unit diode's gate IU. iref's loop must then bring IU back, as it does at start-up, and
+the replica amplifier follows with NG.
+
+The bench starts bias, iref, cp and cpamp from their operating point at code 32 with EN high,
+steps the code through the logic's output stages to each end of the code range the trim uses
+at the corner (the range of the static-error runs), and records the output current into a held
+VMID with UP alone and with UP and DN, as the start-up run does. `code_step_ns` is the time from
+the step's edge until the up current and the net current both stay within 1% of the settled up
+current, the later of the two codes. The run fails if the up current before the step or after it
+is more than 1% off the DC operating point at that code.
+
+| corner, step | up current (uA) | UP within 1% (ns) | UP − DN within 1% of UP (ns) | UP at the close, 32 ns (% off) |
+|---|---|---|---|---|
+| tt, 32 to 20 | 28.06 to 17.64 | 31.2 | 21.1 | +0.87 |
+| tt, 32 to 31 | 28.06 to 27.20 | 29.8 | 8.2 | +0.78 |
+| ss, 32 to 34 | 22.00 to 23.29 | 28.0 | 0.2 | −0.78 |
+| ss, 32 to 54 | 22.00 to 35.71 | 79.8 | 18.6 | −9.61 |
+| ff, 32 to 17 | 36.98 to 19.76 | 23.8 | 15.1 | +0.17 |
+| ff, 32 to 24 | 36.98 to 27.82 | 26.2 | 12.2 | +0.37 |
+
+These come from single-bench runs pfdcp_tt_new, pfdcp_ss_new and pfdcp_ff_new (schematic,
+seed-free), so `code_step_ns` is 31.2, 79.8 and 26.2 ns at tt, ss and ff. Note that the step
+from 32 to 31 at tt is slow although the current hardly changes: every bit flips, so every
+section switches. The difference of UP and DN settles well inside the wait at every corner,
+since the replica follows the bank. UP
+itself does not: at ss a step to a high code leaves it 9.6% short when the loop closes, and the
+loop then starts with that much less gain for about 50 ns. The loop bench does not see this,
+because it starts from presets with the pump settled.
+
+Eight cycles therefore cover the step at tt (with 0.8 ns to spare) and at ff, and not at ss.
+The fix we propose is a longer close wait: CLOSE_WAIT = 32 cycles (128 ns) gives ss's 79.8 ns about 50 ns to spare and matches the bound
+the start-up row already holds the pump to. In the model on the committed tables it moves the
+lock time from 4.892, 5.232 and 4.712 us to 4.996, 5.332 and 4.800 us at tt, ss and ff
+(`python -m model` with the sequencer's close wait set to 32). The register table is not
+changed here. The item stands in signoff/pending as close_wait, and `code_step_ns` has no row
+until it holds at every corner. A faster iref loop would shorten both this and the start-up,
+and was not tried.
+
 ## Mirrors and matching
 
 The trim counts the ring's gain, not Iu, so a spread of Icp goes straight into the bandwidth.
@@ -206,6 +250,35 @@ static error must sit at least 10 ps inside the window's edge on its own side. `
 is, for each seed, that seed's window edge on the side of each static error (the FB-late edge for
 a positive error, FB-early for a negative one) less the error's size, the least over seeds, codes
 and levels, held by the row lock_margin (at least 10 ps).
+
+Each error is set against a window measured with the same REF edge. The window's edges and the
+pump's balance point both sit behind the clock receivers, so a slower REF edge moves them
+both. In a hand deck of clkrx, pfd and pwd at ss (word 12, seed-free) the edges went from 15.31 /
+19.56 ps to 16.06 / 18.81 ps when REF's edge went from 20 to 80 ps, a shift of 0.75 ps, about
+what the balance point moves. The bench used to set each seed's slow-edge error against the
+20 ps window, which counted the slow edge in the error and not in the window. Now the margin
+takes the static errors at REF's 20 ps edge against the window at 20 ps, and the slow-edge
+error enters `spe_ps` only. The window runs are about half of the bench's CPU (387 of 893 CPU-s
+at tt and 724 of 1186 at ff, runs pfdcp_tt_base and pfdcp_ff_base below), so a window at 80 ps
+as well would cost about 6.5 CPU-minutes at tt and 12 at ff.
+
+In the bench's own deck, with the pump and its load on UP and DN, the window does not simply
+shift with REF's edge. The window search run by hand with REF at 80 ps at ss, word 12, gave
+(FB early / FB late, ps, with the static error at VMID at codes 34 and 54):
+
+| ss, word 12 | REF at 20 ps | REF at 80 ps |
+|---|---|---|
+| seed-free, window | 18.31 / 17.31 | 17.81 / 16.19 |
+| seed-free, static error | −2.63, −3.10 | −1.42, −1.80 |
+| seed 7, window | 17.81 / 16.94 | 17.69 / 15.19 |
+| seed 7, static error | −9.74, −8.43 | −7.50, −6.59 |
+
+The balance point moves 1.2 to 2.2 ps toward FB late, while the window narrows by 1.6 to 1.9 ps,
+mostly on its FB-late side. We have not found why. For seed 7, whose errors are on the FB-early
+side, the slow edge's own pair gives 17.69 − 9.76 = 7.93 ps against 6.43 ps at 20 ps, so the
+row's figure is the smaller one there. An error on the FB-late side would lose margin with the
+slow edge, and the narrowest window at 80 ps (15.19 ps here) lies below the 20 ps window that
+the row window_min judges. Both are listed in signoff/pending (ref_edge_window).
 
 The static error is a charge balance, so besides the current mismatch times the reset overlap
 (about 66 ps at ss) it collects every charge that UP or DN leaves on the filter. The largest of
@@ -385,11 +458,10 @@ from the current into the filter less what vforce takes from it.
 | DC | the same blocks, each code, output held at 0.35, 0.5, 0.65 VDD | `icp_ua`, `icp_dev_pct`, `mismatch_pct`, `iref_headroom_mv` |
 | window calibration | pwd_replica alone at each word the search visits, seed-free and then each seed; the divider once, seed-free | `trim_code`, `trim_code_min`, `trim_code_max`, `wclk_mhz` |
 | window | each seed at VMID at its own calibrated word, three to five runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
-| static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps` |
+| code step | bias, iref, cp, cpamp from their operating point at code 32, the code stepped to each end of the code range, UP alone and UP with DN, 172 ns | `code_step_ns` |
+| static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps`, `lock_margin_ps` |
 | REF's slow edge | each seed at its worst code and level, REF's edge at 80 ps (10 to 90%), two cycles | `spe_ps` |
 | edge shift | seed-free at VMID at the loop's code and word, REF at 20 ps and at 80 ps (10 to 90%), FB at 20 ps | `spe_ref_fast_ps`, `spe_ref_slow_ps`, `spe_edge_shift_ps` |
-
-| static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps`, `lock_margin_ps` |
 
 The static phase error at a point is the zero of the line through the charge of two probe
 cycles, with FB 3 ps early and 3 ps late. The first cycle after the operating point sits within
@@ -426,26 +498,74 @@ taken from the same stretch of the cycle before (the two agree within 1 aC over 
 ## Results
 
 The design as it stands, with the resized pump and the clock receivers, one run a corner of
-`signoff sim signoff/pll.toml pfdcp --corner C` on the schematic (runs pfdcp_tt_v3 of commit
-bb296e9, pfdcp_ss_v2 and pfdcp_ff_v2 of commit 12543fb, which differ only in the transient's
-last way to an operating point), ten mismatch seeds of 12 mV/√fins, the pump held at 0.35, 0.5
-and 0.65 VDD, REF at 20 ps and, at each seed's worst point, at 80 ps. CPU time is the bench's
-own, with up to nine simulations sharing eight cores.
+`signoff sim signoff/pll.toml pfdcp --corner C --out build/signoff/pfdcp_C_new` on the schematic
+(commit f8414a3), ten mismatch seeds of 12 mV/√fins, the pump held at 0.35, 0.5 and 0.65 VDD,
+REF at 20 ps and, at each seed's worst point, at 80 ps for `spe_ps`. The lock margin pairs each
+static error with the window at its own REF edge (see "Lock margin" above). Every figure but
+`lock_margin_ps` and `code_step_ns` equals the runs before (pfdcp_tt_base and pfdcp_ff_base of
+commit bf41697, and pfdcp_ss_v2 of commit 12543fb).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | `mismatch_pct`, worst UP/DN (%) | ≤ 4 | 2.80 | 3.35 | 3.92 |
-| `lock_margin_ps`, least margin to the window edge (ps) | ≥ 10 | **9.58** | **6.43** | 10.80 |
+| `lock_margin_ps`, least margin to the window edge (ps) | ≥ 10 | 10.05 | **6.43** | 11.67 |
+| `lock_margin_ps` before, slow-edge errors against the 20 ps window (ps) | | 9.58 | 6.43 | 10.80 |
 | `spe_ps`, worst static phase error (ps) | ≤ 15 | 8.86 | 11.38 | 7.89 |
 | `spe_edge_shift_ps`, seed-free, REF at 80 against 20 ps (ps) | | +0.03 | +1.13 | −1.05 |
 | `icp_dev_pct`, worst min(UP, DN) deviation (%) | ≤ 6 | 3.82 | 3.13 | 4.55 |
 | `startup_ns` (ns) | ≤ 128 | 60.4 | 111.7 | 26.8 |
+| `code_step_ns`, code 32 to the ends of the code range (ns) | | 31.2 | 79.8 | 26.2 |
 | `tw_min_ps`, `tw_max_ps` (ps) | ≥ 17, ≤ 20 | 17.69, 19.19 | **15.81**, 19.31 | 18.56, 19.69 |
-| CPU time (min) | | 17.0 | 12.4 | 20.2 |
+| CPU time (min) | | 13.9 | 13.0 | 18.5 |
 
-Seed 7 sets the lock margin at every corner, its static error on the FB-early side at 0.65 VDD
-(−9.76 ps at ss with REF's slow edge). At ss seeds 7 and 8 miss 10 ps, at tt seed 7 alone. The
-loop bench meets every row at tt, ss and ff with this design (doc/loop.md).
+Seed 7 sets the lock margin at every corner, its static error on the FB-early side at 0.65 VDD:
+−8.39 ps against an edge of 18.44 ps at tt, −11.38 ps against 17.81 ps at ss and −7.01 ps
+against 18.69 ps at ff, all with REF at 20 ps. Before, the slow edge's −8.86 ps set tt's figure,
+while ss's came from the 20 ps error already. At ss seeds 7 and 8 (10.89 ps) miss 10 ps. tt's
+10.05 ps is within one window bracket (0.25 ps) of the limit. At ss's 6.43 ps the model's
+false loss-of-lock check (`lockloss.false_losses` with that margin, committed ss table) gives
+9 events over eight runs of 2^20 cycles, and 0 at tt's and ff's margins (model, random error an
+estimate).
+
+### Run time
+
+At ff the bench cost about half as much again as at tt. Its own logs (command.log and each run's
+ngspice log in pfdcp_ff_base) show two causes. First, 11 of the 30 window runs stopped on
+"timestep too small", always at a REF edge with ngspice naming RSTN's driver node, and each was
+run again at gmin factors 10 and 20 before the 40 ps step. The gmin factor moves only the
+operating point, so most of those retries failed alike at the same edge, after as much CPU as a
+whole run: 28 retries in all. tt's 17 retries were in two-cycle static-error runs whose
+operating point failed, which cost little. Second, each replica run's length comes from a bound
+of 130 ps plus 35 ps a word on the ring's period, which suits ss. At ff the calibrated word is
+44, so the runs lasted about 6 ns where the ring's three edges come by 1.7 ns, and the replica
+runs took 149 CPU-s against 81 at tt.
+
+The bench now skips the attempts that differ in the gmin factor alone once a transient has found
+its operating point and stopped on a timestep, and runs each seed's replica for 1.25 times the
+seed-free period at the same word where that is shorter than the bound. The seed-free runs keep
+the bound. At ff every seed picked the same word with the same counts as before, and the
+reported figures did not move. Seeds 1 and 6 each moved one window edge by 0.125 ps, half a
+bracket, and three static errors at VMID moved by 0.01 to 0.03 ps, where a window run now
+finishes at the 40 ps step instead of another gmin factor. At tt every seed's word, counts,
+window and static errors are the same as before.
+
+| | ff before | ff after | ss after | tt before | tt after |
+|---|---|---|---|---|---|
+| run | pfdcp_ff_base | pfdcp_ff_new | pfdcp_ss_new | pfdcp_tt_base | pfdcp_tt_new |
+| CPU, whole bench (min) | 19.78 | 18.52 | 13.04 | 14.89 | 13.93 |
+| window runs (CPU-s) | 724 | 681 | 405 | 387 | 358 |
+| replica runs (CPU-s) | 149 | 83 | 58 | 81 | 63 |
+| transient retries (runs retried) | 28 (11) | 13 (11) | 5 (4) | 17 (6) | 17 (6) |
+| time points of the replica runs | 113829 | 51751 | | | |
+
+The runs before and after were not made alike. The runs before started on a quiet machine (load
+average 1.0) and ran beside each other, and the runs after shared it with eight or nine
+simulations (load average 8.5 to 9). The 50 two-cycle static-error runs, the same decks at the
+same settings in both ff runs, took 268 s of wall time before and 295 s after, so the later
+run's CPU is about 10% dear, and the cut at ff comes to roughly 15% (about 3 CPU-minutes on
+19.8) on equal terms. ss was not rerun before the change, and its figures equal those of
+pfdcp_ss_v2. The code-step runs add 13 to 15 CPU-s a corner. What is left at ff is the first failed
+attempt of each of those 11 window runs and their reruns at a 40 ps step.
 
 ### Earlier runs
 
