@@ -314,7 +314,7 @@ def lock_margin(errors, windows):
     errors {REF edge (s): static errors (ps), positive with FB late} and windows {REF edge (s):
     {1: FB-late edge, -1: FB-early edge}, both positive} are one circuit's. Each error is set
     against the window measured with the same REF edge, because the window's edges and the
-    pump's balance point both sit behind the clock receivers and move together with that edge.
+    pump's balance point both sit behind the clock receivers and both move with that edge.
     An error at an edge with no window of its own fails. An error of exactly zero takes the
     nearer edge.
     """
