@@ -203,34 +203,36 @@ echo bench_run_complete
 def attempts(name, body, netlist, where):
     """Run the deck body(gmin factor, reltol, step, shunt) gives, at each of ATTEMPTS in turn until one
     runs through; returns the attempt that did."""
-    attempt = ATTEMPTS[0]
+    tried, stalled = [ATTEMPTS[0]], set()
     while True:
         try:
-            spicerun.run(spicerun.deck(name, body(*attempt), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
-            return attempt
+            spicerun.run(spicerun.deck(name, body(*tried[-1]), netlist=netlist, includes=["benches/logic_out.spice"]), name, where)
+            return tried[-1]
         except spicerun.SimulationFailed as error:
-            following = next_attempt(attempt, (where / f"{name}.log").read_text())
+            log = (where / f"{name}.log").read_text()
+            if not RETRIED.search(log):
+                raise
+            if TIMESTEP.search(log) and not OP_FAILED.search(log):
+                stalled.add(tried[-1][1:])
+            following = next_attempt(tried, stalled)
             if following is None:
                 raise
             print(f"{name}: {error}; run again with gmin factor, reltol, step and shunt {following}", file=sys.stderr, flush=True)
-            attempt = following
+            tried.append(following)
 
 
-def next_attempt(attempt, log):
-    """The attempt after one that failed with this log, or None where none is left or the failure
-    is not one that other settings can mend.
+def next_attempt(tried, stalled):
+    """The attempt to make after the attempts tried, or None once every attempt is spent.
 
-    A transient that found its operating point and then stopped on "timestep too small" skips the
-    attempts that differ from it in the gmin factor alone, since that factor only moves the
-    operating point (at ff such a run failed at factors 3, 10 and 20 alike, and each failure
-    cost as much as a whole run).
+    stalled holds the settings (reltol, step, shunt) under which a transient found its operating
+    point and then stopped on "timestep too small". The attempts that share them differ in the
+    gmin factor alone, which only moves the operating point, so they are put off until every
+    other attempt has failed (at ff such a run failed at factors 3, 10 and 20 alike, and each
+    failure cost as much as a whole run).
     """
-    if not RETRIED.search(log):
-        return None
-    later = ATTEMPTS[ATTEMPTS.index(attempt) + 1:]
-    if TIMESTEP.search(log) and not OP_FAILED.search(log):
-        later = [following for following in later if following[1:] != attempt[1:]]
-    return later[0] if later else None
+    left = [attempt for attempt in ATTEMPTS if attempt not in tried]
+    left.sort(key=lambda attempt: attempt[1:] in stalled)
+    return left[0] if left else None
 
 
 def cycle_charges(time, current, cycles):

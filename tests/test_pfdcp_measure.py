@@ -393,29 +393,41 @@ def test_stepped_bits_change_at_the_step():
         assert time[1] == pytest.approx(pfdcp.CODE_STEP_AT) and time[2] == pytest.approx(pfdcp.CODE_STEP_AT + pfdcp.EDGE)
 
 
-OP_LOG = "Note: Starting dynamic gmin stepping\nWarning: source stepping failed\n"
-STEP_LOG = "Note: Dynamic gmin stepping completed\ndoAnalyses: TRAN:  Timestep too small; time = 8.50495e-09\n"
+def test_next_attempt_goes_in_turn_where_no_transient_stalled():
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[:1], set()) == pfdcp.ATTEMPTS[1]
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[:2], set()) == pfdcp.ATTEMPTS[2]
+    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[:-1], set()) == pfdcp.ATTEMPTS[-1]
+    assert pfdcp.next_attempt(list(pfdcp.ATTEMPTS), set()) is None
 
 
-def test_next_attempt_tries_every_gmin_factor_where_the_operating_point_fails():
-    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[0], OP_LOG) == pfdcp.ATTEMPTS[1]
-    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[1], OP_LOG) == pfdcp.ATTEMPTS[2]
-    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[-2], OP_LOG) == pfdcp.ATTEMPTS[-1]
+def test_next_attempt_puts_off_the_settings_that_stalled_until_the_rest_fail():
+    first = pfdcp.ATTEMPTS[0]
+    others = [attempt for attempt in pfdcp.ATTEMPTS if attempt[1:] != first[1:]]
+    following = pfdcp.next_attempt([first], {first[1:]})
+    assert following == others[0]
+    # a second stall puts its own settings off too, and the first stay put off
+    stalled = {first[1:], others[0][1:]}
+    third = pfdcp.next_attempt([first, others[0]], stalled)
+    assert third[1:] not in stalled
+    # once every other attempt has failed, those put off are made after all
+    spent = [attempt for attempt in pfdcp.ATTEMPTS if attempt[1:] not in stalled]
+    put_off = pfdcp.next_attempt([first, *spent], stalled)
+    assert put_off is not None and put_off[1:] in stalled and put_off not in [first, *spent]
+    assert pfdcp.next_attempt(list(pfdcp.ATTEMPTS), stalled) is None
 
 
-def test_next_attempt_skips_to_other_step_settings_after_a_timestep_failure():
-    first = pfdcp.next_attempt(pfdcp.ATTEMPTS[0], STEP_LOG)
-    assert first[1:] != pfdcp.ATTEMPTS[0][1:]
-    assert first == next(attempt for attempt in pfdcp.ATTEMPTS if attempt[1:] != pfdcp.ATTEMPTS[0][1:])
-    # the same transient failing after a failed operating point still moves the gmin factor
-    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[0], OP_LOG + STEP_LOG) == pfdcp.ATTEMPTS[1]
+@pytest.mark.parametrize("log, stalls", [
+    ("Note: Dynamic gmin stepping completed\ndoAnalyses: TRAN:  Timestep too small; time = 8.5e-09\n", True),
+    ("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\ndoAnalyses: TRAN:  Timestep too small\n", False),
+    ("Warning: source stepping failed\n", False),
+])
+def test_a_stall_is_a_timestep_failure_after_a_clean_operating_point(log, stalls):
+    assert bool(pfdcp.RETRIED.search(log))
+    assert bool(pfdcp.TIMESTEP.search(log) and not pfdcp.OP_FAILED.search(log)) == stalls
 
 
-def test_next_attempt_gives_up_at_the_end_or_on_another_error():
-    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[-1], OP_LOG) is None
-    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[-1], STEP_LOG) is None
-    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[0], "Error: unknown subckt: cp\n") is None
-    assert pfdcp.next_attempt(pfdcp.ATTEMPTS[0], "") is None
+def test_a_failure_no_setting_mends_is_not_retried():
+    assert not pfdcp.RETRIED.search("Error: unknown subckt: cp\n")
 
 
 def test_replica_stop_takes_the_shorter_of_the_bound_and_the_expected_period():
