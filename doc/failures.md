@@ -1175,6 +1175,7 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   (pfdcp_ff_base, pfdcp_tt_base). Cause: 11 of 30 window transients stopped on "timestep too
   small" at a REF edge and were run again at two more gmin factors, which only move the
   operating point, before the 40 ps step (28 retries), and the replica runs lasted three times
-  what the ring at ff needs. Fix: a transient that stopped on a timestep goes straight to other
-  step settings, and a seed's replica run is sized from the seed-free period. Every figure is
+  what the ring at ff needs. Fix: after a transient stops on a timestep, the attempts that differ
+  from it in the gmin factor alone wait until every other has failed, and a seed's replica run
+  is sized from the seed-free period. Every figure is
   unchanged and the bench costs about 15% less at ff on equal terms (pfdcp_ff_new).

@@ -278,7 +278,9 @@ mostly on its FB-late side. We have not found why. For seed 7, whose errors are 
 side, the slow edge's own pair gives 17.69 − 9.76 = 7.93 ps against 6.43 ps at 20 ps, so the
 row's figure is the smaller one there. An error on the FB-late side would lose margin with the
 slow edge, and the narrowest window at 80 ps (15.19 ps here) lies below the 20 ps window that
-the row window_min judges. Both are listed in signoff/pending (ref_edge_window).
+the row window_min judges. Both are listed in signoff/pending (ref_edge_window). The same search
+at tt on seed 7 (word 23) could not be run: its first window run with REF at 80 ps stopped on
+"timestep too small" in the middle of REF's ramp under every one of the bench's seven settings.
 
 The static error is a charge balance, so besides the current mismatch times the reset overlap
 (about 66 ps at ss) it collects every charge that UP or DN leaves on the filter. The largest of
@@ -540,8 +542,10 @@ of 130 ps plus 35 ps a word on the ring's period, which suits ss. At ff the cali
 44, so the runs lasted about 6 ns where the ring's three edges come by 1.7 ns, and the replica
 runs took 149 CPU-s against 81 at tt.
 
-The bench now skips the attempts that differ in the gmin factor alone once a transient has found
-its operating point and stopped on a timestep, and runs each seed's replica for 1.25 times the
+The bench now puts off the attempts that differ in the gmin factor alone, once a transient has
+found its operating point and stopped on a timestep, until every other attempt has failed, so
+no attempt is lost (the runs below were made with a first version that dropped them; none
+of their runs ran out of attempts, so the order of attempts is the same). It also runs each seed's replica for 1.25 times the
 seed-free period at the same word where that is shorter than the bound. The seed-free runs keep
 the bound. At ff every seed picked the same word with the same counts as before, and the
 reported figures did not move. Seeds 1 and 6 each moved one window edge by 0.125 ps, half a
