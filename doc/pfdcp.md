@@ -126,19 +126,18 @@ These come from single-bench runs pfdcp_tt_new, pfdcp_ss_new and pfdcp_ff_new (s
 seed-free), so `code_step_ns` is 31.2, 79.8 and 26.2 ns at tt, ss and ff. Note that the step
 from 32 to 31 at tt is slow although the current hardly changes: every bit flips, so every
 section switches. The difference of UP and DN settles well inside the wait at every corner,
-since the replica follows the bank. UP
-itself does not: at ss a step to a high code leaves it 9.6% short when the loop closes, and the
-loop then starts with that much less gain for about 50 ns. The loop bench does not see this,
-because it starts from presets with the pump settled.
+since the replica follows the bank. UP itself does not: at ss a step to a high code leaves it
+9.6% short when the loop closes, and the loop then starts with that much less gain for about 50
+ns. The loop bench does not see this, because it starts from presets with the pump settled.
 
-Eight cycles therefore cover the step at tt (with 0.8 ns to spare) and at ff, and not at ss.
-The fix we propose is a longer close wait: CLOSE_WAIT = 32 cycles (128 ns) gives ss's 79.8 ns about 50 ns to spare and matches the bound
-the start-up row already holds the pump to. In the model on the committed tables it moves the
-lock time from 4.892, 5.232 and 4.712 us to 4.996, 5.332 and 4.800 us at tt, ss and ff
-(`python -m model` with the sequencer's close wait set to 32). The register table is not
-changed here. The item stands in signoff/pending as close_wait, and `code_step_ns` has no row
-until it holds at every corner. A faster iref loop would shorten both this and the start-up,
-and was not tried.
+Eight cycles therefore cover the step at tt (with 0.8 ns to spare) and at ff, and not at ss. The
+fix we propose is a longer close wait: CLOSE_WAIT = 32 cycles (128 ns) gives ss's 79.8 ns about
+50 ns to spare and matches the bound the start-up row already holds the pump to. In the model on
+the committed tables it moves the lock time from 4.892, 5.232 and 4.712 us to 4.996, 5.332 and
+4.800 us at tt, ss and ff (`python -m model` with the sequencer's close wait set to 32). The
+register table is not changed here. The item stands in signoff/pending as close_wait, and
+`code_step_ns` has no row until it holds at every corner. A faster iref loop would shorten both
+this and the start-up, and was not tried.
 
 ## Mirrors and matching
 
