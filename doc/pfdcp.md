@@ -544,7 +544,9 @@ runs took 149 CPU-s against 81 at tt.
 The bench now puts off the attempts that differ in the gmin factor alone, once a transient has
 found its operating point and stopped on a timestep, until every other attempt has failed, so
 no attempt is lost (the runs below were made with a first version that dropped them; none
-of their runs ran out of attempts, so the order of attempts is the same). It also runs each seed's replica for 1.25 times the
+of their runs ran out of attempts, so the order of attempts is the same, and a run at ss with
+the final version, pfdcp_ss_final of commit 9a816d8, made the same attempts and gave the same
+figures in 11.33 CPU-minutes at a load average of about 7.5). It also runs each seed's replica for 1.25 times the
 seed-free period at the same word where that is shorter than the bound. The seed-free runs keep
 the bound. At ff every seed picked the same word with the same counts as before, and the
 reported figures did not move. Seeds 1 and 6 each moved one window edge by 0.125 ps, half a
