@@ -81,7 +81,7 @@
 #define PLL_TRIM_K_DEN 3u  /* denominator of K */
 #define PLL_CODE_MIN 15u  /* least pump code the trim accepts */
 #define PLL_CODE_MAX 60u  /* greatest pump code the trim accepts */
-#define PLL_CLOSE_WAIT 8u  /* cycles at VMID before the loop closes */
+#define PLL_CLOSE_WAIT 32u  /* cycles at VMID before the loop closes, so the pump settles after the trim's code step */
 #define PLL_LOCK_CYCLES 64u  /* cycles in a row inside the window for LOCK */
 #define PLL_LOL_RUN 8u  /* misses in a row, once locked, that drop LOCK and set LOL */
 #define PLL_WIN_WAIT 4u  /* cycles between a window trim change and its count */

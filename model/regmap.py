@@ -49,7 +49,7 @@ TRIM_K_NUM = 8960  # trim constant K = TRIM_K_NUM / TRIM_K_DEN (48 uA / 0.9 uA x
 TRIM_K_DEN = 3  # denominator of K
 CODE_MIN = 15  # least pump code the trim accepts
 CODE_MAX = 60  # greatest pump code the trim accepts
-CLOSE_WAIT = 8  # cycles at VMID before the loop closes
+CLOSE_WAIT = 32  # cycles at VMID before the loop closes, so the pump settles after the trim's code step
 LOCK_CYCLES = 64  # cycles in a row inside the window for LOCK
 LOL_RUN = 8  # misses in a row, once locked, that drop LOCK and set LOL
 WIN_WAIT = 4  # cycles between a window trim change and its count

@@ -80,7 +80,7 @@ package pll_regs_pkg;
   localparam int unsigned TRIM_K_DEN = 3;  // denominator of K
   localparam int unsigned CODE_MIN = 15;  // least pump code the trim accepts
   localparam int unsigned CODE_MAX = 60;  // greatest pump code the trim accepts
-  localparam int unsigned CLOSE_WAIT = 8;  // cycles at VMID before the loop closes
+  localparam int unsigned CLOSE_WAIT = 32;  // cycles at VMID before the loop closes, so the pump settles after the trim's code step
   localparam int unsigned LOCK_CYCLES = 64;  // cycles in a row inside the window for LOCK
   localparam int unsigned LOL_RUN = 8;  // misses in a row, once locked, that drop LOCK and set LOL
   localparam int unsigned WIN_WAIT = 4;  // cycles between a window trim change and its count

@@ -58,7 +58,7 @@ the table, cycle 0 is the first cycle out of reset and the cycles are those at t
 | ring | RING (1) | EN_RING = 1 | RING_WAIT = 8 |
 | band search | BAND (2) | candidate bands at VMID, VHI or VLO for the end checks | 5 counts of 75 |
 | pump trim | TRIM (3) | chosen band at VLO, then VHI | 2 counts of 267, and 2 cycles of hand-over |
-| close | CLOSE (4) | S = VMID | CLOSE_WAIT = 8 |
+| close | CLOSE (4) | S = VMID | CLOSE_WAIT = 32 |
 | lock watch | RUN (5) | PRE = 0, CAL = 0, RSTN = 1 in the same cycle | until a restart |
 | parked | FAIL (6) | CAL = 1, S = VMID, RSTN = 0, PRE = 1, EN_BIAS = EN_RING = 1 | until a restart |
 

@@ -129,7 +129,7 @@ table (`model/regmap.py`, generated from `rtl/registers.txt` with the RTL's pack
 | one band count, setting to next setting | 75 | SETTLE_WAIT + BAND_CYCLES + COUNT_LATENCY |
 | band search's result to the trim's first level | 1 | TRIM_GO_LATENCY |
 | trim counts at VLO and VHI, then the code | 267 + 267 + 1 | SETTLE_WAIT + TRIM_CYCLES + COUNT_LATENCY, TRIM_DIVIDE_CYCLES |
-| VMID before the loop closes | 8 | CLOSE_WAIT |
+| VMID before the loop closes | 32 | CLOSE_WAIT |
 | one window count | 135 | WIN_WAIT + WCYCLES + COUNT_LATENCY |
 | INWIN to the lock detector | 1 | INWIN_LATENCY |
 | LOCK's first cycle to the first recount on the pins | 4097 | RECOUNT_CYCLES + 1 |
@@ -240,8 +240,8 @@ which LOCK rises:
                 + acquisition + LOCK_CYCLES + INWIN_LATENCY)
 
 where acquisition counts the closed cycles before the first INWIN of the 64 in a row, and a
-band search that ends at band 0 or 15 takes a sixth count. The fixed part is 1090 cycles
-(4.360 µs). `python -m model` prints the slowest N's breakdown in these terms. A run that has
+band search that ends at band 0 or 15 takes a sixth count. The fixed part is 1114 cycles
+(4.456 µs). `python -m model` prints the slowest N's breakdown in these terms. A run that has
 not locked after 3000 cycles (12 µs) prints that horizon as a lower bound and says which N did
 not lock.
 

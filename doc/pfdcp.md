@@ -99,8 +99,8 @@ it stood before the off-bit ties and the 4-fin replica amplifier inputs, and was
 ### After the trim's code step
 
 The pump runs at the reset code 32 from EN_BIAS through the band search and the trim's counts.
-The trim then writes its code into T5..T0, and the sequencer closes the loop CLOSE_WAIT = 8
-reference cycles (32 ns) later. A code step switches whole sections of the up bank and of its
+The trim then writes its code into T5..T0, and the sequencer closes the loop CLOSE_WAIT = 32
+reference cycles (128 ns) later. A code step switches whole sections of the up bank and of its
 replica on or off at their sources, and the channel charge of the sections that turn on is drawn
 from the unit diode's gate IU. iref's loop must then bring IU back, as it does at start-up, and
 the replica amplifier follows with NG.
@@ -130,14 +130,14 @@ since the replica follows the bank. UP itself does not: at ss a step to a high c
 9.6% short when the loop closes, and the loop then starts with that much less gain for about 50
 ns. The loop bench does not see this, because it starts from presets with the pump settled.
 
-Eight cycles therefore cover the step at tt (with 0.8 ns to spare) and at ff, and not at ss. The
-fix we propose is a longer close wait: CLOSE_WAIT = 32 cycles (128 ns) gives ss's 79.8 ns about
-50 ns to spare and matches the bound the start-up row already holds the pump to. In the model on
-the committed tables it moves the lock time from 4.892, 5.232 and 4.712 us to 4.996, 5.332 and
-4.800 us at tt, ss and ff (`python -m model` with the sequencer's close wait set to 32). The
-register table is not changed here. The item stands in signoff/pending as close_wait, and
-`code_step_ns` has no row until it holds at every corner. A faster iref loop would shorten both
-this and the start-up, and was not tried.
+The first close wait, 8 cycles (32 ns), covered the step at tt (with 0.8 ns to spare) and at
+ff, and not at ss. CLOSE_WAIT is now 32 cycles (128 ns), which gives ss's 79.8 ns about 50 ns to
+spare and matches the bound the start-up row already holds the pump to, and the row
+pump_code_step holds `code_step_ns` to those 128 ns at every corner. In the model on the
+committed tables the longer wait moves the lock time from 4.892, 5.232 and 4.712 us to 4.996,
+5.332 and 4.800 us at tt, ss and ff (`python -m model` with the close wait set to 32, before the
+register table was changed). A faster iref loop would shorten both this and the start-up, and
+was not tried.
 
 ## Mirrors and matching
 
