@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr
 from measure import MeasurementError, crossings, read_wrdata
+from model import regmap
 from trim import CODE_MAX, CODE_MIN, wanted_code
 
 # At rest every terminal of a band load sits on one node, so source stepping passes through
@@ -72,10 +73,20 @@ ALONE_RUNS = 4
 ALONE_LONGEST = 4
 
 # power-up sequence, its step left to the error control (at most 100 ps while the ring is off): the
-# logic raises EN_BIAS once the supply is up, EN_RING 96 reference cycles later
+# logic raises EN_BIAS once the supply is up, EN_RING BIAS_WAIT reference cycles later
+REF_NS = 1 / F_REF_GHZ
 RAMP_NS = 50.0
 BIAS_ON_NS = 60.0
-RING_ON_NS = BIAS_ON_NS + 384.0
+RING_ON_NS = BIAS_ON_NS + regmap.BIAS_WAIT * REF_NS
+
+# the band search's first count: its band goes out RING_WAIT cycles after EN_RING and is counted
+# over BAND_CYCLES after SETTLE_WAIT more
+COUNT_START_NS = (regmap.RING_WAIT + regmap.SETTLE_WAIT) * REF_NS
+COUNT_NS = regmap.BAND_CYCLES * REF_NS
+
+# the ring's run takes over the state of the bias run this long before EN_RING, which then rises
+# where it does in the tuning runs
+HANDOFF_NS = 0.1
 
 # vi keeps its filter bypassed for 12 to 20 ns after EN_RING, so the run goes on well past that
 # and the final frequency comes from its last 8 ns; the ring must then stay within tolerance for
@@ -411,56 +422,134 @@ def settle_time(edges, start, final_ghz, window=CYCLES, tolerance_pct=SETTLE_PCT
     return at[last + 1] - start
 
 
+def count_window(ring_on):
+    """Start and end (s) of the band search's first count for EN_RING at ring_on (s)."""
+    begin = ring_on + COUNT_START_NS * 1e-9
+    return begin, begin + COUNT_NS * 1e-9
+
+
+def mean_frequency(edges, begin, end, least=8):
+    """Mean frequency (GHz) of rising edges over [begin, end], as a counter sees it: whole cycles
+    inside, and the part cycle at each end interpolated between the edges around it."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("the ring's edges are not an increasing list")
+    if not end > begin:
+        raise MeasurementError(f"count window {begin:.4g} to {end:.4g} s is empty")
+    if edges[0] > begin or edges[-1] < end:
+        raise MeasurementError(f"the ring's edges ({edges[0]:.4g} to {edges[-1]:.4g} s) do not span the count "
+                               f"window {begin:.4g} to {end:.4g} s")
+    inside = np.count_nonzero((edges >= begin) & (edges <= end))
+    if inside < least:
+        raise MeasurementError(f"{inside} ring edges in the count window, {least} needed")
+    cycles = np.interp([begin, end], edges, np.arange(edges.size))
+    return float(cycles[1] - cycles[0]) / (end - begin) / 1e9
+
+
+def start_error_pct(counted, settled):
+    """The first count's mean frequency against the settled one (%), negative when slow."""
+    if not (counted > 0 and settled > 0):
+        raise MeasurementError(f"frequencies {counted} and {settled} GHz are not both positive")
+    return (counted / settled - 1) * 100
+
+
+def last_point(path):
+    """Node voltages (V) at the last time point of an ascii raw file, by node name; device
+    nodes (with a #) and currents are left out."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text()
+    parts = text.split("\nValues:\n")
+    variables = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", text, re.M)
+    if len(parts) != 2 or "\nVariables:\n" not in parts[0] or not variables or not points:
+        raise MeasurementError(f"{path} is not an ascii raw file of one plot")
+    names = re.findall(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s*$", parts[0].split("\nVariables:\n")[1], re.M)
+    count, rows = int(variables[1]), int(points[1])
+    if len(names) != count or [int(index) for index, _, _ in names] != list(range(count)) or names[0][1] != "time":
+        raise MeasurementError(f"{path}: {len(names)} variables listed under a count of {count}")
+    words = parts[1].split()
+    if rows < 1 or len(words) != rows * (count + 1):
+        raise MeasurementError(f"{path}: {len(words)} numbers for {rows} points of {count} variables")
+    try:
+        last = [float(word) for word in words[-count:]]
+    except ValueError:
+        raise MeasurementError(f"{path}: a value of its last point is not a number") from None
+    if int(words[-count - 1]) != rows - 1 or not all(math.isfinite(value) for value in last):
+        raise MeasurementError(f"{path}: its last point is garbled")
+    state = {}
+    for (_, name, kind), value in zip(names, last):
+        node = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if kind == "voltage" and node:
+            state[node[1].lower()] = value
+    return state
+
+
+def preset(state, body):
+    """.ic lines that start a run where the state left off, on every node that no source drives."""
+    driven = {match.lower() for match in re.findall(r"^V\w*\s+(\S+)\s", body, re.M)} | {"0"}
+    lines = [f".ic v({node})={value:.9g}" for node, value in state.items() if node not in driven]
+    if not lines:
+        raise MeasurementError("the bias run left no node to start the ring's run from")
+    return "\n".join(lines)
+
+
 def power_up(vdd, band):
-    """The IP's own sequence in two runs: supply ramp and EN_BIAS from 0 V up to the moment
-    EN_RING rises, for NB against its operating point; then EN_RING from the operating point
-    with the bias on, for the ring's settling. trap and gear both stall near VTUNE's node at
-    EN_RING in a run that started from 0 V, so the second run starts where the tuning runs do."""
+    """The IP's own sequence: supply ramp and EN_BIAS from 0 V with the ring held off, then
+    EN_RING from that run's last state through the band search's first count window. Returns
+    the settling after EN_RING (ns), the time from the ramp's start (ns), NB at EN_RING against
+    its operating point (%), the ring's final frequency and its mean over the count (GHz)."""
     ns = 1e-9
-    supply = f"pwl(0 0 {RAMP_NS * ns:.4g} {vdd})"
-    bias_enable = f"pwl(0 0 {BIAS_ON_NS * ns:.4g} 0 {BIAS_ON_NS * ns + 20e-12:.6g} {vdd})"
     bits = "\n".join(f"VBI{bit} bi{bit} 0 {vdd * ((band >> bit) & 1)}\nXB{bit} vdd vss bi{bit} b{bit} logic_out"
                      for bit in range(4))
-    tune = f"pwl(0 0 {RAMP_NS * ns:.4g} {vdd / 2})"
 
-    # bias from the supply ramp, ring held off
+    # bias from the supply ramp, ring held off; NB's operating point after it
+    handoff = (RING_ON_NS - HANDOFF_NS) * ns
+    supply = f"dc {vdd} pwl(0 0 {RAMP_NS * ns:.4g} {vdd})"
+    bias_enable = f"dc {vdd} pwl(0 0 {BIAS_ON_NS * ns:.4g} 0 {BIAS_ON_NS * ns + 20e-12:.6g} {vdd})"
+    tune = f"dc {vdd / 2} pwl(0 0 {RAMP_NS * ns:.4g} {vdd / 2})"
     body = circuit(vdd, tune, bits, bias_enable, "0", supply)
     control = "\n".join([
-        ".control", "set noaskquit",
-        f"tran 100p {RING_ON_NS * ns:.6g} 0 100p uic",
-        f"meas tran nb_on find v(nb) at={RING_ON_NS * ns:.6g}",
+        ".control", "set noaskquit", "set filetype=ascii",
+        f"tran 100p {handoff:.6g} {handoff - 0.5 * ns:.6g} 100p uic",
+        "write power_up_state.raw",
+        f"meas tran nb_on find v(nb) at={handoff:.6g}",
         "print nb_on",
+        "op", "let nb_settled = v(nb)",
+        "print nb_settled",
         "echo bench_run_complete", ".endc"])
-    log = sr.run(sr.deck("osc: supply ramp and EN_BIAS", body + control), "power_up_bias", minutes=20)
-    nb_on, = sr.need(sr.values(log), "nb_on")
+    log = sr.run_or_gmin(sr.deck("osc: supply ramp and EN_BIAS", body + control), "power_up_bias", minutes=20)
+    nb_on, nb_settled = sr.need(sr.values(log), "nb_on", "nb_settled")
+    nb_pct = (nb_on / nb_settled - 1) * 100
 
-    # EN_RING with the bias settled
-    ring_on = 2.0
-    stop = ring_on + AFTER_NS
-    body = circuit(vdd, vdd / 2, bits, ring_enable=f"pwl(0 0 {ring_on * ns:.4g} 0 {ring_on * ns + 20e-12:.6g} {vdd})")
+    # EN_RING from the bias run's state, at the tuning runs' step, through the first count
+    ring_on = HANDOFF_NS * ns
+    begin, end = count_window(ring_on)
+    stop = end + 1 * ns
+    body = circuit(vdd, vdd / 2, bits,
+                   ring_enable=f"pwl(0 0 {ring_on:.4g} 0 {ring_on + 20e-12:.6g} {vdd})")
+    body += "\n" + preset(last_point(sr.folder() / "power_up_state.raw"), body)
 
     def deck_at(fraction):
         step = min(STEP_CAP, GUESS / (POINTS_PER_CYCLE * TARGET_GHZ * 1e9)) * fraction
         control = "\n".join([
             ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-            f"tran {step:.4g} {stop * ns:.6g} 0 {step:.4g}",
-            f"meas tran nb_settled find v(nb) at={ring_on * ns / 2:.4g}",
-            "print nb_settled",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             "wrdata power_up.txt v(ck)",
             "echo bench_run_complete", ".endc"])
-        return sr.deck("osc: EN_RING", body + control)
+        return sr.deck("osc: EN_RING", body + "\n" + control)
 
-    log = resilient("power_up_ring", deck_at)
-    nb_settled, = sr.need(sr.values(log), "nb_settled")
-    nb_pct = (nb_on / nb_settled - 1) * 100
+    resilient("power_up_ring", deck_at)
     data = read_wrdata(sr.folder() / "power_up.txt", ["ck"])
     edges = crossings(data["time"], data["ck"], vdd / 2, least=4 * CYCLES)
-    tail = edges[edges > (stop - FINAL_NS) * ns]
+    tail = edges[edges > stop - FINAL_NS * ns]
     if tail.size < 2 * CYCLES:
         raise MeasurementError("too few ring edges at the end of the EN_RING run")
     final = (tail.size - 1) / (tail[-1] - tail[0]) / 1e9
-    from_ring = settle_time(edges, ring_on * ns, final, hold=SETTLED_NS * ns) * 1e9
-    return from_ring, RING_ON_NS + from_ring, nb_pct, final
+    from_ring = settle_time(edges, ring_on, final, hold=SETTLED_NS * ns) * 1e9
+    counted = mean_frequency(edges, begin, end)
+    return from_ring, RING_ON_NS + from_ring, nb_pct, final, counted
 
 
 def margins(table):
@@ -590,8 +679,10 @@ def bench():
     worst = seed_extremes(vdd, table)
 
     # power-up sequence in the band nearest 4 GHz
-    settle_ns, power_up_ns, nb_pct, final = power_up(vdd, nearest)
-    print(f"power-up: NB at EN_RING {nb_pct:+.3f}% off its operating point, ring {final:.4f} GHz at the end")
+    settle_ns, power_up_ns, nb_pct, final, counted = power_up(vdd, nearest)
+    start_pct = start_error_pct(counted, mid[nearest])
+    print(f"power-up: NB at EN_RING {nb_pct:+.3f}% off its operating point, band {nearest} at {counted:.5f} GHz "
+          f"over the first count against {mid[nearest]:.5f} GHz settled, {final:.5f} GHz at the end")
 
     sr.report("fmin_ghz", max(table[-1, 0], worst["fmin"]))
     sr.report("fmax_ghz", min(table[0, -1], worst["fmax"]))
@@ -616,6 +707,8 @@ def bench():
     sr.report("power_up_ns", power_up_ns)
     sr.report("nb_at_ring_enable_pct", nb_pct)
     sr.report("nb_at_ring_enable_abs_pct", abs(nb_pct))
+    sr.report("ring_start_pct", start_pct)
+    sr.report("ring_start_abs_pct", abs(start_pct))
     sr.report("ring_vi_mw_6ghz", power[fastest, POINTS // 2])
     sr.report("cpu_minutes", cpu_minutes())
 

@@ -228,3 +228,86 @@ def test_lock_interval_of_the_gain_ratio_takes_each_neighbour_on_its_side():
     assert ratio == pytest.approx(1.0)
     assert low == pytest.approx(tune[centre] - (0.05 + count) / 2.0)
     assert high == pytest.approx(tune[centre] + (0.15 + count) / 2.0)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def clock(segments):
+    """Rising edges of a clock whose frequency (GHz) holds until each segment's end (s)."""
+    edges, now, phase = [], 0.0, 0.0
+    for until, ghz in segments:
+        while True:
+            step = (1.0 - phase) / (ghz * 1e9)
+            if now + step > until:
+                phase += (until - now) * ghz * 1e9
+                now = until
+                break
+            now += step
+            phase = 0.0
+            edges.append(now)
+    return np.array(edges)
+
+
+def test_count_window_is_the_first_band_count():
+    begin, end = osc.count_window(1e-6)
+    assert begin == pytest.approx(1e-6 + 64e-9, abs=1e-15)
+    assert end == pytest.approx(1e-6 + 320e-9, abs=1e-15)
+
+
+def test_mean_frequency_over_the_count_window():
+    ring_on = 10e-9
+    begin, end = osc.count_window(ring_on)
+    middle = (begin + end) / 2
+    edges = clock([(begin, 4.4), (middle, 4.0), (end, 4.2), (end + 20e-9, 3.6)])
+    assert osc.mean_frequency(edges, begin, end) == pytest.approx(4.1, rel=2e-5)
+
+    # a window a reference cycle early or late takes in the other rates
+    early = osc.mean_frequency(edges, begin - 4e-9, end - 4e-9)
+    late = osc.mean_frequency(edges, begin + 4e-9, end + 4e-9)
+    assert early > 4.1 * 1.0005 and late < 4.1 * 0.9995
+
+
+def test_mean_frequency_needs_edges_across_the_window():
+    edges = clock([(100e-9, 4.0)])
+    with pytest.raises(MeasurementError):
+        osc.mean_frequency(edges, 50e-9, 120e-9)
+    with pytest.raises(MeasurementError):
+        osc.mean_frequency(edges[::-1], 10e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        osc.mean_frequency(edges, 10e-9, 11e-9)
+    with pytest.raises(MeasurementError):
+        osc.mean_frequency(edges, 50e-9, 10e-9)
+
+
+def test_start_error_sign_and_size():
+    assert osc.start_error_pct(3.96, 4.0) == pytest.approx(-1.0)
+    assert osc.start_error_pct(4.04, 4.0) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        osc.start_error_pct(float("nan"), 4.0)
+
+
+def test_last_point_takes_the_last_node_voltages():
+    state = osc.last_point(CASES / "osc_state.raw")
+    assert state == pytest.approx({"nb": 0.3689323, "xvi.pgf": 0.4540869, "vdd": 0.7})
+
+
+def test_last_point_refuses_a_garbled_file(tmp_path):
+    text = (CASES / "osc_state.raw").read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text.rsplit("\t", 1)[0])
+    miscounted = tmp_path / "miscounted.raw"
+    miscounted.write_text(text.replace("No. Variables: 6", "No. Variables: 5"))
+    wrong = tmp_path / "wrong.raw"
+    wrong.write_text(text.replace("4.540869e-01", "4.54x869e-01"))
+    for path in (cut, miscounted, wrong, tmp_path / "missing.raw"):
+        with pytest.raises(MeasurementError):
+            osc.last_point(path)
+
+
+def test_preset_leaves_out_driven_nodes():
+    body = "VDD vdd 0 0.7\nVT tune_src 0 0.35\nRT tune_src vtune 1k"
+    lines = osc.preset({"vdd": 0.7, "tune_src": 0.35, "vtune": 0.35, "nb": 0.369}, body).splitlines()
+    assert lines == [".ic v(vtune)=0.35", ".ic v(nb)=0.369"]
+    with pytest.raises(MeasurementError):
+        osc.preset({"vdd": 0.7}, body)
