@@ -221,15 +221,18 @@ phase window, seeds at the crossings, spur, jitter, power and the doubled wire l
      - high
      - The sequencer waits 96 reference cycles (384 ns): the ring current is then 0.03%,
        0.4% and 0.7% low. Charging CF from a branch of its own is not done.
-     - osc: nb_at_ring_enable_abs_pct at 384 ns (row bias_settled_at_ring_enable); the
-       ring-current row of R3-2 is not built (signoff/pending).
+     - osc: nb_at_ring_enable_abs_pct at 384 ns (row bias_settled_at_ring_enable), and the
+       ring's frequency over the first count in R3-2's row ring_start_error.
    * - R3-2
      - The row on NB at EN_RING is about ten times less sensitive than the ring current: at ss
        NB 0.48% low goes with the ring current 4.9% low, over the 3% reserve of the band reach.
      - medium
      - A row on the ring frequency over the first count window, at the corners and the cold
        crossing.
-     - Not built: listed in signoff/pending (ring_start_row).
+     - osc: ring_start_abs_pct, the ring's mean over the first band count (64 to 320 ns after
+       EN_RING, bias from the supply ramp) against the same band settled (row
+       ring_start_error, at most 1%), met at the corners, and -0.035% at ss, -40 C, 0.665 V
+       (Oscillator, Results).
    * - R3-3
      - Band 0 at VMID is 5.65 GHz at ss, -40 C, 0.665 V (target 6.24) and band 15 at VMID is
        3.10 GHz at ff, 125 C, 0.665 V and 3.19 GHz at ff, 125 C, 0.735 V (target 2.885). The

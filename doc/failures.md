@@ -1159,3 +1159,14 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the div bench, which skips two, counts one wrong ratio (make wire2, commit 088ec17 and
   later). Cause not found. The N word is set before the supply ramp in the bench, while in the
   IP it reaches the divider through the sequencer with RSTN low. Listed under wire2.
+
+## Ring start in the power-up run
+
+- The ring did not start after a run from 0 V. Symptom: with the supply ramp, EN_BIAS and
+  EN_RING in one run from 0 V and the step limited to 100 ps, the buffer's output stayed within
+  0.2 mV of ground for 330 ns after EN_RING while vi passed its full current (hand run at tt,
+  band 6). Cause: the error control saw no node move after EN_RING and kept the 100 ps step,
+  at which the ring's balanced state held. Larger limits on the step than the tuning runs' 4 ps
+  stalled on VTUNE's node instead (8 ps with trap, 8 and 12 ps with gear, hand runs at tt). Fix:
+  the bias run writes its last state, and the ring's run starts from it as `.ic` presets at the
+  tuning step (osc bench, power-up).

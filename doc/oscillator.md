@@ -318,17 +318,38 @@ the tightest pair because the step between bands is largest at the fast end. Eac
 prints the worst of the nominal run and the seeds. Note that a seed shifts a subcircuit's devices
 once, so the three ring stages share one draw.
 
-The power-up sequence takes two runs, with the band nearest 4 GHz at VMID. The first starts
-from 0 V: the supply ramps in 50 ns, EN_BIAS rises at 60 ns, and NB is read at 444 ns, where
-EN_RING rises 96 reference cycles later. With the ring held off, this run takes steps of up to
-100 ps, which read NB to the same 0.1 µV as 20 ps steps in a sixth of the time. The second run
-starts from the operating point with the bias on and raises EN_RING, and settle_ns is the time
-until the ring stays within 0.5% of its final frequency, taken from the last 8 ns of a 45 ns
-run. The run goes on well past the moment vi's filter bypass opens, and the ring must stay within
-0.5% for at least 10 ns, so settling up to 35 ns can be read. power_up_ns is 444 ns plus settle_ns. A single run from 0 V through EN_RING stalls on a
-time step near VTUNE's node at the EN_RING edge, with trap and gear alike, so it is not used.
-Note that settle_ns is taken with the bias and vi's filter settled, so it holds only while the
-row on NB at EN_RING is met and CFP has followed NPDF (see the enable sequence above).
+The power-up sequence runs as in the chip, with the band nearest 4 GHz at VMID, in two runs
+that hand over one state. The first starts from 0 V: the supply ramps in 50 ns, EN_BIAS rises at
+60 ns, and the run stops 0.1 ns before EN_RING, which comes BIAS_WAIT = 96 reference cycles
+after EN_BIAS (444 ns). With the ring held off, this run takes steps of up to 100 ps, which read
+NB to the same 0.1 µV as 20 ps steps in a sixth of the time. NB at its end is set against NB's
+operating point, which an `op` after the transient gives. The run writes every node voltage at
+its last time point, and the second run starts from them as `.ic` presets, so its operating point
+only fills in the devices' internal nodes. EN_RING then rises at 0.1 ns, as in the tuning runs,
+and the run goes on at the tuning runs' step through the band search's first count.
+
+That count is where a ring still off its settled frequency would mislead the logic (design
+review, R3-2). Its band goes out RING_WAIT = 8 cycles after EN_RING and is counted over
+BAND_CYCLES = 64 cycles after SETTLE_WAIT = 8 more, so the window runs from 64 ns to 320 ns after
+EN_RING (the constants come from `model/regmap.py`, which the register table generates).
+ring_start_pct is the ring's mean frequency over that window, with the part cycle at each end
+interpolated between edges, against the same band at VMID in the tuning runs, which use the same
+deck, seed and step. For example, at tt band 6 counts 4.0919 GHz over the window against
+4.0912 GHz settled, +0.017% (run rs_after_tt under Results). Its absolute value has a row of at
+most 1%, a third of the 3% that the band reach keeps in reserve, since the first count reads the
+band by that much off.
+
+settle_ns is the time from EN_RING until the ring stays within 0.5% of its final frequency,
+taken from the last 8 ns of the same run, and the ring must stay within 0.5% for at least 10 ns.
+power_up_ns is 444 ns plus settle_ns.
+
+A single run from 0 V through EN_RING does not serve. With the bias run's limit of 100 ps on the
+step, the ring did not start at all in 330 ns after EN_RING (hand run at tt): the error control
+saw nothing move and kept the step at 100 ps. With the tuning step from the start, the 444 ns
+before EN_RING would cost more than the count window itself. Larger steps after EN_RING (8 ps
+with trap, 8 and 12 ps with gear) stalled on VTUNE's node in the ring's first nanoseconds at tt,
+so the window runs at the tuning step, which at ff is 0.6 of the full step after the first
+run's stall.
 
 From its own tuning curves the bench also picks, for every N from 12 to 24, the band the band
 search would settle on (binary from the MSB at VMID, then the nearer of that band and the next)
@@ -348,6 +369,7 @@ counted, and its own row holds that count at zero.
 | settle_ns | EN_RING to within 0.5% of the final frequency, in the power-up sequence |
 | power_up_ns | start of the supply ramp to within 0.5% |
 | nb_at_ring_enable_pct | NB at EN_RING against its operating point (the abs value has a row) |
+| ring_start_pct | the ring's mean frequency over the first band count against the same band at VMID settled (the abs value has a row) |
 | ring_vi_mw_6ghz | supply power of vi and ring in the band nearest 6 GHz, at VMID |
 | cpu_minutes | CPU time of the bench's simulations |
 
@@ -378,8 +400,30 @@ build/signoff/osc_C` with the circuit and bench as committed here. The seeds are
 | codes_clipped | 0 | 0 | 0 | 0 |
 | settle_ns | at most 32 | 1.28 | 1.41 | 1.23 |
 | nb_at_ring_enable_pct | within ±0.5 | -0.001 | +0.000 | +0.000 |
+| ring_start_pct (runs below) | within ±1 | +0.017 | -0.001 | +0.154 |
 | ring_vi_mw_6ghz |  | 0.857 | 0.831 | 0.965 |
 | osc bench CPU minutes | at most 12 | 14.3 | 12.0 | 22.7 |
+
+The power-up through the first band count was run at each corner with the bench of commit
+dc9a6ea (`signoff sim signoff/pll.toml osc --corner C --out build/signoff/rs_after_C`, schematic,
+no mismatch). Every other figure of those runs reads as in the table above, settle_ns apart
+(1.31, 1.41 and 1.09 ns, now from the ring's run on the bias of the supply ramp).
+
+| corner | band | over the first count (GHz) | settled (GHz) | ring_start_pct | at 320 ns (GHz) | CPU minutes, before and after |
+|---|---|---|---|---|---|---|
+| tt | 6 | 4.09192 | 4.09124 | +0.017 | 4.09257 | 5.32, 7.93 |
+| ss | 7 | 3.93982 | 3.93987 | -0.001 | 3.93988 | 4.58, 7.19 |
+| ff | 6 | 4.09928 | 4.09297 | +0.154 | 4.10047 | 8.80, 12.64 |
+
+NB is within 0.001% of its operating point at EN_RING at every corner, so what the count sees
+is vi's start rather than the bias. At ff the ring creeps up after EN_RING, from the tuning
+runs' figure 3.5 ns after it to 0.12% faster at 47 ns (the earlier power-up run) and 0.18% at
+320 ns. That is the kind of slow tail that vi_slow_tail in signoff/pending describes, and its
+cause at ff has not been looked into. The ring's run costs
+2.6 CPU minutes at tt and ss and 3.8 at ff on top of the runs it replaced, since it spans 320 ns
+at the 4 ps step (2.4 ps at ff, where the runs go at 0.6 of the step after the first stall).
+The before figures are the bench of commit 871e872 run alike (`rs_before_C`), with other
+benches sharing the machine in both.
 
 The reach margin at ss is 0.27% on seed 8 against 1.68% nominal. A seed draws its offsets
 device by device in netlist order, so once vi's devices changed every seed became a new draw for
@@ -423,6 +467,14 @@ gave 5.63 GHz for band 0 at VMID on seed 1 there, and the reshaped one gives 5.3
 seed, because its pmos branch offsets less of the nmos branch's drift with temperature. The
 3 to 6 GHz range is still covered at that crossing, but the band search cannot settle on band 0
 at VMID for 6 GHz.
+
+The power-up through the first band count was run at that crossing with the bench of commit
+dc9a6ea (`signoff sim signoff/pll.toml osc --corner ss --at temp=-40 --at vdd=0.665 --out
+build/signoff/rs_cold`, schematic, no mismatch). Band 3 counts 4.11498 GHz over the window
+against 4.11641 GHz settled, so ring_start_pct is -0.035% (at most 1% in its row), and it ends
+the run at 4.11568 GHz. NB at EN_RING is 0.00006% under its operating point there, and settle_ns
+is 1.42. The run took 8.0 CPU minutes and stopped with exit code 1 only for band 0 at VMID
+(5.08 GHz against 6.24, listed under crossings in signoff/pending).
 
 With the fault of `tests/faults/band_load_on_bit.patch` applied to a copy and its netlists
 rebuilt, the bandbits bench at tt picked band 4 and read 2054 MHz/V on B2 with the first vi, so
