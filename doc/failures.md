@@ -1218,3 +1218,13 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   from it in the gmin factor alone wait until every other has failed, and a seed's replica run
   is sized from the seed-free period. Every figure is
   unchanged and the bench costs about 15% less at ff on equal terms (pfdcp_ff_new).
+## Ring start in the power-up run
+
+- The ring did not start after a run from 0 V. Symptom: with the supply ramp, EN_BIAS and
+  EN_RING in one run from 0 V and the step limited to 100 ps, the buffer's output stayed within
+  0.2 mV of ground for 330 ns after EN_RING while vi passed its full current (hand run at tt,
+  band 6). Cause: the error control saw no node move after EN_RING and kept the 100 ps step,
+  at which the ring's balanced state held. Larger limits on the step than the tuning runs' 4 ps
+  stalled on VTUNE's node instead (8 ps with trap, 8 and 12 ps with gear, hand runs at tt). Fix:
+  the bias run writes its last state, and the ring's run starts from it as `.ic` presets at the
+  tuning step (osc bench, power-up).
