@@ -36,62 +36,17 @@ N = 12 to 24; its first cell runs at the full ring rate (see doc/divider.md).
 
 ## Results
 
-Schematic figures (transistors, no extraction), worst over the run's seeds where it has them,
-from the clean-clone CI run of commit 1650590 on two cores. Figures marked model come from the phase model on the block
-table that the blocks bench measured at that corner in the same run; integrated jitter is a
-random-jitter estimate from simulated sensitivities and device noise, not a measurement.
+`make results` writes this table from a whole sign-off run, and the same table into the
+datasheet (doc/datasheet.md), which gives the IP's pins, registers, operating conditions and
+bring-up sequence. Schematic figures (transistors, no extraction) are worst over the run's seeds
+where it has them. Figures marked model come from the phase model on the block table that the
+blocks bench measured at that corner in the same run; integrated jitter is a random-jitter
+estimate from simulated sensitivities and device noise, not a measurement.
 
-| row | limit | tt | ss | ff | bench, run |
-|---|---|---|---|---|---|
-| output range, lowest (GHz) | ≤ 3.0 | 2.22 | 2.40 | 2.09 | osc, ten seeds |
-| output range, highest (GHz) | ≥ 6.0 | 7.98 | 7.54 | 8.41 | osc, ten seeds |
-| band overlap (% of span) | ≥ 10 | 71.9 | 57.3 | 77.3 | osc |
-| band reach margin (%) | ≥ 0 | 7.97 | 0.27 | 12.74 | osc, ten seeds |
-| band 0 at VMID (GHz) | ≥ 6.24 | 6.57 | 6.73 | 6.55 | osc, ten seeds |
-| band 15 at VMID (GHz) | ≤ 2.885 | 2.69 | 2.70 | 2.73 | osc, ten seeds |
-| gain ratio where the 4 GHz band locks | ≥ 0.8 | 0.956 | 0.851 | 0.930 | osc |
-| pump code the trim picks, N = 12..24 | 17..58 | 28..30 | 47..51 | 21..22 | osc |
-| V-to-I settling after EN_RING (ns) | ≤ 32 | 1.28 | 1.41 | 1.23 | osc, power-up |
-| band-bit sensitivity, 4 GHz band (MHz/V) | ≤ 150 | 44.2 | 56.6 | 42.0 | bandbits |
-| static phase error, 10 seeds, trim codes, 0.35..0.65 VDD, REF at 20 and 80 ps (ps) | ≤ 15 | 8.86 | 11.38 | 7.89 | pfdcp † |
-| lock margin: window edge less static error, worst seed (ps) | ≥ 10 | **9.58** | **6.43** | 10.80 | pfdcp † |
-| pump UP/DN mismatch, 10 seeds, trim codes, 0.35..0.65 VDD (%) | ≤ 4 | 2.80 | 3.35 | 3.92 | pfdcp † |
-| pump current spread over seeds, min(UP, DN) (%) | ≤ 6 | 3.82 | 3.13 | 4.55 | pfdcp † |
-| pump start-up from EN_BIAS (ns) | ≤ 128 | 60.4 | 111.7 | 26.8 | pfdcp † |
-| phase window at the calibrated word, narrowest (ps) | ≥ 17 | 17.69 | **15.81** | 18.56 | pfdcp †, ten seeds |
-| phase window at the calibrated word, widest (ps) | ≤ 20 | 19.19 | 19.31 | 19.69 | pfdcp †, ten seeds |
-| forced VTUNE error (mV) | ≤ 1 | 0.04 | 0.55 | 0.33 | vforce |
-| output buffer edge into 50 fF (ps) | ≤ 15 | 9.2 | 13.5 | 6.9 | outbuf |
-| divider, wrong ratios N = 12..24 at 12 GHz | 0 | 0 | 0 | 0 | div |
-| lock error, last 16 cycles, 5·R1·C1 after a 50 ps step (ps) | ≤ 20 | 0.63 | 2.50 | 2.19 | loop, settling run |
-| model against transistors after the 50 ps step: overshoot (% apart) | ≤ 20 | 12.5 | 12.2 | 10.6 | loop, settling run and model |
-| model against transistors after the 50 ps step: settling to 5% (% apart) | ≤ 20 | 13.4 | 17.5 | 6.0 | loop, settling run and model |
-| model against transistors: −3 dB bandwidth at the run's gain (% apart) | ≤ 5 | 0.6 | 1.7 | 0.5 | loop, settling run and model |
-| peaking of the settling run's step response (dB) | ≤ 2 | 1.15 | 1.06 | 1.49 | loop, settling run |
-| Icp at closing against settled (% off) | ≤ 1 | 0.000 | 0.000 | 0.000 | loop, pump check |
-| ring before closing against N·f_ref (ppm) | ±5 | +1.34 | +0.15 | +2.84 | loop, locked run |
-| drift over the ten judged cycles (ps) | ≤ 1 | 0.33 | 0.12 | 0.05 | loop, locked run |
-| ring cycles per reference cycle | 15.99..16.01 | 16.000170 | 15.999929 | 16.000043 | loop, locked run |
-| reference spur at 4.0 GHz (dBc) | ≤ -35 | -64.9 | -61.7 | -66.9 | loop, locked run |
-| deterministic jitter, peak to peak (ps) | ≤ 4 | 0.80 | 0.95 | 0.79 | loop, locked run |
-| ring cycles between FB edges | 16 | 16 | 16 | 16 | loop, locked run |
-| phase error taken back after a 20 ps REF step (ps) | ≥ 0 | 1.36 | 0.85 | 2.23 | loop, locked run |
-| power at 6.0 GHz (mW) | ≤ 20 | 1.37 | 1.18 | 1.54 | power |
-| closed-loop bandwidth, least over the cases (MHz) | ≥ 8 | 9.14 | **7.36** | 9.35 | blocks †, model |
-| closed-loop bandwidth, largest over the cases (MHz) | ≤ 12 | **12.44** | **12.35** | **12.55** | blocks †, model |
-| peaking, largest over the cases (dB) | ≤ 2 | 1.13 | 1.03 | 1.50 | blocks †, model |
-| integrated jitter at 4.0 GHz, 10 kHz to 100 MHz (ps rms, estimate) | ≤ 4 at ss | 2.25 | 1.98 | 2.25 | blocks †, model |
-| lock time from reset release, worst N (µs) | ≤ 6 | 4.89 | 5.23 | 4.71 | blocks †, model |
-| false loss-of-lock events, 8 × 2^20 locked cycles at a 10 ps margin | 0 | 0 | 0 | 0 | blocks †, model |
-| logic bench: failed checks of 410 | 0 | 0 | | | logic (cocotb, Icarus), run logic_fix |
-| logic reset test: unknown outputs | 0 | 0 | | | logic (Icarus) |
+<!-- results table: generated by measure/results.py, begin -->
+<!-- results table: generated by measure/results.py, end -->
 
-Rows marked † come from single-bench runs of the design with the resized pump, the clock
-receivers and the window replica on its own word (pfdcp_tt_v3 of commit bb296e9, pfdcp_ss_v2,
-pfdcp_ff_v2 and blocks_C_v2 of commit 12543fb; the model figures on the tables those blocks
-runs wrote, committed in model/tables); the loop bench's single-bench runs of that design
-(loop_C_v2) met every loop row at tt, ss and ff (doc/loop.md). The other rows are from the CI
-run named above. Bold figures miss their limit and stand in `signoff/pending` with their reasons. The loop bench
+Bold figures miss their limit and stand in `signoff/pending` with their reasons. The loop bench
 has two runs, as the specification's section 10 allows. The settling run replaces vi, ring,
 lvlbuf and divider with one phase-accumulating block fitted to the bench's own transistor runs
 at that corner and keeps everything else on transistors; it gives the lock error and the
@@ -110,8 +65,7 @@ every N, band and code the logic can pick, the VTUNE interval where the band can
 smaller of UP and DN as the pump's gain and both ends of the pump's spread; the blocks bench
 (doc/blocks.md) measures its inputs. The logic (doc/logic.md) calibrates the phase window at
 power-up against a replica of its delay path (doc/pfdcp.md), and the pfdcp bench applies the
-same rule at each seed. The bring-up code, the logic's layout flow and the datasheet are not
-built yet.
+same rule at each seed. The bring-up code and the logic's layout flow are not built yet.
 
 ## Margins
 
@@ -163,7 +117,9 @@ parsers and RTL reads) pass with:
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner while designing, `make model`
 prints the model's figures on the committed block tables, `make tables` remakes those tables
 from the blocks bench, `make regs` regenerates the register package, C header and Python
-map from `rtl/registers.txt`. Two sweeps are kept out of CI and record their results in doc/:
+map from `rtl/registers.txt` and the datasheet's register tables, and `make results RUN=...`
+and `make plots-tuning RUN=...` write the results tables and the tuning plots from a run folder.
+Two sweeps are kept out of CI and record their results in doc/:
 `make wire2` runs every bench at tt, ss and ff with the wire load of every net at its own value
 and doubled (doc/wire2.md), and `make crossings` runs each block's shortest bench, the divider's
 fmax grid and the loop bench at the crossings (doc/crossings.md); `JOBS=N` sets how many cores
@@ -227,7 +183,7 @@ whole block table and the iref fault rerunning the blocks bench at every corner.
 | model/ | the phase model, the logic's rule in Python, the noise budget, and the committed block tables (generated by the blocks bench) |
 | bringup/ | the register header generated from the register table |
 | sweeps/ | the Tcl scripts of `make wire2` and `make crossings` |
-| measure/ | lock error, drift, count, correction, ratio, spur, deterministic jitter and the loop's bandwidth from simulated edges; the logic bench's result parsers; the margin report of the sweeps |
+| measure/ | lock error, drift, count, correction, ratio, spur, deterministic jitter and the loop's bandwidth from simulated edges; the logic bench's result parsers; the margin report of the sweeps; the results tables and the tuning plots |
 | tests/ | tests of the measurements and of the benches' helpers; inputs in tests/cases; planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| doc/ | block notes, the design review table, design failures, plots |
+| doc/ | the datasheet, block notes, the design review table, design failures, plots |

@@ -428,8 +428,10 @@ With the fault of `tests/faults/band_load_on_bit.patch` applied to a copy and it
 rebuilt, the bandbits bench at tt picked band 4 and read 2054 MHz/V on B2 with the first vi, so
 the row fails as it should. That run has not been made again since vi changed.
 
-`doc/plots/tuning_tt.png` is the tuning plot of the tt run above. Every band shows its three
-points, and the band nearest 4 GHz its whole curve.
+The tuning plots `doc/plots/tuning_tt.png`, `tuning_ss.png` and `tuning_ff.png` are made by
+`make plots-tuning` from the osc runs of the run that the datasheet's results name, and each
+names its run and commit. Every band shows its three points, and the band nearest 4 GHz its
+whole curve.
 
 ## Range at the crossings
 
