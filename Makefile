@@ -9,7 +9,7 @@ BENCH   ?= osc
 LEAVES := bias iref pfd cp cpamp lf vforce vi ring_stage lvlbuf outbuf div23 div_extend div_retime pwd pwd_replica replica_div clkrx
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists regs test tt sim tables model signoff wire2 crossings results plots-tuning clean
+.PHONY: all venv netlists regs test tt sim tables model signoff wire2 crossings clean
 
 all: venv netlists
 
@@ -30,12 +30,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/devices/*.
 	@grep -qE '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
 	@if grep -n 'IS MISSING' $@; then echo "$<: missing symbol"; rm -f $@; exit 1; fi
 
-# the register table's generated views, committed with the table: the package, the header, the
-# Python map and the datasheet's register and constant tables
-regs: rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py doc/datasheet.md
+# the register table's three generated views, committed with the table
+regs: rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py
 
-rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py doc/datasheet.md &: rtl/registers.txt rtl/regs.tcl
-	tclsh rtl/regs.tcl rtl/registers.txt rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py doc/datasheet.md
+rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py &: rtl/registers.txt rtl/regs.tcl
+	tclsh rtl/regs.tcl rtl/registers.txt rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py
 
 test: venv netlists
 	$(PYTHON) -m pytest -q tests
@@ -65,6 +64,24 @@ model: venv
 signoff: venv netlists
 	$(SIGNOFF) run $(CONFIG)
 
+# The datasheet's register and constant tables come from the same register table
+regs: doc/datasheet.md
+
+doc/datasheet.md: rtl/registers.txt rtl/regs.tcl
+	tclsh rtl/regs.tcl rtl/registers.txt rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py doc/datasheet.md
+
+# The results tables of the README and the datasheet, and the tuning plots, from a sign-off run
+# (RUN: build/signoff/pll after make signoff, or signoff sim --out folders). COMMIT names the
+# run's commit; without it the results take HEAD once the run's inputs match this tree.
+.PHONY: results plots-tuning
+RUN ?= build/signoff/pll
+
+results: venv
+	$(PYTHON) -m measure.results $(RUN) $(if $(COMMIT),--commit $(COMMIT))
+
+plots-tuning: venv
+	$(PYTHON) -m measure.tuning $(RUN) --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))
+
 # Sweeps outside CI, each run recorded in doc/: every bench with wire loads doubled, and each
 # block's shortest bench at the crossings (slow and cold, fast and hot at low supply, passives
 # against transistors). JOBS sets the workers, CROSSINGS picks crossing cases by name, and
@@ -74,16 +91,6 @@ wire2: venv netlists
 
 crossings: venv netlists
 	tclsh sweeps/crossings.tcl
-
-# The results tables of the README and the datasheet, and the tuning plots, from a sign-off run
-# (RUN: build/signoff/pll after make signoff, or signoff sim --out folders). COMMIT names the
-# run's commit; without it the results take HEAD once the run's inputs match this tree.
-RUN ?= build/signoff/pll
-results: venv
-	$(PYTHON) -m measure.results $(RUN) $(if $(COMMIT),--commit $(COMMIT))
-
-plots-tuning: venv
-	$(PYTHON) -m measure.tuning $(RUN) --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))
 
 clean:
 	rm -rf build/netlist build/signoff build/model
