@@ -10,7 +10,6 @@ import argparse
 import hashlib
 import json
 import math
-import re
 import subprocess
 import sys
 from dataclasses import dataclass

@@ -16,8 +16,8 @@ at the same corner, and each row says which.
 ```
                  ┌──────────────────────────── orpringclocksynth ───────────────────────────┐
   REF  ─────────►│ clkrx ─► pfd ─► cp ─► lf ─► vforce ─► vi ─► ring ─► lvlbuf ─┬─► outbuf ──┼─► CKOUT
-  250 MHz        │           ▲     (pump    (3rd             (16 bands)         │            │   3.0-6.0 GHz
-                 │           │      code)   order)                              │            │   50 fF
+  250 MHz        │           ▲     (pump    (3rd             (16 bands)        │            │   3.0-6.0 GHz
+                 │           │      code)   order)                             │            │   50 fF
                  │           └── clkrx ◄── div (N = 12..24) ◄──────────────────┘            │
                  │  pwd (lock window) and its replica, bias, iref                           │
                  │                                                                          │
