@@ -131,13 +131,13 @@ RESULTS = [
          source="layout", run="flow (OpenROAD)", digits=0, corners=("tt",)),
 ]
 
-# The temperature a locked part can take after calibrating at the corner, before VCTRL leaves
-# the band's lock interval; the model prints them with its bandwidth figures.
+# The temperature a locked part can take after calibrating at the corner, before VTUNE reaches
+# the end of its band's range; the model prints them with its bandwidth figures.
 DRIFT = [
-    Line("warm-up after calibration", "K", "blocks.drift_warm_k", source="model", run="blocks", digits=0,
-         pending="bandwidth_drift"),
-    Line("cool-down after calibration", "K", "blocks.drift_cool_k", source="model", run="blocks", digits=0,
-         pending="bandwidth_drift"),
+    Line("warm-up after calibration, until VTUNE reaches VLO", "K", "blocks.drift_warm_k", source="model",
+         run="blocks", digits=0, pending="bandwidth_drift"),
+    Line("cool-down after calibration, until VTUNE reaches VHI", "K", "blocks.drift_cool_k", source="model",
+         run="blocks", digits=0, pending="bandwidth_drift"),
 ]
 
 TABLES = {"results": RESULTS, "drift": DRIFT}
