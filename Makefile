@@ -30,11 +30,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/devices/*.
 	@grep -qE '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
 	@if grep -n 'IS MISSING' $@; then echo "$<: missing symbol"; rm -f $@; exit 1; fi
 
-# the register table's three generated views, committed with the table
-regs: rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py
+# the register table's generated views, committed with the table
+regs: rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py doc/datasheet.md
 
-rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py &: rtl/registers.txt rtl/regs.tcl
-	tclsh rtl/regs.tcl rtl/registers.txt rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py
+rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py doc/datasheet.md &: rtl/registers.txt rtl/regs.tcl
+	tclsh rtl/regs.tcl rtl/registers.txt rtl/pll_regs_pkg.sv bringup/pll_regs.h model/regmap.py doc/datasheet.md
 
 # The bring-up code as a shared library, which the register shim loads against the model.
 # BRINGUP_DIR lets each bench build its own copy in its run folder.
@@ -97,6 +97,18 @@ plots: venv
 
 signoff: venv netlists
 	$(SIGNOFF) run $(CONFIG)
+
+# The results tables of the README and the datasheet, and the tuning plots, from a sign-off run
+# (RUN: build/signoff/pll after make signoff, or signoff sim --out folders). COMMIT names the
+# run's commit; without it the results take HEAD once the run's inputs match this tree.
+.PHONY: results plots-tuning
+RUN ?= build/signoff/pll
+
+results: venv
+	$(PYTHON) -m measure.results $(RUN) $(if $(COMMIT),--commit $(COMMIT))
+
+plots-tuning: venv
+	$(PYTHON) -m measure.tuning $(RUN) --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))
 
 # Sweeps outside CI, each run recorded in doc/: every bench with wire loads doubled, and each
 # block's shortest bench at the crossings (slow and cold, fast and hot at low supply, passives
