@@ -456,10 +456,42 @@ def nodesets(log):
     return "\n".join(f".nodeset v({node})={value}" for node, value in found)
 
 
+def transient_stalled(log):
+    """Whether a run stalled in its transient from an operating point that direct Newton found,
+    so that attempts differing from it only in gmin stepping would stall alike."""
+    text = log.lower()
+    return "timestep too small" in text and "stepping" not in text
+
+
+def window_attempts(name, body):
+    """pfdcp.attempts for the window decks, less the attempts that cannot change the outcome.
+
+    Attempts that share reltol, step and shunt differ only in gmin stepping, which these decks
+    never reach (their nodesets give direct Newton the operating point), so once one stalls in
+    its transient the others would stall alike and are skipped. At ff every window run stalled
+    at the 400 ps steps of the first three attempts and most at the fourth's too (single-bench
+    blocks run at ff), and each stall was run twice more as it was."""
+    skipped = None
+    for attempt in pfdcp.ATTEMPTS:
+        if attempt[1:] == skipped:
+            continue
+        try:
+            sr.run(sr.deck(name, body(*attempt), includes=["benches/logic_out.spice"]), name, sr.folder())
+            return attempt
+        except sr.SimulationFailed as error:
+            log = (sr.folder() / f"{name}.log").read_text()
+            if attempt == pfdcp.ATTEMPTS[-1] or not pfdcp.RETRIED.search(log):
+                raise
+            skipped = attempt[1:] if transient_stalled(log) else None
+            following = [later for later in pfdcp.ATTEMPTS[pfdcp.ATTEMPTS.index(attempt) + 1:] if later[1:] != skipped]
+            print(f"{name}: {error}; run again with gmin factor, reltol, step and shunt {following[0]}",
+                  file=sys.stderr, flush=True)
+
+
 def window_run(name, cycles, code, vdd, nodeset):
     """INWIN as latched in each cycle, and the waveforms. A run that stalls is made again with the
     pfdcp bench's tighter settings."""
-    pfdcp.attempts(name, lambda *settings: window_deck(name, cycles, code, vdd, nodeset, None, *settings), None, sr.folder())
+    window_attempts(name, lambda *settings: window_deck(name, cycles, code, vdd, nodeset, None, *settings))
     data = read_wrdata(sr.folder() / f"{name}.txt", ["inwin", "up", "dn", "i(vout)"])
     flags = [float(np.interp(pfdcp.START + index * pfdcp.PERIOD + pfdcp.LATCHED, data["time"], data["inwin"])) > vdd / 2
              for index in range(len(cycles))]

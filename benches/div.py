@@ -11,8 +11,11 @@ from spicerun import (SimulationFailed, corner, deck, folder, main, report, run)
 
 F_TEST = 12e9
 GRID = (4e9, 6e9, 8e9, 10e9, 12e9, 14e9, 16e9)
-# No row judges fmax, so CI runs the test rate alone and make crossings sets DIV_FMAX=grid.
+# No row judges fmax, the slow-rate check or the power, so CI runs the test rate alone. make
+# crossings sets DIV_FMAX=grid for the grid, and both sweeps set DIV_SLOW_AND_POWER=1 for the
+# other two.
 FMAX_GRID = os.environ.get("DIV_FMAX") == "grid"
+SLOW_AND_POWER = os.environ.get("DIV_SLOW_AND_POWER") == "1"
 RATIOS = range(12, 25)
 FAST_RATIOS = (12, 16, 24)
 LOW_RATE = 2.5e9
@@ -137,15 +140,16 @@ def bench():
     if FMAX_GRID and fmax == 0.0:
         print(f"# no rate of the grid divides right; fmax is below {GRID[0] / 1e9:g} GHz", file=sys.stderr)
 
-    # slowest ring rate: the dynamic nodes hold longest here
-    low_errors = sum(not divides(LOW_RATE, ratio) for ratio in FAST_RATIOS)
-
-    watts, farads = power(POWER_RATE, POWER_RATIO)
-
     report("f_test_ghz", F_TEST / 1e9)
     report("ratio_errors", len(errors))
     if FMAX_GRID:
         report("fmax_ghz", fmax / 1e9)
+    if not SLOW_AND_POWER:
+        return
+
+    # slowest ring rate: the dynamic nodes hold longest here
+    low_errors = sum(not divides(LOW_RATE, ratio) for ratio in FAST_RATIOS)
+    watts, farads = power(POWER_RATE, POWER_RATIO)
     report("low_rate_ghz", LOW_RATE / 1e9)
     report("low_rate_errors", low_errors)
     report("div_mw", watts * 1e3)

@@ -24,6 +24,11 @@ from model import params
 N = 16
 CLOSE_AFTER = 8e-9
 
+# The settling run closes on the first FB edge after one reference cycle: with the PFD in reset
+# before closing, the filter's leakage pulls VTUNE down and FB behind its own edges, so the
+# shorter the wait, the nearer the run starts to the lock it settles to.
+SETTLING_CLOSE = T_REF
+
 # settling run: REF 50 ps late at cycle 4, then 5 R1 C1 and the 16 judged cycles
 STEP_AT = 4
 STEP = 50e-12
@@ -194,7 +199,7 @@ def main():
     # settling run, fitted oscillator, for 5 R1 C1 after the step as drawn or as measured if longer
     rc = max(R1 * C1 * corner.corner["rscale"] * corner.corner["cscale"], table.r1_ohm * table.c1_f)
     cycles = STEP_AT + math.ceil(5 * rc / T_REF) + 1
-    run, ref, fb = corner.settling(setup, CLOSE_AFTER, cycles, STEP_AT, STEP, report=note)
+    run, ref, fb = corner.settling(setup, SETTLING_CLOSE, cycles, STEP_AT, STEP, report=note)
     after_step = ref[STEP_AT] if len(ref) > STEP_AT else math.inf
     if ref[-1] - after_step < 5 * rc:
         raise SimulationFailed(f"the settling run ends {(ref[-1] - after_step) * 1e9:.0f} ns after the step, "

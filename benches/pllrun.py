@@ -10,6 +10,7 @@ import spicerun
 from spicerun import ROOT, SimulationFailed
 
 import measure
+from measure import MeasurementError
 import pfdcp
 import trim
 
@@ -68,6 +69,9 @@ EDGE_WINDOW = (-100e-12, 220e-12)
 FALL_WINDOW = (-60e-12, 60e-12)
 WINDOW_STEPS = (12e-12, 6e-12)
 SETTLING_OPTIONS = "abstol=1e-11 chgtol=1e-16 reltol=5e-4"
+
+# REF's offsets either side of FB for the settling run's start
+START_PROBE = 3e-12
 
 # the switch sources of a pump code bit that is off float: a gigaohm to VSS gives each a level
 # for the operating point
@@ -242,8 +246,9 @@ class Corner:
                 "osc": {"bias", "vforce", "vi", *OSCILLATOR},
                 "settling": self.every - {"vi", *OSCILLATOR}}[kind]
 
-    def top(self, kind, inside=()):
-        """pll_top with the deck's blocks only; lines in inside are added to the subcircuit."""
+    def top(self, kind, inside=(), label=None):
+        """pll_top with the deck's blocks only, written under the label given (the kind by
+        default); lines in inside are added to the subcircuit."""
         keep = self.blocks(kind)
         lines = []
         for line in self.source:
@@ -253,7 +258,7 @@ class Corner:
             if words and words[0].lower() == ".ends":
                 lines += list(inside)
             lines.append(line)
-        path = self.folder / f"pll_top_{self.tag}_{kind}.spice"
+        path = self.folder / f"pll_top_{self.tag}_{label or kind}.spice"
         path.write_text("\n".join(lines) + "\n")
         includes = ["benches/logic_out.spice"]
         includes += [path_above for block, path_above in LEVELS_ABOVE.items() if block in keep]
@@ -471,34 +476,37 @@ class Corner:
 
     # ---- the settling run: the oscillator fitted, every other block on transistors
 
-    def fitted(self, setup):
+    def fitted(self, setup, free=False):
         """The instance of the fitted oscillator, from this corner's forced runs, with FB's rising
         edge as the divider drives the PFD in the whole deck. The PFD's FB input does not switch at
         mid-swing, so the settled phase error read there hangs on FB's edge: with a 20 ps edge in
         place of the divider's 8 ps (10 to 90%), the settling run settled about 2 ps from the
         whole deck, and a locked run that started on it drifted 1.16 ps over its ten judged cycles
-        (single-bench loop run and hand runs of the settling deck, tt)."""
+        (single-bench loop run and hand runs of the settling deck, tt). With free, the oscillator
+        runs at N f_ref whatever VTUNE does, so the loop is open."""
         if setup.fb_slew <= 0:
             raise SimulationFailed("no FB edge from the whole deck to fit the oscillator's edge to")
-        a2, a1, a0 = setup.fit
+        a2, a1, a0 = (0.0, 0.0, setup.target) if free else setup.fit
         # 20 to 80% of (1 + tanh(x / edge)) / 2 spans 2 atanh(0.6) edge, in ring cycles
         rise = 0.6 * self.vdd / setup.fb_slew
         edge = rise * setup.target / (2 * np.arctanh(0.6))
         return (f"Xosc VDD VSS VTUNE FBCLK osc_fitted f0={setup.target:.9g} a2={a2:.9g} a1={a1:.9g} a0={a0:.9g} "
                 f"n={setup.count} delay={setup.delay:.6g} edge={edge:.4g}")
 
-    def settling(self, setup, after, cycles, step_at, step, report=print):
-        """REF edges on the fitted FB edges from the first after `after`, REF late by step from cycle
-        step_at on. Returns the run and its REF and FB edges."""
+    def fb_edges(self, setup, after):
+        """The fitted oscillator's first FB edge and its FB edge at closing, the first after
+        `after`, with FB's period."""
         period = setup.count / setup.target
         first = setup.delay + period / 2
-        closing = first + np.ceil((after - first) / period) * period
-        edges = [closing + k * T_REF + (step if k >= step_at else 0.0) for k in range(cycles + 1)]
+        return first, first + np.ceil((after - first) / period) * period, period
+
+    def paced(self, name, title, setup, kind, closing, edges, vectors, inside, hold, report=print):
+        """A deck of the settling run's kind closed at closing (RSTN released half a cycle before)
+        with REF on the edges given and the breakpoints its PFD needs, run to a quarter cycle past
+        the last REF edge."""
+        first, _, period = self.fb_edges(setup, 0.0)
         rstn = [(0.0, 0), (closing - T_REF / 2, 1)]
-        # the fitted oscillator runs at N f_ref at the fit's VTUNE, not at the whole deck's
-        initial = self.whole_start(setup, setup.vtune_fit)
-        initial["xpll.xosc.psi"] = 0.0
-        name = f"{self.tag}_settling"
+        stop = edges[-1] + T_REF / 4
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
         # the steps are long between edges here: breakpoints keep them short about every edge, and
         # the tolerances are the PFD bench's. FB falls with REF in lock, so one window covers both
@@ -510,9 +518,7 @@ class Corner:
         for edge in edges:
             windows += [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]),
                         (edge + T_REF / 2 + FALL_WINDOW[0], edge + T_REF / 2 + FALL_WINDOW[1])]
-        vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
-        stop = edges[-1] + T_REF / 4
-        includes = self.top("settling", [self.fitted(setup)]) + ["spice/behavioural/osc.spice"]
+        includes = self.top("settling", inside, label=kind) + ["spice/behavioural/osc.spice"]
         for attempt, spacing in enumerate(WINDOW_STEPS):
             body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn, ring=False)
             body += [pace(windows, spacing), f".option {SETTLING_OPTIONS}"]
@@ -522,15 +528,59 @@ class Corner:
                      f"wrdata {name}.txt " + " ".join(vectors),
                      "rusage all", "echo bench_run_complete", ".endc"]
             try:
-                log, taken = self.simulate(name, f"settling run {name}", body, includes, "settling", hold=initial)
+                log, taken = self.simulate(name, title, body, includes, kind, hold=hold)
                 break
             except SimulationFailed:
                 stalled = "timestep too small" in (self.folder / f"{name}.log").read_text().lower()
                 if not stalled or attempt == len(WINDOW_STEPS) - 1:
                     raise
-                report(f"settling run stalled with {spacing * 1e12:.0f} ps breakpoints; run again with "
+                report(f"{name} stalled with {spacing * 1e12:.0f} ps breakpoints; run again with "
                        f"{WINDOW_STEPS[attempt + 1] * 1e12:.0f} ps")
-        run = Run(log, measure.read_wrdata(self.folder / f"{name}.txt", vectors), taken)
+        return Run(log, measure.read_wrdata(self.folder / f"{name}.txt", vectors), taken)
+
+    def settled_start(self, setup, report=print):
+        """Where the settling run starts, so that it starts as it settles: REF's offset from the
+        fitted FB edge (s) at which the pump's charge in a cycle balances the filter's leakage,
+        and the levels of CPOUT and C1N for the operating point that put VTUNE at the fit's VTUNE.
+
+        The loop is open here: the fitted oscillator runs at N f_ref whatever VTUNE does, and
+        CPOUT is held at the fit's VTUNE through an ammeter, which takes the pump's charge and
+        feeds the leakage. One cycle at zero offset follows RSTN's release, then REF
+        START_PROBE early and late, whose charges give the balance as the zero of the line
+        through them."""
+        first, closing, _ = self.fb_edges(setup, T_REF)
+        # the last edge, at zero offset, only ends the late cycle's charge
+        offsets = [0.0, -START_PROBE, START_PROBE, 0.0]
+        edges = [closing + k * T_REF + offset for k, offset in enumerate(offsets)]
+        vectors = ["v(ref)", "v(fbclk)", "v.xpll.vhold#branch", "v(xpll.c1n)", "v(xpll.vtune)"]
+        inside = [self.fitted(setup, free=True), f"Vhold CPOUT VSS {setup.vtune_fit:.9g}"]
+        run = self.paced(f"{self.tag}_settled_start", "settling run's start", setup, "start", closing, edges,
+                         vectors, inside, {"xpll.xosc.psi": 0.0}, report)
+        time, current = run.data["time"], run.data["v.xpll.vhold#branch"]
+        charges = [cycle_charge(time, current, closing + k * T_REF - 0.5e-9, T_REF) for k in (1, 2)]
+        offset = charge_balance(offsets[1:3], charges)
+        vtune, c1n = run.data["v(xpll.vtune)"][0], run.data["v(xpll.c1n)"][0]
+        cpout = 2 * setup.vtune_fit - vtune
+        hold = {"xpll.cpout": cpout, "xpll.c1n": cpout + c1n - setup.vtune_fit}
+        report(f"settling run's start: REF {offset * 1e12:+.3f} ps from the fitted FB edge; with CPOUT at the fit's "
+               f"VTUNE, VTUNE {(vtune - setup.vtune_fit) * 1e6:+.1f} uV and C1N {(c1n - setup.vtune_fit) * 1e6:+.1f} uV "
+               f"from it, charges {charges[0] * 1e18:+.1f} and {charges[1] * 1e18:+.1f} aC at "
+               f"{-START_PROBE * 1e12:+.0f} and {START_PROBE * 1e12:+.0f} ps")
+        return offset, hold
+
+    def settling(self, setup, after, cycles, step_at, step, report=print):
+        """REF edges on the fitted FB edges from the first after `after`, placed where the run
+        settles to (settled_start), REF late by step from cycle step_at on. Returns the run and
+        its REF and FB edges."""
+        offset, initial = self.settled_start(setup, report)
+        _, closing, _ = self.fb_edges(setup, after)
+        edges = [closing + offset + k * T_REF + (step if k >= step_at else 0.0) for k in range(cycles + 1)]
+        initial["xpll.xosc.psi"] = 0.0
+        name = f"{self.tag}_settling"
+        vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
+        run = self.paced(name, f"settling run {name}", setup, "settling", closing, edges, vectors,
+                         [self.fitted(setup)], initial, report)
+        taken = run.minutes
         ref = self.edges(run, "v(ref)")
         fb = self.edges(run, "v(fbclk)")
         report(f"settling run: {cycles} reference cycles from {closing * 1e9:.3f} ns, REF {step * 1e12:.0f} ps late "
@@ -657,6 +707,33 @@ def foretold_edge(setup, after):
     periods = max(0, int(np.ceil((after * setup.target - setup.first_fb) / setup.count)))
     edge = setup.delay + (setup.first_fb + periods * setup.count) / setup.target
     return edge if edge > after else edge + setup.count / setup.target
+
+
+def cycle_charge(time, current, start, period):
+    """Charge (C) of a current waveform over one period from start."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) < 0) or not np.all(np.isfinite(current)):
+        raise MeasurementError("the current is not a finite waveform on an increasing time axis")
+    if time[0] > start or time[-1] < start + period:
+        raise MeasurementError(f"the waveform from {time[0]:.4g} to {time[-1]:.4g} s does not cover "
+                               f"{start:.4g} to {start + period:.4g} s")
+    inside = (time > start) & (time < start + period)
+    points = np.concatenate([[start], time[inside], [start + period]])
+    levels = np.concatenate([[np.interp(start, time, current)], current[inside],
+                             [np.interp(start + period, time, current)]])
+    return float(np.trapezoid(levels, points))
+
+
+def charge_balance(offsets, charges):
+    """The offset at which a cycle's charge is zero, on the line through two (offset, charge)
+    pairs; the charge must change sign between them, so the zero is not extrapolated."""
+    if len(offsets) != 2 or len(charges) != 2 or not all(map(np.isfinite, [*offsets, *charges])):
+        raise MeasurementError(f"a charge balance needs two finite offsets and charges, not {offsets}, {charges}")
+    (x1, x2), (q1, q2) = offsets, charges
+    if x1 == x2 or q1 * q2 >= 0:
+        raise MeasurementError(f"the charge does not change sign between {x1 * 1e12:+.3g} and {x2 * 1e12:+.3g} ps "
+                               f"({q1:.4g} and {q2:.4g} C)")
+    return x1 - q1 * (x2 - x1) / (q2 - q1)
 
 
 def pace(windows=(), step=2e-12):

@@ -28,7 +28,7 @@ set jobs [expr {max(1, [sweep_jobs] / [llength $chosen])}]
 set cases {}
 foreach {name corner at benches} $crossings {
     if {$name ni $chosen} { continue }
-    lappend cases [list $name {DIV_FMAX grid} [list signoff sim signoff/pll.toml {*}$benches \
+    lappend cases [list $name {DIV_FMAX grid DIV_SLOW_AND_POWER 1} [list signoff sim signoff/pll.toml {*}$benches \
         --corner $corner {*}$at -j $jobs --out build/crossings/$name]]
 }
 set result {}

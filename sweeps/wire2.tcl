@@ -10,7 +10,7 @@ set command [list signoff sim signoff/pll.toml {*}$benches --corner tt,ss,ff --a
                  -j [sweep_jobs] --out build/wire2/runs]
 if {![info exists ::env(REPORT_ONLY)]} {
     record_commit build/wire2/commit
-    set result [run_cases [list [list all {} $command]] build/wire2]
+    set result [run_cases [list [list all {DIV_SLOW_AND_POWER 1} $command]] build/wire2]
 } else {
     set result {all 0}
 }

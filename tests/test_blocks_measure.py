@@ -389,3 +389,64 @@ def test_cycle_charge_of_one_pulse_a_cycle():
     assert blocks.cycle_charge(time, current, 2) == pytest.approx(0.5e-15, rel=0.02)
     with pytest.raises(MeasurementError):
         blocks.cycle_charge(time, current, 5)
+
+
+# window decks' attempts
+
+STALLED = "doAnalyses: TRAN:  Timestep too small; time = 4.1e-09\n"
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_transient_stalled_only_from_direct_newton():
+    assert blocks.transient_stalled(STALLED)
+    assert not blocks.transient_stalled(GMIN + STALLED)
+    assert not blocks.transient_stalled("Error: operating point could not be simulated\n")
+
+
+@pytest.fixture
+def attempts_run(monkeypatch, tmp_path):
+    """window_attempts against a stand-in for ngspice that fails with the log each attempt's
+    settings are given, and the attempts it was asked for in order."""
+    monkeypatch.setattr(blocks.sr, "folder", lambda: tmp_path)
+    monkeypatch.setattr(blocks.sr, "deck", lambda title, body, includes=(): body)
+
+    def run_with(logs):
+        asked = []
+
+        def fake_run(text, name, where=None, minutes=30):
+            asked.append(text)
+            log = logs.get(text, "")
+            (tmp_path / f"{name}.log").write_text(log)
+            if log:
+                raise blocks.sr.SimulationFailed(f"{name}: stand-in failure")
+            return "bench_run_complete"
+
+        monkeypatch.setattr(blocks.sr, "run", fake_run)
+        found = blocks.window_attempts("window0", lambda *attempt: attempt)
+        return found, asked
+    return run_with
+
+
+def test_attempts_skip_those_that_differ_only_in_gmin_after_a_stall(attempts_run):
+    tries = blocks.pfdcp.ATTEMPTS
+    logs = {attempt: STALLED for attempt in tries if attempt[2] == 400e-12 and attempt[3] == tries[0][3]}
+    found, asked = attempts_run(logs)
+    assert asked[0] == tries[0]
+    assert found == asked[-1] == tries[3]
+    assert len(asked) == 2
+
+
+def test_attempts_keep_every_gmin_factor_after_an_operating_point_failure(attempts_run):
+    tries = blocks.pfdcp.ATTEMPTS
+    logs = {tries[0]: "Error: operating point could not be simulated\n", tries[1]: GMIN + STALLED}
+    found, asked = attempts_run(logs)
+    assert asked == [tries[0], tries[1], tries[2]]
+    assert found == tries[2]
+
+
+def test_attempts_end_on_a_failure_that_no_attempt_mends(attempts_run):
+    tries = blocks.pfdcp.ATTEMPTS
+    with pytest.raises(blocks.sr.SimulationFailed):
+        attempts_run({tries[0]: "Error: unknown subckt: pwd\n"})
+    with pytest.raises(blocks.sr.SimulationFailed):
+        attempts_run({attempt: STALLED for attempt in tries})

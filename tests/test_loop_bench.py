@@ -159,6 +159,65 @@ def test_fitted_edge_needs_a_measured_slew():
         corner.fitted(pllrun.Setup(n=16, count=16, fit=np.array([0.0, 5e9, 2e9])))
 
 
+def test_free_fitted_oscillator_ignores_vtune():
+    corner = object.__new__(pllrun.Corner)
+    corner.vdd = 0.7
+    setup = pllrun.Setup(n=16, count=16, delay=10e-12, fit=np.array([1e8, 5e9, 2e9]), fb_slew=0.6 * 0.7 / 5e-12)
+    line = corner.fitted(setup, free=True)
+    assert "a2=0 a1=0 a0=4e+09" in line
+    assert "a1=5e+09" in corner.fitted(setup)
+
+
+# ---- the settling run's start
+
+def pulse(time, at, width, amps):
+    return np.where((time >= at) & (time < at + width), amps, 0.0)
+
+
+def test_cycle_charge_of_a_known_pulse():
+    # 27 uA for 3 ps inside the cycle is 81 aC; a pulse just outside it counts for nothing
+    time = np.linspace(0, 8e-9, 80001)
+    current = pulse(time, 1e-9, 3e-12, 27e-6) + pulse(time, 5.2e-9, 3e-12, 27e-6)
+    assert pllrun.cycle_charge(time, current, 0.5e-9, 4e-9) == pytest.approx(81e-18, rel=0.01)
+
+
+def test_cycle_charge_of_a_leak_grows_with_the_period():
+    time = np.linspace(0, 10e-9, 1001)
+    leak = np.full_like(time, -8e-9)
+    assert pllrun.cycle_charge(time, leak, 1e-9, 4e-9) == pytest.approx(-32e-18)
+    assert pllrun.cycle_charge(time, leak, 1e-9, 8e-9) == pytest.approx(-64e-18)
+
+
+def test_cycle_charge_needs_the_whole_cycle():
+    time = np.linspace(0, 4e-9, 101)
+    with pytest.raises(MeasurementError):
+        pllrun.cycle_charge(time, np.zeros_like(time), 0.5e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        pllrun.cycle_charge(time, np.full_like(time, np.nan), 0.0, 2e-9)
+
+
+def test_charge_balance_on_a_known_line():
+    # a pump of 27 uA against a leak of 8 nA over 4 ns balances 1.185 ps late, either order
+    def charge(offset):
+        return 27e-6 * offset - 8e-9 * 4e-9
+    offsets = [-3e-12, 3e-12]
+    assert pllrun.charge_balance(offsets, [charge(x) for x in offsets]) == pytest.approx(32e-18 / 27e-6)
+    assert pllrun.charge_balance(offsets[::-1], [charge(x) for x in offsets[::-1]]) == pytest.approx(32e-18 / 27e-6)
+
+
+def test_charge_balance_with_the_sign_of_a_falling_line():
+    assert pllrun.charge_balance([-3e-12, 3e-12], [2e-18, -4e-18]) == pytest.approx(-1e-12)
+
+
+def test_charge_balance_fails_without_a_sign_change():
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([-3e-12, 3e-12], [1e-18, 5e-18])
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([-3e-12, 3e-12], [float("nan"), 5e-18])
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([-3e-12], [1e-18])
+
+
 # ---- the loop table
 
 def test_loop_table_holds_the_chosen_band_only():
