@@ -44,8 +44,10 @@ STEPS = 200
 
 # open-loop runs at most: the first misses by the forced deck's offset from the whole deck (2700
 # to 3900 ppm), the second by the quadratic's curvature (hundreds of ppm), and the secant of the
-# last two then comes within the tolerance in one or two more
+# last two then comes within the tolerance in one or two more. The first two are never kept, so
+# they stop at RSTN's release and skip the last quarter of the run to FB's edge.
 OPEN_TRIES = 5
+OPEN_SHORT = 2
 
 # beyond this drift over the judged cycles the locked run is not settled
 DRIFT_LIMIT = 1e-12
@@ -182,7 +184,7 @@ def main():
     # open loop on the whole deck: VTUNE for N f_ref at closing, and FB's edge as the divider
     # drives the PFD, which the settling run's fitted oscillator takes
     before = corner.minutes
-    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=OPEN_TRIES)
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=OPEN_TRIES, short=OPEN_SHORT)
     report("open_loop_minutes", corner.minutes - before, 4)
     report("fb_rise_ps", 0.6 * corner.vdd / setup.fb_slew * 1e12, 4)
 

@@ -116,6 +116,9 @@ SETTLE_WINDOW = 20e-9
 # vi and window, so the tolerance's own share of that is not separated.
 PRECISE = "reltol=1e-4"
 
+# A short open-loop run stops this long after RSTN's release as foretold, its count's end
+SHORT_PAST = 0.1e-9
+
 # least frequency step between two open-loop runs, as a share of the target, whose secant slope is
 # taken, so that a few ppm of count error cannot swing the slope
 SLOPE_SPAN = 100e-6
@@ -603,13 +606,16 @@ class Corner:
         return {f"xpll.{node}": vtune for node in HELD}
 
     def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6, count_from=COUNT_FROM,
-                  to_release=True):
+                  to_release=True, short=0):
         """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
         moved by secant steps until the ring runs within tolerance of the target. Returns the FB edge
         of the run nearest the target, whose VTUNE is the one kept and whose deck the locked run
-        repeats up to RSTN's release."""
+        repeats up to RSTN's release. The first `short` runs stop just past RSTN's release as
+        foretold, with no FB edge, and only a run with its FB edge can be kept."""
         step = min(1 / setup.target / steps, MAX_STEP)
         slope, last, best = setup.kvco, None, None
+        if short and not (to_release and short < tries):
+            raise SimulationFailed("short open-loop runs need the count to end at RSTN's release and a full run after them")
 
         # The first run stops just past the FB edge foretold by the forced run's divider count at the
         # fitted frequency (within 0.05 ns at ff), a later run just past the last one found; each
@@ -619,15 +625,21 @@ class Corner:
             name = f"{self.tag}_open_{attempt}"
             # A run that stalls on its last step (trap at ss, "timestep too small" at the stop time,
             # clean-clone CI run of commit bb357ad) is made again to the later stop.
-            for stop, near in ((closing + 0.3e-9, closing), (after + T_REF + 0.2e-9, None)):
+            stops = [(closing + 0.3e-9, closing), (after + T_REF + 0.2e-9, None)]
+            if attempt < short:
+                stops.insert(0, (closing - T_REF / 2 + SHORT_PAST, "short"))
+            for stop, near in stops:
                 try:
                     run = self.run(name, "whole", setup, stop, step, initial=self.whole_start(setup, setup.vtune),
                                    save=BAND_NETS)
                 except SimulationFailed as failure:
                     if near is None:
                         raise
-                    report(f"{name}: {failure}; again to {(after + T_REF + 0.2e-9) * 1e9:.3f} ns")
+                    report(f"{name}: {failure}; again to {stops[stops.index((stop, near)) + 1][0] * 1e9:.3f} ns")
                     continue
+                if near == "short":
+                    fb = None
+                    break
                 if near is None:
                     fb = self.edges(run, "v(fbclk)", after, least=1)
                 else:
@@ -635,25 +647,33 @@ class Corner:
                     fb = fb[fb < near + T_REF / 4]
                 if len(fb):
                     break
-            if not len(fb):
+            if fb is not None and not len(fb):
                 raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
-            closing = float(fb[0])
+            if fb is not None:
+                closing = float(fb[0])
 
             # counted by default over the locked run's own window for closing_ppm, which ends at
             # RSTN's release
             end = closing - T_REF / 2 if to_release else closing
             frequency = measure.frequency(self.edges(run, "v(ckout)"), count_from, end)
             error = frequency / setup.target - 1
+            edge = "to RSTN's release" if fb is None else f"FB at {closing * 1e9:.3f} ns"
             report(f"open loop at VTUNE {setup.vtune:.7f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
-                   f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, FB at {closing * 1e9:.3f} ns")
+                   f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, {edge}")
             self.last_open = (setup.vtune, frequency)
             setup.open_runs.append((setup.vtune, frequency, self.ways["whole"]))
-            late = run.data["time"] >= count_from
-            setup.fb_slew = measure.rise_slew(run.data["time"][late], run.data["v(fbclk)"][late], self.vdd)
-            if best is None or abs(error) < abs(best[0]):
-                best = (error, setup.vtune, closing, self.ways["whole"])
-            if abs(error) < tolerance or attempt == tries - 1:
-                break
+            if fb is None:
+                # a short run that lands within tolerance is made again in full at the same VTUNE
+                if abs(error) < tolerance:
+                    short = 0
+                    continue
+            else:
+                late = run.data["time"] >= count_from
+                setup.fb_slew = measure.rise_slew(run.data["time"][late], run.data["v(fbclk)"][late], self.vdd)
+                if best is None or abs(error) < abs(best[0]):
+                    best = (error, setup.vtune, closing, self.ways["whole"])
+                if abs(error) < tolerance or attempt == tries - 1:
+                    break
 
             # Each step takes the slope of the last two runs. The fitted gain is the quadratic's
             # slope over VLO to VHI and was 14% low at ff. Two runs that reached their operating

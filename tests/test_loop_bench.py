@@ -48,6 +48,75 @@ def test_retune_of_a_slow_ring():
     assert closing == pytest.approx(9.99e-9)
 
 
+# ---- short open-loop runs
+
+class LinearRing:
+    """A whole deck whose ring runs at a line in VTUNE, FB on every 16th ring edge from the 8th,
+    and the stop time and VTUNE of every run asked of it."""
+
+    def __init__(self, offset_ppm, gain=5e9, vtune0=0.35, delay=10e-12):
+        self.offset, self.gain, self.vtune0, self.delay = offset_ppm * 1e-6, gain, vtune0, delay
+        self.asked = []
+
+    def frequency(self, vtune):
+        return 4e9 * (1 + self.offset) + self.gain * (vtune - self.vtune0)
+
+    def corner(self):
+        corner = object.__new__(pllrun.Corner)
+        corner.vdd, corner.ways, corner.tag, corner.last_open = 0.7, {"whole": 0}, "loop", None
+        ring = self
+
+        def run(name, kind, setup, stop, step, **_):
+            ring.asked.append((stop, setup.vtune))
+            f = ring.frequency(setup.vtune)
+            time = np.arange(0, stop, 0.5e-12)
+            data = {"time": time, "v(ckout)": 0.35 * (1 + np.sin(2 * np.pi * f * time)),
+                    "v(fbclk)": 0.35 * (1 + np.sin(2 * np.pi * f / 16 * (time - ring.delay) - np.pi))}
+            return pllrun.Run("", data, 0.0)
+
+        corner.run = run
+        return corner
+
+
+def ring_setup(kvco):
+    return pllrun.Setup(n=16, vtune=0.35, kvco=kvco, count=16, delay=10e-12, first_fb=8.0)
+
+
+def test_short_open_loop_runs_stop_at_release_and_are_never_kept():
+    ring = LinearRing(2500)
+    corner = ring.corner()
+    setup = ring_setup(ring.gain / 1.12)
+    foretold = pllrun.foretold_edge(setup, 8e-9)
+    closing = corner.open_loop(setup, 8e-9, 200, report=lambda text: None, tries=5, short=2)
+    stops = [stop for stop, _ in ring.asked]
+    assert stops[:2] == pytest.approx([foretold - T_REF / 2 + pllrun.SHORT_PAST] * 2)
+    assert stops[2] == pytest.approx(foretold + 0.3e-9)
+    assert len(stops) == 3
+    # the kept run is the third, whose FB edge is returned
+    kept = ring.frequency(setup.vtune)
+    assert abs(kept / 4e9 - 1) < 3e-6
+    assert closing == pytest.approx(ring.delay + 40 / kept, abs=0.1e-12)
+    assert setup.fb_slew > 0
+
+
+def test_short_open_loop_run_on_target_is_made_again_in_full():
+    ring = LinearRing(0.5)
+    corner = ring.corner()
+    setup = ring_setup(ring.gain)
+    corner.open_loop(setup, 8e-9, 200, report=lambda text: None, tries=5, short=2)
+    (short_stop, first_vtune), (full_stop, second_vtune) = ring.asked
+    assert full_stop > short_stop + T_REF / 2
+    assert second_vtune == first_vtune == setup.vtune
+
+
+def test_short_open_loop_runs_need_a_full_run_after_them():
+    ring = LinearRing(2500)
+    with pytest.raises(pllrun.SimulationFailed):
+        ring.corner().open_loop(ring_setup(ring.gain), 8e-9, 200, tries=2, short=2)
+    with pytest.raises(pllrun.SimulationFailed):
+        ring.corner().open_loop(ring_setup(ring.gain), 8e-9, 200, tries=3, short=1, to_release=False)
+
+
 # ---- the settling run against the model
 
 @pytest.fixture

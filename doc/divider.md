@@ -62,9 +62,9 @@ four output periods after start-up.
 |---|---|
 | `ratio_errors` | number of N from 12 to 24 that divide wrongly at `f_test_ghz` (12 GHz) |
 | `fmax_ghz` | highest rate of the grid 4, 6 ... 16 GHz at which every N divides right (above 12 GHz, N = 12, 16 and 24); no row judges it, so it is printed only under `make crossings`, which sets `DIV_FMAX=grid` |
-| `low_rate_errors` | N of 12, 16 and 24 that divide wrongly at `low_rate_ghz` (2.5 GHz), where the dynamic nodes hold longest |
-| `div_mw` | supply power at 6 GHz input, N = 24 |
-| `ckin_ff` | charge drawn from the clock per input cycle, over VDD |
+| `low_rate_errors` | N of 12, 16 and 24 that divide wrongly at `low_rate_ghz` (2.5 GHz), where the dynamic nodes hold longest; printed only with `DIV_SLOW_AND_POWER=1` |
+| `div_mw` | supply power at 6 GHz input, N = 24; printed only with `DIV_SLOW_AND_POWER=1` |
+| `ckin_ff` | charge drawn from the clock per input cycle, over VDD; printed only with `DIV_SLOW_AND_POWER=1` |
 
 ## Results (schematic)
 
@@ -99,4 +99,7 @@ of commit b832338 gave the following (the divider's cells and bench have not cha
 | ss, R and C at 0.8 | 0 | 16 (top of the grid) | 0 | 0.015 | 0.90 |
 | ff, R and C at 1.2 | 0 | 16 (top of the grid) | 0 | 0.023 | 1.16 |
 
-In CI the bench runs the 12 GHz row and the 2.5 GHz check alone, since no row judges fmax.
+In CI the bench runs the 12 GHz row alone, since no row judges fmax, the 2.5 GHz check or
+the power. `make crossings` sets `DIV_FMAX=grid` for the grid, and both sweeps set
+`DIV_SLOW_AND_POWER=1` for the 2.5 GHz check and the power, which the wire-load report
+follows. They took about half of the bench's CPU time at every corner (RUNS).

@@ -1150,3 +1150,29 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   the div bench, which skips two, counts one wrong ratio (make wire2, commit 088ec17 and
   later). Cause not found. The N word is set before the supply ramp in the bench, while in the
   IP it reaches the divider through the sequencer with RSTN low. Listed under wire2.
+
+## Settling run's start and CI's CPU
+
+- The settling run drifted under its own step. Symptom: with REF placed on the fitted FB edge,
+  the phase error read +0.87 to +1.11 ps over the four cycles before the 50 ps step and settled
+  to -0.43 ps, so the model comparison read 11.52% (overshoot) and 7.71% (settling) apart
+  (single-bench loop run `loop_tt_base` at tt, commit bf41697; schematic and model). Cause: the
+  operating point held CPOUT and C1N at the fit's VTUNE, but the filter leaks about 8 nA, so
+  VTUNE sat 47 µV low at 1 ns and 76 µV low at closing and FB fell behind its computed edges
+  before the loop closed; the pump then balances the leakage with REF a fraction of a
+  picosecond behind FB, not on it. Both settled on the loop's own time scale, R1·C1. Fix: a
+  three-cycle deck of the same kind, with the loop open and CPOUT held through an ammeter, finds
+  REF's offset where the pump's charge balances the leakage and the filter levels that put VTUNE
+  on the fit's VTUNE, and the run closes after one cycle instead of two. A 120-cycle run of the
+  settling deck without a step then moved 0.29 ps in its first ten cycles and under 0.03 ps
+  after them, and the figures of the run with the step read 11.73% and 199.9 ns as read against
+  11.74% and 200.2 ns less that run (hand runs of the settling deck at tt on the presets of
+  `loop_tt_base`).
+- Every window run of the blocks bench at ff stalled three to five times. Symptom: 41 retries
+  over 13 window runs, 465 of the bench's 809 CPU-s in the phase detector (single-bench blocks
+  run `blocks_ff_base` at ff, commit bf41697). Cause: at ff every run stalls ("timestep too
+  small") at the 400 ps steps of the first three attempts and most at reltol 5e-4 too, and the
+  attempts that follow a stall with the same reltol, step and shunt differ only in gmin
+  stepping, which these decks never reach, so they stalled alike. Fix: after a stall in the
+  transient from a direct-Newton operating point, the attempts with the same transient settings
+  are skipped. Each run still ends at the attempt it ended at before.

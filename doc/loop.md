@@ -234,10 +234,24 @@ without them the settling run stalled at tt on FB's first edge once the receiver
 (single-bench loop run, "timestep too small"). Bias, iref, clkrx, pfd, cp, cpamp, lf, vforce and pwd are transistors. The
 window replica and its divider are off in the settling run, the presets' forced runs and the
 pump check (EN_REPLICA low), and are left out of them, since they would add 86 devices to each
-step and change nothing those runs read. REF's
-edges are placed on FB's from the first after 8 ns, REF steps 50 ps late at the fourth cycle,
-and the run lasts 5·R1·C1 (R1 5.6 kΩ and C1 27 pF scaled by rscale and cscale) past the step,
-plus a cycle. The lock error is the largest phase error over the last 16 reference cycles.
+step and change nothing those runs read. The loop closes on FB's first edge after one
+reference cycle (6.01 ns at tt), with REF placed where the loop will settle (below), REF steps
+50 ps late at the fourth cycle, and the run lasts 5·R1·C1 (R1 5.6 kΩ and C1 27 pF scaled by
+rscale and cscale) past the step, plus a cycle. The lock error is the largest phase error over
+the last 16 reference cycles.
+
+The run must start in the state it settles to, or its own settling enters the step response
+that the model is compared with. A short deck of the same kind finds that state first
+(`Corner.settled_start`). In it the fitted oscillator runs at N·f_ref whatever VTUNE does, so
+the loop is open, and CPOUT is held at the fit's VTUNE through an ammeter, which takes the
+pump's charge and supplies the filter's leakage. After one cycle at zero offset REF comes 3 ps
+early and then 3 ps late against FB's computed edge, and the zero of the line through the two
+cycles' charges is REF's offset for the settling run. The same deck's operating point gives
+VTUNE's and C1N's levels against CPOUT, and the settling run holds CPOUT and C1N so that VTUNE
+starts at the fit's VTUNE. At tt the filter leaks about 8 nA (32 aC a cycle, a shunt of 1 GΩ
+on every node included), VTUNE sits 44 µV under CPOUT, and the pump balances with REF 0.43 ps
+behind FB's computed edge (single-bench loop run `loop_tt_start`, schematic). The deck costs
+three reference cycles and an operating point, about 0.3 CPU-minutes.
 
 The PFD's dynamic flops stall trap ("timestep too small") when a REF or FB edge meets a long
 step, so the run keeps breakpoints every 12 ps from 100 ps before to 220 ps after each REF edge
