@@ -212,7 +212,29 @@ run of commit a969a8f:
 | logic (no corners) | 1.8 |  |  |
 
 The faults added 9.5 CPU-minutes: the iref fault's one blocks run at tt (5.6), the band load
-fault's bandbits runs (1.9) and the lock count fault's logic run (2.0). The same CI on 8 cores
+fault's bandbits runs (1.9) and the lock count fault's logic run (2.0).
+
+Since that run three benches were cut where no row reads what was cut. The divider's 2.5 GHz
+check and power part, which no row judges, run only in the sweeps (`DIV_SLOW_AND_POWER=1`). The
+blocks bench skips the window runs' attempts that differ from a stalled one only in gmin
+stepping, so its block table is unchanged. The loop bench stops its first two open-loop runs at
+RSTN's release, since neither is ever kept, and spends about 0.3 CPU-minutes on the deck that
+starts its settling run where it settles (doc/loop.md). The osc bench and the walk of the
+blocks bench are left as they are at ff, where trap stalls at the full step in the ring's first
+cycles and every later run goes at 0.6 of it (doc/oscillator.md, doc/blocks.md). Single-bench
+runs, each with one other bench of ours beside it and a machine at load 7 to 10 on eight cores,
+so the minutes compare only with each other:
+
+| bench, corner | before | after | runs (build/signoff) |
+|---|---|---|---|
+| div, tt | 6.87 | 3.79 | div_tt_before (with `DIV_SLOW_AND_POWER=1`, the earlier bench), div_tt_after |
+| blocks, ff | 13.58 | 11.77 | blocks_ff_base (commit bf41697), blocks_ff_skip (commit b47608b) |
+| loop, tt, settling run's start only | 20.83 | 20.45 | loop_tt_base (commit bf41697), loop_tt_start (commit b47608b) |
+| loop, ss and ff, both changes | LOOPSSFF |
+
+Together these take about 12 CPU-minutes from CI's signoff run: about 3 a corner from the
+divider, 1.8 from blocks at ff, and about half a minute a corner from the loop bench. That is
+less than the 30 that the logic's flow and its fault need (`signoff/pending`, ci_cpu_budget). The same CI on 8 cores
 of commit 40255f0 took 84 minutes and 476.6 CPU-minutes, with the loop bench measuring the
 whole block table and the iref fault rerunning the blocks bench at every corner.
 

@@ -227,6 +227,22 @@ walk ran again with every hold doubled, 2.5 at ss and 4.8 at ff, where it stalls
 step on VTUNE's node and runs at 0.6 of it. At ss one phase detector run stalls twice before it
 goes through at the pfdcp bench's tightest settings.
 
+At ff the bench costs about twice what it costs at tt for two reasons, both in the logs of a
+single-bench run (`blocks_ff_base`, commit bf41697, 13.58 CPU-minutes). Every one of the 13
+window runs of the phase detector stalls ("timestep too small") at the 400 ps steps of the
+pfdcp bench's first three attempts, and most of them at the fourth's reltol of 5e-4 too, so the
+runs go through at 40 ps steps after three to five stalls (41 in all, 465 CPU-s). And the first
+look at band 7 stalls at the walk's 4 ps step, so the walk, the ISF and the edge runs go at 0.6
+of it (279 CPU-s for the walk). The attempts that follow a stall with the same reltol, step and
+shunt differ only in gmin stepping, which the window decks never reach, since their nodesets
+give direct Newton the operating point. They are now skipped after a stall in the transient,
+and every run still ends at the attempt it ended at before. The same bench then took 11.77
+CPU-minutes (`blocks_ff_skip`, commit b47608b) with 16 stalls, 337 CPU-s in the phase detector,
+and a block table equal in every field. Both runs shared the machine with one other bench of
+ours and other work (load 8 to 9 on eight cores). The smaller step of the walk is left as it is:
+the rings run up to 8.4 GHz at ff, so the full 4 ps step would give about 30 steps a cycle, and
+the frequencies move by about 0.1% with the step.
+
 The fault `tests/faults/iref_resistor_typo.patch` types iref's RB as 24.58k. Applied to a copy
 of commit 4f7e755 and run through the bench, it gives bw_min_mhz 5.236 at tt, 5.078 at ss and
 5.318 at ff (at least 8), because the trim cannot see Iu. It was not run again with the split vi.

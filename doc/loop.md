@@ -196,9 +196,14 @@ and the slowest levels counted at N = 16 are band 7 at VLO (2.79 GHz at ff) and 
 in the search (3.57 GHz at ff), from the committed block tables. A ring 35% slower than those
 would still be counted, so the windows are left as they are.
 
-The first open-loop run stops 0.3 ns past the FB edge that the forced run's divider count
-foretells at N·f_ref, and a later run 0.3 ns past the edge the run before it found. A run
-that finds no FB edge there is made again to a whole reference cycle past 8 ns.
+The first two open-loop runs miss by the forced deck's offset and then by the fitted gain's
+error (+2516 and −322 ppm at tt), so neither is ever kept, and they stop 0.1 ns past RSTN's
+release as the forced run's divider count foretells it, with no FB edge. That skips about a
+quarter of each. A short run that lands within the tolerance all the same is made again in
+full at the same VTUNE, and only a run with its FB edge can be kept. The first full run stops
+0.3 ns past the FB edge that the divider count foretells at N·f_ref, and a later run 0.3 ns
+past the edge the run before it found. A run that finds no FB edge there is made again to a
+whole reference cycle past 8 ns.
 
 Each secant step takes the slope of the last two runs, and the first takes the fitted gain. The
 run nearest the target is kept, and the locked run repeats its deck exactly up to RSTN's release,
@@ -679,3 +684,42 @@ cores). Every row the bench feeds is met.
 
 The model now agrees with the transistors' settling far better at ss and ff than with the first
 cut's pump; why the resized pump closes most of that gap was not looked into.
+
+### Starting the settling run where it settles
+
+Until this change the settling run placed REF on the fitted FB edge and held CPOUT and C1N at
+the fit's VTUNE, and the run then settled away from that start on the loop's own time scale
+(DR-48). At tt the filter's leakage pulled VTUNE 47 µV under the fit's VTUNE at 1 ns and 76 µV
+under it at closing, FB fell 0.87 ps behind REF by the first REF edge, and the loop then walked
+to its static error of −0.43 ps over R1·C1 while it answered the 50 ps step. That walk read as
+part of the step response. The run now starts at the balance that the short deck of the
+settling run's section finds, and closes one reference cycle after its start instead of two.
+A run of the settling deck without the step then moves 0.29 ps in its first ten cycles and by
+under 0.03 ps after them, and the step figures read the same as read and less that run (11.73%
+and 11.74%, 199.9 and 200.2 ns; hand runs on the presets of `loop_tt_base`).
+
+Single-bench loop runs at tt, before (`loop_tt_base`, commit bf41697) and after
+(`loop_tt_start`, commit b47608b), schematic and model, each with one other bench of ours and
+the machine's other work beside it (load 8 to 10 on eight cores):
+
+| figure | before | after |
+|---|---|---|
+| phase error over the four cycles before the step (ps) | +0.87 to +1.11 | −0.18 to −0.23 |
+| static error, last 16 cycles (ps) | −0.433 | −0.437 |
+| overshoot, transistors and model (%) | 13.22, 11.70 | 11.72, 11.70 |
+| settling to 5%, transistors and model (ns) | 213.0, 196.6 | 199.7, 196.6 |
+| `overshoot_diff_pct`, `settling_diff_pct` (rows model_overshoot, model_settling) | 11.52, 7.71 | 0.23, 1.59 |
+| −3 dB bandwidth, transistors and model (MHz) | 10.88, 10.82 | 10.63, 10.82 |
+| `bw_diff_pct` (row loop_bandwidth_agreement) | 0.62 | 1.77 |
+| transistors' peaking (dB, row loop_peaking) | 1.163 | 1.025 |
+| lock error, last 16 cycles (ps) | 0.449 | 0.444 |
+| ring before closing (ppm), drift (ps), ratio | +1.48, 0.204, 16.000099 | +1.48, 0.201, 16.000098 |
+| reference spur (dBc), deterministic jitter (ps) | −64.81, 0.773 | −64.81, 0.772 |
+| count, correction after the 20 ps step (ps) | 16, 1.349 | 16, 1.349 |
+| bench CPU (minutes) | 20.83 | 20.45 |
+
+Much of the gap between the model and the transistors that the results above show (the
+transistors ringing 0.14 to 0.23 dB more and settling 6 to 18% slower) came from that walk. At
+tt the transistors now peak 0.006 dB above the model and settle 1.6% slower, and their −3 dB
+bandwidth sits 1.8% under the model's where it sat 0.6% over it. The locked run's figures move
+by no more than their last digit, since it closes on the same static error.
