@@ -70,8 +70,11 @@ FALL_WINDOW = (-60e-12, 60e-12)
 WINDOW_STEPS = (12e-12, 6e-12)
 SETTLING_OPTIONS = "abstol=1e-11 chgtol=1e-16 reltol=5e-4"
 
-# REF's offsets either side of FB for the settling run's start
+# REF's offsets either side of FB for the settling run's start. The pump's charge is close to a
+# line in the offset well beyond them, so a balance outside them (a larger leakage at a hot
+# corner) is taken from the same line, up to the specification's 15 ps of static phase error.
 START_PROBE = 3e-12
+START_LIMIT = 15e-12
 
 # the switch sources of a pump code bit that is off float: a gigaohm to VSS gives each a level
 # for the operating point
@@ -744,16 +747,21 @@ def cycle_charge(time, current, start, period):
     return float(np.trapezoid(levels, points))
 
 
-def charge_balance(offsets, charges):
-    """The offset at which a cycle's charge is zero, on the line through two (offset, charge)
-    pairs; the charge must change sign between them, so the zero is not extrapolated."""
+def charge_balance(offsets, charges, limit=START_LIMIT):
+    """The offset of REF against FB at which a cycle's charge is zero, on the line through two
+    (offset, charge) pairs. The charge must fall as REF comes later, since the pump then pulls
+    down, and the zero must lie within limit of FB."""
     if len(offsets) != 2 or len(charges) != 2 or not all(map(np.isfinite, [*offsets, *charges])):
         raise MeasurementError(f"a charge balance needs two finite offsets and charges, not {offsets}, {charges}")
     (x1, x2), (q1, q2) = offsets, charges
-    if x1 == x2 or q1 * q2 >= 0:
-        raise MeasurementError(f"the charge does not change sign between {x1 * 1e12:+.3g} and {x2 * 1e12:+.3g} ps "
-                               f"({q1:.4g} and {q2:.4g} C)")
-    return x1 - q1 * (x2 - x1) / (q2 - q1)
+    if x1 == x2 or (q2 - q1) / (x2 - x1) >= 0:
+        raise MeasurementError(f"the charge does not fall as REF comes later: {q1:.4g} C at {x1 * 1e12:+.3g} ps, "
+                               f"{q2:.4g} C at {x2 * 1e12:+.3g} ps")
+    zero = x1 - q1 * (x2 - x1) / (q2 - q1)
+    if abs(zero) > limit:
+        raise MeasurementError(f"the charge balances with REF {zero * 1e12:+.2f} ps from FB, beyond "
+                               f"{limit * 1e12:.0f} ps")
+    return zero
 
 
 def pace(windows=(), step=2e-12):

@@ -266,21 +266,32 @@ def test_cycle_charge_needs_the_whole_cycle():
 
 
 def test_charge_balance_on_a_known_line():
-    # a pump of 27 uA against a leak of 8 nA over 4 ns balances 1.185 ps late, either order
+    # a pump of 27 uA against a leak of 8 nA over 4 ns balances with REF 1.185 ps early, either order
     def charge(offset):
-        return 27e-6 * offset - 8e-9 * 4e-9
+        return -27e-6 * offset + 8e-9 * 4e-9
     offsets = [-3e-12, 3e-12]
     assert pllrun.charge_balance(offsets, [charge(x) for x in offsets]) == pytest.approx(32e-18 / 27e-6)
     assert pllrun.charge_balance(offsets[::-1], [charge(x) for x in offsets[::-1]]) == pytest.approx(32e-18 / 27e-6)
+    assert pllrun.charge_balance(offsets, [charge(x) - 64e-18 for x in offsets]) == pytest.approx(-32e-18 / 27e-6)
 
 
 def test_charge_balance_with_the_sign_of_a_falling_line():
     assert pllrun.charge_balance([-3e-12, 3e-12], [2e-18, -4e-18]) == pytest.approx(-1e-12)
 
 
-def test_charge_balance_fails_without_a_sign_change():
+def test_charge_balance_beyond_the_probes_comes_from_the_same_line():
+    # 120 aC of leakage a cycle against 28 uA balances 4.29 ps late, outside the +-3 ps probes
+    charges = [-28e-6 * x + 120e-18 for x in (-3e-12, 3e-12)]
+    assert pllrun.charge_balance([-3e-12, 3e-12], charges) == pytest.approx(120e-18 / 28e-6)
+
+
+def test_charge_balance_fails_on_a_rising_line_or_a_distant_zero():
     with pytest.raises(MeasurementError):
-        pllrun.charge_balance([-3e-12, 3e-12], [1e-18, 5e-18])
+        pllrun.charge_balance([-3e-12, 3e-12], [-1e-18, 5e-18])
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([3e-12, -3e-12], [5e-18, -1e-18])
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([-3e-12, 3e-12], [-28e-6 * x + 500e-18 for x in (-3e-12, 3e-12)])
     with pytest.raises(MeasurementError):
         pllrun.charge_balance([-3e-12, 3e-12], [float("nan"), 5e-18])
     with pytest.raises(MeasurementError):

@@ -251,7 +251,9 @@ that the model is compared with. A short deck of the same kind finds that state 
 the loop is open, and CPOUT is held at the fit's VTUNE through an ammeter, which takes the
 pump's charge and supplies the filter's leakage. After one cycle at zero offset REF comes 3 ps
 early and then 3 ps late against FB's computed edge, and the zero of the line through the two
-cycles' charges is REF's offset for the settling run. The same deck's operating point gives
+cycles' charges is REF's offset for the settling run. The charge must fall as REF comes later,
+and a zero outside the two probes is taken from the same line up to the 15 ps of the static
+error row; beyond that the bench stops. The same deck's operating point gives
 VTUNE's and C1N's levels against CPOUT, and the settling run holds CPOUT and C1N so that VTUNE
 starts at the fit's VTUNE. At tt the filter leaks about 8 nA (32 aC a cycle, a shunt of 1 GΩ
 on every node included), VTUNE sits 44 µV under CPOUT, and the pump balances with REF 0.43 ps
