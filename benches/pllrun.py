@@ -506,13 +506,13 @@ class Corner:
         first = setup.delay + period / 2
         return first, first + np.ceil((after - first) / period) * period, period
 
-    def paced(self, name, title, setup, closing, edges, vectors, inside, hold, report=print, stop=None):
+    def paced(self, name, title, setup, kind, closing, edges, vectors, inside, hold, report=print):
         """A deck of the settling run's kind closed at closing (RSTN released half a cycle before)
         with REF on the edges given and the breakpoints its PFD needs, run to a quarter cycle past
-        the last REF edge unless a stop is given."""
+        the last REF edge."""
         first, _, period = self.fb_edges(setup, 0.0)
         rstn = [(0.0, 0), (closing - T_REF / 2, 1)]
-        stop = stop or edges[-1] + T_REF / 4
+        stop = edges[-1] + T_REF / 4
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
         # the steps are long between edges here: breakpoints keep them short about every edge, and
         # the tolerances are the PFD bench's. FB falls with REF in lock, so one window covers both
@@ -524,7 +524,7 @@ class Corner:
         for edge in edges:
             windows += [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]),
                         (edge + T_REF / 2 + FALL_WINDOW[0], edge + T_REF / 2 + FALL_WINDOW[1])]
-        includes = self.top("settling", inside, label=name.removeprefix(f"{self.tag}_")) + ["spice/behavioural/osc.spice"]
+        includes = self.top("settling", inside, label=kind) + ["spice/behavioural/osc.spice"]
         for attempt, spacing in enumerate(WINDOW_STEPS):
             body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn, ring=False)
             body += [pace(windows, spacing), f".option {SETTLING_OPTIONS}"]
@@ -534,7 +534,7 @@ class Corner:
                      f"wrdata {name}.txt " + " ".join(vectors),
                      "rusage all", "echo bench_run_complete", ".endc"]
             try:
-                log, taken = self.simulate(name, title, body, includes, "settling", hold=hold)
+                log, taken = self.simulate(name, title, body, includes, kind, hold=hold)
                 break
             except SimulationFailed:
                 stalled = "timestep too small" in (self.folder / f"{name}.log").read_text().lower()
@@ -560,7 +560,7 @@ class Corner:
         edges = [closing + k * T_REF + offset for k, offset in enumerate(offsets)]
         vectors = ["v(ref)", "v(fbclk)", "v.xpll.vhold#branch", "v(xpll.c1n)", "v(xpll.vtune)"]
         inside = [self.fitted(setup, free=True), f"Vhold CPOUT VSS {setup.vtune_fit:.9g}"]
-        run = self.paced(f"{self.tag}_settled_start", "settling run's start", setup, closing, edges,
+        run = self.paced(f"{self.tag}_settled_start", "settling run's start", setup, "start", closing, edges,
                          vectors, inside, {"xpll.xosc.psi": 0.0}, report)
         time, current = run.data["time"], run.data["v.xpll.vhold#branch"]
         charges = [cycle_charge(time, current, closing + k * T_REF - 0.5e-9, T_REF) for k in (1, 2)]
@@ -578,26 +578,13 @@ class Corner:
         """REF edges on the fitted FB edges from the first after `after`, placed where the run
         settles to (settled_start), REF late by step from cycle step_at on. Returns the run and
         its REF and FB edges."""
-        # The settling deck's way to its operating point is found first, on a run of its own deck
-        # that stops after two steps, and the start is then measured the same way: at ff the
-        # settling deck needs the 500 Mohm shunt where the start's deck does not, and a start
-        # measured with the other shunt drifted 0.6 ps in the run's first four cycles (single-bench
-        # loop run at ff).
-        _, closing, _ = self.fb_edges(setup, after)
-        initial = self.whole_start(setup, setup.vtune_fit)
-        initial["xpll.xosc.psi"] = 0.0
-        self.paced(f"{self.tag}_settling_op", "settling run's operating point", setup, closing, [closing],
-                   ["v(fbclk)"], [self.fitted(setup)], initial, report, stop=2e-12)
-        way = self.ways["settling"]
         offset, initial = self.settled_start(setup, report)
-        if self.ways["settling"] != way:
-            report(f"the settling run's start needed {describe(self.ways['settling'])}, its operating point "
-                   f"{describe(way)}")
+        _, closing, _ = self.fb_edges(setup, after)
         edges = [closing + offset + k * T_REF + (step if k >= step_at else 0.0) for k in range(cycles + 1)]
         initial["xpll.xosc.psi"] = 0.0
         name = f"{self.tag}_settling"
         vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
-        run = self.paced(name, f"settling run {name}", setup, closing, edges, vectors,
+        run = self.paced(name, f"settling run {name}", setup, "settling", closing, edges, vectors,
                          [self.fitted(setup)], initial, report)
         taken = run.minutes
         ref = self.edges(run, "v(ref)")
