@@ -314,11 +314,11 @@ class Corner:
                  f".option method=trap {SHUNT}"]
         return body
 
-    def simulate(self, name, title, body, includes, kind, hold=None, ring=False):
-        """One deck, the nodes in hold held for its operating point, by the first of OP_WAYS from
-        the one that last worked for its kind that finds it."""
+    def simulate(self, name, title, body, includes, kind, hold=None, ring=False, ways=len(OP_WAYS)):
+        """One deck, the nodes in hold held for its operating point, by the first of OP_WAYS (of the
+        first `ways` of them) from the one that last worked for its kind that finds it."""
         started = clock.monotonic()
-        for way in range(self.ways.get(kind, 0), len(OP_WAYS)):
+        for way in range(self.ways.get(kind, 0), ways):
             state, options = OP_WAYS[way]
             nodes = dict(hold or {})
             if ring:
@@ -333,7 +333,7 @@ class Corner:
                     raise SimulationFailed(f"{name}: the operating point came from ngspice's transient fallback")
             except SimulationFailed:
                 text = (self.folder / f"{name}.log").read_text().lower()
-                if way == len(OP_WAYS) - 1 or not any(words in text for words in (*OP_FAILED, OP_FALLBACK)):
+                if way == ways - 1 or not any(words in text for words in (*OP_FAILED, OP_FALLBACK)):
                     raise
                 print(f"{name}: no operating point {describe(way)}; trying {describe(way + 1)}", flush=True)
                 continue
@@ -506,7 +506,7 @@ class Corner:
         first = setup.delay + period / 2
         return first, first + np.ceil((after - first) / period) * period, period
 
-    def paced(self, name, title, setup, kind, closing, edges, vectors, inside, hold, report=print):
+    def paced(self, name, title, setup, kind, closing, edges, vectors, inside, hold, report=print, ways=len(OP_WAYS)):
         """A deck of the settling run's kind closed at closing (RSTN released half a cycle before)
         with REF on the edges given and the breakpoints its PFD needs, run to a quarter cycle past
         the last REF edge."""
@@ -534,7 +534,7 @@ class Corner:
                      f"wrdata {name}.txt " + " ".join(vectors),
                      "rusage all", "echo bench_run_complete", ".endc"]
             try:
-                log, taken = self.simulate(name, title, body, includes, kind, hold=hold)
+                log, taken = self.simulate(name, title, body, includes, kind, hold=hold, ways=ways)
                 break
             except SimulationFailed:
                 stalled = "timestep too small" in (self.folder / f"{name}.log").read_text().lower()
@@ -584,8 +584,25 @@ class Corner:
         initial["xpll.xosc.psi"] = 0.0
         name = f"{self.tag}_settling"
         vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
-        run = self.paced(name, f"settling run {name}", setup, "settling", closing, edges, vectors,
-                         [self.fitted(setup)], initial, report)
+        # The start is measured on the start deck's own way to its operating point, and a settling
+        # run made another way drains the filter otherwise (at ff the 500 Mohm shunt took the
+        # start's filter levels and drifted the locked run 1.0 ps, single-bench loop run). So the
+        # filter levels are kept only on that way; where they find no operating point there, the
+        # run holds CPOUT and C1N at the fit's VTUNE as before and tries every way.
+        start_way = self.ways["start"]
+        try:
+            run = self.paced(name, f"settling run {name}", setup, "settling", closing, edges, vectors,
+                             [self.fitted(setup)], initial, report, ways=start_way + 1)
+        except SimulationFailed as failure:
+            if not any(words in (self.folder / f"{name}.log").read_text().lower() for words in (*OP_FAILED, OP_FALLBACK)):
+                raise
+            report(f"settling run: no operating point {describe(start_way)} with the start's filter levels; "
+                   "CPOUT and C1N held at the fit's VTUNE instead")
+            initial = self.whole_start(setup, setup.vtune_fit)
+            initial["xpll.xosc.psi"] = 0.0
+            self.ways.pop("settling", None)
+            run = self.paced(name, f"settling run {name}", setup, "settling", closing, edges, vectors,
+                             [self.fitted(setup)], initial, report)
         taken = run.minutes
         ref = self.edges(run, "v(ref)")
         fb = self.edges(run, "v(fbclk)")
