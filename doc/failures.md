@@ -1176,3 +1176,14 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   stepping, which these decks never reach, so they stalled alike. Fix: after a stall in the
   transient from a direct-Newton operating point, the attempts with the same transient settings
   are skipped. Each run still ends at the attempt it ended at before.
+- The settling run's start at ff is measured with another shunt. Symptom: at ff the phase error
+  read +0.98, +1.37, +1.66 and +1.87 ps over the four cycles before the step and settled to
+  +1.62 ps, and the locked run drifted 0.997 ps against the row's 1 ps (single-bench loop runs
+  `loop_ff_start` of commit 8aea26f and `loop_ff_way` of commit b15a64d). Cause: with the
+  start's filter levels the settling deck at ff found no operating point short of the 500 MOhm
+  shunt, which drains the filter about twice as hard as the start's deck with its 1 GOhm. A
+  two-step run of the settling deck with CPOUT and C1N at the fit's VTUNE found its operating
+  point on the first way. Tried: that two-step run ahead of the start, to find the settling
+  deck's way first; it found the first way and the full run still needed the shunt, so it was
+  taken back. Fix: the start's filter levels are kept only on the start deck's own way, and
+  otherwise the run holds the fit's VTUNE as before (FFKEEPRUN).

@@ -725,3 +725,36 @@ transistors ringing 0.14 to 0.23 dB more and settling 6 to 18% slower) came from
 tt the transistors now peak 0.006 dB above the model and settle 1.6% slower, and their −3 dB
 bandwidth sits 1.8% under the model's where it sat 0.6% over it. The locked run's figures move
 by no more than their last digit, since it closes on the same static error.
+
+At ss and ff the bench ran once with both changes (the settling run's start and the short
+open-loop runs; `loop_ss_start` of commit 8aea26f and `loop_ff_keep` of commit 798be9d,
+schematic and model). No run of the bench before the change was made at those corners on this
+design, so the last column compares with the single-bench runs `loop_C_v2` of commit 12543fb
+above, whose pump, receivers and replica are the same.
+
+| figure | ss | ff | `loop_C_v2`, ss and ff |
+|---|---|---|---|
+| settling run's start: REF from FB's computed edge (ps) | +1.571 | FFSTART | |
+| phase error over the four cycles before the step (ps) | −1.41 to −1.34 | FFPRE | |
+| static error, last 16 cycles (ps) | −1.669 | FFSTATIC | |
+| `overshoot_diff_pct`, `settling_diff_pct` | 2.52, 2.85 | FFDIFF | 3.0, 2.0 and 6.1, 0.9 |
+| `bw_diff_pct`, transistors' peaking (dB) | 2.05, 0.838 | FFBW | 0.62, 0.88 and 0.42, 1.38 |
+| lock error, last 16 cycles (ps) | 1.675 | FFLOCK | 1.42 and 0.46 |
+| ring before closing (ppm), drift (ps) | −0.40, 0.346 | FFDRIFT | and 0.55, 0.18 |
+| ratio, reference spur (dBc), deterministic jitter (ps) | 16.000175, −61.85, 0.963 | FFSPUR | 16.00028, −61.87, 1.00 and 16.00012, −66.97, 0.82 |
+| correction after the 20 ps step (ps) | 0.80 | FFCORR | |
+| open-loop runs, transient time points (short, short, full) | 6709, 6709, 8469 | FFSTEPS | |
+| bench CPU (minutes) | 20.4 | FFCPU | 26.3 and 20.2 |
+
+Every row the bench feeds is met at both corners. The short runs take 21% (ss) and 26% (ff)
+fewer time points than a full run. At ss the run starts within 0.26 ps of where it settles and
+moves by under 0.07 ps before the step.
+
+At ff the start's filter levels (CPOUT 35 µV over the fit's VTUNE) left the settling deck
+without an operating point short of the 500 MΩ shunt, which drains the filter about twice as
+hard as the start's deck does. That run (`loop_ff_way`, commit b15a64d) started 0.64 ps from
+where it settled, moved 0.9 ps over the four cycles before the step, settled at +1.62 ps, and
+its locked run, closed on that static error, drifted 0.997 ps against the row's 1 ps. The
+settling run now keeps the start's filter levels only on the start deck's own way to its
+operating point, and elsewhere holds CPOUT and C1N at the fit's VTUNE as before, with REF still
+at the start's offset. FFKEEP
