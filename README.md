@@ -230,7 +230,7 @@ so the minutes compare only with each other:
 | div, tt | 6.87 | 3.79 | div_tt_before (with `DIV_SLOW_AND_POWER=1`, the earlier bench), div_tt_after |
 | blocks, ff | 13.58 | 11.77 | blocks_ff_base (commit bf41697), blocks_ff_skip (commit b47608b) |
 | loop, tt, settling run's start only | 20.83 | 20.45 | loop_tt_base (commit bf41697), loop_tt_start (commit b47608b) |
-| loop, ss and ff, both changes | (no run) | 20.4 and FFCPU | loop_ss_start (commit 8aea26f), loop_ff_keep (commit 798be9d) |
+| loop, ss and ff, both changes | (no run) | 20.4 and 18.7 | loop_ss_start (commit 8aea26f), loop_ff_keep (commit 798be9d) |
 
 Together these should take about 11 CPU-minutes from CI's signoff run: about 3 a corner from
 the divider, 1.8 from blocks at ff, and about 0.15 a corner from the loop bench, whose short

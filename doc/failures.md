@@ -1186,4 +1186,4 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   point on the first way. Tried: that two-step run ahead of the start, to find the settling
   deck's way first; it found the first way and the full run still needed the shunt, so it was
   taken back. Fix: the start's filter levels are kept only on the start deck's own way, and
-  otherwise the run holds the fit's VTUNE as before (FFKEEPRUN).
+  otherwise the run holds the fit's VTUNE as before (`loop_ff_keep`, commit 798be9d: settled at +0.46 ps, lock error 0.47 ps, locked drift 0.19 ps, but the run still moves about 0.7 ps before the step).

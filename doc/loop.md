@@ -734,17 +734,17 @@ above, whose pump, receivers and replica are the same.
 
 | figure | ss | ff | `loop_C_v2`, ss and ff |
 |---|---|---|---|
-| settling run's start: REF from FB's computed edge (ps) | +1.571 | FFSTART | |
-| phase error over the four cycles before the step (ps) | −1.41 to −1.34 | FFPRE | |
-| static error, last 16 cycles (ps) | −1.669 | FFSTATIC | |
-| `overshoot_diff_pct`, `settling_diff_pct` | 2.52, 2.85 | FFDIFF | 3.0, 2.0 and 6.1, 0.9 |
-| `bw_diff_pct`, transistors' peaking (dB) | 2.05, 0.838 | FFBW | 0.62, 0.88 and 0.42, 1.38 |
-| lock error, last 16 cycles (ps) | 1.675 | FFLOCK | 1.42 and 0.46 |
-| ring before closing (ppm), drift (ps) | −0.40, 0.346 | FFDRIFT | and 0.55, 0.18 |
-| ratio, reference spur (dBc), deterministic jitter (ps) | 16.000175, −61.85, 0.963 | FFSPUR | 16.00028, −61.87, 1.00 and 16.00012, −66.97, 0.82 |
-| correction after the 20 ps step (ps) | 0.80 | FFCORR | |
-| open-loop runs, transient time points (short, short, full) | 6709, 6709, 8469 | FFSTEPS | |
-| bench CPU (minutes) | 20.4 | FFCPU | 26.3 and 20.2 |
+| settling run's start: REF from FB's computed edge (ps) | +1.571 | −0.255 (not used: fit's VTUNE held) | |
+| phase error over the four cycles before the step (ps) | −1.41 to −1.34 | +0.83 to +1.17 | |
+| static error, last 16 cycles (ps) | −1.669 | +0.461 | |
+| `overshoot_diff_pct`, `settling_diff_pct` | 2.52, 2.85 | 5.13, 0.06 | 3.0, 2.0 and 6.1, 0.9 |
+| `bw_diff_pct`, transistors' peaking (dB) | 2.05, 0.838 | 0.39, 1.370 | 0.62, 0.88 and 0.42, 1.38 |
+| lock error, last 16 cycles (ps) | 1.675 | 0.467 | 1.42 and 0.46 |
+| ring before closing (ppm), drift (ps) | −0.40, 0.346 | +1.98, 0.194 | and 0.55, 0.18 |
+| ratio, reference spur (dBc), deterministic jitter (ps) | 16.000175, −61.85, 0.963 | 16.000120, -67.00, 0.823 | 16.00028, −61.87, 1.00 and 16.00012, −66.97, 0.82 |
+| correction after the 20 ps step (ps) | 0.80 | 2.23 | |
+| open-loop runs, transient time points (short, short, full) | 6709, 6709, 8469 | 5082, 5077, 6906 | |
+| bench CPU (minutes) | 20.4 | 18.7 | 26.3 and 20.2 |
 
 Every row the bench feeds is met at both corners. The short runs take 21% (ss) and 26% (ff)
 fewer time points than a full run. At ss the run starts within 0.26 ps of where it settles and
@@ -757,4 +757,7 @@ where it settled, moved 0.9 ps over the four cycles before the step, settled at 
 its locked run, closed on that static error, drifted 0.997 ps against the row's 1 ps. The
 settling run now keeps the start's filter levels only on the start deck's own way to its
 operating point, and elsewhere holds CPOUT and C1N at the fit's VTUNE as before, with REF still
-at the start's offset. FFKEEP
+at the start's offset. In `loop_ff_keep` the start's levels found no
+operating point on the first way, so the run held the fit's VTUNE: it starts at +0.83 ps, moves
+to +1.17 ps before the step and settles at +0.46 ps. At ff the start therefore still moves
+about 0.7 ps, and a start measured on the settling deck's 500 MΩ way is left open.
