@@ -24,6 +24,11 @@ from model import params
 N = 16
 CLOSE_AFTER = 8e-9
 
+# The settling run closes on the first FB edge after one reference cycle: with the PFD in reset
+# before closing, the filter's leakage pulls VTUNE down and FB behind its own edges, so the
+# shorter the wait, the nearer the run starts to the lock it settles to.
+SETTLING_CLOSE = T_REF
+
 # settling run: REF 50 ps late at cycle 4, then 5 R1 C1 and the 16 judged cycles
 STEP_AT = 4
 STEP = 50e-12
@@ -39,8 +44,10 @@ STEPS = 200
 
 # open-loop runs at most: the first misses by the forced deck's offset from the whole deck (2700
 # to 3900 ppm), the second by the quadratic's curvature (hundreds of ppm), and the secant of the
-# last two then comes within the tolerance in one or two more
+# last two then comes within the tolerance in one or two more. The first two are never kept, so
+# they stop at RSTN's release and skip the last quarter of the run to FB's edge.
 OPEN_TRIES = 5
+OPEN_SHORT = 2
 
 # beyond this drift over the judged cycles the locked run is not settled
 DRIFT_LIMIT = 1e-12
@@ -177,7 +184,7 @@ def main():
     # open loop on the whole deck: VTUNE for N f_ref at closing, and FB's edge as the divider
     # drives the PFD, which the settling run's fitted oscillator takes
     before = corner.minutes
-    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=OPEN_TRIES)
+    closing = corner.open_loop(setup, CLOSE_AFTER, STEPS, report=note, tries=OPEN_TRIES, short=OPEN_SHORT)
     report("open_loop_minutes", corner.minutes - before, 4)
     report("fb_rise_ps", 0.6 * corner.vdd / setup.fb_slew * 1e12, 4)
 
@@ -194,7 +201,7 @@ def main():
     # settling run, fitted oscillator, for 5 R1 C1 after the step as drawn or as measured if longer
     rc = max(R1 * C1 * corner.corner["rscale"] * corner.corner["cscale"], table.r1_ohm * table.c1_f)
     cycles = STEP_AT + math.ceil(5 * rc / T_REF) + 1
-    run, ref, fb = corner.settling(setup, CLOSE_AFTER, cycles, STEP_AT, STEP, report=note)
+    run, ref, fb = corner.settling(setup, SETTLING_CLOSE, cycles, STEP_AT, STEP, report=note)
     after_step = ref[STEP_AT] if len(ref) > STEP_AT else math.inf
     if ref[-1] - after_step < 5 * rc:
         raise SimulationFailed(f"the settling run ends {(ref[-1] - after_step) * 1e9:.0f} ns after the step, "

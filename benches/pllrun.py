@@ -10,6 +10,7 @@ import spicerun
 from spicerun import ROOT, SimulationFailed
 
 import measure
+from measure import MeasurementError
 import pfdcp
 import trim
 
@@ -69,6 +70,12 @@ FALL_WINDOW = (-60e-12, 60e-12)
 WINDOW_STEPS = (12e-12, 6e-12)
 SETTLING_OPTIONS = "abstol=1e-11 chgtol=1e-16 reltol=5e-4"
 
+# REF's offsets either side of FB for the settling run's start. The pump's charge is close to a
+# line in the offset well beyond them, so a balance outside them (a larger leakage at a hot
+# corner) is taken from the same line, up to the specification's 15 ps of static phase error.
+START_PROBE = 3e-12
+START_LIMIT = 15e-12
+
 # the switch sources of a pump code bit that is off float: a gigaohm to VSS gives each a level
 # for the operating point
 SHUNT = "rshunt=1e9"
@@ -111,6 +118,9 @@ SETTLE_WINDOW = 20e-9
 # to 14 at the default (CI run of commit 1a767c2), on a machine loaded alike but with an earlier
 # vi and window, so the tolerance's own share of that is not separated.
 PRECISE = "reltol=1e-4"
+
+# A short open-loop run stops this long after RSTN's release as foretold, its count's end
+SHORT_PAST = 0.1e-9
 
 # least frequency step between two open-loop runs, as a share of the target, whose secant slope is
 # taken, so that a few ppm of count error cannot swing the slope
@@ -242,8 +252,9 @@ class Corner:
                 "osc": {"bias", "vforce", "vi", *OSCILLATOR},
                 "settling": self.every - {"vi", *OSCILLATOR}}[kind]
 
-    def top(self, kind, inside=()):
-        """pll_top with the deck's blocks only; lines in inside are added to the subcircuit."""
+    def top(self, kind, inside=(), label=None):
+        """pll_top with the deck's blocks only, written under the label given (the kind by
+        default); lines in inside are added to the subcircuit."""
         keep = self.blocks(kind)
         lines = []
         for line in self.source:
@@ -253,7 +264,7 @@ class Corner:
             if words and words[0].lower() == ".ends":
                 lines += list(inside)
             lines.append(line)
-        path = self.folder / f"pll_top_{self.tag}_{kind}.spice"
+        path = self.folder / f"pll_top_{self.tag}_{label or kind}.spice"
         path.write_text("\n".join(lines) + "\n")
         includes = ["benches/logic_out.spice"]
         includes += [path_above for block, path_above in LEVELS_ABOVE.items() if block in keep]
@@ -303,11 +314,11 @@ class Corner:
                  f".option method=trap {SHUNT}"]
         return body
 
-    def simulate(self, name, title, body, includes, kind, hold=None, ring=False):
-        """One deck, the nodes in hold held for its operating point, by the first of OP_WAYS from
-        the one that last worked for its kind that finds it."""
+    def simulate(self, name, title, body, includes, kind, hold=None, ring=False, ways=len(OP_WAYS)):
+        """One deck, the nodes in hold held for its operating point, by the first of OP_WAYS (of the
+        first `ways` of them) from the one that last worked for its kind that finds it."""
         started = clock.monotonic()
-        for way in range(self.ways.get(kind, 0), len(OP_WAYS)):
+        for way in range(self.ways.get(kind, 0), ways):
             state, options = OP_WAYS[way]
             nodes = dict(hold or {})
             if ring:
@@ -322,7 +333,7 @@ class Corner:
                     raise SimulationFailed(f"{name}: the operating point came from ngspice's transient fallback")
             except SimulationFailed:
                 text = (self.folder / f"{name}.log").read_text().lower()
-                if way == len(OP_WAYS) - 1 or not any(words in text for words in (*OP_FAILED, OP_FALLBACK)):
+                if way == ways - 1 or not any(words in text for words in (*OP_FAILED, OP_FALLBACK)):
                     raise
                 print(f"{name}: no operating point {describe(way)}; trying {describe(way + 1)}", flush=True)
                 continue
@@ -471,34 +482,37 @@ class Corner:
 
     # ---- the settling run: the oscillator fitted, every other block on transistors
 
-    def fitted(self, setup):
+    def fitted(self, setup, free=False):
         """The instance of the fitted oscillator, from this corner's forced runs, with FB's rising
         edge as the divider drives the PFD in the whole deck. The PFD's FB input does not switch at
         mid-swing, so the settled phase error read there hangs on FB's edge: with a 20 ps edge in
         place of the divider's 8 ps (10 to 90%), the settling run settled about 2 ps from the
         whole deck, and a locked run that started on it drifted 1.16 ps over its ten judged cycles
-        (single-bench loop run and hand runs of the settling deck, tt)."""
+        (single-bench loop run and hand runs of the settling deck, tt). With free, the oscillator
+        runs at N f_ref whatever VTUNE does, so the loop is open."""
         if setup.fb_slew <= 0:
             raise SimulationFailed("no FB edge from the whole deck to fit the oscillator's edge to")
-        a2, a1, a0 = setup.fit
+        a2, a1, a0 = (0.0, 0.0, setup.target) if free else setup.fit
         # 20 to 80% of (1 + tanh(x / edge)) / 2 spans 2 atanh(0.6) edge, in ring cycles
         rise = 0.6 * self.vdd / setup.fb_slew
         edge = rise * setup.target / (2 * np.arctanh(0.6))
         return (f"Xosc VDD VSS VTUNE FBCLK osc_fitted f0={setup.target:.9g} a2={a2:.9g} a1={a1:.9g} a0={a0:.9g} "
                 f"n={setup.count} delay={setup.delay:.6g} edge={edge:.4g}")
 
-    def settling(self, setup, after, cycles, step_at, step, report=print):
-        """REF edges on the fitted FB edges from the first after `after`, REF late by step from cycle
-        step_at on. Returns the run and its REF and FB edges."""
+    def fb_edges(self, setup, after):
+        """The fitted oscillator's first FB edge and its FB edge at closing, the first after
+        `after`, with FB's period."""
         period = setup.count / setup.target
         first = setup.delay + period / 2
-        closing = first + np.ceil((after - first) / period) * period
-        edges = [closing + k * T_REF + (step if k >= step_at else 0.0) for k in range(cycles + 1)]
+        return first, first + np.ceil((after - first) / period) * period, period
+
+    def paced(self, name, title, setup, kind, closing, edges, vectors, inside, hold, report=print, ways=len(OP_WAYS)):
+        """A deck of the settling run's kind closed at closing (RSTN released half a cycle before)
+        with REF on the edges given and the breakpoints its PFD needs, run to a quarter cycle past
+        the last REF edge."""
+        first, _, period = self.fb_edges(setup, 0.0)
         rstn = [(0.0, 0), (closing - T_REF / 2, 1)]
-        # the fitted oscillator runs at N f_ref at the fit's VTUNE, not at the whole deck's
-        initial = self.whole_start(setup, setup.vtune_fit)
-        initial["xpll.xosc.psi"] = 0.0
-        name = f"{self.tag}_settling"
+        stop = edges[-1] + T_REF / 4
         # The PFD stalls trap ("timestep too small") when a REF or FB edge meets a long step, and
         # the steps are long between edges here: breakpoints keep them short about every edge, and
         # the tolerances are the PFD bench's. FB falls with REF in lock, so one window covers both
@@ -510,9 +524,7 @@ class Corner:
         for edge in edges:
             windows += [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]),
                         (edge + T_REF / 2 + FALL_WINDOW[0], edge + T_REF / 2 + FALL_WINDOW[1])]
-        vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
-        stop = edges[-1] + T_REF / 4
-        includes = self.top("settling", [self.fitted(setup)]) + ["spice/behavioural/osc.spice"]
+        includes = self.top("settling", inside, label=kind) + ["spice/behavioural/osc.spice"]
         for attempt, spacing in enumerate(WINDOW_STEPS):
             body = self.harness(setup, ref=reference(edges, self.vdd), rstn=rstn, ring=False)
             body += [pace(windows, spacing), f".option {SETTLING_OPTIONS}"]
@@ -522,15 +534,76 @@ class Corner:
                      f"wrdata {name}.txt " + " ".join(vectors),
                      "rusage all", "echo bench_run_complete", ".endc"]
             try:
-                log, taken = self.simulate(name, f"settling run {name}", body, includes, "settling", hold=initial)
+                log, taken = self.simulate(name, title, body, includes, kind, hold=hold, ways=ways)
                 break
             except SimulationFailed:
                 stalled = "timestep too small" in (self.folder / f"{name}.log").read_text().lower()
                 if not stalled or attempt == len(WINDOW_STEPS) - 1:
                     raise
-                report(f"settling run stalled with {spacing * 1e12:.0f} ps breakpoints; run again with "
+                report(f"{name} stalled with {spacing * 1e12:.0f} ps breakpoints; run again with "
                        f"{WINDOW_STEPS[attempt + 1] * 1e12:.0f} ps")
-        run = Run(log, measure.read_wrdata(self.folder / f"{name}.txt", vectors), taken)
+        return Run(log, measure.read_wrdata(self.folder / f"{name}.txt", vectors), taken)
+
+    def settled_start(self, setup, report=print):
+        """Where the settling run starts, so that it starts as it settles: REF's offset from the
+        fitted FB edge (s) at which the pump's charge in a cycle balances the filter's leakage,
+        and the levels of CPOUT and C1N for the operating point that put VTUNE at the fit's VTUNE.
+
+        The loop is open here: the fitted oscillator runs at N f_ref whatever VTUNE does, and
+        CPOUT is held at the fit's VTUNE through an ammeter, which takes the pump's charge and
+        feeds the leakage. One cycle at zero offset follows RSTN's release, then REF
+        START_PROBE early and late, whose charges give the balance as the zero of the line
+        through them."""
+        first, closing, _ = self.fb_edges(setup, T_REF)
+        # the last edge, at zero offset, only ends the late cycle's charge
+        offsets = [0.0, -START_PROBE, START_PROBE, 0.0]
+        edges = [closing + k * T_REF + offset for k, offset in enumerate(offsets)]
+        vectors = ["v(ref)", "v(fbclk)", "v.xpll.vhold#branch", "v(xpll.c1n)", "v(xpll.vtune)"]
+        inside = [self.fitted(setup, free=True), f"Vhold CPOUT VSS {setup.vtune_fit:.9g}"]
+        run = self.paced(f"{self.tag}_settled_start", "settling run's start", setup, "start", closing, edges,
+                         vectors, inside, {"xpll.xosc.psi": 0.0}, report)
+        time, current = run.data["time"], run.data["v.xpll.vhold#branch"]
+        charges = [cycle_charge(time, current, closing + k * T_REF - 0.5e-9, T_REF) for k in (1, 2)]
+        offset = charge_balance(offsets[1:3], charges)
+        vtune, c1n = run.data["v(xpll.vtune)"][0], run.data["v(xpll.c1n)"][0]
+        cpout = 2 * setup.vtune_fit - vtune
+        hold = {"xpll.cpout": cpout, "xpll.c1n": cpout + c1n - setup.vtune_fit}
+        report(f"settling run's start: REF {offset * 1e12:+.3f} ps from the fitted FB edge; with CPOUT at the fit's "
+               f"VTUNE, VTUNE {(vtune - setup.vtune_fit) * 1e6:+.1f} uV and C1N {(c1n - setup.vtune_fit) * 1e6:+.1f} uV "
+               f"from it, charges {charges[0] * 1e18:+.1f} and {charges[1] * 1e18:+.1f} aC at "
+               f"{-START_PROBE * 1e12:+.0f} and {START_PROBE * 1e12:+.0f} ps")
+        return offset, hold
+
+    def settling(self, setup, after, cycles, step_at, step, report=print):
+        """REF edges on the fitted FB edges from the first after `after`, placed where the run
+        settles to (settled_start), REF late by step from cycle step_at on. Returns the run and
+        its REF and FB edges."""
+        offset, initial = self.settled_start(setup, report)
+        _, closing, _ = self.fb_edges(setup, after)
+        edges = [closing + offset + k * T_REF + (step if k >= step_at else 0.0) for k in range(cycles + 1)]
+        initial["xpll.xosc.psi"] = 0.0
+        name = f"{self.tag}_settling"
+        vectors = ["v(ref)", "v(fbclk)", *(f"v(xpll.{node})" for node in FILTER)]
+        # The start is measured on the start deck's own way to its operating point, and a settling
+        # run made another way drains the filter otherwise (at ff the 500 Mohm shunt took the
+        # start's filter levels and drifted the locked run 1.0 ps, single-bench loop run). So the
+        # filter levels are kept only on that way; where they find no operating point there, the
+        # run holds CPOUT and C1N at the fit's VTUNE as before and tries every way.
+        start_way = self.ways["start"]
+        try:
+            run = self.paced(name, f"settling run {name}", setup, "settling", closing, edges, vectors,
+                             [self.fitted(setup)], initial, report, ways=start_way + 1)
+        except SimulationFailed as failure:
+            if not any(words in (self.folder / f"{name}.log").read_text().lower() for words in (*OP_FAILED, OP_FALLBACK)):
+                raise
+            report(f"settling run: no operating point {describe(start_way)} with the start's filter levels; "
+                   "CPOUT and C1N held at the fit's VTUNE instead")
+            initial = self.whole_start(setup, setup.vtune_fit)
+            initial["xpll.xosc.psi"] = 0.0
+            self.ways.pop("settling", None)
+            run = self.paced(name, f"settling run {name}", setup, "settling", closing, edges, vectors,
+                             [self.fitted(setup)], initial, report)
+        taken = run.minutes
         ref = self.edges(run, "v(ref)")
         fb = self.edges(run, "v(fbclk)")
         report(f"settling run: {cycles} reference cycles from {closing * 1e9:.3f} ns, REF {step * 1e12:.0f} ps late "
@@ -553,13 +626,16 @@ class Corner:
         return {f"xpll.{node}": vtune for node in HELD}
 
     def open_loop(self, setup, after, steps, report=print, tries=3, tolerance=3e-6, count_from=COUNT_FROM,
-                  to_release=True):
+                  to_release=True, short=0):
         """Open loop on the whole deck (PFD in reset) to the first FB edge after `after`, with VTUNE
         moved by secant steps until the ring runs within tolerance of the target. Returns the FB edge
         of the run nearest the target, whose VTUNE is the one kept and whose deck the locked run
-        repeats up to RSTN's release."""
+        repeats up to RSTN's release. The first `short` runs stop just past RSTN's release as
+        foretold, with no FB edge, and only a run with its FB edge can be kept."""
         step = min(1 / setup.target / steps, MAX_STEP)
         slope, last, best = setup.kvco, None, None
+        if short and not (to_release and short < tries):
+            raise SimulationFailed("short open-loop runs need the count to end at RSTN's release and a full run after them")
 
         # The first run stops just past the FB edge foretold by the forced run's divider count at the
         # fitted frequency (within 0.05 ns at ff), a later run just past the last one found; each
@@ -569,15 +645,21 @@ class Corner:
             name = f"{self.tag}_open_{attempt}"
             # A run that stalls on its last step (trap at ss, "timestep too small" at the stop time,
             # clean-clone CI run of commit bb357ad) is made again to the later stop.
-            for stop, near in ((closing + 0.3e-9, closing), (after + T_REF + 0.2e-9, None)):
+            stops = [(closing + 0.3e-9, closing), (after + T_REF + 0.2e-9, None)]
+            if attempt < short:
+                stops.insert(0, (closing - T_REF / 2 + SHORT_PAST, "short"))
+            for stop, near in stops:
                 try:
                     run = self.run(name, "whole", setup, stop, step, initial=self.whole_start(setup, setup.vtune),
                                    save=BAND_NETS)
                 except SimulationFailed as failure:
                     if near is None:
                         raise
-                    report(f"{name}: {failure}; again to {(after + T_REF + 0.2e-9) * 1e9:.3f} ns")
+                    report(f"{name}: {failure}; again to {stops[stops.index((stop, near)) + 1][0] * 1e9:.3f} ns")
                     continue
+                if near == "short":
+                    fb = None
+                    break
                 if near is None:
                     fb = self.edges(run, "v(fbclk)", after, least=1)
                 else:
@@ -585,25 +667,33 @@ class Corner:
                     fb = fb[fb < near + T_REF / 4]
                 if len(fb):
                     break
-            if not len(fb):
+            if fb is not None and not len(fb):
                 raise SimulationFailed(f"{name}: no FB edge after {after * 1e9:.1f} ns")
-            closing = float(fb[0])
+            if fb is not None:
+                closing = float(fb[0])
 
             # counted by default over the locked run's own window for closing_ppm, which ends at
             # RSTN's release
             end = closing - T_REF / 2 if to_release else closing
             frequency = measure.frequency(self.edges(run, "v(ckout)"), count_from, end)
             error = frequency / setup.target - 1
+            edge = "to RSTN's release" if fb is None else f"FB at {closing * 1e9:.3f} ns"
             report(f"open loop at VTUNE {setup.vtune:.7f} V: {frequency / 1e9:.6f} GHz ({error * 1e6:+.1f} ppm) "
-                   f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, FB at {closing * 1e9:.3f} ns")
+                   f"from {count_from * 1e9:.1f} to {end * 1e9:.3f} ns, {edge}")
             self.last_open = (setup.vtune, frequency)
             setup.open_runs.append((setup.vtune, frequency, self.ways["whole"]))
-            late = run.data["time"] >= count_from
-            setup.fb_slew = measure.rise_slew(run.data["time"][late], run.data["v(fbclk)"][late], self.vdd)
-            if best is None or abs(error) < abs(best[0]):
-                best = (error, setup.vtune, closing, self.ways["whole"])
-            if abs(error) < tolerance or attempt == tries - 1:
-                break
+            if fb is None:
+                # a short run that lands within tolerance is made again in full at the same VTUNE
+                if abs(error) < tolerance:
+                    short = 0
+                    continue
+            else:
+                late = run.data["time"] >= count_from
+                setup.fb_slew = measure.rise_slew(run.data["time"][late], run.data["v(fbclk)"][late], self.vdd)
+                if best is None or abs(error) < abs(best[0]):
+                    best = (error, setup.vtune, closing, self.ways["whole"])
+                if abs(error) < tolerance or attempt == tries - 1:
+                    break
 
             # Each step takes the slope of the last two runs. The fitted gain is the quadratic's
             # slope over VLO to VHI and was 14% low at ff. Two runs that reached their operating
@@ -657,6 +747,38 @@ def foretold_edge(setup, after):
     periods = max(0, int(np.ceil((after * setup.target - setup.first_fb) / setup.count)))
     edge = setup.delay + (setup.first_fb + periods * setup.count) / setup.target
     return edge if edge > after else edge + setup.count / setup.target
+
+
+def cycle_charge(time, current, start, period):
+    """Charge (C) of a current waveform over one period from start."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) < 0) or not np.all(np.isfinite(current)):
+        raise MeasurementError("the current is not a finite waveform on an increasing time axis")
+    if time[0] > start or time[-1] < start + period:
+        raise MeasurementError(f"the waveform from {time[0]:.4g} to {time[-1]:.4g} s does not cover "
+                               f"{start:.4g} to {start + period:.4g} s")
+    inside = (time > start) & (time < start + period)
+    points = np.concatenate([[start], time[inside], [start + period]])
+    levels = np.concatenate([[np.interp(start, time, current)], current[inside],
+                             [np.interp(start + period, time, current)]])
+    return float(np.trapezoid(levels, points))
+
+
+def charge_balance(offsets, charges, limit=START_LIMIT):
+    """The offset of REF against FB at which a cycle's charge is zero, on the line through two
+    (offset, charge) pairs. The charge must fall as REF comes later, since the pump then pulls
+    down, and the zero must lie within limit of FB."""
+    if len(offsets) != 2 or len(charges) != 2 or not all(map(np.isfinite, [*offsets, *charges])):
+        raise MeasurementError(f"a charge balance needs two finite offsets and charges, not {offsets}, {charges}")
+    (x1, x2), (q1, q2) = offsets, charges
+    if x1 == x2 or (q2 - q1) / (x2 - x1) >= 0:
+        raise MeasurementError(f"the charge does not fall as REF comes later: {q1:.4g} C at {x1 * 1e12:+.3g} ps, "
+                               f"{q2:.4g} C at {x2 * 1e12:+.3g} ps")
+    zero = x1 - q1 * (x2 - x1) / (q2 - q1)
+    if abs(zero) > limit:
+        raise MeasurementError(f"the charge balances with REF {zero * 1e12:+.2f} ps from FB, beyond "
+                               f"{limit * 1e12:.0f} ps")
+    return zero
 
 
 def pace(windows=(), step=2e-12):

@@ -48,6 +48,75 @@ def test_retune_of_a_slow_ring():
     assert closing == pytest.approx(9.99e-9)
 
 
+# ---- short open-loop runs
+
+class LinearRing:
+    """A whole deck whose ring runs at a line in VTUNE, FB on every 16th ring edge from the 8th,
+    and the stop time and VTUNE of every run asked of it."""
+
+    def __init__(self, offset_ppm, gain=5e9, vtune0=0.35, delay=10e-12):
+        self.offset, self.gain, self.vtune0, self.delay = offset_ppm * 1e-6, gain, vtune0, delay
+        self.asked = []
+
+    def frequency(self, vtune):
+        return 4e9 * (1 + self.offset) + self.gain * (vtune - self.vtune0)
+
+    def corner(self):
+        corner = object.__new__(pllrun.Corner)
+        corner.vdd, corner.ways, corner.tag, corner.last_open = 0.7, {"whole": 0}, "loop", None
+        ring = self
+
+        def run(name, kind, setup, stop, step, **_):
+            ring.asked.append((stop, setup.vtune))
+            f = ring.frequency(setup.vtune)
+            time = np.arange(0, stop, 0.5e-12)
+            data = {"time": time, "v(ckout)": 0.35 * (1 + np.sin(2 * np.pi * f * time)),
+                    "v(fbclk)": 0.35 * (1 + np.sin(2 * np.pi * f / 16 * (time - ring.delay) - np.pi))}
+            return pllrun.Run("", data, 0.0)
+
+        corner.run = run
+        return corner
+
+
+def ring_setup(kvco):
+    return pllrun.Setup(n=16, vtune=0.35, kvco=kvco, count=16, delay=10e-12, first_fb=8.0)
+
+
+def test_short_open_loop_runs_stop_at_release_and_are_never_kept():
+    ring = LinearRing(2500)
+    corner = ring.corner()
+    setup = ring_setup(ring.gain / 1.12)
+    foretold = pllrun.foretold_edge(setup, 8e-9)
+    closing = corner.open_loop(setup, 8e-9, 200, report=lambda text: None, tries=5, short=2)
+    stops = [stop for stop, _ in ring.asked]
+    assert stops[:2] == pytest.approx([foretold - T_REF / 2 + pllrun.SHORT_PAST] * 2)
+    assert stops[2] == pytest.approx(foretold + 0.3e-9)
+    assert len(stops) == 3
+    # the kept run is the third, whose FB edge is returned
+    kept = ring.frequency(setup.vtune)
+    assert abs(kept / 4e9 - 1) < 3e-6
+    assert closing == pytest.approx(ring.delay + 40 / kept, abs=0.1e-12)
+    assert setup.fb_slew > 0
+
+
+def test_short_open_loop_run_on_target_is_made_again_in_full():
+    ring = LinearRing(0.5)
+    corner = ring.corner()
+    setup = ring_setup(ring.gain)
+    corner.open_loop(setup, 8e-9, 200, report=lambda text: None, tries=5, short=2)
+    (short_stop, first_vtune), (full_stop, second_vtune) = ring.asked
+    assert full_stop > short_stop + T_REF / 2
+    assert second_vtune == first_vtune == setup.vtune
+
+
+def test_short_open_loop_runs_need_a_full_run_after_them():
+    ring = LinearRing(2500)
+    with pytest.raises(pllrun.SimulationFailed):
+        ring.corner().open_loop(ring_setup(ring.gain), 8e-9, 200, tries=2, short=2)
+    with pytest.raises(pllrun.SimulationFailed):
+        ring.corner().open_loop(ring_setup(ring.gain), 8e-9, 200, tries=3, short=1, to_release=False)
+
+
 # ---- the settling run against the model
 
 @pytest.fixture
@@ -157,6 +226,76 @@ def test_fitted_edge_needs_a_measured_slew():
     corner.vdd = 0.7
     with pytest.raises(pllrun.SimulationFailed):
         corner.fitted(pllrun.Setup(n=16, count=16, fit=np.array([0.0, 5e9, 2e9])))
+
+
+def test_free_fitted_oscillator_ignores_vtune():
+    corner = object.__new__(pllrun.Corner)
+    corner.vdd = 0.7
+    setup = pllrun.Setup(n=16, count=16, delay=10e-12, fit=np.array([1e8, 5e9, 2e9]), fb_slew=0.6 * 0.7 / 5e-12)
+    line = corner.fitted(setup, free=True)
+    assert "a2=0 a1=0 a0=4e+09" in line
+    assert "a1=5e+09" in corner.fitted(setup)
+
+
+# ---- the settling run's start
+
+def pulse(time, at, width, amps):
+    return np.where((time >= at) & (time < at + width), amps, 0.0)
+
+
+def test_cycle_charge_of_a_known_pulse():
+    # 27 uA for 3 ps inside the cycle is 81 aC; a pulse just outside it counts for nothing
+    time = np.linspace(0, 8e-9, 80001)
+    current = pulse(time, 1e-9, 3e-12, 27e-6) + pulse(time, 5.2e-9, 3e-12, 27e-6)
+    assert pllrun.cycle_charge(time, current, 0.5e-9, 4e-9) == pytest.approx(81e-18, rel=0.01)
+
+
+def test_cycle_charge_of_a_leak_grows_with_the_period():
+    time = np.linspace(0, 10e-9, 1001)
+    leak = np.full_like(time, -8e-9)
+    assert pllrun.cycle_charge(time, leak, 1e-9, 4e-9) == pytest.approx(-32e-18)
+    assert pllrun.cycle_charge(time, leak, 1e-9, 8e-9) == pytest.approx(-64e-18)
+
+
+def test_cycle_charge_needs_the_whole_cycle():
+    time = np.linspace(0, 4e-9, 101)
+    with pytest.raises(MeasurementError):
+        pllrun.cycle_charge(time, np.zeros_like(time), 0.5e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        pllrun.cycle_charge(time, np.full_like(time, np.nan), 0.0, 2e-9)
+
+
+def test_charge_balance_on_a_known_line():
+    # a pump of 27 uA against a leak of 8 nA over 4 ns balances with REF 1.185 ps early, either order
+    def charge(offset):
+        return -27e-6 * offset + 8e-9 * 4e-9
+    offsets = [-3e-12, 3e-12]
+    assert pllrun.charge_balance(offsets, [charge(x) for x in offsets]) == pytest.approx(32e-18 / 27e-6)
+    assert pllrun.charge_balance(offsets[::-1], [charge(x) for x in offsets[::-1]]) == pytest.approx(32e-18 / 27e-6)
+    assert pllrun.charge_balance(offsets, [charge(x) - 64e-18 for x in offsets]) == pytest.approx(-32e-18 / 27e-6)
+
+
+def test_charge_balance_with_the_sign_of_a_falling_line():
+    assert pllrun.charge_balance([-3e-12, 3e-12], [2e-18, -4e-18]) == pytest.approx(-1e-12)
+
+
+def test_charge_balance_beyond_the_probes_comes_from_the_same_line():
+    # 120 aC of leakage a cycle against 28 uA balances 4.29 ps late, outside the +-3 ps probes
+    charges = [-28e-6 * x + 120e-18 for x in (-3e-12, 3e-12)]
+    assert pllrun.charge_balance([-3e-12, 3e-12], charges) == pytest.approx(120e-18 / 28e-6)
+
+
+def test_charge_balance_fails_on_a_rising_line_or_a_distant_zero():
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([-3e-12, 3e-12], [-1e-18, 5e-18])
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([3e-12, -3e-12], [5e-18, -1e-18])
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([-3e-12, 3e-12], [-28e-6 * x + 500e-18 for x in (-3e-12, 3e-12)])
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([-3e-12, 3e-12], [float("nan"), 5e-18])
+    with pytest.raises(MeasurementError):
+        pllrun.charge_balance([-3e-12], [1e-18])
 
 
 # ---- the loop table

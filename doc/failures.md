@@ -1228,3 +1228,39 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   stalled on VTUNE's node instead (8 ps with trap, 8 and 12 ps with gear, hand runs at tt). Fix:
   the bias run writes its last state, and the ring's run starts from it as `.ic` presets at the
   tuning step (osc bench, power-up).
+## Settling run's start and CI's CPU
+
+- The settling run drifted under its own step. Symptom: with REF placed on the fitted FB edge,
+  the phase error read +0.87 to +1.11 ps over the four cycles before the 50 ps step and settled
+  to -0.43 ps, so the model comparison read 11.52% (overshoot) and 7.71% (settling) apart
+  (single-bench loop run `loop_tt_base` at tt, commit bf41697; schematic and model). Cause: the
+  operating point held CPOUT and C1N at the fit's VTUNE, but the filter leaks about 8 nA, so
+  VTUNE sat 47 µV low at 1 ns and 76 µV low at closing and FB fell behind its computed edges
+  before the loop closed; the pump then balances the leakage with REF a fraction of a
+  picosecond behind FB, not on it. Both settled on the loop's own time scale, R1·C1. Fix: a
+  three-cycle deck of the same kind, with the loop open and CPOUT held through an ammeter, finds
+  REF's offset where the pump's charge balances the leakage and the filter levels that put VTUNE
+  on the fit's VTUNE, and the run closes after one cycle instead of two. A 120-cycle run of the
+  settling deck without a step then moved 0.29 ps in its first ten cycles and under 0.03 ps
+  after them, and the figures of the run with the step read 11.73% and 199.9 ns as read against
+  11.74% and 200.2 ns less that run (hand runs of the settling deck at tt on the presets of
+  `loop_tt_base`).
+- Every window run of the blocks bench at ff stalled three to five times. Symptom: 41 retries
+  over 13 window runs, 465 of the bench's 809 CPU-s in the phase detector (single-bench blocks
+  run `blocks_ff_base` at ff, commit bf41697). Cause: at ff every run stalls ("timestep too
+  small") at the 400 ps steps of the first three attempts and most at reltol 5e-4 too, and the
+  attempts that follow a stall with the same reltol, step and shunt differ only in gmin
+  stepping, which these decks never reach, so they stalled alike. Fix: after a stall in the
+  transient from a direct-Newton operating point, the attempts with the same transient settings
+  are skipped. Each run still ends at the attempt it ended at before.
+- The settling run's start at ff is measured with another shunt. Symptom: at ff the phase error
+  read +0.98, +1.37, +1.66 and +1.87 ps over the four cycles before the step and settled to
+  +1.62 ps, and the locked run drifted 0.997 ps against the row's 1 ps (single-bench loop runs
+  `loop_ff_start` of commit 8aea26f and `loop_ff_way` of commit b15a64d). Cause: with the
+  start's filter levels the settling deck at ff found no operating point short of the 500 MOhm
+  shunt, which drains the filter about twice as hard as the start's deck with its 1 GOhm. A
+  two-step run of the settling deck with CPOUT and C1N at the fit's VTUNE found its operating
+  point on the first way. Tried: that two-step run ahead of the start, to find the settling
+  deck's way first; it found the first way and the full run still needed the shunt, so it was
+  taken back. Fix: the start's filter levels are kept only on the start deck's own way, and
+  otherwise the run holds the fit's VTUNE as before (`loop_ff_keep`, commit 798be9d: settled at +0.46 ps, lock error 0.47 ps, locked drift 0.19 ps, but the run still moves about 0.7 ps before the step).

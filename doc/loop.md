@@ -196,9 +196,14 @@ and the slowest levels counted at N = 16 are band 7 at VLO (2.79 GHz at ff) and 
 in the search (3.57 GHz at ff), from the committed block tables. A ring 35% slower than those
 would still be counted, so the windows are left as they are.
 
-The first open-loop run stops 0.3 ns past the FB edge that the forced run's divider count
-foretells at N·f_ref, and a later run 0.3 ns past the edge the run before it found. A run
-that finds no FB edge there is made again to a whole reference cycle past 8 ns.
+The first two open-loop runs miss by the forced deck's offset and then by the fitted gain's
+error (+2516 and −322 ppm at tt), so neither is ever kept, and they stop 0.1 ns past RSTN's
+release as the forced run's divider count foretells it, with no FB edge. That skips about a
+quarter of each. A short run that lands within the tolerance all the same is made again in
+full at the same VTUNE, and only a run with its FB edge can be kept. The first full run stops
+0.3 ns past the FB edge that the divider count foretells at N·f_ref, and a later run 0.3 ns
+past the edge the run before it found. A run that finds no FB edge there is made again to a
+whole reference cycle past 8 ns.
 
 Each secant step takes the slope of the last two runs, and the first takes the fitted gain. The
 run nearest the target is kept, and the locked run repeats its deck exactly up to RSTN's release,
@@ -234,10 +239,26 @@ without them the settling run stalled at tt on FB's first edge once the receiver
 (single-bench loop run, "timestep too small"). Bias, iref, clkrx, pfd, cp, cpamp, lf, vforce and pwd are transistors. The
 window replica and its divider are off in the settling run, the presets' forced runs and the
 pump check (EN_REPLICA low), and are left out of them, since they would add 86 devices to each
-step and change nothing those runs read. REF's
-edges are placed on FB's from the first after 8 ns, REF steps 50 ps late at the fourth cycle,
-and the run lasts 5·R1·C1 (R1 5.6 kΩ and C1 27 pF scaled by rscale and cscale) past the step,
-plus a cycle. The lock error is the largest phase error over the last 16 reference cycles.
+step and change nothing those runs read. The loop closes on FB's first edge after one
+reference cycle (6.01 ns at tt), with REF placed where the loop will settle (below), REF steps
+50 ps late at the fourth cycle, and the run lasts 5·R1·C1 (R1 5.6 kΩ and C1 27 pF scaled by
+rscale and cscale) past the step, plus a cycle. The lock error is the largest phase error over
+the last 16 reference cycles.
+
+The run must start in the state it settles to, or its own settling enters the step response
+that the model is compared with. A short deck of the same kind finds that state first
+(`Corner.settled_start`). In it the fitted oscillator runs at N·f_ref whatever VTUNE does, so
+the loop is open, and CPOUT is held at the fit's VTUNE through an ammeter, which takes the
+pump's charge and supplies the filter's leakage. After one cycle at zero offset REF comes 3 ps
+early and then 3 ps late against FB's computed edge, and the zero of the line through the two
+cycles' charges is REF's offset for the settling run. The charge must fall as REF comes later,
+and a zero outside the two probes is taken from the same line up to the 15 ps of the static
+error row; beyond that the bench stops. The same deck's operating point gives
+VTUNE's and C1N's levels against CPOUT, and the settling run holds CPOUT and C1N so that VTUNE
+starts at the fit's VTUNE. At tt the filter leaks about 8 nA (32 aC a cycle, a shunt of 1 GΩ
+on every node included), VTUNE sits 44 µV under CPOUT, and the pump balances with REF 0.43 ps
+behind FB's computed edge (single-bench loop run `loop_tt_start`, schematic). The deck costs
+three reference cycles and an operating point, about 0.3 CPU-minutes.
 
 The PFD's dynamic flops stall trap ("timestep too small") when a REF or FB edge meets a long
 step, so the run keeps breakpoints every 12 ps from 100 ps before to 220 ps after each REF edge
@@ -665,3 +686,78 @@ cores). Every row the bench feeds is met.
 
 The model now agrees with the transistors' settling far better at ss and ff than with the first
 cut's pump; why the resized pump closes most of that gap was not looked into.
+
+### Starting the settling run where it settles
+
+Until this change the settling run placed REF on the fitted FB edge and held CPOUT and C1N at
+the fit's VTUNE, and the run then settled away from that start on the loop's own time scale
+(DR-48). At tt the filter's leakage pulled VTUNE 47 µV under the fit's VTUNE at 1 ns and 76 µV
+under it at closing, FB fell 0.87 ps behind REF by the first REF edge, and the loop then walked
+to its static error of −0.43 ps over R1·C1 while it answered the 50 ps step. That walk read as
+part of the step response. The run now starts at the balance that the short deck of the
+settling run's section finds, and closes one reference cycle after its start instead of two.
+A run of the settling deck without the step then moves 0.29 ps in its first ten cycles and by
+under 0.03 ps after them, and the step figures read the same as read and less that run (11.73%
+and 11.74%, 199.9 and 200.2 ns; hand runs on the presets of `loop_tt_base`).
+
+Single-bench loop runs at tt, before (`loop_tt_base`, commit bf41697) and after
+(`loop_tt_start`, commit b47608b), schematic and model, each with one other bench of ours and
+the machine's other work beside it (load 8 to 10 on eight cores):
+
+| figure | before | after |
+|---|---|---|
+| phase error over the four cycles before the step (ps) | +0.87 to +1.11 | −0.18 to −0.23 |
+| static error, last 16 cycles (ps) | −0.433 | −0.437 |
+| overshoot, transistors and model (%) | 13.22, 11.70 | 11.72, 11.70 |
+| settling to 5%, transistors and model (ns) | 213.0, 196.6 | 199.7, 196.6 |
+| `overshoot_diff_pct`, `settling_diff_pct` (rows model_overshoot, model_settling) | 11.52, 7.71 | 0.23, 1.59 |
+| −3 dB bandwidth, transistors and model (MHz) | 10.88, 10.82 | 10.63, 10.82 |
+| `bw_diff_pct` (row loop_bandwidth_agreement) | 0.62 | 1.77 |
+| transistors' peaking (dB, row loop_peaking) | 1.163 | 1.025 |
+| lock error, last 16 cycles (ps) | 0.449 | 0.444 |
+| ring before closing (ppm), drift (ps), ratio | +1.48, 0.204, 16.000099 | +1.48, 0.201, 16.000098 |
+| reference spur (dBc), deterministic jitter (ps) | −64.81, 0.773 | −64.81, 0.772 |
+| count, correction after the 20 ps step (ps) | 16, 1.349 | 16, 1.349 |
+| bench CPU (minutes) | 20.83 | 20.45 |
+
+Much of the gap between the model and the transistors that the results above show (the
+transistors ringing 0.14 to 0.23 dB more and settling 6 to 18% slower) came from that walk. At
+tt the transistors now peak 0.006 dB above the model and settle 1.6% slower, and their −3 dB
+bandwidth sits 1.8% under the model's where it sat 0.6% over it. The locked run's figures move
+by no more than their last digit, since it closes on the same static error.
+
+At ss and ff the bench ran once with both changes (the settling run's start and the short
+open-loop runs; `loop_ss_start` of commit 8aea26f and `loop_ff_keep` of commit 798be9d,
+schematic and model). No run of the bench before the change was made at those corners on this
+design, so the last column compares with the single-bench runs `loop_C_v2` of commit 12543fb
+above, whose pump, receivers and replica are the same.
+
+| figure | ss | ff | `loop_C_v2`, ss and ff |
+|---|---|---|---|
+| settling run's start: REF from FB's computed edge (ps) | +1.571 | −0.255 (not used: fit's VTUNE held) | |
+| phase error over the four cycles before the step (ps) | −1.41 to −1.34 | +0.83 to +1.17 | |
+| static error, last 16 cycles (ps) | −1.669 | +0.461 | |
+| `overshoot_diff_pct`, `settling_diff_pct` | 2.52, 2.85 | 5.13, 0.06 | 3.0, 2.0 and 6.1, 0.9 |
+| `bw_diff_pct`, transistors' peaking (dB) | 2.05, 0.838 | 0.39, 1.370 | 0.62, 0.88 and 0.42, 1.38 |
+| lock error, last 16 cycles (ps) | 1.675 | 0.467 | 1.42 and 0.46 |
+| ring before closing (ppm), drift (ps) | −0.40, 0.346 | +1.98, 0.194 | and 0.55, 0.18 |
+| ratio, reference spur (dBc), deterministic jitter (ps) | 16.000175, −61.85, 0.963 | 16.000120, -67.00, 0.823 | 16.00028, −61.87, 1.00 and 16.00012, −66.97, 0.82 |
+| correction after the 20 ps step (ps) | 0.80 | 2.23 | |
+| open-loop runs, transient time points (short, short, full) | 6709, 6709, 8469 | 5082, 5077, 6906 | |
+| bench CPU (minutes) | 20.4 | 18.7 | 26.3 and 20.2 |
+
+Every row the bench feeds is met at both corners. The short runs take 21% (ss) and 26% (ff)
+fewer time points than a full run. At ss the run starts within 0.26 ps of where it settles and
+moves by under 0.07 ps before the step.
+
+At ff the start's filter levels (CPOUT 35 µV over the fit's VTUNE) left the settling deck
+without an operating point short of the 500 MΩ shunt, which drains the filter about twice as
+hard as the start's deck does. That run (`loop_ff_way`, commit b15a64d) started 0.64 ps from
+where it settled, moved 0.9 ps over the four cycles before the step, settled at +1.62 ps, and
+its locked run, closed on that static error, drifted 0.997 ps against the row's 1 ps. The
+settling run now keeps the start's filter levels only on the start deck's own way to its
+operating point, and elsewhere holds CPOUT and C1N at the fit's VTUNE as before, with REF still
+at the start's offset. In `loop_ff_keep` the start's levels found no
+operating point on the first way, so the run held the fit's VTUNE: it starts at +0.83 ps, moves
+to +1.17 ps before the step and settles at +0.46 ps. At ff the start therefore still moves
+about 0.7 ps, and a start measured on the settling deck's 500 MΩ way is left open.
