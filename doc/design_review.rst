@@ -853,10 +853,127 @@ Of these, R6-3 and R6-6 were built as written above. The others stand as follows
   and the row lock_margin is what holds the plant to it. While lock_margin is missed, its line in signoff/pending gives the false loss-of-lock events the model finds at the
   margins the pfdcp bench measures.
 - R6-2: the crossings item in signoff/pending carries REF's slow-edge static error at the
-  crossings, and the datasheet (not built yet) states REF's edge at the pin.
+  crossings, and the datasheet states REF's edge at the pin (20 to 80 ps).
 - R6-4: not changed. Both words are outcomes of the search itself at ff, and a move blanks
   five cycles. Listed in signoff/pending as recount_dither with the hysteresis proposed.
 - R6-5: doc/logic.md says that LOCK counts only with LOL clear, and the bring-up code
   (doc/bringup.md) clears LOL once after calibration, takes LOCK only with LOL clear and then
   polls 256 times more, each with LOCK and LOL clear.
 - R6-7: added to noise_budget_share in signoff/pending.
+
+Fourth review: margins, crossings and the bandwidth's spread
+------------------------------------------------------------
+
+Three readers worked on clones of commit bf41697: one on the pump, the receivers, the window
+and the lock logic (hand decks of clkrx, pfd and pwd), one on the bandwidth's spread (the phase
+model on the committed tables) and one on the ring's bias over the crossings (operating points of
+bias and vi). A fresh reader then checked the revised plan against the specification by
+arithmetic, which gave DR-44 to DR-48. DR-43, DR-46 and DR-48 and the lesser notes are answered
+in the design as it stands. DR-41, DR-42, DR-44, DR-45 and DR-47 change the architecture (the
+ring's range word, the band choice's aim, the filter and the pump levels) and are built with the
+re-centring, so for now they stand as open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-41
+     - The ring's fixed current follows T/RB. At VMID it spans 0.59 mA (ss, −40 °C) to 1.66 mA
+       (ff, 125 °C) over the crossings against 0.94 to 1.00 mA at the corners, so band 0 at VMID
+       falls to 5.02 GHz (at least 6.24) and band 15 rises to 3.27 GHz (at most 2.885).
+     - high
+     - A 3-bit range word on vi's fixed current, picked by one count before the band search
+       (DR-44), with a bypass that the sequencer holds after each change (DR-45). Not built yet.
+     - ``make crossings`` (doc/crossings.md); listed in signoff/pending under crossings.
+   * - DR-42
+     - At ss the model's bandwidth cases span 7.36 to 12.35 MHz, a ratio of 1.68, because the
+       pump spread, Kvco over the lock interval, min(UP, DN) and the trim's step all peak at
+       the top of a band's lock interval.
+     - high
+     - The band search aims about 3% above its target, the filter is scaled to R1 about
+       5.25 kΩ and the pump spread row tightened to 5%. Not built yet.
+     - bandwidth_low and bandwidth_high in signoff/pending, with their figures.
+   * - DR-43
+     - The lock margin took each seed's static error with REF at 80 ps edges against window
+       edges measured with REF at 20 ps, so the slow edge was counted against the margin
+       though both move with it.
+     - medium
+     - pfdcp sets each static error only against the window measured at the same REF edge;
+       the 80 ps error stays in the static error row. The lock margin is now 10.05, 6.43 and
+       11.67 ps at tt, ss and ff (9.58, 6.43 and 10.80 before).
+     - ``tests/test_pfdcp_measure.py`` (the pairing, both edges, garbled input); pfdcp runs
+       pfdcp_tt_new, pfdcp_ss_new and pfdcp_ff_new (doc/pfdcp.md). Running the bench's own
+       deck with REF at 80 ps showed that the window narrows by 1.6 to 1.9 ps at ss instead of
+       shifting, so the review's hand-deck result does not hold there (ref_edge_window in
+       signoff/pending).
+   * - DR-44
+     - A range search of three counts takes about 280 cycles and the lock time 6.48 µs.
+     - high
+     - One count of a fixed band at a fixed N against seven thresholds from the register
+       table. Not built yet.
+     - The model's lock time, with the re-centring.
+   * - DR-45
+     - vi's filtered gate (RFP·CFP up to 28.8 µs at ss) cannot follow a change of the range
+       word, so the ring creeps by up to 13% after the loop closes.
+     - high
+     - A bypass input on vi held by the sequencer from the change until its settle ends. Not
+       built yet.
+     - A row on the filtered gate's residual at release, with the re-centring.
+   * - DR-46
+     - Warming speeds the ring and walks VCTRL down, toward the side the band choice's aim
+       uses, so a part calibrated cold and warmed can lose lock.
+     - medium
+     - The model prints each corner's warm-up and cool-down tolerance after calibration
+       (drift_warm_k, drift_cool_k: 80.0 and 114.7 K at tt, 43.4 and 74.1 K at ss, 100.1 and
+       106.7 K at ff on the committed tables, before the aim). The datasheet states them with
+       the rule to recalibrate after 40 K of drift or on LOL. A VCTRL monitor is the next
+       step, and a ring current with zero temperature coefficient would remove the drift.
+     - ``tests/test_model_drift.py``; ``python -m model`` and ``python -m model.drift`` on the
+       committed tables and the far-temperature tables in model/tables/temperature
+       (doc/model.md); bandwidth_drift in signoff/pending.
+   * - DR-47
+     - With the aim, the lock intervals at ss reach down to 0.328 VDD, below the pump levels
+       pfdcp judges (0.35 to 0.65 VDD), and the model holds min(UP, DN) flat below them.
+     - medium
+     - The pump judged at each corner's lock-interval ends and VMID, with the model
+       interpolating between them and failing outside. Not built yet.
+     - With the re-centring.
+   * - DR-48
+     - The settling run placed REF on FB's computed edge and then settled away from it (+1.1
+       ps in its first cycles to −0.48 ps at its end at tt, N 16), and that walk entered the
+       step response: overshoot and settling read 11.5% and 7.7% from the model's, 3.8% and
+       3.4% less a no-step run of the same deck.
+     - medium
+     - A three-cycle deck of the same kind, with the loop open and CPOUT held through an
+       ammeter, finds REF's offset where the pump's charge balances the filter's leakage, and
+       the settling run starts there and closes after one cycle. At tt the phase error before
+       the step is now −0.18 to −0.23 ps (was +0.87 to +1.11), and the rows read 0.23% and
+       1.59% (was 11.52% and 7.71%). At ff about 0.7 ps of drift before the step remains,
+       because the start deck's filter levels are used only on its own way to the operating
+       point.
+     - ``tests/test_loop_bench.py`` (the charge balance and the cycle's charge); single-bench
+       loop runs loop_tt_base and loop_tt_start at tt, loop_ss_start and loop_ff_keep at ss
+       and ff, every row met (doc/loop.md); the loop bench's comparison rows at every corner in
+       CI.
+
+The lesser notes were answered as follows.
+
+- A write of the window word's override moved W without the lock detector's blanking. The
+  lock detector now blanks on any change of W, whether a recount or an override made it. The
+  logic bench writes the override while locked and checks that LOCK holds with no LOL; on the
+  earlier RTL the same case dropped LOCK and set LOL (doc/failures.md).
+- The loop closed 8 cycles after the trim's code step, and the pump's settling after a step was
+  simulated nowhere. pfdcp now steps the code from its reset value to each end of the corner's
+  code range: UP settles to 1% in 31.2, 79.8 and 26.2 ns at tt, ss and ff, so the close wait is
+  now 32 cycles (128 ns) and the row pump_code_step holds the figure to it.
+- A floating REF leaves clkrx's first stage mid-rail. The datasheet asks that REF stops at a
+  rail, or that REF gets a weak pull.
+- refloss bounded FB at a tenth of REF while its 3-bit count aliases at REF/8. The comment and
+  doc/logic.md now give the bound the count allows. A running REF can read as lost only with FB
+  near REF/8 or its multiples, and the slowest FB in calibration (band 15 at VLO, N 24) is
+  0.26 to 0.38 of REF at the corners and crossings, so it stays clear of that.
