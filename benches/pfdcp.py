@@ -475,22 +475,17 @@ def settle_time(time, current, reference):
     return float(time[outside[-1] + 1])
 
 
-def startup(code, vdd):
-    """Pump current from rest after EN_BIAS rises: time to within 1% of settled, with UP alone and with UP and DN.
-
-    bias, iref, cp and cpamp start from their EN-low operating point with the supply up. Returns
-    the later of the two times from EN's edge (ns) and the settled UP current (A).
-    """
+def pump_current(runs, stop):
+    """Output current into a held VMID for each (name, inputs) of runs, where inputs are the
+    deck's logic sources; bias, iref, cp and cpamp start from their operating point. Returns
+    (time, current) a run."""
     results = []
-    for name, down in (("startup_up", 0), ("startup_net", 1)):
+    for name, inputs in runs:
         def body(factor, reltol, step, shunt):
             return f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
-VEN EN_in 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + EDGE:.4g} {{vdd}})
-XEN VDD VSS EN_in EN logic_out
-{code_bits(code)}
-{static_bits(["UP", "UPB", "DN", "DNB"], [1, 0, down, 1 - down])}
+{inputs}
 Xbias VDD VSS EN NB PB bias
 Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
@@ -498,7 +493,7 @@ Vpump OUTC 0 {{vdd/2}}
 Xamp VDD VSS OUTC DUMP NB cpamp
 .option method=gear rshunt={shunt:g} gminfactor={factor:g} reltol={reltol:g}
 .control
-tran 10p {SETTLE_STOP:.4g} 0 {min(step, 100e-12):g}
+tran 10p {stop:.4g} 0 {min(step, 100e-12):g}
 wrdata {name}.dat i(Vpump)
 echo bench_run_complete
 .endc
@@ -507,7 +502,21 @@ echo bench_run_complete
         attempts(name, body, None, where)
         data = np.loadtxt(where / f"{name}.dat", ndmin=2)
         results.append((data[:, 0], data[:, 1]))
-    (time, up), (_, net) = results
+    return results
+
+
+def startup(code, vdd):
+    """Pump current from rest after EN_BIAS rises: time to within 1% of settled, with UP alone and with UP and DN.
+
+    bias, iref, cp and cpamp start from their EN-low operating point with the supply up. Returns
+    the later of the two times from EN's edge (ns) and the settled UP current (A).
+    """
+    enable = (f"VEN EN_in 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + EDGE:.4g} {{vdd}})\n"
+              "XEN VDD VSS EN_in EN logic_out")
+    runs = [(name, "\n".join([enable, code_bits(code),
+                              static_bits(["UP", "UPB", "DN", "DNB"], [1, 0, down, 1 - down])]))
+            for name, down in (("startup_up", 0), ("startup_net", 1))]
+    (time, up), (_, net) = pump_current(runs, SETTLE_STOP)
     if not up[-1] > 0:
         raise spicerun.SimulationFailed(f"no up current after start-up ({up[-1]:.3g} A)")
     times = [settle_time(time, up, up[-1]), settle_time(time, net, up[-1])]
@@ -533,32 +542,12 @@ def code_step(code, vdd):
     Each run starts from its operating point at CODE_RESET with EN high, as the pump stands
     after the band search and the trim's counts.
     """
-    results = []
-    for name, down in ((f"code{code}_step_up", 0), (f"code{code}_step_net", 1)):
-        def body(factor, reltol, step, shunt):
-            bits = [f"T{bit}" for bit in range(6)]
-            return f"""
-VDD VDD 0 {{vdd}}
-VSS VSS 0 0
-{static_bits(["EN", "UP", "UPB", "DN", "DNB"], [1, 1, 0, down, 1 - down])}
-{stepped_bits(bits, [CODE_RESET >> bit & 1 for bit in range(6)], [code >> bit & 1 for bit in range(6)], CODE_STEP_AT)}
-Xbias VDD VSS EN NB PB bias
-Xiref VDD VSS NB IU iref
-Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
-Vpump OUTC 0 {{vdd/2}}
-Xamp VDD VSS OUTC DUMP NB cpamp
-.option method=gear rshunt={shunt:g} gminfactor={factor:g} reltol={reltol:g}
-.control
-tran 10p {CODE_STEP_AT + SETTLE_STOP:.4g} 0 {min(step, 100e-12):g}
-wrdata {name}.dat i(Vpump)
-echo bench_run_complete
-.endc
-"""
-        where = spicerun.folder()
-        attempts(name, body, None, where)
-        data = np.loadtxt(where / f"{name}.dat", ndmin=2)
-        results.append((data[:, 0], data[:, 1]))
-    (time, up), (net_time, net) = results
+    bits = [f"T{bit}" for bit in range(6)]
+    stepped = stepped_bits(bits, [CODE_RESET >> bit & 1 for bit in range(6)], [code >> bit & 1 for bit in range(6)],
+                           CODE_STEP_AT)
+    runs = [(name, "\n".join([static_bits(["EN", "UP", "UPB", "DN", "DNB"], [1, 1, 0, down, 1 - down]), stepped]))
+            for name, down in ((f"code{code}_step_up", 0), (f"code{code}_step_net", 1))]
+    (time, up), (net_time, net) = pump_current(runs, CODE_STEP_AT + SETTLE_STOP)
     if not up[-1] > 0:
         raise spicerun.SimulationFailed(f"no up current after the step to code {code} ({up[-1]:.3g} A)")
     return step_settling(time, up, net_time, net), up[-1], float(np.interp(CODE_STEP_AT, time, up))

@@ -35,6 +35,28 @@ static enum pll_result finish(const struct pll_bus *bus, struct pll_report *repo
     return result;
 }
 
+/* One poll of a wait for the sequence: 0 to wait on, or 1 with the result that ends the wait
+   (the poll budget spent, a bus fault, or LOL) */
+static int wait_poll(const struct pll_bus *bus, const struct pll_config *config, struct pll_report *report,
+                     int *status, enum pll_result *result)
+{
+    if (report->polls == config->lock_polls) {
+        *result = finish(bus, report, PLL_TIMEOUT);
+        return 1;
+    }
+    *status = poll(bus, report);
+    report->polls++;
+    if (*status < 0) {
+        *result = PLL_BUS_ERROR;
+        return 1;
+    }
+    if (*status & PLL_LOL_MASK) {
+        *result = finish(bus, report, PLL_REF_LOST);
+        return 1;
+    }
+    return 0;
+}
+
 void pll_config_default(struct pll_config *config, uint32_t n)
 {
     config->n = n;
@@ -49,6 +71,7 @@ void pll_config_default(struct pll_config *config, uint32_t n)
 enum pll_result pll_bring_up(const struct pll_bus *bus, const struct pll_config *config, struct pll_report *report)
 {
     struct pll_report unused;
+    enum pll_result result;
     uint8_t state;
     int status;
     uint32_t i;
@@ -91,14 +114,8 @@ enum pll_result pll_bring_up(const struct pll_bus *bus, const struct pll_config 
     /* calibration */
     put(bus, PLL_CTRL_ADDR, PLACE(1u, START));
     do {
-        if (report->polls == config->lock_polls)
-            return finish(bus, report, PLL_TIMEOUT);
-        status = poll(bus, report);
-        report->polls++;
-        if (status < 0)
-            return PLL_BUS_ERROR;
-        if (status & PLL_LOL_MASK)
-            return finish(bus, report, PLL_REF_LOST);
+        if (wait_poll(bus, config, report, &status, &result))
+            return result;
     } while (status & PLL_BUSY_MASK);
     if (status & PLL_CAL_FAIL_MASK)
         return finish(bus, report, PLL_CAL_FAILED);
@@ -107,14 +124,8 @@ enum pll_result pll_bring_up(const struct pll_bus *bus, const struct pll_config 
        now and then, but LOL stays from its first loss. */
     put(bus, PLL_STATUS_ADDR, PLL_LOL_MASK);
     while (!(status & PLL_LOCK_MASK)) {
-        if (report->polls == config->lock_polls)
-            return finish(bus, report, PLL_TIMEOUT);
-        status = poll(bus, report);
-        report->polls++;
-        if (status < 0)
-            return PLL_BUS_ERROR;
-        if (status & PLL_LOL_MASK)
-            return finish(bus, report, PLL_REF_LOST);
+        if (wait_poll(bus, config, report, &status, &result))
+            return result;
     }
 
     /* lock held */

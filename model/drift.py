@@ -11,7 +11,7 @@ import numpy as np
 
 from . import params
 from .control import N_MAX, N_MIN, VHI, VLO
-from .loop import PUMP_SPREAD, LoopFilter, Row, calibrations, sampled_response
+from .loop import PUMP_SPREAD, LoopFilter, Row, Sweep, calibrations, sampled_response
 
 KELVIN = 273.15
 
@@ -133,22 +133,10 @@ def between(base, other, kelvin):
 
 
 @dataclass
-class After:
-    change_k: float
-    rows: list
-    lost: list
-
-    @property
-    def slowest(self):
-        return min(self.rows, key=lambda row: row.bandwidth_hz)
-
-    @property
-    def fastest(self):
-        return max(self.rows, key=lambda row: row.bandwidth_hz)
-
-    @property
-    def peakiest(self):
-        return max(self.rows, key=lambda row: row.peaking_db)
+class After(Sweep):
+    """The cases of a sweep after a drift of change_k kelvin, with those that lost lock."""
+    change_k: float = 0.0
+    lost: list = dataclasses.field(default_factory=list)
 
 
 def bandwidth_after(base, other, change, ns=range(N_MIN, N_MAX + 1)):
@@ -174,7 +162,7 @@ def bandwidth_after(base, other, change, ns=range(N_MIN, N_MAX + 1)):
             bandwidth, peaking = sampled_response(icp, np.full(2, kvco), n, loop_filter, table.t_ref)
             rows += [Row(n, band, code, vtune, kvco, float(current), float(spread), float(bw), float(db))
                      for current, spread, bw, db in zip(icp, spreads, bandwidth, peaking)]
-    return After(change, rows, lost)
+    return After(rows, change_k=change, lost=lost)
 
 
 def first_loss(base, other, step=1.0, ns=range(N_MIN, N_MAX + 1)):
