@@ -518,9 +518,9 @@ four PNGs, each naming in a footnote the blocks run and commit that made its tab
 | `lock_tt.png`, `lock_ss.png` | bring-up at N 16 from reset release on the plant with its noise on (seed 1, as the lock time): the ring's frequency, VTUNE and the phase error FB − REF once the loop has closed, with the sequence's steps and LOCK marked |
 | `noise_tt.png`, `noise_ss.png` | phase noise at 4.0 GHz by source and in total, with each source's integrated jitter from 10 kHz to 100 MHz (random jitter, estimate) |
 
-On the tables of commit 9521397 the bring-up locks after 4.84 µs at tt and 5.12 µs at ss. The
-band search's candidates show as steps of the ring's frequency at VMID, the trim as the two
-forced levels. The loop closes at 4.10 µs, and the phase error stays in the window from about
-0.48 µs (tt) and 0.76 µs (ss) later, 64 cycles before LOCK.
+On the tables of commit 9521397, with the close wait of 32 cycles, the bring-up at N 16 locks
+after 4.74 µs at tt and 5.21 µs at ss (`make plots`). The band search's candidates show as
+steps of the ring's frequency at VMID, the trim as the two forced levels. The loop closes at
+about 4.2 µs, and the phase error then settles into the window, 64 cycles before LOCK.
 
 ![Lock from reset release at ss, model](plots/lock_ss.png)
