@@ -287,13 +287,51 @@ def test_start_error_sign_and_size():
         osc.start_error_pct(float("nan"), 4.0)
 
 
-def test_last_point_takes_the_last_node_voltages():
-    state = osc.last_point(CASES / "osc_state.raw")
+# the state file's format as ngspice writes it in ascii, two points of a made-up bias run
+STATE_TEXT = """Title: * osc: supply ramp and en_bias
+Date: Wed Dec 23 00:25:45  2026
+Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(nb)	voltage
+	2	v(xvi.pgf)	voltage
+	3	v(n.xvi.npof#di)	voltage
+	4	v(vdd)	voltage
+	5	i(vdd)	current
+Values:
+ 0	4.435e-07
+	3.6e-01
+	4.5e-01
+	1.0e-01
+	7.0e-01
+	-1.0e-03
+ 1	4.439e-07
+	3.689323e-01
+	4.540869e-01
+	2.0e-01
+	7.0e-01
+	-1.1e-03
+
+"""
+
+
+def write_state(folder, text=STATE_TEXT):
+    path = folder / "state.raw"
+    path.write_text(text)
+    return path
+
+
+def test_last_point_takes_the_last_node_voltages(tmp_path):
+    state = osc.last_point(write_state(tmp_path))
     assert state == pytest.approx({"nb": 0.3689323, "xvi.pgf": 0.4540869, "vdd": 0.7})
 
 
 def test_last_point_refuses_a_garbled_file(tmp_path):
-    text = (CASES / "osc_state.raw").read_text()
+    text = STATE_TEXT
     cut = tmp_path / "cut.raw"
     cut.write_text(text.rsplit("\t", 1)[0])
     miscounted = tmp_path / "miscounted.raw"
