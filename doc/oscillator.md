@@ -339,6 +339,12 @@ deck, seed and step. For example, at tt band 6 counts 4.0919 GHz over the window
 most 1%, a third of the 3% that the band reach keeps in reserve, since the first count reads the
 band by that much off.
 
+Note that the run holds the band nearest 4 GHz from EN_RING on, while the logic holds band 0 until
+the search starts and then counts band 8, its first candidate. The error measured is that of
+vi's fixed current and the bias, which every band shares in proportion, but the band switch at
+the window's start (and the band nodes' settling after it, band_node_hold in signoff/pending)
+is not in this run.
+
 settle_ns is the time from EN_RING until the ring stays within 0.5% of its final frequency,
 taken from the last 8 ns of the same run, and the ring must stay within 0.5% for at least 10 ns.
 power_up_ns is 444 ns plus settle_ns.
