@@ -97,6 +97,23 @@ CODE_STEP_AT = 2e-9
 # REF's slow edge: 80 ps from 10 to 90%, a 100 ps ramp, against the bench's own 20 ps ramp
 SLOW_EDGE = 80e-12 / 0.8
 
+# idle pump: the held output steps by IDLE_STEP at IDLE_STEP_AT, and G and NG are read over the
+# last IDLE_TAIL of the run; an unstable loop grows from that kick to its full swing by about
+# 100 ns (ff, iref's NK2 at +20 mV |Vth|)
+IDLE_STEP = 5e-3
+IDLE_STEP_AT = 20e-9
+IDLE_STOP = 400e-9
+IDLE_TAIL = 50e-9
+# a 100 ps step gives the same swing as a 2 ps one within 0.1% on that case, at 1/20 of the CPU
+IDLE_LARGEST_STEP = 100e-12
+# before the step both gates must sit still at their operating point, and after it NG must move,
+# so a run that started off its operating point or never saw the step fails
+IDLE_QUIET = 10e-6
+IDLE_KICK = 0.5e-3
+# the fixed case beside the seeds: iref's one-fin second-stage load at +20 mV |Vth| (1.7 sigma),
+# which starves the second stage; a positive delvtrand lowers a PMOS threshold's magnitude
+IDLE_FIXED = ("iref", "NK2", -0.020)
+
 
 def clock(name, node, offsets, edge=EDGE):
     """A 50-ohm clock source with linear edges edge (s) long, each rising edge shifted by its cycle's offset (ps).
@@ -475,34 +492,105 @@ def settle_time(time, current, reference):
     return float(time[outside[-1] + 1])
 
 
-def pump_current(runs, stop):
-    """Output current into a held VMID for each (name, inputs) of runs, where inputs are the
-    deck's logic sources; bias, iref, cp and cpamp start from their operating point. Returns
-    (time, current) a run."""
-    results = []
-    for name, inputs in runs:
-        def body(factor, reltol, step, shunt):
-            return f"""
+def pump_body(inputs, held, stop, largest, data, save):
+    """The deck body of bias, iref, cp and cpamp from their operating point, the pump output
+    held by Vpump at held, for attempts(): the largest step is the attempt's or largest (s),
+    whichever is smaller."""
+    def body(factor, reltol, step, shunt):
+        return f"""
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
 {inputs}
 Xbias VDD VSS EN NB PB bias
 Xiref VDD VSS NB IU iref
 Xcp VDD VSS UP UPB DN DNB IU DUMP OUTC T0 T1 T2 T3 T4 T5 cp
-Vpump OUTC 0 {{vdd/2}}
+Vpump OUTC 0 {held}
 Xamp VDD VSS OUTC DUMP NB cpamp
 .option method=gear rshunt={shunt:g} gminfactor={factor:g} reltol={reltol:g}
 .control
-tran 10p {stop:.4g} 0 {min(step, 100e-12):g}
-wrdata {name}.dat i(Vpump)
+tran 10p {stop:.4g} 0 {min(step, largest):g}
+wrdata {data} {save}
 echo bench_run_complete
 .endc
 """
+    return body
+
+
+def pump_current(runs, stop):
+    """Output current into a held VMID for each (name, inputs) of runs, where inputs are the
+    deck's logic sources; bias, iref, cp and cpamp start from their operating point. Returns
+    (time, current) a run."""
+    results = []
+    for name, inputs in runs:
         where = spicerun.folder()
-        attempts(name, body, None, where)
+        attempts(name, pump_body(inputs, "{vdd/2}", stop, 100e-12, f"{name}.dat", "i(Vpump)"), None, where)
         data = np.loadtxt(where / f"{name}.dat", ndmin=2)
         results.append((data[:, 0], data[:, 1]))
     return results
+
+
+def shifted(text, cell, device, shift):
+    """The netlist with one device of one cell given a threshold shift (V) as delvtrand."""
+    lines, inside, found = [], None, 0
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = words[1] if len(words) > 1 else None
+        elif words[:1] == [".ends"]:
+            inside = None
+        elif inside == cell and words[:1] == [device]:
+            if "delvtrand=" in line:
+                raise MeasurementError(f"{cell} {device} already carries a threshold shift")
+            line = f"{line} delvtrand={shift:g}"
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise MeasurementError(f"{found} devices {device} in cell {cell}, one expected")
+    return "\n".join(lines)
+
+
+def swing(time, voltage, begin, end):
+    """Peak-to-peak (V) of voltage from begin to end (s), both inside the waveform."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    if time.shape != voltage.shape or len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(voltage)):
+        raise MeasurementError("the voltage is not a finite waveform on an increasing time axis")
+    if not (time[0] <= begin < end <= time[-1] * (1 + 1e-9)):
+        raise MeasurementError(f"the waveform from {time[0]:.4g} to {time[-1]:.4g} s does not cover {begin:.4g} to {end:.4g} s")
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples from {begin:.4g} to {end:.4g} s")
+    return float(voltage[inside].max() - voltage[inside].min())
+
+
+def idle_ringing(time, gate, down_gate, stop=IDLE_STOP):
+    """Peak-to-peak (mV) of iref's gate G and of cp's down gate NG over the last IDLE_TAIL of an
+    idle run of length stop (s), after the held output's step.
+
+    Both must be still before the step, within IDLE_QUIET, and NG must then move by IDLE_KICK.
+    """
+    for label, voltage in (("G", gate), ("NG", down_gate)):
+        before = swing(time, voltage, 0.0, IDLE_STEP_AT)
+        if before > IDLE_QUIET:
+            raise MeasurementError(f"{label} moves {before * 1e3:.3g} mV before the step: the run is off its operating point")
+    kick = swing(time, down_gate, IDLE_STEP_AT, IDLE_STEP_AT + IDLE_TAIL)
+    if kick < IDLE_KICK:
+        raise MeasurementError(f"NG moves {kick * 1e3:.3g} mV after the step: the step did not reach the pump")
+    return [swing(time, voltage, stop - IDLE_TAIL, stop) * 1e3 for voltage in (gate, down_gate)]
+
+
+def idle_run(netlist, tag, code):
+    """The pump idle at code (UP and DN low), its output held at VMID and stepped by IDLE_STEP:
+    the peak-to-peak (mV) of G and NG at the end of the run."""
+    held = (f"PWL(0 {{vdd/2}} {IDLE_STEP_AT:.4g} {{vdd/2}} {IDLE_STEP_AT + EDGE:.4g} "
+            f"{{vdd/2+{IDLE_STEP:g}}})")
+    inputs = "\n".join([code_bits(code), static_bits(["EN", "UP", "UPB", "DN", "DNB"], [1, 0, 1, 0, 1])])
+    where = spicerun.folder()
+    attempts(tag, pump_body(inputs, held, IDLE_STOP, IDLE_LARGEST_STEP, f"{tag}.dat", "v(xiref.g) v(xcp.ng)"),
+             netlist, where)
+    data = np.loadtxt(where / f"{tag}.dat", ndmin=2)
+    if data.shape[1] != 4:
+        raise MeasurementError(f"{tag}.dat: {data.shape[1]} columns, expected 4")
+    return idle_ringing(data[:, 0], data[:, 1], data[:, 3])
 
 
 def startup(code, vdd):
@@ -725,6 +813,14 @@ def main():
     print(f"code step runs: {cpu_seconds() - spent:.0f} CPU-s", file=sys.stderr, flush=True)
     spicerun.report("code_step_ns", max(steps))
 
+    # The idle pump after a small step, on the fixed case here and on each seed below
+    idle_code = min(ends)
+    fixed = where / "cells_idle_fixed.spice"
+    fixed.write_text(shifted(text, *IDLE_FIXED))
+    spent = cpu_seconds()
+    ringing = {"fixed": idle_run(str(fixed), "idle_fixed", idle_code)}
+    idle_cpu = cpu_seconds() - spent
+
     # The seed-free calibration, and a check that WCLK is the ring divided as the logic assumes
     word, counts, nominal_periods = replica_word(spicerun.setting("NETLIST"), "nominal", vdd)
     wclk = divider_check(word, vdd, replica_period(spicerun.setting("NETLIST"), "divider_ring", word, vdd))
@@ -741,6 +837,9 @@ def main():
         for code in codes:
             mismatches.append(up_down_mismatch(*drawn[code]))
         deviations += [current_deviation(*drawn[code], *nominal[code]) for code in codes]
+        spent = cpu_seconds()
+        ringing[seed] = idle_run(str(path), f"seed{seed}_idle", idle_code)
+        idle_cpu += cpu_seconds() - spent
 
         # The window is measured at the word the logic's calibration picks on this seed's replica
         spent = cpu_seconds()
@@ -776,6 +875,10 @@ def main():
         print(f"seed {seed}: spe {slow:.2f} ps with REF's slow edge", file=sys.stderr, flush=True)
 
     print(f"window runs over the seeds: {window_cpu:.0f} CPU-s; replica runs {replica_cpu:.0f} CPU-s", file=sys.stderr, flush=True)
+    print(f"idle runs at code {idle_code} ({idle_cpu:.0f} CPU-s), G / NG peak to peak (mV): "
+          + ", ".join(f"{case}: {gate:.3g} / {down:.3g}" for case, (gate, down) in ringing.items()), file=sys.stderr, flush=True)
+    spicerun.report("iref_ringing_mv", worst(gate for gate, _ in ringing.values()))
+    spicerun.report("ng_ringing_mv", worst(down for _, down in ringing.values()))
     spicerun.report("spe_ps", abs(worst(errors)))
     fast, slow = edge_shift(spicerun.setting("NETLIST"), word, loop_code)
     spicerun.report("spe_ref_fast_ps", fast)

@@ -440,3 +440,89 @@ def test_replica_stop_takes_the_shorter_of_the_bound_and_the_expected_period():
     for garbled in (0.0, -5e-10, float("nan")):
         with pytest.raises(MeasurementError):
             pfdcp.replica_stop(44, garbled)
+
+
+def idle_gates(gate_amplitude, down_amplitude, frequency=40e6, kick=2e-3):
+    """G and NG of an idle run: still before the step, NG kicked by kick after it, then each
+    ringing at its own amplitude (V) from 100 ns on."""
+    time = np.linspace(0.0, pfdcp.IDLE_STOP, 40001)
+    after = time > pfdcp.IDLE_STEP_AT
+    ringing = np.where(time >= 100e-9, np.sin(2 * np.pi * frequency * time), 0.0)
+    gate = 0.49 + gate_amplitude * ringing
+    down = 0.30 + down_amplitude * ringing + kick * after * np.exp(-(time - pfdcp.IDLE_STEP_AT) / 5e-9)
+    return time, gate, down
+
+
+def test_swing_of_a_known_sine_and_a_ramp():
+    time = np.linspace(0.0, 100e-9, 10001)
+    sine = 0.3 + 0.02 * np.sin(2 * np.pi * 40e6 * time)
+    assert pfdcp.swing(time, sine, 50e-9, 100e-9) == pytest.approx(0.04, rel=1e-3)
+    ramp = 1e7 * time
+    assert pfdcp.swing(time, ramp, 20e-9, 30e-9) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_swing_fails_on_a_garbled_or_short_waveform():
+    time = np.linspace(0.0, 100e-9, 101)
+    voltage = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        pfdcp.swing(time, voltage, 50e-9, 150e-9)
+    with pytest.raises(MeasurementError):
+        pfdcp.swing(time[::-1], voltage, 10e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        pfdcp.swing(time, voltage[:-1], 10e-9, 50e-9)
+    voltage[20] = np.nan
+    with pytest.raises(MeasurementError):
+        pfdcp.swing(time, voltage, 10e-9, 50e-9)
+
+
+def test_idle_ringing_reads_each_gate_in_millivolts():
+    gate, down = pfdcp.idle_ringing(*idle_gates(0.2, 0.015))
+    assert gate == pytest.approx(400.0, rel=1e-3)
+    assert down == pytest.approx(30.0, rel=1e-3)
+    gate, down = pfdcp.idle_ringing(*idle_gates(0.015, 0.2))
+    assert (gate, down) == pytest.approx((30.0, 400.0), rel=1e-3)
+    settled = pfdcp.idle_ringing(*idle_gates(0.0, 0.0))
+    assert settled == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_idle_ringing_fails_off_its_operating_point_or_without_the_kick():
+    time, gate, down = idle_gates(0.0, 0.0)
+    drifting = gate + 1e-3 * time / time[-1]
+    with pytest.raises(MeasurementError):
+        pfdcp.idle_ringing(time, drifting, down)
+    with pytest.raises(MeasurementError):
+        pfdcp.idle_ringing(*idle_gates(0.0, 0.0, kick=0.0))
+    with pytest.raises(MeasurementError):
+        pfdcp.idle_ringing(time[: len(time) // 2], gate[: len(time) // 2], down[: len(time) // 2])
+
+
+def test_worst_ringing_is_the_largest_in_either_order():
+    cases = [[0.002, 0.0001], [401.0, 30.0], [0.0, 0.0]]
+    for order in (cases, cases[::-1]):
+        assert pfdcp.worst(gate for gate, _ in order) == 401.0
+        assert pfdcp.worst(down for _, down in order) == 30.0
+
+
+NETLIST = """.subckt bias VDD VSS EN NB PB
+NK2 NB NB VSS VSS nmos_lvt l=40n nfin=1
+.ends bias
+.subckt iref VDD VSS NB IU
+NT TL PBL VDD VDD pmos_lvt l=40n nfin=2
+NK2 G PBL VDD VDD pmos_lvt l=40n nfin=1
+.ends iref"""
+
+
+def test_shifted_moves_one_device_of_one_cell():
+    lines = pfdcp.shifted(NETLIST, "iref", "NK2", -0.02).split("\n")
+    assert lines[1] == "NK2 NB NB VSS VSS nmos_lvt l=40n nfin=1"
+    assert lines[4] == "NT TL PBL VDD VDD pmos_lvt l=40n nfin=2"
+    assert lines[5] == "NK2 G PBL VDD VDD pmos_lvt l=40n nfin=1 delvtrand=-0.02"
+
+
+def test_shifted_fails_on_a_missing_or_already_shifted_device():
+    with pytest.raises(MeasurementError):
+        pfdcp.shifted(NETLIST, "iref", "NK3", -0.02)
+    with pytest.raises(MeasurementError):
+        pfdcp.shifted(NETLIST, "cp", "NK2", -0.02)
+    with pytest.raises(MeasurementError):
+        pfdcp.shifted(pfdcp.shifted(NETLIST, "iref", "NK2", -0.02), "iref", "NK2", -0.02)
