@@ -7,6 +7,7 @@ E {}
 T {iref} 0 -140 0 0 0.4 0.4 {}
 T {IU sinks 16 Iu from the pump's unit diode (cp), with Iu = 0.3 VDD / (16 Rb), so Icp R1 holds over R.} 400 -150 0 0 0.2 0.2 {}
 T {A two-stage amplifier holds X at REFV. G sits one gate-source drop above X, which leaves headroom at 0.665 V and -40 C.} 400 -125 0 0 0.2 0.2 {}
+T {Without RZ the Miller zero gm(NS2)/CC sits at the unity-gain frequency in the right half-plane, and the loop oscillates at ff under mismatch.} 400 -112 0 0 0.2 0.2 {}
 T {Cw_*: wire load \{cw\} on every net but the supplies} 400 -100 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=VDD}
 N 40 -60 80 -60 {lab=VDD}
@@ -127,8 +128,8 @@ T {second stage load, 2.5 uA} 910 340 0 0 0.15 0.15 {}
 C {capa.sym} 1140 300 0 0 {name=CC m=1 value=\{200f*cscale\}}
 N 1140 270 1140 250 {lab=G}
 C {lab_pin.sym} 1140 250 0 0 {name=l43 sig_type=std_logic lab=G}
-N 1140 330 1140 350 {lab=O1}
-C {lab_pin.sym} 1140 350 0 0 {name=l44 sig_type=std_logic lab=O1}
+N 1140 330 1140 350 {lab=CZ}
+C {lab_pin.sym} 1140 350 0 0 {name=l44 sig_type=std_logic lab=CZ}
 T {Miller compensation} 1170 340 0 0 0.15 0.15 {}
 C {devices/nmos_lvt.sym} 1400 300 0 0 {name=NM l=40n nfin=32}
 N 1420 270 1460 270 {lab=IU}
@@ -185,3 +186,14 @@ N 1660 470 1660 450 {lab=IU}
 C {lab_pin.sym} 1660 450 0 0 {name=l65 sig_type=std_logic lab=IU}
 N 1660 530 1660 550 {lab=VSS}
 C {lab_pin.sym} 1660 550 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {res.sym} 1920 500 0 0 {name=RZ m=1 value=\{25k*rscale\}}
+N 1920 470 1920 450 {lab=CZ}
+C {lab_pin.sym} 1920 450 0 0 {name=l67 sig_type=std_logic lab=CZ}
+N 1920 530 1920 550 {lab=O1}
+C {lab_pin.sym} 1920 550 0 0 {name=l68 sig_type=std_logic lab=O1}
+T {zero nulling: about twice 1/gm of NS2 at every corner, and both follow R} 1950 540 0 0 0.15 0.15 {}
+C {capa.sym} 100 700 0 0 {name=Cw_CZ m=1 value=\{cw\}}
+N 100 670 100 650 {lab=CZ}
+C {lab_pin.sym} 100 650 0 0 {name=l69 sig_type=std_logic lab=CZ}
+N 100 730 100 750 {lab=VSS}
+C {lab_pin.sym} 100 750 0 0 {name=l70 sig_type=std_logic lab=VSS}
