@@ -977,3 +977,22 @@ The lesser notes were answered as follows.
   doc/logic.md now give the bound the count allows. A running REF can read as lost only with FB
   near REF/8 or its multiples, and the slowest FB in calibration (band 15 at VLO, N 24) is
   0.26 to 0.38 of REF at the corners and crossings, so it stays clear of that.
+
+Found after the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - iref
+     - ff, NK2's threshold 20 mV higher: iref's loop oscillates near 40 MHz, 400 mV on G.
+     - high
+     - A 25 kΩ nulling resistor with the Miller capacitor, at least 46° of phase margin in
+       every case worked.
+     - pfdcp rows iref_ringing and pump_gate_ringing.

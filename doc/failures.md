@@ -1264,3 +1264,23 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   deck's way first; it found the first way and the full run still needed the shunt, so it was
   taken back. Fix: the start's filter levels are kept only on the start deck's own way, and
   otherwise the run holds the fit's VTUNE as before (`loop_ff_keep`, commit 798be9d: settled at +0.46 ps, lock error 0.47 ps, locked drift 0.19 ps, but the run still moves about 0.7 ps before the step).
+
+## iref's regulation loop
+
+- **iref oscillates at ff under mismatch.** Symptom: with the pump idle and its output held,
+  G swung 400 to 427 mV and cp's NG 29 to 31 mV peak to peak at about 40 MHz to the end of a
+  400 ns run, on seeds 4 and 6 and with NK2 alone at +20 mV |Vth| (pfdcp's idle runs,
+  single-bench run pfdcp_ff_idle of commit 9062cd0; every seed settled at tt and ss). None of
+  the earlier runs could show it: the DC sweeps have no dynamics, the static-error transients
+  last two cycles from an operating point that holds an unstable balance for about 100 ns, and
+  the start-up and code-step runs are seed-free. Cause: both amplifier stages run on about
+  2.4 µA, so gm(NS2) is about the input pair's gm, and the bare 200 fF Miller capacitor put its
+  right-half-plane zero gm(NS2)/CC at the unity-gain frequency. The phase margin was 22°
+  seed-free at ff, and a starved second stage (NK2 at one fin) or a strong first (NT at two
+  fins) took it below zero (open-loop AC by hand, broken at NA2's gate). Fix: a 25 kΩ·rscale
+  nulling resistor in series with CC, about twice 1/gm(NS2) at every corner, which puts the
+  zero in the left half-plane: at least 103.7° and 13.7 dB over 20 seeds at tt, ss and ff, and
+  46.5° at NK2 +36 mV with NT −25 mV at ff with the passives at ×1.2 (the same AC decks). The
+  idle rows then read under 1e-5 mV at every corner (pfdcp_tt_rz, pfdcp_ss_rz, pfdcp_ff_rz of
+  commit 4a79803). The start-up fell by 2.3 to 5.7 ns, the code step rose by up to 0.2 ns, and
+  every other pump figure moved by 0.002 or less.

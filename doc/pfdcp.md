@@ -62,7 +62,8 @@ follower (NM) carries that current, 0.3 VDD / Rb = 16 Iu, up from the pump's 128
 diode at IU, so Iu = 0.3 VDD / (16 Rb), 0.9 uA at tt. Because Iu follows VDD/R, Icp·R1 does not
 spread with the resistors. The amplifier has two stages: a PMOS pair (128 fins each) with a
 64-fin NMOS mirror load, then an NMOS common-source stage at the load's current density, so it
-adds no offset of its own. A 200 fF Miller capacitor compensates it.
+adds no offset of its own. A 200 fF Miller capacitor in series with a 25 kΩ nulling resistor
+compensates it (see Stability below).
 
 The follower's gate G sits one gate-source drop above X. The first cut stacked two drops (the
 pump diode and the pass device), which left no room at ss, -40 °C, 0.665 V. Now G is at
@@ -74,6 +75,59 @@ against 237, 245 and 244 mV at tt, ss and ff.
 | VDD, VSS | supply | |
 | NB | in | bias, sets the amplifier's tails (not Iu) |
 | IU | inout | sinks 16 Iu from cp's unit diode |
+
+### Stability
+
+iref's loop runs from the amplifier through G and the follower NM to X, and back into NA2. Both
+stages run on about 2.4 µA, so the second stage's gm(NS2) is about the input pair's (106 and
+115 µS at ff). A bare Miller capacitor would then put its right-half-plane zero, gm(NS2)/CC, at
+the amplifier's unity-gain frequency. RZ in series with CC moves that zero into the left
+half-plane. It is 25 kΩ·rscale, about twice 1/gm(NS2) at every corner (9.4 kΩ at ff, 15.3 kΩ at
+ss), and both follow R, since the bias's beta multiplier sets gm by its resistor.
+
+Without RZ the loop had a phase margin of 22° seed-free at ff. It oscillated at about 40 MHz,
+with 400 to 427 mV peak to peak on G and 29 to 31 mV on the pump's NG, on 2 of the bench's 10
+seeds at ff and with NK2 (one fin) alone at +20 mV |Vth|, which is 1.7σ. The table gives the loop gain's margins, from AC runs of
+the pump's idle deck (bias, iref, cp and cpamp, UP and DN low, the output held at VMID, codes 29,
+49 and 20 at tt, ss and ff) with the loop broken at NA2's gate. X is a follower's output and
+NA2's gate a small capacitance, so a voltage source in series there gives the loop gain. The
+seeds are the bench's draws 1 to 20. "3σ pair" is NK2 at +36 mV |Vth| with NT at −25 mV.
+
+| case | phase margin, without RZ | phase margin, with RZ | gain margin, with RZ |
+|---|---|---|---|
+| tt, seed-free | 28.2° | 125.0° | 20.6 dB |
+| ss, seed-free | 48.3° | 118.0° | 23.6 dB |
+| ff, seed-free | 21.8° | 122.3° | 20.5 dB |
+| tt, ss, ff, worst of 20 seeds | −12.7° (4 of 20 below 0° at ff, 1 at tt) | 103.7° | 13.7 dB |
+| ff, NK2 at +20 mV \|Vth\| | −6.8° | 100.5° | 19.6 dB |
+| ff, 3σ pair | −34.7° | 64.5° | 16.3 dB |
+| ss, −40 °C, 0.665 V, 3σ pair | −34.9° | 80.8° | 18.2 dB |
+| ff, passives ×1.2, 3σ pair | −39.4° | 46.5° | 13.5 dB |
+
+These are hand AC runs on the schematic. A phase margin over 90° comes from the zero's lead.
+Above that zero the loop gain flattens at about gm(NA1)·RZ, so a larger RZ carries the unity-gain
+frequency further out: 30 kΩ took it to 229 MHz at ff seed-free, against 96 MHz with 20 kΩ, and
+cut the gain margin there to 18.9 dB, while 20 kΩ left the 3σ pair at 42.7° at ff.
+
+The pfdcp bench shows the loop's stability in the time domain. It runs the idle pump at the low
+end of the corner's code range, on every seed and on a fixed case with NK2 at +20 mV |Vth|, steps
+the held output by 5 mV at 20 ns, and reads the peak-to-peak of G and of NG over the last 50 ns of
+a 400 ns run. An unstable loop grows from that kick to its full swing in about 100 ns. Each run
+must start still (both gates within 10 µV before the step), and NG must then move by at least
+0.5 mV, so a run that starts off its operating point or misses the step fails. The rows
+iref_ringing and pump_gate_ringing hold both to 0.1 mV, which is 0.05% of Iu on G.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| `iref_ringing_mv`, without RZ (mV) | ≤ 0.1 | 1.3e-5 | 8.4e-6 | **426.75** |
+| `ng_ringing_mv`, without RZ (mV) | ≤ 0.1 | 6.9e-6 | 3.6e-6 | **30.63** |
+| `iref_ringing_mv` (mV) | ≤ 0.1 | 6.0e-6 | 5.5e-6 | 4.2e-6 |
+| `ng_ringing_mv` (mV) | ≤ 0.1 | 5.9e-6 | 3.8e-6 | 3.7e-6 |
+
+The runs without RZ are pfdcp_tt_idle, pfdcp_ss_idle and pfdcp_ff_idle (commit 9062cd0), where
+seeds 4 and 6 and the fixed case oscillated at ff. The runs with it are pfdcp_tt_rz, pfdcp_ss_rz
+and pfdcp_ff_rz (schematic, single-bench runs). The eleven idle runs cost 76 to 84 CPU-s a corner.
+A 100 ps largest step gives the same swing as a 2 ps one within 0.1% on the fixed case at ff.
 
 ### Start-up
 
@@ -90,11 +144,12 @@ the sequencer's wait (listed in signoff/pending as pump_startup_load).
 
 | corner | tt | ss | ff | ss, −40 °C, 0.665 V |
 |---|---|---|---|---|
-| EN_BIAS to Icp within 1% (ns) | 48.0 | 50.0 | 24.6 | 50.5 |
+| EN_BIAS to Icp within 1% (ns) | 58.1 | 108.2 | 21.1 | 50.5 |
 
 Each is `startup_ns` of `signoff sim signoff/pll.toml pfdcp --corner C` (the crossing with
-`--at temp=-40 --at vdd=0.665`), on the schematic. The crossing's figure comes from the pump as
-it stood before the off-bit ties and the 4-fin replica amplifier inputs, and was not run again.
+`--at temp=-40 --at vdd=0.665`), on the schematic, at tt, ss and ff from the single-bench runs
+pfdcp_C_rz. The crossing's figure comes from the pump as it stood before the off-bit ties and
+the 4-fin replica amplifier inputs, and was not run again.
 
 ### After the trim's code step
 
@@ -115,29 +170,29 @@ is more than 1% off the DC operating point at that code.
 
 | corner, step | up current (uA) | UP within 1% (ns) | UP − DN within 1% of UP (ns) | UP at the close, 32 ns (% off) |
 |---|---|---|---|---|
-| tt, 32 to 20 | 28.06 to 17.64 | 31.2 | 21.1 | +0.87 |
-| tt, 32 to 31 | 28.06 to 27.20 | 29.8 | 8.2 | +0.78 |
-| ss, 32 to 34 | 22.00 to 23.29 | 28.0 | 0.2 | −0.78 |
-| ss, 32 to 54 | 22.00 to 35.71 | 79.8 | 18.6 | −9.61 |
-| ff, 32 to 17 | 36.98 to 19.76 | 23.8 | 15.1 | +0.17 |
-| ff, 32 to 24 | 36.98 to 27.82 | 26.2 | 12.2 | +0.37 |
+| tt, 32 to 20 | 28.06 to 17.64 | 31.4 | 21.0 | +0.91 |
+| tt, 32 to 31 | 28.06 to 27.20 | 29.8 | 8.3 | +0.78 |
+| ss, 32 to 34 | 22.00 to 23.29 | 27.8 | 0.2 | −0.76 |
+| ss, 32 to 54 | 22.00 to 35.71 | 80.0 | 19.1 | −9.54 |
+| ff, 32 to 17 | 36.98 to 19.76 | 23.9 | 15.3 | +0.17 |
+| ff, 32 to 24 | 36.98 to 27.82 | 26.2 | 12.0 | +0.38 |
 
-These come from single-bench runs pfdcp_tt_new, pfdcp_ss_new and pfdcp_ff_new (schematic,
-seed-free), so `code_step_ns` is 31.2, 79.8 and 26.2 ns at tt, ss and ff. Note that the step
+These come from single-bench runs pfdcp_tt_rz, pfdcp_ss_rz and pfdcp_ff_rz (schematic,
+seed-free), so `code_step_ns` is 31.4, 80.0 and 26.2 ns at tt, ss and ff. Note that the step
 from 32 to 31 at tt is slow although the current hardly changes: every bit flips, so every
 section switches. The difference of UP and DN settles well inside the wait at every corner,
 since the replica follows the bank. UP itself does not: at ss a step to a high code leaves it
-9.6% short when the loop closes, and the loop then starts with that much less gain for about 50
+9.5% short when the loop closes, and the loop then starts with that much less gain for about 50
 ns. The loop bench does not see this, because it starts from presets with the pump settled.
 
 The first close wait, 8 cycles (32 ns), covered the step at tt (with 0.8 ns to spare) and at
-ff, and not at ss. CLOSE_WAIT is now 32 cycles (128 ns), which gives ss's 79.8 ns about 50 ns to
+ff, and not at ss. CLOSE_WAIT is now 32 cycles (128 ns), which gives ss's 80.0 ns about 50 ns to
 spare and matches the bound the start-up row already holds the pump to, and the row
 pump_code_step holds `code_step_ns` to those 128 ns at every corner. In the model on the
 committed tables the longer wait moves the lock time from 4.892, 5.232 and 4.712 us to 4.996,
 5.332 and 4.800 us at tt, ss and ff (`python -m model` with the close wait set to 32, before the
-register table was changed). A faster iref loop would shorten both this and the start-up, and
-was not tried.
+register table was changed). The step is set by the channel charge the sections draw from IU,
+not by iref's compensation: the nulling resistor moved it by 0.2 ns at most.
 
 ## Mirrors and matching
 
@@ -460,6 +515,7 @@ from the current into the filter less what vforce takes from it.
 | window calibration | pwd_replica alone at each word the search visits, seed-free and then each seed; the divider once, seed-free | `trim_code`, `trim_code_min`, `trim_code_max`, `wclk_mhz` |
 | window | each seed at VMID at its own calibrated word, three to five runs | `tw_min_ps`, `tw_max_ps`, and the static error at VMID |
 | code step | bias, iref, cp, cpamp from their operating point at code 32, the code stepped to each end of the code range, UP alone and UP with DN, 172 ns | `code_step_ns` |
+| idle | bias, iref, cp, cpamp idle at the low end of the code range, the held output stepped by 5 mV, 400 ns, each seed and NK2 at +20 mV \|Vth\| | `iref_ringing_mv`, `ng_ringing_mv` |
 | static error | each seed, both ends of the code range at each level the window runs leave, two cycles | `spe_ps`, `lock_margin_ps` |
 | REF's slow edge | each seed at its worst code and level, REF's edge at 80 ps (10 to 90%), two cycles | `spe_ps` |
 | edge shift | seed-free at VMID at the loop's code and word, REF at 20 ps and at 80 ps (10 to 90%), FB at 20 ps | `spe_ref_fast_ps`, `spe_ref_slow_ps`, `spe_edge_shift_ps` |
@@ -498,13 +554,14 @@ taken from the same stretch of the cycle before (the two agree within 1 aC over 
 
 ## Results
 
-The design as it stands, with the resized pump and the clock receivers, one run a corner of
-`signoff sim signoff/pll.toml pfdcp --corner C --out build/signoff/pfdcp_C_new` on the schematic
-(commit f8414a3), ten mismatch seeds of 12 mV/√fins, the pump held at 0.35, 0.5 and 0.65 VDD,
-REF at 20 ps and, at each seed's worst point, at 80 ps for `spe_ps`. The lock margin pairs each
-static error with the window at its own REF edge (see "Lock margin" above). Every figure but
-`lock_margin_ps` and `code_step_ns` equals the runs before (pfdcp_tt_base and pfdcp_ff_base of
-commit bf41697, and pfdcp_ss_v2 of commit 12543fb).
+The design as it stands, with the resized pump, the clock receivers and iref's nulling
+resistor, one run a corner of `signoff sim signoff/pll.toml pfdcp --corner C --out
+build/signoff/pfdcp_C_rz` on the schematic (commit 4a79803), ten mismatch seeds of 12 mV/√fins,
+the pump held at 0.35, 0.5 and 0.65 VDD, REF at 20 ps and, at each seed's worst point, at 80 ps
+for `spe_ps`. The lock margin pairs each static error with the window at its own REF edge (see
+"Lock margin" above). Against the runs without the nulling resistor (pfdcp_C_new of commit
+f8414a3), `startup_ns` fell by 2.3 to 5.7 ns and `code_step_ns` rose by up to 0.2 ns, and every
+other figure moved by 0.002 or less (the idle rows are in Stability above).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -514,10 +571,10 @@ commit bf41697, and pfdcp_ss_v2 of commit 12543fb).
 | `spe_ps`, worst static phase error (ps) | ≤ 15 | 8.86 | 11.38 | 7.89 |
 | `spe_edge_shift_ps`, seed-free, REF at 80 against 20 ps (ps) | | +0.03 | +1.13 | −1.05 |
 | `icp_dev_pct`, worst min(UP, DN) deviation (%) | ≤ 6 | 3.82 | 3.13 | 4.55 |
-| `startup_ns` (ns) | ≤ 128 | 60.4 | 111.7 | 26.8 |
-| `code_step_ns`, code 32 to the ends of the code range (ns) | | 31.2 | 79.8 | 26.2 |
+| `startup_ns` (ns) | ≤ 128 | 58.1 | 108.2 | 21.1 |
+| `code_step_ns`, code 32 to the ends of the code range (ns) | ≤ 128 | 31.4 | 80.0 | 26.2 |
 | `tw_min_ps`, `tw_max_ps` (ps) | ≥ 17, ≤ 20 | 17.69, 19.19 | **15.81**, 19.31 | 18.56, 19.69 |
-| CPU time (min) | | 13.9 | 13.0 | 18.5 |
+| CPU time (min), with about seven other simulations running | | 20.0 | 16.7 | 21.7 |
 
 Seed 7 sets the lock margin at every corner, its static error on the FB-early side at 0.65 VDD:
 −8.39 ps against an edge of 18.44 ps at tt, −11.38 ps against 17.81 ps at ss and −7.01 ps
