@@ -1283,4 +1283,10 @@ ramp far from their settled state. Cause: not looked into. Not fixed.
   46.5° at NK2 +36 mV with NT −25 mV at ff with the passives at ×1.2 (the same AC decks). The
   idle rows then read under 1e-5 mV at every corner (pfdcp_tt_rz, pfdcp_ss_rz, pfdcp_ff_rz of
   commit 4a79803). The start-up fell by 2.3 to 5.7 ns, the code step rose by up to 0.2 ns, and
-  every other pump figure moved by 0.002 or less.
+  every other pump figure moved by 0.002 or less. The loop bench at ff met every row with it, but its
+  figures moved (single-bench loop runs loop_ff_base of commit 9062cd0 and loop_ff_rz of commit
+  4a79803): the second open-loop run found no operating point with the ring in state 0 and took
+  state 1, where the ring runs 0.6% faster at the same VTUNE (band_node_hold), so the loop closed
+  at 0.3658 V in place of 0.3695 V. The model's overshoot then read 1.75% apart (was 5.13), its
+  settling 0.96% (0.06) and its bandwidth 2.06% (0.39), the locked drift 0.29 ps (0.19) and the
+  deterministic jitter 1.06 ps (0.82).
